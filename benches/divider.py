@@ -1,0 +1,380 @@
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from pllbench import (BenchError, Corner, crossings, figure, mean_power_mw, read_wrdata, run_bench,
+                      run_ngspice)
+from divider_measure import (RATIO_WEIGHTS, captured_words, count_errors, cycle_counts,
+                             divides_by, held_high, highest_passing, pulse_figures)
+
+VCO_PERIOD = 1.25e-9             # 800 MHz
+STEP = VCO_PERIOD / 50
+EDGE = 100e-12
+CAPTURE_DELAY = 0.8e-9           # retimed word read this long after a divider edge
+LEVELS = ("mmd",)
+
+# RATIO SEQUENCES
+HIGH = [15, 15, 16, 15]
+LOW = [7, 7, 8, 7]
+RAMP = [14, 15, 16, 17, 16, 15, 14]
+RANDOM_SEED = 20261220
+RANDOM_LENGTH = 10
+COUNT_STEP = VCO_PERIOD / 32
+PWL_CHANGES = len(RAMP) + RANDOM_LENGTH
+
+# Cell states as (Q1, Q3); a cell holds a = not Q1 and modout_n = not Q3. Active cells start
+# as they stand just after a divider edge, so the first edge comes one period after the start.
+STATES = [(0, 0), (0, 1), (1, 0), (1, 1)]
+START = (0, 1)
+FIRST_DELAY = 0.3e-9             # clock buffer and divider, typical
+FIRST_TOLERANCE = 1.5            # input cycles
+PRESET_END = 0.15e-9             # before the first clock edge
+POWER_CASE = "high0"
+
+# OUTPUT GATE TIMELINE
+GATE_RATIO = 8
+CONTROL_OHMS = 60e3
+CONTROL_FRACTION = {"tt": 0.425, "ss_hot": 0.345, "ff_cold": 0.495}  # vctrl over vdd, about 785 MHz in band 0
+POWER_UP_RESET = 12e-9
+EVENT_START = 32e-9
+EVENT_SPACING = 22 * VCO_PERIOD
+ENABLE_LOW = 8 * VCO_PERIOD
+PHASES = 8
+RESET_LENGTH = 16 * VCO_PERIOD
+GATE_TAIL = 20e-9
+STOP_PULSES = 4                  # clk_out pulses allowed after enable falls
+START_CYCLES = GATE_RATIO + 4    # enable rising to the first clk_out edge, in clk periods
+
+# MAXIMUM FREQUENCY
+FMAX_POINTS_GHZ = (1.5, 2.25, 3.0)
+FMAX_RATIOS = (8, 31)
+FMAX_PERIODS = 2                 # of the longest ratio; the first is partial
+
+
+def bits(word):
+    return [(word >> bit) & 1 for bit in range(5)]
+
+
+def random_sequence():
+    generator = np.random.default_rng(RANDOM_SEED)
+    return [int(value) for value in generator.integers(7, 19, RANDOM_LENGTH)]
+
+
+def cases():
+    """(label, sequence, states of cells 0 to 3) for every count run."""
+    found = [(f"high{index}", HIGH, (START, START, START, state)) for index, state in enumerate(STATES)]
+    found += [(f"low{index}", LOW, (START, START, state, STATES[3 - index])) for index, state in enumerate(STATES)]
+    found.append(("ramp", RAMP + random_sequence(), (START,) * 4))
+    return found
+
+
+def buffered(name, source, node):
+    return (f"v{name} {name}_src 0 {source}\n"
+            f"x{name}buf {name}_src vss vss vdd vdd {node} sky130_fd_sc_hd__clkbuf_4\n")
+
+
+def first_edge(sequence):
+    return 0.2e-9 + (sequence[0] - 1) * VCO_PERIOD + FIRST_DELAY
+
+
+def ratio_points(sequence):
+    """Ratio bit levels that change halfway through each expected divider period, as the
+    reference's falling edge does in lock; one list of (instant, level) for each bit. Every
+    list has the same length, because ngspice keeps the size of a PWL source when it is altered."""
+    changes, edge = [], first_edge(sequence)
+    for previous, word in zip(sequence, sequence[1:]):
+        changes.append((edge + previous * VCO_PERIOD / 2, word))
+        edge += previous * VCO_PERIOD
+    while len(changes) < PWL_CHANGES:
+        changes.append((edge + len(changes) * VCO_PERIOD, sequence[-1]))
+    if len(changes) > PWL_CHANGES:
+        raise BenchError(f"a ratio sequence of {len(sequence)} words exceeds the PWL size")
+    points = []
+    for bit in range(5):
+        bit_points = [(0.0, bits(sequence[0])[bit])]
+        for instant, word in changes:
+            bit_points += [(instant, bit_points[-1][1]), (instant + EDGE, bits(word)[bit])]
+        points.append(bit_points)
+    return points
+
+
+def pwl(points, vdd):
+    return "pwl(" + " ".join(f"{instant:.5e} {vdd * value:.4g}" for instant, value in points) + ")"
+
+
+# DIVIDER COUNTS
+def preset_nodes():
+    """Nodes preset at the start of a count run, with the mmd-level name of each."""
+    nodes = []
+    for cell in range(4):
+        nodes += [(f"a{cell}", f"xcell{cell}.a"), (f"b{cell}", f"mod{cell}_n")]
+    nodes += [(name, name) for name in RATIO_WEIGHTS]
+    return nodes
+
+
+def preset_levels(sequence, states, vdd):
+    levels = {}
+    for cell, (q1, q3) in enumerate(states):
+        levels[f"a{cell}"] = vdd * (1 - q1)
+        levels[f"b{cell}"] = vdd * (1 - q3)
+    for name, weight in RATIO_WEIGHTS.items():
+        levels[name] = 0.0 if sequence[0] & weight else vdd
+    return levels
+
+
+def vector(points, vdd):
+    return "[ " + " ".join(f"{instant:.5e} {vdd * level:.4g}" for instant, level in points) + " ]"
+
+
+def count_deck(corner):
+    vdd = corner.vdd
+    first_sequence = cases()[0][1]
+    sources = "".join(buffered(f"ratio{bit}", pwl(points, vdd), f"ratio{bit}")
+                      for bit, points in enumerate(ratio_points(first_sequence)))
+
+    # Transmission gates stand in for initial conditions: unlike .ic they can be re-aimed
+    # between runs without a reset, which would parse the whole netlist again.
+    fixtures = []
+    for key, node in preset_nodes():
+        fixtures += [f"vpreset_{key} preset_{key} 0 0",
+                     f"xpn_{key} preset_{key} preset xmmd.{node} vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42",
+                     f"xpp_{key} preset_{key} preset_n xmmd.{node} vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42"]
+
+    runs = []
+    for label, sequence, states in cases():
+        lines = [f"alter @vratio{bit}[pwl] = {vector(points, vdd)}"
+                 for bit, points in enumerate(ratio_points(sequence))]
+        lines += [f"alter vpreset_{key} dc={level:.4g}" for key, level in preset_levels(sequence, states, vdd).items()]
+        stop = first_edge(sequence) + (sum(sequence) + 2) * VCO_PERIOD
+        retimed = " ".join(f"v(xmmd.{name})" for name in RATIO_WEIGHTS)
+        lines += [f"tran {COUNT_STEP:.4e} {stop:.4e}",
+                  f"wrdata count_{label}.txt v(ck) v(div) {retimed} i(vmmd)"]
+        runs.append("\n".join(lines))
+    newline = "\n"
+    return corner.preamble("divider counts", LEVELS) + f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+vmmd vddm 0 {vdd}
+vclock clock_src 0 pulse(0 {vdd} 0.2n {EDGE:.3e} {EDGE:.3e} {VCO_PERIOD / 2 - EDGE:.4e} {VCO_PERIOD:.4e})
+xclockbuf clock_src vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_4
+{sources}
+xmmd ck ratio4 ratio3 ratio2 ratio1 ratio0 div vddm vss mmd
+xload div vss vss vdd vdd div_load sky130_fd_sc_hd__clkbuf_4
+* estimated wire to the detector
+cload div vss 10f
+
+* PRESET FIXTURES
+vpreset preset 0 pwl(0 {vdd} {PRESET_END:.3e} {vdd} {PRESET_END + 20e-12:.3e} 0)
+vpreset_n preset_n 0 pwl(0 0 {PRESET_END:.3e} 0 {PRESET_END + 20e-12:.3e} {vdd})
+{newline.join(fixtures)}
+
+.control
+set num_threads=1
+{(newline + newline).join(runs)}
+.endc
+.end
+"""
+
+
+def count_figures(corner, folder):
+    vdd = corner.vdd
+    errors = capture_errors = 0
+    power = None
+    names = ["ck", "div"] + list(RATIO_WEIGHTS) + ["supply"]
+    for label, sequence, _ in cases():
+        waves = read_wrdata(folder / f"count_{label}.txt", names)
+        time = waves["time"]
+        clock = crossings(time, waves["ck"], vdd / 2, "rise")
+        divider = crossings(time, waves["div"], vdd / 2, "rise", t_from=COUNT_STEP)
+        if divider.size < len(sequence) + 1:
+            raise BenchError(f"{label}: {divider.size} divider edges for {len(sequence)} periods")
+        if abs(divider[0] - first_edge(sequence)) > FIRST_TOLERANCE * VCO_PERIOD:
+            raise BenchError(f"{label}: first divider edge at {divider[0]:.4g} s, the stimulus expects "
+                             f"{first_edge(sequence):.4g} s")
+        divider = divider[:len(sequence) + 1]
+        counts = cycle_counts(clock, divider)
+        words = captured_words(time, {key: waves[key] for key in RATIO_WEIGHTS},
+                               divider[:-1] + CAPTURE_DELAY, vdd)
+        errors += count_errors(counts, words)
+        capture_errors += int(np.sum(words != np.array(sequence)))
+        if label == POWER_CASE:
+            power = mean_power_mw(time, waves["supply"], vdd, divider[0], divider[-1])
+    return errors, capture_errors, power
+
+
+# OUTPUT GATE
+def gate_timeline():
+    falls = [EVENT_START + index * EVENT_SPACING + index * VCO_PERIOD / PHASES for index in range(PHASES)]
+    rises = [fall + ENABLE_LOW for fall in falls]
+    reset_start = EVENT_START + PHASES * EVENT_SPACING + 0.3 * VCO_PERIOD
+    return falls, rises, reset_start, reset_start + RESET_LENGTH
+
+
+def gate_deck(corner):
+    vdd = corner.vdd
+    if corner.name not in CONTROL_FRACTION:
+        raise BenchError(f"no control preset for corner {corner.name}")
+    fraction = CONTROL_FRACTION[corner.name]
+    falls, rises, reset_start, reset_end = gate_timeline()
+    enable = [(0, 1)]
+    for fall, rise in zip(falls, rises):
+        enable += [(fall, 1), (fall + EDGE, 0), (rise, 0), (rise + EDGE, 1)]
+    reset = [(0, 0), (POWER_UP_RESET, 0), (POWER_UP_RESET + EDGE, 1), (reset_start, 1),
+             (reset_start + EDGE, 0), (reset_end, 0), (reset_end + EDGE, 1)]
+    stop = reset_end + GATE_TAIL
+    ratio = "\n".join(f"vratio{bit} ratio{bit} 0 {vdd * level}" for bit, level in enumerate(bits(GATE_RATIO)))
+    return corner.preamble("output gate", ("vco",) + LEVELS) + f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+{ratio}
+{buffered('enable', pwl(enable, vdd), 'en')}{buffered('reset', pwl(reset, vdd), 'rst_n')}
+* bench fixture: control voltage preset from the supply
+rtop vdd vctrl {CONTROL_OHMS * (1 - fraction):.6g}
+rbottom vctrl vss {CONTROL_OHMS * fraction:.6g}
+
+xvco vctrl vbp vbn b1 b0 outp outn vdd vss vco
+xd2s outp outn clk_div clk vdd vss d2s
+xmmd clk_div ratio4 ratio3 ratio2 ratio1 ratio0 div vdd vss mmd
+xgate clk en rst_n div clk_out vdd vss outgate
+xload clk_out vss vss vdd vdd clk_load sky130_fd_sc_hd__clkbuf_16
+* estimated wire to the tile clock tree
+cload clk_out vss 50f
+* the ring starts from an unbalanced state, and the gate flops start enabled so that only
+* reset holds the output at power-up
+.ic v(outp)={vdd} v(outn)={0.6 * vdd:.4g} v(xgate.sync_n)=0 v(xgate.first)={vdd} v(xgate.second_n)=0
+
+.control
+set num_threads=1
+tran {STEP:.4e} {stop:.4e}
+wrdata gate.txt v(clk) v(en) v(rst_n) v(clk_out)
+.endc
+.end
+"""
+
+
+def gate_figures(corner, folder):
+    vdd = corner.vdd
+    waves = read_wrdata(folder / "gate.txt", ["clk", "en", "rst_n", "clk_out"])
+    time, output = waves["time"], waves["clk_out"]
+    min_period, min_high, runts = pulse_figures(time, output, vdd)
+
+    reset_falls = crossings(time, waves["rst_n"], vdd / 2, "fall")
+    reset_rises = crossings(time, waves["rst_n"], vdd / 2, "rise")
+    if reset_rises.size != 2 or reset_falls.size != 1:
+        raise BenchError(f"rst_n shows {reset_falls.size} falls and {reset_rises.size} rises, expected 1 and 2")
+    clock_edges = crossings(time, waves["clk"], vdd / 2, "rise")
+    windows = []
+    for start, end in ((time[0], reset_rises[0]), (reset_falls[0], reset_rises[1])):
+        running = clock_edges[(clock_edges > start) & (clock_edges < end)]
+        if running.size < 2:
+            raise BenchError(f"the clock does not run while rst_n is low from {start:.4g} s")
+        windows.append((running[0], end))
+    reset_high = held_high(time, output, windows, VCO_PERIOD)
+
+    enable_falls = crossings(time, waves["en"], vdd / 2, "fall")
+    enable_rises = crossings(time, waves["en"], vdd / 2, "rise")
+    if enable_falls.size != PHASES or enable_rises.size != PHASES:
+        raise BenchError(f"en shows {enable_falls.size} falls and {enable_rises.size} rises, expected {PHASES}")
+    output_edges = crossings(time, output, vdd / 2, "rise")
+    clock_period = float(np.median(np.diff(clock_edges)))
+    failures = 0
+    for fall, rise in zip(enable_falls, enable_rises):
+        late = np.sum((output_edges > fall) & (output_edges < rise))
+        resumed = np.sum((output_edges > rise) & (output_edges < rise + START_CYCLES * clock_period))
+        failures += int(late > STOP_PULSES or resumed == 0)
+    return min_period, min_high, reset_high, runts, failures
+
+
+# MAXIMUM FREQUENCY
+def fmax_deck(corner):
+    vdd = corner.vdd
+    lines, conditions = [], []
+    for ratio in FMAX_RATIOS:
+        nodes = " ".join(f"r{ratio}_{bit}" for bit in (4, 3, 2, 1, 0))
+        lines += [f"vr{ratio}_{bit} r{ratio}_{bit} 0 {vdd * level}" for bit, level in enumerate(bits(ratio))]
+        lines += [f"xclock{ratio} clock_src vss vss vdd vdd ck{ratio} sky130_fd_sc_hd__clkbuf_4",
+                  f"xmmd{ratio} ck{ratio} {nodes} div{ratio} vdd vss mmd",
+                  f"xload{ratio} div{ratio} vss vss vdd vdd load{ratio} sky130_fd_sc_hd__clkbuf_4",
+                  "* estimated wire to the detector",
+                  f"cload{ratio} div{ratio} vss 10f"]
+        conditions += [f".ic v(xmmd{ratio}.xcell{cell}.a)={vdd} v(xmmd{ratio}.mod{cell}_n)=0" for cell in range(4)]
+        conditions.append(".ic " + " ".join(f"v(xmmd{ratio}.{node})={0 if ratio & weight else vdd}"
+                                            for node, weight in RATIO_WEIGHTS.items()))
+    runs = []
+    for index, ghz in enumerate(FMAX_POINTS_GHZ):
+        period = 1e-9 / ghz
+        stop = (FMAX_PERIODS * max(FMAX_RATIOS) + 4) * period
+        probes = " ".join(f"v(div{ratio})" for ratio in FMAX_RATIOS)
+        runs.append(f"alter @vclock[pulse] = [ 0 {vdd} 0.1n {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e} ]\n"
+                    f"tran {period / 32:.4e} {stop:.4e}\n"
+                    f"wrdata fmax_{index}.txt {probes}")
+    newline = "\n"
+    return corner.preamble("divider maximum frequency", LEVELS) + f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+vclock clock_src 0 pulse(0 {vdd} 0.1n {EDGE:.3e} {EDGE:.3e} {VCO_PERIOD / 2 - EDGE:.4e} {VCO_PERIOD:.4e})
+{newline.join(lines)}
+{newline.join(conditions)}
+
+.control
+set num_threads=1
+{newline.join(runs)}
+.endc
+.end
+"""
+
+
+def fmax_figures(corner, folder):
+    names = [f"div{ratio}" for ratio in FMAX_RATIOS]
+    results = {ratio: [] for ratio in FMAX_RATIOS}
+    for index, ghz in enumerate(FMAX_POINTS_GHZ):
+        waves = read_wrdata(folder / f"fmax_{index}.txt", names)
+        for ratio in FMAX_RATIOS:
+            edges = crossings(waves["time"], waves[f"div{ratio}"], corner.vdd / 2, "rise")
+            judged = FMAX_PERIODS * max(FMAX_RATIOS) // ratio - 1
+            results[ratio].append((ghz * 1e9, divides_by(edges, ratio, ghz * 1e9, judged)))
+    return {ratio: highest_passing(points) / 1e9 for ratio, points in results.items()}
+
+
+def main():
+    corner = Corner.from_env()
+    folder = corner.folder
+
+    def counts():
+        run_ngspice(count_deck(corner), folder, "count")
+        return count_figures(corner, folder)
+
+    def gate_and_fmax():
+        run_ngspice(gate_deck(corner), folder, "gate")
+        gate = gate_figures(corner, folder)
+        run_ngspice(fmax_deck(corner), folder, "fmax")
+        return gate, fmax_figures(corner, folder)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first = pool.submit(counts)
+        second = pool.submit(gate_and_fmax)
+        errors, capture_errors, power = first.result()
+        gate, fmax = second.result()
+
+    min_period, min_high, reset_high, runts, failures = gate
+    figure("count_errors", errors)
+    figure("capture_errors", capture_errors)
+    figure("min_period_ns", min_period * 1e9)
+    figure("min_high_ns", min_high * 1e9)
+    figure("reset_high_v", reset_high)
+    figure("runts", runts)
+    figure("gate_failures", failures)
+    for ratio, value in fmax.items():
+        figure(f"fmax_n{ratio}_ghz", value)
+    figure("fmax_ghz", min(fmax.values()))
+    figure("mmd_power_mw", power)
+
+
+if __name__ == "__main__":
+    run_bench(main)

@@ -1,0 +1,2 @@
+class BenchError(RuntimeError):
+    """A bench that cannot produce its figure."""

@@ -1,0 +1,177 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .errors import BenchError
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# ngspice lines that void a run
+FATAL = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find a valid modelname|"
+                   r"unknown subckt|no such vector|timestep too small|singular matrix|"
+                   r"simulation\(s\) aborted|unable to find definition|too few nodes",
+                   re.IGNORECASE)
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+    seed: str
+
+    @classmethod
+    def from_env(cls, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                   "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not environ.get(key)]
+        if missing:
+            raise BenchError("not run by signoff: missing " + ", ".join(missing))
+        header = Path(environ["SIGNOFF_HEADER"])
+        netlist = Path(environ["SIGNOFF_NETLIST"])
+        for path in (header, netlist):
+            if not path.is_file():
+                raise BenchError(f"missing file {path}")
+        text = netlist.read_text()
+        if ".subckt" not in text.lower():
+            raise BenchError(f"{netlist} holds no subcircuit")
+        folder = Path(environ["SIGNOFF_DIR"])
+        folder.mkdir(parents=True, exist_ok=True)
+        return cls(environ["SIGNOFF_CORNER"], float(environ["SIGNOFF_VDD"]),
+                   float(environ["SIGNOFF_TEMP"]), header, netlist, folder,
+                   environ.get("SIGNOFF_SEED", ""))
+
+    def preamble(self, title, levels=()):
+        lines = [title, f".include {self.header}", f".include {self.netlist}"]
+        for level in levels:
+            path = ROOT / "spice" / f"{level}.spice"
+            if not path.is_file():
+                raise BenchError(f"missing netlist {path}")
+            lines.append(f".include {path}")
+        lines.append(".options method=trap")
+        return "\n".join(lines) + "\n"
+
+
+def run_ngspice(deck, folder, name):
+    """Write DECK as FOLDER/NAME.sp, run ngspice in batch mode and return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if "num_threads=1" not in deck:
+        raise BenchError(f"deck {name} does not set num_threads=1")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    log = log_path.read_text(errors="replace")
+    bad = [line for line in log.splitlines() if FATAL.search(line)]
+    if result.returncode != 0 or bad:
+        detail = "; ".join(bad[:5]) or f"exit {result.returncode}"
+        raise BenchError(f"ngspice failed on {path}: {detail}")
+    return log
+
+
+def read_measures(log, names):
+    """Values of .meas/print lines 'name = value' in an ngspice log; each must be present."""
+    values = {}
+    for name in names:
+        matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log,
+                             re.MULTILINE | re.IGNORECASE)
+        if not matches:
+            raise BenchError(f"measure {name} found no event")
+        values[name] = float(matches[-1])
+    failed = re.findall(r"^\s*(\S+)\s*failed", log, re.MULTILINE)
+    for name in names:
+        if name.lower() in (f.lower() for f in failed):
+            raise BenchError(f"measure {name} failed")
+    return values
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file: time and one array per name, in the order written."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing waveform file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"garbled waveform file {path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise BenchError(f"{path} has shape {data.shape}, expected {2 * len(names)} columns")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise BenchError(f"{path}: time is not monotonic")
+    waves = {"time": time}
+    for index, name in enumerate(names):
+        waves[name] = data[:, 2 * index + 1]
+    return waves
+
+
+def mosfet_count(*texts):
+    """Transistors instantiated by subcircuit calls to sky130 MOSFET models, expanded through
+    the hierarchy of the given netlists (X lines of every .subckt, m= multipliers counted)."""
+    subckts, top = {}, []
+    current = None
+    for text in texts:
+        for raw in _join_continuations(text):
+            words = raw.split()
+            if not words:
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                current = words[1].lower()
+                subckts[current] = []
+            elif head == ".ends":
+                current = None
+            elif head.startswith("x"):
+                (subckts[current] if current else top).append(words)
+    memo = {}
+
+    def count(name):
+        if name in memo:
+            return memo[name]
+        memo[name] = 0
+        memo[name] = sum(_instance_count(words, count) for words in subckts.get(name, []))
+        return memo[name]
+
+    def _instance_count(words, counter):
+        params = [w for w in words[1:] if "=" in w]
+        nodes = [w for w in words[1:] if "=" not in w]
+        model = nodes[-1].lower() if nodes else ""
+        multiplier = 1
+        for param in params:
+            key, _, value = param.partition("=")
+            if key.lower() == "m":
+                try:
+                    multiplier = int(float(value))
+                except ValueError:
+                    raise BenchError(f"unparsed multiplier {param}") from None
+        if re.match(r"sky130_fd_pr__[np]fet", model):
+            return multiplier
+        if model in subckts:
+            return multiplier * counter(model)
+        return 0
+
+    return sum(_instance_count(words, count) for words in top), {k: count(k) for k in subckts}
+
+
+def _join_continuations(text):
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines

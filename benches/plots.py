@@ -1,0 +1,76 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from pllbench import BenchError, crossings, phase_errors, read_wrdata
+
+POINTS = ("low", "lower", "mid", "upper", "high")
+
+
+def figures_of(log_text):
+    values = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", log_text, re.MULTILINE))
+    return {name: float(value) for name, value in values.items()}
+
+
+def tuning(log, out, title):
+    values = figures_of(Path(log).read_text())
+    fig, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for band in range(4):
+        pairs = [(values.get(f"vctrl_{point}_v"), values.get(f"band{band}_{point}_mhz")) for point in POINTS]
+        pairs = [pair for pair in pairs if None not in pair]
+        if len(pairs) < 2:
+            raise BenchError(f"band {band} has {len(pairs)} points in {log}")
+        vctrl, mhz = zip(*sorted(pairs))
+        axis.plot(vctrl, mhz, "o-", label=f"band {band}")
+    axis.axhspan(600, 800, color="0.9", label="glide span")
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("frequency (MHz)")
+    axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.4)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def lock(waves_path, out, title, vdd):
+    waves = read_wrdata(waves_path, ["refb", "div", "clk_out", "icore", "vctrl"])
+    reference = crossings(waves["time"], waves["refb"], vdd / 2)
+    divided = crossings(waves["time"], waves["div"], vdd / 2)
+    instants, errors = phase_errors(reference, divided)
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=110, sharex=True)
+    top.plot(waves["time"] * 1e6, waves["vctrl"], lw=0.8)
+    top.set_ylabel("vctrl (V)")
+    top.set_title(title, fontsize=9)
+    bottom.plot(instants * 1e6, errors * 1e9, "o-", ms=2, lw=0.8)
+    bottom.set_ylabel("phase error (ns)")
+    bottom.set_xlabel("time (us)")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.4)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("kind", choices=("tuning", "lock"))
+    parser.add_argument("source")
+    parser.add_argument("out")
+    parser.add_argument("--title", default="")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    args = parser.parse_args()
+    if args.kind == "tuning":
+        tuning(args.source, args.out, args.title)
+    else:
+        lock(args.source, args.out, args.title, args.vdd)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,243 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from pllbench import (BenchError, Corner, crossings, figure, frequency, read_measures,
+                      read_wrdata, run_bench, run_ngspice)
+from pump_measure import (deviation_pct, gain_hz_per_v, logic_level, mim_capacitance,
+                          read_operating_point, replica_tail, ripple_amplitude, spur_dbc)
+
+FREF = 50e6
+PERIOD = 1 / FREF
+GLIDE_BAND = (0, 1)              # b1 b0
+TAPS = {"low": (0, 0), "mid": (0, 1), "high": (1, 0)}   # ctrlforce sel1 sel0
+GAIN_TAPS = ("low", "mid")      # both inside the glide band
+GAIN_RUN = 45e-9
+GAIN_SETTLE = 10e-9
+LOCK_RUN = 300e-9
+LOCK_SETTLED = 150e-9
+HOLD_OFFSET = 3e-9
+SHORT_OFFSET = 1.6e-9            # about a 2 ns detector pulse with the reset delay
+LONG_OFFSET = 3.6e-9             # about a 4 ns detector pulse
+WIDE_SAMPLE = 13 * PERIOD + 1e-9 + PERIOD / 2 - 0.3e-9   # just before a falling reference edge
+RB_PROBE = 1e-6                  # drawn out of vbp to read the bias output resistance
+LEVELS = ("vco",)
+
+# output devices of cp, read as magnitudes
+PUMP_DEVICES = {
+    "main_sink": "@m.xcp.xm9.msky130_fd_pr__nfet_01v8[id]",
+    "main_source": "@m.xcp.xm6.msky130_fd_pr__pfet_01v8_lvt[id]",
+    "second_sink": "@m.xcp.xm13.msky130_fd_pr__nfet_01v8[id]",
+    "second_source": "@m.xcp.xm10.msky130_fd_pr__pfet_01v8_lvt[id]",
+}
+
+
+def logic_sources(levels, vdd):
+    return "\n".join(f"v{name} {name} 0 {vdd if level else 0}" for name, level in levels.items())
+
+
+def clock(name, delay, vdd):
+    return (f"v{name}src {name}src 0 pulse(0 {vdd} {delay:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} "
+            f"{PERIOD:.4e})\n"
+            f"x{name}buf {name}src vss vss vdd vdd {name} sky130_fd_sc_hd__clkbuf_4\n")
+
+
+# OSCILLATOR GAIN AND PUMP RATIOS
+def gain_deck(corner, tail):
+    vdd = corner.vdd
+    ties = logic_sources({"force": 1, "b1": GLIDE_BAND[0], "b0": GLIDE_BAND[1], "up": 1, "upb": 0,
+                          "dn": 1, "dnb": 0}, vdd)
+    probes = " ".join(PUMP_DEVICES.values()) + " " + tail
+    runs = []
+    for tap, (sel1, sel0) in TAPS.items():
+        runs.append(f"""alter vsel1 dc={vdd if sel1 else 0}
+alter vsel0 dc={vdd if sel0 else 0}
+op
+print {probes} v(vctrl) v(vbp) > currents_{tap}.txt""")
+        runs.append(f"""alter iprobe dc={RB_PROBE:.3e}
+op
+print v(vbp) > probe_{tap}.txt
+alter iprobe dc=0""")
+        if tap in GAIN_TAPS:
+            runs.append(f"""tran 25p {GAIN_RUN:.3e}
+wrdata gain_{tap}.txt v(outp) v(outn) v(vctrl)""")
+    body = "\n".join(runs)
+    return corner.preamble("pump gain and ratios", LEVELS) + f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+{ties}
+vsel1 sel1 0 0
+vsel0 sel0 0 0
+
+xforce force sel1 sel0 vctrl vdd vss ctrlforce
+xvco vctrl vbp vbn b1 b0 outp outn vdd vss vco
+xcp up upb dn dnb vctrl vbp vbn vdd vss cp
+xload outp outn clk_div clk vdd vss d2s
+iprobe vbp vdd 0
+
+* Start the ring off balance, because its symmetric operating point does not oscillate.
+.ic v(outp)={0.9 * vdd:.3f} v(outn)={0.45 * vdd:.3f}
+
+.control
+set num_threads=1
+{body}
+.endc
+.end
+"""
+
+
+def gain_and_ratios(corner):
+    tail = replica_tail(corner.netlist.read_text(), "xvco.xbias")
+    folder = corner.folder / "gain"
+    run_ngspice(gain_deck(corner, tail), folder, "gain")
+    points, ratios_main, ratios_second, taps = [], {}, {}, {}
+    for tap in TAPS:
+        probes = list(PUMP_DEVICES.values()) + [tail, "v(vctrl)", "v(vbp)"]
+        values = read_operating_point(folder / f"currents_{tap}.txt", probes)
+        current = {key: abs(values[vector]) for key, vector in PUMP_DEVICES.items()}
+        main = 0.5 * (current["main_sink"] + current["main_source"])
+        second = 0.5 * (current["second_sink"] + current["second_source"])
+        tail_current = abs(values[tail])
+        if min(main, second, tail_current) <= 0:
+            raise BenchError(f"a pump or the replica tail carries no current at the {tap} tap")
+        ratios_main[tap] = main / tail_current
+        ratios_second[tap] = second / main
+        taps[tap] = {"vctrl": values["v(vctrl)"], "vbp": values["v(vbp)"], "main": main, "second": second,
+                     "sink": current["main_sink"], "source": current["main_source"]}
+
+        probed = read_operating_point(folder / f"probe_{tap}.txt", ["v(vbp)"])["v(vbp)"]
+        taps[tap]["rbias"] = (taps[tap]["vbp"] - probed) / RB_PROBE
+
+        if tap in GAIN_TAPS:
+            waves = read_wrdata(folder / f"gain_{tap}.txt", ["outp", "outn", "vctrl"])
+            differential = waves["outp"] - waves["outn"]
+            edges = crossings(waves["time"], differential, 0.0, "rise", t_from=GAIN_SETTLE)
+            oscillation = frequency(edges, minimum_edges=8)
+            taps[tap]["frequency"] = oscillation
+            points.append((taps[tap]["vctrl"], oscillation))
+    return gain_hz_per_v(points), ratios_main, ratios_second, taps
+
+
+# LOCK, HOLD AND WIDE FLAG
+def lock_deck(corner, vctrl_mid):
+    vdd = corner.vdd
+    clocks = "".join(clock(name, delay, vdd) for name, delay in (
+        ("ref", 1e-9), ("div", 1e-9),
+        ("refh", 1e-9), ("divh", 1e-9 + HOLD_OFFSET),
+        ("refs", 1e-9), ("divs", 1e-9 + SHORT_OFFSET),
+        ("refl", 1e-9), ("divl", 1e-9 + LONG_OFFSET)))
+    copies = []
+    for tag in ("h", "s", "l"):
+        copies.append(f"xpfd{tag} ref{tag} div{tag} hold{tag} up{tag} upb{tag} dn{tag} dnb{tag} wide{tag} "
+                      f"vdd vss pfd\n"
+                      f"xcp{tag} up{tag} upb{tag} dn{tag} dnb{tag} vpark vpark vbn vdd vss cp")
+    parked = "\n".join(copies)
+    ring_loads = "\n".join(f"xstage{index} vdd vss stage{index}p stage{index}n vbp vbn vdd vss delay_cell"
+                            for index in range(1, 5))
+    ties = logic_sources({"hold": 0, "holdh": 1, "holds": 0, "holdl": 0, "force": 0, "sel1": 0,
+                          "sel0": 1, "ffen": 0, "ffsign": 0, **{f"ffcode{bit}": 0 for bit in range(6)}},
+                         vdd)
+    return corner.preamble("pump lock, hold and wide flag") + f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+{ties}
+{clocks}
+* LOOP IN INTEGER LOCK
+xpfd ref div hold up upb dn dnb wide vdd vss pfd
+xcp up upb dn dnb vctrl vbp vbn vdd vss cp
+xloopcap vctrl vbp vdd loopcap
+xbias vctrl vbp vbn vdd vss bias
+xforce force sel1 sel0 vctrl vdd vss ctrlforce
+xffdac ffcode5 ffcode4 ffcode3 ffcode2 ffcode1 ffcode0 ffsign ffen vbn vctrl vdd vss ffdac
+.ic v(vctrl)={vctrl_mid:.4f}
+
+* RING STAGES AS BIAS LOAD
+* The stages are held still, because a running ring needs ten times finer steps and its
+* kickback lies far above the reference. The bias cell rings without this load.
+{ring_loads}
+
+* DETECTOR COPIES FOR HOLD AND PULSE WIDTH, PUMPS PARKED ON A FIXED NODE
+vpark vpark 0 {vctrl_mid:.4f}
+{parked}
+
+.control
+set num_threads=1
+tran 100p {LOCK_RUN:.3e}
+wrdata lock.txt v(vbp) v(vctrl) v(up) v(dn)
+meas tran hold_up_max_v max v(uph) from=10n to={LOCK_RUN:.3e}
+meas tran hold_dn_max_v max v(dnh) from=10n to={LOCK_RUN:.3e}
+meas tran short_pulse trig v(ups) val={vdd / 2} rise=10 targ v(ups) val={vdd / 2} fall=10
+meas tran long_pulse trig v(upl) val={vdd / 2} rise=10 targ v(upl) val={vdd / 2} fall=10
+meas tran wide_short find v(wides) at={WIDE_SAMPLE:.4e}
+meas tran wide_long find v(widel) at={WIDE_SAMPLE:.4e}
+.endc
+.end
+"""
+
+
+def lock_and_flags(corner, vctrl_mid, gain):
+    folder = corner.folder / "lock"
+    log = run_ngspice(lock_deck(corner, vctrl_mid), folder, "lock")
+    values = read_measures(log, ["hold_up_max_v", "hold_dn_max_v", "short_pulse", "long_pulse",
+                                 "wide_short", "wide_long"])
+    waves = read_wrdata(folder / "lock.txt", ["vbp", "vctrl", "up", "dn"])
+    if waves["time"][-1] < LOCK_RUN * 0.999:
+        raise BenchError(f"lock run ended at {waves['time'][-1]:g} s")
+    ripple = ripple_amplitude(waves["time"], waves["vbp"], FREF, LOCK_SETTLED, LOCK_RUN)
+    pulses = crossings(waves["time"], waves["up"], corner.vdd / 2, "rise", t_from=LOCK_SETTLED)
+    if pulses.size < 5:
+        raise BenchError(f"only {pulses.size} up pulses in the settled part of the lock run")
+    settled = waves["time"] >= LOCK_SETTLED
+    drift = np.polyfit(waves["time"][settled], waves["vctrl"][settled], 1)[0]
+    return {
+        "spur_dbc": spur_dbc(gain, ripple, FREF),
+        "ripple_vbp_uv": ripple * 1e6,
+        "vctrl_drift_mv_per_us": drift * 1e-3,
+        "hold_up_max_v": values["hold_up_max_v"],
+        "hold_dn_max_v": values["hold_dn_max_v"],
+        "wide_pulse_short_ns": values["short_pulse"] * 1e9,
+        "wide_pulse_long_ns": values["long_pulse"] * 1e9,
+        "wide_at_2ns": logic_level(values["wide_short"], corner.vdd),
+        "wide_at_4ns": logic_level(values["wide_long"], corner.vdd),
+    }
+
+
+def main():
+    corner = Corner.from_env()
+    netlist = corner.netlist.read_text()
+    for cell in ("pfd", "cp", "loopcap", "ffdac", "bias", "ctrlforce", "delay_cell", "d2s"):
+        if not re.search(rf"^\.subckt\s+{cell}\b", netlist, re.IGNORECASE | re.MULTILINE):
+            raise BenchError(f"netlist {corner.netlist} lacks cell {cell}")
+
+    gain, ratios_main, ratios_second, taps = gain_and_ratios(corner)
+    figure("kvco_mhz_per_v", abs(gain) / 1e6)
+    for tap in TAPS:
+        figure(f"vctrl_{tap}_v", taps[tap]["vctrl"])
+    for tap in GAIN_TAPS:
+        figure(f"f_{tap}_mhz", taps[tap]["frequency"] / 1e6)
+    for tap in TAPS:
+        figure(f"ratio_main_tail_{tap}", ratios_main[tap])
+    for tap in TAPS:
+        figure(f"ratio_second_main_{tap}", ratios_second[tap])
+    figure("ratio_main_dev_pct", abs(deviation_pct(ratios_main)))
+    figure("ratio_second_dev_pct", abs(deviation_pct(ratios_second)))
+    figure("icp_ua", taps["mid"]["main"] * 1e6)
+    figure("icp_second_ua", taps["mid"]["second"] * 1e6)
+    figure("updown_mismatch_pct", 100 * (taps["mid"]["sink"] / taps["mid"]["source"] - 1))
+    figure("rbias_kohm", taps["mid"]["rbias"] / 1e3)
+    figure("icp_low_ua", taps["low"]["main"] * 1e6)
+    figure("rbias_low_kohm", taps["low"]["rbias"] / 1e3)
+    figure("c1_pf", mim_capacitance(netlist, "loopcap", "vctrl") * 1e12)
+    figure("c2_pf", mim_capacitance(netlist, "loopcap", "vbp") * 1e12)
+
+    results = lock_and_flags(corner, taps["mid"]["vctrl"], gain)
+    for name, value in results.items():
+        figure(name, value)
+
+
+if __name__ == "__main__":
+    run_bench(main)

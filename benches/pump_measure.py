@@ -1,0 +1,143 @@
+import math
+import re
+
+import numpy as np
+
+from pllbench import BenchError, fourier_amplitude, worst
+
+MIM_AREA_F_PER_UM2 = 2e-15  # cap_mim_m3_1 nominal area capacitance
+MIM_GROWTH_UM = 0.15  # drawn to effective width and length
+
+
+def _finite(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise BenchError(f"{name} is not a number ({value!r})") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} has no finite value")
+    return value
+
+
+def ripple_amplitude(time, value, frequency_hz, t_from, t_to):
+    """Amplitude of the FREQUENCY_HZ component of VALUE after removing its straight-line drift
+    over the window, so that a slow pump drift does not read as ripple."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise BenchError("ripple needs two equal 1-D arrays")
+    inside = (time >= t_from) & (time <= t_to)
+    if np.count_nonzero(inside) < 8:
+        raise BenchError("fewer than 8 samples inside the ripple window")
+    slope, offset = np.polyfit(time[inside], value[inside], 1)
+    return fourier_amplitude(time, value - (slope * time + offset), frequency_hz, t_from, t_to)
+
+
+def spur_dbc(kvco_hz_per_v, ripple_v, reference_hz):
+    """Reference spur of a narrow-band FM tone: control ripple of amplitude RIPPLE_V at the
+    reference frequency through the oscillator gain."""
+    gain = abs(_finite("oscillator gain", kvco_hz_per_v))
+    ripple = _finite("ripple amplitude", ripple_v)
+    reference = _finite("reference frequency", reference_hz)
+    if gain == 0 or ripple <= 0 or reference <= 0:
+        raise BenchError("spur needs a nonzero gain, a positive ripple and a positive reference")
+    return 20 * math.log10(gain * ripple / (2 * reference))
+
+
+def gain_hz_per_v(points):
+    """Slope of a straight line through (control voltage, frequency) points, least squares."""
+    if len(points) < 2:
+        raise BenchError("oscillator gain needs two points or more")
+    volts = np.array([_finite("control voltage", v) for v, _ in points])
+    hertz = np.array([_finite("frequency", f) for _, f in points])
+    if np.ptp(volts) < 1e-3:
+        raise BenchError("oscillator gain points lie at one control voltage")
+    return float(np.polyfit(volts, hertz, 1)[0])
+
+
+def deviation_pct(ratios):
+    """Largest departure in percent of the 'low' and 'high' ratios from the 'mid' one, signed."""
+    for key in ("low", "mid", "high"):
+        if key not in ratios:
+            raise BenchError(f"ratio at the {key} tap is missing")
+        _finite(f"ratio at {key}", ratios[key])
+    middle = ratios["mid"]
+    if middle <= 0:
+        raise BenchError("ratio at mid window is not positive")
+    departures = {key: 100 * (ratios[key] / middle - 1) for key in ("low", "high")}
+    name, _ = worst({key: abs(value) for key, value in departures.items()}, "max")
+    return departures[name]
+
+
+def logic_level(value, vdd):
+    """A sampled logic node as 0 or 1; a level between a quarter and three quarters of the
+    supply is no valid level."""
+    level = _finite("logic sample", value)
+    if level < 0.25 * vdd:
+        return 0
+    if level > 0.75 * vdd:
+        return 1
+    raise BenchError(f"logic sample {level:.3f} V is neither 0 nor 1")
+
+
+def mim_capacitance(netlist, subckt, node):
+    """Nominal capacitance in farads of the cap_mim_m3_1 devices on NODE inside SUBCKT."""
+    body = re.search(rf"^\.subckt\s+{re.escape(subckt)}\b.*?^\.ends", netlist,
+                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise BenchError(f"no subcircuit {subckt} in the netlist")
+    text = re.sub(r"\n\+", " ", body.group(0))
+    total = 0.0
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x") or "cap_mim_m3_1" not in line:
+            continue
+        if node not in words[1:3]:
+            continue
+        params = dict(w.lower().split("=", 1) for w in words if "=" in w)
+        try:
+            width, length = float(params["w"]), float(params["l"])
+            count = float(params.get("m", params.get("mf", 1)))
+        except (KeyError, ValueError):
+            raise BenchError(f"unparsed capacitor line: {line.strip()}") from None
+        total += count * MIM_AREA_F_PER_UM2 * (width + MIM_GROWTH_UM) * (length + MIM_GROWTH_UM)
+    if total <= 0:
+        raise BenchError(f"no cap_mim_m3_1 on {node} in {subckt}")
+    return total
+
+
+def replica_tail(netlist, instance="xbias"):
+    """ngspice vector of the replica tail current in the bias cell placed as INSTANCE: the one
+    NMOS on vbn with its source on vss whose drain net is named as the replica's tail."""
+    body = re.search(r"^\.subckt\s+bias\b.*?^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise BenchError("no bias subcircuit in the netlist")
+    text = re.sub(r"\n\+", " ", body.group(0))
+    tails = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or "nfet" not in words[5]:
+            continue
+        drain, gate, source = words[1:4]
+        if gate == "vbn" and source == "vss" and drain not in ("vbn", "vdd", "vss"):
+            tails.append((words[0].lower(), words[5], drain))
+    replicas = [tail for tail in tails if re.search(r"rep|rtail", tail[2], re.IGNORECASE)]
+    if len(replicas) != 1:
+        raise BenchError(f"cannot tell the replica tail among {[t[0] for t in tails]}")
+    name, model, _ = replicas[0]
+    return f"@m.{instance}.{name}.m{model}[id]"
+
+
+def read_operating_point(path, names):
+    """Values of 'vector = number' lines that ngspice printed to PATH, each name required."""
+    if not path.is_file():
+        raise BenchError(f"missing operating point file {path}")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise BenchError(f"{path.name} lacks {', '.join(missing)}")
+    return {name: values[name.lower()] for name in names}

@@ -1,0 +1,33 @@
+.subckt vco vctrl vbp vbn b1 b0 outp outn vdd vss
+
+* BIAS
+xbias vctrl vbp vbn vdd vss bias
+
+* RING
+xstage1 outp outn ring1p ring1n vbp vbn vdd vss delay_cell
+xstage2 ring1p ring1n ring2p ring2n vbp vbn vdd vss delay_cell
+xstage3 ring2p ring2n ring3p ring3n vbp vbn vdd vss delay_cell
+* crossed outputs close the ring with one inversion
+xstage4 ring3p ring3n outn outp vbp vbn vdd vss delay_cell
+
+* BANDS
+* The band index is b1b0. Band 0 switches no capacitance in and is the fastest, band 3
+* switches all three units in and is the slowest, so reset must drive b1 = b0 = 1.
+xband1 ring1p ring1n b0 b1 vss band_cap
+xband2 ring2p ring2n b0 b1 vss band_cap
+xband3 ring3p ring3n b0 b1 vss band_cap
+xband4 outp outn b0 b1 vss band_cap
+
+* ESTIMATED WIRE LOADS
+cwire1p ring1p vss 5f
+cwire1n ring1n vss 5f
+cwire2p ring2p vss 5f
+cwire2n ring2n vss 5f
+cwire3p ring3p vss 5f
+cwire3n ring3n vss 5f
+cwire4p outp vss 5f
+cwire4n outn vss 5f
+cwirebp vbp vss 10f
+cwirebn vbn vss 10f
+
+.ends vco

@@ -1,0 +1,189 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from pllbench import BenchError  # noqa: E402
+from divider_measure import (captured_words, count_errors, cycle_counts, divides_by,  # noqa: E402
+                             held_high, highest_passing, pulse_figures, pulses)
+
+VDD = 1.8
+PERIOD = 1.25e-9
+
+
+def _square(start, stop, period, high, edge=50e-12, points=20):
+    """Trapezoid pulses of HIGH seconds every PERIOD, sampled finely."""
+    time = np.arange(start, stop, edge / points)
+    phase = np.mod(time - start, period)
+    value = np.clip(np.minimum(phase / edge, (high + edge - phase) / edge), 0, 1) * VDD
+    return time, value
+
+
+# CYCLE COUNTS
+def test_counts_known_answer():
+    clock = np.arange(0, 60) * PERIOD
+    divider = np.array([0.3, 8.3, 24.3, 31.3]) * PERIOD
+    assert list(cycle_counts(clock, divider)) == [8, 16, 7]
+
+
+def test_counts_edge_at_clock_edge_goes_to_later_period():
+    clock = np.arange(0, 30) * PERIOD
+    divider = np.array([1.0, 9.0, 25.0]) * PERIOD
+    assert list(cycle_counts(clock, divider)) == [8, 16]
+
+
+def test_counts_need_two_divider_edges():
+    with pytest.raises(BenchError):
+        cycle_counts(np.arange(10) * PERIOD, [3 * PERIOD])
+
+
+def test_counts_clock_must_span():
+    with pytest.raises(BenchError):
+        cycle_counts(np.arange(5) * PERIOD, [PERIOD, 9 * PERIOD])
+
+
+# CAPTURED WORDS
+def _levels(word, time):
+    names = {"r4_n": 16, "p3_n": 8, "p2_n": 4, "p1_n": 2, "p0_n": 1}
+    return {name: np.full(time.size, 0.0 if word & weight else VDD) for name, weight in names.items()}
+
+
+def test_captured_word_known_answer():
+    time = np.linspace(0, 10e-9, 11)
+    assert list(captured_words(time, _levels(18, time), [2e-9, 5e-9], VDD)) == [18, 18]
+    assert list(captured_words(time, _levels(7, time), [2e-9], VDD)) == [7]
+
+
+def test_captured_word_is_active_low():
+    time = np.linspace(0, 10e-9, 11)
+    assert list(captured_words(time, _levels(16, time), [1e-9], VDD)) == [16]
+    assert list(captured_words(time, _levels(15, time), [1e-9], VDD)) == [15]
+
+
+def test_captured_word_midlevel_fails():
+    time = np.linspace(0, 10e-9, 11)
+    levels = _levels(9, time)
+    levels["p2_n"][:] = 0.9
+    with pytest.raises(BenchError):
+        captured_words(time, levels, [1e-9], VDD)
+
+
+def test_captured_word_missing_node_fails():
+    time = np.linspace(0, 10e-9, 11)
+    levels = _levels(9, time)
+    del levels["r4_n"]
+    with pytest.raises(BenchError):
+        captured_words(time, levels, [1e-9], VDD)
+
+
+def test_count_errors_known_answer():
+    assert count_errors([15, 16, 8, 15], [15, 16, 16, 15]) == 1
+    assert count_errors([15, 16], [15, 16]) == 0
+
+
+def test_count_errors_length_mismatch_fails():
+    with pytest.raises(BenchError):
+        count_errors([15, 16, 15], [15, 16])
+
+
+# OUTPUT PULSES
+def test_pulse_figures_known_answer():
+    time, value = _square(0, 20e-9, PERIOD, 0.6e-9)
+    period, high, runts = pulse_figures(time, value, VDD)
+    assert period == pytest.approx(PERIOD, rel=1e-3)
+    assert high == pytest.approx(0.6e-9, rel=0.02)
+    assert runts == 0
+
+
+def test_pulse_figures_pick_shortest_in_both_orders():
+    short_time, short = _square(0, 10e-9, 1.0e-9, 0.45e-9)
+    long_time, long = _square(10e-9, 20e-9, 2.0e-9, 0.9e-9)
+    for parts in ((short_time, short, long_time, long), (long_time - 10e-9, long, short_time + 10e-9, short)):
+        time = np.concatenate((parts[0], parts[2]))
+        value = np.concatenate((parts[1], parts[3]))
+        period, high, _ = pulse_figures(time, value, VDD)
+        assert period == pytest.approx(1.0e-9, rel=0.01)
+        assert high == pytest.approx(0.45e-9, rel=0.02)
+
+
+def test_runt_by_height_and_width():
+    time, value = _square(0, 10e-9, PERIOD, 0.6e-9)
+    low = (time > 3.7e-9) & (time < 5.0e-9)
+    value[low] = np.minimum(value[low], 0.7 * VDD)
+    narrow_time, narrow = _square(10e-9, 11.4e-9, 1.5e-9, 0.2e-9)
+    time = np.concatenate((time, narrow_time))
+    value = np.concatenate((value, narrow))
+    _, _, runts = pulse_figures(time, value, VDD)
+    assert runts == 2
+
+
+def test_pulse_below_half_counts_as_runt():
+    time, value = _square(0, 10e-9, PERIOD, 0.6e-9)
+    low = (time > 3.7e-9) & (time < 5.0e-9)
+    value[low] = np.minimum(value[low], 0.3 * VDD)
+    assert sum(1 for *_, width in pulses(time, value, VDD) if width == 0) == 1
+    _, _, runts = pulse_figures(time, value, VDD)
+    assert runts == 1
+
+
+def test_pulse_figures_flat_output_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(BenchError):
+        pulse_figures(time, np.zeros(time.size), VDD)
+
+
+def test_pulse_figures_garbled_fails():
+    time, value = _square(0, 10e-9, PERIOD, 0.6e-9)
+    value[100] = np.nan
+    with pytest.raises(BenchError):
+        pulse_figures(time, value, VDD)
+
+
+# RESET LEVEL
+def test_held_high_known_answer_and_settle():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where(time < 2e-9, VDD, 0.05)
+    assert held_high(time, value, [(1e-9, 9e-9)], 1.25e-9) == pytest.approx(0.05)
+    assert held_high(time, value, [(1e-9, 9e-9)], 0.5e-9) == pytest.approx(VDD)
+
+
+def test_held_high_worst_in_both_orders():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where(time < 5e-9, 0.02, 0.3)
+    windows = [(0, 4e-9), (6e-9, 9e-9)]
+    assert held_high(time, value, windows, 0) == pytest.approx(0.3)
+    assert held_high(time, value, windows[::-1], 0) == pytest.approx(0.3)
+
+
+def test_held_high_empty_window_fails():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(BenchError):
+        held_high(time, np.zeros(11), [(5e-9, 5.5e-9)], 1e-9)
+    with pytest.raises(BenchError):
+        held_high(time, np.zeros(11), [], 0)
+
+
+# MAXIMUM FREQUENCY
+def test_highest_passing_known_answer_any_order():
+    points = [(1.0e9, True), (1.5e9, True), (2.0e9, False), (2.5e9, True)]
+    assert highest_passing(points) == 1.5e9
+    assert highest_passing(points[::-1]) == 1.5e9
+
+
+def test_highest_passing_fails_when_lowest_fails():
+    with pytest.raises(BenchError):
+        highest_passing([(1.0e9, False), (1.5e9, True)])
+    with pytest.raises(BenchError):
+        highest_passing([])
+
+
+def test_divides_by_known_answer():
+    frequency = 1.6e9
+    edges = np.array([3, 11, 19, 27]) / frequency + 0.2e-9
+    assert divides_by(edges, 8, frequency)
+    assert not divides_by(edges, 16, frequency)
+    assert not divides_by(edges, 4, frequency)
+    assert not divides_by(edges[:2], 8, frequency)

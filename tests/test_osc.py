@@ -1,0 +1,208 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from pllbench import BenchError  # noqa: E402
+from osc import divider_load, predicted_period  # noqa: E402
+from osc_figures import (NoFrequency, NotSettled, ShortSwing, band_range, coverage,  # noqa: E402
+                         gain_at, glide_margin, point_frequency, smallest_overlap, value_at,
+                         vctrl_at)
+
+VDD = 1.8
+
+
+def clock(hertz, cycles=16, duty=0.5, low=0.0, high=VDD, chirp=0.0, steps=200):
+    """Trapezoid clock starting low, rising edges at whole periods (chirp stretches
+    each period by that fraction over the previous one)."""
+    period, start, instants = 1 / hertz, 0.0, []
+    for _ in range(cycles):
+        instants.append(start)
+        start += period
+        period *= 1 + chirp
+    time, value = [], []
+    for rise in instants:
+        span = np.diff(instants).mean() if len(instants) > 1 else 1 / hertz
+        edge = 0.05 * span
+        fall = rise + duty * span
+        for t, v in ((rise, low), (rise + edge, high), (fall, high), (fall + edge, low)):
+            time.append(t)
+            value.append(v)
+    time.append(instants[-1] + 2 / hertz)
+    value.append(low)
+    grid = np.linspace(0, time[-1], steps * cycles)
+    return grid, np.interp(grid, time, value)
+
+
+# CLOCK FREQUENCY
+
+def test_frequency_known_answer():
+    time, value = clock(800e6)
+    hertz, start, end = point_frequency(time, value, VDD)
+    assert hertz == pytest.approx(800e6, rel=2e-3)
+    assert end > start
+
+
+def test_frequency_ignores_duty():
+    time, value = clock(500e6, duty=0.3)
+    assert point_frequency(time, value, VDD)[0] == pytest.approx(500e6, rel=2e-3)
+
+
+def test_window_starts_on_rising_edge_after_skip():
+    time, value = clock(1e9, duty=0.3)
+    _, start, _ = point_frequency(time, value, VDD, skip=4, minimum=6)
+    # fifth rising edge crosses mid supply half an edge after 4 ns
+    assert start == pytest.approx(4e-9 + 0.025e-9, abs=5e-12)
+
+
+def test_short_swing_gives_no_frequency():
+    time, value = clock(800e6, low=0.5, high=1.7)
+    with pytest.raises(ShortSwing):
+        point_frequency(time, value, VDD)
+
+
+def test_too_few_edges_gives_no_frequency():
+    time, value = clock(800e6, cycles=8)
+    with pytest.raises(NoFrequency):
+        point_frequency(time, value, VDD, skip=4, minimum=6)
+
+
+def test_drifting_clock_is_not_settled():
+    time, value = clock(800e6, cycles=20, chirp=0.02)
+    with pytest.raises(NotSettled):
+        point_frequency(time, value, VDD)
+
+
+def test_garbled_waveform_fails():
+    time, value = clock(800e6)
+    value[40] = np.nan
+    with pytest.raises(BenchError):
+        point_frequency(time, value, VDD)
+    with pytest.raises(BenchError):
+        point_frequency(time[:-1], value, VDD)
+    with pytest.raises(BenchError):
+        point_frequency(time, value, 0.0)
+
+
+# BAND FIGURES
+
+RANGES = {0: (570e6, 1190e6), 1: (320e6, 800e6), 2: (230e6, 590e6), 3: (180e6, 470e6)}
+
+
+def test_band_range_skips_missing_points():
+    points = [(0.5, 900e6), (0.6, None), (0.7, 700e6), (0.9, 500e6)]
+    assert band_range(points) == (500e6, 900e6)
+
+
+def test_band_range_needs_two_points():
+    with pytest.raises(BenchError):
+        band_range([(0.5, 900e6), (0.7, None)])
+    with pytest.raises(BenchError):
+        band_range([(0.5, 900e6), (0.7, -1.0)])
+
+
+def test_coverage_known_answer():
+    assert coverage(RANGES) == (180e6, 1190e6)
+    with pytest.raises(BenchError):
+        coverage({})
+
+
+def test_overlap_in_either_order():
+    reverse = dict(reversed(list(RANGES.items())))
+    for ranges in (RANGES, reverse):
+        pair, overlap = smallest_overlap(ranges)
+        assert pair == (1, 0)
+        assert overlap == pytest.approx(230e6)
+
+
+def test_overlap_of_a_gap_is_negative():
+    pair, overlap = smallest_overlap({0: (700e6, 900e6), 1: (400e6, 650e6)})
+    assert pair == (1, 0)
+    assert overlap == pytest.approx(-50e6)
+    with pytest.raises(BenchError):
+        smallest_overlap({0: (700e6, 900e6)})
+
+
+def test_glide_margin_picks_best_band_in_either_order():
+    reverse = dict(reversed(list(RANGES.items())))
+    for ranges in (RANGES, reverse):
+        band, margin = glide_margin(ranges, 600e6, 800e6)
+        assert band == 0
+        assert margin == pytest.approx(30e6)
+
+
+def test_glide_margin_takes_worse_end():
+    band, margin = glide_margin({2: (590e6, 900e6), 1: (500e6, 815e6)}, 600e6, 800e6)
+    assert (band, margin) == (1, pytest.approx(15e6))
+    with pytest.raises(BenchError):
+        glide_margin({}, 600e6, 800e6)
+    with pytest.raises(BenchError):
+        glide_margin(RANGES, 800e6, 600e6)
+
+
+# GAIN AND INTERPOLATION
+
+LINE = [(v, 1.2e9 - 1.5e9 * (v - 0.5)) for v in (0.5, 0.6, 0.7, 0.8, 0.9)]
+
+
+def test_gain_known_answer_and_sign():
+    assert gain_at(LINE, 0.7) == pytest.approx(-1.5e9)
+    assert gain_at(list(reversed(LINE)), 0.65) == pytest.approx(-1.5e9)
+
+
+def test_gain_needs_points_on_both_sides():
+    with pytest.raises(BenchError):
+        gain_at(LINE, 0.95)
+    with pytest.raises(BenchError):
+        gain_at([(0.5, 1e9), (0.5, 0.9e9)], 0.5)
+
+
+def test_vctrl_at_known_answer():
+    assert vctrl_at(LINE, 800e6) == pytest.approx(0.5 + 0.4 / 1.5)
+    with pytest.raises(BenchError):
+        vctrl_at(LINE, 2e9)
+
+
+def test_value_at_known_answer():
+    power = [1.5, 1.3, 1.1, 0.9, 0.7]
+    # halfway between the 750 and 900 MHz points
+    assert value_at(LINE, power, 825e6) == pytest.approx(1.0)
+    with pytest.raises(BenchError):
+        value_at(LINE, power[:-1], 825e6)
+    with pytest.raises(BenchError):
+        value_at(LINE, power, 1.5e9)
+
+
+# BENCH HELPERS
+
+DIVIDER = """.subckt div23 clk p_n modin_n out modout_n set_n vdd vss
+*.PININFO clk:I p_n:I modin_n:I out:O modout_n:O set_n:I vdd:B vss:B
+"""
+
+
+def test_divider_load_ties_divider_inputs():
+    line = divider_load(DIVIDER + ".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X\n")
+    assert line.split() == ["xdivider", "clk_div", "vdd", "vdd", "divider_out", "divider_modout_n",
+                            "vdd", "vdd", "vss", "div23"]
+
+
+def test_divider_load_without_pin_comments():
+    bare = DIVIDER.splitlines()[0] + "\n"
+    assert divider_load(bare) == divider_load(DIVIDER)
+
+
+def test_divider_load_falls_back_to_kit_buffer():
+    assert "clkbuf_4" in divider_load(".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X\n")
+    with pytest.raises(BenchError):
+        divider_load(".subckt d2s inp inn clk_div clk_out vdd vss\n")
+    with pytest.raises(BenchError):
+        divider_load(DIVIDER.replace("clk:I", "clk:O"))
+
+
+def test_predicted_period_follows_previous_band():
+    periods = {(0, 0): 1.0e-9, (0, 1): 1.2e-9, (1, 0): 1.5e-9}
+    period, _ = predicted_period(periods, 1, 1)
+    assert period == pytest.approx(1.8e-9)

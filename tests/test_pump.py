@@ -1,0 +1,174 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from pllbench import BenchError  # noqa: E402
+from pump_measure import (deviation_pct, gain_hz_per_v, logic_level, mim_capacitance,  # noqa: E402
+                          read_operating_point, replica_tail, ripple_amplitude, spur_dbc)
+
+REFERENCE = 50e6
+
+
+def _ripple_wave(amplitude, drift_per_s=0.0, harmonic=0.0):
+    time = np.linspace(0, 400e-9, 40001)
+    value = (0.8 + drift_per_s * time + amplitude * np.sin(2 * np.pi * REFERENCE * time + 0.3)
+             + harmonic * np.sin(4 * np.pi * REFERENCE * time))
+    return time, value
+
+
+# RIPPLE
+def test_ripple_known_amplitude():
+    time, value = _ripple_wave(1e-3, harmonic=2e-3)
+    assert ripple_amplitude(time, value, REFERENCE, 100e-9, 400e-9) == pytest.approx(1e-3, rel=0.01)
+
+
+def test_ripple_ignores_drift():
+    time, value = _ripple_wave(0.5e-3, drift_per_s=2e4)
+    assert ripple_amplitude(time, value, REFERENCE, 100e-9, 400e-9) == pytest.approx(0.5e-3, rel=0.02)
+
+
+def test_ripple_short_window_fails():
+    time, value = _ripple_wave(1e-3)
+    with pytest.raises(BenchError):
+        ripple_amplitude(time, value, REFERENCE, 100e-9, 100.00001e-9)
+
+
+def test_ripple_garbled_fails():
+    time, value = _ripple_wave(1e-3)
+    value[500] = np.nan
+    with pytest.raises(BenchError):
+        ripple_amplitude(time, value, REFERENCE, 0, 400e-9)
+
+
+# SPUR
+def test_spur_known_answer():
+    # 1 GHz/V and 1 mV at 50 MHz: beta = 0.02, sideband beta/2 = 0.01, -40 dBc
+    assert spur_dbc(1e9, 1e-3, REFERENCE) == pytest.approx(-40.0, abs=1e-6)
+
+
+def test_spur_scales_with_ripple():
+    assert spur_dbc(1e9, 2e-3, REFERENCE) - spur_dbc(1e9, 1e-3, REFERENCE) == pytest.approx(
+        20 * math.log10(2), abs=1e-9)
+
+
+def test_spur_negative_gain_same_as_positive():
+    assert spur_dbc(-8e8, 1e-3, REFERENCE) == spur_dbc(8e8, 1e-3, REFERENCE)
+
+
+@pytest.mark.parametrize("gain, ripple", [(0, 1e-3), (1e9, 0), (1e9, -1e-3), (None, 1e-3),
+                                          ("fast", 1e-3), (1e9, float("nan"))])
+def test_spur_bad_input_fails(gain, ripple):
+    with pytest.raises(BenchError):
+        spur_dbc(gain, ripple, REFERENCE)
+
+
+# OSCILLATOR GAIN
+def test_gain_sign_and_value():
+    assert gain_hz_per_v([(0.6, 800e6), (0.9, 560e6)]) == pytest.approx(-800e6)
+    assert gain_hz_per_v([(0.9, 560e6), (0.6, 800e6)]) == pytest.approx(-800e6)
+
+
+def test_gain_needs_two_voltages():
+    with pytest.raises(BenchError):
+        gain_hz_per_v([(0.7, 700e6)])
+    with pytest.raises(BenchError):
+        gain_hz_per_v([(0.7, 700e6), (0.7, 710e6)])
+
+
+# RATIO DEVIATION
+def test_deviation_picks_worst_in_both_orders():
+    assert deviation_pct({"low": 1.05, "mid": 1.0, "high": 0.92}) == pytest.approx(-8.0)
+    assert deviation_pct({"low": 0.92, "mid": 1.0, "high": 1.05}) == pytest.approx(-8.0)
+    assert deviation_pct({"low": 1.09, "mid": 1.0, "high": 0.97}) == pytest.approx(9.0)
+    assert deviation_pct({"low": 0.97, "mid": 1.0, "high": 1.09}) == pytest.approx(9.0)
+
+
+def test_deviation_missing_or_bad_fails():
+    with pytest.raises(BenchError):
+        deviation_pct({"low": 1.0, "high": 1.0})
+    with pytest.raises(BenchError):
+        deviation_pct({"low": 1.0, "mid": 0.0, "high": 1.0})
+    with pytest.raises(BenchError):
+        deviation_pct({"low": "x", "mid": 1.0, "high": 1.0})
+
+
+# LOGIC LEVELS
+def test_logic_level():
+    assert logic_level(0.05, 1.8) == 0
+    assert logic_level(1.75, 1.8) == 1
+    with pytest.raises(BenchError):
+        logic_level(0.9, 1.8)
+    with pytest.raises(BenchError):
+        logic_level(None, 1.8)
+
+
+# CAPACITOR VALUES
+LOOPCAP = """
+.subckt loopcap vctrl vbp vdd
+XC1 vctrl vdd sky130_fd_pr__cap_mim_m3_1 W=29.85 L=29.85 MF=10 m=10
+XC2 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=29.85
++ L=9.85 MF=2 m=2
+.ends
+"""
+
+
+def test_mim_capacitance_known_answer():
+    assert mim_capacitance(LOOPCAP, "loopcap", "vctrl") == pytest.approx(10 * 2e-15 * 900)
+    assert mim_capacitance(LOOPCAP, "loopcap", "vbp") == pytest.approx(2 * 2e-15 * 300)
+
+
+def test_mim_capacitance_missing_fails():
+    with pytest.raises(BenchError):
+        mim_capacitance(LOOPCAP, "loopcap", "vbn")
+    with pytest.raises(BenchError):
+        mim_capacitance(LOOPCAP, "cp", "vctrl")
+    with pytest.raises(BenchError):
+        mim_capacitance(LOOPCAP.replace("L=29.85", "L=wide"), "loopcap", "vctrl")
+
+
+# BIAS NETLIST AND OPERATING POINTS
+BIAS = """
+.subckt bias vctrl vbp vbn vdd vss
+XM5 vbn amir vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1
+XM9 rtail vbn vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=4
++ nf=1 mult=2 m=2
+XM12 otail vbn vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=4 nf=1
+XM14 sense vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
+.ends
+"""
+
+
+def test_replica_tail_found():
+    assert replica_tail(BIAS) == "@m.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
+    assert replica_tail(BIAS, "xvco.xbias") == "@m.xvco.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
+
+
+def test_replica_tail_ambiguous_or_missing_fails():
+    with pytest.raises(BenchError):
+        replica_tail(BIAS.replace("otail", "reptail"))
+    with pytest.raises(BenchError):
+        replica_tail(BIAS.replace("rtail", "node7"))
+    with pytest.raises(BenchError):
+        replica_tail(BIAS.replace(".subckt bias", ".subckt bias2"))
+
+
+def test_operating_point_read(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("@m.xcp.xm9.msky130_fd_pr__nfet_01v8[id] = 5.7e-06\nv(vctrl) = 7.2e-01\n")
+    values = read_operating_point(path, ["v(vctrl)", "@m.xcp.xm9.msky130_fd_pr__nfet_01v8[id]"])
+    assert values["v(vctrl)"] == pytest.approx(0.72)
+    assert values["@m.xcp.xm9.msky130_fd_pr__nfet_01v8[id]"] == pytest.approx(5.7e-6)
+
+
+def test_operating_point_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(BenchError):
+        read_operating_point(tmp_path / "absent.txt", ["v(vctrl)"])
+    path = tmp_path / "op.txt"
+    path.write_text("v(vctrl) = nan-ish\n")
+    with pytest.raises(BenchError):
+        read_operating_point(path, ["v(vctrl)"])

@@ -1,0 +1,41 @@
+# Design failures
+
+Each entry is a failure met while building the first whole loop: what failed, its cause and the fix. Figures are from schematic simulations at the corner named.
+
+## Oscillator, bias and bands
+
+| what failed | cause | fix |
+|---|---|---|
+| First ring ran near 2.5 GHz and tuned only 1.7:1 across the window | 3 um lvt loads at L = 0.35 um were too strong for the stage capacitance | lvt loads of 2/0.5 um, giving 2.4 to 3:1 at a lower frequency |
+| Glide margin at ss, -40 C, 1.71 V was 12.6 MHz | low window tap at 0.28 of vdd | low tap moved to 0.26 of vdd on a 50-unit ladder; the ff_cold maximum rose to 1.75 GHz |
+| clk_div stuck high at a 700 MHz point at ss, -40 C | d2s tail biased from its own mirror node starved at the cold slow corner | tail gate driven from vdd, full swing at every corner |
+| Replica off by 170 mV at ff, 125 C | 1/1 um bias amplifier mirror pushed the input pair into triode | mirror widened to 4/1 um |
+| Start-up device leaked 8 nA into vbn at ss, -40 C | sense transistor did not turn the kick off | lvt sense device of 2/0.5 um with an 8 um pull-up |
+| Ladder source resistance of 123 kOhm, about 6 us with C1 | res_xhigh_po ladder | res_high_po ladder with wider switches, 45 kOhm at the mid tap |
+
+## Detector, pumps and capacitors
+
+| what failed | cause | fix |
+|---|---|---|
+| Main pump to tail ratio drifted 25% across the window | fixed 1.2 uA bias floor and a minimum-width reference device | floor that senses vbn, reference of W = 0.84 um, L = 0.3 um with a cascode; drift 3% |
+| Second pump source and sink 25 to 30% apart | kit models do not scale current linearly with width across bins, and the standard PMOS switch lacked gate drive | low-Vt PMOS mirrors and switches, source width trimmed |
+| Reference spur at -40 dBc | each pulse moved -7.9 fC of net switch charge into C2 | idle paths for the second pump driven by upb and dn; net charge 0.05 fC a cycle, spur -66 dBc |
+| `wide` threshold spread from 2.2 to 4.9 ns over corners | MIM timing capacitor tracked the resistor's corners the same way | PMOS gate capacitor against a 10 um poly resistor; 2.6 to 4.1 ns at all five points |
+| Model error at ss, -40 C ("Pclm not positive") | pfet_01v8 at W = 0.42 um, L = 20 um lies outside the model's bins | L = 15 um |
+| Model error "Vsat not positive" | nfet_01v8 W = 6 um with nf = 3 at L = 1 um | nf = 1 on that device |
+
+## Divider and output gate
+
+| what failed | cause | fix |
+|---|---|---|
+| Divider counted 7 instead of 9 | the output node of cells 1 to 3 floats for several input periods and was kicked 0.6 V by the clock PMOS's channel | clock PMOS moved next to the switching node, so devices gated by floating nodes keep their channel at a rail |
+| Modulus pulse lost | charge sharing when the clock NMOS sat at the top of the evaluate stack dropped the precharged node to 0.8 V | clock NMOS back at vss |
+| 99 runts at 800 MHz on clk_out | dlclkp_1 alone into clkbuf_16 and 50 fF peaked at 1.2 V with 0.28 ns pulses | two-inverter driver after the gate |
+| With the classic extension gates, 16 counted as 8 and 8 as 4 across ratio 15/16 and 7/8 | a bypassed cell keeps dividing and is at an unrelated state when its ratio returns | `set_n` holds each bypassed cell in its start-of-cycle state; `count_errors` 0 at every corner |
+
+## Logic and model
+
+| what failed | cause | fix |
+|---|---|---|
+| Without feed-forward the behavioural ramp left 2.6 ns of mean offset and settled at +115 and -129 ppm | a type II loop tracks a ramp with a standing phase offset | feed-forward current into C1 during the ramp; 0.19 and 0.28 ppm |
+| Icarus rejected tasks with array arguments and arrays of real constants in a package | tool limitation | module-level expected arrays and one constant per band read through functions |
