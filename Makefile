@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := pfd cp loopcap ctrlforce ffdac bias delay_cell band_cap d2s div23 outgate
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl model-ramp test signoff loop clean
+.PHONY: all netlist rtl model-ramp swap-ladder test signoff loop clean
 
 all: netlist rtl
 
@@ -25,6 +25,10 @@ rtl:
 # BEHAVIOURAL LOOP
 model-ramp:
 	$(MAKE) -C model ramp
+
+# Behavioural blocks swapped for transistors one at a time, at tt; about 40 CPU minutes.
+swap-ladder:
+	$(MAKE) -C model swap-ladder
 
 # TESTS
 # Both suites run even when the first fails, and the target fails if either did.

@@ -18,6 +18,9 @@ SECANT_STEP = 0.05               # volts
 PHASE_STEP = 2e-9                # reference leads the divider by this much
 RUN = 2.5e-6
 SETTLED_CYCLES = 20
+# 31 steps a VCO cycle at 800 MHz: the loop, not the integrator, sets the closed-loop frequency,
+# and the open-loop points that do measure frequency run at 50 steps a cycle.
+STEP = 40e-12
 FORCED_RUN = 200e-9
 FORCED_SETTLE = 40e-9
 START_RUN = 45e-9
@@ -26,7 +29,7 @@ LEVELS = ("vco", "mmd", "pll_core")
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def core_deck(corner, band, title, vctrl, run, hold, ref_delay, step=25e-12, force=0, sel=(0, 1)):
+def core_deck(corner, band, title, vctrl, run, hold, ref_delay, step=STEP, force=0, sel=(0, 1)):
     vdd = corner.vdd
     logic = {"ratio4": 1, "ratio3": 0, "ratio2": 0, "ratio1": 0, "ratio0": 0,
              "b1": band >> 1 & 1, "b0": band & 1, "hold": hold, "force": force,
@@ -97,7 +100,7 @@ def core_held(corner, band, name, vctrl, run, **controls):
 def main():
     corner = Corner.from_env()
     cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    load = osc.divider_load(corner.netlist.read_text())
+    load = osc.next_stages()
 
     # BAND FOR 800 MHZ, AS BAND SEARCH WOULD PICK IT
     middle = {band: ring_point(corner, load, band, "mid", MID_TAP) for band in osc.BANDS}
@@ -117,7 +120,9 @@ def main():
     figure("vctrl_start_v", vstart)
 
     # FORCED COUNT AGAINST THE OPEN RING
-    waves = core_held(corner, band, "forced", None, FORCED_RUN, force=1, sel=(0, 1))
+    # same step as the oscillator bench, which sets the integrator's own frequency error
+    waves = core_held(corner, band, "forced", None, FORCED_RUN, force=1, sel=(0, 1),
+                      step=1 / (osc.STEPS_PER_CYCLE * f0))
     divided = edges_of(waves, "div", corner.vdd, t_from=FORCED_SETTLE)
     figure("force_osc_mhz", f0 / 1e6)
     counted = RATIO * frequency(divided)

@@ -1,4 +1,3 @@
-import re
 import sys
 
 import numpy as np
@@ -32,34 +31,16 @@ TAIL = "@m.xvco.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
 WAVES = ("clk_div", "clk_out", "vctrl", "ivco", "id2s", "tail")
 
 
-def divider_load(netlist_text):
-    """Instance line that loads clk_div with one divider clock input, the divider held at
-    its plain divide-by-2 setting (active-low inputs high, others low). Port directions come
-    from the PININFO line, or from the names where a netlist carries no comments."""
-    match = re.search(r"^\.subckt\s+div23\s+(.*)$", netlist_text, re.IGNORECASE | re.MULTILINE)
-    if match:
-        ports = match.group(1).split()
-        body = netlist_text[match.end():].split(".ends", 1)[0]
-        info = re.search(r"^\*\.PININFO\s+(.*)$", body, re.MULTILINE)
-        kinds = dict(item.split(":", 1) for item in info.group(1).split()) if info else {}
-        nets = []
-        for port in ports:
-            if port in ("vdd", "vss"):
-                nets.append(port)
-            elif port == "clk":
-                nets.append("clk_div")
-            elif kinds.get(port, "O" if "out" in port.lower() else "I") == "I":
-                nets.append("vdd" if port.endswith("_n") else "vss")
-            else:
-                nets.append(f"divider_{port}")
-        if "clk_div" not in nets or kinds.get("clk", "I") != "I":
-            raise BenchError("div23 in the netlist has no clk input")
-        return f"xdivider {' '.join(nets)} div23\n"
-
-    # A kit clock buffer input stands in for the divider until div23 is in the netlist.
-    if re.search(r"^\.subckt\s+sky130_fd_sc_hd__clkbuf_4\s", netlist_text, re.IGNORECASE | re.MULTILINE):
-        return "xdivider clk_div vss vss vdd vdd divider_out sky130_fd_sc_hd__clkbuf_4\n"
-    raise BenchError("netlist holds neither div23 nor sky130_fd_sc_hd__clkbuf_4 for the divider load")
+def next_stages():
+    """The ring's real loads: the divider at N = 16 on clk_div, and the enabled output gate on
+    clk_out driving the kit output buffer."""
+    return "\n".join([
+        "xdivider clk_div vdd vss vss vss vss divider_out vdd vss mmd",
+        "xgate clk_out vdd vdd divider_out gclk vdd vss outgate",
+        "xoutput gclk vss vss vdd vdd clk_pad sky130_fd_sc_hd__clkbuf_16",
+        "* estimated wire to the output buffer",
+        "cwiregclk gclk vss 50f",
+    ]) + "\n"
 
 
 def circuit(corner, band, setting, load):
@@ -96,12 +77,8 @@ def circuit(corner, band, setting, load):
         load.rstrip(),
         "* estimated wire to the divider",
         "cwirediv clk_div vss 10f",
-        "xgate clk_out vdd vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1",
-        "* estimated wire to the clock gate",
+        "* estimated wire to the output gate",
         "cwireout clk_out vss 20f",
-        "xoutput gclk vss vss vdd vdd clk_pad sky130_fd_sc_hd__clkbuf_16",
-        "* estimated wire to the output buffer",
-        "cwiregclk gclk vss 50f",
         "",
         f".ic v(outp)={vdd} v(outn)={0.6 * vdd:.4g}",
     ]
@@ -113,7 +90,7 @@ def transient(corner, band, name, setting, load, tmax, tstop):
     data = corner.folder / f"{stem}.dat"
     if data.exists():
         data.unlink()
-    deck = corner.preamble(f"* oscillator band {band} at {name}", levels=("vco",))
+    deck = corner.preamble(f"* oscillator band {band} at {name}", levels=("vco", "mmd"))
     deck += circuit(corner, band, setting, load)
     deck += "\n".join([
         ".control",
@@ -223,7 +200,7 @@ def predicted_period(periods, band, index):
 
 def main():
     corner = Corner.from_env()
-    load = divider_load(corner.netlist.read_text())
+    load = next_stages()
 
     # BAND SWEEP
     results, periods = {}, {}

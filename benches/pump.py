@@ -13,9 +13,9 @@ from pump_measure import (deviation_pct, gain_hz_per_v, logic_level, mim_capacit
 
 FREF = 50e6
 PERIOD = 1 / FREF
-GLIDE_BAND = (0, 1)              # b1 b0
+GAIN_BAND = (0, 0)               # b1 b0: band 0 has the highest gain, so the worst spur
 TAPS = {"low": (0, 0), "mid": (0, 1), "high": (1, 0)}   # ctrlforce sel1 sel0
-GAIN_TAPS = ("low", "mid")      # both inside the glide band
+GAIN_TAPS = ("mid", "high")     # around 800 MHz in band 0 at typical
 GAIN_RUN = 45e-9
 GAIN_SETTLE = 10e-9
 LOCK_RUN = 300e-9
@@ -49,7 +49,7 @@ def clock(name, delay, vdd):
 # OSCILLATOR GAIN AND PUMP RATIOS
 def gain_deck(corner, tail):
     vdd = corner.vdd
-    ties = logic_sources({"force": 1, "b1": GLIDE_BAND[0], "b0": GLIDE_BAND[1], "up": 1, "upb": 0,
+    ties = logic_sources({"force": 1, "b1": GAIN_BAND[0], "b0": GAIN_BAND[1], "up": 1, "upb": 0,
                           "dn": 1, "dnb": 0}, vdd)
     probes = " ".join(PUMP_DEVICES.values()) + " " + tail
     runs = []

@@ -6,11 +6,12 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from pllbench import (BenchError, crossings, frequency_error_ppm, lock_error, phase_errors,
-                      read_wrdata, run_ngspice)
+from pllbench import BenchError, crossings, lock_error, phase_errors, read_wrdata, run_ngspice
 
 MODELS = Path(__file__).resolve().parent / "spice"
 NETLISTS = ROOT / "build" / "netlist"
@@ -22,6 +23,7 @@ TARGET = RATIO * FREF
 VDD = 1.8
 VCTRL_START = 0.752              # volts, 800 MHz in the glide band
 PHASE_STEP = 2e-9                # reference leads the divider by this much
+HOLD_LEAD = 1e-9                 # detector released this long before the first reference edge
 RUN = 1.5e-6
 START_RUN = 45e-9
 SETTLED_CYCLES = 10
@@ -43,7 +45,7 @@ TRANSISTOR_PARTS = {
     "d2s": (("d2s",), ()),
     "vco": (("bias", "delay_cell", "band_cap"), ("vco",)),
 }
-PASSIVE_CELLS = ("loopcap", "ctrlforce", "ffdac")
+STATIC_CELLS = ("loopcap", "ctrlforce", "ffdac")
 
 # KIT MODELS AT TT
 TT_PARAMETERS = (
@@ -122,7 +124,7 @@ def mixed_core(core_text, behavioural, name="pll_core_mix"):
 
 
 def includes(behavioural, pdk_root):
-    cells = list(PASSIVE_CELLS)
+    cells = list(STATIC_CELLS)
     levels, models = [], []
     for block in BLOCKS:
         if block in behavioural:
@@ -145,17 +147,17 @@ def includes(behavioural, pdk_root):
 # DECK
 def deck(title, paths, behavioural, run, ref_delay):
     logic = {"ratio4": 1, "ratio3": 0, "ratio2": 0, "ratio1": 0, "ratio0": 0, "b1": 0, "b0": 0,
-             "hold": 0, "force": 0, "sel1": 0, "sel0": 1, "ffsign": 0, "ffen": 0,
-             "out_en": 1, "rst_n": 1}
+             "force": 0, "sel1": 0, "sel0": 1, "ffsign": 0, "ffen": 0, "out_en": 1, "rst_n": 1}
     logic.update({f"ffcode{bit}": 0 for bit in range(6)})
     ties = "\n".join(f"r{net} {net} {'vdig' if level else '0'} 10" for net, level in logic.items())
     ports = " ".join(["refb", "ratio4", "ratio3", "ratio2", "ratio1", "ratio0", "b1", "b0",
                       "hold", "force", "sel1", "sel0"]
                      + [f"ffcode{bit}" for bit in (5, 4, 3, 2, 1, 0)]
                      + ["ffsign", "ffen", "out_en", "rst_n", "clk_out", "div", "wide", "vdda", "0"])
+    release = ref_delay - HOLD_LEAD
     initial = f".ic v(xcore.vctrl)={VCTRL_START}"
     if "vco" not in behavioural:
-        # ring kicked off its balanced point
+        # start the ring away from its balanced point
         initial += f" v(xcore.outp)={VDD} v(xcore.outn)={0.6 * VDD:.4g}"
     included = "\n".join(f".include {path}" for path in paths)
     return f"""{title}
@@ -172,6 +174,11 @@ xrefbuf refsrc 0 0 vbench vbench refb sky130_fd_sc_hd__clkbuf_4
 
 * CONTROL WORD FROM TIE RESISTORS
 {ties}
+
+* DETECTOR HOLD
+* Released just before the first reference edge, as the sequencer does, so that no step starts
+* from whatever flip-flop state the operating point left in the detector.
+vhold hold 0 pwl(0 {VDD} {release:.4e} {VDD} {release + 100e-12:.4e} 0)
 
 xcore {ports} pll_core_mix
 
@@ -192,11 +199,27 @@ wrdata waves.txt v(refb) v(div) v(clk_out) v(xcore.vctrl)
 
 
 # MEASUREMENT
-def rising_edges(waves, name, t_from=0.0):
-    edges = crossings(waves["time"], waves[name], VDD / 2, "rise", t_from=t_from)
+def rising_edges(waves, name):
+    edges = crossings(waves["time"], waves[name], VDD / 2, "rise")
     if edges.size < 3:
         raise BenchError(f"{name} has {edges.size} rising edges")
     return edges
+
+
+def aligned_ppm(output, reference, cycles, target_hz):
+    """Output frequency error over the last CYCLES reference periods, from the output phase
+    interpolated at reference edges."""
+    output = np.asarray(output, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if target_hz <= 0:
+        raise BenchError("target frequency must be positive")
+    if reference.size < cycles + 1:
+        raise BenchError(f"{reference.size} reference edges, need {cycles + 1}")
+    window = reference[-(cycles + 1)::cycles]
+    if output.size < 2 or output[0] > window[0] or output[-1] < window[1]:
+        raise BenchError("output edges do not span the last reference cycles")
+    count = np.interp(window, output, np.arange(output.size))
+    return float(1e6 * ((count[1] - count[0]) / (window[1] - window[0]) / target_hz - 1.0))
 
 
 def settled_figures(waves, run=RUN):
@@ -211,7 +234,9 @@ def settled_figures(waves, run=RUN):
     return {
         "initial": float(phase_errors(reference, divided)[1][0]),
         "lock": lock_error(reference, divided, t_settled),
-        "ppm": frequency_error_ppm(output, TARGET, t_settled, t_end),
+        # The ripple that each detector pulse leaves on vbp repeats every reference cycle, so
+        # the frequency is taken between reference edges, where it cancels.
+        "ppm": aligned_ppm(output, reference, SETTLED_CYCLES, TARGET),
         "vctrl": float(waves["vctrl"][-1]),
     }
 
@@ -286,7 +311,9 @@ def main(argv=None):
     if not 0 <= options.last < len(steps):
         parser.error(f"--last must lie between 0 and {len(steps) - 1}")
 
-    work = [(index, steps[index], options.folder, options.pdk_root)
+    # ngspice runs in each step's folder, so every included path must be absolute.
+    folder = options.folder.resolve()
+    work = [(index, steps[index], folder, Path(options.pdk_root).resolve())
             for index in range(options.last + 1)]
     print(TABLE_HEAD, flush=True)
     failed, unlocked = [], []

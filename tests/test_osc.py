@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from pllbench import BenchError  # noqa: E402
-from osc import divider_load, predicted_period  # noqa: E402
+from osc import predicted_period  # noqa: E402
 from osc_figures import (NoFrequency, NotSettled, ShortSwing, band_range, coverage,  # noqa: E402
                          gain_at, glide_margin, point_frequency, smallest_overlap, value_at,
                          vctrl_at)
@@ -177,30 +177,6 @@ def test_value_at_known_answer():
 
 
 # BENCH HELPERS
-
-DIVIDER = """.subckt div23 clk p_n modin_n out modout_n set_n vdd vss
-*.PININFO clk:I p_n:I modin_n:I out:O modout_n:O set_n:I vdd:B vss:B
-"""
-
-
-def test_divider_load_ties_divider_inputs():
-    line = divider_load(DIVIDER + ".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X\n")
-    assert line.split() == ["xdivider", "clk_div", "vdd", "vdd", "divider_out", "divider_modout_n",
-                            "vdd", "vdd", "vss", "div23"]
-
-
-def test_divider_load_without_pin_comments():
-    bare = DIVIDER.splitlines()[0] + "\n"
-    assert divider_load(bare) == divider_load(DIVIDER)
-
-
-def test_divider_load_falls_back_to_kit_buffer():
-    assert "clkbuf_4" in divider_load(".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X\n")
-    with pytest.raises(BenchError):
-        divider_load(".subckt d2s inp inn clk_div clk_out vdd vss\n")
-    with pytest.raises(BenchError):
-        divider_load(DIVIDER.replace("clk:I", "clk:O"))
-
 
 def test_predicted_period_follows_previous_band():
     periods = {(0, 0): 1.0e-9, (0, 1): 1.2e-9, (1, 0): 1.5e-9}

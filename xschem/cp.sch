@@ -61,12 +61,12 @@ C {lab_pin.sym} 240 200 0 0 {name=l30 lab=sense}
 C {lab_pin.sym} 280 230 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 280 200 0 1 {name=l32 lab=vss}
 T {floor: 3 uA when vbn collapses} 300 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 200 0 0 {name=M6 L=1.0 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 200 0 0 {name=M6 L=1.0 W=2.35 nf=1 mult=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 230 0 1 {name=l33 lab=src1}
 C {lab_pin.sym} 500 200 0 0 {name=l34 lab=pref}
 C {lab_pin.sym} 540 170 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 540 200 0 1 {name=l36 lab=vdd}
-T {main source: unit} 560 240 0 0 0.2 0.2 {}
+T {main source: unit, trimmed for zero net charge at tt} 560 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 200 0 0 {name=M7 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 230 0 1 {name=l37 lab=vctrl}
 C {lab_pin.sym} 760 200 0 0 {name=l38 lab=dnb}

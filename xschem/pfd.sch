@@ -33,12 +33,12 @@ C {lab_pin.sym} 500 0 0 0 {name=l10 lab=rst}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
 T {reset pull: min} 500 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=Mr4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=Mr4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=ref}
+C {lab_pin.sym} 760 0 0 0 {name=l14 lab=up}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=upb}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
-T {precharge: min} 760 40 0 0 0.2 0.2 {}
+T {keeper: weak, long L} 760 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=Mr5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=n1_r}
@@ -88,12 +88,12 @@ C {lab_pin.sym} 500 400 0 0 {name=l46 lab=rst}
 C {lab_pin.sym} 540 430 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 540 400 0 1 {name=l48 lab=vss}
 T {reset pull: min} 500 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 400 0 0 {name=Md4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 400 0 0 {name=Md4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 760 400 0 0 {name=l50 lab=div}
+C {lab_pin.sym} 760 400 0 0 {name=l50 lab=dn}
 C {lab_pin.sym} 800 430 0 1 {name=l51 lab=dnb}
 C {lab_pin.sym} 800 400 0 1 {name=l52 lab=vdd}
-T {precharge: min} 760 440 0 0 0.2 0.2 {}
+T {keeper: weak, long L} 760 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=Md5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1020 400 0 0 {name=l54 lab=n1_d}
@@ -282,3 +282,15 @@ T {wire: estimated load} 1080 1840 0 0 0.2 0.2 {}
 T {The ramp drives the flag gate directly, wide = not (ramp and (up or wideb)). The flag sets once the ramp} -300 2200 0 0 0.3 0.3 {}
 T {falls through that gate's threshold and clears while up is high and the ramp is still high. Every cycle} -300 2240 0 0 0.3 0.3 {}
 T {outside hold carries an up pulse of at least the reset delay, so up alone renews the flag each cycle.} -300 2280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=Mr10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 -30 0 1 {name=lkr1 lab=upb}
+C {lab_pin.sym} 1540 0 0 0 {name=lkr2 lab=up}
+C {lab_pin.sym} 1580 30 0 1 {name=lkr3 lab=vss}
+C {lab_pin.sym} 1580 0 0 1 {name=lkr4 lab=vss}
+T {keeper: weak, long L} 1540 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 0 {name=Md10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 370 0 1 {name=lkd1 lab=dnb}
+C {lab_pin.sym} 1540 400 0 0 {name=lkd2 lab=dn}
+C {lab_pin.sym} 1580 430 0 1 {name=lkd3 lab=vss}
+C {lab_pin.sym} 1580 400 0 1 {name=lkd4 lab=vss}
+T {keeper: weak, long L} 1540 440 0 0 0.2 0.2 {}

@@ -1,5 +1,5 @@
 .subckt mmd_beh clk ratio4 ratio3 ratio2 ratio1 ratio0 out vdd vss
-.param tedge=10p
+.param tedge=10p rdrive=1k cdrive=20f
 .func on(x) {0.5*(1+tanh(x))}
 .func level(node, supply) {on(40*(node/supply-0.5))}
 
@@ -24,5 +24,7 @@ rcount count vss 1g
 
 * OUTPUT
 * High for the one input period in which the count equals the word.
-bout out vss v = v(vdd,vss)*on(20*(v(count,vss)-v(word,vss)+0.5))
+bterminal terminal vss v = v(vdd,vss)*on(20*(v(count,vss)-v(word,vss)+0.5))
+rout terminal out {rdrive}
+cout out vss {cdrive}
 .ends mmd_beh

@@ -1,5 +1,5 @@
 .subckt outgate_beh clk en rst_n div clk_out vdd vss
-.param tedge=10p
+.param tedge=10p rdrive=500
 .func on(x) {0.5*(1+tanh(x))}
 .func level(node, supply) {on(40*(node/supply-0.5))}
 
@@ -32,5 +32,6 @@ rsecond second vss 1g
 bgate vss gate i = {10f/tedge}*v(clk_low,vss)*(v(second,vss)-v(gate,vss))
 cgate gate vss 10f
 rgate gate vss 1g
-bclk_out clk_out vss v = v(vdd,vss)*level(v(clk,vss),v(vdd,vss))*v(gate,vss)
+bgated gated vss v = v(vdd,vss)*level(v(clk,vss),v(vdd,vss))*v(gate,vss)
+rclk_out gated clk_out {rdrive}
 .ends outgate_beh

@@ -4,6 +4,7 @@
 * BIAS
 ecopy copy vss vctrl vss 1
 rbias copy vbp {rbias}
+* vbn of the transistor bias at 800 MHz, which sets the current of the transistor pumps
 vbias vbn vss {vbn_bias}
 
 * PHASE

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first whole loop: what failed, its cause and the fix. Figures are from schematic simulations at the corner named.
+Each entry is a failure met while building the first whole loop: what failed, its cause and the fix. Circuit figures are from schematic simulations at the corner named; the logic and model entries are from the behavioural loop.
 
 ## Oscillator, bias and bands
 
@@ -23,6 +23,17 @@ Each entry is a failure met while building the first whole loop: what failed, it
 | `wide` threshold spread from 2.2 to 4.9 ns over corners | MIM timing capacitor tracked the resistor's corners the same way | PMOS gate capacitor against a 10 um poly resistor; 2.6 to 4.1 ns at all five points |
 | Model error at ss, -40 C ("Pclm not positive") | pfet_01v8 at W = 0.42 um, L = 20 um lies outside the model's bins | L = 15 um |
 | Model error "Vsat not positive" | nfet_01v8 W = 6 um with nf = 3 at L = 1 um | nf = 1 on that device |
+| First closed loop at tt ran away to 920 MHz with 10 ns cycle slips, every pump bench figure passing | the detector's output stage was precharged by its own clock, so up ended when ref fell and never lasted beyond half a reference period; for a large error the up pulses stayed 10 ns wide while dn pulses were cut to the reset delay, a net pull towards higher frequency | precharge device replaced by a weak long-L keeper on upb and dnb, so each output holds from its clock edge until reset; checked with a 16 ns error at all three corners |
+
+## Whole loop
+
+| what failed | cause | fix |
+|---|---|---|
+| Closed loop at tt ran 32 minutes for 2.5 us, over the 25 minutes that trigger the two-run form | 474 MOSFETs at about 11 ms a time point with 25 ps steps (100,000 points) | pfd, mmd and outgate cut by 57 devices, and the closed run steps at 40 ps (31 a VCO cycle), since the loop sets its frequency; the open-loop points still run at 50 steps a cycle |
+| Lock at tt, attempt 1 (detector fixed, main pump at 0.05 of a tail): lock error 162 ps, frequency error 34 ppm | a static offset from the pumps' net charge at zero phase error, -0.51 fC a cycle (-88 ps at 5.8 uA; scratch transient of pfd and cp with vctrl and vbp held by sources, ref and div in phase, 5 ps steps, not a project bench), on top of a slow tail: damping near 1.35 with the measured 1.64 GHz/V leaves a pole near 0.7 us | see attempts 2 and 3 |
+| Lock at tt, attempt 2 (main pump doubled for damping near 1): lock error 217 ps | the net charge grew to -1.88 fC a cycle with the larger mirror drains, so the offset rose to -210 ps; idle paths steering the main pump into vbp only took it to -1.25 fC | main pump back to one unit |
+| Lock at tt, attempt 3 (main pump source trimmed from 2.0 to 2.35 um for zero net charge at tt) | the trim holds at tt only: the same test gives +1.1 fC a cycle at ss_hot and +0.6 fC at ff_cold, where the untrimmed pump gave +0.31 and -0.20 | met at tt (33 ps, 34 ppm) and at ss_hot (51 ps); ff_cold settles with a +140 ps offset (163 ps), so the every-corner lock row stays open for a pump whose net charge is zero at every corner |
+| The 2 ns phase step came out as 4.7 to 16 ns | the first divider edge was taken from a held run whose DC start put the divider's dynamic nodes in another state | the start run is the closed deck itself with the reference edge moved past its end |
 
 ## Divider and output gate
 
