@@ -1,23 +1,11 @@
 import numpy as np
 
-from pllbench import BenchError, crossings
+from pllbench import BenchError, crossings, waveform
 
 RATIO_WEIGHTS = {"r4_n": 16, "p3_n": 8, "p2_n": 4, "p1_n": 2, "p0_n": 1}
 RUNT_WIDTH = 0.4e-9
 RUNT_HEIGHT = 0.9
 PULSE_FLOOR = 0.1
-
-
-def _wave(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise BenchError("waveform must be two equal 1-D arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise BenchError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise BenchError("time is not strictly increasing")
-    return time, value
 
 
 # DIVIDER COUNTS
@@ -47,7 +35,7 @@ def captured_words(time, levels, instants, vdd):
         raise BenchError("a capture instant lies outside the run")
     words = np.zeros(instants.size, dtype=int)
     for name, weight in RATIO_WEIGHTS.items():
-        _, value = _wave(time, levels[name])
+        _, value = waveform(time, levels[name])
         sampled = np.interp(instants, time, value)
         unclear = (sampled > 0.2 * vdd) & (sampled < 0.8 * vdd)
         if np.any(unclear):
@@ -69,7 +57,7 @@ def count_errors(counts, words):
 def pulses(time, value, vdd):
     """Excursions above PULSE_FLOOR of vdd, each as (start, end, peak, width at half vdd).
     Excursions cut by either end of the run are dropped."""
-    time, value = _wave(time, value)
+    time, value = waveform(time, value)
     above = value > PULSE_FLOOR * vdd
     starts = np.nonzero(~above[:-1] & above[1:])[0] + 1
     ends = np.nonzero(above[:-1] & ~above[1:])[0] + 1
@@ -105,7 +93,7 @@ def pulse_figures(time, value, vdd):
 
 def held_high(time, value, windows, settle):
     """Largest value inside each (start, end) window after SETTLE, worst over the windows."""
-    time, value = _wave(time, value)
+    time, value = waveform(time, value)
     if not windows:
         raise BenchError("no window to judge")
     worst = None

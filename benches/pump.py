@@ -36,6 +36,9 @@ PUMP_DEVICES = {
 }
 
 
+HOLD_RELEASE = 0.6e-9           # before the first reference edge at 1 ns
+
+
 def logic_sources(levels, vdd):
     return "\n".join(f"v{name} {name} 0 {vdd if level else 0}" for name, level in levels.items())
 
@@ -138,9 +141,13 @@ def lock_deck(corner, vctrl_mid):
     parked = "\n".join(copies)
     ring_loads = "\n".join(f"xstage{index} vdd vss stage{index}p stage{index}n vbp vbn vdd vss delay_cell"
                             for index in range(1, 5))
-    ties = logic_sources({"hold": 0, "holdh": 1, "holds": 0, "holdl": 0, "force": 0, "sel1": 0,
-                          "sel0": 1, "ffen": 0, "ffsign": 0, **{f"ffcode{bit}": 0 for bit in range(6)}},
-                         vdd)
+    ties = logic_sources({"holdh": 1, "force": 0, "sel1": 0, "sel0": 1, "ffen": 0, "ffsign": 0,
+                          **{f"ffcode{bit}": 0 for bit in range(6)}}, vdd)
+    # Detectors start in whatever state the operating point leaves, and one that powers up with dn
+    # high reads the offset a period the other way. Hold them until just before the first
+    # reference edge, as the sequencer does.
+    ties += "".join(f"\nv{name} {name} 0 pwl(0 {vdd} {HOLD_RELEASE:.3e} {vdd} {HOLD_RELEASE + 50e-12:.3e} 0)"
+                    for name in ("hold", "holds", "holdl"))
     return corner.preamble("pump lock, hold and wide flag") + f"""
 vdd vdd 0 {vdd}
 vss vss 0 0

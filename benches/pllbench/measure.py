@@ -3,7 +3,8 @@ import numpy as np
 from .errors import BenchError
 
 
-def _series(time, value):
+def waveform(time, value):
+    """Checked float arrays of one waveform."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
@@ -17,7 +18,7 @@ def _series(time, value):
 
 def crossings(time, value, level, edge="rise", t_from=None, t_to=None):
     """Interpolated instants at which VALUE crosses LEVEL going up (rise) or down (fall)."""
-    time, value = _series(time, value)
+    time, value = waveform(time, value)
     if edge not in ("rise", "fall"):
         raise BenchError(f"unknown edge {edge!r}")
     above = value >= level if edge == "rise" else value <= level
@@ -72,7 +73,7 @@ def phase_errors(reference, divided):
 
 def average(time, value, t_from, t_to):
     """Time average of VALUE over [t_from, t_to] by the trapezoid rule."""
-    time, value = _series(time, value)
+    time, value = waveform(time, value)
     if not (time[0] <= t_from < t_to <= time[-1]):
         raise BenchError(f"window {t_from:g} to {t_to:g} lies outside the run "
                          f"{time[0]:g} to {time[-1]:g}")
@@ -104,7 +105,7 @@ def worst(values, kind="max"):
 def fourier_amplitude(time, value, frequency_hz, t_from, t_to):
     """Amplitude of the FREQUENCY_HZ component of VALUE over a whole number of its periods
     starting at t_from (the window end is cut down to a whole period)."""
-    time, value = _series(time, value)
+    time, value = waveform(time, value)
     cycles = int(np.floor((t_to - t_from) * frequency_hz + 1e-9))
     if cycles < 1:
         raise BenchError("window shorter than one period")

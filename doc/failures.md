@@ -35,6 +35,9 @@ Each entry is a failure met while building the first whole loop: what failed, it
 | Lock at tt, attempt 3 (main pump source trimmed from 2.0 to 2.35 um for zero net charge at tt) | the trim holds at tt only: the same test gives +1.1 fC a cycle at ss_hot and +0.6 fC at ff_cold, where the untrimmed pump gave +0.31 and -0.20 | met at tt (33 ps, 34 ppm) and at ss_hot (51 ps); ff_cold settles with a +140 ps offset (163 ps), so the every-corner lock row stays open for a pump whose net charge is zero at every corner |
 | The 2 ns phase step came out as 4.7 to 16 ns | the first divider edge was taken from a held run whose DC start put the divider's dynamic nodes in another state | the start run is the closed deck itself with the reference edge moved past its end |
 
+| Divider count with vctrl forced and the detector held reads 1.1 MHz (tt) and 1.5 MHz (ff_cold) above the open-loop oscillator bench, more than one 0.78 MHz count | not found: vctrl agrees within 0.1 mV; attempt 1 gave the oscillator bench the real divider and output gate as loads, which moved its figure by 0.01 MHz | open, row `hold_count` pending |
+| Spur and gain on the pump bench were taken in band 1, whose low end sits near 800 MHz at tt | the bench read the band code as b1 b0 = 0 1 where band 0 (no switched capacitance) is the glide band at tt | gain measured in band 0, the highest-gain band, between its mid and high taps around 800 MHz; the spur went from -75 to -72 dBc |
+
 ## Divider and output gate
 
 | what failed | cause | fix |
