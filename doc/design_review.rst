@@ -16,7 +16,7 @@ The plan was reviewed before circuit design by reviewers who had only the requir
      - A 20 MHz/us ramp leaves a type II loop 2.5 to 3.3 ns behind at N = 12; with a VCO period from the modulator the detector pulses reach 4 to 5 ns, ``wide`` trips loss of lock and band search restarts mid-glide.
      - serious
      - Feed-forward of the ramp charge into C1 (``ffdac``); loss of lock judged on the count alone during a ramp and 2.5 us after; ``wide`` latched each cycle and sampled on the falling reference edge.
-     - ``ffdac`` and the latched ``wide`` flag are built (``pump`` bench prints ``wide_at_2ns`` and ``wide_at_4ns``). The model bench at every corner and the logic bench's whole-glide case come with ``pll_ctrl`` and the fitted model (pending).
+     - ``ffdac`` and the latched ``wide`` flag are built; the ``pump`` bench holds ``wide`` low after a 2 ns pulse and latched after a 4 ns pulse at every corner (rows ``wide_short`` and ``wide_long``). The behavioural ramp with feed-forward keeps the detector's mean at -0.1 ns. The model bench at every corner and the logic bench's whole-glide case come with ``pll_ctrl`` and the fitted model (pending).
    * - 2
      - The worst 1 us window error is 0.35% at 1.0 MHz bandwidth against 0.2%.
      - serious
@@ -56,12 +56,12 @@ The plan was reviewed before circuit design by reviewers who had only the requir
      - About 680 MOSFETs with kit flip-flops run 25 to 40 minutes a corner.
      - serious
      - Under 350 MOSFETs with custom TSPC flip-flops, a 2.5 us run from the measured vctrl, CPU seconds and points logged.
-     - ``loop`` bench prints ``mosfets_deck``, ``cpu_s`` and ``time_points`` at every corner.
+     - ``loop`` bench prints ``mosfets_deck``, ``cpu_s`` and ``time_points`` at every corner. The deck holds 419 MOSFETs, still over 350 (pending), and the closed run takes 16 to 24 CPU minutes a corner, under the 25 minutes that call for the two-run form.
    * - 10
      - Standard-Vt loads put the slowest ring at ss and -40 C, with the zero-current state inside the window.
      - serious
      - pfet_01v8_lvt loads and replica at about 0.35 um.
-     - ``osc`` bench at the CI corners and once at both crossings, with the tail current at the window ends.
+     - ``osc`` bench at the CI corners and once at both crossings (ss, -40 C, 1.71 V: 45 to 859 MHz, glide margin 59 MHz; ff, 125 C, 1.71 V: 335 to 1271 MHz, glide margin 64 MHz), with the tail current at the window ends.
    * - 11
      - C1, C2 and the bias power were under-budgeted.
      - minor
@@ -75,8 +75,8 @@ The plan was reviewed before circuit design by reviewers who had only the requir
    * - R1
      - Ramp across 15/16: the bypassed fourth cell keeps counting, so the first period at 16 can end after 8 VCO cycles.
      - serious
-     - See the divider notes.
-     - ``divider`` bench ``count_errors`` through 15-16-15, 7-8-7 and a random sequence.
+     - ``div23`` has an active-low ``set_n`` that holds a bypassed cell in its start-of-cycle state, so the cell before it sees its modulus input asserted and no extension gates are needed.
+     - ``divider`` bench ``count_errors`` through 15-16-15, 7-8-7, a ramp-like sequence and a seeded random sequence from 7 to 18, from every idle-cell state: 0 at every corner. With the classic extension gates and no hold, the same bench counted 16 as 8 and 8 as 4 (5 errors at tt, run on a scratch copy).
    * - R2
      - After a ramp a relock returns to the old TARGET and can overclock the tile.
      - serious
@@ -91,9 +91,9 @@ The plan was reviewed before circuit design by reviewers who had only the requir
      - A glide down to 400 MHz is refused when the lowest band reaches only 390 MHz.
      - minor
      - Lowest band designed to reach 365 MHz at every corner.
-     - ``osc`` bench ``cover_low_mhz``; the logic case from N = 9 to 8 comes with ``pll_ctrl`` (pending).
+     - ``osc`` bench ``cover_low_mhz``: the lowest band reaches 148 to 268 MHz at the CI corners and 335 MHz at ff, 125 C, 1.71 V. The logic case from N = 9 to 8 comes with ``pll_ctrl`` (pending).
    * - R5
      - An unsynchronised falling enable can put a runt pulse on clk_out.
      - serious
      - Falling enable retimed through two clk flip-flops before the clock gate; reset stays immediate.
-     - ``divider`` bench sweeps the falling enable over one VCO period and counts runts.
+     - ``divider`` bench sweeps the enable's rising and falling instants over one VCO period with a reset pulse mid-run: no runt, shortest period 1.278 ns at every corner.
