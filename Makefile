@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := pfd cp loopcap ctrlforce ffdac bias delay_cell band_cap d2s div23 outgate
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl model-ramp swap-ladder test signoff loop clean
+.PHONY: all netlist rtl logic-bench model-ramp swap-ladder test signoff loop clean
 
 all: netlist rtl
 
@@ -21,6 +21,9 @@ build/netlist/%.spice: xschem/%.sch
 # LOGIC
 rtl:
 	$(MAKE) -C rtl
+
+logic-bench:
+	@$(MAKE) --no-print-directory -C rtl logic-bench
 
 # BEHAVIOURAL LOOP
 model-ramp:

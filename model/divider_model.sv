@@ -11,24 +11,39 @@ module divider_model
     output logic       div
 );
 
+  localparam int SPAN = 16;    // input periods averaged by the speed check
+
   int  count = 0;
   int  modulus = START_RATIO;
-  real t_last = -1.0;
+  int  edges = 0;
+  real t_span = -1.0;
+  real now;
   int  violations = 0;
 
   initial div = 1'b0;
 
+  // INPUT SPEED
+  // Checked as the mean over SPAN input periods, to keep the time lookups out
+  // of every edge.
   always @(posedge clk) begin
-    if (t_last >= 0.0 && ($realtime - t_last) * 1.0e-9 < 1.0 / F_DIVIDER_MAX) begin
-      violations++;
-      $error("divider input period %.3f ns under its limit at %.3f us", $realtime - t_last, $realtime * 1.0e-3);
+    edges++;
+    if (edges == SPAN) begin
+      edges = 0;
+      now = $realtime;
+      if (t_span >= 0.0 && (now - t_span) * 1.0e-9 < real'(SPAN) / div_fmax) begin
+        violations++;
+        $error("divider input period %.3f ns under its limit at %.3f us", (now - t_span) / real'(SPAN), now * 1.0e-3);
+      end
+      t_span = now;
     end
-    t_last = $realtime;
+  end
 
+  // COUNT AND RETIMED RATIO
+  always @(posedge clk) begin
     count++;
     if (count == modulus) begin
       count = 0;
-      div = 1'b1;
+      div <= #(seconds_to_ns(div_delay)) 1'b1;
       if ($isunknown(ratio) || ratio < 5'd4) begin
         violations++;
         $error("ratio word %b outside the divider range at %.3f us", ratio, $realtime * 1.0e-3);
@@ -37,7 +52,7 @@ module divider_model
         modulus = int'(ratio);
       end
     end else if (count == modulus / 2) begin
-      div = 1'b0;
+      div <= #(seconds_to_ns(div_delay)) 1'b0;
     end
   end
 

@@ -1,26 +1,25 @@
-// Ramp feed-forward current into C1 that carries the charge a linear ramp needs.
+// Ramp feed-forward current DAC mirrored from the main pump, into or out of vctrl.
 `timescale 1ns/1fs
 
 module ffdac_model
   import pll_model_pkg::*;
 (
-    input  logic        enable,
-    input  logic        rising,
-    input  logic [23:0] rate,       // 2^-24 of N per reference cycle
-    input  logic [1:0]  band,
-    output real         i_ff        // into vctrl
+    input  logic [5:0] code,
+    input  logic       sign,       // high sources into vctrl
+    input  logic       enable,
+    input  real        vctrl,
+    output real        i_ff        // into vctrl
 );
 
-  real slope;    // Hz/s
+  initial i_ff = 0.0;
 
-  always @* begin
-    slope = real'(rate) / 16777216.0 * FREF * FREF;
-    if (!enable)
+  always @(code or sign or enable) begin
+    if (!enable || !params_loaded)
       i_ff = 0.0;
-    else if (rising)
-      i_ff = -C1 * slope / band_gain(band);
+    else if (sign)
+      i_ff = real'(code) * ffdac_unit_ratio * main_pump(vctrl);
     else
-      i_ff = C1 * slope / band_gain(band);
+      i_ff = -real'(code) * ffdac_unit_ratio * main_pump(vctrl);
   end
 
 endmodule

@@ -1,10 +1,11 @@
-// Closed loop around the ramp accumulator RTL: lock, glide 600 to 800 MHz or back in 10 us, settle.
+// Closed loop of the core model around the ramp accumulator RTL: lock, glide 600 to 800 MHz or back in 10 us, settle.
 `timescale 1ns/1fs
 
 module loop_ramp_tb;
   import pll_model_pkg::*;
 
   localparam logic [23:0] RATE = 24'd134218;   // 4 / 500 of N per cycle
+  localparam logic [11:0] FF_GAIN = 12'd2400;
   localparam real         RAMP_GO = 5.0e-6;
   localparam real         SETTLE_AFTER = 4.0e-6;
   localparam real         PRESET_OFFSET = 0.01;    // start 1 % fast
@@ -13,19 +14,21 @@ module loop_ramp_tb;
   logic [4:0]  stop_n = 5'd16;
   bit          feed_forward = 1'b1;
 
-  logic        ref_clk, vco_clk, div_clk;
+  logic        ref_clk, div_clk, wide, clk_out;
   logic        rst_n_async = 1'b0;
   logic        rst_n;
   logic        hold = 1'b1;
+  logic        ctrlforce = 1'b1;
   logic        load = 1'b0;
   logic        start = 1'b0;
   logic        busy, rising, done;
   logic [28:0] n_value;
   logic [4:0]  ratio;
-  logic        up, dn;
-  logic [1:0]  band = 2'(GLIDE_BAND);
-  logic [2:0]  ff_delay = '0;
-  real         i_main, i_second, i_ff, vctrl, vbp, freq;
+  logic [1:0]  band = 2'd0;
+  logic [5:0]  ffcode;
+  logic        ffsign, ffen;
+  real         supply = 0.0;
+  real         ground = 0.0;
 
   // LOGIC UNDER TEST
   reference_model u_ref (.clk(ref_clk));
@@ -38,28 +41,20 @@ module loop_ramp_tb;
       .n_value(n_value), .ratio(ratio)
   );
 
-  // FEED-FORWARD TIMING
-  // The feed-forward follows busy through the same two rising-edge stages and
-  // falling-edge launch as the ratio word, so charge and ratio start together.
-  always @(posedge ref_clk) ff_delay[1:0] <= {ff_delay[0], busy};
-  always @(negedge ref_clk) ff_delay[2] <= ff_delay[1];
-
-  // ANALOG BLOCKS
-  pfd_model u_pfd (.ref_clk(ref_clk), .div_clk(div_clk), .hold(hold), .up(up), .dn(dn));
-
-  pump_model u_pump (.up(up), .dn(dn), .vctrl(vctrl), .vbp(vbp), .i_main(i_main), .i_second(i_second));
-
-  ffdac_model u_ffdac (
-      .enable(ff_delay[2] && feed_forward), .rising(rising), .rate(RATE), .band(band), .i_ff(i_ff)
+  ff_code u_ff (
+      .clk(ref_clk), .rst_n(rst_n), .busy(busy && feed_forward), .rising(rising), .n_integer(n_value[28:24]),
+      .rate(RATE[18:8]), .gain(FF_GAIN), .code(ffcode), .sign(ffsign), .enable(ffen)
   );
 
-  filter_model u_filter (
-      .i_main(i_main), .i_second(i_second), .i_ff(i_ff), .vctrl(vctrl), .vbp(vbp)
+  // CORE MODEL
+  pll_core_model u_core (
+      .\ref (ref_clk),
+      .ratio4(ratio[4]), .ratio3(ratio[3]), .ratio2(ratio[2]), .ratio1(ratio[1]), .ratio0(ratio[0]),
+      .b1(band[1]), .b0(band[0]), .hold(hold), .\force (ctrlforce), .sel1(1'b0), .sel0(1'b1),
+      .ffcode5(ffcode[5]), .ffcode4(ffcode[4]), .ffcode3(ffcode[3]), .ffcode2(ffcode[2]),
+      .ffcode1(ffcode[1]), .ffcode0(ffcode[0]), .ffsign(ffsign), .ffen(ffen), .out_en(1'b1),
+      .rst_n(rst_n), .clk_out(clk_out), .div(div_clk), .wide(wide), .vdd(supply), .vss(ground)
   );
-
-  vco_model u_vco (.vbp(vbp), .band(band), .clk(vco_clk), .freq(freq));
-
-  divider_model u_div (.clk(vco_clk), .ratio(ratio), .div(div_clk));
 
   // LOGS
   string outdir;
@@ -68,7 +63,7 @@ module loop_ramp_tb;
   real   t_ref_last = -1.0;
   real   phase_error = 0.0;   // divider edge less nearest reference edge, s
 
-  always @(posedge vco_clk) begin
+  always @(posedge u_core.clk) begin
     if (t_vco_last >= 0.0)
       $fdisplay(vco_log, "%.6f,%.1f", $realtime * 1.0e3, 1.0e9 / ($realtime - t_vco_last));
     t_vco_last = $realtime;
@@ -77,7 +72,7 @@ module loop_ramp_tb;
   always @(posedge div_clk) begin
     if (t_ref_last >= 0.0) begin
       phase_error = ($realtime - t_ref_last) * 1.0e-9;
-      if (phase_error > 0.5 / FREF) phase_error -= 1.0 / FREF;
+      if (phase_error > 0.5 / fref) phase_error -= 1.0 / fref;
     end
   end
 
@@ -97,9 +92,9 @@ module loop_ramp_tb;
       stop_n  = 5'd12;
     end
     if ($test$plusargs("no_feed_forward")) feed_forward = 1'b0;
-    #0;
-    u_filter.preset(V_WINDOW_MID
-                    - (real'(start_n) * FREF * (1.0 + PRESET_OFFSET) - band_centre(band)) / band_gain(band));
+    wait (params_loaded);
+    supply = pll_model_pkg::vdd;
+    band = 2'(glide_band);
 
     if (!$value$plusargs("outdir=%s", outdir)) outdir = "build/model";
     vco_log = $fopen({outdir, "/ramp_vco.csv"}, "w");
@@ -114,8 +109,12 @@ module loop_ramp_tb;
     load = 1'b1;
     @(negedge ref_clk);
     load = 1'b0;
+
+    // release from mid window, then step the control to start 1 % fast
     @(posedge div_clk);
+    ctrlforce = 1'b0;
     hold = 1'b0;
+    u_core.u_filter.disturb(vctrl_for(glide_band, real'(start_n) * fref * (1.0 + PRESET_OFFSET)) - window_mid);
 
     #(seconds_to_ns(RAMP_GO) - $realtime);
     @(negedge ref_clk);
@@ -127,7 +126,7 @@ module loop_ramp_tb;
 
     $fclose(vco_log);
     $fclose(ref_log);
-    violations = u_filter.violations + u_pump.violations + u_div.violations;
+    violations = u_core.violations();
     $display("model run ended at %.3f us with %0d assertion failures", $realtime * 1.0e-3, violations);
     if (violations != 0) $fatal(1, "model assertions failed");
     $finish;

@@ -1,63 +1,266 @@
-// Loop parameters in one place, provisional until the block benches supply fitted values.
+// Model parameters read from a fitted parameter file, with the curves they describe.
 `timescale 1ns/1fs
 
 package pll_model_pkg;
 
-  // REFERENCE
-  localparam real FREF = 50.0e6;
-
-  // DETECTOR
-  localparam real PFD_RESET_DELAY = 150.0e-12;
-
-  // PUMPS AND FILTER
-  localparam real I_MAIN = 10.0e-6;
-  localparam real I_SECOND = 81.3e-6;
-  localparam real R_BIAS = 1.5e3;           // 1/gm of the bias output stage
-  localparam real C1 = 60.0e-12;
-  localparam real C2 = 14.15e-12;           // pole 5x the closed-loop bandwidth
+  // FIXED BY DESIGN
   localparam real V_PUMP_LOW = 0.25;        // compliance of both pumps
   localparam real V_PUMP_HIGH = 1.35;
+  localparam real TIME_STEP = 250.0e-12;
+  localparam int  POINTS = 5;
 
-  // OSCILLATOR
-  localparam real V_WINDOW_LOW = 0.40;
-  localparam real V_WINDOW_HIGH = 1.00;
-  localparam real V_WINDOW_MID = 0.70;
-  localparam int  GLIDE_BAND = 0;
-  localparam real F_MID_BAND0 = 800.0e6;
-  localparam real F_MID_BAND1 = 640.0e6;
-  localparam real F_MID_BAND2 = 520.0e6;
-  localparam real F_MID_BAND3 = 420.0e6;
-  localparam real KVCO_BAND0 = 900.0e6;     // Hz/V, frequency rises as vbp falls
-  localparam real KVCO_BAND1 = 720.0e6;
-  localparam real KVCO_BAND2 = 585.0e6;
-  localparam real KVCO_BAND3 = 470.0e6;
+  // FITTED AT A CORNER
+  string corner;
+  real   vdd, fref;
+  real   window_low, window_mid, window_high;
+  real   vco_f [4][POINTS];
+  real   vco_k_vbp;
+  real   i_tail [POINTS];
+  real   r_bias [POINTS];
+  real   pump_main_ratio, pump_second_ratio, pump_net_charge;
+  real   c1, c2;
+  real   pfd_reset, pfd_dead_zone, pfd_wide;
+  real   div_delay, div_fmax;
+  real   ffdac_unit_ratio;
+  int    glide_band;
+  bit    params_loaded = 1'b0;
 
-  // DIVIDER
-  localparam real F_DIVIDER_MAX = 2.0e9;
-
-  // INTEGRATION
-  localparam real TIME_STEP = 50.0e-12;
-
-  function automatic real band_centre(input logic [1:0] band);
-    case (band)
-      2'd0:    return F_MID_BAND0;
-      2'd1:    return F_MID_BAND1;
-      2'd2:    return F_MID_BAND2;
-      default: return F_MID_BAND3;
-    endcase
-  endfunction
-
-  function automatic real band_gain(input logic [1:0] band);
-    case (band)
-      2'd0:    return KVCO_BAND0;
-      2'd1:    return KVCO_BAND1;
-      2'd2:    return KVCO_BAND2;
-      default: return KVCO_BAND3;
-    endcase
-  endfunction
-
-  function automatic real seconds_to_ns(input real seconds);
+  function real seconds_to_ns(input real seconds);
     return seconds * 1.0e9;
   endfunction
+
+  // PIECEWISE-LINEAR CURVES
+  // Points sit at equal steps across the window. Outside it the end segments
+  // are extended, and the blocks assert when the loop goes there.
+  // Hot paths are static functions without system calls, because Icarus spends
+  // most of a closed-loop run in automatic frames and system function calls.
+  function real position_of(input real vctrl);
+    return (vctrl - window_low) / (window_high - window_low) * real'(POINTS - 1);
+  endfunction
+
+  function int segment(input real position);
+    int k;
+    k = 0;
+    while (k < POINTS - 2 && position >= real'(k + 1)) k++;
+    return k;
+  endfunction
+
+  function real band_frequency(input int band, input real vctrl);
+    real x;
+    int  k;
+    x = position_of(vctrl);
+    k = segment(x);
+    return vco_f[band][k] + (vco_f[band][k+1] - vco_f[band][k]) * (x - real'(k));
+  endfunction
+
+  function real band_gain(input int band, input real vctrl);   // Hz/V, negative
+    int k;
+    k = segment(position_of(vctrl));
+    return (vco_f[band][k+1] - vco_f[band][k]) * real'(POINTS - 1) / (window_high - window_low);
+  endfunction
+
+  // f = F_B(vctrl) + k * F_B'(vctrl) * (vbp - vctrl)
+  function real ring_frequency(input int band, input real vctrl, input real vbp);
+    real x, f_low, f_high;
+    int  k;
+    x = position_of(vctrl);
+    k = segment(x);
+    f_low = vco_f[band][k];
+    f_high = vco_f[band][k+1];
+    return f_low + (f_high - f_low) * (x - real'(k))
+           + vco_k_vbp * (f_high - f_low) * real'(POINTS - 1) / (window_high - window_low) * (vbp - vctrl);
+  endfunction
+
+  function real tail_current(input real vctrl);
+    real x;
+    int  k;
+    x = position_of(vctrl);
+    k = segment(x);
+    return i_tail[k] + (i_tail[k+1] - i_tail[k]) * (x - real'(k));
+  endfunction
+
+  function real bias_resistance(input real vctrl);
+    real x;
+    int  k;
+    x = position_of(vctrl);
+    k = segment(x);
+    return r_bias[k] + (r_bias[k+1] - r_bias[k]) * (x - real'(k));
+  endfunction
+
+  function real main_pump(input real vctrl);
+    return pump_main_ratio * tail_current(vctrl);
+  endfunction
+
+  // vctrl at which band runs at frequency, by bisection over the window
+  function automatic real vctrl_for(input int band, input real frequency);
+    real low, high, middle;
+    low = window_low;
+    high = window_high;
+    repeat (40) begin
+      middle = 0.5 * (low + high);
+      if (band_frequency(band, middle) > frequency) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  // PARAMETER FILE
+  // Every key must appear exactly once with one value, and anything else in
+  // the file is fatal, so that a fit that changes its keys cannot pass unnoticed.
+  function automatic bit is_number(input string text);
+    int  i, digits, exponent_digits;
+    byte c;
+    i = 0;
+    digits = 0;
+    exponent_digits = 0;
+    if (text.len() == 0) return 1'b0;
+    c = text[0];
+    if (c == "+" || c == "-") i++;
+    while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+      i++;
+      digits++;
+    end
+    if (i < text.len() && text[i] == ".") begin
+      i++;
+      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+        i++;
+        digits++;
+      end
+    end
+    if (digits == 0) return 1'b0;
+    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+      i++;
+      if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+        i++;
+        exponent_digits++;
+      end
+      if (exponent_digits == 0) return 1'b0;
+    end
+    return i == text.len();
+  endfunction
+
+  function automatic bit is_word(input string text);
+    byte c;
+    if (text.len() == 0) return 1'b0;
+    for (int i = 0; i < text.len(); i++) begin
+      c = text[i];
+      if (!((c >= "a" && c <= "z") || (c >= "A" && c <= "Z") || (c >= "0" && c <= "9") || c == "_"))
+        return 1'b0;
+    end
+    return 1'b1;
+  endfunction
+
+  function automatic string strip_comment(input string line);
+    for (int i = 0; i < line.len(); i++) begin
+      if (line[i] == "#") return line.substr(0, i - 1);
+    end
+    return line;
+  endfunction
+
+  localparam int SCALAR_KEYS = 19;
+  localparam int KEYS = SCALAR_KEYS + 4 * POINTS + 2 * POINTS;
+
+  function automatic string key_name(input int index);
+    string scalars [SCALAR_KEYS];
+    int    k;
+    scalars = '{"corner", "vdd", "fref", "window_low", "window_mid", "window_high", "vco_k_vbp",
+                "pump_main_ratio", "pump_second_ratio", "pump_net_charge", "c1", "c2",
+                "pfd_reset", "pfd_dead_zone", "pfd_wide", "div_delay", "div_fmax",
+                "ffdac_unit_ratio", "glide_band"};
+    if (index < SCALAR_KEYS) return scalars[index];
+    k = index - SCALAR_KEYS;
+    if (k < 4 * POINTS) return $sformatf("vco_f_b%0d_p%0d", k / POINTS, k % POINTS);
+    k -= 4 * POINTS;
+    if (k < POINTS) return $sformatf("i_tail_p%0d", k);
+    return $sformatf("r_bias_p%0d", k - POINTS);
+  endfunction
+
+  function automatic int key_index(input string name);
+    for (int i = 0; i < KEYS; i++) if (key_name(i) == name) return i;
+    return -1;
+  endfunction
+
+  task automatic store(input string name, input string text, input real value);
+    if (name == "corner") corner = text;
+    else if (name == "vdd") vdd = value;
+    else if (name == "fref") fref = value;
+    else if (name == "window_low") window_low = value;
+    else if (name == "window_mid") window_mid = value;
+    else if (name == "window_high") window_high = value;
+    else if (name == "vco_k_vbp") vco_k_vbp = value;
+    else if (name == "pump_main_ratio") pump_main_ratio = value;
+    else if (name == "pump_second_ratio") pump_second_ratio = value;
+    else if (name == "pump_net_charge") pump_net_charge = value;
+    else if (name == "c1") c1 = value;
+    else if (name == "c2") c2 = value;
+    else if (name == "pfd_reset") pfd_reset = value;
+    else if (name == "pfd_dead_zone") pfd_dead_zone = value;
+    else if (name == "pfd_wide") pfd_wide = value;
+    else if (name == "div_delay") div_delay = value;
+    else if (name == "div_fmax") div_fmax = value;
+    else if (name == "ffdac_unit_ratio") ffdac_unit_ratio = value;
+    else if (name == "glide_band") glide_band = int'(value);
+    else begin
+      for (int b = 0; b < 4; b++)
+        for (int p = 0; p < POINTS; p++)
+          if (name == $sformatf("vco_f_b%0d_p%0d", b, p)) vco_f[b][p] = value;
+      for (int p = 0; p < POINTS; p++) begin
+        if (name == $sformatf("i_tail_p%0d", p)) i_tail[p] = value;
+        if (name == $sformatf("r_bias_p%0d", p)) r_bias[p] = value;
+      end
+    end
+  endtask
+
+  task automatic load_params(input string path);
+    int    fd, fields, line_number;
+    int    index;
+    string line, name, text, extra;
+    int    seen [KEYS];
+    real   value;
+
+    for (int i = 0; i < KEYS; i++) seen[i] = 0;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "parameter file %s cannot be read", path);
+
+    line_number = 0;
+    while ($fgets(line, fd)) begin
+      line_number++;
+      name = "";
+      text = "";
+      extra = "";
+      fields = $sscanf(strip_comment(line), "%s %s %s", name, text, extra);
+      if (fields <= 0 || name == "") continue;
+      if (fields != 2) $fatal(1, "%s line %0d: expected a name and one value", path, line_number);
+      index = key_index(name);
+      if (index < 0) $fatal(1, "%s line %0d: unknown key %s", path, line_number, name);
+      if (seen[index] != 0) $fatal(1, "%s line %0d: key %s repeated", path, line_number, name);
+      seen[index] = 1;
+      if (name == "corner") begin
+        if (!is_word(text)) $fatal(1, "%s line %0d: corner %s is not a word", path, line_number, text);
+        value = 0.0;
+      end else begin
+        if (!is_number(text)) $fatal(1, "%s line %0d: %s is not a number", path, line_number, text);
+        value = text.atoreal();
+      end
+      if (name == "glide_band" && (text != "0" && text != "1" && text != "2" && text != "3"))
+        $fatal(1, "%s line %0d: glide_band %s is not a band", path, line_number, text);
+      store(name, text, value);
+    end
+    $fclose(fd);
+
+    for (int i = 0; i < KEYS; i++)
+      if (seen[i] == 0) $fatal(1, "%s: key %s missing", path, key_name(i));
+
+    // shape checks the curves rely on
+    if (!(window_low < window_mid && window_mid < window_high))
+      $fatal(1, "%s: window taps out of order", path);
+    for (int b = 0; b < 4; b++)
+      for (int p = 0; p < POINTS - 1; p++)
+        if (!(vco_f[b][p] > vco_f[b][p+1])) $fatal(1, "%s: band %0d frequency does not fall with vctrl", path, b);
+    if (fref <= 0.0 || c1 <= 0.0 || c2 <= 0.0 || div_fmax <= 0.0) $fatal(1, "%s: non-positive value", path);
+
+    params_loaded = 1'b1;
+  endtask
 
 endpackage

@@ -1,4 +1,4 @@
-// Main and second charge pump, positive current into the node.
+// Main and second charge pump mirrored from the replica tail, positive current into the node.
 `timescale 1ns/1fs
 
 module pump_model
@@ -6,19 +6,31 @@ module pump_model
 (
     input  logic up,
     input  logic dn,
+    input  logic hold,
     input  real  vctrl,
     input  real  vbp,
     output real  i_main,     // into vctrl
     output real  i_second    // into vbp
 );
 
-  int violations = 0;
+  real i_pump, i_offset;
+  int  violations = 0;
+
+  initial begin
+    i_main = 0.0;
+    i_second = 0.0;
+  end
 
   // Up must speed the ring, and the ring speeds up as its control falls, so
-  // up draws charge out of both nodes.
-  always @* begin
-    i_main   = I_MAIN * (real'(dn) - real'(up));
-    i_second = I_SECOND * (real'(dn) - real'(up));
+  // up draws charge out of both nodes. The net charge at zero phase error is
+  // spread evenly over the reference cycle.
+  always @(up or dn or hold) begin
+    if (params_loaded) begin
+      i_pump   = main_pump(vctrl);
+      i_offset = hold ? 0.0 : pump_net_charge * fref;
+      i_main   = i_pump * (real'(dn) - real'(up)) + i_offset;
+      i_second = pump_second_ratio * i_pump * (real'(dn) - real'(up));
+    end
   end
 
   // COMPLIANCE

@@ -11,12 +11,13 @@ module reference_model
 
   initial begin
     clk = 1'b0;
-    #(seconds_to_ns(START));
+    wait (params_loaded);
+    #(seconds_to_ns(START) - $realtime);
     forever begin
       clk = 1'b1;
-      #(seconds_to_ns(0.5 / FREF));
+      #(seconds_to_ns(0.5 / fref));
       clk = 1'b0;
-      #(seconds_to_ns(0.5 / FREF));
+      #(seconds_to_ns(0.5 / fref));
     end
   end
 

@@ -1,39 +1,39 @@
-// Ring oscillator with a linear gain around each band's centre at the window mid.
+// Ring oscillator through the fitted band curves, with the bias node acting at a fraction of the control's gain.
 `timescale 1ns/1fs
 
 module vco_model
   import pll_model_pkg::*;
 (
+    input  real        vctrl,
     input  real        vbp,
     input  logic [1:0] band,
     output logic       clk,
     output real        freq
 );
 
-  real remaining;    // VCO cycles to the next transition
-
-  function automatic real frequency(input real control, input logic [1:0] select);
-    return band_centre(select) - band_gain(select) * (control - V_WINDOW_MID);
-  endfunction
+  real        last_vctrl, last_vbp;
+  logic [1:0] last_band;
 
   // PHASE INTEGRATION
-  // The frequency is held over each step of at most TIME_STEP, and a
-  // transition that falls inside a step is placed at its exact instant.
+  // The frequency is taken at each transition and held for the half period
+  // that follows, under 3 ns in every band and far shorter than any loop time
+  // constant.
   initial begin
     clk = 1'b0;
-    remaining = 0.5;
+    freq = 0.0;
+    wait (params_loaded);
     #(seconds_to_ns(TIME_STEP));
+    freq = ring_frequency(int'(band), vctrl, vbp);
     forever begin
-      freq = frequency(vbp, band);
-      if (freq < 10.0e6) $fatal(1, "VCO stalled at %.3g Hz, vbp %.3f V", freq, vbp);
-      if (remaining <= freq * TIME_STEP) begin
-        #(seconds_to_ns(remaining / freq));
-        clk = ~clk;
-        remaining = 0.5;
-      end else begin
-        #(seconds_to_ns(TIME_STEP));
-        remaining -= freq * TIME_STEP;
+      if (vctrl != last_vctrl || vbp != last_vbp || band != last_band) begin
+        freq = ring_frequency(int'(band), vctrl, vbp);
+        last_vctrl = vctrl;
+        last_vbp = vbp;
+        last_band = band;
       end
+      if (freq < 10.0e6) $fatal(1, "VCO stalled at %.3g Hz, vctrl %.3f V, vbp %.3f V", freq, vctrl, vbp);
+      #(seconds_to_ns(0.5 / freq));
+      clk = ~clk;
     end
   end
 
