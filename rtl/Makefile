@@ -77,8 +77,8 @@ logic-bench: | $(BUILD)
 	  || { cat $(BUILD)/logic_reset.log >&2; echo "reset test did not finish" >&2; exit 1; }; \
 	unknown=$$(grep -E '^unknown [0-9]+$$' $(BUILD)/logic_reset.log) \
 	  || { cat $(BUILD)/logic_reset.log >&2; echo "reset test gave no summary" >&2; exit 1; }; \
-	echo "logic.failures = $$failures"; \
-	echo "logic.unknown_outputs = $${unknown##* }"
+	echo "failures = $$failures"; \
+	echo "unknown_outputs = $${unknown##* }"
 
 # PARAMETER READER
 # The tt file must load, and every broken copy of it must stop the reader with
