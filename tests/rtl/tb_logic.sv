@@ -277,6 +277,19 @@ module tb_logic;
     return 64 * n + 25 <= table_fast[b] && table_slow[b] + 25 <= 64 * n;
   endfunction
 
+  // first N from low to high in the range that band b cannot hold, or -1
+  function automatic int stop_outside(input int b, input int low, input int high);
+    for (int n = low; n <= high; n++) if (!stop_fits(b, n)) return n;
+    return -1;
+  endfunction
+
+  function automatic int glide_margin(input int b);
+    int fast_margin, slow_margin;
+    fast_margin = table_fast[b] - 1024;
+    slow_margin = 768 - table_slow[b];
+    return fast_margin < slow_margin ? fast_margin : slow_margin;
+  endfunction
+
   // CASES
   task automatic reset_state();
     logic [31:0] word;
@@ -334,7 +347,13 @@ module tb_logic;
             $sformatf("band %0d high-end count %0d against %.1f", b, table_slow[b], band_frequency(b, window_high) * 1.28e-6));
     end
     check(int'(band) == expected_band(n), $sformatf("band %0d chosen for N = %0d, expected %0d", band, n, expected_band(n)));
-    if (n >= 12) check(int'(band) == glide_band, $sformatf("glide band %0d of the fit chosen", glide_band));
+
+    // The fit names its glide band from the oscillator bench, the controller
+    // from counts, so they may differ only where the margins lie within a count or two.
+    if (n >= 12 && int'(band) != glide_band)
+      check(glide_margin(glide_band) >= glide_margin(int'(band)) - 2,
+            $sformatf("band %0d chosen, the fit's glide band %0d has margin %0d against %0d counts",
+                      band, glide_band, glide_margin(glide_band), glide_margin(int'(band))));
     check(u_ctrl.cal_done && !u_ctrl.cal_fail && !hold && !ctrlforce, "calibrated and released");
     expect_frequency(n, "locked");
   endtask
@@ -475,15 +494,17 @@ module tb_logic;
   endtask
 
   task automatic go_rejections(input int n);
+    int outside;
     begin_case("reject_go_checks");
     expect_reject(CTRL, 32'h1 | 32'h8 | (32'd3 << 1), "go with a zero rate in the profile");
     write_ok(PROFILE + 8'hC, profile_word(n, RATE), "profile 3 at N");
     expect_reject(CTRL, 32'h1 | 32'h8 | (32'd3 << 1), "go with stop equal to N");
-    write_ok(PROFILE + 8'hC, profile_word(8, RATE), "profile 3 at 8");
-    if (!stop_fits(int'(band), 8))
-      expect_reject(CTRL, 32'h1 | 32'h8 | (32'd3 << 1), "go with a stop outside the band");
-    else
-      check(1'b0, "N = 8 unexpectedly fits the glide band, so the range rule went untested");
+    outside = stop_outside(int'(band), 8, 16);
+    check(outside > 0, $sformatf("band %0d holds every N from 8 to 16, so the range rule cannot be tried", band));
+    if (outside > 0) begin
+      write_ok(PROFILE + 8'hC, profile_word(outside, RATE), "profile 3 outside the band");
+      expect_reject(CTRL, 32'h1 | 32'h8 | (32'd3 << 1), $sformatf("go with stop %0d outside the band", outside));
+    end
   endtask
 
   task automatic reset_mid_ramp(input int p);
@@ -587,9 +608,15 @@ module tb_logic;
     check(!out_en && ctrlforce && hold, "disable gates the output and holds the detector");
     start_up(8, "startup_n8");
     begin_case("reject_go_other_band");
-    write_ok(PROFILE + 8'h0, profile_word(16, RATE), "profile 0 to 16");
-    if (!stop_fits(int'(band), 16)) expect_reject(CTRL, 32'h9, "profile accepted in the glide band, go after recalibration");
-    else check(1'b0, "N = 16 fits the band chosen for N = 8, so the recalibration rule went untested");
+    begin
+      int outside;
+      outside = stop_outside(int'(band), 12, 16);
+      check(outside > 0, $sformatf("band %0d holds the whole glide, so the recalibration rule cannot be tried", band));
+      if (outside > 0) begin
+        write_ok(PROFILE + 8'h0, profile_word(outside, RATE), "profile 0 inside the glide band");
+        expect_reject(CTRL, 32'h9, $sformatf("go to %0d after recalibration to band %0d", outside, band));
+      end
+    end
   endtask
 
   task automatic corner_tables();

@@ -1,37 +1,147 @@
 # pll_ctrl
 
-`pll_ctrl` is the PLL's controller. It runs on the 50 MHz reference with an asynchronous reset released synchronously. The divider output clocks only a Gray counter, which is synchronised into the reference domain. The MASH 1-1 modulator (`rtl/mash11.sv`) and the ramp accumulator (`rtl/ramp_accum.sv`) are built and tested; the sequencer, band search, lock detection, register block and feed-forward code are described here and are not built yet.
+`pll_ctrl` is the PLL's controller. It runs on the 50 MHz reference with an asynchronous reset released synchronously on the second reference edge. The divider output clocks only a 14-bit Gray counter, which a two-flop synchroniser brings into the reference domain, so every count the logic uses is a difference of two synchronised samples. The ratio word leaves on the falling reference edge, and `wide` is sampled on the falling edge as well, half a period after the detector's pulse ends.
+
+| file | block |
+|---|---|
+| `rtl/pll_ctrl.sv` | top level, ramp bookkeeping |
+| `rtl/ctrl_sequencer.sv` | start-up sequencer, band search, band table, gated relock |
+| `rtl/band_select.sv` | band choice from the table |
+| `rtl/lock_detect.sv` | lock and loss of lock |
+| `rtl/ctrl_regs.sv` | APB registers, profile copy and write checks |
+| `rtl/ff_code.sv` | feed-forward code for `ffdac` |
+| `rtl/edge_counter.sv` | Gray counter and synchroniser |
+| `rtl/ramp_accum.sv`, `rtl/mash11.sv`, `rtl/reset_sync.sv` | ramp accumulator, MASH 1-1, reset synchroniser |
+
+## Ports
+
+| port | direction | to or from | meaning |
+|---|---|---|---|
+| `clk` | in | reference | 50 MHz |
+| `rst_n_async` | in | system | asynchronous reset, active low |
+| `psel`, `penable`, `pwrite`, `paddr[7:0]`, `pwdata[31:0]` | in | APB | register access on `clk` |
+| `prdata[31:0]`, `pready`, `pslverr` | out | APB | `pready` is always high, `prdata` is zero outside a read |
+| `div`, `wide` | in | `pll_core` | divider output, detector's wide flag |
+| `ratio[4:0]` | out | `ratio4..ratio0` | divider ratio, launched on the falling edge |
+| `band[1:0]` | out | `b1 b0` | band 0 is fastest, reset selects band 3 |
+| `hold` | out | `hold` | equal to `ctrlforce` |
+| `ctrlforce`, `ctrlforce_sel[1:0]` | out | `force`, `sel1 sel0` | ladder tap 00 low, 01 mid, 10 high |
+| `ffcode[5:0]`, `ffsign`, `ffen` | out | `ffcode5..0`, `ffsign`, `ffen` | `ffsign` high sources into vctrl, for a falling ramp |
+| `out_en` | out | `out_en` | output gate |
+| `core_rst_n` | out | `rst_n` | the synchronised reset, which closes the output gate at once |
 
 ## Sequencer
 
-After reset the sequencer powers up the bias, holds the detector, presets vctrl to mid window and runs band search. It then selects a band, releases vctrl and the hold, waits for lock and enables the output. `hold` is high whenever `ctrlforce` is active, so band search measures the open-loop ring. Reset selects the slowest band.
+After reset the outputs sit in a safe state: output gated, detector held, vctrl preset to mid window, band 3, N = 16. Setting `enable` in CTRL starts the sequence below. Timings are in reference cycles.
 
-On loss of lock or reset the sequencer drops `out_en` and waits two reference cycles before it changes band, ratio or force. When no band holds the target it stops with `cal_fail` and the output gated.
+| step | what is driven | time |
+|---|---|---|
+| bias | hold and force to mid, output gated | 128 |
+| preset | same | 32 |
+| band search | 8 counts, band 3 to band 0, low tap then high tap, N = 16 | 8 × (32 settle + 1024 count) |
+| select | band from the table and TARGET, or `cal_fail` | 1 |
+| apply | chosen band, force to mid, ratio to TARGET | 32 |
+| wait lock | force and hold released, lock detector running | up to 4096 |
+| locked | `out_en` high | |
 
-These rules close cases found in review:
+Band search takes 8448 cycles (169 us) and a whole start-up about 8700 cycles before the lock wait. If lock does not come within 4096 cycles the sequencer gates, presets and searches again. When no band holds TARGET it raises `cal_fail` and stays with the output gated, the detector held and vctrl at mid window. A TARGET write or clearing `enable` leaves that state.
 
-- When a ramp ends, its stop N is copied into TARGET, so a later relock returns to the frequency the tile was left at, never to an older and faster one.
-- Loss of lock during a ramp ends the ramp, and the relock targets the lower of the ramp's start and stop N, the one frequency that every supply state along the ramp supports. That N is written into TARGET.
-- A TARGET write while the output is enabled is a gated relock: `out_en` falls, the sequencer waits two reference cycles, changes band and ratio, waits for lock and enables the output again. It is included in the minimum-period run.
-- The lowest band reaches 365 MHz at every corner, so a glide from N = 9 to N = 8 in that band is accepted by the range check.
+Every exit from a closed loop passes through a gate step. `out_en` falls first, and band, ratio and force move no earlier than two reference cycles later (three in practice, because the step after the gate makes the change). This holds for loss of lock, a TARGET write and clearing `enable`. A reset acts on every output at once, and the output gate in `pll_core` closes on `rst_n` without waiting for the divider.
 
-## Band search
+## Band search and band choice
 
-Every band is measured at both window ends with the divider at 16, 1024 reference cycles a count (0.78 MHz a count). For targets from 600 to 800 MHz the glide band is selected, otherwise the band that centres the target.
+Each count is the number of divider edges in 1024 reference cycles at N = 16, so one count is 0.78125 MHz of ring frequency and N is exactly 64 counts. The fast entry of a band is counted at the low tap and the slow entry at the high tap. Counts are clipped at 4095.
+
+The band for a settled N is chosen from the table with a guard of 25 counts, which is 20 MHz rounded down to whole counts:
+
+- For N = 12 to 16 the band that holds 600 to 800 MHz with the guard at both ends and the largest margin is chosen (the glide band).
+- Otherwise, or when no band holds the whole glide, the band that holds N with the guard and whose centre lies nearest N is chosen.
+- Ties keep the slower band.
 
 ## Lock detection
 
-Lock is 4 windows of 32 reference cycles with 32 divider edges (±1) and `wide` low for 64 cycles. Loss of lock is a count off by 2, or `wide` high for 8 consecutive cycles outside ramps. During a ramp and for 2.5 us after it only the count is judged. `wide` is sampled on the falling edge of the reference.
+Lock is declared after 4 consecutive windows of 32 reference cycles, each with 31 to 33 divider edges, while `wide` has been low for the last 64 samples. Once locked, loss of lock is a window with 30 edges or fewer or 34 or more, or `wide` high for 8 consecutive samples. During a ramp and for 125 cycles (2.5 us) after it only the count is judged. Loss of lock sets the sticky `lol` bit.
+
+## Ramps
+
+A `go` in CTRL copies the selected profile and checks it against the current band table and settled N. The ramp accumulator starts from TARGET, takes its direction from the sign of stop minus N and ends on reaching or passing the stop, where the modulator freezes. The ramp's stop N is then copied into TARGET, so a later relock returns to the frequency where the ramp left the tile.
+
+Loss of lock during a ramp ends it. TARGET is set to the lower of the ramp's start and stop N, the one frequency that every supply state along the ramp supports, and the sequencer relocks there after the gate step. Up to that point the ramp runs on for the two gate cycles.
+
+The feed-forward code is
+
+    ffcode = min(63, (FF_GAIN[band] × INV[N] × rate[18:8]) >> 24),   INV[N] = round(2^14 / N²)
+
+with N the integer part of the ramp, delayed like the ratio word so that the code changes at the divider's integer crossing. `ffen` follows the ramp's busy flag with the same delay, and `ffsign` is high for a falling ramp. The design value of FF_GAIN is 2400, which gives code 4 at N = 16 and 8 at N = 12 for the 20 MHz/us ramp.
 
 ## Registers
 
-| address | register | fields |
-|---|---|---|
-| 0x00 | CTRL | enable, profile select, go (self-clearing) |
-| 0x04 | TARGET | settled N, 8 to 16 |
-| 0x08 | STATUS | lock, lol (sticky), cal_done, cal_fail, ramp_busy, rejected (sticky), band |
-| 0x10 to 0x2C | BAND_TABLE | count at each window edge for each band, read-only |
-| 0x30 to 0x3C | PROFILE0 to 3 | stop N [4:0], rate [31:8] |
-| 0x40 to 0x4C | FF_GAIN0 to 3 | feed-forward gain for each band, reset to the design value |
+| address | register | bits | field | access | reset |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | enable | read/write | 0 |
+| | | 2:1 | profile select | read/write | 0 |
+| | | 3 | go, reads 0 | write | 0 |
+| 0x04 | TARGET | 4:0 | settled N, 8 to 16 | read/write | 16 |
+| 0x08 | STATUS | 0 | lock (locked with the output enabled) | read | 0 |
+| | | 1 | lol, sticky | read, write 1 to clear | 0 |
+| | | 2 | cal_done | read | 0 |
+| | | 3 | cal_fail | read | 0 |
+| | | 4 | ramp_busy | read | 0 |
+| | | 5 | rejected, sticky | read, write 1 to clear | 0 |
+| | | 9:8 | band | read | 3 |
+| 0x10 + 8b | BAND_TABLE | 11:0 | count of band b at the low tap | read | 0 |
+| 0x14 + 8b | BAND_TABLE | 11:0 | count of band b at the high tap | read | 0 |
+| 0x30 + 4p | PROFILE0 to 3 | 4:0 | stop N | read/write | 16 |
+| | | 31:8 | rate in 2^-24 of N per reference cycle | read/write | 0 |
+| 0x40 + 4b | FF_GAIN0 to 3 | 11:0 | feed-forward gain of band b | read/write | 2400 |
 
-At `go` the selected profile is copied and checked against the current band table. The register block rejects, with `pslverr` and the sticky `rejected` bit, a stop outside 8 to 16 or equal to N, a rate of zero or above the stated limit, a stop outside the current band's calibrated range less 20 MHz (rounded down in whole counts), a TARGET outside 8 to 16, and any write to CTRL, TARGET or the active profile while a ramp runs.
+The rate limit is 268436 (0.016 of N a cycle, 40 MHz/us at 50 MHz, twice the specification's ramp). The specification's 600 to 800 MHz ramp in 10 us is rate 134218.
+
+A write that breaks a rule below is answered with `pslverr`, sets the sticky `rejected` bit and changes nothing, including the other fields of the same word:
+
+- TARGET outside 8 to 16, judged on the whole 32-bit word.
+- A profile with a stop outside 8 to 16, a rate of zero or a rate above the limit.
+- A `go` unless the loop is locked with the output enabled and `enable` stays set in the same write.
+- A `go` whose copied profile has a stop outside 8 to 16 or equal to the settled N, a rate of zero or above the limit, or a stop outside the current band's table range less the guard of 25 counts.
+- Any write to CTRL or TARGET, or to the profile that the running ramp was copied from, while a ramp runs. Other profiles and FF_GAIN can be written during a ramp.
+- A write to BAND_TABLE, to an unmapped address or to an address that is not word aligned.
+
+A read of an unmapped address returns zero with `pslverr` and leaves `rejected` alone.
+
+A TARGET write while `enable` is set and the sequencer has a band table is a gated relock: `out_en` falls, the sequencer waits the gate step, chooses the band for the new N from the table, presets vctrl, releases, waits for lock and enables the output. A write of the value already held does nothing. During band search a TARGET write is only stored, and the band choice that follows uses it.
+
+The lowest band reaches 365 MHz at every corner, so a glide from N = 9 down to N = 8 in the band chosen for N = 9 passes the range check.
+
+## Model around the controller
+
+The logic bench closes the loop through `model/pll_core_model.sv`, which has exactly the ports of `spice/pll_core.spice` (`ref` and `force` are escaped identifiers in SystemVerilog) and is built from the block models in `model/`. At time 0 it reads the parameter file named by `+params=FILE`, one `name value` pair a line in SI units with `#` starting a comment. The keys are `corner`, `vdd`, `fref`, `window_low`, `window_mid`, `window_high`, `vco_f_b{B}_p{P}` (band B = 0 to 3 at vctrl = window_low + P·(window_high − window_low)/4, P = 0 to 4), `vco_k_vbp`, `i_tail_p{P}`, `r_bias_p{P}`, `pump_main_ratio`, `pump_second_ratio`, `pump_net_charge`, `c1`, `c2`, `pfd_reset`, `pfd_dead_zone`, `pfd_wide`, `div_delay`, `div_fmax`, `ffdac_unit_ratio` and `glide_band`. A missing, unknown or repeated key, a value that is not a number, a second value on a line, a band frequency that does not fall with vctrl and a glide band that is not 0 to 3 each stop the run. `make -C rtl params-test` tries eight such files.
+
+The models assert the range they were fitted over: vctrl inside the window while the loop is closed, the divider input below `div_fmax` (averaged over 16 periods) and both pumps inside their compliance. The ring's frequency is f = F_B(vctrl) + k·F_B'(vctrl)·(vbp − vctrl), with F_B piecewise linear through the five points of band B and k = `vco_k_vbp`. `ctrlforce` holds vctrl and vbp at a tap, and a pump pulse that begins while the other edge is still inside `pfd_dead_zone` moves no net charge.
+
+The parameter files in `tests/cases/` (`model_tt`, `model_ss_hot`, `model_ff_cold`) are provisional. They were written for development from the oscillator bench's coverage and gain at each corner, and will be replaced by the files that the model bench's fit writes. `model_slow_ring.params` is the tt file with every band at 0.3 of its frequency, a ring that cannot reach 800 MHz.
+
+## Verification
+
+`make -s logic-bench` builds the bench once and runs it on four parameter files, then runs the reset test. Each run is bounded at 3 ms of simulated time. A failed check raises the count, and a run that does not build, dies or ends without its summary stops the bench with an error.
+
+| run | parameters | cases |
+|---|---|---|
+| typical | `model_tt` | reset state; every rejection rule before lock; start-up to lock at N = 16, 12 and 8 with the band table against the fit within 2 counts and the band against an independent choice; `go` with a zero rate, with stop equal to N and with a stop outside the band; loss of lock with the output enabled; each of the four profiles up and down; two TARGET writes while enabled; `go`, TARGET and the active profile rewritten (stop behind, ahead, rate times 4) during a ramp, another profile written; reset in the middle of a ramp; loss of lock during a ramp; loss of lock after a downward ramp; the glide from N = 9 to 8; `go` after recalibration to another band |
+| corner | `model_ss_hot`, `model_ff_cold` | start-up at N = 16 with the corner's band table, the full glide 800 to 600 MHz and back, a TARGET write to N = 8 |
+| cal_fail | `model_slow_ring` | band search ends in `cal_fail`, with no clk_out edge, the output gated and `go` refused |
+| reset test | none | `pll_ctrl` alone in Icarus, every output bit checked for X or Z with reset asserted before any clock edge, with reset held over clock edges, and after release |
+
+Every run also requires that the shortest clk_out period is 1.19 ns or more (periods between a forced disturbance and the gate closing are left out), that no band, force or settled ratio change comes within two reference cycles of `out_en` falling, and that no model assertion fired. Loss of lock is forced by stepping vctrl and vbp by 0.15 V towards mid window. A ramp must keep `out_en` high and lock held, take within 3 cycles of |stop − N|/rate, leave the ratio and TARGET at the stop, and settle to within 0.5% of N × 50 MHz.
+
+| figure | value | run |
+|---|---|---|
+| `logic.failures` | 0 | `make -s logic-bench` on the provisional parameter files (model) |
+| `logic.unknown_outputs` | 0 | same run, reset test |
+| checks | typical 283, ss_hot 43, ff_cold 43, cal_fail 12 | same run |
+| CPU | 50 s for the whole bench | same run, one core |
+
+Not covered yet: band search repeated from random start phases (20 calibrations with the fitted glide band), and loss of lock at 800 MHz on the ff_cold parameters.
+
+`tests/faults/go_stop_equal_n.patch` removes the stop-equal-to-N rule from the `go` check. With it applied the bench reports 3 failures in `reject_go_checks`.
+
+Verilator (`-Wall`) lints every module clean, and Yosys (`read_slang`, `synth`) finds no latch in `pll_ctrl` (`make -C rtl lint synth`).
