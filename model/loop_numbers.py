@@ -9,20 +9,62 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from pllbench import BenchError, run_bench  # noqa: E402
 
-PACKAGE = Path(__file__).resolve().parent / "pll_model_pkg.sv"
-PARAMETER = re.compile(r"^\s*localparam\s+(?:real|int)\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*;", re.MULTILINE)
-NEEDED = ("FREF", "I_MAIN", "I_SECOND", "R_BIAS", "C1", "C2", "GLIDE_BAND")
+PARAMS = Path(__file__).resolve().parents[1] / "tests" / "cases" / "model_tt.params"
+POINTS = 5
+SCALAR_KEYS = ("vdd", "fref", "window_low", "window_mid", "window_high", "vco_k_vbp",
+               "pump_main_ratio", "pump_second_ratio", "pump_net_charge", "c1", "c2",
+               "pfd_reset", "pfd_dead_zone", "pfd_wide", "div_delay", "div_fmax",
+               "ffdac_unit_ratio", "glide_band")
+KEYS = (("corner",) + SCALAR_KEYS
+        + tuple(f"vco_f_b{band}_p{point}" for band in range(4) for point in range(POINTS))
+        + tuple(f"i_tail_p{point}" for point in range(POINTS))
+        + tuple(f"r_bias_p{point}" for point in range(POINTS)))
+NUMBER = re.compile(r"^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$")
+WORD = re.compile(r"^\w+$")
 GRID = np.logspace(4, 9, 20001)
 
 
-def read_parameters(path=PACKAGE):
+def read_file(path=PARAMS):
+    """Every key of a model parameter file, exactly once, as numbers (corner as a word)."""
     path = Path(path)
     if not path.is_file():
-        raise BenchError(f"parameter package {path} is missing")
-    values = {name: float(value) for name, value in PARAMETER.findall(path.read_text())}
-    missing = [name for name in NEEDED if name not in values]
+        raise BenchError(f"parameter file {path} is missing")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise BenchError(f"{path} line {number}: expected a name and one value")
+        name, text = fields
+        if name not in KEYS:
+            raise BenchError(f"{path} line {number}: unknown key {name}")
+        if name in found:
+            raise BenchError(f"{path} line {number}: key {name} repeated")
+        pattern = WORD if name == "corner" else NUMBER
+        if not pattern.match(text):
+            raise BenchError(f"{path} line {number}: {text} is not a valid value for {name}")
+        found[name] = text if name == "corner" else float(text)
+    missing = [name for name in KEYS if name not in found]
     if missing:
-        raise BenchError(f"parameter package {path} lacks {', '.join(missing)}")
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    if found["glide_band"] not in (0.0, 1.0, 2.0, 3.0):
+        raise BenchError(f"{path}: glide_band {found['glide_band']} is not a band")
+    return found
+
+
+def read_parameters(path=PARAMS):
+    """Mid-window loop values of a parameter file, under the names the loop formulas use."""
+    found = read_file(path)
+    step = (found["window_high"] - found["window_low"]) / (POINTS - 1)
+    mid = POINTS // 2
+    i_main = found["pump_main_ratio"] * found[f"i_tail_p{mid}"]
+    values = {"FREF": found["fref"], "I_MAIN": i_main, "I_SECOND": found["pump_second_ratio"] * i_main,
+              "R_BIAS": found[f"r_bias_p{mid}"], "C1": found["c1"], "C2": found["c2"],
+              "GLIDE_BAND": found["glide_band"]}
+    for band in range(4):
+        values[f"F_MID_BAND{band}"] = found[f"vco_f_b{band}_p{mid}"]
+        values[f"KVCO_BAND{band}"] = (found[f"vco_f_b{band}_p{mid - 1}"] - found[f"vco_f_b{band}_p{mid + 1}"]) / (2 * step)
     return values
 
 
@@ -73,7 +115,7 @@ def band_for(values, n):
     else:
         centres = {int(name[-1]): value for name, value in values.items() if name.startswith("F_MID_BAND")}
         if not centres:
-            raise BenchError("no band centres in the parameter package")
+            raise BenchError("no band centres in the parameters")
         band = min(centres, key=lambda index: abs(centres[index] - target))
     gain = values.get(f"KVCO_BAND{band}")
     if gain is None:
@@ -83,14 +125,14 @@ def band_for(values, n):
 
 def main():
     parser = argparse.ArgumentParser(description="Loop numbers of the behavioural model")
-    parser.add_argument("--package", default=str(PACKAGE))
+    parser.add_argument("--params", default=str(PARAMS))
     parser.add_argument("--design", action="store_true",
                         help="solve the second pump and C2 for the bandwidth and pole ratio below")
     parser.add_argument("--bandwidth", type=float, default=1.5e6)
     parser.add_argument("--pole-ratio", type=float, default=5.0)
     parser.add_argument("--n", type=int, nargs="+", default=[8, 12, 16])
     arguments = parser.parse_args()
-    p = read_parameters(arguments.package)
+    p = read_parameters(arguments.params)
 
     i_second, c2 = p["I_SECOND"], p["C2"]
     if arguments.design:

@@ -243,7 +243,7 @@ package pll_model_pkg;
         if (!is_number(text)) $fatal(1, "%s line %0d: %s is not a number", path, line_number, text);
         value = text.atoreal();
       end
-      if (name == "glide_band" && (text != "0" && text != "1" && text != "2" && text != "3"))
+      if (name == "glide_band" && value != 0.0 && value != 1.0 && value != 2.0 && value != 3.0)
         $fatal(1, "%s line %0d: glide_band %s is not a band", path, line_number, text);
       store(name, text, value);
     end
