@@ -1,4 +1,4 @@
-// Band choice for a settled N from the band table: the glide band from 600 to 800 MHz, else the band that centres N.
+// Band choice for a settled N from the band table.
 module band_select (
     input  logic [11:0] table_fast [4],    // count at the window's low end, fastest
     input  logic [11:0] table_slow [4],    // count at the window's high end

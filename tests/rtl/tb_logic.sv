@@ -623,6 +623,7 @@ module tb_logic;
     write_ok(PROFILE + 8'h0, profile_word(12, RATE), "profile 0");
     write_ok(PROFILE + 8'h4, profile_word(16, RATE), "profile 1");
     start_up(16, "startup_n16");
+    lol_enabled();
     ramp(0, 12, RATE, "glide_800_to_600");
     ramp(1, 16, RATE, "glide_600_to_800");
     retarget(8, "target_write_n8");

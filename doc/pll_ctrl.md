@@ -127,7 +127,7 @@ The parameter files in `tests/cases/` (`model_tt`, `model_ss_hot`, `model_ff_col
 | run | parameters | cases |
 |---|---|---|
 | typical | `model_tt` | reset state; every rejection rule before lock; start-up to lock at N = 16, 12 and 8 with the band table against the fit within 2 counts and the band against an independent choice; `go` with a zero rate, with stop equal to N and with a stop outside the band; loss of lock with the output enabled; each of the four profiles up and down; two TARGET writes while enabled; `go`, TARGET and the active profile rewritten (stop behind, ahead, rate times 4) during a ramp, another profile written; reset in the middle of a ramp; loss of lock during a ramp; loss of lock after a downward ramp; the glide from N = 9 to 8; `go` after recalibration to another band |
-| corner | `model_ss_hot`, `model_ff_cold` | start-up at N = 16 with the corner's band table, the full glide 800 to 600 MHz and back, a TARGET write to N = 8 |
+| corner | `model_ss_hot`, `model_ff_cold` | start-up at N = 16 with the corner's band table, loss of lock at 800 MHz with the output enabled, the full glide 800 to 600 MHz and back, a TARGET write to N = 8 |
 | cal_fail | `model_slow_ring` | band search ends in `cal_fail`, with no clk_out edge, the output gated and `go` refused |
 | reset test | none | `pll_ctrl` alone in Icarus, every output bit checked for X or Z with reset asserted before any clock edge, with reset held over clock edges, and after release |
 
@@ -137,10 +137,10 @@ Every run also requires that the shortest clk_out period is 1.19 ns or more (per
 |---|---|---|
 | `logic.failures` | 0 | `make -s logic-bench` on the provisional parameter files (model) |
 | `logic.unknown_outputs` | 0 | same run, reset test |
-| checks | typical 283, ss_hot 43, ff_cold 43, cal_fail 12 | same run |
-| CPU | 50 s for the whole bench | same run, one core |
+| checks | typical 283, ss_hot 49, ff_cold 49, cal_fail 12 | same run |
+| CPU | 53 s for the whole bench | same run, one core |
 
-Not covered yet: band search repeated from random start phases (20 calibrations with the fitted glide band), and loss of lock at 800 MHz on the ff_cold parameters.
+Not covered yet: band search repeated from random start phases (20 calibrations with the fitted glide band), which would double the bench's CPU time.
 
 `tests/faults/go_stop_equal_n.patch` removes the stop-equal-to-N rule from the `go` check. With it applied the bench reports 3 failures in `reject_go_checks`.
 
