@@ -1,6 +1,6 @@
 // APB register block with the profile copy and every write check.
 module ctrl_regs #(
-    parameter logic [11:0] FF_GAIN_RESET = 12'd2200
+    parameter logic [11:0] FF_GAIN_RESET = 12'd2400
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -59,7 +59,7 @@ module ctrl_regs #(
   logic [4:0]  chosen_stop;
   logic [23:0] chosen_rate;
   logic [12:0] stop_count, band_fast, band_slow;
-  logic        profile_fits, go_fits, ctrl_ok, target_ok, profile_ok, write_ok;
+  logic        profile_fits, go_fits, ctrl_ok, target_ok, profile_ok, gain_ok, write_ok;
 
   assign write      = psel && penable && pwrite;
   assign read       = psel && !pwrite;
@@ -81,15 +81,16 @@ module ctrl_regs #(
   assign band_fast   = {1'b0, table_fast[band]};
   assign band_slow   = {1'b0, table_slow[band]};
 
-  assign profile_fits = pwdata[4:0] >= N_MIN && pwdata[4:0] <= N_MAX
+  assign profile_fits = pwdata[4:0] >= N_MIN && pwdata[4:0] <= N_MAX && pwdata[7:5] == 3'b000
                         && pwdata[31:8] != '0 && pwdata[31:8] <= RATE_MAX;
   assign go_fits      = running && pwdata[0]
                         && chosen_stop >= N_MIN && chosen_stop <= N_MAX && chosen_stop != target_n
                         && chosen_rate != '0 && chosen_rate <= RATE_MAX
                         && stop_count + GUARD <= band_fast && band_slow + GUARD <= stop_count;
-  assign ctrl_ok      = !ramp_busy && (!pwdata[3] || go_fits);
+  assign ctrl_ok      = !ramp_busy && pwdata[31:4] == '0 && (!pwdata[3] || go_fits);
   assign target_ok    = !ramp_busy && pwdata >= 32'(N_MIN) && pwdata <= 32'(N_MAX);
   assign profile_ok   = profile_fits && !(ramp_busy && paddr[3:2] == active_profile);
+  assign gain_ok      = pwdata[31:12] == '0;
 
   always_comb begin
     write_ok = 1'b0;
@@ -97,7 +98,7 @@ module ctrl_regs #(
     else if (paddr == ADDR_TARGET) write_ok = target_ok;
     else if (paddr == ADDR_STATUS) write_ok = 1'b1;
     else if (at_profile)           write_ok = profile_ok;
-    else if (at_gain)              write_ok = 1'b1;
+    else if (at_gain)              write_ok = gain_ok;
   end
 
   assign pslverr = psel && penable && (pwrite ? !write_ok : !mapped);

@@ -101,6 +101,7 @@ A write that breaks a rule below is answered with `pslverr`, sets the sticky `re
 
 - TARGET outside 8 to 16, judged on the whole 32-bit word.
 - A profile with a stop outside 8 to 16, a rate of zero or a rate above the limit.
+- A reserved bit set in CTRL (bits 31 to 4), a profile (bits 7 to 5) or FF_GAIN (bits 31 to 12). Bits of STATUS other than the two sticky ones are ignored.
 - A `go` unless the loop is locked with the output enabled and `enable` stays set in the same write.
 - A `go` whose copied profile has a stop outside 8 to 16 or equal to the settled N, a rate of zero or above the limit, or a stop outside the current band's table range less the guard of 25 counts.
 - Any write to CTRL or TARGET, or to the profile that the running ramp was copied from, while a ramp runs. Other profiles and FF_GAIN can be written during a ramp.
@@ -137,8 +138,8 @@ Every run also requires that the shortest clk_out period is 1.19 ns or more (per
 |---|---|---|
 | `logic.failures` | 0 | `make -s logic-bench` on the provisional parameter files (model) |
 | `logic.unknown_outputs` | 0 | same run, reset test |
-| checks | typical 283, ss_hot 49, ff_cold 49, cal_fail 12 | same run |
-| CPU | 53 s for the whole bench | same run, one core |
+| checks | typical 292, ss_hot 49, ff_cold 49, cal_fail 12 | same run |
+| CPU | 46 to 53 s for the whole bench | same run, one core, three runs |
 
 Not covered yet: band search repeated from random start phases (20 calibrations with the fitted glide band), which would double the bench's CPU time.
 
