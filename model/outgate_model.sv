@@ -1,4 +1,4 @@
-// Output clock gate: enable rising passes the divider and clock synchroniser, falling or reset acts through the latch at once.
+// Output clock gate with a synchronised enable and an immediate stop.
 `timescale 1ns/1fs
 
 module outgate_model (

@@ -1,4 +1,4 @@
-// Tristate phase-frequency detector with a delay in its reset, a dead zone, a hold input and the wide flag.
+// Tristate phase-frequency detector with a reset delay, a dead zone, a hold input and the wide flag.
 `timescale 1ns/1fs
 
 module pfd_model

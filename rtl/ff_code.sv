@@ -1,4 +1,4 @@
-// Feed-forward code for ffdac from the ramp rate, the band's gain and 1/N^2, launched with the ratio word.
+// Feed-forward code for ffdac, launched with the ratio word.
 module ff_code (
     input  logic        clk,
     input  logic        rst_n,

@@ -1,4 +1,4 @@
-// PLL controller on the 50 MHz reference: sequencer, band search, lock detection, registers, ramps and feed-forward.
+// PLL controller on the 50 MHz reference.
 module pll_ctrl (
     input  logic        clk,              // reference
     input  logic        rst_n_async,
