@@ -725,7 +725,11 @@ def main():
 
     # IMPULSE SENSITIVITY
     pins, inside, driven, devices, hierarchy = stage_map(corner)
-    reference, isf, period = isf_runs(pool, corner, band, vctrl, 1 / centre["f"], driven, hierarchy)
+    try:
+        reference, isf, period = isf_runs(pool, corner, band, vctrl, 1 / centre["f"], driven, hierarchy)
+    except BenchError:
+        figure("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start)
+        raise
     for node, (_, values) in isf.items():
         figure(f"isf_{node}_peak_rad_per_fc", float(np.max(np.abs(values))) * 1e-15)
 
