@@ -720,7 +720,8 @@ def main():
 
     # BIAS RINGING
     ring_hz, left = bias_ringing(pool, corner, vctrl)
-    figure("bias_ringing_mhz", ring_hz / 1e6)
+    if ring_hz is not None:
+        figure("bias_ringing_mhz", ring_hz / 1e6)
     figure("bias_ringing_left", left)
 
     # IMPULSE SENSITIVITY

@@ -177,3 +177,10 @@ def test_ringing_refuses_a_still_node():
     time = np.arange(0, 60e-9, 5e-12)
     with pytest.raises(BenchError):
         ringing(time, np.full(time.size, 0.8), (10e-9, 20e-9), (40e-9, 50e-9))
+
+
+def test_settling_without_ringing():
+    time = np.arange(0, 60e-9, 5e-12)
+    frequency, ratio = ringing(time, 0.8 + 0.02 * np.exp(-time / 15e-9), (10e-9, 20e-9), (50e-9, 60e-9))
+    assert frequency is None
+    assert ratio == pytest.approx(math.exp(-40e-9 / 15e-9), rel=0.01)

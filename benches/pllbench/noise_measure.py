@@ -200,8 +200,9 @@ def edge_timing(frequency, total, flicker, slew, edge_rate):
 
 
 def ringing(time, value, early, late):
-    """Frequency of a node's ringing after a kick and the ratio of its peak-to-peak swing in
-    the LATE window to that in the EARLY one (below 1 when it dies away)."""
+    """Frequency of a node's ringing after a kick (None when it settles without ringing) and
+    the ratio of its peak-to-peak swing in the LATE window to that in the EARLY one (below 1
+    when it dies away)."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     swings = []
@@ -217,6 +218,6 @@ def ringing(time, value, early, late):
     above = centred >= 0
     rises = np.nonzero(~above[:-1] & above[1:])[0]
     if rises.size < 3:
-        raise BenchError("too few swings to read a ringing frequency")
+        return None, swings[1] / swings[0]
     moments = time[inside][rises]
     return float((rises.size - 1) / (moments[-1] - moments[0])), swings[1] / swings[0]

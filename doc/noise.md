@@ -80,7 +80,7 @@ At tt the bias generator's vctrl-referred noise of 275 nV/√Hz at 100 kHz and 1
 
 ## Bias generator ringing
 
-The bias generator has a lightly damped mode on vbn. With vctrl held, its loads in place and a 5 fC kick into vbn, it rings at 465 MHz at tt and 7% of the swing is left 40 ns later. At ss_hot it rings at 432 MHz and 14% is left, and the running ring, near twice that frequency, pumps it: the cycle periods alternate by a growing amount, 2.7% peak to peak after 150 ns. At ff_cold vbn oscillates on its own at 819 MHz with 75 mV peak to peak, and the ring's period swings by 1.6% at the beat. The bench prints this test as `bias_ringing_mhz` and `bias_ringing_left` at every corner, before the sensitivity runs.
+The bias generator has a lightly damped mode on vbn. With vctrl held, its loads in place and a 5 fC kick into vbn, it rings at 465 MHz at tt and 7% of the swing is left 40 ns later. At ss_hot it rings at 432 MHz and 14% is left, and the running ring, near twice that frequency, pumps it: the cycle periods alternate by a growing amount, 2.7% peak to peak after 150 ns. At ff_cold vbn oscillates on its own at 819 MHz with 75 mV peak to peak, and the ring's period swings by 1.6% at the beat. The bench prints this test at every corner before the sensitivity runs, as `bias_ringing_left` and, when vbn rings, `bias_ringing_mhz`.
 
 A ring with no steady cycle has no impulse sensitivity function in the sense used here, so the bench gives no jitter figure at ss_hot and ff_cold until the bias generator is stable there. The jitter row stays open at those corners for that reason.
 
