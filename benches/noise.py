@@ -36,9 +36,10 @@ GAIN_STEP = 0.02                                 # volts of vctrl for the oscill
 PROBE_CURRENT = 4e-6                             # into vbp for k and the bias output resistance
 
 # IMPULSE SENSITIVITY
-# The bias generator rings for over 100 ns after the ring starts (a lightly damped mode near
-# 450 MHz at tt), so the kicks wait for it, and a cycle that never steadies stops the bench.
-ISF_SETTLE = 150e-9
+# The bias generator can ring for over 100 ns after the ring starts, so the kicks wait ten of
+# its decay times from the kick test, within these bounds, and a cycle that never steadies
+# stops the bench.
+ISF_SETTLE = (30e-9, 150e-9)
 STEADY_LIMIT = 0.2                               # percent, peak to peak of the cycle periods
 STAGE = "xstage2"
 KICK_PHASES = 24
@@ -309,8 +310,8 @@ def stage_map(corner):
     return pins, inside, driven, devices, hierarchy
 
 
-def isf_runs(pool, corner, band, vctrl, period, driven, hierarchy):
-    schedule = kick_schedule(ISF_SETTLE, period, len(driven), KICK_PHASES, KICK_SPACING)
+def isf_runs(pool, corner, band, vctrl, period, driven, hierarchy, settle):
+    schedule = kick_schedule(settle, period, len(driven), KICK_PHASES, KICK_SPACING)
     tstop = schedule[-1][0] + (KICK_SPACING + 1) * period
     step = period / JITTER_STEPS
     probes = " ".join(f"v({hierarchy[node]})" for node in hierarchy) + " v(clk_out)"
@@ -332,13 +333,13 @@ def isf_runs(pool, corner, band, vctrl, period, driven, hierarchy):
             raise BenchError(f"an isf run ended at {waves['time'][-1]:g} s")
 
     edges = lambda waves: (ring_edges(waves, "rise"), ring_edges(waves, "fall"))
-    cycles = np.diff(ring_edges(reference, "rise", ISF_SETTLE - 10 * period))
+    cycles = np.diff(ring_edges(reference, "rise", settle - 10 * period))
     measured_period = float(np.mean(cycles))
     spread = 100 * float(np.ptp(cycles)) / measured_period
     figure("period_spread_pct", spread)
     if spread > STEADY_LIMIT:
         raise BenchError(f"unkicked ring periods spread by {spread:.2f}% peak to peak after "
-                         f"{ISF_SETTLE * 1e9:.0f} ns (at most {STEADY_LIMIT}%), so the ring has no steady "
+                         f"{settle * 1e9:.0f} ns (at most {STEADY_LIMIT}%), so the ring has no steady "
                          "cycle to take an impulse sensitivity from; the bias generator's vbn rings with it")
     instants = np.array([t for t, _, _ in schedule])
     phases, steps = isf_samples(edges(reference), edges(kicked), instants, KICK_CHARGE, measured_period)
@@ -350,11 +351,11 @@ def isf_runs(pool, corner, band, vctrl, period, driven, hierarchy):
 
 
 # FORCED-STAGE NOISE
-def stage_noise(pool, corner, reference, period, pins, inside, driven, devices, hierarchy):
+def stage_noise(pool, corner, reference, period, settle, pins, inside, driven, devices, hierarchy):
     """Channel noise of each transistor of the kicked stage at NOISE_PHASES instants of one
     cycle: every node of the cell forced to its voltage at that instant, and the currents of
     the sources on the driven nodes summed with weights 1, 2, 4 ... into one sense output."""
-    rising = ring_edges(reference, "rise", ISF_SETTLE - 2 * period)
+    rising = ring_edges(reference, "rise", settle - 2 * period)
     start = rising[0]
     instants = start + period * np.arange(NOISE_PHASES) / NOISE_PHASES
     voltage = lambda node, t: float(np.interp(t, reference["time"], reference[node]))
@@ -723,11 +724,14 @@ def main():
     if ring_hz is not None:
         figure("bias_ringing_mhz", ring_hz / 1e6)
     figure("bias_ringing_left", left)
+    decay = 0.0 if left <= 0 else 40e-9 / math.log(1 / left) if left < 1 else math.inf
+    settle = min(max(10 * decay, ISF_SETTLE[0]), ISF_SETTLE[1])
+    figure("isf_settle_ns", settle * 1e9)
 
     # IMPULSE SENSITIVITY
     pins, inside, driven, devices, hierarchy = stage_map(corner)
     try:
-        reference, isf, period = isf_runs(pool, corner, band, vctrl, 1 / centre["f"], driven, hierarchy)
+        reference, isf, period = isf_runs(pool, corner, band, vctrl, 1 / centre["f"], driven, hierarchy, settle)
     except BenchError:
         figure("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start)
         raise
@@ -735,7 +739,8 @@ def main():
         figure(f"isf_{node}_peak_rad_per_fc", float(np.max(np.abs(values))) * 1e-15)
 
     # DEVICE NOISE OVER THE CYCLE
-    frequency, table = stage_noise(pool, corner, reference, period, pins, inside, driven, devices, hierarchy)
+    frequency, table = stage_noise(pool, corner, reference, period, settle, pins, inside, driven, devices,
+                                   hierarchy)
     noise_phases = np.arange(NOISE_PHASES) / NOISE_PHASES
     node_isf = {node: periodic_interpolate(*isf[node], noise_phases) for node in driven}
     ring = {"stages": len(re.findall(r"^x\S+ .* delay_cell\s*$", (ROOT / "spice" / "vco.spice").read_text(),

@@ -16,7 +16,7 @@ We run the ring with its bias generator, band capacitors, C1 and C2 and the d2s 
 
 One transient kicks the nodes that the transistors of the second delay stage drive (its two outputs and its tail) with triangular current pulses of 0.5 fC and 20 ps at the base. There are 24 kicks a node, three cycles apart, stepping through the cycle. A second transient with the same sources at zero charge is the reference. The phase step of each kick is the mean shift of the output's zero crossings, from 1.5 cycles after the kick to the next kick, against the reference run, so the sensitivity comes out per unit charge (rad/C). The phase of each kick is read from the kicked run's own last rising crossing.
 
-The kicks start 150 ns into the run because the bias generator's vbn rings after the ring starts (see the last section). The bench stops with an error when the unkicked cycle periods from there on spread by more than 0.2% peak to peak, because the method needs a steady cycle. In one check at tt, kicks of 1 fC gave the same sensitivity as kicks of 0.5 fC within 0.002 rad/fC rms, against peaks near 0.04 rad/fC.
+The kicks wait for the bias generator's vbn, which rings after the ring starts (see the section on bias ringing). A kick test of the bias generator alone gives the decay time of that ringing, and the kicks start ten decay times into the run, at least 30 ns and at most 150 ns (150 ns at tt). The bench stops with an error when the unkicked cycle periods from there on spread by more than 0.2% peak to peak, because the method needs a steady cycle. In one check at tt, kicks of 1 fC gave the same sensitivity as kicks of 0.5 fC within 0.002 rad/fC rms, against peaks near 0.04 rad/fC.
 
 ## Device noise over the cycle
 
@@ -60,7 +60,7 @@ All figures are estimates on the schematic. The runs are `signoff sim signoff/pl
 | pump on-time a reference cycle (ps) | 562 | 720 | 446 |
 | bias noise referred to vctrl, 100 kHz and 1 MHz (nV/√Hz) | 276, 107 | 298, 117 | 239, 92 |
 | vbn ringing after a kick (MHz, fraction left after 40 ns) | 465, 0.07 | 432, 0.14 | 819, 1.02 |
-| unkicked period spread after 150 ns (% peak to peak) | 0.09 | 2.66 | 1.56 |
+| unkicked period spread after the 150 ns wait (% peak to peak) | 0.09 | 2.66 | 1.56 |
 | free-running ring at 1 MHz (dBc/Hz) | -83.0 | | |
 | free-running ring and bias at 1 MHz (dBc/Hz) | -76.9 | | |
 | loop bandwidth (MHz) and peaking (dB) | 1.09, 2.4 | | |
@@ -68,7 +68,7 @@ All figures are estimates on the schematic. The runs are `signoff sim signoff/pl
 | share of jitter power: ring, bias, pumps (%) | 24.2, 75.7, 0.07 | | |
 | share of jitter power: divider, reference, output (%) | 0.0015, 0.00004, 0.0026 | | |
 | integrated jitter, 10 kHz to 25 MHz (ps rms) | 71.1 | no estimate | no estimate |
-| CPU seconds of the bench (ss_hot and ff_cold up to the stop) | 217 | 216 | 198 |
+| CPU seconds of the bench (ss_hot and ff_cold up to the stop) | 221 | 216 | 198 |
 
 At ss_hot and ff_cold the bench stops at the steadiness check, before the impulse sensitivity is read, because the ring has no steady cycle there (next section). The ff_cold loop numbers were read while vbn oscillates.
 
