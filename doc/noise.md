@@ -37,7 +37,7 @@ The flicker part keeps only the cycle average of the effective sensitivity, sinc
 
 ## Loop
 
-The budget uses the continuous-time type II loop with the self-biased filter (Frequency synthesizer for integrated FMCW radar sensors in the millimeter-wave band, section 3.3, for the shaping of each source by its transfer function). The ring sees vctrl with the weight 1 − k and vbp with the weight k, and vbp follows vctrl plus the second pump's current through the bias output resistance, with the C2 pole:
+Each source is shaped by its transfer function to the output phase, as in Frequency synthesizer for integrated FMCW radar sensors in the millimeter-wave band, section 3.3. The budget uses the continuous-time type II loop with the self-biased filter. The ring sees vctrl with the weight 1 − k and vbp with the weight k, and vbp follows vctrl plus the second pump's current through the bias output resistance, with the C2 pole:
 
 - vbp = (vctrl + R_b·i_2) / (1 + s·R_b·C2), vctrl = i_1 / (s·C1)
 - open loop T(s) = K_v·[(1 − k)·vctrl + k·vbp] / (s·N), with i_1 = I_1 and i_2 = I_2 per radian of phase error
@@ -76,7 +76,7 @@ The phase noise by source at tt, from the same tt run (`python3 model/plot_phase
 
 ![Phase noise by source at tt, estimate](plots/phase_noise_tt.png)
 
-At tt the bias generator's vctrl-referred noise of 275 nV/√Hz at 100 kHz and 107 nV/√Hz at 1 MHz sets three quarters of the jitter. Of that noise at 1 MHz, 60% comes from the replica tail XM9 and 32% from the vbp output-stage tail XM12, both 0.3 um nfets. Inside the ring the switching pair (XM5, XM6) gives 72% of the free-running phase noise at 1 MHz and the tail XM7 24%, nearly all of it flicker. The loop fitted from the same run has 1.09 MHz bandwidth and 2.4 dB peaking, below the 1.5 MHz the plan assumes, so it suppresses less of the ring and bias noise than it should.
+At tt the bias generator's vctrl-referred noise of 276 nV/√Hz at 100 kHz and 107 nV/√Hz at 1 MHz sets three quarters of the jitter. Of that noise at 1 MHz, 60% comes from the replica tail XM9 and 32% from the vbp output-stage tail XM12, both 0.3 um nfets. Inside the ring the switching pair (XM5, XM6) gives 72% of the free-running phase noise at 1 MHz and the tail XM7 24%, nearly all of it flicker. The loop fitted from the same run has 1.09 MHz bandwidth and 2.4 dB peaking, below the 1.5 MHz design target, so it suppresses less of the ring and bias noise than it should.
 
 ## Bias generator ringing
 
@@ -102,4 +102,4 @@ A ring with no steady cycle has no impulse sensitivity function in the sense use
 | `python3 model/plot_phase_noise.py` | `doc/plots/phase_noise_tt.png` from the tt run's `phase_noise.txt` |
 | `python3 -m pytest -q tests/test_noise_budget.py tests/test_noise_measure.py` | known-answer tests of the budget and the measurement code |
 
-The bench takes about 3.5 CPU minutes at tt, with at most two ngspice processes at once.
+The bench runs at most two ngspice processes at once.
