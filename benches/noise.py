@@ -16,8 +16,8 @@ from pllbench import (BenchError, Corner, average, crossings, figure, read_wrdat
                       run_ngspice)
 from pllbench.noise_measure import (edge_timing, gated, instance_nodes, internal_nodes,  # noqa: E402
                                     isf_samples, kick_pwl, kick_schedule, mosfets,
-                                    periodic_interpolate, ringing, subckt_lines, weight_factor,
-                                    white_and_flicker)
+                                    periodic_interpolate, ringing, slew_at, subckt_lines,
+                                    weight_factor, white_and_flicker)
 from osc_figures import band_range, glide_margin  # noqa: E402
 import noise_budget  # noqa: E402
 
@@ -571,18 +571,6 @@ def output_stage(netlist, cell, output):
     if not found:
         raise BenchError(f"no transistor of {cell} drives {output}")
     return found
-
-
-def slew_at(time, value, level, t_from):
-    """Mean slope magnitude at the LEVEL crossings after t_from, both edges."""
-    slopes = []
-    for edge in ("rise", "fall"):
-        for instant in crossings(time, value, level, edge, t_from=t_from)[:8]:
-            index = np.searchsorted(time, instant)
-            slopes.append(abs((value[index] - value[index - 1]) / (time[index] - time[index - 1])))
-    if len(slopes) < 4:
-        raise BenchError("too few edges for a slew")
-    return float(np.mean(slopes))
 
 
 def timing_lines(pool, corner, reference, pulse):

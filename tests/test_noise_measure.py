@@ -6,7 +6,7 @@ import pytest
 from pllbench import BenchError
 from pllbench.noise_measure import (edge_timing, gated, instance_nodes, internal_nodes, isf_samples,
                                     kick_pwl, kick_schedule, mosfets, periodic_interpolate,
-                                    phase_shift, ringing, weight_factor, white_and_flicker)
+                                    phase_shift, ringing, slew_at, weight_factor, white_and_flicker)
 
 PERIOD = 1.25e-9
 CELL = """
@@ -184,3 +184,17 @@ def test_settling_without_ringing():
     frequency, ratio = ringing(time, 0.8 + 0.02 * np.exp(-time / 15e-9), (10e-9, 20e-9), (50e-9, 60e-9))
     assert frequency is None
     assert ratio == pytest.approx(math.exp(-40e-9 / 15e-9), rel=0.01)
+
+
+def test_slew_of_both_edges():
+    # 1.8 V rising in 100 ps and falling in 50 ps, four of each: slopes 1.8e10 and 3.6e10 V/s
+    corners_t, corners_v = [0.0], [0.0]
+    for cycle in range(4):
+        base = cycle * 1e-9
+        corners_t += [base + 0.2e-9, base + 0.3e-9, base + 0.7e-9, base + 0.75e-9]
+        corners_v += [0.0, 1.8, 1.8, 0.0]
+    time = np.arange(0, 4e-9, 1e-12)
+    value = np.interp(time, corners_t, corners_v)
+    assert slew_at(time, value, 0.9, 0.0) == pytest.approx(2.7e10, rel=1e-3)
+    with pytest.raises(BenchError):
+        slew_at(time, value, 0.9, 3.5e-9)

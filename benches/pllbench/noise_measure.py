@@ -4,6 +4,7 @@ import re
 import numpy as np
 
 from .errors import BenchError
+from .measure import crossings
 
 SUPPLIES = ("vdd", "vss", "0")
 
@@ -221,3 +222,17 @@ def ringing(time, value, early, late):
         return None, swings[1] / swings[0]
     moments = time[inside][rises]
     return float((rises.size - 1) / (moments[-1] - moments[0])), swings[1] / swings[0]
+
+
+def slew_at(time, value, level, t_from):
+    """Mean slope magnitude at the LEVEL crossings after t_from, both edges."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    slopes = []
+    for edge in ("rise", "fall"):
+        for instant in crossings(time, value, level, edge, t_from=t_from)[:8]:
+            index = np.searchsorted(time, instant)
+            slopes.append(abs((value[index] - value[index - 1]) / (time[index] - time[index - 1])))
+    if len(slopes) < 4:
+        raise BenchError("too few edges for a slew")
+    return float(np.mean(slopes))
