@@ -1,0 +1,762 @@
+import argparse
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import osc
+from divider_measure import RATIO_WEIGHTS
+from osc_figures import NoFrequency, band_range, glide_margin, point_frequency
+from pump_measure import replica_tail
+
+from pllbench import (BenchError, Corner, crossings, figure, read_measures, read_wrdata, run_bench,
+                      run_ngspice)
+from pllbench.modelfit import (cycle_charges, dead_zone, divider_counts, edge_delays, gain_ratio,
+                               overlap, pulse_widths, slope, threshold, window_points)
+from pllbench.params import read_params, write_params
+from pllbench.response import bandwidth, gains_db, peaking, timing_deviation, transfer
+
+ROOT = Path(__file__).resolve().parents[1]
+FREF = 50e6
+PERIOD = 1 / FREF
+EDGE = 100e-12
+TAPS = {"low": (0, 0), "mid": (0, 1), "high": (1, 0)}   # ctrlforce sel1 sel0
+GLIDE = (600e6, 800e6)
+PARAMS = "model.params"
+MODEL_SOURCES = ["pll_model_pkg.sv", "pfd_model.sv", "pump_model.sv", "ffdac_model.sv", "filter_model.sv",
+                 "vco_model.sv", "divider_model.sv", "outgate_model.sv", "pll_core_model.sv"]
+
+# PHASE MODULATION SWEEP
+RESPONSE_RATIOS = (8, 16)
+PM_AMPLITUDE = 100e-12
+SWEEP_HERTZ = (0.15e6, 6e6)
+SWEEP_POINTS = 18
+ACQUIRE = 6e-6                  # from mid window to lock
+LOCK_SPAN = 1e-6
+LOCK_RIPPLE = 20e-12
+SETTLE_SECONDS = 1.5e-6
+WINDOW_CYCLES = 2
+WINDOW_SECONDS = 2e-6
+
+# RING RUNS
+ESTIMATE_STEP = 50e-12
+ESTIMATE_RUN = 25e-9            # band 0; each slower band runs half as long again
+STEPS_PER_CYCLE = 50
+RUN_CYCLES = 14
+LOADED_POINTS = (0, 4)
+SKIP_EDGES = 4
+MEASURED_EDGES = 7
+GAIN_STEP_V = 0.02               # vctrl either side of mid window for the gain from vctrl
+VBP_STEP_V = 0.02                # vbp moved about this much by a current pushed into it
+
+# PUMP AND BIAS
+RB_PROBE = 1e-6                  # drawn out of vbp
+DAC_CODES = (0, 16, 32, 63)
+AC_HERTZ = 1e6
+
+# DETECTOR
+# One reference cycle each offset: the pump output is held by a source, so no cycle carries
+# charge into the next.
+DETECTOR_CYCLES = 10
+ZERO_CYCLES = 2
+DEAD_OFFSETS = (5e-12, -5e-12, 10e-12, -10e-12, 20e-12, -20e-12)
+WIDE_OFFSETS = (2.0e-9, 2.4e-9, 2.6e-9, 2.8e-9, 3.0e-9, 3.2e-9, 3.4e-9, 3.6e-9, 4.0e-9)
+WIDE_SAMPLE = PERIOD / 2 - 0.3e-9        # after the reference edge, before its falling edge
+CHARGE_RELTOL = "1e-4"
+FIRST_EDGE = 6e-9
+HOLD_RELEASE = 5.4e-9
+
+# DIVIDER
+DIVIDER_GHZ = (0.8, 3.0)
+DIVIDER_RATIO = 8
+DIVIDER_PERIODS = 4
+DIVIDER_STEPS = 32
+JUDGED_PERIODS = 3
+
+
+def logic(name, level, vdd):
+    return f"v{name} {name} 0 {vdd if level else 0}"
+
+
+def supplies(vdd):
+    return f"vsupply vdd 0 {vdd}\nvground vss 0 0\n"
+
+
+def control(runs):
+    return "\n.control\nset num_threads=1\n" + "\n".join(runs) + "\n.endc\n.end\n"
+
+
+# WINDOW TAPS
+def tap_deck(corner):
+    vdd = corner.vdd
+    runs = []
+    for tap, (sel1, sel0) in TAPS.items():
+        runs += [f"alter vsel1 dc={vdd * sel1}", f"alter vsel0 dc={vdd * sel0}", "op",
+                 f"let tap_{tap}_v = v(vctrl)", f"print tap_{tap}_v"]
+    return corner.preamble("* model fit: window taps") + supplies(vdd) + "\n".join([
+        logic("force", 1, vdd), "vsel1 sel1 0 0", "vsel0 sel0 0 0",
+        "xforce force sel1 sel0 vctrl vdd vss ctrlforce",
+        "* bias input as the tap's load",
+        "xbias vctrl vbp vbn vdd vss bias",
+    ]) + control(runs)
+
+
+def window(corner):
+    log = run_ngspice(tap_deck(corner), corner.folder / "taps", "taps")
+    values = read_measures(log, [f"tap_{tap}_v" for tap in TAPS])
+    low, mid, high = (values[f"tap_{tap}_v"] for tap in TAPS)
+    if not low < mid < high:
+        raise BenchError(f"window taps out of order: {low:.4f}, {mid:.4f}, {high:.4f} V")
+    return low, mid, high
+
+
+# PUMPS, BIAS, DAC AND CAPACITORS
+def static_deck(corner, points, mid, tail):
+    """Operating points of the bias generator, both pumps and the DAC at each window point,
+    and the loop capacitors."""
+    vdd = corner.vdd
+    runs = []
+    for index, vctrl in enumerate(points):
+        runs += [f"alter vhold dc={vctrl:.5f}", "alter iprobe dc=0"]
+        for state, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+            runs += [f"alter vup dc={vdd * up}", f"alter vupb dc={vdd * (1 - up)}",
+                     f"alter vdn dc={vdd * dn}", f"alter vdnb dc={vdd * (1 - dn)}", "op",
+                     f"let p{index}_{state}_main = i(vmain)", f"let p{index}_{state}_second = i(vsecond)",
+                     f"print p{index}_{state}_main p{index}_{state}_second"]
+        runs += ["alter vup dc=0", f"alter vupb dc={vdd}", "alter vdn dc=0", f"alter vdnb dc={vdd}", "op",
+                 f"let p{index}_tail = {tail}", f"let p{index}_vbp = v(vbp)",
+                 f"print p{index}_tail p{index}_vbp",
+                 f"alter iprobe dc={RB_PROBE:.3e}", "op",
+                 f"let p{index}_vbp_probed = v(vbp)", f"print p{index}_vbp_probed", "alter iprobe dc=0"]
+
+    # DAC at mid window, both signs
+    runs += [f"alter vhold dc={mid:.5f}", f"alter ven dc={vdd}"]
+    for sign in (0, 1):
+        runs.append(f"alter vsign dc={vdd * sign}")
+        for code in DAC_CODES:
+            runs += [f"alter vcode{bit} dc={vdd * (code >> bit & 1)}" for bit in range(6)]
+            runs += ["op", f"let dac_s{sign}_c{code} = i(vdac)", f"print dac_s{sign}_c{code}"]
+    runs += ["alter ven dc=0"]
+
+    # capacitors at mid window
+    runs += [f"ac lin 1 {AC_HERTZ:.3e} {AC_HERTZ:.3e}",
+             f"let c1_f = -imag(i(vcapc1)) / (2 * pi * {AC_HERTZ:.3e})",
+             f"let c2_f = -imag(i(vcapc2)) / (2 * pi * {AC_HERTZ:.3e})",
+             "print c1_f c2_f"]
+
+    codes = " ".join(f"code{bit}" for bit in (5, 4, 3, 2, 1, 0))
+    return corner.preamble("* model fit: bias, pumps, DAC and capacitors", levels=("vco",)) \
+        + supplies(vdd) + "\n".join([
+            f"vhold vctrl 0 {mid:.5f}",
+            "vb1 b1 0 0", "vb0 b0 0 0",
+            "xvco vctrl vbp vbn b1 b0 outp outn vdd vss vco",
+            "",
+            "* PUMPS THROUGH AMMETERS",
+            "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
+            "vmain vctrl_pump vctrl 0",
+            "xcp up upb dn dnb vctrl_pump vbp_pump vbn vdd vss cp",
+            "vsecond vbp_pump vbp 0",
+            "iprobe vbp vss 0",
+            "",
+            "* DAC THROUGH AN AMMETER",
+            *[f"vcode{bit} code{bit} 0 0" for bit in range(6)],
+            "vsign sign 0 0", "ven en 0 0",
+            f"xdac {codes} sign en vbn vctrl_dac vdd vss ffdac",
+            "vdac vctrl_dac vctrl 0",
+            "",
+            "* CAPACITORS ALONE",
+            f"vcapc1 capc1 0 {mid:.5f} ac 1",
+            f"vcapc2 capc2 0 {mid:.5f} ac 1",
+            "xcaps capc1 capc2 vdd loopcap",
+        ]) + control(runs)
+
+
+def estimate_deck(corner, points):
+    """The ring with d2s alone at every band and point, coarse steps, for the run lengths."""
+    vdd = corner.vdd
+    runs = []
+    for band in range(4):
+        runs += [f"alter vb1 dc={vdd * (band >> 1 & 1)}", f"alter vb0 dc={vdd * (band & 1)}"]
+        for index, vctrl in enumerate(points):
+            runs += [f"alter vhold dc={vctrl:.5f}",
+                     f"tran {ESTIMATE_STEP:.3e} {ESTIMATE_RUN * (1 + 0.5 * band):.3e} 0 {ESTIMATE_STEP:.3e}",
+                     f"wrdata estimate_b{band}_p{index}.txt v(clk_div)"]
+    return corner.preamble("* model fit: ring estimate", levels=("vco",)) + supplies(vdd) + "\n".join([
+        f"vhold vctrl 0 {points[2]:.5f}",
+        "vb1 b1 0 0", "vb0 b0 0 0",
+        "xvco vctrl vbp vbn b1 b0 outp outn vdd vss vco",
+        "xd2s outp outn clk_div clk_out vdd vss d2s",
+        "* estimated wire and next-stage input",
+        "cdiv clk_div vss 10f", "cout clk_out vss 20f",
+        f".ic v(outp)={vdd} v(outn)={0.6 * vdd:.4g}",
+    ]) + control(runs)
+
+
+def static_results(corner, folder, points):
+    log = (folder / "static.log").read_text(errors="replace")
+    names = []
+    for index in range(len(points)):
+        names += [f"p{index}_{state}_{pump}" for state in ("up", "dn") for pump in ("main", "second")]
+        names += [f"p{index}_tail", f"p{index}_vbp", f"p{index}_vbp_probed"]
+    names += [f"dac_s{sign}_c{code}" for sign in (0, 1) for code in DAC_CODES] + ["c1_f", "c2_f"]
+    values = read_measures(log, names)
+
+    result = {"main": [], "second": [], "tail": [], "rbias": []}
+    for index in range(len(points)):
+        up_main, dn_main = values[f"p{index}_up_main"], values[f"p{index}_dn_main"]
+        up_second, dn_second = values[f"p{index}_up_second"], values[f"p{index}_dn_second"]
+        # up must pull both nodes down and dn push them up
+        if not (up_main < 0 < dn_main and up_second < 0 < dn_second):
+            raise BenchError(f"pump currents at point {index} have the wrong signs: main {up_main:.3g}/"
+                             f"{dn_main:.3g} A, second {up_second:.3g}/{dn_second:.3g} A")
+        tail = abs(values[f"p{index}_tail"])
+        if tail <= 0:
+            raise BenchError(f"replica tail carries no current at point {index}")
+        result["main"].append(0.5 * (dn_main - up_main))
+        result["second"].append(0.5 * (dn_second - up_second))
+        result["tail"].append(tail)
+        rbias = (values[f"p{index}_vbp"] - values[f"p{index}_vbp_probed"]) / RB_PROBE
+        if rbias <= 0:
+            raise BenchError(f"bias output resistance at point {index} is not positive ({rbias:.4g} Ohm)")
+        result["rbias"].append(rbias)
+
+    units = []
+    for sign in (0, 1):
+        currents = [values[f"dac_s{sign}_c{code}"] for code in DAC_CODES]
+        units.append(abs(slope(DAC_CODES, currents)))
+    result["dac_unit"] = float(np.mean(units))
+    result["c1"], result["c2"] = values["c1_f"], values["c2_f"]
+    if min(result["c1"], result["c2"]) <= 0:
+        raise BenchError(f"loop capacitors read {result['c1']:.4g} and {result['c2']:.4g} F")
+    return result
+
+
+def estimates(corner, folder, points):
+    """Frequency of the ring with d2s at every band and point, from the short fixed-step runs."""
+    found = {}
+    for band in range(4):
+        for index in range(len(points)):
+            waves = read_wrdata(folder / f"estimate_b{band}_p{index}.txt", ["clk_div"])
+            edges = crossings(waves["time"], waves["clk_div"], corner.vdd / 2, "rise")
+            if edges.size < 4:
+                raise BenchError(f"ring gives {edges.size} edges in band {band} at point {index}")
+            found[band, index] = (edges.size - 2) / (edges[-1] - edges[1])
+    return found
+
+
+# RING WITH ITS LOADS
+def ring_deck(corner, runs, mid, loaded):
+    """Ring and d2s at every run's setting, with the divider, output gate and output buffer
+    as loads or, when not LOADED, with their estimated input capacitance."""
+    vdd = corner.vdd
+    lines = []
+    for run in runs:
+        period = run["period"]
+        band = run["band"]
+        lines += [f"alter vb1 dc={vdd * (band >> 1 & 1)}", f"alter vb0 dc={vdd * (band & 1)}",
+                  f"alter vhold dc={run['vctrl']:.5f}", f"alter ipush dc={run.get('push', 0.0):.4e}",
+                  f"tran {period / STEPS_PER_CYCLE:.4e} {run['cycles'] * period + 2e-9:.4e} 0 "
+                  f"{period / STEPS_PER_CYCLE:.4e}",
+                  f"wrdata {run['name']}.txt v(clk_div) v(clk_out) v(vbp)"]
+    if loaded:
+        loads = [osc.next_stages().rstrip()]
+    else:
+        loads = ["* estimated inputs of the divider and the output gate",
+                 "cinputdiv clk_div vss 5f", "cinputout clk_out vss 5f"]
+    title = "ring with its loads" if loaded else "ring with d2s"
+    return corner.preamble(f"* model fit: {title}", levels=("vco", "mmd")) + supplies(vdd) \
+        + "\n".join([
+            f"vvco vdd_vco 0 {vdd}",
+            f"vhold vctrl 0 {mid:.5f}",
+            "vb1 b1 0 0", "vb0 b0 0 0",
+            logic("force", 0, vdd), "vsel1 sel1 0 0", f"vsel0 sel0 0 {vdd}",
+            "xforce force sel1 sel0 vctrl vdd vss ctrlforce",
+            "xvco vctrl vbp vbn b1 b0 outp outn vdd_vco vss vco",
+            "xd2s outp outn clk_div clk_out vdd vss d2s",
+            "* current pushed into vbp with vctrl held",
+            "ipush vss vbp 0",
+            "",
+            "* LOADS",
+            *loads,
+            "* estimated wire to the divider",
+            "cwirediv clk_div vss 10f",
+            "* estimated wire to the output gate",
+            "cwireout clk_out vss 20f",
+            f".ic v(outp)={vdd} v(outn)={0.6 * vdd:.4g}",
+        ]) + control(lines)
+
+
+def ring_results(corner, folder, runs):
+    found, failed = {}, []
+    for run in runs:
+        waves = read_wrdata(folder / f"{run['name']}.txt", ["clk_div", "clk_out", "vbp"])
+        try:
+            hertz, start, end = point_frequency(waves["time"], waves["clk_div"], corner.vdd,
+                                                SKIP_EDGES, MEASURED_EDGES)
+            output, _, _ = point_frequency(waves["time"], waves["clk_out"], corner.vdd,
+                                           SKIP_EDGES, MEASURED_EDGES)
+        except NoFrequency:
+            failed.append(run)
+            continue
+        except BenchError as reason:
+            print(f"{run['name']}: {reason}", file=sys.stderr)
+            failed.append(run)
+            continue
+        if abs(output - hertz) > 0.01 * hertz:
+            raise BenchError(f"{run['name']}: clk_out at {output / 1e6:.1f} MHz, clk_div at {hertz / 1e6:.1f} MHz")
+        inside = (waves["time"] >= start) & (waves["time"] <= end)
+        found[run["name"]] = dict(f=hertz, vbp=float(np.mean(waves["vbp"][inside])))
+    return found, failed
+
+
+def ring_sweep(corner, runs, mid, loaded, name):
+    """Run the ring at every setting, once more with twice the cycles where it had not settled."""
+    folder = corner.folder / name
+    run_ngspice(ring_deck(corner, runs, mid, loaded), folder, name)
+    found, failed = ring_results(corner, folder, runs)
+    if failed:
+        again = [dict(run, cycles=2 * run["cycles"]) for run in failed]
+        folder = corner.folder / f"{name}_again"
+        run_ngspice(ring_deck(corner, again, mid, loaded), folder, f"{name}_again")
+        more, failed = ring_results(corner, folder, again)
+        found.update(more)
+        if failed:
+            raise BenchError("ring gives no settled clock at " + ", ".join(run["name"] for run in failed))
+    return found
+
+
+def gain_runs(band, mid, period, rbias):
+    push = VBP_STEP_V / rbias
+    runs = [dict(name=f"gain_vctrl_{side}", band=band, vctrl=mid + sign * GAIN_STEP_V, period=period)
+            for side, sign in (("low", -1), ("high", 1))]
+    runs += [dict(name=f"gain_vbp_{side}", band=band, vctrl=mid, push=sign * push, period=period)
+             for side, sign in (("low", -1), ("high", 1))]
+    return [dict(run, cycles=RUN_CYCLES) for run in runs]
+
+
+def glide_of(frequencies):
+    ranges = {band: band_range([(None, frequencies[band, index]) for index in range(5)]) for band in range(4)}
+    return glide_margin(ranges, *GLIDE)
+
+
+# DETECTOR
+def detector_cycles(kind):
+    """Role and divider offset of every reference cycle of one detector run. Both runs have the
+    same number of cycles, because ngspice keeps the size of an altered PWL source."""
+    if kind == "charge":
+        cycles = [("warm", 0.0)] + [("zero", 0.0)] * ZERO_CYCLES
+        cycles += [("dead", offset) for offset in DEAD_OFFSETS] + [("zero", 0.0)]
+    else:
+        cycles = [("warm", 0.0)] + [("wide", offset) for offset in WIDE_OFFSETS]
+    if len(cycles) != DETECTOR_CYCLES:
+        raise BenchError(f"detector run {kind} has {len(cycles)} cycles, not {DETECTOR_CYCLES}")
+    return cycles
+
+
+def reference_edges():
+    return np.array([FIRST_EDGE + index * PERIOD for index in range(DETECTOR_CYCLES)])
+
+
+def clock_points(edges, vdd):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE, vdd), (edge + PERIOD / 2, vdd), (edge + PERIOD / 2 + EDGE, 0.0)]
+    return points
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.5e} {level:.4g}" for time, level in points) + ")"
+
+
+def vector(points):
+    return "[ " + " ".join(f"{time:.5e} {level:.4g}" for time, level in points) + " ]"
+
+
+def detector_deck(corner, mid):
+    vdd = corner.vdd
+    reference = reference_edges()
+    stop = reference[-1] + PERIOD
+    divided = {kind: clock_points([edge + offset for edge, (_, offset) in zip(reference, detector_cycles(kind))], vdd)
+               for kind in ("charge", "wide")}
+    runs = []
+    # Charge per cycle needs the tighter tolerance: at ngspice's default it scatters by 0.1 fC,
+    # the size of what is measured.
+    for kind, tolerance in (("charge", CHARGE_RELTOL), ("wide", "1e-3")):
+        runs += [f"alter @vdivsrc[pwl] = {vector(divided[kind])}", f"option reltol={tolerance}",
+                 f"tran 20p {stop:.5e} 0 100p", f"wrdata detector_{kind}.txt v(up) v(dn) v(wide) i(vq)"]
+    ring_loads = "\n".join(f"xstage{index} vdd vss stage{index}p stage{index}n vbp vbn vdd vss delay_cell"
+                           for index in range(1, 5))
+    codes = " ".join(["vss"] * 6)
+    return corner.preamble("* model fit: detector and main pump") + supplies(vdd) + "\n".join([
+        f"vrefsrc refsrc 0 {pwl(clock_points(reference, vdd))}",
+        f"vdivsrc divsrc 0 {pwl(divided['charge'])}",
+        "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
+        "xdivbuf divsrc vss vss vdd vdd div sky130_fd_sc_hd__clkbuf_4",
+        f"vhold hold 0 pwl(0 {vdd} {HOLD_RELEASE:.3e} {vdd} {HOLD_RELEASE + 50e-12:.3e} 0)",
+        "",
+        "* DETECTOR AND PUMP, vctrl held by the ammeter",
+        "xpfd ref div hold up upb dn dnb wide vdd vss pfd",
+        "xcp up upb dn dnb vctrl vbp vbn vdd vss cp",
+        f"vq vctrl 0 {mid:.5f}",
+        "xloopcap vctrl vbp vdd loopcap",
+        "xbias vctrl vbp vbn vdd vss bias",
+        "xforce vss vss vss vctrl vdd vss ctrlforce",
+        f"xdac {codes} vss vss vbn vctrl vdd vss ffdac",
+        "* ring stages held still as the bias load",
+        ring_loads,
+    ]) + control(runs)
+
+
+def detector_results(corner, folder):
+    reference = reference_edges()
+    starts = reference - PERIOD / 4
+    found = {}
+    for kind in ("charge", "wide"):
+        waves = read_wrdata(folder / f"detector_{kind}.txt", ["up", "dn", "wide", "charge"])
+        cycles = detector_cycles(kind)
+        found[kind] = dict(
+            roles=np.array([role for role, _ in cycles]),
+            lead=-np.array([offset for _, offset in cycles]),       # divider ahead of the reference
+            charges=cycle_charges(waves["time"], waves["charge"], starts, PERIOD),
+            widths=pulse_widths(waves["time"], waves["up"], corner.vdd / 2, starts, PERIOD),
+            both=overlap(waves["time"], waves["up"], waves["dn"], corner.vdd / 2, starts, PERIOD),
+            samples=np.interp(reference + WIDE_SAMPLE, waves["time"], waves["wide"]))
+
+    charge, wide = found["charge"], found["wide"]
+    zero = charge["roles"] == "zero"
+    net = float(np.mean(charge["charges"][zero]))
+    reset = float(np.mean(charge["both"][zero]))
+
+    # A leading divider (dn first) must raise vctrl.
+    long_pulses = wide["roles"] == "wide"
+    gain = slope(wide["lead"][long_pulses], wide["charges"][long_pulses])
+    if gain <= 0:
+        raise BenchError(f"charge falls as the divider leads ({gain:.3g} C/s): the pump works the wrong way")
+    dead = charge["roles"] == "dead"
+    zone = dead_zone(charge["lead"][dead], charge["charges"][dead], net, gain)
+
+    samples = wide["samples"][long_pulses]
+    if np.any((samples > 0.25 * corner.vdd) & (samples < 0.75 * corner.vdd)):
+        raise BenchError("wide sampled between logic levels")
+    flags = (samples > 0.5 * corner.vdd).astype(int)
+    return dict(net_charge=net, reset=reset, dead_zone=zone, pump_gain=gain,
+                wide=threshold(wide["widths"][long_pulses], flags))
+
+
+# DIVIDER
+def ratio_bits(ratio):
+    return [(ratio >> bit) & 1 for bit in range(5)]
+
+
+def divider_deck(corner):
+    vdd = corner.vdd
+    nodes = " ".join(f"ratio{bit}" for bit in (4, 3, 2, 1, 0))
+    ties = [f"vratio{bit} ratio{bit} 0 {vdd * level}" for bit, level in enumerate(ratio_bits(DIVIDER_RATIO))]
+    conditions = [f".ic v(xmmd.xcell{cell}.a)={vdd} v(xmmd.mod{cell}_n)=0" for cell in range(4)]
+    conditions.append(".ic " + " ".join(f"v(xmmd.{node})={0 if DIVIDER_RATIO & weight else vdd}"
+                                        for node, weight in RATIO_WEIGHTS.items()))
+    runs = []
+    for index, ghz in enumerate(DIVIDER_GHZ):
+        period = 1e-9 / ghz
+        stop = (DIVIDER_PERIODS * DIVIDER_RATIO + 4) * period
+        runs += [f"alter @vclock[pulse] = [ 0 {vdd} 0.1n {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e} ]",
+                 f"tran {period / DIVIDER_STEPS:.4e} {stop:.4e} 0 {period / DIVIDER_STEPS:.4e}",
+                 f"wrdata divider_{index}.txt v(ck) v(div)"]
+    period = 1e-9 / DIVIDER_GHZ[0]
+    return corner.preamble("* model fit: divider delay and toggle rate", levels=("mmd",)) + supplies(vdd) \
+        + "\n".join([
+            f"vclock clock_src 0 pulse(0 {vdd} 0.1n {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})",
+            "xclockbuf clock_src vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_4",
+            *ties,
+            f"xmmd ck {nodes} div vdd vss mmd",
+            "* detector as the divider's load",
+            "xload vss div vdd load_up load_upb load_dn load_dnb load_wide vdd vss pfd",
+            "* estimated wire to the detector",
+            "cwire div vss 10f",
+            *conditions,
+        ]) + control(runs)
+
+
+def divider_results(corner, folder):
+    passed, delay = [], None
+    for index, ghz in enumerate(DIVIDER_GHZ):
+        waves = read_wrdata(folder / f"divider_{index}.txt", ["ck", "div"])
+        clock = crossings(waves["time"], waves["ck"], corner.vdd / 2, "rise")
+        divided = crossings(waves["time"], waves["div"], corner.vdd / 2, "rise")
+        if divided.size < JUDGED_PERIODS + 1:
+            passed.append(False)
+            continue
+        judged = divided[-(JUDGED_PERIODS + 1):]
+        counts = divider_counts(clock, judged)
+        passed.append(bool(np.all(counts == DIVIDER_RATIO)))
+        if index == 0 and passed[0]:
+            delay = float(np.median(edge_delays(clock, judged)))
+    if not passed[0] or delay is None:
+        raise BenchError(f"divider does not count {DIVIDER_RATIO} at {DIVIDER_GHZ[0]} GHz")
+    highest = DIVIDER_GHZ[0]
+    for ghz, ok in zip(DIVIDER_GHZ, passed):
+        if not ok:
+            break
+        highest = ghz
+    return delay, highest * 1e9
+
+
+# FIT
+def interpolate(points, values, at):
+    return float(np.interp(at, points, values))
+
+
+def fit(corner):
+    """Measure every block at the corner and return the model's parameter set."""
+    folder = corner.folder
+    low, mid, high = window(corner)
+    points = window_points(low, high)
+    tail = replica_tail(corner.netlist.read_text(), "xvco.xbias")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        detector_job = pool.submit(run_ngspice, detector_deck(corner, mid), folder / "detector", "detector")
+        run_ngspice(static_deck(corner, points, mid, tail), folder / "static", "static")
+        static = static_results(corner, folder / "static", points)
+        run_ngspice(estimate_deck(corner, points), folder / "estimate", "estimate")
+        guesses = estimates(corner, folder / "estimate", points)
+        glide_guess, _ = glide_of(guesses)
+        rbias_mid = interpolate(points, static["rbias"], mid)
+        period_mid = 1 / interpolate(points, [guesses[glide_guess, index] for index in range(5)], mid)
+        runs = [dict(name=f"ring_b{band}_p{index}", band=band, vctrl=vctrl, period=1 / guesses[band, index],
+                     cycles=RUN_CYCLES) for band in range(4) for index, vctrl in enumerate(points)]
+        loaded_runs = [run for run in runs if int(run["name"][-1]) in LOADED_POINTS]
+        detector_job.result()
+        loaded_job = pool.submit(ring_sweep, corner, loaded_runs, mid, True, "loaded")
+        ring = ring_sweep(corner, runs + gain_runs(glide_guess, mid, period_mid, rbias_mid), mid, False, "ring")
+
+        main_mid = interpolate(points, static["main"], mid)
+        detector = detector_results(corner, folder / "detector")
+        run_ngspice(divider_deck(corner), folder / "divider", "divider")
+        div_delay, div_fmax = divider_results(corner, folder / "divider")
+        loaded = loaded_job.result()
+
+    # The d2s stage isolates the ring from the divider and the gate, so their load moves the
+    # frequency by a small fraction. It is measured at both window ends of every band and
+    # carried to the points between, because the loaded ring costs fifteen times more a step.
+    frequencies, shifts = {}, []
+    for band in range(4):
+        ratios = [loaded[f"ring_b{band}_p{index}"]["f"] / ring[f"ring_b{band}_p{index}"]["f"]
+                  for index in LOADED_POINTS]
+        shifts += ratios
+        for index in range(5):
+            frequencies[band, index] = ring[f"ring_b{band}_p{index}"]["f"] * interpolate(LOADED_POINTS, ratios, index)
+    glide, margin = glide_of(frequencies)
+    if glide != glide_guess:
+        ring.update(ring_sweep(corner, gain_runs(glide, mid, period_mid, rbias_mid), mid, False, "gain"))
+    k = gain_ratio([ring["gain_vbp_low"]["f"], ring["gain_vbp_high"]["f"]],
+                   [ring["gain_vbp_low"]["vbp"], ring["gain_vbp_high"]["vbp"]],
+                   [ring["gain_vctrl_low"]["f"], ring["gain_vctrl_high"]["f"]],
+                   [mid - GAIN_STEP_V, mid + GAIN_STEP_V])
+
+    tail_mid = interpolate(points, static["tail"], mid)
+    second_mid = interpolate(points, static["second"], mid)
+    values = {"corner": corner.name, "vdd": corner.vdd, "fref": FREF,
+              "window_low": low, "window_mid": mid, "window_high": high,
+              "vco_k_vbp": k,
+              "pump_main_ratio": main_mid / tail_mid,
+              "pump_second_ratio": second_mid / main_mid,
+              "pump_net_charge": detector["net_charge"],
+              "c1": static["c1"], "c2": static["c2"],
+              "pfd_reset": detector["reset"], "pfd_dead_zone": detector["dead_zone"],
+              "pfd_wide": detector["wide"],
+              "div_delay": div_delay, "div_fmax": div_fmax,
+              "ffdac_unit_ratio": static["dac_unit"] / main_mid,
+              "glide_band": glide}
+    for (band, index), hertz in frequencies.items():
+        values[f"vco_f_b{band}_p{index}"] = hertz
+    for index in range(5):
+        values[f"i_tail_p{index}"] = static["tail"][index]
+        values[f"r_bias_p{index}"] = static["rbias"][index]
+    extra = {"glide_margin_mhz": margin / 1e6, "rbias_mid_kohm": rbias_mid / 1e3,
+             "load_shift_pct": 100 * max(abs(ratio - 1) for ratio in shifts),
+             "icp_main_ua": main_mid * 1e6, "pump_gain_ua": detector["pump_gain"] * 1e6,
+             "kvco_mid_mhz_per_v": (ring["gain_vctrl_high"]["f"] - ring["gain_vctrl_low"]["f"])
+             / (2 * GAIN_STEP_V) / 1e6}
+    return values, extra
+
+
+def fit_figures(values, extra):
+    figure("k_vbp", values["vco_k_vbp"])
+    figure("c1_pf", values["c1"] * 1e12)
+    figure("c2_pf", values["c2"] * 1e12)
+    figure("pump_main_ratio", values["pump_main_ratio"])
+    figure("pump_second_ratio", values["pump_second_ratio"])
+    figure("icp_main_ua", extra["icp_main_ua"])
+    figure("rbias_mid_kohm", extra["rbias_mid_kohm"])
+    figure("kvco_mid_mhz_per_v", extra["kvco_mid_mhz_per_v"])
+    figure("net_charge_fc", values["pump_net_charge"] * 1e15)
+    figure("pfd_reset_ps", values["pfd_reset"] * 1e12)
+    figure("pfd_dead_zone_ps", values["pfd_dead_zone"] * 1e12)
+    figure("pfd_wide_ns", values["pfd_wide"] * 1e9)
+    figure("div_delay_ps", values["div_delay"] * 1e12)
+    figure("div_fmax_ghz", values["div_fmax"] / 1e9)
+    figure("ffdac_unit_ratio", values["ffdac_unit_ratio"])
+    figure("glide_band", values["glide_band"])
+    figure("glide_margin_mhz", extra["glide_margin_mhz"])
+    figure("load_shift_pct", extra["load_shift_pct"])
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+
+# CLOSED-LOOP FIGURES
+def model_sources(names):
+    paths = [ROOT / "model" / name for name in names]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise BenchError("model sources missing: " + ", ".join(missing))
+    return [str(path) for path in paths]
+
+
+def simulate(sources, folder, name, plusargs):
+    """Compile SOURCES with Icarus and run them, failing on any error or assertion."""
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / f"{name}.vvp"
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(binary), *sources],
+                                  stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        if compiled.returncode != 0:
+            raise BenchError(f"iverilog failed on {name}; see {log}")
+        ran = subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=folder, stdout=handle,
+                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if ran.returncode != 0 or re.search(r"^(ERROR|FATAL|Error|Fatal)|\$fatal|\$error", text, re.MULTILINE):
+        tail = " / ".join(text.strip().splitlines()[-3:])
+        raise BenchError(f"model run {name} failed: {tail}")
+    return text
+
+
+def read_edges(path):
+    """Reference and divider rising edges in seconds from a 'kind,time_ps' log."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing edge log {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != "kind,time_ps":
+        raise BenchError(f"edge log {path} lacks its header")
+    edges = {0: [], 1: []}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        try:
+            kind, time = int(fields[0]), float(fields[1])
+        except (IndexError, ValueError):
+            raise BenchError(f"{path} line {number} is garbled: {line!r}") from None
+        if len(fields) != 2 or kind not in edges:
+            raise BenchError(f"{path} line {number} is garbled: {line!r}")
+        edges[kind].append(time * 1e-12)
+    reference, divided = (np.array(edges[kind]) for kind in (0, 1))
+    if reference.size < 10 or divided.size < 10:
+        raise BenchError(f"{path} holds {reference.size} reference and {divided.size} divider edges")
+    return reference, divided
+
+
+def band_for(values, target):
+    """The band that runs at TARGET with vctrl nearest mid window, the glide band for targets
+    inside the glide span."""
+    if GLIDE[0] <= target <= GLIDE[1]:
+        return values["glide_band"]
+    points = window_points(values["window_low"], values["window_high"])
+    best = None
+    for band in range(4):
+        curve = [values[f"vco_f_b{band}_p{index}"] for index in range(5)]
+        if not min(curve) <= target <= max(curve):
+            continue
+        vctrl = float(np.interp(target, curve[::-1], points[::-1]))
+        if best is None or abs(vctrl - values["window_mid"]) < best[1]:
+            best = (band, abs(vctrl - values["window_mid"]))
+    if best is None:
+        raise BenchError(f"no band reaches {target / 1e6:.0f} MHz inside the window")
+    return best[0]
+
+
+def sweep_segments():
+    """Start, modulation frequency and fit window of every step of the sweep. Each step holds
+    whole cycles of a cosine, so the reference phase and its slope run on without a jump from
+    one step to the next."""
+    segments, start = [], ACQUIRE
+    for hertz in np.geomspace(*SWEEP_HERTZ, SWEEP_POINTS):
+        settle = math.ceil(SETTLE_SECONDS * hertz)
+        cycles = math.ceil(max(WINDOW_CYCLES, WINDOW_SECONDS * hertz))
+        window_start = start + settle / hertz
+        window_end = window_start + cycles / hertz
+        segments.append((start, float(hertz), window_start, window_end))
+        start = window_end
+    return segments
+
+
+def response(params_path, ratio, band, folder):
+    segments = sweep_segments()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sweep.txt").write_text("".join(f"{start:.9e} {hertz:.6e}\n" for start, hertz, _, _ in segments))
+    simulate(model_sources(MODEL_SOURCES + ["bench/phase_modulation_tb.sv"]), folder, "phase_modulation",
+             [f"+params={params_path}", "+sweep=sweep.txt", "+edges=edges.csv", f"+ratio={ratio}",
+              f"+band={band}", f"+amplitude={PM_AMPLITUDE:.4e}", f"+stop={segments[-1][3] + 0.1e-6:.6e}"])
+    reference, divided = read_edges(folder / "edges.csv")
+    ref_index, ref_deviation = timing_deviation(reference, 0.0, PERIOD)
+    settled = divided[(divided > ACQUIRE - LOCK_SPAN) & (divided < ACQUIRE)]
+    if settled.size < 10:
+        raise BenchError("too few divider edges before the sweep")
+    _, offset = timing_deviation(settled, 0.0, PERIOD)
+    if np.ptp(offset) > LOCK_RIPPLE:
+        raise BenchError(f"loop not in lock before the sweep: divider edges move {np.ptp(offset) * 1e12:.0f} ps")
+    sweep = divided[divided > ACQUIRE]
+    _, div_deviation = timing_deviation(sweep, 0.0, PERIOD)
+
+    rows = []
+    for _, hertz, window_start, window_end in segments:
+        inside_ref = (reference >= window_start) & (reference < window_end)
+        inside_div = (sweep >= window_start) & (sweep < window_end)
+        ratio_complex = transfer(reference[inside_ref], ref_deviation[inside_ref],
+                                 sweep[inside_div], div_deviation[inside_div], hertz)
+        rows.append((hertz, ratio_complex))
+    frequencies = np.array([hertz for hertz, _ in rows])
+    decibels = gains_db([value for _, value in rows])
+    with open(folder / "response.csv", "w") as handle:
+        handle.write("hertz,gain_db,phase_deg\n")
+        for (hertz, value), level in zip(rows, decibels):
+            handle.write(f"{hertz:.6e},{level:.4f},{np.degrees(np.angle(value)):.2f}\n")
+    return bandwidth(frequencies, decibels), peaking(frequencies, decibels)
+
+
+def loop_figures(corner, params_path, values):
+    results = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {ratio: pool.submit(response, params_path, ratio, band_for(values, ratio * FREF),
+                                   corner.folder / f"response_n{ratio}") for ratio in RESPONSE_RATIOS}
+        for ratio, job in jobs.items():
+            results[ratio] = job.result()
+    for ratio in RESPONSE_RATIOS:
+        figure(f"bw_n{ratio}_mhz", results[ratio][0] / 1e6)
+        figure(f"peak_n{ratio}_db", results[ratio][1])
+
+
+def main():
+    corner = Corner.from_env()
+    values, extra = fit(corner)
+    write_params(corner.folder / PARAMS, values, [f"model fit at {corner.name}"])
+    fit_figures(values, extra)
+    loop_figures(corner, corner.folder / PARAMS, read_params(corner.folder / PARAMS))
+    figure("cpu_s", cpu_seconds())
+
+
+if __name__ == "__main__":
+    run_bench(main)
