@@ -1,9 +1,7 @@
 import argparse
 import math
-import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,6 +21,7 @@ from pllbench import (BenchError, Corner, crossings, figure, read_measures, read
 from pllbench.modelfit import (cycle_charges, dead_zone, divider_counts, edge_delays, gain_ratio,
                                overlap, pulse_widths, slope, threshold, window_points)
 from pllbench.params import read_params, write_params
+from pllbench.ramp import placed_line, ramp_error_pct, settle_ppm, shortest_period, worst_magnitude
 from pllbench.response import bandwidth, gains_db, peaking, timing_deviation, transfer
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,8 +31,14 @@ EDGE = 100e-12
 TAPS = {"low": (0, 0), "mid": (0, 1), "high": (1, 0)}   # ctrlforce sel1 sel0
 GLIDE = (600e6, 800e6)
 PARAMS = "model.params"
+RUN_FOLDER = Path("build/signoff/pll.sim.model/spec/model")
 MODEL_SOURCES = ["pll_model_pkg.sv", "pfd_model.sv", "pump_model.sv", "ffdac_model.sv", "filter_model.sv",
                  "vco_model.sv", "divider_model.sv", "outgate_model.sv", "pll_core_model.sv"]
+
+# RAMPS
+RAMP_LOW_N = 12
+RAMP_HIGH_N = 16
+RAMP_SECONDS = 10e-6
 
 # PHASE MODULATION SWEEP
 RESPONSE_RATIOS = (8, 16)
@@ -43,16 +48,16 @@ SWEEP_POINTS = 18
 ACQUIRE = 6e-6                  # from mid window to lock
 LOCK_SPAN = 1e-6
 LOCK_RIPPLE = 20e-12
-SETTLE_SECONDS = 1.5e-6
-WINDOW_CYCLES = 2
-WINDOW_SECONDS = 2e-6
+SETTLE_SECONDS = 0.8e-6
+WINDOW_CYCLES = 1
+WINDOW_SECONDS = 1.5e-6
 
 # RING RUNS
 ESTIMATE_STEP = 50e-12
 ESTIMATE_RUN = 25e-9            # band 0; each slower band runs half as long again
 STEPS_PER_CYCLE = 50
 RUN_CYCLES = 14
-LOADED_POINTS = (0, 4)
+LOADED_POINTS = (2,)
 SKIP_EDGES = 4
 MEASURED_EDGES = 7
 GAIN_STEP_V = 0.02               # vctrl either side of mid window for the gain from vctrl
@@ -545,8 +550,8 @@ def fit(corner):
         loaded = loaded_job.result()
 
     # The d2s stage isolates the ring from the divider and the gate, so their load moves the
-    # frequency by a small fraction. It is measured at both window ends of every band and
-    # carried to the points between, because the loaded ring costs fifteen times more a step.
+    # frequency by a small fraction. It is measured at mid window in every band and carried
+    # to the other points, because the loaded ring costs fifteen times more a step.
     frequencies, shifts = {}, []
     for band in range(4):
         ratios = [loaded[f"ring_b{band}_p{index}"]["f"] / ring[f"ring_b{band}_p{index}"]["f"]
@@ -749,12 +754,106 @@ def loop_figures(corner, params_path, values):
         figure(f"peak_n{ratio}_db", results[ratio][1])
 
 
+
+
+def read_events(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing event log {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != "event,time_ps":
+        raise BenchError(f"event log {path} lacks its header")
+    events = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        try:
+            name, time = fields[0], float(fields[1]) * 1e-12
+        except (IndexError, ValueError):
+            raise BenchError(f"{path} line {number} is garbled: {line!r}") from None
+        if len(fields) != 2 or name in events:
+            raise BenchError(f"{path} line {number} is garbled or repeated: {line!r}")
+        events[name] = time
+    return events
+
+
+def read_output_edges(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing edge log {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != "time_ps":
+        raise BenchError(f"edge log {path} lacks its header")
+    try:
+        edges = np.array([float(line) for line in lines[1:]]) * 1e-12
+    except ValueError as error:
+        raise BenchError(f"edge log {path} is garbled: {error}") from None
+    if edges.size < 100:
+        raise BenchError(f"edge log {path} holds {edges.size} edges")
+    return edges
+
+
+def ramp_figures(corner, params_path):
+    folder = corner.folder / "ramp"
+    sources = model_sources(MODEL_SOURCES) + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    simulate(sources + model_sources(["bench/ramp_tb.sv"]), folder, "ramp",
+             [f"+params={params_path}", "+edges=edges.csv", "+events=events.csv"])
+    edges = read_output_edges(folder / "edges.csv")
+    events = read_events(folder / "events.csv")
+    for name in ("up_go", "up_done", "down_go", "down_done", "end"):
+        if name not in events:
+            raise BenchError(f"event {name} missing from the ramp run")
+
+    errors, settling = {}, {}
+    for direction, (low, high) in (("up", (RAMP_LOW_N, RAMP_HIGH_N)), ("down", (RAMP_HIGH_N, RAMP_LOW_N))):
+        inside = edges[(edges > events[f"{direction}_go"]) & (edges < events[f"{direction}_done"] + 3e-6)]
+        line = placed_line(inside, low * FREF, high * FREF, RAMP_SECONDS, events[f"{direction}_go"])
+        errors[direction] = ramp_error_pct(inside, line)
+        settling[direction] = settle_ppm(inside, line.t_stop, high * FREF)
+        print(f"{direction}: line from {line.t_start * 1e6:.3f} us, window error {errors[direction]:.4f} %, "
+              f"settling {settling[direction]:+.2f} ppm", file=sys.stderr)
+    figure("ramp_error_pct", worst_magnitude(errors)[1])
+    figure("min_period_ns", shortest_period(edges) * 1e9)
+    figure("settle_ppm", abs(worst_magnitude(settling)[1]))
+
+
+# GENERATED PARAMETER FILES
+def generate(corners):
+    """Run the bench through signoff at each corner and keep its fit under tests/cases."""
+    for corner in corners:
+        command = ["signoff", "sim", "signoff/pll.toml", "model", "--corner", corner]
+        finished = subprocess.run(command, cwd=ROOT)
+        if finished.returncode != 0:
+            print(f"{' '.join(command)} exited with {finished.returncode}; its fit is kept if complete",
+                  file=sys.stderr)
+        values = read_params(ROOT / RUN_FOLDER / corner / PARAMS)
+        if values["corner"] != corner:
+            raise BenchError(f"the run folder holds the fit of {values['corner']}, not {corner}")
+        target = ROOT / "tests" / "cases" / f"model_{corner}.params"
+        write_params(target, values, [
+            f"generated by python3 benches/model.py --generate {corner}; do not edit",
+            f"block fits of the model bench at {corner}, on the schematic",
+        ])
+        print(f"wrote {target.relative_to(ROOT)}")
+
+
 def main():
+    parser = argparse.ArgumentParser(description="block fits at the corner, then the closed-loop model")
+    parser.add_argument("--generate", nargs="+", metavar="CORNER",
+                        help="run the bench through signoff at each corner and write tests/cases/model_CORNER.params")
+    arguments = parser.parse_args()
+    if arguments.generate:
+        generate(arguments.generate)
+        return
+
     corner = Corner.from_env()
     values, extra = fit(corner)
     write_params(corner.folder / PARAMS, values, [f"model fit at {corner.name}"])
     fit_figures(values, extra)
-    loop_figures(corner, corner.folder / PARAMS, read_params(corner.folder / PARAMS))
+    values = read_params(corner.folder / PARAMS)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        ramps = pool.submit(ramp_figures, corner, corner.folder / PARAMS)
+        loop_figures(corner, corner.folder / PARAMS, values)
+        ramps.result()
     figure("cpu_s", cpu_seconds())
 
 

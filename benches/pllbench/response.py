@@ -14,8 +14,8 @@ def sine_fit(time, value, frequency_hz):
         raise BenchError("sine fit input holds a value that is not finite")
     if not frequency_hz > 0:
         raise BenchError(f"sine fit frequency {frequency_hz!r} is not positive")
-    if time.size < 8 or np.ptp(time) * frequency_hz < 1 - 1e-9:
-        raise BenchError("sine fit needs eight samples or more over one period or more")
+    if time.size < 8 or np.ptp(time) * frequency_hz < 0.75:
+        raise BenchError("sine fit needs eight samples or more over most of a period")
     phase = 2 * np.pi * frequency_hz * time
     centre = time - time.mean()
     basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(time), centre])
