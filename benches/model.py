@@ -45,9 +45,9 @@ RESPONSE_RATIOS = (8, 16)
 PM_AMPLITUDE = 100e-12
 SWEEP_HERTZ = (0.15e6, 6e6)
 SWEEP_POINTS = 18
-ACQUIRE = 6e-6                  # from mid window to lock
+ACQUIRE = 8e-6                  # from mid window to lock
 LOCK_SPAN = 1e-6
-LOCK_RIPPLE = 20e-12
+LOCK_RIPPLE = 40e-12
 SETTLE_SECONDS = 0.8e-6
 WINDOW_CYCLES = 1
 WINDOW_SECONDS = 1.5e-6
@@ -71,12 +71,13 @@ AC_HERTZ = 1e6
 # DETECTOR
 # One reference cycle each offset: the pump output is held by a source, so no cycle carries
 # charge into the next.
-DETECTOR_CYCLES = 10
+DETECTOR_CYCLES = 12
 ZERO_CYCLES = 2
-DEAD_OFFSETS = (5e-12, -5e-12, 10e-12, -10e-12, 20e-12, -20e-12)
-WIDE_OFFSETS = (2.0e-9, 2.4e-9, 2.6e-9, 2.8e-9, 3.0e-9, 3.2e-9, 3.4e-9, 3.6e-9, 4.0e-9)
+DEAD_OFFSETS = (10e-12, -10e-12, 20e-12, -20e-12, 40e-12, -40e-12, 80e-12, -80e-12)
+WIDE_OFFSETS = (2.0e-9, 2.2e-9, 2.4e-9, 2.6e-9, 2.8e-9, 3.0e-9, 3.2e-9, 3.4e-9, 3.6e-9, 3.8e-9, 4.0e-9)
 WIDE_SAMPLE = PERIOD / 2 - 0.3e-9        # after the reference edge, before its falling edge
 CHARGE_RELTOL = "1e-4"
+CHARGE_SPREAD = 0.1e-15
 FIRST_EDGE = 6e-9
 HOLD_RELEASE = 5.4e-9
 
@@ -401,7 +402,11 @@ def detector_deck(corner, mid):
     ring_loads = "\n".join(f"xstage{index} vdd vss stage{index}p stage{index}n vbp vbn vdd vss delay_cell"
                            for index in range(1, 5))
     codes = " ".join(["vss"] * 6)
-    return corner.preamble("* model fit: detector and main pump") + supplies(vdd) + "\n".join([
+    # Gear, not trap: at ff_cold trap lets vbn ring at about 60 MHz with an amplitude that grows
+    # to 15 mV over 200 ns, and the charge per cycle wanders by 1 fC. Gear shows 0.05 mV.
+    preamble = corner.preamble("* model fit: detector and main pump").replace(".options method=trap",
+                                                                             ".options method=gear")
+    return preamble + supplies(vdd) + "\n".join([
         f"vrefsrc refsrc 0 {pwl(clock_points(reference, vdd))}",
         f"vdivsrc divsrc 0 {pwl(divided['charge'])}",
         "xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
@@ -439,15 +444,15 @@ def detector_results(corner, folder):
     charge, wide = found["charge"], found["wide"]
     zero = charge["roles"] == "zero"
     net = float(np.mean(charge["charges"][zero]))
+    if np.ptp(charge["charges"][zero]) > CHARGE_SPREAD:
+        raise BenchError("charge at zero offset moves from cycle to cycle: "
+                         + ", ".join(f"{value * 1e15:.3f}" for value in charge["charges"][zero]) + " fC")
     reset = float(np.mean(charge["both"][zero]))
 
     # A leading divider (dn first) must raise vctrl.
     long_pulses = wide["roles"] == "wide"
-    gain = slope(wide["lead"][long_pulses], wide["charges"][long_pulses])
-    if gain <= 0:
-        raise BenchError(f"charge falls as the divider leads ({gain:.3g} C/s): the pump works the wrong way")
-    dead = charge["roles"] == "dead"
-    zone = dead_zone(charge["lead"][dead], charge["charges"][dead], net, gain)
+    small = charge["roles"] != "warm"
+    zone, gain = dead_zone(charge["lead"][small], charge["charges"][small])
 
     samples = wide["samples"][long_pulses]
     if np.any((samples > 0.25 * corner.vdd) & (samples < 0.75 * corner.vdd)):

@@ -43,16 +43,25 @@ def test_pulse_that_never_ends_fails():
 
 # DEAD ZONE AND THRESHOLD
 def test_dead_zone_of_a_linear_pump_is_zero():
-    offsets = np.array([5e-12, -5e-12, 10e-12, -10e-12, 40e-12, -40e-12])
-    assert dead_zone(offsets, 1e-5 * offsets + 1e-16, 1e-16, 1e-5) == 0.0
+    offsets = np.array([0, 10e-12, -10e-12, 20e-12, -20e-12, 40e-12, -40e-12])
+    zone, gain = dead_zone(offsets, 1e-5 * offsets + 1e-16)
+    assert zone == pytest.approx(0, abs=1e-15) and gain == pytest.approx(1e-5)
 
 
 def test_dead_zone_of_a_pump_that_ignores_small_errors():
-    offsets = np.array([5e-12, -5e-12, 10e-12, -10e-12, 20e-12, -20e-12, 40e-12, -40e-12])
-    charges = 1e-5 * np.sign(offsets) * np.maximum(np.abs(offsets) - 12e-12, 0)
-    assert dead_zone(offsets, charges, 0.0, 1e-5) == pytest.approx(20e-12)
+    offsets = np.array([0, 10e-12, -10e-12, 20e-12, -20e-12, 40e-12, -40e-12, 80e-12, -80e-12])
+    charges = 2e-16 + 1e-5 * np.sign(offsets) * np.maximum(np.abs(offsets) - 12e-12, 0)
+    zone, gain = dead_zone(offsets, charges)
+    assert 8e-12 < zone < 16e-12
+    assert dead_zone(offsets[::-1], charges[::-1])[0] == pytest.approx(zone)
+
+
+def test_dead_zone_refuses_a_reversed_pump_or_one_sided_offsets():
+    offsets = np.array([0, 10e-12, -10e-12, 40e-12, -40e-12])
     with pytest.raises(BenchError):
-        dead_zone(offsets, charges, 0.0, -1e-5)
+        dead_zone(offsets, -1e-5 * offsets)
+    with pytest.raises(BenchError):
+        dead_zone(np.abs(offsets), 1e-5 * np.abs(offsets))
 
 
 def test_threshold_in_either_order():

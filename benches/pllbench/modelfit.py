@@ -63,21 +63,23 @@ def overlap(time, first, second, level, starts, period):
     return np.array(result)
 
 
-def dead_zone(offsets, charges, zero_charge, gain):
-    """Largest tested phase offset whose charge, against the charge at zero offset, falls
-    short of half the linear GAIN (coulomb per second of offset), or that moves charge the
-    wrong way; 0 when every offset moves charge. OFFSETS are signed, in seconds."""
+def dead_zone(offsets, charges):
+    """Dead zone of a detector and pump from the charge per cycle at signed phase offsets
+    (zero offsets included), by least squares on q = q0 + g * offset - g * zone * sign(offset).
+    Returns (zone, gain), the zone floored at 0."""
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
-    if offsets.shape != charges.shape or offsets.size == 0:
+    if offsets.shape != charges.shape or offsets.ndim != 1:
         raise BenchError("dead zone needs one charge for each offset")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise BenchError("dead zone input holds a value that is not finite")
+    if np.count_nonzero(offsets > 0) < 2 or np.count_nonzero(offsets < 0) < 2:
+        raise BenchError("dead zone needs two offsets or more of each sign")
+    basis = np.column_stack([np.ones_like(offsets), offsets, np.sign(offsets)])
+    (_, gain, step), _, _, _ = np.linalg.lstsq(basis, charges, rcond=None)
     if not gain > 0:
-        raise BenchError(f"pump gain {gain:g} C/s is not positive")
-    if np.any(offsets == 0):
-        raise BenchError("dead zone offsets must not hold zero")
-    moved = (charges - zero_charge) / offsets
-    short = np.abs(offsets[moved < 0.5 * gain])
-    return float(short.max()) if short.size else 0.0
+        raise BenchError(f"charge does not rise with the offset ({gain:.3g} C/s)")
+    return max(0.0, float(-step / gain)), float(gain)
 
 
 def threshold(widths, flags):

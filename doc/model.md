@@ -37,7 +37,7 @@ The file holds one `name value` line a key in SI units, `#` comments, and every 
 | pump_main_ratio, pump_second_ratio | both pumps on in turn through ammeters held at vctrl and vbp, mid window |
 | pump_net_charge | detector, pump, loopcap, bias, ctrlforce and ffdac with vctrl held by an ammeter, charge over one reference cycle at zero offset, ref and div through kit clock buffers |
 | pfd_reset | time up and dn are both high at zero offset |
-| pfd_dead_zone | largest of ±5, ±10 and ±20 ps whose charge falls short of half the pump's gain, or 0 |
+| pfd_dead_zone | least-squares fit of q0 + g·offset − g·zone·sign(offset) to the charge per cycle at 0, ±10, ±20, ±40 and ±80 ps, floored at 0 |
 | pfd_wide | halfway between the longest up pulse that leaves `wide` low and the shortest that sets it, pulses from 2.0 to 4.0 ns |
 | div_delay | mmd at 0.8 GHz and N = 8, loaded by a detector, input edge to output edge |
 | div_fmax | highest of 0.8 and 3.0 GHz at which the last three periods count 8, a lower bound |
@@ -45,7 +45,7 @@ The file holds one `name value` line a key in SI units, `#` comments, and every 
 | c1, c2 | AC current of loopcap alone at 1 MHz, biased at mid window, with the kit's models at the corner |
 | glide_band | band with the largest margin beyond 600 and 800 MHz |
 
-Charge per cycle is simulated at reltol 1e-4. At ngspice's default it scatters by about 0.1 fC, which is the size of what is measured.
+Charge per cycle is simulated at reltol 1e-4 and with Gear integration. At ngspice's default tolerance it scatters by about 0.1 fC, the size of what is measured. With trap at ff_cold, vbn rings at about 60 MHz with an amplitude that grows to 15 mV within 200 ns, and the charge per cycle wanders by 1 fC; Gear shows 0.05 mV there. The fit fails when the zero-offset cycles differ by more than 0.1 fC.
 
 The loaded ring costs about fifteen times more a time step than the ring with d2s alone, and the d2s stage isolates the ring from the divider and the gate. We therefore run every point with d2s and estimated input capacitance, run mid window in each band with the real loads, and carry each band's ratio to its other points. The bench prints the largest shift as `load_shift_pct`.
 
@@ -55,7 +55,7 @@ The loaded ring costs about fifteen times more a time step than the ring with d2
 
 Every closed-loop run compiles the model sources in `model/` with Icarus and fails on any error, fatal or assertion.
 
-- **Bandwidth and peaking** (`model/bench/phase_modulation_tb.sv`). The loop starts from mid window in integer mode at N = 8 and N = 16 and acquires lock for 6 µs. The reference edges then carry a 100 ps cosine phase modulation stepped from 0.15 to 6 MHz in 18 logarithmic steps. Each step holds whole cycles, so phase and slope run on from one step to the next, and its first 0.8 µs (whole cycles) are left to settle. The divider edges' timing over the rest of the step, against the ideal grid, is fitted by least squares to a sine at the modulation frequency with an offset and a drift, and so is the reference's. Their ratio is the closed-loop transfer of the output phase over N times the reference phase. Bandwidth is the lowest frequency where it falls through −3 dB, interpolated in log frequency, and peaking is its largest value above 0 dB, refined by a parabola through the highest step and its neighbours. N = 16 runs in the glide band, and N = 8 in the band that holds 400 MHz nearest mid window.
+- **Bandwidth and peaking** (`model/bench/phase_modulation_tb.sv`). The loop starts from mid window in integer mode at N = 8 and N = 16 and acquires lock for 8 µs, after which its divider edges must lie within 40 ps of each other over 1 µs. The reference edges then carry a 100 ps cosine phase modulation stepped from 0.15 to 6 MHz in 18 logarithmic steps. Each step holds whole cycles, so phase and slope run on from one step to the next, and its first 0.8 µs (whole cycles) are left to settle. The divider edges' timing over the rest of the step, against the ideal grid, is fitted by least squares to a sine at the modulation frequency with an offset and a drift, and so is the reference's. Their ratio is the closed-loop transfer of the output phase over N times the reference phase. Bandwidth is the lowest frequency where it falls through −3 dB, interpolated in log frequency, and peaking is its largest value above 0 dB, refined by a parabola through the highest step and its neighbours. N = 16 runs in the glide band, and N = 8 in the band that holds 400 MHz nearest mid window.
 - **Ramps, minimum period and settling** (`model/bench/ramp_tb.sv`). `pll_ctrl` starts the loop at N = 12 through band search, glides 600 to 800 MHz and back in 10 µs each, takes a TARGET write to N = 14 while enabled, and relocks after a 60 mV kick on vctrl and vbp. The kick raises vctrl and so slows the ring, so a short period after it can only come from the controller's reaction. Every clk_out edge is logged.
   - `ramp_error_pct`: mean frequency over 1 µs windows, 20 ns apart, against the ideal line, first and last microsecond excluded, in % of span, the worse direction. The ideal line has the programmed rate and end frequencies and is placed in time by least squares on the window means, because the ramp's latency through the logic is not a linearity error.
   - `min_period_ns`: shortest clk_out period over the whole run.
