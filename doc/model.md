@@ -63,10 +63,40 @@ Every closed-loop run compiles the model sources in `model/` with Icarus and fai
 
 The measurement code is in `benches/pllbench/response.py`, `ramp.py`, `modelfit.py` and `params.py`, with known-answer tests in `tests/test_model_*.py`.
 
+## Results
+
+The figures below come from the model, fitted on the schematic, one run of `signoff sim signoff/pll.toml model --corner CORNER` at each corner (through `python3 benches/model.py --generate tt ss_hot ff_cold`). The model sources and `pll_ctrl` were those of the controller's branch before the two branches were merged, so the runs are to be repeated on the merged tree.
+
+| fitted value | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| k (vbp over vctrl gain) | 0.564 | 0.559 | 0.462 |
+| C1, C2 (pF) | 56.4, 2.76 | 63.3, 3.10 | 49.9, 2.44 |
+| main pump (µA), over tail | 6.16, 0.0528 | 4.53, 0.0502 | 9.40, 0.0559 |
+| second pump over main | 2.57 | 2.60 | 2.57 |
+| r_bias at mid window (kΩ) | 5.31 | 7.32 | 3.70 |
+| ring gain at mid window, glide band (MHz/V) | −1619 | −1120 | −1256 |
+| net charge a cycle at zero offset (fC) | 0.27 | 0.64 | 0.45 |
+| detector reset pulse (ps), dead zone (ps), wide threshold (ns) | 549, 0, 3.25 | 702, 0, 3.43 | 434, 0, 2.93 |
+| divider delay (ps), toggle rate tested (GHz) | 132, 3.0 | 178, 3.0 | 102, 3.0 |
+| glide band, margin (MHz) | 0, 92 | 0, 112 | 2, 156 |
+
+| row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bandwidth_n8 (MHz) | 1.0 to 2.0 | 1.22 | 1.05 | 1.35 |
+| bandwidth_n16 (MHz) | 1.0 to 2.0 | 1.15 | 0.91 | 1.38 |
+| peaking_n8 (dB) | 2 max | 2.18 | 1.66 | 3.26 |
+| peaking_n16 (dB) | 2 max | 2.14 | 2.26 | 4.49 |
+| ramp_linearity (% of span) | 0.2 max | 0.088 | 0.272 | 0.057 |
+| min_period (ns) | 1.19 min | 1.242 | 1.241 | 1.241 |
+| settling (ppm) | 100 max | 28.5 | 135 | 0.05 |
+| bench CPU (s) | | 181 | 185 | 242 |
+
+The damping that these fits give, k · (I2/I1) · r_bias · C1 · ωn / 2, is 0.72 at tt and N = 16, which the 2.1 dB of peaking matches. The second pump still stands at 2.6 times the main pump, and k is 0.46 to 0.56, so peaking passes 2 dB at five of the six points, as the review of the first loop found.
+
 ## Run cost
 
 The bench prints its own CPU seconds, children included, as `cpu_s`. The fit runs seven ngspice processes, at most two at once, each with its runs in one `.control` block. The two sweeps and the ramp run are Icarus runs of about 90 and 220 µs of model time.
 
 ## Planted fault
 
-`tests/faults/loop_c1_tenth.patch` draws C1 with 3 units instead of 31. The fit reads the tenth through its AC run, and `bandwidth_n16` fails.
+`tests/faults/loop_c1_tenth.patch` draws C1 with 3 units instead of 31. The fit reads the tenth through its AC run (5.47 pF at tt), and the model gives 2.82 MHz at N = 16 against the 2 MHz limit, with 9.9 dB of peaking (`signoff sim signoff/pll.toml model --corner tt` on a patched copy, before the merge as above). The entry in `signoff/pll.toml` aims it at `bandwidth_n16`.
