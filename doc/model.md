@@ -65,7 +65,7 @@ The measurement code is in `benches/pllbench/response.py`, `ramp.py`, `modelfit.
 
 ## Results
 
-The figures below come from the model, fitted on the schematic, one run of `signoff sim signoff/pll.toml model --corner CORNER` at each corner (through `python3 benches/model.py --generate tt ss_hot ff_cold`). The model sources and `pll_ctrl` were those of the controller's branch before the two branches were merged, so the runs are to be repeated on the merged tree.
+The figures below come from the model, fitted on the schematic, one run of `signoff sim signoff/pll.toml model --corner CORNER` at each corner on a scratch merge of this bench with the controller's branch (`pll_ctrl` and the core model). The generator's runs before that merge gave the same figures.
 
 | fitted value | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -89,7 +89,7 @@ The figures below come from the model, fitted on the schematic, one run of `sign
 | ramp_linearity (% of span) | 0.2 max | 0.088 | 0.272 | 0.057 |
 | min_period (ns) | 1.19 min | 1.242 | 1.241 | 1.241 |
 | settling (ppm) | 100 max | 28.5 | 135 | 0.05 |
-| bench CPU (s) | | 181 | 185 | 242 |
+| bench CPU (s) | | 196 | 172 | 222 |
 
 The damping that these fits give, k · (I2/I1) · r_bias · C1 · ωn / 2, is 0.72 at tt and N = 16, which the 2.1 dB of peaking matches. The second pump still stands at 2.6 times the main pump, and k is 0.46 to 0.56, so peaking passes 2 dB at five of the six points, as the review of the first loop found.
 
@@ -99,4 +99,4 @@ The bench prints its own CPU seconds, children included, as `cpu_s`. The fit run
 
 ## Planted fault
 
-`tests/faults/loop_c1_tenth.patch` draws C1 with 3 units instead of 31. The fit reads the tenth through its AC run (5.47 pF at tt), and the model gives 2.82 MHz at N = 16 against the 2 MHz limit, with 9.9 dB of peaking (`signoff sim signoff/pll.toml model --corner tt` on a patched copy, before the merge as above). The entry in `signoff/pll.toml` aims it at `bandwidth_n16`.
+`tests/faults/loop_c1_tenth.patch` draws C1 with 3 units instead of 31. The fit reads the tenth through its AC run (5.47 pF at tt), and the model gives 2.82 MHz at N = 16 against the 2 MHz limit, with 9.9 dB of peaking (`signoff sim signoff/pll.toml model --corner tt` on a patched copy with the controller's model). The entry in `signoff/pll.toml` aims it at `bandwidth_n16`.
