@@ -402,8 +402,8 @@ def detector_deck(corner, mid):
     ring_loads = "\n".join(f"xstage{index} vdd vss stage{index}p stage{index}n vbp vbn vdd vss delay_cell"
                            for index in range(1, 5))
     codes = " ".join(["vss"] * 6)
-    # Gear, not trap: at ff_cold trap lets vbn ring at about 60 MHz with an amplitude that grows
-    # to 15 mV over 200 ns, and the charge per cycle wanders by 1 fC. Gear shows 0.05 mV.
+    # Gear, not trap: with vctrl held by a source, trap lets vbn ring at about 60 MHz at ff_cold,
+    # growing to 15 mV over 200 ns, and the charge per cycle wanders by 1 fC. Gear shows 0.05 mV.
     preamble = corner.preamble("* model fit: detector and main pump").replace(".options method=trap",
                                                                              ".options method=gear")
     return preamble + supplies(vdd) + "\n".join([

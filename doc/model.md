@@ -45,7 +45,7 @@ The file holds one `name value` line a key in SI units, `#` comments, and every 
 | c1, c2 | AC current of loopcap alone at 1 MHz, biased at mid window, with the kit's models at the corner |
 | glide_band | band with the largest margin beyond 600 and 800 MHz |
 
-Charge per cycle is simulated at reltol 1e-4 and with Gear integration. At ngspice's default tolerance it scatters by about 0.1 fC, the size of what is measured. With trap at ff_cold, vbn rings at about 60 MHz with an amplitude that grows to 15 mV within 200 ns, and the charge per cycle wanders by 1 fC; Gear shows 0.05 mV there. The fit fails when the zero-offset cycles differ by more than 0.1 fC.
+Charge per cycle is simulated at reltol 1e-4 and with Gear integration. At ngspice's default tolerance it scatters by about 0.1 fC, the size of what is measured. With trap at ff_cold, and vctrl held by a source, vbn rings at about 60 MHz with an amplitude that grows to 15 mV within 200 ns, and the charge per cycle wanders by 1 fC. Gear shows 0.05 mV there, and so does trap in the pump bench's lock run, where vctrl sits on C1. The fit fails when the zero-offset cycles differ by more than 0.1 fC.
 
 The loaded ring costs about fifteen times more a time step than the ring with d2s alone, and the d2s stage isolates the ring from the divider and the gate. We therefore run every point with d2s and estimated input capacitance, run mid window in each band with the real loads, and carry each band's ratio to its other points. The bench prints the largest shift as `load_shift_pct`.
 
