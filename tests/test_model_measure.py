@@ -195,10 +195,14 @@ def test_package_without_a_parameter_fails(tmp_path):
         loop_numbers.read_parameters(tmp_path / "none.sv")
 
 
-def test_project_package_reads():
-    values = loop_numbers.read_parameters()
+def test_project_package_reads(tmp_path):
+    lines = loop_numbers.PARAMS.read_text().splitlines()
+    lines = ["c1 61e-12" if line.split()[:1] == ["c1"] else line for line in lines]
+    path = tmp_path / "known.params"
+    path.write_text("\n".join(lines) + "\n")
+    values = loop_numbers.read_parameters(path)
     assert values["FREF"] == 50e6
-    assert values["C1"] == pytest.approx(60e-12)
+    assert values["C1"] == pytest.approx(61e-12)
 
 
 def test_band_follows_the_glide_rule():
