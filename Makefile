@@ -1,13 +1,29 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+HOST_PYTHON ?= python3
 
-CELLS := pfd cp loopcap ctrlforce ffdac bias delay_cell band_cap d2s div23 outgate
+VENV := $(CURDIR)/build/venv
+VENV_READY := $(VENV)/installed
+PYTHON := $(VENV)/bin/python
+# Command benches call python3, so the environment's bin goes first for every signoff call.
+WITH_VENV := PATH="$(VENV)/bin:$$PATH"
+
+CELLS := pfd cp loopcap ctrlforce ffdac bias delay_cell band_cap d2s div23 mmd_retime mmd_bypass mmd_driver outgate
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LADDER_LAST ?= 5
 
-.PHONY: all netlist rtl model-ramp swap-ladder test signoff loop clean
+.PHONY: all netlist venv rtl model-ramp swap-ladder test signoff loop clean
 
 all: netlist rtl
+
+# PYTHON ENVIRONMENT
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	@rm -rf $(VENV)
+	@$(HOST_PYTHON) -m venv $(VENV) || { echo "$(HOST_PYTHON) -m venv failed: install the venv module (Debian: apt-get install python3-venv)" >&2; exit 1; }
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # XSCHEM NETLISTS
 netlist: $(NETLISTS)
@@ -23,27 +39,27 @@ rtl:
 	$(MAKE) -C rtl
 
 # BEHAVIOURAL LOOP
-model-ramp:
-	$(MAKE) -C model ramp
+model-ramp: $(VENV_READY)
+	$(MAKE) -C model ramp PYTHON=$(PYTHON)
 
 # Behavioural blocks swapped for transistors one at a time, at tt; about 40 CPU minutes.
-swap-ladder:
-	$(MAKE) -C model swap-ladder
+swap-ladder: netlist $(VENV_READY)
+	$(PYTHON) benches/swap_ladder.py --folder build/swap_ladder --pdk-root $(PDK_ROOT) --last $(LADDER_LAST)
 
 # TESTS
 # Both suites run even when the first fails, and the target fails if either did.
-test: netlist
+test: netlist $(VENV_READY)
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory -C rtl test || status=1; \
 	exit $$status
 
 # SIGN-OFF
-signoff: netlist
-	signoff run signoff/pll.toml
+signoff: netlist $(VENV_READY)
+	$(WITH_VENV) signoff run signoff/pll.toml
 
-loop: netlist
-	signoff sim signoff/pll.toml loop --corner tt
+loop: netlist $(VENV_READY)
+	$(WITH_VENV) signoff sim signoff/pll.toml loop --corner tt
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from pllbench import (BenchError, Corner, crossings, figure, mean_power_mw, read_wrdata, run_bench,
                       run_ngspice)
 from divider_measure import (RATIO_WEIGHTS, captured_words, count_errors, cycle_counts,
-                             divides_by, held_high, highest_passing, pulse_figures)
+                             divides_by, held_high, highest_passing, pulse_figures, rail_departure)
 
 VCO_PERIOD = 1.25e-9             # 800 MHz
 STEP = VCO_PERIOD / 50
@@ -53,6 +53,15 @@ START_CYCLES = GATE_RATIO + 4    # enable rising to the first clk_out edge, in c
 FMAX_POINTS_GHZ = (1.5, 2.25, 3.0)
 FMAX_RATIOS = (8, 31)
 FMAX_PERIODS = 2                 # of the longest ratio; the first is partial
+
+# FLOATING SET3_N
+# set3_n is held dynamically while the divider output is low, so the ring is taken at the bottom
+# of its lowest band, where that low phase lasts longest. Frequencies are the osc bench's
+# band_cover_low on the schematic, by corner and temperature.
+LOWEST_RING_HZ = {("tt", 27): 182e6, ("ss_hot", 125): 148e6, ("ff_cold", -40): 268e6,
+                  ("ss_hot", -40): 45e6, ("ff_cold", 125): 335e6}
+FLOAT_RATIOS = (31, 15)          # set3_n held high, then held low
+FLOAT_PERIODS = 4                # whole divider periods judged
 
 
 def bits(word):
@@ -342,6 +351,70 @@ def fmax_figures(corner, folder):
     return {ratio: highest_passing(points) / 1e9 for ratio, points in results.items()}
 
 
+# FLOATING SET3_N
+def float_clock(corner):
+    key = (corner.name, round(corner.temp))
+    if key not in LOWEST_RING_HZ:
+        raise BenchError(f"no lowest ring frequency for {corner.name} at {corner.temp:g} C")
+    return LOWEST_RING_HZ[key]
+
+
+def float_deck(corner):
+    vdd = corner.vdd
+    period = 1 / float_clock(corner)
+    lines, conditions = [], []
+    for ratio in FLOAT_RATIOS:
+        nodes = " ".join(f"n{ratio}_{bit}" for bit in (4, 3, 2, 1, 0))
+        for bit, level in enumerate(bits(ratio)):
+            lines.append(buffered(f"n{ratio}_{bit}", f"dc {vdd * level}", f"n{ratio}_{bit}").rstrip())
+        lines += [f"xclock{ratio} clock_src vss vss vdd vdd ck{ratio} sky130_fd_sc_hd__clkbuf_4",
+                  f"xmmd{ratio} ck{ratio} {nodes} div{ratio} vdd vss mmd",
+                  f"xload{ratio} div{ratio} vss vss vdd vdd load{ratio} sky130_fd_sc_hd__clkbuf_4",
+                  "* estimated wire to the detector",
+                  f"cload{ratio} div{ratio} vss 10f"]
+        conditions += [f".ic v(xmmd{ratio}.xcell{cell}.a)={vdd} v(xmmd{ratio}.mod{cell}_n)=0" for cell in range(4)]
+        conditions.append(".ic " + " ".join(f"v(xmmd{ratio}.{node})={0 if ratio & weight else vdd}"
+                                            for node, weight in RATIO_WEIGHTS.items()))
+        conditions.append(f".ic v(xmmd{ratio}.set3_n)={vdd if ratio & 16 else 0}")
+    stop = (FLOAT_PERIODS + 2) * max(FLOAT_RATIOS) * period
+    probes = " ".join(f"v(ck{ratio}) v(div{ratio}) v(xmmd{ratio}.set3_n)" for ratio in FLOAT_RATIOS)
+    newline = "\n"
+    return corner.preamble("divider with set3_n floating", LEVELS) + f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+vclock clock_src 0 pulse(0 {vdd} 0.2n {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})
+{newline.join(lines)}
+{newline.join(conditions)}
+
+.control
+set num_threads=1
+tran {period / 32:.4e} {stop:.4e}
+wrdata float.txt {probes}
+.endc
+.end
+"""
+
+
+def float_figures(corner, folder):
+    vdd = corner.vdd
+    names = []
+    for ratio in FLOAT_RATIOS:
+        names += [f"ck{ratio}", f"div{ratio}", f"set{ratio}"]
+    waves = read_wrdata(folder / "float.txt", names)
+    time = waves["time"]
+    departures, errors = {}, 0
+    for ratio in FLOAT_RATIOS:
+        clock = crossings(time, waves[f"ck{ratio}"], vdd / 2, "rise")
+        divider = crossings(time, waves[f"div{ratio}"], vdd / 2, "rise")
+        if divider.size < FLOAT_PERIODS + 1:
+            raise BenchError(f"ratio {ratio}: {divider.size} divider edges, need {FLOAT_PERIODS + 1}")
+        counts = cycle_counts(clock, divider)
+        errors += count_errors(counts, np.full(counts.size, ratio))
+        rail = vdd if ratio & 16 else 0.0
+        departures[ratio] = rail_departure(time, waves[f"set{ratio}"], rail, divider[0])
+    return departures, errors
+
+
 def main():
     corner = Corner.from_env()
     folder = corner.folder
@@ -354,13 +427,15 @@ def main():
         run_ngspice(gate_deck(corner), folder, "gate")
         gate = gate_figures(corner, folder)
         run_ngspice(fmax_deck(corner), folder, "fmax")
-        return gate, fmax_figures(corner, folder)
+        fmax = fmax_figures(corner, folder)
+        run_ngspice(float_deck(corner), folder, "float")
+        return gate, fmax, float_figures(corner, folder)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         first = pool.submit(counts)
         second = pool.submit(gate_and_fmax)
         errors, capture_errors, power = first.result()
-        gate, fmax = second.result()
+        gate, fmax, (departures, float_errors) = second.result()
 
     min_period, min_high, reset_high, runts, failures = gate
     figure("count_errors", errors)
@@ -374,6 +449,11 @@ def main():
         figure(f"fmax_n{ratio}_ghz", value)
     figure("fmax_ghz", min(fmax.values()))
     figure("mmd_power_mw", power)
+    figure("float_clock_mhz", float_clock(corner) / 1e6)
+    for ratio, value in departures.items():
+        figure(f"set3_departure_n{ratio}_v", value)
+    figure("set3_droop_v", max(departures.values()))
+    figure("float_count_errors", float_errors)
 
 
 if __name__ == "__main__":

@@ -53,6 +53,15 @@ def count_errors(counts, words):
     return int(np.sum(counts != words))
 
 
+def rail_departure(time, value, rail, start):
+    """Largest distance of VALUE from RAIL from START to the end of the run."""
+    time, value = waveform(time, value)
+    inside = time >= start
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"fewer than two points after {start:g} s")
+    return float(np.max(np.abs(value[inside] - rail)))
+
+
 # OUTPUT PULSES
 def pulses(time, value, vdd):
     """Excursions above PULSE_FLOOR of vdd, each as (start, end, peak, width at half vdd).

@@ -39,13 +39,3 @@ $(BUILD) $(BUILD)/down:
 
 clean:
 	rm -rf $(BUILD)
-
-# SWAP LADDER
-PDK_ROOT ?= /opt/pdk
-LADDER := $(BUILD)/swap_ladder
-LADDER_LAST ?= 5
-
-.PHONY: swap-ladder
-swap-ladder:
-	$(MAKE) -C .. netlist
-	$(PYTHON) swap_ladder.py --folder $(LADDER) --pdk-root $(PDK_ROOT) --last $(LADDER_LAST)

@@ -1,16 +1,5 @@
 * mmd: extended-range multi-modulus divider, ratio 4 to 31
 
-* RETIMING LATCH
-* Pass gate and inverter, open while the divider output is high. That pulse lasts one input
-* period and the word holds still for half a reference period around the edge, so the latch
-* retimes as a flop would. The word must never change while out is high.
-.subckt mmd_retime open open_n d held q_n vdd vss
-xm1 held open d vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm2 held open_n d vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3 q_n held vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xm4 q_n held vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends mmd_retime
-
 .subckt mmd clk ratio4 ratio3 ratio2 ratio1 ratio0 out vdd vss
 
 * DIVIDER CHAIN
@@ -24,11 +13,12 @@ xcell2 clk2 p2_n mod3_n clk3 mod2_n set2_n vdd vss div23
 xcell3 clk3 p3_n vss clk4 mod3_n set3_n vdd vss div23
 
 * OUTPUT DRIVER
-* 3/1.5 um: detector input, retiming gates and the output gate's admit latch
-xmo1 out mod0_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmo2 out mod0_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdrive mod0_n out vdd vss mmd_driver
 
 * RATIO RETIMING
+* Each latch is open while the divider output is high. That pulse lasts one input period and the
+* word holds still for half a reference period around the edge, so the latch retimes as a flop
+* would. The word must never change while out is high.
 * mod0_n is the complement of out one inverter earlier, so it opens the PMOS side of each pass gate.
 xr0 out mod0_n ratio0 r0 p0_n vdd vss mmd_retime
 xr1 out mod0_n ratio1 r1 p1_n vdd vss mmd_retime
@@ -40,10 +30,7 @@ xr4 out mod0_n ratio4 set3_n r4_n vdd vss mmd_retime
 * set3_n (ratio4) is the held node of the bit-4 latch, so it floats while out is low. Its one
 * gate in the fourth cell is a series device that only has to stay on or off.
 * set2_n = ratio4 or ratio3
-xms1 set2_n r4_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xms2 set2_n p3_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xms3 set2_n r4_n ms vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms4 ms p3_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbypass r4_n p3_n set2_n vdd vss mmd_bypass
 
 * WIRE ESTIMATES
 * Plain capacitors: estimated routing of the level above the cells.

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from pllbench import BenchError  # noqa: E402
 from divider_measure import (captured_words, count_errors, cycle_counts, divides_by,  # noqa: E402
-                             held_high, highest_passing, pulse_figures, pulses)
+                             held_high, highest_passing, pulse_figures, pulses, rail_departure)
 
 VDD = 1.8
 PERIOD = 1.25e-9
@@ -87,6 +87,39 @@ def test_count_errors_known_answer():
 def test_count_errors_length_mismatch_fails():
     with pytest.raises(BenchError):
         count_errors([15, 16, 15], [15, 16])
+
+
+# FLOATING NODE
+def test_rail_departure_known_answer_high_rail():
+    time = np.linspace(0, 200e-9, 2001)
+    value = VDD - 0.12 * time / time[-1]
+    assert rail_departure(time, value, VDD, 0) == pytest.approx(0.12)
+    assert rail_departure(time, value, VDD, 100e-9) == pytest.approx(0.12)
+
+
+def test_rail_departure_low_rail_and_start():
+    time = np.linspace(0, 200e-9, 2001)
+    value = np.where(time < 50e-9, 0.9, 0.03 * time / time[-1])
+    assert rail_departure(time, value, 0.0, 60e-9) == pytest.approx(0.03)
+    assert rail_departure(time, value, 0.0, 0) == pytest.approx(0.9)
+
+
+def test_rail_departure_counts_both_directions():
+    time = np.linspace(0, 10e-9, 101)
+    dip = np.where((time > 2e-9) & (time < 3e-9), VDD - 0.2, VDD)
+    overshoot = np.where((time > 6e-9) & (time < 7e-9), VDD + 0.05, dip)
+    assert rail_departure(time, overshoot, VDD, 0) == pytest.approx(0.2)
+    assert rail_departure(time, overshoot[::-1], VDD, 0) == pytest.approx(0.2)
+
+
+def test_rail_departure_bad_input_fails():
+    time = np.linspace(0, 10e-9, 101)
+    value = np.full(time.size, VDD)
+    with pytest.raises(BenchError):
+        rail_departure(time, value, VDD, 20e-9)
+    value[40] = np.nan
+    with pytest.raises(BenchError):
+        rail_departure(time, value, VDD, 0)
 
 
 # OUTPUT PULSES

@@ -1,11 +1,9 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
 
 import swap_ladder
 from pllbench import BenchError
@@ -82,6 +80,17 @@ def test_mixed_core_missing_instance_fails():
 def test_mixed_core_without_core_subckt_fails():
     with pytest.raises(BenchError, match="pll_core"):
         mixed_core(CORE.replace("pll_core", "pll_top"), ("pfd",))
+
+
+def test_transistor_parts_are_project_leaves():
+    cells = set((ROOT / "Makefile").read_text().split("CELLS :=", 1)[1].splitlines()[0].split())
+    for block, (leaves, levels) in swap_ladder.TRANSISTOR_PARTS.items():
+        assert set(leaves) <= cells, block
+        for level in levels:
+            assert (ROOT / "spice" / f"{level}.spice").is_file()
+    level = (ROOT / "spice" / "mmd.spice").read_text().lower()
+    used = {line.split()[-1] for line in level.splitlines() if line.startswith("x")}
+    assert used <= set(swap_ladder.TRANSISTOR_PARTS["mmd"][0])
 
 
 def test_project_core_holds_every_block():

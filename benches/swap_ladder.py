@@ -9,11 +9,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from pllbench import BenchError, crossings, lock_error, phase_errors, read_wrdata, run_ngspice
 
-MODELS = Path(__file__).resolve().parent / "spice"
+MODELS = ROOT / "model" / "spice"
 NETLISTS = ROOT / "build" / "netlist"
 LEVELS = ROOT / "spice"
 
@@ -40,7 +40,7 @@ SWAPS = (("pfd",), ("cp",), ("mmd", "outgate"), ("d2s",), ("vco",))
 TRANSISTOR_PARTS = {
     "pfd": (("pfd",), ()),
     "cp": (("cp",), ()),
-    "mmd": (("div23",), ("mmd",)),
+    "mmd": (("div23", "mmd_retime", "mmd_bypass", "mmd_driver"), ("mmd",)),
     "outgate": (("outgate",), ()),
     "d2s": (("d2s",), ()),
     "vco": (("bias", "delay_cell", "band_cap"), ("vco",)),
@@ -301,7 +301,7 @@ TABLE_HEAD = ("| step | behavioural blocks | initial error (ps) | lock error (ps
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Closed loop at tt, swapping one block at a "
                                      "time from behavioural stand-ins to transistors.")
-    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "model" / "swap_ladder")
+    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "swap_ladder")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     parser.add_argument("--last", type=int, default=len(SWAPS),
                         help="last step to run (the last of all is the whole transistor core)")
