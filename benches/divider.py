@@ -405,7 +405,9 @@ def float_figures(corner, folder):
     departures, errors = {}, 0
     for ratio in FLOAT_RATIOS:
         clock = crossings(time, waves[f"ck{ratio}"], vdd / 2, "rise")
-        divider = crossings(time, waves[f"div{ratio}"], vdd / 2, "rise")
+        if clock.size < 2:
+            raise BenchError(f"ratio {ratio}: the clock does not run")
+        divider = crossings(time, waves[f"div{ratio}"], vdd / 2, "rise", t_from=clock[0], t_to=clock[-1])
         if divider.size < FLOAT_PERIODS + 1:
             raise BenchError(f"ratio {ratio}: {divider.size} divider edges, need {FLOAT_PERIODS + 1}")
         counts = cycle_counts(clock, divider)

@@ -72,7 +72,7 @@ C {lab_pin.sym} 800 170 0 1 {name=l37 lab=foot}
 C {lab_pin.sym} 760 200 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} 800 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 800 200 0 1 {name=l40 lab=vss}
-T {shared foot: both evaluate stacks} 760 240 0 0 0.2 0.2 {}
+T {foot: prescaler evaluate} 760 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=M11 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1020 200 0 0 {name=l42 lab=ya}
@@ -128,24 +128,24 @@ C {lab_pin.sym} 760 600 0 0 {name=l74 lab=clk}
 C {lab_pin.sym} 800 630 0 1 {name=l75 lab=yb}
 C {lab_pin.sym} 800 600 0 1 {name=l76 lab=vdd}
 T {precharge: light node} 760 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=M20 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 570 0 1 {name=l77 lab=yb}
 C {lab_pin.sym} 1020 600 0 0 {name=l78 lab=xb}
 C {lab_pin.sym} 1060 630 0 1 {name=l79 lab=b2}
 C {lab_pin.sym} 1060 600 0 1 {name=l80 lab=vss}
-T {evaluate: 3-stack} 1020 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {evaluate: 2x, beats xb falling} 1020 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=M21 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 570 0 1 {name=l81 lab=yb}
 C {lab_pin.sym} 1280 600 0 0 {name=l82 lab=modin_n}
 C {lab_pin.sym} 1320 630 0 1 {name=l83 lab=b2}
 C {lab_pin.sym} 1320 600 0 1 {name=l84 lab=vss}
-T {evaluate: 3-stack} 1280 640 0 0 0.2 0.2 {}
+T {evaluate: 2x, beats xb falling} 1280 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M22 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l85 lab=b2}
 C {lab_pin.sym} -20 800 0 0 {name=l86 lab=set_n}
-C {lab_pin.sym} 20 830 0 1 {name=l87 lab=foot}
+C {lab_pin.sym} 20 830 0 1 {name=l87 lab=mod_foot}
 C {lab_pin.sym} 20 800 0 1 {name=l88 lab=vss}
-T {evaluate: 3-stack} -20 840 0 0 0.2 0.2 {}
+T {evaluate: narrow, its gate set_n floats} -20 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 770 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 240 800 0 0 {name=l90 lab=yb}
@@ -164,6 +164,12 @@ C {lab_pin.sym} 760 800 0 0 {name=l98 lab=yb}
 C {lab_pin.sym} 800 830 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 800 800 0 1 {name=l100 lab=vss}
 T {output: 2-stack} 760 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=M26 L=0.15 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 770 0 1 {name=l107 lab=mod_foot}
+C {lab_pin.sym} 1020 800 0 0 {name=l108 lab=clk}
+C {lab_pin.sym} 1060 830 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 1060 800 0 1 {name=l110 lab=vss}
+T {foot: modulus evaluate, wide for speed} 1020 840 0 0 0.2 0.2 {}
 T {WIRE ESTIMATES} -40 930 0 0 0.25 0.25 {}
 C {capa.sym} 0 1000 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 0 970 0 1 {name=l101 lab=out}
@@ -182,5 +188,7 @@ T {set_n low holds a bypassed cell at Q1 = 0 with modout_n low, so the cell befo
 T {input asserted. With p set this takes at most two clocks.} -300 1480 0 0 0.3 0.3 {}
 T {The clock PMOS of the prescaler flop sits next to xa, because a and modout_n float while clk is low for} -300 1520 0 0 0.3 0.3 {}
 T {several input periods and no channel under their gates may swing then.} -300 1560 0 0 0.3 0.3 {}
-T {Both evaluate stacks share the clocked foot M10 at vss. Their outputs cannot meet through it, because} -300 1600 0 0 0.3 0.3 {}
-T {xa and xb only fall while clk is high and both stacks precharge together while it is low.} -300 1640 0 0 0.3 0.3 {}
+T {The modulus stack has its own wide foot M26, and M20 and M21 are twice the usual width. While clk stays low for} -300 1600 0 0 0.3 0.3 {}
+T {several input periods, b2 and mod_foot charge to a threshold below vdd, and when out rises just after} -300 1640 0 0 0.3 0.3 {}
+T {the clock edge xb falls and ends the evaluation. With the shared 1.26 um foot and 0.84 um stack, yb} -300 1680 0 0 0.3 0.3 {}
+T {stopped at 1.5 V and the divider counted 23 and 15 for N = 31 (ring at 148 MHz, ss, 125 C).} -300 1720 0 0 0.3 0.3 {}
