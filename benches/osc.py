@@ -5,7 +5,8 @@ import numpy as np
 from pllbench import (BenchError, Corner, average, crossings, figure, read_measures, read_wrdata,
                       run_bench, run_ngspice)
 from osc_figures import (NoFrequency, NotSettled, ShortSwing, band_range, coverage, gain_at,
-                         glide_margin, point_frequency, smallest_overlap, value_at, vctrl_at)
+                         glide_margin, point_frequency, smallest_overlap, startup_failures, value_at,
+                         vctrl_at, window_frequency)
 
 BANDS = (0, 1, 2, 3)
 
@@ -29,6 +30,22 @@ FIRST_PERIOD = 1 / 1.5e9
 LONGEST_RUN = 600e-9
 TAIL = "@m.xvco.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
 WAVES = ("clk_div", "clk_out", "vctrl", "ivco", "id2s", "tail")
+
+# COUNT WINDOWS
+# The loop bench's forced count takes the same settle, window and step (STEPS_PER_CYCLE of
+# the mid-tap frequency), so the two counts differ only by what the circuits do.
+SETTLE = 20e-9
+WINDOW = 40e-9
+DRIFT_GAP = 100e-9
+# band 3 closes every band switch, so it leaves no plate to drift
+DRIFT_BANDS = (0, 1, 2)
+
+# BIAS START-UP
+STARTUP_RUN = 60e-6
+STARTUP_STEP = 50e-9
+STARTUP_AVERAGE = 0.5e-6
+STARTUP_TOLERANCE = 0.03
+STARTUP_TAIL = "@m.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
 
 
 def next_stages():
@@ -157,6 +174,62 @@ def measure_point(corner, band, name, setting, load, period, margin):
     raise BenchError(f"band {band} at {name}: run did not settle in eight attempts")
 
 
+def count_windows(corner, band, setting, load, hertz):
+    """Frequencies in the two count windows DRIFT_GAP apart, after SETTLE, at the step of
+    STEPS_PER_CYCLE cycles of HERTZ."""
+    tstop = SETTLE + DRIFT_GAP + WINDOW
+    waves = transient(corner, band, "drift", setting, load, 1 / (STEPS_PER_CYCLE * hertz), tstop)
+    first = window_frequency(waves["time"], waves["clk_div"], corner.vdd, SETTLE, WINDOW)
+    second = window_frequency(waves["time"], waves["clk_div"], corner.vdd, SETTLE + DRIFT_GAP, WINDOW)
+    return first, second
+
+
+def startup_tail(corner, name, setting):
+    """Replica tail current STARTUP_RUN after a start from vctrl and vbp at vdd and vbn at 0,
+    with ctrlforce pulling vctrl to a tap through C1. The four stages are held still by
+    their inputs and load vbp and vbn as the running ring does."""
+    vdd = corner.vdd
+    stem = f"osc_startup_{name}"
+    data = corner.folder / f"{stem}.dat"
+    if data.exists():
+        data.unlink()
+    deck = corner.preamble(f"* bias start-up at {name}", levels=())
+    deck += "\n".join([
+        "* SUPPLIES",
+        f"vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        "",
+        "* CONTROL",
+        f"vforce force 0 {setting['force'] * vdd}",
+        f"vsel1 sel1 0 {setting['sel1'] * vdd}",
+        f"vsel0 sel0 0 {setting['sel0'] * vdd}",
+        "xforce force sel1 sel0 vctrl vdd vss ctrlforce",
+        "xfilter vctrl vbp vdd loopcap",
+        "",
+        "* BIAS AND STAGES",
+        "xbias vctrl vbp vbn vdd vss bias",
+    ] + [f"xstage{index} vdd vss stage{index}p stage{index}n vbp vbn vdd vss delay_cell"
+         for index in (1, 2, 3, 4)] + [
+        "* estimated wires of vbp and vbn, as in vco",
+        "cwirebp vbp vss 10f",
+        "cwirebn vbn vss 10f",
+        f".ic v(vctrl)={vdd} v(vbp)={vdd} v(vbn)=0",
+        ".control",
+        "set num_threads=1",
+        f"save v(vctrl) v(vbn) {STARTUP_TAIL}",
+        f"tran {STARTUP_STEP:.4g} {STARTUP_RUN:.4g} 0 {STARTUP_STEP:.4g}",
+        f"wrdata {data.name} v(vctrl) v(vbn) {STARTUP_TAIL}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    run_ngspice(deck, corner.folder, stem)
+    waves = read_wrdata(data, ("vctrl", "vbn", "tail"))
+    end = waves["time"][-1]
+    if end < 0.999 * STARTUP_RUN:
+        raise BenchError(f"start-up run at {name} ended at {end:g} s")
+    return average(waves["time"], waves["tail"], end - STARTUP_AVERAGE, end)
+
+
 def bias_resistance(corner):
     """Output resistance of the bias generator at vbp, mid window, from a 10 uA step."""
     deck = corner.preamble("* bias output resistance", levels=())
@@ -256,6 +329,7 @@ def main():
         informative(f"band{band}_kvco_mhz_per_v", lambda: gain_at(curves[band], mid(band)) / 1e6)
     informative("kvco_mhz_per_v", lambda: gain_at(curves[glide], mid(glide)) / 1e6)
     informative("vctrl_800_v", lambda: vctrl_at(curves[glide], TARGET))
+    informative("kvco_800_mhz_per_v", lambda: gain_at(curves[glide], vctrl_at(curves[glide], TARGET)) / 1e6)
     glide_points = [results[glide, name] for name, _ in POINTS]
     for name, key in (("power_mw", "vco_mw"), ("d2s_power_mw", "d2s_mw"), ("tail_800_ua", "tail_ua")):
         informative(name, lambda: value_at(curves[glide], [p[key] for p in glide_points], TARGET))
@@ -264,6 +338,27 @@ def main():
         informative(f"tail_{end}_ua", lambda: float(np.mean(tails)) if tails else None)
     figure("max_mhz", max(p["f"] for p in results.values() if p["f"]) / 1e6)
     figure("bias_rout_ohm", bias_resistance(corner))
+
+    # PLATE DRIFT
+    drifts = {}
+    for band in DRIFT_BANDS:
+        point = results[band, "mid"]
+        if point["f"] is None:
+            raise BenchError(f"band {band} has no mid-tap frequency to count at")
+        first, second = count_windows(corner, band, dict(POINTS)["mid"], load, point["f"])
+        figure(f"band{band}_window_mhz", first / 1e6)
+        drifts[band] = abs(second - first)
+        figure(f"band{band}_drift_mhz", drifts[band] / 1e6)
+    figure("drift_mhz", max(drifts.values()) / 1e6)
+
+    # BIAS START-UP
+    taps = ("low", "mid", "high")
+    started = {name: startup_tail(corner, name, dict(POINTS)[name]) for name in taps}
+    running = {name: results[0, name]["tail_ua"] and 1e-6 * results[0, name]["tail_ua"] for name in taps}
+    for name in taps:
+        figure(f"startup_{name}_ua", 1e6 * started[name])
+    figure("startup_tail_ua", 1e6 * started["mid"])
+    figure("startup_failures", len(startup_failures(started, running, STARTUP_TOLERANCE)))
 
 
 if __name__ == "__main__":

@@ -124,3 +124,40 @@ def value_at(points, values, target):
     if not freqs[0] <= target <= freqs[-1]:
         raise BenchError(f"{target / 1e6:.1f} MHz lies outside the measured points")
     return float(np.interp(target, freqs, [x for _, x in pairs]))
+
+
+def window_frequency(time, clock, vdd, start, length, minimum=3):
+    """Mean frequency of a CMOS clock over its rising edges inside [start, start + length]."""
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if vdd <= 0:
+        raise BenchError(f"supply must be positive, not {vdd}")
+    if length <= 0:
+        raise BenchError(f"window length must be positive, not {length}")
+    if time.size < 2 or time[0] > start or time[-1] < start + length:
+        raise BenchError(f"window {start:g} to {start + length:g} s lies outside the run")
+    edges = crossings(time, clock, 0.5 * vdd, "rise", t_from=start, t_to=start + length)
+    if edges.size < minimum:
+        raise NoFrequency(f"{edges.size} rising edges in the window, need {minimum}")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    low, high = clock[inside].min(), clock[inside].max()
+    if low > 0.1 * vdd or high < 0.9 * vdd:
+        raise ShortSwing(f"clock swings {low:.3f} to {high:.3f} V, short of CMOS levels")
+    return frequency(edges, minimum_edges=minimum)
+
+
+def startup_failures(started, running, tolerance):
+    """Points at which the current after start-up (STARTED) is more than TOLERANCE, as a
+    fraction, away from its value in the running ring (RUNNING); both map point to amperes."""
+    if set(started) != set(running) or not started:
+        raise BenchError("start-up and running currents must cover the same points")
+    failed = []
+    for point in sorted(started):
+        now, normal = started[point], running[point]
+        if now is None or normal is None or not np.isfinite(now) or not np.isfinite(normal):
+            raise BenchError(f"no current at {point}")
+        if normal <= 0:
+            raise BenchError(f"running current at {point} is not positive")
+        if abs(now / normal - 1) > tolerance:
+            failed.append(point)
+    return failed

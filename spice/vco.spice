@@ -12,11 +12,11 @@ xstage4 ring3p ring3n outn outp vbp vbn vdd vss delay_cell
 
 * BANDS
 * The band index is b1b0. Band 0 switches no capacitance in and is the fastest, band 3
-* switches all three units in and is the slowest, so reset must drive b1 = b0 = 1.
-xband1 ring1p ring1n b0 b1 vss band_cap
-xband2 ring2p ring2n b0 b1 vss band_cap
-xband3 ring3p ring3n b0 b1 vss band_cap
-xband4 outp outn b0 b1 vss band_cap
+* switches all seven units in and is the slowest, so reset must drive b1 = b0 = 1.
+xband1 ring1p ring1n b0 b1 vdd vss band_cap
+xband2 ring2p ring2n b0 b1 vdd vss band_cap
+xband3 ring3p ring3n b0 b1 vdd vss band_cap
+xband4 outp outn b0 b1 vdd vss band_cap
 
 * ESTIMATED WIRE LOADS
 cwire1p ring1p vss 5f

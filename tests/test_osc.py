@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from pllbench import BenchError  # noqa: E402
 from osc import predicted_period  # noqa: E402
 from osc_figures import (NoFrequency, NotSettled, ShortSwing, band_range, coverage,  # noqa: E402
-                         gain_at, glide_margin, point_frequency, smallest_overlap, value_at,
-                         vctrl_at)
+                         gain_at, glide_margin, point_frequency, smallest_overlap,
+                         startup_failures, value_at, vctrl_at, window_frequency)
 
 VDD = 1.8
 
@@ -182,3 +182,55 @@ def test_predicted_period_follows_previous_band():
     periods = {(0, 0): 1.0e-9, (0, 1): 1.2e-9, (1, 0): 1.5e-9}
     period, _ = predicted_period(periods, 1, 1)
     assert period == pytest.approx(1.8e-9)
+
+
+# COUNT WINDOWS
+
+def test_window_frequency_known_answer():
+    time, value = clock(800e6, cycles=40)
+    assert window_frequency(time, value, VDD, 10e-9, 20e-9) == pytest.approx(800e6, rel=1e-3)
+
+
+def test_window_frequency_sees_drift_between_windows():
+    time, value = clock(800e6, cycles=60, chirp=0.002)
+    early = window_frequency(time, value, VDD, 5e-9, 15e-9)
+    late = window_frequency(time, value, VDD, 45e-9, 15e-9)
+    assert late < early
+    # each period grows by 0.2%, so 40 ns later (about 30 periods) the clock is about 6% slower
+    assert late / early == pytest.approx(1.002 ** -30, rel=0.01)
+
+
+def test_window_frequency_fails_outside_the_run_or_short():
+    time, value = clock(800e6, cycles=20)
+    with pytest.raises(BenchError):
+        window_frequency(time, value, VDD, 20e-9, 10e-9)
+    with pytest.raises(BenchError):
+        window_frequency(time, value, VDD, 5e-9, 0.0)
+    with pytest.raises(NoFrequency):
+        window_frequency(time, value, VDD, 5e-9, 1.5e-9)
+    time, value = clock(800e6, cycles=20, low=0.5, high=1.7)
+    with pytest.raises(ShortSwing):
+        window_frequency(time, value, VDD, 5e-9, 10e-9)
+
+
+# BIAS START-UP
+
+def test_startup_counts_points_off_their_running_current():
+    running = {"low": 300e-6, "mid": 200e-6, "high": 100e-6}
+    assert startup_failures({"low": 301e-6, "mid": 199e-6, "high": 100e-6}, running, 0.03) == []
+    # a dead bias and one 5% low fail, in either order of the points
+    started = {"high": 0.0, "mid": 190e-6, "low": 300e-6}
+    assert startup_failures(started, running, 0.03) == ["high", "mid"]
+    assert startup_failures(dict(reversed(list(started.items()))), running, 0.03) == ["high", "mid"]
+
+
+def test_startup_needs_matching_finite_points():
+    running = {"low": 300e-6, "mid": 200e-6}
+    with pytest.raises(BenchError):
+        startup_failures({"low": 300e-6}, running, 0.03)
+    with pytest.raises(BenchError):
+        startup_failures({"low": 300e-6, "mid": None}, running, 0.03)
+    with pytest.raises(BenchError):
+        startup_failures({"low": 300e-6, "mid": 200e-6}, {"low": 300e-6, "mid": 0.0}, 0.03)
+    with pytest.raises(BenchError):
+        startup_failures({}, {}, 0.03)

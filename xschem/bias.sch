@@ -4,106 +4,122 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=vbn}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vctrl}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=atail}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {amp input: 16/1 for flicker} -60 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=1 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 30 0 1 {name=l5 lab=amir}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vrep}
-C {lab_pin.sym} 320 -30 0 1 {name=l7 lab=atail}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
-T {amp input: 16/1 for flicker} 240 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M3 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 30 0 1 {name=l9 lab=atail}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=vctrl}
-C {lab_pin.sym} 620 -30 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
-T {amp tail: tracks load current, 4 uA at ss cold} 540 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=amir}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=amir}
-C {lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
-T {amp mirror: low Vgs keeps pair saturated} 840 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vbn}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=amir}
-C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vss}
-T {amp mirror: low Vgs keeps pair saturated} 1140 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M6 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=l21 lab=vrep}
-C {lab_pin.sym} -20 260 0 0 {name=l22 lab=vrep}
-C {lab_pin.sym} 20 230 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 20 260 0 1 {name=l24 lab=vdd}
-T {replica load: as delay_cell} -60 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 260 0 0 {name=M7 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 290 0 1 {name=l25 lab=vrep}
-C {lab_pin.sym} 280 260 0 0 {name=l26 lab=vctrl}
-C {lab_pin.sym} 320 230 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 320 260 0 1 {name=l28 lab=vdd}
-T {replica load: as delay_cell} 240 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=M8 L=0.3 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 230 0 1 {name=l29 lab=vrep}
-C {lab_pin.sym} 580 260 0 0 {name=l30 lab=vdd}
-C {lab_pin.sym} 620 290 0 1 {name=l31 lab=rtail}
-C {lab_pin.sym} 620 260 0 1 {name=l32 lab=vss}
-T {replica input: as delay_cell} 540 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=M9 L=0.3 W=4 nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 230 0 1 {name=l33 lab=rtail}
-C {lab_pin.sym} 880 260 0 0 {name=l34 lab=vbn}
-C {lab_pin.sym} 920 290 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 920 260 0 1 {name=l36 lab=vss}
-T {replica tail: as delay_cell} 840 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 260 0 0 {name=M10 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 290 0 1 {name=l37 lab=vbp}
-C {lab_pin.sym} 1180 260 0 0 {name=l38 lab=vbp}
-C {lab_pin.sym} 1220 230 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 1220 260 0 1 {name=l40 lab=vdd}
-T {output load: half of replica} 1140 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M11 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l41 lab=vbp}
-C {lab_pin.sym} -20 520 0 0 {name=l42 lab=vdd}
-C {lab_pin.sym} 20 550 0 1 {name=l43 lab=otail}
-C {lab_pin.sym} 20 520 0 1 {name=l44 lab=vss}
-T {output input: half of replica} -60 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=M12 L=0.3 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 490 0 1 {name=l45 lab=otail}
-C {lab_pin.sym} 280 520 0 0 {name=l46 lab=vbn}
-C {lab_pin.sym} 320 550 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 320 520 0 1 {name=l48 lab=vss}
-T {output tail: half a tail current} 240 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 520 0 0 {name=M13 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 550 0 1 {name=l49 lab=sense}
-C {lab_pin.sym} 580 520 0 0 {name=l50 lab=vss}
-C {lab_pin.sym} 620 490 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 620 520 0 1 {name=l52 lab=vdd}
-T {start-up pull-up: weak, long} 540 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 520 0 0 {name=M14 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 490 0 1 {name=l53 lab=sense}
-C {lab_pin.sym} 880 520 0 0 {name=l54 lab=vbn}
-C {lab_pin.sym} 920 550 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 920 520 0 1 {name=l56 lab=vss}
-T {start-up sense: lvt, on at ss cold} 840 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=M15 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 490 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 1180 520 0 0 {name=l58 lab=sense}
-C {lab_pin.sym} 1220 550 0 1 {name=l59 lab=vbn}
-C {lab_pin.sym} 1220 520 0 1 {name=l60 lab=vss}
-T {start-up kick: weak} 1140 580 0 0 0.2 0.2 {}
-C {capa.sym} 0 780 0 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 750 0 0 {name=l61 lab=vrep}
-C {lab_pin.sym} 0 810 0 0 {name=l62 lab=vss}
-T {wire: estimate} -60 840 0 0 0.2 0.2 {}
-C {capa.sym} 300 780 0 0 {name=C2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 750 0 0 {name=l63 lab=atail}
-C {lab_pin.sym} 300 810 0 0 {name=l64 lab=vss}
-T {wire: estimate} 240 840 0 0 0.2 0.2 {}
-C {ipin.sym} 40 -300 0 0 {name=p1 lab=vctrl}
-C {opin.sym} 160 -300 0 0 {name=p2 lab=vbp}
-C {opin.sym} 280 -300 0 0 {name=p3 lab=vbn}
-C {iopin.sym} 400 -300 0 0 {name=p4 lab=vdd}
-C {iopin.sym} 520 -300 0 0 {name=p5 lab=vss}
+N -60 -220 1120 -220 {}
+C {lab_pin.sym} -60 -220 0 0 {name=l1 lab=vdd}
+N -60 220 1120 220 {}
+C {lab_pin.sym} -60 220 0 0 {name=l2 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -140 0 0 {name=M3 L=1 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 140 -220 140 -170 {}
+C {lab_pin.sym} 100 -140 0 0 {name=l3 lab=vctrl}
+C {lab_pin.sym} 140 -140 0 1 {name=l4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -40 0 0 {name=M1 L=1 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -40 0 1 {name=M2 L=1 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 40 -40 0 0 {name=l5 lab=vctrl}
+C {lab_pin.sym} 80 -40 0 1 {name=l6 lab=vdd}
+C {lab_pin.sym} 220 -40 0 0 {name=l7 lab=vdd}
+N 140 -110 140 -90 {}
+N 0 -90 80 -90 {}
+N 80 -90 140 -90 {}
+N 140 -90 220 -90 {}
+C {lab_pin.sym} 0 -90 0 0 {name=l8 lab=atail}
+N 80 -90 80 -70 {}
+N 220 -90 220 -70 {}
+C {capa.sym} 0 -60 0 0 {name=C2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+N 0 -30 0 220 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 1 {name=M5 L=2 W=58 nf=2 mult=1 ad=8.41 as=16.82 pd=58.58 ps=117.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M4 L=2 W=58 nf=2 mult=1 ad=8.41 as=16.82 pd=58.58 ps=117.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 100 0 0 {name=l9 lab=vss}
+C {lab_pin.sym} 220 100 0 1 {name=l10 lab=vss}
+N 80 -10 80 40 {}
+N 80 40 80 70 {}
+C {lab_pin.sym} 80 40 0 0 {name=l11 lab=vbn}
+N 220 -10 220 40 {}
+N 220 40 220 70 {}
+N 120 100 150 100 {}
+N 150 100 180 100 {}
+N 150 100 150 40 {}
+N 150 40 220 40 {}
+C {lab_pin.sym} 150 40 0 1 {name=l12 lab=amir}
+N 80 130 80 220 {}
+N 220 130 220 220 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -140 0 0 {name=M7 L=0.4 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -140 0 1 {name=M6 L=0.4 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 440 -220 440 -170 {}
+N 540 -220 540 -170 {}
+C {lab_pin.sym} 400 -140 0 0 {name=l13 lab=vctrl}
+C {lab_pin.sym} 440 -140 0 1 {name=l14 lab=vdd}
+C {lab_pin.sym} 540 -140 0 0 {name=l15 lab=vdd}
+N 260 -40 330 -40 {}
+N 330 -40 330 -100 {}
+C {lab_pin.sym} 330 -100 0 0 {name=l16 lab=vrep}
+N 330 -100 440 -100 {}
+N 440 -100 490 -100 {}
+N 490 -100 540 -100 {}
+N 540 -100 580 -100 {}
+N 440 -110 440 -100 {}
+N 540 -110 540 -100 {}
+N 580 -140 580 -100 {}
+C {capa.sym} 330 30 0 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+N 330 -40 330 0 {}
+N 330 60 330 220 {}
+C {sky130_fd_pr/nfet_01v8.sym} 470 0 0 0 {name=M8 L=0.3 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 490 -100 490 -30 {}
+C {lab_pin.sym} 450 0 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 490 0 0 1 {name=l18 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 470 120 0 0 {name=M9 L=2 W=116 nf=2 mult=1 ad=16.82 as=33.64 pd=116.58 ps=233.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 490 30 490 60 {}
+N 490 60 490 90 {}
+C {lab_pin.sym} 490 60 0 1 {name=l19 lab=rtail}
+C {lab_pin.sym} 450 120 0 0 {name=l20 lab=vbn}
+C {lab_pin.sym} 490 120 0 1 {name=l21 lab=vss}
+N 490 150 490 220 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -140 0 1 {name=M10 L=0.4 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 700 -220 700 -170 {}
+C {lab_pin.sym} 700 -140 0 0 {name=l22 lab=vdd}
+N 740 -140 740 -90 {}
+N 740 -90 700 -90 {}
+N 700 -110 700 -90 {}
+N 740 -90 800 -90 {}
+C {lab_pin.sym} 800 -90 0 1 {name=l23 lab=vbp}
+C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=M11 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 700 -90 700 -30 {}
+C {lab_pin.sym} 660 0 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 700 0 0 1 {name=l25 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 680 120 0 0 {name=M12 L=2 W=58 nf=2 mult=1 ad=8.41 as=16.82 pd=58.58 ps=117.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 700 30 700 60 {}
+N 700 60 700 90 {}
+C {lab_pin.sym} 700 60 0 1 {name=l26 lab=otail}
+C {lab_pin.sym} 660 120 0 0 {name=l27 lab=vbn}
+C {lab_pin.sym} 700 120 0 1 {name=l28 lab=vss}
+N 700 150 700 220 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -140 0 0 {name=M13 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 940 -220 940 -170 {}
+C {lab_pin.sym} 900 -140 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 940 -140 0 1 {name=l30 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 120 0 0 {name=M14 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 940 -110 940 0 {}
+N 940 0 940 90 {}
+C {lab_pin.sym} 940 0 0 1 {name=l31 lab=sense}
+C {lab_pin.sym} 900 120 0 0 {name=l32 lab=vbn}
+C {lab_pin.sym} 940 120 0 1 {name=l33 lab=vss}
+N 940 150 940 220 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 0 0 0 {name=M15 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1080 -220 1080 -30 {}
+C {lab_pin.sym} 1080 0 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 1080 30 0 1 {name=l35 lab=vbn}
+N 940 0 1040 0 {}
+T {M3: 11 uA at ss cold, keeps vbp lag under 6 deg at 1.5 MHz} -40 -280 0 0 0.2 0.2 {}
+T {M1, M2: 16/1 inputs for flicker} -40 20 0 0 0.2 0.2 {}
+T {M4, M5: L 2 for flicker} 60 170 0 0 0.2 0.2 {}
+T {M6, M7, M8: as delay_cell} 380 -60 0 0 0.2 0.2 {}
+T {M9: as the ring's tail, 116/2} 510 160 0 0 0.2 0.2 {}
+T {M10 to M12: half a tail current} 640 -280 0 0 0.2 0.2 {}
+T {M13: weak, long} 960 -180 0 0 0.2 0.2 {}
+T {M14: lvt sense at the tails' length} 960 160 0 0 0.2 0.2 {}
+T {M15: weak kick into vbn} 1080 -40 0 0 0.2 0.2 {}
+T {C1, C2: wire estimates} 250 90 0 0 0.2 0.2 {}
+C {ipin.sym} 40 -400 0 0 {name=p1 lab=vctrl}
+C {opin.sym} 160 -400 0 0 {name=p2 lab=vbp}
+C {opin.sym} 280 -400 0 0 {name=p3 lab=vbn}
+C {iopin.sym} 400 -400 0 0 {name=p4 lab=vdd}
+C {iopin.sym} 520 -400 0 0 {name=p5 lab=vss}

@@ -4,57 +4,70 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=outn}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=outn}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {load diode: lvt, L 0.5 for flicker} -60 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 30 0 1 {name=l5 lab=outn}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vbp}
-C {lab_pin.sym} 320 -30 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
-T {load bias: matches diode} 240 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 30 0 1 {name=l9 lab=outp}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=outp}
-C {lab_pin.sym} 620 -30 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
-T {load diode: lvt, L 0.5 for flicker} 540 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 30 0 1 {name=l13 lab=outp}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=vbp}
-C {lab_pin.sym} 920 -30 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vdd}
-T {load bias: matches diode} 840 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M5 L=0.3 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l17 lab=outn}
-C {lab_pin.sym} -20 260 0 0 {name=l18 lab=inp}
-C {lab_pin.sym} 20 290 0 1 {name=l19 lab=tail}
-C {lab_pin.sym} 20 260 0 1 {name=l20 lab=vss}
-T {pair: full switching at 0.8 V swing} -60 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=M6 L=0.3 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 230 0 1 {name=l21 lab=outp}
-C {lab_pin.sym} 280 260 0 0 {name=l22 lab=inn}
-C {lab_pin.sym} 320 290 0 1 {name=l23 lab=tail}
-C {lab_pin.sym} 320 260 0 1 {name=l24 lab=vss}
-T {pair: full switching at 0.8 V swing} 240 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=M7 L=0.3 W=4 nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 230 0 1 {name=l25 lab=tail}
-C {lab_pin.sym} 580 260 0 0 {name=l26 lab=vbn}
-C {lab_pin.sym} 620 290 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 620 260 0 1 {name=l28 lab=vss}
-T {tail: saturated at window low end} 540 320 0 0 0.2 0.2 {}
-C {capa.sym} 900 260 0 0 {name=C1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 230 0 0 {name=l29 lab=tail}
-C {lab_pin.sym} 900 290 0 0 {name=l30 lab=vss}
-T {wire: estimate} 840 320 0 0 0.2 0.2 {}
-C {ipin.sym} 40 -300 0 0 {name=p1 lab=inp}
-C {ipin.sym} 160 -300 0 0 {name=p2 lab=inn}
-C {opin.sym} 280 -300 0 0 {name=p3 lab=outp}
-C {opin.sym} 400 -300 0 0 {name=p4 lab=outn}
-C {ipin.sym} 520 -300 0 0 {name=p5 lab=vbp}
-C {ipin.sym} 640 -300 0 0 {name=p6 lab=vbn}
-C {iopin.sym} 760 -300 0 0 {name=p7 lab=vdd}
-C {iopin.sym} 880 -300 0 0 {name=p8 lab=vss}
+N -80 -220 440 -220 {}
+C {lab_pin.sym} -80 -220 0 0 {name=l1 lab=vdd}
+N -80 220 440 220 {}
+C {lab_pin.sym} -80 220 0 0 {name=l2 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -140 0 0 {name=M1 L=0.4 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -140 0 0 {name=M2 L=0.4 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -140 0 0 {name=M4 L=0.4 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -140 0 0 {name=M3 L=0.4 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 20 -220 20 -170 {}
+N 140 -220 140 -170 {}
+N 260 -220 260 -170 {}
+N 380 -220 380 -170 {}
+C {lab_pin.sym} 20 -140 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 140 -140 0 1 {name=l4 lab=vdd}
+C {lab_pin.sym} 260 -140 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 380 -140 0 1 {name=l6 lab=vdd}
+N -20 -140 -20 -100 {}
+N -20 -100 20 -100 {}
+N 20 -110 20 -100 {}
+N 20 -100 140 -100 {}
+N 140 -100 140 -110 {}
+N 340 -140 340 -100 {}
+N 340 -100 380 -100 {}
+N 260 -110 260 -100 {}
+N 260 -100 340 -100 {}
+N 380 -100 380 -110 {}
+C {lab_pin.sym} 100 -140 0 0 {name=l7 lab=vbp}
+C {lab_pin.sym} 220 -140 0 0 {name=l8 lab=vbp}
+C {lab_pin.sym} -80 -100 0 0 {name=l9 lab=outn}
+N -80 -100 -20 -100 {}
+C {lab_pin.sym} 440 -100 0 1 {name=l10 lab=outp}
+N 380 -100 440 -100 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 20 0 0 {name=M5 L=0.3 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 20 0 0 {name=M6 L=0.3 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 140 -100 140 -10 {}
+N 260 -100 260 -10 {}
+C {lab_pin.sym} 100 20 0 0 {name=l11 lab=inp}
+C {lab_pin.sym} 220 20 0 0 {name=l12 lab=inn}
+C {lab_pin.sym} 140 20 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 260 20 0 1 {name=l14 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 180 140 0 0 {name=M7 L=2 W=116 nf=2 mult=1 ad=16.82 as=33.64 pd=116.58 ps=233.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 140 50 140 80 {}
+N 140 80 200 80 {}
+N 260 50 260 80 {}
+N 260 80 200 80 {}
+N 200 80 200 110 {}
+C {lab_pin.sym} 200 80 0 1 {name=l15 lab=tail}
+N 200 170 200 220 {}
+C {lab_pin.sym} 160 140 0 0 {name=l16 lab=vbn}
+C {lab_pin.sym} 200 140 0 1 {name=l17 lab=vss}
+C {capa.sym} 340 140 0 0 {name=C1 m=1 value=4f footprint=1206 device="ceramic capacitor"}
+N 260 80 340 80 {}
+N 340 80 340 110 {}
+N 340 170 340 220 {}
+T {M1, M3: lvt 2.4/0.4, band 0 past 1.13 GHz at ss} -120 -200 0 0 0.2 0.2 {}
+T {M2, M4: as M1} 90 -60 0 0 0.2 0.2 {}
+T {M5, M6: kept at 0.3 um, 2 x 2 um} -60 50 0 0 0.2 0.2 {}
+T {M7: L 2 for flicker, W/L 58 for headroom at ff 125 C, two fingers halve the drain} -120 180 0 0 0.2 0.2 {}
+T {C1: wire estimate, long tail} 360 120 0 0 0.2 0.2 {}
+C {ipin.sym} 40 -360 0 0 {name=p1 lab=inp}
+C {ipin.sym} 160 -360 0 0 {name=p2 lab=inn}
+C {opin.sym} 280 -360 0 0 {name=p3 lab=outp}
+C {opin.sym} 400 -360 0 0 {name=p4 lab=outn}
+C {ipin.sym} 520 -360 0 0 {name=p5 lab=vbp}
+C {ipin.sym} 640 -360 0 0 {name=p6 lab=vbn}
+C {iopin.sym} 760 -360 0 0 {name=p7 lab=vdd}
+C {iopin.sym} 880 -360 0 0 {name=p8 lab=vss}
