@@ -41,7 +41,7 @@ DRIFT_GAP = 100e-9
 DRIFT_BANDS = (0, 1, 2)
 
 # BIAS START-UP
-STARTUP_RUN = 60e-6
+STARTUP_RUN = 40e-6
 STARTUP_STEP = 50e-9
 STARTUP_AVERAGE = 0.5e-6
 STARTUP_TOLERANCE = 0.03
@@ -184,11 +184,15 @@ def count_windows(corner, band, setting, load, hertz):
     return first, second
 
 
-def startup_tail(corner, name, setting):
+def startup_tail(corner, name, vctrl):
     """Replica tail current STARTUP_RUN after a start from vctrl and vbp at vdd and vbn at 0,
-    with ctrlforce pulling vctrl to a tap through C1. The four stages are held still by
-    their inputs and load vbp and vbn as the running ring does."""
+    with a bench divider of the ladder's source resistance pulling vctrl to VCTRL through C1.
+    The four stages are held still by their inputs and load vbp and vbn as the running ring
+    does."""
     vdd = corner.vdd
+    ratio = vctrl / vdd
+    if not 0 < ratio < 1:
+        raise BenchError(f"start-up target {vctrl:.3f} V lies outside the supply")
     stem = f"osc_startup_{name}"
     data = corner.folder / f"{stem}.dat"
     if data.exists():
@@ -200,10 +204,10 @@ def startup_tail(corner, name, setting):
         "vground vss 0 0",
         "",
         "* CONTROL",
-        f"vforce force 0 {setting['force'] * vdd}",
-        f"vsel1 sel1 0 {setting['sel1'] * vdd}",
-        f"vsel0 sel0 0 {setting['sel0'] * vdd}",
-        "xforce force sel1 sel0 vctrl vdd vss ctrlforce",
+        "* ctrlforce's switch is too weak at ss, -40 C to charge C1 from vdd within the run, so a",
+        "* bench divider with the ladder's source resistance takes its place",
+        f"rfixtop vdd vctrl {FIXTURE_OHMS / ratio:.6g}",
+        f"rfixbottom vctrl vss {FIXTURE_OHMS / (1 - ratio):.6g}",
         "xfilter vctrl vbp vdd loopcap",
         "",
         "* BIAS AND STAGES",
@@ -353,7 +357,7 @@ def main():
 
     # BIAS START-UP
     taps = ("low", "mid", "high")
-    started = {name: startup_tail(corner, name, dict(POINTS)[name]) for name in taps}
+    started = {name: startup_tail(corner, name, results[0, name]["vctrl"]) for name in taps}
     running = {name: results[0, name]["tail_ua"] and 1e-6 * results[0, name]["tail_ua"] for name in taps}
     for name in taps:
         figure(f"startup_{name}_ua", 1e6 * started[name])
