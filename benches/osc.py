@@ -20,6 +20,9 @@ POINTS = (
     ("high", dict(force=1, sel1=1, sel0=0)),
 )
 FIXTURE_OHMS = 50e3
+# ctrlforce's ladder taps as fractions of vdd, used only as a starting guess for vbp
+TAP_GUESS = {(0, 0): 0.26, (0, 1): 0.40, (1, 0): 0.52}
+VBN_GUESS = 0.7
 
 GLIDE = (600e6, 800e6)
 TARGET = 800e6
@@ -62,6 +65,7 @@ def next_stages():
 
 def circuit(corner, band, setting, load):
     vdd = corner.vdd
+    guess = setting["ratio"] if "ratio" in setting else TAP_GUESS[setting["sel1"], setting["sel0"]]
     lines = [
         "* SUPPLIES",
         f"vsupply vdd 0 {vdd}",
@@ -97,6 +101,9 @@ def circuit(corner, band, setting, load):
         "* estimated wire to the output gate",
         "cwireout clk_out vss 20f",
         "",
+        "* A guess for the bias nodes. Without it the operating point at ff_cold in band 1 at",
+        "* the high tap failed gmin and source stepping and hung in ngspice's transient op.",
+        f".nodeset v(vbn)={VBN_GUESS} v(vbp)={guess * vdd:.4g}",
         f".ic v(outp)={vdd} v(outn)={0.6 * vdd:.4g}",
     ]
     return "\n".join(lines) + "\n"
