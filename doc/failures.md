@@ -15,17 +15,18 @@ Each entry is a failure met while building the first whole loop: what failed, it
 
 ## Flicker resize of the oscillator
 
-The current-setting NMOS of the ring and the bias generator went to L = 2 um, and the ring was sized about 30% fast on the schematic to leave room for the drawn ring. Figures in this table are from scratch transients of the vco and d2s with vctrl held by a source at the tap voltages, or scratch `.noise` and `.ac` runs of the bias cell with the four stages held still as loads, all on the schematic. None of them is a project bench.
+The current-setting NMOS of the ring and the bias generator went to L = 2 um, and the ring was sized about 30% fast on the schematic to leave room for the drawn ring. Figures in this table are from the schematic, in scratch transients of the vco and d2s with vctrl held by a source at the tap voltages and in scratch `.noise` and `.ac` runs of the bias cell with the four stages held still as loads, unless a row names the osc bench.
 
 | what failed | cause | fix |
 |---|---|---|
-| With the tails at 116/2 and the loads kept at 2/0.5, band 0 reached 840 MHz at ss_hot and 806 MHz at ss, -40 C, against 1.13 GHz | the loads carried too little current for the stage capacitance, and widening every device only gains while the fixed wire and band capacitance still count (1.11 times for 1.5 times the width) | loads of lvt 2.4/0.4, which give 1.17 and 1.14 GHz |
+| With the tails at 116/2 and the loads kept at 2/0.5, band 0 reached 840 MHz at ss_hot and 806 MHz at ss, -40 C, against 1.13 GHz | the loads carried too little current for the stage capacitance, and widening every device only gains while the fixed wire and band capacitance still count (1.11 times for 1.5 times the width) | loads of lvt 2.4/0.4, which give 1167 and 1144 MHz (osc bench) |
 | Band 0 fell from 838 to 600 MHz at ss, -40 C when each open plate was pulled to vdd by a 0.42/8 PMOS gated by the band bit | the long device's channel, about 27 fF of gate tied to the band bit, hung on the plate and through the MIM capacitor on the ring node | see the next row |
 | A pull-up of 370 kOhm of poly and a minimum switch cost only 2%, but the plate then sits at vdd and swings half the ring swing above it | up to 2.6 V from gate to drain of the band switch at ff_cold, beyond the 1.8 V device | a minimum PMOS across each switched capacitor, gated by its band bit, ties an open plate to the ring node. Band 0 is 5% slower than with floating plates |
 | With loads at L = 0.35 um the tuning ratio of a band at ff, 125 C, 1.71 V fell from 1.71 to 1.57, and no band held 565 to 835 MHz there | the replica tail ran out of headroom at the window's low end (its drain at 0.25 V, and the gain from vctrl to vbp 4 dB below one), and short loads compress the current ratio | loads at 0.4 um and tails at W/L 58 instead of 29, ratio 1.76 |
 | With binary band weights no unit size gave both a glide band at ff, 125 C, 1.71 V and a lowest band under 400 MHz there (best case 15 MHz overlap, 30 MHz glide margin) | the first binary step, from no capacitance to one unit, is the largest in ratio and exceeds the narrow hot, fast band | weights of 3 and 4 units of 2.1 um. The glide band is then band 0 at ss_hot, band 1 at tt and band 2 at ff_cold and at ff, 125 C |
 | vbp lagged vctrl by 13 degrees at 1.5 MHz at ss, -40 C, top tap, against under 1 degree before | the long tails put about 10 pF on vbn, and the amplifier ran on 2 uA there | amplifier tail 24/1 instead of 3/1, lag 5.5 degrees at ss, -40 C and 5.6 degrees at ff, 125 C, 1.2 at tt, at the cost of 0.5 mW at tt, 800 MHz |
 | The oscillator point read 1.0 MHz below the count in a 20 to 60 ns window at ss_hot, band 0, mid tap (843.6 against 844.6 MHz), while the same run drifted only 0.08 MHz between windows 100 ns apart (osc bench) | the point counts edges 4 to 10 from the start, before the ring and bias have settled, and is not a plate drift | the osc bench prints each open-plate band's count in the window the loop bench's forced count can use (SETTLE, WINDOW, STEPS_PER_CYCLE in `benches/osc.py`) |
+| The osc bench hung at ff_cold in band 1 at the high tap once the schematics had been redrawn (same devices in a new order) | ngspice's operating point failed gmin and source stepping there and fell back to its transient operating point, which had not finished after 15 minutes | every oscillator deck gives `.nodeset` guesses for vbn (0.7 V) and vbp (the tap voltage) |
 
 ## Detector, pumps and capacitors
 
