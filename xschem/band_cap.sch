@@ -23,7 +23,7 @@ N 100 120 0 120 {}
 C {lab_pin.sym} 60 60 0 0 {name=l5 lab=b0}
 C {lab_pin.sym} 100 60 0 1 {name=l6 lab=vdd}
 T {C1: 3 units, b0} -110 45 0 0 0.2 0.2 {}
-T {M1: Ron x C under 15 ps} -110 255 0 0 0.2 0.2 {}
+T {M1: Ron x C about 15 ps by hand} -110 255 0 0 0.2 0.2 {}
 T {M5: holds plate at ring level} 130 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 60 0 0 {name=C2 model=cap_mim_m3_1 W=2.1 L=2.1 MF=4 spiceprefix=X}
 N 300 0 300 30 {}
@@ -40,7 +40,7 @@ N 400 120 300 120 {}
 C {lab_pin.sym} 360 60 0 0 {name=l9 lab=b1}
 C {lab_pin.sym} 400 60 0 1 {name=l10 lab=vdd}
 T {C2: 4 units, b1} 190 45 0 0 0.2 0.2 {}
-T {M2: Ron x C under 15 ps} 190 255 0 0 0.2 0.2 {}
+T {M2: Ron x C about 15 ps by hand} 190 255 0 0 0.2 0.2 {}
 T {M6: holds plate at ring level} 430 45 0 0 0.2 0.2 {}
 N -120 420 500 420 {}
 C {lab_pin.sym} -120 420 0 0 {name=l11 lab=outn}
@@ -61,7 +61,7 @@ N 100 540 0 540 {}
 C {lab_pin.sym} 60 480 0 0 {name=l15 lab=b0}
 C {lab_pin.sym} 100 480 0 1 {name=l16 lab=vdd}
 T {C3: 3 units, b0} -110 465 0 0 0.2 0.2 {}
-T {M3: Ron x C under 15 ps} -110 675 0 0 0.2 0.2 {}
+T {M3: Ron x C about 15 ps by hand} -110 675 0 0 0.2 0.2 {}
 T {M7: holds plate at ring level} 130 465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 480 0 0 {name=C4 model=cap_mim_m3_1 W=2.1 L=2.1 MF=4 spiceprefix=X}
 N 300 420 300 450 {}
@@ -78,7 +78,7 @@ N 400 540 300 540 {}
 C {lab_pin.sym} 360 480 0 0 {name=l19 lab=b1}
 C {lab_pin.sym} 400 480 0 1 {name=l20 lab=vdd}
 T {C4: 4 units, b1} 190 465 0 0 0.2 0.2 {}
-T {M4: Ron x C under 15 ps} 190 675 0 0 0.2 0.2 {}
+T {M4: Ron x C about 15 ps by hand} 190 675 0 0 0.2 0.2 {}
 T {M8: holds plate at ring level} 430 465 0 0 0.2 0.2 {}
 T {Weights are 3 and 4 units rather than 1 and 2, because binary steps leave no glide band at ff, 125 C, 1.71 V.} -120 -120 0 0 0.2 0.2 {}
 T {An open switch leaves its plate tied to the ring node through the small PMOS, which keeps the plate from drifting.} -120 -95 0 0 0.2 0.2 {}
