@@ -1,49 +1,123 @@
+import os
 import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import osc
+from osc_figures import glide_margin
 
-from pllbench import (BenchError, Corner, crossings, figure, frequency, frequency_error_ppm,
+from pllbench import (BenchError, Corner, average, crossings, figure, frequency_error_ppm,
                       lock_error, mean_power_mw, mosfet_count, phase_errors, read_wrdata,
                       run_bench, run_ngspice)
+from pllbench.loop_check import count_errors, means_before, sign_errors
+from pllbench.loop_fit import divider_delay, held_point, ring_gains, secant_root, swap_blocks
+from pllbench.loop_forms import form_for, read_forms
+
+ROOT = Path(__file__).resolve().parents[1]
+FORMS = ROOT / "benches" / "loop_forms.toml"
+BEHAVIOURAL = ROOT / "model" / "spice"
 
 FREF = 50e6
 RATIO = 16
 TARGET = RATIO * FREF
+GLIDE = (600e6, 800e6)
+LOW_TAP = dict(force=1, sel1=0, sel0=0)
+HIGH_TAP = dict(force=1, sel1=1, sel0=0)
 MID_TAP = dict(force=1, sel1=0, sel0=1)
 SECANT_STEP = 0.05               # volts
+SECANT_POINTS = 4
+SECANT_TOLERANCE = 0.01          # of the target frequency
+FIT_STEP = 0.025                 # volts, vctrl step for the stand-in's gain
+VBP_PROBE = 10e-6                # drawn out of vbp to read the ring's gain from vbp alone
 PHASE_STEP = 2e-9                # reference leads the divider by this much
 RUN = 2.5e-6
 SETTLED_CYCLES = 20
 # 31 steps a VCO cycle at 800 MHz: the loop, not the integrator, sets the closed-loop frequency,
 # and the open-loop points that do measure frequency run at 50 steps a cycle.
 STEP = 40e-12
-FORCED_RUN = 200e-9
-FORCED_SETTLE = 40e-9
 START_RUN = 45e-9
-WAVE_NAMES = ["refb", "div", "clk_out", "icore", "vctrl"]
+CORE_WAVES = ["refb", "div", "clk_out", "icore", "vctrl", "clk_div", "vbp", "vbn"]
+
+# HELD POINTS
+# The open ring and the forced count share step, settle and window, because the switched
+# band capacitors can leave the ring drifting for hundreds of nanoseconds after the start.
+HOLD_STEP = 25e-12
+HOLD_SETTLE = 40e-9
+HOLD_RUN = 200e-9
+OPEN_WAVES = ["clk_div", "divider_out", "vctrl", "vbp", "vbn"]
+FORCED_WAVES = ["div", "clk_div", "vctrl", "vbp", "vbn"]
+
+# TWO-RUN FORM
+SETTLE_RUN = 3e-6
+CHECK_CYCLES = 10
+CHECK_OFFSET = 250e-12           # added to and taken from the settled phase error
+# The transistor ring starts off its locked frequency while vbp and the band capacitors settle,
+# so the check runs hold the detector this long before their first reference edge.
+CHECK_WARMUP = 100e-9
+HOLD_LEAD = 2e-9                 # detector released this long before the reference edge
+SIGN_CYCLES = 3
+VCTRL_LEAD = 1e-9                # vctrl is read this long before a reference edge
+VCTRL_SPAN = 5e-9                # over four VCO periods, which cancels the ring's ripple on it
+MMD_FIT_LATE = (1e-12, 200e-12)  # time constants of the two divider stand-in runs
+MMD_FIT_RUN = 80e-9
 LEVELS = ("vco", "mmd", "pll_core")
-ROOT = Path(__file__).resolve().parents[1]
 
 
-def core_deck(corner, band, title, vctrl, run, hold, ref_delay, step=STEP, force=0, sel=(0, 1)):
+# RUN COST
+class Cost:
+    def __init__(self):
+        self.runs = {}
+
+    def run(self, deck, folder, name, tally=None):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = run_ngspice(deck, folder, name)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        if tally:
+            cpu, points = self.runs.get(tally, (0.0, 0))
+            self.runs[tally] = (cpu + after.ru_utime + after.ru_stime - before.ru_utime
+                                - before.ru_stime, points + time_points(log))
+        return log
+
+
+def time_points(log):
+    lines = [line for line in log.splitlines() if "Transient timepoints" in line]
+    if not lines:
+        raise BenchError("ngspice printed no time-point count")
+    return int(lines[-1].split("=")[-1])
+
+
+# DECKS
+def core_deck(corner, band, title, vctrl, run, hold, ref_delay, step=STEP, force=0, sel=(0, 1),
+              core="pll_core", definitions="", kick=True, release=None):
     vdd = corner.vdd
     logic = {"ratio4": 1, "ratio3": 0, "ratio2": 0, "ratio1": 0, "ratio0": 0,
              "b1": band >> 1 & 1, "b0": band & 1, "hold": hold, "force": force,
              "sel1": sel[0], "sel0": sel[1], "ffsign": 0, "ffen": 0, "out_en": 1, "rst_n": 1}
     logic.update({f"ffcode{bit}": 0 for bit in range(6)})
+    if release is not None:
+        del logic["hold"]
     ties = "\n".join(f"r{name} {name} {'vdig' if level else '0'} 10" for name, level in logic.items())
+    if release is not None:
+        ties += (f"\nvhold holdsource 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 100e-12:.4e} 0)"
+                 "\nrhold hold holdsource 10")
     ports = " ".join(["refb", "ratio4", "ratio3", "ratio2", "ratio1", "ratio0", "b1", "b0",
                       "hold", "force", "sel1", "sel0"] + [f"ffcode{bit}" for bit in (5, 4, 3, 2, 1, 0)]
                      + ["ffsign", "ffen", "out_en", "rst_n", "clk_out", "div", "wide", "vdda", "0"])
-    # ring kicked off its balanced point
-    initial = f".ic v(xcore.outp)={vdd} v(xcore.outn)={0.6 * vdd:.4g}"
+    initial = []
+    if kick:
+        # ring kicked off its balanced point
+        initial += [f"v(xcore.outp)={vdd}", f"v(xcore.outn)={0.6 * vdd:.4g}"]
     if vctrl is not None:
-        initial += f" v(xcore.vctrl)={vctrl:.4f}"
-    return corner.preamble(title, LEVELS) + f"""
+        initial.append(f"v(xcore.vctrl)={vctrl:.5f}")
+    initial = ".ic " + " ".join(initial) if initial else ""
+    levels = LEVELS if core == "pll_core" else ()
+    vectors = ("v(refb) v(div) v(clk_out) i(vcore) v(xcore.vctrl) v(xcore.clk_div) "
+               "v(xcore.vbp) v(xcore.vbn)")
+    return corner.preamble(title, levels) + definitions + f"""
 * SUPPLIES
 vcore vdda 0 {vdd}
 vbench vbench 0 {vdd}
@@ -56,7 +130,7 @@ xrefbuf refsrc 0 0 vbench vbench refb sky130_fd_sc_hd__clkbuf_4
 * CONTROL WORD FROM TIE RESISTORS
 {ties}
 
-xcore {ports} pll_core
+xcore {ports} {core}
 
 * OUTPUT LOAD
 xload clk_out 0 0 vbench vbench clk_load sky130_fd_sc_hd__clkbuf_16
@@ -66,12 +140,17 @@ cwire clk_out 0 50f
 .control
 set num_threads=1
 option method=trap
+save {vectors}
 tran {step:.3e} {run:.4e} 0 {step:.3e}
 rusage tranpoints
-wrdata waves.txt v(refb) v(div) v(clk_out) i(vcore) v(xcore.vctrl)
+wrdata waves.txt {vectors}
 .endc
 .end
 """
+
+
+def core_waves(folder):
+    return read_wrdata(Path(folder) / "waves.txt", CORE_WAVES)
 
 
 def edges_of(waves, name, vdd, t_from=0.0):
@@ -81,96 +160,344 @@ def edges_of(waves, name, vdd, t_from=0.0):
     return edges
 
 
-def ring_point(corner, load, band, name, setting):
-    """Open-loop ring and d2s alone at one control setting, as the oscillator bench runs it."""
-    point = osc.measure_point(corner, band, f"loop_{name}", setting, load, 1 / TARGET, 1.5)
-    if point["f"] is None:
-        raise BenchError(f"ring gives no clock in band {band} at {name}")
-    return point
+# OPEN RING
+def window_end(corner, load, band, name, setting, period):
+    """Open-loop ring and d2s at one window end, as the oscillator bench runs it (frequency None
+    where the ring gives no clock, which band search reads as a count of zero)."""
+    point = osc.measure_point(corner, band, f"loop_{name}", setting, load, period, 1.3)
+    return point["f"]
 
 
-def core_held(corner, band, name, vctrl, run, **controls):
-    """Whole core with the detector held: divider edges and the ring clock."""
-    folder = corner.folder / name
-    deck = core_deck(corner, band, f"loop {name}", vctrl, run, hold=1, ref_delay=1e-6, **controls)
-    run_ngspice(deck, folder, name)
-    return read_wrdata(folder / "waves.txt", WAVE_NAMES)
+def open_ring(corner, cost, load, band, name, setting, extra=""):
+    """Open-loop ring with its real loads over the held window."""
+    folder = corner.folder / f"open_{name}"
+    vectors = " ".join(f"v({wave})" for wave in OPEN_WAVES)
+    deck = corner.preamble(f"* loop open ring {name}", levels=("vco", "mmd"))
+    deck += osc.circuit(corner, band, setting, load + extra)
+    deck += "\n".join([
+        ".control",
+        "set num_threads=1",
+        f"save {vectors}",
+        f"tran {HOLD_STEP:.3e} {HOLD_RUN:.4e} 0 {HOLD_STEP:.3e}",
+        "rusage tranpoints",
+        f"wrdata waves.txt {vectors}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    cost.run(deck, folder, name, tally="open")
+    waves = read_wrdata(folder / "waves.txt", OPEN_WAVES)
+    return held_figures(corner, waves, "clk_div", "divider_out")
 
 
-def main():
-    corner = Corner.from_env()
-    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    load = osc.next_stages()
+def held_figures(corner, waves, clock, divided):
+    ring, counted = held_point(waves["time"], waves[clock], waves[divided], RATIO, corner.vdd,
+                               HOLD_SETTLE, HOLD_RUN)
+    mean = lambda key: average(waves["time"], waves[key], HOLD_SETTLE, HOLD_RUN)
+    return dict(f=ring, count=counted, vctrl=mean("vctrl"), vbp=mean("vbp"), vbn=mean("vbn"))
 
-    # BAND FOR 800 MHZ, AS BAND SEARCH WOULD PICK IT
-    middle = {band: ring_point(corner, load, band, "mid", MID_TAP) for band in osc.BANDS}
-    band = min(middle, key=lambda index: abs(middle[index]["f"] - TARGET))
-    figure("band", band)
 
-    # MEASURED VCTRL FOR 800 MHZ
-    v0, f0 = middle[band]["vctrl"], middle[band]["f"]
-    # the ring speeds up as vctrl falls
-    v_other = v0 - SECANT_STEP if f0 < TARGET else v0 + SECANT_STEP
-    other = ring_point(corner, load, band, "secant", dict(force=0, sel1=0, sel0=0, ratio=v_other / corner.vdd))
-    v1, f1 = other["vctrl"], other["f"]
-    if f1 == f0:
-        raise BenchError("oscillator frequency does not move with vctrl")
-    vstart = v0 + (TARGET - f0) * (v1 - v0) / (f1 - f0)
-    figure("kvco_mhz_per_v", (f1 - f0) / (v1 - v0) / 1e6)
-    figure("vctrl_start_v", vstart)
+def fixture(corner, vctrl):
+    return dict(force=0, sel1=0, sel0=0, ratio=vctrl / corner.vdd)
 
-    # FORCED COUNT AGAINST THE OPEN RING
-    # same step as the oscillator bench, which sets the integrator's own frequency error
-    waves = core_held(corner, band, "forced", None, FORCED_RUN, force=1, sel=(0, 1),
-                      step=1 / (osc.STEPS_PER_CYCLE * f0))
-    divided = edges_of(waves, "div", corner.vdd, t_from=FORCED_SETTLE)
-    figure("force_osc_mhz", f0 / 1e6)
-    counted = RATIO * frequency(divided)
-    figure("force_count_mhz", counted / 1e6)
-    figure("force_count_error_mhz", abs(counted - f0) / 1e6)
 
-    # FIRST DIVIDER EDGE FROM THE START STATE
-    # Same deck as the closed run with the reference edge moved past its end, so the state up
-    # to the first divider edge is the closed run's own.
-    folder = corner.folder / "start"
-    deck = core_deck(corner, band, "loop start", vstart, START_RUN, hold=0, ref_delay=2 * START_RUN)
-    run_ngspice(deck, folder, "start")
-    waves = read_wrdata(folder / "waves.txt", WAVE_NAMES)
-    starts = crossings(waves["time"], waves["div"], corner.vdd / 2, "rise")
+def vctrl_for_target(corner, cost, load, band, mid):
+    """vctrl for 800 MHz on the open ring, by secant from mid window until the last two points
+    bracket the target or the last lies within SECANT_TOLERANCE of it, with the gain between
+    those two points."""
+    previous = mid
+    volts = mid["vctrl"] + (SECANT_STEP if mid["f"] > TARGET else -SECANT_STEP)
+    for attempt in range(1, SECANT_POINTS + 1):
+        current = open_ring(corner, cost, load, band, f"secant{attempt}", fixture(corner, volts))
+        bracketed = (previous["f"] - TARGET) * (current["f"] - TARGET) <= 0
+        if bracketed or abs(current["f"] - TARGET) <= SECANT_TOLERANCE * TARGET:
+            vstart = secant_root(previous["vctrl"], previous["f"], current["vctrl"], current["f"], TARGET)
+            return vstart, (current["f"] - previous["f"]) / (current["vctrl"] - previous["vctrl"])
+        volts = secant_root(previous["vctrl"], previous["f"], current["vctrl"], current["f"], TARGET)
+        previous = current
+    raise BenchError(f"open ring not within {SECANT_TOLERANCE:.0%} of 800 MHz after {SECANT_POINTS} points")
+
+
+# BAND SEARCH
+def glide_band(corner, load):
+    """Band that holds 600 to 800 MHz with the most margin, from the open ring at both window
+    ends, which is how the sequencer picks the band for an 800 MHz target."""
+    ranges = {}
+    for band in osc.BANDS:
+        fast = window_end(corner, load, band, "low", LOW_TAP, 1 / TARGET)
+        if fast:
+            figure(f"band{band}_low_tap_mhz", fast / 1e6)
+        # A band that misses the top of the glide cannot win, whatever its low end.
+        if not fast or fast <= GLIDE[1]:
+            ranges[band] = (0.0, fast or 0.0)
+            continue
+        slow = window_end(corner, load, band, "high", HIGH_TAP, 2.5 / fast)
+        ranges[band] = (slow or 0.0, fast)
+        if slow:
+            figure(f"band{band}_high_tap_mhz", slow / 1e6)
+    band, margin = glide_margin(ranges, *GLIDE)
+    if margin <= 0:
+        raise BenchError("no band holds 600 to 800 MHz, so the sequencer would stop with cal_fail")
+    return band, margin
+
+
+# TWO-RUN FORM FITS
+def ring_stand_in(centre, gain_vctrl, gain_vbp):
+    """Ring stand-in with the transistor bias generator, fitted at the centre point."""
+    return f"""
+.subckt vco_fit vctrl vbp vbn b1 b0 outp outn vdd vss
+xbias vctrl vbp vbn vdd vss bias
+xring vctrl vbp outp outn vdd vss ring_beh fcentre={centre['f']:.6e} vcentre={centre['vctrl']:.6f}
++ vbpcentre={centre['vbp']:.6f} gvctrl={gain_vctrl:.6e} gvbp={gain_vbp:.6e} fmin=100e6
+* gates of the four stages' loads on vbp and tails on vbn, estimated from their areas
+cgatevbp vbp vdd 80f
+cgatevbn vbn vss 100f
+cwirebp vbp vss 10f
+cwirebn vbn vss 10f
+.ends vco_fit
+"""
+
+
+def divider_stand_in_delay(corner, cost, late):
+    """Clock-to-output delay of the divider stand-in at N = 16 for one time constant."""
+    folder = corner.folder / "mmd_fit"
+    name = f"late{late * 1e12:.0f}"
+    period = 1 / TARGET
+    deck = "\n".join([
+        "* divider stand-in delay",
+        f".include {BEHAVIOURAL / 'mmd_beh.spice'}",
+        f"vsupply vdd 0 {corner.vdd}",
+        f"vclock clk 0 pulse(0 {corner.vdd} {period / 2:.4e} 30p 30p {period / 2 - 30e-12:.4e} {period:.4e})",
+        "rratio4 ratio4 vdd 10",
+        f"xdivider clk ratio4 0 0 0 0 div vdd 0 mmd_beh tlate={late:.4e}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran {period / 100:.3e} {MMD_FIT_RUN:.4e} 0 {period / 100:.3e}",
+        "rusage tranpoints",
+        "wrdata waves.txt v(clk) v(div)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    cost.run(deck, folder / name, name, tally="fit")
+    waves = read_wrdata(folder / name / "waves.txt", ["clk", "div"])
+    return divider_delay(edges_of(waves, "clk", corner.vdd), edges_of(waves, "div", corner.vdd))
+
+
+def fit_divider(corner, cost, delay):
+    first, second = MMD_FIT_LATE
+    delays = [divider_stand_in_delay(corner, cost, late) for late in MMD_FIT_LATE]
+    late = secant_root(first, delays[0], second, delays[1], delay)
+    if late < first:
+        raise BenchError(f"divider stand-in is slower ({delays[0] * 1e12:.0f} ps) than the "
+                         f"transistor divider ({delay * 1e12:.0f} ps)")
+    return late
+
+
+def settling_definitions(corner, ring, late):
+    core = swap_blocks((ROOT / "spice" / "pll_core.spice").read_text(), {
+        "vco": "vco_fit",
+        "d2s": "d2s_beh",
+        "mmd": f"mmd_beh tlate={late:.4e}",
+        "outgate": "outgate_beh",
+    }, "pll_core_settle")
+    models = "\n".join(f".include {BEHAVIOURAL / name}"
+                       for name in ("vco_beh.spice", "d2s_beh.spice", "mmd_beh.spice", "outgate_beh.spice"))
+    return "\n* STAND-INS\n" + models + "\n" + ring + core
+
+
+# CLOSED RUNS
+def first_divider_edge(corner, cost, band, vstart, tally, hold=0, after=0.0, **deck_options):
+    """First divider edge from AFTER on of the closed deck's own start state, from the same
+    deck with the reference edge moved past its end."""
+    folder = corner.folder / f"start_{tally}"
+    run = after + START_RUN
+    deck = core_deck(corner, band, f"* loop start {tally}", vstart, run, hold=hold,
+                     ref_delay=2 * run, **deck_options)
+    cost.run(deck, folder, "start", tally=tally)
+    waves = core_waves(folder)
+    starts = crossings(waves["time"], waves["div"], corner.vdd / 2, "rise", t_from=after)
     if starts.size < 1:
-        raise BenchError("divider gave no edge in the start run")
-    first_divider_edge = starts[0]
+        raise BenchError(f"divider gave no edge in the {tally} start run")
+    return starts[0]
 
-    # CLOSED LOOP FROM A PHASE STEP
-    ref_delay = first_divider_edge - PHASE_STEP
+
+def closed_run(corner, cost, band, name, vstart, run, ref_delay, tally, **deck_options):
     if ref_delay <= 0:
-        raise BenchError(f"first divider edge at {first_divider_edge:g} s is too early for the step")
-    deck = core_deck(corner, band, "loop closed", vstart, RUN, hold=0, ref_delay=ref_delay)
-    log = run_ngspice(deck, corner.folder / "closed", "closed")
-    waves = read_wrdata(corner.folder / "closed" / "waves.txt", WAVE_NAMES)
+        raise BenchError(f"{name}: the first divider edge comes too early for the step")
+    folder = corner.folder / name
+    deck = core_deck(corner, band, f"* loop {name}", vstart, run, hold=0, ref_delay=ref_delay,
+                     **deck_options)
+    cost.run(deck, folder, name, tally=tally)
+    waves = core_waves(folder)
+    if waves["time"][-1] < run * 0.999:
+        raise BenchError(f"{name} ended at {waves['time'][-1]:g} s")
+    return waves
+
+
+def lock_figures(corner, waves):
     reference = edges_of(waves, "refb", corner.vdd)
     divided = edges_of(waves, "div", corner.vdd)
     output = edges_of(waves, "clk_out", corner.vdd)
     t_end = waves["time"][-1]
-    if t_end < RUN * 0.999:
-        raise BenchError(f"run ended at {t_end:g} s")
     t_settled = t_end - SETTLED_CYCLES / FREF
-    first = phase_errors(reference, divided)[1][0]
+    instants, errors = phase_errors(reference, divided)
+    return dict(step=errors[0], instants=instants, errors=errors,
+                lock=lock_error(reference, divided, t_settled),
+                ppm=frequency_error_ppm(output, TARGET, t_settled, t_end), t_settled=t_settled)
 
-    figure("step_ps", first * 1e12)
-    figure("lock_error_ps", abs(lock_error(reference, divided, t_settled)) * 1e12)
-    figure("freq_error_ppm", abs(frequency_error_ppm(output, TARGET, t_settled, t_end)))
-    figure("power_mw", mean_power_mw(waves["time"], waves["icore"], corner.vdd, t_settled, t_end))
+
+def cycle_figures(corner, waves):
+    """Phase error at each reference edge, vctrl before it, and the divider count errors."""
+    reference = edges_of(waves, "refb", corner.vdd)
+    divided = edges_of(waves, "div", corner.vdd)
+    instants, errors = phase_errors(reference, divided)
+    vctrl = means_before(waves["time"], waves["vctrl"], instants, VCTRL_LEAD, VCTRL_SPAN)
+    clock = crossings(waves["time"], waves["clk_div"], corner.vdd / 2, "rise")
+    wrong, judged = count_errors(clock, divided, RATIO)
+    return dict(instants=instants, errors=errors, vctrl=vctrl, count_errors=wrong, periods=judged)
+
+
+# FORMS
+def whole_form(corner, cost, band, vstart):
+    t_first = first_divider_edge(corner, cost, band, vstart, "closed")
+    waves = closed_run(corner, cost, band, "closed", vstart, RUN, t_first - PHASE_STEP, "closed")
+    locked = lock_figures(corner, waves)
+    cycles = cycle_figures(corner, waves)
+    figure("step_ps", locked["step"] * 1e12)
+    figure("lock_error_ps", abs(locked["lock"]) * 1e12)
+    figure("freq_error_ppm", abs(locked["ppm"]))
+    figure("power_mw", mean_power_mw(waves["time"], waves["icore"], corner.vdd,
+                                     locked["t_settled"], waves["time"][-1]))
     figure("vctrl_final_v", waves["vctrl"][-1])
+    figure("check_count_errors", cycles["count_errors"])
+    figure("check_periods", cycles["periods"])
+    figure("check_sign_errors", sign_errors(cycles["errors"], cycles["vctrl"], SIGN_CYCLES))
+    return corner.folder / "closed" / "closed.sp"
+
+
+def two_run_form(corner, cost, load, band, vstart, forced):
+    # RING AND DIVIDER FITS
+    centre = open_ring(corner, cost, load, band, "fit_centre", fixture(corner, vstart))
+    moved = open_ring(corner, cost, load, band, "fit_moved", fixture(corner, vstart + FIT_STEP))
+    probed = open_ring(corner, cost, load, band, "fit_vbp_probe", fixture(corner, vstart),
+                       extra=f"* vbp pulled down as the second pump would\niprobe vbp vss dc {VBP_PROBE}\n")
+    gain_vctrl, gain_vbp = ring_gains(centre, moved, probed)
+    figure("fit_f_mhz", centre["f"] / 1e6)
+    figure("fit_gain_vctrl_mhz_per_v", gain_vctrl / 1e6)
+    figure("fit_gain_vbp_mhz_per_v", gain_vbp / 1e6)
+    delay = divider_delay(crossings(forced["time"], forced["clk_div"], corner.vdd / 2, "rise"),
+                          crossings(forced["time"], forced["div"], corner.vdd / 2, "rise"))
+    figure("divider_delay_ps", delay * 1e12)
+    late = fit_divider(corner, cost, delay)
+    figure("fit_divider_late_ps", late * 1e12)
+    definitions = settling_definitions(corner, ring_stand_in(centre, gain_vctrl, gain_vbp), late)
+
+    # RUN A: SETTLING WITH STAND-INS
+    settle = dict(core="pll_core_settle", definitions=definitions, kick=False)
+    t_first = first_divider_edge(corner, cost, band, vstart, "settle", **settle)
+    ref_delay = t_first - PHASE_STEP
+    waves = closed_run(corner, cost, band, "settle", vstart, SETTLE_RUN, ref_delay, "settle", **settle)
+    locked = lock_figures(corner, waves)
+    buffer_delay = edges_of(waves, "refb", corner.vdd)[0] - ref_delay
+    figure("step_ps", locked["step"] * 1e12)
+    figure("lock_error_ps", abs(locked["lock"]) * 1e12)
+    figure("freq_error_ppm", abs(locked["ppm"]))
+    settled_error = locked["errors"][-1]
+    settled_vctrl = float(means_before(waves["time"], waves["vctrl"], locked["instants"][-1:],
+                                       VCTRL_LEAD, VCTRL_SPAN)[0])
+    figure("settled_error_ps", settled_error * 1e12)
+    figure("vctrl_final_v", settled_vctrl)
+
+    # RUN B: TEN CYCLES ON TRANSISTORS
+    t_first = first_divider_edge(corner, cost, band, settled_vctrl, "check", hold=1, after=CHECK_WARMUP)
+    runs = {}
+    for sign, name in ((1, "check_lag"), (-1, "check_lead")):
+        ref_delay = t_first - buffer_delay - settled_error - sign * CHECK_OFFSET
+        release = ref_delay - HOLD_LEAD
+        if t_first < release + 0.5e-9:
+            raise BenchError(f"{name}: the first divider edge comes before the detector is released")
+        run = ref_delay + (CHECK_CYCLES + 0.5) / FREF
+        runs[name] = closed_run(corner, cost, band, name, settled_vctrl, run, ref_delay, "check",
+                                release=release)
+    cycles = {name: cycle_figures(corner, waves) for name, waves in runs.items()}
+    lag, lead = cycles["check_lag"], cycles["check_lead"]
+    shared = min(lag["errors"].size, lead["errors"].size)
+    figure("check_count_errors", lag["count_errors"] + lead["count_errors"])
+    figure("check_periods", lag["periods"] + lead["periods"])
+    figure("check_sign_errors", sign_errors(lag["errors"][:shared], lag["vctrl"][:shared], SIGN_CYCLES,
+                                            lead["errors"][:shared], lead["vctrl"][:shared]))
+    figure("check_first_lag_ps", lag["errors"][0] * 1e12)
+    figure("check_first_lead_ps", lead["errors"][0] * 1e12)
+    figure("check_last_lag_ps", lag["errors"][-1] * 1e12)
+    figure("check_last_lead_ps", lead["errors"][-1] * 1e12)
+    waves = runs["check_lag"]
+    t_from = lag["instants"][2]
+    figure("power_mw", mean_power_mw(waves["time"], waves["icore"], corner.vdd, t_from,
+                                     waves["time"][-1]))
+    return corner.folder / "check_lag" / "check_lag.sp"
+
+
+def chosen_form(corner):
+    override = os.environ.get("LOOP_FORM")
+    if override:
+        if override not in ("whole", "two_run"):
+            raise BenchError(f"LOOP_FORM must be whole or two_run, not {override!r}")
+        return override
+    return form_for(read_forms(FORMS), corner.name)
+
+
+def main():
+    corner = Corner.from_env()
+    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cost = Cost()
+    form = chosen_form(corner)
+    figure("two_run_form", int(form == "two_run"))
+    load = osc.next_stages()
+
+    # BAND BY THE SEQUENCER'S RULE
+    band, margin = glide_band(corner, load)
+    figure("band", band)
+    figure("band_margin_mhz", margin / 1e6)
+
+    # MEASURED VCTRL FOR 800 MHZ
+    mid = open_ring(corner, cost, load, band, "mid", MID_TAP)
+    vstart, gain = vctrl_for_target(corner, cost, load, band, mid)
+    figure("kvco_mhz_per_v", gain / 1e6)
+    figure("vctrl_start_v", vstart)
+
+    # FORCED COUNT AGAINST THE OPEN RING
+    folder = corner.folder / "forced"
+    deck = core_deck(corner, band, "* loop forced", None, HOLD_RUN, hold=1, ref_delay=1e-6,
+                     step=HOLD_STEP, force=1, sel=(0, 1))
+    cost.run(deck, folder, "forced", tally="forced")
+    forced = core_waves(folder)
+    held = held_figures(corner, forced, "clk_div", "div")
+    figure("force_osc_mhz", mid["count"] / 1e6)
+    figure("force_count_mhz", held["count"] / 1e6)
+    figure("force_count_error_mhz", abs(held["count"] - mid["count"]) / 1e6)
+    figure("force_ring_error_mhz", (held["f"] - mid["f"]) / 1e6)
+    figure("force_vctrl_error_mv", (held["vctrl"] - mid["vctrl"]) * 1e3)
+    figure("force_vbp_error_mv", (held["vbp"] - mid["vbp"]) * 1e3)
+    figure("force_vbn_error_mv", (held["vbn"] - mid["vbn"]) * 1e3)
+
+    # LOOP
+    if form == "whole":
+        deck_path = whole_form(corner, cost, band, vstart)
+        tallies = ("closed",)
+    else:
+        deck_path = two_run_form(corner, cost, load, band, vstart, forced)
+        tallies = ("settle", "check")
 
     # RUN COST
-    points_line = [line for line in log.splitlines() if "Transient timepoints" in line]
-    if not points_line:
-        raise BenchError("ngspice printed no time-point count")
-    figure("time_points", float(points_line[-1].split("=")[-1]))
-    figure("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start)
+    for tally in tallies:
+        cpu, points = cost.runs[tally]
+        figure(f"{tally}_cpu_s", cpu)
+        figure(f"{tally}_time_points", points)
+    figure("time_points", sum(cost.runs[tally][1] for tally in tallies))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_s", usage.ru_utime + usage.ru_stime - cpu_start.ru_utime - cpu_start.ru_stime)
     levels = [(ROOT / "spice" / f"{level}.spice").read_text() for level in LEVELS]
-    deck_total, per_cell = mosfet_count(corner.netlist.read_text(), *levels, deck)
+    deck_total, per_cell = mosfet_count(corner.netlist.read_text(), *levels, deck_path.read_text())
     figure("mosfets_core", per_cell["pll_core"])
     figure("mosfets_deck", deck_total)
 

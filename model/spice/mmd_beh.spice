@@ -1,4 +1,4 @@
-.subckt mmd_beh clk ratio4 ratio3 ratio2 ratio1 ratio0 out vdd vss
+.subckt mmd_beh clk ratio4 ratio3 ratio2 ratio1 ratio0 out vdd vss tlate=1p
 .param tedge=10p rdrive=1k cdrive=20f
 .func on(x) {0.5*(1+tanh(x))}
 .func level(node, supply) {on(40*(node/supply-0.5))}
@@ -23,8 +23,13 @@ ccount count vss 10f
 rcount count vss 1g
 
 * OUTPUT
-* High for the one input period in which the count equals the word.
+* High for the one input period in which the count equals the word. The RC of time constant
+* tlate and the threshold after it set the clock-to-output delay, which is fitted to the
+* transistor divider.
 bterminal terminal vss v = v(vdd,vss)*on(20*(v(count,vss)-v(word,vss)+0.5))
-rout terminal out {rdrive}
+rlate terminal late {tlate/10f}
+clate late vss 10f
+bsharp sharp vss v = v(vdd,vss)*level(v(late,vss),v(vdd,vss))
+rout sharp out {rdrive}
 cout out vss {cdrive}
 .ends mmd_beh

@@ -7,12 +7,22 @@ rbias copy vbp {rbias}
 * vbn of the transistor bias at 800 MHz, which sets the current of the transistor pumps
 vbias vbn vss {vbn_bias}
 
+* RING
+* Frequency follows vbp alone, because the second pump's drop across the bias output
+* resistance is the loop's zero. Only the glide band is modelled, so b1 and b0 are unread.
+xring vctrl vbp outp outn vdd vss ring_beh fcentre={fcentre} vcentre={vcentre} vbpcentre={vcentre}
++ gvctrl=0 gvbp={kvco} fmin={fmin}
+.ends vco_beh
+
+* Ring alone, read from vctrl (through vbn in the transistor bias) and vbp, with the gains
+* measured on each node while the other is held.
+.subckt ring_beh vctrl vbp outp outn vdd vss fcentre=800meg vcentre=0.75 vbpcentre=0.75
++ gvctrl=-800meg gvbp=-800meg fmin=100meg
+
 * PHASE
-* Frequency follows vbp rather than vctrl, because the second pump's drop across the bias
-* output resistance is the loop's zero. Only the glide band is modelled, so b1 and b0 are unread.
 * The node holds cycles gained on a free clock at fcentre, which keeps it small. Its current is
 * held at zero in the operating point, where the capacitor is open.
-bphase vss phase i = time > 0 ? 1n*(max({fmin}, {fcentre}+{kvco}*(v(vbp,vss)-{vcentre}))-{fcentre}) : 0
+bphase vss phase i = time > 0 ? 1n*(max({fmin}, {fcentre}+{gvctrl}*(v(vctrl,vss)-{vcentre})+{gvbp}*(v(vbp,vss)-{vbpcentre}))-{fcentre}) : 0
 cphase phase vss 1n
 rphase phase vss 1e12
 
@@ -20,4 +30,4 @@ rphase phase vss 1e12
 * Swing from vctrl to vdd as the replica bias sets it, started at a peak.
 boutp outp vss v = 0.5*(v(vdd,vss)+v(vctrl,vss))+0.5*(v(vdd,vss)-v(vctrl,vss))*sin(6.283185307*({fcentre}*time+v(phase,vss)+0.25))
 boutn outn vss v = 0.5*(v(vdd,vss)+v(vctrl,vss))-0.5*(v(vdd,vss)-v(vctrl,vss))*sin(6.283185307*({fcentre}*time+v(phase,vss)+0.25))
-.ends vco_beh
+.ends ring_beh

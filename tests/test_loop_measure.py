@@ -1,0 +1,265 @@
+import numpy as np
+import pytest
+
+from pllbench import BenchError
+from pllbench.loop_agreement import agreement_pct
+from pllbench.loop_check import count_errors, means_before, sign_errors
+from pllbench.loop_fit import divider_delay, held_point, ring_gains, secant_root, swap_blocks
+from pllbench.loop_forms import form_for, read_forms
+
+PERIOD = 20e-9
+
+
+def phase_step(bandwidth_scale=1.0, damping=0.9, edges=60, step=2e-9, natural_hz=0.8e6):
+    """Detector phase error of a type II loop after a phase step, at each reference edge."""
+    omega = 2 * np.pi * natural_hz * bandwidth_scale
+    damped = omega * np.sqrt(1 - damping ** 2)
+    time = np.arange(edges) * PERIOD
+    decay = np.exp(-damping * omega * time)
+    errors = step * decay * (np.cos(damped * time) - damping * omega / damped * np.sin(damped * time))
+    return time + 1e-6, errors
+
+
+# AGREEMENT
+def test_agreement_matching_model_passes():
+    response = phase_step()
+    assert agreement_pct(response, response, PERIOD) == pytest.approx(0.0, abs=1e-9)
+    assert agreement_pct(response, phase_step(1.05), PERIOD) < 20
+
+
+def test_agreement_bandwidth_off_by_two_fails():
+    assert agreement_pct(phase_step(), phase_step(2.0), PERIOD) > 20
+    assert agreement_pct(phase_step(), phase_step(0.5), PERIOD) > 20
+    assert agreement_pct(phase_step(2.0), phase_step(), PERIOD) > 20
+
+
+def test_agreement_known_answer_and_worst_edge_in_both_orders():
+    instants = 1e-6 + np.arange(12) * PERIOD
+    transistor = np.linspace(2e-9, 0, 12)
+    early = transistor.copy()
+    early[1] += 0.3e-9
+    late = transistor.copy()
+    late[10] -= 0.1e-9
+    assert agreement_pct((instants, transistor), (instants, early), PERIOD) == pytest.approx(15.0)
+    assert agreement_pct((instants, transistor), (instants, late), PERIOD) == pytest.approx(5.0)
+    both = early.copy()
+    both[10] -= 0.5e-9
+    assert agreement_pct((instants, transistor), (instants, both), PERIOD) == pytest.approx(25.0)
+
+
+def test_agreement_aligns_on_reference_edges():
+    instants, errors = phase_step(edges=40)
+    skipped = (np.delete(instants, 3), np.delete(errors, 3))
+    assert agreement_pct((instants, errors), skipped, PERIOD) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_agreement_garbled_input_fails():
+    instants, errors = phase_step()
+    with pytest.raises(BenchError):
+        agreement_pct((instants[:5], errors[:5]), (instants[:5], errors[:5]), PERIOD)
+    with pytest.raises(BenchError):
+        agreement_pct((instants, errors), (instants + 0.3 * PERIOD * np.arange(instants.size), errors), PERIOD)
+    with pytest.raises(BenchError):
+        agreement_pct((instants, errors), (instants, np.full(instants.size, np.nan)), PERIOD)
+    with pytest.raises(BenchError):
+        agreement_pct((instants, np.zeros(instants.size)), (instants, errors), PERIOD)
+
+
+# TIMING RECORD
+RECORD = """
+[tt]
+form = "whole"
+closed_cpu_s = 1200.0
+time_points = 70000
+command = "LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner tt"
+
+[ff_cold]
+form = "two_run"
+closed_cpu_s = 1600.0
+time_points = 80000
+command = "LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner ff_cold"
+"""
+
+
+def test_forms_follow_the_recorded_timing(tmp_path):
+    path = tmp_path / "forms.toml"
+    path.write_text(RECORD)
+    record = read_forms(path)
+    assert form_for(record, "tt") == "whole"
+    assert form_for(record, "ff_cold") == "two_run"
+    with pytest.raises(BenchError, match="ss_hot"):
+        form_for(record, "ss_hot")
+
+
+@pytest.mark.parametrize("change", [
+    ('form = "whole"', 'form = "two_run"'),           # 1200 s calls for the whole form
+    ('form = "two_run"', 'form = "whole"'),           # 1600 s calls for the two-run form
+    ("closed_cpu_s = 1200.0", "closed_cpu_s = -5"),
+    ("time_points = 70000", 'time_points = "many"'),
+    ('form = "whole"', 'form = "fast"'),
+    ("time_points = 70000\n", ""),
+    ("[tt]", "[tt"),
+])
+def test_forms_garbled_record_fails(tmp_path, change):
+    path = tmp_path / "forms.toml"
+    path.write_text(RECORD.replace(*change, 1))
+    with pytest.raises(BenchError):
+        read_forms(path)
+
+
+def test_forms_missing_record_fails(tmp_path):
+    with pytest.raises(BenchError):
+        read_forms(tmp_path / "none.toml")
+
+
+# FITS
+CORE = """.subckt pll_core ref div vdd vss
+xpfd ref div hold up upb dn dnb wide vdd vss pfd
+xvco vctrl vbp vbn b1 b0 outp outn vdd vss vco
+xmmd clk_div r4 r3 r2 r1 r0 div vdd vss mmd
+.ends pll_core
+"""
+
+
+def test_swap_blocks_points_instances_at_stand_ins():
+    text = swap_blocks(CORE, {"vco": "vco_fit", "mmd": "mmd_beh tlate=2e-10"}, "pll_core_settle")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt pll_core_settle ref div vdd vss"
+    assert "xvco vctrl vbp vbn b1 b0 outp outn vdd vss vco_fit" in lines
+    assert "xmmd clk_div r4 r3 r2 r1 r0 div vdd vss mmd_beh tlate=2e-10" in lines
+    assert "xpfd ref div hold up upb dn dnb wide vdd vss pfd" in lines
+    assert lines[-1] == ".ends pll_core_settle"
+
+
+def test_swap_blocks_missing_instance_fails():
+    with pytest.raises(BenchError, match="d2s"):
+        swap_blocks(CORE, {"d2s": "d2s_beh"}, "core")
+    with pytest.raises(BenchError):
+        swap_blocks("xvco a b vco\n", {"vco": "vco_fit"}, "core")
+
+
+def clock_wave(hertz, run, delay=0.0, step=5e-12, vdd=1.8):
+    time = np.arange(0, run, step)
+    return time, np.where(((time - delay) * hertz) % 1.0 < 0.5, vdd, 0.0) * (time >= delay)
+
+
+def test_held_point_known_answer():
+    time, clock = clock_wave(800e6, 200e-9)
+    _, divided = clock_wave(800e6 / 16, 200e-9, delay=0.2e-9)
+    ring, counted = held_point(time, clock, divided, 16, 1.8, 40e-9, 200e-9)
+    assert ring == pytest.approx(800e6, rel=1e-4)
+    assert counted == pytest.approx(800e6, rel=1e-4)
+    _, slow = clock_wave(400e6 / 16, 200e-9)
+    assert held_point(time, clock, slow, 16, 1.8, 40e-9, 200e-9)[1] == pytest.approx(400e6, rel=1e-3)
+
+
+def test_held_point_empty_window_fails():
+    time, clock = clock_wave(800e6, 200e-9)
+    with pytest.raises(BenchError):
+        held_point(time, clock, clock, 16, 1.8, 150e-9, 151e-9)
+    with pytest.raises(BenchError):
+        held_point(time, clock, clock, 16, 1.8, 100e-9, 40e-9)
+
+
+def test_divider_delay_known_answer():
+    clock = np.arange(100) * 1.25e-9
+    divided = clock[15::16] + 0.3e-9
+    assert divider_delay(clock, divided) == pytest.approx(0.3e-9)
+    assert divider_delay(clock, clock[15::16] + 1.0e-9) == pytest.approx(1.0e-9)
+    with pytest.raises(BenchError):
+        divider_delay(clock, [clock[0] - 1e-9])
+
+
+def test_secant_root_both_slopes():
+    assert secant_root(0.70, 850e6, 0.75, 770e6, 800e6) == pytest.approx(0.73125)
+    assert secant_root(0.75, 770e6, 0.70, 850e6, 800e6) == pytest.approx(0.73125)
+    assert secant_root(1.0, 1.0, 2.0, 3.0, 2.0) == pytest.approx(1.5)
+    with pytest.raises(BenchError):
+        secant_root(0.7, 800e6, 0.75, 800e6, 790e6)
+
+
+def test_ring_gains_known_answer():
+    centre = dict(f=800e6, vctrl=0.75, vbp=0.76)
+    # -1000 MHz/V from vctrl alone, -600 MHz/V from vbp alone
+    moved = dict(f=800e6 - 1000e6 * 0.05 - 600e6 * 0.048, vctrl=0.80, vbp=0.808)
+    probed = dict(f=800e6 + 600e6 * 0.05, vctrl=0.75, vbp=0.71)
+    gain_vctrl, gain_vbp = ring_gains(centre, moved, probed)
+    assert gain_vctrl == pytest.approx(-1000e6)
+    assert gain_vbp == pytest.approx(-600e6)
+    swapped = ring_gains(centre, probed, moved)
+    assert swapped == pytest.approx((gain_vctrl, gain_vbp))
+
+
+def test_ring_gains_degenerate_or_missing_fails():
+    centre = dict(f=800e6, vctrl=0.75, vbp=0.76)
+    moved = dict(f=750e6, vctrl=0.80, vbp=0.81)
+    with pytest.raises(BenchError):
+        ring_gains(centre, moved, dict(f=700e6, vctrl=0.85, vbp=0.86))
+    with pytest.raises(BenchError):
+        ring_gains(centre, moved, dict(f=None, vctrl=0.75, vbp=0.7))
+
+
+# CHECK RUN
+def test_count_errors_known_answer():
+    clock = np.arange(200) * 1.25e-9
+    divided = clock[15:180:16] + 0.3e-9
+    assert count_errors(clock, divided, 16) == (0, divided.size - 1)
+    assert count_errors(clock, divided, 8) == (divided.size - 1, divided.size - 1)
+    slipped = divided.copy()
+    slipped[4:] += 1.25e-9
+    assert count_errors(clock, slipped, 16) == (1, divided.size - 1)
+
+
+def test_count_errors_short_input_fails():
+    clock = np.arange(40) * 1.25e-9
+    with pytest.raises(BenchError):
+        count_errors(clock, [clock[20]], 16)
+    with pytest.raises(BenchError):
+        count_errors(clock, [clock[10], clock[60 // 2] + 40e-9], 16)
+
+
+def test_means_before_known_answer_and_ripple():
+    time = np.linspace(0, 100e-9, 20001)
+    ramp = time * 1e9
+    assert means_before(time, ramp, [50e-9, 80e-9], 1e-9, 4e-9) == pytest.approx([47.0, 77.0])
+    ripple = 0.75 + 1e-3 * np.sin(2 * np.pi * 800e6 * time)
+    assert means_before(time, ripple, [40e-9, 61.3e-9], 1e-9, 5e-9) == pytest.approx([0.75, 0.75], abs=1e-6)
+    with pytest.raises(BenchError):
+        means_before(time, ramp, [3e-9], 1e-9, 4e-9)
+    with pytest.raises(BenchError):
+        means_before(time, ramp, [50e-9], 1e-9, 0.0)
+
+
+def test_sign_errors_single_run():
+    errors = np.array([2.0, 1.7, 1.4, 1.2, 1.0]) * 1e-9
+    vctrl = np.array([0.75, 0.748, 0.746, 0.745, 0.744])
+    assert sign_errors(errors, vctrl, 3) == 0
+    # vctrl rising while the divider lags slows the ring further
+    assert sign_errors(errors, vctrl[::-1], 3) == 3
+    assert sign_errors(-errors, vctrl[::-1], 3) == 0
+    grows = np.array([2.0, 2.2, 1.4, 1.2]) * 1e-9
+    assert sign_errors(grows, vctrl, 3) == 1
+
+
+def test_sign_errors_difference_of_two_runs():
+    drift = np.array([0.0, 40.0, 80.0, 120.0]) * 1e-12
+    correction = np.array([250.0, 215.0, 185.0, 160.0]) * 1e-12
+    lag, lead = drift + correction, drift - correction
+    vctrl_lag = np.array([0.750, 0.7499, 0.7498, 0.7497])
+    vctrl_lead = np.array([0.750, 0.7501, 0.7502, 0.7503])
+    assert sign_errors(lag, vctrl_lag, 3, lead, vctrl_lead) == 0
+    assert sign_errors(lead, vctrl_lead, 3, lag, vctrl_lag) == 0
+    # the drift alone would read as a wrong sign in the lagging run
+    assert sign_errors(lag, vctrl_lag, 3) == 3
+    assert sign_errors(lag, vctrl_lead, 3, lead, vctrl_lag) == 3
+
+
+def test_sign_errors_garbled_input_fails():
+    with pytest.raises(BenchError):
+        sign_errors([1e-9, 0.5e-9], [0.75, 0.74], 3)
+    with pytest.raises(BenchError):
+        sign_errors([0.0, 0.0, 0.0, 0.0], [0.75] * 4, 3)
+    with pytest.raises(BenchError):
+        sign_errors([1e-9] * 4, [0.75] * 4, 3, errors_other=[0.0] * 4)
+    with pytest.raises(BenchError):
+        sign_errors([1e-9, np.nan, 0, 0], [0.75] * 4, 3)
