@@ -1,9 +1,8 @@
 import os
 import resource
 import sys
+from contextlib import contextmanager
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -40,6 +39,9 @@ SETTLED_CYCLES = 20
 # and the open-loop points that do measure frequency run at 50 steps a cycle.
 STEP = 40e-12
 START_RUN = 45e-9
+# The detector is held from the start and released this long before the first reference edge,
+# because the operating point can leave its flip-flops in any state.
+HOLD_LEAD = 2e-9
 CORE_WAVES = ["refb", "div", "clk_out", "icore", "vctrl", "clk_div", "vbp", "vbn"]
 
 # HELD POINTS
@@ -49,7 +51,6 @@ HOLD_STEP = 25e-12
 HOLD_SETTLE = 40e-9
 HOLD_RUN = 200e-9
 OPEN_WAVES = ["clk_div", "divider_out", "vctrl", "vbp", "vbn"]
-FORCED_WAVES = ["div", "clk_div", "vctrl", "vbp", "vbn"]
 
 # TWO-RUN FORM
 SETTLE_RUN = 3e-6
@@ -58,7 +59,6 @@ CHECK_OFFSET = 250e-12           # added to and taken from the settled phase err
 # The transistor ring starts off its locked frequency while vbp and the band capacitors settle,
 # so the check runs hold the detector this long before their first reference edge.
 CHECK_WARMUP = 100e-9
-HOLD_LEAD = 2e-9                 # detector released this long before the reference edge
 SIGN_CYCLES = 3
 VCTRL_LEAD = 1e-9                # vctrl is read this long before a reference edge
 VCTRL_SPAN = 5e-9                # over four VCO periods, which cancels the ring's ripple on it
@@ -72,15 +72,31 @@ class Cost:
     def __init__(self):
         self.runs = {}
 
-    def run(self, deck, folder, name, tally=None):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    def add(self, tally, cpu, points):
+        spent, counted = self.runs.get(tally, (0.0, 0))
+        self.runs[tally] = (spent + cpu, counted + points)
+
+    @contextmanager
+    def timing(self, tally):
+        before = child_cpu()
+        yield
+        self.add(tally, child_cpu() - before, 0)
+
+    def run(self, deck, folder, name, tally):
+        before = child_cpu()
         log = run_ngspice(deck, folder, name)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        if tally:
-            cpu, points = self.runs.get(tally, (0.0, 0))
-            self.runs[tally] = (cpu + after.ru_utime + after.ru_stime - before.ru_utime
-                                - before.ru_stime, points + time_points(log))
+        self.add(tally, child_cpu() - before, time_points(log))
         return log
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def bench_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return child_cpu() + usage.ru_utime + usage.ru_stime
 
 
 def time_points(log):
@@ -92,7 +108,7 @@ def time_points(log):
 
 # DECKS
 def core_deck(corner, band, title, vctrl, run, hold, ref_delay, step=STEP, force=0, sel=(0, 1),
-              core="pll_core", definitions="", kick=True, release=None):
+              core="pll_core", definitions="", kick=True, release=None, held=False):
     vdd = corner.vdd
     logic = {"ratio4": 1, "ratio3": 0, "ratio2": 0, "ratio1": 0, "ratio0": 0,
              "b1": band >> 1 & 1, "b0": band & 1, "hold": hold, "force": force,
@@ -114,6 +130,8 @@ def core_deck(corner, band, title, vctrl, run, hold, ref_delay, step=STEP, force
     if vctrl is not None:
         initial.append(f"v(xcore.vctrl)={vctrl:.5f}")
     initial = ".ic " + " ".join(initial) if initial else ""
+    if held:
+        initial += "\n" + held_ring("xcore.xvco", vdd)
     levels = LEVELS if core == "pll_core" else ()
     vectors = ("v(refb) v(div) v(clk_out) i(vcore) v(xcore.vctrl) v(xcore.clk_div) "
                "v(xcore.vbp) v(xcore.vbn)")
@@ -160,6 +178,16 @@ def edges_of(waves, name, vdd, t_from=0.0):
     return edges
 
 
+# HELD DECKS
+def held_ring(instance, vdd):
+    """Initial state of the three inner stages, as the first stage's kick would leave them. With
+    only the ring's outputs set, the operating point of some fixture points fails every
+    stepping method and falls back to a transient operating point that runs for many minutes."""
+    nodes = " ".join(f"v({instance}.ring{stage}p)={vdd} v({instance}.ring{stage}n)={0.6 * vdd:.4g}"
+                     for stage in (1, 2, 3))
+    return f".ic {nodes}"
+
+
 # OPEN RING
 def window_end(corner, load, band, name, setting, period):
     """Open-loop ring and d2s at one window end, as the oscillator bench runs it (frequency None
@@ -175,6 +203,7 @@ def open_ring(corner, cost, load, band, name, setting, extra=""):
     deck = corner.preamble(f"* loop open ring {name}", levels=("vco", "mmd"))
     deck += osc.circuit(corner, band, setting, load + extra)
     deck += "\n".join([
+        held_ring("xvco", corner.vdd),
         ".control",
         "set num_threads=1",
         f"save {vectors}",
@@ -359,8 +388,10 @@ def cycle_figures(corner, waves):
 
 # FORMS
 def whole_form(corner, cost, band, vstart):
-    t_first = first_divider_edge(corner, cost, band, vstart, "closed")
-    waves = closed_run(corner, cost, band, "closed", vstart, RUN, t_first - PHASE_STEP, "closed")
+    t_first = first_divider_edge(corner, cost, band, vstart, "closed", hold=1)
+    ref_delay = t_first - PHASE_STEP
+    waves = closed_run(corner, cost, band, "closed", vstart, RUN, ref_delay, "closed",
+                       release=ref_delay - HOLD_LEAD)
     locked = lock_figures(corner, waves)
     cycles = cycle_figures(corner, waves)
     figure("step_ps", locked["step"] * 1e12)
@@ -394,9 +425,10 @@ def two_run_form(corner, cost, load, band, vstart, forced):
 
     # RUN A: SETTLING WITH STAND-INS
     settle = dict(core="pll_core_settle", definitions=definitions, kick=False)
-    t_first = first_divider_edge(corner, cost, band, vstart, "settle", **settle)
+    t_first = first_divider_edge(corner, cost, band, vstart, "settle", hold=1, **settle)
     ref_delay = t_first - PHASE_STEP
-    waves = closed_run(corner, cost, band, "settle", vstart, SETTLE_RUN, ref_delay, "settle", **settle)
+    waves = closed_run(corner, cost, band, "settle", vstart, SETTLE_RUN, ref_delay, "settle",
+                       release=ref_delay - HOLD_LEAD, **settle)
     locked = lock_figures(corner, waves)
     buffer_delay = edges_of(waves, "refb", corner.vdd)[0] - ref_delay
     figure("step_ps", locked["step"] * 1e12)
@@ -448,14 +480,15 @@ def chosen_form(corner):
 
 def main():
     corner = Corner.from_env()
-    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_start = bench_cpu()
     cost = Cost()
     form = chosen_form(corner)
     figure("two_run_form", int(form == "two_run"))
     load = osc.next_stages()
 
     # BAND BY THE SEQUENCER'S RULE
-    band, margin = glide_band(corner, load)
+    with cost.timing("band"):
+        band, margin = glide_band(corner, load)
     figure("band", band)
     figure("band_margin_mhz", margin / 1e6)
 
@@ -468,7 +501,7 @@ def main():
     # FORCED COUNT AGAINST THE OPEN RING
     folder = corner.folder / "forced"
     deck = core_deck(corner, band, "* loop forced", None, HOLD_RUN, hold=1, ref_delay=1e-6,
-                     step=HOLD_STEP, force=1, sel=(0, 1))
+                     step=HOLD_STEP, force=1, sel=(0, 1), held=True)
     cost.run(deck, folder, "forced", tally="forced")
     forced = core_waves(folder)
     held = held_figures(corner, forced, "clk_div", "div")
@@ -489,13 +522,12 @@ def main():
         tallies = ("settle", "check")
 
     # RUN COST
-    for tally in tallies:
-        cpu, points = cost.runs[tally]
+    for tally, (cpu, points) in cost.runs.items():
         figure(f"{tally}_cpu_s", cpu)
-        figure(f"{tally}_time_points", points)
+        if points:
+            figure(f"{tally}_time_points", points)
     figure("time_points", sum(cost.runs[tally][1] for tally in tallies))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_s", usage.ru_utime + usage.ru_stime - cpu_start.ru_utime - cpu_start.ru_stime)
+    figure("cpu_s", bench_cpu() - cpu_start)
     levels = [(ROOT / "spice" / f"{level}.spice").read_text() for level in LEVELS]
     deck_total, per_cell = mosfet_count(corner.netlist.read_text(), *levels, deck_path.read_text())
     figure("mosfets_core", per_cell["pll_core"])

@@ -4,7 +4,7 @@ The real-number model and the transistors must agree within 20% on the loop's re
 
 ## Figure
 
-Both runs start from the same state: N = 16 in the glide band, vctrl preset to the value that the open ring measures for 800 MHz, and the reference placed so that it leads the first divider edge by the step. The phase error is taken at each reference edge as the divider edge minus the reference edge, positive when the divider lags. The responses are aligned on the reference edges, counted from the first edge after the step.
+Both runs start from the same state: N = 16 in the glide band, vctrl preset to the value that the open ring measures for 800 MHz, the detector held until 2 ns before the first reference edge, and the reference source placed so that it leads the first divider edge by the step. The detector sees the step less the delay of the kit reference buffer (about 150 ps). The phase error is taken at each reference edge as the divider edge minus the reference edge, positive when the divider lags. The responses are aligned on the reference edges, counted from the first edge after the step.
 
 The figure `loop.agreement_pct` is
 
@@ -25,4 +25,4 @@ The measure is tested on the phase-error response of a type II loop with damping
 
 ## Status
 
-The closed-loop model that reads the fitted parameter file is not yet joined to the loop bench, so `loop.agreement_pct` is not printed and the row stays open.
+The closed-loop model of the core reads a fitted parameter file but always starts from mid window, with no way to preset vctrl or place the first reference edge. The loop bench therefore does not run it yet, `loop.agreement_pct` is not printed, and the row `model_agreement` stays open.
