@@ -8,15 +8,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from pllbench import (BenchError, Corner, crossings, figure, frequency, read_measures,
                       read_wrdata, run_bench, run_ngspice)
-from pump_measure import (deviation_pct, gain_hz_per_v, logic_level, mim_capacitance,
-                          read_operating_point, replica_tail, ripple_amplitude, spur_dbc)
+from pump_measure import (charge_per_cycle, deviation_pct, gain_hz_per_v, largest_magnitude,
+                          logic_level, mim_capacitance, offset_copy, read_operating_point,
+                          replica_tail, ripple_amplitude, spur_dbc, static_offset_s)
 
 FREF = 50e6
 PERIOD = 1 / FREF
 GAIN_BAND = (0, 0)               # b1 b0: band 0 has the highest gain, so the worst spur
 TAPS = {"low": (0, 0), "mid": (0, 1), "high": (1, 0)}   # ctrlforce sel1 sel0
 GAIN_TAPS = ("mid", "high")     # around 800 MHz in band 0 at typical
-GAIN_RUN = 45e-9
+GAIN_RUN = 70e-9                 # eight periods or more of the high tap at ss and -40 C, near 150 MHz
 GAIN_SETTLE = 10e-9
 LOCK_RUN = 300e-9
 LOCK_SETTLED = 150e-9
@@ -25,14 +26,18 @@ SHORT_OFFSET = 1.6e-9            # about a 2 ns detector pulse with the reset de
 LONG_OFFSET = 3.6e-9             # about a 4 ns detector pulse
 WIDE_SAMPLE = 13 * PERIOD + 1e-9 + PERIOD / 2 - 0.3e-9   # just before a falling reference edge
 RB_PROBE = 1e-6                  # drawn out of vbp to read the bias output resistance
+CHARGE_STEP = 5e-12
+CHARGE_FROM = 40e-9              # first whole cycle after the hold release and the bias settle
+CHARGE_CYCLES = 3
+FORCED_OFFSETS = {"vos_p15": 0.015, "vos_m15": -0.015}   # on the main pump's buffer input
 LEVELS = ("vco",)
 
 # output devices of cp, read as magnitudes
 PUMP_DEVICES = {
-    "main_sink": "@m.xcp.xm9.msky130_fd_pr__nfet_01v8[id]",
+    "main_sink": "@m.xcp.xm7.msky130_fd_pr__nfet_01v8[id]",
     "main_source": "@m.xcp.xm6.msky130_fd_pr__pfet_01v8_lvt[id]",
-    "second_sink": "@m.xcp.xm13.msky130_fd_pr__nfet_01v8[id]",
-    "second_source": "@m.xcp.xm10.msky130_fd_pr__pfet_01v8_lvt[id]",
+    "second_sink": "@m.xcp.xm28.msky130_fd_pr__nfet_01v8[id]",
+    "second_source": "@m.xcp.xm25.msky130_fd_pr__pfet_01v8_lvt[id]",
 }
 
 
@@ -55,6 +60,10 @@ def gain_deck(corner, tail):
     ties = logic_sources({"force": 1, "b1": GAIN_BAND[0], "b0": GAIN_BAND[1], "up": 1, "upb": 0,
                           "dn": 1, "dnb": 0}, vdd)
     probes = " ".join(PUMP_DEVICES.values()) + " " + tail
+    # The currents are read with both pumps switched on, the frequency with both idle, so that
+    # the second pump's source and sink difference does not move vbp while the ring is timed.
+    idle = f"alter vup dc=0\nalter vupb dc={vdd}\nalter vdn dc=0\nalter vdnb dc={vdd}"
+    pumping = f"alter vup dc={vdd}\nalter vupb dc=0\nalter vdn dc={vdd}\nalter vdnb dc=0"
     runs = []
     for tap, (sel1, sel0) in TAPS.items():
         runs.append(f"""alter vsel1 dc={vdd if sel1 else 0}
@@ -66,8 +75,10 @@ op
 print v(vbp) > probe_{tap}.txt
 alter iprobe dc=0""")
         if tap in GAIN_TAPS:
-            runs.append(f"""tran 25p {GAIN_RUN:.3e}
-wrdata gain_{tap}.txt v(outp) v(outn) v(vctrl)""")
+            runs.append(f"""{idle}
+tran 25p {GAIN_RUN:.3e}
+wrdata gain_{tap}.txt v(outp) v(outn) v(vctrl)
+{pumping}""")
     body = "\n".join(runs)
     return corner.preamble("pump gain and ratios", LEVELS) + f"""
 vdd vdd 0 {vdd}
@@ -213,6 +224,56 @@ def lock_and_flags(corner, vctrl_mid, gain):
     }
 
 
+# NET CHARGE AT ZERO PHASE ERROR
+def charge_deck(corner, vctrl_mid):
+    """ref and div in phase into one detector and pump per case, vctrl held at mid window by a
+    source whose current is the pump's net charge. The forced-offset cases use copies of cp."""
+    vdd = corner.vdd
+    netlist = corner.netlist.read_text()
+    copies = "".join(offset_copy(netlist, "cp", "vctrl", offset, f"cp_{tag}")
+                     for tag, offset in FORCED_OFFSETS.items())
+    cases = {"nominal": "cp", **{tag: f"cp_{tag}" for tag in FORCED_OFFSETS}}
+    blocks = []
+    for tag, cell in cases.items():
+        stages = "\n".join(f"xstage{index}_{tag} vdd vss s{index}p_{tag} s{index}n_{tag} vbp_{tag} vbn_{tag} "
+                           f"vdd vss delay_cell" for index in range(1, 5))
+        blocks.append(f"""xpfd_{tag} ref div hold up_{tag} upb_{tag} dn_{tag} dnb_{tag} wide_{tag} vdd vss pfd
+xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} vctrl_{tag} vbp_{tag} vbn_{tag} vdd vss {cell}
+xbias_{tag} vctrl_{tag} vbp_{tag} vbn_{tag} vdd vss bias
+{stages}
+vheld_{tag} vctrl_{tag} 0 {vctrl_mid:.4f}""")
+    cases_text = "\n\n".join(blocks)
+    saved = " ".join(f"i(vheld_{tag})" for tag in cases)
+    run = CHARGE_FROM + CHARGE_CYCLES * PERIOD + 1e-9
+    return corner.preamble("pump net charge at zero phase error") + f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+vhold hold 0 pwl(0 {vdd} {HOLD_RELEASE:.3e} {vdd} {HOLD_RELEASE + 50e-12:.3e} 0)
+{clock("ref", 1e-9, vdd)}{clock("div", 1e-9, vdd)}
+* FORCED-OFFSET COPIES OF CP
+{copies}
+* ONE DETECTOR, PUMP AND BIAS A CASE
+{cases_text}
+
+.control
+set num_threads=1
+tran {CHARGE_STEP:.3e} {run:.4e}
+wrdata charge.txt {saved}
+.endc
+.end
+""", list(cases)
+
+
+def net_charges(corner, vctrl_mid):
+    folder = corner.folder / "charge"
+    deck, cases = charge_deck(corner, vctrl_mid)
+    run_ngspice(deck, folder, "charge")
+    waves = read_wrdata(folder / "charge.txt", cases)
+    # A source reads positive for current into its + terminal, so charge that the pump puts on vctrl.
+    return {tag: charge_per_cycle(waves["time"], waves[tag], PERIOD, CHARGE_FROM, CHARGE_CYCLES)
+            for tag in cases}
+
+
 def main():
     corner = Corner.from_env()
     netlist = corner.netlist.read_text()
@@ -240,6 +301,14 @@ def main():
     figure("rbias_low_kohm", taps["low"]["rbias"] / 1e3)
     figure("c1_pf", mim_capacitance(netlist, "loopcap", "vctrl") * 1e12)
     figure("c2_pf", mim_capacitance(netlist, "loopcap", "vbp") * 1e12)
+
+    charges = net_charges(corner, taps["mid"]["vctrl"])
+    figure("net_charge_fc", charges["nominal"] * 1e15)
+    for tag in FORCED_OFFSETS:
+        figure(f"net_charge_{tag}_fc", charges[tag] * 1e15)
+    figure("static_offset_ps", static_offset_s(charges["nominal"], taps["mid"]["main"]) * 1e12)
+    _, forced = largest_magnitude({tag: charges[tag] for tag in FORCED_OFFSETS})
+    figure("static_offset_vos_ps", static_offset_s(forced, taps["mid"]["main"]) * 1e12)
 
     results = lock_and_flags(corner, taps["mid"]["vctrl"], gain)
     for name, value in results.items():

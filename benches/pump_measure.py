@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from pllbench import BenchError, fourier_amplitude, worst
+from pllbench import BenchError, fourier_amplitude, waveform, worst
 
 MIM_AREA_F_PER_UM2 = 2e-15  # cap_mim_m3_1 nominal area capacitance
 MIM_GROWTH_UM = 0.15  # drawn to effective width and length
@@ -141,3 +141,72 @@ def read_operating_point(path, names):
     if missing:
         raise BenchError(f"{path.name} lacks {', '.join(missing)}")
     return {name: values[name.lower()] for name in names}
+
+
+def charge_per_cycle(time, current, period, t_from, cycles):
+    """Mean charge a cycle that CURRENT carries over CYCLES whole periods from t_from, by the
+    trapezoid rule on the simulator's own time points."""
+    time, current = waveform(time, current)
+    period = _finite("period", period)
+    if period <= 0 or int(cycles) != cycles or cycles < 1:
+        raise BenchError("charge needs a positive period and a whole number of cycles")
+    t_to = t_from + cycles * period
+    if not (time[0] <= t_from and t_to <= time[-1] * (1 + 1e-12)):
+        raise BenchError("charge window lies outside the run")
+    inside = (time > t_from) & (time < t_to)
+    grid = np.concatenate(([t_from], time[inside], [t_to]))
+    samples = np.interp(grid, time, current)
+    return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2)) / cycles
+
+
+def static_offset_s(charge, pump_current):
+    """Phase offset that the loop settles at to cancel CHARGE a cycle with PUMP_CURRENT, as a
+    magnitude in seconds."""
+    charge = _finite("net charge", charge)
+    current = _finite("pump current", pump_current)
+    if current <= 0:
+        raise BenchError("pump current must be positive")
+    return abs(charge) / current
+
+
+def largest_magnitude(values):
+    """(name, value) of the named value farthest from zero, its sign kept."""
+    name, _ = worst({key: abs(_finite(key, value)) for key, value in values.items()}, "max")
+    return name, float(values[name])
+
+
+def _subckt_span(lines, subckt):
+    start = next((i for i, line in enumerate(lines)
+                  if re.match(rf"^\.subckt\s+{re.escape(subckt)}\s", line, re.IGNORECASE)), None)
+    if start is None:
+        raise BenchError(f"no subcircuit {subckt} in the netlist")
+    end = next((i for i in range(start, len(lines)) if re.match(r"^\.ends\b", lines[i], re.IGNORECASE)), None)
+    if end is None:
+        raise BenchError(f"subcircuit {subckt} has no .ends")
+    return start, end
+
+
+def offset_copy(netlist, subckt, node, offset_v, name):
+    """Copy of SUBCKT named NAME in which the one MOSFET whose gate is NODE sees NODE plus
+    OFFSET_V through a series source, as an input offset forced on the amplifier it belongs to."""
+    lines = re.sub(r"\n\+", " ", netlist).splitlines()
+    start, end = _subckt_span(lines, subckt)
+    body = lines[start:end + 1]
+    forced = f"{node}_forced"
+    hits = []
+    for index, line in enumerate(body):
+        words = line.split()
+        if len(words) > 5 and words[0].lower().startswith("x") and "fet" in words[5].lower() \
+                and words[2] == node:
+            hits.append(index)
+    if len(hits) != 1:
+        raise BenchError(f"expected one MOSFET with its gate on {node} in {subckt}, found {len(hits)}")
+    words = body[hits[0]].split()
+    words[2] = forced
+    body[hits[0]] = " ".join(words)
+    header = body[0].split()
+    header[1] = name
+    body[0] = " ".join(header)
+    offset = _finite("forced offset", offset_v)
+    body.insert(-1, f"vforced {forced} {node} {offset:.6g}")
+    return "\n".join(body) + "\n"

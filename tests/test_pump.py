@@ -8,8 +8,10 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from pllbench import BenchError  # noqa: E402
-from pump_measure import (deviation_pct, gain_hz_per_v, logic_level, mim_capacitance,  # noqa: E402
-                          read_operating_point, replica_tail, ripple_amplitude, spur_dbc)
+from pump_measure import (charge_per_cycle, deviation_pct, gain_hz_per_v,  # noqa: E402
+                          largest_magnitude, logic_level, mim_capacitance, offset_copy,
+                          read_operating_point, replica_tail, ripple_amplitude, spur_dbc,
+                          static_offset_s)
 
 REFERENCE = 50e6
 
@@ -172,3 +174,110 @@ def test_operating_point_missing_or_garbled_fails(tmp_path):
     path.write_text("v(vctrl) = nan-ish\n")
     with pytest.raises(BenchError):
         read_operating_point(path, ["v(vctrl)"])
+
+
+# NET CHARGE
+def _pulse_current(up_amps, down_amps, width=0.6e-9, skew=0.0, cycles=5):
+    # a source pulse and a sink pulse each reference period, the sink SKEW later
+    time = np.arange(0, cycles * 20e-9, 1e-12)
+    phase = np.mod(time, 20e-9)
+    source = np.where((phase >= 1e-9) & (phase < 1e-9 + width), up_amps, 0.0)
+    sink = np.where((phase >= 1e-9 + skew) & (phase < 1e-9 + skew + width), down_amps, 0.0)
+    return time, source - sink
+
+
+def test_charge_known_answer():
+    time, current = _pulse_current(5e-6, 5.5e-6)
+    assert charge_per_cycle(time, current, 20e-9, 20e-9, 3) == pytest.approx(-0.3e-15, rel=0.01)
+
+
+def test_charge_sign_follows_the_larger_side():
+    time, current = _pulse_current(5.5e-6, 5e-6)
+    assert charge_per_cycle(time, current, 20e-9, 20e-9, 3) == pytest.approx(0.3e-15, rel=0.01)
+
+
+def test_charge_of_a_shifted_equal_pulse_is_zero():
+    time, current = _pulse_current(5e-6, 5e-6, skew=0.2e-9)
+    assert charge_per_cycle(time, current, 20e-9, 20e-9, 3) == pytest.approx(0.0, abs=1e-17)
+
+
+def test_charge_window_outside_run_or_garbled_fails():
+    time, current = _pulse_current(5e-6, 5e-6)
+    with pytest.raises(BenchError):
+        charge_per_cycle(time, current, 20e-9, 20e-9, 5)
+    with pytest.raises(BenchError):
+        charge_per_cycle(time, current, 20e-9, 20e-9, 1.5)
+    current[100] = np.nan
+    with pytest.raises(BenchError):
+        charge_per_cycle(time, current, 20e-9, 20e-9, 3)
+    with pytest.raises(BenchError):
+        charge_per_cycle(time[::-1], current[::-1], 20e-9, 20e-9, 3)
+
+
+# STATIC OFFSET
+def test_static_offset_known_answer():
+    # 0.5 fC a cycle against a 5 uA pump is 100 ps either way
+    assert static_offset_s(0.5e-15, 5e-6) == pytest.approx(100e-12)
+    assert static_offset_s(-0.5e-15, 5e-6) == pytest.approx(100e-12)
+
+
+@pytest.mark.parametrize("charge, current", [(1e-16, 0), (1e-16, -5e-6), (None, 5e-6),
+                                             (float("nan"), 5e-6), (1e-16, "x")])
+def test_static_offset_bad_input_fails(charge, current):
+    with pytest.raises(BenchError):
+        static_offset_s(charge, current)
+
+
+def test_largest_magnitude_in_both_orders():
+    assert largest_magnitude({"vos_p15": 0.2e-15, "vos_m15": -0.7e-15}) == ("vos_m15", -0.7e-15)
+    assert largest_magnitude({"vos_p15": -0.7e-15, "vos_m15": 0.2e-15}) == ("vos_p15", -0.7e-15)
+    assert largest_magnitude({"vos_p15": 0.7e-15, "vos_m15": -0.2e-15}) == ("vos_p15", 0.7e-15)
+    with pytest.raises(BenchError):
+        largest_magnitude({"vos_p15": float("nan"), "vos_m15": 0.1e-15})
+    with pytest.raises(BenchError):
+        largest_magnitude({})
+
+
+# FORCED BUFFER OFFSET
+PUMP = """
+.subckt cp up upb dn dnb vctrl vbp vbn vdd vss
+XM12 vctrl up net4 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42
+XM21 net6 vctrl net5 vdd sky130_fd_pr__pfet_01v8_lvt L=1
++ W=12 m=1
+XM22 vbuf vbuf net5 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=12
+Cw1 vctrl vss 5f
+.ends
+.subckt other a vctrl
+XM1 a vctrl a a sky130_fd_pr__nfet_01v8 L=1 W=1
+.ends
+"""
+
+
+def test_offset_copy_moves_only_the_buffer_gate():
+    copy = offset_copy(PUMP, "cp", "vctrl", 0.015, "cp_vos_p15")
+    lines = copy.splitlines()
+    assert lines[0].startswith(".subckt cp_vos_p15 up upb dn dnb vctrl")
+    assert lines[-1].strip() == ".ends"
+    assert "XM21 net6 vctrl_forced net5 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=12 m=1" in lines
+    assert "vforced vctrl_forced vctrl 0.015" in lines
+    assert "XM12 vctrl up net4 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42" in lines
+    assert "other" not in copy
+
+
+def test_offset_copy_sign_of_the_forced_source():
+    copy = offset_copy(PUMP, "cp", "vctrl", -0.015, "cp_vos_m15")
+    assert "vforced vctrl_forced vctrl -0.015" in copy.splitlines()
+
+
+def test_offset_copy_needs_exactly_one_gate():
+    with pytest.raises(BenchError):
+        offset_copy(PUMP.replace("XM22 vbuf vbuf", "XM22 vbuf vctrl"), "cp", "vctrl", 0.015, "x")
+    with pytest.raises(BenchError):
+        offset_copy(PUMP.replace("net6 vctrl net5", "net6 vbuf net5"), "cp", "vctrl", 0.015, "x")
+    with pytest.raises(BenchError):
+        offset_copy(PUMP, "pump", "vctrl", 0.015, "x")
+    with pytest.raises(BenchError):
+        offset_copy(PUMP.replace(".ends\n.subckt other", ".subckt other", 1).replace(".ends\n", ""),
+                    "cp", "vctrl", 0.015, "x")
+    with pytest.raises(BenchError):
+        offset_copy(PUMP, "cp", "vctrl", float("nan"), "x")

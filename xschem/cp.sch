@@ -13,119 +13,303 @@ C {iopin.sym} -400 -250 0 0 {name=p5 lab=vbp}
 C {ipin.sym} -400 -220 0 0 {name=p6 lab=vbn}
 C {iopin.sym} -400 -190 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.3 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=cas}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {ref: tail L, 1/10 tail W} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=M2 L=0.3 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=pref}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=vdd}
-C {lab_pin.sym} 280 30 0 1 {name=l7 lab=cas}
-C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vss}
-T {cascode: as replica pair} 300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=M3 L=1.0 W=4.0 nf=2 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 30 0 1 {name=l9 lab=pref}
-C {lab_pin.sym} 500 0 0 0 {name=l10 lab=pref}
-C {lab_pin.sym} 540 -30 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vdd}
-T {diode: 2 pump units} 560 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 0 0 0 {name=M4 L=1.0 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 800 30 0 1 {name=l13 lab=nref}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=pref}
-C {lab_pin.sym} 800 -30 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
-T {mirror: pump unit} 820 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M5 L=1.0 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=nref}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=nref}
-C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=vss}
-T {diode: pump unit} 1080 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=M14 L=15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 30 0 1 {name=l21 lab=sense}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=vss}
-C {lab_pin.sym} 1320 -30 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vdd}
-T {sense load: long L, under 1 uA} 1340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M15 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l25 lab=sense}
-C {lab_pin.sym} -20 200 0 0 {name=l26 lab=vbn}
-C {lab_pin.sym} 20 230 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vss}
-T {sense: tail L, trips near Vt} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 200 0 0 {name=M16 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 170 0 1 {name=l29 lab=pref}
-C {lab_pin.sym} 240 200 0 0 {name=l30 lab=sense}
-C {lab_pin.sym} 280 230 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 280 200 0 1 {name=l32 lab=vss}
-T {floor: 3 uA when vbn collapses} 300 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 200 0 0 {name=M6 L=1.0 W=2.35 nf=1 mult=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 230 0 1 {name=l33 lab=src1}
-C {lab_pin.sym} 500 200 0 0 {name=l34 lab=pref}
-C {lab_pin.sym} 540 170 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 540 200 0 1 {name=l36 lab=vdd}
-T {main source: unit, trimmed for zero net charge at tt} 560 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 200 0 0 {name=M7 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 800 230 0 1 {name=l37 lab=vctrl}
-C {lab_pin.sym} 760 200 0 0 {name=l38 lab=dnb}
-C {lab_pin.sym} 800 170 0 1 {name=l39 lab=src1}
-C {lab_pin.sym} 800 200 0 1 {name=l40 lab=vdd}
-T {switch: lvt for headroom} 820 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 170 0 1 {name=l41 lab=vctrl}
-C {lab_pin.sym} 1020 200 0 0 {name=l42 lab=up}
-C {lab_pin.sym} 1060 230 0 1 {name=l43 lab=snk1}
-C {lab_pin.sym} 1060 200 0 1 {name=l44 lab=vss}
-T {switch: min} 1080 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=M9 L=1.0 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 170 0 1 {name=l45 lab=snk1}
-C {lab_pin.sym} 1280 200 0 0 {name=l46 lab=nref}
-C {lab_pin.sym} 1320 230 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1320 200 0 1 {name=l48 lab=vss}
-T {main sink: unit} 1340 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M10 L=1.0 W=6.5 nf=1 mult=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 430 0 1 {name=l49 lab=src2}
-C {lab_pin.sym} -20 400 0 0 {name=l50 lab=pref}
-C {lab_pin.sym} 20 370 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vdd}
-T {second source: 2.6 units, trimmed} 40 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 400 0 0 {name=M11 L=0.35 W=4.0 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 280 430 0 1 {name=l53 lab=vbp}
-C {lab_pin.sym} 240 400 0 0 {name=l54 lab=dnb}
-C {lab_pin.sym} 280 370 0 1 {name=l55 lab=src2}
-C {lab_pin.sym} 280 400 0 1 {name=l56 lab=vdd}
-T {switch: lvt for headroom} 300 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 400 0 0 {name=M12 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 370 0 1 {name=l57 lab=vbp}
-C {lab_pin.sym} 500 400 0 0 {name=l58 lab=up}
-C {lab_pin.sym} 540 430 0 1 {name=l59 lab=snk2}
-C {lab_pin.sym} 540 400 0 1 {name=l60 lab=vss}
-T {switch: 2x min} 560 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 400 0 0 {name=M13 L=1.0 W=5.2 nf=1 mult=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 370 0 1 {name=l61 lab=snk2}
-C {lab_pin.sym} 760 400 0 0 {name=l62 lab=nref}
-C {lab_pin.sym} 800 430 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 800 400 0 1 {name=l64 lab=vss}
-T {second sink: 2.6 units} 820 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 400 0 0 {name=M17 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 430 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 1020 400 0 0 {name=l66 lab=dn}
-C {lab_pin.sym} 1060 370 0 1 {name=l67 lab=src2}
-C {lab_pin.sym} 1060 400 0 1 {name=l68 lab=vdd}
-T {steer: idles src2 near vbp} 1080 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=M18 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 370 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 1280 400 0 0 {name=l70 lab=upb}
-C {lab_pin.sym} 1320 430 0 1 {name=l71 lab=snk2}
-C {lab_pin.sym} 1320 400 0 1 {name=l72 lab=vss}
-T {steer: idles src2 near vbp} 1340 440 0 0 0.2 0.2 {}
-C {capa.sym} 0 600 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 0 570 0 1 {name=l73 lab=pref}
-C {lab_pin.sym} 0 630 0 1 {name=l74 lab=vdd}
-T {wire: estimated load} 40 640 0 0 0.2 0.2 {}
-C {capa.sym} 260 600 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 260 570 0 1 {name=l75 lab=nref}
-C {lab_pin.sym} 260 630 0 1 {name=l76 lab=vss}
-T {wire: estimated load} 300 640 0 0 0.2 0.2 {}
+T {REFERENCE} -60 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M3 L=2 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {diode: 2 units of 2/2, L 2 for matching} -230 -460 0 0 0.2 0.2 {}
+N 20 -430 20 -480 {}
+C {lab_pin.sym} 20 -400 0 1 {name=l1 sig_type=std_logic lab=vdd}
+N 20 -370 20 -340 {}
+N -20 -400 -40 -400 {}
+N -40 -400 -40 -340 {}
+N -40 -340 20 -340 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -220 0 0 {name=M2 L=0.3 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode: holds M1 drain near a tail's} 40 -180 0 0 0.2 0.2 {}
+N 20 -340 20 -250 {}
+C {lab_pin.sym} -20 -220 0 0 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -220 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 380 0 0 {name=M1 L=2 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ref: tail L 2, 0.1 of a 58/2 tail} 40 320 0 0 0.2 0.2 {}
+N 20 -190 20 350 {}
+C {lab_pin.sym} -20 380 0 0 {name=l4 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 380 0 1 {name=l5 sig_type=std_logic lab=vss}
+N 20 410 20 480 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -400 0 0 {name=M4 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror: 1 unit} 280 -360 0 0 0.2 0.2 {}
+N 260 -430 260 -480 {}
+C {lab_pin.sym} 260 -400 0 1 {name=l6 sig_type=std_logic lab=vdd}
+N 20 -340 200 -340 {}
+N 200 -340 200 -400 {}
+N 200 -400 220 -400 {}
+C {lab_pin.sym} 20 -340 0 1 {name=l7 sig_type=std_logic lab=pref}
+C {sky130_fd_pr/nfet_01v8.sym} 240 380 0 0 {name=M5 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {diode: 1 unit of 2/2} 280 320 0 0 0.2 0.2 {}
+N 260 -370 260 320 {}
+N 260 320 260 350 {}
+N 220 380 220 320 {}
+N 220 320 260 320 {}
+C {lab_pin.sym} 260 320 0 1 {name=l8 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 260 380 0 1 {name=l9 sig_type=std_logic lab=vss}
+N 260 410 260 480 {}
+T {FLOOR} 460 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -400 0 0 {name=M31 L=15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pull-up: long, tens of nA} 520 -360 0 0 0.2 0.2 {}
+N 500 -430 500 -480 {}
+C {lab_pin.sym} 500 -400 0 1 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 -400 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 480 380 0 0 {name=M32 L=2 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sense: tail L, trips near 4 uA of tail} 520 320 0 0 0.2 0.2 {}
+N 500 -370 500 200 {}
+N 500 200 500 350 {}
+C {lab_pin.sym} 460 380 0 0 {name=l12 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 500 380 0 1 {name=l13 sig_type=std_logic lab=vss}
+N 500 410 500 480 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=M33 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {floor: about 3 uA when vbn collapses} 680 260 0 0 0.2 0.2 {}
+N 500 200 620 200 {}
+C {lab_pin.sym} 660 170 0 1 {name=l14 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 660 200 0 1 {name=l15 sig_type=std_logic lab=vss}
+N 660 230 660 480 {}
+T {MAIN PUMP} 860 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -400 0 0 {name=M6 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {main source: 1 unit, drain kept small} 920 -360 0 0 0.2 0.2 {}
+N 900 -430 900 -480 {}
+C {lab_pin.sym} 900 -400 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 -400 0 0 {name=l17 sig_type=std_logic lab=pref}
+N 900 -370 900 -300 {}
+N 900 -300 1060 -300 {}
+N 1060 -300 1220 -300 {}
+N 1220 -300 1380 -300 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 -200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {to vctrl: lvt for headroom} 630 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -200 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {same gate area as M8} 1080 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {idle: as M8} 1240 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -200 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {idle: as M9} 1400 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 860 -200 0 0 {name=l18 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1020 -200 0 0 {name=l19 sig_type=std_logic lab=dnl}
+C {lab_pin.sym} 1180 -200 0 0 {name=l20 sig_type=std_logic lab=dnl}
+C {lab_pin.sym} 1340 -200 0 0 {name=l21 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 900 -200 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 -200 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -200 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 -200 0 1 {name=l25 sig_type=std_logic lab=vdd}
+N 900 -300 900 -230 {}
+N 900 -170 900 -120 {}
+N 1060 -300 1060 -230 {}
+N 1060 -170 1060 -120 {}
+N 1220 -300 1220 -230 {}
+N 1220 -170 1220 -120 {}
+N 1380 -300 1380 -230 {}
+N 1380 -170 1380 -120 {}
+N 900 -120 980 -120 {}
+N 980 -120 1060 -120 {}
+N 1220 -120 1300 -120 {}
+N 1300 -120 1380 -120 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 200 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {from vctrl: as M8} 650 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {as M9} 1080 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {idle: as M8} 1240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 200 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {idle: as M9} 1400 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 860 200 0 0 {name=l26 sig_type=std_logic lab=up}
+C {lab_pin.sym} 1020 200 0 0 {name=l27 sig_type=std_logic lab=upl}
+C {lab_pin.sym} 1180 200 0 0 {name=l28 sig_type=std_logic lab=upl}
+C {lab_pin.sym} 1340 200 0 0 {name=l29 sig_type=std_logic lab=up}
+C {lab_pin.sym} 900 200 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 200 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 200 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 200 0 1 {name=l33 sig_type=std_logic lab=vdd}
+N 900 120 900 170 {}
+N 900 230 900 300 {}
+N 1060 120 1060 170 {}
+N 1060 230 1060 300 {}
+N 1220 120 1220 170 {}
+N 1220 230 1220 300 {}
+N 1380 120 1380 170 {}
+N 1380 230 1380 300 {}
+N 900 120 980 120 {}
+N 980 120 1060 120 {}
+N 1220 120 1300 120 {}
+N 1300 120 1380 120 {}
+N 900 300 1060 300 {}
+N 1060 300 1220 300 {}
+N 1220 300 1380 300 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 400 0 0 {name=M7 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {main sink: 1 unit, drain kept small} 620 460 0 0 0.2 0.2 {}
+N 900 300 900 370 {}
+C {lab_pin.sym} 860 400 0 0 {name=l34 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 900 400 0 1 {name=l35 sig_type=std_logic lab=vss}
+N 900 430 900 480 {}
+N 980 -120 980 0 {}
+N 980 0 980 120 {}
+N 980 0 940 0 {}
+C {lab_pin.sym} 940 0 0 0 {name=l36 sig_type=std_logic lab=vctrl}
+N 1300 -120 1300 0 {}
+N 1300 0 1300 120 {}
+N 1300 0 1340 0 {}
+C {lab_pin.sym} 1340 0 0 1 {name=l37 sig_type=std_logic lab=vbuf}
+T {Each side steers its unit between vctrl and vbuf through identical NMOS and PMOS pairs} 860 -620 0 0 0.2 0.2 {}
+T {driven by up or dn and a local inverter, so source and sink switch alike at every corner.} 860 -595 0 0 0.2 0.2 {}
+T {BUFFER} 1640 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=M20 L=2 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {tail: 2 units} 1840 -360 0 0 0.2 0.2 {}
+N 1820 -430 1820 -480 {}
+C {lab_pin.sym} 1820 -400 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 -400 0 0 {name=l39 sig_type=std_logic lab=pref}
+N 1820 -370 1820 -320 {}
+N 1700 -320 1820 -320 {}
+N 1820 -320 1860 -320 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -200 0 0 {name=M21 L=1 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {input: 12/1 for 10 mV 3 sigma} 1410 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 -200 0 0 {name=M22 L=1 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {input: as M21} 1900 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 -200 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1860 -200 0 1 {name=l41 sig_type=std_logic lab=vdd}
+N 1700 -320 1700 -230 {}
+N 1860 -320 1860 -230 {}
+C {lab_pin.sym} 1660 -200 0 0 {name=l42 sig_type=std_logic lab=vctrl}
+N 1860 -170 1860 -140 {}
+N 1820 -200 1820 -140 {}
+N 1820 -140 1860 -140 {}
+N 1860 -140 1860 0 {}
+N 1860 0 1900 0 {}
+C {lab_pin.sym} 1900 0 0 1 {name=l43 sig_type=std_logic lab=vbuf}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 380 0 0 {name=M23 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror: 4/2} 1480 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 380 0 0 {name=M24 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror: 4/2} 1900 320 0 0 0.2 0.2 {}
+N 1700 -170 1700 300 {}
+N 1700 300 1700 350 {}
+N 1660 380 1660 300 {}
+N 1660 300 1700 300 {}
+N 1700 300 1820 300 {}
+N 1820 300 1820 380 {}
+N 1860 0 1860 350 {}
+C {lab_pin.sym} 1700 380 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1860 380 0 1 {name=l45 sig_type=std_logic lab=vss}
+N 1700 410 1700 480 {}
+N 1860 410 1860 480 {}
+T {SECOND PUMP} 2180 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -400 0 0 {name=M25 L=2 W=2.25 nf=1 mult=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {second source: 4.5 units, set by the lowest measured k} 2240 -360 0 0 0.2 0.2 {}
+N 2220 -430 2220 -480 {}
+C {lab_pin.sym} 2220 -400 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2180 -400 0 0 {name=l47 sig_type=std_logic lab=pref}
+N 2220 -370 2220 -300 {}
+N 2220 -300 2380 -300 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -200 0 0 {name=M26 L=0.35 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {switch: lvt for headroom} 1950 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 -200 0 0 {name=M27 L=0.35 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {idle: to vss} 2400 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2180 -200 0 0 {name=l48 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 2340 -200 0 0 {name=l49 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2220 -200 0 1 {name=l50 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 -200 0 1 {name=l51 sig_type=std_logic lab=vdd}
+N 2220 -300 2220 -230 {}
+N 2380 -300 2380 -230 {}
+C {lab_pin.sym} 2380 -170 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=M29 L=0.15 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch: 6x min} 1970 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 200 0 0 {name=M30 L=0.15 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {idle: from vdd} 2400 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2180 200 0 0 {name=l53 sig_type=std_logic lab=up}
+C {lab_pin.sym} 2340 200 0 0 {name=l54 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 2220 200 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2380 200 0 1 {name=l56 sig_type=std_logic lab=vss}
+N 2220 -170 2220 0 {}
+N 2220 0 2220 170 {}
+N 2220 0 2260 0 {}
+C {lab_pin.sym} 2260 0 0 1 {name=l57 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2380 170 0 1 {name=l58 sig_type=std_logic lab=vdd}
+N 2220 230 2220 300 {}
+N 2380 230 2380 300 {}
+N 2220 300 2380 300 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=M28 L=2 W=2.25 nf=1 mult=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {second sink: 4.5 units} 2240 460 0 0 0.2 0.2 {}
+N 2220 300 2220 370 {}
+C {lab_pin.sym} 2180 400 0 0 {name=l59 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 2220 400 0 1 {name=l60 sig_type=std_logic lab=vss}
+N 2220 430 2220 480 {}
+T {SWITCH DRIVERS} 2580 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -200 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {inverter: min} 2640 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 200 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {inverter: min} 2640 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2620 -200 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 200 0 1 {name=l62 sig_type=std_logic lab=vss}
+N 2620 -230 2620 -480 {}
+N 2620 230 2620 480 {}
+N 2580 -200 2560 -200 {}
+N 2560 -200 2560 0 {}
+N 2560 0 2560 200 {}
+N 2560 200 2580 200 {}
+N 2560 0 2520 0 {}
+C {lab_pin.sym} 2520 0 0 0 {name=l63 sig_type=std_logic lab=up}
+N 2620 -170 2620 0 {}
+N 2620 0 2620 170 {}
+N 2620 0 2660 0 {}
+C {lab_pin.sym} 2660 0 0 1 {name=l64 sig_type=std_logic lab=upl}
+C {sky130_fd_pr/pfet_01v8.sym} 2840 -200 0 0 {name=M18 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {inverter: min} 2880 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2840 200 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {inverter: min} 2880 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2860 -200 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2860 200 0 1 {name=l66 sig_type=std_logic lab=vss}
+N 2860 -230 2860 -480 {}
+N 2860 230 2860 480 {}
+N 2820 -200 2800 -200 {}
+N 2800 -200 2800 0 {}
+N 2800 0 2800 200 {}
+N 2800 200 2820 200 {}
+N 2800 0 2760 0 {}
+C {lab_pin.sym} 2760 0 0 0 {name=l67 sig_type=std_logic lab=dn}
+N 2860 -170 2860 0 {}
+N 2860 0 2860 170 {}
+N 2860 0 2900 0 {}
+C {lab_pin.sym} 2900 0 0 1 {name=l68 sig_type=std_logic lab=dnl}
+T {A dn and up that pass a local inverter steer the idle side a gate delay late,} 2580 -620 0 0 0.2 0.2 {}
+T {so the idle branch breaks after its output branch has taken the unit.} 2580 -595 0 0 0.2 0.2 {}
+N -60 -480 20 -480 {}
+N 20 -480 260 -480 {}
+N 260 -480 500 -480 {}
+N 500 -480 900 -480 {}
+N 900 -480 1820 -480 {}
+N 1820 -480 2220 -480 {}
+N 2220 -480 2620 -480 {}
+N 2620 -480 2860 -480 {}
+C {lab_pin.sym} -60 -480 0 0 {name=l69 sig_type=std_logic lab=vdd}
+N -60 480 20 480 {}
+N 20 480 260 480 {}
+N 260 480 500 480 {}
+N 500 480 660 480 {}
+N 660 480 900 480 {}
+N 900 480 1700 480 {}
+N 1700 480 1860 480 {}
+N 1860 480 2220 480 {}
+N 2220 480 2620 480 {}
+N 2620 480 2860 480 {}
+C {lab_pin.sym} -60 480 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {capa.sym} 200 680 0 0 {name=Cw1 m=1 value=5f}
+T {wire: estimated load} 220 720 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 650 0 1 {name=l71 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 200 710 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {capa.sym} 460 680 0 0 {name=Cw2 m=1 value=5f}
+T {wire: estimated load} 480 720 0 0 0.2 0.2 {}
+C {lab_pin.sym} 460 650 0 1 {name=l73 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 460 710 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {capa.sym} 720 680 0 0 {name=Cw3 m=1 value=3f}
+T {wire: estimated load} 740 720 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 650 0 1 {name=l75 sig_type=std_logic lab=vbuf}
+C {lab_pin.sym} 720 710 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {capa.sym} 980 680 0 0 {name=Cw4 m=1 value=2f}
+T {wire: estimated load} 1000 720 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 650 0 1 {name=l77 sig_type=std_logic lab=upl}
+C {lab_pin.sym} 980 710 0 1 {name=l78 sig_type=std_logic lab=vss}
+C {capa.sym} 1240 680 0 0 {name=Cw5 m=1 value=2f}
+T {wire: estimated load} 1260 720 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1240 650 0 1 {name=l79 sig_type=std_logic lab=dnl}
+C {lab_pin.sym} 1240 710 0 1 {name=l80 sig_type=std_logic lab=vss}

@@ -16,12 +16,12 @@ C {ipin.sym} -400 -160 0 0 {name=p8 lab=vbn}
 C {iopin.sym} -400 -130 0 0 {name=p9 lab=vctrl}
 C {iopin.sym} -400 -100 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -400 -70 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.3 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=pbias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=enable}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {ref: as pump reference} 40 40 0 0 0.2 0.2 {}
+T {ref: as pump reference, tail L 2} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=enable}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=en}
