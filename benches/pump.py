@@ -29,7 +29,8 @@ RB_PROBE = 1e-6                  # drawn out of vbp to read the bias output resi
 CHARGE_STEP = 5e-12
 CHARGE_FROM = 40e-9              # first whole cycle after the hold release and the bias settle
 CHARGE_CYCLES = 3
-FORCED_OFFSETS = {"vos_p15": 0.015, "vos_m15": -0.015}   # on the main pump's buffer input
+FORCED_OFFSETS = {"vos_p15": 0.015, "vos_m15": -0.015}
+BUFFER_INPUT = "xm21"            # the pump buffer's input on vctrl
 LEVELS = ("vco",)
 
 # output devices of cp, read as magnitudes
@@ -69,7 +70,7 @@ def gain_deck(corner, tail):
         runs.append(f"""alter vsel1 dc={vdd if sel1 else 0}
 alter vsel0 dc={vdd if sel0 else 0}
 op
-print {probes} v(vctrl) v(vbp) > currents_{tap}.txt""")
+print {probes} v(vctrl) v(vbp) v(xcp.vbuf) > currents_{tap}.txt""")
         runs.append(f"""alter iprobe dc={RB_PROBE:.3e}
 op
 print v(vbp) > probe_{tap}.txt
@@ -110,7 +111,7 @@ def gain_and_ratios(corner):
     run_ngspice(gain_deck(corner, tail), folder, "gain")
     points, ratios_main, ratios_second, taps = [], {}, {}, {}
     for tap in TAPS:
-        probes = list(PUMP_DEVICES.values()) + [tail, "v(vctrl)", "v(vbp)"]
+        probes = list(PUMP_DEVICES.values()) + [tail, "v(vctrl)", "v(vbp)", "v(xcp.vbuf)"]
         values = read_operating_point(folder / f"currents_{tap}.txt", probes)
         current = {key: abs(values[vector]) for key, vector in PUMP_DEVICES.items()}
         main = 0.5 * (current["main_sink"] + current["main_source"])
@@ -120,7 +121,8 @@ def gain_and_ratios(corner):
             raise BenchError(f"a pump or the replica tail carries no current at the {tap} tap")
         ratios_main[tap] = main / tail_current
         ratios_second[tap] = second / main
-        taps[tap] = {"vctrl": values["v(vctrl)"], "vbp": values["v(vbp)"], "main": main, "second": second,
+        taps[tap] = {"vctrl": values["v(vctrl)"], "vbp": values["v(vbp)"], "vbuf": values["v(xcp.vbuf)"],
+                     "main": main, "second": second,
                      "sink": current["main_sink"], "source": current["main_source"]}
 
         probed = read_operating_point(folder / f"probe_{tap}.txt", ["v(vbp)"])["v(vbp)"]
@@ -230,7 +232,7 @@ def charge_deck(corner, vctrl_mid):
     source whose current is the pump's net charge. The forced-offset cases use copies of cp."""
     vdd = corner.vdd
     netlist = corner.netlist.read_text()
-    copies = "".join(offset_copy(netlist, "cp", "vctrl", offset, f"cp_{tag}")
+    copies = "".join(offset_copy(netlist, "cp", BUFFER_INPUT, "vctrl", offset, f"cp_{tag}")
                      for tag, offset in FORCED_OFFSETS.items())
     cases = {"nominal": "cp", **{tag: f"cp_{tag}" for tag in FORCED_OFFSETS}}
     blocks = []
@@ -297,6 +299,7 @@ def main():
     figure("icp_second_ua", taps["mid"]["second"] * 1e6)
     figure("updown_mismatch_pct", 100 * (taps["mid"]["sink"] / taps["mid"]["source"] - 1))
     figure("rbias_kohm", taps["mid"]["rbias"] / 1e3)
+    figure("buffer_offset_mv", 1e3 * (taps["mid"]["vbuf"] - taps["mid"]["vctrl"]))
     figure("icp_low_ua", taps["low"]["main"] * 1e6)
     figure("rbias_low_kohm", taps["low"]["rbias"] / 1e3)
     figure("c1_pf", mim_capacitance(netlist, "loopcap", "vctrl") * 1e12)

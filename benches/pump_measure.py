@@ -186,22 +186,20 @@ def _subckt_span(lines, subckt):
     return start, end
 
 
-def offset_copy(netlist, subckt, node, offset_v, name):
-    """Copy of SUBCKT named NAME in which the one MOSFET whose gate is NODE sees NODE plus
+def offset_copy(netlist, subckt, device, node, offset_v, name):
+    """Copy of SUBCKT named NAME in which DEVICE, a MOSFET whose gate is NODE, sees NODE plus
     OFFSET_V through a series source, as an input offset forced on the amplifier it belongs to."""
     lines = re.sub(r"\n\+", " ", netlist).splitlines()
     start, end = _subckt_span(lines, subckt)
     body = lines[start:end + 1]
     forced = f"{node}_forced"
-    hits = []
-    for index, line in enumerate(body):
-        words = line.split()
-        if len(words) > 5 and words[0].lower().startswith("x") and "fet" in words[5].lower() \
-                and words[2] == node:
-            hits.append(index)
+    hits = [index for index, line in enumerate(body)
+            if line.split() and line.split()[0].lower() == device.lower()]
     if len(hits) != 1:
-        raise BenchError(f"expected one MOSFET with its gate on {node} in {subckt}, found {len(hits)}")
+        raise BenchError(f"expected one {device} in {subckt}, found {len(hits)}")
     words = body[hits[0]].split()
+    if len(words) < 6 or "fet" not in words[5].lower() or words[2] != node:
+        raise BenchError(f"{device} in {subckt} is not a MOSFET with its gate on {node}")
     words[2] = forced
     body[hits[0]] = " ".join(words)
     header = body[0].split()

@@ -254,7 +254,7 @@ XM1 a vctrl a a sky130_fd_pr__nfet_01v8 L=1 W=1
 
 
 def test_offset_copy_moves_only_the_buffer_gate():
-    copy = offset_copy(PUMP, "cp", "vctrl", 0.015, "cp_vos_p15")
+    copy = offset_copy(PUMP, "cp", "XM21", "vctrl", 0.015, "cp_vos_p15")
     lines = copy.splitlines()
     assert lines[0].startswith(".subckt cp_vos_p15 up upb dn dnb vctrl")
     assert lines[-1].strip() == ".ends"
@@ -265,19 +265,26 @@ def test_offset_copy_moves_only_the_buffer_gate():
 
 
 def test_offset_copy_sign_of_the_forced_source():
-    copy = offset_copy(PUMP, "cp", "vctrl", -0.015, "cp_vos_m15")
+    copy = offset_copy(PUMP, "cp", "xm21", "vctrl", -0.015, "cp_vos_m15")
     assert "vforced vctrl_forced vctrl -0.015" in copy.splitlines()
 
 
-def test_offset_copy_needs_exactly_one_gate():
+def test_offset_copy_leaves_a_second_gate_on_the_node():
+    copy = offset_copy(PUMP.replace("XM22 vbuf vbuf", "XM22 vbuf vctrl"), "cp", "xm21", "vctrl", 0.015, "x")
+    assert "XM22 vbuf vctrl net5 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=12" in copy.splitlines()
+
+
+def test_offset_copy_bad_device_or_input_fails():
     with pytest.raises(BenchError):
-        offset_copy(PUMP.replace("XM22 vbuf vbuf", "XM22 vbuf vctrl"), "cp", "vctrl", 0.015, "x")
+        offset_copy(PUMP.replace("net6 vctrl net5", "net6 vbuf net5"), "cp", "xm21", "vctrl", 0.015, "x")
     with pytest.raises(BenchError):
-        offset_copy(PUMP.replace("net6 vctrl net5", "net6 vbuf net5"), "cp", "vctrl", 0.015, "x")
+        offset_copy(PUMP, "cp", "xm23", "vctrl", 0.015, "x")
     with pytest.raises(BenchError):
-        offset_copy(PUMP, "pump", "vctrl", 0.015, "x")
+        offset_copy(PUMP, "cp", "cw1", "vctrl", 0.015, "x")
+    with pytest.raises(BenchError):
+        offset_copy(PUMP, "pump", "xm21", "vctrl", 0.015, "x")
     with pytest.raises(BenchError):
         offset_copy(PUMP.replace(".ends\n.subckt other", ".subckt other", 1).replace(".ends\n", ""),
-                    "cp", "vctrl", 0.015, "x")
+                    "cp", "xm21", "vctrl", 0.015, "x")
     with pytest.raises(BenchError):
-        offset_copy(PUMP, "cp", "vctrl", float("nan"), "x")
+        offset_copy(PUMP, "cp", "xm21", "vctrl", float("nan"), "x")

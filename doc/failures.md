@@ -25,6 +25,23 @@ Each entry is a failure met while building the first whole loop: what failed, it
 | Model error "Vsat not positive" | nfet_01v8 W = 6 um with nf = 3 at L = 1 um | nf = 1 on that device |
 | First closed loop at tt ran away to 920 MHz with 10 ns cycle slips, every pump bench figure passing | the detector's output stage was precharged by its own clock, so up ended when ref fell and never lasted beyond half a reference period; for a large error the up pulses stayed 10 ns wide while dn pulses were cut to the reset delay, a net pull towards higher frequency | precharge device replaced by a weak long-L keeper on upb and dnb, so each output holds from its clock edge until reset; checked with a 16 ns error at all three corners |
 
+## Main pump at zero phase error
+
+The attempts below were made on a scratch deck, not a project bench: pfd, cp and bias with the four ring stages held as the bias load, ref and div in phase through kit clock buffers, vctrl held at 0.417 of vdd by a source whose current gives the net charge, 5 ps steps, charge taken over four cycles. Rows 1 to 6 use today's ring (L = 0.3 um tails), where the new L = 2 um reference gives a 12.6 uA main pump at tt. Rows 7 and 8 use a scratch copy of bias and delay_cell with 58/2 um tails, where the pump is 0.05 of a tail (5.3 uA at tt). The five points are tt, ss_hot, ff_cold, ss at -40 C and 1.71 V, and ff at 125 C and 1.71 V, in that order.
+
+| attempt | what failed | cause | fix |
+|---|---|---|---|
+| 1. Source switch on dnb, sink switch on up, idle branches into vbuf on dn and upb | -1.19 fC a cycle at tt (-95 ps) | dnb and upb lead dn and up by an inverter, so both idle branches break before make on one edge; the sink node fell to 0.17 V at every turn-on and was recharged from vctrl | idle sink gated by a local inverter of up |
+| 2. As 1, idle sink on a local inverter of up | -2, -1, +13, -71 and +38 ps | the source's window is set by dnb's slow rising edge against a PMOS threshold, the sink's by up's sharp edge against an NMOS threshold, and the two shift apart at the crossings | switch both sides from signals of one kind |
+| 3. Source switch on a local inverter of dn | +67 to +124 ps at all five points | a PMOS window against an NMOS window, now the other way | not kept |
+| 4. Transmission gates driven by dn, dnb, up and upb | -175 to +48 ps | dnb and upb are the detector's first stage, with slow edges | not kept |
+| 5. NMOS (lvt) steering on both sides, output switch on up or dn, idle switch on a local inverter of it | -15 to -2 ps at mid window, but -272 ps at the window top at ss, -40 C | the source's NMOS switch has 0.82 V of gate drive above a 0.89 V vctrl, so the source node rose 0.57 V above vctrl and squeezed the source | a PMOS of equal gate area beside every NMOS switch, driven by the local inverter |
+| 6. As 5 with the PMOS halves | +7 ps at the window top at ss, -40 C; -13 to -2 ps at mid window | none at 12.6 uA | kept |
+| 7. As 6 with the pump at 0.05 of an L = 2 um tail | -74 ps at tt | the switches' charge does not fall with the current | switches halved to 0.42/0.15 um: -7, +0.1, +0.7, -22 and +3 ps; with 15 mV forced on the buffer +10 and -24 ps at tt |
+| 8. As 7, at the window ends | -171 ps at the top at ss, -40 C; +82 at its bottom; +45 at the bottom at ff, 125 C; -73 at the top at ff_cold | source and sink differ by 5 to 9% from channel-length modulation at L = 1 um, and the buffer sits up to 13 mV off while it absorbs that difference | mirrors at L = 2 um with the drains kept at W = 2 um: -100, +49, +48 and -59 ps; cascoded mirrors were tried once with a cascode bias that left the range at the crossings and are not done |
+
+On the project bench the drawn pump runs with today's ring, so it carries 0.10 to 0.23 of a tail, about twice its design current; its figures are in the section below. The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply on the scratch deck at every point, and a pump with equal source and sink turns that into up to the same number of picoseconds of offset.
+
 ## Whole loop
 
 | what failed | cause | fix |
