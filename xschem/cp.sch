@@ -27,8 +27,8 @@ T {cascode: holds M1 drain near a tail's} 40 -180 0 0 0.2 0.2 {}
 N 20 -340 20 -250 {}
 C {lab_pin.sym} -20 -220 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -220 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 380 0 0 {name=M1 L=2 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {ref: tail L 2, 0.1 of a 58/2 tail} 40 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 380 0 0 {name=M1 L=2 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ref: tail L 2, 0.1 of a 116/2 tail} 40 320 0 0 0.2 0.2 {}
 N 20 -190 20 350 {}
 C {lab_pin.sym} -20 380 0 0 {name=l4 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 380 0 1 {name=l5 sig_type=std_logic lab=vss}
@@ -56,8 +56,8 @@ T {pull-up: long, tens of nA} 520 -360 0 0 0.2 0.2 {}
 N 500 -430 500 -480 {}
 C {lab_pin.sym} 500 -400 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 460 -400 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 480 380 0 0 {name=M32 L=2 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {sense: tail L, trips near 4 uA of tail} 520 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 380 0 0 {name=M32 L=2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sense: tail L, trips at 2 to 6 uA of tail} 520 320 0 0 0.2 0.2 {}
 N 500 -370 500 200 {}
 N 500 200 500 350 {}
 C {lab_pin.sym} 460 380 0 0 {name=l12 sig_type=std_logic lab=vbn}
@@ -194,8 +194,8 @@ C {lab_pin.sym} 1860 380 0 1 {name=l45 sig_type=std_logic lab=vss}
 N 1700 410 1700 480 {}
 N 1860 410 1860 480 {}
 T {SECOND PUMP} 2180 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -400 0 0 {name=M25 L=2 W=2.25 nf=1 mult=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {second source: 4.5 units, set by the lowest measured k} 2240 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -400 0 0 {name=M25 L=2 W=2.175 nf=1 mult=4 ad=0.6307 as=0.6307 pd=4.93 ps=4.93 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {second source: 4.35 units, from the measured k} 2240 -360 0 0 0.2 0.2 {}
 N 2220 -430 2220 -480 {}
 C {lab_pin.sym} 2220 -400 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2180 -400 0 0 {name=l47 sig_type=std_logic lab=pref}
@@ -228,8 +228,8 @@ C {lab_pin.sym} 2380 170 0 1 {name=l58 sig_type=std_logic lab=vdd}
 N 2220 230 2220 300 {}
 N 2380 230 2380 300 {}
 N 2220 300 2380 300 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=M28 L=2 W=2.25 nf=1 mult=4 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {second sink: 4.5 units} 2240 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=M28 L=2 W=2.175 nf=1 mult=4 ad=0.6307 as=0.6307 pd=4.93 ps=4.93 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {second sink: 4.35 units} 2240 460 0 0 0.2 0.2 {}
 N 2220 300 2220 370 {}
 C {lab_pin.sym} 2180 400 0 0 {name=l59 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 2220 400 0 1 {name=l60 sig_type=std_logic lab=vss}

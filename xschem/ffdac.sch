@@ -16,7 +16,7 @@ C {ipin.sym} -400 -160 0 0 {name=p8 lab=vbn}
 C {iopin.sym} -400 -130 0 0 {name=p9 lab=vctrl}
 C {iopin.sym} -400 -100 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -400 -70 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=pbias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=enable}

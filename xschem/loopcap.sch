@@ -7,8 +7,8 @@ E {}
 C {iopin.sym} -400 -400 0 0 {name=p0 lab=vctrl}
 C {iopin.sym} -400 -370 0 0 {name=p1 lab=vbp}
 C {iopin.sym} -400 -340 0 0 {name=p2 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=39 spiceprefix=X}
-T {C1: 39 x 30x30 um, 71 pF, for damping 0.88 or more} 30 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=44 spiceprefix=X}
+T {C1: 44 x 30x30 um, 80 pF, for 1.8 dB peaking or less} 30 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=15 MF=3 spiceprefix=X}
 T {C2: 3 x 30x15 um, 2.7 pF, pole 6 times the bandwidth or more} 550 40 0 0 0.2 0.2 {}
 C {capa.sym} 260 0 0 0 {name=Cw1 m=1 value=20f}
