@@ -40,7 +40,25 @@ The attempts below were made on a scratch deck, not a project bench: pfd, cp and
 | 7. As 6 with the pump at 0.05 of an L = 2 um tail | -74 ps at tt | the switches' charge does not fall with the current | switches halved to 0.42/0.15 um: -7, +0.1, +0.7, -22 and +3 ps; with 15 mV forced on the buffer +10 and -24 ps at tt |
 | 8. As 7, at the window ends | -171 ps at the top at ss, -40 C; +82 at its bottom; +45 at the bottom at ff, 125 C; -73 at the top at ff_cold | source and sink differ by 5 to 9% from channel-length modulation at L = 1 um, and the buffer sits up to 13 mV off while it absorbs that difference | mirrors at L = 2 um with the drains kept at W = 2 um: -100, +49, +48 and -59 ps; cascoded mirrors were tried once with a cascode bias that left the range at the crossings and are not done |
 
-On the project bench the drawn pump runs with today's ring, so it carries 0.10 to 0.23 of a tail, about twice its design current; its figures are in the section below. The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply on the scratch deck at every point, and a pump with equal source and sink turns that into up to the same number of picoseconds of offset.
+The drawn pump on the pump bench (`signoff sim signoff/pll.toml pump --corner C --samples 0`, with `--at temp=-40` on ss_hot and `--at temp=125 --at vdd=1.71` on ff_cold for the crossings) at mid window is shown below. The figures are taken on a copy of the project with the ring's resized bias.sch, delay_cell.sch, band_cap.sch and vco.spice, whose tails are 116/2 um; the pump reference is 12/2 um to match. The pump is 0.050 to 0.052 of a tail.
+
+| figure | tt | ss_hot | ff_cold | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
+|---|---|---|---|---|---|
+| main pump (uA) | 9.60 | 7.30 | 13.87 | 5.09 | 11.11 |
+| net charge a cycle (fC) | +0.069 | +0.112 | +0.209 | -0.010 | +0.274 |
+| with +15 and -15 mV on the buffer (fC) | +0.140, -0.002 | +0.198, +0.027 | +0.271, +0.147 | +0.066, -0.086 | +0.344, +0.205 |
+| static offset, nominal and worst forced (ps) | 7.2, 14.6 | 15.3, 27.1 | 15.1, 19.6 | 2.0, 16.8 | 24.7, 30.9 |
+| reference spur (dBc) | -49.0 | -51.4 | -41.4 | -43.6 | -62.3 |
+
+The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at every point on the scratch deck, and a pump with equal source and sink turns that into up to the same number of picoseconds of offset.
+
+| what failed | cause | fix |
+|---|---|---|
+| Pump bench at ss, -40 C stopped with 6 edges in the gain window | the high tap in band 0 runs near 150 MHz there | gain run 70 ns |
+| The first planted fault (source idle NMOS gated by dn) was not caught: 8 ps against 33 | the split lasts only the 0.5 ns pulse, and the pump current that the bench divides by moved with the fault | fault on the buffer's feedback, caught by the forced-offset row (175 ps against 39 ps at tt, today's ring) |
+| The forced-offset copy refused that fault's netlist | it looked for the one gate on vctrl, and the fault adds a second | the copy finds the buffer input by name (M21) |
+| With today's ring the drawn pump carried 0.10 to 0.23 of a tail, the ratio row missed (16 to 36%), ss_hot reached 56 ps of offset and the spur fell to -39 dBc at ss, -40 C | the L = 2 um reference does not track 0.3 um tails | none in cp; the rows hold with the ring's 116/2 um tails (above) |
+| With a second pump of 3.9 to 4.0 times the main pump, no C1 met both the 1.4 MHz floor and 2 dB on the linear loop | on the resized ring k runs from 0.375 (ff_cold, N = 8) to 0.71, so the proportional path falls short of the floor at the low-k point once C1 is large enough for the peaking | 4.35 units and C1 = 80 pF: 1.43 to 1.98 MHz and 1.81 dB at most |
 
 ## Whole loop
 
