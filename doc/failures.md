@@ -40,6 +40,41 @@ The current-setting NMOS of the ring and the bias generator went to L = 2 um, an
 | Model error "Vsat not positive" | nfet_01v8 W = 6 um with nf = 3 at L = 1 um | nf = 1 on that device |
 | First closed loop at tt ran away to 920 MHz with 10 ns cycle slips, every pump bench figure passing | the detector's output stage was precharged by its own clock, so up ended when ref fell and never lasted beyond half a reference period; for a large error the up pulses stayed 10 ns wide while dn pulses were cut to the reset delay, a net pull towards higher frequency | precharge device replaced by a weak long-L keeper on upb and dnb, so each output holds from its clock edge until reset; checked with a 16 ns error at all three corners |
 
+## Main pump at zero phase error
+
+The attempts below were made on a scratch deck, not a project bench: pfd, cp and bias with the four ring stages held as the bias load, ref and div in phase through kit clock buffers, vctrl held at 0.417 of vdd by a source whose current gives the net charge, 5 ps steps, charge taken over four cycles. Rows 1 to 6 use today's ring (L = 0.3 um tails), where the new L = 2 um reference gives a 12.6 uA main pump at tt. Rows 7 and 8 use a scratch copy of bias and delay_cell with 58/2 um tails, where the pump is 0.05 of a tail (5.3 uA at tt). The five points are tt, ss_hot, ff_cold, ss at -40 C and 1.71 V, and ff at 125 C and 1.71 V, in that order.
+
+| attempt | what failed | cause | fix |
+|---|---|---|---|
+| 1. Source switch on dnb, sink switch on up, idle branches into vbuf on dn and upb | -1.19 fC a cycle at tt (-95 ps) | dnb and upb lead dn and up by an inverter, so both idle branches break before make on one edge; the sink node fell to 0.17 V at every turn-on and was recharged from vctrl | idle sink gated by a local inverter of up |
+| 2. As 1, idle sink on a local inverter of up | -2, -1, +13, -71 and +38 ps | the source's window is set by dnb's slow rising edge against a PMOS threshold, the sink's by up's sharp edge against an NMOS threshold, and the two shift apart at the crossings | switch both sides from signals of one kind |
+| 3. Source switch on a local inverter of dn | +67 to +124 ps at all five points | a PMOS window against an NMOS window, now the other way | not kept |
+| 4. Transmission gates driven by dn, dnb, up and upb | -175 to +48 ps | dnb and upb are the detector's first stage, with slow edges | not kept |
+| 5. NMOS (lvt) steering on both sides, output switch on up or dn, idle switch on a local inverter of it | -15 to -2 ps at mid window, but -272 ps at the window top at ss, -40 C | the source's NMOS switch has 0.82 V of gate drive above a 0.89 V vctrl, so the source node rose 0.57 V above vctrl and squeezed the source | a PMOS of equal gate area beside every NMOS switch, driven by the local inverter |
+| 6. As 5 with the PMOS halves | +7 ps at the window top at ss, -40 C; -13 to -2 ps at mid window | none at 12.6 uA | kept |
+| 7. As 6 with the pump at 0.05 of an L = 2 um tail | -74 ps at tt | the switches' charge does not fall with the current | switches halved to 0.42/0.15 um: -7, +0.1, +0.7, -22 and +3 ps; with 15 mV forced on the buffer +10 and -24 ps at tt |
+| 8. As 7, at the window ends | -171 ps at the top at ss, -40 C; +82 at its bottom; +45 at the bottom at ff, 125 C; -73 at the top at ff_cold | source and sink differ by 5 to 9% from channel-length modulation at L = 1 um, and the buffer sits up to 13 mV off while it absorbs that difference | mirrors at L = 2 um with the drains kept at W = 2 um: -100, +49, +48 and -59 ps; cascoded mirrors were tried once with a cascode bias that left the range at the crossings and are not done |
+
+The drawn pump on the pump bench (`signoff sim signoff/pll.toml pump --corner C --samples 0`, with `--at temp=-40` on ss_hot and `--at temp=125 --at vdd=1.71` on ff_cold for the crossings) at mid window is shown below. The figures are taken on a copy of the project with the ring's resized bias.sch, delay_cell.sch, band_cap.sch and vco.spice, whose tails are 116/2 um; the pump reference is 12/2 um to match. The pump is 0.050 to 0.052 of a tail.
+
+| figure | tt | ss_hot | ff_cold | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
+|---|---|---|---|---|---|
+| main pump (uA) | 9.60 | 7.30 | 13.87 | 5.09 | 11.11 |
+| net charge a cycle (fC) | +0.069 | +0.112 | +0.209 | -0.010 | +0.274 |
+| with +15 and -15 mV on the buffer (fC) | +0.140, -0.002 | +0.198, +0.027 | +0.271, +0.147 | +0.066, -0.086 | +0.344, +0.205 |
+| static offset, nominal and worst forced (ps) | 7.2, 14.6 | 15.3, 27.1 | 15.1, 19.6 | 2.0, 16.8 | 24.7, 30.9 |
+| reference spur (dBc) | -49.0 | -51.4 | -41.4 | -43.6 | -62.3 |
+
+The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at every point on the scratch deck, and a pump with equal source and sink turns that into up to the same number of picoseconds of offset.
+
+| what failed | cause | fix |
+|---|---|---|
+| Pump bench at ss, -40 C stopped with 6 edges in the gain window | the high tap in band 0 runs near 150 MHz there | gain run 70 ns |
+| The first planted fault (source idle NMOS gated by dn) was not caught: 8 ps against 33 | the split lasts only the 0.5 ns pulse, and the pump current that the bench divides by moved with the fault | fault on the buffer's feedback, caught by the forced-offset row (175 ps against 39 ps at tt, today's ring) |
+| The forced-offset copy refused that fault's netlist | it looked for the one gate on vctrl, and the fault adds a second | the copy finds the buffer input by name (M21) |
+| With today's ring the drawn pump carried 0.10 to 0.23 of a tail, the ratio row missed (16 to 36%), ss_hot reached 56 ps of offset and the spur fell to -39 dBc at ss, -40 C | the L = 2 um reference does not track 0.3 um tails | none in cp; the rows hold with the ring's 116/2 um tails (above) |
+| With a second pump of 3.9 to 4.0 times the main pump, no C1 met both the 1.4 MHz floor and 2 dB on the linear loop | on the resized ring k runs from 0.375 (ff_cold, N = 8) to 0.71, so the proportional path falls short of the floor at the low-k point once C1 is large enough for the peaking | 4.35 units and C1 = 80 pF: 1.43 to 1.98 MHz and 1.81 dB at most |
+
 ## Whole loop
 
 | what failed | cause | fix |
