@@ -57,7 +57,9 @@ FMAX_PERIODS = 2                 # of the longest ratio; the first is partial
 # FLOATING SET3_N
 # set3_n is held dynamically while the divider output is low, so the ring is taken at the bottom
 # of its lowest band, where that low phase lasts longest. Frequencies are the osc bench's
-# band_cover_low on the schematic, by corner and temperature.
+# band_cover_low on the schematic, by corner and temperature, from the ring before its flicker
+# resize. The resized ring's lowest band sits higher (235, 176, 365, 72 and 387 MHz), so these
+# hold the node longer than the ring can and are kept.
 LOWEST_RING_HZ = {("tt", 27): 182e6, ("ss_hot", 125): 148e6, ("ff_cold", -40): 268e6,
                   ("ss_hot", -40): 45e6, ("ff_cold", 125): 335e6}
 FLOAT_RATIOS = (31, 15)          # set3_n held high, then held low
