@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit design by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete failing case, and the plan was fixed before the first cell was drawn. A second review of the plan added five cases (R1 to R5). The last column names the test or run that covers each finding, or the later part it comes with.
+The plan was reviewed before circuit design by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete failing case, and the plan was fixed before the first cell was drawn. A second review of the plan added five cases (R1 to R5), and a review of the first loop as built added B1 to B11. B12 was found by the noise bench. The last column names the test or run that covers each finding, or the later part it comes with.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before circuit design by reviewers who had only the requir
      - A 20 MHz/us ramp leaves a type II loop 2.5 to 3.3 ns behind at N = 12; with a VCO period from the modulator the detector pulses reach 4 to 5 ns, ``wide`` trips loss of lock and band search restarts mid-glide.
      - serious
      - Feed-forward of the ramp charge into C1 (``ffdac``); loss of lock judged on the count alone during a ramp and 2.5 us after; ``wide`` latched each cycle and sampled on the falling reference edge.
-     - ``ffdac`` and the latched ``wide`` flag are built; the ``pump`` bench holds ``wide`` low after a 2 ns pulse and latched after a 4 ns pulse at every corner (rows ``wide_short`` and ``wide_long``). The behavioural ramp with feed-forward keeps the detector's mean at -0.1 ns. The model bench at every corner and the logic bench's whole-glide case come with ``pll_ctrl`` and the fitted model (pending).
+     - ``pump`` bench rows ``wide_short`` and ``wide_long`` at every corner. ``model`` bench: glides 600 to 800 and 800 to 600 MHz with ``pll_ctrl`` at every corner (``ramp_error_pct``, ``settle_ppm``). ``logic`` bench: whole glides with lock held and ``out_en`` high on the tt, ss_hot and ff_cold parameter files. The runs with the loop fit forced to 1.0 and 2.0 MHz are not built.
    * - 2
      - The worst 1 us window error is 0.35% at 1.0 MHz bandwidth against 0.2%.
      - serious
      - Feed-forward, and a design floor of 1.4 MHz at N = 16.
-     - ``model.ramp_error_pct`` at every corner with the fitted model (pending); the behavioural loop's ramp at typical is run now.
+     - ``model.ramp_error_pct`` at every corner with the fitted model. The make target sweeping bandwidth and damping with feed-forward on and off is not built.
    * - 3
      - After a ramp down to 600 MHz at ss_hot the loop must unwind 3 ns of stored offset: -105 ppm with C1 11.5% high.
      - serious
      - Feed-forward, so no offset is stored at the end of a ramp.
-     - Model settling in both directions at every corner and with C1 raised 11.5% (pending, with the fitted model).
+     - ``model.settle_ppm``, the worse of both ramp directions, at every corner. The case with C1 raised 11.5% is not built.
    * - 4
      - With the detector and pump live during band search the proportional path moves the ring by about 100 MHz, so band edges read wrong and the specification's profile is refused.
      - serious
@@ -36,22 +36,22 @@ The plan was reviewed before circuit design by reviewers who had only the requir
      - At 256 cycles a count the band table reads 3.1 MHz a count and refuses the 600 to 800 MHz profile on a band that meets its row.
      - serious
      - 1024 cycles a count, guard rounded down in whole counts, glide band designed to 35 MHz margin.
-     - Glide band designed to 35 MHz margin (``osc`` bench). Logic bench calibration case comes with ``pll_ctrl`` (pending).
+     - Glide band designed to 35 MHz margin (``osc`` bench). The ``logic`` bench checks the band table against the fit within 2 counts at every start-up on three parameter files; the 20 calibrations from random start phases are not built.
    * - 6
      - Loss of lock at ff_cold while locked at 800 MHz: band search starts in the top band while the output gate still passes 32 periods of 0.9 to 1.1 ns; power-up leaves the gate's flops unknown.
      - serious
      - Enable falling and reset act through the clock gate's latch at once (falling enable retimed, see R5); the sequencer waits two reference cycles; reset selects the slowest band.
-     - ``divider`` bench: d2s, mmd and outgate sweeping the enable instant over one VCO period, ``min_period_ns`` and ``reset_high_v``. Model runs with forced loss of lock come with ``pll_ctrl`` (pending).
+     - ``divider`` bench: d2s, mmd and outgate sweeping the enable instant over one VCO period, ``min_period_ns`` and ``reset_high_v``. ``logic`` bench: loss of lock forced at 800 MHz on the ff_cold file and reset mid-ramp, with a monitor of the two-cycle wait on every run; ``model.min_period_ns`` includes a forced loss of lock.
    * - 7
      - A profile rewritten during a ramp steps the clock or ramps past 840 MHz.
      - serious
      - Profile copied and checked at ``go``; writes rejected while a ramp runs; end on reaching or passing stop.
-     - Ramp accumulator ends at or past stop in both directions (``tests/rtl``). Register cases come with ``pll_ctrl`` (pending).
+     - Ramp accumulator ends at or past stop in both directions (``tests/rtl``). ``logic`` bench cases ``reject_while_ramping``, ``reject_go_other_band`` and ``reject_go_checks``.
    * - 8
      - An NMOS-input bias amplifier puts 17 ps of jitter on the ring against 15 ps.
      - serious
      - PMOS-input replica amplifier, 16/1 um inputs or larger.
-     - Built in ``bias``. The noise bench comes later (pending).
+     - Built in ``bias``. ``noise`` bench prints the bias cell's vctrl-referred density and its share at every corner.
    * - 9
      - About 680 MOSFETs with kit flip-flops run 25 to 40 minutes a corner.
      - serious
@@ -81,19 +81,79 @@ The plan was reviewed before circuit design by reviewers who had only the requir
      - After a ramp a relock returns to the old TARGET and can overclock the tile.
      - serious
      - TARGET takes the stop N when a ramp ends; a loss of lock mid-ramp relocks at the lower of start and stop N.
-     - Rule written into ``pll_ctrl``'s description; its logic case comes with ``pll_ctrl`` (pending).
+     - Built in ``pll_ctrl``; ``logic`` bench cases for loss of lock after a downward ramp and during a ramp.
    * - R3
      - A TARGET write while locked steps the live clock.
      - serious
      - A TARGET write while the output is enabled is a gated relock.
-     - Comes with ``pll_ctrl`` and the minimum-period run (pending).
+     - Built in ``pll_ctrl``; ``logic`` bench case for a TARGET write while enabled, and the same write in the model bench's minimum-period run.
    * - R4
      - A glide down to 400 MHz is refused when the lowest band reaches only 390 MHz.
      - minor
      - Lowest band designed to reach 365 MHz at every corner.
-     - ``osc`` bench ``cover_low_mhz``: the lowest band reaches 148 to 268 MHz at the CI corners and 335 MHz at ff, 125 C, 1.71 V. The logic case from N = 9 to 8 comes with ``pll_ctrl`` (pending).
+     - ``osc`` bench ``cover_low_mhz`` at every corner. After the flicker resize the lowest band reaches 387 MHz at ff, 125 C, 1.71 V (osc bench at that crossing), above the 365 MHz aimed for and below 400 MHz. ``logic`` bench case for the glide from N = 9 to 8 in the lowest band.
    * - R5
      - An unsynchronised falling enable can put a runt pulse on clk_out.
      - serious
      - Falling enable retimed through two clk flip-flops before the clock gate; reset stays immediate.
      - ``divider`` bench sweeps the enable's rising and falling instants over one VCO period with a reset pulse mid-run: no runt, shortest period 1.278 ns at every corner.
+   * - B1
+     - The ring's gain from vbp is 0.46 to 0.70 of its gain from vctrl, so damping is about half the plan's and the linear loop peaks 1.8 to 3.4 dB.
+     - serious
+     - Second pump at 4.35 times the main pump from the measured k, C1 80 pF.
+     - ``model`` bench fits k from a run that drives vbp with vctrl held and prints it (``model.k_vbp``); rows ``bandwidth_n8``, ``bandwidth_n16``, ``peaking_n8`` and ``peaking_n16`` at every corner.
+   * - B2
+     - The main pump is trimmed for zero net charge at tt only, so ff_cold settles 140 ps off.
+     - serious
+     - Equal source and sink, NMOS steering with PMOS halves of equal gate area, idle branches into a node that a buffer holds at vctrl.
+     - ``pump`` bench prints the net charge a cycle and the static offset at every corner (row ``pump_static_offset``); rows ``lock`` and ``lock_frequency`` at every corner. The pump bench ran once at both crossings (doc/failures.md).
+   * - B3
+     - The band capacitors' open plates float and drift, and the oscillator point and the forced count use different steps and windows.
+     - serious
+     - A minimum PMOS across each switched capacitor ties an open plate to the ring node; the loop bench measures both on one step and window and picks its band by the sequencer's rule.
+     - ``osc`` bench row ``plate_drift`` at every corner (0.92 MHz on the old cells in a scratch run); row ``hold_count`` (pending, see doc/failures.md).
+   * - B4
+     - The divider's dynamic ``set3_n`` and the bias start-up were not checked at the corners.
+     - moderate
+     - Modulus stack of ``div23`` with its own foot, after the check found 31 counted as 23.
+     - ``divider`` bench float case, rows ``divider_float`` and ``divider_float_count``; ``osc`` bench row ``bias_startup`` from vctrl and vbp at vdd and vbn at 0 at every corner.
+   * - B5
+     - The whole transistor loop sits near the 25 minute limit, so its form would change from run to run.
+     - moderate
+     - The two-run form is built and each corner's form is taken from a recorded solo timing (``benches/loop_forms.toml``).
+     - ``loop`` bench prints ``two_run_form``, ``cpu_s`` and ``time_points``; rows ``check_count`` and ``check_sign``.
+   * - B6
+     - Flicker noise of the bias generator's and the ring's 0.3 um tails puts the jitter at three to four times the limit.
+     - serious
+     - Every current-setting NMOS of the bias generator and the ring at L = 2 um, W/L 58 (29 for the output-stage tail).
+     - ``noise`` bench, row ``jitter`` at every corner with each source's share and the bias cell's vctrl-referred density.
+   * - B7
+     - The drawn ring's top band misses 800 MHz at the slow corners.
+     - serious
+     - Ring sized so that band 0 reaches 1167 MHz at ss_hot and 1144 MHz at ss, -40 C, 1.71 V on the schematic; band weights 3 and 4 units.
+     - ``osc`` bench at every corner and both crossings. The drawn stage's derate is not measured yet; it comes with the drawn ring.
+   * - B8
+     - Gate area does not cure the kit's nfet flicker; length does.
+     - serious
+     - As B6, stated as a length.
+     - ``noise`` bench shares at every corner.
+   * - B9
+     - A faster ring lowers the damping again.
+     - serious
+     - C1 sized last from the resized ring's gain, k and Rb: 80 pF, C2 2.74 pF, about 41,000 um2.
+     - ``model`` bench bandwidth and peaking rows at every corner.
+   * - B10
+     - Devices that mirror or sense vbn were sized against a 0.3 um tail.
+     - moderate
+     - Pump reference 12/2 um, floor sense 20/2 um, ffdac reference 12/2 um, start-up sense 4/2 um.
+     - ``pump`` bench ratio rows at every corner, and once at both crossings.
+   * - B11
+     - The pump buffer's offset becomes static phase offset once the drains grow.
+     - moderate
+     - Switched sources kept at one 2/2 um unit; buffer pair and mirror sized for offset.
+     - ``pump`` bench rows ``pump_static_offset_vos`` (with 15 mV forced either way) and ``pump_buffer_offset`` (8 mismatch samples).
+   * - B12
+     - The bias generator's vbn rang at 0.43 to 0.47 GHz and oscillated at 0.82 GHz at ff_cold on the cells before the resize, and the ring pumped that mode at ss_hot.
+     - serious
+     - The resized bias (long tails, amplifier tail 24/1) does not ring at tt; not yet shown at ss_hot and ff_cold.
+     - ``noise`` bench prints the ringing left after a kick and the spread of the ring's periods, and refuses an unsteady cycle; row ``jitter`` at every corner.

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first whole loop: what failed, its cause and the fix. Circuit figures are from schematic simulations at the corner named; the logic and model entries are from the behavioural loop.
+Each entry is a failure met while building the loop: what failed, its cause and the fix. Circuit figures are from schematic simulations at the corner named; the logic and model entries are from the real-number loop.
 
 ## Oscillator, bias and bands
 
@@ -86,6 +86,11 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 | The 2 ns phase step came out as 4.7 to 16 ns | the first divider edge was taken from a held run whose DC start put the divider's dynamic nodes in another state | the start run is the closed deck itself with the reference edge moved past its end |
 
 | Divider count with vctrl forced and the detector held reads 1.1 MHz (tt) and 1.5 MHz (ff_cold) above the open-loop oscillator bench, more than one 0.78 MHz count | not found: vctrl agrees within 0.1 mV; attempt 1 gave the oscillator bench the real divider and output gate as loads, which moved its figure by 0.01 MHz | open, row `hold_count` pending |
+| Divider count with vctrl forced, attempt 2 (open ring and forced core on one 25 ps step and one 40 to 200 ns window, band by the sequencer's rule): 0.19 MHz at tt, 1.24 MHz at ss_hot, 1.51 MHz at ff_cold | at ff_cold the core hangs C1, C2, the held pumps and the feed-forward DAC on vctrl, vbp and vbn, which the open ring lacks: with them added to the open ring in a scratch deck it reads the forced count within 0.01 MHz (617.587 against 617.59 MHz). At ss_hot the pumps and DAC leak at 125 C and raise vctrl by 1.1 mV through the ladder, which moves the ring by only 0.1 MHz; the other 1.2 MHz is not found (tie resistors on the band and ratio bits, the detector's load on div and the missing wire loads were not probed) | open, row `hold_count` pending; the oscillator bench must load the bias nodes as the core does |
+| The first tt timing run of the whole deck slipped cycles (81.6 ps, 42 ppm, vctrl moving the wrong way) | the operating point left the detector's flip-flops in an arbitrary state | the detector is held from t = 0 and released 2 ns before the first reference edge in every closed run |
+| Some open-ring points never found an operating point and ran ngspice's transient operating point for many minutes | only the output stage's nodes were given initial values | the three inner ring stages are set as well |
+| At ff_cold the loop bench locked in band 1, and a single secant from mid window extrapolated vctrl by 140 mV | the band was chosen as the one nearest 800 MHz at mid window, not by the sequencer's rule | band by the sequencer's rule (band 2 at ff_cold, 152 MHz margin), and the secant repeats until two points bracket 800 MHz |
+| The two-run form at ff_cold drifted about 40 ps a cycle in its ten transistor cycles | the behavioural ring settles 2.9 mV above the transistor loop (0.6164 against 0.6135 V), because the loop's C2 and pump mirrors shift vbp and vbn | open; the stand-in is to be fitted on vbn and vbp, not on vctrl. No corner takes the two-run form today |
 | Spur and gain on the pump bench were taken in band 1, whose low end sits near 800 MHz at tt | the bench read the band code as b1 b0 = 0 1 where band 0 (no switched capacitance) is the glide band at tt | gain measured in band 0, the highest-gain band, between its mid and high taps around 800 MHz; the spur went from -75 to -72 dBc |
 
 ## Divider and output gate
@@ -95,6 +100,7 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 | Divider counted 7 instead of 9 | the output node of cells 1 to 3 floats for several input periods and was kicked 0.6 V by the clock PMOS's channel | clock PMOS moved next to the switching node, so devices gated by floating nodes keep their channel at a rail |
 | Modulus pulse lost | charge sharing when the clock NMOS sat at the top of the evaluate stack dropped the precharged node to 0.8 V | clock NMOS back at vss |
 | 99 runts at 800 MHz on clk_out | dlclkp_1 alone into clkbuf_16 and 50 fF peaked at 1.2 V with 0.28 ns pulses | two-inverter driver after the gate |
+| Divider counted 23 and 15 for N = 31 with the ring at 148 MHz (ss, 125 C) and at 45 MHz (ss, -40 C), found by the divider bench's float case | b2 and the shared foot charged near vdd minus a threshold while clk3 was low, and xb fell as out rose before yb discharged | attempt 1, a clocked device on top of the stack, broke the 800 MHz counts by charge sharing; attempt 2, an own 2.52 um foot with the stack at 1.68 um, counted right but set3_n dipped 0.397 V; kept: the same with M22 at 0.84 um, every divider row met at five points |
 | With the classic extension gates, 16 counted as 8 and 8 as 4 across ratio 15/16 and 7/8 | a bypassed cell keeps dividing and is at an unrelated state when its ratio returns | `set_n` holds each bypassed cell in its start-of-cycle state; `count_errors` 0 at every corner |
 
 ## Logic and model
@@ -103,3 +109,15 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 |---|---|---|
 | Without feed-forward the behavioural ramp left 2.6 ns of mean offset and settled at +115 and -129 ppm | a type II loop tracks a ramp with a standing phase offset | feed-forward current into C1 during the ramp; 0.19 and 0.28 ppm |
 | Icarus rejected tasks with array arguments and arrays of real constants in a package | tool limitation | module-level expected arrays and one constant per band read through functions |
+| The closed loop in Icarus ran at about 1 s of CPU per simulated microsecond | automatic functions and system calls on every 50 ps step | the ring is stepped on its own edges with its frequency cached, about 0.025 s per microsecond |
+| The register block's rate limit of 268435 refused twice the specification's ramp rate word (2 x 134218) | off by one | limit 268436 |
+| The first model fit took 6.5 CPU minutes | the ring with divider, output gate and buffer costs about 7 ms a time step against 0.4 ms with d2s alone | loaded runs only at mid window in each band, their ratio applied to the band's other points (the load moves the frequency by at most 0.03%, printed as `load_shift_pct`) |
+| The detector's charge a cycle scattered by 0.1 fC at ngspice's default tolerance, and wandered by 1 fC at ff_cold | trap ringing on vbn with vctrl held by a source | reltol 1e-4 and Gear for that run; the fit fails if the zero-offset cycles differ by more than 0.1 fC |
+| The bandwidth sweep refused ss_hot after 6 us of acquisition | 21 ps of divider-edge movement still present | acquisition 8 us, lock check 40 ps |
+
+## Noise
+
+| what failed | cause | fix |
+|---|---|---|
+| The first noise-bench runs kicked the ring 10 ns into the transient and gave 60.1 ps at ss_hot from an unsteady cycle | the bias generator's vbn still rang | the kicks wait ten decay times of the bias ringing (30 to 150 ns), and the bench stops if the periods without kicks spread by more than 0.2% |
+| On the cells before the flicker resize, vbn rang at 465 MHz at tt and 432 MHz at ss_hot and oscillated on its own at 819 MHz (75 mV peak to peak) at ff_cold; at ss_hot the running ring pumped the mode into a growing period-2 alternation | the replica loop of the bias generator is barely damped with 10 fF on vbn (checked with Gear and with the start-up device removed; 200 fF on vbn damped it in a scratch run) | the resized bias (long tails, about 10 pF on vbn, amplifier tail 24/1) does not ring at tt (0.0002 of the swing left after 40 ns); the noise bench prints the ringing left at every corner |
