@@ -30,7 +30,7 @@ def main():
                linewidth=1.0, linestyle="--", label="ideal line")
     upper.set_ylabel("frequency (MHz)")
     upper.legend(loc="upper left", fontsize=8)
-    upper.set_title("600 to 800 MHz in 10 us, behavioural model, typical, provisional parameters", fontsize=9)
+    upper.set_title("600 to 800 MHz in 10 us, real-number model, tt parameter file", fontsize=9)
     upper.grid(alpha=0.3)
 
     lower.plot(log["time"] * 1e6, log["phase_error"] * 1e9, color="tab:blue", linewidth=0.6)

@@ -168,15 +168,16 @@ def main():
     edges = read_vco_edges(folder / "ramp_vco.csv")
     line = ramp_line(read_reference_log(folder / "ramp_ref.csv"))
 
-    print("ramp figures from the behavioural model at typical, provisional parameters")
+    # Not the model rows: no controller, and the ring clock is read ungated from its preset.
+    print("ramp of the real-number loop around the ramp RTL alone, tt parameter file, ring clock ungated")
     print(f"ramp {line.f_start / 1e6:.0f} to {line.f_stop / 1e6:.0f} MHz over "
           f"{(line.t_stop - line.t_start) * 1e6:.3f} us from {line.t_start * 1e6:.3f} us")
     worst = worst_signed(window_errors(edges, line)[1])
     settle = settling_ppm(edges, line)
     print(f"worst window {worst:+.4f} % of span, settling {settle:+.2f} ppm (signed, positive is fast)")
-    figure("model.ramp_error_pct", abs(worst))
-    figure("model.min_period_ns", 1e9 * min_period(edges))
-    figure("model.settle_ppm", abs(settle))
+    figure("ramp.error_pct", abs(worst))
+    figure("ramp.ring_min_period_ns", 1e9 * min_period(edges))
+    figure("ramp.settle_ppm", abs(settle))
 
 
 if __name__ == "__main__":

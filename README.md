@@ -102,24 +102,24 @@ The loop was closed first in the real-number SystemVerilog model around the MASH
 
 ## Getting started
 
-The project needs these tools on PATH: `signoff` (the project's sign-off; only a last line of `SIGNOFF PASS` counts as signed off), ngspice 45, xschem, Icarus Verilog, Verilator, Yosys with `read_slang`, and Python 3 with numpy, matplotlib and pytest. The SKY130 kit is read from `$PDK_ROOT/sky130A`.
+The project needs these tools on PATH: `signoff` (the project's sign-off; only a last line of `SIGNOFF PASS` counts as signed off), ngspice 45, xschem, Icarus Verilog, Verilator, Yosys with `read_slang`, GNU make and Python 3 with its venv module (on Debian, `apt-get install python3-venv`). The SKY130 kit is read from `$PDK_ROOT/sky130A`. Python packages are pinned in `requirements.txt`; the Makefile builds a virtual environment in `build/venv` on first use and runs every Python step with it. The benches call `python3`, so sign-off is run through make, which puts that environment first on PATH.
 
 | command | what it does |
 |---|---|
 | `make loop` | the main job: netlists the schematics and runs the whole transistor loop at typical (`signoff sim signoff/pll.toml loop --corner tt`) |
-| `make test` | the project's tests: measurement code (pytest) and the RTL self-checking benches (Icarus, after a Verilator lint) |
+| `make test` | the project's tests: measurement code (pytest) and the RTL self-checking benches (Icarus, after a Verilator lint and a Yosys synthesis check) |
 
-`make model-ramp` runs the behavioural ramp, `make swap-ladder` the bring-up ladder, and `signoff run signoff/pll.toml` every bench at every corner. The whole CI run took 39 minutes on 8 cores, 37 of them in `signoff run`, most of it the loop bench at three corners. `.ci/run` does all of this on a clean clone and prints `signoff/pending`, the list of rows and parts not yet met or built.
+Longer jobs are make targets too: `make signoff` runs every bench at every corner (`signoff run signoff/pll.toml`), `make logic-bench` the controller's closed-loop bench, `make model-ramp` the real-number ramp plot and `make swap-ladder` the bring-up ladder (`benches/swap_ladder.py`). `.ci/run` does the set-up, the build, the tests and the whole sign-off on a clean clone, prints `signoff/pending`, the list of rows and parts not yet met or built, and ends with the CPU minutes that the whole run used.
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: pfd, cp, loopcap, ctrlforce, ffdac, bias, delay_cell, band_cap, d2s, div23, outgate |
+| `xschem/` | leaf cells: pfd, cp, loopcap, ctrlforce, ffdac, bias, delay_cell, band_cap, d2s, div23, mmd_retime, mmd_bypass, mmd_driver, outgate |
 | `spice/` | hand-written levels: vco, mmd, pll_core |
-| `rtl/` | ramp accumulator, MASH 1-1, reset synchroniser |
-| `model/` | real-number models and the behavioural loop |
-| `benches/` | signoff command benches (osc, pump, divider, loop) and their measurement library `pllbench` |
-| `tests/` | pytest tests of the measurement code, RTL benches in `tests/rtl/` |
-| `signoff/` | `pll.toml`, the locked `pll.limits.toml` and `pending` |
-| `doc/` | design review table, failures, controller description, datasheet, plots |
+| `rtl/` | `pll_ctrl` and its parts: sequencer, band choice, lock detector, register block, feed-forward code, divider edge counter, ramp accumulator, MASH 1-1, reset synchroniser |
+| `model/` | real-number block models, the core model with `pll_core`'s ports, the model bench's testbenches (`model/bench/`), the noise budget, behavioural ngspice stand-ins (`model/spice/`) |
+| `benches/` | signoff command benches (osc, pump, divider, loop, model, noise), the swap ladder and their measurement library `pllbench` |
+| `tests/` | pytest tests of the measurement code, RTL benches and the logic bench in `tests/rtl/`, parameter files in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | `pll.toml`, the locked `pll.limits.toml` and `vco.limits.toml`, and `pending` |
+| `doc/` | design review table, failures, controller, model, noise and agreement notes, plots |
