@@ -1,6 +1,6 @@
 // APB register block with the profile copy and every write check.
 module ctrl_regs #(
-    parameter logic [11:0] FF_GAIN_RESET = 12'd2400
+    parameter logic [47:0] FF_GAIN_RESET = {12'd514, 12'd627, 12'd649, 12'd744}   // bands 3 to 0
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -133,7 +133,7 @@ module ctrl_regs #(
       for (int p = 0; p < 4; p++) begin
         profile_stop[p] <= N_MAX;
         profile_rate[p] <= '0;
-        ff_gain[p]      <= FF_GAIN_RESET;
+        ff_gain[p]      <= FF_GAIN_RESET[12*p +: 12];
       end
     end else begin
       retarget <= 1'b0;

@@ -12,34 +12,38 @@ module ff_code (
     output logic        enable
 );
 
-  localparam int SHIFT = 24;
+  // A typical gain near 650 gives about 14 codes at N = 16 on the 20 MHz/us ramp,
+  // so the gain resolves 0.2% and the span scale can still raise it five times.
+  // The code is rounded, not truncated, because one code is 4 to 8% of the ramp's charge.
+  localparam int SHIFT = 21;
 
   logic [4:0]  n_delay [2];
   logic [1:0]  busy_delay;
-  logic [8:0]  inverse_square;
-  logic [31:0] product;
-  logic [7:0]  scaled;
+  logic [8:0]  inverse_power;
+  logic [32:0] product;
+  logic [11:0] scaled;
 
-  // 2^14 / N^2, rounded
+  // 2^12 / N^1.5, rounded. The charge of one code follows the main pump, which
+  // grows about as N^1.5 along a band, so N^-2 would starve the top of the ramp.
   always_comb begin
     case (n_delay[1])
-      5'd7:    inverse_square = 9'd334;
-      5'd8:    inverse_square = 9'd256;
-      5'd9:    inverse_square = 9'd202;
-      5'd10:   inverse_square = 9'd164;
-      5'd11:   inverse_square = 9'd135;
-      5'd12:   inverse_square = 9'd114;
-      5'd13:   inverse_square = 9'd97;
-      5'd14:   inverse_square = 9'd84;
-      5'd15:   inverse_square = 9'd73;
-      5'd16:   inverse_square = 9'd64;
-      5'd17:   inverse_square = 9'd57;
-      default: inverse_square = 9'd0;
+      5'd7:    inverse_power = 9'd221;
+      5'd8:    inverse_power = 9'd181;
+      5'd9:    inverse_power = 9'd152;
+      5'd10:   inverse_power = 9'd130;
+      5'd11:   inverse_power = 9'd112;
+      5'd12:   inverse_power = 9'd99;
+      5'd13:   inverse_power = 9'd87;
+      5'd14:   inverse_power = 9'd78;
+      5'd15:   inverse_power = 9'd71;
+      5'd16:   inverse_power = 9'd64;
+      5'd17:   inverse_power = 9'd58;
+      default: inverse_power = 9'd0;
     endcase
   end
 
-  assign product = gain * inverse_square * rate;
-  assign scaled  = 8'(product >> SHIFT);
+  assign product = 33'(gain) * 33'(inverse_power) * 33'(rate) + (33'(1) << (SHIFT - 1));
+  assign scaled  = 12'(product >> SHIFT);
 
   // ALIGNMENT WITH THE RATIO WORD
   // The integer part and busy take the same two rising edges and falling-edge
@@ -64,7 +68,7 @@ module ff_code (
     end else begin
       enable <= busy_delay[1];
       sign   <= !rising;
-      code   <= !busy_delay[1] ? 6'd0 : scaled > 8'd63 ? 6'd63 : scaled[5:0];
+      code   <= !busy_delay[1] ? 6'd0 : scaled > 12'd63 ? 6'd63 : scaled[5:0];
     end
   end
 

@@ -30,6 +30,8 @@ module pll_ctrl (
 
   localparam int WIDTH = 14;
   localparam int RAMP_GUARD = 125;        // 2.5 us of count-only judging after a ramp
+  localparam logic [47:0] DESIGN_SPAN = {12'd367, 12'd505, 12'd589, 12'd1176};   // bands 3 to 0, tt counts
+  localparam logic [11:0] UNITY = 12'd1024;
 
   logic             rst_n;
   logic [WIDTH-1:0] count;
@@ -52,6 +54,15 @@ module pll_ctrl (
   /* verilator lint_on UNUSEDSIGNAL */
   logic [4:0]       ramp_start, ramp_stop;
   logic [10:0]      ramp_rate;
+  logic [11:0]      gain_scale [4];
+  logic [11:0]      band_gain;
+  logic [13:0]      scaled_gain;
+  logic             cal_done_last, scale_busy;
+  logic [1:0]       scale_band;
+  logic [4:0]       scale_step;
+  logic [21:0]      dividend;
+  logic [11:0]      remainder, divisor;
+  logic [12:0]      measured_span, trial;
   logic [6:0]       guard_count;
   logic             lost_in_ramp;
 
@@ -173,6 +184,56 @@ module pll_ctrl (
       .ratio     (ratio)
   );
 
+  // FEED-FORWARD GAIN SCALE
+  // Each band's FF_GAIN holds the gain at the band's typical span of counts
+  // between the window ends. After every band search it is scaled by
+  // typical span / measured span, because the ramp's charge follows 1/Kvco.
+  assign measured_span = {1'b0, table_fast[scale_band]} - {1'b0, table_slow[scale_band]};
+  assign trial         = {remainder, dividend[21]};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cal_done_last <= 1'b0;
+      scale_busy    <= 1'b0;
+      scale_band    <= '0;
+      scale_step    <= '0;
+      dividend      <= '0;
+      remainder     <= '0;
+      divisor       <= '0;
+      for (int b = 0; b < 4; b++) gain_scale[b] <= UNITY;
+    end else begin
+      cal_done_last <= cal_done;
+      if (cal_done && !cal_done_last && !cal_fail) begin
+        scale_busy <= 1'b1;
+        scale_band <= '0;
+        scale_step <= '0;
+      end else if (scale_busy && scale_step == '0) begin
+        divisor    <= measured_span[11:0];
+        dividend   <= 22'({DESIGN_SPAN[12*scale_band +: 12], 10'd0} + 22'(measured_span[12:1]));
+        remainder  <= '0;
+        scale_step <= 5'd1;
+        if (measured_span[12] || measured_span == '0) begin
+          gain_scale[scale_band] <= UNITY;
+          scale_step             <= '0;
+          scale_band             <= scale_band + 1'b1;
+          scale_busy             <= scale_band != 2'd3;
+        end
+      end else if (scale_busy && scale_step <= 5'd22) begin
+        remainder  <= trial >= {1'b0, divisor} ? 12'(trial - {1'b0, divisor}) : trial[11:0];
+        dividend   <= {dividend[20:0], trial >= {1'b0, divisor}};
+        scale_step <= scale_step + 1'b1;
+      end else if (scale_busy) begin
+        gain_scale[scale_band] <= dividend[21:12] != '0 ? 12'd4095 : dividend[11:0];
+        scale_step             <= '0;
+        scale_band             <= scale_band + 1'b1;
+        scale_busy             <= scale_band != 2'd3;
+      end
+    end
+  end
+
+  assign scaled_gain = 14'((24'(ff_gain[band]) * 24'(gain_scale[band]) + 24'd512) >> 10);
+  assign band_gain   = scaled_gain[13:12] != '0 ? 12'd4095 : scaled_gain[11:0];
+
   // FEED-FORWARD
   ff_code u_ff (
       .clk       (clk),
@@ -181,7 +242,7 @@ module pll_ctrl (
       .rising    (ramp_rising),
       .n_integer (n_value[28:24]),
       .rate      (ramp_rate),
-      .gain      (ff_gain[band]),
+      .gain      (band_gain),
       .code      (ffcode),
       .sign      (ffsign),
       .enable    (ffen)

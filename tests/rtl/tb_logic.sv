@@ -234,6 +234,21 @@ module tb_logic;
   int table_fast [4];
   int table_slow [4];
 
+  // typical span over measured span in 1/1024, rounded and clipped like the controller
+  function automatic int expected_scale(input int b);
+    int typical, span, scale;
+    case (b)
+      0:       typical = 1176;
+      1:       typical = 589;
+      2:       typical = 505;
+      default: typical = 367;
+    endcase
+    span = table_fast[b] - table_slow[b];
+    if (span <= 0) return 1024;
+    scale = (typical * 1024 + span / 2) / span;
+    return scale > 4095 ? 4095 : scale;
+  endfunction
+
   task automatic read_table();
     logic [31:0] word;
     for (int b = 0; b < 4; b++) begin
@@ -305,7 +320,7 @@ module tb_logic;
     check(word == 32'h300, $sformatf("STATUS resets to band 3 and no flag, read %h", word));
     for (int b = 0; b < 4; b++) begin
       apb_read(FF_GAIN + 8'(4 * b), word);
-      check(word == 32'(u_ctrl.u_regs.FF_GAIN_RESET), $sformatf("FF_GAIN%0d resets to the design value", b));
+      check(word == 32'(u_ctrl.u_regs.FF_GAIN_RESET[12*b +: 12]), $sformatf("FF_GAIN%0d resets to the design value", b));
     end
   endtask
 
@@ -351,6 +366,9 @@ module tb_logic;
             $sformatf("band %0d high-end count %0d against %.1f", b, table_slow[b], band_frequency(b, window_high) * 1.28e-6));
     end
     check(int'(band) == expected_band(n), $sformatf("band %0d chosen for N = %0d, expected %0d", band, n, expected_band(n)));
+    for (b = 0; b < 4; b++)
+      check(int'(u_ctrl.gain_scale[b]) == expected_scale(b),
+            $sformatf("band %0d gain scale %0d, expected %0d from the table", b, u_ctrl.gain_scale[b], expected_scale(b)));
 
     // The fit names its glide band from the oscillator bench, the controller
     // from counts, so they may differ only where the margins lie within a count or two.

@@ -70,9 +70,22 @@ Loss of lock during a ramp ends it. TARGET is set to the lower of the ramp's sta
 
 The feed-forward code is
 
-    ffcode = min(63, (FF_GAIN[band] × INV[N] × rate[18:8]) >> 24),   INV[N] = round(2^14 / N²)
+    ffcode = min(63, round((GAIN[band] × INV[N] × rate[18:8]) / 2^21)),   INV[N] = round(2^12 / N^1.5)
 
-with N the integer part of the ramp, delayed like the ratio word so that the code changes at the divider's integer crossing. `ffen` follows the ramp's busy flag with the same delay, and `ffsign` is high for a falling ramp. The design value of FF_GAIN is 2400, which gives code 4 at N = 16 and 8 at N = 12 for the 20 MHz/us ramp.
+with N the integer part of the ramp, delayed like the ratio word so that the code changes at the divider's integer crossing. `ffen` follows the ramp's busy flag with the same delay, and `ffsign` is high for a falling ramp.
+
+GAIN is FF_GAIN of the band scaled by the band search. After every band search the controller scales each band's gain by its typical span over its measured span (fast count minus slow count), because the ramp's charge follows 1/Kvco and the span is Kvco across the window. The scale is kept in steps of 1/1024 and clipped at 4095/1024, and a band whose fast count is not above its slow count keeps unity. The typical spans are 1176, 589, 505 and 367 counts for bands 0 to 3. FF_GAIN reads back what was written, not the scaled value.
+
+The ramp needs I_ff = C1 × df/dt / |Kvco| out of C1, and one code is `ffdac_unit_ratio` times the main pump, which follows the tail current and so grows about as N^1.5 along a band. We derived FF_GAIN from the tt fit (`model_tt`, made by `python3 benches/model.py --generate tt`) with the fitted C1 (80.0 pF), ffdac unit (1.007% of the main pump) and the piecewise-linear band curves and tail current. For each band the gain makes the mean feed-forward current equal the mean need over the part of the 600 to 800 MHz glide that the band holds at tt, or over its whole range from N = 8 when it holds none of it.
+
+| band | N range used | FF_GAIN | codes at 20 MHz/us | mean need at tt |
+|---|---|---|---|---|
+| 0 | 14 to 16 | 744 | 13 to 15 | 0.81 uA |
+| 1 | 12 to 16 | 649 | 12 to 16 | 1.68 uA |
+| 2 | 12 to 14 | 627 | 14 to 16 | 2.14 uA |
+| 3 | 8 to 10 | 514 | 20 to 23 | 2.84 uA |
+
+Note that the code is still coarse. One code is 4 to 8% of the ramp's charge, and the need moves by up to 20% inside a band because Kvco changes along the window, so the loop still carries a phase offset that varies along the ramp. The scale from the spans corrects Kvco only. The corner's C1, ffdac unit and main pump are not measured, so at ss_hot the scaled gain of band 0 is about 3% above the fitted need.
 
 ## Registers
 
@@ -93,7 +106,7 @@ with N the integer part of the ramp, delayed like the ratio word so that the cod
 | 0x14 + 8b | BAND_TABLE | 11:0 | count of band b at the high tap | read | 0 |
 | 0x30 + 4p | PROFILE0 to 3 | 4:0 | stop N | read/write | 16 |
 | | | 31:8 | rate in 2^-24 of N per reference cycle | read/write | 0 |
-| 0x40 + 4b | FF_GAIN0 to 3 | 11:0 | feed-forward gain of band b | read/write | 2400 |
+| 0x40 + 4b | FF_GAIN0 to 3 | 11:0 | feed-forward gain of band b at its typical span | read/write | 744, 649, 627, 514 |
 
 The rate limit is 268436 (0.016 of N a cycle, 40 MHz/us at 50 MHz, twice the specification's ramp). The specification's 600 to 800 MHz ramp in 10 us is rate 134218.
 
