@@ -12,7 +12,7 @@ module ff_code (
     output logic        enable
 );
 
-  // A typical gain near 650 gives about 14 codes at N = 16 on the 20 MHz/us ramp,
+  // A typical gain near 650 gives about 10 codes at N = 16 on the 20 MHz/us ramp,
   // so the gain resolves 0.2% and the span scale can still raise it five times.
   // The code is rounded, not truncated, because one code is 4 to 8% of the ramp's charge.
   localparam int SHIFT = 21;
@@ -23,8 +23,8 @@ module ff_code (
   logic [32:0] product;
   logic [11:0] scaled;
 
-  // 2^12 / N^1.5, rounded. The charge of one code follows the main pump, which
-  // grows about as N^1.5 along a band, so N^-2 would starve the top of the ramp.
+  // 2^12 / N^1.5, rounded. One code follows the main pump, so the need in codes
+  // falls about as N^-1.5 along a band and N^-2 would starve the top of the ramp.
   always_comb begin
     case (n_delay[1])
       5'd7:    inverse_power = 9'd221;

@@ -114,6 +114,7 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 | The first model fit took 6.5 CPU minutes | the ring with divider, output gate and buffer costs about 7 ms a time step against 0.4 ms with d2s alone | loaded runs only at mid window in each band, their ratio applied to the band's other points (the load moves the frequency by at most 0.03%, printed as `load_shift_pct`) |
 | The detector's charge a cycle scattered by 0.1 fC at ngspice's default tolerance, and wandered by 1 fC at ff_cold | trap ringing on vbn with vctrl held by a source | reltol 1e-4 and Gear for that run; the fit fails if the zero-offset cycles differ by more than 0.1 fC |
 | The bandwidth sweep refused ss_hot after 6 us of acquisition | 21 ps of divider-edge movement still present | acquisition 8 us, lock check 40 ps |
+| After the flicker resize, the new pumps and C1 = 80 pF, the model bench gave a ramp error of 0.203% at tt (row 0.2%) and 0.303% with 496 ppm of settling at ss_hot | FF_GAIN 2400 in every band gave codes 4 to 8, which carried 0.7 to 0.85 of the 1.7 uA that the ramp needs out of C1 at tt and 0.35 of 1.23 uA at ss_hot. The loop held the rest as a mean detector offset of 1.3 to 1.4 ns at tt and 2.6 to 2.9 ns at ss_hot (probe of the model ramp run), and the 24-bit shift left no 12-bit gain for the 10 to 30 codes needed | shift 21 with a rounded code, INV as N^-1.5, per-band FF_GAIN from the tt fit, and each band's gain scaled by its typical over measured count span after band search. Model bench (`signoff sim signoff/pll.toml model`) on the schematic: 0.134% and 23.6 ppm at tt, 0.095% and 47.8 ppm at ss_hot, 0.069% and 3.0 ppm at ff_cold |
 
 ## Noise
 

@@ -76,7 +76,7 @@ with N the integer part of the ramp, delayed like the ratio word so that the cod
 
 GAIN is FF_GAIN of the band scaled by the band search. After every band search the controller scales each band's gain by its typical span over its measured span (fast count minus slow count), because the ramp's charge follows 1/Kvco and the span is Kvco across the window. The scale is kept in steps of 1/1024 and clipped at 4095/1024, and a band whose fast count is not above its slow count keeps unity. The typical spans are 1176, 589, 505 and 367 counts for bands 0 to 3. FF_GAIN reads back what was written, not the scaled value.
 
-The ramp needs I_ff = C1 × df/dt / |Kvco| out of C1, and one code is `ffdac_unit_ratio` times the main pump, which follows the tail current and so grows about as N^1.5 along a band. We derived FF_GAIN from the tt fit (`model_tt`, made by `python3 benches/model.py --generate tt`) with the fitted C1 (80.0 pF), ffdac unit (1.007% of the main pump) and the piecewise-linear band curves and tail current. For each band the gain makes the mean feed-forward current equal the mean need over the part of the 600 to 800 MHz glide that the band holds at tt, or over its whole range from N = 8 when it holds none of it.
+The ramp needs I_ff = C1 × df/dt / |Kvco| out of C1, and one code is `ffdac_unit_ratio` times the main pump, which follows the tail current. Along a band the need in codes falls about as N^-1.5 in the fitted loop, so INV follows N^-1.5. We derived FF_GAIN from the tt fit (`model_tt`, made by `python3 benches/model.py --generate tt`) with the fitted C1 (80.0 pF), ffdac unit (1.007% of the main pump) and the piecewise-linear band curves and tail current. For each band the gain makes the mean feed-forward current equal the mean need over the part of the 600 to 800 MHz glide that the band holds at tt, or over its whole range from N = 8 when it holds none of it.
 
 | band | N range used | FF_GAIN | codes at 20 MHz/us | mean need at tt |
 |---|---|---|---|---|
@@ -85,7 +85,7 @@ The ramp needs I_ff = C1 × df/dt / |Kvco| out of C1, and one code is `ffdac_uni
 | 2 | 12 to 14 | 627 | 14 to 16 | 2.14 uA |
 | 3 | 8 to 10 | 514 | 20 to 23 | 2.84 uA |
 
-Note that the code is still coarse. One code is 4 to 8% of the ramp's charge, and the need moves by up to 20% inside a band because Kvco changes along the window, so the loop still carries a phase offset that varies along the ramp. The scale from the spans corrects Kvco only. The corner's C1, ffdac unit and main pump are not measured, so at ss_hot the scaled gain of band 0 is about 3% above the fitted need.
+Note that the code is still coarse. One code is 4 to 8% of the ramp's charge, and the need moves by up to 20% inside a band because Kvco changes along the window, so the loop still carries a phase offset that varies along the ramp. The scale from the spans corrects Kvco only. The corner's C1, ffdac unit and main pump are not measured, so the scaled gain lands 3% above the fitted need at ss_hot (band 0) and 7% below it at ff_cold (band 2).
 
 ## Registers
 
