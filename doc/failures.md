@@ -74,6 +74,7 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 | The forced-offset copy refused that fault's netlist | it looked for the one gate on vctrl, and the fault adds a second | the copy finds the buffer input by name (M21) |
 | With today's ring the drawn pump carried 0.10 to 0.23 of a tail, the ratio row missed (16 to 36%), ss_hot reached 56 ps of offset and the spur fell to -39 dBc at ss, -40 C | the L = 2 um reference does not track 0.3 um tails | none in cp; the rows hold with the ring's 116/2 um tails (above) |
 | With a second pump of 3.9 to 4.0 times the main pump, no C1 met both the 1.4 MHz floor and 2 dB on the linear loop | on the resized ring k runs from 0.375 (ff_cold, N = 8) to 0.71, so the proportional path falls short of the floor at the low-k point once C1 is large enough for the peaking | 4.35 units and C1 = 80 pF: 1.43 to 1.98 MHz and 1.81 dB at most |
+| Buffer offset 16.4 mV at three sigma over 8 mismatch samples at tt (samples -3.5 to +7.6 mV, sigma 4.3 mV) | the 12/1 um input pair and 4/2 um mirror have too little gate area for the kit's threshold mismatch | four of each in parallel (48/1 um pair, 16/2 um mirror): mean plus three sigma 7.1 mV (mean -0.07 mV, sigma 2.4 mV, samples -4.0 to +2.4 mV) on `signoff sim signoff/pll.toml pump --corner tt --samples 8` (schematic) |
 
 ## Whole loop
 
