@@ -5,7 +5,8 @@ module loop_ramp_tb;
   import pll_model_pkg::*;
 
   localparam logic [23:0] RATE = 24'd134218;   // 4 / 500 of N per cycle
-  localparam logic [11:0] FF_GAIN = 12'd2400;
+  // ctrl_regs' reset values; this bench has no band search, so no span scaling
+  localparam logic [47:0] FF_GAIN_RESET = {12'd514, 12'd627, 12'd649, 12'd744};   // bands 3 to 0
   localparam real         RAMP_GO = 5.0e-6;
   localparam real         SETTLE_AFTER = 4.0e-6;
   localparam real         PRESET_OFFSET = 0.01;    // start 1 % fast
@@ -43,7 +44,7 @@ module loop_ramp_tb;
 
   ff_code u_ff (
       .clk(ref_clk), .rst_n(rst_n), .busy(busy && feed_forward), .rising(rising), .n_integer(n_value[28:24]),
-      .rate(RATE[18:8]), .gain(FF_GAIN), .code(ffcode), .sign(ffsign), .enable(ffen)
+      .rate(RATE[18:8]), .gain(FF_GAIN_RESET[12*band +: 12]), .code(ffcode), .sign(ffsign), .enable(ffen)
   );
 
   // CORE MODEL
