@@ -38,7 +38,9 @@ POWER_CASE = "high0"
 # OUTPUT GATE TIMELINE
 GATE_RATIO = 8
 CONTROL_OHMS = 60e3
-CONTROL_FRACTION = {"tt": 0.425, "ss_hot": 0.345, "ff_cold": 0.495}  # vctrl over vdd, about 785 MHz in band 0
+# Band and vctrl over vdd for about 785 MHz, from the osc bench's points on the resized ring.
+# Band 0 does not come down to 785 MHz inside the window at ff_cold, so the glide band serves there.
+CONTROL_POINT = {"tt": (0, 0.482), "ss_hot": (0, 0.423), "ff_cold": (2, 0.413)}
 POWER_UP_RESET = 12e-9
 EVENT_START = 32e-9
 EVENT_SPACING = 22 * VCO_PERIOD
@@ -227,9 +229,9 @@ def gate_timeline():
 
 def gate_deck(corner):
     vdd = corner.vdd
-    if corner.name not in CONTROL_FRACTION:
+    if corner.name not in CONTROL_POINT:
         raise BenchError(f"no control preset for corner {corner.name}")
-    fraction = CONTROL_FRACTION[corner.name]
+    band, fraction = CONTROL_POINT[corner.name]
     falls, rises, reset_start, reset_end = gate_timeline()
     enable = [(0, 1)]
     for fall, rise in zip(falls, rises):
@@ -241,8 +243,8 @@ def gate_deck(corner):
     return corner.preamble("output gate", ("vco",) + LEVELS) + f"""
 vdd vdd 0 {vdd}
 vss vss 0 0
-vb1 b1 0 0
-vb0 b0 0 0
+vb1 b1 0 {vdd * (band >> 1 & 1)}
+vb0 b0 0 {vdd * (band & 1)}
 {ratio}
 {buffered('enable', pwl(enable, vdd), 'en')}{buffered('reset', pwl(reset, vdd), 'rst_n')}
 * bench fixture: control voltage preset from the supply

@@ -46,43 +46,41 @@ Ring and bias noise leave through 1/(1 + T), the reference and divider through T
 
 ## Results
 
-All figures are estimates on the schematic. The runs are `signoff sim signoff/pll.toml noise --corner CORNER` on the circuit of this branch.
+All figures are estimates on the schematic, from the noise bench in the CI run of `signoff run signoff/pll.toml` on the resized cells (tails at L = 2 um, new main pump, C1 = 80 pF).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| glide band | 0 | 0 | 2 |
-| vctrl for 800 MHz (V) | 0.752 | 0.571 | 0.615 |
-| oscillator gain (MHz/V) | -1640 | -1038 | -1208 |
-| k, gain from vbp over gain from vctrl | 0.51 | 0.69 | 0.55 |
-| bias output resistance at vbp (kOhm) | 5.77 | 6.15 | 2.98 |
-| C1, C2 (pF) | 56.4, 2.76 | 63.3, 3.10 | 49.9, 2.44 |
-| main and second pump (uA) | 5.5, 14.1 | 6.2, 16.3 | 13.9, 36.2 |
-| pump on-time a reference cycle (ps) | 562 | 720 | 446 |
-| bias noise referred to vctrl, 100 kHz and 1 MHz (nV/√Hz) | 276, 107 | 298, 117 | 239, 92 |
-| vbn ringing after a kick (MHz, fraction left after 40 ns) | 465, 0.07 | 432, 0.14 | 819, 1.02 |
-| unkicked period spread after the 150 ns wait (% peak to peak) | 0.09 | 2.66 | 1.56 |
-| free-running ring at 1 MHz (dBc/Hz) | -83.0 | | |
-| free-running ring and bias at 1 MHz (dBc/Hz) | -76.9 | | |
-| loop bandwidth (MHz) and peaking (dB) | 1.09, 2.4 | | |
-| edge timing noise: reference, divider path, output (fs rms) | 38, 278, 236 | | |
-| share of jitter power: ring, bias, pumps (%) | 24.2, 75.7, 0.07 | | |
-| share of jitter power: divider, reference, output (%) | 0.0015, 0.00004, 0.0026 | | |
-| integrated jitter, 10 kHz to 25 MHz (ps rms) | 71.1 | no estimate | no estimate |
-| CPU seconds of the bench (ss_hot and ff_cold up to the stop) | 221 | 216 | 198 |
+| glide band | 1 | 0 | 2 |
+| vctrl for 800 MHz (V) | 0.526 | 0.714 | 0.771 |
+| oscillator gain (MHz/V) | -798 | -1487 | -1429 |
+| k, gain from vbp over gain from vctrl | 1.09 | 0.49 | 0.56 |
+| bias output resistance at vbp (kOhm) | 2.76 | 5.26 | 2.61 |
+| C1, C2 (pF) | 80.0, 2.76 | 89.8, 3.10 | 70.8, 2.44 |
+| main and second pump (uA) | 15.9, 67.5 | 6.8, 29.4 | 13.4, 57.9 |
+| pump on-time a reference cycle (ps) | 586 | 749 | 466 |
+| bias noise referred to vctrl, 100 kHz and 1 MHz (nV/√Hz) | 92.8, 43.9 | 68.4, 40.0 | 64.1, 29.4 |
+| vbn ringing after a kick, fraction left after 40 ns | 0.0002 | 0.0004 | 0.00005 |
+| unkicked period spread (% peak to peak) | 0.004 | 0.011 | 0.004 |
+| free-running ring at 1 MHz (dBc/Hz) | -92.7 | -89.6 | -90.0 |
+| free-running ring and bias at 1 MHz (dBc/Hz) | -89.4 | -85.4 | -87.3 |
+| loop bandwidth (MHz) and peaking (dB), this bench's own loop numbers | 1.90, 0.6 | 1.45, 0.8 | 1.62, 1.5 |
+| share of jitter power: ring, bias, pumps (%) | 46.4, 52.7, 0.6 | 40.7, 58.5, 0.7 | 52.6, 47.1, 0.3 |
+| integrated jitter, 10 kHz to 25 MHz (ps rms) | 9.5 | 19.2 | 13.9 |
+| CPU seconds of the bench | 252 | 248 | 272 |
 
-At ss_hot and ff_cold the bench stops at the steadiness check, before the impulse sensitivity is read, because the ring has no steady cycle there (next section). The ff_cold loop numbers were read while vbn oscillates.
+The jitter row (15 ps) is met at tt and ff_cold and missed at ss_hot, where the oscillator gain is highest and the loop narrowest. Inside the bias cell the output-stage tail XM12 gives 48% of its noise at tt, and the replica tail XM9 42% at ss_hot. Inside the ring the switching pair XM5 and XM6 gives 80 to 90%, and the tail XM7 3 to 10%. On the cells before the resize (0.3 um tails) the same bench gave 71.1 ps at tt, with the bias generator at three quarters of the power, and no estimate at ss_hot and ff_cold because vbn rang (next section).
 
-The phase noise by source at tt, from the same tt run (`python3 model/plot_phase_noise.py` on its `phase_noise.txt`):
+Note that this bench's loop numbers differ from the model bench's at tt (1.90 MHz here against 1.25 MHz at N = 16 there), because the two measure k at different points: at tt the 800 MHz point lies near the window's low end in band 1, where this bench reads k above one, while the model fits k at mid window in the glide band. The narrower model loop would raise the tt estimate. Reconciling the two is open.
+
+The phase noise by source at tt, from the same CI run (`python3 model/plot_phase_noise.py --data` on its `phase_noise.txt`):
 
 ![Phase noise by source at tt, estimate](plots/phase_noise_tt.png)
-
-At tt the bias generator's vctrl-referred noise of 276 nV/√Hz at 100 kHz and 107 nV/√Hz at 1 MHz sets three quarters of the jitter. Of that noise at 1 MHz, 60% comes from the replica tail XM9 and 32% from the vbp output-stage tail XM12, both 0.3 um nfets. Inside the ring the switching pair (XM5, XM6) gives 72% of the free-running phase noise at 1 MHz and the tail XM7 24%, nearly all of it flicker. The loop fitted from the same run has 1.09 MHz bandwidth and 2.4 dB peaking, below the 1.5 MHz design target, so it suppresses less of the ring and bias noise than it should.
 
 ## Bias generator ringing
 
 The bias generator has a lightly damped mode on vbn. With vctrl held, its loads in place and a 5 fC kick into vbn, it rings at 465 MHz at tt and 7% of the swing is left 40 ns later. At ss_hot it rings at 432 MHz and 14% is left, and the running ring, near twice that frequency, pumps it: the cycle periods alternate by a growing amount, 2.7% peak to peak after 150 ns. At ff_cold vbn oscillates on its own at 819 MHz with 75 mV peak to peak, and the ring's period swings by 1.6% at the beat. The bench prints this test at every corner before the sensitivity runs, as `bias_ringing_left` and, when vbn rings, `bias_ringing_mhz`.
 
-A ring with no steady cycle has no impulse sensitivity function in the sense used here, so the bench gives no jitter figure at ss_hot and ff_cold until the bias generator is stable there. The jitter row stays open at those corners for that reason.
+These figures are from the cells before the flicker resize. A ring with no steady cycle has no impulse sensitivity function in the sense used here, so the bench then gave no jitter figure at ss_hot and ff_cold. The resized bias generator, with about 10 pF on vbn from the long tails and a 24/1 amplifier tail, leaves under 0.0004 of a kick after 40 ns at all three corners, and the ring's periods spread by at most 0.011%.
 
 ## Assumptions and limits
 
