@@ -102,6 +102,7 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 | Modulus pulse lost | charge sharing when the clock NMOS sat at the top of the evaluate stack dropped the precharged node to 0.8 V | clock NMOS back at vss |
 | 99 runts at 800 MHz on clk_out | dlclkp_1 alone into clkbuf_16 and 50 fF peaked at 1.2 V with 0.28 ns pulses | two-inverter driver after the gate |
 | Divider counted 23 and 15 for N = 31 with the ring at 148 MHz (ss, 125 C) and at 45 MHz (ss, -40 C), found by the divider bench's float case | b2 and the shared foot charged near vdd minus a threshold while clk3 was low, and xb fell as out rose before yb discharged | attempt 1, a clocked device on top of the stack, broke the 800 MHz counts by charge sharing; attempt 2, an own 2.52 um foot with the stack at 1.68 um, counted right but set3_n dipped 0.397 V; kept: the same with M22 at 0.84 um, every divider row met at five points |
+| The output gate's shortest clk_out period read 0.98 to 1.02 ns after the flicker resize (CI run), against 1.19 ns | the gate case presets vctrl from a table of vdd fractions for about 785 MHz in band 0, and on the faster resized ring those fractions gave near 1 GHz | fractions taken again from the osc bench's points on the resized ring, with the glide band at ff_cold where band 0 stays above 900 MHz inside the window; 1.276, 1.270 and 1.269 ns at tt, ss_hot and ff_cold (gate deck alone on the CI run's corner netlists) |
 | With the classic extension gates, 16 counted as 8 and 8 as 4 across ratio 15/16 and 7/8 | a bypassed cell keeps dividing and is at an unrelated state when its ratio returns | `set_n` holds each bypassed cell in its start-of-cycle state; `count_errors` 0 at every corner |
 
 ## Logic and model
