@@ -16,80 +16,104 @@ A self-biased ring PLL on SKY130 that clocks one tile of a many-core accelerator
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated with the kit's models, junction areas and estimated wire loads. The corner columns come from one run of `signoff run signoff/pll.toml` (the CI run), unless a cell names another run. A row marked open stands in `signoff/pending` with its reason.
+Every figure below is from the schematic (no block is drawn yet), simulated with the kit's models, junction areas and estimated wire loads, or from the real-number model fitted to it. The corner columns come from one run of `signoff run signoff/pll.toml` (the CI run on a clean clone), unless a cell names another run. A row marked open stands in `signoff/pending` with its reason.
 
-| row | limit | tt | ss_hot | ff_cold | bench | status |
+| row | limit | tt | ss_hot | ff_cold | bench, view | status |
 |---|---|---|---|---|---|---|
-| band_cover_low | 400 MHz max | 182 | 148 | 268 | osc | met |
-| band_cover_high | 800 MHz min | 1231 | 913 | 1747 | osc | met |
-| band_overlap | 20 MHz min | 263 | 148 | 439 | osc | met |
-| glide_band | 20 MHz min | 92 | 113 | 156 | osc | met |
-| ref_spur | -35 dBc max | -66.2 | -61.1 | -57.2 | pump | met |
-| ref_spur_mismatch | -35 dBc max | worst of 8 samples: -50.8 |  |  | pump | met |
-| power | 9 mW max | 1.85 |  |  | loop | met |
-| lock_tt, lock | 100 ps max | 33 | 51 | 163 | loop | lock_tt met; lock open |
-| lock_frequency_tt, lock_frequency | 100 ppm max | 34 | 60 | 18 | loop | met |
-| hold_count (project) | 0.78 MHz max | 1.12 | 0.51 | 1.47 | loop | open |
-| divider_count (project) | 0 | 0 | 0 | 0 | divider | met |
-| gate_min_period (project) | 1.19 ns min | 1.280 | 1.278 | 1.288 | divider | met |
-| gate_runts (project) | 0 | 0 | 0 | 0 | divider | met |
-| divider_toggle (project) | 1.93 GHz min | 3.00 | 3.00 | 3.00 | divider | met |
-| pump_ratio_main (project) | 10% max | 2.9 | 1.9 | 2.0 | pump | met |
-| pump_ratio_second (project) | 10% max | 3.9 | 2.9 | 3.0 | pump | met |
-| jitter | 15 ps max | | | | noise | open: bench not built |
-| bandwidth, peaking at N = 8 and 16 | 1.0 to 2.0 MHz, 2 dB max | | | | model | open: fitted model not built |
-| ramp_linearity | 0.2% of span max | | | | model | open; behavioural loop 0.056% at tt |
-| min_period | 1.19 ns min | | | | model | open; behavioural loop 1.247 ns at tt |
-| settling | 100 ppm max | | | | model | open; behavioural loop 0.19 ppm at tt |
-| model_agreement | 20% max | | | | loop | open: model side not built |
-| logic and flow rows | | | | | logic, flow | open: not built |
+| band_cover_low | 400 MHz max | 235 | 175 | 365 | osc, schematic | met |
+| band_cover_high | 800 MHz min | 1571 | 1167 | 2216 | osc, schematic | met |
+| band_overlap | 20 MHz min | 187 | 36 | 324 | osc, schematic | met |
+| glide_band | 20 MHz min | 46 (band 1) | 53 (band 0) | 96 (band 2) | osc, schematic | met |
+| jitter | 15 ps max | 9.5 | 19.2 | 13.9 | noise, estimate | open at ss_hot |
+| ref_spur | -35 dBc max | -49.0 | -51.4 | -41.5 | pump, schematic | met |
+| ref_spur_mismatch | -35 dBc max | worst of 8 samples: -44.0 | | | pump, schematic | met |
+| power | 9 mW max | 4.67 | | | loop, schematic | met |
+| bandwidth_n8 | 1.0 to 2.0 MHz | 1.47 | 1.05 | 1.81 | model | met |
+| bandwidth_n16 | 1.0 to 2.0 MHz | 1.24 | 1.49 | 1.71 | model | met |
+| peaking_n8 | 2 dB max | 1.16 | 1.21 | 1.08 | model | met |
+| peaking_n16 | 2 dB max | 1.57 | 0.84 | 1.47 | model | met |
+| ramp_linearity | 0.2% of span max | 0.134 | 0.095 | 0.070 | model | met |
+| min_period | 1.19 ns min | 1.234 | 1.244 | 1.225 | model | met |
+| settling | 100 ppm max | 23.7 | 47.4 | 2.9 | model | met |
+| lock_tt, lock | 100 ps max | 34.5 | 7.4 | no figure | loop, schematic | lock_tt met; lock at ff_cold not judged in this run |
+| lock_frequency_tt, lock_frequency | 100 ppm max | 6.6 | 0.19 | no figure | loop, schematic | lock_frequency_tt met; ff_cold not judged in this run |
+| model_agreement | 20% max | | | | loop | open: model run not joined |
+| logic_bench, logic_reset | 0 | 0, 0 | | | logic, RTL | met |
+| flow rows | | | | | flow | open: not built |
 
-The divider's 3.00 GHz is the top of its sweep, so a lower bound. Values are in the limit's unit.
+Project rows, each a check of a block that the specification's rows rely on:
 
-The loop bench starts the whole transistor deck at N = 16 in the glide band from the vctrl that its own open-loop ring runs measure for 800 MHz, with the reference leading the divider by about 2 ns, and runs 2.5 us. Lock and frequency errors are taken over the last 20 reference cycles.
+| row | limit | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|
+| hold_count | 0.78 MHz max | 0.008 | 0.003 | 0.036 | loop (ff_cold figure printed before the bench's time-out) |
+| check_count, check_sign | 0 | 0, 0 | 0, 0 | no figure | loop |
+| plate_drift | 0.39 MHz max | 0.021 | 0.125 | 0.058 | osc |
+| bias_startup | 0 | 0 | 0 | 0 | osc |
+| pump_ratio_main | 10% max | 0.79 | 0.58 | 0.99 | pump |
+| pump_ratio_second | 10% max | 0.35 | 0.19 | 0.35 | pump |
+| pump_static_offset | 50 ps max | 4.0 | 9.7 | 13.6 | pump |
+| pump_static_offset_vos | 50 ps max | 11.3 | 21.3 | 18.0 | pump |
+| pump_buffer_offset | 10 mV max (3 sigma, 8 samples at tt) | 7.1 | | | pump |
+| divider_count, divider_float_count | 0 | 0, 0 | 0, 0 | 0, 0 | divider |
+| divider_float | 0.34 V max | 0.244 | 0.228 | 0.302 | divider |
+| gate_min_period | 1.19 ns min | 1.276 | 1.270 | 1.269 | divider |
+| divider_toggle | 2.44 GHz min | 3.00 | 3.00 | 3.00 | divider |
+
+The divider's 3.00 GHz is the top of its sweep, so a lower bound. The CI run's gate case still preset the ring from the first loop's table and read 1.00, 1.02 and 0.98 ns, because the resized ring ran near 1 GHz there; the gate_min_period figures are from the gate deck alone with the corrected preset on the same run's corner netlists (doc/failures.md). The hold, wide and gate rows not listed are met at every corner. Values are in the limit's unit.
+
+The loop bench picks its band as the sequencer does (the band that holds 600 to 800 MHz with the most margin at the window taps), starts the whole transistor deck at N = 16 from the vctrl that its own open-loop ring runs measure for 800 MHz, with the reference leading the divider by about 2 ns, and runs 2.5 us. Lock and frequency errors are taken over the last 20 reference cycles. Every corner takes the whole-deck form, chosen from the solo timings recorded in `benches/loop_forms.toml`; the two-run form is built and was checked once at ss_hot and ff_cold (doc/failures.md).
 
 | loop bench figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band | 0 | 0 | 1 |
-| oscillator gain (MHz/V) | -1638 | -1121 | -1677 |
-| measured vctrl for 800 MHz (V) | 0.752 | 0.574 | 0.763 |
-| initial phase error (ps) | 1857 | 1823 | 1873 |
-| lock error, last 20 cycles (ps) | 33 | 51 | 163 |
-| frequency error, last 20 cycles (ppm) | 34 | 60 | 18 |
-| power from the core supply (mW) | 1.85 | 1.85 | 6.52 |
-| CPU seconds, whole bench | 1290 | 1155 | 2009 |
-| time points, closed run | 69703 | 64053 | 78674 |
-| MOSFETs in the deck | 419 | 419 | 419 |
+| band (margin beyond 600 and 800 MHz, MHz) | 1 (45) | 0 (53) | 2 (96) |
+| oscillator gain (MHz/V) | -798 | -1475 | -1422 |
+| measured vctrl for 800 MHz (V) | 0.527 | 0.714 | 0.771 |
+| initial phase error (ps) | 1840 | 1820 | |
+| lock error, last 20 cycles (ps) | 34.5 | 7.4 | |
+| frequency error, last 20 cycles (ppm) | 6.6 | 0.19 | |
+| power from the core supply (mW) | 4.67 | 2.23 | |
+| CPU seconds, closed run and whole bench | 1554, 2207 | 1290, 1752 | |
+| time points, closed run | 70794 | 65254 | |
+| MOSFETs in the deck | 461 | 461 | 461 |
 
-The ff_cold closed run took 2009 CPU seconds in the CI run with every bench sharing the cores, and 1419 s when run alone; the first is over the 25 minutes at which the specification's two-run form replaces a corner, so that form is planned for ff_cold with the fitted model. The timed ss_hot run is the column above (1155 s).
+In the CI run the ff_cold loop bench did not finish inside its 45-minute time-out, because the machine was shared with other runs, so lock, lock_frequency, check_count and check_sign have no ff_cold figure there; the time-out is now 90 minutes. The previous pump and ring gave 129 ps at ff_cold in band 2 (solo run recorded in `benches/loop_forms.toml`); the new pump's static offset at ff_cold is 13.6 ps on the pump bench. The solo timings that choose each corner's form are 1297, 1090 and 1361 CPU seconds for the closed run, all under 25 minutes, on the cells before the resize.
 
-The behavioural loop (real-number SystemVerilog models around the MASH and ramp RTL, provisional parameters) runs the specification's 600 to 800 MHz ramp in 10 us at typical. The plot is written by `make model-ramp` (`model/plot_ramp.py`).
+The jitter is an estimate: the ring's impulse sensitivity from charge kicks and `.noise` of each block at the cycle's bias points, shaped by the loop (doc/noise.md). The model's figures come from block fits made by the model bench at the same corner (doc/model.md), with `pll_ctrl` in the loop for the ramps, the minimum period and settling. The feed-forward gain is scaled by each band's measured count span after band search (doc/pll_ctrl.md).
 
-![600 to 800 MHz ramp, behavioural model](doc/plots/ramp_model.png)
+![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
-The whole transistor loop at tt from a 2 ns phase step (`benches/plots.py lock` on the loop bench's waveforms) and the oscillator's bands at tt (`benches/plots.py tuning` on the osc bench's figures):
+The real-number loop around the ramp RTL alone (no controller, the tt parameter file) runs the specification's 600 to 800 MHz ramp in 10 us; the plot is written by `make model-ramp`.
+
+![600 to 800 MHz ramp, real-number model](doc/plots/ramp_model.png)
+
+The oscillator's bands at tt from the CI run's osc bench, and the whole transistor loop at tt from a 2 ns phase step on the first loop's cells (`benches/plots.py`; the lock plot has not been redrawn for the resized cells):
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 ![Oscillator bands at tt](doc/plots/tuning_tt.png)
 
 ## Crossings
 
-The oscillator and pump benches were each run once outside CI at the crossings of the specification's ranges, on the schematic (`signoff sim signoff/pll.toml osc --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`; the pump bench by calling its script with kit headers for the same process, supply and temperature). The divider and loop benches have not been run there yet.
+The oscillator, pump and divider benches were run once outside CI at the crossings of the specification's ranges, on the resized cells (`signoff sim signoff/pll.toml BENCH --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`). The pump figures were taken before its buffer pair was widened. The loop bench has not been run there yet.
 
 | figure | ss, -40 °C, 1.71 V | ff, 125 °C, 1.71 V |
 |---|---|---|
-| band coverage (MHz) | 45 to 859 | 335 to 1271 |
-| smallest band overlap (MHz) | 226 | 183 |
-| glide-band margin (MHz) | 59 (band 0) | 64 (band 1) |
-| tail current at the window ends (uA) | 145 and 15.6 | 228 and 79 |
-| reference spur (dBc) | -62.1 | -69.0 |
-| hold leakage on up and dn (mV) | 0.9 and 0.7 | 1.5 and 1.3 |
+| band coverage (MHz) | 72 to 1144 | 387 to 1645 |
+| smallest band overlap (MHz) | 216 | 37 |
+| glide-band margin (MHz) | 344 (band 0) | 53 (band 2) |
+| plate drift (MHz), bias start-up failures | 0.134, 0 | 0.058, 0 |
+| reference spur (dBc) | -43.6 | -62.3 |
+| static offset, nominal and with 15 mV on the buffer (ps) | 2.0, 16.8 | 24.7, 30.9 |
+| pump ratio deviations, main and second (%) | 0.44, 0.82 | 0.95, 0.20 |
+| divider count errors, float count errors | 0, 0 | 0, 0 |
+| set3_n departure while floating (V) | 0.252 | 0.246 |
+| shortest clk_out period at the gate (ns) | 1.618 | 1.222 |
+| divider toggle reached (GHz) | 2.25 | 3.00 |
 
-These crossing figures predate the last change to the main pump (its source trimmed for zero net charge at tt) for the spur, and the change to the oscillator bench's loads, which moved the typical band figures by under 0.01 MHz.
+At ss, -40 °C the divider reached 2.25 GHz, the highest sweep point that passed; the ring's highest there is 1144 MHz.
 
 ## Bring-up
 
-The loop was closed first in the real-number SystemVerilog model around the MASH and ramp RTL, then built block by block in transistors, each block on its own bench (osc, pump, divider). `make swap-ladder` runs the ngspice form of that bring-up at tt: behavioural stand-ins in `model/spice/` with the transistor blocks' ports, swapped for transistors one at a time, 1.5 us from a 2 ns step. Its one recorded run (before the main pump was trimmed) is below; it locks with behavioural and transistor detectors, and misses from the transistor pump on, because the stand-in pump carries 10.8 uA where the transistor pump gives 4.95 uA at 800 MHz, and because 1.5 us is short of settling.
+The loop was closed first in the real-number model around the MASH and ramp RTL, then built block by block in transistors, each block on its own bench (osc, pump, divider). `make swap-ladder` runs the ngspice form of that bring-up at tt: behavioural stand-ins in `model/spice/` with the transistor blocks' ports, swapped for transistors one at a time, 1.5 us from a 2 ns step. Its one recorded run, on the first loop's cells before the main pump was trimmed, is below; it locks with behavioural and transistor detectors, and misses from the transistor pump on, because the stand-in pump carries 10.8 uA where the transistor pump gave 4.95 uA at 800 MHz, and because 1.5 us is short of settling. It has not been run on the resized cells.
 
 | step | behavioural blocks | lock error (ps) | frequency error (ppm) | CPU (s) |
 |---|---|---|---|---|
