@@ -76,7 +76,7 @@ The loop bench picks its band as the sequencer does (the band that holds 600 to 
 | time points, closed run | 70794 | 65254 | |
 | MOSFETs in the deck | 461 | 461 | 461 |
 
-In the CI run the ff_cold loop bench did not finish inside its 45-minute time-out, because the machine was shared with other runs, so lock, lock_frequency, check_count and check_sign have no ff_cold figure there; the time-out is now 90 minutes. The previous pump and ring gave 129 ps at ff_cold in band 2 (solo run recorded in `benches/loop_forms.toml`); the new pump's static offset at ff_cold is 13.6 ps on the pump bench. The solo timings that choose each corner's form are 1297, 1090 and 1361 CPU seconds for the closed run, all under 25 minutes, on the cells before the resize.
+In the CI run the ff_cold loop bench did not finish inside its 45-minute time-out, because the machine was shared with other runs, so lock, lock_frequency, check_count and check_sign have no ff_cold figure there; the time-out is now 90 minutes. The previous pump and ring gave 129 ps at ff_cold in band 2 in the solo timing run named in `benches/loop_forms.toml`; the new pump's static offset at ff_cold is 13.6 ps on the pump bench. The solo timings that choose each corner's form are 1297, 1090 and 1361 CPU seconds for the closed run, all under 25 minutes, on the cells before the resize.
 
 The jitter is an estimate: the ring's impulse sensitivity from charge kicks and `.noise` of each block at the cycle's bias points, shaped by the loop (doc/noise.md). The model's figures come from block fits made by the model bench at the same corner (doc/model.md), with `pll_ctrl` in the loop for the ramps, the minimum period and settling. The feed-forward gain is scaled by each band's measured count span after band search (doc/pll_ctrl.md).
 
