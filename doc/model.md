@@ -99,4 +99,4 @@ The bench prints its own CPU seconds, children included, as `cpu_s`. The fit run
 
 ## Planted fault
 
-`tests/faults/loop_c1_tenth.patch` draws C1 with 4 units instead of 44. The fit reads the tenth through its AC run, and the model's bandwidth at N = 16 leaves its row. On the earlier loop (31 units against 3) the fit read 5.47 pF at tt and the model gave 2.82 MHz at N = 16 against the 2 MHz limit, with 9.9 dB of peaking (`signoff sim signoff/pll.toml model --corner tt` on a patched copy). The entry in `signoff/pll.toml` aims it at `bandwidth_n16`; signoff's faults check runs it at every corner.
+`tests/faults/loop_c1_quarter.patch` draws C1 with 11 units instead of 44. The fit reads the quarter through its AC run, the damping halves and the peaking at N = 16 leaves its row; the entry in `signoff/pll.toml` aims it at `peaking_n16`, and signoff's faults check runs it at every corner. A first version drew C1 at a tenth and aimed at `bandwidth_n16`: at ss_hot and ff_cold the bandwidth rose to 2.76 and 3.91 MHz, but at tt vctrl left the control window during acquisition, the model's assertion stopped the bench, and a stopped bench is no catch.
