@@ -17,18 +17,25 @@ PERIOD = 1 / FREF
 GAIN_BAND = (0, 0)               # b1 b0: band 0 has the highest gain, so the worst spur
 TAPS = {"low": (0, 0), "mid": (0, 1), "high": (1, 0)}   # ctrlforce sel1 sel0
 GAIN_TAPS = ("mid", "high")     # around 800 MHz in band 0 at typical
-GAIN_RUN = 70e-9                 # eight periods or more of the high tap at ss and -40 C, near 150 MHz
+RBIAS_TAPS = ("low", "mid")
+GAIN_RUN = 30e-9                 # the high tap's eight periods after the settle at ss_hot, near 550 MHz
+GAIN_RUN_LONG = 70e-9            # eight periods or more of the high tap at ss and -40 C, near 150 MHz
 GAIN_SETTLE = 10e-9
-LOCK_RUN = 300e-9
-LOCK_SETTLED = 150e-9
+GAIN_EDGES = 8
+LOCK_SETTLED = 60e-9
+LOCK_CYCLES = 4                  # two pairs, because the detector alternates from cycle to cycle at ff_cold
+LOCK_RUN = LOCK_SETTLED + LOCK_CYCLES * PERIOD + 1e-9
 HOLD_OFFSET = 3e-9
 SHORT_OFFSET = 1.6e-9            # about a 2 ns detector pulse with the reset delay
 LONG_OFFSET = 3.6e-9             # about a 4 ns detector pulse
-WIDE_SAMPLE = 13 * PERIOD + 1e-9 + PERIOD / 2 - 0.3e-9   # just before a falling reference edge
+DETECTOR_PULSE = 3               # pulse timed and flag read after the first two whole cycles
+WIDE_SAMPLE = (DETECTOR_PULSE - 1) * PERIOD + 1e-9 + PERIOD / 2 - 0.3e-9   # just before a falling reference edge
+DETECTOR_RUN = WIDE_SAMPLE + 0.5e-9
 RB_PROBE = 1e-6                  # drawn out of vbp to read the bias output resistance
 CHARGE_STEP = 5e-12
-CHARGE_FROM = 40e-9              # first whole cycle after the hold release and the bias settle
-CHARGE_CYCLES = 3
+CHARGE_MAX_STEP = 100e-12
+CHARGE_FROM = 15e-9              # every cycle from here agrees to 1e-4 fC at the five corner points
+CHARGE_CYCLES = 1
 FORCED_OFFSETS = {"vos_p15": 0.015, "vos_m15": -0.015}
 BUFFER_INPUT = "xm21"            # the pump buffer's input on vctrl
 LEVELS = ("vco",)
@@ -56,7 +63,7 @@ def clock(name, delay, vdd):
 
 
 # OSCILLATOR GAIN AND PUMP RATIOS
-def gain_deck(corner, tail):
+def gain_deck(corner, tail, op_taps, ring_taps, run, name):
     vdd = corner.vdd
     ties = logic_sources({"force": 1, "b1": GAIN_BAND[0], "b0": GAIN_BAND[1], "up": 1, "upb": 0,
                           "dn": 1, "dnb": 0}, vdd)
@@ -67,18 +74,22 @@ def gain_deck(corner, tail):
     pumping = f"alter vup dc={vdd}\nalter vupb dc=0\nalter vdn dc={vdd}\nalter vdnb dc=0"
     runs = []
     for tap, (sel1, sel0) in TAPS.items():
+        if tap not in op_taps and tap not in ring_taps:
+            continue
         runs.append(f"""alter vsel1 dc={vdd if sel1 else 0}
-alter vsel0 dc={vdd if sel0 else 0}
-op
+alter vsel0 dc={vdd if sel0 else 0}""")
+        if tap in op_taps:
+            runs.append(f"""op
 print {probes} v(vctrl) v(vbp) v(xcp.vbuf) > currents_{tap}.txt""")
-        runs.append(f"""alter iprobe dc={RB_PROBE:.3e}
+        if tap in op_taps and tap in RBIAS_TAPS:
+            runs.append(f"""alter iprobe dc={RB_PROBE:.3e}
 op
 print v(vbp) > probe_{tap}.txt
 alter iprobe dc=0""")
-        if tap in GAIN_TAPS:
+        if tap in ring_taps:
             runs.append(f"""{idle}
-tran 25p {GAIN_RUN:.3e}
-wrdata gain_{tap}.txt v(outp) v(outn) v(vctrl)
+tran 25p {run:.3e}
+wrdata {name}_{tap}.txt v(outp) v(outn) v(vctrl)
 {pumping}""")
     body = "\n".join(runs)
     return corner.preamble("pump gain and ratios", LEVELS) + f"""
@@ -105,12 +116,17 @@ set num_threads=1
 """
 
 
-def gain_and_ratios(corner):
+def ring_edges(path):
+    waves = read_wrdata(path, ["outp", "outn", "vctrl"])
+    return crossings(waves["time"], waves["outp"] - waves["outn"], 0.0, "rise", t_from=GAIN_SETTLE)
+
+
+def gain_and_ratios(corner, op_taps):
     tail = replica_tail(corner.netlist.read_text(), "xvco.xbias")
     folder = corner.folder / "gain"
-    run_ngspice(gain_deck(corner, tail), folder, "gain")
-    points, ratios_main, ratios_second, taps = [], {}, {}, {}
-    for tap in TAPS:
+    run_ngspice(gain_deck(corner, tail, op_taps, GAIN_TAPS, GAIN_RUN, "gain"), folder, "gain")
+    ratios_main, ratios_second, taps = {}, {}, {}
+    for tap in op_taps:
         probes = list(PUMP_DEVICES.values()) + [tail, "v(vctrl)", "v(vbp)", "v(xcp.vbuf)"]
         values = read_operating_point(folder / f"currents_{tap}.txt", probes)
         current = {key: abs(values[vector]) for key, vector in PUMP_DEVICES.items()}
@@ -124,49 +140,47 @@ def gain_and_ratios(corner):
         taps[tap] = {"vctrl": values["v(vctrl)"], "vbp": values["v(vbp)"], "vbuf": values["v(xcp.vbuf)"],
                      "main": main, "second": second,
                      "sink": current["main_sink"], "source": current["main_source"]}
+        if tap in RBIAS_TAPS:
+            probed = read_operating_point(folder / f"probe_{tap}.txt", ["v(vbp)"])["v(vbp)"]
+            taps[tap]["rbias"] = (taps[tap]["vbp"] - probed) / RB_PROBE
 
-        probed = read_operating_point(folder / f"probe_{tap}.txt", ["v(vbp)"])["v(vbp)"]
-        taps[tap]["rbias"] = (taps[tap]["vbp"] - probed) / RB_PROBE
-
-        if tap in GAIN_TAPS:
-            waves = read_wrdata(folder / f"gain_{tap}.txt", ["outp", "outn", "vctrl"])
-            differential = waves["outp"] - waves["outn"]
-            edges = crossings(waves["time"], differential, 0.0, "rise", t_from=GAIN_SETTLE)
-            oscillation = frequency(edges, minimum_edges=8)
-            taps[tap]["frequency"] = oscillation
-            points.append((taps[tap]["vctrl"], oscillation))
+    # Slow taps are timed again over the long run, so only slow corners pay for it.
+    edges = {tap: ring_edges(folder / f"gain_{tap}.txt") for tap in GAIN_TAPS}
+    slow = [tap for tap in GAIN_TAPS if edges[tap].size < GAIN_EDGES]
+    if slow:
+        run_ngspice(gain_deck(corner, tail, (), slow, GAIN_RUN_LONG, "gain_long"), folder, "gain_long")
+        edges.update({tap: ring_edges(folder / f"gain_long_{tap}.txt") for tap in slow})
+    points = []
+    for tap in GAIN_TAPS:
+        taps[tap]["frequency"] = frequency(edges[tap], minimum_edges=GAIN_EDGES)
+        points.append((taps[tap]["vctrl"], taps[tap]["frequency"]))
     return gain_hz_per_v(points), ratios_main, ratios_second, taps
 
 
-# LOCK, HOLD AND WIDE FLAG
-def lock_deck(corner, vctrl_mid):
-    vdd = corner.vdd
-    clocks = "".join(clock(name, delay, vdd) for name, delay in (
-        ("ref", 1e-9), ("div", 1e-9),
-        ("refh", 1e-9), ("divh", 1e-9 + HOLD_OFFSET),
-        ("refs", 1e-9), ("divs", 1e-9 + SHORT_OFFSET),
-        ("refl", 1e-9), ("divl", 1e-9 + LONG_OFFSET)))
-    copies = []
-    for tag in ("h", "s", "l"):
-        copies.append(f"xpfd{tag} ref{tag} div{tag} hold{tag} up{tag} upb{tag} dn{tag} dnb{tag} wide{tag} "
-                      f"vdd vss pfd\n"
-                      f"xcp{tag} up{tag} upb{tag} dn{tag} dnb{tag} vpark vpark vbn vdd vss cp")
-    parked = "\n".join(copies)
-    ring_loads = "\n".join(f"xstage{index} vdd vss stage{index}p stage{index}n vbp vbn vdd vss delay_cell"
-                            for index in range(1, 5))
-    ties = logic_sources({"holdh": 1, "force": 0, "sel1": 0, "sel0": 1, "ffen": 0, "ffsign": 0,
-                          **{f"ffcode{bit}": 0 for bit in range(6)}}, vdd)
+# LOOP IN INTEGER LOCK
+def ring_loads(vbp, vbn, tag=""):
+    return "\n".join(f"xstage{index}{tag} vdd vss stage{index}p{tag} stage{index}n{tag} {vbp} {vbn} "
+                     f"vdd vss delay_cell" for index in range(1, 5))
+
+
+def hold_release(names, vdd):
     # Detectors start in whatever state the operating point leaves, and one that powers up with dn
     # high reads the offset a period the other way. Hold them until just before the first
     # reference edge, as the sequencer does.
-    ties += "".join(f"\nv{name} {name} 0 pwl(0 {vdd} {HOLD_RELEASE:.3e} {vdd} {HOLD_RELEASE + 50e-12:.3e} 0)"
-                    for name in ("hold", "holds", "holdl"))
-    return corner.preamble("pump lock, hold and wide flag") + f"""
+    return "\n".join(f"v{name} {name} 0 pwl(0 {vdd} {HOLD_RELEASE:.3e} {vdd} {HOLD_RELEASE + 50e-12:.3e} 0)"
+                     for name in names)
+
+
+def loop_deck(corner, vctrl_mid):
+    vdd = corner.vdd
+    ties = logic_sources({"force": 0, "sel1": 0, "sel0": 1, "ffen": 0, "ffsign": 0,
+                          **{f"ffcode{bit}": 0 for bit in range(6)}}, vdd)
+    return corner.preamble("pump loop in integer lock") + f"""
 vdd vdd 0 {vdd}
 vss vss 0 0
 {ties}
-{clocks}
-* LOOP IN INTEGER LOCK
+{hold_release(("hold",), vdd)}
+{clock("ref", 1e-9, vdd)}{clock("div", 1e-9, vdd)}
 xpfd ref div hold up upb dn dnb wide vdd vss pfd
 xcp up upb dn dnb vctrl vbp vbn vdd vss cp
 xloopcap vctrl vbp vdd loopcap
@@ -178,38 +192,26 @@ xffdac ffcode5 ffcode4 ffcode3 ffcode2 ffcode1 ffcode0 ffsign ffen vbn vctrl vdd
 * RING STAGES AS BIAS LOAD
 * The stages are held still, because a running ring needs ten times finer steps and its
 * kickback lies far above the reference. The bias cell rings without this load.
-{ring_loads}
-
-* DETECTOR COPIES FOR HOLD AND PULSE WIDTH, PUMPS PARKED ON A FIXED NODE
-vpark vpark 0 {vctrl_mid:.4f}
-{parked}
+{ring_loads("vbp", "vbn")}
 
 .control
 set num_threads=1
 tran 100p {LOCK_RUN:.3e}
 wrdata lock.txt v(vbp) v(vctrl) v(up) v(dn)
-meas tran hold_up_max_v max v(uph) from=10n to={LOCK_RUN:.3e}
-meas tran hold_dn_max_v max v(dnh) from=10n to={LOCK_RUN:.3e}
-meas tran short_pulse trig v(ups) val={vdd / 2} rise=10 targ v(ups) val={vdd / 2} fall=10
-meas tran long_pulse trig v(upl) val={vdd / 2} rise=10 targ v(upl) val={vdd / 2} fall=10
-meas tran wide_short find v(wides) at={WIDE_SAMPLE:.4e}
-meas tran wide_long find v(widel) at={WIDE_SAMPLE:.4e}
 .endc
 .end
 """
 
 
-def lock_and_flags(corner, vctrl_mid, gain):
+def loop_ripple(corner, vctrl_mid, gain):
     folder = corner.folder / "lock"
-    log = run_ngspice(lock_deck(corner, vctrl_mid), folder, "lock")
-    values = read_measures(log, ["hold_up_max_v", "hold_dn_max_v", "short_pulse", "long_pulse",
-                                 "wide_short", "wide_long"])
+    run_ngspice(loop_deck(corner, vctrl_mid), folder, "lock")
     waves = read_wrdata(folder / "lock.txt", ["vbp", "vctrl", "up", "dn"])
     if waves["time"][-1] < LOCK_RUN * 0.999:
         raise BenchError(f"lock run ended at {waves['time'][-1]:g} s")
     ripple = ripple_amplitude(waves["time"], waves["vbp"], FREF, LOCK_SETTLED, LOCK_RUN)
     pulses = crossings(waves["time"], waves["up"], corner.vdd / 2, "rise", t_from=LOCK_SETTLED)
-    if pulses.size < 5:
+    if pulses.size < LOCK_CYCLES:
         raise BenchError(f"only {pulses.size} up pulses in the settled part of the lock run")
     settled = waves["time"] >= LOCK_SETTLED
     drift = np.polyfit(waves["time"][settled], waves["vctrl"][settled], 1)[0]
@@ -217,6 +219,56 @@ def lock_and_flags(corner, vctrl_mid, gain):
         "spur_dbc": spur_dbc(gain, ripple, FREF),
         "ripple_vbp_uv": ripple * 1e6,
         "vctrl_drift_mv_per_us": drift * 1e-3,
+    }
+
+
+# HOLD AND WIDE FLAG
+def detector_deck(corner, vctrl_mid):
+    vdd = corner.vdd
+    clocks = "".join(clock(name, delay, vdd) for name, delay in (
+        ("refh", 1e-9), ("divh", 1e-9 + HOLD_OFFSET),
+        ("refs", 1e-9), ("divs", 1e-9 + SHORT_OFFSET),
+        ("refl", 1e-9), ("divl", 1e-9 + LONG_OFFSET)))
+    copies = []
+    for tag in ("h", "s", "l"):
+        copies.append(f"xpfd{tag} ref{tag} div{tag} hold{tag} up{tag} upb{tag} dn{tag} dnb{tag} wide{tag} "
+                      f"vdd vss pfd\n"
+                      f"xcp{tag} up{tag} upb{tag} dn{tag} dnb{tag} vpark vpark vbn vdd vss cp")
+    parked = "\n".join(copies)
+    return corner.preamble("pump hold and wide flag") + f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+vholdh holdh 0 {vdd}
+{hold_release(("holds", "holdl"), vdd)}
+{clocks}
+* PUMP BIAS AT MID WINDOW
+vpark vpark 0 {vctrl_mid:.4f}
+xbias vpark vbp vbn vdd vss bias
+{ring_loads("vbp", "vbn")}
+
+* DETECTORS, PUMPS PARKED ON A FIXED NODE
+{parked}
+
+.control
+set num_threads=1
+tran 100p {DETECTOR_RUN:.3e}
+meas tran hold_up_max_v max v(uph) from=10n to={DETECTOR_RUN:.3e}
+meas tran hold_dn_max_v max v(dnh) from=10n to={DETECTOR_RUN:.3e}
+meas tran short_pulse trig v(ups) val={vdd / 2} rise={DETECTOR_PULSE} targ v(ups) val={vdd / 2} fall={DETECTOR_PULSE}
+meas tran long_pulse trig v(upl) val={vdd / 2} rise={DETECTOR_PULSE} targ v(upl) val={vdd / 2} fall={DETECTOR_PULSE}
+meas tran wide_short find v(wides) at={WIDE_SAMPLE:.4e}
+meas tran wide_long find v(widel) at={WIDE_SAMPLE:.4e}
+.endc
+.end
+"""
+
+
+def detector_flags(corner, vctrl_mid):
+    folder = corner.folder / "detector"
+    log = run_ngspice(detector_deck(corner, vctrl_mid), folder, "detector")
+    values = read_measures(log, ["hold_up_max_v", "hold_dn_max_v", "short_pulse", "long_pulse",
+                                 "wide_short", "wide_long"])
+    return {
         "hold_up_max_v": values["hold_up_max_v"],
         "hold_dn_max_v": values["hold_dn_max_v"],
         "wide_pulse_short_ns": values["short_pulse"] * 1e9,
@@ -237,8 +289,7 @@ def charge_deck(corner, vctrl_mid):
     cases = {"nominal": "cp", **{tag: f"cp_{tag}" for tag in FORCED_OFFSETS}}
     blocks = []
     for tag, cell in cases.items():
-        stages = "\n".join(f"xstage{index}_{tag} vdd vss s{index}p_{tag} s{index}n_{tag} vbp_{tag} vbn_{tag} "
-                           f"vdd vss delay_cell" for index in range(1, 5))
+        stages = ring_loads(f"vbp_{tag}", f"vbn_{tag}", f"_{tag}")
         blocks.append(f"""xpfd_{tag} ref div hold up_{tag} upb_{tag} dn_{tag} dnb_{tag} wide_{tag} vdd vss pfd
 xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} vctrl_{tag} vbp_{tag} vbn_{tag} vdd vss {cell}
 xbias_{tag} vctrl_{tag} vbp_{tag} vbn_{tag} vdd vss bias
@@ -246,20 +297,24 @@ xbias_{tag} vctrl_{tag} vbp_{tag} vbn_{tag} vdd vss bias
 vheld_{tag} vctrl_{tag} 0 {vctrl_mid:.4f}""")
     cases_text = "\n\n".join(blocks)
     saved = " ".join(f"i(vheld_{tag})" for tag in cases)
-    run = CHARGE_FROM + CHARGE_CYCLES * PERIOD + 1e-9
+    run = CHARGE_FROM + CHARGE_CYCLES * PERIOD + 0.5e-9
     return corner.preamble("pump net charge at zero phase error") + f"""
 vdd vdd 0 {vdd}
 vss vss 0 0
-vhold hold 0 pwl(0 {vdd} {HOLD_RELEASE:.3e} {vdd} {HOLD_RELEASE + 50e-12:.3e} 0)
+{hold_release(("hold",), vdd)}
 {clock("ref", 1e-9, vdd)}{clock("div", 1e-9, vdd)}
 * FORCED-OFFSET COPIES OF CP
 {copies}
 * ONE DETECTOR, PUMP AND BIAS A CASE
 {cases_text}
 
+* The net charge is tens of aC against pulses of a few fC. A tight charge tolerance sets the
+* steps through each pulse, and away from the edges they grow to the maximum step.
+.options reltol=1e-4 chgtol=1e-18
+
 .control
 set num_threads=1
-tran {CHARGE_STEP:.3e} {run:.4e}
+tran {CHARGE_STEP:.3e} {run:.4e} 0 {CHARGE_MAX_STEP:.3e}
 wrdata charge.txt {saved}
 .endc
 .end
@@ -283,7 +338,14 @@ def main():
         if not re.search(rf"^\.subckt\s+{cell}\b", netlist, re.IGNORECASE | re.MULTILINE):
             raise BenchError(f"netlist {corner.netlist} lacks cell {cell}")
 
-    gain, ratios_main, ratios_second, taps = gain_and_ratios(corner)
+    # A mismatch sample carries a seed and is judged only on the buffer offset and the spur.
+    if corner.seed:
+        gain, _, _, taps = gain_and_ratios(corner, GAIN_TAPS)
+        figure("buffer_offset_mv", 1e3 * (taps["mid"]["vbuf"] - taps["mid"]["vctrl"]))
+        figure("spur_dbc", loop_ripple(corner, taps["mid"]["vctrl"], gain)["spur_dbc"])
+        return
+
+    gain, ratios_main, ratios_second, taps = gain_and_ratios(corner, tuple(TAPS))
     figure("kvco_mhz_per_v", abs(gain) / 1e6)
     for tap in TAPS:
         figure(f"vctrl_{tap}_v", taps[tap]["vctrl"])
@@ -313,7 +375,8 @@ def main():
     _, forced = largest_magnitude({tag: charges[tag] for tag in FORCED_OFFSETS})
     figure("static_offset_vos_ps", static_offset_s(forced, taps["mid"]["main"]) * 1e12)
 
-    results = lock_and_flags(corner, taps["mid"]["vctrl"], gain)
+    results = loop_ripple(corner, taps["mid"]["vctrl"], gain)
+    results.update(detector_flags(corner, taps["mid"]["vctrl"]))
     for name, value in results.items():
         figure(name, value)
 

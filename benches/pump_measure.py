@@ -20,17 +20,30 @@ def _finite(name, value):
 
 
 def ripple_amplitude(time, value, frequency_hz, t_from, t_to):
-    """Amplitude of the FREQUENCY_HZ component of VALUE after removing its straight-line drift
-    over the window, so that a slow pump drift does not read as ripple."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1:
-        raise BenchError("ripple needs two equal 1-D arrays")
-    inside = (time >= t_from) & (time <= t_to)
-    if np.count_nonzero(inside) < 8:
-        raise BenchError("fewer than 8 samples inside the ripple window")
-    slope, offset = np.polyfit(time[inside], value[inside], 1)
-    return fourier_amplitude(time, value - (slope * time + offset), frequency_hz, t_from, t_to)
+    """Amplitude of the FREQUENCY_HZ component of VALUE over the whole pairs of periods from
+    t_from, after removing a straight-line drift fitted to the mean of each pair.
+
+    A line fitted to the samples themselves takes up part of a sawtooth ripple over a few
+    periods, and a detector that alternates from one period to the next leaks into the
+    reference component over an odd count of periods and reads as drift in single-period means."""
+    time, value = waveform(time, value)
+    frequency = _finite("ripple frequency", frequency_hz)
+    if frequency <= 0:
+        raise BenchError("ripple needs a positive frequency")
+    period = 1 / frequency
+    pairs = int(np.floor((t_to - t_from) * frequency / 2 + 1e-9))
+    if pairs < 2:
+        raise BenchError("ripple needs two whole pairs of periods to tell drift from ripple")
+    t_end = t_from + 2 * pairs * period
+    if not (time[0] <= t_from and t_end <= time[-1] * (1 + 1e-12)):
+        raise BenchError("ripple window lies outside the run")
+    grid = np.linspace(t_from, t_end, 128 * pairs + 1)
+    samples = np.interp(grid, time, value)
+    halves = (samples[1:] + samples[:-1]) / 2
+    means = halves.reshape(pairs, 128).mean(axis=1)
+    centres = t_from + (2 * np.arange(pairs) + 1) * period
+    slope, offset = np.polyfit(centres, means, 1)
+    return fourier_amplitude(time, value - (slope * time + offset), frequency, t_from, t_end)
 
 
 def spur_dbc(kvco_hz_per_v, ripple_v, reference_hz):

@@ -34,10 +34,44 @@ def test_ripple_ignores_drift():
     assert ripple_amplitude(time, value, REFERENCE, 100e-9, 400e-9) == pytest.approx(0.5e-3, rel=0.02)
 
 
+def _kick_wave(amplitude, tau, drift_per_s=0.0, alternation=0.0):
+    # a kick each period that decays, as the second pump leaves on vbp, every other one larger
+    time = np.linspace(0, 300e-9, 300001)
+    larger = np.mod(np.floor(time / 20e-9), 2) * alternation
+    return time, 0.7 + drift_per_s * time + (amplitude + larger) * np.exp(-np.mod(time, 20e-9) / tau)
+
+
+def _kick_fundamental(amplitude, tau):
+    omega = 2 * np.pi * REFERENCE
+    return 2 * amplitude * REFERENCE * (1 - np.exp(-1 / (REFERENCE * tau))) / math.hypot(1 / tau, omega)
+
+
+def test_ripple_of_a_decaying_kick_over_two_pairs():
+    # 1 mV decaying over 5 ns is 0.264 mV at 50 MHz. A line fitted to the samples reads it
+    # 4.5% low over four periods.
+    time, value = _kick_wave(1e-3, 5e-9, drift_per_s=3e3)
+    expected = _kick_fundamental(1e-3, 5e-9)
+    assert expected == pytest.approx(0.2636e-3, rel=0.002)
+    assert ripple_amplitude(time, value, REFERENCE, 60e-9, 141e-9) == pytest.approx(expected, rel=0.02)
+    assert ripple_amplitude(time, value, REFERENCE, 60e-9, 281e-9) == pytest.approx(expected, rel=0.02)
+
+
+def test_ripple_of_an_alternating_kick():
+    # kicks of 1.0 and 1.4 mV in turn hold 1.2 mV at 50 MHz, over any whole pairs of periods
+    time, value = _kick_wave(1e-3, 5e-9, drift_per_s=3e3, alternation=0.4e-3)
+    expected = _kick_fundamental(1.2e-3, 5e-9)
+    assert ripple_amplitude(time, value, REFERENCE, 60e-9, 141e-9) == pytest.approx(expected, rel=0.02)
+    assert ripple_amplitude(time, value, REFERENCE, 40e-9, 165e-9) == pytest.approx(expected, rel=0.02)
+
+
 def test_ripple_short_window_fails():
     time, value = _ripple_wave(1e-3)
     with pytest.raises(BenchError):
         ripple_amplitude(time, value, REFERENCE, 100e-9, 100.00001e-9)
+    with pytest.raises(BenchError):
+        ripple_amplitude(time, value, REFERENCE, 100e-9, 179e-9)
+    with pytest.raises(BenchError):
+        ripple_amplitude(time, value, REFERENCE, 340e-9, 430e-9)
 
 
 def test_ripple_garbled_fails():
