@@ -22,9 +22,10 @@ GAIN_RUN = 30e-9                 # the high tap's eight periods after the settle
 GAIN_RUN_LONG = 70e-9            # eight periods or more of the high tap at ss and -40 C, near 150 MHz
 GAIN_SETTLE = 10e-9
 GAIN_EDGES = 8
-LOCK_SETTLED = 60e-9
-LOCK_CYCLES = 4                  # two pairs, because the detector alternates from cycle to cycle at ff_cold
+LOCK_SETTLED = 40e-9
+LOCK_CYCLES = 4                  # two pairs of periods, so drift and an alternating detector read apart
 LOCK_RUN = LOCK_SETTLED + LOCK_CYCLES * PERIOD + 1e-9
+LOCK_STEP = 20e-12               # the ripple moved 20% from 100 ps to 20 ps steps and 2% from 20 to 10 ps
 HOLD_OFFSET = 3e-9
 SHORT_OFFSET = 1.6e-9            # about a 2 ns detector pulse with the reset delay
 LONG_OFFSET = 3.6e-9             # about a 4 ns detector pulse
@@ -196,7 +197,7 @@ xffdac ffcode5 ffcode4 ffcode3 ffcode2 ffcode1 ffcode0 ffsign ffen vbn vctrl vdd
 
 .control
 set num_threads=1
-tran 100p {LOCK_RUN:.3e}
+tran {LOCK_STEP:.3e} {LOCK_RUN:.3e}
 wrdata lock.txt v(vbp) v(vctrl) v(up) v(dn)
 .endc
 .end
