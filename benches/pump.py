@@ -30,7 +30,7 @@ HOLD_OFFSET = 3e-9
 SHORT_OFFSET = 1.6e-9            # about a 2 ns detector pulse with the reset delay
 LONG_OFFSET = 3.6e-9             # about a 4 ns detector pulse
 DETECTOR_PULSE = 3               # pulse timed and flag read after the first two whole cycles
-WIDE_SAMPLE = (DETECTOR_PULSE - 1) * PERIOD + 1e-9 + PERIOD / 2 - 0.3e-9   # just before a falling reference edge
+WIDE_SAMPLE = (DETECTOR_PULSE - 1) * PERIOD + 1e-9 + PERIOD / 2 - 0.3e-9   # before a falling ref edge
 DETECTOR_RUN = WIDE_SAMPLE + 0.5e-9
 RB_PROBE = 1e-6                  # drawn out of vbp to read the bias output resistance
 CHARGE_STEP = 5e-12
@@ -191,8 +191,8 @@ xffdac ffcode5 ffcode4 ffcode3 ffcode2 ffcode1 ffcode0 ffsign ffen vbn vctrl vdd
 .ic v(vctrl)={vctrl_mid:.4f}
 
 * RING STAGES AS BIAS LOAD
-* The stages are held still, because a running ring needs ten times finer steps and its
-* kickback lies far above the reference. The bias cell rings without this load.
+* The stages are held still, because a running ring needs far finer steps and its kickback
+* lies far above the reference. The bias cell rings without this load.
 {ring_loads("vbp", "vbn")}
 
 .control
@@ -236,6 +236,7 @@ def detector_deck(corner, vctrl_mid):
                       f"vdd vss pfd\n"
                       f"xcp{tag} up{tag} upb{tag} dn{tag} dnb{tag} vpark vpark vbn vdd vss cp")
     parked = "\n".join(copies)
+    half, pulse = vdd / 2, DETECTOR_PULSE
     return corner.preamble("pump hold and wide flag") + f"""
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -255,8 +256,8 @@ set num_threads=1
 tran 100p {DETECTOR_RUN:.3e}
 meas tran hold_up_max_v max v(uph) from=10n to={DETECTOR_RUN:.3e}
 meas tran hold_dn_max_v max v(dnh) from=10n to={DETECTOR_RUN:.3e}
-meas tran short_pulse trig v(ups) val={vdd / 2} rise={DETECTOR_PULSE} targ v(ups) val={vdd / 2} fall={DETECTOR_PULSE}
-meas tran long_pulse trig v(upl) val={vdd / 2} rise={DETECTOR_PULSE} targ v(upl) val={vdd / 2} fall={DETECTOR_PULSE}
+meas tran short_pulse trig v(ups) val={half} rise={pulse} targ v(ups) val={half} fall={pulse}
+meas tran long_pulse trig v(upl) val={half} rise={pulse} targ v(upl) val={half} fall={pulse}
 meas tran wide_short find v(wides) at={WIDE_SAMPLE:.4e}
 meas tran wide_long find v(widel) at={WIDE_SAMPLE:.4e}
 .endc
