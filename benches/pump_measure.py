@@ -21,11 +21,9 @@ def _finite(name, value):
 
 def ripple_amplitude(time, value, frequency_hz, t_from, t_to):
     """Amplitude of the FREQUENCY_HZ component of VALUE over the whole pairs of periods from
-    t_from, after removing a straight-line drift fitted to the mean of each pair.
-
-    A line fitted to the samples themselves takes up part of a sawtooth ripple over a few
-    periods, and a detector that alternates from one period to the next leaks into the
-    reference component over an odd count of periods and reads as drift in single-period means."""
+    t_from, after removing a straight-line drift fitted to the mean of each pair. A line fitted
+    to the samples would take up part of a sawtooth ripple, and the means of single periods
+    would read a detector that alternates from period to period as drift."""
     time, value = waveform(time, value)
     frequency = _finite("ripple frequency", frequency_hz)
     if frequency <= 0:
