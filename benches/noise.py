@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from pllbench import (BenchError, Corner, average, crossings, figure, read_wrdata, run_bench,  # noqa: E402
                       run_ngspice)
 from pllbench.noise_measure import (edge_timing, gated, instance_nodes, internal_nodes,  # noqa: E402
-                                    isf_samples, kick_pwl, kick_schedule, mosfets,
+                                    isf_samples, kick_pwl, kick_schedule, loop_gains, mosfets,
                                     periodic_interpolate, ringing, slew_at, subckt_lines,
                                     weight_factor, white_and_flicker)
 from osc_figures import band_range, glide_margin  # noqa: E402
@@ -32,8 +32,8 @@ SETTLE = 8e-9
 FREQUENCY_STEPS = 50                             # a cycle, for frequency
 JITTER_STEPS = 200                               # a cycle, for edge timing
 TOLERANCE = 1.5e6                                # on 800 MHz
-GAIN_STEP = 0.02                                 # volts of vctrl for the oscillator gain
-PROBE_CURRENT = 4e-6                             # into vbp for k and the bias output resistance
+GAIN_STEP = 0.02                                 # volts of vctrl either side, for the oscillator gain
+PROBE_CURRENT = 4e-6                             # into and out of vbp, for k and the bias output resistance
 
 # IMPULSE SENSITIVITY
 # The bias generator can ring for over 100 ns after the ring starts, so the kicks wait ten of
@@ -229,26 +229,17 @@ def vctrl_for_target(pool, corner, band, curve):
     raise BenchError("vctrl for 800 MHz not found in five steps")
 
 
-def loop_numbers(pool, corner, band, vctrl, centre):
+def loop_numbers(pool, corner, band, vctrl):
     """Oscillator gain from vctrl, the ratio k of its gain from vbp with vctrl held, the bias
-    output resistance at vbp and the bias gains from vctrl to vbp and vbn."""
-    probe = f"* bench probe into vbp\niprobe vss vbp dc {PROBE_CURRENT:.3e}"
-    points = run_rings(pool, corner, [("gain", band, vctrl + GAIN_STEP, ""), ("probe", band, vctrl, probe)])
-    gain, probed = points["gain"], points["probe"]
-    if gain is None or probed is None:
-        raise BenchError("no clock in the gain or probe run")
-    kvco = (gain["f"] - centre["f"]) / GAIN_STEP
-    rise_vbp = probed["vbp"] - centre["vbp"]
-    if abs(probed["vbn"] - centre["vbn"]) > 0.2 * abs(rise_vbp):
-        raise BenchError("the vbp probe moved vbn; k cannot be read with vctrl held")
-    vbp_gain = (probed["f"] - centre["f"]) / rise_vbp
-    return {
-        "kvco": kvco,
-        "k": vbp_gain / kvco,
-        "r_bias": rise_vbp / PROBE_CURRENT,
-        "bias_gain_vbp": (gain["vbp"] - centre["vbp"]) / GAIN_STEP,
-        "bias_gain_vbn": (gain["vbn"] - centre["vbn"]) / GAIN_STEP,
-    }
+    output resistance at vbp and the bias gains from vctrl to vbp and vbn, each from a pair of
+    runs on either side of the 800 MHz point."""
+    probe = "* bench probe at vbp\niprobe vss vbp dc {:.3e}"
+    points = run_rings(pool, corner, [("gain_high", band, vctrl + GAIN_STEP, ""),
+                                      ("gain_low", band, vctrl - GAIN_STEP, ""),
+                                      ("probe_in", band, vctrl, probe.format(PROBE_CURRENT)),
+                                      ("probe_out", band, vctrl, probe.format(-PROBE_CURRENT))])
+    return loop_gains(points["gain_high"], points["gain_low"], points["probe_in"], points["probe_out"],
+                      GAIN_STEP, PROBE_CURRENT)
 
 
 def bias_ringing(pool, corner, vctrl):
@@ -687,7 +678,7 @@ def main():
     figure("f_mhz", centre["f"] / 1e6)
 
     # LOOP NUMBERS
-    loop = loop_numbers(pool, corner, band, vctrl, centre)
+    loop = loop_numbers(pool, corner, band, vctrl)
     c1, c2 = capacitances(pool, corner)
     pumps = bias_and_pumps(pool, corner, vctrl, loop)
     bias_density = np.sqrt(np.asarray(pumps["bias"]))

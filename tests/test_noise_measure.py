@@ -5,7 +5,7 @@ import pytest
 
 from pllbench import BenchError
 from pllbench.noise_measure import (edge_timing, gated, instance_nodes, internal_nodes, isf_samples,
-                                    kick_pwl, kick_schedule, mosfets, periodic_interpolate,
+                                    kick_pwl, kick_schedule, loop_gains, mosfets, periodic_interpolate,
                                     phase_shift, ringing, slew_at, weight_factor, white_and_flicker)
 
 PERIOD = 1.25e-9
@@ -198,3 +198,41 @@ def test_slew_of_both_edges():
     assert slew_at(time, value, 0.9, 0.0) == pytest.approx(2.7e10, rel=1e-3)
     with pytest.raises(BenchError):
         slew_at(time, value, 0.9, 3.5e-9)
+
+
+# LOOP NUMBERS
+def ring_point(vctrl, vbp_offset=0.0, vbn_offset=0.0):
+    """A ring whose frequency falls 800 MHz/V with vctrl, vbp following vctrl one to one and
+    vbn at -0.25 V/V, and 400 MHz/V from vbp alone (k = 0.5)."""
+    vbp = 0.7 + (vctrl - 0.7) + vbp_offset
+    vbn = 0.6 - 0.25 * (vctrl - 0.7) + vbn_offset
+    return {"f": 800e6 - 800e6 * (vctrl - 0.7) - 400e6 * vbp_offset, "vbp": vbp, "vbn": vbn}
+
+
+def test_loop_gains_known_answer():
+    step, current, resistance = 0.02, 4e-6, 3e3
+    found = loop_gains(ring_point(0.72), ring_point(0.68), ring_point(0.7, current * resistance),
+                       ring_point(0.7, -current * resistance), step, current)
+    assert found["kvco"] == pytest.approx(-800e6)
+    assert found["k"] == pytest.approx(0.5)
+    assert found["r_bias"] == pytest.approx(resistance)
+    assert found["bias_gain_vbp"] == pytest.approx(1.0)
+    assert found["bias_gain_vbn"] == pytest.approx(-0.25)
+
+
+def test_loop_gains_swapped_probe_fails():
+    pushed, pulled = ring_point(0.7, 0.012), ring_point(0.7, -0.012)
+    with pytest.raises(BenchError, match="did not rise"):
+        loop_gains(ring_point(0.72), ring_point(0.68), pulled, pushed, 0.02, 4e-6)
+
+
+def test_loop_gains_refuses_a_moving_vbn_or_a_missing_run():
+    high, low = ring_point(0.72), ring_point(0.68)
+    with pytest.raises(BenchError, match="moved vbn"):
+        loop_gains(high, low, ring_point(0.7, 0.012, 0.01), ring_point(0.7, -0.012), 0.02, 4e-6)
+    with pytest.raises(BenchError, match="no frequency"):
+        loop_gains(high, None, ring_point(0.7, 0.012), ring_point(0.7, -0.012), 0.02, 4e-6)
+    with pytest.raises(BenchError, match="no frequency"):
+        loop_gains(high, {"f": 1e9, "vbp": 0.7}, ring_point(0.7, 0.012), ring_point(0.7, -0.012), 0.02, 4e-6)
+    with pytest.raises(BenchError, match="does not move"):
+        loop_gains(high, high, ring_point(0.7, 0.012), ring_point(0.7, -0.012), 0.02, 4e-6)

@@ -42,8 +42,8 @@ N 150 40 220 40 {}
 C {lab_pin.sym} 150 40 0 1 {name=l12 lab=amir}
 N 80 130 80 220 {}
 N 220 130 220 220 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -140 0 0 {name=M7 L=0.4 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -140 0 1 {name=M6 L=0.4 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -140 0 0 {name=M7 L=0.4 W=4.8 nf=2 mult=1 ad=0.696 as=1.392 pd=5.38 ps=10.76 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -140 0 1 {name=M6 L=0.4 W=4.8 nf=2 mult=1 ad=0.696 as=1.392 pd=5.38 ps=10.76 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 440 -220 440 -170 {}
 N 540 -220 540 -170 {}
 C {lab_pin.sym} 400 -140 0 0 {name=l13 lab=vctrl}
@@ -62,11 +62,11 @@ N 580 -140 580 -100 {}
 C {capa.sym} 330 30 0 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 N 330 -40 330 0 {}
 N 330 60 330 220 {}
-C {sky130_fd_pr/nfet_01v8.sym} 470 0 0 0 {name=M8 L=0.3 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 470 0 0 0 {name=M8 L=0.3 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 490 -100 490 -30 {}
 C {lab_pin.sym} 450 0 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 490 0 0 1 {name=l18 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 470 120 0 0 {name=M9 L=2 W=116 nf=2 mult=1 ad=16.82 as=33.64 pd=116.58 ps=233.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 470 120 0 0 {name=M9 L=2 W=232 nf=4 mult=1 ad=33.64 as=50.46 pd=233.16 ps=349.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 490 30 490 60 {}
 N 490 60 490 90 {}
 C {lab_pin.sym} 490 60 0 1 {name=l19 lab=rtail}
@@ -111,8 +111,8 @@ N 940 0 1040 0 {}
 T {M3: 11 uA at ss cold, keeps vbp lag under 6 deg at 1.5 MHz} -40 -280 0 0 0.2 0.2 {}
 T {M1, M2: 16/1 inputs for flicker} -40 20 0 0 0.2 0.2 {}
 T {M4, M5: L 2 for flicker} 60 170 0 0 0.2 0.2 {}
-T {M6, M7, M8: as delay_cell} 380 -60 0 0 0.2 0.2 {}
-T {M9: as the ring's tail, 116/2} 510 160 0 0 0.2 0.2 {}
+T {M6 to M9: fingers of two stages, halving the replica white noise on vbn} 380 -60 0 0 0.2 0.2 {}
+T {M9: two ring tails, 232/2} 510 160 0 0 0.2 0.2 {}
 T {M10 to M12: half a tail current} 640 -280 0 0 0.2 0.2 {}
 T {M13: weak, long} 960 -180 0 0 0.2 0.2 {}
 T {M14: lvt sense at the tails' length} 960 160 0 0 0.2 0.2 {}

@@ -152,6 +152,33 @@ def periodic_interpolate(phases, values, query):
     return np.interp(np.asarray(query, dtype=float) % 1.0, phases % 1.0, values, period=1.0)
 
 
+# LOOP NUMBERS
+def loop_gains(high, low, pushed, pulled, step, current):
+    """Oscillator gain, k, bias output resistance and the bias gains from four ring runs, each
+    a dict of f, vbp and vbn: vctrl raised and lowered by STEP, and CURRENT pushed into and
+    pulled out of vbp with vctrl held. Each slope is taken across its pair of runs."""
+    for name, point in (("high", high), ("low", low), ("pushed", pushed), ("pulled", pulled)):
+        if point is None or any(key not in point for key in ("f", "vbp", "vbn")):
+            raise BenchError(f"ring run {name} gave no frequency or bias levels")
+    if step <= 0 or current <= 0:
+        raise BenchError("vctrl step and probe current must be positive")
+    kvco = (high["f"] - low["f"]) / (2 * step)
+    if kvco == 0:
+        raise BenchError("frequency does not move with vctrl")
+    rise_vbp = pushed["vbp"] - pulled["vbp"]
+    if rise_vbp <= 0:
+        raise BenchError("vbp did not rise with the current pushed into it")
+    if abs(pushed["vbn"] - pulled["vbn"]) > 0.2 * rise_vbp:
+        raise BenchError("the vbp probe moved vbn; k cannot be read with vctrl held")
+    return {
+        "kvco": kvco,
+        "k": (pushed["f"] - pulled["f"]) / rise_vbp / kvco,
+        "r_bias": rise_vbp / (2 * current),
+        "bias_gain_vbp": (high["vbp"] - low["vbp"]) / (2 * step),
+        "bias_gain_vbn": (high["vbn"] - low["vbn"]) / (2 * step),
+    }
+
+
 # DEVICE NOISE
 def white_and_flicker(total, flicker):
     """Split a device's drain noise (A^2/Hz over a frequency grid) into a white level and the

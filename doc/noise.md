@@ -10,7 +10,7 @@ We run the ring with its bias generator, band capacitors, C1 and C2 and the d2s 
 
 - Band search is made as the sequencer makes it: every band at both window ends (the ctrlforce taps), then the band with the largest margin beyond 600 and 800 MHz.
 - A secant search finds the vctrl that gives 800 MHz within 1.5 MHz in that band.
-- The loop numbers come from the same corner: the oscillator gain from a 20 mV step of vctrl, k and the bias output resistance from a 4 uA bench current into vbp with vctrl held, C1 and C2 from the loop capacitor cell's impedance at 1 MHz, the pump currents from operating points with only the source or only the sink on, and the pumps' on-time from the detector's up and dn pulses with reference and divider edges aligned through kit clock buffers.
+- The loop numbers come from the same corner and the same point: the oscillator gain from runs 20 mV above and below that vctrl, k and the bias output resistance from a 4 uA bench current pushed into and pulled out of vbp with vctrl held, C1 and C2 from the loop capacitor cell's impedance at 1 MHz, the pump currents from operating points with only the source or only the sink on, and the pumps' on-time from the detector's up and dn pulses with reference and divider edges aligned through kit clock buffers.
 
 ## Impulse sensitivity
 
@@ -44,43 +44,77 @@ Each source is shaped by its transfer function to the output phase, as in Freque
 
 Ring and bias noise leave through 1/(1 + T), the reference and divider through T/(1 + T), and the d2s output driver adds at the output without the loop. Main pump noise enters through C1 and second pump noise through R_b and C2, both then through 1/(1 + T). The jitter is the square root of the output phase density integrated from 10 kHz to 25 MHz, over 2 pi times 800 MHz.
 
+The loop is the one at the 800 MHz point, with the k, oscillator gain and bias output resistance measured there. The model bench fits k once, at mid window in the glide band, and uses it at every vctrl. At ss_hot and ff_cold the 800 MHz point lies near mid window and the two agree within 5%. At tt it lies 190 mV below mid window in band 1, where k is 1.11 against the model's 0.61, so the model bench's tt loop at N = 16 (1.24 MHz, 1.58 dB) is not the loop that shapes this jitter.
+
+We checked this against the transistor loop. The loop bench's closed run starts with a 1.84 ns phase step and runs 124 reference cycles. A sampled linear loop with this bench's numbers (pump pulses as wide as the phase error, vbp relaxing to vctrl through the bias output resistance and C2), with k, the starting vctrl offset and a static offset left free, was fitted to the divider edges of that run (scratch fit of the CI run's `waves.txt` at 9a00eeb, before the changes below):
+
+| figure | tt | ss_hot |
+|---|---|---|
+| fitted k | 1.00 | 0.48 |
+| rms misfit over 124 cycles (ps) | 2.5 | 3.3 |
+| fitted starting vctrl offset (mV) | -2.5 | -1.5 |
+| the loop bench's own vctrl, final minus start (mV) | -2.4 | -1.4 |
+| this bench's k in the CI run | 1.09 | 0.49 |
+| rms misfit with this bench's k (ps) | 14 | 7 |
+| model bench's k in the CI run | 0.61 | 0.52 |
+| rms misfit with the model bench's k (ps) | 100 | 16 |
+
+The fitted vctrl offsets match the loop bench's own drift, which supports the fit. The transistor loop at tt is this bench's loop within about 8% of its proportional gain, and far from the model bench's. Shaped by the model bench's k instead, the estimate would read 13.5 ps at tt (against 9.3), 17.3 ps at ss_hot (17.6) and 13.3 ps at ff_cold (13.5), on the inputs of the runs in the results below.
+
 ## Results
 
-All figures are estimates on the schematic, from the noise bench in the CI run of `signoff run signoff/pll.toml` on the resized cells (tails at L = 2 um, new main pump, C1 = 80 pF).
+All figures are estimates on the schematic, from `signoff sim signoff/pll.toml noise --corner C` on the replica of two stages described in the next section. The CI run column gives the figures before that change and before the two-sided loop numbers (CI run of `signoff run signoff/pll.toml` at 9a00eeb).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | glide band | 1 | 0 | 2 |
-| vctrl for 800 MHz (V) | 0.526 | 0.714 | 0.771 |
-| oscillator gain (MHz/V) | -798 | -1487 | -1429 |
-| k, gain from vbp over gain from vctrl | 1.09 | 0.49 | 0.56 |
-| bias output resistance at vbp (kOhm) | 2.76 | 5.26 | 2.61 |
+| vctrl for 800 MHz (V) | 0.526 | 0.715 | 0.769 |
+| oscillator gain (MHz/V) | -788 | -1484 | -1423 |
+| k, gain from vbp over gain from vctrl | 1.11 | 0.50 | 0.57 |
+| bias output resistance at vbp (kOhm) | 2.74 | 5.18 | 2.59 |
 | C1, C2 (pF) | 80.0, 2.76 | 89.8, 3.10 | 70.8, 2.44 |
-| main and second pump (uA) | 15.9, 67.5 | 6.8, 29.4 | 13.4, 57.9 |
+| main and second pump (uA) | 15.9, 67.5 | 6.8, 29.4 | 13.4, 58.0 |
 | pump on-time a reference cycle (ps) | 586 | 749 | 466 |
-| bias noise referred to vctrl, 100 kHz and 1 MHz (nV/√Hz) | 92.8, 43.9 | 68.4, 40.0 | 64.1, 29.4 |
-| vbn ringing after a kick, fraction left after 40 ns | 0.0002 | 0.0004 | 0.00005 |
-| unkicked period spread (% peak to peak) | 0.004 | 0.011 | 0.004 |
-| free-running ring at 1 MHz (dBc/Hz) | -92.7 | -89.6 | -90.0 |
-| free-running ring and bias at 1 MHz (dBc/Hz) | -89.4 | -85.4 | -87.3 |
-| loop bandwidth (MHz) and peaking (dB), this bench's own loop numbers | 1.90, 0.6 | 1.45, 0.8 | 1.62, 1.5 |
-| share of jitter power: ring, bias, pumps (%) | 46.4, 52.7, 0.6 | 40.7, 58.5, 0.7 | 52.6, 47.1, 0.3 |
-| integrated jitter, 10 kHz to 25 MHz (ps rms) | 9.5 | 19.2 | 13.9 |
-| CPU seconds of the bench | 252 | 248 | 272 |
+| bias noise referred to vctrl, 100 kHz and 1 MHz (nV/√Hz) | 87.6, 41.5 | 58.7, 34.6 | 55.9, 25.8 |
+| vbn ringing after a kick, fraction left after 40 ns | 0.0006 | 0.0004 | 0.0001 |
+| unkicked period spread (% peak to peak) | 0.003 | 0.011 | 0.004 |
+| free-running ring at 1 MHz (dBc/Hz) | -92.5 | -89.7 | -89.5 |
+| free-running ring and bias at 1 MHz (dBc/Hz) | -89.6 | -86.2 | -87.4 |
+| loop bandwidth (MHz) and peaking (dB) at the 800 MHz point | 1.90, 0.6 | 1.44, 0.8 | 1.62, 1.5 |
+| share of jitter power: ring, bias, pumps (%) | 50.7, 48.4, 0.7 | 47.3, 51.7, 0.8 | 62.4, 37.3, 0.3 |
+| integrated jitter, 10 kHz to 25 MHz (ps rms) | 9.3 | 17.6 | 13.5 |
+| the same in the CI run (ps rms) | 9.5 | 19.2 | 13.9 |
+| CPU seconds of the bench (CI run) | 244 (252) | 240 (248) | 234 (272) |
 
-The jitter row (15 ps) is met at tt and ff_cold and missed at ss_hot, where the oscillator gain is highest and the loop narrowest. Inside the bias cell the output-stage tail XM12 gives 48% of its noise at tt, and the replica tail XM9 42% at ss_hot. Inside the ring the switching pair XM5 and XM6 gives 80 to 90%, and the tail XM7 3 to 10%. On the cells before the resize (0.3 um tails) the same bench gave 71.1 ps at tt, with the bias generator at three quarters of the power, and no estimate at ss_hot and ff_cold because vbn rang (next section).
+The jitter row (15 ps) is met at tt and ff_cold and missed at ss_hot, where the oscillator gain is highest and the loop narrowest. Inside the bias cell at 1 MHz the output-stage tail XM12 gives 55% of its noise at tt and 28% at ss_hot, the replica tail XM9 28% at ss_hot, and the amplifier's mirror XM4 and XM5 26% there. Inside the ring the switching pair XM5 and XM6 gives 80 to 90%, and the tail XM7 3 to 9%. The ring part moves by up to 10% between runs whose vctrl differs by 2 mV, which is about the accuracy of the kick method.
 
-Note that this bench's loop numbers differ from the model bench's at tt (1.90 MHz here against 1.25 MHz at N = 16 there), because the two measure k at different points: at tt the 800 MHz point lies near the window's low end in band 1, where this bench reads k above one, while the model fits k at mid window in the glide band. The narrower model loop would raise the tt estimate. Reconciling the two is open.
-
-The phase noise by source at tt, from the same CI run (`python3 model/plot_phase_noise.py --data` on its `phase_noise.txt`):
+The phase noise by source at tt, from the tt run above (`python3 model/plot_phase_noise.py --data` on its `phase_noise.txt`):
 
 ![Phase noise by source at tt, estimate](plots/phase_noise_tt.png)
+
+## Bias generator noise
+
+At the offsets that carry the jitter (0.2 to 3 MHz) the bias generator's noise is mostly white. At ss_hot the flicker part of the long tails is 25% of their noise at 1 MHz and 11% at 3 MHz, so their length no longer buys much. The white current noise of the replica tail reaches every ring tail at once through vbn, with the gain of the mirror from the replica to a ring tail. The replica is therefore built as two stages in parallel (M6 to M9 of `bias` at twice a stage's width, same lengths), which halves that gain and so the power of the replica's white noise at the ring tails, for the cost of one tail current (about 0.55 mW at tt, 800 MHz). The amplifier's and output stage's shares do not fall this way: doubling the amplifier's tail or halving its mirror's W/L moved the bias noise at 1 MHz by under 3% in scratch runs, and the output stage's current sets the bias output resistance and so the loop.
+
+What the estimate at ss_hot needs, from the budget on the ss_hot inputs above:
+
+| change at ss_hot | estimate (ps) | loop (MHz) |
+|---|---|---|
+| none | 17.6 | 1.44 |
+| no bias noise at all | 12.2 | 1.44 |
+| flicker of the switching pair times 0.56 (L = 0.4 um) | 16.2 | 1.44 |
+| flicker of the switching pair times 0.36 (L = 0.5 um) | 15.6 | 1.44 |
+| proportional path 20% stronger | 15.8 | 1.71 |
+| proportional path 35% stronger | 14.8 | 1.92 |
+| pair at L = 0.4 um and proportional path 20% stronger | 14.6 | 1.71 |
+
+The ring alone holds about 12 ps at ss_hot, so the row cannot be met with margin from the bias generator. A longer switching pair is paid in speed, which band 0 does not have at the slow points, and a stronger proportional path must be found at ss_hot alone: the same gain at ff_cold puts its N = 8 loop past 2.0 MHz, and the tt loop at 800 MHz already runs at 1.9 MHz.
 
 ## Bias generator ringing
 
 The bias generator has a lightly damped mode on vbn. With vctrl held, its loads in place and a 5 fC kick into vbn, it rings at 465 MHz at tt and 7% of the swing is left 40 ns later. At ss_hot it rings at 432 MHz and 14% is left, and the running ring, near twice that frequency, pumps it: the cycle periods alternate by a growing amount, 2.7% peak to peak after 150 ns. At ff_cold vbn oscillates on its own at 819 MHz with 75 mV peak to peak, and the ring's period swings by 1.6% at the beat. The bench prints this test at every corner before the sensitivity runs, as `bias_ringing_left` and, when vbn rings, `bias_ringing_mhz`.
 
-These figures are from the cells before the flicker resize. A ring with no steady cycle has no impulse sensitivity function in the sense used here, so the bench then gave no jitter figure at ss_hot and ff_cold. The resized bias generator, with about 10 pF on vbn from the long tails and a 24/1 amplifier tail, leaves under 0.0004 of a kick after 40 ns at all three corners, and the ring's periods spread by at most 0.011%.
+These figures are from the cells before the flicker resize. A ring with no steady cycle has no impulse sensitivity function in the sense used here, so the bench then gave no jitter figure at ss_hot and ff_cold. The resized bias generator, with about 12 pF on vbn from the long tails and a 24/1 amplifier tail, leaves at most 0.0006 of a kick after 40 ns at all three corners, and the ring's periods spread by at most 0.011%.
 
 ## Assumptions and limits
 
