@@ -86,7 +86,7 @@ All figures are estimates on the schematic, from `signoff sim signoff/pll.toml n
 | the same in the CI run (ps rms) | 9.5 | 19.2 | 13.9 |
 | CPU seconds of the bench (CI run) | 244 (252) | 240 (248) | 234 (272) |
 
-The jitter row (15 ps) is met at tt and ff_cold and missed at ss_hot, where the oscillator gain is highest and the loop narrowest. Inside the bias cell at 1 MHz the output-stage tail XM12 gives 55% of its noise at tt and 28% at ss_hot, the replica tail XM9 28% at ss_hot, and the amplifier's mirror XM4 and XM5 26% there. Inside the ring the switching pair XM5 and XM6 gives 80 to 90%, and the tail XM7 3 to 9%. The ring part moves by up to 10% between runs whose vctrl differs by 2 mV, which is about the accuracy of the kick method.
+The jitter row (15 ps) is met at tt and ff_cold and missed at ss_hot, where the oscillator gain is highest and the loop narrowest. Inside the bias cell at 1 MHz the output-stage tail XM12 gives 55% of its noise at tt and 28% at ss_hot, the replica tail XM9 28% at ss_hot, and the amplifier's mirror XM4 and XM5 26% there. Inside the ring the switching pair XM5 and XM6 gives 80 to 90%, and the tail XM7 3 to 9%. The ring part moved by 13% in power between two runs at ss_hot whose vctrl differed by 2 mV, which is about the accuracy of the kick method.
 
 The phase noise by source at tt, from the tt run above (`python3 model/plot_phase_noise.py --data` on its `phase_noise.txt`):
 
@@ -94,7 +94,7 @@ The phase noise by source at tt, from the tt run above (`python3 model/plot_phas
 
 ## Bias generator noise
 
-At the offsets that carry the jitter (0.2 to 3 MHz) the bias generator's noise is mostly white. At ss_hot the flicker part of the long tails is 25% of their noise at 1 MHz and 11% at 3 MHz, so their length no longer buys much. The white current noise of the replica tail reaches every ring tail at once through vbn, with the gain of the mirror from the replica to a ring tail. The replica is therefore built as two stages in parallel (M6 to M9 of `bias` at twice a stage's width, same lengths), which halves that gain and so the power of the replica's white noise at the ring tails, for the cost of one tail current (about 0.55 mW at tt, 800 MHz). The amplifier's and output stage's shares do not fall this way: doubling the amplifier's tail or halving its mirror's W/L moved the bias noise at 1 MHz by under 3% in scratch runs, and the output stage's current sets the bias output resistance and so the loop.
+At the offsets that carry the jitter (0.2 to 3 MHz) the bias generator's noise is mostly white. At ss_hot the flicker part of the replica and output-stage tails is 25% of their noise at 1 MHz and 11% at 3 MHz (the CI run's bias deck, with the flicker printed apart), so their length no longer buys much. With those two tails and the amplifier's mirror at L = 4 um, W/L kept, the estimate at ss_hot read 19.5 ps against 19.2, and the slower mirror left 0.058 of a vbn kick after 40 ns. The white current noise of the replica tail reaches every ring tail at once through vbn, with the gain of the mirror from the replica to a ring tail. The replica is therefore built as two stages in parallel (M6 to M9 of `bias` at twice a stage's width, same lengths), which halves that gain and so the power of the replica's white noise at the ring tails, for the cost of one tail current (0.56 mW at tt, 800 MHz, on the osc bench). The amplifier's and output stage's shares do not fall this way: doubling the amplifier's tail or halving its mirror's W/L moved the bias noise at 1 MHz by 3% at most in scratch runs, and the output stage's current sets the bias output resistance and so the loop.
 
 What the estimate at ss_hot needs, from the budget on the ss_hot inputs above:
 
@@ -108,7 +108,7 @@ What the estimate at ss_hot needs, from the budget on the ss_hot inputs above:
 | proportional path 35% stronger | 14.8 | 1.92 |
 | pair at L = 0.4 um and proportional path 20% stronger | 14.6 | 1.71 |
 
-The ring alone holds about 12 ps at ss_hot, so the row cannot be met with margin from the bias generator. A longer switching pair is paid in speed, which band 0 does not have at the slow points, and a stronger proportional path must be found at ss_hot alone: the same gain at ff_cold puts its N = 8 loop past 2.0 MHz, and the tt loop at 800 MHz already runs at 1.9 MHz.
+The ring alone holds about 12 ps at ss_hot, so the row cannot be met with margin from the bias generator. A longer switching pair is paid in speed, which band 0 does not have at the slow points (1169 MHz at ss_hot on the osc bench, against the 1.13 GHz the drawn ring needs), and a stronger proportional path must be found at ss_hot alone: the same gain at ff_cold puts its N = 8 loop past 2.0 MHz, and the tt loop at 800 MHz already runs at 1.9 MHz.
 
 ## Bias generator ringing
 
