@@ -63,7 +63,7 @@ The fitted vctrl offsets match the loop bench's own drift, which supports the fi
 
 ## Results
 
-All figures are estimates on the schematic, from `signoff sim signoff/pll.toml noise --corner C` on the replica of two stages described in the next section. The CI run column gives the figures before that change and before the two-sided loop numbers (CI run of `signoff run signoff/pll.toml` at 9a00eeb).
+All figures are estimates on the schematic, from `signoff sim signoff/pll.toml noise --corner C` on the replica of two stages described in the next section. Figures marked CI run are from before that change and before the two-sided loop numbers (CI run of `signoff run signoff/pll.toml` at 9a00eeb).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
