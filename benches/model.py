@@ -10,18 +10,20 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 import osc
 from divider_measure import RATIO_WEIGHTS
 from osc_figures import NoFrequency, band_range, glide_margin, point_frequency
 from pump_measure import replica_tail
+from loop_numbers import read_params, write_params
+from ramp_measure import min_period as shortest_period
+from ramp_measure import placed_line, ramp_error_pct, settle_ppm, worst_magnitude
 
 from pllbench import (BenchError, Corner, crossings, figure, read_measures, read_wrdata, run_bench,
                       run_ngspice)
 from pllbench.modelfit import (cycle_charges, dead_zone, divider_counts, edge_delays, gain_ratio,
                                overlap, pulse_widths, slope, threshold, window_points)
-from pllbench.params import read_params, write_params
-from pllbench.ramp import placed_line, ramp_error_pct, settle_ppm, shortest_period, worst_magnitude
 from pllbench.response import bandwidth, gains_db, peaking, timing_deviation, transfer
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -11,51 +11,95 @@ from pllbench import BenchError, run_bench  # noqa: E402
 
 PARAMS = Path(__file__).resolve().parents[1] / "tests" / "cases" / "model_tt.params"
 POINTS = 5
-SCALAR_KEYS = ("vdd", "fref", "window_low", "window_mid", "window_high", "vco_k_vbp",
-               "pump_main_ratio", "pump_second_ratio", "pump_net_charge", "c1", "c2",
-               "pfd_reset", "pfd_dead_zone", "pfd_wide", "div_delay", "div_fmax",
-               "ffdac_unit_ratio", "glide_band")
-KEYS = (("corner",) + SCALAR_KEYS
-        + tuple(f"vco_f_b{band}_p{point}" for band in range(4) for point in range(POINTS))
-        + tuple(f"i_tail_p{point}" for point in range(POINTS))
-        + tuple(f"r_bias_p{point}" for point in range(POINTS)))
-NUMBER = re.compile(r"^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$")
-WORD = re.compile(r"^\w+$")
+BANDS = 4
+
+# PARAMETER FILE
+# The writer keeps this order, so a regenerated file compares line by line.
+KEYS = (
+    ["corner", "vdd", "fref", "window_low", "window_mid", "window_high"]
+    + [f"vco_f_b{band}_p{point}" for band in range(BANDS) for point in range(POINTS)]
+    + ["vco_k_vbp"]
+    + [f"i_tail_p{point}" for point in range(POINTS)]
+    + [f"r_bias_p{point}" for point in range(POINTS)]
+    + ["pump_main_ratio", "pump_second_ratio", "pump_net_charge", "c1", "c2",
+       "pfd_reset", "pfd_dead_zone", "pfd_wide", "div_delay", "div_fmax", "ffdac_unit_ratio",
+       "glide_band"]
+)
+NUMBER = re.compile(r"[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?")
+WORD = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 GRID = np.logspace(4, 9, 20001)
 
 
-def read_file(path=PARAMS):
-    """Every key of a model parameter file, exactly once, as numbers (corner as a word)."""
+def parse_value(key, text):
+    if key == "corner":
+        if not WORD.fullmatch(text):
+            raise BenchError(f"{key} must be a word, not {text!r}")
+        return text
+    if not NUMBER.fullmatch(text):
+        raise BenchError(f"{key} has no number ({text!r})")
+    value = float(text)
+    if not math.isfinite(value):
+        raise BenchError(f"{key} is not finite")
+    if key == "glide_band":
+        if value not in range(BANDS):
+            raise BenchError(f"glide_band {text} is not a band")
+        return int(value)
+    return value
+
+
+def format_params(values, comments=()):
+    """Text of a parameter file: comment lines, then one 'name value' line for every key."""
+    missing = [key for key in KEYS if key not in values]
+    unknown = [key for key in values if key not in KEYS]
+    if missing or unknown:
+        raise BenchError(f"parameter set missing {missing} or holding unknown {unknown}")
+    lines = [f"# {line}" for line in comments]
+    for key in KEYS:
+        value = parse_value(key, str(values[key]))
+        lines.append(f"{key} {value:.6e}" if isinstance(value, float) else f"{key} {value}")
+    return "\n".join(lines) + "\n"
+
+
+def write_params(path, values, comments=()):
+    Path(path).write_text(format_params(values, comments))
+
+
+def parse_params(text, source="parameter file"):
+    """Values of a parameter file. A missing, unknown or repeated key, or a line that is not
+    exactly a name and a value, is an error."""
+    values = {}
+    for number, raw in enumerate(text.splitlines(), 1):
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise BenchError(f"{source} line {number}: expected a name and a value, got {raw!r}")
+        key, value = words
+        if key not in KEYS:
+            raise BenchError(f"{source} line {number}: unknown key {key}")
+        if key in values:
+            raise BenchError(f"{source} line {number}: repeated key {key}")
+        try:
+            values[key] = parse_value(key, value)
+        except BenchError as error:
+            raise BenchError(f"{source} line {number}: {error}") from None
+    missing = [key for key in KEYS if key not in values]
+    if missing:
+        raise BenchError(f"{source} lacks {', '.join(missing)}")
+    return values
+
+
+def read_params(path=PARAMS):
     path = Path(path)
     if not path.is_file():
-        raise BenchError(f"parameter file {path} is missing")
-    found = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split("#", 1)[0].split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise BenchError(f"{path} line {number}: expected a name and one value")
-        name, text = fields
-        if name not in KEYS:
-            raise BenchError(f"{path} line {number}: unknown key {name}")
-        if name in found:
-            raise BenchError(f"{path} line {number}: key {name} repeated")
-        pattern = WORD if name == "corner" else NUMBER
-        if not pattern.match(text):
-            raise BenchError(f"{path} line {number}: {text} is not a valid value for {name}")
-        found[name] = text if name == "corner" else float(text)
-    missing = [name for name in KEYS if name not in found]
-    if missing:
-        raise BenchError(f"{path} lacks {', '.join(missing)}")
-    if found["glide_band"] not in (0.0, 1.0, 2.0, 3.0):
-        raise BenchError(f"{path}: glide_band {found['glide_band']} is not a band")
-    return found
+        raise BenchError(f"missing parameter file {path}")
+    return parse_params(path.read_text(), str(path))
 
 
+# LOOP FORMULAS
 def read_parameters(path=PARAMS):
     """Mid-window loop values of a parameter file, under the names the loop formulas use."""
-    found = read_file(path)
+    found = read_params(path)
     step = (found["window_high"] - found["window_low"]) / (POINTS - 1)
     mid = POINTS // 2
     i_main = found["pump_main_ratio"] * found[f"i_tail_p{mid}"]

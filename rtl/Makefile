@@ -61,7 +61,7 @@ $(BENCHES:%=run-%): run-%: | $(BUILD)
 LOGIC_RUNS := typical:tt corner:ss_hot corner:ff_cold cal_fail:slow_ring
 
 logic-bench: | $(BUILD)
-	@$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(BUILD)/tb_logic.vvp $(MODELS) $(SOURCES) $(TESTS)/tb_logic.sv
+	@$(IVERILOG) -g2012 -Wall -Wno-timescale -I.. -o $(BUILD)/tb_logic.vvp $(MODELS) $(SOURCES) $(TESTS)/tb_logic.sv
 	@$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(BUILD)/tb_reset.vvp $(SOURCES) $(TESTS)/tb_reset.sv
 	@failures=0; \
 	for run in $(LOGIC_RUNS); do \

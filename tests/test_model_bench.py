@@ -5,7 +5,7 @@ import pytest
 
 import model
 from pllbench import BenchError
-from pllbench.params import KEYS
+from loop_numbers import KEYS
 
 
 def write(path, text):

@@ -1,9 +1,13 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from pllbench import BenchError
-from pllbench.ramp import (RampLine, mean_frequency, placed_line, ramp_error_pct, settle_ppm, shortest_period,
-                           worst_magnitude)
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+from pllbench import BenchError  # noqa: E402
+from ramp_measure import (RampLine, mean_frequency, min_period, placed_line, ramp_error_pct,  # noqa: E402
+                          settle_ppm, worst_magnitude)
 
 UP = RampLine(1e-6, 600e6, 11e-6, 800e6)
 DOWN = RampLine(1e-6, 800e6, 11e-6, 600e6)
@@ -59,9 +63,9 @@ def test_edges_that_do_not_cover_the_ramp_fail():
 # PERIOD AND SETTLING
 def test_shortest_period():
     edges = np.cumsum([1.3e-9] * 5 + [1.2e-9] + [1.3e-9] * 5)
-    assert shortest_period(edges) == pytest.approx(1.2e-9)
+    assert min_period(edges) == pytest.approx(1.2e-9)
     with pytest.raises(BenchError):
-        shortest_period([1e-9])
+        min_period([1e-9])
 
 
 def test_settle_sign_and_size():

@@ -21,39 +21,9 @@ module ramp_tb;
 
   logic        ref_clk = 1'b0;
   logic        rst_n_async = 1'b0;
-  logic        psel = 1'b0;
-  logic        penable = 1'b0;
-  logic        pwrite = 1'b0;
-  logic [7:0]  paddr = '0;
-  logic [31:0] pwdata = '0;
-  logic [31:0] prdata;
-  logic        pready, pslverr;
-  logic        div, wide, hold, ctrlforce, ffsign, ffen, out_en, core_rst_n, clk_out;
-  logic [4:0]  ratio;
-  logic [1:0]  band, ctrlforce_sel;
-  logic [5:0]  ffcode;
-  real         supply = 0.0;
-  real         ground = 0.0;
 
-  // LOOP
-  pll_ctrl u_ctrl (
-      .clk(ref_clk), .rst_n_async(rst_n_async),
-      .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
-      .prdata(prdata), .pready(pready), .pslverr(pslverr),
-      .div(div), .wide(wide), .ratio(ratio), .band(band), .hold(hold), .ctrlforce(ctrlforce),
-      .ctrlforce_sel(ctrlforce_sel), .ffcode(ffcode), .ffsign(ffsign), .ffen(ffen), .out_en(out_en),
-      .core_rst_n(core_rst_n)
-  );
-
-  pll_core_model u_core (
-      .\ref (ref_clk),
-      .ratio4(ratio[4]), .ratio3(ratio[3]), .ratio2(ratio[2]), .ratio1(ratio[1]), .ratio0(ratio[0]),
-      .b1(band[1]), .b0(band[0]), .hold(hold), .\force (ctrlforce),
-      .sel1(ctrlforce_sel[1]), .sel0(ctrlforce_sel[0]),
-      .ffcode5(ffcode[5]), .ffcode4(ffcode[4]), .ffcode3(ffcode[3]), .ffcode2(ffcode[2]),
-      .ffcode1(ffcode[1]), .ffcode0(ffcode[0]), .ffsign(ffsign), .ffen(ffen), .out_en(out_en),
-      .rst_n(core_rst_n), .clk_out(clk_out), .div(div), .wide(wide), .vdd(supply), .vss(ground)
-  );
+  // The path is from the project root, where the model bench compiles.
+  `include "model/bench/ctrl_core.svh"
 
   initial begin
     wait (params_loaded);
@@ -74,34 +44,10 @@ module ramp_tb;
   endtask
 
   // APB
-  task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
-    @(negedge ref_clk);
-    psel = 1'b1;
-    pwrite = 1'b1;
-    paddr = address;
-    pwdata = data;
-    @(negedge ref_clk);
-    penable = 1'b1;
-    #1;
-    if (pslverr) $fatal(1, "write of %h to %h refused", data, address);
-    @(negedge ref_clk);
-    psel = 1'b0;
-    penable = 1'b0;
-    pwrite = 1'b0;
-  endtask
-
-  task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
-    @(negedge ref_clk);
-    psel = 1'b1;
-    pwrite = 1'b0;
-    paddr = address;
-    @(negedge ref_clk);
-    penable = 1'b1;
-    #1;
-    data = prdata;
-    @(negedge ref_clk);
-    psel = 1'b0;
-    penable = 1'b0;
+  task automatic write_checked(input logic [7:0] address, input logic [31:0] data);
+    bit error;
+    apb_write(address, data, error);
+    if (error) $fatal(1, "write of %h to %h refused", data, address);
   endtask
 
   // STEPS
@@ -119,7 +65,7 @@ module ramp_tb;
     logic [31:0] status;
     int          n = 0;
     event_mark({name, "_go"});
-    apb_write(CTRL, 32'h9 | 32'(profile << 1));
+    write_checked(CTRL, 32'h9 | 32'(profile << 1));
     do begin
       apb_read(STATUS, status);
       n++;
@@ -146,11 +92,11 @@ module ramp_tb;
     repeat (4) @(negedge ref_clk);
 
     // START-UP AND BAND SEARCH
-    apb_write(PROFILE + 8'h0, {24'(RATE), 3'b000, 5'(HIGH_N)});
-    apb_write(PROFILE + 8'h4, {24'(RATE), 3'b000, 5'(LOW_N)});
-    apb_write(TARGET, 32'(LOW_N));
+    write_checked(PROFILE + 8'h0, {24'(RATE), 3'b000, 5'(HIGH_N)});
+    write_checked(PROFILE + 8'h4, {24'(RATE), 3'b000, 5'(LOW_N)});
+    write_checked(TARGET, 32'(LOW_N));
     event_mark("start");
-    apb_write(CTRL, 32'h1);
+    write_checked(CTRL, 32'h1);
     wait_enabled(STARTUP_CYCLES, "start");
     #(SETTLED);
 
@@ -159,7 +105,7 @@ module ramp_tb;
 
     // RETARGET WHILE ENABLED
     event_mark("retarget");
-    apb_write(TARGET, 32'(RETARGET_N));
+    write_checked(TARGET, 32'(RETARGET_N));
     repeat (4) @(negedge ref_clk);
     wait_enabled(RELOCK_CYCLES, "retarget");
     #(SETTLED);

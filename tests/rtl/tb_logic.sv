@@ -28,17 +28,8 @@ module tb_logic;
 
   logic        ref_clk;
   logic        rst_n_async = 1'b0;
-  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
-  logic [7:0]  paddr = '0;
-  logic [31:0] pwdata = '0;
-  logic [31:0] prdata;
-  logic        pready, pslverr;
-  logic        div, wide, clk_out;
-  logic [4:0]  ratio;
-  logic [1:0]  band, ctrlforce_sel;
-  logic        hold, ctrlforce, ffsign, ffen, out_en, core_rst_n;
-  logic [5:0]  ffcode;
-  real         supply, ground;
+
+  `include "model/bench/ctrl_core.svh"
 
   string scenario;
   string case_name = "setup";
@@ -46,27 +37,8 @@ module tb_logic;
   int    failures = 0;
   int    passes = 0;
 
-  // LOGIC AND CORE
+  // REFERENCE
   reference_model u_ref (.clk(ref_clk));
-
-  pll_ctrl u_ctrl (
-      .clk(ref_clk), .rst_n_async(rst_n_async),
-      .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
-      .prdata(prdata), .pready(pready), .pslverr(pslverr),
-      .div(div), .wide(wide), .ratio(ratio), .band(band), .hold(hold), .ctrlforce(ctrlforce),
-      .ctrlforce_sel(ctrlforce_sel), .ffcode(ffcode), .ffsign(ffsign), .ffen(ffen), .out_en(out_en),
-      .core_rst_n(core_rst_n)
-  );
-
-  pll_core_model u_core (
-      .\ref (ref_clk),
-      .ratio4(ratio[4]), .ratio3(ratio[3]), .ratio2(ratio[2]), .ratio1(ratio[1]), .ratio0(ratio[0]),
-      .b1(band[1]), .b0(band[0]), .hold(hold), .\force (ctrlforce),
-      .sel1(ctrlforce_sel[1]), .sel0(ctrlforce_sel[0]),
-      .ffcode5(ffcode[5]), .ffcode4(ffcode[4]), .ffcode3(ffcode[3]), .ffcode2(ffcode[2]),
-      .ffcode1(ffcode[1]), .ffcode0(ffcode[0]), .ffsign(ffsign), .ffen(ffen), .out_en(out_en),
-      .rst_n(core_rst_n), .clk_out(clk_out), .div(div), .wide(wide), .vdd(supply), .vss(ground)
-  );
 
   // CHECKS
   task automatic check(input bit ok, input string what);
@@ -82,37 +54,6 @@ module tb_logic;
   task automatic begin_case(input string name);
     case_name = name;
     $display("case %s at %.3f us", name, $realtime * 1.0e-3);
-  endtask
-
-  // APB
-  task automatic apb_write(input logic [7:0] address, input logic [31:0] data, output bit error);
-    @(negedge ref_clk);
-    psel = 1'b1;
-    pwrite = 1'b1;
-    paddr = address;
-    pwdata = data;
-    @(negedge ref_clk);
-    penable = 1'b1;
-    #1;
-    error = pslverr;
-    @(negedge ref_clk);
-    psel = 1'b0;
-    penable = 1'b0;
-    pwrite = 1'b0;
-  endtask
-
-  task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
-    @(negedge ref_clk);
-    psel = 1'b1;
-    pwrite = 1'b0;
-    paddr = address;
-    @(negedge ref_clk);
-    penable = 1'b1;
-    #1;
-    data = prdata;
-    @(negedge ref_clk);
-    psel = 1'b0;
-    penable = 1'b0;
   endtask
 
   function automatic logic [31:0] profile_word(input int stop, input int rate);
@@ -652,9 +593,6 @@ module tb_logic;
   endtask
 
   initial begin
-    int run_ns;
-    supply = 0.0;
-    ground = 0.0;
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no scenario given (+scenario=NAME)");
     wait (params_loaded);
     supply = pll_model_pkg::vdd;
