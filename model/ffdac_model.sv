@@ -13,7 +13,8 @@ module ffdac_model
 
   initial i_ff = 0.0;
 
-  always @(code or sign or enable) begin
+  // The unit follows the main pump as vctrl moves, which a calibration push at one code relies on.
+  always @(code or sign or enable or vctrl) begin
     if (!enable || !params_loaded)
       i_ff = 0.0;
     else if (sign)

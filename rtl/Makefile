@@ -58,14 +58,14 @@ $(BENCHES:%=run-%): run-%: | $(BUILD)
 # ss_hot and ff_cold parameters, a ring that cannot reach its target, and the
 # reset test. A failed check raises the count. A run that does not build, dies
 # or ends without its summary stops the bench with an error.
-LOGIC_RUNS := typical:tt corner:ss_hot corner:ff_cold cal_fail:slow_ring
+LOGIC_RUNS := typical:tt corner:ss_hot corner:ff_cold cal_fail:slow_ring cal_bounds:tt
 
 logic-bench: | $(BUILD)
 	@$(IVERILOG) -g2012 -Wall -Wno-timescale -I.. -o $(BUILD)/tb_logic.vvp $(MODELS) $(SOURCES) $(TESTS)/tb_logic.sv
 	@$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(BUILD)/tb_reset.vvp $(SOURCES) $(TESTS)/tb_reset.sv
 	@failures=0; \
 	for run in $(LOGIC_RUNS); do \
-	  scenario=$${run%%:*}; params=$${run##*:}; log=$(BUILD)/logic_$$params.log; \
+	  scenario=$${run%%:*}; params=$${run##*:}; log=$(BUILD)/logic_$${scenario}_$$params.log; \
 	  $(VVP) -n $(BUILD)/tb_logic.vvp +scenario=$$scenario +params=$(CASES)/model_$$params.params > $$log 2>&1 \
 	    || { tail -n 20 $$log >&2; echo "logic run $$params did not finish" >&2; exit 1; }; \
 	  summary=$$(grep -E '^checks [0-9]+ failed [0-9]+$$' $$log) \

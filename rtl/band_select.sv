@@ -4,7 +4,8 @@ module band_select (
     input  logic [11:0] table_slow [4],    // count at the window's high end
     input  logic [4:0]  target_n,
     output logic [1:0]  band,
-    output logic        found
+    output logic        found,
+    output logic        glides             // target inside the glide, and a band holds all of it
 );
 
   // One count is 0.78125 MHz, so N = 1 is exactly 64 counts and 20 MHz rounds down to 25.
@@ -16,13 +17,14 @@ module band_select (
   logic [12:0] target;
   logic [12:0] fast [4];
   logic [12:0] slow [4];
-  logic [3:0]  holds, glides;
+  logic [3:0]  holds, holds_glide;
   logic [12:0] glide_margin [4];
   logic [13:0] distance [4];
   logic        glide_target;
 
   assign target       = 13'(target_n) * COUNTS_PER_N;
   assign glide_target = target_n >= 5'd12 && target_n <= 5'd16;
+  assign glides       = glide_target && holds_glide != 4'b0000;
 
   // RANGE OF EACH BAND
   always_comb begin
@@ -30,7 +32,7 @@ module band_select (
       fast[b]         = {1'b0, table_fast[b]};
       slow[b]         = {1'b0, table_slow[b]};
       holds[b]        = target + GUARD <= fast[b] && slow[b] + GUARD <= target;
-      glides[b]       = GLIDE_HIGH + GUARD <= fast[b] && slow[b] + GUARD <= GLIDE_LOW;
+      holds_glide[b]  = GLIDE_HIGH + GUARD <= fast[b] && slow[b] + GUARD <= GLIDE_LOW;
       glide_margin[b] = (fast[b] - GLIDE_HIGH < GLIDE_LOW - slow[b]) ? fast[b] - GLIDE_HIGH : GLIDE_LOW - slow[b];
       distance[b]     = ({1'b0, fast[b]} + {1'b0, slow[b]} > {target, 1'b0})
                         ? {1'b0, fast[b]} + {1'b0, slow[b]} - {target, 1'b0}
@@ -43,9 +45,9 @@ module band_select (
   always_comb begin
     band  = 2'd3;
     found = 1'b0;
-    if (glide_target && glides != 4'b0000) begin
+    if (glides) begin
       for (int b = 3; b >= 0; b--) begin
-        if (glides[b] && (!found || glide_margin[b] > glide_margin[band])) begin
+        if (holds_glide[b] && (!found || glide_margin[b] > glide_margin[band])) begin
           band  = 2'(b);
           found = 1'b1;
         end

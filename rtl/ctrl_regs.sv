@@ -23,6 +23,9 @@ module ctrl_regs #(
     input  logic [1:0]  band,
     input  logic [11:0] table_fast [4],
     input  logic [11:0] table_slow [4],
+    input  logic        gain_valid,
+    input  logic [1:0]  gain_band,
+    input  logic [11:0] gain_reading,
     input  logic        lol_event,
     input  logic        target_load,     // ramp ended or relock after a lost ramp
     input  logic [4:0]  target_value,
@@ -38,6 +41,7 @@ module ctrl_regs #(
   localparam logic [7:0] ADDR_CTRL = 8'h00;
   localparam logic [7:0] ADDR_TARGET = 8'h04;
   localparam logic [7:0] ADDR_STATUS = 8'h08;
+  localparam logic [7:0] ADDR_FF_CAL = 8'h0C;
 
   localparam logic [4:0]  N_MIN = 5'd8;
   localparam logic [4:0]  N_MAX = 5'd16;
@@ -69,7 +73,7 @@ module ctrl_regs #(
   assign at_table   = paddr[1:0] == 2'b00 && paddr >= 8'h10 && paddr <= 8'h2C;
   assign at_profile = paddr[7:4] == 4'h3 && paddr[1:0] == 2'b00;
   assign at_gain    = paddr[7:4] == 4'h4 && paddr[1:0] == 2'b00;
-  assign mapped     = paddr == ADDR_CTRL || paddr == ADDR_TARGET || paddr == ADDR_STATUS
+  assign mapped     = paddr == ADDR_CTRL || paddr == ADDR_TARGET || paddr == ADDR_STATUS || paddr == ADDR_FF_CAL
                       || at_table || at_profile || at_gain;
   assign pready     = 1'b1;
 
@@ -111,6 +115,7 @@ module ctrl_regs #(
       else if (paddr == ADDR_TARGET) prdata = {27'd0, target_n};
       else if (paddr == ADDR_STATUS) prdata = {22'd0, band, 2'b00, rejected, ramp_busy, cal_fail, cal_done,
                                                lol_sticky, running};
+      else if (paddr == ADDR_FF_CAL) prdata = {17'd0, gain_valid, gain_band, gain_reading};
       else if (at_table)             prdata = {20'd0, table_word};
       else if (at_profile)           prdata = {profile_rate[index], 3'b000, profile_stop[index]};
       else if (at_gain)              prdata = {20'd0, ff_gain[index]};

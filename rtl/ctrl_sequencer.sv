@@ -1,4 +1,4 @@
-// Start-up sequencer with band search, band choice, lock wait and gated relock.
+// Start-up sequencer with band search, feed-forward calibration, band choice, lock wait and gated relock.
 module ctrl_sequencer #(
     parameter int WIDTH = 14
 ) (
@@ -22,7 +22,12 @@ module ctrl_sequencer #(
     output logic             cal_done,
     output logic             cal_fail,
     output logic [11:0]      table_fast [4],
-    output logic [11:0]      table_slow [4]
+    output logic [11:0]      table_slow [4],
+    output logic             push,           // ffdac on at the calibration code
+    output logic             push_sign,
+    output logic             gain_valid,     // gain_reading belongs to gain_band since the last search
+    output logic [1:0]       gain_band,
+    output logic [11:0]      gain_reading
 );
 
   localparam logic [1:0] TAP_LOW = 2'b00;
@@ -37,8 +42,16 @@ module ctrl_sequencer #(
   localparam int APPLY_CYCLES = 32;
   localparam int GATE_CYCLES = 2;
   localparam int LOCK_TIMEOUT = 4096;
+  localparam int DWELL_CYCLES = 256;
+  localparam int PUSH_CYCLES = 128;
 
-  typedef enum logic [3:0] {
+  // Counts at N = 16 over COUNT_CYCLES: 800 MHz is 1024 and 600 MHz is 768.
+  localparam logic [4:0]  CAL_HIGH_N = 5'd16;
+  localparam logic [4:0]  CAL_LOW_N = 5'd12;
+  localparam logic [12:0] READING_MIN = 13'd128;
+  localparam logic [12:0] READING_MAX = 13'd768;
+
+  typedef enum logic [4:0] {
     IDLE,
     GATE,
     BIAS,
@@ -49,7 +62,13 @@ module ctrl_sequencer #(
     APPLY,
     WAIT_LOCK,
     LOCKED,
-    FAIL
+    FAIL,
+    CAL_APPLY,
+    CAL_LOCK,
+    CAL_DWELL,
+    CAL_PUSH,
+    CAL_SETTLE,
+    CAL_COUNT
   } state_t;
 
   typedef enum logic [1:0] {
@@ -66,21 +85,39 @@ module ctrl_sequencer #(
   logic [WIDTH-1:0] measured;
   logic [11:0] measured_clipped;
   logic [1:0]  chosen_band;
-  logic        chosen_found;
+  logic        chosen_found, chosen_glides;
+  logic [4:0]  select_n;
+  logic        cal_pending;    // a search has ended and the glide band is not yet calibrated
+  logic        cal_at_high;    // first point, locked at 800 MHz
+  logic        cal_held;
+  logic        gain_failed;
+  logic [11:0] count_high;
+  logic [12:0] reading;
+  logic        reading_ok;
 
   assign measured         = count - count_start;
   assign measured_clipped = measured > WIDTH'(12'hFFF) ? 12'hFFF : measured[11:0];
-  assign lock_enable      = state == WAIT_LOCK || state == LOCKED;
+  assign lock_enable      = state == WAIT_LOCK || state == LOCKED || state == CAL_LOCK || state == CAL_DWELL;
   assign running          = state == LOCKED;
-  assign hold             = ctrlforce;
+  assign hold             = ctrlforce || cal_held;
+  assign select_n         = cal_pending ? CAL_HIGH_N : target_n;
 
   band_select u_select (
       .table_fast (table_fast),
       .table_slow (table_slow),
-      .target_n   (target_n),
+      .target_n   (select_n),
       .band       (chosen_band),
-      .found      (chosen_found)
+      .found      (chosen_found),
+      .glides     (chosen_glides)
   );
+
+  // CALIBRATION READING
+  // The frequency change of both pushes in counts, (1024 - count_high) + (count_low - 768).
+  // Each count after a push must also lie inside the band's table, so that vctrl stayed in the window.
+  assign reading    = 13'(measured_clipped) - 13'(count_high) + 13'd256;
+  assign reading_ok = count_high < 12'd1024 && count_high >= table_slow[gain_band]
+                      && measured_clipped > 12'd768 && measured_clipped <= table_fast[gain_band]
+                      && reading >= READING_MIN && reading <= READING_MAX;
 
   // STATE MACHINE
   // Every way out of a closed loop passes through GATE, so that the output
@@ -100,6 +137,16 @@ module ctrl_sequencer #(
       ratio_n       <= 5'd16;
       cal_done      <= 1'b0;
       cal_fail      <= 1'b0;
+      cal_pending   <= 1'b0;
+      cal_at_high   <= 1'b0;
+      cal_held      <= 1'b0;
+      gain_failed   <= 1'b0;
+      push          <= 1'b0;
+      push_sign     <= 1'b0;
+      gain_valid    <= 1'b0;
+      gain_band     <= '0;
+      gain_reading  <= '0;
+      count_high    <= '0;
       for (int b = 0; b < 4; b++) begin
         table_fast[b] <= '0;
         table_slow[b] <= '0;
@@ -112,6 +159,8 @@ module ctrl_sequencer #(
         IDLE: begin
           ctrlforce     <= 1'b1;
           ctrlforce_sel <= TAP_MID;
+          cal_held      <= 1'b0;
+          push          <= 1'b0;
           if (enable) begin
             state <= BIAS;
             timer <= '0;
@@ -150,6 +199,8 @@ module ctrl_sequencer #(
             timer         <= '0;
             cal_done      <= 1'b0;
             cal_fail      <= 1'b0;
+            gain_failed   <= 1'b0;
+            gain_valid    <= 1'b0;
             band          <= 2'd3;
             at_high_end   <= 1'b0;
             ctrlforce_sel <= TAP_LOW;
@@ -177,7 +228,8 @@ module ctrl_sequencer #(
             if (at_high_end) table_slow[band] <= measured_clipped;
             else             table_fast[band] <= measured_clipped;
             if (at_high_end && band == 2'd0) begin
-              state <= SELECT;
+              state       <= SELECT;
+              cal_pending <= 1'b1;
             end else begin
               state         <= SETTLE;
               at_high_end   <= !at_high_end;
@@ -187,10 +239,24 @@ module ctrl_sequencer #(
           end
         end
 
+        // The search's first SELECT picks the glide band for the calibration, or
+        // goes on without one when no band holds the whole glide.
         SELECT: begin
           timer <= '0;
           if (!enable) begin
             state <= IDLE;
+          end else if (cal_pending) begin
+            cal_pending <= 1'b0;
+            if (chosen_found && chosen_glides) begin
+              state         <= CAL_APPLY;
+              band          <= chosen_band;
+              gain_band     <= chosen_band;
+              cal_at_high   <= 1'b1;
+              ctrlforce     <= 1'b1;
+              ctrlforce_sel <= TAP_MID;
+              ratio_n       <= CAL_HIGH_N;
+              ratio_load    <= 1'b1;
+            end
           end else if (!chosen_found) begin
             state         <= FAIL;
             cal_done      <= 1'b1;
@@ -245,8 +311,100 @@ module ctrl_sequencer #(
         FAIL: begin
           if (!enable) begin
             state <= IDLE;
-          end else if (retarget) begin
+          end else if (retarget && !gain_failed) begin
             state <= SELECT;
+          end
+        end
+
+        // FEED-FORWARD CALIBRATION
+        // Lock in the glide band at one end of the glide, hold the detector, push
+        // vctrl with ffdac towards the other end and count the frequency reached.
+        // The first point starts at 800 MHz and sources, the second at 600 MHz and sinks.
+        CAL_APPLY: begin
+          if (!enable) begin
+            state <= IDLE;
+          end else if (timer == 13'(APPLY_CYCLES - 1)) begin
+            state     <= CAL_LOCK;
+            timer     <= '0;
+            ctrlforce <= 1'b0;
+          end
+        end
+
+        CAL_LOCK: begin
+          if (!enable) begin
+            state <= IDLE;
+          end else if (locked) begin
+            state <= CAL_DWELL;
+            timer <= '0;
+          end else if (timer == 13'(LOCK_TIMEOUT - 1)) begin
+            state         <= FAIL;
+            cal_done      <= 1'b1;
+            cal_fail      <= 1'b1;
+            gain_failed   <= 1'b1;
+            ctrlforce     <= 1'b1;
+            ctrlforce_sel <= TAP_MID;
+          end
+        end
+
+        CAL_DWELL: begin
+          if (!enable) begin
+            state <= IDLE;
+          end else if (timer == 13'(DWELL_CYCLES - 1)) begin
+            state     <= CAL_PUSH;
+            timer     <= '0;
+            cal_held  <= 1'b1;
+            push      <= 1'b1;
+            push_sign <= cal_at_high;
+          end
+        end
+
+        CAL_PUSH: begin
+          if (!enable) begin
+            state <= IDLE;
+          end else if (timer == 13'(PUSH_CYCLES - 1)) begin
+            state      <= CAL_SETTLE;
+            timer      <= '0;
+            push       <= 1'b0;
+            ratio_n    <= CAL_HIGH_N;
+            ratio_load <= 1'b1;
+          end
+        end
+
+        CAL_SETTLE: begin
+          if (!enable) begin
+            state <= IDLE;
+          end else if (timer == 13'(SETTLE_CYCLES - 1)) begin
+            state       <= CAL_COUNT;
+            timer       <= '0;
+            count_start <= count;
+          end
+        end
+
+        CAL_COUNT: begin
+          if (!enable) begin
+            state <= IDLE;
+          end else if (timer == 13'(COUNT_CYCLES - 1)) begin
+            timer         <= '0;
+            cal_held      <= 1'b0;
+            ctrlforce     <= 1'b1;
+            ctrlforce_sel <= TAP_MID;
+            if (cal_at_high) begin
+              state       <= CAL_APPLY;
+              cal_at_high <= 1'b0;
+              count_high  <= measured_clipped;
+              ratio_n     <= CAL_LOW_N;
+              ratio_load  <= 1'b1;
+            end else if (reading_ok) begin
+              state        <= SELECT;
+              gain_valid   <= 1'b1;
+              gain_reading <= reading[11:0];
+            end else begin
+              state        <= FAIL;
+              cal_done     <= 1'b1;
+              cal_fail     <= 1'b1;
+              gain_failed  <= 1'b1;
+              gain_reading <= reading[11:0];
+            end
           end
         end
 

@@ -1,5 +1,7 @@
 // Feed-forward code for ffdac, launched with the ratio word.
-module ff_code (
+module ff_code #(
+    parameter logic [5:0] PUSH_CODE = 6'd32
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        busy,
@@ -7,6 +9,8 @@ module ff_code (
     input  logic [4:0]  n_integer,    // integer part of the ramp accumulator
     input  logic [10:0] rate,         // rate latched at go, bits 18 to 8
     input  logic [11:0] gain,         // FF_GAIN of the current band
+    input  logic        push,         // calibration, PUSH_CODE with push_sign
+    input  logic        push_sign,
     output logic [5:0]  code,
     output logic        sign,         // high sources into vctrl, for a falling ramp
     output logic        enable
@@ -66,9 +70,9 @@ module ff_code (
       sign   <= 1'b0;
       enable <= 1'b0;
     end else begin
-      enable <= busy_delay[1];
-      sign   <= !rising;
-      code   <= !busy_delay[1] ? 6'd0 : scaled > 12'd63 ? 6'd63 : scaled[5:0];
+      enable <= busy_delay[1] || push;
+      sign   <= push ? push_sign : !rising;
+      code   <= push ? PUSH_CODE : !busy_delay[1] ? 6'd0 : scaled > 12'd63 ? 6'd63 : scaled[5:0];
     end
   end
 

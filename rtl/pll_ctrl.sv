@@ -31,6 +31,8 @@ module pll_ctrl (
   localparam int WIDTH = 14;
   localparam int RAMP_GUARD = 125;        // 2.5 us of count-only judging after a ramp
   localparam logic [47:0] DESIGN_SPAN = {12'd367, 12'd505, 12'd589, 12'd1176};   // bands 3 to 0, tt counts
+  localparam logic [47:0] DESIGN_READING = {12'd388, 12'd318, 12'd307, 12'd268};  // bands 3 to 0
+  localparam logic [5:0]  PUSH_CODE = 6'd32;
   localparam logic [11:0] UNITY = 12'd1024;
 
   logic             rst_n;
@@ -63,6 +65,10 @@ module pll_ctrl (
   logic [21:0]      dividend;
   logic [11:0]      remainder, divisor;
   logic [12:0]      measured_span, trial;
+  logic             push, push_sign, gain_valid, calibrated;
+  logic [1:0]       gain_band;
+  logic [11:0]      gain_reading, typical;
+  logic [12:0]      divisor_next;
   logic [6:0]       guard_count;
   logic             lost_in_ramp;
 
@@ -101,7 +107,10 @@ module pll_ctrl (
       .go           (go),
       .go_stop      (go_stop),
       .go_rate      (go_rate),
-      .ff_gain      (ff_gain)
+      .ff_gain      (ff_gain),
+      .gain_valid   (gain_valid),
+      .gain_band    (gain_band),
+      .gain_reading (gain_reading)
   );
 
   // SEQUENCER
@@ -126,7 +135,12 @@ module pll_ctrl (
       .cal_done      (cal_done),
       .cal_fail      (cal_fail),
       .table_fast    (table_fast),
-      .table_slow    (table_slow)
+      .table_slow    (table_slow),
+      .push          (push),
+      .push_sign     (push_sign),
+      .gain_valid    (gain_valid),
+      .gain_band     (gain_band),
+      .gain_reading  (gain_reading)
   );
 
   // LOCK DETECTION
@@ -188,7 +202,12 @@ module pll_ctrl (
   // Each band's FF_GAIN holds the gain at the band's typical span of counts
   // between the window ends. After every band search it is scaled by
   // typical span / measured span, because the ramp's charge follows 1/Kvco.
+  // The calibrated glide band is scaled by typical reading / reading instead,
+  // which also takes in C1, the ffdac unit and the main pump.
   assign measured_span = {1'b0, table_fast[scale_band]} - {1'b0, table_slow[scale_band]};
+  assign calibrated    = gain_valid && scale_band == gain_band;
+  assign divisor_next  = calibrated ? {1'b0, gain_reading} : measured_span;
+  assign typical       = calibrated ? DESIGN_READING[12*scale_band +: 12] : DESIGN_SPAN[12*scale_band +: 12];
   assign trial         = {remainder, dividend[21]};
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -208,11 +227,11 @@ module pll_ctrl (
         scale_band <= '0;
         scale_step <= '0;
       end else if (scale_busy && scale_step == '0) begin
-        divisor    <= measured_span[11:0];
-        dividend   <= 22'({DESIGN_SPAN[12*scale_band +: 12], 10'd0} + 22'(measured_span[12:1]));
+        divisor    <= divisor_next[11:0];
+        dividend   <= 22'({typical, 10'd0} + 22'(divisor_next[12:1]));
         remainder  <= '0;
         scale_step <= 5'd1;
-        if (measured_span[12] || measured_span == '0) begin
+        if (divisor_next[12] || divisor_next == '0) begin
           gain_scale[scale_band] <= UNITY;
           scale_step             <= '0;
           scale_band             <= scale_band + 1'b1;
@@ -235,7 +254,7 @@ module pll_ctrl (
   assign band_gain   = scaled_gain[13:12] != '0 ? 12'd4095 : scaled_gain[11:0];
 
   // FEED-FORWARD
-  ff_code u_ff (
+  ff_code #(.PUSH_CODE(PUSH_CODE)) u_ff (
       .clk       (clk),
       .rst_n     (rst_n),
       .busy      (ramp_busy),
@@ -243,6 +262,8 @@ module pll_ctrl (
       .n_integer (n_value[28:24]),
       .rate      (ramp_rate),
       .gain      (band_gain),
+      .push      (push),
+      .push_sign (push_sign),
       .code      (ffcode),
       .sign      (ffsign),
       .enable    (ffen)

@@ -6,6 +6,7 @@ module tb_logic;
   localparam logic [7:0] CTRL = 8'h00;
   localparam logic [7:0] TARGET = 8'h04;
   localparam logic [7:0] STATUS = 8'h08;
+  localparam logic [7:0] FF_CAL = 8'h0C;
   localparam logic [7:0] BAND_TABLE = 8'h10;
   localparam logic [7:0] PROFILE = 8'h30;
   localparam logic [7:0] FF_GAIN = 8'h40;
@@ -17,6 +18,10 @@ module tb_logic;
   localparam real         MIN_PERIOD = 1.19;     // ns
   localparam real         FREQUENCY_TOLERANCE = 5.0e-3;
   localparam real         KICK = 0.15;           // V on vctrl and vbp, towards mid window
+  localparam int          PUSH_CODE = 32;
+  localparam int          PUSH_CYCLES = 128;
+  localparam int          READING_TOLERANCE = 3;  // counts
+  localparam real         GAIN_TOLERANCE = 0.03;
 
   // STATUS BITS
   localparam int LOCK = 0;
@@ -169,25 +174,72 @@ module tb_logic;
           $sformatf("%s: clk_out %.3f MHz for N = %0d", what, f * 1.0e-6, n));
   endtask
 
+  int cal_valid = 0;
+  int cal_band, cal_reading;
+
   // BAND CHOICE AS THE CONTROLLER MUST MAKE IT
   // Worked here from the band table read over APB, so that the check does not
   // lean on the controller's own arithmetic.
   int table_fast [4];
   int table_slow [4];
 
-  // typical span over measured span in 1/1024, rounded and clipped like the controller
-  function automatic int expected_scale(input int b);
-    int typical, span, scale;
-    case (b)
-      0:       typical = 1176;
-      1:       typical = 589;
-      2:       typical = 505;
-      default: typical = 367;
-    endcase
-    span = table_fast[b] - table_slow[b];
-    if (span <= 0) return 1024;
-    scale = (typical * 1024 + span / 2) / span;
+  // Typical span over measured span, or typical reading over reading for the
+  // calibrated band, in 1/1024, rounded and clipped like the controller.
+  function automatic int rounded_scale(input int typical, input int measured);
+    int scale;
+    if (measured <= 0) return 1024;
+    scale = (typical * 1024 + measured / 2) / measured;
     return scale > 4095 ? 4095 : scale;
+  endfunction
+
+  function automatic int span_scale(input int b);
+    int typical [4] = '{1176, 589, 505, 367};
+    return rounded_scale(typical[b], table_fast[b] - table_slow[b]);
+  endfunction
+
+  function automatic int expected_scale(input int b);
+    int typical [4] = '{268, 307, 318, 388};
+    if (cal_valid == 1 && b == cal_band) return rounded_scale(typical[b], cal_reading);
+    return span_scale(b);
+  endfunction
+
+  // CALIBRATION AS THE MODEL PREDICTS IT
+  task automatic read_calibration();
+    logic [31:0] word;
+    apb_read(FF_CAL, word);
+    cal_reading = int'(word[11:0]);
+    cal_band = int'(word[13:12]);
+    cal_valid = int'(word[14]);
+  endtask
+
+  // count at N = 16 after a push from the point where band b runs at f, sign +1 sourcing
+  function automatic real pushed_count(input int b, input real f, input real sign);
+    real v, step;
+    v = vctrl_for(b, f);
+    step = 0.05 / fref;
+    repeat (PUSH_CYCLES * 20) v += sign * real'(PUSH_CODE) * ffdac_unit_ratio * main_pump(v) * step / c1;
+    return band_frequency(b, v) * 1.28e-6;
+  endfunction
+
+  function automatic real expected_reading(input int b);
+    return 1024.0 - pushed_count(b, 800.0e6, 1.0) + pushed_count(b, 600.0e6, -1.0) - 768.0;
+  endfunction
+
+  // Gain whose mean code over the 600 to 800 MHz glide at RATE meets the model's
+  // mean need in codes, C1 df/dt / (|Kvco| ffdac unit).
+  function automatic real needed_gain(input int b);
+    real need, supplied, f, v;
+    int  n;
+    need = 0.0;
+    supplied = 0.0;
+    for (int i = 0; i <= 200; i++) begin
+      f = 600.0e6 + 1.0e6 * real'(i);
+      v = vctrl_for(b, f);
+      need += c1 * 20.0e12 / (-band_gain(b, v) * ffdac_unit_ratio * main_pump(v));
+      n = i == 200 ? 16 : 12 + i / 50;
+      supplied += $floor(4096.0 / (real'(n) ** 1.5) + 0.5) * real'(RATE / 256) / 2097152.0;
+    end
+    return need / supplied;
   endfunction
 
   task automatic read_table();
@@ -246,6 +298,28 @@ module tb_logic;
     return fast_margin < slow_margin ? fast_margin : slow_margin;
   endfunction
 
+  // The glide band's reading against the model, and its gain against the
+  // model's need over the glide.
+  task automatic check_calibration();
+    logic [31:0] word;
+    int          glide;
+    real         expected, gain, needed;
+    read_calibration();
+    glide = expected_band(16);
+    check(cal_valid == 1 && cal_band == glide, $sformatf("calibration of band %0d (valid %0d), glide band %0d", cal_band, cal_valid, glide));
+    if (cal_valid != 1 || cal_band != glide) return;
+    expected = expected_reading(glide);
+    check(real'(cal_reading) > expected - READING_TOLERANCE && real'(cal_reading) < expected + READING_TOLERANCE,
+          $sformatf("calibration reading %0d counts against %.1f from the model", cal_reading, expected));
+    apb_read(FF_GAIN + 8'(4 * glide), word);
+    gain = real'(word) * real'(u_ctrl.gain_scale[glide]) / 1024.0;
+    needed = needed_gain(glide);
+    $display("band %0d reading %0d (model %.1f), gain %.1f, need %.1f, from the span %.1f", glide, cal_reading,
+             expected, gain, needed, real'(word) * real'(span_scale(glide)) / 1024.0);
+    check(gain > needed * (1.0 - GAIN_TOLERANCE) && gain < needed * (1.0 + GAIN_TOLERANCE),
+          $sformatf("glide band %0d gain %.1f against %.1f from the model's need", glide, gain, needed));
+  endtask
+
   // CASES
   task automatic reset_state();
     logic [31:0] word;
@@ -259,6 +333,8 @@ module tb_logic;
     check(word == 32'd16, $sformatf("TARGET resets to 16, read %h", word));
     apb_read(STATUS, word);
     check(word == 32'h300, $sformatf("STATUS resets to band 3 and no flag, read %h", word));
+    apb_read(FF_CAL, word);
+    check(word == 32'd0, $sformatf("FF_CAL resets to 0, read %h", word));
     for (int b = 0; b < 4; b++) begin
       apb_read(FF_GAIN + 8'(4 * b), word);
       check(word == 32'(u_ctrl.u_regs.FF_GAIN_RESET[12*b +: 12]), $sformatf("FF_GAIN%0d resets to the design value", b));
@@ -281,7 +357,7 @@ module tb_logic;
     expect_reject(FF_GAIN, 32'h1000, "FF_GAIN above 12 bits");
     begin_case("reject_read_only_and_unmapped");
     expect_reject(BAND_TABLE + 8'h04, 32'h123, "BAND_TABLE write");
-    expect_reject(8'h0C, 32'h1, "write to 0x0C");
+    expect_reject(FF_CAL, 32'h1, "FF_CAL write");
     expect_reject(8'h50, 32'h1, "write to 0x50");
     expect_reject(8'h01, 32'h1, "misaligned write");
     begin_case("reject_go_unlocked");
@@ -307,6 +383,7 @@ module tb_logic;
             $sformatf("band %0d high-end count %0d against %.1f", b, table_slow[b], band_frequency(b, window_high) * 1.28e-6));
     end
     check(int'(band) == expected_band(n), $sformatf("band %0d chosen for N = %0d, expected %0d", band, n, expected_band(n)));
+    check_calibration();
     for (b = 0; b < 4; b++)
       check(int'(u_ctrl.gain_scale[b]) == expected_scale(b),
             $sformatf("band %0d gain scale %0d, expected %0d from the table", b, u_ctrl.gain_scale[b], expected_scale(b)));
@@ -519,6 +596,46 @@ module tb_logic;
     expect_reject(CTRL, 32'h9, "go after cal_fail");
   endtask
 
+  // The DAC unit is scaled after the file is read, to put the reading below
+  // the lower bound and above the upper one. Either ends in cal_fail, which a
+  // TARGET write does not leave.
+  task automatic calibration_bounds();
+    real         unit_fitted;
+    real         factors [2] = '{0.35, 2.6};
+    string       names [2] = '{"cal_reading_low", "cal_reading_high"};
+    logic [31:0] status;
+    int          n;
+    unit_fitted = ffdac_unit_ratio;
+    for (int i = 0; i < 2; i++) begin
+      begin_case(names[i]);
+      ffdac_unit_ratio = unit_fitted * factors[i];
+      write_ok(TARGET, 32'd16, "TARGET");
+      write_ok(CTRL, 32'h1, "enable");
+      n = 0;
+      while (u_ctrl.u_sequencer.state != u_ctrl.u_sequencer.SELECT && n < STARTUP_CYCLES) begin
+        @(negedge ref_clk);
+        n++;
+      end
+      while (!u_ctrl.cal_done && n < STARTUP_CYCLES) begin
+        @(negedge ref_clk);
+        n++;
+      end
+      read_status(status);
+      read_calibration();
+      check(status[CAL_DONE] && status[CAL_FAIL] && !status[LOCK], $sformatf("cal_fail raised, status %h", status));
+      check(i == 0 ? cal_reading < 128 : cal_reading > 768, $sformatf("reading %0d beyond the bound", cal_reading));
+      check(!out_en && hold && ctrlforce, "output gated, detector held");
+      write_ok(TARGET, 32'd14, "TARGET");
+      repeat (300) @(negedge ref_clk);
+      read_status(status);
+      check(status[CAL_FAIL] && !out_en, "still failed after a TARGET write");
+      write_ok(CTRL, 32'h0, "disable");
+      repeat (4) @(negedge ref_clk);
+    end
+    ffdac_unit_ratio = unit_fitted;
+    start_up(16, "cal_after_bounds");
+  endtask
+
   task automatic glide_9_to_8(input int p);
     begin_case("glide_9_to_8");
     retarget(9, "glide_9_to_8");
@@ -605,6 +722,7 @@ module tb_logic;
     if (scenario == "typical")       typical();
     else if (scenario == "corner")   corner_tables();
     else if (scenario == "cal_fail") calibration_fails();
+    else if (scenario == "cal_bounds") calibration_bounds();
     else $fatal(1, "unknown scenario %s", scenario);
 
     begin_case("whole_run");
