@@ -79,7 +79,8 @@ module ctrl_sequencer #(
 
   state_t      state;
   resume_t     resume;
-  logic [12:0] timer;
+  logic [12:0] timer, step_cycles;
+  logic        step_done, stopped;
   logic        at_high_end;
   logic [WIDTH-1:0] count_start;
   logic [WIDTH-1:0] measured;
@@ -119,6 +120,27 @@ module ctrl_sequencer #(
                       && measured_clipped > 12'd768 && measured_clipped <= table_fast[gain_band]
                       && reading >= READING_MIN && reading <= READING_MAX;
 
+  // STEP LENGTHS
+  always_comb begin
+    case (state)
+      GATE:                 step_cycles = 13'(GATE_CYCLES);
+      BIAS:                 step_cycles = 13'(BIAS_CYCLES);
+      PRESET:               step_cycles = 13'(PRESET_CYCLES);
+      SETTLE, CAL_SETTLE:   step_cycles = 13'(SETTLE_CYCLES);
+      MEASURE, CAL_COUNT:   step_cycles = 13'(COUNT_CYCLES);
+      APPLY, CAL_APPLY:     step_cycles = 13'(APPLY_CYCLES);
+      CAL_DWELL:            step_cycles = 13'(DWELL_CYCLES);
+      CAL_PUSH:             step_cycles = 13'(PUSH_CYCLES);
+      default:              step_cycles = 13'(LOCK_TIMEOUT);
+    endcase
+  end
+
+  assign step_done = timer == step_cycles - 1'b1;
+
+  // Clearing enable returns to IDLE at once from every open-loop step. The
+  // closed-loop steps leave through GATE.
+  assign stopped = !enable && state != IDLE && state != GATE && state != WAIT_LOCK && state != LOCKED;
+
   // STATE MACHINE
   // Every way out of a closed loop passes through GATE, so that the output
   // gate has closed before band, ratio or force move.
@@ -155,261 +177,237 @@ module ctrl_sequencer #(
       ratio_load <= 1'b0;
       timer      <= timer + 1'b1;
 
-      case (state)
-        IDLE: begin
-          ctrlforce     <= 1'b1;
-          ctrlforce_sel <= TAP_MID;
-          cal_held      <= 1'b0;
-          push          <= 1'b0;
-          if (enable) begin
-            state <= BIAS;
-            timer <= '0;
-          end
-        end
-
-        GATE: begin
-          if (timer == 13'(GATE_CYCLES - 1)) begin
-            timer <= '0;
-            case (resume)
-              TO_SEARCH: state <= PRESET;
-              TO_SELECT: state <= SELECT;
-              default:   state <= IDLE;
-            endcase
-            if (resume == TO_IDLE || resume == TO_SEARCH) begin
-              ctrlforce     <= 1'b1;
-              ctrlforce_sel <= TAP_MID;
+      if (stopped) begin
+        state <= IDLE;
+      end else begin
+        case (state)
+          IDLE: begin
+            ctrlforce     <= 1'b1;
+            ctrlforce_sel <= TAP_MID;
+            cal_held      <= 1'b0;
+            push          <= 1'b0;
+            if (enable) begin
+              state <= BIAS;
+              timer <= '0;
             end
           end
-        end
 
-        BIAS: begin
-          if (!enable) begin
-            state <= IDLE;
-          end else if (timer == 13'(BIAS_CYCLES - 1)) begin
-            state <= PRESET;
-            timer <= '0;
+          GATE: begin
+            if (step_done) begin
+              timer <= '0;
+              case (resume)
+                TO_SEARCH: state <= PRESET;
+                TO_SELECT: state <= SELECT;
+                default:   state <= IDLE;
+              endcase
+              if (resume == TO_IDLE || resume == TO_SEARCH) begin
+                ctrlforce     <= 1'b1;
+                ctrlforce_sel <= TAP_MID;
+              end
+            end
           end
-        end
 
-        PRESET: begin
-          if (!enable) begin
-            state <= IDLE;
-          end else if (timer == 13'(PRESET_CYCLES - 1)) begin
-            state         <= SETTLE;
-            timer         <= '0;
-            cal_done      <= 1'b0;
-            cal_fail      <= 1'b0;
-            gain_failed   <= 1'b0;
-            gain_valid    <= 1'b0;
-            band          <= 2'd3;
-            at_high_end   <= 1'b0;
-            ctrlforce_sel <= TAP_LOW;
-            ratio_n       <= 5'd16;
-            ratio_load    <= 1'b1;
+          BIAS: begin
+            if (step_done) begin
+              state <= PRESET;
+              timer <= '0;
+            end
           end
-        end
 
-        // band search, slowest band first, low end then high end
-        SETTLE: begin
-          if (!enable) begin
-            state <= IDLE;
-          end else if (timer == 13'(SETTLE_CYCLES - 1)) begin
-            state       <= MEASURE;
-            timer       <= '0;
-            count_start <= count;
-          end
-        end
-
-        MEASURE: begin
-          if (!enable) begin
-            state <= IDLE;
-          end else if (timer == 13'(COUNT_CYCLES - 1)) begin
-            timer <= '0;
-            if (at_high_end) table_slow[band] <= measured_clipped;
-            else             table_fast[band] <= measured_clipped;
-            if (at_high_end && band == 2'd0) begin
-              state       <= SELECT;
-              cal_pending <= 1'b1;
-            end else begin
+          PRESET: begin
+            if (step_done) begin
               state         <= SETTLE;
-              at_high_end   <= !at_high_end;
-              ctrlforce_sel <= at_high_end ? TAP_LOW : TAP_HIGH;
-              if (at_high_end) band <= band - 1'b1;
-            end
-          end
-        end
-
-        // The search's first SELECT picks the glide band for the calibration, or
-        // goes on without one when no band holds the whole glide.
-        SELECT: begin
-          timer <= '0;
-          if (!enable) begin
-            state <= IDLE;
-          end else if (cal_pending) begin
-            cal_pending <= 1'b0;
-            if (chosen_found && chosen_glides) begin
-              state         <= CAL_APPLY;
-              band          <= chosen_band;
-              gain_band     <= chosen_band;
-              cal_at_high   <= 1'b1;
-              ctrlforce     <= 1'b1;
-              ctrlforce_sel <= TAP_MID;
-              ratio_n       <= CAL_HIGH_N;
+              timer         <= '0;
+              cal_done      <= 1'b0;
+              cal_fail      <= 1'b0;
+              gain_failed   <= 1'b0;
+              gain_valid    <= 1'b0;
+              band          <= 2'd3;
+              at_high_end   <= 1'b0;
+              ctrlforce_sel <= TAP_LOW;
+              ratio_n       <= 5'd16;
               ratio_load    <= 1'b1;
             end
-          end else if (!chosen_found) begin
-            state         <= FAIL;
-            cal_done      <= 1'b1;
-            cal_fail      <= 1'b1;
-            ctrlforce     <= 1'b1;
-            ctrlforce_sel <= TAP_MID;
-          end else begin
-            state         <= APPLY;
-            cal_done      <= 1'b1;
-            cal_fail      <= 1'b0;
-            band          <= chosen_band;
-            ctrlforce     <= 1'b1;
-            ctrlforce_sel <= TAP_MID;
-            ratio_n       <= target_n;
-            ratio_load    <= 1'b1;
           end
-        end
 
-        APPLY: begin
-          if (!enable) begin
-            state <= IDLE;
-          end else if (timer == 13'(APPLY_CYCLES - 1)) begin
-            state     <= WAIT_LOCK;
-            timer     <= '0;
-            ctrlforce <= 1'b0;
-          end
-        end
-
-        WAIT_LOCK: begin
-          if (!enable || retarget || timer == 13'(LOCK_TIMEOUT - 1)) begin
-            state <= GATE;
-            timer <= '0;
-            if (!enable)       resume <= TO_IDLE;
-            else if (retarget) resume <= TO_SELECT;
-            else               resume <= TO_SEARCH;
-          end else if (locked) begin
-            state  <= LOCKED;
-            out_en <= 1'b1;
-          end
-        end
-
-        LOCKED: begin
-          if (!enable || retarget || lost) begin
-            state  <= GATE;
-            timer  <= '0;
-            out_en <= 1'b0;
-            if (!enable) resume <= TO_IDLE;
-            else         resume <= TO_SELECT;
-          end
-        end
-
-        FAIL: begin
-          if (!enable) begin
-            state <= IDLE;
-          end else if (retarget && !gain_failed) begin
-            state <= SELECT;
-          end
-        end
-
-        // FEED-FORWARD CALIBRATION
-        // Lock in the glide band at one end of the glide, hold the detector, push
-        // vctrl with ffdac towards the other end and count the frequency reached.
-        // The first point starts at 800 MHz and sources, the second at 600 MHz and sinks.
-        CAL_APPLY: begin
-          if (!enable) begin
-            state <= IDLE;
-          end else if (timer == 13'(APPLY_CYCLES - 1)) begin
-            state     <= CAL_LOCK;
-            timer     <= '0;
-            ctrlforce <= 1'b0;
-          end
-        end
-
-        CAL_LOCK: begin
-          if (!enable) begin
-            state <= IDLE;
-          end else if (locked) begin
-            state <= CAL_DWELL;
-            timer <= '0;
-          end else if (timer == 13'(LOCK_TIMEOUT - 1)) begin
-            state         <= FAIL;
-            cal_done      <= 1'b1;
-            cal_fail      <= 1'b1;
-            gain_failed   <= 1'b1;
-            ctrlforce     <= 1'b1;
-            ctrlforce_sel <= TAP_MID;
-          end
-        end
-
-        CAL_DWELL: begin
-          if (!enable) begin
-            state <= IDLE;
-          end else if (timer == 13'(DWELL_CYCLES - 1)) begin
-            state     <= CAL_PUSH;
-            timer     <= '0;
-            cal_held  <= 1'b1;
-            push      <= 1'b1;
-            push_sign <= cal_at_high;
-          end
-        end
-
-        CAL_PUSH: begin
-          if (!enable) begin
-            state <= IDLE;
-          end else if (timer == 13'(PUSH_CYCLES - 1)) begin
-            state      <= CAL_SETTLE;
-            timer      <= '0;
-            push       <= 1'b0;
-            ratio_n    <= CAL_HIGH_N;
-            ratio_load <= 1'b1;
-          end
-        end
-
-        CAL_SETTLE: begin
-          if (!enable) begin
-            state <= IDLE;
-          end else if (timer == 13'(SETTLE_CYCLES - 1)) begin
-            state       <= CAL_COUNT;
-            timer       <= '0;
-            count_start <= count;
-          end
-        end
-
-        CAL_COUNT: begin
-          if (!enable) begin
-            state <= IDLE;
-          end else if (timer == 13'(COUNT_CYCLES - 1)) begin
-            timer         <= '0;
-            cal_held      <= 1'b0;
-            ctrlforce     <= 1'b1;
-            ctrlforce_sel <= TAP_MID;
-            if (cal_at_high) begin
-              state       <= CAL_APPLY;
-              cal_at_high <= 1'b0;
-              count_high  <= measured_clipped;
-              ratio_n     <= CAL_LOW_N;
-              ratio_load  <= 1'b1;
-            end else if (reading_ok) begin
-              state        <= SELECT;
-              gain_valid   <= 1'b1;
-              gain_reading <= reading[11:0];
-            end else begin
-              state        <= FAIL;
-              cal_done     <= 1'b1;
-              cal_fail     <= 1'b1;
-              gain_failed  <= 1'b1;
-              gain_reading <= reading[11:0];
+          // band search, slowest band first, low end then high end
+          SETTLE: begin
+            if (step_done) begin
+              state       <= MEASURE;
+              timer       <= '0;
+              count_start <= count;
             end
           end
-        end
 
-        default: state <= IDLE;
-      endcase
+          MEASURE: begin
+            if (step_done) begin
+              timer <= '0;
+              if (at_high_end) table_slow[band] <= measured_clipped;
+              else             table_fast[band] <= measured_clipped;
+              if (at_high_end && band == 2'd0) begin
+                state       <= SELECT;
+                cal_pending <= 1'b1;
+              end else begin
+                state         <= SETTLE;
+                at_high_end   <= !at_high_end;
+                ctrlforce_sel <= at_high_end ? TAP_LOW : TAP_HIGH;
+                if (at_high_end) band <= band - 1'b1;
+              end
+            end
+          end
+
+          // The search's first SELECT picks the glide band for the calibration, or
+          // goes on without one when no band holds the whole glide.
+          SELECT: begin
+            timer <= '0;
+            if (cal_pending) begin
+              cal_pending <= 1'b0;
+              if (chosen_found && chosen_glides) begin
+                state         <= CAL_APPLY;
+                band          <= chosen_band;
+                gain_band     <= chosen_band;
+                cal_at_high   <= 1'b1;
+                ctrlforce     <= 1'b1;
+                ctrlforce_sel <= TAP_MID;
+                ratio_n       <= CAL_HIGH_N;
+                ratio_load    <= 1'b1;
+              end
+            end else if (!chosen_found) begin
+              state         <= FAIL;
+              cal_done      <= 1'b1;
+              cal_fail      <= 1'b1;
+              ctrlforce     <= 1'b1;
+              ctrlforce_sel <= TAP_MID;
+            end else begin
+              state         <= APPLY;
+              cal_done      <= 1'b1;
+              cal_fail      <= 1'b0;
+              band          <= chosen_band;
+              ctrlforce     <= 1'b1;
+              ctrlforce_sel <= TAP_MID;
+              ratio_n       <= target_n;
+              ratio_load    <= 1'b1;
+            end
+          end
+
+          APPLY: begin
+            if (step_done) begin
+              state     <= WAIT_LOCK;
+              timer     <= '0;
+              ctrlforce <= 1'b0;
+            end
+          end
+
+          WAIT_LOCK: begin
+            if (!enable || retarget || step_done) begin
+              state <= GATE;
+              timer <= '0;
+              if (!enable)       resume <= TO_IDLE;
+              else if (retarget) resume <= TO_SELECT;
+              else               resume <= TO_SEARCH;
+            end else if (locked) begin
+              state  <= LOCKED;
+              out_en <= 1'b1;
+            end
+          end
+
+          LOCKED: begin
+            if (!enable || retarget || lost) begin
+              state  <= GATE;
+              timer  <= '0;
+              out_en <= 1'b0;
+              if (!enable) resume <= TO_IDLE;
+              else         resume <= TO_SELECT;
+            end
+          end
+
+          FAIL: begin
+            if (retarget && !gain_failed) state <= SELECT;
+          end
+
+          // FEED-FORWARD CALIBRATION
+          // Lock in the glide band at one end of the glide, hold the detector, push
+          // vctrl with ffdac towards the other end and count the frequency reached.
+          // The first point starts at 800 MHz and sources, the second at 600 MHz and sinks.
+          CAL_APPLY: begin
+            if (step_done) begin
+              state     <= CAL_LOCK;
+              timer     <= '0;
+              ctrlforce <= 1'b0;
+            end
+          end
+
+          CAL_LOCK: begin
+            if (locked) begin
+              state <= CAL_DWELL;
+              timer <= '0;
+            end else if (step_done) begin
+              state         <= FAIL;
+              cal_done      <= 1'b1;
+              cal_fail      <= 1'b1;
+              gain_failed   <= 1'b1;
+              ctrlforce     <= 1'b1;
+              ctrlforce_sel <= TAP_MID;
+            end
+          end
+
+          CAL_DWELL: begin
+            if (step_done) begin
+              state     <= CAL_PUSH;
+              timer     <= '0;
+              cal_held  <= 1'b1;
+              push      <= 1'b1;
+              push_sign <= cal_at_high;
+            end
+          end
+
+          CAL_PUSH: begin
+            if (step_done) begin
+              state      <= CAL_SETTLE;
+              timer      <= '0;
+              push       <= 1'b0;
+              ratio_n    <= CAL_HIGH_N;
+              ratio_load <= 1'b1;
+            end
+          end
+
+          CAL_SETTLE: begin
+            if (step_done) begin
+              state       <= CAL_COUNT;
+              timer       <= '0;
+              count_start <= count;
+            end
+          end
+
+          CAL_COUNT: begin
+            if (step_done) begin
+              timer         <= '0;
+              cal_held      <= 1'b0;
+              ctrlforce     <= 1'b1;
+              ctrlforce_sel <= TAP_MID;
+              if (cal_at_high) begin
+                state       <= CAL_APPLY;
+                cal_at_high <= 1'b0;
+                count_high  <= measured_clipped;
+                ratio_n     <= CAL_LOW_N;
+                ratio_load  <= 1'b1;
+              end else if (reading_ok) begin
+                state        <= SELECT;
+                gain_valid   <= 1'b1;
+                gain_reading <= reading[11:0];
+              end else begin
+                state        <= FAIL;
+                cal_done     <= 1'b1;
+                cal_fail     <= 1'b1;
+                gain_failed  <= 1'b1;
+                gain_reading <= reading[11:0];
+              end
+            end
+          end
+
+          default: state <= IDLE;
+        endcase
+      end
     end
   end
 

@@ -5,7 +5,7 @@ import pytest
 
 import model
 from pllbench import BenchError
-from loop_numbers import KEYS
+from loop_numbers import KEYS, parse_params, read_params, write_params
 
 
 def write(path, text):
@@ -62,3 +62,22 @@ def test_band_for_the_targets():
     assert model.band_for(values, 300e6) == 3
     with pytest.raises(BenchError):
         model.band_for(values, 100e6)
+
+
+# PARAMETER FILE
+def test_parameter_file_round_trip_and_refusals(tmp_path):
+    values = parameter_set()
+    path = tmp_path / "fit.params"
+    write_params(path, values, ["fit at tt"])
+    read = read_params(path)
+    assert read.pop("corner") == "tt" and read.pop("glide_band") == 1
+    assert read == pytest.approx({key: value for key, value in values.items() if key not in ("corner", "glide_band")},
+                                 rel=1e-6)
+    text = path.read_text()
+    for old, new in (("glide_band 1", "glide_band 4"), ("glide_band 1", "glide_band 1.5"),
+                     ("c1 0.000000e+00", "c1 nan"), ("c1 0.000000e+00", "c1 1_0"), ("corner tt", "corner 1tt")):
+        assert old in text
+        with pytest.raises(BenchError):
+            parse_params(text.replace(old, new))
+    with pytest.raises(BenchError):
+        read_params(tmp_path / "missing.params")

@@ -5,7 +5,7 @@
 | file | block |
 |---|---|
 | `rtl/pll_ctrl.sv` | top level, ramp bookkeeping |
-| `rtl/ctrl_sequencer.sv` | start-up sequencer, band search, band table, gated relock |
+| `rtl/ctrl_sequencer.sv` | start-up sequencer, band search, band table, feed-forward calibration, gated relock |
 | `rtl/band_select.sv` | band choice from the table |
 | `rtl/lock_detect.sv` | lock and loss of lock |
 | `rtl/ctrl_regs.sv` | APB registers, profile copy and write checks |
@@ -24,7 +24,7 @@
 | `div`, `wide` | in | `pll_core` | divider output, detector's wide flag |
 | `ratio[4:0]` | out | `ratio4..ratio0` | divider ratio, launched on the falling edge |
 | `band[1:0]` | out | `b1 b0` | band 0 is fastest, reset selects band 3 |
-| `hold` | out | `hold` | equal to `ctrlforce` |
+| `hold` | out | `hold` | high with `ctrlforce`, and on its own during the calibration's pushes and counts |
 | `ctrlforce`, `ctrlforce_sel[1:0]` | out | `force`, `sel1 sel0` | ladder tap 00 low, 01 mid, 10 high |
 | `ffcode[5:0]`, `ffsign`, `ffen` | out | `ffcode5..0`, `ffsign`, `ffen` | `ffsign` high sources into vctrl, for a falling ramp |
 | `out_en` | out | `out_en` | output gate |
@@ -39,12 +39,13 @@ After reset the outputs sit in a safe state: output gated, detector held, vctrl 
 | bias | hold and force to mid, output gated | 128 |
 | preset | same | 32 |
 | band search | 8 counts, band 3 to band 0, low tap then high tap, N = 16 | 8 × (32 settle + 1024 count) |
+| calibration | glide band, two pushes of ffdac with the detector held, see below | about 3250 |
 | select | band from the table and TARGET, or `cal_fail` | 1 |
 | apply | chosen band, force to mid, ratio to TARGET | 32 |
 | wait lock | force and hold released, lock detector running | up to 4096 |
 | locked | `out_en` high | |
 
-Band search takes 8448 cycles (169 us) and a whole start-up about 8700 cycles before the lock wait. If lock does not come within 4096 cycles the sequencer gates, presets and searches again. When no band holds TARGET it raises `cal_fail` and stays with the output gated, the detector held and vctrl at mid window. A TARGET write or clearing `enable` leaves that state.
+Band search takes 8448 cycles (169 us), the calibration about 3250 (65 us), and a whole start-up about 12000 cycles before the lock wait. If lock does not come within 4096 cycles the sequencer gates, presets and searches again. When no band holds TARGET it raises `cal_fail` and stays with the output gated, the detector held and vctrl at mid window. A TARGET write or clearing `enable` leaves that state. A failed calibration also ends in `cal_fail`, but only clearing `enable` leaves it, so that no ramp runs on a gain that was not measured.
 
 Every exit from a closed loop passes through a gate step. `out_en` falls first, and band, ratio and force move no earlier than two reference cycles later (three in practice, because the step after the gate makes the change). This holds for loss of lock, a TARGET write and clearing `enable`. A reset acts on every output at once, and the output gate in `pll_core` closes on `rst_n` without waiting for the divider.
 
@@ -57,6 +58,37 @@ The band for a settled N is chosen from the table with a guard of 25 counts, whi
 - For N = 12 to 16 the band that holds 600 to 800 MHz with the guard at both ends and the largest margin is chosen (the glide band).
 - Otherwise, or when no band holds the whole glide, the band that holds N with the guard and whose centre lies nearest N is chosen.
 - Ties keep the slower band.
+
+## Feed-forward calibration
+
+The span scale below corrects the ring's gain only. The ramp's charge also follows C1, the ffdac unit and the main pump, which move with the corner, so after every band search the controller measures the product that the feed-forward code needs in the glide band (the band that `band_select` chooses for N = 16). The loop is locked at one end of the glide, the detector is held, and ffdac is enabled at code 32 for 128 reference cycles. vctrl then floats on C1 and moves by the DAC's charge, and the edge counter reads the frequency where it stopped. The frequency change over the charge is |Kvco| × ffdac unit / C1, the inverse of what the code must supply.
+
+| step | what is driven | time |
+|---|---|---|
+| apply | glide band, force to mid, ratio 16 (first point) or 12 (second point) | 32 |
+| lock | force and hold released, lock detector running | up to 4096 |
+| dwell | loop closed and locked | 256 |
+| push | hold high, `ffen` high at code 32, `ffsign` high (first point) or low (second point) | 128 |
+| settle | hold high, ffdac off, ratio 16 | 32 |
+| count | hold high, divider edges counted as in the band search | 1024 |
+
+The first point locks at 800 MHz and sources into vctrl, so the ring slows towards 600 MHz. The second locks at 600 MHz and sinks, so the ring speeds up towards 800 MHz. Both counts are taken at N = 16, where a locked loop would count 1024 at 800 MHz and 768 at 600 MHz, so the reading is
+
+    reading = (1024 − count_high) + (count_low − 768)
+
+in counts of 0.78125 MHz. The two pushes together cover the glide from both ends, so the reading follows the mean of the need over the glide. One push from either end would weigh the part of the glide nearest its start, where Kvco and the tail current differ from their means.
+
+The calibration ends in `cal_fail` when the lock does not come within 4096 cycles, when either count lies outside the band's table (vctrl has left the window) or on the wrong side of its start, or when the reading lies outside 128 to 768 counts. At the lower bound the spec's ramp needs 39 codes at N = 12, and a ramp at the rate limit already saturates the code below a reading of 157. At the upper bound one code is about a quarter of the spec's ramp at N = 16. A band table in which no band holds the whole glide skips the calibration, and every band keeps its span scale.
+
+The readings in the logic bench (model) are below, with the glide band's gain from the reading, from the span scale and the gain that meets the model's mean need over the glide at the spec's rate.
+
+| parameters | glide band | reading | model's reading | gain from the reading | from the span | need |
+|---|---|---|---|---|---|---|
+| `model_tt` | 1 | 307 | 306.8 | 649.0 | 649.0 | 656.2 |
+| `model_ss_hot` | 0 | 188 | 187.3 | 1060.8 | 1100.7 | 1079.3 |
+| `model_ff_cold` | 2 | 452 | 453.5 | 440.9 | 396.2 | 441.4 |
+
+The transistor loop can take the same steps. `hold` and `force` are separate inputs of `pll_core`, the detector's hold keeps both pumps off (the pump bench's `hold_up` and `hold_dn` rows), and ffdac is mirrored from the bias, so it sources or sinks into vctrl whatever the loop does. Two effects are not in the model. The leakage of the force switch and the pump switches drifts vctrl during the 1024-cycle count, and the charge that the force switch and hold release inject moves the lock point. Neither has been simulated on the transistor loop.
 
 ## Lock detection
 
@@ -72,9 +104,18 @@ The feed-forward code is
 
     ffcode = min(63, round((GAIN[band] × INV[N] × rate[18:8]) / 2^21)),   INV[N] = round(2^12 / N^1.5)
 
-with N the integer part of the ramp, delayed like the ratio word so that the code changes at the divider's integer crossing. `ffen` follows the ramp's busy flag with the same delay, and `ffsign` is high for a falling ramp.
+with N the integer part of the ramp, delayed like the ratio word so that the code changes at the divider's integer crossing. `ffen` follows the ramp's busy flag with the same delay, and `ffsign` is high for a falling ramp. During a calibration push the code is 32 and `ffen` and `ffsign` come from the sequencer, through the same falling-edge flops.
 
-GAIN is FF_GAIN of the band scaled by the band search. After every band search the controller scales each band's gain by its typical span over its measured span (fast count minus slow count), because the ramp's charge follows 1/Kvco and the span is Kvco across the window. The scale is kept in steps of 1/1024 and clipped at 4095/1024, and a band whose fast count is not above its slow count keeps unity. The typical spans are 1176, 589, 505 and 367 counts for bands 0 to 3. FF_GAIN reads back what was written, not the scaled value.
+GAIN is FF_GAIN of the band scaled by the band search. After every band search the controller scales each band's gain by its typical span over its measured span (fast count minus slow count), because the ramp's charge follows 1/Kvco and the span is Kvco across the window. The calibrated glide band is scaled by its typical reading over the reading instead. The scale is kept in steps of 1/1024 and clipped at 4095/1024, and a band whose fast count is not above its slow count keeps unity. FF_GAIN reads back what was written, not the scaled value.
+
+| band | typical span | typical reading |
+|---|---|---|
+| 0 | 1176 | 268 |
+| 1 | 589 | 307 |
+| 2 | 505 | 318 |
+| 3 | 367 | 388 |
+
+The typical reading of band 1 is the reading at tt, where the calibrated gain equals FF_GAIN. The others are 307 × 649 / FF_GAIN of the band, so the calibrated gain is 649 × 307 / reading in whichever band glides, as the need does not depend on the band once Kvco, the unit and C1 are measured together.
 
 The ramp needs I_ff = C1 × df/dt / |Kvco| out of C1, and one code is `ffdac_unit_ratio` times the main pump, which follows the tail current. Along a band the need in codes falls about as N^-1.5 in the fitted loop, so INV follows N^-1.5. We derived FF_GAIN from the tt fit (`model_tt`, made by `python3 benches/model.py --generate tt`) with the fitted C1 (80.0 pF), ffdac unit (1.007% of the main pump) and the piecewise-linear band curves and tail current. For each band the gain makes the mean feed-forward current equal the mean need over the part of the 600 to 800 MHz glide that the band holds at tt, or over its whole range from N = 8 when it holds none of it.
 
@@ -85,7 +126,7 @@ The ramp needs I_ff = C1 × df/dt / |Kvco| out of C1, and one code is `ffdac_uni
 | 2 | 12 to 14 | 627 | 14 to 16 | 2.14 uA |
 | 3 | 8 to 10 | 514 | 20 to 23 | 2.84 uA |
 
-Note that the code is still coarse. One code is 4 to 8% of the ramp's charge, and the need moves by up to 20% inside a band because Kvco changes along the window, so the loop still carries a phase offset that varies along the ramp. The scale from the spans corrects Kvco only. The corner's C1, ffdac unit and main pump are not measured, so the scaled gain lands 3% above the fitted need at ss_hot (band 0) and 7% below it at ff_cold (band 2).
+Note that the code is still coarse. One code is 4 to 8% of the ramp's charge, and the need moves by up to 20% inside a band because Kvco changes along the window, so the loop still carries a phase offset that varies along the ramp. The calibration sets the mean only. Outside the glide band the span scale is all there is, so a ramp there still carries the corner's error in C1, the ffdac unit and the main pump.
 
 ## Registers
 
@@ -102,11 +143,14 @@ Note that the code is still coarse. One code is 4 to 8% of the ramp's charge, an
 | | | 4 | ramp_busy | read | 0 |
 | | | 5 | rejected, sticky | read, write 1 to clear | 0 |
 | | | 9:8 | band | read | 3 |
+| 0x0C | FF_CAL | 11:0 | calibration reading in counts | read | 0 |
+| | | 13:12 | calibrated band | read | 0 |
+| | | 14 | reading valid since the last band search | read | 0 |
 | 0x10 + 8b | BAND_TABLE | 11:0 | count of band b at the low tap | read | 0 |
 | 0x14 + 8b | BAND_TABLE | 11:0 | count of band b at the high tap | read | 0 |
 | 0x30 + 4p | PROFILE0 to 3 | 4:0 | stop N | read/write | 16 |
 | | | 31:8 | rate in 2^-24 of N per reference cycle | read/write | 0 |
-| 0x40 + 4b | FF_GAIN0 to 3 | 11:0 | feed-forward gain of band b at its typical span | read/write | 744, 649, 627, 514 |
+| 0x40 + 4b | FF_GAIN0 to 3 | 11:0 | feed-forward gain of band b at its typical span, or at its typical reading when calibrated | read/write | 744, 649, 627, 514 |
 
 The rate limit is 268436 (0.016 of N a cycle, 40 MHz/us at 50 MHz, twice the specification's ramp). The specification's 600 to 800 MHz ramp in 10 us is rate 134218.
 
@@ -118,7 +162,7 @@ A write that breaks a rule below is answered with `pslverr`, sets the sticky `re
 - A `go` unless the loop is locked with the output enabled and `enable` stays set in the same write.
 - A `go` whose copied profile has a stop outside 8 to 16 or equal to the settled N, a rate of zero or above the limit, or a stop outside the current band's table range less the guard of 25 counts.
 - Any write to CTRL or TARGET, or to the profile that the running ramp was copied from, while a ramp runs. Other profiles and FF_GAIN can be written during a ramp.
-- A write to BAND_TABLE, to an unmapped address or to an address that is not word aligned.
+- A write to FF_CAL or BAND_TABLE, to an unmapped address or to an address that is not word aligned.
 
 A read of an unmapped address returns zero with `pslverr` and leaves `rejected` alone.
 
@@ -130,19 +174,20 @@ The lowest band reaches 365 MHz at every corner, so a glide from N = 9 down to N
 
 The logic bench closes the loop through `model/pll_core_model.sv`, which has exactly the ports of `spice/pll_core.spice` (`ref` and `force` are escaped identifiers in SystemVerilog) and is built from the block models in `model/`. At time 0 it reads the parameter file named by `+params=FILE`, one `name value` pair a line in SI units with `#` starting a comment. The keys are `corner`, `vdd`, `fref`, `window_low`, `window_mid`, `window_high`, `vco_f_b{B}_p{P}` (band B = 0 to 3 at vctrl = window_low + P·(window_high − window_low)/4, P = 0 to 4), `vco_k_vbp`, `i_tail_p{P}`, `r_bias_p{P}`, `pump_main_ratio`, `pump_second_ratio`, `pump_net_charge`, `c1`, `c2`, `pfd_reset`, `pfd_dead_zone`, `pfd_wide`, `div_delay`, `div_fmax`, `ffdac_unit_ratio` and `glide_band`. A missing, unknown or repeated key, a value that is not a number, a second value on a line, a band frequency that does not fall with vctrl and a glide band that is not 0 to 3 each stop the run. `make -C rtl params-test` tries eight such files.
 
-The models assert the range they were fitted over: vctrl inside the window while the loop is closed, the divider input below `div_fmax` (averaged over 16 periods) and both pumps inside their compliance. The ring's frequency is f = F_B(vctrl) + k·F_B'(vctrl)·(vbp − vctrl), with F_B piecewise linear through the five points of band B and k = `vco_k_vbp`. `ctrlforce` holds vctrl and vbp at a tap, and a pump pulse that begins while the other edge is still inside `pfd_dead_zone` moves no net charge.
+The models assert the range they were fitted over: vctrl inside the window while the loop is closed, the divider input below `div_fmax` (averaged over 16 periods) and both pumps inside their compliance. The ring's frequency is f = F_B(vctrl) + k·F_B'(vctrl)·(vbp − vctrl), with F_B piecewise linear through the five points of band B and k = `vco_k_vbp`. `ctrlforce` holds vctrl and vbp at a tap, ffdac's current follows the main pump at the present vctrl, and a pump pulse that begins while the other edge is still inside `pfd_dead_zone` moves no net charge.
 
 The parameter files in `tests/cases/` (`model_tt`, `model_ss_hot`, `model_ff_cold`) are provisional. They were written for development from the oscillator bench's coverage and gain at each corner, and will be replaced by the files that the model bench's fit writes. `model_slow_ring.params` is the tt file with every band at 0.3 of its frequency, a ring that cannot reach 800 MHz.
 
 ## Verification
 
-`make -s logic-bench` builds the bench once and runs it on four parameter files, then runs the reset test. Each run is bounded at 3 ms of simulated time. A failed check raises the count, and a run that does not build, dies or ends without its summary stops the bench with an error.
+`make -s logic-bench` builds the bench once and runs it five times on four parameter files, then runs the reset test. Each run is bounded at 3 ms of simulated time. A failed check raises the count, and a run that does not build, dies or ends without its summary stops the bench with an error.
 
 | run | parameters | cases |
 |---|---|---|
-| typical | `model_tt` | reset state; every rejection rule before lock; start-up to lock at N = 16, 12 and 8 with the band table against the fit within 2 counts and the band against an independent choice; `go` with a zero rate, with stop equal to N and with a stop outside the band; loss of lock with the output enabled; each of the four profiles up and down; two TARGET writes while enabled; `go`, TARGET and the active profile rewritten (stop behind, ahead, rate times 4) during a ramp, another profile written; reset in the middle of a ramp; loss of lock during a ramp; loss of lock after a downward ramp; the glide from N = 9 to 8; `go` after recalibration to another band |
-| corner | `model_ss_hot`, `model_ff_cold` | start-up at N = 16 with the corner's band table, loss of lock at 800 MHz with the output enabled, the full glide 800 to 600 MHz and back, a TARGET write to N = 8 |
+| typical | `model_tt` | reset state; every rejection rule before lock; start-up to lock at N = 16, 12 and 8 with the band table against the fit within 2 counts, the band against an independent choice, the calibration reading against the model within 3 counts and the glide band's gain within 3% of the model's need; `go` with a zero rate, with stop equal to N and with a stop outside the band; loss of lock with the output enabled; each of the four profiles up and down; two TARGET writes while enabled; `go`, TARGET and the active profile rewritten (stop behind, ahead, rate times 4) during a ramp, another profile written; reset in the middle of a ramp; loss of lock during a ramp; loss of lock after a downward ramp; the glide from N = 9 to 8; `go` after recalibration to another band |
+| corner | `model_ss_hot`, `model_ff_cold` | start-up at N = 16 with the corner's band table and calibration, loss of lock at 800 MHz with the output enabled, the full glide 800 to 600 MHz and back, a TARGET write to N = 8 |
 | cal_fail | `model_slow_ring` | band search ends in `cal_fail`, with no clk_out edge, the output gated and `go` refused |
+| cal_bounds | `model_tt` | the ffdac unit set to 0.35 and then 2.6 times the fit after the file is read, each ending in `cal_fail` with the reading beyond its bound, the output gated and a TARGET write not leaving it; then the fitted unit and a start-up at N = 16 |
 | reset test | none | `pll_ctrl` alone in Icarus, every output bit checked for X or Z with reset asserted before any clock edge, with reset held over clock edges, and after release |
 
 Every run also requires that the shortest clk_out period is 1.19 ns or more (periods between a forced disturbance and the gate closing are left out), that no band, force or settled ratio change comes within two reference cycles of `out_en` falling, and that no model assertion fired. Loss of lock is forced by stepping vctrl and vbp by 0.15 V towards mid window. A ramp must keep `out_en` high and lock held, take within 3 cycles of |stop − N|/rate, leave the ratio and TARGET at the stop, and settle to within 0.5% of N × 50 MHz.
@@ -151,11 +196,11 @@ Every run also requires that the shortest clk_out period is 1.19 ns or more (per
 |---|---|---|
 | `logic.failures` | 0 | `make -s logic-bench` on the provisional parameter files (model) |
 | `logic.unknown_outputs` | 0 | same run, reset test |
-| checks | typical 292, ss_hot 49, ff_cold 49, cal_fail 12 | same run |
-| CPU | 46 to 53 s for the whole bench | same run, one core, three runs |
+| checks | typical 314, ss_hot 56, ff_cold 56, cal_fail 12, cal_bounds 40 | same run |
+| CPU | 88 s for the whole bench | same run, one core |
 
 Not covered yet: band search repeated from random start phases (20 calibrations with the fitted glide band), which would double the bench's CPU time.
 
-`tests/faults/go_stop_equal_n.patch` removes the stop-equal-to-N rule from the `go` check. With it applied the bench reports 3 failures in `reject_go_checks`.
+`tests/faults/go_stop_equal_n.patch` removes the stop-equal-to-N rule from the `go` check. With it applied the bench reports 5 failures, 3 in `reject_go_checks` and 2 in `lol_output_enabled`, which runs after the wrongly accepted `go`.
 
 Verilator (`-Wall`) lints every module clean, and Yosys (`read_slang`, `synth`) finds no latch in `pll_ctrl` (`make -C rtl lint synth`).
