@@ -1,4 +1,22 @@
-// Controller and core model on one APB bus, with the bus tasks, for testbenches that drive ref_clk and rst_n_async.
+// Register map, controller and core model on one APB bus, and the bus tasks, for testbenches that drive ref_clk and rst_n_async.
+  // REGISTER MAP
+  localparam logic [7:0] CTRL = 8'h00;
+  localparam logic [7:0] TARGET = 8'h04;
+  localparam logic [7:0] STATUS = 8'h08;
+  localparam logic [7:0] FF_CAL = 8'h0C;
+  localparam logic [7:0] BAND_TABLE = 8'h10;
+  localparam logic [7:0] PROFILE = 8'h30;
+  localparam logic [7:0] FF_GAIN = 8'h40;
+
+  // STATUS BITS
+  localparam int LOCK = 0;
+  localparam int LOL = 1;
+  localparam int CAL_DONE = 2;
+  localparam int CAL_FAIL = 3;
+  localparam int RAMP_BUSY = 4;
+  localparam int REJECTED = 5;
+
+  // BUS AND CORE SIGNALS
   logic        psel = 1'b0;
   logic        penable = 1'b0;
   logic        pwrite = 1'b0;

@@ -4,11 +4,6 @@
 module ramp_tb;
   import pll_model_pkg::*;
 
-  localparam logic [7:0] CTRL = 8'h00;
-  localparam logic [7:0] TARGET = 8'h04;
-  localparam logic [7:0] STATUS = 8'h08;
-  localparam logic [7:0] PROFILE = 8'h30;
-  localparam int         RAMP_BUSY = 4;
   localparam int         RATE = 134218;        // 4/500 of N a reference cycle, 600 to 800 MHz in 10 us
   localparam int         LOW_N = 12;
   localparam int         HIGH_N = 16;

@@ -3,14 +3,6 @@
 module tb_logic;
   import pll_model_pkg::*;
 
-  localparam logic [7:0] CTRL = 8'h00;
-  localparam logic [7:0] TARGET = 8'h04;
-  localparam logic [7:0] STATUS = 8'h08;
-  localparam logic [7:0] FF_CAL = 8'h0C;
-  localparam logic [7:0] BAND_TABLE = 8'h10;
-  localparam logic [7:0] PROFILE = 8'h30;
-  localparam logic [7:0] FF_GAIN = 8'h40;
-
   localparam int          RATE = 134218;         // 600 to 800 MHz in 10 us
   localparam int          RATE_MAX = 268436;
   localparam int          STARTUP_CYCLES = 15000;
@@ -22,14 +14,6 @@ module tb_logic;
   localparam int          PUSH_CYCLES = 128;
   localparam int          READING_TOLERANCE = 3;  // counts
   localparam real         GAIN_TOLERANCE = 0.03;
-
-  // STATUS BITS
-  localparam int LOCK = 0;
-  localparam int LOL = 1;
-  localparam int CAL_DONE = 2;
-  localparam int CAL_FAIL = 3;
-  localparam int RAMP_BUSY = 4;
-  localparam int REJECTED = 5;
 
   logic        ref_clk;
   logic        rst_n_async = 1'b0;
