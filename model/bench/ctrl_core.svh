@@ -81,3 +81,13 @@
     psel = 1'b0;
     penable = 1'b0;
   endtask
+
+  // OUTPUT GATE
+  task automatic wait_out_en(input int cycles, output bit ok);
+    int n = 0;
+    while (out_en !== 1'b1 && n < cycles) begin
+      @(negedge ref_clk);
+      n++;
+    end
+    ok = out_en === 1'b1;
+  endtask

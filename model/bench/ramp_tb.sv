@@ -47,12 +47,9 @@ module ramp_tb;
 
   // STEPS
   task automatic wait_enabled(input int cycles, input string what);
-    int n = 0;
-    while (out_en !== 1'b1 && n < cycles) begin
-      @(negedge ref_clk);
-      n++;
-    end
-    if (out_en !== 1'b1) $fatal(1, "%s: output not enabled within %0d reference cycles", what, cycles);
+    bit ok;
+    wait_out_en(cycles, ok);
+    if (!ok) $fatal(1, "%s: output not enabled within %0d reference cycles", what, cycles);
     event_mark({what, "_enabled"});
   endtask
 

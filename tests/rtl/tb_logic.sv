@@ -133,15 +133,6 @@ module tb_logic;
     frequency = real'(out_edges - first) / (($realtime - start) * 1.0e-9);
   endtask
 
-  task automatic wait_out_en(input int cycles, output bit ok);
-    int n = 0;
-    while (out_en !== 1'b1 && n < cycles) begin
-      @(negedge ref_clk);
-      n++;
-    end
-    ok = out_en === 1'b1;
-  endtask
-
   task automatic wait_ramp_end(input int cycles, output int taken);
     taken = 0;
     while (u_ctrl.ramp_busy && taken < cycles) begin
