@@ -61,7 +61,7 @@ The band for a settled N is chosen from the table with a guard of 25 counts, whi
 
 ## Feed-forward calibration
 
-The span scale below corrects the ring's gain only. The ramp's charge also follows C1, the ffdac unit and the main pump, which move with the corner, so after every band search the controller measures the product that the feed-forward code needs in the glide band (the band that `band_select` chooses for N = 16). The loop is locked at one end of the glide, the detector is held, and ffdac is enabled at code 32 for 128 reference cycles. vctrl then floats on C1 and moves by the DAC's charge, and the edge counter reads the frequency where it stopped. The frequency change over the charge is |Kvco| × ffdac unit / C1, the inverse of what the code must supply.
+The span scale described under Ramps corrects the ring's gain only. The ramp's charge also follows C1, the ffdac unit and the main pump, which move with the corner, so after every band search the controller measures the product that the feed-forward code needs in the glide band (the band that `band_select` chooses for N = 16). The loop is locked at one end of the glide, the detector is held, and ffdac is enabled at code 32 for 128 reference cycles. vctrl then floats on C1 and moves by the DAC's charge, and the edge counter reads the frequency where it stopped. The frequency change over the charge is |Kvco| × ffdac unit / C1, the inverse of what the code must supply.
 
 | step | what is driven | time |
 |---|---|---|
@@ -80,7 +80,7 @@ in counts of 0.78125 MHz. The two pushes together cover the glide from both ends
 
 The calibration ends in `cal_fail` when the lock does not come within 4096 cycles, when either count lies outside the band's table (vctrl has left the window) or on the wrong side of its start, or when the reading lies outside 128 to 768 counts. At the lower bound the spec's ramp needs 39 codes at N = 12, and a ramp at the rate limit already saturates the code below a reading of 157. At the upper bound one code is about a quarter of the spec's ramp at N = 16. A band table in which no band holds the whole glide skips the calibration, and every band keeps its span scale.
 
-The readings in the logic bench (model) are below, with the glide band's gain from the reading, from the span scale and the gain that meets the model's mean need over the glide at the spec's rate.
+The readings from `make -s logic-bench` (model) are below, with the glide band's gain from the reading, from the span scale and the gain that meets the model's mean need over the glide at the spec's rate.
 
 | parameters | glide band | reading | model's reading | gain from the reading | from the span | need |
 |---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The readings in the logic bench (model) are below, with the glide band's gain fr
 | `model_ss_hot` | 0 | 188 | 187.3 | 1060.8 | 1100.7 | 1079.3 |
 | `model_ff_cold` | 2 | 452 | 453.5 | 440.9 | 396.2 | 441.4 |
 
-The transistor loop can take the same steps. `hold` and `force` are separate inputs of `pll_core`, the detector's hold keeps both pumps off (the pump bench's `hold_up` and `hold_dn` rows), and ffdac is mirrored from the bias, so it sources or sinks into vctrl whatever the loop does. Two effects are not in the model. The leakage of the force switch and the pump switches drifts vctrl during the 1024-cycle count, and the charge that the force switch and hold release inject moves the lock point. Neither has been simulated on the transistor loop.
+The transistor loop can take the same steps. `hold` and `force` are separate inputs of `pll_core`, the detector's hold keeps both pumps off (the pump bench's `hold_up` and `hold_dn` rows), and ffdac is mirrored from the bias, so it sources or sinks into vctrl whatever the loop does. Two effects are not in the model. The leakage of the open force switch and pump switches drifts vctrl during the 1024-cycle count, and the charge that the detector and pumps inject when hold rises moves vctrl off the locked point. Neither has been simulated on the transistor loop.
 
 ## Lock detection
 
