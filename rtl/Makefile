@@ -11,12 +11,13 @@ CTRL_SOURCES := edge_counter.sv lock_detect.sv band_select.sv ctrl_sequencer.sv 
 SOURCES := reset_sync.sv mash11.sv ramp_accum.sv $(CTRL_SOURCES)
 TOPS := reset_sync mash11 ramp_accum $(CTRL_SOURCES:.sv=)
 SYNTH_TOPS := ramp_accum pll_ctrl
-BENCHES := tb_mash11 tb_ramp_accum
+BENCHES := tb_mash11 tb_ramp_accum tb_ff_code
 MODELS := $(addprefix $(MODEL)/,pll_model_pkg.sv reference_model.sv pfd_model.sv pump_model.sv ffdac_model.sv \
           filter_model.sv vco_model.sv divider_model.sv outgate_model.sv pll_core_model.sv)
 
 tb_mash11_SOURCES := mash11.sv
 tb_ramp_accum_SOURCES := reset_sync.sv mash11.sv ramp_accum.sv
+tb_ff_code_SOURCES := ff_code.sv
 
 .PHONY: all lint synth test logic-bench params-test $(BENCHES:%=run-%) clean
 

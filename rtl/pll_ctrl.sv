@@ -52,7 +52,7 @@ module pll_ctrl (
   logic [4:0]       ratio_n;
   logic             ramp_busy, ramp_rising, ramp_done;
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [28:0]      n_value;          // only the integer part sets the feed-forward code
+  logic [28:0]      n_value;          // the feed-forward code takes the top 13 bits
   /* verilator lint_on UNUSEDSIGNAL */
   logic [4:0]       ramp_start, ramp_stop;
   logic [10:0]      ramp_rate;
@@ -260,6 +260,7 @@ module pll_ctrl (
       .busy      (ramp_busy),
       .rising    (ramp_rising),
       .n_integer (n_value[28:24]),
+      .n_fraction(n_value[23:16]),
       .rate      (ramp_rate),
       .gain      (band_gain),
       .push      (push),

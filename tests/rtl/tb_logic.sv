@@ -14,6 +14,11 @@ module tb_logic;
   localparam int          PUSH_CYCLES = 128;
   localparam int          READING_TOLERANCE = 3;  // counts
   localparam real         GAIN_TOLERANCE = 0.03;
+  // The dither keeps the running sum within one code of the product, and the
+  // truncation of N and of the code to 1/256 adds up to about 0.02 codes.
+  localparam int          FF_SEGMENT = 64;              // cycles
+  localparam real         FF_SEGMENT_TOLERANCE = 0.04;  // codes, mean over a segment
+  localparam real         FF_MEAN_TOLERANCE = 0.03;     // codes, mean over a ramp
 
   logic        ref_clk;
   logic        rst_n_async = 1'b0;
@@ -120,6 +125,76 @@ module tb_logic;
   // wide flag and loss of lock while a ramp runs with the output enabled
   int ramp_lol = 0;
   always @(posedge u_ctrl.lost) if (u_ctrl.ramp_busy) ramp_lol++;
+
+  // FEED-FORWARD MEAN
+  // While a ramp is tracked, the exact product of the gain, the table between
+  // integers and the rate is worked out for every cycle of the accumulator and
+  // held for the two cycles that the code takes to leave. The code is then
+  // compared with it in segments of FF_SEGMENT cycles and over the whole ramp.
+  bit     ff_tracking = 1'b0;
+  int     ff_gain_expected, ff_rate;
+  bit     ff_pending [3];
+  real    ff_pending_value [3];
+  real    ff_wanted_sum, ff_segment_wanted, ff_worst_segment;
+  longint ff_code_sum, ff_segment_code;
+  int     ff_cycles, ff_segment_cycles, ff_misaligned;
+
+  function automatic real power_of(input int n);
+    if (n < 7 || n > 17) return 0.0;
+    return $floor(4096.0 / (real'(n) ** 1.5) + 0.5);
+  endfunction
+
+  function automatic real wanted_code(input int gain, input logic [28:0] n_value, input int rate);
+    real n, value;
+    int  whole;
+    n = real'(n_value) / 16777216.0;
+    whole = int'(n_value[28:24]);
+    value = real'(gain) * (power_of(whole) - (n - real'(whole)) * (power_of(whole) - power_of(whole + 1)))
+            * real'(rate / 256) / 2097152.0;
+    return value > 63.0 ? 63.0 : value;
+  endfunction
+
+  task automatic ff_clear();
+    ff_pending = '{1'b0, 1'b0, 1'b0};
+    ff_wanted_sum = 0.0;
+    ff_code_sum = 0;
+    ff_cycles = 0;
+    ff_segment_wanted = 0.0;
+    ff_segment_code = 0;
+    ff_segment_cycles = 0;
+    ff_worst_segment = 0.0;
+    ff_misaligned = 0;
+  endtask
+
+  always @(negedge ref_clk) begin
+    real error;
+    ff_pending[2] = ff_pending[1];
+    ff_pending_value[2] = ff_pending_value[1];
+    ff_pending[1] = ff_pending[0];
+    ff_pending_value[1] = ff_pending_value[0];
+    ff_pending[0] = ff_tracking && u_ctrl.ramp_busy;
+    ff_pending_value[0] = ff_pending[0] ? wanted_code(ff_gain_expected, u_ctrl.n_value, ff_rate) : 0.0;
+    #1;
+    if (ff_tracking) begin
+      if (ffen !== ff_pending[2]) ff_misaligned++;
+      if (ff_pending[2]) begin
+        ff_code_sum += ffcode;
+        ff_wanted_sum += ff_pending_value[2];
+        ff_cycles++;
+        ff_segment_code += ffcode;
+        ff_segment_wanted += ff_pending_value[2];
+        ff_segment_cycles++;
+        if (ff_segment_cycles == FF_SEGMENT) begin
+          error = (real'(ff_segment_code) - ff_segment_wanted) / real'(FF_SEGMENT);
+          if (error < 0.0) error = -error;
+          if (error > ff_worst_segment) ff_worst_segment = error;
+          ff_segment_code = 0;
+          ff_segment_wanted = 0.0;
+          ff_segment_cycles = 0;
+        end
+      end
+    end
+  end
 
   // MEASUREMENTS
   task automatic measure_output(input real window_ns, output real frequency);
@@ -382,11 +457,20 @@ module tb_logic;
     begin_case(name);
     apb_read(TARGET, word);
     start = int'(word);
+    apb_read(FF_GAIN + 8'(4 * band), word);
+    ff_gain_expected = (int'(word) * expected_scale(int'(band)) + 512) / 1024;
+    if (ff_gain_expected > 4095) ff_gain_expected = 4095;
+    ff_rate = rate;
+    ff_clear();
     clear_sticky();
     lol_before = ramp_lol;
+    ff_tracking = 1'b1;
     apb_write(CTRL, 32'h9 | 32'(p << 1), error);
     check(!error, $sformatf("go with profile %0d from %0d to %0d accepted", p, start, stop));
-    if (error) return;
+    if (error) begin
+      ff_tracking = 1'b0;
+      return;
+    end
     @(negedge ref_clk);
     check(u_ctrl.ramp_busy, "ramp running");
     repeat (4) @(negedge ref_clk);
@@ -403,7 +487,20 @@ module tb_logic;
     check(taken >= expected - 3 && taken <= expected + 3, $sformatf("ramp took %0d cycles, expected %0d", taken, expected));
     check(stays && ramp_lol == lol_before, "lock held and output enabled through the ramp");
     repeat (4) @(negedge ref_clk);
+    ff_tracking = 1'b0;
     check(!ffen && ratio == 5'(stop), $sformatf("feed-forward off and ratio %0d at the stop", ratio));
+    check(ff_misaligned == 0 && ff_cycles > 0,
+          $sformatf("feed-forward on for the %0d ramp cycles, two cycles late, %0d cycles apart", ff_cycles, ff_misaligned));
+    if (ff_cycles > 0) begin
+      $display("feed-forward mean code %.4f, exact product %.4f, over %0d cycles, worst %0d-cycle segment %.4f codes apart",
+               real'(ff_code_sum) / real'(ff_cycles), ff_wanted_sum / real'(ff_cycles), ff_cycles, FF_SEGMENT, ff_worst_segment);
+      check((real'(ff_code_sum) - ff_wanted_sum) / real'(ff_cycles) < FF_MEAN_TOLERANCE
+            && (ff_wanted_sum - real'(ff_code_sum)) / real'(ff_cycles) < FF_MEAN_TOLERANCE,
+            $sformatf("mean code %.4f against the exact product %.4f (gain %0d)", real'(ff_code_sum) / real'(ff_cycles),
+                      ff_wanted_sum / real'(ff_cycles), ff_gain_expected));
+      check(ff_worst_segment < FF_SEGMENT_TOLERANCE,
+            $sformatf("mean code of a %0d-cycle segment %.4f codes from the exact product", FF_SEGMENT, ff_worst_segment));
+    end
     apb_read(TARGET, word);
     check(word == 32'(stop), $sformatf("TARGET %0d after the ramp", word));
     read_status(status);
