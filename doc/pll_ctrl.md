@@ -102,9 +102,14 @@ Loss of lock during a ramp ends it. TARGET is set to the lower of the ramp's sta
 
 The feed-forward code is
 
-    ffcode = min(63, round((GAIN[band] × INV[N] × rate[18:8]) / 2^21)),   INV[N] = round(2^12 / N^1.5)
+    ffcode = min(63, GAIN[band] × INV(N) × rate[18:8] / 2^21)
+    INV(N) = T[n] − f × (T[n] − T[n+1]),   T[n] = round(2^12 / n^1.5)
 
-with N the integer part of the ramp, delayed like the ratio word so that the code changes at the divider's integer crossing. `ffen` follows the ramp's busy flag with the same delay, and `ffsign` is high for a falling ramp. During a calibration push the code is 32 and `ffen` and `ffsign` come from the sequencer, through the same falling-edge flops.
+with n the integer part of the ramp's N and f its fraction, taken from accumulator bits 23 to 16. Both are delayed like the ratio word, so the code moves with the divider's mean ratio. The table is interpolated because the need falls smoothly along the ramp, and a table that stepped at each integer crossing would leave a sawtooth of up to 12% of the ramp's charge inside every integer step of N.
+
+The product is kept to 1/256 of a code, and its fraction is dithered by a first-order accumulator on the falling reference edge. Each cycle the fraction is added to an 8-bit residue, and the carry raises the code by one for that cycle, so the code alternates between the two whole codes on either side of the product and its mean is the product. The residue starts every ramp at one half, so the charge sent stays within half a code of the product at every cycle. One code is 4 to 10% of the ramp's charge, so a code rounded to whole steps would leave up to half of that uncorrected. The dither moves at the reference rate, far above the loop bandwidth, and each carry is one code for one cycle.
+
+`ffen` follows the ramp's busy flag with the same delay, and `ffsign` is high for a falling ramp. During a calibration push the code is exactly 32 without dither, and `ffen` and `ffsign` come from the sequencer, through the same falling-edge flops.
 
 GAIN is FF_GAIN of the band scaled by the band search. After every band search the controller scales each band's gain by its typical span over its measured span (fast count minus slow count), because the ramp's charge follows 1/Kvco and the span is Kvco across the window. The calibrated glide band is scaled by its typical reading over the reading instead. The scale is kept in steps of 1/1024 and clipped at 4095/1024, and a band whose fast count is not above its slow count keeps unity. FF_GAIN reads back what was written, not the scaled value.
 
@@ -126,7 +131,17 @@ The ramp needs I_ff = C1 × df/dt / |Kvco| out of C1, and one code is `ffdac_uni
 | 2 | 12 to 14 | 627 | 14 to 16 | 2.14 uA |
 | 3 | 8 to 10 | 514 | 20 to 23 | 2.84 uA |
 
-Note that the code is still coarse. One code is 4 to 8% of the ramp's charge, and the need moves by up to 20% inside a band because Kvco changes along the window, so the loop still carries a phase offset that varies along the ramp. The calibration sets the mean only. Outside the glide band the span scale is all there is, so a ramp there still carries the corner's error in C1, the ffdac unit and the main pump.
+The calibration sets the mean only. The need moves by up to 20% inside a band because Kvco changes along the window, so the loop still carries a phase offset that varies along the ramp. In the model the band curves are piecewise linear through five points, so Kvco and the need step at each point (by 23% at 752.7 MHz in band 1 of the tt fit). No smooth table follows such a step, and at tt it sets the worst window of `ramp_error_pct`. Outside the glide band the span scale is all there is, so a ramp there still carries the corner's error in C1, the ffdac unit and the main pump.
+
+The model bench runs the whole controller around the closed-loop model on the schematic fits (`signoff sim signoff/pll.toml model --corner X`). With the interpolated table and the dither it reads:
+
+| corner | `ramp_error_pct` | `settle_ppm` |
+|---|---|---|
+| tt | 0.163 | 1.3 |
+| ss_hot | 0.078 | 56.7 |
+| ff_cold | 0.074 | 4.2 |
+
+The worst tt windows, up and down, both hold 752.7 MHz, the point where band 1's curve bends.
 
 ## Registers
 
@@ -190,17 +205,20 @@ The parameter files in `tests/cases/` (`model_tt`, `model_ss_hot`, `model_ff_col
 | cal_bounds | `model_tt` | the ffdac unit set to 0.35 and then 2.6 times the fit after the file is read, each ending in `cal_fail` with the reading beyond its bound, the output gated and a TARGET write not leaving it; then the fitted unit and a start-up at N = 16 |
 | reset test | none | `pll_ctrl` alone in Icarus, every output bit checked for X or Z with reset asserted before any clock edge, with reset held over clock edges, and after release |
 
-Every run also requires that the shortest clk_out period is 1.19 ns or more (periods between a forced disturbance and the gate closing are left out), that no band, force or settled ratio change comes within two reference cycles of `out_en` falling, and that no model assertion fired. Loss of lock is forced by stepping vctrl and vbp by 0.15 V towards mid window. A ramp must keep `out_en` high and lock held, take within 3 cycles of |stop − N|/rate, leave the ratio and TARGET at the stop, and settle to within 0.5% of N × 50 MHz.
+Every run also requires that the shortest clk_out period is 1.19 ns or more (periods between a forced disturbance and the gate closing are left out), that no band, force or settled ratio change comes within two reference cycles of `out_en` falling, and that no model assertion fired. Loss of lock is forced by stepping vctrl and vbp by 0.15 V towards mid window. A ramp must keep `out_en` high and lock held, take within 3 cycles of |stop − N|/rate, leave the ratio and TARGET at the stop, and settle to within 0.5% of N × 50 MHz. Over every ramp `ffen` must be high for exactly the ramp's cycles, two cycles late, and the code sent must match the exact product of the gain, the interpolated table and the rate, worked out in the bench from N for the same cycle. The mean over the ramp must lie within 0.03 codes of it and the mean over every 64-cycle segment within 0.04 codes. One code of dither over a segment and the truncation of N and of the code to 1/256 add up to about 0.035 codes, while a rounded code without dither misses by up to 0.25 codes in a segment.
 
 | figure | value | run |
 |---|---|---|
 | `logic.failures` | 0 | `make -s logic-bench` on the provisional parameter files (model) |
 | `logic.unknown_outputs` | 0 | same run, reset test |
-| checks | typical 314, ss_hot 56, ff_cold 56, cal_fail 12, cal_bounds 40 | same run |
-| CPU | 88 s for the whole bench | same run, one core |
+| checks | typical 347, ss_hot 62, ff_cold 62, cal_fail 12, cal_bounds 40 | same run |
+| worst mean code over a 64-cycle segment | 0.015 codes from the product | same run, 15 ramps |
+| CPU | 96 s for the whole bench | same run, one core |
 
 Not covered yet: band search repeated from random start phases (20 calibrations with the fitted glide band), which would double the bench's CPU time.
 
 `tests/faults/go_stop_equal_n.patch` removes the stop-equal-to-N rule from the `go` check. With it applied the bench reports 5 failures, 3 in `reject_go_checks` and 2 in `lol_output_enabled`, which runs after the wrongly accepted `go`.
+
+`make -C rtl test` also runs `tests/rtl/tb_ff_code.sv` on `ff_code` alone. It checks the first 16 codes of two hand-worked dither sequences (16.375 codes at N = 16, and 12.75 codes a quarter of the way from N = 12 to 13), the running charge within half a code and the mean within 0.005 codes of the exact product over 1024 cycles for seven sets of gain, N and rate in both directions, clipping at 63, the code moving two falling edges after N, and the push code held whole with its sign. With the dither's carry removed from `ff_code` the logic bench reports 28 failures.
 
 Verilator (`-Wall`) lints every module clean, and Yosys (`read_slang`, `synth`) finds no latch in `pll_ctrl` (`make -C rtl lint synth`).
