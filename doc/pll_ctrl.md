@@ -213,7 +213,7 @@ Every run also requires that the shortest clk_out period is 1.19 ns or more (per
 | `logic.unknown_outputs` | 0 | same run, reset test |
 | checks | typical 347, ss_hot 62, ff_cold 62, cal_fail 12, cal_bounds 40 | same run |
 | worst mean code over a 64-cycle segment | 0.015 codes from the product | same run, 15 ramps |
-| CPU | 96 s for the whole bench | same run, one core |
+| CPU | 90 s for the whole bench | same run, one core |
 
 Not covered yet: band search repeated from random start phases (20 calibrations with the fitted glide band), which would double the bench's CPU time.
 
