@@ -3,13 +3,6 @@
 module tb_logic;
   import pll_model_pkg::*;
 
-  localparam logic [7:0] CTRL = 8'h00;
-  localparam logic [7:0] TARGET = 8'h04;
-  localparam logic [7:0] STATUS = 8'h08;
-  localparam logic [7:0] BAND_TABLE = 8'h10;
-  localparam logic [7:0] PROFILE = 8'h30;
-  localparam logic [7:0] FF_GAIN = 8'h40;
-
   localparam int          RATE = 134218;         // 600 to 800 MHz in 10 us
   localparam int          RATE_MAX = 268436;
   localparam int          STARTUP_CYCLES = 15000;
@@ -17,28 +10,20 @@ module tb_logic;
   localparam real         MIN_PERIOD = 1.19;     // ns
   localparam real         FREQUENCY_TOLERANCE = 5.0e-3;
   localparam real         KICK = 0.15;           // V on vctrl and vbp, towards mid window
-
-  // STATUS BITS
-  localparam int LOCK = 0;
-  localparam int LOL = 1;
-  localparam int CAL_DONE = 2;
-  localparam int CAL_FAIL = 3;
-  localparam int RAMP_BUSY = 4;
-  localparam int REJECTED = 5;
+  localparam int          PUSH_CODE = 32;
+  localparam int          PUSH_CYCLES = 128;
+  localparam int          READING_TOLERANCE = 3;  // counts
+  localparam real         GAIN_TOLERANCE = 0.03;
+  // The dither keeps the running sum within one code of the product, and the
+  // truncation of N and of the code to 1/256 adds up to about 0.02 codes.
+  localparam int          FF_SEGMENT = 64;              // cycles
+  localparam real         FF_SEGMENT_TOLERANCE = 0.04;  // codes, mean over a segment
+  localparam real         FF_MEAN_TOLERANCE = 0.03;     // codes, mean over a ramp
 
   logic        ref_clk;
   logic        rst_n_async = 1'b0;
-  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
-  logic [7:0]  paddr = '0;
-  logic [31:0] pwdata = '0;
-  logic [31:0] prdata;
-  logic        pready, pslverr;
-  logic        div, wide, clk_out;
-  logic [4:0]  ratio;
-  logic [1:0]  band, ctrlforce_sel;
-  logic        hold, ctrlforce, ffsign, ffen, out_en, core_rst_n;
-  logic [5:0]  ffcode;
-  real         supply, ground;
+
+  `include "model/bench/ctrl_core.svh"
 
   string scenario;
   string case_name = "setup";
@@ -46,27 +31,8 @@ module tb_logic;
   int    failures = 0;
   int    passes = 0;
 
-  // LOGIC AND CORE
+  // REFERENCE
   reference_model u_ref (.clk(ref_clk));
-
-  pll_ctrl u_ctrl (
-      .clk(ref_clk), .rst_n_async(rst_n_async),
-      .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
-      .prdata(prdata), .pready(pready), .pslverr(pslverr),
-      .div(div), .wide(wide), .ratio(ratio), .band(band), .hold(hold), .ctrlforce(ctrlforce),
-      .ctrlforce_sel(ctrlforce_sel), .ffcode(ffcode), .ffsign(ffsign), .ffen(ffen), .out_en(out_en),
-      .core_rst_n(core_rst_n)
-  );
-
-  pll_core_model u_core (
-      .\ref (ref_clk),
-      .ratio4(ratio[4]), .ratio3(ratio[3]), .ratio2(ratio[2]), .ratio1(ratio[1]), .ratio0(ratio[0]),
-      .b1(band[1]), .b0(band[0]), .hold(hold), .\force (ctrlforce),
-      .sel1(ctrlforce_sel[1]), .sel0(ctrlforce_sel[0]),
-      .ffcode5(ffcode[5]), .ffcode4(ffcode[4]), .ffcode3(ffcode[3]), .ffcode2(ffcode[2]),
-      .ffcode1(ffcode[1]), .ffcode0(ffcode[0]), .ffsign(ffsign), .ffen(ffen), .out_en(out_en),
-      .rst_n(core_rst_n), .clk_out(clk_out), .div(div), .wide(wide), .vdd(supply), .vss(ground)
-  );
 
   // CHECKS
   task automatic check(input bit ok, input string what);
@@ -82,37 +48,6 @@ module tb_logic;
   task automatic begin_case(input string name);
     case_name = name;
     $display("case %s at %.3f us", name, $realtime * 1.0e-3);
-  endtask
-
-  // APB
-  task automatic apb_write(input logic [7:0] address, input logic [31:0] data, output bit error);
-    @(negedge ref_clk);
-    psel = 1'b1;
-    pwrite = 1'b1;
-    paddr = address;
-    pwdata = data;
-    @(negedge ref_clk);
-    penable = 1'b1;
-    #1;
-    error = pslverr;
-    @(negedge ref_clk);
-    psel = 1'b0;
-    penable = 1'b0;
-    pwrite = 1'b0;
-  endtask
-
-  task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
-    @(negedge ref_clk);
-    psel = 1'b1;
-    pwrite = 1'b0;
-    paddr = address;
-    @(negedge ref_clk);
-    penable = 1'b1;
-    #1;
-    data = prdata;
-    @(negedge ref_clk);
-    psel = 1'b0;
-    penable = 1'b0;
   endtask
 
   function automatic logic [31:0] profile_word(input int stop, input int rate);
@@ -191,6 +126,76 @@ module tb_logic;
   int ramp_lol = 0;
   always @(posedge u_ctrl.lost) if (u_ctrl.ramp_busy) ramp_lol++;
 
+  // FEED-FORWARD MEAN
+  // While a ramp is tracked, the exact product of the gain, the table between
+  // integers and the rate is worked out for every cycle of the accumulator and
+  // held for the two cycles that the code takes to leave. The code is then
+  // compared with it in segments of FF_SEGMENT cycles and over the whole ramp.
+  bit     ff_tracking = 1'b0;
+  int     ff_gain_expected, ff_rate;
+  bit     ff_pending [3];
+  real    ff_pending_value [3];
+  real    ff_wanted_sum, ff_segment_wanted, ff_worst_segment;
+  longint ff_code_sum, ff_segment_code;
+  int     ff_cycles, ff_segment_cycles, ff_misaligned;
+
+  function automatic real power_of(input int n);
+    if (n < 7 || n > 17) return 0.0;
+    return $floor(4096.0 / (real'(n) ** 1.5) + 0.5);
+  endfunction
+
+  function automatic real wanted_code(input int gain, input logic [28:0] n_value, input int rate);
+    real n, value;
+    int  whole;
+    n = real'(n_value) / 16777216.0;
+    whole = int'(n_value[28:24]);
+    value = real'(gain) * (power_of(whole) - (n - real'(whole)) * (power_of(whole) - power_of(whole + 1)))
+            * real'(rate / 256) / 2097152.0;
+    return value > 63.0 ? 63.0 : value;
+  endfunction
+
+  task automatic ff_clear();
+    ff_pending = '{1'b0, 1'b0, 1'b0};
+    ff_wanted_sum = 0.0;
+    ff_code_sum = 0;
+    ff_cycles = 0;
+    ff_segment_wanted = 0.0;
+    ff_segment_code = 0;
+    ff_segment_cycles = 0;
+    ff_worst_segment = 0.0;
+    ff_misaligned = 0;
+  endtask
+
+  always @(negedge ref_clk) begin
+    real error;
+    ff_pending[2] = ff_pending[1];
+    ff_pending_value[2] = ff_pending_value[1];
+    ff_pending[1] = ff_pending[0];
+    ff_pending_value[1] = ff_pending_value[0];
+    ff_pending[0] = ff_tracking && u_ctrl.ramp_busy;
+    ff_pending_value[0] = ff_pending[0] ? wanted_code(ff_gain_expected, u_ctrl.n_value, ff_rate) : 0.0;
+    #1;
+    if (ff_tracking) begin
+      if (ffen !== ff_pending[2]) ff_misaligned++;
+      if (ff_pending[2]) begin
+        ff_code_sum += ffcode;
+        ff_wanted_sum += ff_pending_value[2];
+        ff_cycles++;
+        ff_segment_code += ffcode;
+        ff_segment_wanted += ff_pending_value[2];
+        ff_segment_cycles++;
+        if (ff_segment_cycles == FF_SEGMENT) begin
+          error = (real'(ff_segment_code) - ff_segment_wanted) / real'(FF_SEGMENT);
+          if (error < 0.0) error = -error;
+          if (error > ff_worst_segment) ff_worst_segment = error;
+          ff_segment_code = 0;
+          ff_segment_wanted = 0.0;
+          ff_segment_cycles = 0;
+        end
+      end
+    end
+  end
+
   // MEASUREMENTS
   task automatic measure_output(input real window_ns, output real frequency);
     int  first;
@@ -201,15 +206,6 @@ module tb_logic;
     #(window_ns);
     @(posedge clk_out);
     frequency = real'(out_edges - first) / (($realtime - start) * 1.0e-9);
-  endtask
-
-  task automatic wait_out_en(input int cycles, output bit ok);
-    int n = 0;
-    while (out_en !== 1'b1 && n < cycles) begin
-      @(negedge ref_clk);
-      n++;
-    end
-    ok = out_en === 1'b1;
   endtask
 
   task automatic wait_ramp_end(input int cycles, output int taken);
@@ -228,25 +224,72 @@ module tb_logic;
           $sformatf("%s: clk_out %.3f MHz for N = %0d", what, f * 1.0e-6, n));
   endtask
 
+  int cal_valid = 0;
+  int cal_band, cal_reading;
+
   // BAND CHOICE AS THE CONTROLLER MUST MAKE IT
   // Worked here from the band table read over APB, so that the check does not
   // lean on the controller's own arithmetic.
   int table_fast [4];
   int table_slow [4];
 
-  // typical span over measured span in 1/1024, rounded and clipped like the controller
-  function automatic int expected_scale(input int b);
-    int typical, span, scale;
-    case (b)
-      0:       typical = 1176;
-      1:       typical = 589;
-      2:       typical = 505;
-      default: typical = 367;
-    endcase
-    span = table_fast[b] - table_slow[b];
-    if (span <= 0) return 1024;
-    scale = (typical * 1024 + span / 2) / span;
+  // Typical span over measured span, or typical reading over reading for the
+  // calibrated band, in 1/1024, rounded and clipped like the controller.
+  function automatic int rounded_scale(input int typical, input int measured);
+    int scale;
+    if (measured <= 0) return 1024;
+    scale = (typical * 1024 + measured / 2) / measured;
     return scale > 4095 ? 4095 : scale;
+  endfunction
+
+  function automatic int span_scale(input int b);
+    int typical [4] = '{1176, 589, 505, 367};
+    return rounded_scale(typical[b], table_fast[b] - table_slow[b]);
+  endfunction
+
+  function automatic int expected_scale(input int b);
+    int typical [4] = '{268, 307, 318, 388};
+    if (cal_valid == 1 && b == cal_band) return rounded_scale(typical[b], cal_reading);
+    return span_scale(b);
+  endfunction
+
+  // CALIBRATION AS THE MODEL PREDICTS IT
+  task automatic read_calibration();
+    logic [31:0] word;
+    apb_read(FF_CAL, word);
+    cal_reading = int'(word[11:0]);
+    cal_band = int'(word[13:12]);
+    cal_valid = int'(word[14]);
+  endtask
+
+  // count at N = 16 after a push from the point where band b runs at f, sign +1 sourcing
+  function automatic real pushed_count(input int b, input real f, input real sign);
+    real v, step;
+    v = vctrl_for(b, f);
+    step = 0.05 / fref;
+    repeat (PUSH_CYCLES * 20) v += sign * real'(PUSH_CODE) * ffdac_unit_ratio * main_pump(v) * step / c1;
+    return band_frequency(b, v) * 1.28e-6;
+  endfunction
+
+  function automatic real expected_reading(input int b);
+    return 1024.0 - pushed_count(b, 800.0e6, 1.0) + pushed_count(b, 600.0e6, -1.0) - 768.0;
+  endfunction
+
+  // Gain whose mean code over the 600 to 800 MHz glide at RATE meets the model's
+  // mean need in codes, C1 df/dt / (|Kvco| ffdac unit).
+  function automatic real needed_gain(input int b);
+    real need, supplied, f, v;
+    int  n;
+    need = 0.0;
+    supplied = 0.0;
+    for (int i = 0; i <= 200; i++) begin
+      f = 600.0e6 + 1.0e6 * real'(i);
+      v = vctrl_for(b, f);
+      need += c1 * 20.0e12 / (-band_gain(b, v) * ffdac_unit_ratio * main_pump(v));
+      n = i == 200 ? 16 : 12 + i / 50;
+      supplied += $floor(4096.0 / (real'(n) ** 1.5) + 0.5) * real'(RATE / 256) / 2097152.0;
+    end
+    return need / supplied;
   endfunction
 
   task automatic read_table();
@@ -305,6 +348,28 @@ module tb_logic;
     return fast_margin < slow_margin ? fast_margin : slow_margin;
   endfunction
 
+  // The glide band's reading against the model, and its gain against the
+  // model's need over the glide.
+  task automatic check_calibration();
+    logic [31:0] word;
+    int          glide;
+    real         expected, gain, needed;
+    read_calibration();
+    glide = expected_band(16);
+    check(cal_valid == 1 && cal_band == glide, $sformatf("calibration of band %0d (valid %0d), glide band %0d", cal_band, cal_valid, glide));
+    if (cal_valid != 1 || cal_band != glide) return;
+    expected = expected_reading(glide);
+    check(real'(cal_reading) > expected - READING_TOLERANCE && real'(cal_reading) < expected + READING_TOLERANCE,
+          $sformatf("calibration reading %0d counts against %.1f from the model", cal_reading, expected));
+    apb_read(FF_GAIN + 8'(4 * glide), word);
+    gain = real'(word) * real'(u_ctrl.gain_scale[glide]) / 1024.0;
+    needed = needed_gain(glide);
+    $display("band %0d reading %0d (model %.1f), gain %.1f, need %.1f, from the span %.1f", glide, cal_reading,
+             expected, gain, needed, real'(word) * real'(span_scale(glide)) / 1024.0);
+    check(gain > needed * (1.0 - GAIN_TOLERANCE) && gain < needed * (1.0 + GAIN_TOLERANCE),
+          $sformatf("glide band %0d gain %.1f against %.1f from the model's need", glide, gain, needed));
+  endtask
+
   // CASES
   task automatic reset_state();
     logic [31:0] word;
@@ -318,6 +383,8 @@ module tb_logic;
     check(word == 32'd16, $sformatf("TARGET resets to 16, read %h", word));
     apb_read(STATUS, word);
     check(word == 32'h300, $sformatf("STATUS resets to band 3 and no flag, read %h", word));
+    apb_read(FF_CAL, word);
+    check(word == 32'd0, $sformatf("FF_CAL resets to 0, read %h", word));
     for (int b = 0; b < 4; b++) begin
       apb_read(FF_GAIN + 8'(4 * b), word);
       check(word == 32'(u_ctrl.u_regs.FF_GAIN_RESET[12*b +: 12]), $sformatf("FF_GAIN%0d resets to the design value", b));
@@ -340,7 +407,7 @@ module tb_logic;
     expect_reject(FF_GAIN, 32'h1000, "FF_GAIN above 12 bits");
     begin_case("reject_read_only_and_unmapped");
     expect_reject(BAND_TABLE + 8'h04, 32'h123, "BAND_TABLE write");
-    expect_reject(8'h0C, 32'h1, "write to 0x0C");
+    expect_reject(FF_CAL, 32'h1, "FF_CAL write");
     expect_reject(8'h50, 32'h1, "write to 0x50");
     expect_reject(8'h01, 32'h1, "misaligned write");
     begin_case("reject_go_unlocked");
@@ -366,6 +433,7 @@ module tb_logic;
             $sformatf("band %0d high-end count %0d against %.1f", b, table_slow[b], band_frequency(b, window_high) * 1.28e-6));
     end
     check(int'(band) == expected_band(n), $sformatf("band %0d chosen for N = %0d, expected %0d", band, n, expected_band(n)));
+    check_calibration();
     for (b = 0; b < 4; b++)
       check(int'(u_ctrl.gain_scale[b]) == expected_scale(b),
             $sformatf("band %0d gain scale %0d, expected %0d from the table", b, u_ctrl.gain_scale[b], expected_scale(b)));
@@ -389,11 +457,20 @@ module tb_logic;
     begin_case(name);
     apb_read(TARGET, word);
     start = int'(word);
+    apb_read(FF_GAIN + 8'(4 * band), word);
+    ff_gain_expected = (int'(word) * expected_scale(int'(band)) + 512) / 1024;
+    if (ff_gain_expected > 4095) ff_gain_expected = 4095;
+    ff_rate = rate;
+    ff_clear();
     clear_sticky();
     lol_before = ramp_lol;
+    ff_tracking = 1'b1;
     apb_write(CTRL, 32'h9 | 32'(p << 1), error);
     check(!error, $sformatf("go with profile %0d from %0d to %0d accepted", p, start, stop));
-    if (error) return;
+    if (error) begin
+      ff_tracking = 1'b0;
+      return;
+    end
     @(negedge ref_clk);
     check(u_ctrl.ramp_busy, "ramp running");
     repeat (4) @(negedge ref_clk);
@@ -410,7 +487,20 @@ module tb_logic;
     check(taken >= expected - 3 && taken <= expected + 3, $sformatf("ramp took %0d cycles, expected %0d", taken, expected));
     check(stays && ramp_lol == lol_before, "lock held and output enabled through the ramp");
     repeat (4) @(negedge ref_clk);
+    ff_tracking = 1'b0;
     check(!ffen && ratio == 5'(stop), $sformatf("feed-forward off and ratio %0d at the stop", ratio));
+    check(ff_misaligned == 0 && ff_cycles > 0,
+          $sformatf("feed-forward on for the %0d ramp cycles, two cycles late, %0d cycles apart", ff_cycles, ff_misaligned));
+    if (ff_cycles > 0) begin
+      $display("feed-forward mean code %.4f, exact product %.4f, over %0d cycles, worst %0d-cycle segment %.4f codes apart",
+               real'(ff_code_sum) / real'(ff_cycles), ff_wanted_sum / real'(ff_cycles), ff_cycles, FF_SEGMENT, ff_worst_segment);
+      check((real'(ff_code_sum) - ff_wanted_sum) / real'(ff_cycles) < FF_MEAN_TOLERANCE
+            && (ff_wanted_sum - real'(ff_code_sum)) / real'(ff_cycles) < FF_MEAN_TOLERANCE,
+            $sformatf("mean code %.4f against the exact product %.4f (gain %0d)", real'(ff_code_sum) / real'(ff_cycles),
+                      ff_wanted_sum / real'(ff_cycles), ff_gain_expected));
+      check(ff_worst_segment < FF_SEGMENT_TOLERANCE,
+            $sformatf("mean code of a %0d-cycle segment %.4f codes from the exact product", FF_SEGMENT, ff_worst_segment));
+    end
     apb_read(TARGET, word);
     check(word == 32'(stop), $sformatf("TARGET %0d after the ramp", word));
     read_status(status);
@@ -578,6 +668,46 @@ module tb_logic;
     expect_reject(CTRL, 32'h9, "go after cal_fail");
   endtask
 
+  // The DAC unit is scaled after the file is read, to put the reading below
+  // the lower bound and above the upper one. Either ends in cal_fail, which a
+  // TARGET write does not leave.
+  task automatic calibration_bounds();
+    real         unit_fitted;
+    real         factors [2] = '{0.35, 2.6};
+    string       names [2] = '{"cal_reading_low", "cal_reading_high"};
+    logic [31:0] status;
+    int          n;
+    unit_fitted = ffdac_unit_ratio;
+    for (int i = 0; i < 2; i++) begin
+      begin_case(names[i]);
+      ffdac_unit_ratio = unit_fitted * factors[i];
+      write_ok(TARGET, 32'd16, "TARGET");
+      write_ok(CTRL, 32'h1, "enable");
+      n = 0;
+      while (u_ctrl.u_sequencer.state != u_ctrl.u_sequencer.SELECT && n < STARTUP_CYCLES) begin
+        @(negedge ref_clk);
+        n++;
+      end
+      while (!u_ctrl.cal_done && n < STARTUP_CYCLES) begin
+        @(negedge ref_clk);
+        n++;
+      end
+      read_status(status);
+      read_calibration();
+      check(status[CAL_DONE] && status[CAL_FAIL] && !status[LOCK], $sformatf("cal_fail raised, status %h", status));
+      check(i == 0 ? cal_reading < 128 : cal_reading > 768, $sformatf("reading %0d beyond the bound", cal_reading));
+      check(!out_en && hold && ctrlforce, "output gated, detector held");
+      write_ok(TARGET, 32'd14, "TARGET");
+      repeat (300) @(negedge ref_clk);
+      read_status(status);
+      check(status[CAL_FAIL] && !out_en, "still failed after a TARGET write");
+      write_ok(CTRL, 32'h0, "disable");
+      repeat (4) @(negedge ref_clk);
+    end
+    ffdac_unit_ratio = unit_fitted;
+    start_up(16, "cal_after_bounds");
+  endtask
+
   task automatic glide_9_to_8(input int p);
     begin_case("glide_9_to_8");
     retarget(9, "glide_9_to_8");
@@ -652,9 +782,6 @@ module tb_logic;
   endtask
 
   initial begin
-    int run_ns;
-    supply = 0.0;
-    ground = 0.0;
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no scenario given (+scenario=NAME)");
     wait (params_loaded);
     supply = pll_model_pkg::vdd;
@@ -667,6 +794,7 @@ module tb_logic;
     if (scenario == "typical")       typical();
     else if (scenario == "corner")   corner_tables();
     else if (scenario == "cal_fail") calibration_fails();
+    else if (scenario == "cal_bounds") calibration_bounds();
     else $fatal(1, "unknown scenario %s", scenario);
 
     begin_case("whole_run");
