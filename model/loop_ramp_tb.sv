@@ -44,6 +44,7 @@ module loop_ramp_tb;
 
   ff_code u_ff (
       .clk(ref_clk), .rst_n(rst_n), .busy(busy && feed_forward), .rising(rising), .n_integer(n_value[28:24]),
+      .n_fraction(n_value[23:16]),
       .rate(RATE[18:8]), .gain(FF_GAIN_RESET[12*band +: 12]), .push(1'b0),
       .push_sign(1'b0), .code(ffcode), .sign(ffsign), .enable(ffen)
   );

@@ -7,7 +7,7 @@ module ff_code #(
     input  logic        busy,
     input  logic        rising,
     input  logic [4:0]  n_integer,         // integer part of the ramp accumulator
-    input  logic [7:0]  n_fraction = '0,   // bits 23 to 16, left open the table steps at each integer
+    input  logic [7:0]  n_fraction,        // bits 23 to 16 of the ramp accumulator
     input  logic [10:0] rate,              // rate latched at go, bits 18 to 8
     input  logic [11:0] gain,              // FF_GAIN of the current band
     input  logic        push,              // calibration, PUSH_CODE with push_sign
