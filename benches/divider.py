@@ -65,7 +65,10 @@ FMAX_PERIODS = 2                 # of the longest ratio; the first is partial
 LOWEST_RING_HZ = {("tt", 27): 182e6, ("ss_hot", 125): 148e6, ("ff_cold", -40): 268e6,
                   ("ss_hot", -40): 45e6, ("ff_cold", 125): 335e6}
 FLOAT_RATIOS = (31, 15)          # set3_n held high, then held low
-FLOAT_PERIODS = 4                # whole divider periods judged
+# Each low phase droops alike, with no build-up from one period to the next, so two whole
+# periods after the first edge show the droop and its repeat.
+FLOAT_PERIODS = 2                # whole divider periods judged
+FLOAT_MARGIN = 4                 # input periods after the last judged edge
 
 
 def bits(word):
@@ -380,7 +383,7 @@ def float_deck(corner):
         conditions.append(".ic " + " ".join(f"v(xmmd{ratio}.{node})={0 if ratio & weight else vdd}"
                                             for node, weight in RATIO_WEIGHTS.items()))
         conditions.append(f".ic v(xmmd{ratio}.set3_n)={vdd if ratio & 16 else 0}")
-    stop = (FLOAT_PERIODS + 2) * max(FLOAT_RATIOS) * period
+    stop = ((FLOAT_PERIODS + 1) * max(FLOAT_RATIOS) + FLOAT_MARGIN) * period
     probes = " ".join(f"v(ck{ratio}) v(div{ratio}) v(xmmd{ratio}.set3_n)" for ratio in FLOAT_RATIOS)
     newline = "\n"
     return corner.preamble("divider with set3_n floating", LEVELS) + f"""

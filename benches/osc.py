@@ -1,12 +1,15 @@
+import resource
+import subprocess
 import sys
 
 import numpy as np
 
 from pllbench import (BenchError, Corner, average, crossings, figure, read_measures, read_wrdata,
                       run_bench, run_ngspice)
+from pllbench.spice import FATAL
 from osc_figures import (NoFrequency, NotSettled, ShortSwing, band_range, coverage, gain_at,
-                         glide_margin, point_frequency, smallest_overlap, startup_failures, value_at,
-                         vctrl_at, window_frequency)
+                         glide_margin, point_frequency, settle_time, smallest_overlap,
+                         startup_failures, value_at, vctrl_at, window_frequency)
 
 BANDS = (0, 1, 2, 3)
 
@@ -20,6 +23,8 @@ POINTS = (
     ("high", dict(force=1, sel1=1, sel0=0)),
 )
 FIXTURE_OHMS = 50e3
+# The sweep deck keeps the fixture and opens it for the taps, because alter cannot remove it.
+FIXTURE_OPEN_OHMS = 1e15
 # ctrlforce's ladder taps as fractions of vdd, used only as a starting guess for vbp
 TAP_GUESS = {(0, 0): 0.26, (0, 1): 0.40, (1, 0): 0.52}
 VBN_GUESS = 0.7
@@ -33,6 +38,7 @@ FIRST_PERIOD = 1 / 1.5e9
 LONGEST_RUN = 600e-9
 TAIL = "@m.xvco.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
 WAVES = ("clk_div", "clk_out", "vctrl", "ivco", "id2s", "tail")
+VECTORS = f"v(clk_div) v(clk_out) v(vctrl) i(vvco) i(vd2s) {TAIL}"
 
 # COUNT WINDOWS
 # The loop bench's forced count takes the same settle, window and step (STEPS_PER_CYCLE of
@@ -42,6 +48,12 @@ WINDOW = 40e-9
 DRIFT_GAP = 100e-9
 # band 3 closes every band switch, so it leaves no plate to drift
 DRIFT_BANDS = (0, 1, 2)
+# The mid point of a drift band is read from the start of its drift run, whose step comes
+# from the mid frequency expected from the band's other points; an estimate further off than
+# this runs it again.
+DRIFT_STEP_TOLERANCE = 0.005
+DRIFT_ORDER = ("low", "lower", "upper", "high", "mid")
+LADDER_UNITS = {"low": 13, "mid": 20, "high": 26}     # tap positions on the 50-unit ladder
 
 # BIAS START-UP
 STARTUP_RUN = 40e-6
@@ -49,6 +61,10 @@ STARTUP_STEP = 50e-9
 STARTUP_AVERAGE = 0.5e-6
 STARTUP_TOLERANCE = 0.03
 STARTUP_TAIL = "@m.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
+STARTUP_TAPS = {"low": (0, 0), "mid": (0, 1), "high": (1, 0)}
+# bias and preset steps of the sequencer, 160 reference cycles at 50 MHz
+PRESET_TIME = 3.2e-6
+FORCE_TOLERANCE = 1e-3
 
 
 def next_stages():
@@ -82,11 +98,11 @@ def circuit(corner, band, setting, load):
         "xforce force sel1 sel0 vctrl vdd vss ctrlforce",
     ]
     if "ratio" in setting:
-        ratio = setting["ratio"]
+        top, bottom = fixture_ohms(setting)
         lines += [
             "* bench fixture: divider between the ladder taps",
-            f"rfixtop vdd vctrl {FIXTURE_OHMS / ratio:.6g}",
-            f"rfixbottom vctrl vss {FIXTURE_OHMS / (1 - ratio):.6g}",
+            f"rfixtop vdd vctrl {top:.6g}",
+            f"rfixbottom vctrl vss {bottom:.6g}",
         ]
     lines += [
         "",
@@ -109,6 +125,12 @@ def circuit(corner, band, setting, load):
     return "\n".join(lines) + "\n"
 
 
+def fixture_ohms(setting):
+    if "ratio" not in setting:
+        return FIXTURE_OPEN_OHMS, FIXTURE_OPEN_OHMS
+    return FIXTURE_OHMS / setting["ratio"], FIXTURE_OHMS / (1 - setting["ratio"])
+
+
 def transient(corner, band, name, setting, load, tmax, tstop):
     stem = f"osc_band{band}_{name}"
     data = corner.folder / f"{stem}.dat"
@@ -119,9 +141,9 @@ def transient(corner, band, name, setting, load, tmax, tstop):
     deck += "\n".join([
         ".control",
         "set num_threads=1",
-        f"save v(clk_div) v(clk_out) v(vctrl) i(vvco) i(vd2s) {TAIL}",
+        f"save {VECTORS}",
         f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}",
-        f"wrdata {data.name} v(clk_div) v(clk_out) v(vctrl) i(vvco) i(vd2s) {TAIL}",
+        f"wrdata {data.name} {VECTORS}",
         ".endc",
         ".end",
     ]) + "\n"
@@ -129,14 +151,130 @@ def transient(corner, band, name, setting, load, tmax, tstop):
     return read_wrdata(data, WAVES)
 
 
-def measure_point(corner, band, name, setting, load, period, margin):
-    """Run one point, lengthening the run or shortening the step until the clock is settled
-    and sampled at STEPS_PER_CYCLE, and return its figures (frequency None if no clock)."""
+# SWEEP SESSION
+class Session:
+    """One ngspice process in pipe mode, so that the kit's models are parsed once for many
+    runs. Every command's output goes to the log and is checked as a batch log is."""
+
+    MARK = "osc_session_ready"
+
+    def __init__(self, deck, folder, name):
+        if "num_threads=1" not in deck:
+            raise BenchError(f"deck {name} does not set num_threads=1")
+        self.folder = folder
+        (folder / f"{name}.sp").write_text(deck)
+        self.log = open(folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
+        self.name = name
+        self.command("set num_threads=1")
+
+    def command(self, *lines):
+        text = "\n".join(lines)
+        try:
+            self.process.stdin.write(f"{text}\necho {self.MARK}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"ngspice session {self.name} ended early") from None
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(output))
+                raise BenchError(f"ngspice session {self.name} ended during: {lines[0]}")
+            if line.strip() == self.MARK:
+                break
+            output.append(line)
+        output = "".join(output)
+        self.log.write(output)
+        self.log.flush()
+        bad = [line for line in output.splitlines() if FATAL.search(line)]
+        if bad:
+            raise BenchError(f"ngspice failed in session {self.name}: {'; '.join(bad[:5])}")
+        return output
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+
+class Sweep:
+    """The oscillator with its loads in one session; band, control point and fixture are
+    set by alter before each run."""
+
+    def __init__(self, corner, load):
+        self.corner = corner
+        deck = corner.preamble("* oscillator sweep", levels=("vco", "mmd"))
+        setting = dict(POINTS)["mid"] | dict(ratio=TAP_GUESS[0, 1])
+        deck += circuit(corner, 0, setting, load)
+        deck += "\n".join([".control", "set num_threads=1", ".endc", ".end"]) + "\n"
+        self.session = Session(deck, corner.folder, "osc_sweep")
+        self.session.command(f"save {VECTORS}")
+
+    def run(self, band, name, setting, tmax, tstop):
+        vdd = self.corner.vdd
+        top, bottom = fixture_ohms(setting)
+        stem = f"osc_band{band}_{name}"
+        data = self.corner.folder / f"{stem}.dat"
+        if data.exists():
+            data.unlink()
+        self.session.command(
+            f"alter vb1 dc={(band >> 1 & 1) * vdd}",
+            f"alter vb0 dc={(band & 1) * vdd}",
+            f"alter vforce dc={setting['force'] * vdd}",
+            f"alter vsel1 dc={setting['sel1'] * vdd}",
+            f"alter vsel0 dc={setting['sel0'] * vdd}",
+            f"alter rfixtop {top:.6g}",
+            f"alter rfixbottom {bottom:.6g}",
+            f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}",
+            f"wrdata {data.name} {VECTORS}",
+            "destroy all",
+        )
+        return read_wrdata(data, WAVES)
+
+    def close(self):
+        self.session.close()
+
+
+# POINTS
+def point_figures(corner, band, name, waves, hertz, start, end):
+    """Figures of one settled point, or None where clk_out gives no clock."""
+    time = waves["time"]
+
+    # The output driver must give the same clock at CMOS levels.
+    try:
+        output, _, _ = point_frequency(time, waves["clk_out"], corner.vdd, SKIP_EDGES, MEASURED_EDGES)
+    except NoFrequency as reason:
+        print(f"band {band} at {name}: no frequency on clk_out ({reason})", file=sys.stderr)
+        return dict(f=None, vctrl=average(time, waves["vctrl"], start, end),
+                    vco_mw=None, d2s_mw=None, tail_ua=None)
+    if abs(output - hertz) > 0.01 * hertz:
+        raise BenchError(f"band {band} at {name}: clk_out runs at {output / 1e6:.1f} MHz, "
+                         f"clk_div at {hertz / 1e6:.1f} MHz")
+
+    mean = lambda key: average(time, waves[key], start, end)
+    return dict(f=hertz, vctrl=mean("vctrl"),
+                vco_mw=-1e3 * corner.vdd * mean("ivco"),
+                d2s_mw=-1e3 * corner.vdd * mean("id2s"),
+                tail_ua=1e6 * mean("tail"))
+
+
+def settle_point(corner, band, name, run, period, margin):
+    """Run one point through RUN(tmax, tstop), lengthening the run or shortening the step
+    until the clock is settled and sampled at STEPS_PER_CYCLE, and return its figures
+    (frequency None if no clock)."""
     edges = SKIP_EDGES + MEASURED_EDGES + 2
     tmax, tstop = period / STEPS_PER_CYCLE, margin * edges * period
     for _ in range(8):
         tstop = min(tstop, LONGEST_RUN)
-        waves = transient(corner, band, name, setting, load, tmax, tstop)
+        waves = run(tmax, tstop)
         time = waves["time"]
         try:
             hertz, start, end = point_frequency(time, waves["clk_div"], corner.vdd,
@@ -160,61 +298,116 @@ def measure_point(corner, band, name, setting, load, period, margin):
         if tmax > 1.25 / (STEPS_PER_CYCLE * hertz):
             tmax = 1 / (STEPS_PER_CYCLE * hertz)
             continue
-
-        # The output driver must give the same clock at CMOS levels.
-        try:
-            output, _, _ = point_frequency(time, waves["clk_out"], corner.vdd,
-                                           SKIP_EDGES, MEASURED_EDGES)
-        except NoFrequency as reason:
-            print(f"band {band} at {name}: no frequency on clk_out ({reason})", file=sys.stderr)
-            return dict(f=None, vctrl=average(time, waves["vctrl"], start, end),
-                        vco_mw=None, d2s_mw=None, tail_ua=None)
-        if abs(output - hertz) > 0.01 * hertz:
-            raise BenchError(f"band {band} at {name}: clk_out runs at {output / 1e6:.1f} MHz, "
-                             f"clk_div at {hertz / 1e6:.1f} MHz")
-
-        mean = lambda key: average(time, waves[key], start, end)
-        return dict(f=hertz, vctrl=mean("vctrl"),
-                    vco_mw=-1e3 * corner.vdd * mean("ivco"),
-                    d2s_mw=-1e3 * corner.vdd * mean("id2s"),
-                    tail_ua=1e6 * mean("tail"))
+        return point_figures(corner, band, name, waves, hertz, start, end)
     raise BenchError(f"band {band} at {name}: run did not settle in eight attempts")
 
 
-def count_windows(corner, band, setting, load, hertz):
-    """Frequencies in the two count windows DRIFT_GAP apart, after SETTLE, at the step of
-    STEPS_PER_CYCLE cycles of HERTZ."""
+def measure_point(corner, band, name, setting, load, period, margin):
+    """One point in its own deck, for benches that need a single point."""
+    run = lambda tmax, tstop: transient(corner, band, name, setting, load, tmax, tstop)
+    return settle_point(corner, band, name, run, period, margin)
+
+
+def expected_mid(results, band):
+    """Mid frequency of a band from its other points, by a polynomial through them at the mid
+    tap's level, which lies between the low and high taps as its place on the ladder does."""
+    low, high = results[band, "low"]["vctrl"], results[band, "high"]["vctrl"]
+    share = (LADDER_UNITS["mid"] - LADDER_UNITS["low"]) / (LADDER_UNITS["high"] - LADDER_UNITS["low"])
+    level = low + share * (high - low)
+    known = [(results[band, name]["vctrl"], results[band, name]["f"])
+             for name in ("low", "lower", "upper", "high") if results[band, name]["f"] is not None]
+    if len(known) < 2:
+        raise BenchError(f"band {band} has {len(known)} measured points to place its mid point by")
+    volts, hertz = zip(*known)
+    return float(np.polyval(np.polyfit(volts, hertz, min(3, len(known) - 1)), level))
+
+
+def drift_point(corner, sweep, band, hertz):
+    """The mid point and both count windows from one run of SETTLE + DRIFT_GAP + WINDOW at
+    the step of STEPS_PER_CYCLE cycles of the mid frequency. The point is read from the first
+    edges only, as a point run of its own would be."""
+    setting = dict(POINTS)["mid"]
     tstop = SETTLE + DRIFT_GAP + WINDOW
-    waves = transient(corner, band, "drift", setting, load, 1 / (STEPS_PER_CYCLE * hertz), tstop)
-    first = window_frequency(waves["time"], waves["clk_div"], corner.vdd, SETTLE, WINDOW)
-    second = window_frequency(waves["time"], waves["clk_div"], corner.vdd, SETTLE + DRIFT_GAP, WINDOW)
-    return first, second
+    for _ in range(3):
+        tmax = 1 / (STEPS_PER_CYCLE * hertz)
+        waves = sweep.run(band, "mid", setting, tmax, tstop)
+        time, clock = waves["time"], waves["clk_div"]
+        edges = crossings(time, clock, 0.5 * corner.vdd, "rise")
+        last = SKIP_EDGES + MEASURED_EDGES + 2
+        if edges.size <= last + 1:
+            raise BenchError(f"band {band} at mid: {edges.size} rising edges in the drift run")
+        cut = 0.5 * (edges[last] + edges[last + 1])
+        early = {key: wave[time <= cut] for key, wave in waves.items()}
+        measured, start, end = point_frequency(early["time"], early["clk_div"], corner.vdd,
+                                               SKIP_EDGES, MEASURED_EDGES)
+        if abs(measured / hertz - 1) <= DRIFT_STEP_TOLERANCE:
+            point = point_figures(corner, band, "mid", early, measured, start, end)
+            first = window_frequency(time, clock, corner.vdd, SETTLE, WINDOW)
+            second = window_frequency(time, clock, corner.vdd, SETTLE + DRIFT_GAP, WINDOW)
+            return point, first, second
+        hertz = measured
+    raise BenchError(f"band {band} at mid: the drift run's step did not meet the mid frequency")
 
 
-def startup_tail(corner, name, vctrl):
-    """Replica tail current STARTUP_RUN after a start from vctrl and vbp at vdd and vbn at 0,
-    with a bench divider of the ladder's source resistance pulling vctrl to VCTRL through C1.
-    The four stages are held still by their inputs and load vbp and vbn as the running ring
-    does."""
+def predicted_period(periods, band, index):
+    """Expected period at a point, with a margin on the run length, from the points already
+    measured. A band tracks the shape of the band before it, so its guesses are close."""
+    below = [j for j in range(index) if (band, j) in periods]
+    above = [j for j in range(index + 1, len(POINTS)) if (band, j) in periods]
+    if below and above:
+        j, k = below[-1], above[0]
+        share = (index - j) / (k - j)
+        return periods[band, j] ** (1 - share) * periods[band, k] ** share, 1.1
+    previous = periods.get((band, below[-1])) if below else None
+    steps = index - below[-1] if below else 1
+    before = periods.get((band - 1, index))
+    before_previous = periods.get((band - 1, index - steps))
+    if previous and before and before_previous:
+        return previous * before / before_previous, 1.15
+    if previous:
+        return previous * 1.3 ** steps, 1.25
+    if before and periods.get((band - 2, index)):
+        # The ratio from one band to the next varies (0.54 to 0.86 at tt), so the last one
+        # is capped to keep the first step fine enough.
+        slower = min(max(before / periods[band - 2, index], 1.0), 1.25)
+        return before * slower, 1.3
+    if before:
+        return before * 1.5, 1.3
+    return FIRST_PERIOD, 1.0
+
+
+# BIAS START-UP AND OUTPUT RESISTANCE
+def startup_deck(corner):
+    """Bias generator and the four held stages behind C1, forced through ctrlforce from
+    vctrl and vbp at vdd and vbn at 0, one run a tap. The stages are held still by their
+    inputs and load vbp and vbn as the running ring does."""
     vdd = corner.vdd
-    ratio = vctrl / vdd
-    if not 0 < ratio < 1:
-        raise BenchError(f"start-up target {vctrl:.3f} V lies outside the supply")
-    stem = f"osc_startup_{name}"
-    data = corner.folder / f"{stem}.dat"
-    if data.exists():
-        data.unlink()
-    deck = corner.preamble(f"* bias start-up at {name}", levels=())
+    deck = corner.preamble("* bias start-up through ctrlforce", levels=())
+
+    # Output resistance at vbp comes from the same deck at the mid tap. The held stages draw
+    # no DC current from vbp, so they leave it as the bias generator alone gives it.
+    runs = []
+    for name, (sel1, sel0) in STARTUP_TAPS.items():
+        runs += [
+            f"alter vsel1 dc={sel1 * vdd}",
+            f"alter vsel0 dc={sel0 * vdd}",
+            "op",
+            f"let tap_{name} = v(vctrl)",
+            f"print tap_{name}",
+            f"tran {STARTUP_STEP:.4g} {STARTUP_RUN:.4g} 0 {STARTUP_STEP:.4g}",
+            f"wrdata osc_startup_{name}.dat v(vctrl) v(vbn) {STARTUP_TAIL}",
+            "destroy all",
+        ]
     deck += "\n".join([
         "* SUPPLIES",
         f"vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         "",
         "* CONTROL",
-        "* ctrlforce's switch is too weak at ss, -40 C to charge C1 from vdd within the run, so a",
-        "* bench divider with the ladder's source resistance takes its place",
-        f"rfixtop vdd vctrl {FIXTURE_OHMS / ratio:.6g}",
-        f"rfixbottom vctrl vss {FIXTURE_OHMS / (1 - ratio):.6g}",
+        f"vforce force 0 {vdd}",
+        "vsel1 sel1 0 0",
+        "vsel0 sel0 0 0",
+        "xforce force sel1 sel0 vctrl vdd vss ctrlforce",
         "xfilter vctrl vbp vdd loopcap",
         "",
         "* BIAS AND STAGES",
@@ -224,62 +417,43 @@ def startup_tail(corner, name, vctrl):
         "* estimated wires of vbp and vbn, as in vco",
         "cwirebp vbp vss 10f",
         "cwirebn vbn vss 10f",
+        "* drawn out of vbp for the bias generator's output resistance",
+        "iprobe vss vbp dc 0",
         f".ic v(vctrl)={vdd} v(vbp)={vdd} v(vbn)=0",
         ".control",
         "set num_threads=1",
-        f"save v(vctrl) v(vbn) {STARTUP_TAIL}",
-        f"tran {STARTUP_STEP:.4g} {STARTUP_RUN:.4g} 0 {STARTUP_STEP:.4g}",
-        f"wrdata {data.name} v(vctrl) v(vbn) {STARTUP_TAIL}",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    run_ngspice(deck, corner.folder, stem)
-    waves = read_wrdata(data, ("vctrl", "vbn", "tail"))
-    end = waves["time"][-1]
-    if end < 0.999 * STARTUP_RUN:
-        raise BenchError(f"start-up run at {name} ended at {end:g} s")
-    return average(waves["time"], waves["tail"], end - STARTUP_AVERAGE, end)
-
-
-def bias_resistance(corner):
-    """Output resistance of the bias generator at vbp, mid window, from a 10 uA step."""
-    deck = corner.preamble("* bias output resistance", levels=())
-    deck += "\n".join([
-        f"vsupply vdd 0 {corner.vdd}",
-        "vground vss 0 0",
-        f"vforce force 0 {corner.vdd}",
-        "vsel1 sel1 0 0",
-        f"vsel0 sel0 0 {corner.vdd}",
-        "xforce force sel1 sel0 vctrl vdd vss ctrlforce",
-        "xbias vctrl vbp vbn vdd vss bias",
-        "iprobe vss vbp dc 0",
-        ".control",
-        "set num_threads=1",
+    ] + runs + [
+        "alter vsel1 dc=0",
+        f"alter vsel0 dc={vdd}",
         "dc iprobe 0 10e-6 10e-6",
         "let rout_ohm = (v(vbp)[1] - v(vbp)[0]) / 10e-6",
         "print rout_ohm",
         ".endc",
         ".end",
     ]) + "\n"
-    log = run_ngspice(deck, corner.folder, "osc_bias_rout")
-    return read_measures(log, ["rout_ohm"])["rout_ohm"]
+    return deck
 
 
-def predicted_period(periods, band, index):
-    """Expected period at a point, with a margin on the run length, from the points already
-    measured. A band tracks the shape of the band before it, so its guesses are close."""
-    previous = periods.get((band, index - 1))
-    before = periods.get((band - 1, index))
-    before_previous = periods.get((band - 1, index - 1))
-    if previous and before and before_previous:
-        return previous * before / before_previous, 1.15
-    if previous:
-        return previous * 1.3, 1.25
-    if before and periods.get((band - 2, index)):
-        return before * before / periods[band - 2, index], 1.2
-    if before:
-        return before * 1.5, 1.3
-    return FIRST_PERIOD, 1.0
+def startup_figures(corner, log):
+    """Per tap: replica tail current at the end of the run, the tap's level and the time at
+    which vctrl comes within FORCE_TOLERANCE of it (None if it never does)."""
+    results = {}
+    levels = read_measures(log, [f"tap_{name}" for name in STARTUP_TAPS] + ["rout_ohm"])
+    for name in STARTUP_TAPS:
+        waves = read_wrdata(corner.folder / f"osc_startup_{name}.dat", ("vctrl", "vbn", "tail"))
+        end = waves["time"][-1]
+        if end < 0.999 * STARTUP_RUN:
+            raise BenchError(f"start-up run at {name} ended at {end:g} s")
+        tail = average(waves["time"], waves["tail"], end - STARTUP_AVERAGE, end)
+        tap = levels[f"tap_{name}"]
+        reached = settle_time(waves["time"], waves["vctrl"], tap, FORCE_TOLERANCE)
+        results[name] = dict(tail=tail, tap=tap, reached=reached)
+    return results, levels["rout_ohm"]
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -287,14 +461,27 @@ def main():
     load = next_stages()
 
     # BAND SWEEP
-    results, periods = {}, {}
-    for band in BANDS:
-        for index, (name, setting) in enumerate(POINTS):
-            period, margin = predicted_period(periods, band, index)
-            point = measure_point(corner, band, name, setting, load, period, margin)
-            results[band, name] = point
-            if point["f"] is not None:
-                periods[band, index] = 1 / point["f"]
+    # Drift bands run their mid point last, so that its step comes from both neighbours.
+    results, periods, windows = {}, {}, {}
+    index_of = {name: index for index, (name, _) in enumerate(POINTS)}
+    sweep = Sweep(corner, load)
+    try:
+        for band in BANDS:
+            order = DRIFT_ORDER if band in DRIFT_BANDS else [name for name, _ in POINTS]
+            for name in order:
+                index, setting = index_of[name], dict(POINTS)[name]
+                period, margin = predicted_period(periods, band, index)
+                if band in DRIFT_BANDS and name == "mid":
+                    point, first, second = drift_point(corner, sweep, band, expected_mid(results, band))
+                    windows[band] = (first, second)
+                else:
+                    run = lambda tmax, tstop: sweep.run(band, name, setting, tmax, tstop)
+                    point = settle_point(corner, band, name, run, period, margin)
+                results[band, name] = point
+                if point["f"] is not None:
+                    periods[band, index] = 1 / point["f"]
+    finally:
+        sweep.close()
 
     # PER-POINT FIGURES
     missing = 0
@@ -348,28 +535,43 @@ def main():
         tails = [results[band, end]["tail_ua"] for band in BANDS if results[band, end]["tail_ua"]]
         informative(f"tail_{end}_ua", lambda: float(np.mean(tails)) if tails else None)
     figure("max_mhz", max(p["f"] for p in results.values() if p["f"]) / 1e6)
-    figure("bias_rout_ohm", bias_resistance(corner))
+
+    # BIAS START-UP
+    log = run_ngspice(startup_deck(corner), corner.folder, "osc_startup")
+    started, rout = startup_figures(corner, log)
+    figure("bias_rout_ohm", rout)
 
     # PLATE DRIFT
     drifts = {}
     for band in DRIFT_BANDS:
-        point = results[band, "mid"]
-        if point["f"] is None:
-            raise BenchError(f"band {band} has no mid-tap frequency to count at")
-        first, second = count_windows(corner, band, dict(POINTS)["mid"], load, point["f"])
+        first, second = windows[band]
         figure(f"band{band}_window_mhz", first / 1e6)
         drifts[band] = abs(second - first)
         figure(f"band{band}_drift_mhz", drifts[band] / 1e6)
     figure("drift_mhz", max(drifts.values()) / 1e6)
 
-    # BIAS START-UP
-    taps = ("low", "mid", "high")
-    started = {name: startup_tail(corner, name, results[0, name]["vctrl"]) for name in taps}
+    # BIAS START-UP FIGURES
+    taps = tuple(STARTUP_TAPS)
     running = {name: results[0, name]["tail_ua"] and 1e-6 * results[0, name]["tail_ua"] for name in taps}
     for name in taps:
-        figure(f"startup_{name}_ua", 1e6 * started[name])
-    figure("startup_tail_ua", 1e6 * started["mid"])
-    figure("startup_failures", len(startup_failures(started, running, STARTUP_TOLERANCE)))
+        figure(f"startup_{name}_ua", 1e6 * started[name]["tail"])
+    figure("startup_tail_ua", 1e6 * started["mid"]["tail"])
+    figure("startup_failures", len(startup_failures({name: started[name]["tail"] for name in taps},
+                                                    running, STARTUP_TOLERANCE)))
+
+    # FORCE TO THE TAPS
+    late = 0
+    for name in taps:
+        reached = started[name]["reached"]
+        if reached is None:
+            print(f"force_{name}_us: vctrl never came within {FORCE_TOLERANCE * 1e3:g} mV of "
+                  f"its tap", file=sys.stderr)
+            late += 1
+            continue
+        figure(f"force_{name}_us", reached * 1e6)
+        late += reached > PRESET_TIME
+    figure("force_late", late)
+    figure("cpu_s", child_cpu())
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 import numpy as np
 
-from pllbench import BenchError, crossings, frequency
+from pllbench import BenchError, crossings, frequency, waveform
 
 
 class NoFrequency(BenchError):
@@ -161,3 +161,20 @@ def startup_failures(started, running, tolerance):
         if abs(now / normal - 1) > tolerance:
             failed.append(point)
     return failed
+
+
+def settle_time(time, value, target, tolerance):
+    """Instant from which VALUE stays within TOLERANCE of TARGET to the end of the run,
+    interpolated on the edge of the band; None if it is outside at the end."""
+    time, value = waveform(time, value)
+    if tolerance <= 0:
+        raise BenchError(f"tolerance must be positive, not {tolerance}")
+    outside = np.abs(value - target) > tolerance
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return float(time[0])
+    last = int(np.nonzero(outside)[0][-1])
+    edge = target + tolerance * np.sign(value[last] - target)
+    v0, v1 = value[last], value[last + 1]
+    return float(time[last] + (edge - v0) * (time[last + 1] - time[last]) / (v1 - v0))

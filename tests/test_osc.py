@@ -7,9 +7,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from pllbench import BenchError  # noqa: E402
-from osc import predicted_period  # noqa: E402
+from osc import expected_mid, predicted_period  # noqa: E402
 from osc_figures import (NoFrequency, NotSettled, ShortSwing, band_range, coverage,  # noqa: E402
-                         gain_at, glide_margin, point_frequency, smallest_overlap,
+                         gain_at, glide_margin, point_frequency, settle_time, smallest_overlap,
                          startup_failures, value_at, vctrl_at, window_frequency)
 
 VDD = 1.8
@@ -184,6 +184,26 @@ def test_predicted_period_follows_previous_band():
     assert period == pytest.approx(1.8e-9)
 
 
+def test_predicted_period_between_measured_neighbours():
+    periods = {(0, 0): 1.0e-9, (0, 1): 1.2e-9, (0, 3): 1.8e-9}
+    period, _ = predicted_period(periods, 0, 2)
+    assert period == pytest.approx((1.2e-9 * 1.8e-9) ** 0.5)
+    # two steps past the last measured point of the band
+    period, _ = predicted_period({(0, 0): 1.0e-9, (0, 1): 1.2e-9}, 0, 3)
+    assert period == pytest.approx(1.2e-9 * 1.3 ** 2)
+
+
+def test_expected_mid_on_a_line_between_the_taps():
+    # low tap at 13 and high tap at 26 ladder units, so the mid tap (20) sits 7/13 along
+    line = lambda volts: 2e9 - 1.5e9 * volts
+    levels = {"low": 0.4, "lower": 0.55, "upper": 0.85, "high": 0.92}
+    results = {(1, name): dict(vctrl=level, f=line(level)) for name, level in levels.items()}
+    assert expected_mid(results, 1) == pytest.approx(line(0.4 + 7 / 13 * 0.52))
+    results[1, "lower"]["f"] = results[1, "upper"]["f"] = results[1, "high"]["f"] = None
+    with pytest.raises(BenchError):
+        expected_mid(results, 1)
+
+
 # COUNT WINDOWS
 
 def test_window_frequency_known_answer():
@@ -234,3 +254,26 @@ def test_startup_needs_matching_finite_points():
         startup_failures({"low": 300e-6, "mid": 200e-6}, {"low": 300e-6, "mid": 0.0}, 0.03)
     with pytest.raises(BenchError):
         startup_failures({}, {}, 0.03)
+
+
+# FORCE TO A TAP
+
+def test_settle_time_known_answer_from_either_side():
+    time = np.linspace(0, 10e-6, 1001)
+    falling = 0.7 + 1.1 * np.exp(-time / 1e-6)
+    # 1.1 V away settles within 1 mV after ln(1100) time constants
+    assert settle_time(time, falling, 0.7, 1e-3) == pytest.approx(np.log(1100) * 1e-6, rel=1e-3)
+    rising = 0.7 - 0.3 * np.exp(-time / 1.5e-6)
+    assert settle_time(time, rising, 0.7, 1e-3) == pytest.approx(np.log(300) * 1.5e-6, rel=1e-3)
+
+
+def test_settle_time_late_or_bad_input():
+    time = np.linspace(0, 1e-6, 101)
+    slow = 0.7 + 1.1 * np.exp(-time / 1e-6)
+    assert settle_time(time, slow, 0.7, 1e-3) is None
+    assert settle_time(time, np.full(101, 0.7), 0.7, 1e-3) == 0.0
+    with pytest.raises(BenchError):
+        settle_time(time, slow, 0.7, 0.0)
+    slow[5] = np.nan
+    with pytest.raises(BenchError):
+        settle_time(time, slow, 0.7, 1e-3)
