@@ -34,7 +34,7 @@ TARGET = 800e6
 STEPS_PER_CYCLE = 50
 SKIP_EDGES = 4
 MEASURED_EDGES = 6
-FIRST_PERIOD = 1 / 1.5e9
+FIRST_PERIOD = 1 / 1.8e9          # step fine enough for 2.2 GHz, run long enough for 1.1 GHz
 LONGEST_RUN = 600e-9
 TAIL = "@m.xvco.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
 WAVES = ("clk_div", "clk_out", "vctrl", "ivco", "id2s", "tail")
@@ -49,9 +49,10 @@ DRIFT_GAP = 100e-9
 # band 3 closes every band switch, so it leaves no plate to drift
 DRIFT_BANDS = (0, 1, 2)
 # The mid point of a drift band is read from the start of its drift run, whose step comes
-# from the mid frequency expected from the band's other points; an estimate further off than
-# this runs it again.
-DRIFT_STEP_TOLERANCE = 0.005
+# from the mid frequency expected from the band's other points. An estimate further off than
+# this runs it again; within it the trapezoidal error of the window count moves by about
+# 0.01 MHz, and equally in both windows.
+DRIFT_STEP_TOLERANCE = 0.02
 DRIFT_ORDER = ("low", "lower", "upper", "high", "mid")
 LADDER_UNITS = {"low": 13, "mid": 20, "high": 26}     # tap positions on the 50-unit ladder
 
@@ -373,7 +374,7 @@ def predicted_period(periods, band, index):
         return before * slower, 1.3
     if before:
         return before * 1.5, 1.3
-    return FIRST_PERIOD, 1.0
+    return FIRST_PERIOD, 1.6
 
 
 # BIAS START-UP AND OUTPUT RESISTANCE
