@@ -4,18 +4,18 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1 L=0.15 W=48 nf=1 mult=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1 L=0.15 W=80 nf=1 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ladder_top}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=force_b}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {ladder gate: hvt for low leakage, wide for 1% of the ladder} -60 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.5 W=60 nf=1 mult=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ladder gate: hvt for low leakage, wide to keep the taps at 0.26, 0.40, 0.52 of vdd} -60 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.5 W=90 nf=1 mult=1 ad=26.1 as=26.1 pd=180.58 ps=180.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=ladder_bottom}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=force}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-T {ladder gate: long L for low leakage, wide for 1% of the ladder} 240 60 0 0 0.2 0.2 {}
+T {ladder gate: long L for low leakage, wide to keep the taps at 0.26, 0.40, 0.52 of vdd} 240 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 600 0 0 0 {name=R1 L=1.5 model=res_high_po_5p73 mult=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=ladder1}
 C {lab_pin.sym} 600 30 0 0 {name=l10 lab=ladder_bottom}
