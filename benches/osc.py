@@ -50,8 +50,7 @@ DRIFT_GAP = 100e-9
 DRIFT_BANDS = (0, 1, 2)
 # The mid point of a drift band is read from the start of its drift run, whose step comes
 # from the mid frequency expected from the band's other points. An estimate further off than
-# this runs it again; within it the trapezoidal error of the window count moves by about
-# 0.01 MHz, and equally in both windows.
+# this runs it again.
 DRIFT_STEP_TOLERANCE = 0.02
 DRIFT_ORDER = ("low", "lower", "upper", "high", "mid")
 LADDER_UNITS = {"low": 13, "mid": 20, "high": 26}     # tap positions on the 50-unit ladder
