@@ -41,8 +41,8 @@ WAVES = ("clk_div", "clk_out", "vctrl", "ivco", "id2s", "tail")
 VECTORS = f"v(clk_div) v(clk_out) v(vctrl) i(vvco) i(vd2s) {TAIL}"
 
 # COUNT WINDOWS
-# The loop bench's forced count takes the same settle, window and step (STEPS_PER_CYCLE of
-# the mid-tap frequency), so the two counts differ only by what the circuits do.
+# Two windows 100 ns apart after a fixed settle, at STEPS_PER_CYCLE of the mid-tap frequency.
+# The loop bench's forced count now runs its own 25 ps step and 40 to 200 ns window.
 SETTLE = 20e-9
 WINDOW = 40e-9
 DRIFT_GAP = 100e-9
