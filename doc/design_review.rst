@@ -116,7 +116,7 @@ The plan was reviewed before circuit design by reviewers who had only the requir
      - The divider's dynamic ``set3_n`` and the bias start-up were not checked at the corners.
      - moderate
      - Modulus stack of ``div23`` with its own foot, after the check found 31 counted as 23.
-     - ``divider`` bench float case, rows ``divider_float`` and ``divider_float_count``; ``osc`` bench row ``bias_startup`` from vctrl and vbp at vdd and vbn at 0 at every corner.
+     - ``divider`` bench float case, rows ``divider_float`` and ``divider_float_count``; ``osc`` bench row ``bias_startup`` from vctrl and vbp at vdd and vbn at 0 at every corner, with vctrl forced through ``ctrlforce``; row ``force_preset`` counts the taps that vctrl does not reach within the sequencer's 3.2 us of bias and preset steps.
    * - B5
      - The whole transistor loop sits near the 25 minute limit, so its form would change from run to run.
      - moderate
@@ -125,8 +125,8 @@ The plan was reviewed before circuit design by reviewers who had only the requir
    * - B6
      - Flicker noise of the bias generator's and the ring's 0.3 um tails puts the jitter at three to four times the limit.
      - serious
-     - Every current-setting NMOS of the bias generator and the ring at L = 2 um, W/L 58 (29 for the output-stage tail).
-     - ``noise`` bench, row ``jitter`` at every corner with each source's share and the bias cell's vctrl-referred density.
+     - Every current-setting NMOS of the bias generator and the ring at L = 2 um, W/L 58 (29 for the output-stage tail); the replica is two stages in parallel, which halves its white noise at the ring tails.
+     - ``noise`` bench, row ``jitter`` at every corner with each source's share and the bias cell's vctrl-referred density. The row is met at tt and ff_cold and missed at ss_hot after three recorded attempts (doc/failures.md).
    * - B7
      - The drawn ring's top band misses 800 MHz at the slow corners.
      - serious
@@ -155,5 +155,5 @@ The plan was reviewed before circuit design by reviewers who had only the requir
    * - B12
      - The bias generator's vbn rang at 0.43 to 0.47 GHz and oscillated at 0.82 GHz at ff_cold on the cells before the resize, and the ring pumped that mode at ss_hot.
      - serious
-     - The resized bias (long tails, amplifier tail 24/1) does not ring at tt; not yet shown at ss_hot and ff_cold.
+     - The resized bias (long tails, amplifier tail 24/1) leaves at most 0.0006 of a kick after 40 ns at tt, ss_hot and ff_cold.
      - ``noise`` bench prints the ringing left after a kick and the spread of the ring's periods, and refuses an unsteady cycle; row ``jitter`` at every corner.

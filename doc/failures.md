@@ -12,6 +12,10 @@ Each entry is a failure met while building the loop: what failed, its cause and 
 | Replica off by 170 mV at ff, 125 C | 1/1 um bias amplifier mirror pushed the input pair into triode | mirror widened to 4/1 um |
 | Start-up device leaked 8 nA into vbn at ss, -40 C | sense transistor did not turn the kick off | lvt sense device of 2/0.5 um with an 8 um pull-up |
 | Ladder source resistance of 123 kOhm, about 6 us with C1 | res_xhigh_po ladder | res_high_po ladder with wider switches, 45 kOhm at the mid tap |
+| At ss, -40 C, 1.71 V ctrlforce pulled vctrl only to 1.09 V in 60 us against the 0.885 V high tap, and at tt it did not reach the high tap in 40 us (osc bench start-up case through ctrlforce) | regular-Vt tap and output gates of 1 um barely conduct between 0.9 and 1.1 V at the cold slow corner, and the 45 kOhm ladder with C1 alone has a 3.6 us time constant, longer than the sequencer's 3.2 us of bias and preset steps | res_high_po 5.73 um ladder units, lvt tap gates and lvt output PMOS; every tap within 1 mV in 0.9 to 2.5 us at tt, ss_hot, ff_cold and both crossings (osc bench, row force_preset) |
+| The first ctrlforce resize, with lvt output gates and a regular 48 um top gate, leaked 0.3 to 0.4 nA out of vctrl at ss_hot and 150 nA at ff, 125 C, 1.71 V (scratch operating points) | with force low the ladder floats toward whichever end gate leaks more, so the output gate sees most of vctrl | hvt top gate, bottom gate and output NMOS at L = 0.5 um; 0.11 nA at ss_hot and 64 pA at ff, 125 C, about 0.3 ps of static phase offset against the main pump |
+| Taps fell by up to 3.3 mV at ff_cold once the ladder resistance went down 15 times | the end gates' share of the ladder rose from 0.56% and 0.19% to 1.0% and 0.3% | end gates of 80 and 90 um; taps within 0.9 mV of their old place |
+| The osc bench took 9 to 19 CPU minutes a corner in the CI run | 27 ngspice processes a corner, each parsing the kit's models for 6 to 7 s, a separate mid-point run before each drift run, and first-step reruns | one ngspice session in pipe mode, mid points read from the drift runs, step predictions from neighbouring points; 5.2, 5.0 and 10.4 CPU minutes on a loaded machine |
 
 ## Flicker resize of the oscillator
 
@@ -39,6 +43,9 @@ The current-setting NMOS of the ring and the bias generator went to L = 2 um, an
 | Model error at ss, -40 C ("Pclm not positive") | pfet_01v8 at W = 0.42 um, L = 20 um lies outside the model's bins | L = 15 um |
 | Model error "Vsat not positive" | nfet_01v8 W = 6 um with nf = 3 at L = 1 um | nf = 1 on that device |
 | First closed loop at tt ran away to 920 MHz with 10 ns cycle slips, every pump bench figure passing | the detector's output stage was precharged by its own clock, so up ended when ref fell and never lasted beyond half a reference period; for a large error the up pulses stayed 10 ns wide while dn pulses were cut to the reset delay, a net pull towards higher frequency | precharge device replaced by a weak long-L keeper on upb and dnb, so each output holds from its clock edge until reset; checked with a 16 ns error at all three corners |
+| The pump bench's reference spur moved with the time step: vbp ripple 166.9 against 203.8 uV at tt on 100 ps and 20 ps steps, and one ff_cold mismatch sample gave a false 18 ns up pulse (-7.5 dBc) | the second pump's source and sink pulses nearly cancel, so a few ps of edge error changes the net kick on vbp, and ngspice's default charge tolerance leaves those nodes without step control | lock deck on a 20 ps maximum step, within 2% of 10 ps; spur -47.2, -52.6 and -44.5 dBc at tt, ss_hot and ff_cold (was -49.0, -51.4 and -41.5) |
+| The ripple over a few periods read 14% low over two periods | a line fitted to the samples takes part of a sawtooth's fundamental | drift fitted to the means of pairs of periods, with known-answer tests |
+| Each pump mismatch sample ran the whole pump bench, 4 to 5 CPU minutes, eight times | a sample run did not know it was one | a sample (SIGNOFF_SEED set) runs only the gain and lock decks that its two sampled rows need, 24 to 33 CPU s; a corner run takes about 1 CPU minute with the detector copies in their own short deck and the net charge over one settled cycle |
 
 ## Main pump at zero phase error
 
@@ -117,6 +124,10 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 | The detector's charge a cycle scattered by 0.1 fC at ngspice's default tolerance, and wandered by 1 fC at ff_cold | trap ringing on vbn with vctrl held by a source | reltol 1e-4 and Gear for that run; the fit fails if the zero-offset cycles differ by more than 0.1 fC |
 | The bandwidth sweep refused ss_hot after 6 us of acquisition | 21 ps of divider-edge movement still present | acquisition 8 us, lock check 40 ps |
 | After the flicker resize, the new pumps and C1 = 80 pF, the model bench gave a ramp error of 0.203% at tt (row 0.2%) and 0.303% with 496 ppm of settling at ss_hot | FF_GAIN 2400 in every band gave codes 4 to 8, which carried 0.7 to 0.85 of the 1.7 uA that the ramp needs out of C1 at tt and 0.35 of 1.23 uA at ss_hot. The loop held the rest as a mean detector offset of 1.3 to 1.4 ns at tt and 2.6 to 2.9 ns at ss_hot (probe of the model ramp run), and the 24-bit shift left no 12-bit gain for the 10 to 30 codes needed | shift 21 with a rounded code, INV as N^-1.5, per-band FF_GAIN from the tt fit, and each band's gain scaled by its typical over measured count span after band search. Model bench (`signoff sim signoff/pll.toml model`) on the schematic: 0.134% and 23.6 ppm at tt, 0.095% and 47.8 ppm at ss_hot, 0.069% and 3.0 ppm at ff_cold |
+| The ffdac model computed its current only when code, sign or enable changed, so a push of 128 cycles at one code used a stale current | the transistor ffdac mirrors vbn and follows vctrl all the time | the model follows vctrl; with the same codes the model bench's ramp error at tt rose from 0.134% to 0.187% |
+| With the calibrated gain the model bench's ramp error read 0.187% at tt (row 0.2%) | the feed-forward code was rounded to whole codes and held for each integer of N, and one code is 4 to 10% of the ramp's charge; a dither without an interpolated table read 0.193% | the 1/N^1.5 table is interpolated with 8 fraction bits of N and the code's fraction is dithered by a first-order accumulator; 0.163%, 0.078% and 0.074% at tt, ss_hot and ff_cold (model bench). The tt figure was then set by the model's piecewise-linear band curve, whose gain steps by 23% at 752.7 MHz in band 1 |
+| One push of ffdac from a single end of the glide gave a gain error of -9% to +11% at ss_hot (estimate from the model's equations) | the ring's gain and the pump current change along the glide | pushes from both ends, 800 MHz sourcing and 600 MHz sinking, within 1.7% of the model's need at tt, ss_hot and ff_cold (logic bench) |
+| The committed tt parameter file differed from a fresh fit in four detector keys | it was generated before the last pump change | the files in tests/cases are generated again from the final circuits |
 
 ## Noise
 
@@ -124,3 +135,6 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 |---|---|---|
 | The first noise-bench runs kicked the ring 10 ns into the transient and gave 60.1 ps at ss_hot from an unsteady cycle | the bias generator's vbn still rang | the kicks wait ten decay times of the bias ringing (30 to 150 ns), and the bench stops if the periods without kicks spread by more than 0.2% |
 | On the cells before the flicker resize, vbn rang at 465 MHz at tt and 432 MHz at ss_hot and oscillated on its own at 819 MHz (75 mV peak to peak) at ff_cold; at ss_hot the running ring pumped the mode into a growing period-2 alternation | the replica loop of the bias generator is barely damped with 10 fF on vbn (checked with Gear and with the start-up device removed; 200 fF on vbn damped it in a scratch run) | the resized bias (long tails, about 10 pF on vbn, amplifier tail 24/1) does not ring at tt (0.0002 of the swing left after 40 ns); the noise bench prints the ringing left at every corner |
+| Replica and output-stage tails and the amplifier's mirror at L = 4 um, W/L kept, gave 19.5 ps at ss_hot against 19.2 (noise bench, attempt 2) | at 0.2 to 3 MHz the tails' noise is mostly white (flicker is 25% of it at 1 MHz at ss_hot), and length does not reduce it; the slower mirror left 0.058 of a vbn kick after 40 ns, and the 800 MHz point moved 19 mV lower in vctrl | not kept |
+| With the replica built as two stages in parallel the jitter at ss_hot was 17.6 ps (9.3 at tt, 13.5 at ff_cold; noise bench, attempt 3) | the replica's white noise at the ring tails halves, but the amplifier and output stage are unchanged, and the ring alone gives about 12 ps | kept, at 0.56 mW more at tt; row still open. The budget says a proportional path about 35% stronger at ss_hot alone, or a switching pair at L = 0.4 um paid in speed, would close it |
+| The noise bench read k = 1.09 and a 1.90 MHz loop at tt, the model bench 0.61 and 1.24 MHz | the model fitted k once at mid window, 190 mV from the 800 MHz point | the jitter keeps the loop at the 800 MHz point, which a fit of the loop bench's closed-loop phase step confirms (k = 1.00 at tt, 0.48 at ss_hot); the model now fits k at every band point |
