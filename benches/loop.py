@@ -6,15 +6,21 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import model
 import osc
 from osc_figures import glide_margin
+from pump_measure import replica_tail
 
-from pllbench import (BenchError, Corner, average, crossings, figure, frequency_error_ppm,
+from pllbench import (BenchError, Corner, average, crossings, figure, frequency, frequency_error_ppm,
                       lock_error, mean_power_mw, mosfet_count, phase_errors, read_wrdata,
                       run_bench, run_ngspice)
+from pllbench.loop_agreement import agreement_pct
 from pllbench.loop_check import count_errors, means_before, sign_errors
-from pllbench.loop_fit import divider_delay, held_point, ring_gains, secant_root, swap_blocks
+from pllbench.loop_fit import (divider_delay, held_point, inverse_quadratic, ring_gains, secant_root,
+                               swap_blocks, vbp_share)
 from pllbench.loop_forms import form_for, read_forms
+from pllbench.modelfit import window_points
+from pllbench.params import write_params
 
 ROOT = Path(__file__).resolve().parents[1]
 FORMS = ROOT / "benches" / "loop_forms.toml"
@@ -27,8 +33,7 @@ GLIDE = (600e6, 800e6)
 LOW_TAP = dict(force=1, sel1=0, sel0=0)
 HIGH_TAP = dict(force=1, sel1=1, sel0=0)
 MID_TAP = dict(force=1, sel1=0, sel0=1)
-SECANT_STEP = 0.05               # volts
-SECANT_POINTS = 4
+SECANT_POINTS = 3
 SECANT_TOLERANCE = 0.01          # of the target frequency
 FIT_STEP = 0.025                 # volts, vctrl step for the stand-in's gain
 VBP_PROBE = 10e-6                # drawn out of vbp to read the ring's gain from vbp alone
@@ -47,10 +52,26 @@ CORE_WAVES = ["refb", "div", "clk_out", "icore", "vctrl", "clk_div", "vbp", "vbn
 # HELD POINTS
 # The open ring and the forced count share step, settle and window, because the switched
 # band capacitors can leave the ring drifting for hundreds of nanoseconds after the start.
-HOLD_STEP = 25e-12
+# At tt both counts agree within 0.01 MHz between the windows 40 to 120 ns and 40 to 200 ns.
+HOLD_STEP = 32e-12               # 50 steps a cycle at the mid tap, about 620 MHz
 HOLD_SETTLE = 40e-9
-HOLD_RUN = 200e-9
+HOLD_RUN = 120e-9
 OPEN_WAVES = ["clk_div", "divider_out", "vctrl", "vbp", "vbn"]
+
+# START POINTS
+# The ring and d2s with the divider and the output gate as their estimated input capacitance,
+# as the model bench runs them, at a fraction of the full deck's cost a step. Their load moves
+# the frequency by about 0.01 % (the model bench's load_shift_pct).
+POINT_RUN = 80e-9
+POINT_WAVES = ["clk_div", "vctrl", "vbp"]
+INPUT_LOADS = ("* estimated inputs of the divider and the output gate\n"
+               "cinputdiv clk_div vss 5f\ncinputout clk_out vss 5f\n")
+
+# MODEL RUN
+# The model bench's phase modulation testbench, run with no modulation, releases its own hold
+# and ladder 100 ns in, so the core's start plusargs place the step well after that.
+MODEL_FIRST_EDGE = 10 / FREF
+MODEL_PARAMS = "model.params"
 
 # TWO-RUN FORM
 SETTLE_RUN = 3e-6
@@ -193,7 +214,7 @@ def window_end(corner, load, band, name, setting, period):
     """Open-loop ring and d2s at one window end, as the oscillator bench runs it (frequency None
     where the ring gives no clock, which band search reads as a count of zero)."""
     point = osc.measure_point(corner, band, f"loop_{name}", setting, load, period, 1.3)
-    return point["f"]
+    return dict(f=point["f"], vctrl=point["vctrl"])
 
 
 def open_ring(corner, cost, load, band, name, setting, extra=""):
@@ -229,44 +250,74 @@ def fixture(corner, vctrl):
     return dict(force=0, sel1=0, sel0=0, ratio=vctrl / corner.vdd)
 
 
-def vctrl_for_target(corner, cost, load, band, mid):
-    """vctrl for 800 MHz on the open ring, by secant from mid window until the last two points
-    bracket the target or the last lies within SECANT_TOLERANCE of it, with the gain between
-    those two points."""
-    previous = mid
-    volts = mid["vctrl"] + (SECANT_STEP if mid["f"] > TARGET else -SECANT_STEP)
+def ring_point(corner, cost, band, name, vctrl, extra=""):
+    """Ring and d2s with estimated input loads at a fixture vctrl: frequency, vctrl and vbp
+    over the held settle and a window to POINT_RUN."""
+    folder = corner.folder / f"point_{name}"
+    vectors = " ".join(f"v({wave})" for wave in POINT_WAVES)
+    deck = corner.preamble(f"* loop ring point {name}", levels=("vco",))
+    deck += osc.circuit(corner, band, fixture(corner, vctrl), INPUT_LOADS + extra)
+    deck += "\n".join([
+        held_ring("xvco", corner.vdd),
+        ".control",
+        "set num_threads=1",
+        f"save {vectors}",
+        f"tran {HOLD_STEP:.3e} {POINT_RUN:.4e} 0 {HOLD_STEP:.3e}",
+        "rusage tranpoints",
+        f"wrdata waves.txt {vectors}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    cost.run(deck, folder, name, tally="points")
+    waves = read_wrdata(folder / "waves.txt", POINT_WAVES)
+    edges = crossings(waves["time"], waves["clk_div"], 0.5 * corner.vdd, "rise", HOLD_SETTLE, POINT_RUN)
+    mean = lambda key: average(waves["time"], waves[key], HOLD_SETTLE, POINT_RUN)
+    return dict(f=frequency(edges), vctrl=mean("vctrl"), vbp=mean("vbp"))
+
+
+def vctrl_for_target(corner, cost, band, known, guess):
+    """vctrl for 800 MHz from a first guess, each further point by secant through the two
+    points nearest the target, until the last lies within SECANT_TOLERANCE of it. Returns
+    vctrl, the gain between those two points and the last point."""
+    points = list(known)
+    volts = guess
     for attempt in range(1, SECANT_POINTS + 1):
-        current = open_ring(corner, cost, load, band, f"secant{attempt}", fixture(corner, volts))
-        bracketed = (previous["f"] - TARGET) * (current["f"] - TARGET) <= 0
-        if bracketed or abs(current["f"] - TARGET) <= SECANT_TOLERANCE * TARGET:
-            vstart = secant_root(previous["vctrl"], previous["f"], current["vctrl"], current["f"], TARGET)
-            return vstart, (current["f"] - previous["f"]) / (current["vctrl"] - previous["vctrl"])
-        volts = secant_root(previous["vctrl"], previous["f"], current["vctrl"], current["f"], TARGET)
-        previous = current
-    raise BenchError(f"open ring not within {SECANT_TOLERANCE:.0%} of 800 MHz after {SECANT_POINTS} points")
+        current = ring_point(corner, cost, band, f"secant{attempt}", volts)
+        points.append(current)
+        first, second = sorted(points, key=lambda point: abs(point["f"] - TARGET))[:2]
+        volts = secant_root(first["vctrl"], first["f"], second["vctrl"], second["f"], TARGET)
+        if abs(current["f"] - TARGET) <= SECANT_TOLERANCE * TARGET:
+            return volts, (second["f"] - first["f"]) / (second["vctrl"] - first["vctrl"]), current
+    raise BenchError(f"ring not within {SECANT_TOLERANCE:.0%} of 800 MHz after {SECANT_POINTS} points")
 
 
 # BAND SEARCH
 def glide_band(corner, load):
     """Band that holds 600 to 800 MHz with the most margin, from the open ring at both window
-    ends, which is how the sequencer picks the band for an 800 MHz target."""
-    ranges = {}
+    ends, which is how the sequencer picks the band for an 800 MHz target. Returns the band,
+    its margin and its two window ends."""
+    ranges, ends = {}, {}
     for band in osc.BANDS:
+        # Bands run from fast to slow, so a band's margin is below the top margin of the band
+        # before it. Once the best margin reaches that, no later band can win and none is run.
+        if ranges and glide_margin(ranges, *GLIDE)[1] >= ranges[band - 1][1] - GLIDE[1]:
+            break
         fast = window_end(corner, load, band, "low", LOW_TAP, 1 / TARGET)
-        if fast:
-            figure(f"band{band}_low_tap_mhz", fast / 1e6)
+        if fast["f"]:
+            figure(f"band{band}_low_tap_mhz", fast["f"] / 1e6)
         # A band that misses the top of the glide cannot win, whatever its low end.
-        if not fast or fast <= GLIDE[1]:
-            ranges[band] = (0.0, fast or 0.0)
-            continue
-        slow = window_end(corner, load, band, "high", HIGH_TAP, 2.5 / fast)
-        ranges[band] = (slow or 0.0, fast)
-        if slow:
-            figure(f"band{band}_high_tap_mhz", slow / 1e6)
+        if not fast["f"] or fast["f"] <= GLIDE[1]:
+            ranges[band] = (0.0, fast["f"] or 0.0)
+            break
+        slow = window_end(corner, load, band, "high", HIGH_TAP, 2.5 / fast["f"])
+        ranges[band] = (slow["f"] or 0.0, fast["f"])
+        ends[band] = (fast, slow)
+        if slow["f"]:
+            figure(f"band{band}_high_tap_mhz", slow["f"] / 1e6)
     band, margin = glide_margin(ranges, *GLIDE)
     if margin <= 0:
         raise BenchError("no band holds 600 to 800 MHz, so the sequencer would stop with cal_fail")
-    return band, margin
+    return band, margin, ends[band]
 
 
 # TWO-RUN FORM FITS
@@ -386,13 +437,77 @@ def cycle_figures(corner, waves):
     return dict(instants=instants, errors=errors, vctrl=vctrl, count_errors=wrong, periods=judged)
 
 
+# MODEL FIT
+def held_frequency(corner, tally):
+    """Ring frequency over the second half of a start run, the closed deck held at its start."""
+    waves = core_waves(corner.folder / f"start_{tally}")
+    edges = crossings(waves["time"], waves["clk_div"], corner.vdd / 2, "rise", START_RUN / 2, START_RUN)
+    return frequency(edges)
+
+
+def ring_curve(band, points, vstart, hertz_start, gain):
+    """Glide band's curve as the ring's line through HERTZ_START at VSTART. The other bands
+    repeat it, because the closed run never leaves the glide band and the parameter file
+    needs them."""
+    hertz = [hertz_start + gain * (vctrl - vstart) for vctrl in points]
+    if gain >= 0 or min(hertz) <= 0:
+        raise BenchError(f"ring line {gain / 1e6:.0f} MHz/V from {vstart:.4f} V gives no curve "
+                         "over the window")
+    return {f"vco_f_b{other}_p{index}": value for other in osc.BANDS for index, value in enumerate(hertz)}
+
+
+def model_fit(corner, band, vstart, hertz_start, gain, k_vbp):
+    """Parameter file for the closed run: the model bench's window, bias, pump, capacitor,
+    detector and divider fits at this corner, with the ring's line and vbp share from the
+    loop bench's own points. The detector and pumps are fitted at VSTART, where the loop
+    runs, because their up and down currents part by some percent across the window and the
+    offset that leaves at lock is part of the response."""
+    folder = corner.folder
+    low, mid, high = model.window(corner)
+    points = window_points(low, high)
+    tail = replica_tail(corner.netlist.read_text(), "xvco.xbias")
+    run_ngspice(model.static_deck(corner, points, mid, tail), folder / "static", "static")
+    static = model.static_results(corner, folder / "static", points)
+    run_ngspice(model.detector_deck(corner, vstart), folder / "detector", "detector")
+    detector = model.detector_results(corner, folder / "detector")
+    run_ngspice(model.divider_deck(corner), folder / "divider", "divider")
+    divider = model.divider_results(corner, folder / "divider")
+    values = model.block_values(corner, (low, mid, high), points, static, detector, divider)
+    values.update(ring_curve(band, points, vstart, hertz_start, gain))
+    values.update({"vco_k_vbp": k_vbp, "glide_band": band})
+    path = folder / MODEL_PARAMS
+    write_params(path, values, [f"loop bench fit at {corner.name} for the closed run in band {band}",
+                                "every band holds the glide band's line through the held start"])
+    return path
+
+
+def model_response(corner, params, band, vstart, lead, span):
+    """Phase error of the closed-loop model from the closed run's start: vctrl at VSTART, the
+    detector released HOLD_LEAD before a reference edge and the held divider edge LEAD after
+    it, over SPAN from that edge."""
+    folder = corner.folder / "model_closed"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sweep.txt").write_text("0 1e6\n")
+    sources = model.model_sources(model.MODEL_SOURCES + ["bench/phase_modulation_tb.sv"])
+    model.simulate(sources, folder, "closed", [
+        f"+params={params}", "+sweep=sweep.txt", "+edges=edges.csv", f"+ratio={RATIO}", f"+band={band}",
+        "+amplitude=0", f"+stop={MODEL_FIRST_EDGE + span + 0.5 / FREF:.6e}",
+        f"+vctrl_start={vstart:.6f}", f"+hold_release={MODEL_FIRST_EDGE - HOLD_LEAD:.6e}",
+        f"+div_first={MODEL_FIRST_EDGE + lead:.6e}"])
+    reference, divided = model.read_edges(folder / "edges.csv")
+    reference = reference[reference > MODEL_FIRST_EDGE - 0.5 / FREF]
+    return phase_errors(reference, divided)
+
+
 # FORMS
-def whole_form(corner, cost, band, vstart):
+def whole_form(corner, cost, band, vstart, gain, k_vbp):
     t_first = first_divider_edge(corner, cost, band, vstart, "closed", hold=1)
     ref_delay = t_first - PHASE_STEP
     waves = closed_run(corner, cost, band, "closed", vstart, RUN, ref_delay, "closed",
                        release=ref_delay - HOLD_LEAD)
     locked = lock_figures(corner, waves)
+    # The model sees the step as the transistor detector does, less the reference buffer's delay.
+    lead = t_first - edges_of(waves, "refb", corner.vdd)[0]
     cycles = cycle_figures(corner, waves)
     figure("step_ps", locked["step"] * 1e12)
     figure("lock_error_ps", abs(locked["lock"]) * 1e12)
@@ -403,6 +518,19 @@ def whole_form(corner, cost, band, vstart):
     figure("check_count_errors", cycles["count_errors"])
     figure("check_periods", cycles["periods"])
     figure("check_sign_errors", sign_errors(cycles["errors"], cycles["vctrl"], SIGN_CYCLES))
+
+    # MODEL FROM THE SAME START
+    # The ring is fitted on the closed deck's own held start, which runs some tenths of a
+    # percent off the open ring at the same vctrl and drifts the phase by tens of ps a cycle.
+    hertz_start = held_frequency(corner, "closed")
+    figure("held_start_mhz", hertz_start / 1e6)
+    with cost.timing("fit"):
+        params = model_fit(corner, band, vstart, hertz_start, gain, k_vbp)
+    span = locked["instants"][-1] - locked["instants"][0]
+    with cost.timing("model"):
+        response = model_response(corner, params, band, vstart, lead, span)
+    figure("model_step_ps", response[1][0] * 1e12)
+    figure("agreement_pct", agreement_pct((locked["instants"], locked["errors"]), response, 1 / FREF))
     return corner.folder / "closed" / "closed.sp"
 
 
@@ -488,15 +616,21 @@ def main():
 
     # BAND BY THE SEQUENCER'S RULE
     with cost.timing("band"):
-        band, margin = glide_band(corner, load)
+        band, margin, (fast, slow) = glide_band(corner, load)
     figure("band", band)
     figure("band_margin_mhz", margin / 1e6)
 
     # MEASURED VCTRL FOR 800 MHZ
+    # The first guess is the parabola through both window ends and the mid tap.
     mid = open_ring(corner, cost, load, band, "mid", MID_TAP)
-    vstart, gain = vctrl_for_target(corner, cost, load, band, mid)
+    guess = inverse_quadratic([(point["f"], point["vctrl"]) for point in (fast, mid, slow)], TARGET)
+    vstart, gain, last = vctrl_for_target(corner, cost, band, [fast, mid], guess)
     figure("kvco_mhz_per_v", gain / 1e6)
     figure("vctrl_start_v", vstart)
+    probed = ring_point(corner, cost, band, "vbp_probe", last["vctrl"],
+                        extra=f"* vbp pulled down as the second pump would\niprobe vbp vss dc {VBP_PROBE}\n")
+    k_vbp = vbp_share(last, probed, gain)
+    figure("model_k_vbp", k_vbp)
 
     # FORCED COUNT AGAINST THE OPEN RING
     folder = corner.folder / "forced"
@@ -515,7 +649,7 @@ def main():
 
     # LOOP
     if form == "whole":
-        deck_path = whole_form(corner, cost, band, vstart)
+        deck_path = whole_form(corner, cost, band, vstart, gain, k_vbp)
         tallies = ("closed",)
     else:
         deck_path = two_run_form(corner, cost, load, band, vstart, forced)

@@ -525,6 +525,30 @@ def interpolate(points, values, at):
     return float(np.interp(at, points, values))
 
 
+def block_values(corner, taps, points, static, detector, divider):
+    """Parameters of the window, bias, pumps, capacitors, detector and divider, every key but
+    the ring's curves, its vbp share and the glide band."""
+    low, mid, high = taps
+    div_delay, div_fmax = divider
+    main_mid = interpolate(points, static["main"], mid)
+    tail_mid = interpolate(points, static["tail"], mid)
+    second_mid = interpolate(points, static["second"], mid)
+    values = {"corner": corner.name, "vdd": corner.vdd, "fref": FREF,
+              "window_low": low, "window_mid": mid, "window_high": high,
+              "pump_main_ratio": main_mid / tail_mid,
+              "pump_second_ratio": second_mid / main_mid,
+              "pump_net_charge": detector["net_charge"],
+              "c1": static["c1"], "c2": static["c2"],
+              "pfd_reset": detector["reset"], "pfd_dead_zone": detector["dead_zone"],
+              "pfd_wide": detector["wide"],
+              "div_delay": div_delay, "div_fmax": div_fmax,
+              "ffdac_unit_ratio": static["dac_unit"] / main_mid}
+    for index in range(5):
+        values[f"i_tail_p{index}"] = static["tail"][index]
+        values[f"r_bias_p{index}"] = static["rbias"][index]
+    return values
+
+
 def fit(corner):
     """Measure every block at the corner and return the model's parameter set."""
     folder = corner.folder
@@ -572,25 +596,10 @@ def fit(corner):
                    [ring["gain_vctrl_low"]["f"], ring["gain_vctrl_high"]["f"]],
                    [mid - GAIN_STEP_V, mid + GAIN_STEP_V])
 
-    tail_mid = interpolate(points, static["tail"], mid)
-    second_mid = interpolate(points, static["second"], mid)
-    values = {"corner": corner.name, "vdd": corner.vdd, "fref": FREF,
-              "window_low": low, "window_mid": mid, "window_high": high,
-              "vco_k_vbp": k,
-              "pump_main_ratio": main_mid / tail_mid,
-              "pump_second_ratio": second_mid / main_mid,
-              "pump_net_charge": detector["net_charge"],
-              "c1": static["c1"], "c2": static["c2"],
-              "pfd_reset": detector["reset"], "pfd_dead_zone": detector["dead_zone"],
-              "pfd_wide": detector["wide"],
-              "div_delay": div_delay, "div_fmax": div_fmax,
-              "ffdac_unit_ratio": static["dac_unit"] / main_mid,
-              "glide_band": glide}
+    values = block_values(corner, (low, mid, high), points, static, detector, (div_delay, div_fmax))
+    values.update({"vco_k_vbp": k, "glide_band": glide})
     for (band, index), hertz in frequencies.items():
         values[f"vco_f_b{band}_p{index}"] = hertz
-    for index in range(5):
-        values[f"i_tail_p{index}"] = static["tail"][index]
-        values[f"r_bias_p{index}"] = static["rbias"][index]
     extra = {"glide_margin_mhz": margin / 1e6, "rbias_mid_kohm": rbias_mid / 1e3,
              "load_shift_pct": 100 * max(abs(ratio - 1) for ratio in shifts),
              "icp_main_ua": main_mid * 1e6, "pump_gain_ua": detector["pump_gain"] * 1e6,

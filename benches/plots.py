@@ -40,7 +40,17 @@ def tuning(log, out, title):
     fig.savefig(out)
 
 
-def lock(waves_path, out, title, vdd):
+def model_errors(edges_path):
+    """Phase error of a model run from its 'kind,time_ps' edge log, reference edges kind 0."""
+    lines = Path(edges_path).read_text().splitlines()
+    if not lines or lines[0].strip() != "kind,time_ps":
+        raise BenchError(f"edge log {edges_path} lacks its header")
+    rows = np.array([[float(field) for field in line.split(",")] for line in lines[1:]])
+    reference, divided = (rows[rows[:, 0] == kind, 1] * 1e-12 for kind in (0, 1))
+    return phase_errors(reference, divided)
+
+
+def lock(waves_path, out, title, vdd, model_edges=None):
     waves = read_wrdata(waves_path, ["refb", "div", "clk_out", "icore", "vctrl"])
     reference = crossings(waves["time"], waves["refb"], vdd / 2)
     divided = crossings(waves["time"], waves["div"], vdd / 2)
@@ -49,7 +59,13 @@ def lock(waves_path, out, title, vdd):
     top.plot(waves["time"] * 1e6, waves["vctrl"], lw=0.8)
     top.set_ylabel("vctrl (V)")
     top.set_title(title, fontsize=9)
-    bottom.plot(instants * 1e6, errors * 1e9, "o-", ms=2, lw=0.8)
+    bottom.plot(instants * 1e6, errors * 1e9, "o-", ms=2, lw=0.8, label="transistors")
+    if model_edges:
+        # the model's response placed on the transistor run's first reference edge
+        model_instants, model_phase = model_errors(model_edges)
+        shifted = instants[0] + model_instants - model_instants[0]
+        bottom.plot(shifted * 1e6, model_phase * 1e9, "-", lw=0.8, color="tab:red", label="model")
+        bottom.legend(fontsize=8)
     bottom.set_ylabel("phase error (ns)")
     bottom.set_xlabel("time (us)")
     for axis in (top, bottom):
@@ -65,11 +81,12 @@ def main():
     parser.add_argument("out")
     parser.add_argument("--title", default="")
     parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--model", help="edge log of the model run to draw beside the lock transient")
     args = parser.parse_args()
     if args.kind == "tuning":
         tuning(args.source, args.out, args.title)
     else:
-        lock(args.source, args.out, args.title, args.vdd)
+        lock(args.source, args.out, args.title, args.vdd, args.model)
 
 
 if __name__ == "__main__":

@@ -10,6 +10,8 @@ module filter_model
     input  logic force_on,     // ctrlforce holds vctrl at a ladder tap
     input  logic [1:0] tap,
     input  logic closed,       // loop closed, vctrl must stay in the window
+    input  bit   preset,       // start from vctrl_start instead of mid window
+    input  real  vctrl_start,
     output real  vctrl,
     output real  vbp,
     output logic moving        // some node still changes, so the oscillator must step finely
@@ -72,8 +74,8 @@ module filter_model
     t_last = 0.0;
     moving = 1'b0;
     wait (params_loaded);
-    vctrl = window_mid;
-    vbp   = window_mid;
+    vctrl = preset ? vctrl_start : window_mid;
+    vbp   = vctrl;
     forever begin
       if (!moving) @(posedge moving);
       #(seconds_to_ns(TIME_STEP));

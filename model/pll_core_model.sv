@@ -26,10 +26,16 @@ module pll_core_model
   logic       up, dn, moving;
   real        i_main, i_second, i_ff, vctrl, vbp, freq;
   string      path;
+  logic       held = 1'b0;      // detector held by the start plusargs
+  logic       hold_in, force_in;
+  real        vctrl_start, hold_release, div_first;   // V, s, s
+  real        vco_start = 0.0;  // ns, 0 starts the ring at once
+  bit         preset = 1'b0;
 
   // PARAMETERS
   initial begin
     if (!$value$plusargs("params=%s", path)) $fatal(1, "no parameter file given (+params=FILE)");
+    read_start();
     load_params(path);
     #1;
     if (vdd - vss < vdd_fitted() - 1.0e-3 || vdd - vss > vdd_fitted() + 1.0e-3)
@@ -40,11 +46,48 @@ module pll_core_model
     return pll_model_pkg::vdd;
   endfunction
 
+  // START FROM A GIVEN STATE
+  // With +vctrl_start=V +hold_release=S +div_first=S the core starts as the transistor
+  // closed run does: vctrl and vbp preset to V, the ladder off, the detector held until S
+  // whatever the ports say, and the ring started so that the first divider edge falls at
+  // div_first. Without them it starts from mid window as before.
+  task automatic read_start();
+    int given;
+    given = $value$plusargs("vctrl_start=%f", vctrl_start)
+          + $value$plusargs("hold_release=%f", hold_release)
+          + $value$plusargs("div_first=%f", div_first);
+    if (given != 0 && given != 3) $fatal(1, "+vctrl_start, +hold_release and +div_first go together");
+    preset = given == 3;
+    held = preset;
+  endtask
+
+  // The ring start is worked out half a step after the parameters load, once the testbench
+  // has driven the band, and the ring reads it a full step after. Its first rising edge comes
+  // half a period after it starts, and the divider rises one delay after its
+  // START_RATIO-th edge, with vctrl still while the detector is held.
+  initial begin
+    real period;
+    wait (params_loaded);
+    if (preset) begin
+      #(0.5 * seconds_to_ns(TIME_STEP));
+      period = 1.0 / ring_frequency(int'({b1, b0}), vctrl_start, vctrl_start);
+      vco_start = seconds_to_ns(div_first - div_delay - (real'(u_div.START_RATIO) - 0.5) * period);
+      if (vco_start < seconds_to_ns(TIME_STEP) || hold_release >= div_first)
+        $fatal(1, "start plusargs leave no room: ring start %.3f ns, release %.3f ns, first divider edge %.3f ns",
+               vco_start, hold_release * 1.0e9, div_first * 1.0e9);
+      #(seconds_to_ns(hold_release) - $realtime);
+      held = 1'b0;
+    end
+  end
+
+  assign hold_in = hold || held;
+  assign force_in = \force && !preset;
+
   // DETECTOR, PUMPS AND FILTER
-  pfd_model u_pfd (.ref_clk(\ref ), .div_clk(div), .hold(hold), .up(up), .dn(dn), .wide(wide));
+  pfd_model u_pfd (.ref_clk(\ref ), .div_clk(div), .hold(hold_in), .up(up), .dn(dn), .wide(wide));
 
   pump_model u_pump (
-      .up(up), .dn(dn), .hold(hold), .vctrl(vctrl), .vbp(vbp), .i_main(i_main), .i_second(i_second)
+      .up(up), .dn(dn), .hold(hold_in), .vctrl(vctrl), .vbp(vbp), .i_main(i_main), .i_second(i_second)
   );
 
   ffdac_model u_ffdac (
@@ -53,12 +96,13 @@ module pll_core_model
   );
 
   filter_model u_filter (
-      .i_main(i_main), .i_second(i_second), .i_ff(i_ff), .force_on(\force ), .tap({sel1, sel0}),
-      .closed(!hold && !\force ), .vctrl(vctrl), .vbp(vbp), .moving(moving)
+      .i_main(i_main), .i_second(i_second), .i_ff(i_ff), .force_on(force_in), .tap({sel1, sel0}),
+      .closed(!hold_in && !force_in), .preset(preset), .vctrl_start(vctrl_start), .vctrl(vctrl),
+      .vbp(vbp), .moving(moving)
   );
 
   // OSCILLATOR, DIVIDER AND OUTPUT
-  vco_model u_vco (.vctrl(vctrl), .vbp(vbp), .band({b1, b0}), .clk(clk), .freq(freq));
+  vco_model u_vco (.vctrl(vctrl), .vbp(vbp), .band({b1, b0}), .start(vco_start), .clk(clk), .freq(freq));
 
   divider_model u_div (.clk(clk), .ratio({ratio4, ratio3, ratio2, ratio1, ratio0}), .div(div));
 

@@ -7,6 +7,7 @@ module vco_model
     input  real        vctrl,
     input  real        vbp,
     input  logic [1:0] band,
+    input  real        start,     // ns, held still until then when later than one step
     output logic       clk,
     output real        freq
 );
@@ -23,6 +24,7 @@ module vco_model
     freq = 0.0;
     wait (params_loaded);
     #(seconds_to_ns(TIME_STEP));
+    if (start > $realtime) #(start - $realtime);
     freq = ring_frequency(int'(band), vctrl, vbp);
     forever begin
       if (vctrl != last_vctrl || vbp != last_vbp || band != last_band) begin

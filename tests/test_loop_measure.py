@@ -4,7 +4,8 @@ import pytest
 from pllbench import BenchError
 from pllbench.loop_agreement import agreement_pct
 from pllbench.loop_check import count_errors, means_before, sign_errors
-from pllbench.loop_fit import divider_delay, held_point, ring_gains, secant_root, swap_blocks
+from pllbench.loop_fit import (divider_delay, held_point, inverse_quadratic, ring_gains, secant_root,
+                               swap_blocks, vbp_share)
 from pllbench.loop_forms import form_for, read_forms
 
 PERIOD = 20e-9
@@ -197,6 +198,48 @@ def test_ring_gains_degenerate_or_missing_fails():
         ring_gains(centre, moved, dict(f=700e6, vctrl=0.85, vbp=0.86))
     with pytest.raises(BenchError):
         ring_gains(centre, moved, dict(f=None, vctrl=0.75, vbp=0.7))
+
+
+def test_vbp_share_known_answer():
+    # F' = -800 MHz/V with vbp following, k = 0.6, so vbp alone gives -480 MHz/V
+    centre = dict(f=800e6, vctrl=0.53, vbp=0.531)
+    probed = dict(f=800e6 - 320e6 * 0.001 - 480e6 * -0.034, vctrl=0.531, vbp=0.497)
+    assert vbp_share(centre, probed, -800e6) == pytest.approx(0.6)
+    assert vbp_share(probed, centre, -800e6) == pytest.approx(0.6)
+    # twice the gain halves the share, a sign slip turns it negative
+    assert vbp_share(centre, probed, -1600e6) == pytest.approx(0.3, abs=0.02)
+    assert vbp_share(centre, probed, 800e6) < 0
+
+
+def test_vbp_share_degenerate_or_missing_fails():
+    centre = dict(f=800e6, vctrl=0.53, vbp=0.531)
+    with pytest.raises(BenchError):
+        vbp_share(centre, dict(f=801e6, vctrl=0.5302, vbp=0.5313), -800e6)
+    with pytest.raises(BenchError):
+        vbp_share(centre, dict(f=None, vctrl=0.53, vbp=0.5), -800e6)
+    with pytest.raises(BenchError):
+        vbp_share(centre, dict(f=810e6, vctrl=0.53, vbp=0.5), 0.0)
+
+
+def test_inverse_quadratic_known_answer():
+    curve = lambda volts: 1e9 - 400e6 * volts - 300e6 * volts ** 2
+    points = [(curve(volts), volts) for volts in (0.2, 0.5, 0.9)]
+    assert curve(inverse_quadratic(points, 700e6)) == pytest.approx(700e6, rel=2e-3)
+    assert inverse_quadratic(points[::-1], 700e6) == pytest.approx(inverse_quadratic(points, 700e6))
+    line = [(800e6 - 1000e6 * (volts - 0.5), volts) for volts in (0.4, 0.5, 0.7)]
+    assert inverse_quadratic(line, 850e6) == pytest.approx(0.45)
+
+
+def test_inverse_quadratic_outside_or_garbled_fails():
+    points = [(850e6, 0.45), (620e6, 0.72), (385e6, 0.93)]
+    with pytest.raises(BenchError):
+        inverse_quadratic(points, 900e6)
+    with pytest.raises(BenchError):
+        inverse_quadratic(points[:2], 800e6)
+    with pytest.raises(BenchError):
+        inverse_quadratic([(850e6, 0.45), (850e6, 0.72), (385e6, 0.93)], 800e6)
+    with pytest.raises(BenchError):
+        inverse_quadratic([(float("nan"), 0.45), (620e6, 0.72), (385e6, 0.93)], 800e6)
 
 
 # CHECK RUN

@@ -80,3 +80,34 @@ def ring_gains(centre, moved, probed):
         raise BenchError("ring points do not separate the vctrl and vbp gains")
     gain_vctrl, gain_vbp = np.linalg.solve(rows, steps)
     return float(gain_vctrl), float(gain_vbp)
+
+
+def vbp_share(centre, probed, gain):
+    """Share k of the ring's gain that acts through vbp, f = F(vctrl) + k F'(vctrl) (vbp - vctrl),
+    from a point and the same point with vbp pulled away, with GAIN the slope F' (Hz/V) taken
+    with vbp following vctrl."""
+    for point in (centre, probed):
+        if any(point.get(key) is None or not np.isfinite(point[key]) for key in ("f", "vctrl", "vbp")):
+            raise BenchError("ring point lacks a finite f, vctrl or vbp")
+    if not np.isfinite(gain) or gain == 0:
+        raise BenchError("ring gain is zero or not finite")
+    moved_vctrl = probed["vctrl"] - centre["vctrl"]
+    apart = (probed["vbp"] - centre["vbp"]) - moved_vctrl
+    if abs(apart) < 1e-3:
+        raise BenchError(f"vbp moved {apart * 1e3:.2f} mV from vctrl, too little to read its gain")
+    return float((probed["f"] - centre["f"] - gain * moved_vctrl) / (gain * apart))
+
+
+def inverse_quadratic(points, target):
+    """vctrl at which the parabola through three (f, vctrl) points reaches TARGET hertz."""
+    if len(points) != 3:
+        raise BenchError("inverse quadratic needs three points")
+    hertz = np.array([point[0] for point in points], dtype=float)
+    volts = np.array([point[1] for point in points], dtype=float)
+    if not (np.all(np.isfinite(hertz)) and np.all(np.isfinite(volts))):
+        raise BenchError("inverse quadratic needs finite points")
+    if np.unique(hertz).size != 3:
+        raise BenchError("inverse quadratic needs three distinct frequencies")
+    if not hertz.min() <= target <= hertz.max():
+        raise BenchError(f"{target / 1e6:.1f} MHz lies outside the points")
+    return float(np.polyval(np.polyfit(hertz, volts, 2), target))
