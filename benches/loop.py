@@ -302,7 +302,10 @@ def glide_band(corner, load):
         # before it. Once the best margin reaches that, no later band can win and none is run.
         if ranges and glide_margin(ranges, *GLIDE)[1] >= ranges[band - 1][1] - GLIDE[1]:
             break
-        fast = window_end(corner, load, band, "low", LOW_TAP, 1 / TARGET)
+        # The fastest band starts from the oscillator bench's first period, which spares
+        # the rerun at a finer step that 800 MHz would call for.
+        first = osc.FIRST_PERIOD if band == osc.BANDS[0] else 1 / TARGET
+        fast = window_end(corner, load, band, "low", LOW_TAP, first)
         if fast["f"]:
             figure(f"band{band}_low_tap_mhz", fast["f"] / 1e6)
         # A band that misses the top of the glide cannot win, whatever its low end.

@@ -51,7 +51,7 @@ def model_errors(edges_path):
 
 
 def lock(waves_path, out, title, vdd, model_edges=None):
-    waves = read_wrdata(waves_path, ["refb", "div", "clk_out", "icore", "vctrl"])
+    waves = read_wrdata(waves_path, ["refb", "div", "clk_out", "icore", "vctrl", "clk_div", "vbp", "vbn"])
     reference = crossings(waves["time"], waves["refb"], vdd / 2)
     divided = crossings(waves["time"], waves["div"], vdd / 2)
     instants, errors = phase_errors(reference, divided)

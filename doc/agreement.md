@@ -4,7 +4,7 @@ The real-number model and the transistors must agree within 20% on the loop's re
 
 ## Figure
 
-Both runs start from the same state: N = 16 in the glide band, vctrl preset to the value that the open ring measures for 800 MHz, the detector held until 2 ns before the first reference edge, and the reference source placed so that it leads the first divider edge by the step. The detector sees the step less the delay of the kit reference buffer (about 150 ps). The phase error is taken at each reference edge as the divider edge minus the reference edge, positive when the divider lags. The responses are aligned on the reference edges, counted from the first edge after the step.
+Both runs start from the same state: N = 16 in the band that the sequencer's rule picks for 800 MHz, vctrl preset to the value that the open ring measures for 800 MHz, the detector held until 2 ns before the first reference edge, and the reference source placed so that it leads the first divider edge of the held deck by the 2 ns step. The detector sees the step less the delay of the kit reference buffer (about 150 ps). The phase error is taken at each reference edge as the divider edge minus the reference edge, positive when the divider lags. The responses are aligned on the reference edges, counted from the first edge after the step.
 
 The figure `loop.agreement_pct` is
 
@@ -12,17 +12,71 @@ The figure `loop.agreement_pct` is
 
 over every reference edge k that both runs reach, with at least 10 edges in common. A response whose edges are not whole reference periods apart, or that holds no finite error, fails the bench.
 
-| corner form | transistor response | model response |
-|---|---|---|
-| whole | the closed run on the whole transistor deck, 2 ns step, 2.5 us | the closed-loop model from the same vctrl and the same 2 ns step |
-| two-run | the check runs on the whole transistor deck, half the difference of the lagging and leading runs (a 250 ps step from lock, ten cycles) | the closed-loop model from the settled vctrl with a 250 ps step |
+## Model run
 
-In the two-run form the settling run is not used for this figure, because its oscillator and divider are the stand-ins that the model also fits.
+The loop bench runs the model after the closed transistor run of the whole form, in its own run folder. The top is the model bench's phase modulation testbench with no modulation, at N = 16 in the loop's band, and the core takes its start from three plusargs.
+
+| plusarg | unit | effect |
+|---|---|---|
+| `+vctrl_start` | V | vctrl and vbp start at this value instead of mid window, and the ladder is kept off whatever `force` says |
+| `+hold_release` | s | the detector is held until then whatever `hold` says |
+| `+div_first` | s | the ring is started late, so that the first divider edge of the held loop falls here |
+
+The three go together, and the core stops with a fatal error when only some are given or when they leave no room for the ring to start before the release. Without them the core starts from mid window as before, and the logic bench, the model bench's responses and `make model-ramp` give the same figures bit for bit.
+
+The model's first compared reference edge is at 200 ns, after the testbench has released its own hold and ladder at 100 ns. The detector is released 2 ns earlier, and `div_first` is placed after that edge by the held divider edge's lead over the first buffered reference edge in the transistor run. The transistor divider edge that the detector sees then comes some ps earlier, because the pump has already acted, and the model's does the same.
+
+## Fit
+
+The parameter file is fitted at the corner by the loop bench itself, with no file from another run, and is written to `model.params` in the run folder.
+
+| keys | source |
+|---|---|
+| window, i_tail, r_bias, pump ratios, c1, c2, ffdac_unit_ratio | the model bench's tap, operating-point and capacitor decks |
+| pump_net_charge, pfd_reset, pfd_dead_zone, pfd_wide | the model bench's detector deck, with vctrl held at the start value instead of mid window |
+| div_delay, div_fmax | the model bench's divider deck |
+| vco_f_b{B}_p{P} | the line through the closed deck's held ring frequency at the start value, with the slope between the two open-ring points that found that value; every band holds the same line, because the run never leaves the loop's band |
+| vco_k_vbp | the last secant point and the same point with 10 µA drawn out of vbp, on the ring with d2s and estimated input loads |
+| glide_band | the loop's band |
+
+We found what the figure depends on by running the fit and the model on the waveforms of the tt closed run of the CI run before this change (same circuits).
+
+- The ring's start frequency is read from the closed deck itself, over the second half of the 45 ns start run in which the detector is held. At tt it runs at 797.6 MHz where the open ring gives 800.0 MHz at the same vctrl, and the 0.3% makes the phase drift by about 60 ps a reference cycle until the integral path has moved vctrl. With the open ring's 800 MHz the model corrected too fast and the figure was 14.4%. With the held frequency it was 1.8%.
+- The detector and pumps are fitted at the start vctrl rather than at mid window, because that is where the loop runs. Their up and down currents part by 6% at the fast end of the window, which leaves the transistor loop with a static phase offset of some tens of ps. This moved the figure only from 1.8% to 1.7%.
+
+The ring's share of gain through vbp comes out at 1.1 near the fast end of the window in the loop's band, against 0.6 at mid window in the model bench's fit. The loop bench's value is read on the deck that the closed run uses, at its own vctrl.
+
+## Results
+
+Figures from the schematic, with the model fitted at the same corner.
+
+| corner | band | vctrl start (V) | held start (MHz) | step seen, transistors (ps) | step seen, model (ps) | agreement (%) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 0.52597 | 798.55 | 1836.7 | 1839.1 | 1.65 |
+
+Runs: `signoff sim signoff/pll.toml loop --corner tt` (40 ps, the adopted step).
+
+## Closed run time step
+
+The closed run integrates with at most 40 ps a step, 31 steps a cycle at 800 MHz. We ran tt with 40 ps and with 80 ps, both on the code of this change. The 80 ps run was the same bench with only the step changed, in a copy of the tree.
+
+| figure | 40 ps | 80 ps | limit | a tenth of the margin at 40 ps |
+|---|---|---|---|---|
+| loop.lock_error_ps | 17.54 | 138.39 | 100 | 8.2 |
+| loop.freq_error_ppm | 17.40 | 159.63 | 100 | 8.3 |
+| loop.power_mw | 4.675 | 4.769 | 6 (stretch) | 0.13 |
+| loop.check_count_errors | 0 | 0 | 0 | 0 |
+| loop.check_sign_errors | 0 | 0 | 0 | 0 |
+| loop.agreement_pct | 1.65 | 2.97 | 20 | 1.8 |
+| loop.held_start_mhz | 798.55 | 789.12 | | |
+| loop.closed_cpu_s | 1378 | 1104 | | |
+
+At 80 ps the ring runs 1.2% slow in the held start, and lock and frequency error miss their rows. We keep 40 ps.
+
+## Status
+
+The row `model_agreement` is measured at every corner that runs the whole form. The two-run form does not run the model yet, so a corner that takes it prints no `loop.agreement_pct` and fails the row.
 
 ## Sensitivity
 
 The measure is tested on the phase-error response of a type II loop with damping 0.9 (`tests/test_loop_measure.py`). A model whose bandwidth is off by a factor of 2 either way reads 32% and fails, one 5% off reads 2.3% and passes.
-
-## Status
-
-The closed-loop model of the core reads a fitted parameter file but always starts from mid window, with no way to preset vctrl or place the first reference edge. The loop bench therefore does not run it yet, `loop.agreement_pct` is not printed, and the row `model_agreement` stays open.
