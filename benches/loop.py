@@ -52,8 +52,11 @@ CORE_WAVES = ["refb", "div", "clk_out", "icore", "vctrl", "clk_div", "vbp", "vbn
 # HELD POINTS
 # The open ring and the forced count share step, settle and window, because the switched
 # band capacitors can leave the ring drifting for hundreds of nanoseconds after the start.
-# At tt both counts agree within 0.01 MHz between the windows 40 to 120 ns and 40 to 200 ns.
-HOLD_STEP = 32e-12               # 50 steps a cycle at the mid tap, about 620 MHz
+# The count error moves by 0.02 MHz at most between the windows 40 to 120 ns and 40 to 200 ns
+# (tt and ff_cold, CI run).
+# Keep the step at 25 ps. At 32 ps the two decks' integration errors part, and the count
+# error at ff_cold rose from 0.017 to 0.127 MHz.
+HOLD_STEP = 25e-12
 HOLD_SETTLE = 40e-9
 HOLD_RUN = 120e-9
 OPEN_WAVES = ["clk_div", "divider_out", "vctrl", "vbp", "vbn"]
