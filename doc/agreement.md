@@ -22,7 +22,7 @@ The loop bench runs the model after the closed transistor run of the whole form,
 | `+hold_release` | s | the detector is held until then whatever `hold` says |
 | `+div_first` | s | the ring is started late, so that the first divider edge of the held loop falls here |
 
-The three go together, and the core stops with a fatal error when only some are given or when they leave no room for the ring to start before the release. Without them the core starts from mid window as before, and the logic bench, the model bench's responses and `make model-ramp` give the same figures bit for bit.
+The three go together, and the core stops with a fatal error when only some are given or when they leave no room for the ring to start before the release. Without them the core starts from mid window as before. With the tt parameter file, the logic bench's logs at every corner, the model bench's N = 16 response and the figures of `make model-ramp` came out identical before and after the change.
 
 The model's first compared reference edge is at 200 ns, after the testbench has released its own hold and ladder at 100 ns. The detector is released 2 ns earlier, and `div_first` is placed after that edge by the held divider edge's lead over the first buffered reference edge in the transistor run. The transistor divider edge that the detector sees then comes some ps earlier, because the pump has already acted, and the model's does the same.
 
@@ -48,17 +48,33 @@ The ring's share of gain through vbp comes out at 1.1 near the fast end of the w
 
 ## Results
 
-Figures from the schematic, with the model fitted at the same corner.
+Figures from the schematic, with the model fitted at the same corner. Each run is `signoff sim signoff/pll.toml loop --corner CORNER` on the committed bench.
 
 | corner | band | vctrl start (V) | held start (MHz) | step seen, transistors (ps) | step seen, model (ps) | agreement (%) |
 |---|---|---|---|---|---|---|
-| tt | 1 | 0.52597 | 798.55 | 1836.7 | 1839.1 | 1.65 |
+| tt | 1 | 0.52729 | 797.52 | 1840.2 | 1838.5 | 1.70 |
+| ss_hot | 0 | 0.71371 | 797.18 | 1819.9 | 1819.8 | 4.04 |
+| ff_cold | 2 | 0.77018 | 798.04 | 1866.3 | 1860.7 | 5.09 |
 
-Runs: `signoff sim signoff/pll.toml loop --corner tt` (40 ps, the adopted step).
+The ff_cold run is of the state before the last, in which the held mid, forced and start points ran at 32 ps. Its closed run, fit and model run are as committed, and its start vctrl would move by about a millivolt at 25 ps. At every corner the lock, frequency, power, hold and check rows were met in the same runs.
+
+## Run cost
+
+CPU seconds of the loop bench's runs, from `loop.*_cpu_s` (ngspice and Icarus children of the bench), before this change in the CI run and after it in the runs above. The machine ran other benches beside these, with a load of 8 to 10 on 8 cores, and the closed run's own CPU time came out between 1.1 and 2.0 times its solo figure in `benches/loop_forms.toml`.
+
+| corner | band | open and start points | forced | before the closed run | fit and model | closed | whole bench |
+|---|---|---|---|---|---|---|---|
+| tt, before | 102.3 | 423.2 | 125.5 | 651.0 | | 1554.2 | 2206.8 |
+| tt, after | 43.0 | 58.8 | 75.8 | 177.6 | 52.4 | 1542.6 | 1774.5 |
+| ss_hot, before | 94.0 | 220.6 | 146.8 | 461.3 | | 1289.6 | 1752.3 |
+| ss_hot, after | 31.9 | 75.9 | 85.8 | 193.6 | 43.3 | 1172.2 | 1411.1 |
+| ff_cold, after (held step 32 ps) | 314.5 | 88.6 | 137.2 | 540.3 | 59.9 | 2672.0 | 3274.7 |
+
+At ff_cold the band search runs all four bands, because band 2 wins and band 3 still reaches 800 MHz, and band 0 near 2.2 GHz needs a step of about 9 ps. The CI run before this change timed out at ff_cold and printed no costs.
 
 ## Closed run time step
 
-The closed run integrates with at most 40 ps a step, 31 steps a cycle at 800 MHz. We ran tt with 40 ps and with 80 ps, both on the code of this change. The 80 ps run was the same bench with only the step changed, in a copy of the tree.
+The closed run integrates with at most 40 ps a step, 31 steps a cycle at 800 MHz. We ran tt with 40 ps and with 80 ps on an earlier state of this change, in which the held mid, forced and start points ran at 32 ps. The 80 ps run was the same bench with only the closed run's step changed, in a copy of the tree.
 
 | figure | 40 ps | 80 ps | limit | a tenth of the margin at 40 ps |
 |---|---|---|---|---|
@@ -73,9 +89,11 @@ The closed run integrates with at most 40 ps a step, 31 steps a cycle at 800 MHz
 
 At 80 ps the ring runs 1.2% slow in the held start, and lock and frequency error miss their rows. We keep 40 ps.
 
+Note that the 40 ps run here and the tt run in the results started 1.3 mV apart and read 17.5 and 34.5 ps of lock error. vctrl is still moving at the end of the 2.5 µs run, so the lock error depends on the start by that much.
+
 ## Status
 
-The row `model_agreement` is measured at every corner that runs the whole form. The two-run form does not run the model yet, so a corner that takes it prints no `loop.agreement_pct` and fails the row.
+The row `model_agreement` is met at tt, ss_hot and ff_cold, the three corners that run the whole form. The two-run form does not run the model yet, so a corner that takes it prints no `loop.agreement_pct` and fails the row.
 
 ## Sensitivity
 
