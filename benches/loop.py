@@ -480,10 +480,12 @@ def model_fit(corner, band, vstart, hertz_start, gain, k_vbp):
     divider = model.divider_results(corner, folder / "divider")
     values = model.block_values(corner, (low, mid, high), points, static, detector, divider)
     values.update(ring_curve(band, points, vstart, hertz_start, gain))
-    values.update({"vco_k_vbp": k_vbp, "glide_band": band})
+    values.update({f"vco_k_vbp_b{other}_p{index}": k_vbp for other in osc.BANDS for index in range(len(points))})
+    values["glide_band"] = band
     path = folder / MODEL_PARAMS
     write_params(path, values, [f"loop bench fit at {corner.name} for the closed run in band {band}",
-                                "every band holds the glide band's line through the held start"])
+                                "every band holds the glide band's line through the held start",
+                                "and the vbp share of the loop bench's own points at every point"])
     return path
 
 

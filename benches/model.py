@@ -16,14 +16,14 @@ import osc
 from divider_measure import RATIO_WEIGHTS
 from osc_figures import NoFrequency, band_range, glide_margin, point_frequency
 from pump_measure import replica_tail
-from loop_numbers import read_params, write_params
+from loop_numbers import monotone_slopes, read_params, ring_at, write_params
 from ramp_measure import min_period as shortest_period
 from ramp_measure import placed_line, ramp_error_pct, settle_ppm, worst_magnitude
 
 from pllbench import (BenchError, Corner, crossings, figure, read_measures, read_wrdata, run_bench,
                       run_ngspice)
-from pllbench.modelfit import (cycle_charges, dead_zone, divider_counts, edge_delays, gain_ratio,
-                               overlap, pulse_widths, slope, threshold, window_points)
+from pllbench.modelfit import (cycle_charges, dead_zone, divider_counts, edge_delays, overlap,
+                               pulse_widths, slope, threshold, vbp_share, window_points)
 from pllbench.response import bandwidth, gains_db, peaking, timing_deviation, transfer
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -62,7 +62,6 @@ RUN_CYCLES = 14
 LOADED_POINTS = (2,)
 SKIP_EDGES = 4
 MEASURED_EDGES = 7
-GAIN_STEP_V = 0.02               # vctrl either side of mid window for the gain from vctrl
 VBP_STEP_V = 0.02                # vbp moved about this much by a current pushed into it
 
 # PUMP AND BIAS
@@ -342,13 +341,28 @@ def ring_sweep(corner, runs, mid, loaded, name):
     return found
 
 
-def gain_runs(band, mid, period, rbias):
-    push = VBP_STEP_V / rbias
-    runs = [dict(name=f"gain_vctrl_{side}", band=band, vctrl=mid + sign * GAIN_STEP_V, period=period)
+def push_runs(points, rbias, guesses):
+    """Every band and point again with a current pushed into vbp either way, vctrl held."""
+    return [dict(name=f"push_b{band}_p{index}_{side}", band=band, vctrl=vctrl,
+                 push=sign * VBP_STEP_V / rbias[index], period=1 / guesses[band, index], cycles=RUN_CYCLES)
+            for band in range(4) for index, vctrl in enumerate(points)
             for side, sign in (("low", -1), ("high", 1))]
-    runs += [dict(name=f"gain_vbp_{side}", band=band, vctrl=mid, push=sign * push, period=period)
-             for side, sign in (("low", -1), ("high", 1))]
-    return [dict(run, cycles=RUN_CYCLES) for run in runs]
+
+
+def vbp_shares(ring, points):
+    """Share of the ring's gain through vbp at every band and point: the pushed runs' gain from
+    vbp over the slope, at that point, of the model's curve through the unloaded points."""
+    step = points[1] - points[0]
+    shares = {}
+    for band in range(4):
+        curve = [ring[f"ring_b{band}_p{index}"]["f"] for index in range(len(points))]
+        for index, gain in enumerate(monotone_slopes(curve) / step):
+            pushed = [ring[f"push_b{band}_p{index}_{side}"] for side in ("low", "high")]
+            share = vbp_share([run["f"] for run in pushed], [run["vbp"] for run in pushed], gain)
+            if not 0 < share < 3:
+                raise BenchError(f"vbp share {share:.3g} in band {band} at point {index}")
+            shares[band, index] = share
+    return shares
 
 
 def glide_of(frequencies):
@@ -564,15 +578,13 @@ def fit(corner):
         static = static_results(corner, folder / "static", points)
         run_ngspice(estimate_deck(corner, points), folder / "estimate", "estimate")
         guesses = estimates(corner, folder / "estimate", points)
-        glide_guess, _ = glide_of(guesses)
         rbias_mid = interpolate(points, static["rbias"], mid)
-        period_mid = 1 / interpolate(points, [guesses[glide_guess, index] for index in range(5)], mid)
         runs = [dict(name=f"ring_b{band}_p{index}", band=band, vctrl=vctrl, period=1 / guesses[band, index],
                      cycles=RUN_CYCLES) for band in range(4) for index, vctrl in enumerate(points)]
         loaded_runs = [run for run in runs if int(run["name"][-1]) in LOADED_POINTS]
         detector_job.result()
         loaded_job = pool.submit(ring_sweep, corner, loaded_runs, mid, True, "loaded")
-        ring = ring_sweep(corner, runs + gain_runs(glide_guess, mid, period_mid, rbias_mid), mid, False, "ring")
+        ring = ring_sweep(corner, runs + push_runs(points, static["rbias"], guesses), mid, False, "ring")
 
         main_mid = interpolate(points, static["main"], mid)
         detector = detector_results(corner, folder / "detector")
@@ -591,34 +603,33 @@ def fit(corner):
         for index in range(5):
             frequencies[band, index] = ring[f"ring_b{band}_p{index}"]["f"] * interpolate(LOADED_POINTS, ratios, index)
     glide, margin = glide_of(frequencies)
-    if glide != glide_guess:
-        ring.update(ring_sweep(corner, gain_runs(glide, mid, period_mid, rbias_mid), mid, False, "gain"))
-    k = gain_ratio([ring["gain_vbp_low"]["f"], ring["gain_vbp_high"]["f"]],
-                   [ring["gain_vbp_low"]["vbp"], ring["gain_vbp_high"]["vbp"]],
-                   [ring["gain_vctrl_low"]["f"], ring["gain_vctrl_high"]["f"]],
-                   [mid - GAIN_STEP_V, mid + GAIN_STEP_V])
 
     values = block_values(corner, (low, mid, high), points, static, detector, (div_delay, div_fmax))
-    values.update({"vco_k_vbp": k, "glide_band": glide})
+    values["glide_band"] = glide
     for (band, index), hertz in frequencies.items():
         values[f"vco_f_b{band}_p{index}"] = hertz
+    for (band, index), share in vbp_shares(ring, points).items():
+        values[f"vco_k_vbp_b{band}_p{index}"] = share
     extra = {"glide_margin_mhz": margin / 1e6, "rbias_mid_kohm": rbias_mid / 1e3,
              "load_shift_pct": 100 * max(abs(ratio - 1) for ratio in shifts),
-             "icp_main_ua": main_mid * 1e6, "pump_gain_ua": detector["pump_gain"] * 1e6,
-             "kvco_mid_mhz_per_v": (ring["gain_vctrl_high"]["f"] - ring["gain_vctrl_low"]["f"])
-             / (2 * GAIN_STEP_V) / 1e6}
+             "icp_main_ua": main_mid * 1e6, "pump_gain_ua": detector["pump_gain"] * 1e6}
     return values, extra
 
 
 def fit_figures(values, extra):
-    figure("k_vbp", values["vco_k_vbp"])
+    glide = values["glide_band"]
+    _, gain_mid, k_mid = ring_at(values, glide, values["window_mid"])
+    _, gain_top, k_top = ring_at(values, glide, vctrl_at(values, glide, GLIDE[1]))
+    figure("k_vbp", k_mid)
+    figure("k_vbp_800", k_top)
+    figure("kvco_mid_mhz_per_v", gain_mid / 1e6)
+    figure("kvco_800_mhz_per_v", gain_top / 1e6)
     figure("c1_pf", values["c1"] * 1e12)
     figure("c2_pf", values["c2"] * 1e12)
     figure("pump_main_ratio", values["pump_main_ratio"])
     figure("pump_second_ratio", values["pump_second_ratio"])
     figure("icp_main_ua", extra["icp_main_ua"])
     figure("rbias_mid_kohm", extra["rbias_mid_kohm"])
-    figure("kvco_mid_mhz_per_v", extra["kvco_mid_mhz_per_v"])
     figure("net_charge_fc", values["pump_net_charge"] * 1e15)
     figure("pfd_reset_ps", values["pfd_reset"] * 1e12)
     figure("pfd_dead_zone_ps", values["pfd_dead_zone"] * 1e12)
@@ -688,6 +699,20 @@ def read_edges(path):
     if reference.size < 10 or divided.size < 10:
         raise BenchError(f"{path} holds {reference.size} reference and {divided.size} divider edges")
     return reference, divided
+
+
+def vctrl_at(values, band, target):
+    """vctrl at which BAND runs at TARGET on the model's curve, by bisection over the window."""
+    low, high = values["window_low"], values["window_high"]
+    if not ring_at(values, band, high)[0] <= target <= ring_at(values, band, low)[0]:
+        raise BenchError(f"band {band} does not reach {target / 1e6:.0f} MHz inside the window")
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        if ring_at(values, band, middle)[0] > target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 def band_for(values, target):

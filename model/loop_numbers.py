@@ -18,7 +18,7 @@ BANDS = 4
 KEYS = (
     ["corner", "vdd", "fref", "window_low", "window_mid", "window_high"]
     + [f"vco_f_b{band}_p{point}" for band in range(BANDS) for point in range(POINTS)]
-    + ["vco_k_vbp"]
+    + [f"vco_k_vbp_b{band}_p{point}" for band in range(BANDS) for point in range(POINTS)]
     + [f"i_tail_p{point}" for point in range(POINTS)]
     + [f"r_bias_p{point}" for point in range(POINTS)]
     + ["pump_main_ratio", "pump_second_ratio", "pump_net_charge", "c1", "c2",
@@ -96,6 +96,78 @@ def read_params(path=PARAMS):
     return parse_params(path.read_text(), str(path))
 
 
+# MONOTONE CURVES
+def end_slope(near, far):
+    """Three-point slope at an end of the curve, kept to the sign of the nearest secant."""
+    slope = 0.5 * (3.0 * near - far)
+    if slope * near <= 0.0:
+        return 0.0
+    if near * far < 0.0 and abs(slope) > 3.0 * abs(near):
+        return 3.0 * near
+    return slope
+
+
+def monotone_slopes(values):
+    """Fritsch-Carlson slopes, per step, of the curve through VALUES at equal steps. Between
+    two points the curve never leaves the span of their values."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 3 or not np.all(np.isfinite(values)):
+        raise BenchError("a monotone curve needs three finite points or more")
+    secants = np.diff(values)
+    slopes = np.zeros_like(values)
+    for k in range(1, values.size - 1):
+        if secants[k - 1] * secants[k] > 0.0:
+            slopes[k] = 0.5 * (secants[k - 1] + secants[k])
+    slopes[0] = end_slope(secants[0], secants[1])
+    slopes[-1] = end_slope(secants[-1], secants[-2])
+
+    for k, secant in enumerate(secants):
+        if secant == 0.0:
+            slopes[k] = slopes[k + 1] = 0.0
+            continue
+        alpha, beta = slopes[k] / secant, slopes[k + 1] / secant
+        if alpha * alpha + beta * beta > 9.0:
+            scale = 3.0 / math.hypot(alpha, beta)
+            slopes[k] = scale * alpha * secant
+            slopes[k + 1] = scale * beta * secant
+    return slopes
+
+
+def monotone_curve(values, position):
+    """Value and slope (per step) at POSITION, in steps from the first point, of the cubic
+    Hermite curve through VALUES with Fritsch-Carlson slopes. Beyond the end points the end
+    tangents run on."""
+    values = np.asarray(values, dtype=float)
+    slopes = monotone_slopes(values)
+    x = np.asarray(position, dtype=float)
+    last = values.size - 1
+    k = np.clip(np.floor(x), 0, last - 1).astype(int)
+    t = np.clip(x - k, 0.0, 1.0)
+    y0, y1, m0, m1 = values[k], values[k + 1], slopes[k], slopes[k + 1]
+    value = ((2 * t**3 - 3 * t**2 + 1) * y0 + (t**3 - 2 * t**2 + t) * m0
+             + (-2 * t**3 + 3 * t**2) * y1 + (t**3 - t**2) * m1)
+    slope = ((6 * t**2 - 6 * t) * (y0 - y1) + (3 * t**2 - 4 * t + 1) * m0 + (3 * t**2 - 2 * t) * m1)
+    value = np.where(x < 0, values[0] + slopes[0] * x, value)
+    value = np.where(x > last, values[-1] + slopes[-1] * (x - last), value)
+    slope = np.where(x < 0, slopes[0], np.where(x > last, slopes[-1], slope))
+    if np.ndim(position) == 0:
+        return float(value), float(slope)
+    return value, slope
+
+
+def ring_at(found, band, vctrl):
+    """Frequency (Hz), gain from vctrl (Hz/V, negative) and vbp share of band BAND at VCTRL,
+    on the model's curves through a parameter set's points."""
+    step = (found["window_high"] - found["window_low"]) / (POINTS - 1)
+    position = (vctrl - found["window_low"]) / step
+    hertz, slope = monotone_curve([found[f"vco_f_b{band}_p{point}"] for point in range(POINTS)], position)
+    if 0.0 <= position <= POINTS - 1:
+        share, _ = monotone_curve([found[f"vco_k_vbp_b{band}_p{point}"] for point in range(POINTS)], position)
+    else:
+        share = found[f"vco_k_vbp_b{band}_p{0 if position < 0 else POINTS - 1}"]
+    return hertz, slope / step, share
+
+
 # LOOP FORMULAS
 def read_parameters(path=PARAMS):
     """Mid-window loop values of a parameter file, under the names the loop formulas use."""
@@ -108,7 +180,7 @@ def read_parameters(path=PARAMS):
               "GLIDE_BAND": found["glide_band"]}
     for band in range(4):
         values[f"F_MID_BAND{band}"] = found[f"vco_f_b{band}_p{mid}"]
-        values[f"KVCO_BAND{band}"] = (found[f"vco_f_b{band}_p{mid - 1}"] - found[f"vco_f_b{band}_p{mid + 1}"]) / (2 * step)
+        values[f"KVCO_BAND{band}"] = -ring_at(found, band, found["window_low"] + mid * step)[1]
     return values
 
 

@@ -14,7 +14,9 @@ package pll_model_pkg;
   real   vdd, fref;
   real   window_low, window_mid, window_high;
   real   vco_f [4][POINTS];
-  real   vco_k_vbp;
+  real   vco_k_vbp [4][POINTS];
+  real   vco_f_slope [4][POINTS];      // Hz per point step, set when loaded
+  real   vco_k_slope [4][POINTS];
   real   i_tail [POINTS];
   real   r_bias [POINTS];
   real   pump_main_ratio, pump_second_ratio, pump_net_charge;
@@ -29,9 +31,12 @@ package pll_model_pkg;
     return seconds * 1.0e9;
   endfunction
 
-  // PIECEWISE-LINEAR CURVES
-  // Points sit at equal steps across the window. Outside it the end segments
-  // are extended, and the blocks assert when the loop goes there.
+  // CURVES
+  // Points sit at equal steps across the window. The ring's frequency and its
+  // vbp share are monotone cubic Hermite curves (Fritsch-Carlson slopes), so
+  // the gain has no step at a point; tail current and bias resistance are
+  // piecewise linear. Outside the window the end tangents run on, the vbp
+  // share holds its end value, and the blocks assert when the loop goes there.
   // Hot paths are static functions without system calls, because Icarus spends
   // most of a closed-loop run in automatic frames and system function calls.
   function real position_of(input real vctrl);
@@ -45,30 +50,94 @@ package pll_model_pkg;
     return k;
   endfunction
 
+  function real end_slope(input real near, input real far);
+    real slope;
+    slope = 0.5 * (3.0 * near - far);
+    if (slope * near <= 0.0) return 0.0;
+    if (near * far < 0.0 && slope * slope > 9.0 * near * near) return 3.0 * near;
+    return slope;
+  endfunction
+
+  // Fritsch-Carlson slopes per step of band's frequency (which 0) or vbp share (which 1)
+  task automatic monotone_slopes(input int band, input int which);
+    real values [POINTS];
+    real slopes [POINTS];
+    real secant [POINTS-1];
+    real alpha, beta, scale;
+    for (int k = 0; k < POINTS; k++) values[k] = (which == 0) ? vco_f[band][k] : vco_k_vbp[band][k];
+    for (int k = 0; k < POINTS - 1; k++) secant[k] = values[k+1] - values[k];
+    for (int k = 1; k < POINTS - 1; k++)
+      slopes[k] = (secant[k-1] * secant[k] > 0.0) ? 0.5 * (secant[k-1] + secant[k]) : 0.0;
+    slopes[0] = end_slope(secant[0], secant[1]);
+    slopes[POINTS-1] = end_slope(secant[POINTS-2], secant[POINTS-3]);
+    for (int k = 0; k < POINTS - 1; k++) begin
+      if (secant[k] == 0.0) begin
+        slopes[k] = 0.0;
+        slopes[k+1] = 0.0;
+      end else begin
+        alpha = slopes[k] / secant[k];
+        beta = slopes[k+1] / secant[k];
+        if (alpha * alpha + beta * beta > 9.0) begin
+          scale = 3.0 / $sqrt(alpha * alpha + beta * beta);
+          slopes[k] = scale * alpha * secant[k];
+          slopes[k+1] = scale * beta * secant[k];
+        end
+      end
+    end
+    for (int k = 0; k < POINTS; k++)
+      if (which == 0) vco_f_slope[band][k] = slopes[k];
+      else vco_k_slope[band][k] = slopes[k];
+  endtask
+
+  // value and slope per step of the Hermite segment k at t
+  function real hermite(input real y0, input real y1, input real m0, input real m1, input real t);
+    return (2.0 * t * t * t - 3.0 * t * t + 1.0) * y0 + (t * t * t - 2.0 * t * t + t) * m0
+           + (3.0 * t * t - 2.0 * t * t * t) * y1 + (t * t * t - t * t) * m1;
+  endfunction
+
+  function real hermite_slope(input real y0, input real y1, input real m0, input real m1, input real t);
+    return (6.0 * t * t - 6.0 * t) * (y0 - y1) + (3.0 * t * t - 4.0 * t + 1.0) * m0 + (3.0 * t * t - 2.0 * t) * m1;
+  endfunction
+
   function real band_frequency(input int band, input real vctrl);
     real x;
     int  k;
     x = position_of(vctrl);
+    if (x < 0.0) return vco_f[band][0] + vco_f_slope[band][0] * x;
+    if (x > real'(POINTS - 1))
+      return vco_f[band][POINTS-1] + vco_f_slope[band][POINTS-1] * (x - real'(POINTS - 1));
     k = segment(x);
-    return vco_f[band][k] + (vco_f[band][k+1] - vco_f[band][k]) * (x - real'(k));
+    return hermite(vco_f[band][k], vco_f[band][k+1], vco_f_slope[band][k], vco_f_slope[band][k+1], x - real'(k));
   endfunction
 
   function real band_gain(input int band, input real vctrl);   // Hz/V, negative
-    int k;
-    k = segment(position_of(vctrl));
-    return (vco_f[band][k+1] - vco_f[band][k]) * real'(POINTS - 1) / (window_high - window_low);
-  endfunction
-
-  // f = F_B(vctrl) + k * F_B'(vctrl) * (vbp - vctrl)
-  function real ring_frequency(input int band, input real vctrl, input real vbp);
-    real x, f_low, f_high;
+    real x, slope;
     int  k;
     x = position_of(vctrl);
+    if (x < 0.0) slope = vco_f_slope[band][0];
+    else if (x > real'(POINTS - 1)) slope = vco_f_slope[band][POINTS-1];
+    else begin
+      k = segment(x);
+      slope = hermite_slope(vco_f[band][k], vco_f[band][k+1], vco_f_slope[band][k], vco_f_slope[band][k+1],
+                            x - real'(k));
+    end
+    return slope * real'(POINTS - 1) / (window_high - window_low);
+  endfunction
+
+  function real vbp_share(input int band, input real vctrl);
+    real x;
+    int  k;
+    x = position_of(vctrl);
+    if (x <= 0.0) return vco_k_vbp[band][0];
+    if (x >= real'(POINTS - 1)) return vco_k_vbp[band][POINTS-1];
     k = segment(x);
-    f_low = vco_f[band][k];
-    f_high = vco_f[band][k+1];
-    return f_low + (f_high - f_low) * (x - real'(k))
-           + vco_k_vbp * (f_high - f_low) * real'(POINTS - 1) / (window_high - window_low) * (vbp - vctrl);
+    return hermite(vco_k_vbp[band][k], vco_k_vbp[band][k+1], vco_k_slope[band][k], vco_k_slope[band][k+1],
+                   x - real'(k));
+  endfunction
+
+  // f = F_B(vctrl) + k_B(vctrl) * F_B'(vctrl) * (vbp - vctrl)
+  function real ring_frequency(input int band, input real vctrl, input real vbp);
+    return band_frequency(band, vctrl) + vbp_share(band, vctrl) * band_gain(band, vctrl) * (vbp - vctrl);
   endfunction
 
   function real tail_current(input real vctrl);
@@ -158,19 +227,21 @@ package pll_model_pkg;
     return line;
   endfunction
 
-  localparam int SCALAR_KEYS = 19;
-  localparam int KEYS = SCALAR_KEYS + 4 * POINTS + 2 * POINTS;
+  localparam int SCALAR_KEYS = 18;
+  localparam int KEYS = SCALAR_KEYS + 8 * POINTS + 2 * POINTS;
 
   function automatic string key_name(input int index);
     string scalars [SCALAR_KEYS];
     int    k;
-    scalars = '{"corner", "vdd", "fref", "window_low", "window_mid", "window_high", "vco_k_vbp",
+    scalars = '{"corner", "vdd", "fref", "window_low", "window_mid", "window_high",
                 "pump_main_ratio", "pump_second_ratio", "pump_net_charge", "c1", "c2",
                 "pfd_reset", "pfd_dead_zone", "pfd_wide", "div_delay", "div_fmax",
                 "ffdac_unit_ratio", "glide_band"};
     if (index < SCALAR_KEYS) return scalars[index];
     k = index - SCALAR_KEYS;
     if (k < 4 * POINTS) return $sformatf("vco_f_b%0d_p%0d", k / POINTS, k % POINTS);
+    k -= 4 * POINTS;
+    if (k < 4 * POINTS) return $sformatf("vco_k_vbp_b%0d_p%0d", k / POINTS, k % POINTS);
     k -= 4 * POINTS;
     if (k < POINTS) return $sformatf("i_tail_p%0d", k);
     return $sformatf("r_bias_p%0d", k - POINTS);
@@ -188,7 +259,6 @@ package pll_model_pkg;
     else if (name == "window_low") window_low = value;
     else if (name == "window_mid") window_mid = value;
     else if (name == "window_high") window_high = value;
-    else if (name == "vco_k_vbp") vco_k_vbp = value;
     else if (name == "pump_main_ratio") pump_main_ratio = value;
     else if (name == "pump_second_ratio") pump_second_ratio = value;
     else if (name == "pump_net_charge") pump_net_charge = value;
@@ -205,6 +275,7 @@ package pll_model_pkg;
       for (int b = 0; b < 4; b++)
         for (int p = 0; p < POINTS; p++)
           if (name == $sformatf("vco_f_b%0d_p%0d", b, p)) vco_f[b][p] = value;
+          else if (name == $sformatf("vco_k_vbp_b%0d_p%0d", b, p)) vco_k_vbp[b][p] = value;
       for (int p = 0; p < POINTS; p++) begin
         if (name == $sformatf("i_tail_p%0d", p)) i_tail[p] = value;
         if (name == $sformatf("r_bias_p%0d", p)) r_bias[p] = value;
@@ -258,8 +329,15 @@ package pll_model_pkg;
     for (int b = 0; b < 4; b++)
       for (int p = 0; p < POINTS - 1; p++)
         if (!(vco_f[b][p] > vco_f[b][p+1])) $fatal(1, "%s: band %0d frequency does not fall with vctrl", path, b);
+    for (int b = 0; b < 4; b++)
+      for (int p = 0; p < POINTS; p++)
+        if (!(vco_k_vbp[b][p] > 0.0)) $fatal(1, "%s: band %0d vbp share is not positive at point %0d", path, b, p);
     if (fref <= 0.0 || c1 <= 0.0 || c2 <= 0.0 || div_fmax <= 0.0) $fatal(1, "%s: non-positive value", path);
 
+    for (int b = 0; b < 4; b++) begin
+      monotone_slopes(b, 0);
+      monotone_slopes(b, 1);
+    end
     params_loaded = 1'b1;
   endtask
 

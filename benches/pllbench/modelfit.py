@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 from .errors import BenchError
@@ -112,6 +114,21 @@ def gain_ratio(f_vbp, vbp, f_vctrl, vctrl):
     if from_vctrl == 0:
         raise BenchError("frequency does not move with vctrl")
     return float(from_vbp / from_vctrl)
+
+
+def vbp_share(f_vbp, vbp, gain):
+    """Gain from vbp with vctrl held, from a pair of points, over GAIN, the curve's gain from
+    vctrl at the same point (Hz/V)."""
+    f_vbp, vbp = (np.asarray(pair, dtype=float) for pair in (f_vbp, vbp))
+    if f_vbp.shape != (2,) or vbp.shape != (2,):
+        raise BenchError("vbp share needs two points")
+    if not (np.all(np.isfinite(f_vbp)) and np.all(np.isfinite(vbp)) and math.isfinite(gain)):
+        raise BenchError("vbp share input holds a value that is not finite")
+    if abs(vbp[1] - vbp[0]) < 1e-4:
+        raise BenchError("vbp points lie less than 0.1 mV apart")
+    if gain == 0:
+        raise BenchError("frequency does not move with vctrl")
+    return float((f_vbp[1] - f_vbp[0]) / (vbp[1] - vbp[0]) / gain)
 
 
 def divider_counts(clock_edges, divider_edges):
