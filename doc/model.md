@@ -6,9 +6,17 @@ The real-number model closes the loop around `pll_ctrl` with every analog block 
 
 The ring runs at
 
-f(vctrl, vbp) = F_B(vctrl) + k · F_B'(vctrl) · (vbp − vctrl)
+f(vctrl, vbp) = F_B(vctrl) + k_B(vctrl) · F_B'(vctrl) · (vbp − vctrl)
 
-where F_B is band B's frequency, piecewise linear through five points across the control window with vbp settled on vctrl, and k is the ring's gain from vbp with vctrl held over its gain from vctrl. The bias amplifier sets vbn from vctrl, so a step on vbp moves only the loads' swing, and k is about 0.5 rather than 1. Frequency falls as vctrl rises.
+where F_B is band B's frequency with vbp settled on vctrl, and k_B is the ring's gain from vbp with vctrl held over its gain from vctrl. The bias amplifier sets vbn from vctrl, so a step on vbp moves only the loads' swing. Frequency falls as vctrl rises.
+
+Both curves are fitted at five points in equal steps across the control window. F_B is a monotone piecewise cubic through its points (cubic Hermite segments with Fritsch-Carlson slopes), and the ring's gain F_B' is that curve's own derivative, so the gain has no step at a point. A straight line through the same points steps by 23 % at 752.7 MHz in the tt glide band. On the tt file with one k at every point, the cubic curve alone takes the ramp error of `make -C model ramp` from 0.177 % to 0.078 %. k_B is the same kind of curve through its five values. Outside the window F_B runs on along its end tangents and k_B holds its end value. The slopes are:
+
+- inside, the mean of the two neighbouring secants, or zero where they differ in sign
+- at an end, (3·d0 − d1)/2 from the two nearest secants, zero if its sign differs from d0's, and at most 3·d0 where d0 and d1 differ in sign
+- per segment, both slopes scaled down together where α² + β² > 9, with α and β each slope over the segment's secant
+
+k varies across the window much more than the band curves' gain does. In the glide band at tt it falls from 1.19 at the fast end of the window to 0.48 at the slow end, and the 800 MHz point sits near the fast end, where k is 1.06. With a single k fitted at mid window (0.61), the model's loop at N = 16 and tt ran at 1.24 MHz. The noise estimate and the phase-step fit of the transistor loop (Phase noise and jitter, Model agreement) put k at 1.0 to 1.1 there and the loop near 1.9 MHz.
 
 The pumps scale with the replica tail current, which is piecewise linear through the same five points:
 
@@ -32,7 +40,7 @@ The file holds one `name value` line a key in SI units, `#` comments, and every 
 |---|---|
 | window_low, window_mid, window_high | ctrlforce's three ladder taps, loaded by the bias input |
 | vco_f_b{B}_p{P} | ring and d2s with vctrl held at five equal steps across the window, 50 steps a cycle, clk_div and clk_out both checked; scaled by the load shift of the divider, output gate and output buffer measured at mid window in every band |
-| vco_k_vbp | glide band at mid window: ±20 mV on vctrl, then a current pushed into vbp for about ±20 mV with vctrl held |
+| vco_k_vbp_b{B}_p{P} | every band and point: a current pushed into vbp for about ±20 mV with vctrl held, on the ring with d2s; the gain from vbp over the slope at that point of the model's curve through the unloaded points |
 | i_tail_p{P}, r_bias_p{P} | operating points at the five points; r_bias from 1 µA drawn out of vbp |
 | pump_main_ratio, pump_second_ratio | both pumps on in turn through ammeters held at vctrl and vbp, mid window |
 | pump_net_charge | detector, pump, loopcap, bias, ctrlforce and ffdac with vctrl held by an ammeter, charge over one reference cycle at zero offset, ref and div through kit clock buffers |
@@ -47,7 +55,7 @@ The file holds one `name value` line a key in SI units, `#` comments, and every 
 
 Charge per cycle is simulated at reltol 1e-4 and with Gear integration. At ngspice's default tolerance it scatters by about 0.1 fC, the size of what is measured. With trap at ff_cold, and vctrl held by a source, vbn rings at about 60 MHz with an amplitude that grows to 15 mV within 200 ns, and the charge per cycle wanders by 1 fC. Gear shows 0.05 mV there, and so does trap in the pump bench's lock run, where vctrl sits on C1. The fit fails when the zero-offset cycles differ by more than 0.1 fC.
 
-The loaded ring costs about fifteen times more a time step than the ring with d2s alone, and the d2s stage isolates the ring from the divider and the gate. We therefore run every point with d2s and estimated input capacitance, run mid window in each band with the real loads, and carry each band's ratio to its other points. The bench prints the largest shift as `load_shift_pct`.
+The loaded ring costs about fifteen times more a time step than the ring with d2s alone, and the d2s stage isolates the ring from the divider and the gate. We therefore run every point with d2s and estimated input capacitance, run mid window in each band with the real loads, and carry each band's ratio to its other points. The bench prints the largest shift as `load_shift_pct`. The load scales a band's points by nearly one ratio, so k is taken on the unloaded curve.
 
 `python3 benches/model.py --generate tt ss_hot ff_cold` runs the bench through `signoff sim` at each corner and writes `tests/cases/model_CORNER.params` for the logic bench. Those files are generated and must not be edited.
 
@@ -61,41 +69,53 @@ Every closed-loop run compiles the model sources in `model/` with Icarus and fai
   - `min_period_ns`: shortest clk_out period over the whole run.
   - `settle_ppm`: mean frequency over 0.5 µs starting 2 µs after the placed line ends, against the stop frequency, the worse direction.
 
-The measurement code is in `benches/pllbench/response.py`, `ramp.py`, `modelfit.py` and `params.py`, with known-answer tests in `tests/test_model_*.py`.
+The measurement code is in `benches/pllbench/response.py`, `ramp.py`, `modelfit.py` and `params.py`, with known-answer tests in `tests/test_model_*.py`. The curves have their own in `tests/test_monotone_curve.py`, which also compiles the SystemVerilog package and compares its curves with the Python ones at 61 points a band.
 
 ## Results
 
-The figures below come from the model, fitted on the schematic, one run of `signoff sim signoff/pll.toml model --corner CORNER` at each corner on a scratch merge of this bench with the controller's branch (`pll_ctrl` and the core model). The generator's runs before that merge gave the same figures.
+The figures below come from the model, fitted on the schematic, in the runs of `python3 benches/model.py --generate tt ss_hot ff_cold`, which run `signoff sim signoff/pll.toml model --corner CORNER` at each corner. The columns headed "single k" come from one run of the same command at each corner on the bench as it stood before the curves changed, with piecewise-linear band curves and one k at mid window. The fits of the other blocks did not change between the two.
 
 | fitted value | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| k (vbp over vctrl gain) | 0.564 | 0.559 | 0.462 |
-| C1, C2 (pF) | 56.4, 2.76 | 63.3, 3.10 | 49.9, 2.44 |
-| main pump (µA), over tail | 6.16, 0.0528 | 4.53, 0.0502 | 9.40, 0.0559 |
-| second pump over main | 2.57 | 2.60 | 2.57 |
-| r_bias at mid window (kΩ) | 5.31 | 7.32 | 3.70 |
-| ring gain at mid window, glide band (MHz/V) | −1619 | −1120 | −1256 |
-| net charge a cycle at zero offset (fC) | 0.27 | 0.64 | 0.45 |
-| detector reset pulse (ps), dead zone (ps), wide threshold (ns) | 549, 0, 3.25 | 702, 0, 3.43 | 434, 0, 2.93 |
-| divider delay (ps), toggle rate tested (GHz) | 132, 3.0 | 178, 3.0 | 102, 3.0 |
-| glide band, margin (MHz) | 0, 92 | 0, 112 | 2, 156 |
+| k at mid window, glide band | 0.618 | 0.526 | 0.591 |
+| k at 800 MHz, glide band | 1.055 | 0.511 | 0.574 |
+| ring gain at mid window, at 800 MHz (MHz/V) | −1074, −803 | −1461, −1492 | −1398, −1424 |
+| C1, C2 (pF) | 80.0, 2.76 | 89.8, 3.10 | 70.8, 2.44 |
+| main pump (µA), over tail | 9.77, 0.0256 | 7.45, 0.0255 | 14.08, 0.0258 |
+| second pump over main | 4.32 | 4.32 | 4.32 |
+| r_bias at mid window (kΩ) | 3.58 | 4.91 | 2.54 |
+| net charge a cycle at zero offset (fC) | 0.033 | 0.078 | 0.150 |
+| detector reset pulse (ps), dead zone (ps), wide threshold (ns) | 569, 1.2, 3.28 | 734, 1.5, 3.46 | 448, 0.9, 2.75 |
+| divider delay (ps), toggle rate tested (GHz) | 135, 3.0 | 182, 3.0 | 105, 3.0 |
+| glide band, margin (MHz) | 1, 45 | 0, 51 | 2, 99 |
 
-| row | limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| bandwidth_n8 (MHz) | 1.0 to 2.0 | 1.22 | 1.05 | 1.35 |
-| bandwidth_n16 (MHz) | 1.0 to 2.0 | 1.15 | 0.91 | 1.38 |
-| peaking_n8 (dB) | 2 max | 2.18 | 1.66 | 3.26 |
-| peaking_n16 (dB) | 2 max | 2.14 | 2.26 | 4.49 |
-| ramp_linearity (% of span) | 0.2 max | 0.088 | 0.272 | 0.057 |
-| min_period (ns) | 1.19 min | 1.242 | 1.241 | 1.241 |
-| settling (ppm) | 100 max | 28.5 | 135 | 0.05 |
-| bench CPU (s) | | 196 | 172 | 222 |
+The vbp share at each point, band by band from point 0 (window_low, fastest) to point 4:
 
-The damping that these fits give, k · (I2/I1) · r_bias · C1 · ωn / 2, is 0.72 at tt and N = 16, which the 2.1 dB of peaking matches. The second pump still stands at 2.6 times the main pump, and k is 0.46 to 0.56, so peaking passes 2 dB at five of the six points, as the review of the first loop found.
+| band | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0 | 0.76, 0.65, 0.55, 0.55, 0.57 | 0.64, 0.62, 0.54, 0.50, 0.50 | 0.81, 0.67, 0.57, 0.57, 0.59 |
+| 1 | 1.19, 0.93, 0.65, 0.53, 0.48 | 0.96, 0.98, 0.73, 0.54, 0.45 | 1.23, 0.88, 0.63, 0.54, 0.50 |
+| 2 | 1.27, 0.95, 0.63, 0.50, 0.45 | 1.04, 1.03, 0.73, 0.52, 0.41 | 1.30, 0.90, 0.62, 0.52, 0.46 |
+| 3 | 1.40, 0.91, 0.52, 0.41, 0.37 | 1.24, 1.04, 0.61, 0.42, 0.36 | 1.40, 0.85, 0.53, 0.44, 0.39 |
+
+| row | limit | tt | tt, single k | ss_hot | ss_hot, single k | ff_cold | ff_cold, single k |
+|---|---|---|---|---|---|---|---|
+| bandwidth_n8 (MHz) | 1.0 to 2.0 | 1.423 | 1.471 | 1.564 | 1.049 | 1.389 | 1.813 |
+| bandwidth_n16 (MHz) | 1.0 to 2.0 | 1.924 | 1.237 | 1.485 | 1.490 | 1.689 | 1.712 |
+| peaking_n8 (dB) | 2 max | 1.32 | 1.16 | 0.63 | 1.21 | 1.90 | 1.09 |
+| peaking_n16 (dB) | 2 max | 0.67 | 1.58 | 0.85 | 0.84 | 1.50 | 1.46 |
+| ramp_linearity (% of span) | 0.2 max | 0.085 | 0.164 | 0.073 | 0.078 | 0.068 | 0.072 |
+| min_period (ns) | 1.19 min | 1.220 | 1.234 | 1.243 | 1.243 | 1.226 | 1.225 |
+| settling (ppm) | 100 max | 36.9 | 1.27 | 53.0 | 57.3 | 0.73 | 4.48 |
+| bench CPU (s) | | 322 | 215 | 282 | 207 | 340 | 246 |
+
+Every row is met at every corner, and the model's loop at N = 16 and tt now runs at 1.92 MHz, as the transistor loop does. Two rows are close to their limits. At tt, bandwidth_n16 is 0.08 MHz inside 2.0 MHz, because k near the fast end of the glide band is about 1. At ff_cold, peaking_n8 is 0.10 dB inside 2 dB. The N = 8 run there lies in a band whose k falls from 0.9 towards 0.5 across the window, which lowers the proportional path's share of the loop gain.
+
+`make -C model ramp` on the regenerated tt file gives a ramp error of 0.090 %, against 0.177 % on the file and curves from before the change.
 
 ## Run cost
 
-The bench prints its own CPU seconds, children included, as `cpu_s`. The fit runs seven ngspice processes, at most two at once, each with its runs in one `.control` block. The two sweeps and the ramp run are Icarus runs of about 90 and 220 µs of model time.
+The bench prints its own CPU seconds, children included, as `cpu_s`. The fit runs seven ngspice processes, at most two at once, each with its runs in one `.control` block. The ring with d2s runs 60 settings (20 points, and 40 with vbp pushed), which adds about 100 s of CPU time to the bench at each corner, and its wall time stays under that of the loaded ring, which runs beside it. The two sweeps and the ramp run are Icarus runs of about 90 and 220 µs of model time.
 
 ## Planted fault
 
