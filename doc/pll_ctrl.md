@@ -131,7 +131,7 @@ The ramp needs I_ff = C1 × df/dt / |Kvco| out of C1, and one code is `ffdac_uni
 | 2 | 12 to 14 | 627 | 14 to 16 | 2.14 uA |
 | 3 | 8 to 10 | 514 | 20 to 23 | 2.84 uA |
 
-The calibration sets the mean only. The need moves by up to 20% inside a band because Kvco changes along the window, so the loop still carries a phase offset that varies along the ramp. In the model the band curves are piecewise linear through five points, so Kvco and the need step at each point (by 23% at 752.7 MHz in band 1 of the tt fit). No smooth table follows such a step, and at tt it sets the worst window of `ramp_error_pct`. Outside the glide band the span scale is all there is, so a ramp there still carries the corner's error in C1, the ffdac unit and the main pump.
+The calibration sets the mean only. The need moves by up to 20% inside a band because Kvco changes along the window, so the loop still carries a phase offset that varies along the ramp. While the model's band curves were piecewise linear through five points, Kvco and the need stepped at each point (by 23% at 752.7 MHz in band 1 of the tt fit), and that step set the worst window of `ramp_error_pct` at tt. The curves are now monotone cubics, whose gain has no step. Outside the glide band the span scale is all there is, so a ramp there still carries the corner's error in C1, the ffdac unit and the main pump.
 
 The model bench runs the whole controller around the closed-loop model on the schematic fits (`signoff sim signoff/pll.toml model --corner X`). With the interpolated table and the dither it reads:
 
@@ -187,9 +187,9 @@ The lowest band reaches 365 MHz at every corner, so a glide from N = 9 down to N
 
 ## Model around the controller
 
-The logic bench closes the loop through `model/pll_core_model.sv`, which has exactly the ports of `spice/pll_core.spice` (`ref` and `force` are escaped identifiers in SystemVerilog) and is built from the block models in `model/`. At time 0 it reads the parameter file named by `+params=FILE`, one `name value` pair a line in SI units with `#` starting a comment. The keys are `corner`, `vdd`, `fref`, `window_low`, `window_mid`, `window_high`, `vco_f_b{B}_p{P}` (band B = 0 to 3 at vctrl = window_low + P·(window_high − window_low)/4, P = 0 to 4), `vco_k_vbp`, `i_tail_p{P}`, `r_bias_p{P}`, `pump_main_ratio`, `pump_second_ratio`, `pump_net_charge`, `c1`, `c2`, `pfd_reset`, `pfd_dead_zone`, `pfd_wide`, `div_delay`, `div_fmax`, `ffdac_unit_ratio` and `glide_band`. A missing, unknown or repeated key, a value that is not a number, a second value on a line, a band frequency that does not fall with vctrl and a glide band that is not 0 to 3 each stop the run. `make -C rtl params-test` tries eight such files.
+The logic bench closes the loop through `model/pll_core_model.sv`, which has exactly the ports of `spice/pll_core.spice` (`ref` and `force` are escaped identifiers in SystemVerilog) and is built from the block models in `model/`. At time 0 it reads the parameter file named by `+params=FILE`, one `name value` pair a line in SI units with `#` starting a comment. The keys are `corner`, `vdd`, `fref`, `window_low`, `window_mid`, `window_high`, `vco_f_b{B}_p{P}` (band B = 0 to 3 at vctrl = window_low + P·(window_high − window_low)/4, P = 0 to 4), `vco_k_vbp_b{B}_p{P}` at the same points, `i_tail_p{P}`, `r_bias_p{P}`, `pump_main_ratio`, `pump_second_ratio`, `pump_net_charge`, `c1`, `c2`, `pfd_reset`, `pfd_dead_zone`, `pfd_wide`, `div_delay`, `div_fmax`, `ffdac_unit_ratio` and `glide_band`. A missing, unknown or repeated key, a value that is not a number, a second value on a line, a band frequency that does not fall with vctrl and a glide band that is not 0 to 3 each stop the run. `make -C rtl params-test` tries eight such files.
 
-The models assert the range they were fitted over: vctrl inside the window while the loop is closed, the divider input below `div_fmax` (averaged over 16 periods) and both pumps inside their compliance. The ring's frequency is f = F_B(vctrl) + k·F_B'(vctrl)·(vbp − vctrl), with F_B piecewise linear through the five points of band B and k = `vco_k_vbp`. `ctrlforce` holds vctrl and vbp at a tap, ffdac's current follows the main pump at the present vctrl, and a pump pulse that begins while the other edge is still inside `pfd_dead_zone` moves no net charge.
+The models assert the range they were fitted over: vctrl inside the window while the loop is closed, the divider input below `div_fmax` (averaged over 16 periods) and both pumps inside their compliance. The ring's frequency is f = F_B(vctrl) + k·F_B'(vctrl)·(vbp − vctrl), with F_B a monotone piecewise cubic through the five points of band B and k = k_B(vctrl) the same kind of curve through `vco_k_vbp_b{B}_p{P}` (doc/model.md). `ctrlforce` holds vctrl and vbp at a tap, ffdac's current follows the main pump at the present vctrl, and a pump pulse that begins while the other edge is still inside `pfd_dead_zone` moves no net charge.
 
 The parameter files in `tests/cases/` (`model_tt`, `model_ss_hot`, `model_ff_cold`) are provisional. They were written for development from the oscillator bench's coverage and gain at each corner, and will be replaced by the files that the model bench's fit writes. `model_slow_ring.params` is the tt file with every band at 0.3 of its frequency, a ring that cannot reach 800 MHz.
 
