@@ -8,11 +8,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from pllbench import (BenchError, Corner, crossings, figure, mean_power_mw, read_wrdata, run_bench,
                       run_ngspice)
+from pllbench.session import Session
 from divider_measure import (RATIO_WEIGHTS, captured_words, count_errors, cycle_counts,
                              divides_by, held_high, highest_passing, pulse_figures, rail_departure)
 
 VCO_PERIOD = 1.25e-9             # 800 MHz
-STEP = VCO_PERIOD / 50
+STEP = VCO_PERIOD / 32
 EDGE = 100e-12
 CAPTURE_DELAY = 0.8e-9           # retimed word read this long after a divider edge
 LEVELS = ("mmd",)
@@ -23,7 +24,7 @@ LOW = [7, 7, 8, 7]
 RAMP = [14, 15, 16, 17, 16, 15, 14]
 RANDOM_SEED = 20261220
 RANDOM_LENGTH = 10
-COUNT_STEP = VCO_PERIOD / 32
+COUNT_STEP = VCO_PERIOD / 16
 PWL_CHANGES = len(RAMP) + RANDOM_LENGTH
 
 # Cell states as (Q1, Q3); a cell holds a = not Q1 and modout_n = not Q3. Active cells start
@@ -55,6 +56,7 @@ START_CYCLES = GATE_RATIO + 4    # enable rising to the first clk_out edge, in c
 FMAX_POINTS_GHZ = (1.5, 2.25, 3.0)
 FMAX_RATIOS = (8, 31)
 FMAX_PERIODS = 2                 # of the longest ratio; the first is partial
+FMAX_STEPS = 16                  # time steps per input cycle
 
 # FLOATING SET3_N
 # set3_n is held dynamically while the divider output is low, so the ring is taken at the bottom
@@ -69,6 +71,8 @@ FLOAT_RATIOS = (31, 15)          # set3_n held high, then held low
 # periods after the first edge show the droop and its repeat.
 FLOAT_PERIODS = 2                # whole divider periods judged
 FLOAT_MARGIN = 4                 # input periods after the last judged edge
+FLOAT_STEPS = 16                 # time steps per input cycle
+PAIR_FIRST = 31                  # ratio of the first divider in every pair run
 
 
 def bits(word):
@@ -307,58 +311,16 @@ def gate_figures(corner, folder):
     return min_period, min_high, reset_high, runts, failures
 
 
-# MAXIMUM FREQUENCY
-def fmax_deck(corner):
-    vdd = corner.vdd
-    lines, conditions = [], []
-    for ratio in FMAX_RATIOS:
-        nodes = " ".join(f"r{ratio}_{bit}" for bit in (4, 3, 2, 1, 0))
-        lines += [f"vr{ratio}_{bit} r{ratio}_{bit} 0 {vdd * level}" for bit, level in enumerate(bits(ratio))]
-        lines += [f"xclock{ratio} clock_src vss vss vdd vdd ck{ratio} sky130_fd_sc_hd__clkbuf_4",
-                  f"xmmd{ratio} ck{ratio} {nodes} div{ratio} vdd vss mmd",
-                  f"xload{ratio} div{ratio} vss vss vdd vdd load{ratio} sky130_fd_sc_hd__clkbuf_4",
-                  "* estimated wire to the detector",
-                  f"cload{ratio} div{ratio} vss 10f"]
-        conditions += [f".ic v(xmmd{ratio}.xcell{cell}.a)={vdd} v(xmmd{ratio}.mod{cell}_n)=0" for cell in range(4)]
-        conditions.append(".ic " + " ".join(f"v(xmmd{ratio}.{node})={0 if ratio & weight else vdd}"
-                                            for node, weight in RATIO_WEIGHTS.items()))
-    runs = []
-    for index, ghz in enumerate(FMAX_POINTS_GHZ):
-        period = 1e-9 / ghz
-        stop = (FMAX_PERIODS * max(FMAX_RATIOS) + 4) * period
-        probes = " ".join(f"v(div{ratio})" for ratio in FMAX_RATIOS)
-        runs.append(f"alter @vclock[pulse] = [ 0 {vdd} 0.1n {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e} ]\n"
-                    f"tran {period / 32:.4e} {stop:.4e}\n"
-                    f"wrdata fmax_{index}.txt {probes}")
-    newline = "\n"
-    return corner.preamble("divider maximum frequency", LEVELS) + f"""
-vdd vdd 0 {vdd}
-vss vss 0 0
-vclock clock_src 0 pulse(0 {vdd} 0.1n {EDGE:.3e} {EDGE:.3e} {VCO_PERIOD / 2 - EDGE:.4e} {VCO_PERIOD:.4e})
-{newline.join(lines)}
-{newline.join(conditions)}
-
-.control
-set num_threads=1
-{newline.join(runs)}
-.endc
-.end
-"""
+# SHARED DIVIDER PAIR
+# The toggle and float runs share one ngspice session on a pair of dividers, so the kit's
+# models are parsed once for the four runs.
+def pair_ratios(ratios):
+    """RATIOS in the pair's slot order, with N = 31 on the first divider."""
+    if PAIR_FIRST not in ratios or len(ratios) != 2:
+        raise BenchError(f"ratios {ratios} do not fit the divider pair")
+    return (PAIR_FIRST, ratios[1 - ratios.index(PAIR_FIRST)])
 
 
-def fmax_figures(corner, folder):
-    names = [f"div{ratio}" for ratio in FMAX_RATIOS]
-    results = {ratio: [] for ratio in FMAX_RATIOS}
-    for index, ghz in enumerate(FMAX_POINTS_GHZ):
-        waves = read_wrdata(folder / f"fmax_{index}.txt", names)
-        for ratio in FMAX_RATIOS:
-            edges = crossings(waves["time"], waves[f"div{ratio}"], corner.vdd / 2, "rise")
-            judged = FMAX_PERIODS * max(FMAX_RATIOS) // ratio - 1
-            results[ratio].append((ghz * 1e9, divides_by(edges, ratio, ghz * 1e9, judged)))
-    return {ratio: highest_passing(points) / 1e9 for ratio, points in results.items()}
-
-
-# FLOATING SET3_N
 def float_clock(corner):
     key = (corner.name, round(corner.temp))
     if key not in LOWEST_RING_HZ:
@@ -366,46 +328,115 @@ def float_clock(corner):
     return LOWEST_RING_HZ[key]
 
 
-def float_deck(corner):
+def clock_pulse(period, vdd):
+    return f"[ 0 {vdd} 0.2n {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e} ]"
+
+
+def second_ratio_lines(ratio, vdd):
+    lines = [f"alter vn1_{bit} dc={vdd * level}" for bit, level in enumerate(bits(ratio))]
+    lines += [f"alter vpreset_{name} dc={0 if ratio & weight else vdd}" for name, weight in RATIO_WEIGHTS.items()]
+    return lines
+
+
+def pair_deck(corner):
     vdd = corner.vdd
-    period = 1 / float_clock(corner)
+    fmax_pair, float_pair = pair_ratios(FMAX_RATIOS), pair_ratios(FLOAT_RATIOS)
+    if (fmax_pair[1] & 16) != (float_pair[1] & 16):
+        raise BenchError("set3_n of the second divider must start on the same rail in every run")
     lines, conditions = [], []
-    for ratio in FLOAT_RATIOS:
-        nodes = " ".join(f"n{ratio}_{bit}" for bit in (4, 3, 2, 1, 0))
+    for slot, ratio in enumerate(fmax_pair):
+        nodes = " ".join(f"n{slot}_{bit}" for bit in (4, 3, 2, 1, 0))
         for bit, level in enumerate(bits(ratio)):
-            lines.append(buffered(f"n{ratio}_{bit}", f"dc {vdd * level}", f"n{ratio}_{bit}").rstrip())
-        lines += [f"xclock{ratio} clock_src vss vss vdd vdd ck{ratio} sky130_fd_sc_hd__clkbuf_4",
-                  f"xmmd{ratio} ck{ratio} {nodes} div{ratio} vdd vss mmd",
-                  f"xload{ratio} div{ratio} vss vss vdd vdd load{ratio} sky130_fd_sc_hd__clkbuf_4",
+            lines.append(buffered(f"n{slot}_{bit}", f"dc {vdd * level}", f"n{slot}_{bit}").rstrip())
+        lines += [f"xclock{slot} clock_src vss vss vdd vdd ck{slot} sky130_fd_sc_hd__clkbuf_4",
+                  f"xmmd{slot} ck{slot} {nodes} div{slot} vdd vss mmd",
+                  f"xload{slot} div{slot} vss vss vdd vdd load{slot} sky130_fd_sc_hd__clkbuf_4",
                   "* estimated wire to the detector",
-                  f"cload{ratio} div{ratio} vss 10f"]
-        conditions += [f".ic v(xmmd{ratio}.xcell{cell}.a)={vdd} v(xmmd{ratio}.mod{cell}_n)=0" for cell in range(4)]
-        conditions.append(".ic " + " ".join(f"v(xmmd{ratio}.{node})={0 if ratio & weight else vdd}"
-                                            for node, weight in RATIO_WEIGHTS.items()))
-        conditions.append(f".ic v(xmmd{ratio}.set3_n)={vdd if ratio & 16 else 0}")
-    stop = ((FLOAT_PERIODS + 1) * max(FLOAT_RATIOS) + FLOAT_MARGIN) * period
-    probes = " ".join(f"v(ck{ratio}) v(div{ratio}) v(xmmd{ratio}.set3_n)" for ratio in FLOAT_RATIOS)
+                  f"cload{slot} div{slot} vss 10f"]
+        conditions += [f".ic v(xmmd{slot}.xcell{cell}.a)={vdd} v(xmmd{slot}.mod{cell}_n)=0" for cell in range(4)]
+        conditions.append(f".ic v(xmmd{slot}.set3_n)={vdd if ratio & 16 else 0}")
+    conditions.append(".ic " + " ".join(f"v(xmmd0.{node})={0 if PAIR_FIRST & weight else vdd}"
+                                        for node, weight in RATIO_WEIGHTS.items()))
+
+    # The second divider's retimed word changes between runs, and .ic cannot be altered, so
+    # transmission gates preset it until just before the first clock edge.
+    fixtures = []
+    for name in RATIO_WEIGHTS:
+        fixtures += [f"vpreset_{name} preset_{name} 0 0",
+                     f"xpn_{name} preset_{name} preset xmmd1.{name} vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42",
+                     f"xpp_{name} preset_{name} preset_n xmmd1.{name} vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42"]
     newline = "\n"
-    return corner.preamble("divider with set3_n floating", LEVELS) + f"""
+    return corner.preamble("divider pair for toggle and float runs", LEVELS) + f"""
 vdd vdd 0 {vdd}
 vss vss 0 0
-vclock clock_src 0 pulse(0 {vdd} 0.2n {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})
+vclock clock_src 0 pulse(0 {vdd} 0.2n {EDGE:.3e} {EDGE:.3e} {VCO_PERIOD / 2 - EDGE:.4e} {VCO_PERIOD:.4e})
 {newline.join(lines)}
 {newline.join(conditions)}
 
+* PRESET FIXTURES
+vpreset preset 0 pwl(0 {vdd} {PRESET_END:.3e} {vdd} {PRESET_END + 20e-12:.3e} 0)
+vpreset_n preset_n 0 pwl(0 0 {PRESET_END:.3e} 0 {PRESET_END + 20e-12:.3e} {vdd})
+{newline.join(fixtures)}
+
 .control
 set num_threads=1
-tran {period / 32:.4e} {stop:.4e}
-wrdata float.txt {probes}
 .endc
 .end
 """
 
 
+def fmax_runs(corner):
+    vdd = corner.vdd
+    runs = []
+    for index, ghz in enumerate(FMAX_POINTS_GHZ):
+        period = 1e-9 / ghz
+        stop = (FMAX_PERIODS * max(FMAX_RATIOS) + 4) * period
+        lines = [f"alter @vclock[pulse] = {clock_pulse(period, vdd)}"]
+        lines += second_ratio_lines(pair_ratios(FMAX_RATIOS)[1], vdd)
+        lines += [f"tran {period / FMAX_STEPS:.4e} {stop:.4e}", f"wrdata fmax_{index}.txt v(div0) v(div1)"]
+        runs.append((f"fmax_{index}.txt", lines))
+    return runs
+
+
+def float_run(corner):
+    vdd = corner.vdd
+    period = 1 / float_clock(corner)
+    stop = ((FLOAT_PERIODS + 1) * max(FLOAT_RATIOS) + FLOAT_MARGIN) * period
+    lines = [f"alter @vclock[pulse] = {clock_pulse(period, vdd)}"]
+    lines += second_ratio_lines(pair_ratios(FLOAT_RATIOS)[1], vdd)
+    lines += [f"tran {period / FLOAT_STEPS:.4e} {stop:.4e}",
+              "wrdata float.txt " + " ".join(f"v(ck{slot}) v(div{slot}) v(xmmd{slot}.set3_n)" for slot in (0, 1))]
+    return "float.txt", lines
+
+
+def run_pair(corner):
+    folder = corner.folder
+    session = Session(pair_deck(corner), folder, "pair")
+    try:
+        for name, lines in fmax_runs(corner) + [float_run(corner)]:
+            (folder / name).unlink(missing_ok=True)
+            session.command(*lines, "destroy all")
+    finally:
+        session.close()
+    return fmax_figures(corner, folder), float_figures(corner, folder)
+
+
+def fmax_figures(corner, folder):
+    order = pair_ratios(FMAX_RATIOS)
+    results = {ratio: [] for ratio in FMAX_RATIOS}
+    for index, ghz in enumerate(FMAX_POINTS_GHZ):
+        waves = read_wrdata(folder / f"fmax_{index}.txt", ["div0", "div1"])
+        for ratio in FMAX_RATIOS:
+            edges = crossings(waves["time"], waves[f"div{order.index(ratio)}"], corner.vdd / 2, "rise")
+            judged = FMAX_PERIODS * max(FMAX_RATIOS) // ratio - 1
+            results[ratio].append((ghz * 1e9, divides_by(edges, ratio, ghz * 1e9, judged)))
+    return {ratio: highest_passing(points) / 1e9 for ratio, points in results.items()}
+
+
 def float_figures(corner, folder):
     vdd = corner.vdd
     names = []
-    for ratio in FLOAT_RATIOS:
+    for ratio in pair_ratios(FLOAT_RATIOS):
         names += [f"ck{ratio}", f"div{ratio}", f"set{ratio}"]
     waves = read_wrdata(folder / "float.txt", names)
     time = waves["time"]
@@ -432,17 +463,13 @@ def main():
         run_ngspice(count_deck(corner), folder, "count")
         return count_figures(corner, folder)
 
-    def gate_and_fmax():
+    def gate_and_pair():
         run_ngspice(gate_deck(corner), folder, "gate")
-        gate = gate_figures(corner, folder)
-        run_ngspice(fmax_deck(corner), folder, "fmax")
-        fmax = fmax_figures(corner, folder)
-        run_ngspice(float_deck(corner), folder, "float")
-        return gate, fmax, float_figures(corner, folder)
+        return (gate_figures(corner, folder),) + run_pair(corner)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         first = pool.submit(counts)
-        second = pool.submit(gate_and_fmax)
+        second = pool.submit(gate_and_pair)
         errors, capture_errors, power = first.result()
         gate, fmax, (departures, float_errors) = second.result()
 
@@ -454,8 +481,8 @@ def main():
     figure("reset_high_v", reset_high)
     figure("runts", runts)
     figure("gate_failures", failures)
-    for ratio, value in fmax.items():
-        figure(f"fmax_n{ratio}_ghz", value)
+    for ratio in FMAX_RATIOS:
+        figure(f"fmax_n{ratio}_ghz", fmax[ratio])
     figure("fmax_ghz", min(fmax.values()))
     figure("mmd_power_mw", power)
     figure("float_clock_mhz", float_clock(corner) / 1e6)

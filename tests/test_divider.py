@@ -220,3 +220,18 @@ def test_divides_by_known_answer():
     assert not divides_by(edges, 16, frequency)
     assert not divides_by(edges, 4, frequency)
     assert not divides_by(edges[:2], 8, frequency)
+
+
+# SHARED DIVIDER PAIR
+def test_pair_puts_31_first_in_either_order():
+    from divider import pair_ratios
+    assert pair_ratios((8, 31)) == (31, 8)
+    assert pair_ratios((31, 15)) == (31, 15)
+
+
+def test_pair_without_31_or_of_three_fails():
+    from divider import pair_ratios
+    with pytest.raises(BenchError):
+        pair_ratios((8, 15))
+    with pytest.raises(BenchError):
+        pair_ratios((31, 8, 15))
