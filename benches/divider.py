@@ -13,7 +13,7 @@ from divider_measure import (RATIO_WEIGHTS, captured_words, count_errors, cycle_
                              divides_by, held_high, highest_passing, pulse_figures, rail_departure)
 
 VCO_PERIOD = 1.25e-9             # 800 MHz
-STEP = VCO_PERIOD / 32
+STEP = VCO_PERIOD / 50
 EDGE = 100e-12
 CAPTURE_DELAY = 0.8e-9           # retimed word read this long after a divider edge
 LEVELS = ("mmd",)
@@ -71,7 +71,7 @@ FLOAT_RATIOS = (31, 15)          # set3_n held high, then held low
 # periods after the first edge show the droop and its repeat.
 FLOAT_PERIODS = 2                # whole divider periods judged
 FLOAT_MARGIN = 4                 # input periods after the last judged edge
-FLOAT_STEPS = 16                 # time steps per input cycle
+FLOAT_STEPS = 32                 # time steps per input cycle
 PAIR_FIRST = 31                  # ratio of the first divider in every pair run
 
 
