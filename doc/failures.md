@@ -100,6 +100,10 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 | At ff_cold the loop bench locked in band 1, and a single secant from mid window extrapolated vctrl by 140 mV | the band was chosen as the one nearest 800 MHz at mid window, not by the sequencer's rule | band by the sequencer's rule (band 2 at ff_cold, 152 MHz margin), and the secant repeats until two points bracket 800 MHz |
 | The two-run form at ff_cold drifted about 40 ps a cycle in its ten transistor cycles | the behavioural ring settles 2.9 mV above the transistor loop (0.6164 against 0.6135 V), because the loop's C2 and pump mirrors shift vbp and vbn | open; the stand-in is to be fitted on vbn and vbp, not on vctrl. No corner takes the two-run form today |
 | Spur and gain on the pump bench were taken in band 1, whose low end sits near 800 MHz at tt | the bench read the band code as b1 b0 = 0 1 where band 0 (no switched capacitance) is the glide band at tt | gain measured in band 0, the highest-gain band, between its mid and high taps around 800 MHz; the spur went from -75 to -72 dBc |
+| The first agreement figure at tt was 14.4% (loop bench on the CI run's tt waves) | the closed deck held at its start vctrl runs 0.3% slower than the open ring at the same vctrl (797.6 against 800.0 MHz), which drifts the phase by about 60 ps a reference cycle until the integral path has moved vctrl, and the model started at 800 MHz | the model's ring is fitted on the closed deck's own held start run, and the detector at the start vctrl; 1.7%, 4.0% and 5.1% at tt, ss_hot and ff_cold |
+| A closed run on 80 ps steps instead of 40 ps read 138 ps of lock error and 160 ppm at tt (17.5 ps and 17.4 ppm on 40 ps, same start) | the ring runs 1.2% slow on the coarser step | 40 ps kept |
+| Held mid and forced runs on 32 ps steps moved the forced count error at ff_cold from 0.017 to 0.127 MHz | the count window catches the coarser ring differently | 25 ps kept |
+| Two tt closed runs whose starts were 1.3 mV apart gave 17.5 and 34.5 ps of lock error | vctrl still moves at 2.5 us, so the last 20 cycles hold a slow tail of the static offset | both inside the 100 ps row; the lock figure is read as the worst of the last 20 cycles |
 
 ## Divider and output gate
 
@@ -111,6 +115,8 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 | Divider counted 23 and 15 for N = 31 with the ring at 148 MHz (ss, 125 C) and at 45 MHz (ss, -40 C), found by the divider bench's float case | b2 and the shared foot charged near vdd minus a threshold while clk3 was low, and xb fell as out rose before yb discharged | attempt 1, a clocked device on top of the stack, broke the 800 MHz counts by charge sharing; attempt 2, an own 2.52 um foot with the stack at 1.68 um, counted right but set3_n dipped 0.397 V; kept: the same with M22 at 0.84 um, every divider row met at five points |
 | The output gate's shortest clk_out period read 0.98 to 1.02 ns after the flicker resize (CI run), against 1.19 ns | the gate case presets vctrl from a table of vdd fractions for about 785 MHz in band 0, and on the faster resized ring those fractions gave near 1 GHz | fractions taken again from the osc bench's points on the resized ring, with the glide band at ff_cold where band 0 stays above 900 MHz inside the window; 1.276, 1.270 and 1.269 ns at tt, ss_hot and ff_cold (gate deck alone on the CI run's corner netlists) |
 | With the classic extension gates, 16 counted as 8 and 8 as 4 across ratio 15/16 and 7/8 | a bypassed cell keeps dividing and is at an unrelated state when its ratio returns | `set_n` holds each bypassed cell in its start-of-cycle state; `count_errors` 0 at every corner |
+| The divider bench took 8.2, 9.2 and 13.6 CPU minutes at tt, ss_hot and ff_cold | the kit was parsed by four ngspice processes, and the float run cost about 25 ms a time point | the toggle and float runs share one ngspice session on a divider pair, with the second divider's retimed word preset by transmission gates; count and toggle runs on 16 steps a cycle |
+| Gate and float runs on 32 and 16 steps a cycle moved the shortest clk_out period at ff_cold by 15 ps and the set3_n droop at ss_hot by 9 mV | the coarser steps, for about 13% less CPU in those decks, because Newton iterations at the clock edges and not the step bound set the cost | gate deck kept at 50 steps a cycle and float run at 32 |
 
 ## Logic and model
 
@@ -128,6 +134,8 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 | With the calibrated gain the model bench's ramp error read 0.187% at tt (row 0.2%) | the feed-forward code was rounded to whole codes and held for each integer of N, and one code is 4 to 10% of the ramp's charge; a dither without an interpolated table read 0.193% | the 1/N^1.5 table is interpolated with 8 fraction bits of N and the code's fraction is dithered by a first-order accumulator; 0.163%, 0.078% and 0.074% at tt, ss_hot and ff_cold (model bench). The tt figure was then set by the model's piecewise-linear band curve, whose gain steps by 23% at 752.7 MHz in band 1 |
 | One push of ffdac from a single end of the glide gave a gain error of -9% to +11% at ss_hot (estimate from the model's equations) | the ring's gain and the pump current change along the glide | pushes from both ends, 800 MHz sourcing and 600 MHz sinking, within 1.7% of the model's need at tt, ss_hot and ff_cold (logic bench) |
 | The committed tt parameter file differed from a fresh fit in four detector keys | it was generated before the last pump change | the files in tests/cases are generated again from the final circuits |
+| The model's band curve was piecewise linear through five points, so the ring's gain stepped at every point (23% at 752.7 MHz in the tt glide band), and that step alone set the ramp row at tt (0.164%) | a straight line between fitted points | monotone cubic band curves (Fritsch-Carlson) whose derivative is the gain; 0.085% at tt |
+| The model's share of ring gain through vbp was one number fitted at mid window, 0.61 at tt, where the 800 MHz point has 1.06 (0.51 at ss_hot against 0.52), so the N = 16 rows at tt were judged on a 1.24 MHz loop where the transistor loop runs near 1.9 MHz | k was fitted once, at one point | k fitted at every band and point and interpolated as the band curve is; the model's N = 16 loop at tt is now 1.92 MHz, and peaking_n8 at ff_cold reads 1.90 dB against 2 |
 
 ## Noise
 
