@@ -343,7 +343,7 @@ def main():
     # A mismatch sample carries a seed and is judged only on the buffer offset and the spur.
     if corner.seed:
         gain, _, _, taps = gain_and_ratios(corner, GAIN_TAPS)
-        figure("buffer_offset_mv", 1e3 * (taps["mid"]["vbuf"] - taps["mid"]["vctrl"]))
+        figure("buffer_offset_mv", 1e3 * (taps["mid"]["vctrl"] - taps["mid"]["vbuf"]))
         figure("spur_dbc", loop_ripple(corner, taps["mid"]["vctrl"], gain)["spur_dbc"])
         return
 
@@ -363,7 +363,7 @@ def main():
     figure("icp_second_ua", taps["mid"]["second"] * 1e6)
     figure("updown_mismatch_pct", 100 * (taps["mid"]["sink"] / taps["mid"]["source"] - 1))
     figure("rbias_kohm", taps["mid"]["rbias"] / 1e3)
-    figure("buffer_offset_mv", 1e3 * (taps["mid"]["vbuf"] - taps["mid"]["vctrl"]))
+    figure("buffer_offset_mv", 1e3 * (taps["mid"]["vctrl"] - taps["mid"]["vbuf"]))
     figure("icp_low_ua", taps["low"]["main"] * 1e6)
     figure("rbias_low_kohm", taps["low"]["rbias"] / 1e3)
     figure("c1_pf", mim_capacitance(netlist, "loopcap", "vctrl") * 1e12)

@@ -163,9 +163,9 @@ C {lab_pin.sym} 1780 -400 0 0 {name=l39 sig_type=std_logic lab=pref}
 N 1820 -370 1820 -320 {}
 N 1700 -320 1820 -320 {}
 N 1820 -320 1860 -320 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -200 0 0 {name=M21 L=1 W=12 nf=1 mult=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {input: 4 x 12/1, area for 10 mV 3 sigma} 1330 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 -200 0 0 {name=M22 L=1 W=12 nf=1 mult=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -200 0 0 {name=M21 L=2 W=24 nf=1 mult=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {input: 4 x 24/2, area and gain for offset across the window} 1330 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 -200 0 0 {name=M22 L=2 W=24 nf=1 mult=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {input: as M21} 1900 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 -200 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1860 -200 0 1 {name=l41 sig_type=std_logic lab=vdd}
@@ -178,9 +178,9 @@ N 1820 -140 1860 -140 {}
 N 1860 -140 1860 0 {}
 N 1860 0 1900 0 {}
 C {lab_pin.sym} 1900 0 0 1 {name=l43 sig_type=std_logic lab=vbuf}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 380 0 0 {name=M23 L=2 W=4 nf=1 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {mirror: 4 x 4/2, area for offset} 1380 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 380 0 0 {name=M24 L=2 W=4 nf=1 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 380 0 0 {name=M23 L=4 W=8 nf=1 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror: 4 x 8/4, area and gain for offset} 1380 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 380 0 0 {name=M24 L=4 W=8 nf=1 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {mirror: as M23} 1900 320 0 0 0.2 0.2 {}
 N 1700 -170 1700 300 {}
 N 1700 300 1700 350 {}

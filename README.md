@@ -11,7 +11,7 @@ A self-biased ring PLL on SKY130 that clocks one tile of a many-core accelerator
   │                       ffdac feeds the ramp's charge into C1                                 │
   └──────────────── mmd: 4 × div23 (TSPC), ratio 4 to 31, word retimed on its own output ◄──────┘
                                      ▲ ratio4..ratio0
- logic (SystemVerilog, 50 MHz): ramp accumulator and MASH 1-1 built; sequencer, band search, lock detect, registers to come
+ logic (SystemVerilog, 50 MHz): pll_ctrl with sequencer, band search, FF calibration, lock detect, APB registers, ramp accumulator, MASH 1-1
 ```
 
 ## Results
@@ -93,23 +93,25 @@ The oscillator's bands at tt from the CI run's osc bench, and the whole transist
 
 ## Crossings
 
-The oscillator, pump and divider benches were run once outside CI at the crossings of the specification's ranges, on the resized cells (`signoff sim signoff/pll.toml BENCH --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`). The pump figures were taken before its buffer pair was widened. The loop bench has not been run there yet.
+The oscillator, pump and divider benches were run once outside CI at the crossings of the specification's ranges (`signoff sim signoff/pll.toml BENCH --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`), all on the schematic. The oscillator figures are from its bench with the present ctrlforce and bias, the pump figures from its bench after the buffer pair was widened, and the divider figures from its bench on the resized cells before its float and toggle runs were moved into one session. The loop bench has not been run at the crossings.
 
 | figure | ss, -40 °C, 1.71 V | ff, 125 °C, 1.71 V |
 |---|---|---|
-| band coverage (MHz) | 72 to 1144 | 387 to 1645 |
-| smallest band overlap (MHz) | 216 | 37 |
-| glide-band margin (MHz) | 344 (band 0) | 53 (band 2) |
-| plate drift (MHz), bias start-up failures | 0.134, 0 | 0.058, 0 |
-| reference spur (dBc) | -43.6 | -62.3 |
-| static offset, nominal and with 15 mV on the buffer (ps) | 2.0, 16.8 | 24.7, 30.9 |
+| band coverage (MHz) | 72 to 1145 | 387 to 1646 |
+| smallest band overlap (MHz) | 217 | 37 |
+| glide-band margin (MHz) | 345 (band 0) | 52 (band 2) |
+| plate drift (MHz), bias start-up failures | 0.200, 0 | 0.006, 0 |
+| ctrlforce: time for vctrl to reach the low, mid and high taps (us) | 1.62, 2.27, 2.51 | 1.14, 1.34, 1.26 |
+| reference spur (dBc) | -43.3 | -57.9 |
+| static offset, nominal and with 15 mV on the buffer (ps) | 8.4, 23.0 | 21.0, 27.3 |
 | pump ratio deviations, main and second (%) | 0.44, 0.82 | 0.95, 0.20 |
+| detector hold leakage, up and dn (mV) | 0.84, 0.70 | 1.16, 1.03 |
 | divider count errors, float count errors | 0, 0 | 0, 0 |
 | set3_n departure while floating (V) | 0.252 | 0.246 |
 | shortest clk_out period at the gate (ns) | 1.618 | 1.222 |
 | divider toggle reached (GHz) | 2.25 | 3.00 |
 
-At ss, -40 °C the divider reached 2.25 GHz, the highest sweep point that passed; the ring's highest there is 1144 MHz.
+Every row is met at both crossings. At ss, -40 °C the divider reached 2.25 GHz, the highest sweep point that passed; the ring's highest there is 1145 MHz. The sequencer allows 3.2 us (160 reference cycles) for the bias and preset steps, against at most 2.51 us above.
 
 ## Bring-up
 
