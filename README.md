@@ -93,25 +93,25 @@ The oscillator's bands at tt from the CI run's osc bench, and the whole transist
 
 ## Crossings
 
-The oscillator, pump and divider benches were run once outside CI at the crossings of the specification's ranges (`signoff sim signoff/pll.toml BENCH --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`), all on the schematic. The oscillator figures are from its bench with the present ctrlforce and bias, the pump figures from its bench after the buffer pair was widened, and the divider figures from its bench on the resized cells before its float and toggle runs were moved into one session. The loop bench has not been run at the crossings.
+The oscillator, pump and divider benches were run once outside CI at the crossings of the specification's ranges, all on the schematic. The temperature crossings use `signoff sim signoff/pll.toml BENCH --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`. `signoff sim --at` sets parameters and cannot choose the kit's resistor and capacitor corner, so for the passives crossings each bench's command was run directly with a header written from the kit's corner files: ss transistors with low R and C at 1.71 V and 125 °C, and ff transistors with high R and C at 1.89 V and -40 °C. The oscillator figures are from its bench with the present ctrlforce and bias, and the pump figures from its bench after the buffer pair was first widened and before its last resize (4 x 24/2 input pair, 4 x 8/4 mirror). The divider figures are from its bench on the resized cells before its float and toggle runs were moved into one session; its passives crossing runs were stopped unfinished. The loop bench has not been run at the crossings.
 
-| figure | ss, -40 °C, 1.71 V | ff, 125 °C, 1.71 V |
-|---|---|---|
-| band coverage (MHz) | 72 to 1145 | 387 to 1646 |
-| smallest band overlap (MHz) | 217 | 37 |
-| glide-band margin (MHz) | 345 (band 0) | 52 (band 2) |
-| plate drift (MHz), bias start-up failures | 0.200, 0 | 0.006, 0 |
-| ctrlforce: time for vctrl to reach the low, mid and high taps (us) | 1.62, 2.27, 2.51 | 1.14, 1.34, 1.26 |
-| reference spur (dBc) | -43.3 | -57.9 |
-| static offset, nominal and with 15 mV on the buffer (ps) | 8.4, 23.0 | 21.0, 27.3 |
-| pump ratio deviations, main and second (%) | 0.44, 0.82 | 0.95, 0.20 |
-| detector hold leakage, up and dn (mV) | 0.84, 0.70 | 1.16, 1.03 |
-| divider count errors, float count errors | 0, 0 | 0, 0 |
-| set3_n departure while floating (V) | 0.252 | 0.246 |
-| shortest clk_out period at the gate (ns) | 1.618 | 1.222 |
-| divider toggle reached (GHz) | 2.25 | 3.00 |
+| figure | ss, -40 °C, 1.71 V | ff, 125 °C, 1.71 V | ss, low R and C | ff, high R and C |
+|---|---|---|---|---|
+| band coverage (MHz) | 72 to 1145 | 387 to 1646 | 230 to 1144 | 260 to 2178 |
+| smallest band overlap (MHz) | 217 | 37 | 133 | 180 |
+| glide-band margin (MHz) | 345 (band 0) | 52 (band 2) | 61 (band 0) | 131 (band 1) |
+| plate drift (MHz), bias start-up failures | 0.200, 0 | 0.006, 0 | 0.025, 0 | 0.011, 0 |
+| ctrlforce: time for vctrl to reach the low, mid and high taps (us) | 1.62, 2.27, 2.51 | 1.14, 1.34, 1.26 | 1.29, 1.57, 1.46 | 1.41, 1.73, 1.70 |
+| reference spur (dBc) | -43.3 | -57.9 | -51.2 | -46.8 |
+| static offset, nominal and with 15 mV on the buffer (ps) | 8.4, 23.0 | 21.0, 27.3 | 7.5, 19.3 | 12.9, 17.4 |
+| pump ratio deviations, main and second (%) | 0.44, 0.82 | 0.95, 0.20 | 0.54, 0.13 | 1.00, 0.32 |
+| detector hold leakage, up and dn (mV) | 0.84, 0.70 | 1.16, 1.03 | 0.87, 0.76 | 1.09, 0.84 |
+| divider count errors, float count errors | 0, 0 | 0, 0 | | |
+| set3_n departure while floating (V) | 0.252 | 0.246 | | |
+| shortest clk_out period at the gate (ns) | 1.618 | 1.222 | | |
+| divider toggle reached (GHz) | 2.25 | 3.00 | | |
 
-Every row is met at both crossings. At ss, -40 °C the divider reached 2.25 GHz, the highest sweep point that passed; the ring's highest there is 1145 MHz. The sequencer allows 3.2 us (160 reference cycles) for the bias and preset steps, against at most 2.51 us above.
+Every row that was run is met at every crossing. At ss, -40 °C the divider reached 2.25 GHz, the highest sweep point that passed; the ring's highest there is 1145 MHz. The sequencer allows 3.2 us (160 reference cycles) for the bias and preset steps, against at most 2.51 us above.
 
 ## Bring-up
 
