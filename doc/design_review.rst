@@ -150,7 +150,7 @@ The plan was reviewed before circuit design by reviewers who had only the requir
    * - B11
      - The pump buffer's offset becomes static phase offset once the drains grow.
      - moderate
-     - Switched sources kept at one 2/2 um unit; buffer pair and mirror sized for offset.
+     - Switched sources kept at one 2/2 um unit; buffer input pair 4 x 24/2 um and mirror 4 x 8/4 um, sized for area and for gain, because the buffer's systematic offset follows vctrl across the window (+4.6 to -8.1 mV with the first 4 x 12/1 and 4 x 4/2, +2.1 to -4.4 mV now, scratch operating points at tt).
      - ``pump`` bench rows ``pump_static_offset_vos`` (with 15 mV forced either way) and ``pump_buffer_offset`` (8 mismatch samples).
    * - B12
      - The bias generator's vbn rang at 0.43 to 0.47 GHz and oscillated at 0.82 GHz at ff_cold on the cells before the resize, and the ring pumped that mode at ss_hot.
