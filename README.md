@@ -16,28 +16,28 @@ A self-biased ring PLL on SKY130 that clocks one tile of a many-core accelerator
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated with the kit's models, junction areas and estimated wire loads, or from the real-number model fitted to it. The corner columns come from one run of `signoff run signoff/pll.toml` (the CI run on a clean clone), unless a cell names another run. A row marked open stands in `signoff/pending` with its reason.
+Every figure below is from the schematic (no block is drawn yet), simulated with the kit's models, junction areas and estimated wire loads, or from the real-number model fitted to it. The corner columns come from one run of `.ci/run` on a clean clone of commit 9bd43cc (`signoff run signoff/pll.toml`), unless a cell names another run. A row marked open stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_hot | ff_cold | bench, view | status |
 |---|---|---|---|---|---|---|
-| band_cover_low | 400 MHz max | 235 | 175 | 365 | osc, schematic | met |
-| band_cover_high | 800 MHz min | 1571 | 1167 | 2216 | osc, schematic | met |
-| band_overlap | 20 MHz min | 187 | 36 | 324 | osc, schematic | met |
-| glide_band | 20 MHz min | 46 (band 1) | 53 (band 0) | 96 (band 2) | osc, schematic | met |
-| jitter | 15 ps max | 9.5 | 19.2 | 13.9 | noise, estimate | open at ss_hot |
-| ref_spur | -35 dBc max | -49.0 | -51.4 | -41.5 | pump, schematic | met |
-| ref_spur_mismatch | -35 dBc max | worst of 8 samples: -44.0 | | | pump, schematic | met |
-| power | 9 mW max | 4.67 | | | loop, schematic | met |
-| bandwidth_n8 | 1.0 to 2.0 MHz | 1.47 | 1.05 | 1.81 | model | met |
-| bandwidth_n16 | 1.0 to 2.0 MHz | 1.24 | 1.49 | 1.71 | model | met |
-| peaking_n8 | 2 dB max | 1.16 | 1.21 | 1.08 | model | met |
-| peaking_n16 | 2 dB max | 1.57 | 0.84 | 1.47 | model | met |
-| ramp_linearity | 0.2% of span max | 0.134 | 0.095 | 0.070 | model | met |
-| min_period | 1.19 ns min | 1.234 | 1.244 | 1.225 | model | met |
-| settling | 100 ppm max | 23.7 | 47.4 | 2.9 | model | met |
-| lock_tt, lock | 100 ps max | 34.5 | 7.4 | no figure | loop, schematic | lock_tt met; lock at ff_cold not judged in this run |
-| lock_frequency_tt, lock_frequency | 100 ppm max | 6.6 | 0.19 | no figure | loop, schematic | lock_frequency_tt met; ff_cold not judged in this run |
-| model_agreement | 20% max | | | | loop | open: model run not joined |
+| band_cover_low | 400 MHz max | 234 | 176 | 363 | osc, schematic | met |
+| band_cover_high | 800 MHz min | 1573 | 1169 | 2211 | osc, schematic | met |
+| band_overlap | 20 MHz min | 187 | 35 | 325 | osc, schematic | met |
+| glide_band | 20 MHz min | 46 (band 1) | 52 (band 0) | 98 (band 2) | osc, schematic | met |
+| jitter | 15 ps max | 9.3 | 18.1 | 13.5 | noise, estimate | open at ss_hot after three attempts |
+| ref_spur | -35 dBc max | -47.7 | -53.1 | -44.9 | pump, schematic | met |
+| ref_spur_mismatch | -35 dBc max | worst of 8 samples: -44.5 | | | pump, schematic | met |
+| power | 9 mW max | 5.23 | 2.46 | 4.83 | loop, schematic | met |
+| bandwidth_n8 | 1.0 to 2.0 MHz | 1.43 | 1.56 | 1.39 | model | met |
+| bandwidth_n16 | 1.0 to 2.0 MHz | 1.93 | 1.48 | 1.69 | model | met |
+| peaking_n8 | 2 dB max | 1.32 | 0.63 | 1.90 | model | met |
+| peaking_n16 | 2 dB max | 0.67 | 0.85 | 1.50 | model | met |
+| ramp_linearity | 0.2% of span max | 0.085 | 0.074 | 0.068 | model | met |
+| min_period | 1.19 ns min | 1.220 | 1.243 | 1.226 | model | met |
+| settling | 100 ppm max | 37.0 | 56.3 | 0.7 | model | met |
+| lock_tt, lock | 100 ps max | 32.5 | 9.0 | 5.4 | loop, schematic | met |
+| lock_frequency_tt, lock_frequency | 100 ppm max | 1.4 | 2.8 | 52.3 | loop, schematic | met |
+| model_agreement | 20% max | 1.8 | 4.4 | 2.4 | loop, model against schematic | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, RTL | met |
 | flow rows | | | | | flow | open: not built |
 
@@ -45,40 +45,37 @@ Project rows, each a check of a block that the specification's rows rely on:
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| hold_count | 0.78 MHz max | 0.008 | 0.003 | 0.036 | loop (ff_cold figure printed before the bench's time-out) |
-| check_count, check_sign | 0 | 0, 0 | 0, 0 | no figure | loop |
-| plate_drift | 0.39 MHz max | 0.021 | 0.125 | 0.058 | osc |
-| bias_startup | 0 | 0 | 0 | 0 | osc |
-| pump_ratio_main | 10% max | 0.79 | 0.58 | 0.99 | pump |
-| pump_ratio_second | 10% max | 0.35 | 0.19 | 0.35 | pump |
-| pump_static_offset | 50 ps max | 4.0 | 9.7 | 13.6 | pump |
-| pump_static_offset_vos | 50 ps max | 11.3 | 21.3 | 18.0 | pump |
-| pump_buffer_offset | 10 mV max (3 sigma, 8 samples at tt) | 7.1 | | | pump |
+| hold_count | 0.78 MHz max | 0.004 | 0.003 | 0.031 | loop |
+| check_count, check_sign | 0 | 0, 0 | 0, 0 | 0, 0 | loop |
+| plate_drift | 0.39 MHz max | 0.060 | 0.045 | 0.039 | osc |
+| bias_startup, force_preset | 0 | 0, 0 | 0, 0 | 0, 0 | osc |
+| pump_ratio_main | 10% max | 0.83 | 0.61 | 1.06 | pump |
+| pump_ratio_second | 10% max | 0.37 | 0.17 | 0.38 | pump |
+| pump_static_offset | 50 ps max | 3.9 | 9.8 | 13.6 | pump |
+| pump_static_offset_vos | 50 ps max | 11.2 | 21.5 | 18.0 | pump |
+| pump_buffer_offset | 10 mV max (3 sigma about the mean, 8 samples at tt) | 7.9 (mean plus 3 sigma; mean less 3 sigma -4.6) | | | pump |
 | divider_count, divider_float_count | 0 | 0, 0 | 0, 0 | 0, 0 | divider |
-| divider_float | 0.34 V max | 0.244 | 0.228 | 0.302 | divider |
-| gate_min_period | 1.19 ns min | 1.276 | 1.270 | 1.269 | divider |
+| divider_float | 0.34 V max | 0.241 | 0.228 | 0.297 | divider |
+| gate_min_period | 1.19 ns min | 1.276 | 1.266 | 1.271 | divider |
 | divider_toggle | 2.44 GHz min | 3.00 | 3.00 | 3.00 | divider |
 
-The divider's 3.00 GHz is the top of its sweep, so a lower bound. The CI run's gate case still preset the ring from the first loop's table and read 1.00, 1.02 and 0.98 ns, because the resized ring ran near 1 GHz there; the gate_min_period figures are from the gate deck alone with the corrected preset on the same run's corner netlists (doc/failures.md). The hold, wide and gate rows not listed are met at every corner. Values are in the limit's unit.
+The divider's 3.00 GHz is the top of its sweep, so a lower bound. The hold, wide and gate rows not listed are met at every corner. Values are in the limit's unit. bandwidth_n16 at tt and peaking_n8 at ff_cold are met with little margin since the model follows the ring's gain and vbp share at every point (doc/model.md); the transistor loop and the noise bench show the same 1.9 MHz loop at tt.
 
-The loop bench picks its band as the sequencer does (the band that holds 600 to 800 MHz with the most margin at the window taps), starts the whole transistor deck at N = 16 from the vctrl that its own open-loop ring runs measure for 800 MHz, with the reference leading the divider by about 2 ns, and runs 2.5 us. Lock and frequency errors are taken over the last 20 reference cycles. Every corner takes the whole-deck form, chosen from the solo timings recorded in `benches/loop_forms.toml`; the two-run form is built and was checked once at ss_hot and ff_cold (doc/failures.md).
+The loop bench picks its band as the sequencer does, starts the whole transistor deck at N = 16 from the vctrl that its own open-loop ring runs measure for 800 MHz, with the reference leading the divider by about 2 ns, and runs 2.5 us. Lock and frequency errors are taken over the last 20 reference cycles. It then fits the core model at the corner and runs it from the same start (doc/agreement.md). Every corner takes the whole-deck form from `benches/loop_forms.toml`, whose solo timings predate the flicker resize and are to be taken again (pending `loop_solo_timing`).
 
 | loop bench figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band (margin beyond 600 and 800 MHz, MHz) | 1 (45) | 0 (53) | 2 (96) |
-| oscillator gain (MHz/V) | -798 | -1475 | -1422 |
-| measured vctrl for 800 MHz (V) | 0.527 | 0.714 | 0.771 |
-| initial phase error (ps) | 1840 | 1820 | |
-| lock error, last 20 cycles (ps) | 34.5 | 7.4 | |
-| frequency error, last 20 cycles (ppm) | 6.6 | 0.19 | |
-| power from the core supply (mW) | 4.67 | 2.23 | |
-| CPU seconds, closed run and whole bench | 1554, 2207 | 1290, 1752 | |
-| time points, closed run | 70794 | 65254 | |
-| MOSFETs in the deck | 461 | 461 | 461 |
+| band (margin beyond 600 and 800 MHz, MHz) | 1 (45) | 0 (52) | 2 (98) |
+| oscillator gain (MHz/V) | -772 | -1469 | -1415 |
+| measured vctrl for 800 MHz (V) | 0.527 | 0.715 | 0.769 |
+| initial phase error (ps) | 1840 | 1820 | 1862 |
+| CPU seconds, closed run and whole bench | 1410, 1687 | 1251, 1508 | 2241, 2823 |
+| time points, closed run | 70884 | 65237 | 87416 |
+| MOSFETs in the deck | 460 | 460 | 460 |
 
-In the CI run the ff_cold loop bench did not finish inside its 45-minute time-out, because the machine was shared with other runs, so lock, lock_frequency, check_count and check_sign have no ff_cold figure there; the time-out is now 90 minutes. The previous pump and ring gave 129 ps at ff_cold in band 2 in the solo timing run named in `benches/loop_forms.toml`; the new pump's static offset at ff_cold is 13.6 ps on the pump bench. The solo timings that choose each corner's form are 1297, 1090 and 1361 CPU seconds for the closed run, all under 25 minutes, on the cells before the resize.
+The ff_cold closed run took 2241 CPU s in this run, over the 25-minute line at which the plan hands a corner to the two-run form; the form file still says whole until every corner is timed alone. The frequency error at ff_cold, 52 ppm, is the largest of the three (17.6 ppm in the bench's run before the pump buffer resize); its cause has not been looked into. The whole run used 227.0 CPU minutes (pending `ci_cpu`).
 
-The jitter is an estimate: the ring's impulse sensitivity from charge kicks and `.noise` of each block at the cycle's bias points, shaped by the loop (doc/noise.md). The model's figures come from block fits made by the model bench at the same corner (doc/model.md), with `pll_ctrl` in the loop for the ramps, the minimum period and settling. The feed-forward gain is scaled by each band's measured count span after band search (doc/pll_ctrl.md).
+The jitter is an estimate: the ring's impulse sensitivity from charge kicks and `.noise` of each block at the cycle's bias points, shaped by the loop at the 800 MHz point (doc/noise.md). The model's figures come from block fits made by the model bench at the same corner (doc/model.md), with `pll_ctrl` in the loop for the ramps, the minimum period and settling. The glide band's feed-forward gain is calibrated by ffdac pushes with the detector held, and the code is dithered to its exact value (doc/pll_ctrl.md).
 
 ![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
@@ -86,7 +83,7 @@ The real-number loop around the ramp RTL alone (no controller, the tt parameter 
 
 ![600 to 800 MHz ramp, real-number model](doc/plots/ramp_model.png)
 
-The oscillator's bands at tt from the CI run's osc bench, and the whole transistor loop at tt from a 2 ns phase step on the first loop's cells (`benches/plots.py`; the lock plot has not been redrawn for the resized cells):
+The whole transistor loop at tt from a 2 ns phase step, with the fitted model from the same start (loop bench, `benches/plots.py --model`), and the oscillator's bands at tt from an earlier CI run's osc bench:
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 ![Oscillator bands at tt](doc/plots/tuning_tt.png)

@@ -137,6 +137,7 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 | The committed tt parameter file differed from a fresh fit in four detector keys | it was generated before the last pump change | the files in tests/cases are generated again from the final circuits |
 | The model's band curve was piecewise linear through five points, so the ring's gain stepped at every point (23% at 752.7 MHz in the tt glide band), and that step alone set the ramp row at tt (0.164%) | a straight line between fitted points | monotone cubic band curves (Fritsch-Carlson) whose derivative is the gain; 0.085% at tt |
 | The model's share of ring gain through vbp was one number fitted at mid window, 0.61 at tt, where the 800 MHz point has 1.06 (0.51 at ss_hot against 0.52), so the N = 16 rows at tt were judged on a 1.24 MHz loop where the transistor loop runs near 1.9 MHz | k was fitted once, at one point | k fitted at every band and point and interpolated as the band curve is; the model's N = 16 loop at tt is now 1.92 MHz, and peaking_n8 at ff_cold reads 1.90 dB against 2 |
+| The planted fault with C1 at a quarter was not caught in the CI run: the model bench stopped at tt, ss_hot and ff_cold | the feed-forward calibration read four times the typical count change and ended in cal_fail, as it should, so the ramp testbench never saw the output enabled and stopped, and a stopped bench gives no figure | the planted circuit fault for a model row is now the second pump drawn with two units in place of four (tests/faults/pump_second_half.patch, aimed at peaking_n8) |
 
 ## Noise
 

@@ -119,4 +119,4 @@ The bench prints its own CPU seconds, children included, as `cpu_s`. The fit run
 
 ## Planted fault
 
-`tests/faults/loop_c1_quarter.patch` draws C1 with 11 units instead of 44. The fit reads the quarter through its AC run, the damping halves and the peaking at N = 16 leaves its row; the entry in `signoff/pll.toml` aims it at `peaking_n16`, and signoff's faults check runs it at every corner. A first version drew C1 at a tenth and aimed at `bandwidth_n16`: at ss_hot and ff_cold the bandwidth rose to 2.76 and 3.91 MHz, but at tt vctrl left the control window during acquisition, the model's assertion stopped the bench, and a stopped bench is no catch.
+`tests/faults/pump_second_half.patch` draws the second pump's current sources in cp with two units instead of four. The fit reads the half-size pump ratio, the proportional path into vbp weakens and the peaking at N = 8 leaves its row; the entry in `signoff/pll.toml` aims it at `peaking_n8`, and signoff's faults check runs it at every corner. Earlier versions drew C1 at a tenth and then at a quarter. Once the feed-forward calibration was added, C1 at a quarter gave four times the typical calibration reading, the controller ended in cal_fail, the ramp testbench never saw the output enabled and stopped, and a stopped bench is no catch. With one unit in place of four the model loop was not in lock before the bandwidth sweep, which stopped the bench as well. With two units the model bench gives peaking_n8 of 3.38, 1.77 and 4.60 dB at tt, ss_hot and ff_cold, with no stop (`signoff sim signoff/pll.toml model` on a patched copy).
