@@ -16,7 +16,7 @@ A self-biased ring PLL on SKY130 that clocks one tile of a many-core accelerator
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated with the kit's models, junction areas and estimated wire loads, or from the real-number model fitted to it. The corner columns come from one run of `.ci/run` on a clean clone of commit 9bd43cc (`signoff run signoff/pll.toml`), unless a cell names another run. A row marked open stands in `signoff/pending` with its reason.
+Every figure below is from the schematic (no block is drawn yet), simulated with the kit's models, junction areas and estimated wire loads, or from the real-number model fitted to it. The corner columns come from one run of `.ci/run` on a clean clone of commit 9bd43cc (`signoff run signoff/pll.toml`), unless a cell names another run. A row marked open stands in `signoff/pending` with its reason. That run ended SIGNOFF FAIL on its planted C1 fault, which the controller's calibration now refuses before any ramp, so the fault was replaced by a half-size second pump (doc/failures.md); every specification row was met or stood on its pending row.
 
 | row | limit | tt | ss_hot | ff_cold | bench, view | status |
 |---|---|---|---|---|---|---|
