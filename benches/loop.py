@@ -20,7 +20,7 @@ from pllbench.loop_fit import (divider_delay, held_point, inverse_quadratic, rin
                                swap_blocks, vbp_share)
 from pllbench.loop_forms import form_for, read_forms
 from pllbench.modelfit import window_points
-from pllbench.params import write_params
+from loop_numbers import write_params  # on the path that model put it
 
 ROOT = Path(__file__).resolve().parents[1]
 FORMS = ROOT / "benches" / "loop_forms.toml"

@@ -4,7 +4,7 @@ import pytest
 from pllbench import BenchError
 from pllbench.modelfit import (cycle_charges, dead_zone, divider_counts, edge_delays, gain_ratio, overlap,
                                pulse_widths, slope, threshold, window_points)
-from pllbench.params import KEYS, format_params, parse_params
+from loop_numbers import KEYS, format_params, parse_params
 
 PERIOD = 20e-9
 

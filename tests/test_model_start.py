@@ -6,7 +6,7 @@ import pytest
 import model
 from pllbench import BenchError
 from pllbench.modelfit import window_points
-from pllbench.params import read_params
+from loop_numbers import read_params
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ROOT / "tests" / "cases" / "model_tt.params"

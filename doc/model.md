@@ -34,7 +34,7 @@ The model asserts that vctrl stays inside the window while the loop is closed, t
 
 ## Parameter file
 
-The file holds one `name value` line a key in SI units, `#` comments, and every key exactly once. The readers in Python (`benches/pllbench/params.py`) and SystemVerilog refuse a missing, repeated or unknown key and an unparsable value.
+The file holds one `name value` line a key in SI units, `#` comments, and every key exactly once. The readers in Python (`model/loop_numbers.py`) and SystemVerilog refuse a missing, repeated or unknown key and an unparsable value.
 
 | key | measured by the fit at the corner |
 |---|---|
