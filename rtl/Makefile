@@ -48,7 +48,7 @@ test: lint
 	exit $$status
 
 $(BENCHES:%=run-%): run-%: | $(BUILD)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(BUILD)/$*.vvp $($*_SOURCES) $(TESTS)/$*.sv
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -I$(TESTS) -o $(BUILD)/$*.vvp $($*_SOURCES) $(TESTS)/$*.sv
 	@$(VVP) -n $(BUILD)/$*.vvp > $(BUILD)/$*.log; status=$$?; \
 	grep -v '\$$finish called' $(BUILD)/$*.log; \
 	last=$$(tail -n 1 $(BUILD)/$*.log); \

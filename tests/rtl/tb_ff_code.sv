@@ -18,8 +18,7 @@ module tb_ff_code;
   logic [5:0]  code;
   logic        sign, enable;
   int          expected [16];
-  int          passed = 0;
-  int          failed = 0;
+  `include "checks.svh"
 
   ff_code #(.PUSH_CODE(6'(PUSH_CODE))) dut (
       .clk(clk), .rst_n(rst_n), .busy(busy), .rising(rising), .n_integer(n_integer), .n_fraction(n_fraction),
@@ -28,14 +27,6 @@ module tb_ff_code;
 
   always #10 clk = ~clk;
 
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
 
   // EXACT PRODUCT
   function automatic int power_of(input int n);

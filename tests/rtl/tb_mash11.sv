@@ -11,21 +11,12 @@ module tb_mash11;
   logic [23:0]       frac = '0;
   logic signed [2:0] mod_out;
   int                expected [16];
-  int                passed = 0;
-  int                failed = 0;
+  `include "checks.svh"
 
   mash11 dut (.clk(clk), .rst_n(rst_n), .freeze(freeze), .frac(frac), .mod_out(mod_out));
 
   always #10 clk = ~clk;
 
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
 
   // restart the modulator from cleared residues with a new input
   task automatic restart(input logic [23:0] value);

@@ -18,8 +18,7 @@ module tb_ramp_accum;
   logic [28:0] n_value;
   logic [4:0]  ratio;
 
-  int  passed = 0;
-  int  failed = 0;
+  `include "checks.svh"
   real history [3];
   real running = 0.0;
   real worst = 0.0;
@@ -36,14 +35,6 @@ module tb_ramp_accum;
 
   always #10 clk = ~clk;
 
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
 
   // RUNNING PHASE ERROR
   // The word launched after rising edge k must carry N from edge k-2. The sum
