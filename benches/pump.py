@@ -6,9 +6,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from osc_figures import gain_at, vctrl_at
 from pllbench import (BenchError, Corner, crossings, figure, frequency, read_measures,
                       read_wrdata, run_bench, run_ngspice)
-from pump_measure import (charge_per_cycle, deviation_pct, gain_hz_per_v, largest_magnitude,
+from pump_measure import (calibration_error_counts, capacitance_from_admittance, charge_per_cycle,
+                          deviation_pct, drift_rate, gain_hz_per_v, hold_steps, largest_magnitude,
                           logic_level, mim_capacitance, offset_copy, read_operating_point,
                           replica_tail, ripple_amplitude, spur_dbc, static_offset_s)
 
@@ -51,6 +53,33 @@ PUMP_DEVICES = {
 
 
 HOLD_RELEASE = 0.6e-9           # before the first reference edge at 1 ns
+
+# FEED-FORWARD CALIBRATION
+COUNT_HZ = 0.78125e6            # one count of 1024 reference cycles at N = 16
+PUSH_CODE = 32
+# Hold rises with the push, and the count's middle comes 128 + 32 + 512 cycles later.
+SHIFT_TIME = (128 + 32 + 512) * PERIOD
+CAL_POINTS = {"800": (800e6, 1), "600": (600e6, 0)}     # lock point and ffsign of its push
+HOLD_DELAY = 0.4e-9              # the sequencer's flop and gate after the reference edge
+HOLD_QUIET = 0.5e-9              # before a reference edge, where vctrl stands still
+# At 100 ps steps up to 200 ps the steps read within 1.2 uV of a fixed 20 ps run at tt, a few
+# thousandths of a count, for a quarter of its CPU.
+HOLD_STEP = 100e-12
+HOLD_MAX_STEP = 200e-12
+HOLD_RUN = 1e-9 + 5 * PERIOD - HOLD_QUIET + 0.1e-9
+LEAK_AC_HZ = 50e3
+
+# The glide band and its five points (vctrl in V, MHz) from the osc bench's CI run at each
+# corner, with band 0's vctrl at every band. The pump bench cannot time four bands within its
+# CPU, so another corner or crossing reads these too.
+GLIDE_CURVES = {
+    "tt": (1, ((0.468847, 845.673), (0.593942, 744.074), (0.718846, 619.172),
+               (0.827879, 498.723), (0.933185, 384.221))),
+    "ss_hot": (0, ((0.44663, 1168.96), (0.56422, 1012.22), (0.683875, 845.377),
+                   (0.786464, 692.979), (0.887297, 548.379))),
+    "ff_cold": (2, ((0.491185, 1125.69), (0.623679, 993.073), (0.753606, 822.36),
+                    (0.869319, 656.585), (0.978647, 501.918))),
+}
 
 
 def logic_sources(levels, vdd):
@@ -333,6 +362,132 @@ def net_charges(corner, vctrl_mid):
             for tag in cases}
 
 
+# VCTRL UNDER HOLD FOR THE FEED-FORWARD CALIBRATION
+def glide_points(corner):
+    """vctrl and the ring's signed gain in Hz/V at each calibration lock point of the glide band."""
+    if corner.name not in GLIDE_CURVES:
+        raise BenchError(f"no glide-band curve for corner {corner.name}")
+    _, curve = GLIDE_CURVES[corner.name]
+    points = [(volts, megahertz * 1e6) for volts, megahertz in curve]
+    found = {}
+    for tag, (target, _) in CAL_POINTS.items():
+        vctrl = vctrl_at(points, target)
+        found[tag] = {"vctrl": vctrl, "gain": gain_at(points, vctrl)}
+    return found
+
+
+def around_vctrl(tag, vctrl_node, ffsign):
+    """The circuits that the loop has on vctrl, with ctrlforce open and ffdac off at the push code."""
+    stages = ring_loads(f"vbp_{tag}", f"vbn_{tag}", f"_{tag}")
+    return f"""xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} {vctrl_node} vbp_{tag} vbn_{tag} vdd vss cp
+xloopcap_{tag} {vctrl_node} vbp_{tag} vdd loopcap
+xbias_{tag} {vctrl_node} vbp_{tag} vbn_{tag} vdd vss bias
+xforce_{tag} force sel1 sel0 {vctrl_node} vdd vss ctrlforce
+xffdac_{tag} ffcode5 ffcode4 ffcode3 ffcode2 ffcode1 ffcode0 {ffsign} ffen vbn_{tag} {vctrl_node} vdd vss ffdac
+{stages}"""
+
+
+def push_ties(vdd):
+    code = {f"ffcode{bit}": PUSH_CODE >> bit & 1 for bit in range(6)}
+    return logic_sources({"force": 0, "sel1": 0, "sel0": 1, "ffen": 0, "signhigh": 1, "signlow": 0,
+                          **code}, vdd)
+
+
+def leak_deck(corner, points):
+    vdd = corner.vdd
+    blocks = []
+    for tag, (_, sign) in CAL_POINTS.items():
+        blocks.append(f"""xpfd_{tag} ref div hold up_{tag} upb_{tag} dn_{tag} dnb_{tag} wide_{tag} vdd vss pfd
+{around_vctrl(tag, f"vctrl_{tag}", "signhigh" if sign else "signlow")}
+vheld_{tag} vctrl_{tag} 0 dc {points[tag]["vctrl"]:.5f} ac 1""")
+    cases = "\n\n".join(blocks)
+    tags = list(CAL_POINTS)
+    leak = "\n".join(f"let leak_{tag} = vheld_{tag}#branch" for tag in tags)
+    admittance = "\n".join(f"let susceptance_{tag} = imag(vheld_{tag}#branch)" for tag in tags)
+    return corner.preamble("pump leakage onto held vctrl") + f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+{push_ties(vdd)}
+{logic_sources({"hold": 1, "ref": 0, "div": 0}, vdd)}
+
+* HELD DETECTOR AND VCTRL AT EACH LOCK POINT
+{cases}
+
+.control
+set num_threads=1
+op
+{leak}
+print {" ".join(f"leak_{tag}" for tag in tags)} > leak.txt
+ac lin 1 {LEAK_AC_HZ:.4e} {LEAK_AC_HZ:.4e}
+{admittance}
+print {" ".join(f"susceptance_{tag}" for tag in tags)} > admittance.txt
+.endc
+.end
+"""
+
+
+def hold_deck(corner, points):
+    vdd = corner.vdd
+    rise = 1e-9 + 2 * PERIOD + HOLD_DELAY
+    fall = 1e-9 + 4 * PERIOD + HOLD_DELAY
+    blocks = []
+    for tag, (_, sign) in CAL_POINTS.items():
+        blocks.append(f"""xpfd_{tag} ref div hold up_{tag} upb_{tag} dn_{tag} dnb_{tag} wide_{tag} vdd vss pfd
+{around_vctrl(tag, f"vctrl_{tag}", "signhigh" if sign else "signlow")}""")
+    cases = "\n\n".join(blocks)
+    initial = " ".join(f"v(vctrl_{tag})={points[tag]['vctrl']:.5f}" for tag in CAL_POINTS)
+    saved = " ".join(f"v(vctrl_{tag})" for tag in CAL_POINTS)
+    return corner.preamble("pump hold edges on a floating vctrl") + f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+{push_ties(vdd)}
+{clock("ref", 1e-9, vdd)}{clock("div", 1e-9, vdd)}
+* HOLD THROUGH A KIT BUFFER
+* Released before the first reference edge, raised after the third and dropped after the fifth.
+vholdsrc holdsrc 0 pwl(0 {vdd} {HOLD_RELEASE:.4e} {vdd} {HOLD_RELEASE + 100e-12:.4e} 0 {rise:.4e} 0
++ {rise + 100e-12:.4e} {vdd} {fall:.4e} {vdd} {fall + 100e-12:.4e} 0)
+xholdbuf holdsrc vss vss vdd vdd hold sky130_fd_sc_hd__clkbuf_4
+
+* LOOP AROUND VCTRL AT EACH LOCK POINT
+{cases}
+.ic {initial}
+
+.control
+set num_threads=1
+tran {HOLD_STEP:.3e} {HOLD_RUN:.4e} 0 {HOLD_MAX_STEP:.3e}
+wrdata hold.txt {saved} v(hold) v(up_800) v(dn_800)
+.endc
+.end
+"""
+
+
+def calibration_hold(corner):
+    points = glide_points(corner)
+    tags = list(CAL_POINTS)
+    folder = corner.folder / "calibration"
+
+    run_ngspice(leak_deck(corner, points), folder, "leak")
+    leak = read_operating_point(folder / "leak.txt", [f"leak_{tag}" for tag in tags])
+    susceptance = read_operating_point(folder / "admittance.txt", [f"susceptance_{tag}" for tag in tags])
+
+    run_ngspice(hold_deck(corner, points), folder, "hold")
+    waves = read_wrdata(folder / "hold.txt", [f"vctrl_{tag}" for tag in tags] + ["hold", "up", "dn"])
+    quiet = 1e-9 + PERIOD * np.arange(1, 6) - HOLD_QUIET
+    for tag in tags:
+        point = points[tag]
+        point["capacitance"] = capacitance_from_admittance(susceptance[f"susceptance_{tag}"], LEAK_AC_HZ)
+        point["drift"] = drift_rate(leak[f"leak_{tag}"], point["capacitance"])
+        point["rise"], point["fall"] = hold_steps(waves["time"], waves[f"vctrl_{tag}"], quiet)
+        # The falling edge comes when the loop closes to lock again, so only the rising one
+        # enters the reading.
+        point["shift"] = point["rise"] + point["drift"] * SHIFT_TIME
+    high, low = points["800"], points["600"]
+    points["error"] = calibration_error_counts(high["shift"], low["shift"], high["gain"], low["gain"], COUNT_HZ)
+    points["error_800"] = calibration_error_counts(high["shift"], 0.0, high["gain"], low["gain"], COUNT_HZ)
+    points["error_600"] = calibration_error_counts(0.0, low["shift"], high["gain"], low["gain"], COUNT_HZ)
+    return points
+
+
 def main():
     corner = Corner.from_env()
     netlist = corner.netlist.read_text()
@@ -381,6 +536,19 @@ def main():
     results.update(detector_flags(corner, taps["mid"]["vctrl"]))
     for name, value in results.items():
         figure(name, value)
+
+    calibration = calibration_hold(corner)
+    figure("glide_band", GLIDE_CURVES[corner.name][0])
+    for tag in CAL_POINTS:
+        point = calibration[tag]
+        figure(f"cal_vctrl_{tag}_v", point["vctrl"])
+        figure(f"cal_kvco_{tag}_mhz_per_v", point["gain"] / 1e6)
+        figure(f"cal_c_vctrl_{tag}_pf", point["capacitance"] * 1e12)
+        figure(f"cal_drift_{tag}_uv_per_us", point["drift"])
+        figure(f"cal_hold_rise_{tag}_uv", point["rise"] * 1e6)
+        figure(f"cal_hold_fall_{tag}_uv", point["fall"] * 1e6)
+        figure(f"cal_error_{tag}_counts", calibration[f"error_{tag}"])
+    figure("cal_error_counts", calibration["error"])
 
 
 if __name__ == "__main__":

@@ -219,3 +219,59 @@ def offset_copy(netlist, subckt, device, node, offset_v, name):
     offset = _finite("forced offset", offset_v)
     body.insert(-1, f"vforced {forced} {node} {offset:.6g}")
     return "\n".join(body) + "\n"
+
+
+def sample_at(time, value, instants):
+    """VALUE interpolated at each of INSTANTS, every one inside the run."""
+    time, value = waveform(time, value)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0 or instants.min() < time[0] or instants.max() > time[-1] * (1 + 1e-12):
+        raise BenchError("a sample time lies outside the run")
+    return np.interp(instants, time, value)
+
+
+def hold_steps(time, vctrl, quiet):
+    """(rise, fall) steps of vctrl at the two hold edges, from its values at five quiet instants a
+    reference period apart: a locked cycle, the cycle in which hold rises, a held cycle and the
+    cycle in which hold falls. Each step is its cycle's change less that of the cycle before, so
+    the locked pulses' net charge and the leakage drop out."""
+    if len(quiet) != 5 or np.any(np.diff(quiet) <= 0):
+        raise BenchError("hold steps need five rising quiet instants")
+    changes = np.diff(sample_at(time, vctrl, quiet))
+    return float(changes[1] - changes[0]), float(changes[3] - changes[2])
+
+
+def capacitance_from_admittance(current_imag, frequency_hz):
+    """Capacitance on a node driven by a 1 V AC source, from the imaginary part of the source's
+    current (ngspice's sign, positive into the source's + terminal)."""
+    imag = _finite("AC current", current_imag)
+    frequency = _finite("AC frequency", frequency_hz)
+    if frequency <= 0:
+        raise BenchError("AC frequency must be positive")
+    capacitance = -imag / (2 * math.pi * frequency)
+    if capacitance <= 0:
+        raise BenchError(f"node reads no positive capacitance ({capacitance:.3g} F)")
+    return capacitance
+
+
+def drift_rate(held_current, capacitance):
+    """dV/dt in V/s of a node left floating, from the current that a source holding it took
+    (ngspice's sign, so the current the circuit drives into the node) and its capacitance."""
+    current = _finite("held current", held_current)
+    capacitance = _finite("node capacitance", capacitance)
+    if capacitance <= 0:
+        raise BenchError("node capacitance must be positive")
+    return current / capacitance
+
+
+def calibration_error_counts(shift_high_v, shift_low_v, gain_high, gain_low, count_hz):
+    """Error of the calibration reading (1024 - count_high) + (count_low - 768) when vctrl, over
+    the count, stands SHIFT_HIGH_V from where the push alone leaves it after the 800 MHz point and
+    SHIFT_LOW_V after the 600 MHz point. GAIN_* are the ring's signed gains in Hz/V there."""
+    values = [_finite(name, value) for name, value in (
+        ("800 MHz shift", shift_high_v), ("600 MHz shift", shift_low_v),
+        ("800 MHz gain", gain_high), ("600 MHz gain", gain_low), ("count", count_hz))]
+    shift_high, shift_low, high, low, count = values
+    if count <= 0:
+        raise BenchError("a count must be a positive frequency")
+    return (low * shift_low - high * shift_high) / count
