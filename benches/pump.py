@@ -1,4 +1,5 @@
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -363,6 +364,11 @@ def net_charges(corner, vctrl_mid):
 
 
 # VCTRL UNDER HOLD FOR THE FEED-FORWARD CALIBRATION
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def glide_points(corner):
     """vctrl and the ring's signed gain in Hz/V at each calibration lock point of the glide band."""
     if corner.name not in GLIDE_CURVES:
@@ -482,10 +488,12 @@ def calibration_hold(corner):
         # enters the reading.
         point["shift"] = point["rise"] + point["drift"] * SHIFT_TIME
     high, low = points["800"], points["600"]
-    points["error"] = calibration_error_counts(high["shift"], low["shift"], high["gain"], low["gain"], COUNT_HZ)
-    points["error_800"] = calibration_error_counts(high["shift"], 0.0, high["gain"], low["gain"], COUNT_HZ)
-    points["error_600"] = calibration_error_counts(0.0, low["shift"], high["gain"], low["gain"], COUNT_HZ)
-    return points
+    errors = {
+        "800": calibration_error_counts(high["shift"], 0.0, high["gain"], low["gain"], COUNT_HZ),
+        "600": calibration_error_counts(0.0, low["shift"], high["gain"], low["gain"], COUNT_HZ),
+        "both": calibration_error_counts(high["shift"], low["shift"], high["gain"], low["gain"], COUNT_HZ),
+    }
+    return points, errors
 
 
 def main():
@@ -537,18 +545,20 @@ def main():
     for name, value in results.items():
         figure(name, value)
 
-    calibration = calibration_hold(corner)
-    figure("glide_band", GLIDE_CURVES[corner.name][0])
-    for tag in CAL_POINTS:
-        point = calibration[tag]
+    # FEED-FORWARD CALIBRATION UNDER HOLD
+    started = child_cpu()
+    points, errors = calibration_hold(corner)
+    figure("cal_glide_band", GLIDE_CURVES[corner.name][0])
+    for tag, point in points.items():
         figure(f"cal_vctrl_{tag}_v", point["vctrl"])
         figure(f"cal_kvco_{tag}_mhz_per_v", point["gain"] / 1e6)
         figure(f"cal_c_vctrl_{tag}_pf", point["capacitance"] * 1e12)
         figure(f"cal_drift_{tag}_uv_per_us", point["drift"])
         figure(f"cal_hold_rise_{tag}_uv", point["rise"] * 1e6)
         figure(f"cal_hold_fall_{tag}_uv", point["fall"] * 1e6)
-        figure(f"cal_error_{tag}_counts", calibration[f"error_{tag}"])
-    figure("cal_error_counts", calibration["error"])
+        figure(f"cal_error_{tag}_counts", errors[tag])
+    figure("cal_error_counts", errors["both"])
+    figure("cal_cpu_s", child_cpu() - started)
 
 
 if __name__ == "__main__":
