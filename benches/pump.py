@@ -63,10 +63,10 @@ SHIFT_TIME = (128 + 32 + 512) * PERIOD
 CAL_POINTS = {"800": (800e6, 1), "600": (600e6, 0)}     # lock point and ffsign of its push
 HOLD_DELAY = 0.4e-9              # the sequencer's flop and gate after the reference edge
 HOLD_QUIET = 0.5e-9              # before a reference edge, where vctrl stands still
-# At 100 ps steps up to 200 ps the steps read within 1.2 uV of a fixed 20 ps run at tt, a few
-# thousandths of a count, for a quarter of its CPU.
 HOLD_STEP = 100e-12
 HOLD_MAX_STEP = 200e-12
+GUIDE_SPAN = 1.6e-9              # from the reference edge past the end of the slowest lock pulse
+GUIDE_SPACING = 100e-12
 HOLD_RUN = 1e-9 + 5 * PERIOD - HOLD_QUIET + 0.1e-9
 LEAK_AC_HZ = 50e3
 
@@ -442,6 +442,9 @@ def hold_deck(corner, points):
 {around_vctrl(tag, f"vctrl_{tag}", "signhigh" if sign else "signlow")}""")
     cases = "\n\n".join(blocks)
     initial = " ".join(f"v(vctrl_{tag})={points[tag]['vctrl']:.5f}" for tag in CAL_POINTS)
+    corners = [edge + offset for edge in 1e-9 + PERIOD * np.arange(1, 5)
+               for offset in np.arange(0, GUIDE_SPAN + 1e-15, GUIDE_SPACING)]
+    guide = " ".join(f"{instant:.5e} 0" for instant in corners)
     saved = " ".join(f"v(vctrl_{tag})" for tag in CAL_POINTS)
     return corner.preamble("pump hold edges on a floating vctrl") + f"""
 vdd vdd 0 {vdd}
@@ -453,6 +456,12 @@ vss vss 0 0
 vholdsrc holdsrc 0 pwl(0 {vdd} {HOLD_RELEASE:.4e} {vdd} {HOLD_RELEASE + 100e-12:.4e} 0 {rise:.4e} 0
 + {rise + 100e-12:.4e} {vdd} {fall:.4e} {vdd} {fall + 100e-12:.4e} 0)
 xholdbuf holdsrc vss vss vdd vdd hold sky130_fd_sc_hd__clkbuf_4
+
+* STEP GUIDE
+* The up and dn halves of a lock pulse move vctrl by tens of uV each, and 200 ps steps through
+* them leave up to 30 uV in a cycle's change at ss, -40 C. This source's breakpoints keep the
+* steps short through each pulse, and the steps then read within 0.1 uV of a fixed 20 ps run.
+vguide guide 0 pwl(0 0 {guide})
 
 * LOOP AROUND VCTRL AT EACH LOCK POINT
 {cases}
