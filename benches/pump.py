@@ -70,9 +70,9 @@ GUIDE_SPACING = 100e-12
 HOLD_RUN = 1e-9 + 5 * PERIOD - HOLD_QUIET + 0.1e-9
 LEAK_AC_HZ = 50e3
 
-# The glide band and its five points (vctrl in V, MHz) from the osc bench's CI run at each
-# corner, with band 0's vctrl at every band. The pump bench cannot time four bands within its
-# CPU, so another corner or crossing reads these too.
+# Glide band and its five points (vctrl in V, MHz) from the osc bench's figures in the CI run
+# on commit 9bd43cc, with band 0's vctrl taken for every band. Timing the bands here would cost
+# the osc bench's CPU again, so a crossing reads the curve of the corner it starts from.
 GLIDE_CURVES = {
     "tt": (1, ((0.468847, 845.673), (0.593942, 744.074), (0.718846, 619.172),
                (0.827879, 498.723), (0.933185, 384.221))),
