@@ -90,7 +90,7 @@ The whole transistor loop at tt from a 2 ns phase step, with the fitted model fr
 
 ## Crossings
 
-The oscillator, pump and divider benches were run once outside CI at the crossings of the specification's ranges, all on the schematic. The temperature crossings use `signoff sim signoff/pll.toml BENCH --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`. `signoff sim --at` sets parameters and cannot choose the kit's resistor and capacitor corner, so for the passives crossings each bench's command was run directly with a header written from the kit's corner files: ss transistors with low R and C at 1.71 V and 125 °C, and ff transistors with high R and C at 1.89 V and -40 °C. The oscillator figures are from its bench with the present ctrlforce and bias, and the pump figures from its bench after the buffer pair was first widened and before its last resize (4 x 24/2 input pair, 4 x 8/4 mirror). The divider figures are from its bench on the resized cells before its float and toggle runs were moved into one session; its passives crossing runs were stopped unfinished. The loop bench has not been run at the crossings.
+The oscillator, pump and divider benches were run once outside CI at the crossings of the specification's ranges, all on the schematic. The temperature crossings use `signoff sim signoff/pll.toml BENCH --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`. `signoff sim --at` sets parameters and cannot choose the kit's resistor and capacitor corner, so for the passives crossings each bench's command was run directly with a header written from the kit's corner files: ss transistors with low R and C at 1.71 V and 125 °C, and ff transistors with high R and C at 1.89 V and -40 °C. The oscillator figures are from its bench with the present ctrlforce and bias, and the pump figures from its bench on the present cells (4 x 24/2 input pair, 4 x 8/4 mirror), with its hold check for the feed-forward calibration, which uses the glide points of the corner each crossing starts from. The passives headers are written by `benches/crossing_header.py` from a normal run's header. The divider figures are from its bench on the resized cells before its float and toggle runs were moved into one session; its passives crossing runs were stopped unfinished. The loop bench has not been run at the crossings.
 
 | figure | ss, -40 °C, 1.71 V | ff, 125 °C, 1.71 V | ss, low R and C | ff, high R and C |
 |---|---|---|---|---|
@@ -99,10 +99,13 @@ The oscillator, pump and divider benches were run once outside CI at the crossin
 | glide-band margin (MHz) | 345 (band 0) | 52 (band 2) | 61 (band 0) | 131 (band 1) |
 | plate drift (MHz), bias start-up failures | 0.200, 0 | 0.006, 0 | 0.025, 0 | 0.011, 0 |
 | ctrlforce: time for vctrl to reach the low, mid and high taps (us) | 1.62, 2.27, 2.51 | 1.14, 1.34, 1.26 | 1.29, 1.57, 1.46 | 1.41, 1.73, 1.70 |
-| reference spur (dBc) | -43.3 | -57.9 | -51.2 | -46.8 |
-| static offset, nominal and with 15 mV on the buffer (ps) | 8.4, 23.0 | 21.0, 27.3 | 7.5, 19.3 | 12.9, 17.4 |
-| pump ratio deviations, main and second (%) | 0.44, 0.82 | 0.95, 0.20 | 0.54, 0.13 | 1.00, 0.32 |
-| detector hold leakage, up and dn (mV) | 0.84, 0.70 | 1.16, 1.03 | 0.87, 0.76 | 1.09, 0.84 |
+| reference spur (dBc) | -44.2 | -59.2 | -51.1 | -46.5 |
+| static offset, nominal and with 15 mV on the buffer (ps) | 8.3, 22.8 | 21.3, 27.6 | 9.8, 21.6 | 13.5, 18.0 |
+| pump ratio deviations, main and second (%) | 0.45, 0.81 | 3.17, 0.11 | 0.60, 0.17 | 1.06, 0.38 |
+| detector hold leakage, up and dn (mV) | 0.84, 0.70 | 1.16, 1.03 | 0.87, 0.76 | 1.20, 0.85 |
+| pump buffer offset at mid window (mV) | 0.46 | 1.41 | 1.33 | 0.96 |
+| held vctrl drift at 800 and 600 MHz (uV/us) | -0.11, 0.16 | -11.1, -0.81 | -8.3, -1.4 | -0.13, 0.20 |
+| calibration reading error from drift and hold steps (counts) | -0.007 | -0.25 | -0.18 | -0.010 |
 | divider count errors, float count errors | 0, 0 | 0, 0 | | |
 | set3_n departure while floating (V) | 0.252 | 0.246 | | |
 | shortest clk_out period at the gate (ns) | 1.618 | 1.222 | | |

@@ -47,6 +47,7 @@ The current-setting NMOS of the ring and the bias generator went to L = 2 um, an
 | The ripple over a few periods read 14% low over two periods | a line fitted to the samples takes part of a sawtooth's fundamental | drift fitted to the means of pairs of periods, with known-answer tests |
 | Each pump mismatch sample ran the whole pump bench, 4 to 5 CPU minutes, eight times | a sample run did not know it was one | a sample (SIGNOFF_SEED set) runs only the gain and lock decks that its two sampled rows need, 24 to 33 CPU s; a corner run takes about 1 CPU minute with the detector copies in their own short deck and the net charge over one settled cycle |
 | Eight mismatch samples of the pump buffer's offset gave 12.5 mV at 3 sigma in a CI run after ctrlforce was resized (7.1 mV before, same circuit) | the samples draw new device values once the netlist ahead of cp changes, so eight samples of a design with little margin can fall either side of the row; the buffer's systematic offset also followed vctrl across the window, +4.6 mV at the low tap to -8.1 mV at the high tap, because a 5-transistor follower with 4 x 12/1 input devices and a 4 x 4/2 mirror has a loop gain of only about 37 | input pair 4 x 24/2 and mirror 4 x 8/4: systematic +2.1 to -4.4 mV across the window, samples within 8.2 mV at 3 sigma about the mean at tt, ss_hot and ff_cold (pump bench with 8 samples a corner); the bench prints vctrl less the buffer output, whose mean is positive at every corner, so a sign change fails the row rather than passing it. A 16-unit pair and mirror was tried first and raised the systematic offset to -4.0 mV at mid window |
+| The pump bench's hold check read a 29 uV rising step of vctrl at ss, -40 C on 200 ps steps, against -0.02 uV on a fixed 20 ps step | the up and dn halves of each lock pulse move vctrl by tens of uV and cancel, and a coarse step leaves its error in the cycle's change | breakpoints every 100 ps for 1.6 ns after each reference edge; within 0.1 uV of the fixed 20 ps run at tt and at ss, -40 C, for under a third of its CPU |
 
 ## Main pump at zero phase error
 

@@ -88,7 +88,32 @@ The readings from `make -s logic-bench` (model) are below, with the glide band's
 | `model_ss_hot` | 0 | 188 | 187.3 | 1060.8 | 1100.7 | 1079.3 |
 | `model_ff_cold` | 2 | 452 | 453.5 | 440.9 | 396.2 | 441.4 |
 
-The transistor loop can take the same steps. `hold` and `force` are separate inputs of `pll_core`, the detector's hold keeps both pumps off (the pump bench's `hold_up` and `hold_dn` rows), and ffdac is mirrored from the bias, so it sources or sinks into vctrl whatever the loop does. Two effects are not in the model. The leakage of the open force switch and pump switches drifts vctrl during the 1024-cycle count, and the charge that the detector and pumps inject when hold rises moves vctrl off the locked point. Neither has been simulated on the transistor loop.
+The transistor loop can take the same steps. `hold` and `force` are separate inputs of `pll_core`, the detector's hold keeps both pumps off (the pump bench's `hold_up` and `hold_dn` rows), and ffdac is mirrored from the bias, so it sources or sinks into vctrl whatever the loop does.
+
+### Hold on the transistor circuits
+
+Two transistor effects are outside the model. While vctrl floats, the open `ctrlforce` switch, the held pumps and the idle ffdac leak onto it, and at its edges hold can move charge onto vctrl through the detector and the pumps. The pump bench measures both at the glide band's 800 and 600 MHz lock points, on the circuits that the loop has around vctrl: the held detector, both pumps, `loopcap` with the kit's C1 and C2 at the corner, the bias cell loaded by the four stages held still, `ctrlforce` open and ffdac off at code 32 with the push's sign.
+
+- The drift is the current into vctrl, held at the lock point by a source with hold high, over the capacitance on vctrl from an AC run of the same source at 50 kHz.
+- The steps come from one transient in which ref and div run in phase through kit clock buffers. Hold, driven through a kit buffer too, rises 0.4 ns after a reference edge, inside the detector's lock pulse, and falls two cycles later. A step is the change of vctrl over its edge's cycle less the change over the cycle before.
+
+Hold rises with the push and stays high through the count, because `ctrlforce` takes it over when the count ends. It falls only when the loop is released to lock again, so only the rising step enters the reading. At the middle of the count vctrl stands off the point that the push alone would leave by the rising step plus the drift over the 672 cycles (13.44 us) since the push began. With the ring's signed gain K at each point the reading is off by
+
+    error = (K600 × shift600 − K800 × shift800) / 0.78125 MHz
+
+counts. vctrl and K at each point are interpolated from the glide band's five points in the osc bench's CI run on 9bd43cc, fixed in the pump bench, and a crossing uses those of the corner it starts from.
+
+| run (pump bench, schematic) | glide band | C on vctrl (pF) | drift at 800, 600 MHz (uV/us) | rising step at 800, 600 MHz (uV) | reading error (counts) |
+|---|---|---|---|---|---|
+| tt | 1 | 80.6 | -0.10, 0.14 | -0.05, -0.02 | -0.004 |
+| ss_hot | 0 | 90.4 | -6.6, -1.1 | -0.07, 0.09 | -0.14 |
+| ff_cold | 2 | 71.4 | -0.17, 0.25 | -0.92, 0.13 | -0.012 |
+| ss, -40 °C, 1.71 V | 0 | 90.4 | -0.11, 0.16 | -0.08, 0.04 | -0.007 |
+| ff, 125 °C, 1.71 V | 2 | 71.4 | -11.1, -0.81 | 0.05, 0.21 | -0.25 |
+| ss, low R and C | 0 | 71.4 | -8.3, -1.4 | -0.08, 0.12 | -0.18 |
+| ff, high R and C | 2 | 90.4 | -0.13, 0.20 | -0.72, 0.10 | -0.010 |
+
+Every error is under 0.3 counts against a reading of about 307, so neither effect needs a correction. The steps stay under 1 uV, because hold ends the lock pulse when the detector's own reset would, and the falling steps stay under 0.2 uV. The largest error, at ff, 125 °C, 1.71 V, comes from the idle ffdac, which leaks 0.73 nA out of vctrl at the 800 MHz point (ctrlforce about 0.07 nA, the pumps almost nothing). The drift is taken at the lock point over all 672 cycles, although ffdac drives for the first 128 of them. The charge of ffdac's own enable edges is not measured, and the calibration sequence itself has not run on the transistor loop.
 
 ## Lock detection
 
