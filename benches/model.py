@@ -56,12 +56,16 @@ WINDOW_SECONDS = 1.5e-6
 
 # RING RUNS
 ESTIMATE_STEP = 50e-12
-ESTIMATE_RUN = 25e-9            # band 0; each slower band runs half as long again
+ESTIMATE_RUN = 10e-9            # band 0 at the last point
 STEPS_PER_CYCLE = 50
 RUN_CYCLES = 14
+PUSH_CYCLES = 14
+LOADED_CYCLES = 14
 LOADED_POINTS = (2,)
 SKIP_EDGES = 4
+PUSH_SKIP_EDGES = 6
 MEASURED_EDGES = 7
+PUSH_EDGE = 50e-12
 VBP_STEP_V = 0.02                # vbp moved about this much by a current pushed into it
 
 # PUMP AND BIAS
@@ -187,16 +191,22 @@ def static_deck(corner, points, mid, tail):
         ]) + control(runs)
 
 
-def estimate_deck(corner, points):
-    """The ring with d2s alone at every band and point, coarse steps, for the run lengths."""
+def estimate_length(band, index):
+    """Each slower band runs half as long again, and the faster points, which lie at lower
+    vctrl, run shorter."""
+    return ESTIMATE_RUN * (1 + 0.5 * band) * (0.6 + 0.1 * index)
+
+
+def estimate_deck(corner, points, settings, stretch=1):
+    """The ring with d2s alone at each (band, point) of SETTINGS, coarse steps, for the run
+    lengths."""
     vdd = corner.vdd
     runs = []
-    for band in range(4):
-        runs += [f"alter vb1 dc={vdd * (band >> 1 & 1)}", f"alter vb0 dc={vdd * (band & 1)}"]
-        for index, vctrl in enumerate(points):
-            runs += [f"alter vhold dc={vctrl:.5f}",
-                     f"tran {ESTIMATE_STEP:.3e} {ESTIMATE_RUN * (1 + 0.5 * band):.3e} 0 {ESTIMATE_STEP:.3e}",
-                     f"wrdata estimate_b{band}_p{index}.txt v(clk_div)"]
+    for band, index in settings:
+        runs += [f"alter vb1 dc={vdd * (band >> 1 & 1)}", f"alter vb0 dc={vdd * (band & 1)}",
+                 f"alter vhold dc={points[index]:.5f}",
+                 f"tran {ESTIMATE_STEP:.3e} {stretch * estimate_length(band, index):.3e} 0 {ESTIMATE_STEP:.3e}",
+                 f"wrdata estimate_b{band}_p{index}.txt v(clk_div)"]
     return corner.preamble("* model fit: ring estimate", levels=("vco",)) + supplies(vdd) + "\n".join([
         f"vhold vctrl 0 {points[2]:.5f}",
         "vb1 b1 0 0", "vb0 b0 0 0",
@@ -247,32 +257,75 @@ def static_results(corner, folder, points):
     return result
 
 
-def estimates(corner, folder, points):
-    """Frequency of the ring with d2s at every band and point, from the short fixed-step runs."""
-    found = {}
-    for band in range(4):
-        for index in range(len(points)):
-            waves = read_wrdata(folder / f"estimate_b{band}_p{index}.txt", ["clk_div"])
-            edges = crossings(waves["time"], waves["clk_div"], corner.vdd / 2, "rise")
-            if edges.size < 4:
-                raise BenchError(f"ring gives {edges.size} edges in band {band} at point {index}")
-            found[band, index] = (edges.size - 2) / (edges[-1] - edges[1])
+def estimate_results(corner, folder, settings):
+    found, short = {}, []
+    for band, index in settings:
+        waves = read_wrdata(folder / f"estimate_b{band}_p{index}.txt", ["clk_div"])
+        edges = crossings(waves["time"], waves["clk_div"], corner.vdd / 2, "rise")
+        if edges.size < 4:
+            short.append((band, index))
+            continue
+        found[band, index] = (edges.size - 2) / (edges[-1] - edges[1])
+    return found, short
+
+
+def estimates(corner, points):
+    """Frequency of the ring with d2s at every band and point, from short fixed-step runs. A
+    ring too slow for its run is estimated again over three times the length."""
+    settings = [(band, index) for band in range(4) for index in range(len(points))]
+    folder = corner.folder / "estimate"
+    run_ngspice(estimate_deck(corner, points, settings), folder, "estimate")
+    found, short = estimate_results(corner, folder, settings)
+    if short:
+        folder = corner.folder / "estimate_again"
+        run_ngspice(estimate_deck(corner, points, short, stretch=3), folder, "estimate_again")
+        more, short = estimate_results(corner, folder, short)
+        found.update(more)
+        if short:
+            raise BenchError("ring gives fewer than 4 edges at " + ", ".join(
+                f"band {band} point {index}" for band, index in short))
     return found
 
 
 # RING WITH ITS LOADS
+def segments(run):
+    """Label, start, end, current pushed into vbp and edges skipped of each part of one ring
+    run. The ring starts with vbp where the bias sets it, and a run with a push then holds vbp
+    below and above that for two more parts of the same transient."""
+    held = run["cycles"] * run["period"] + 2e-9
+    parts = [("held", 0.0, held, 0.0, SKIP_EDGES)]
+    if run.get("push"):
+        length = run["push_cycles"] * run["period"]
+        parts += [("low", held, held + length, -run["push"], PUSH_SKIP_EDGES),
+                  ("high", held + length, held + 2 * length, run["push"], PUSH_SKIP_EDGES)]
+    return parts
+
+
+def push_wave(run):
+    """The push current of RUN as a fixed-size PWL vector, zero through the held part."""
+    parts = segments(run)
+    points = [(0.0, 0.0), (parts[0][2], 0.0)]
+    for _, start, end, current, _ in parts[1:]:
+        points += [(start + PUSH_EDGE, current), (end, current)]
+    while len(points) < 6:
+        points.append((points[-1][0] + PUSH_EDGE, 0.0))
+    return "[ " + " ".join(f"{time:.6e} {current:.4e}" for time, current in points) + " ]"
+
+
 def ring_deck(corner, runs, mid, loaded):
     """Ring and d2s at every run's setting, with the divider, output gate and output buffer
-    as loads or, when not LOADED, with their estimated input capacitance."""
+    as loads or, when not LOADED, with their estimated input capacitance. ctrlforce is left
+    out because vctrl is held by a source, so the switched-off ladder would only add devices
+    to every step."""
     vdd = corner.vdd
     lines = []
     for run in runs:
         period = run["period"]
         band = run["band"]
+        step = period / STEPS_PER_CYCLE
         lines += [f"alter vb1 dc={vdd * (band >> 1 & 1)}", f"alter vb0 dc={vdd * (band & 1)}",
-                  f"alter vhold dc={run['vctrl']:.5f}", f"alter ipush dc={run.get('push', 0.0):.4e}",
-                  f"tran {period / STEPS_PER_CYCLE:.4e} {run['cycles'] * period + 2e-9:.4e} 0 "
-                  f"{period / STEPS_PER_CYCLE:.4e}",
+                  f"alter vhold dc={run['vctrl']:.5f}", f"alter @ipush[pwl] = {push_wave(run)}",
+                  f"tran {step:.4e} {segments(run)[-1][2]:.4e} 0 {step:.4e}",
                   f"wrdata {run['name']}.txt v(clk_div) v(clk_out) v(vbp)"]
     if loaded:
         loads = [osc.next_stages().rstrip()]
@@ -285,12 +338,10 @@ def ring_deck(corner, runs, mid, loaded):
             f"vvco vdd_vco 0 {vdd}",
             f"vhold vctrl 0 {mid:.5f}",
             "vb1 b1 0 0", "vb0 b0 0 0",
-            logic("force", 0, vdd), "vsel1 sel1 0 0", f"vsel0 sel0 0 {vdd}",
-            "xforce force sel1 sel0 vctrl vdd vss ctrlforce",
             "xvco vctrl vbp vbn b1 b0 outp outn vdd_vco vss vco",
             "xd2s outp outn clk_div clk_out vdd vss d2s",
             "* current pushed into vbp with vctrl held",
-            "ipush vss vbp 0",
+            "ipush vss vbp pwl(0 0 1n 0 2n 0 3n 0 4n 0 5n 0)",
             "",
             "* LOADS",
             *loads,
@@ -302,15 +353,23 @@ def ring_deck(corner, runs, mid, loaded):
         ]) + control(lines)
 
 
+def part_result(corner, waves, start, end, skip):
+    """Frequency of both outputs and mean vbp over the settled edges of one part of a run."""
+    inside = (waves["time"] >= start) & (waves["time"] <= end)
+    time = waves["time"][inside]
+    hertz, first, last = point_frequency(time, waves["clk_div"][inside], corner.vdd, skip, MEASURED_EDGES)
+    output, _, _ = point_frequency(time, waves["clk_out"][inside], corner.vdd, skip, MEASURED_EDGES)
+    measured = (waves["time"] >= first) & (waves["time"] <= last)
+    return dict(f=hertz, output=output, vbp=float(np.mean(waves["vbp"][measured])))
+
+
 def ring_results(corner, folder, runs):
     found, failed = {}, []
     for run in runs:
         waves = read_wrdata(folder / f"{run['name']}.txt", ["clk_div", "clk_out", "vbp"])
         try:
-            hertz, start, end = point_frequency(waves["time"], waves["clk_div"], corner.vdd,
-                                                SKIP_EDGES, MEASURED_EDGES)
-            output, _, _ = point_frequency(waves["time"], waves["clk_out"], corner.vdd,
-                                           SKIP_EDGES, MEASURED_EDGES)
+            parts = {label: part_result(corner, waves, start, end, skip)
+                     for label, start, end, _, skip in segments(run)}
         except NoFrequency:
             failed.append(run)
             continue
@@ -318,10 +377,11 @@ def ring_results(corner, folder, runs):
             print(f"{run['name']}: {reason}", file=sys.stderr)
             failed.append(run)
             continue
-        if abs(output - hertz) > 0.01 * hertz:
-            raise BenchError(f"{run['name']}: clk_out at {output / 1e6:.1f} MHz, clk_div at {hertz / 1e6:.1f} MHz")
-        inside = (waves["time"] >= start) & (waves["time"] <= end)
-        found[run["name"]] = dict(f=hertz, vbp=float(np.mean(waves["vbp"][inside])))
+        for label, part in parts.items():
+            if abs(part["output"] - part["f"]) > 0.01 * part["f"]:
+                raise BenchError(f"{run['name']} {label}: clk_out at {part['output'] / 1e6:.1f} MHz, "
+                                 f"clk_div at {part['f'] / 1e6:.1f} MHz")
+        found[run["name"]] = dict(parts, waves=waves, held_end=segments(run)[0][2])
     return found, failed
 
 
@@ -331,7 +391,8 @@ def ring_sweep(corner, runs, mid, loaded, name):
     run_ngspice(ring_deck(corner, runs, mid, loaded), folder, name)
     found, failed = ring_results(corner, folder, runs)
     if failed:
-        again = [dict(run, cycles=2 * run["cycles"]) for run in failed]
+        again = [dict(run, cycles=2 * run["cycles"], push_cycles=2 * run.get("push_cycles", 0))
+                 for run in failed]
         folder = corner.folder / f"{name}_again"
         run_ngspice(ring_deck(corner, again, mid, loaded), folder, f"{name}_again")
         more, failed = ring_results(corner, folder, again)
@@ -341,24 +402,33 @@ def ring_sweep(corner, runs, mid, loaded, name):
     return found
 
 
-def push_runs(points, rbias, guesses):
-    """Every band and point again with a current pushed into vbp either way, vctrl held."""
-    return [dict(name=f"push_b{band}_p{index}_{side}", band=band, vctrl=vctrl,
-                 push=sign * VBP_STEP_V / rbias[index], period=1 / guesses[band, index], cycles=RUN_CYCLES)
-            for band in range(4) for index, vctrl in enumerate(points)
-            for side, sign in (("low", -1), ("high", 1))]
+def ring_runs(points, rbias, guesses):
+    """Every band and point, each with a current pushed out of and into vbp after its held
+    part."""
+    return [dict(name=f"ring_b{band}_p{index}", band=band, vctrl=vctrl, period=1 / guesses[band, index],
+                 cycles=RUN_CYCLES, push=VBP_STEP_V / rbias[index], push_cycles=PUSH_CYCLES)
+            for band in range(4) for index, vctrl in enumerate(points)]
+
+
+def load_ratio(corner, ring, loaded, name):
+    """Loaded over unloaded frequency, both measured from the start of their runs up to the
+    same instant, so that both see the same part of the ring's start."""
+    end = min(ring[name]["held_end"], loaded[name]["held_end"])
+    with_loads = part_result(corner, loaded[name]["waves"], 0.0, end, SKIP_EDGES)
+    without = part_result(corner, ring[name]["waves"], 0.0, end, SKIP_EDGES)
+    return with_loads["f"] / without["f"]
 
 
 def vbp_shares(ring, points):
-    """Share of the ring's gain through vbp at every band and point: the pushed runs' gain from
+    """Share of the ring's gain through vbp at every band and point: the pushed parts' gain from
     vbp over the slope, at that point, of the model's curve through the unloaded points."""
     step = points[1] - points[0]
     shares = {}
     for band in range(4):
-        curve = [ring[f"ring_b{band}_p{index}"]["f"] for index in range(len(points))]
+        curve = [ring[f"ring_b{band}_p{index}"]["held"]["f"] for index in range(len(points))]
         for index, gain in enumerate(monotone_slopes(curve) / step):
-            pushed = [ring[f"push_b{band}_p{index}_{side}"] for side in ("low", "high")]
-            share = vbp_share([run["f"] for run in pushed], [run["vbp"] for run in pushed], gain)
+            pushed = [ring[f"ring_b{band}_p{index}"][side] for side in ("low", "high")]
+            share = vbp_share([part["f"] for part in pushed], [part["vbp"] for part in pushed], gain)
             if not 0 < share < 3:
                 raise BenchError(f"vbp share {share:.3g} in band {band} at point {index}")
             shares[band, index] = share
@@ -576,15 +646,14 @@ def fit(corner):
         detector_job = pool.submit(run_ngspice, detector_deck(corner, mid), folder / "detector", "detector")
         run_ngspice(static_deck(corner, points, mid, tail), folder / "static", "static")
         static = static_results(corner, folder / "static", points)
-        run_ngspice(estimate_deck(corner, points), folder / "estimate", "estimate")
-        guesses = estimates(corner, folder / "estimate", points)
+        guesses = estimates(corner, points)
         rbias_mid = interpolate(points, static["rbias"], mid)
-        runs = [dict(name=f"ring_b{band}_p{index}", band=band, vctrl=vctrl, period=1 / guesses[band, index],
-                     cycles=RUN_CYCLES) for band in range(4) for index, vctrl in enumerate(points)]
-        loaded_runs = [run for run in runs if int(run["name"][-1]) in LOADED_POINTS]
+        runs = ring_runs(points, static["rbias"], guesses)
+        loaded_runs = [dict(run, cycles=LOADED_CYCLES, push=0.0) for run in runs
+                       if int(run["name"][-1]) in LOADED_POINTS]
         detector_job.result()
         loaded_job = pool.submit(ring_sweep, corner, loaded_runs, mid, True, "loaded")
-        ring = ring_sweep(corner, runs + push_runs(points, static["rbias"], guesses), mid, False, "ring")
+        ring = ring_sweep(corner, runs, mid, False, "ring")
 
         main_mid = interpolate(points, static["main"], mid)
         detector = detector_results(corner, folder / "detector")
@@ -594,14 +663,14 @@ def fit(corner):
 
     # The d2s stage isolates the ring from the divider and the gate, so their load moves the
     # frequency by a small fraction. It is measured at mid window in every band and carried
-    # to the other points, because the loaded ring costs fifteen times more a step.
+    # to the other points, because the loaded ring costs six times more a cycle.
     frequencies, shifts = {}, []
     for band in range(4):
-        ratios = [loaded[f"ring_b{band}_p{index}"]["f"] / ring[f"ring_b{band}_p{index}"]["f"]
-                  for index in LOADED_POINTS]
+        ratios = [load_ratio(corner, ring, loaded, f"ring_b{band}_p{index}") for index in LOADED_POINTS]
         shifts += ratios
         for index in range(5):
-            frequencies[band, index] = ring[f"ring_b{band}_p{index}"]["f"] * interpolate(LOADED_POINTS, ratios, index)
+            frequencies[band, index] = ring[f"ring_b{band}_p{index}"]["held"]["f"] \
+                * interpolate(LOADED_POINTS, ratios, index)
     glide, margin = glide_of(frequencies)
 
     values = block_values(corner, (low, mid, high), points, static, detector, (div_delay, div_fmax))
@@ -736,15 +805,15 @@ def band_for(values, target):
 
 def sweep_segments():
     """Start, modulation frequency and fit window of every step of the sweep. Each step holds
-    whole cycles of a cosine, so the reference phase and its slope run on without a jump from
-    one step to the next."""
+    whole half cycles and the testbench carries the phase on, so the reference phase and its
+    slope run on without a jump from one step to the next. The fit window is the step's last
+    whole cycles, after at least SETTLE_SECONDS."""
     segments, start = [], ACQUIRE
     for hertz in np.geomspace(*SWEEP_HERTZ, SWEEP_POINTS):
-        settle = math.ceil(SETTLE_SECONDS * hertz)
-        cycles = math.ceil(max(WINDOW_CYCLES, WINDOW_SECONDS * hertz))
-        window_start = start + settle / hertz
-        window_end = window_start + cycles / hertz
-        segments.append((start, float(hertz), window_start, window_end))
+        window = math.ceil(max(WINDOW_CYCLES, WINDOW_SECONDS * hertz)) / hertz
+        halves = math.ceil(2 * hertz * (SETTLE_SECONDS + window) - 1e-9)
+        window_end = start + halves / (2 * hertz)
+        segments.append((start, float(hertz), window_end - window, window_end))
         start = window_end
     return segments
 

@@ -34,12 +34,83 @@ def test_event_log_refuses_a_repeated_event(tmp_path):
         model.read_events(write(tmp_path / "twice.csv", "event,time_ps\nup_go,1000\nup_go,2000\n"))
 
 
+# RING RUNS
+def clock(time, hertz, vdd=1.8):
+    """A clipped sine with CMOS levels whose frequency follows HERTZ, sampled at TIME."""
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(hertz[1:] * np.diff(time))))
+    return np.clip(0.5 * vdd * (1 + 1.5 * np.sin(phase)), 0.0, vdd)
+
+
+def ring_waves(first, second, switch, stop, vbp=(0.70, 0.72)):
+    time = np.arange(0.0, stop, 10e-12)
+    hertz = np.where(time < switch, first, second)
+    wave = clock(time, hertz)
+    return {"time": time, "clk_div": wave, "clk_out": wave, "vbp": np.where(time < switch, *vbp)}
+
+
+def test_ring_run_parts_follow_on():
+    run = dict(period=1e-9, cycles=14, push=2e-6, push_cycles=11)
+    parts = model.segments(run)
+    assert [part[0] for part in parts] == ["held", "low", "high"]
+    assert parts[0][1:4] == (0.0, pytest.approx(16e-9), 0.0)
+    assert parts[1][1:4] == (pytest.approx(16e-9), pytest.approx(27e-9), -2e-6)
+    assert parts[2][1:4] == (pytest.approx(27e-9), pytest.approx(38e-9), 2e-6)
+    assert [part[0] for part in model.segments(dict(run, push=0.0))] == ["held"]
+
+
+def test_push_wave_holds_its_size_and_pushes_both_ways():
+    run = dict(period=1e-9, cycles=14, push=2e-6, push_cycles=11)
+    for pushed in (run, dict(run, push=0.0)):
+        numbers = [float(word) for word in model.push_wave(pushed).strip("[] ").split()]
+        times, currents = numbers[0::2], numbers[1::2]
+        assert len(times) == 6 and np.all(np.diff(times) > 0)
+        held = np.array(times) <= 16e-9 + 1e-15
+        assert not any(np.array(currents)[held])
+    numbers = [float(word) for word in model.push_wave(run).strip("[] ").split()]
+    assert numbers[1::2] == [0.0, 0.0, -2e-6, -2e-6, 2e-6, 2e-6]
+
+
+def test_each_part_of_a_run_is_measured_on_its_own():
+    corner = model.Corner("tt", 1.8, 27, None, None, None, "")
+    waves = ring_waves(500e6, 520e6, 30e-9, 55e-9)
+    held = model.part_result(corner, waves, 0.0, 30e-9, 4)
+    pushed = model.part_result(corner, waves, 30e-9, 55e-9, 3)
+    assert held["f"] == pytest.approx(500e6, rel=1e-4)
+    assert pushed["f"] == pytest.approx(520e6, rel=1e-4)
+    assert held["vbp"] == pytest.approx(0.70) and pushed["vbp"] == pytest.approx(0.72)
+
+
+def test_a_part_without_a_clock_fails():
+    waves = ring_waves(500e6, 520e6, 30e-9, 55e-9)
+    waves["clk_div"] = np.full_like(waves["time"], 0.9)
+    with pytest.raises(BenchError):
+        model.part_result(model.Corner("tt", 1.8, 27, None, None, None, ""), waves, 0.0, 30e-9, 4)
+
+
+def test_load_ratio_over_the_shorter_held_part_in_both_orders():
+    corner = model.Corner("tt", 1.8, 27, None, None, None, "")
+    slow = dict(waves=ring_waves(500e6, 400e6, 30e-9, 40e-9), held_end=30e-9)
+    fast = dict(waves=ring_waves(501e6, 501e6, 30e-9, 40e-9), held_end=25e-9)
+    # the slow run's push after 30 ns lies outside the window
+    assert model.load_ratio(corner, {"r": slow}, {"r": fast}, "r") == pytest.approx(1.002, rel=1e-5)
+    assert model.load_ratio(corner, {"r": fast}, {"r": slow}, "r") == pytest.approx(1 / 1.002, rel=1e-5)
+
+
+def test_estimate_runs_longer_for_slower_settings():
+    lengths = np.array([[model.estimate_length(band, index) for index in range(5)] for band in range(4)])
+    assert lengths[0, 4] == pytest.approx(model.ESTIMATE_RUN)
+    assert np.all(np.diff(lengths, axis=0) > 0) and np.all(np.diff(lengths, axis=1) > 0)
+
+
 # SWEEP AND BAND
-def test_sweep_steps_hold_whole_cycles_and_follow_on():
+def test_sweep_steps_hold_half_cycles_and_fit_whole_cycles():
     segments = model.sweep_segments()
     assert len(segments) == model.SWEEP_POINTS
     for (start, hertz, window_start, window_end), following in zip(segments, segments[1:] + [None]):
-        assert (window_end - start) * hertz == pytest.approx(round((window_end - start) * hertz), abs=1e-6)
+        halves = 2 * (window_end - start) * hertz
+        assert halves == pytest.approx(round(halves), abs=1e-6)
+        cycles = (window_end - window_start) * hertz
+        assert cycles == pytest.approx(round(cycles), abs=1e-6) and round(cycles) >= 1
         assert window_start - start >= model.SETTLE_SECONDS - 1e-12
         if following:
             assert following[0] == window_end

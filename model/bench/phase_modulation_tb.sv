@@ -4,7 +4,8 @@
 module phase_modulation_tb;
   import pll_model_pkg::*;
 
-  localparam int SEGMENTS = 64;
+  localparam int  SEGMENTS = 64;
+  localparam real PI = 3.14159265358979;
 
   logic       ref_clk = 1'b0;
   logic [4:0] ratio;
@@ -20,6 +21,7 @@ module phase_modulation_tb;
   int    segments = 0;
   real   segment_start [SEGMENTS];   // s
   real   segment_hertz [SEGMENTS];
+  real   segment_phase [SEGMENTS];   // rad at the segment's start
   real   amplitude, stop;
   int    ratio_value, band_value;
 
@@ -37,18 +39,27 @@ module phase_modulation_tb;
       if (segments > 0 && start <= segment_start[segments-1]) $fatal(1, "sweep segments out of order");
       segment_start[segments] = start;
       segment_hertz[segments] = hertz;
+      segment_phase[segments] = segments == 0 ? 0.0 : carried_phase(segments - 1, start);
       segments++;
     end
     $fclose(fd);
     if (segments == 0) $fatal(1, "sweep file %s holds no segment", sweep_path);
   endtask
 
+  // The phase runs on across a change of frequency, so a segment that ends on a half
+  // cycle hands on both the value and the slope of the modulation.
+  function automatic real carried_phase(input int index, input real instant);
+    real phase;
+    phase = segment_phase[index] + 2.0 * PI * segment_hertz[index] * (instant - segment_start[index]);
+    return phase - 2.0 * PI * $floor(phase / (2.0 * PI));
+  endfunction
+
   function automatic real modulation(input real nominal);
     int index;
     index = -1;
     for (int i = 0; i < segments; i++) if (nominal >= segment_start[i]) index = i;
     if (index < 0) return 0.0;
-    return amplitude * $cos(2.0 * 3.14159265358979 * segment_hertz[index] * (nominal - segment_start[index]));
+    return amplitude * $cos(carried_phase(index, nominal));
   endfunction
 
   // LOOP
