@@ -96,6 +96,19 @@ def test_load_ratio_over_the_shorter_held_part_in_both_orders():
     assert model.load_ratio(corner, {"r": fast}, {"r": slow}, "r") == pytest.approx(1 / 1.002, rel=1e-5)
 
 
+def test_estimate_reads_the_frequency_and_lists_a_ring_too_slow_for_its_run(tmp_path):
+    corner = model.Corner("tt", 1.8, 27, None, None, None, "")
+    time = np.arange(0.0, 20e-9, 10e-12)
+    for band, hertz in ((0, 600e6), (1, 100e6)):
+        wave = clock(time, np.full_like(time, hertz))
+        np.savetxt(tmp_path / f"estimate_b{band}_p0.txt", np.column_stack([time, wave]))
+    found, short = model.estimate_results(corner, tmp_path, [(0, 0), (1, 0)])
+    assert found[0, 0] == pytest.approx(600e6, rel=1e-3)
+    assert short == [(1, 0)]
+    with pytest.raises(BenchError):
+        model.estimate_results(corner, tmp_path, [(2, 0)])
+
+
 def test_estimate_runs_longer_for_slower_settings():
     lengths = np.array([[model.estimate_length(band, index) for index in range(5)] for band in range(4)])
     assert lengths[0, 4] == pytest.approx(model.ESTIMATE_RUN)
