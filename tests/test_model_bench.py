@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,6 +7,8 @@ import pytest
 import model
 from pllbench import BenchError
 from loop_numbers import KEYS, parse_params, read_params, write_params
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def write(path, text):
@@ -127,6 +130,22 @@ def test_sweep_steps_hold_half_cycles_and_fit_whole_cycles():
         assert window_start - start >= model.SETTLE_SECONDS - 1e-12
         if following:
             assert following[0] == window_end
+
+
+def test_modulation_phase_runs_on_across_a_step(tmp_path):
+    # 1 MHz for one and a half cycles, then 2 MHz: the second step starts at the trough
+    amplitude, first_start, switch = 100e-12, 1e-6, 2.5e-6
+    (tmp_path / "sweep.txt").write_text(f"{first_start} 1e6\n{switch} 2e6\n")
+    sources = model.model_sources(model.MODEL_SOURCES + ["bench/phase_modulation_tb.sv"])
+    model.simulate(sources, tmp_path, "carry", [
+        f"+params={ROOT / 'tests' / 'cases' / 'model_tt.params'}", "+sweep=sweep.txt", "+edges=edges.csv",
+        "+ratio=16", "+band=1", f"+amplitude={amplitude}", "+stop=4e-6"])
+    reference, _ = model.read_edges(tmp_path / "edges.csv")
+    nominal = np.round(reference / model.PERIOD) * model.PERIOD
+    expected = np.where(nominal < first_start, 0.0,
+                        np.where(nominal < switch, np.cos(2 * np.pi * 1e6 * (nominal - first_start)),
+                                 -np.cos(2 * np.pi * 2e6 * (nominal - switch))))
+    assert np.abs(reference - nominal - amplitude * expected).max() < 1e-15
 
 
 def parameter_set():
