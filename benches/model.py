@@ -59,10 +59,12 @@ ESTIMATE_STEP = 50e-12
 ESTIMATE_RUN = 10e-9            # band 0 at the last point
 STEPS_PER_CYCLE = 50
 RUN_CYCLES = 14
-PUSH_CYCLES = 14
-LOADED_CYCLES = 14
 LOADED_POINTS = (2,)
 SKIP_EDGES = 4
+# Pushed parts skip six edges of fourteen cycles. While vbp settles after a push, the period
+# carries a numerical ripple of up to 0.5% at 50 steps a cycle, and shorter parts scattered
+# the vbp share by over 1% in band 3 at ff_cold.
+PUSH_CYCLES = 14
 PUSH_SKIP_EDGES = 6
 MEASURED_EDGES = 7
 PUSH_EDGE = 50e-12
@@ -649,8 +651,9 @@ def fit(corner):
         guesses = estimates(corner, points)
         rbias_mid = interpolate(points, static["rbias"], mid)
         runs = ring_runs(points, static["rbias"], guesses)
-        loaded_runs = [dict(run, cycles=LOADED_CYCLES, push=0.0) for run in runs
-                       if int(run["name"][-1]) in LOADED_POINTS]
+        # The loaded runs repeat the held part in full. Over a shorter start the ratio reads
+        # several times the shift of the whole held part at tt.
+        loaded_runs = [dict(run, push=0.0) for run in runs if int(run["name"][-1]) in LOADED_POINTS]
         detector_job.result()
         loaded_job = pool.submit(ring_sweep, corner, loaded_runs, mid, True, "loaded")
         ring = ring_sweep(corner, runs, mid, False, "ring")
