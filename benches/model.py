@@ -81,7 +81,9 @@ AC_HERTZ = 1e6
 DETECTOR_CYCLES = 12
 ZERO_CYCLES = 2
 DEAD_OFFSETS = (10e-12, -10e-12, 20e-12, -20e-12, 40e-12, -40e-12, 80e-12, -80e-12)
-WIDE_OFFSETS = (2.0e-9, 2.2e-9, 2.4e-9, 2.6e-9, 2.8e-9, 3.0e-9, 3.2e-9, 3.4e-9, 3.6e-9, 3.8e-9, 4.0e-9)
+# The flag sets between 2.5 ns (ff, 125 C, 1.71 V) and 4.4 ns (ss, -40 C) of up pulse, which
+# is the offset plus about 0.55 ns of reset.
+WIDE_OFFSETS = (1.4e-9, 1.7e-9, 2.0e-9, 2.3e-9, 2.6e-9, 2.9e-9, 3.2e-9, 3.5e-9, 3.8e-9, 4.1e-9, 4.4e-9)
 WIDE_SAMPLE = PERIOD / 2 - 0.3e-9        # after the reference edge, before its falling edge
 CHARGE_RELTOL = "1e-4"
 CHARGE_SPREAD = 0.1e-15
@@ -89,7 +91,7 @@ FIRST_EDGE = 6e-9
 HOLD_RELEASE = 5.4e-9
 
 # DIVIDER
-DIVIDER_GHZ = (0.8, 3.0)
+DIVIDER_GHZ = (0.8, 1.2, 2.0, 3.0)       # highest passing step is the model's limit
 DIVIDER_RATIO = 8
 DIVIDER_PERIODS = 4
 DIVIDER_STEPS = 32

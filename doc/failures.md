@@ -139,6 +139,12 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 | The model's band curve was piecewise linear through five points, so the ring's gain stepped at every point (23% at 752.7 MHz in the tt glide band), and that step alone set the ramp row at tt (0.164%) | a straight line between fitted points | monotone cubic band curves (Fritsch-Carlson) whose derivative is the gain; 0.085% at tt |
 | The model's share of ring gain through vbp was one number fitted at mid window, 0.61 at tt, where the 800 MHz point has 1.06 (0.51 at ss_hot against 0.52), so the N = 16 rows at tt were judged on a 1.24 MHz loop where the transistor loop runs near 1.9 MHz | k was fitted once, at one point | k fitted at every band and point and interpolated as the band curve is; the model's N = 16 loop at tt is now 1.92 MHz, and peaking_n8 at ff_cold reads 1.90 dB against 2 |
 | The planted fault with C1 at a quarter was not caught in the CI run: the model bench stopped at tt, ss_hot and ff_cold | the feed-forward calibration read four times the typical count change and ended in cal_fail, as it should, so the ramp testbench never saw the output enabled and stopped, and a stopped bench gives no figure | the planted circuit fault for a model row is now the second pump drawn with two units in place of four (tests/faults/pump_second_half.patch, aimed at peaking_n8) |
+| Model bench, vbp share from pushed parts of 11 cycles with 3 edges skipped put peaking_n8 at ff_cold at 1.930 dB | at 50 steps a cycle the period carries a ripple of up to 10 ps while vbp settles, so the share in band 3 scatters by 1 to 2 % with the window | 14 cycles with 6 skipped, within 1 % of 30-cycle parts; peaking_n8 1.905 dB |
+| A loaded-ring window of 10 cycles read load_shift_pct 0.061 % at tt against 0.0085 % | the loads change the ring's start, so a short loaded run does not compare with a long unloaded one | the loaded runs keep the 14-cycle held part |
+| Ring decks rerun by hand outside signoff gave frequencies 1.7 % off | they lacked the run's `.spiceinit` (`set ngbehavior=hsa`) | set `SPICE_USERINIT_DIR` to the run's spice folder |
+| Loop bench at ss, -40 C: the fitted model stopped on 124 divider assertions (input period 1.235 ns under its limit) | the model bench's divider fit tried only 0.8 and 3.0 GHz; the divider there reaches 2.25 GHz, so its fitted limit fell to 0.8 GHz, under the loop's own overshoot | divider fit at 0.8, 1.2, 2.0 and 3.0 GHz |
+| Loop bench at ff, 125 C, 1.71 V: the detector fit found `wide` set at every swept pulse | the flag sets at a 2.5 ns up pulse there, and the sweep began at a 2.0 ns offset (2.54 ns pulse) | offsets from 1.4 to 4.4 ns in 0.3 ns steps; over corners and crossings the flag sets between 2.5 and 4.4 ns |
+
 
 ## Noise
 

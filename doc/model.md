@@ -40,22 +40,22 @@ The file holds one `name value` line a key in SI units, `#` comments, and every 
 |---|---|
 | window_low, window_mid, window_high | ctrlforce's three ladder taps, loaded by the bias input |
 | vco_f_b{B}_p{P} | ring and d2s with vctrl held at five equal steps across the window, 50 steps a cycle, clk_div and clk_out both checked; scaled by the load shift of the divider, output gate and output buffer measured at mid window in every band |
-| vco_k_vbp_b{B}_p{P} | every band and point: a current pushed into vbp for about ±20 mV with vctrl held, on the ring with d2s; the gain from vbp over the slope at that point of the model's curve through the unloaded points |
+| vco_k_vbp_b{B}_p{P} | every band and point: in the same transient as the held frequency, a current pushed out of and then into vbp for about ±20 mV with vctrl held, 14 cycles each with the first 6 edges skipped, on the ring with d2s; the gain from vbp over the slope at that point of the model's curve through the unloaded points |
 | i_tail_p{P}, r_bias_p{P} | operating points at the five points; r_bias from 1 µA drawn out of vbp |
 | pump_main_ratio, pump_second_ratio | both pumps on in turn through ammeters held at vctrl and vbp, mid window |
 | pump_net_charge | detector, pump, loopcap, bias, ctrlforce and ffdac with vctrl held by an ammeter, charge over one reference cycle at zero offset, ref and div through kit clock buffers |
 | pfd_reset | time up and dn are both high at zero offset |
 | pfd_dead_zone | least-squares fit of q0 + g·offset − g·zone·sign(offset) to the charge per cycle at 0, ±10, ±20, ±40 and ±80 ps, floored at 0 |
-| pfd_wide | halfway between the longest up pulse that leaves `wide` low and the shortest that sets it, pulses from 2.0 to 4.0 ns |
+| pfd_wide | halfway between the longest up pulse that leaves `wide` low and the shortest that sets it, offsets from 1.4 to 4.4 ns in 0.3 ns steps (up pulses of about 1.95 to 4.95 ns) |
 | div_delay | mmd at 0.8 GHz and N = 8, loaded by a detector, input edge to output edge |
-| div_fmax | highest of 0.8 and 3.0 GHz at which the last three periods count 8, a lower bound |
+| div_fmax | highest of 0.8, 1.2, 2.0 and 3.0 GHz up to which the last three periods count 8, a lower bound |
 | ffdac_unit_ratio | slope of the DAC current over codes 0, 16, 32 and 63, both signs, over the main pump |
 | c1, c2 | AC current of loopcap alone at 1 MHz, biased at mid window, with the kit's models at the corner |
 | glide_band | band with the largest margin beyond 600 and 800 MHz |
 
 Charge per cycle is simulated at reltol 1e-4 and with Gear integration. At ngspice's default tolerance it scatters by about 0.1 fC, the size of what is measured. With trap at ff_cold, and vctrl held by a source, vbn rings at about 60 MHz with an amplitude that grows to 15 mV within 200 ns, and the charge per cycle wanders by 1 fC. Gear shows 0.05 mV there, and so does trap in the pump bench's lock run, where vctrl sits on C1. The fit fails when the zero-offset cycles differ by more than 0.1 fC.
 
-The loaded ring costs about fifteen times more a time step than the ring with d2s alone, and the d2s stage isolates the ring from the divider and the gate. We therefore run every point with d2s and estimated input capacitance, run mid window in each band with the real loads, and carry each band's ratio to its other points. The bench prints the largest shift as `load_shift_pct`. The load scales a band's points by nearly one ratio, so k is taken on the unloaded curve.
+The loaded ring costs about fifteen times more a time step than the ring with d2s alone, and the d2s stage isolates the ring from the divider and the gate. We therefore run every point with d2s and estimated input capacitance, run mid window in each band with the real loads, and carry each band's ratio to its other points. The bench prints the largest shift as `load_shift_pct`. The load scales a band's points by nearly one ratio, so k is taken on the unloaded curve. The ratio is taken between runs of the same length from the start, because over a shorter start it reads several times more. ctrlforce is left out of the ring decks, where vctrl is held by a source.
 
 `python3 benches/model.py --generate tt ss_hot ff_cold` runs the bench through `signoff sim` at each corner and writes `tests/cases/model_CORNER.params` for the logic bench. Those files are generated and must not be edited.
 
@@ -115,7 +115,7 @@ Every row is met at every corner, and the model's loop at N = 16 and tt now runs
 
 ## Run cost
 
-The bench prints its own CPU seconds, children included, as `cpu_s`. The fit runs seven ngspice processes, at most two at once, each with its runs in one `.control` block. The ring with d2s runs 60 settings (20 points, and 40 with vbp pushed), which adds about 100 s of CPU time to the bench at each corner, and its wall time stays under that of the loaded ring, which runs beside it. The two sweeps and the ramp run are Icarus runs of about 90 and 220 µs of model time.
+The bench prints its own CPU seconds, children included, as `cpu_s`. The fit runs seven ngspice processes, at most two at once, each with its runs in one `.control` block. The ring with d2s runs 20 transients, one a band and point, each with its held part and both pushes (about 43 cycles), about 60 CPU s a corner. The loaded ring costs 35 to 50 s, more than half of it in the divider. The phase-modulation sweeps are Icarus runs of 80 µs, whose steps hold whole half cycles, with the modulation's phase carried from step to step and the fit window on each step's last whole cycles after at least 0.8 µs. The ramp run covers 284 µs, 240 of them the controller's own start-up. The bench took 191, 214 and 229 CPU s at tt, ss_hot and ff_cold on a machine loaded 7 to 10 deep, against 264, 252 and 324 s before these cuts on the same machine.
 
 ## Planted fault
 
