@@ -1,5 +1,6 @@
 import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -38,6 +39,9 @@ LONGEST_RUN = 600e-9
 TAIL = "@m.xvco.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
 WAVES = ("clk_div", "clk_out", "vctrl", "ivco", "id2s", "tail")
 VECTORS = f"v(clk_div) v(clk_out) v(vctrl) i(vvco) i(vd2s) {TAIL}"
+# d2s and next stages, whose DC state is the same at every band and point
+LOAD_NETS = ("clk_div", "clk_out", "divider_out", "gclk", "clk_pad")
+LOAD_INSTANCES = ("xd2s.", "xdivider.", "xgate.", "xoutput.")
 
 # COUNT WINDOWS
 # Two windows 100 ns apart after a fixed settle, at STEPS_PER_CYCLE of the mid-tap frequency.
@@ -150,19 +154,77 @@ def transient(corner, band, name, setting, load, tmax, tstop):
     return read_wrdata(data, WAVES)
 
 
+# HELD LOADS
+def first_point(path):
+    """Node voltages at the first point of an ASCII raw file, by name (v(...) vectors only)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing raw file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+        names = [lines[names_at + index].split()[1] for index in range(count)]
+        values = [float(lines[values_at].split()[1])]
+        values += [float(lines[values_at + index].strip()) for index in range(1, count)]
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"garbled raw file {path}") from None
+    return {name: value for name, value in zip(names, values) if name.startswith("v(")}
+
+
+def held_load_lines(voltages):
+    """.ic lines that hold the ring's loads at their DC state. Device-internal nodes (with #)
+    cannot take an initial condition and are left out."""
+    held = [(name, value) for name, value in voltages.items()
+            if "#" not in name and (name[2:-1] in LOAD_NETS or name[2:-1].startswith(LOAD_INSTANCES))]
+    if not held:
+        raise BenchError("no load node to hold")
+    words = [f"{name}={value:.9g}" for name, value in sorted(held)]
+    return "\n".join(("" if index else ".ic ") + ("+ " if index else "") + " ".join(words[index:index + 6])
+                      for index in range(0, len(words), 6)) + "\n"
+
+
+def held_loads(corner, load):
+    """DC state of the d2s and its loads with the ring's outputs held as circuit() holds them.
+    It depends on neither band nor control point, so it is solved once here."""
+    deck = corner.preamble("* oscillator loads at DC", levels=("vco", "mmd"))
+    deck += circuit(corner, 0, dict(POINTS)["mid"], load)
+    deck += "\n".join([
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        "tran 1e-12 1e-12 0 1e-12",
+        "write osc_loads.raw",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    path = corner.folder / "osc_loads.raw"
+    if path.exists():
+        path.unlink()
+    run_ngspice(deck, corner.folder, "osc_loads")
+    return held_load_lines(first_point(path))
+
+
 # SWEEP SESSION
 class Sweep:
     """The oscillator with its loads in one session; band, control point and fixture are
     set by alter before each run."""
 
-    def __init__(self, corner, load):
+    def __init__(self, corner, load, held):
         self.corner = corner
         deck = corner.preamble("* oscillator sweep", levels=("vco", "mmd"))
         setting = dict(POINTS)["mid"] | dict(ratio=TAP_GUESS[0, 1])
         deck += circuit(corner, 0, setting, load)
+        # The loads are held at their own DC state, so each run's operating point solves only
+        # the ring and its bias. With the divider and gate latches free it took five times the
+        # Newton iterations, most of them in gmin stepping.
+        deck += held
         deck += "\n".join([".control", "set num_threads=1", ".endc", ".end"]) + "\n"
         self.session = Session(deck, corner.folder, "osc_sweep")
-        self.session.command(f"save {VECTORS}")
+        # KLU gives the same waveforms as the default solver and factors this matrix faster.
+        # It is kept out of the benches that run .noise, which it breaks.
+        self.session.command("option klu", f"save {VECTORS}")
 
     def run(self, band, name, setting, tmax, tstop):
         vdd = self.corner.vdd
@@ -409,8 +471,11 @@ def main():
     # BAND SWEEP
     # Drift bands run their mid point last, so that its step comes from both neighbours.
     results, periods, windows = {}, {}, {}
+    drift_cpu = 0.0
     index_of = {name: index for index, (name, _) in enumerate(POINTS)}
-    sweep = Sweep(corner, load)
+    held = held_loads(corner, load)
+    held_cpu = child_cpu()
+    sweep = Sweep(corner, load, held)
     try:
         for band in BANDS:
             order = DRIFT_ORDER if band in DRIFT_BANDS else [name for name, _ in POINTS]
@@ -418,14 +483,17 @@ def main():
                 index, setting = index_of[name], dict(POINTS)[name]
                 period, margin = predicted_period(periods, band, index)
                 if band in DRIFT_BANDS and name == "mid":
+                    before = sweep.session.cpu_seconds()
                     point, first, second = drift_point(corner, sweep, band, expected_mid(results, band))
                     windows[band] = (first, second)
+                    drift_cpu += sweep.session.cpu_seconds() - before
                 else:
                     run = lambda tmax, tstop: sweep.run(band, name, setting, tmax, tstop)
                     point = settle_point(corner, band, name, run, period, margin)
                 results[band, name] = point
                 if point["f"] is not None:
                     periods[band, index] = 1 / point["f"]
+        sweep_cpu = sweep.session.cpu_seconds()
     finally:
         sweep.close()
 
@@ -517,7 +585,11 @@ def main():
         figure(f"force_{name}_us", reached * 1e6)
         late += reached > PRESET_TIME
     figure("force_late", late)
-    figure("cpu_s", child_cpu())
+    total = child_cpu()
+    print(f"cpu by stage: held loads {held_cpu:.0f} s, band points {sweep_cpu - drift_cpu:.0f} s, "
+          f"drift runs {drift_cpu:.0f} s, bias start-up {total - sweep_cpu - held_cpu:.0f} s",
+          file=sys.stderr)
+    figure("cpu_s", total)
 
 
 if __name__ == "__main__":

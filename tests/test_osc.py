@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from pllbench import BenchError  # noqa: E402
-from osc import expected_mid, predicted_period  # noqa: E402
+from pllbench.session import Session  # noqa: E402
+from osc import expected_mid, first_point, held_load_lines, predicted_period  # noqa: E402
 from osc_figures import (NoFrequency, NotSettled, ShortSwing, band_range, coverage,  # noqa: E402
                          gain_at, glide_margin, point_frequency, settle_time, smallest_overlap,
                          startup_failures, value_at, vctrl_at, window_frequency)
@@ -277,3 +278,89 @@ def test_settle_time_late_or_bad_input():
     slow[5] = np.nan
     with pytest.raises(BenchError):
         settle_time(time, slow, 0.7, 1e-3)
+
+
+# HELD LOADS
+
+RAW = """Title: * loads
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(clk_div)\tvoltage
+\t2\tv(xdivider.q1)\tvoltage
+\t3\tv(m.xd2s.xm1.msky130_fd_pr__nfet_01v8#body)\tvoltage
+\t4\tv(xvco.ring1p)\tvoltage
+\t5\ti(vd2s)\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t1.200000000000000e-03
+\t1.790000000000000e+00
+\t2.000000000000000e-01
+\t9.000000000000000e-01
+\t-3.000000000000000e-04
+ 1\t1.000000000000000e-12
+\t5.000000000000000e-03
+\t1.780000000000000e+00
+\t2.000000000000000e-01
+\t9.100000000000000e-01
+\t-3.100000000000000e-04
+"""
+
+
+def test_first_point_reads_voltages_at_the_start(tmp_path):
+    path = tmp_path / "loads.raw"
+    path.write_text(RAW)
+    voltages = first_point(path)
+    assert voltages["v(clk_div)"] == pytest.approx(1.2e-3)
+    assert voltages["v(xdivider.q1)"] == pytest.approx(1.79)
+    assert "i(vd2s)" not in voltages and "time" not in voltages
+
+
+def test_first_point_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(BenchError):
+        first_point(tmp_path / "none.raw")
+    path = tmp_path / "short.raw"
+    path.write_text(RAW.split("Values:")[0] + "Values:\n 0\t0.0\n\t1.0\n")
+    with pytest.raises(BenchError):
+        first_point(path)
+    path.write_text(RAW.replace("1.790000000000000e+00", "high"))
+    with pytest.raises(BenchError):
+        first_point(path)
+
+
+def test_held_loads_hold_only_load_nodes():
+    lines = held_load_lines({"v(clk_div)": 1.2e-3, "v(xdivider.q1)": 1.79, "v(xvco.ring1p)": 0.9,
+                             "v(m.xd2s.xm1.msky130_fd_pr__nfet_01v8#body)": 0.2})
+    assert lines.startswith(".ic ")
+    assert "v(clk_div)=0.0012" in lines and "v(xdivider.q1)=1.79" in lines
+    assert "ring1p" not in lines and "#" not in lines
+    with pytest.raises(BenchError):
+        held_load_lines({"v(xvco.ring1p)": 0.9})
+
+
+# SESSION CPU
+
+RC_DECK = """rc ramp
+vin in 0 pulse(0 1 0 1n 1n 4n 10n)
+r1 in out 1k
+c1 out 0 1p
+.control
+set num_threads=1
+.endc
+.end
+"""
+
+
+def test_session_cpu_counts_its_runs_and_fails_once_closed(tmp_path):
+    session = Session(RC_DECK, tmp_path, "rc")
+    try:
+        start = session.cpu_seconds()
+        session.command("tran 1p 200n 0 1p", "destroy all")
+        assert session.cpu_seconds() > start + 0.02
+    finally:
+        session.close()
+    with pytest.raises(BenchError):
+        session.cpu_seconds()

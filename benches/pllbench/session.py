@@ -1,3 +1,4 @@
+import os
 import subprocess
 
 from .errors import BenchError
@@ -45,6 +46,14 @@ class Session:
         if bad:
             raise BenchError(f"ngspice failed in session {self.name}: {'; '.join(bad[:5])}")
         return output
+
+    def cpu_seconds(self):
+        """User and system CPU of the ngspice process so far."""
+        try:
+            fields = open(f"/proc/{self.process.pid}/stat").read().rsplit(")", 1)[1].split()
+        except OSError:
+            raise BenchError(f"no CPU figure for ngspice session {self.name}") from None
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def close(self):
         if self.process.poll() is None:
