@@ -222,8 +222,8 @@ class Sweep:
         deck += held
         deck += "\n".join([".control", "set num_threads=1", ".endc", ".end"]) + "\n"
         self.session = Session(deck, corner.folder, "osc_sweep")
-        # KLU gives the same waveforms as the default solver and factors this matrix faster.
-        # It is kept out of the benches that run .noise, which it breaks.
+        # KLU factors this matrix faster than the default solver and gives the same waveforms.
+        # It must not be used for .noise, which it breaks.
         self.session.command("option klu", f"save {VECTORS}")
 
     def run(self, band, name, setting, tmax, tstop):
