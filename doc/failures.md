@@ -16,6 +16,7 @@ Each entry is a failure met while building the loop: what failed, its cause and 
 | The first ctrlforce resize, with lvt output gates and a regular 48 um top gate, leaked 0.3 to 0.4 nA out of vctrl at ss_hot and 150 nA at ff, 125 C, 1.71 V (scratch operating points) | with force low the ladder floats toward whichever end gate leaks more, so the output gate sees most of vctrl | hvt top gate, bottom gate and output NMOS at L = 0.5 um; 0.11 nA at ss_hot and 64 pA at ff, 125 C, about 0.3 ps of static phase offset against the main pump |
 | Taps fell by up to 3.3 mV at ff_cold once the ladder resistance went down 15 times | the end gates' share of the ladder rose from 0.56% and 0.19% to 1.0% and 0.3% | end gates of 80 and 90 um; taps within 0.9 mV of their old place |
 | The osc bench took 9 to 19 CPU minutes a corner in the CI run | 27 ngspice processes a corner, each parsing the kit's models for 6 to 7 s, a separate mid-point run before each drift run, and first-step reruns | one ngspice session in pipe mode, mid points read from the drift runs, step predictions from neighbouring points; 5.2, 5.0 and 10.4 CPU minutes on a loaded machine |
+| The osc bench's operating point of the ring with its loads spent most of its Newton iterations in gmin stepping (2318 at ff_cold, band 2, high tap), about 7 CPU s in each of 20 transients | the d2s, divider, gate and kit load had to be solved from nothing in every run | their DC state is the same at every band and point, so the bench solves it once and holds it by `.ic` (about 450 iterations); with KLU in the sweep session the bench took 283, 227 and 540 CPU s at tt, ss_hot and ff_cold against 282, 269 and 657 at the same load, and the three 160 ns plate-drift runs (148, 106 and 319 s) keep it over its 3-minute budget |
 
 ## Flicker resize of the oscillator
 
