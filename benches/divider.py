@@ -10,7 +10,7 @@ from pllbench import (BenchError, Corner, crossings, figure, mean_power_mw, read
                       run_ngspice)
 from pllbench.session import Session
 from divider_measure import (RATIO_WEIGHTS, captured_words, count_errors, cycle_counts,
-                             divides_by, held_high, highest_passing, pulse_figures, rail_departure)
+                             divides_by, held_high, pulse_figures, rail_departure, toggle_sweep)
 
 VCO_PERIOD = 1.25e-9             # 800 MHz
 STEP = VCO_PERIOD / 50
@@ -19,8 +19,8 @@ CAPTURE_DELAY = 0.8e-9           # retimed word read this long after a divider e
 LEVELS = ("mmd",)
 
 # RATIO SEQUENCES
-HIGH = [15, 15, 16, 15]
-LOW = [7, 7, 8, 7]
+HIGH = [15, 16, 15]
+LOW = [7, 8, 7]
 RAMP = [14, 15, 16, 17, 16, 15, 14]
 RANDOM_SEED = 20261220
 RANDOM_LENGTH = 10
@@ -29,6 +29,7 @@ PWL_CHANGES = len(RAMP) + RANDOM_LENGTH
 
 # Cell states as (Q1, Q3); a cell holds a = not Q1 and modout_n = not Q3. Active cells start
 # as they stand just after a divider edge, so the first edge comes one period after the start.
+# That first period is not counted, so it runs at the lowest ratio with the same cells idle.
 STATES = [(0, 0), (0, 1), (1, 0), (1, 1)]
 START = (0, 1)
 FIRST_DELAY = 0.3e-9             # clock buffer and divider, typical
@@ -48,11 +49,13 @@ EVENT_SPACING = 22 * VCO_PERIOD
 ENABLE_LOW = 8 * VCO_PERIOD
 PHASES = 8
 RESET_LENGTH = 16 * VCO_PERIOD
-GATE_TAIL = 20e-9
+GATE_TAIL = 8e-9
 STOP_PULSES = 4                  # clk_out pulses allowed after enable falls
 START_CYCLES = GATE_RATIO + 4    # enable rising to the first clk_out edge, in clk periods
 
 # MAXIMUM FREQUENCY
+# The sweep runs from the top and stops at the first point where both ratios divide right.
+# Lower frequencies are left to the count runs at 800 MHz and the float run at the ring's lowest.
 FMAX_POINTS_GHZ = (1.5, 2.25, 3.0)
 FMAX_RATIOS = (8, 31)
 FMAX_PERIODS = 2                 # of the longest ratio; the first is partial
@@ -97,15 +100,20 @@ def buffered(name, source, node):
             f"x{name}buf {name}_src vss vss vdd vdd {node} sky130_fd_sc_hd__clkbuf_4\n")
 
 
+def run_in(sequence):
+    return 1 << (sequence[0].bit_length() - 1)
+
+
 def first_edge(sequence):
-    return 0.2e-9 + (sequence[0] - 1) * VCO_PERIOD + FIRST_DELAY
+    return 0.2e-9 + (run_in(sequence) - 1) * VCO_PERIOD + FIRST_DELAY
 
 
 def ratio_points(sequence):
     """Ratio bit levels that change halfway through each expected divider period, as the
     reference's falling edge does in lock; one list of (instant, level) for each bit. Every
     list has the same length, because ngspice keeps the size of a PWL source when it is altered."""
-    changes, edge = [], first_edge(sequence)
+    edge = first_edge(sequence)
+    changes = [(edge - run_in(sequence) * VCO_PERIOD / 2, sequence[0])]
     for previous, word in zip(sequence, sequence[1:]):
         changes.append((edge + previous * VCO_PERIOD / 2, word))
         edge += previous * VCO_PERIOD
@@ -115,7 +123,7 @@ def ratio_points(sequence):
         raise BenchError(f"a ratio sequence of {len(sequence)} words exceeds the PWL size")
     points = []
     for bit in range(5):
-        bit_points = [(0.0, bits(sequence[0])[bit])]
+        bit_points = [(0.0, bits(run_in(sequence))[bit])]
         for instant, word in changes:
             bit_points += [(instant, bit_points[-1][1]), (instant + EDGE, bits(word)[bit])]
         points.append(bit_points)
@@ -142,7 +150,7 @@ def preset_levels(sequence, states, vdd):
         levels[f"a{cell}"] = vdd * (1 - q1)
         levels[f"b{cell}"] = vdd * (1 - q3)
     for name, weight in RATIO_WEIGHTS.items():
-        levels[name] = 0.0 if sequence[0] & weight else vdd
+        levels[name] = 0.0 if run_in(sequence) & weight else vdd
     return levels
 
 
@@ -385,17 +393,19 @@ set num_threads=1
 """
 
 
-def fmax_runs(corner):
+def toggle_points():
+    return [ghz * 1e9 for ghz in FMAX_POINTS_GHZ]
+
+
+def fmax_run(corner, frequency):
     vdd = corner.vdd
-    runs = []
-    for index, ghz in enumerate(FMAX_POINTS_GHZ):
-        period = 1e-9 / ghz
-        stop = (FMAX_PERIODS * max(FMAX_RATIOS) + 4) * period
-        lines = [f"alter @vclock[pulse] = {clock_pulse(period, vdd)}"]
-        lines += second_ratio_lines(pair_ratios(FMAX_RATIOS)[1], vdd)
-        lines += [f"tran {period / FMAX_STEPS:.4e} {stop:.4e}", f"wrdata fmax_{index}.txt v(div0) v(div1)"]
-        runs.append((f"fmax_{index}.txt", lines))
-    return runs
+    name = f"fmax_{toggle_points().index(frequency)}.txt"
+    period = 1 / frequency
+    stop = (FMAX_PERIODS * max(FMAX_RATIOS) + 4) * period
+    lines = [f"alter @vclock[pulse] = {clock_pulse(period, vdd)}"]
+    lines += second_ratio_lines(pair_ratios(FMAX_RATIOS)[1], vdd)
+    lines += [f"tran {period / FMAX_STEPS:.4e} {stop:.4e}", f"wrdata {name} v(div0) v(div1)"]
+    return name, lines
 
 
 def float_run(corner):
@@ -412,25 +422,32 @@ def float_run(corner):
 def run_pair(corner):
     folder = corner.folder
     session = Session(pair_deck(corner), folder, "pair")
+
+    def run(name, lines):
+        (folder / name).unlink(missing_ok=True)
+        session.command(*lines, "destroy all")
+        return folder / name
+
+    def toggle_point(frequency):
+        return toggle_passes(corner, run(*fmax_run(corner, frequency)), frequency)
+
     try:
-        for name, lines in fmax_runs(corner) + [float_run(corner)]:
-            (folder / name).unlink(missing_ok=True)
-            session.command(*lines, "destroy all")
+        fmax = toggle_sweep(toggle_points(), toggle_point)
+        run(*float_run(corner))
     finally:
         session.close()
-    return fmax_figures(corner, folder), float_figures(corner, folder)
+    return {ratio: value / 1e9 for ratio, value in fmax.items()}, float_figures(corner, folder)
 
 
-def fmax_figures(corner, folder):
+def toggle_passes(corner, path, frequency):
     order = pair_ratios(FMAX_RATIOS)
-    results = {ratio: [] for ratio in FMAX_RATIOS}
-    for index, ghz in enumerate(FMAX_POINTS_GHZ):
-        waves = read_wrdata(folder / f"fmax_{index}.txt", ["div0", "div1"])
-        for ratio in FMAX_RATIOS:
-            edges = crossings(waves["time"], waves[f"div{order.index(ratio)}"], corner.vdd / 2, "rise")
-            judged = FMAX_PERIODS * max(FMAX_RATIOS) // ratio - 1
-            results[ratio].append((ghz * 1e9, divides_by(edges, ratio, ghz * 1e9, judged)))
-    return {ratio: highest_passing(points) / 1e9 for ratio, points in results.items()}
+    waves = read_wrdata(path, ["div0", "div1"])
+    passed = {}
+    for ratio in FMAX_RATIOS:
+        edges = crossings(waves["time"], waves[f"div{order.index(ratio)}"], corner.vdd / 2, "rise")
+        judged = FMAX_PERIODS * max(FMAX_RATIOS) // ratio - 1
+        passed[ratio] = divides_by(edges, ratio, frequency, judged)
+    return passed
 
 
 def float_figures(corner, folder):

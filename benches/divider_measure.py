@@ -131,6 +131,23 @@ def highest_passing(results):
     return best
 
 
+def toggle_sweep(points, run_point):
+    """Highest passing point for each ratio, from RUN_POINT(point) giving {ratio: passed}.
+    Points run from the top down and stop at the first one where every ratio passes."""
+    if not points:
+        raise BenchError("no frequency point")
+    results = {}
+    for point in sorted(points, reverse=True):
+        passed = run_point(point)
+        if not passed or (results and passed.keys() != results.keys()):
+            raise BenchError(f"point {point} judged ratios {sorted(passed)}")
+        for ratio, verdict in passed.items():
+            results.setdefault(ratio, []).append((point, verdict))
+        if all(passed.values()):
+            break
+    return {ratio: highest_passing(found) for ratio, found in results.items()}
+
+
 def divides_by(divider_edges, ratio, frequency, periods=2):
     """Whether each of the last PERIODS divider periods is RATIO input cycles long, within
     a quarter of a cycle."""

@@ -8,7 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from pllbench import BenchError  # noqa: E402
 from divider_measure import (captured_words, count_errors, cycle_counts, divides_by,  # noqa: E402
-                             held_high, highest_passing, pulse_figures, pulses, rail_departure)
+                             held_high, highest_passing, pulse_figures, pulses, rail_departure,
+                             toggle_sweep)
 
 VDD = 1.8
 PERIOD = 1.25e-9
@@ -213,6 +214,51 @@ def test_highest_passing_fails_when_lowest_fails():
         highest_passing([])
 
 
+def _sweep(table):
+    """Runner over a table {point: {ratio: passed}} that records the points it was asked for."""
+    asked = []
+
+    def run_point(point):
+        asked.append(point)
+        return table[point]
+    return asked, run_point
+
+
+def test_toggle_sweep_stops_at_top_when_both_pass():
+    asked, run_point = _sweep({1.5: {8: True, 31: True}, 2.25: {8: True, 31: True}, 3.0: {8: True, 31: True}})
+    assert toggle_sweep([1.5, 2.25, 3.0], run_point) == {8: 3.0, 31: 3.0}
+    assert asked == [3.0]
+
+
+def test_toggle_sweep_goes_down_for_either_ratio():
+    for slow, fast in ((8, 31), (31, 8)):
+        table = {1.5: {slow: True, fast: True}, 2.25: {slow: True, fast: True}, 3.0: {slow: False, fast: True}}
+        asked, run_point = _sweep(table)
+        assert toggle_sweep([3.0, 1.5, 2.25], run_point) == {slow: 2.25, fast: 3.0}
+        assert asked == [3.0, 2.25]
+
+
+def test_toggle_sweep_failure_below_a_pass_counts():
+    table = {1.5: {8: True, 31: True}, 2.25: {8: False, 31: True}, 3.0: {8: True, 31: False}}
+    asked, run_point = _sweep(table)
+    assert toggle_sweep([1.5, 2.25, 3.0], run_point) == {8: 1.5, 31: 2.25}
+    assert asked == [3.0, 2.25, 1.5]
+
+
+def test_toggle_sweep_fails_without_a_pass_or_a_verdict():
+    _, run_point = _sweep({1.5: {8: True, 31: False}, 3.0: {8: False, 31: False}})
+    with pytest.raises(BenchError):
+        toggle_sweep([1.5, 3.0], run_point)
+    _, run_point = _sweep({3.0: {}})
+    with pytest.raises(BenchError):
+        toggle_sweep([3.0], run_point)
+    _, run_point = _sweep({1.5: {8: True}, 3.0: {8: False, 31: True}})
+    with pytest.raises(BenchError):
+        toggle_sweep([1.5, 3.0], run_point)
+    with pytest.raises(BenchError):
+        toggle_sweep([], run_point)
+
+
 def test_divides_by_known_answer():
     frequency = 1.6e9
     edges = np.array([3, 11, 19, 27]) / frequency + 0.2e-9
@@ -235,3 +281,20 @@ def test_pair_without_31_or_of_three_fails():
         pair_ratios((8, 15))
     with pytest.raises(BenchError):
         pair_ratios((31, 8, 15))
+
+
+# COUNT RUN-IN
+def test_run_in_keeps_the_idle_cells():
+    from divider import run_in
+    assert [run_in([word, 9]) for word in (4, 7, 8, 14, 15, 16, 31)] == [4, 4, 8, 8, 8, 16, 16]
+
+
+def test_ratio_points_reach_the_first_word_before_the_first_edge():
+    from divider import bits, first_edge, ratio_points
+    sequence = [15, 16, 15]
+    points = ratio_points(sequence)
+    for bit, bit_points in enumerate(points):
+        assert bit_points[0] == (0.0, bits(8)[bit])
+        level = [value for instant, value in bit_points if instant <= first_edge(sequence)][-1]
+        assert level == bits(15)[bit]
+    assert len({len(bit_points) for bit_points in points}) == 1
