@@ -90,7 +90,7 @@ The whole transistor loop at tt from a 2 ns phase step, with the fitted model fr
 
 ## Crossings
 
-The oscillator, pump and divider benches were run once outside CI at the crossings of the specification's ranges, all on the schematic. The temperature crossings use `signoff sim signoff/pll.toml BENCH --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`. `signoff sim --at` sets parameters and cannot choose the kit's resistor and capacitor corner, so for the passives crossings each bench's command was run directly with a header written from the kit's corner files: ss transistors with low R and C at 1.71 V and 125 °C, and ff transistors with high R and C at 1.89 V and -40 °C. The oscillator figures are from its bench with the present ctrlforce and bias, and the pump figures from its bench on the present cells (4 x 24/2 input pair, 4 x 8/4 mirror), with its hold check for the feed-forward calibration, which uses the glide points of the corner each crossing starts from. The passives headers are written by `benches/crossing_header.py` from a normal run's header. The divider figures are from its bench on the resized cells before its float and toggle runs were moved into one session; its passives crossing runs were stopped unfinished. The loop bench ran once in its whole form at the two temperature crossings (`LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`), on the circuits and benches of e262624 with the model fit's divider and `wide` sweeps widened as they are now, because its first runs there stopped in the fit (doc/failures.md).
+The oscillator, pump and divider benches were run once outside CI at the crossings of the specification's ranges, all on the schematic. The temperature crossings use `signoff sim signoff/pll.toml BENCH --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`. `signoff sim --at` sets parameters and cannot choose the kit's resistor and capacitor corner, so for the passives crossings each bench's command was run directly with a header written from the kit's corner files: ss transistors with low R and C at 1.71 V and 125 °C, and ff transistors with high R and C at 1.89 V and -40 °C. The oscillator figures are from its bench with the present ctrlforce and bias, and the pump figures from its bench on the present cells (4 x 24/2 input pair, 4 x 8/4 mirror), with its hold check for the feed-forward calibration, which uses the glide points of the corner each crossing starts from. The passives headers are written by `benches/crossing_header.py` from a normal run's header. The divider figures are from its present bench (toggle sweep from the top down). It holds no kit resistor or capacitor, so at the passives crossings only its gate case moves. The gate case runs at the corner's fixed control voltage, which gives a clock of 542 to 791 MHz at the crossings instead of about 785 MHz, so its shortest period there is long. The loop bench ran once in its whole form at the two temperature crossings (`LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`), on the circuits and benches of e262624 with the model fit's divider and `wide` sweeps widened as they are now, because its first runs there stopped in the fit (doc/failures.md).
 
 | figure | ss, -40 °C, 1.71 V | ff, 125 °C, 1.71 V | ss, low R and C | ff, high R and C |
 |---|---|---|---|---|
@@ -106,16 +106,16 @@ The oscillator, pump and divider benches were run once outside CI at the crossin
 | pump buffer offset at mid window (mV) | 0.46 | 1.41 | 1.33 | 0.96 |
 | held vctrl drift at 800 and 600 MHz (uV/us) | -0.11, 0.16 | -11.1, -0.81 | -8.3, -1.4 | -0.13, 0.20 |
 | calibration reading error from drift and hold steps (counts) | -0.007 | -0.25 | -0.18 | -0.010 |
-| divider count errors, float count errors | 0, 0 | 0, 0 | | |
-| set3_n departure while floating (V) | 0.252 | 0.246 | | |
-| shortest clk_out period at the gate (ns) | 1.618 | 1.222 | | |
-| divider toggle reached (GHz) | 2.25 | 3.00 | | |
+| divider count errors, float count errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| set3_n departure while floating (V) | 0.252 | 0.247 | 0.228 | 0.297 |
+| shortest clk_out period at the gate (ns), runts, gate failures | 1.846, 0, 0 | 1.486, 0, 0 | 1.263, 0, 0 | 1.571, 0, 0 |
+| divider toggle reached (GHz) | 2.5 | 3.0 | 3.0 | 3.0 |
 | loop: glide band, lock error (ps), frequency error (ppm) | 0, 10.7, 2.85 | 2, 54.5, 3.10 | | |
 | loop: power (mW), model agreement (%) | 2.52, 6.8 | 5.03, 3.1 | | |
 | loop: forced count error (MHz), count and sign errors in the closed run | 0.063, 0, 0 | 0.004, 0, 0 | | |
 | loop: closed run CPU (s, machine loaded 5 to 10 deep) | 1295 | 1207 | | |
 
-Every row that was run is met at every crossing. At ss, -40 °C the divider reached 2.25 GHz, the highest sweep point that passed; the ring's highest there is 1145 MHz. The sequencer allows 3.2 us (160 reference cycles) for the bias and preset steps, against at most 2.51 us above.
+Every row that was run is met at every crossing. At ss, -40 °C the divider reached 2.5 GHz, the highest sweep point that passed (it gives no edge at 3.0 GHz there); the ring's highest there is 1145 MHz. The sequencer allows 3.2 us (160 reference cycles) for the bias and preset steps, against at most 2.51 us above.
 
 ## Bring-up
 

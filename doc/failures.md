@@ -120,6 +120,9 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 | With the classic extension gates, 16 counted as 8 and 8 as 4 across ratio 15/16 and 7/8 | a bypassed cell keeps dividing and is at an unrelated state when its ratio returns | `set_n` holds each bypassed cell in its start-of-cycle state; `count_errors` 0 at every corner |
 | The divider bench took 8.2, 9.2 and 13.6 CPU minutes at tt, ss_hot and ff_cold | the kit was parsed by four ngspice processes, and the float run cost about 25 ms a time point | the toggle and float runs share one ngspice session on a divider pair, with the second divider's retimed word preset by transmission gates; count and toggle runs on 16 steps a cycle |
 | Gate and float runs on 32 and 16 steps a cycle moved the shortest clk_out period at ff_cold by 15 ps and the set3_n droop at ss_hot by 9 mV | the coarser steps, for about 13% less CPU in those decks, because Newton iterations at the clock edges and not the step bound set the cost | gate deck kept at 50 steps a cycle and float run at 32 |
+| The divider bench took 424 and 716 CPU s at tt and ff_cold (load 1 to 4.5) | the toggle sweep ran all three points though 3.0 GHz passed, the 15-16-15 and 7-8-7 runs carried a doubled leading word and a full-ratio uncounted first period, and the gate run had 20 ns after the last reset | sweep from the top down to the first point where both ratios pass, uncounted period at the lowest ratio with the same cells idle, 8 ns tail: 348 and 538 CPU s |
+| Gate events moved from 32 to 20 ns gave gate_failures 1 at ss, -40 C | with a 1.85 ns clock the final reset came 16.6 ns after the last enable rise, inside the 12-period restart window | events kept from 32 ns; the timeline is fitted to about 785 MHz and stays phase-marginal on slower clocks |
+| divider_toggle read 2.25 GHz at ss, -40 C, under its 2.44 GHz limit | no sweep point between 2.25 and 3.0 GHz, and the divider gives no output edge at 3.0 GHz there | 2.5 GHz point, run only where 3.0 GHz fails: 2.5 GHz |
 
 ## Logic and model
 
