@@ -146,7 +146,7 @@ The plan was reviewed before circuit design by reviewers who had only the requir
      - Devices that mirror or sense vbn were sized against a 0.3 um tail.
      - moderate
      - Pump reference 12/2 um, floor sense 20/2 um, ffdac reference 12/2 um, start-up sense 4/2 um.
-     - ``pump`` bench ratio rows at every corner, and once at both crossings.
+     - ``pump`` bench ratio rows at every corner, and once at the four crossings on the present cells (README, Crossings).
    * - B11
      - The pump buffer's offset becomes static phase offset once the drains grow.
      - moderate
