@@ -106,12 +106,12 @@ The plan was reviewed before circuit design by reviewers who had only the requir
      - The main pump is trimmed for zero net charge at tt only, so ff_cold settles 140 ps off.
      - serious
      - Equal source and sink, NMOS steering with PMOS halves of equal gate area, idle branches into a node that a buffer holds at vctrl.
-     - ``pump`` bench prints the net charge a cycle and the static offset at every corner (row ``pump_static_offset``); rows ``lock`` and ``lock_frequency`` at every corner. The pump bench ran once at both crossings (doc/failures.md).
+     - ``pump`` bench prints the net charge a cycle and the static offset at every corner (row ``pump_static_offset``); rows ``lock`` and ``lock_frequency`` at every corner. The pump and loop benches ran once at the crossings (README, Crossings).
    * - B3
      - The band capacitors' open plates float and drift, and the oscillator point and the forced count use different steps and windows.
      - serious
      - A minimum PMOS across each switched capacitor ties an open plate to the ring node; the loop bench measures both on one step and window and picks its band by the sequencer's rule.
-     - ``osc`` bench row ``plate_drift`` at every corner (0.92 MHz on the old cells in a scratch run); row ``hold_count`` (pending, see doc/failures.md).
+     - ``osc`` bench row ``plate_drift`` at every corner (0.92 MHz on the old cells in a scratch run); row ``hold_count`` at every corner and at both temperature crossings.
    * - B4
      - The divider's dynamic ``set3_n`` and the bias start-up were not checked at the corners.
      - moderate
@@ -131,7 +131,7 @@ The plan was reviewed before circuit design by reviewers who had only the requir
      - The drawn ring's top band misses 800 MHz at the slow corners.
      - serious
      - Ring sized so that band 0 reaches 1167 MHz at ss_hot and 1144 MHz at ss, -40 C, 1.71 V on the schematic; band weights 3 and 4 units.
-     - ``osc`` bench at every corner and both crossings. The drawn stage's derate is not measured yet; it comes with the drawn ring.
+     - ``osc`` bench at every corner and the four crossings. The drawn stage's derate is not measured yet; it comes with the drawn ring.
    * - B8
      - Gate area does not cure the kit's nfet flicker; length does.
      - serious
