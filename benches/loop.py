@@ -16,7 +16,7 @@ from pllbench import (BenchError, Corner, average, crossings, figure, frequency,
                       run_bench, run_ngspice)
 from pllbench.loop_agreement import agreement_pct
 from pllbench.loop_check import count_errors, means_before, sign_errors
-from pllbench.loop_fit import (divider_delay, held_point, inverse_quadratic, ring_gains, secant_root,
+from pllbench.loop_fit import (divider_delay, glide_search, held_point, inverse_quadratic, secant_root,
                                swap_blocks, vbp_share)
 from pllbench.loop_forms import form_for, read_forms
 from pllbench.modelfit import window_points
@@ -35,7 +35,6 @@ HIGH_TAP = dict(force=1, sel1=1, sel0=0)
 MID_TAP = dict(force=1, sel1=0, sel0=1)
 SECANT_POINTS = 3
 SECANT_TOLERANCE = 0.01          # of the target frequency
-FIT_STEP = 0.025                 # volts, vctrl step for the stand-in's gain
 VBP_PROBE = 10e-6                # drawn out of vbp to read the ring's gain from vbp alone
 PHASE_STEP = 2e-9                # reference leads the divider by this much
 RUN = 2.5e-6
@@ -220,12 +219,12 @@ def window_end(corner, load, band, name, setting, period):
     return dict(f=point["f"], vctrl=point["vctrl"])
 
 
-def open_ring(corner, cost, load, band, name, setting, extra=""):
+def open_ring(corner, cost, load, band, name, setting):
     """Open-loop ring with its real loads over the held window."""
     folder = corner.folder / f"open_{name}"
     vectors = " ".join(f"v({wave})" for wave in OPEN_WAVES)
     deck = corner.preamble(f"* loop open ring {name}", levels=("vco", "mmd"))
-    deck += osc.circuit(corner, band, setting, load + extra)
+    deck += osc.circuit(corner, band, setting, load)
     deck += "\n".join([
         held_ring("xvco", corner.vdd),
         ".control",
@@ -295,16 +294,18 @@ def vctrl_for_target(corner, cost, band, known, guess):
 
 
 # BAND SEARCH
+# The search starts in band 2 and walks towards the glide band from there. The glide band was
+# band 0 to 2 at the corners, and the fast bands' runs need the finest steps.
+SEARCH_START = 2
+
+
 def glide_band(corner, load):
     """Band that holds 600 to 800 MHz with the most margin, from the open ring at both window
     ends, which is how the sequencer picks the band for an 800 MHz target. Returns the band,
     its margin and its two window ends."""
-    ranges, ends = {}, {}
-    for band in osc.BANDS:
-        # Bands run from fast to slow, so a band's margin is below the top margin of the band
-        # before it. Once the best margin reaches that, no later band can win and none is run.
-        if ranges and glide_margin(ranges, *GLIDE)[1] >= ranges[band - 1][1] - GLIDE[1]:
-            break
+    ends = {}
+
+    def measure(band):
         # The fastest band starts from the oscillator bench's first period, which spares
         # the rerun at a finer step that 800 MHz would call for.
         first = osc.FIRST_PERIOD if band == osc.BANDS[0] else 1 / TARGET
@@ -313,13 +314,14 @@ def glide_band(corner, load):
             figure(f"band{band}_low_tap_mhz", fast["f"] / 1e6)
         # A band that misses the top of the glide cannot win, whatever its low end.
         if not fast["f"] or fast["f"] <= GLIDE[1]:
-            ranges[band] = (0.0, fast["f"] or 0.0)
-            break
+            return 0.0, fast["f"] or 0.0
         slow = window_end(corner, load, band, "high", HIGH_TAP, 2.5 / fast["f"])
-        ranges[band] = (slow["f"] or 0.0, fast["f"])
         ends[band] = (fast, slow)
         if slow["f"]:
             figure(f"band{band}_high_tap_mhz", slow["f"] / 1e6)
+        return slow["f"] or 0.0, fast["f"]
+
+    ranges = glide_search(measure, osc.BANDS, SEARCH_START, *GLIDE)
     band, margin = glide_margin(ranges, *GLIDE)
     if margin <= 0:
         raise BenchError("no band holds 600 to 800 MHz, so the sequencer would stop with cal_fail")
@@ -327,8 +329,10 @@ def glide_band(corner, load):
 
 
 # TWO-RUN FORM FITS
-def ring_stand_in(centre, gain_vctrl, gain_vbp):
-    """Ring stand-in with the transistor bias generator, fitted at the centre point."""
+def ring_stand_in(centre, gain, k_vbp):
+    """Ring stand-in with the transistor bias generator, through the centre point with the
+    slope GAIN (vbp following vctrl), K_VBP of which acts through vbp."""
+    gain_vctrl, gain_vbp = (1 - k_vbp) * gain, k_vbp * gain
     return f"""
 .subckt vco_fit vctrl vbp vbn b1 b0 outp outn vdd vss
 xbias vctrl vbp vbn vdd vss bias
@@ -444,11 +448,14 @@ def cycle_figures(corner, waves):
 
 
 # MODEL FIT
-def held_frequency(corner, tally):
-    """Ring frequency over the second half of a start run, the closed deck held at its start."""
+def held_start(corner, tally):
+    """Ring frequency, vctrl and vbp over the second half of a start run, the deck held at its
+    start."""
     waves = core_waves(corner.folder / f"start_{tally}")
-    edges = crossings(waves["time"], waves["clk_div"], corner.vdd / 2, "rise", START_RUN / 2, START_RUN)
-    return frequency(edges)
+    window = (START_RUN / 2, START_RUN)
+    edges = crossings(waves["time"], waves["clk_div"], corner.vdd / 2, "rise", *window)
+    mean = lambda key: average(waves["time"], waves[key], *window)
+    return dict(f=frequency(edges), vctrl=mean("vctrl"), vbp=mean("vbp"))
 
 
 def ring_curve(band, points, vstart, hertz_start, gain):
@@ -508,14 +515,25 @@ def model_response(corner, params, band, vstart, lead, span):
 
 
 # FORMS
+def model_agreement(corner, cost, band, vstart, hertz_start, gain, k_vbp, locked, lead):
+    """Core model fitted at the corner and run from the start of the closed run whose lock
+    figures are LOCKED, with the held divider edge LEAD after the first buffered reference edge.
+    Prints the model's step and its agreement with that run."""
+    with cost.timing("fit"):
+        params = model_fit(corner, band, vstart, hertz_start, gain, k_vbp)
+    span = locked["instants"][-1] - locked["instants"][0]
+    with cost.timing("model"):
+        response = model_response(corner, params, band, vstart, lead, span)
+    figure("model_step_ps", response[1][0] * 1e12)
+    figure("agreement_pct", agreement_pct((locked["instants"], locked["errors"]), response, 1 / FREF))
+
+
 def whole_form(corner, cost, band, vstart, gain, k_vbp):
     t_first = first_divider_edge(corner, cost, band, vstart, "closed", hold=1)
     ref_delay = t_first - PHASE_STEP
     waves = closed_run(corner, cost, band, "closed", vstart, RUN, ref_delay, "closed",
                        release=ref_delay - HOLD_LEAD)
     locked = lock_figures(corner, waves)
-    # The model sees the step as the transistor detector does, less the reference buffer's delay.
-    lead = t_first - edges_of(waves, "refb", corner.vdd)[0]
     cycles = cycle_figures(corner, waves)
     figure("step_ps", locked["step"] * 1e12)
     figure("lock_error_ps", abs(locked["lock"]) * 1e12)
@@ -530,42 +548,43 @@ def whole_form(corner, cost, band, vstart, gain, k_vbp):
     # MODEL FROM THE SAME START
     # The ring is fitted on the closed deck's own held start, which runs some tenths of a
     # percent off the open ring at the same vctrl and drifts the phase by tens of ps a cycle.
-    hertz_start = held_frequency(corner, "closed")
+    # The model sees the step as the transistor detector does, less the reference buffer's delay.
+    hertz_start = held_start(corner, "closed")["f"]
     figure("held_start_mhz", hertz_start / 1e6)
-    with cost.timing("fit"):
-        params = model_fit(corner, band, vstart, hertz_start, gain, k_vbp)
-    span = locked["instants"][-1] - locked["instants"][0]
-    with cost.timing("model"):
-        response = model_response(corner, params, band, vstart, lead, span)
-    figure("model_step_ps", response[1][0] * 1e12)
-    figure("agreement_pct", agreement_pct((locked["instants"], locked["errors"]), response, 1 / FREF))
+    lead = t_first - edges_of(waves, "refb", corner.vdd)[0]
+    model_agreement(corner, cost, band, vstart, hertz_start, gain, k_vbp, locked, lead)
     return corner.folder / "closed" / "closed.sp"
 
 
-def two_run_form(corner, cost, load, band, vstart, forced):
+def two_run_form(corner, cost, band, vstart, gain, k_vbp, forced):
     # RING AND DIVIDER FITS
-    centre = open_ring(corner, cost, load, band, "fit_centre", fixture(corner, vstart))
-    moved = open_ring(corner, cost, load, band, "fit_moved", fixture(corner, vstart + FIT_STEP))
-    probed = open_ring(corner, cost, load, band, "fit_vbp_probe", fixture(corner, vstart),
-                       extra=f"* vbp pulled down as the second pump would\niprobe vbp vss dc {VBP_PROBE}\n")
-    gain_vctrl, gain_vbp = ring_gains(centre, moved, probed)
-    figure("fit_f_mhz", centre["f"] / 1e6)
-    figure("fit_gain_vctrl_mhz_per_v", gain_vctrl / 1e6)
-    figure("fit_gain_vbp_mhz_per_v", gain_vbp / 1e6)
+    # The stand-in ring runs at the transistor deck's held start, where the closed run begins,
+    # so that it settles where the transistor loop would. Its vbp is read from its own deck,
+    # because it lacks the ring's coupling onto vbp and with the gain through vbp even a few
+    # tenths of a millivolt there would move the settled vctrl.
+    first_divider_edge(corner, cost, band, vstart, "held", hold=1)
+    held = held_start(corner, "held")
+    figure("held_start_mhz", held["f"] / 1e6)
     delay = divider_delay(crossings(forced["time"], forced["clk_div"], corner.vdd / 2, "rise"),
                           crossings(forced["time"], forced["div"], corner.vdd / 2, "rise"))
     figure("divider_delay_ps", delay * 1e12)
     late = fit_divider(corner, cost, delay)
     figure("fit_divider_late_ps", late * 1e12)
-    definitions = settling_definitions(corner, ring_stand_in(centre, gain_vctrl, gain_vbp), late)
+    settle = dict(core="pll_core_settle", kick=False)
+    definitions = settling_definitions(corner, ring_stand_in(held, gain, k_vbp), late)
+    first_divider_edge(corner, cost, band, vstart, "stand_in", hold=1, definitions=definitions, **settle)
+    stand_in = held_start(corner, "stand_in")
+    figure("fit_vbp_offset_mv", (stand_in["vbp"] - held["vbp"]) * 1e3)
+    centre = dict(held, vbp=stand_in["vbp"] + held["vctrl"] - stand_in["vctrl"])
+    settle["definitions"] = settling_definitions(corner, ring_stand_in(centre, gain, k_vbp), late)
 
     # RUN A: SETTLING WITH STAND-INS
-    settle = dict(core="pll_core_settle", definitions=definitions, kick=False)
     t_first = first_divider_edge(corner, cost, band, vstart, "settle", hold=1, **settle)
     ref_delay = t_first - PHASE_STEP
     waves = closed_run(corner, cost, band, "settle", vstart, SETTLE_RUN, ref_delay, "settle",
                        release=ref_delay - HOLD_LEAD, **settle)
     locked = lock_figures(corner, waves)
+    figure("fit_start_mhz", held_start(corner, "settle")["f"] / 1e6)
     buffer_delay = edges_of(waves, "refb", corner.vdd)[0] - ref_delay
     figure("step_ps", locked["step"] * 1e12)
     figure("lock_error_ps", abs(locked["lock"]) * 1e12)
@@ -575,6 +594,10 @@ def two_run_form(corner, cost, load, band, vstart, forced):
                                        VCTRL_LEAD, VCTRL_SPAN)[0])
     figure("settled_error_ps", settled_error * 1e12)
     figure("vctrl_final_v", settled_vctrl)
+
+    # MODEL FROM THE SETTLING RUN'S START
+    lead = t_first - edges_of(waves, "refb", corner.vdd)[0]
+    model_agreement(corner, cost, band, vstart, held["f"], gain, k_vbp, locked, lead)
 
     # RUN B: TEN CYCLES ON TRANSISTORS
     t_first = first_divider_edge(corner, cost, band, settled_vctrl, "check", hold=1, after=CHECK_WARMUP)
@@ -660,7 +683,7 @@ def main():
         deck_path = whole_form(corner, cost, band, vstart, gain, k_vbp)
         tallies = ("closed",)
     else:
-        deck_path = two_run_form(corner, cost, load, band, vstart, forced)
+        deck_path = two_run_form(corner, cost, band, vstart, gain, k_vbp, forced)
         tallies = ("settle", "check")
 
     # RUN COST

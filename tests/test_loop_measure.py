@@ -4,7 +4,8 @@ import pytest
 from pllbench import BenchError
 from pllbench.loop_agreement import agreement_pct
 from pllbench.loop_check import count_errors, means_before, sign_errors
-from pllbench.loop_fit import (divider_delay, held_point, inverse_quadratic, ring_gains, secant_root,
+from osc_figures import glide_margin
+from pllbench.loop_fit import (divider_delay, glide_search, held_point, inverse_quadratic, secant_root,
                                swap_blocks, vbp_share)
 from pllbench.loop_forms import form_for, read_forms
 
@@ -73,12 +74,14 @@ form = "whole"
 closed_cpu_s = 1200.0
 time_points = 70000
 command = "LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner tt"
+load = "no other ngspice process"
 
 [ff_cold]
 form = "two_run"
 closed_cpu_s = 1600.0
 time_points = 80000
 command = "LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner ff_cold"
+load = "two other ngspice processes on 8 cores"
 """
 
 
@@ -99,6 +102,8 @@ def test_forms_follow_the_recorded_timing(tmp_path):
     ("time_points = 70000", 'time_points = "many"'),
     ('form = "whole"', 'form = "fast"'),
     ("time_points = 70000\n", ""),
+    ('load = "no other ngspice process"', 'load = ""'),
+    ('load = "no other ngspice process"\n', ""),
     ("[tt]", "[tt"),
 ])
 def test_forms_garbled_record_fails(tmp_path, change):
@@ -177,27 +182,6 @@ def test_secant_root_both_slopes():
     assert secant_root(1.0, 1.0, 2.0, 3.0, 2.0) == pytest.approx(1.5)
     with pytest.raises(BenchError):
         secant_root(0.7, 800e6, 0.75, 800e6, 790e6)
-
-
-def test_ring_gains_known_answer():
-    centre = dict(f=800e6, vctrl=0.75, vbp=0.76)
-    # -1000 MHz/V from vctrl alone, -600 MHz/V from vbp alone
-    moved = dict(f=800e6 - 1000e6 * 0.05 - 600e6 * 0.048, vctrl=0.80, vbp=0.808)
-    probed = dict(f=800e6 + 600e6 * 0.05, vctrl=0.75, vbp=0.71)
-    gain_vctrl, gain_vbp = ring_gains(centre, moved, probed)
-    assert gain_vctrl == pytest.approx(-1000e6)
-    assert gain_vbp == pytest.approx(-600e6)
-    swapped = ring_gains(centre, probed, moved)
-    assert swapped == pytest.approx((gain_vctrl, gain_vbp))
-
-
-def test_ring_gains_degenerate_or_missing_fails():
-    centre = dict(f=800e6, vctrl=0.75, vbp=0.76)
-    moved = dict(f=750e6, vctrl=0.80, vbp=0.81)
-    with pytest.raises(BenchError):
-        ring_gains(centre, moved, dict(f=700e6, vctrl=0.85, vbp=0.86))
-    with pytest.raises(BenchError):
-        ring_gains(centre, moved, dict(f=None, vctrl=0.75, vbp=0.7))
 
 
 def test_vbp_share_known_answer():
@@ -306,3 +290,45 @@ def test_sign_errors_garbled_input_fails():
         sign_errors([1e-9] * 4, [0.75] * 4, 3, errors_other=[0.0] * 4)
     with pytest.raises(BenchError):
         sign_errors([1e-9, np.nan, 0, 0], [0.75] * 4, 3)
+
+
+# BAND SEARCH
+# window ends (slow, fast) in MHz of the CI run's bands at ff_cold, tt and ss_hot
+FF_COLD = {0: (898.6, 2210.5), 1: (567.7, 1287.2), 2: (501.9, 1126.1), 3: (363.3, 826.0)}
+TT = {0: (654.0, 1572.3), 1: (384.0, 845.0), 2: (300.0, 700.0), 3: (230.0, 540.0)}
+SS_HOT = {0: (548.1, 1167.2), 1: (0.0, 583.4), 2: (0.0, 450.0), 3: (0.0, 350.0)}
+
+
+def search(bands, start):
+    measured = []
+
+    def measure(band):
+        measured.append(band)
+        return bands[band]
+
+    return glide_search(measure, (0, 1, 2, 3), start, 600.0, 800.0), measured
+
+
+@pytest.mark.parametrize("bands, best", [(FF_COLD, 2), (TT, 1), (SS_HOT, 0)])
+def test_glide_search_finds_the_best_band_from_every_start(bands, best):
+    assert glide_margin(bands, 600.0, 800.0)[0] == best
+    for start in bands:
+        ranges, measured = search(bands, start)
+        assert glide_margin(ranges, 600.0, 800.0) == glide_margin(bands, 600.0, 800.0)
+        assert list(ranges) == sorted(measured)
+
+
+def test_glide_search_stops_at_the_turn():
+    assert search(FF_COLD, 2)[1] == [2, 3]
+    assert search(FF_COLD, 0)[1] == [0, 1, 2, 3]
+    assert search(TT, 2)[1] == [2, 1, 0]
+    assert search(SS_HOT, 1)[1] == [1, 0]
+
+
+def test_glide_search_garbled_input_fails():
+    with pytest.raises(BenchError):
+        glide_search(lambda band: FF_COLD[band], (0, 1, 2, 3), 4, 600.0, 800.0)
+    with pytest.raises(BenchError):
+        glide_search(lambda band: FF_COLD[band], (0, 1, 2, 3), 2, 800.0, 600.0)
+    with pytest.raises(BenchError):
+        glide_search(lambda band: (float("nan"), 900.0), (0, 1, 2, 3), 2, 600.0, 800.0)

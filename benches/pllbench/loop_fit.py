@@ -65,23 +65,6 @@ def secant_root(x0, y0, x1, y1, target):
     return float(x0 + (target - y0) * (x1 - x0) / (y1 - y0))
 
 
-def ring_gains(centre, moved, probed):
-    """Gains of the ring frequency from vctrl and from vbp, each with the other held, from a
-    centre point, a point with vctrl moved (vbp following) and a point with vbp pulled by a
-    current. Each point is a dict with f, vctrl and vbp."""
-    for point in (centre, moved, probed):
-        if any(point.get(key) is None or not np.isfinite(point[key]) for key in ("f", "vctrl", "vbp")):
-            raise BenchError("ring point lacks a finite f, vctrl or vbp")
-    rows = np.array([[moved["vctrl"] - centre["vctrl"], moved["vbp"] - centre["vbp"]],
-                     [probed["vctrl"] - centre["vctrl"], probed["vbp"] - centre["vbp"]]])
-    steps = np.array([moved["f"] - centre["f"], probed["f"] - centre["f"]])
-    scale = np.abs(rows).max()
-    if scale == 0 or abs(np.linalg.det(rows)) < 1e-3 * scale ** 2:
-        raise BenchError("ring points do not separate the vctrl and vbp gains")
-    gain_vctrl, gain_vbp = np.linalg.solve(rows, steps)
-    return float(gain_vctrl), float(gain_vbp)
-
-
 def vbp_share(centre, probed, gain):
     """Share k of the ring's gain that acts through vbp, f = F(vctrl) + k F'(vctrl) (vbp - vctrl),
     from a point and the same point with vbp pulled away, with GAIN the slope F' (Hz/V) taken
@@ -111,3 +94,30 @@ def inverse_quadratic(points, target):
     if not hertz.min() <= target <= hertz.max():
         raise BenchError(f"{target / 1e6:.1f} MHz lies outside the points")
     return float(np.polyval(np.polyfit(hertz, volts, 2), target))
+
+
+def glide_search(measure, bands, start, bottom, top):
+    """Ranges (slow hertz, fast hertz) of the bands that decide which one holds BOTTOM to TOP
+    with the largest margin, each from MEASURE(band). Bands run from fast to slow at both
+    ends. The search moves to slower bands while the slow end sets a band's margin and to
+    faster bands while the fast end does, and stops when that changes, because every band
+    left out then has a smaller margin than the nearest band measured."""
+    bands = list(bands)
+    if start not in bands:
+        raise BenchError(f"search starts at band {start}, which is not one of {bands}")
+    if bottom >= top:
+        raise BenchError(f"glide span {bottom} to {top} is empty")
+    ranges = {}
+    place, direction = bands.index(start), 0
+    while 0 <= place < len(bands) and bands[place] not in ranges:
+        band = bands[place]
+        slow, fast = measure(band)
+        if not (np.isfinite(slow) and np.isfinite(fast)):
+            raise BenchError(f"band {band} has a window end that is not finite")
+        ranges[band] = (slow, fast)
+        step = 1 if bottom - slow < fast - top else -1
+        if direction and step != direction:
+            break
+        direction = step
+        place += step
+    return {band: ranges[band] for band in bands if band in ranges}

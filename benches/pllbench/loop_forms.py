@@ -6,7 +6,7 @@ from .errors import BenchError
 
 FORMS = ("whole", "two_run")
 TWO_RUN_CPU_S = 25 * 60          # solo whole-deck run past this takes the two-run form
-KEYS = {"form", "closed_cpu_s", "time_points", "command"}
+KEYS = {"form", "closed_cpu_s", "time_points", "command", "load"}
 
 
 def read_forms(path):
@@ -30,8 +30,9 @@ def read_forms(path):
             if isinstance(value, bool) or not isinstance(value, (int, float)) \
                     or not math.isfinite(value) or value <= 0:
                 raise BenchError(f"corner {corner}: {key} must be a positive number")
-        if not isinstance(entry["command"], str) or not entry["command"].strip():
-            raise BenchError(f"corner {corner}: no timing command")
+        for key in ("command", "load"):
+            if not isinstance(entry[key], str) or not entry[key].strip():
+                raise BenchError(f"corner {corner}: no timing {key}")
         expected = "two_run" if entry["closed_cpu_s"] > TWO_RUN_CPU_S else "whole"
         if entry["form"] != expected:
             raise BenchError(f"corner {corner}: {entry['closed_cpu_s']:g} CPU seconds call for "

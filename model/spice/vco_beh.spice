@@ -14,8 +14,8 @@ xring vctrl vbp outp outn vdd vss ring_beh fcentre={fcentre} vcentre={vcentre} v
 + gvctrl=0 gvbp={kvco} fmin={fmin}
 .ends vco_beh
 
-* Ring alone, read from vctrl (through vbn in the transistor bias) and vbp, with the gains
-* measured on each node while the other is held.
+* Ring alone, read from vctrl (through vbn in the transistor bias) and vbp. gvctrl and gvbp
+* are the slopes on each node with the other held.
 .subckt ring_beh vctrl vbp outp outn vdd vss fcentre=800meg vcentre=0.75 vbpcentre=0.75
 + gvctrl=-800meg gvbp=-800meg fmin=100meg
 
