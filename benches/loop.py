@@ -76,12 +76,12 @@ MODEL_FIRST_EDGE = 10 / FREF
 MODEL_PARAMS = "model.params"
 
 # TWO-RUN FORM
-SETTLE_RUN = 3e-6
 CHECK_CYCLES = 10
 CHECK_OFFSET = 250e-12           # added to and taken from the settled phase error
-# The transistor ring starts off its locked frequency while vbp and the band capacitors settle,
-# so the check runs hold the detector this long before their first reference edge.
-CHECK_WARMUP = 100e-9
+# The transistor ring starts off its locked frequency while vbp settles, so the check runs hold
+# the detector this long before their first reference edge. At ff_cold vbp was within 0.01 mV
+# of its final value from 40 ns on.
+CHECK_WARMUP = 40e-9
 SIGN_CYCLES = 3
 VCTRL_LEAD = 1e-9                # vctrl is read this long before a reference edge
 VCTRL_SPAN = 5e-9                # over four VCO periods, which cancels the ring's ripple on it
@@ -581,7 +581,7 @@ def two_run_form(corner, cost, band, vstart, gain, k_vbp, forced):
     # RUN A: SETTLING WITH STAND-INS
     t_first = first_divider_edge(corner, cost, band, vstart, "settle", hold=1, **settle)
     ref_delay = t_first - PHASE_STEP
-    waves = closed_run(corner, cost, band, "settle", vstart, SETTLE_RUN, ref_delay, "settle",
+    waves = closed_run(corner, cost, band, "settle", vstart, RUN, ref_delay, "settle",
                        release=ref_delay - HOLD_LEAD, **settle)
     locked = lock_figures(corner, waves)
     figure("fit_start_mhz", held_start(corner, "settle")["f"] / 1e6)

@@ -109,7 +109,7 @@ Each figure of the two-run form comes from one run.
 
 | figures | run |
 |---|---|
-| `loop.step_ps`, `lock_error_ps`, `freq_error_ppm`, `settled_error_ps`, `vctrl_final_v`, `agreement_pct`, `model_step_ps` | settling run (`settle`), 3 us from the 2 ns step, with the model from its start |
+| `loop.step_ps`, `lock_error_ps`, `freq_error_ppm`, `settled_error_ps`, `vctrl_final_v`, `agreement_pct`, `model_step_ps` | settling run (`settle`), 2.5 us from the 2 ns step as in the whole form, with the model from its start |
 | `loop.check_count_errors`, `check_periods`, `check_sign_errors`, `check_first_*`, `check_last_*` | the two transistor runs of ten reference cycles (`check_lag`, `check_lead`), started at the settled vctrl with the settled phase error plus and minus 250 ps |
 | `loop.power_mw` | `check_lag`, from its third reference edge on |
 | `loop.force_*` | forced count run (`forced`), as in the whole form |
