@@ -93,6 +93,14 @@ At 80 ps the ring runs 1.2% slow in the held start, and lock and frequency error
 
 Note that the 40 ps run here and the tt run in the results started 1.3 mV apart and read 17.5 and 34.5 ps of lock error. vctrl is still moving at the end of the 2.5 µs run, so the lock error depends on the start by that much.
 
+## Frequency error at ff_cold
+
+The whole form at ff_cold reads `loop.freq_error_ppm` = 52.3, against 1.4 at tt and 2.8 at ss_hot (the timing runs in `benches/loop_forms.toml`, whose closed runs gave the same waves as the CI run). The loop is locked there. Over the same window of 20 reference cycles the least-squares slope of the 320 clk_out edges gives -0.7 ppm and the divider edges 8.4 ppm, and vctrl moves by 5 µV.
+
+The figure is taken from the first and the last clk_out edge in the window. At ff_cold the clk_out edges lie off a straight line by 9 ps rms once the pattern that repeats every reference cycle is removed, against 0.4 ps at tt and 0.3 ps at ss_hot, and the two end edges of the window lie 13.8 ps and -7.4 ps off it. Neighbouring periods are anticorrelated (-0.67), so the edges scatter while the frequency does not. The same scatter is there with the detector held (5.7 ps on clk_div and 9.0 ps on clk_out, held start of the check runs at ff_cold), so the loop does not cause it. At ff_cold 10 to 11% of the time steps are under 20 ps, against 3% at tt, and we take the scatter for integration error of the edges at the 40 ps step rather than a property of the circuit. No run at a finer step has confirmed this.
+
+A fit over every edge in the window would read the loop's frequency without the scatter. The figure comes from `frequency_error_ppm` in `benches/pllbench/measure.py`.
+
 ## Two-run form
 
 The settling run uses the stand-ins in `model/spice/` with the transistor blocks' ports, fitted at the corner by the loop bench.
