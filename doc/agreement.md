@@ -2,7 +2,7 @@
 
 The real-number model and the transistors must agree within 20% on the loop's response to a phase step. We judge this on the detector phase error, because it is what the loop acts on and what the lock rows read.
 
-The loop bench runs each corner in one of two forms, chosen by the solo timings in `benches/loop_forms.toml`. In the whole form the transistor run is the closed run of the whole transistor deck. In the two-run form it is the settling run, in which the ring, d2s, the divider and the output gate are behavioural stand-ins and every other block is transistors. The model is compared with that run, and the ten transistor cycles that follow it are not part of the figure.
+The loop bench runs each corner in one of two forms, chosen by the timings of the closed run recorded in `benches/loop_forms.toml`. In the whole form the transistor run is the closed run of the whole transistor deck. In the two-run form it is the settling run, in which the ring, d2s, the divider and the output gate are behavioural stand-ins and every other block is transistors. The model is compared with that run, and the ten transistor cycles that follow it are not part of the figure.
 
 ## Figure
 
@@ -48,31 +48,67 @@ We found what the figure depends on by running the fit and the model on the wave
 
 The ring's share of gain through vbp comes out at 1.1 near the fast end of the window in the loop's band, against 0.6 at mid window in the model bench's fit. The loop bench's value is read on the deck that the closed run uses, at its own vctrl.
 
+## Two-run form
+
+The settling run uses the stand-ins in `model/spice/` with the transistor blocks' ports, fitted at the corner by the loop bench.
+
+| stand-in | fit |
+|---|---|
+| ring (`ring_beh` behind the transistor bias) | frequency, vctrl and vbp of the whole transistor deck held at the start value (the same 45 ns start run that the whole form uses), slope with vbp following vctrl from the two open-ring points that found the start value, and the share of that slope through vbp from the vbp probe point, as the model has them |
+| d2s, output gate | not fitted |
+| divider (`mmd_beh`) | clock-to-output delay of the transistor divider in the forced count run, by a secant over two runs of the stand-in alone |
+
+The ring's vbp centre is read from the stand-in deck itself, held at the same start, because that deck lacks the ring's loads on vbp and the gain through vbp is 840 MHz/V at ff_cold. The two decks' vbp differed there by only 0.026 mV (`loop.fit_vbp_offset_mv`), and the stand-in deck's held start ran at 797.69 MHz against 797.47 MHz on transistors. Before this fit the stand-in was centred on the open ring at the start value, with both gains from open-ring points, and at ff_cold it settled 2.9 mV above the transistor loop. The ten transistor cycles then drifted about 40 ps a cycle.
+
+Each figure of the two-run form comes from one run.
+
+| figures | run |
+|---|---|
+| `loop.step_ps`, `lock_error_ps`, `freq_error_ppm`, `settled_error_ps`, `vctrl_final_v`, `agreement_pct`, `model_step_ps` | settling run (`settle`), 2.5 us from the 2 ns step as in the whole form, with the model from its start |
+| `loop.check_count_errors`, `check_periods`, `check_sign_errors`, `check_first_*`, `check_last_*` | the two transistor runs of ten reference cycles (`check_lag`, `check_lead`), started at the settled vctrl, held for 40 ns, with the settled phase error plus and minus 250 ps |
+| `loop.power_mw` | `check_lag`, from its third reference edge on |
+| `loop.force_*` | forced count run (`forced`), as in the whole form |
+| `loop.held_start_mhz`, `fit_start_mhz`, `fit_vbp_offset_mv` | the held start runs of the transistor deck (`start_held`) and of the stand-in deck (`start_settle`, `start_stand_in`) |
+
 ## Results
 
-Figures from the schematic, with the model fitted at the same corner. Each run is `signoff sim signoff/pll.toml loop --corner CORNER` on the committed bench.
+Figures from the schematic, with the model fitted at the same corner. Each run is `signoff sim signoff/pll.toml loop --corner CORNER` on the committed bench, in the form that `benches/loop_forms.toml` picks. The transistor run is the closed run at tt and ss_hot and the settling run at ff_cold.
 
-| corner | band | vctrl start (V) | held start (MHz) | step seen, transistors (ps) | step seen, model (ps) | agreement (%) |
-|---|---|---|---|---|---|---|
-| tt | 1 | 0.52729 | 797.52 | 1840.2 | 1838.5 | 1.70 |
-| ss_hot | 0 | 0.71371 | 797.18 | 1819.9 | 1819.8 | 4.04 |
-| ff_cold | 2 | 0.77018 | 798.04 | 1866.3 | 1860.7 | 5.09 |
+| corner | form | band | vctrl start (V) | held start (MHz) | step seen, transistor run (ps) | step seen, model (ps) | agreement (%) |
+|---|---|---|---|---|---|---|---|
+| tt | whole | 1 | 0.52724 | 797.57 | 1840.1 | 1838.7 | 1.77 |
+| ss_hot | whole | 0 | 0.71543 | 797.16 | 1819.9 | 1819.8 | 4.40 |
+| ff_cold | two-run | 2 | 0.76941 | 797.47 | 1852.5 | 1860.0 | 2.27 |
 
-The ff_cold run is of the state before the last, in which the held mid, forced and start points ran at 32 ps. Its closed run, fit and model run are as committed, and its start vctrl would move by about a millivolt at 25 ps. At every corner the lock, frequency, power, hold and check rows were met in the same runs.
+The other rows of the loop bench in the same runs:
+
+| figure | tt | ss_hot | ff_cold | run at ff_cold |
+|---|---|---|---|---|
+| `loop.lock_error_ps` | 32.5 | 9.0 | 6.7 | settling |
+| `loop.freq_error_ppm` | 1.4 | 2.8 | 6.3 | settling |
+| `loop.power_mw` | 5.23 | 2.46 | 4.84 | `check_lag` |
+| `loop.force_count_error_mhz` | 0.004 | 0.003 | 0.031 | forced count |
+| `loop.check_count_errors` (periods) | 0 (124) | 0 (124) | 0 (24) | `check_lag`, `check_lead` |
+| `loop.check_sign_errors` | 0 | 0 | 0 | `check_lag`, `check_lead` |
+
+The whole form at ff_cold (timing run in `benches/loop_forms.toml`) read 1862.3 ps of step, 2.40% agreement, 5.4 ps of lock error and 52.3 ppm. Its settled vctrl, averaged over the last reference cycle, was 0.76791 V. The settling run of the two-run form settled at 0.76782 V, 0.09 mV below it, and its check runs started from 248 ps and -252 ps and ended at -7 ps and -25 ps after ten cycles. Half their sum, which is the drift that both share, moved by 1.6 ps a cycle. Before the stand-in was fitted on the held start the drift was about 40 ps a cycle.
 
 ## Run cost
 
-CPU seconds of the loop bench's runs, from `loop.*_cpu_s` (ngspice and Icarus children of the bench), before this change in the CI run and after it in the runs above. The machine ran other benches beside these, with a load of 8 to 10 on 8 cores, and the closed run's own CPU time came out between 1.1 and 2.0 times its solo figure in `benches/loop_forms.toml`.
+CPU seconds of the loop bench's runs, from `loop.*_cpu_s` (ngspice and Icarus children of the bench). The CI run is the last whole CI run, fully loaded on 8 cores. The runs of this change are those of the results, with the load beside each given as the mean number of other ngspice processes on the machine.
 
-| corner | band | open and start points | forced | before the closed run | fit and model | closed | whole bench |
-|---|---|---|---|---|---|---|---|
-| tt, before | 102.3 | 423.2 | 125.5 | 651.0 | | 1554.2 | 2206.8 |
-| tt, after | 43.0 | 58.8 | 75.8 | 177.6 | 52.4 | 1542.6 | 1774.5 |
-| ss_hot, before | 94.0 | 220.6 | 146.8 | 461.3 | | 1289.6 | 1752.3 |
-| ss_hot, after | 31.9 | 75.9 | 85.8 | 193.6 | 43.3 | 1172.2 | 1411.1 |
-| ff_cold, after (held step 32 ps) | 314.5 | 88.6 | 137.2 | 540.3 | 59.9 | 2672.0 | 3274.7 |
+| corner | run | load | band | open and start points | forced | fit and model | closed, or settling and check | whole bench |
+|---|---|---|---|---|---|---|---|---|
+| tt | CI run | full | 49.7 | 90.5 | 97.2 | 38.3 | 1409.7 | 1686.7 |
+| tt | whole | 5.9 | 51.6 | 71.2 | 81.5 | 37.9 | 1215.4 | 1459.0 |
+| ss_hot | CI run | full | 36.8 | 90.3 | 98.8 | 30.3 | 1250.5 | 1508.2 |
+| ss_hot | whole | 3.1 | 22.1 | 38.4 | 52.0 | 34.9 | 1207.4 | 1356.4 |
+| ff_cold | CI run | full | 252.0 | 114.7 | 161.5 | 51.6 | 2241.5 | 2823.0 |
+| ff_cold | two-run | 2.9 | 63.3 | 51.5 | 94.6 | 77.5 | 47.2 + 7.2 + 346.6 + 801.9 | 1490.8 |
 
-At ff_cold the band search runs all four bands, because band 2 wins and band 3 still reaches 800 MHz, and band 0 near 2.2 GHz needs a step of about 9 ps. The CI run before this change timed out at ff_cold and printed no costs.
+The band search starts in band 2 and stops where the side that sets the margin changes, so at ff_cold it runs bands 2 and 3 alone, where the search from band 0 ran all four and band 0 near 2.2 GHz needed steps of about 11 ps. At tt and ss_hot it adds the low tap of band 2. In the two-run column at ff_cold the four figures are the transistor deck's held start, the stand-in deck's held start, the settling run with its own start, and the three check runs.
+
+The two-run form at ff_cold costs about half of the whole form there (1490.8 against 3263.0 CPU s for the whole bench in the timing run, at a heavier load). Of its 802 s of checks, each of the two runs of ten reference cycles on the whole transistor deck takes about 350 s by its share of the time points.
 
 ## Closed run time step
 
@@ -97,31 +133,9 @@ Note that the 40 ps run here and the tt run in the results started 1.3 mV apart 
 
 The whole form at ff_cold reads `loop.freq_error_ppm` = 52.3, against 1.4 at tt and 2.8 at ss_hot (the timing runs in `benches/loop_forms.toml`, whose closed runs gave the same waves as the CI run). The loop is locked there. Over the same window of 20 reference cycles the least-squares slope of the 320 clk_out edges gives -0.7 ppm and the divider edges 8.4 ppm, and vctrl moves by 5 µV.
 
-The figure is taken from the first and the last clk_out edge in the window. At ff_cold the clk_out edges lie off a straight line by 9 ps rms once the pattern that repeats every reference cycle is removed, against 0.4 ps at tt and 0.3 ps at ss_hot, and the two end edges of the window lie 13.8 ps and -7.4 ps off it. Neighbouring periods are anticorrelated (-0.67), so the edges scatter while the frequency does not. The same scatter is there with the detector held (5.7 ps on clk_div and 9.0 ps on clk_out, held start of the check runs at ff_cold), so the loop does not cause it. At ff_cold 10 to 11% of the time steps are under 20 ps, against 3% at tt, and we take the scatter for integration error of the edges at the 40 ps step rather than a property of the circuit. No run at a finer step has confirmed this.
+The figure is taken from the first and the last clk_out edge in the window. At ff_cold the clk_out edges lie 6.1 ps rms off that line once the pattern that repeats every reference cycle is removed, against 0.4 ps at tt and 0.3 ps at ss_hot, and the two end edges of the window lie 13.8 ps and -7.4 ps off it. Successive clk_div periods are anticorrelated (-0.67), so single edges are displaced while the frequency holds. The scatter is there with the detector held too (6.9 ps on clk_div and 10.3 ps on clk_out from period to period, in the check runs' held start at ff_cold), so the loop does not cause it. At ff_cold 10 to 11% of the time steps are under 20 ps, against 3% at tt, and we take the scatter for integration error of the edges at the 40 ps step rather than a property of the circuit. No run at a finer step has confirmed this.
 
 A fit over every edge in the window would read the loop's frequency without the scatter. The figure comes from `frequency_error_ppm` in `benches/pllbench/measure.py`.
-
-## Two-run form
-
-The settling run uses the stand-ins in `model/spice/` with the transistor blocks' ports, fitted at the corner by the loop bench.
-
-| stand-in | fit |
-|---|---|
-| ring (`ring_beh` behind the transistor bias) | frequency, vctrl and vbp of the whole transistor deck held at the start value (the same 45 ns start run that the whole form uses), slope with vbp following vctrl from the two open-ring points that found the start value, and the share of that slope through vbp from the vbp probe point, as the model has them |
-| d2s, output gate | not fitted |
-| divider (`mmd_beh`) | clock-to-output delay of the transistor divider in the forced count run, by a secant over two runs of the stand-in alone |
-
-The ring's vbp centre is read from the stand-in deck itself, held at the same start, because the gain through vbp is about 850 MHz/V, so a tenth of a millivolt between the two decks' vbp moves the stand-in by about 0.1 MHz. Before this fit the stand-in was centred on the open ring at the start value, with both gains from open-ring points, and at ff_cold it settled 2.9 mV above the transistor loop. The ten transistor cycles then drifted about 40 ps a cycle.
-
-Each figure of the two-run form comes from one run.
-
-| figures | run |
-|---|---|
-| `loop.step_ps`, `lock_error_ps`, `freq_error_ppm`, `settled_error_ps`, `vctrl_final_v`, `agreement_pct`, `model_step_ps` | settling run (`settle`), 2.5 us from the 2 ns step as in the whole form, with the model from its start |
-| `loop.check_count_errors`, `check_periods`, `check_sign_errors`, `check_first_*`, `check_last_*` | the two transistor runs of ten reference cycles (`check_lag`, `check_lead`), started at the settled vctrl with the settled phase error plus and minus 250 ps |
-| `loop.power_mw` | `check_lag`, from its third reference edge on |
-| `loop.force_*` | forced count run (`forced`), as in the whole form |
-| `loop.held_start_mhz`, `fit_start_mhz`, `fit_vbp_offset_mv` | the held start runs of the transistor deck (`start_held`) and of the stand-in deck (`start_settle`, `start_stand_in`) |
 
 ## Status
 
