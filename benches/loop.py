@@ -294,8 +294,8 @@ def vctrl_for_target(corner, cost, band, known, guess):
 
 
 # BAND SEARCH
-# The search starts in band 2 and walks towards the glide band from there. The glide band was
-# band 0 to 2 at the corners, and the fast bands' runs need the finest steps.
+# The search starts in band 2, because the glide band lies in band 0 to 2 at the corners and
+# band 0's runs need the finest steps.
 SEARCH_START = 2
 
 
@@ -558,10 +558,9 @@ def whole_form(corner, cost, band, vstart, gain, k_vbp):
 
 def two_run_form(corner, cost, band, vstart, gain, k_vbp, forced):
     # RING AND DIVIDER FITS
-    # The stand-in ring runs at the transistor deck's held start, where the closed run begins,
-    # so that it settles where the transistor loop would. Its vbp is read from its own deck,
-    # because it lacks the ring's coupling onto vbp and with the gain through vbp even a few
-    # tenths of a millivolt there would move the settled vctrl.
+    # The stand-in ring is centred on the transistor deck's held start, where the closed run
+    # begins, so that it settles where the transistor loop would. Its vbp centre is read from
+    # its own deck, which lacks the ring's loads on vbp.
     first_divider_edge(corner, cost, band, vstart, "held", hold=1)
     held = held_start(corner, "held")
     figure("held_start_mhz", held["f"] / 1e6)
