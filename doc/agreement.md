@@ -60,6 +60,14 @@ The settling run uses the stand-ins in `model/spice/` with the transistor blocks
 
 The ring's vbp centre is read from the stand-in deck itself, held at the same start, because that deck lacks the ring's loads on vbp and the gain through vbp is 840 MHz/V at ff_cold. The two decks' vbp differed there by only 0.026 mV (`loop.fit_vbp_offset_mv`), and the stand-in deck's held start ran at 797.69 MHz against 797.47 MHz on transistors. Before this fit the stand-in was centred on the open ring at the start value, with both gains from open-ring points, and at ff_cold it settled 2.9 mV above the transistor loop. The ten transistor cycles then drifted about 40 ps a cycle.
 
+We also ran the two-run form at tt and ss_hot (`LOOP_FORM=two_run`, same bench), where the whole form is the one that counts, to compare the stand-in with the transistor loop at every corner, with about 3.5 other ngspice processes beside each. The settled vctrl of the whole form is its mean over the last reference cycle, and the drift is the slope of half the sum of the two check runs' phase errors, which cancels their opposite offsets. Every row of the loop bench was met in these runs as well.
+
+| corner | settled vctrl, whole form (V) | settled vctrl, two-run form (V) | drift in the check runs (ps a cycle) | agreement, two-run form (%) | CPU s, two-run bench |
+|---|---|---|---|---|---|
+| tt | 0.52482 | 0.52458 | -2.3 | 2.18 | 839 |
+| ss_hot | 0.71393 | 0.71380 | -4.1 | 3.76 | 809 |
+| ff_cold | 0.76791 | 0.76782 | -1.6 | 2.27 | 1491 |
+
 Each figure of the two-run form comes from one run.
 
 | figures | run |
