@@ -58,7 +58,7 @@ The settling run uses the stand-ins in `model/spice/` with the transistor blocks
 | d2s, output gate | not fitted |
 | divider (`mmd_beh`) | clock-to-output delay of the transistor divider in the forced count run, by a secant over two runs of the stand-in alone |
 
-The ring's vbp centre is read from the stand-in deck itself, held at the same start, because that deck lacks the ring's loads on vbp and the gain through vbp is 840 MHz/V at ff_cold. The two decks' vbp differed there by only 0.026 mV (`loop.fit_vbp_offset_mv`), and the stand-in deck's held start ran at 797.69 MHz against 797.47 MHz on transistors. Before this fit the stand-in was centred on the open ring at the start value, with both gains from open-ring points, and at ff_cold it settled 2.9 mV above the transistor loop. The ten transistor cycles then drifted about 40 ps a cycle.
+The ring's vbp centre is read from the stand-in deck itself, held at the same start, because that deck lacks the ring's loads on vbp and the gain through vbp is 840 MHz/V at ff_cold. The two decks' vbp differed there by only 0.026 mV (`loop.fit_vbp_offset_mv`). The stand-in deck's held start (`loop.fit_start_mhz`) reads within 0.4 MHz of the transistor deck's at every corner, which is the scatter of a count of clk_div edges over 22 ns. Before this fit the stand-in was centred on the open ring at the start value, with both gains from open-ring points, and at ff_cold it settled 2.9 mV above the transistor loop. The ten transistor cycles then drifted about 40 ps a cycle.
 
 We also ran the two-run form at tt and ss_hot (`LOOP_FORM=two_run`, same bench), where the whole form is the one that counts, to compare the stand-in with the transistor loop at every corner, with about 3.5 other ngspice processes beside each. The settled vctrl of the whole form is its mean over the last reference cycle, and the drift is the slope of half the sum of the two check runs' phase errors, which cancels their opposite offsets. Every row of the loop bench was met in these runs as well.
 
@@ -99,7 +99,7 @@ The other rows of the loop bench in the same runs:
 | `loop.check_count_errors` (periods) | 0 (124) | 0 (124) | 0 (24) | `check_lag`, `check_lead` |
 | `loop.check_sign_errors` | 0 | 0 | 0 | `check_lag`, `check_lead` |
 
-The whole form at ff_cold (timing run in `benches/loop_forms.toml`) read 1862.3 ps of step, 2.40% agreement, 5.4 ps of lock error and 52.3 ppm. Its settled vctrl, averaged over the last reference cycle, was 0.76791 V. The settling run of the two-run form settled at 0.76782 V, 0.09 mV below it, and its check runs started from 248 ps and -252 ps and ended at -7 ps and -25 ps after ten cycles. Half their sum, which is the drift that both share, moved by 1.6 ps a cycle. Before the stand-in was fitted on the held start the drift was about 40 ps a cycle.
+The whole form at ff_cold (timing run in `benches/loop_forms.toml`) read 1862.3 ps of step, 2.40% agreement, 5.4 ps of lock error and 52.3 ppm. Its settled vctrl, averaged over the last reference cycle, was 0.76791 V. The settling run of the two-run form settled at 0.76782 V, 0.09 mV below it, and its check runs started from 248 ps and -252 ps and ended at -7 ps and -25 ps after ten cycles. Half their sum, which is the drift that both share, moved by 1.6 ps a cycle.
 
 ## Run cost
 
