@@ -116,7 +116,7 @@ CPU seconds of the loop bench's runs, from `loop.*_cpu_s` (ngspice and Icarus ch
 
 The band search starts in band 2 and stops where the side that sets the margin changes, so at ff_cold it runs bands 2 and 3 alone, where the search from band 0 ran all four and band 0 near 2.2 GHz needed steps of about 11 ps. At tt and ss_hot it adds the low tap of band 2. In the two-run column at ff_cold the four figures are the transistor deck's held start, the stand-in deck's held start, the settling run with its own start, and the three check runs.
 
-The two-run form at ff_cold costs about half of the whole form there (1490.8 against 3263.0 CPU s for the whole bench in the timing run, at a heavier load). Of its 802 s of checks, each of the two runs of ten reference cycles on the whole transistor deck takes about 350 s by its share of the time points.
+The two-run form at ff_cold costs about half of the whole form there, 1490.8 against 2949.7 CPU s for the whole bench in the timing run at a similar load (2.6), whose closed run alone took 2591.4 s. Of its 802 s of checks, each of the two runs of ten reference cycles on the whole transistor deck takes about 350 s by its share of the time points.
 
 ## Closed run time step
 
