@@ -121,7 +121,7 @@ The plan was reviewed before circuit design by reviewers who had only the requir
      - The whole transistor loop sits near the 25 minute limit, so its form would change from run to run.
      - moderate
      - The two-run form is built and each corner's form is taken from a recorded solo timing (``benches/loop_forms.toml``).
-     - ``loop`` bench prints ``two_run_form``, ``cpu_s`` and ``time_points``; rows ``check_count`` and ``check_sign``.
+     - ``loop`` bench prints ``two_run_form``, ``cpu_s`` and ``time_points``; rows ``check_count`` and ``check_sign``. ff_cold takes the two-run form (closed run 2591 CPU s with 2.6 other ngspice processes beside it), tt and ss_hot the whole form (1215 and 1207 s); the stand-in is fitted on the transistor deck's held start and the model runs from the settling run's start.
    * - B6
      - Flicker noise of the bias generator's and the ring's 0.3 um tails puts the jitter at three to four times the limit.
      - serious

@@ -61,7 +61,7 @@ Project rows, each a check of a block that the specification's rows rely on:
 
 The divider's 3.00 GHz is the top of its sweep, so a lower bound. The hold, wide and gate rows not listed are met at every corner. Values are in the limit's unit. bandwidth_n16 at tt and peaking_n8 at ff_cold are met with little margin since the model follows the ring's gain and vbp share at every point (doc/model.md); the transistor loop and the noise bench show the same 1.9 MHz loop at tt.
 
-The loop bench picks its band as the sequencer does, starts the whole transistor deck at N = 16 from the vctrl that its own open-loop ring runs measure for 800 MHz, with the reference leading the divider by about 2 ns, and runs 2.5 us. Lock and frequency errors are taken over the last 20 reference cycles. It then fits the core model at the corner and runs it from the same start (doc/agreement.md). Every corner takes the whole-deck form from `benches/loop_forms.toml`, whose solo timings predate the flicker resize and are to be taken again (pending `loop_solo_timing`).
+The loop bench picks its band as the sequencer does, starts the whole transistor deck at N = 16 from the vctrl that its own open-loop ring runs measure for 800 MHz, with the reference leading the divider by about 2 ns, and runs 2.5 us. Lock and frequency errors are taken over the last 20 reference cycles. It then fits the core model at the corner and runs it from the same start (doc/agreement.md). `benches/loop_forms.toml` picks each corner's form from a timing of its closed run taken with the load beside it: tt and ss_hot take the whole form (1215 and 1207 CPU s), and ff_cold the two-run form (2591 s, past the 25-minute line). In the two-run form a behavioural ring and divider fitted on the transistor deck's held start settle the loop for 2.5 us, the model runs from the same start against that settling run, and two runs of ten reference cycles on transistors, started in lock with the phase error 250 ps either side, show the count and the sign of the correction.
 
 | loop bench figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -73,7 +73,7 @@ The loop bench picks its band as the sequencer does, starts the whole transistor
 | time points, closed run | 70884 | 65237 | 87416 |
 | MOSFETs in the deck | 460 | 460 | 460 |
 
-The ff_cold closed run took 2241 CPU s in this run, over the 25-minute line at which the plan hands a corner to the two-run form; the form file still says whole until every corner is timed alone. The frequency error at ff_cold, 52 ppm, is the largest of the three (17.6 ppm in the bench's run before the pump buffer resize); its cause has not been looked into. The whole run used 227.0 CPU minutes (pending `ci_cpu`).
+In the CI run above ff_cold still took the whole form; its closed run took 2241 CPU s. The loop bench's own runs after the change read, at tt, ss_hot and ff_cold (ff_cold in the two-run form, lock and frequency from the settling run): lock 32.5, 9.0 and 6.7 ps, frequency 1.4, 2.8 and 6.3 ppm, agreement 1.77, 4.40 and 2.27 %, bench CPU 1459, 1356 and 1491 s with 3 to 6 other ngspice processes beside them. In the two-run form the stand-in settles 0.09 to 0.24 mV from the transistor loop's vctrl at every corner and the check runs drift 1.6 to 4.1 ps a cycle. The whole form's 52 ppm at ff_cold comes from the measure, which takes the first and last clk_out edge of the window: single edges there scatter 6 ps rms about a straight line (held as well as closed, with 10 % of the time steps under 20 ps), while a least-squares fit over the window's 320 edges gives -0.7 ppm. The whole run used 227.0 CPU minutes (pending `ci_cpu`).
 
 The jitter is an estimate: the ring's impulse sensitivity from charge kicks and `.noise` of each block at the cycle's bias points, shaped by the loop at the 800 MHz point (doc/noise.md). The model's figures come from block fits made by the model bench at the same corner (doc/model.md), with `pll_ctrl` in the loop for the ramps, the minimum period and settling. The glide band's feed-forward gain is calibrated by ffdac pushes with the detector held, and the code is dithered to its exact value (doc/pll_ctrl.md).
 

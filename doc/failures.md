@@ -101,7 +101,9 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 | The first tt timing run of the whole deck slipped cycles (81.6 ps, 42 ppm, vctrl moving the wrong way) | the operating point left the detector's flip-flops in an arbitrary state | the detector is held from t = 0 and released 2 ns before the first reference edge in every closed run |
 | Some open-ring points never found an operating point and ran ngspice's transient operating point for many minutes | only the output stage's nodes were given initial values | the three inner ring stages are set as well |
 | At ff_cold the loop bench locked in band 1, and a single secant from mid window extrapolated vctrl by 140 mV | the band was chosen as the one nearest 800 MHz at mid window, not by the sequencer's rule | band by the sequencer's rule (band 2 at ff_cold, 152 MHz margin), and the secant repeats until two points bracket 800 MHz |
-| The two-run form at ff_cold drifted about 40 ps a cycle in its ten transistor cycles | the behavioural ring settles 2.9 mV above the transistor loop (0.6164 against 0.6135 V), because the loop's C2 and pump mirrors shift vbp and vbn | open; the stand-in is to be fitted on vbn and vbp, not on vctrl. No corner takes the two-run form today |
+| The two-run form at ff_cold drifted about 40 ps a cycle in its ten transistor cycles | the behavioural ring settles 2.9 mV above the transistor loop (0.6164 against 0.6135 V), because the loop's C2 and pump mirrors shift vbp and vbn | the stand-in ring is centred on the whole transistor deck's held start (frequency, vctrl, and vbp read from the stand-in deck), with the secant slope split by the measured vbp share as the model has it; it settles 0.09, 0.24 and 0.13 mV below the transistor loop at ff_cold, tt and ss_hot, and the check runs drift 1.6, 2.3 and 4.1 ps a cycle (loop bench, two-run form) |
+| The loop bench's band search took 252 CPU s at ff_cold (CI run) | it walked from band 0, whose runs near 2.2 GHz need 11 ps steps, through all four bands | the search starts in band 2 and stops where the side that limits the margin changes; same band by the sequencer's rule, 63 to 97 s at ff_cold |
+| The whole form at ff_cold read 52.3 ppm of frequency error against 1.4 and 2.8 at tt and ss_hot | the figure uses the first and last clk_out edge, and at ff_cold single edges scatter by 6 ps rms (held as well as closed, 10 % of steps under 20 ps); a least-squares fit over the window gives -0.7 ppm | open: a fit over every edge of the window in `frequency_error_ppm`; ff_cold now takes the two-run form |
 | Spur and gain on the pump bench were taken in band 1, whose low end sits near 800 MHz at tt | the bench read the band code as b1 b0 = 0 1 where band 0 (no switched capacitance) is the glide band at tt | gain measured in band 0, the highest-gain band, between its mid and high taps around 800 MHz; the spur went from -75 to -72 dBc |
 | The first agreement figure at tt was 14.4% (loop bench on the CI run's tt waves) | the closed deck held at its start vctrl runs 0.3% slower than the open ring at the same vctrl (797.6 against 800.0 MHz), which drifts the phase by about 60 ps a reference cycle until the integral path has moved vctrl, and the model started at 800 MHz | the model's ring is fitted on the closed deck's own held start run, and the detector at the start vctrl; 1.7%, 4.0% and 5.1% at tt, ss_hot and ff_cold |
 | A closed run on 80 ps steps instead of 40 ps read 138 ps of lock error and 160 ppm at tt (17.5 ps and 17.4 ppm on 40 ps, same start) | the ring runs 1.2% slow on the coarser step | 40 ps kept |
