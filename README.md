@@ -16,7 +16,7 @@ A self-biased ring PLL on SKY130 that clocks one tile of a many-core accelerator
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated with the kit's models, junction areas and estimated wire loads, or from the real-number model fitted to it. The corner columns come from one run of `.ci/run` on a clean clone of commit 9bd43cc (`signoff run signoff/pll.toml`), unless a cell names another run. A row marked open stands in `signoff/pending` with its reason. That run ended SIGNOFF FAIL on its planted C1 fault, which the controller's calibration now refuses before any ramp, so the fault was replaced by a half-size second pump (doc/failures.md); every specification row was met or stood on its pending row.
+Every figure below is from the schematic (no block is drawn yet), simulated with the kit's models, junction areas and estimated wire loads, or from the real-number model fitted to it. The corner columns come from one run of `.ci/run` on a clean clone of commit afd2391 (`signoff run signoff/pll.toml`), unless a cell names another run. A row marked open stands in `signoff/pending` with its reason. That run ended SIGNOFF OPEN: 44 of 50 specification items passed, every miss on its pending row (jitter at ss_hot and the five flow rows), and the three planted faults were caught.
 
 | row | limit | tt | ss_hot | ff_cold | bench, view | status |
 |---|---|---|---|---|---|---|
@@ -27,17 +27,17 @@ Every figure below is from the schematic (no block is drawn yet), simulated with
 | jitter | 15 ps max | 9.3 | 18.1 | 13.5 | noise, estimate | open at ss_hot after three attempts |
 | ref_spur | -35 dBc max | -47.7 | -53.1 | -44.9 | pump, schematic | met |
 | ref_spur_mismatch | -35 dBc max | worst of 8 samples: -44.5 | | | pump, schematic | met |
-| power | 9 mW max | 5.23 | 2.46 | 4.83 | loop, schematic | met |
-| bandwidth_n8 | 1.0 to 2.0 MHz | 1.43 | 1.56 | 1.39 | model | met |
-| bandwidth_n16 | 1.0 to 2.0 MHz | 1.93 | 1.48 | 1.69 | model | met |
-| peaking_n8 | 2 dB max | 1.32 | 0.63 | 1.90 | model | met |
+| power | 9 mW max | 5.23 | 2.46 | 4.84 | loop, schematic | met |
+| bandwidth_n8 | 1.0 to 2.0 MHz | 1.43 | 1.57 | 1.39 | model | met |
+| bandwidth_n16 | 1.0 to 2.0 MHz | 1.93 | 1.49 | 1.69 | model | met |
+| peaking_n8 | 2 dB max | 1.32 | 0.63 | 1.91 | model | met |
 | peaking_n16 | 2 dB max | 0.67 | 0.85 | 1.50 | model | met |
-| ramp_linearity | 0.2% of span max | 0.085 | 0.074 | 0.068 | model | met |
+| ramp_linearity | 0.2% of span max | 0.086 | 0.074 | 0.068 | model | met |
 | min_period | 1.19 ns min | 1.220 | 1.243 | 1.226 | model | met |
-| settling | 100 ppm max | 37.0 | 56.3 | 0.7 | model | met |
-| lock_tt, lock | 100 ps max | 32.5 | 9.0 | 5.4 | loop, schematic | met |
-| lock_frequency_tt, lock_frequency | 100 ppm max | 1.4 | 2.8 | 52.3 | loop, schematic | met |
-| model_agreement | 20% max | 1.8 | 4.4 | 2.4 | loop, model against schematic | met |
+| settling | 100 ppm max | 37.0 | 56.2 | 0.8 | model | met |
+| lock_tt, lock | 100 ps max | 32.5 | 9.0 | 6.7 | loop, schematic | met |
+| lock_frequency_tt, lock_frequency | 100 ppm max | 1.4 | 2.8 | 6.3 | loop, schematic | met |
+| model_agreement | 20% max | 1.8 | 4.4 | 2.3 | loop, model against schematic | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, RTL | met |
 | flow rows | | | | | flow | open: not built |
 
@@ -59,7 +59,7 @@ Project rows, each a check of a block that the specification's rows rely on:
 | gate_min_period | 1.19 ns min | 1.276 | 1.266 | 1.271 | divider |
 | divider_toggle | 2.44 GHz min | 3.00 | 3.00 | 3.00 | divider |
 
-The divider's 3.00 GHz is the top of its sweep, so a lower bound. The hold, wide and gate rows not listed are met at every corner. Values are in the limit's unit. bandwidth_n16 at tt and peaking_n8 at ff_cold are met with little margin since the model follows the ring's gain and vbp share at every point (doc/model.md); the transistor loop and the noise bench show the same 1.9 MHz loop at tt.
+The divider's 3.00 GHz is the top of its sweep, so a lower bound; its sweep runs from the top down and stops at the first point that passes. The hold, wide and gate rows not listed are met at every corner. Values are in the limit's unit. bandwidth_n16 at tt and peaking_n8 at ff_cold are met with little margin since the model follows the ring's gain and vbp share at every point (doc/model.md); the transistor loop and the noise bench show the same 1.9 MHz loop at tt.
 
 The loop bench picks its band as the sequencer does, starts the whole transistor deck at N = 16 from the vctrl that its own open-loop ring runs measure for 800 MHz, with the reference leading the divider by about 2 ns, and runs 2.5 us. Lock and frequency errors are taken over the last 20 reference cycles. It then fits the core model at the corner and runs it from the same start (doc/agreement.md). `benches/loop_forms.toml` picks each corner's form from a timing of its closed run taken with the load beside it: tt and ss_hot take the whole form (1215 and 1207 CPU s), and ff_cold the two-run form (2591 s, past the 25-minute line). In the two-run form a behavioural ring and divider fitted on the transistor deck's held start settle the loop for 2.5 us, the model runs from the same start against that settling run, and two runs of ten reference cycles on transistors, started in lock with the phase error 250 ps either side, show the count and the sign of the correction.
 
@@ -68,12 +68,13 @@ The loop bench picks its band as the sequencer does, starts the whole transistor
 | band (margin beyond 600 and 800 MHz, MHz) | 1 (45) | 0 (52) | 2 (98) |
 | oscillator gain (MHz/V) | -772 | -1469 | -1415 |
 | measured vctrl for 800 MHz (V) | 0.527 | 0.715 | 0.769 |
-| initial phase error (ps) | 1840 | 1820 | 1862 |
-| CPU seconds, closed run and whole bench | 1410, 1687 | 1251, 1508 | 2241, 2823 |
-| time points, closed run | 70884 | 65237 | 87416 |
+| initial phase error (ps) | 1840 | 1820 | 1852 |
+| form | whole | whole | two-run |
+| CPU seconds: closed run (whole form), or settling and check runs (two-run form) | 1071 | 972 | 259, 551 |
+| time points, closed run or settling and check runs | 70884 | 65237 | 77179, 20940 |
 | MOSFETs in the deck | 460 | 460 | 460 |
 
-In the CI run above ff_cold still took the whole form; its closed run took 2241 CPU s. The loop bench's own runs after the change read, at tt, ss_hot and ff_cold (ff_cold in the two-run form, lock and frequency from the settling run): lock 32.5, 9.0 and 6.7 ps, frequency 1.4, 2.8 and 6.3 ppm, agreement 1.77, 4.40 and 2.27 %, bench CPU 1459, 1356 and 1491 s with 3 to 6 other ngspice processes beside them. In the two-run form the stand-in settles 0.09 to 0.24 mV from the transistor loop's vctrl at every corner and the check runs drift 1.6 to 4.1 ps a cycle. The whole form's 52 ppm at ff_cold comes from the measure, which takes the first and last clk_out edge of the window: single edges there scatter 6 ps rms about a straight line (held as well as closed, with 10 % of the time steps under 20 ps), while a least-squares fit over the window's 320 edges gives -0.7 ppm. The whole run used 227.0 CPU minutes (pending `ci_cpu`).
+In the CI run above ff_cold took the two-run form: the settling run's lock error is 6.7 ps and its frequency error 6.3 ppm, and the check runs, started 248 ps behind and 252 ps ahead of lock, ended 7 and 25 ps from it after ten cycles with no count error. In the two-run form the stand-in settles 0.09 to 0.24 mV from the transistor loop's vctrl at every corner and the check runs drift 1.6 to 4.1 ps a cycle (loop bench runs with LOOP_FORM=two_run at every corner, doc/agreement.md). The whole form at ff_cold read 52 ppm in the CI run on 9bd43cc. That comes from the measure, which takes the first and last clk_out edge of the window: single edges there scatter 6 ps rms about a straight line (held as well as closed, with 10 % of the time steps under 20 ps), while a least-squares fit over the window's 320 edges gives -0.7 ppm. The whole CI run used 146.9 CPU minutes on 8 cores (pending `ci_cpu`).
 
 The jitter is an estimate: the ring's impulse sensitivity from charge kicks and `.noise` of each block at the cycle's bias points, shaped by the loop at the 800 MHz point (doc/noise.md). The model's figures come from block fits made by the model bench at the same corner (doc/model.md), with `pll_ctrl` in the loop for the ramps, the minimum period and settling. The glide band's feed-forward gain is calibrated by ffdac pushes with the detector held, and the code is dithered to its exact value (doc/pll_ctrl.md).
 
