@@ -399,14 +399,16 @@ def push_ties(vdd):
                           **code}, vdd)
 
 
+def calibration_point(tag, sign):
+    """Held detector and the circuits on vctrl at one calibration point."""
+    return f"""xpfd_{tag} ref div hold up_{tag} upb_{tag} dn_{tag} dnb_{tag} wide_{tag} vdd vss pfd
+{around_vctrl(tag, f"vctrl_{tag}", "signhigh" if sign else "signlow")}"""
+
+
 def leak_deck(corner, points):
     vdd = corner.vdd
-    blocks = []
-    for tag, (_, sign) in CAL_POINTS.items():
-        blocks.append(f"""xpfd_{tag} ref div hold up_{tag} upb_{tag} dn_{tag} dnb_{tag} wide_{tag} vdd vss pfd
-{around_vctrl(tag, f"vctrl_{tag}", "signhigh" if sign else "signlow")}
-vheld_{tag} vctrl_{tag} 0 dc {points[tag]["vctrl"]:.5f} ac 1""")
-    cases = "\n\n".join(blocks)
+    cases = "\n\n".join(f"""{calibration_point(tag, sign)}
+vheld_{tag} vctrl_{tag} 0 dc {points[tag]["vctrl"]:.5f} ac 1""" for tag, (_, sign) in CAL_POINTS.items())
     tags = list(CAL_POINTS)
     leak = "\n".join(f"let leak_{tag} = vheld_{tag}#branch" for tag in tags)
     admittance = "\n".join(f"let susceptance_{tag} = imag(vheld_{tag}#branch)" for tag in tags)
@@ -436,11 +438,7 @@ def hold_deck(corner, points):
     vdd = corner.vdd
     rise = 1e-9 + 2 * PERIOD + HOLD_DELAY
     fall = 1e-9 + 4 * PERIOD + HOLD_DELAY
-    blocks = []
-    for tag, (_, sign) in CAL_POINTS.items():
-        blocks.append(f"""xpfd_{tag} ref div hold up_{tag} upb_{tag} dn_{tag} dnb_{tag} wide_{tag} vdd vss pfd
-{around_vctrl(tag, f"vctrl_{tag}", "signhigh" if sign else "signlow")}""")
-    cases = "\n\n".join(blocks)
+    cases = "\n\n".join(calibration_point(tag, sign) for tag, (_, sign) in CAL_POINTS.items())
     initial = " ".join(f"v(vctrl_{tag})={points[tag]['vctrl']:.5f}" for tag in CAL_POINTS)
     corners = [edge + offset for edge in 1e-9 + PERIOD * np.arange(1, 5)
                for offset in np.arange(0, GUIDE_SPAN + 1e-15, GUIDE_SPACING)]
