@@ -74,7 +74,7 @@ The loop bench picks its band as the sequencer does, starts the whole transistor
 | time points, closed run or settling and check runs | 70884 | 65237 | 77179, 20940 |
 | MOSFETs in the deck | 460 | 460 | 460 |
 
-In the CI run above ff_cold took the two-run form: the settling run's lock error is 6.7 ps and its frequency error 6.3 ppm, and the check runs, started 248 ps behind and 252 ps ahead of lock, ended 7 and 25 ps from it after ten cycles with no count error. In the two-run form the stand-in settles 0.09 to 0.24 mV from the transistor loop's vctrl at every corner and the check runs drift 1.6 to 4.1 ps a cycle (loop bench runs with LOOP_FORM=two_run at every corner, doc/agreement.md). The whole form at ff_cold read 52 ppm in the CI run on 9bd43cc. That comes from the measure, which takes the first and last clk_out edge of the window: single edges there scatter 6 ps rms about a straight line (held as well as closed, with 10 % of the time steps under 20 ps), while a least-squares fit over the window's 320 edges gives -0.7 ppm. The whole CI run used 146.9 CPU minutes on 8 cores (pending `ci_cpu`).
+In the CI run above ff_cold took the two-run form: the settling run's lock error is 6.7 ps and its frequency error 6.3 ppm, and the check runs, started 248 ps behind and 252 ps ahead of lock, ended 7 and 25 ps from it after ten cycles with no count error. In the two-run form the stand-in settles 0.09 to 0.24 mV from the transistor loop's vctrl at every corner and the check runs drift 1.6 to 4.1 ps a cycle (loop bench runs with LOOP_FORM=two_run at every corner, doc/agreement.md). The whole form at ff_cold read 52 ppm in the CI run on 9bd43cc. That comes from the measure, which takes the first and last clk_out edge of the window: single edges there scatter 6 ps rms about a straight line (held as well as closed, with 10 % of the time steps under 20 ps), while a least-squares fit over the window's 320 edges gives -0.7 ppm. The whole CI run used 146.9 CPU minutes on 8 cores, and a second run of the same benches on 1184a8d 171.1, the same figures on a machine more loaded at its start (pending `ci_cpu`).
 
 The jitter is an estimate: the ring's impulse sensitivity from charge kicks and `.noise` of each block at the cycle's bias points, shaped by the loop at the 800 MHz point (doc/noise.md). The model's figures come from block fits made by the model bench at the same corner (doc/model.md), with `pll_ctrl` in the loop for the ramps, the minimum period and settling. The glide band's feed-forward gain is calibrated by ffdac pushes with the detector held, and the code is dithered to its exact value (doc/pll_ctrl.md).
 
