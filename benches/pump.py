@@ -7,13 +7,16 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from osc_figures import gain_at, vctrl_at
+from osc_figures import NoFrequency, NotSettled, glide_margin, point_frequency
 from pllbench import (BenchError, Corner, crossings, figure, frequency, read_measures,
                       read_wrdata, run_bench, run_ngspice)
+from pllbench.loop_fit import glide_search, inverse_quadratic
+from pllbench.session import Session
 from pump_measure import (calibration_error_counts, capacitance_from_admittance, charge_per_cycle,
                           deviation_pct, drift_rate, gain_hz_per_v, hold_steps, largest_magnitude,
-                          logic_level, mim_capacitance, offset_copy, read_operating_point,
-                          replica_tail, ripple_amplitude, spur_dbc, static_offset_s)
+                          logic_level, mim_capacitance, next_secant_vctrl, offset_copy,
+                          read_operating_point, replica_tail, ripple_amplitude, signed_offset_s,
+                          spur_dbc, static_offset_s)
 
 FREF = 50e6
 PERIOD = 1 / FREF
@@ -70,17 +73,22 @@ GUIDE_SPACING = 100e-12
 HOLD_RUN = 1e-9 + 5 * PERIOD - HOLD_QUIET + 0.1e-9
 LEAK_AC_HZ = 50e3
 
-# Glide band and its five points (vctrl in V, MHz) from the osc bench's figures in the CI run
-# on commit 9bd43cc, with band 0's vctrl taken for every band. Timing the bands here would cost
-# the osc bench's CPU again, so a crossing reads the curve of the corner it starts from.
-GLIDE_CURVES = {
-    "tt": (1, ((0.468847, 845.673), (0.593942, 744.074), (0.718846, 619.172),
-               (0.827879, 498.723), (0.933185, 384.221))),
-    "ss_hot": (0, ((0.44663, 1168.96), (0.56422, 1012.22), (0.683875, 845.377),
-                   (0.786464, 692.979), (0.887297, 548.379))),
-    "ff_cold": (2, ((0.491185, 1125.69), (0.623679, 993.073), (0.753606, 822.36),
-                    (0.869319, 656.585), (0.978647, 501.918))),
-}
+# GLIDE BAND SEARCH
+# The open ring with d2s and the estimated inputs of the divider and the output gate, vctrl held
+# by a source. The band is chosen from the window ends as the sequencer chooses it. A parabola
+# through the band's window ends and mid tap places each lock point, and two points either side
+# of it give its vctrl and gain.
+BANDS = (0, 1, 2, 3)             # fastest first
+SEARCH_START = 2                 # the glide band is band 0 to 2 at the corners, and band 0 runs fastest
+GLIDE = (600e6, 800e6)
+RING_STEPS = 50                  # a period
+RING_SKIP = 4                    # edges left for the ring and bias to settle
+RING_EDGES = 6
+RING_ATTEMPTS = 5
+RING_LONGEST = 600e-9
+RING_GUESS = 1e9
+BRACKET_ROUNDS = 3
+GAIN_SPAN = 20e-3                # between the two points either side of a lock point
 
 
 def logic_sources(levels, vdd):
@@ -311,14 +319,14 @@ def detector_flags(corner, vctrl_mid):
 
 
 # NET CHARGE AT ZERO PHASE ERROR
-def charge_deck(corner, vctrl_mid):
+def charge_deck(corner, vctrl_mid, forced):
     """ref and div in phase into one detector and pump per case, vctrl held at mid window by a
     source whose current is the pump's net charge. The forced-offset cases use copies of cp."""
     vdd = corner.vdd
     netlist = corner.netlist.read_text()
     copies = "".join(offset_copy(netlist, "cp", BUFFER_INPUT, "vctrl", offset, f"cp_{tag}")
-                     for tag, offset in FORCED_OFFSETS.items())
-    cases = {"nominal": "cp", **{tag: f"cp_{tag}" for tag in FORCED_OFFSETS}}
+                     for tag, offset in forced.items())
+    cases = {"nominal": "cp", **{tag: f"cp_{tag}" for tag in forced}}
     blocks = []
     for tag, cell in cases.items():
         stages = ring_loads(f"vbp_{tag}", f"vbn_{tag}", f"_{tag}")
@@ -353,9 +361,9 @@ wrdata charge.txt {saved}
 """, list(cases)
 
 
-def net_charges(corner, vctrl_mid):
+def net_charges(corner, vctrl_mid, forced):
     folder = corner.folder / "charge"
-    deck, cases = charge_deck(corner, vctrl_mid)
+    deck, cases = charge_deck(corner, vctrl_mid, forced)
     run_ngspice(deck, folder, "charge")
     waves = read_wrdata(folder / "charge.txt", cases)
     # A source reads positive for current into its + terminal, so charge that the pump puts on vctrl.
@@ -369,17 +377,128 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def glide_points(corner):
-    """vctrl and the ring's signed gain in Hz/V at each calibration lock point of the glide band."""
-    if corner.name not in GLIDE_CURVES:
-        raise BenchError(f"no glide-band curve for corner {corner.name}")
-    _, curve = GLIDE_CURVES[corner.name]
-    points = [(volts, megahertz * 1e6) for volts, megahertz in curve]
+# GLIDE BAND AND LOCK POINTS
+def open_ring_deck(corner):
+    vdd = corner.vdd
+    return corner.preamble("pump open ring for the glide band", LEVELS) + f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+vpoint vctrl 0 {0.4 * vdd:.4f}
+
+xvco vctrl vbp vbn b1 b0 outp outn vdd vss vco
+xload outp outn clk_div clk vdd vss d2s
+* estimated inputs and wires of the divider and the output gate
+cinputdiv clk_div vss 15f
+cinputout clk vss 25f
+
+.nodeset v(vbn)=0.7 v(vbp)={0.4 * vdd:.4f}
+.ic v(outp)={vdd} v(outn)={0.6 * vdd:.4g} v(xvco.ring1p)={vdd} v(xvco.ring1n)={0.6 * vdd:.4g}
++ v(xvco.ring2p)={vdd} v(xvco.ring2n)={0.6 * vdd:.4g} v(xvco.ring3p)={vdd} v(xvco.ring3n)={0.6 * vdd:.4g}
+
+.control
+set num_threads=1
+.endc
+.end
+"""
+
+
+class OpenRing:
+    """The ring in one ngspice session, timed at a band and a held vctrl."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.folder = corner.folder / "glide"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.session = Session(open_ring_deck(corner), self.folder, "open_ring")
+        self.session.command("save v(clk_div)")
+        self.runs = 0
+
+    def frequency(self, band, vctrl, guess):
+        """Frequency of clk_div, or None where the ring gives no clock. A run that is too short,
+        too coarse for the clock it finds or not yet settled is run again."""
+        vdd = self.corner.vdd
+        self.session.command(f"alter vb1 dc={(band >> 1 & 1) * vdd}", f"alter vb0 dc={(band & 1) * vdd}",
+                             f"alter vpoint dc={vctrl:.5f}")
+        periods = 1.3 * (RING_SKIP + RING_EDGES + 2)
+        step, stop = 1 / (RING_STEPS * guess), periods / guess
+        data = self.folder / "ring.txt"
+        for _ in range(RING_ATTEMPTS):
+            stop = min(stop, RING_LONGEST)
+            data.unlink(missing_ok=True)
+            self.session.command(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "wrdata ring.txt v(clk_div)",
+                                 "destroy all")
+            self.runs += 1
+            waves = read_wrdata(data, ["clk_div"])
+            try:
+                hertz, _, _ = point_frequency(waves["time"], waves["clk_div"], vdd, RING_SKIP, RING_EDGES)
+            except NotSettled:
+                stop *= 2
+                continue
+            except NoFrequency:
+                if stop >= RING_LONGEST:
+                    return None
+                seen = crossings(waves["time"], waves["clk_div"], 0.5 * vdd, "rise")
+                if seen.size >= 3:
+                    period = float(np.mean(np.diff(seen[seen.size // 2:])))
+                    step, stop = min(step, period / RING_STEPS), periods * period
+                else:
+                    stop *= 3
+                continue
+            if step > 1.25 / (RING_STEPS * hertz):
+                step = 1 / (RING_STEPS * hertz)
+                continue
+            return hertz
+        raise BenchError(f"band {band} at {vctrl:.4f} V did not settle in {RING_ATTEMPTS} runs")
+
+    def close(self):
+        self.session.close()
+
+
+def glide_points(ring, taps):
+    """Glide band, its margin and, at each calibration lock point, vctrl and the ring's signed
+    gain in Hz/V, timed on RING. TAPS holds the window taps' vctrl."""
+    ends = {"fast": taps["low"]["vctrl"], "slow": taps["high"]["vctrl"]}
+    measured = {}
+
+    def window(band):
+        fast = ring.frequency(band, ends["fast"], RING_GUESS)
+        # A band that misses the top of the glide cannot win, whatever its low end.
+        if not fast or fast <= GLIDE[1]:
+            return 0.0, fast or 0.0
+        slow = ring.frequency(band, ends["slow"], GLIDE[0])
+        measured[band] = (fast, slow)
+        return slow or 0.0, fast
+
+    ranges = glide_search(window, BANDS, SEARCH_START, *GLIDE)
+    band, margin = glide_margin(ranges, *GLIDE)
+    if margin <= 0:
+        raise BenchError("no band holds 600 to 800 MHz, so the sequencer would stop with cal_fail")
+    fast, slow = measured[band]
+    middle = ring.frequency(band, taps["mid"]["vctrl"], (fast + slow) / 2)
+    if middle is None:
+        raise BenchError(f"band {band} gives no clock at the mid tap")
+    curve = [(fast, ends["fast"]), (middle, taps["mid"]["vctrl"]), (slow, ends["slow"])]
+
     found = {}
     for tag, (target, _) in CAL_POINTS.items():
-        vctrl = vctrl_at(points, target)
-        found[tag] = {"vctrl": vctrl, "gain": gain_at(points, vctrl)}
-    return found
+        centre = inverse_quadratic(curve, target)
+        for _ in range(BRACKET_ROUNDS):
+            either_side = []
+            for volts in (centre - GAIN_SPAN / 2, centre + GAIN_SPAN / 2):
+                hertz = ring.frequency(band, volts, target)
+                if hertz is None:
+                    raise BenchError(f"band {band} gives no clock at {volts:.4f} V")
+                either_side.append((volts, hertz))
+            centre = next_secant_vctrl(either_side, target)
+            if min(hertz for _, hertz in either_side) <= target <= max(hertz for _, hertz in either_side):
+                break
+        else:
+            raise BenchError(f"band {band}: no two points {GAIN_SPAN * 1e3:.0f} mV apart bracket "
+                             f"{target / 1e6:.0f} MHz after {BRACKET_ROUNDS} rounds")
+        found[tag] = {"vctrl": centre, "gain": gain_hz_per_v(either_side)}
+    return band, margin, found
 
 
 def around_vctrl(tag, vctrl_node, ffsign):
@@ -474,8 +593,7 @@ wrdata hold.txt {saved} v(hold) v(up_800) v(dn_800)
 """
 
 
-def calibration_hold(corner):
-    points = glide_points(corner)
+def calibration_hold(corner, points):
     tags = list(CAL_POINTS)
     folder = corner.folder / "calibration"
 
@@ -510,10 +628,15 @@ def main():
         if not re.search(rf"^\.subckt\s+{cell}\b", netlist, re.IGNORECASE | re.MULTILINE):
             raise BenchError(f"netlist {corner.netlist} lacks cell {cell}")
 
-    # A mismatch sample carries a seed and is judged only on the buffer offset and the spur.
+    # A mismatch sample carries a seed and is judged only on the buffer offset, the static
+    # offset and the spur.
     if corner.seed:
         gain, _, _, taps = gain_and_ratios(corner, GAIN_TAPS)
         figure("buffer_offset_mv", 1e3 * (taps["mid"]["vctrl"] - taps["mid"]["vbuf"]))
+        charge = net_charges(corner, taps["mid"]["vctrl"], {})["nominal"]
+        figure("net_charge_fc", charge * 1e15)
+        figure("static_offset_ps", static_offset_s(charge, taps["mid"]["main"]) * 1e12)
+        figure("static_offset_signed_ps", signed_offset_s(charge, taps["mid"]["main"]) * 1e12)
         figure("spur_dbc", loop_ripple(corner, taps["mid"]["vctrl"], gain)["spur_dbc"])
         return
 
@@ -539,11 +662,12 @@ def main():
     figure("c1_pf", mim_capacitance(netlist, "loopcap", "vctrl") * 1e12)
     figure("c2_pf", mim_capacitance(netlist, "loopcap", "vbp") * 1e12)
 
-    charges = net_charges(corner, taps["mid"]["vctrl"])
+    charges = net_charges(corner, taps["mid"]["vctrl"], FORCED_OFFSETS)
     figure("net_charge_fc", charges["nominal"] * 1e15)
     for tag in FORCED_OFFSETS:
         figure(f"net_charge_{tag}_fc", charges[tag] * 1e15)
     figure("static_offset_ps", static_offset_s(charges["nominal"], taps["mid"]["main"]) * 1e12)
+    figure("static_offset_signed_ps", signed_offset_s(charges["nominal"], taps["mid"]["main"]) * 1e12)
     _, forced = largest_magnitude({tag: charges[tag] for tag in FORCED_OFFSETS})
     figure("static_offset_vos_ps", static_offset_s(forced, taps["mid"]["main"]) * 1e12)
 
@@ -554,8 +678,16 @@ def main():
 
     # FEED-FORWARD CALIBRATION UNDER HOLD
     started = child_cpu()
-    points, errors = calibration_hold(corner)
-    figure("cal_glide_band", GLIDE_CURVES[corner.name][0])
+    ring = OpenRing(corner)
+    try:
+        band, margin, points = glide_points(ring, taps)
+    finally:
+        ring.close()
+    figure("cal_glide_band", band)
+    figure("cal_glide_margin_mhz", margin / 1e6)
+    figure("cal_ring_runs", ring.runs)
+    figure("cal_search_cpu_s", child_cpu() - started)
+    points, errors = calibration_hold(corner, points)
     for tag, point in points.items():
         figure(f"cal_vctrl_{tag}_v", point["vctrl"])
         figure(f"cal_kvco_{tag}_mhz_per_v", point["gain"] / 1e6)

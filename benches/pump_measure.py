@@ -180,6 +180,27 @@ def static_offset_s(charge, pump_current):
     return abs(charge) / current
 
 
+def signed_offset_s(charge, pump_current):
+    """The same offset with its sign, positive when the net charge goes onto vctrl."""
+    current = _finite("pump current", pump_current)
+    if current <= 0:
+        raise BenchError("pump current must be positive")
+    return _finite("net charge", charge) / current
+
+
+def next_secant_vctrl(points, target_hz):
+    """vctrl at which the line through the two (vctrl, hertz) POINTS nearest TARGET_HZ in
+    frequency reaches it."""
+    target = _finite("target frequency", target_hz)
+    pairs = [(_finite("control voltage", v), _finite("frequency", f)) for v, f in points]
+    if len(pairs) < 2:
+        raise BenchError("secant needs two points or more")
+    (v0, f0), (v1, f1) = sorted(pairs, key=lambda pair: abs(pair[1] - target))[:2]
+    if v0 == v1 or f0 == f1:
+        raise BenchError(f"secant points at {v0:.4f} and {v1:.4f} V do not move the frequency")
+    return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+
+
 def largest_magnitude(values):
     """(name, value) of the named value farthest from zero, its sign kept."""
     name, _ = worst({key: abs(_finite(key, value)) for key, value in values.items()}, "max")

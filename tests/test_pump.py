@@ -9,9 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from pllbench import BenchError  # noqa: E402
 from pump_measure import (charge_per_cycle, deviation_pct, gain_hz_per_v,  # noqa: E402
-                          largest_magnitude, logic_level, mim_capacitance, offset_copy,
-                          read_operating_point, replica_tail, ripple_amplitude, spur_dbc,
-                          static_offset_s)
+                          largest_magnitude, logic_level, mim_capacitance, next_secant_vctrl,
+                          offset_copy, read_operating_point, replica_tail, ripple_amplitude,
+                          signed_offset_s, spur_dbc, static_offset_s)
 
 REFERENCE = 50e6
 
@@ -260,6 +260,41 @@ def test_static_offset_known_answer():
 def test_static_offset_bad_input_fails(charge, current):
     with pytest.raises(BenchError):
         static_offset_s(charge, current)
+
+
+def test_signed_offset_keeps_the_sign():
+    assert signed_offset_s(0.5e-15, 5e-6) == pytest.approx(100e-12)
+    assert signed_offset_s(-0.5e-15, 5e-6) == pytest.approx(-100e-12)
+    assert signed_offset_s(-0.5e-15, 2.5e-6) == pytest.approx(-200e-12)
+
+
+@pytest.mark.parametrize("charge, current", [(1e-16, 0), (1e-16, -5e-6), (None, 5e-6),
+                                             (float("nan"), 5e-6), ("x", 5e-6)])
+def test_signed_offset_bad_input_fails(charge, current):
+    with pytest.raises(BenchError):
+        signed_offset_s(charge, current)
+
+
+# SECANT FOR A LOCK POINT
+def test_secant_known_answer_on_a_falling_band():
+    # 1000 MHz at 0.4 V falling 1 GHz/V reaches 800 MHz at 0.6 V
+    assert next_secant_vctrl([(0.4, 1000e6), (0.5, 900e6)], 800e6) == pytest.approx(0.6)
+    assert next_secant_vctrl([(0.5, 900e6), (0.4, 1000e6)], 800e6) == pytest.approx(0.6)
+
+
+def test_secant_takes_the_two_points_nearest_the_target():
+    # a far point on another slope is left out, in whichever order the points come
+    points = [(0.3, 2000e6), (0.55, 850e6), (0.65, 750e6)]
+    assert next_secant_vctrl(points, 800e6) == pytest.approx(0.6)
+    assert next_secant_vctrl(points[::-1], 800e6) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("points", [[(0.4, 1000e6)], [(0.4, 1000e6), (0.4, 900e6)],
+                                    [(0.4, 900e6), (0.5, 900e6)], [(0.4, None), (0.5, 900e6)],
+                                    [(0.4, float("nan")), (0.5, 900e6)]])
+def test_secant_bad_points_fail(points):
+    with pytest.raises(BenchError):
+        next_secant_vctrl(points, 800e6)
 
 
 def test_largest_magnitude_in_both_orders():

@@ -106,23 +106,56 @@ def test_error_bad_input_fails(arguments):
 
 
 # GLIDE POINTS
-class _Corner:
-    def __init__(self, name):
-        self.name = name
+TAPS = {"low": {"vctrl": 0.47}, "mid": {"vctrl": 0.72}, "high": {"vctrl": 0.93}}
 
 
-@pytest.mark.parametrize("name, vctrl, gain", [("tt", 0.525039, -813.489e6), ("ss_hot", 0.714421, -1485.53e6),
-                                               ("ff_cold", 0.76927, -1435.37e6)])
-def test_glide_points_agree_with_the_osc_figures(name, vctrl, gain):
+class _Ring:
+    """Bands falling from TOPS (MHz at the low tap) with SLOPE Hz/V and CURVE Hz/V^2."""
+
+    def __init__(self, tops, slope=1e9, curve=0.0, silent=()):
+        self.tops, self.slope, self.curve, self.silent = tops, slope, curve, silent
+        self.runs = 0
+
+    def frequency(self, band, vctrl, guess):
+        self.runs += 1
+        if (band, round(vctrl, 4)) in self.silent:
+            return None
+        moved = vctrl - TAPS["low"]["vctrl"]
+        return self.tops[band] * 1e6 - self.slope * moved - self.curve * moved ** 2
+
+
+def test_glide_points_known_answer():
     from pump import glide_points
-    points = glide_points(_Corner(name))
-    assert points["800"]["vctrl"] == pytest.approx(vctrl, abs=0.5e-3)
-    assert points["800"]["gain"] == pytest.approx(gain, rel=0.01)
-    assert points["600"]["vctrl"] > points["800"]["vctrl"] + 0.05
-    assert points["600"]["gain"] < 0
+    band, margin, points = glide_points(_Ring((1400, 1000, 900, 500)), TAPS)
+    assert (band, margin) == (2, pytest.approx(100e6))
+    assert points["800"]["vctrl"] == pytest.approx(0.57, abs=1e-6)
+    assert points["600"]["vctrl"] == pytest.approx(0.77, abs=1e-6)
+    assert points["800"]["gain"] == pytest.approx(-1e9)
+    assert points["600"]["gain"] == pytest.approx(-1e9)
 
 
-def test_glide_points_unknown_corner_fails():
+def test_glide_points_pick_the_band_in_both_orders():
+    from pump import glide_points
+    assert glide_points(_Ring((1400, 980, 870, 500)), TAPS)[0] == 1
+    assert glide_points(_Ring((1400, 1000, 900, 500)), TAPS)[0] == 2
+
+
+def test_glide_points_follow_a_curved_band():
+    from pump import glide_points
+    # 800 MHz where 0.8 (v - 0.47) + 0.6 (v - 0.47)^2 = 0.1, gain -(0.8 + 1.2 (v - 0.47)) GHz/V
+    moved = (-0.8 + (0.64 + 0.24) ** 0.5) / 1.2
+    _, _, points = glide_points(_Ring((1400, 1000, 900, 500), slope=0.8e9, curve=0.6e9), TAPS)
+    assert points["800"]["vctrl"] == pytest.approx(0.47 + moved, abs=0.5e-3)
+    assert points["800"]["gain"] == pytest.approx(-(0.8e9 + 1.2e9 * moved), rel=0.01)
+
+
+def test_glide_points_without_a_glide_band_fail():
     from pump import glide_points
     with pytest.raises(BenchError):
-        glide_points(_Corner("nokit"))
+        glide_points(_Ring((780, 700, 600, 500)), TAPS)
+
+
+def test_glide_points_without_a_clock_fail():
+    from pump import glide_points
+    with pytest.raises(BenchError):
+        glide_points(_Ring((1400, 1000, 900, 500), silent={(2, 0.72)}), TAPS)
