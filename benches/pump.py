@@ -13,7 +13,7 @@ from pllbench import (BenchError, Corner, crossings, figure, frequency, read_mea
 from pllbench.loop_fit import glide_search, inverse_quadratic
 from pllbench.session import Session
 from pump_measure import (calibration_error_counts, capacitance_from_admittance, charge_per_cycle,
-                          deviation_pct, drift_rate, gain_hz_per_v, hold_steps, largest_magnitude,
+                          check_pulse_counts, deviation_pct, drift_rate, gain_hz_per_v, hold_steps, largest_magnitude,
                           logic_level, mim_capacitance, next_secant_vctrl, offset_copy,
                           read_operating_point, replica_tail, ripple_amplitude, signed_offset_s,
                           spur_dbc, static_offset_s)
@@ -33,8 +33,8 @@ LOCK_CYCLES = 4                  # two pairs of periods, so drift and an alterna
 LOCK_RUN = LOCK_SETTLED + LOCK_CYCLES * PERIOD + 1e-9
 LOCK_STEP = 20e-12               # the ripple moved 20% from 100 ps to 20 ps steps and 2% from 20 to 10 ps
 HOLD_OFFSET = 3e-9
-SHORT_OFFSET = 1.6e-9            # about a 2 ns detector pulse with the reset delay
-LONG_OFFSET = 3.6e-9             # about a 4 ns detector pulse
+SHORT_OFFSET = 1.9e-9            # about a 2 ns detector pulse with the reset overlap
+LONG_OFFSET = 3.9e-9             # about a 4 ns detector pulse
 DETECTOR_PULSE = 3               # pulse timed and flag read after the first two whole cycles
 WIDE_SAMPLE = (DETECTOR_PULSE - 1) * PERIOD + 1e-9 + PERIOD / 2 - 0.3e-9   # before a falling ref edge
 DETECTOR_RUN = WIDE_SAMPLE + 0.5e-9
@@ -298,6 +298,7 @@ meas tran short_pulse trig v(ups) val={half} rise={pulse} targ v(ups) val={half}
 meas tran long_pulse trig v(upl) val={half} rise={pulse} targ v(upl) val={half} fall={pulse}
 meas tran wide_short find v(wides) at={WIDE_SAMPLE:.4e}
 meas tran wide_long find v(widel) at={WIDE_SAMPLE:.4e}
+wrdata detector.txt v(ups) v(upl) v(dns) v(dnl)
 .endc
 .end
 """
@@ -308,6 +309,9 @@ def detector_flags(corner, vctrl_mid):
     log = run_ngspice(detector_deck(corner, vctrl_mid), folder, "detector")
     values = read_measures(log, ["hold_up_max_v", "hold_dn_max_v", "short_pulse", "long_pulse",
                                  "wide_short", "wide_long"])
+    waves = read_wrdata(folder / "detector.txt", ["ups", "upl", "dns", "dnl"])
+    check_pulse_counts(waves["time"], {key: waves[key] for key in ("ups", "upl", "dns", "dnl")},
+                       corner.vdd / 2, DETECTOR_PULSE)
     return {
         "hold_up_max_v": values["hold_up_max_v"],
         "hold_dn_max_v": values["hold_dn_max_v"],
@@ -336,7 +340,7 @@ xbias_{tag} vctrl_{tag} vbp_{tag} vbn_{tag} vdd vss bias
 {stages}
 vheld_{tag} vctrl_{tag} 0 {vctrl_mid:.4f}""")
     cases_text = "\n\n".join(blocks)
-    saved = " ".join(f"i(vheld_{tag})" for tag in cases)
+    saved = " ".join(f"i(vheld_{tag})" for tag in cases) + " v(up_nominal) v(dn_nominal)"
     run = CHARGE_FROM + CHARGE_CYCLES * PERIOD + 0.5e-9
     return corner.preamble("pump net charge at zero phase error") + f"""
 vdd vdd 0 {vdd}
@@ -365,7 +369,9 @@ def net_charges(corner, vctrl_mid, forced):
     folder = corner.folder / "charge"
     deck, cases = charge_deck(corner, vctrl_mid, forced)
     run_ngspice(deck, folder, "charge")
-    waves = read_wrdata(folder / "charge.txt", cases)
+    waves = read_wrdata(folder / "charge.txt", cases + ["up", "dn"])
+    edges = int((waves["time"][-1] - 1e-9) / PERIOD) + 1
+    check_pulse_counts(waves["time"], {"up": waves["up"], "dn": waves["dn"]}, corner.vdd / 2, edges)
     # A source reads positive for current into its + terminal, so charge that the pump puts on vctrl.
     return {tag: charge_per_cycle(waves["time"], waves[tag], PERIOD, CHARGE_FROM, CHARGE_CYCLES)
             for tag in cases}

@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from pllbench import BenchError, fourier_amplitude, waveform, worst
+from pllbench import BenchError, crossings, fourier_amplitude, waveform, worst
 
 MIM_AREA_F_PER_UM2 = 2e-15  # cap_mim_m3_1 nominal area capacitance
 MIM_GROWTH_UM = 0.15  # drawn to effective width and length
@@ -205,6 +205,17 @@ def largest_magnitude(values):
     """(name, value) of the named value farthest from zero, its sign kept."""
     name, _ = worst({key: abs(_finite(key, value)) for key, value in values.items()}, "max")
     return name, float(values[name])
+
+
+def check_pulse_counts(time, waves, level, expected):
+    """Fail unless each named wave in WAVES rises through LEVEL exactly EXPECTED times, so that a
+    detector that fires again after its reset, or not at all, stops the bench."""
+    if not waves:
+        raise BenchError("no detector output to count")
+    for name, value in waves.items():
+        count = crossings(time, value, level, "rise").size
+        if count != expected:
+            raise BenchError(f"{name} rises {count} times where the reference gives {expected} edges")
 
 
 def _subckt_span(lines, subckt):

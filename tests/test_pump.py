@@ -8,7 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from pllbench import BenchError  # noqa: E402
-from pump_measure import (charge_per_cycle, deviation_pct, gain_hz_per_v,  # noqa: E402
+from pump_measure import (charge_per_cycle, check_pulse_counts, deviation_pct,  # noqa: E402
+                          gain_hz_per_v,
                           largest_magnitude, logic_level, mim_capacitance, next_secant_vctrl,
                           offset_copy, read_operating_point, replica_tail, ripple_amplitude,
                           signed_offset_s, spur_dbc, static_offset_s)
@@ -273,6 +274,37 @@ def test_signed_offset_keeps_the_sign():
 def test_signed_offset_bad_input_fails(charge, current):
     with pytest.raises(BenchError):
         signed_offset_s(charge, current)
+
+
+# DETECTOR PULSE COUNT
+def _pulses(starts, width=0.3e-9):
+    time = np.linspace(0, 60e-9, 60001)
+    value = np.zeros_like(time)
+    for start in starts:
+        value[(time >= start) & (time < start + width)] = 1.8
+    return time, value
+
+
+def test_pulse_count_known_answer():
+    time, value = _pulses([1.3e-9, 21.3e-9, 41.3e-9])
+    check_pulse_counts(time, {"up": value, "dn": value}, 0.9, 3)
+
+
+@pytest.mark.parametrize("starts", [[1.3e-9, 21.3e-9, 23.5e-9, 41.3e-9], [1.3e-9, 41.3e-9], []])
+def test_pulse_count_refire_or_missing_pulse_fails(starts):
+    time, good = _pulses([1.3e-9, 21.3e-9, 41.3e-9])
+    _, bad = _pulses(starts)
+    for waves in ({"up": good, "dn": bad}, {"up": bad, "dn": good}):
+        with pytest.raises(BenchError):
+            check_pulse_counts(time, waves, 0.9, 3)
+
+
+def test_pulse_count_garbled_or_empty_fails():
+    time, value = _pulses([1.3e-9, 21.3e-9, 41.3e-9])
+    with pytest.raises(BenchError):
+        check_pulse_counts(time, {}, 0.9, 3)
+    with pytest.raises(BenchError):
+        check_pulse_counts(time[:-1], {"up": value}, 0.9, 3)
 
 
 # SECANT FOR A LOCK POINT

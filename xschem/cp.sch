@@ -70,8 +70,8 @@ C {lab_pin.sym} 660 170 0 1 {name=l14 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 660 200 0 1 {name=l15 sig_type=std_logic lab=vss}
 N 660 230 660 480 {}
 T {MAIN PUMP} 860 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -400 0 0 {name=M6 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {main source: 1 unit, drain kept small} 920 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -400 0 0 {name=M6 L=2 W=2.05 nf=1 mult=1 ad=0.5945 as=0.5945 pd=4.68 ps=4.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {main source: 1 unit + 2.5%, drain kept small} 920 -360 0 0 0.2 0.2 {}
 N 900 -430 900 -480 {}
 C {lab_pin.sym} 900 -400 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 -400 0 0 {name=l17 sig_type=std_logic lab=pref}
@@ -138,8 +138,8 @@ N 1300 120 1380 120 {}
 N 900 300 1060 300 {}
 N 1060 300 1220 300 {}
 N 1220 300 1380 300 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 400 0 0 {name=M7 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {main sink: 1 unit, drain kept small} 620 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 400 0 0 {name=M7 L=2 W=1.95 nf=1 mult=1 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {main sink: 1 unit - 2.5%, drain kept small} 620 460 0 0 0.2 0.2 {}
 N 900 300 900 370 {}
 C {lab_pin.sym} 860 400 0 0 {name=l34 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 900 400 0 1 {name=l35 sig_type=std_logic lab=vss}
@@ -154,6 +154,8 @@ N 1300 0 1340 0 {}
 C {lab_pin.sym} 1340 0 0 1 {name=l37 sig_type=std_logic lab=vbuf}
 T {Each side steers its unit between vctrl and vbuf through identical NMOS and PMOS pairs} 860 -620 0 0 0.2 0.2 {}
 T {driven by up or dn and a local inverter, so source and sink switch alike at every corner.} 860 -595 0 0 0.2 0.2 {}
+T {The switches still leave about -0.13 fC a cycle on vctrl, and the source's 5% over the sink during} 860 -670 0 0 0.2 0.2 {}
+T {the detector's 0.29 ns reset overlap (tt) returns it, so the static offset stays near zero.} 860 -645 0 0 0.2 0.2 {}
 T {BUFFER} 1640 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=M20 L=2 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {tail: 2 units} 1840 -360 0 0 0.2 0.2 {}

@@ -32,19 +32,19 @@ C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=n1_r}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=rst}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
-T {reset pull: min} 500 40 0 0 0.2 0.2 {}
+T {reset pull: min, wider refires at ss, -40 C} 500 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=Mr4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=up}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=upb}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
 T {keeper: weak, long L} 760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=Mr5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=Mr5 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=n1_r}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=upb}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=vdd}
-T {reset hold: min} 1020 40 0 0 0.2 0.2 {}
+T {reset hold: 2x, for matching} 1020 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=Mr6 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=upb}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=ref}
@@ -87,19 +87,19 @@ C {lab_pin.sym} 540 370 0 1 {name=l45 lab=n1_d}
 C {lab_pin.sym} 500 400 0 0 {name=l46 lab=rst}
 C {lab_pin.sym} 540 430 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 540 400 0 1 {name=l48 lab=vss}
-T {reset pull: min} 500 440 0 0 0.2 0.2 {}
+T {reset pull: min, wider refires at ss, -40 C} 500 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 400 0 0 {name=Md4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 760 400 0 0 {name=l50 lab=dn}
 C {lab_pin.sym} 800 430 0 1 {name=l51 lab=dnb}
 C {lab_pin.sym} 800 400 0 1 {name=l52 lab=vdd}
 T {keeper: weak, long L} 760 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=Md5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=Md5 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1020 400 0 0 {name=l54 lab=n1_d}
 C {lab_pin.sym} 1060 430 0 1 {name=l55 lab=dnb}
 C {lab_pin.sym} 1060 400 0 1 {name=l56 lab=vdd}
-T {reset hold: min} 1020 440 0 0 0.2 0.2 {}
+T {reset hold: 2x, for matching} 1020 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=Md6 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 370 0 1 {name=l57 lab=dnb}
 C {lab_pin.sym} 1280 400 0 0 {name=l58 lab=div}
@@ -161,18 +161,18 @@ C {lab_pin.sym} 1280 800 0 0 {name=l94 lab=hold}
 C {lab_pin.sym} 1320 830 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1320 800 0 1 {name=l96 lab=vss}
 T {aoi: min} 1280 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=Mx7 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=Mx7 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=l98 lab=rstb}
 C {lab_pin.sym} 20 1030 0 1 {name=l99 lab=rst}
 C {lab_pin.sym} 20 1000 0 1 {name=l100 lab=vdd}
-T {reset delay: long L} -20 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1000 0 0 {name=Mx8 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reset driver: 2x, no added delay} -20 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1000 0 0 {name=Mx8 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 970 0 1 {name=l101 lab=rst}
 C {lab_pin.sym} 240 1000 0 0 {name=l102 lab=rstb}
 C {lab_pin.sym} 280 1030 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 280 1000 0 1 {name=l104 lab=vss}
-T {reset delay: long L} 240 1040 0 0 0.2 0.2 {}
+T {reset driver: 2x, no added delay} 240 1040 0 0 0.2 0.2 {}
 T {WIDE TIMER} -40 1130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mw1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l105 lab=vdd}
