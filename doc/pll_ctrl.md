@@ -101,19 +101,21 @@ Hold rises with the push and stays high through the count, because `ctrlforce` t
 
     error = (K600 × shift600 − K800 × shift800) / 0.78125 MHz
 
-counts. vctrl and K at each point are interpolated from the glide band's five points in the osc bench's CI run on 9bd43cc, fixed in the pump bench, and a crossing uses those of the corner it starts from.
+counts. The pump bench finds the glide band and both lock points at the corner it runs. It times the open ring with d2s and the estimated inputs of the divider and the output gate, vctrl held by a source, at the window taps band by band, and picks the band as the sequencer does. A parabola through the band's low, mid and high taps places each lock point, and two runs 20 mV apart either side of it give vctrl and K there. The search takes 9 to 11 ring runs in one ngspice session and 10 to 20 CPU s, and its vctrl for 800 MHz lies within 1 mV of the loop bench's own search at tt, ss_hot and ff_cold.
 
-| run (pump bench, schematic) | glide band | C on vctrl (pF) | drift at 800, 600 MHz (uV/us) | rising step at 800, 600 MHz (uV) | reading error (counts) |
+| run (pump bench, schematic) | glide band (margin, MHz) | C on vctrl (pF) | drift at 800, 600 MHz (uV/us) | rising step at 800, 600 MHz (uV) | reading error (counts) |
 |---|---|---|---|---|---|
-| tt | 1 | 80.6 | -0.10, 0.14 | -0.05, -0.02 | -0.004 |
-| ss_hot | 0 | 90.4 | -6.6, -1.1 | -0.07, 0.09 | -0.14 |
-| ff_cold | 2 | 71.4 | -0.17, 0.25 | -0.92, 0.13 | -0.012 |
-| ss, -40 °C, 1.71 V | 0 | 90.4 | -0.11, 0.16 | -0.08, 0.04 | -0.007 |
-| ff, 125 °C, 1.71 V | 2 | 71.4 | -11.1, -0.81 | 0.05, 0.21 | -0.25 |
-| ss, low R and C | 0 | 71.4 | -8.3, -1.4 | -0.08, 0.12 | -0.18 |
-| ff, high R and C | 2 | 90.4 | -0.13, 0.20 | -0.72, 0.10 | -0.010 |
+| tt | 1 (42) | 80.6 | -0.10, 0.14 | -0.01, 0.04 | -0.004 |
+| ss_hot | 0 (52) | 90.4 | -6.6, -1.1 | -0.01, 0.04 | -0.14 |
+| ff_cold | 2 (99) | 71.4 | -0.17, 0.25 | -0.44, -0.06 | -0.011 |
+| ss, -40 °C, 1.71 V | 0 (340) | 90.4 | -0.09, 0.17 | -0.01, 0.00 | -0.010 |
+| ff, 125 °C, 1.71 V | 2 (40) | 71.4 | -10.5, -0.79 | -0.14, 0.31 | -0.11 |
+| ss, low R and C, 1.71 V, 125 °C | 0 (51) | 71.4 | -8.3, -1.4 | -0.01, 0.06 | -0.18 |
+| ff, high R and C, 1.89 V, -40 °C | 1 (125) | 90.4 | -0.13, 0.20 | -0.30, 0.00 | -0.008 |
 
-Every error is under 0.3 counts against a reading of about 307, so neither effect needs a correction. The steps stay under 1 uV, because hold ends the lock pulse when the detector's own reset would, and the falling steps stay under 0.2 uV. The largest error, at ff, 125 °C, 1.71 V, comes from the idle ffdac, which leaks 0.73 nA out of vctrl at the 800 MHz point (ctrlforce about 0.07 nA, the pumps almost nothing). The drift is taken at the lock point over all 672 cycles, although ffdac drives for the first 128 of them. The charge of ffdac's own enable edges is not measured, and the calibration sequence itself has not run on the transistor loop.
+The first three rows come from `signoff sim signoff/pll.toml pump --corner C`, the temperature crossings from the same with `--corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`, and the passives crossings from the bench's command run on headers written by `benches/crossing_header.py`, all on the detector with the 0.29 ns reset overlap. The glide band's margin can read up to 12 MHz below the osc bench's (ff, 125 °C, 1.71 V), because the ring here carries estimated loads and its vctrl is held by a source.
+
+Every error is under 0.2 counts against a reading of about 307, so neither effect needs a correction. The rising steps stay under 0.5 uV, because hold ends the lock pulse when the detector's own reset would. The largest errors, at the hot corners, come from the idle ffdac, which leaks out of vctrl at the 800 MHz point (0.73 nA at ff, 125 °C, 1.71 V in an earlier run; ctrlforce about 0.07 nA, the pumps almost nothing). The drift is taken at the lock point over all 672 cycles, although ffdac drives for the first 128 of them. The charge of ffdac's own enable edges is not measured, and the calibration sequence itself has not run on the transistor loop.
 
 ## Lock detection
 
