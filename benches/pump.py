@@ -210,6 +210,14 @@ def hold_release(names, vdd):
                      for name in names)
 
 
+def buffered_hold_release(vdd):
+    # Under the charge deck's tight tolerance a source's edge on hold stopped one ss_hot mismatch
+    # sample with a time step too small at the release, so that deck drives hold through a kit
+    # buffer.
+    return (f"vholdsrc holdsrc 0 pwl(0 {vdd} {HOLD_RELEASE:.3e} {vdd} {HOLD_RELEASE + 50e-12:.3e} 0)\n"
+            f"xholdbuf holdsrc vss vss vdd vdd hold sky130_fd_sc_hd__clkbuf_4")
+
+
 def loop_deck(corner, vctrl_mid):
     vdd = corner.vdd
     ties = logic_sources({"force": 0, "sel1": 0, "sel0": 1, "ffen": 0, "ffsign": 0,
@@ -345,7 +353,7 @@ vheld_{tag} vctrl_{tag} 0 {vctrl_mid:.4f}""")
     return corner.preamble("pump net charge at zero phase error") + f"""
 vdd vdd 0 {vdd}
 vss vss 0 0
-{hold_release(("hold",), vdd)}
+{buffered_hold_release(vdd)}
 {clock("ref", 1e-9, vdd)}{clock("div", 1e-9, vdd)}
 * FORCED-OFFSET COPIES OF CP
 {copies}

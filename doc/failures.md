@@ -85,10 +85,20 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 | With today's ring the drawn pump carried 0.10 to 0.23 of a tail, the ratio row missed (16 to 36%), ss_hot reached 56 ps of offset and the spur fell to -39 dBc at ss, -40 C | the L = 2 um reference does not track 0.3 um tails | none in cp; the rows hold with the ring's 116/2 um tails (above) |
 | With a second pump of 3.9 to 4.0 times the main pump, no C1 met both the 1.4 MHz floor and 2 dB on the linear loop | on the resized ring k runs from 0.375 (ff_cold, N = 8) to 0.71, so the proportional path falls short of the floor at the low-k point once C1 is large enough for the peaking | 4.35 units and C1 = 80 pF: 1.43 to 1.98 MHz and 1.81 dB at most |
 | Buffer offset 16.4 mV at three sigma over 8 mismatch samples at tt (samples -3.5 to +7.6 mV, sigma 4.3 mV) | the 12/1 um input pair and 4/2 um mirror have too little gate area for the kit's threshold mismatch | four of each in parallel (48/1 um pair, 16/2 um mirror): mean plus three sigma 7.1 mV (mean -0.07 mV, sigma 2.4 mV, samples -4.0 to +2.4 mV) on `signoff sim signoff/pll.toml pump --corner tt --samples 8` (schematic) |
-| The static phase offset over 8 mismatch samples at tt ran from -36.1 to +13.6 ps with sigma 15.9 ps, so mean less three sigma reached -53.5 ps against 50 (`signoff sim signoff/pll.toml pump --corner tt --samples 8`, schematic) | the main pump's source and sink mirrors differ by a few percent from part to part, and the difference flows for the 576 ps (tt) in which both pumps conduct during the detector's reset. One sigma of threshold on M6, M4, M7 and M5 alone moves the offset by 11.2, 10.1, 5.9 and 5.6 ps, and on a single detector device by 3.7 ps at most (scratch charge deck at tt, a gate-series source on one device per copy, 18.3 ps root sum of squares) | reset inverter at L = 0.15 um in place of 0.5 um and twice as wide, reset hold devices twice as wide: overlap 289, 393 and 222 ps at tt, ss_hot and ff_cold (the model bench's detector deck, run alone), samples -16.0 to +5.8 ps, sigma 7.3 ps, mean less three sigma -25.2 ps |
-| With the shorter overlap the nominal static offset read -12.9 ps at tt (pump bench) | the switches leave about -0.13 fC a cycle on vctrl at every overlap, which the old detector's dn pulse, 10 ps longer than its up pulse, had offset; the faster reset makes both pulses equal within 1 ps | main source 2.5% wider and main sink 2.5% narrower, so the source runs about 6% above the sink during the overlap: +0.3, +6.4 and +6.9 ps at tt, ss_hot and ff_cold (scratch detector deck), and the main pump current stays within 0.5% of its old value |
-| The detector fired again about 2 ns after each reset at ss, -40 C, 1.71 V once the reset pull devices (Mr3, Md3) were doubled as well, and the pump bench timed the second pulse as its 4 ns pulse (1.8 ns, `wide_long` missed) | with ref high, the precharge node a_r floats above vdd, and when the short reset ends it shares its charge through Mr2 with n1_r, which the wider pull device couples up to about 0.9 V; Mr7 then pulls upb down against the weak keeper | reset pull devices kept at minimum width; no second pulse at any of the five points, sf or the two passives crossings, and the bench now stops when a detector output rises other than once a reference edge |
-| Main pump mirrors at 4/4 um (M6, and M7 mirrored from a 4/4 branch of its own so that the second pump's reference stays), or built of 2 x 2 series-parallel units of 2/2 um, for half the threshold spread | the longer channel carries 5 to 8% less current at the same W/L, and the larger drains moved the net charge by -0.13 to -0.18 fC a cycle at tt (scratch detector deck at three corners) | not kept; the shorter overlap meets the row without them |
+
+## Static offset under mismatch
+
+Row `pump_static_offset_mismatch` judges the pump bench's static offset (net charge a cycle over the main pump current, vctrl held at mid window) in 8 mismatch samples at tt, as mean plus and minus three sigma against 50 ps. On the cells before this work the samples ran from -36.1 to +13.6 ps (sigma 15.9 ps, mean less three sigma -53.5 ps, `signoff sim signoff/pll.toml pump --corner tt --samples 8`, schematic), with both pumps conducting for 576, 738 and 460 ps of the detector's reset at tt, ss_hot and ff_cold. One sigma of threshold on M6, M4, M7 and M5 alone moved the offset by 11.2, 10.1, 5.9 and 5.6 ps (scratch charge deck at tt, a gate-series source on one device per copy). The detector's own mismatch was found later to be as large: 16 mismatched detectors on one ref and div in a scratch deck at tt give a dn less up pulse width with sigma 20.4 ps on the old cells. The row stays pending.
+
+| attempt | what failed | cause | fix |
+|---|---|---|---|
+| 1. Reset inverter at L = 0.15 um (was 0.5) and twice as wide, reset hold devices (Mr5, Md5) twice as wide: overlap 289, 393 and 222 ps at tt, ss_hot and ff_cold, no dead zone (charge over lead 0.83 to 1.11 of the pump current at 10 to 80 ps either way, scratch run of the model bench's detector deck) | the nominal offset read -12.9 ps at tt | the switches leave about -0.13 fC a cycle on vctrl at every overlap, which the old detector's dn pulse, 10 ps longer than its up pulse, had offset | main source 2.5% wider and main sink 2.5% narrower: nominal +0.4, +4.6 and +8.4 ps at tt, ss_hot and ff_cold, main pump current within 0.5% of before. Kept |
+| 1, samples | the first 8 samples gave -16.0 to +5.8 ps (sigma 7.3 ps, -25.2 and +18.4 ps at three sigma), but the same circuit gave -25.0 to +36.6 ps (sigma 25.7 ps, -71.6 and +82.5 ps) once the charge deck drove hold through a kit buffer, which draws every later device anew | the detector's mismatch: 16 mismatched detectors give a dn less up width with sigma 11.9 ps (20.4 before), and 16 whole copies of detector, pump, bias and held stages give an offset with sigma 12.5 ps (scratch decks at tt), so three sigma is near 40 ps before the mean and 8 samples fall either side of 50 | open |
+| 2. Main pump mirrors at 4/4 um (M6, and M7 from a 4/4 branch of its own so that the second pump's reference stays), or 2 x 2 series-parallel units of 2/2 um | the main pump fell 5 to 8% and the net charge moved by -0.13 to -0.18 fC a cycle at tt | the longer channel carries less current at the same W/L, and the larger drains change the switches' charge | not kept |
+| 3. Reset pull devices (Mr3, Md3) twice as wide as well, overlap 273 ps at tt | the detector fired again about 2 ns after each reset at ss, -40 C, 1.71 V, and the bench timed that pulse as its 4 ns pulse (`wide_long` missed) | with ref high the precharge node a_r floats above vdd and shares its charge through Mr2 with n1_r when the short reset ends; the wider pull device lifts n1_r to about 0.9 V, and Mr7 pulls upb down against the weak keeper | kept at minimum width; no second pulse at the five points, sf or the passives crossings, and the bench now stops when a detector output rises other than once a reference edge |
+| 4. Detector clock path (Mr6 to Mr9, Md6 to Md9) two and four times as wide | dn less up width sigma 9.5 and 10.9 ps against 11.9 (16 detectors, scratch) | the reset edge's spread grows as the rising edge's falls | not taken to the bench |
+| Without the wider reset hold devices (inverter change alone, overlap 349 ps at tt) | 16 whole copies give sigma 15.4 ps against 12.5 | less overlap cut and a wider detector spread (14.2 ps) | not kept |
+| One ss_hot mismatch sample stopped the charge deck at the release of hold, and then the lock deck at 101 ns, with a time step too small (`--corner ss_hot --samples 8`) | trapezoidal ringing of up and dn between pulses that grows over 20 ps steps with the doubled reset hold devices; the same sample with Gear, with the old detector or without the wider hold devices runs, and at ngspice's default tolerance up and dn stay low through the release | the charge deck drives hold through a kit buffer, which cures that deck; the lock deck at that sample is open (the row's samples run at tt, where all 8 run) |
 
 ## Whole loop
 
