@@ -93,7 +93,7 @@ Row `pump_static_offset_mismatch` judges the pump bench's static offset (net cha
 | attempt | what failed | cause | fix |
 |---|---|---|---|
 | 1. Reset inverter at L = 0.15 um (was 0.5) and twice as wide, reset hold devices (Mr5, Md5) twice as wide: overlap 289, 393 and 222 ps at tt, ss_hot and ff_cold, no dead zone (charge over lead 0.83 to 1.11 of the pump current at 10 to 80 ps either way, scratch run of the model bench's detector deck) | the nominal offset read -12.9 ps at tt | the switches leave about -0.13 fC a cycle on vctrl at every overlap, which the old detector's dn pulse, 10 ps longer than its up pulse, had offset | main source 2.5% wider and main sink 2.5% narrower: nominal +0.4, +4.6 and +8.4 ps at tt, ss_hot and ff_cold, main pump current within 0.5% of before. Kept |
-| 1, samples | the first 8 samples gave -16.0 to +5.8 ps (sigma 7.3 ps, -25.2 and +18.4 ps at three sigma), but the same circuit gave -25.0 to +36.6 ps (sigma 25.7 ps, -71.6 and +82.5 ps) once the charge deck drove hold through a kit buffer, which draws every later device anew | the detector's mismatch: 16 mismatched detectors give a dn less up width with sigma 11.9 ps (20.4 before), and 16 whole copies of detector, pump, bias and held stages give an offset with sigma 12.5 ps (scratch decks at tt), so three sigma is near 40 ps before the mean and 8 samples fall either side of 50 | open |
+| 1, samples | the first 8 samples gave -16.0 to +5.8 ps (sigma 7.3 ps, -25.2 and +18.4 ps at three sigma), but the same circuit gave -25.0 to +36.6 ps (sigma 25.7 ps, -71.6 and +82.5 ps) once the charge deck drove hold through a kit buffer, which draws every later device anew; seven samples at ss_hot ran from -35.6 to +62.2 ps (sigma 43 ps) | the detector's mismatch: 16 mismatched detectors give a dn less up width with sigma 11.9 ps (20.4 before), and 16 whole copies of detector, pump, bias and held stages give an offset with sigma 12.5 ps, against 20.6 ps on the old cells with the same draws (scratch decks at tt), so three sigma is near 40 ps before the mean and 8 samples fall either side of 50 | open |
 | 2. Main pump mirrors at 4/4 um (M6, and M7 from a 4/4 branch of its own so that the second pump's reference stays), or 2 x 2 series-parallel units of 2/2 um | the main pump fell 5 to 8% and the net charge moved by -0.13 to -0.18 fC a cycle at tt | the longer channel carries less current at the same W/L, and the larger drains change the switches' charge | not kept |
 | 3. Reset pull devices (Mr3, Md3) twice as wide as well, overlap 273 ps at tt | the detector fired again about 2 ns after each reset at ss, -40 C, 1.71 V, and the bench timed that pulse as its 4 ns pulse (`wide_long` missed) | with ref high the precharge node a_r floats above vdd and shares its charge through Mr2 with n1_r when the short reset ends; the wider pull device lifts n1_r to about 0.9 V, and Mr7 pulls upb down against the weak keeper | kept at minimum width; no second pulse at the five points, sf or the passives crossings, and the bench now stops when a detector output rises other than once a reference edge |
 | 4. Detector clock path (Mr6 to Mr9, Md6 to Md9) two and four times as wide | dn less up width sigma 9.5 and 10.9 ps against 11.9 (16 detectors, scratch) | the reset edge's spread grows as the rising edge's falls | not taken to the bench |
