@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 # Command benches call python3, so the environment's bin goes first for every signoff call.
 WITH_VENV := PATH="$(VENV)/bin:$$PATH"
 
-CELLS := pfd cp loopcap ctrlforce ffdac bias delay_cell band_cap d2s div23 mmd_retime mmd_bypass mmd_driver outgate
+CELLS := pfd cp loopcap ctrlforce ffdac bias delay_cell band_cap band_decode d2s div23 mmd_retime mmd_bypass mmd_driver outgate
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LADDER_LAST ?= 5
 

@@ -13,10 +13,12 @@ xstage4 ring3p ring3n outn outp vbp vbn vdd vss delay_cell
 * BANDS
 * The band index is b1b0. Band 0 switches no capacitance in and is the fastest, band 3
 * switches all seven units in and is the slowest, so reset must drive b1 = b0 = 1.
-xband1 ring1p ring1n b0 b1 vdd vss band_cap
-xband2 ring2p ring2n b0 b1 vdd vss band_cap
-xband3 ring3p ring3n b0 b1 vdd vss band_cap
-xband4 outp outn b0 b1 vdd vss band_cap
+* t1 and t3 are b1 or b0 and b1 and b0, so bands 1 to 3 add the weights in turn.
+xdecode b1 b0 t1 t3 vdd vss band_decode
+xband1 ring1p ring1n t1 b1 t3 vdd vss band_cap
+xband2 ring2p ring2n t1 b1 t3 vdd vss band_cap
+xband3 ring3p ring3n t1 b1 t3 vdd vss band_cap
+xband4 outp outn t1 b1 t3 vdd vss band_cap
 
 * ESTIMATED WIRE LOADS
 cwire1p ring1p vss 5f
