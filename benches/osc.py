@@ -8,8 +8,9 @@ from pllbench import (BenchError, Corner, average, crossings, figure, read_measu
                       run_bench, run_ngspice)
 from pllbench.session import Session
 from osc_figures import (NoFrequency, NotSettled, ShortSwing, band_range, coverage, gain_at,
-                         glide_margin, point_frequency, settle_time, smallest_overlap,
-                         startup_failures, value_at, vctrl_at, window_frequency)
+                         glide_margin, neighbour_overlaps, point_frequency, settle_time,
+                         smallest_overlap, startup_failures, step_ratios, value_at, vctrl_at,
+                         window_frequency)
 
 BANDS = (0, 1, 2, 3)
 
@@ -520,6 +521,10 @@ def main():
     figure("cover_high_mhz", high / 1e6)
     _, overlap = smallest_overlap(ranges)
     figure("overlap_mhz", overlap / 1e6)
+    ratios = step_ratios(ranges)
+    for (slower, faster), hertz in neighbour_overlaps(ranges).items():
+        figure(f"overlap_{faster}{slower}_mhz", hertz / 1e6)
+        figure(f"ratio_{faster}{slower}", ratios[slower, faster])
     glide, margin = glide_margin(ranges, *GLIDE)
     figure("glide_margin_mhz", margin / 1e6)
     figure("glide_band", glide)

@@ -57,16 +57,28 @@ def coverage(ranges):
     return min(low for low, _ in ranges.values()), max(high for _, high in ranges.values())
 
 
-def smallest_overlap(ranges):
-    """Smallest overlap of neighbouring bands, taken in frequency order, as (pair, hertz)."""
+def neighbour_overlaps(ranges):
+    """Overlap of each pair of neighbouring bands, taken in frequency order, as
+    {(slower, faster): hertz}; a gap is negative."""
     if len(ranges) < 2:
         raise BenchError("overlap needs two bands or more")
     order = sorted(ranges, key=lambda band: sum(ranges[band]))
-    overlaps = {}
-    for slower, faster in zip(order, order[1:]):
-        overlaps[(slower, faster)] = ranges[slower][1] - ranges[faster][0]
+    return {(slower, faster): ranges[slower][1] - ranges[faster][0]
+            for slower, faster in zip(order, order[1:])}
+
+
+def smallest_overlap(ranges):
+    """Smallest overlap of neighbouring bands, taken in frequency order, as (pair, hertz)."""
+    overlaps = neighbour_overlaps(ranges)
     pair = min(overlaps, key=overlaps.get)
     return pair, overlaps[pair]
+
+
+def step_ratios(ranges):
+    """Ratio of the top frequencies of each pair of neighbouring bands, faster over slower,
+    as {(slower, faster): ratio}."""
+    return {(slower, faster): ranges[faster][1] / ranges[slower][1]
+            for slower, faster in neighbour_overlaps(ranges)}
 
 
 def glide_margin(ranges, bottom, top):

@@ -10,8 +10,9 @@ from pllbench import BenchError  # noqa: E402
 from pllbench.session import Session  # noqa: E402
 from osc import expected_mid, first_point, held_load_lines, predicted_period  # noqa: E402
 from osc_figures import (NoFrequency, NotSettled, ShortSwing, band_range, coverage,  # noqa: E402
-                         gain_at, glide_margin, point_frequency, settle_time, smallest_overlap,
-                         startup_failures, value_at, vctrl_at, window_frequency)
+                         gain_at, glide_margin, neighbour_overlaps, point_frequency, settle_time,
+                         smallest_overlap, startup_failures, step_ratios, value_at, vctrl_at,
+                         window_frequency)
 
 VDD = 1.8
 
@@ -126,6 +127,21 @@ def test_overlap_of_a_gap_is_negative():
     with pytest.raises(BenchError):
         smallest_overlap({0: (700e6, 900e6)})
 
+
+
+def test_every_neighbour_overlap_in_either_order():
+    reverse = dict(reversed(list(RANGES.items())))
+    for ranges in (RANGES, reverse):
+        assert neighbour_overlaps(ranges) == pytest.approx({(1, 0): 230e6, (2, 1): 270e6,
+                                                            (3, 2): 240e6})
+    with pytest.raises(BenchError):
+        neighbour_overlaps({0: (700e6, 900e6)})
+
+
+def test_step_ratio_is_faster_top_over_slower_top():
+    ratios = step_ratios({0: (900e6, 1600e6), 1: (500e6, 1000e6), 2: (400e6, 800e6)})
+    assert ratios == pytest.approx({(1, 0): 1.6, (2, 1): 1.25})
+    assert step_ratios({2: (400e6, 800e6), 1: (500e6, 1000e6)}) == pytest.approx({(2, 1): 1.25})
 
 def test_glide_margin_picks_best_band_in_either_order():
     reverse = dict(reversed(list(RANGES.items())))
