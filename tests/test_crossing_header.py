@@ -42,6 +42,17 @@ def test_fast_transistors_with_high_passives():
     assert "_ss" not in fast and "/ss" not in fast
 
 
+
+# PROCESS SKEWS
+@pytest.mark.parametrize("process, other", [("fs", "sf"), ("sf", "fs")])
+def test_skewed_transistors_keep_the_corner_passives(process, other):
+    text = crossing_header(SS_HOT, process=process)
+    assert f".include {KIT}/continuous/parameters_fet_{process}.spice" in text
+    assert f".include {KIT}/corners/{process}.spice" in text
+    assert f".include {KIT}/corners/{process}/specialized_cells.spice" in text
+    assert "_ss" not in text and "/ss" not in text and other not in text
+    assert describe(text) == f"process={process} res=high cap=high vdd=1.71 temp=125.0"
+
 def test_resistor_and_capacitor_swap_apart():
     text = crossing_header(SS_HOT, cap="nom")
     assert f".include {KIT}/rescap/res_high__cap_typical__lin.spice" in text
