@@ -376,7 +376,7 @@ def predicted_period(periods, band, index):
     if previous:
         return previous * 1.3 ** steps, 1.25
     if before and periods.get((band - 2, index)):
-        # The ratio from one band to the next varies (0.54 to 0.86 at tt), so the last one
+        # The ratio from one band to the next varies (0.67 to 0.76 at tt), so the last one
         # is capped to keep the first step fine enough.
         slower = min(max(before / periods[band - 2, index], 1.0), 1.25)
         return before * slower, 1.3
