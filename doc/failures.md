@@ -17,6 +17,9 @@ Each entry is a failure met while building the loop: what failed, its cause and 
 | Taps fell by up to 3.3 mV at ff_cold once the ladder resistance went down 15 times | the end gates' share of the ladder rose from 0.56% and 0.19% to 1.0% and 0.3% | end gates of 80 and 90 um; taps within 0.9 mV of their old place |
 | The osc bench took 9 to 19 CPU minutes a corner in the CI run | 27 ngspice processes a corner, each parsing the kit's models for 6 to 7 s, a separate mid-point run before each drift run, and first-step reruns | one ngspice session in pipe mode, mid points read from the drift runs, step predictions from neighbouring points; 5.2, 5.0 and 10.4 CPU minutes on a loaded machine |
 | The osc bench's operating point of the ring with its loads spent most of its Newton iterations in gmin stepping (2318 at ff_cold, band 2, high tap), about 7 CPU s in each of 20 transients | the d2s, divider, gate and kit load had to be solved from nothing in every run | their DC state is the same at every band and point, so the bench solves it once and holds it by `.ic` (about 450 iterations); with KLU in the sweep session the bench took 283, 227 and 540 CPU s at tt, ss_hot and ff_cold against 282, 269 and 657 at the same load, and the three 160 ns plate-drift runs (148, 106 and 319 s) keep it over its 3-minute budget |
+| With band weights of 3 and 4 units the bands stepped by 1.86, 1.16 and 1.40 at tt, bands 0 and 1 overlapped by only 35 MHz at ss_hot (osc bench), and at fs transistors with high R and C at 1.71 V and 125 C a gap of 114 MHz opened between bands 0 and 1 around 800 MHz (osc bench's sweep at the band ends, scratch script) | two capacitors summed in binary give bands of 0, a, b and a + b units, which cannot step by equal ratios, and 3 and 4 units put bands 1 and 2 one unit apart; at the fs skew a band tunes over only 1.55 to 1.70 to one, less than the 1.95 step from band 0 to band 1 | three weights of 2.5, 2 and 3 units switched as a thermometer by a new `band_decode` cell (28 MOSFETs), fitted for equal overlaps at the fs skew (doc/bands.md) |
+| The first thermometer cell slowed band 0 by 3%, to 1525 MHz at tt and 1131 MHz at ss_hot (osc bench) | the third tie a side, and switches at 0.4 um a unit, hang on the ring node in band 0 | switches at 0.2 um a unit (minimum width for the 2-unit weights): 1567 and 1165 MHz, within 0.4% of the old ring |
+| Thermometer weights of 2, 2 and 3 units, fitted on the old bands, left the lowest band at ff, 125 C, 1.71 V at 398 MHz, and at fs, 125 C, 1.71 V with high R and C an overlap of 43 MHz with no band holding 580 to 820 MHz (osc bench) | the fit came from the old switches, and the narrower switches made the switched bands a little faster | weights fitted again on the bench runs of that plan: 2.5, 2 and 3 units |
 
 ## Flicker resize of the oscillator
 
