@@ -20,10 +20,10 @@ Every figure below is from the schematic (no block is drawn yet), simulated with
 
 | row | limit | tt | ss_hot | ff_cold | bench, view | status |
 |---|---|---|---|---|---|---|
-| band_cover_low | 400 MHz max | 234 | 176 | 363 | osc, schematic | met |
-| band_cover_high | 800 MHz min | 1573 | 1169 | 2211 | osc, schematic | met |
-| band_overlap | 20 MHz min | 187 | 35 | 325 | osc, schematic | met |
-| glide_band | 20 MHz min | 46 (band 1) | 52 (band 0) | 98 (band 2) | osc, schematic | met |
+| band_cover_low | 400 MHz max | 227 | 174 | 350 | osc, schematic (band run) | met |
+| band_cover_high | 800 MHz min | 1564 | 1163 | 2195 | osc, schematic (band run) | met |
+| band_overlap | 20 MHz min | 196 | 97 | 331 | osc, schematic (band run) | met |
+| glide_band | 20 MHz min | 164 (band 1) | 56 (band 0) | 117 (band 2) | osc, schematic (band run) | met |
 | jitter | 15 ps max | 9.3 | 18.1 | 13.5 | noise, estimate | open at ss_hot after three attempts |
 | ref_spur | -35 dBc max | -47.7 | -53.1 | -44.9 | pump, schematic | met |
 | ref_spur_mismatch | -35 dBc max | worst of 8 samples: -44.5 | | | pump, schematic | met |
@@ -41,13 +41,15 @@ Every figure below is from the schematic (no block is drawn yet), simulated with
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, RTL | met |
 | flow rows | | | | | flow | open: not built |
 
+The cells marked band run come from `signoff sim signoff/pll.toml osc --corner C` on the present band weights of 2.5, 2 and 3 units (doc/bands.md), after that CI run; bias_startup and force_preset were met there too. The loop, model and noise figures in the tables were not run again on those weights.
+
 Project rows, each a check of a block that the specification's rows rely on:
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | hold_count | 0.78 MHz max | 0.004 | 0.003 | 0.031 | loop |
 | check_count, check_sign | 0 | 0, 0 | 0, 0 | 0, 0 | loop |
-| plate_drift | 0.39 MHz max | 0.060 | 0.045 | 0.039 | osc |
+| plate_drift | 0.39 MHz max | 0.025 | 0.011 | 0.034 | osc (band run) |
 | bias_startup, force_preset | 0 | 0, 0 | 0, 0 | 0, 0 | osc |
 | pump_ratio_main | 10% max | 0.83 | 0.61 | 1.06 | pump |
 | pump_ratio_second | 10% max | 0.37 | 0.17 | 0.38 | pump |
@@ -91,14 +93,14 @@ The whole transistor loop at tt from a 2 ns phase step, with the fitted model fr
 
 ## Crossings
 
-The oscillator, pump and divider benches were run once outside CI at the crossings of the specification's ranges, all on the schematic. The temperature crossings use `signoff sim signoff/pll.toml BENCH --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`. `signoff sim --at` sets parameters and cannot choose the kit's resistor and capacitor corner, so for the passives crossings each bench's command was run directly with a header written from the kit's corner files: ss transistors with low R and C at 1.71 V and 125 °C, and ff transistors with high R and C at 1.89 V and -40 °C. The oscillator figures are from its bench with the present ctrlforce and bias, and the pump figures from its bench on the present cells (4 x 24/2 input pair, 4 x 8/4 mirror), with its hold check for the feed-forward calibration, which uses the glide points of the corner each crossing starts from. The passives headers are written by `benches/crossing_header.py` from a normal run's header. The divider figures are from its present bench (toggle sweep from the top down). It holds no kit resistor or capacitor, so at the passives crossings only its gate case moves. The gate case runs at the corner's fixed control voltage, which gives a clock of 542 to 791 MHz at the crossings instead of about 785 MHz, so its shortest period there is long. The loop bench ran once in its whole form at the two temperature crossings (`LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`), on the circuits and benches of e262624 with the model fit's divider and `wide` sweeps widened as they are now, because its first runs there stopped in the fit (doc/failures.md).
+The oscillator, pump and divider benches were run once outside CI at the crossings of the specification's ranges, all on the schematic. The temperature crossings use `signoff sim signoff/pll.toml BENCH --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`. `signoff sim --at` sets parameters and cannot choose the kit's resistor and capacitor corner, so for the passives crossings each bench's command was run directly with a header written from the kit's corner files: ss transistors with low R and C at 1.71 V and 125 °C, and ff transistors with high R and C at 1.89 V and -40 °C. The oscillator's band figures are from its bench on the present band weights (doc/bands.md, where the sf and fs skews are given too), and the pump figures from its bench on the present cells (4 x 24/2 input pair, 4 x 8/4 mirror), with its hold check for the feed-forward calibration, which uses the glide points of the corner each crossing starts from. The passives headers are written by `benches/crossing_header.py` from a normal run's header. The divider figures are from its present bench (toggle sweep from the top down). It holds no kit resistor or capacitor, so at the passives crossings only its gate case moves. The gate case runs at the corner's fixed control voltage, which gives a clock of 542 to 791 MHz at the crossings instead of about 785 MHz, so its shortest period there is long. The loop bench ran once in its whole form at the two temperature crossings (`LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`), on the circuits and benches of e262624 with the model fit's divider and `wide` sweeps widened as they are now, because its first runs there stopped in the fit (doc/failures.md).
 
 | figure | ss, -40 °C, 1.71 V | ff, 125 °C, 1.71 V | ss, low R and C | ff, high R and C |
 |---|---|---|---|---|
-| band coverage (MHz) | 72 to 1145 | 387 to 1646 | 230 to 1144 | 260 to 2178 |
-| smallest band overlap (MHz) | 217 | 37 | 133 | 180 |
-| glide-band margin (MHz) | 345 (band 0) | 52 (band 2) | 61 (band 0) | 131 (band 1) |
-| plate drift (MHz), bias start-up failures | 0.200, 0 | 0.006, 0 | 0.025, 0 | 0.011, 0 |
+| band coverage (MHz) | 69 to 1146 | 380 to 1632 | 226 to 1138 | 249 to 2162 |
+| smallest band overlap (MHz) | 220 | 106 | 139 | 245 |
+| glide-band margin (MHz) | 346 (band 0) | 42 (band 2) | 66 (band 0) | 94 (band 2) |
+| plate drift (MHz), bias start-up failures | 0.125, 0 | 0.005, 0 | 0.034, 0 | 0.080, 0 |
 | ctrlforce: time for vctrl to reach the low, mid and high taps (us) | 1.62, 2.27, 2.51 | 1.14, 1.34, 1.26 | 1.29, 1.57, 1.46 | 1.41, 1.73, 1.70 |
 | reference spur (dBc) | -44.2 | -59.2 | -51.1 | -46.5 |
 | static offset, nominal and with 15 mV on the buffer (ps) | 8.3, 22.8 | 21.3, 27.6 | 9.8, 21.6 | 13.5, 18.0 |
@@ -146,7 +148,7 @@ Longer jobs are make targets too: `make signoff` runs every bench at every corne
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: pfd, cp, loopcap, ctrlforce, ffdac, bias, delay_cell, band_cap, d2s, div23, mmd_retime, mmd_bypass, mmd_driver, outgate |
+| `xschem/` | leaf cells: pfd, cp, loopcap, ctrlforce, ffdac, bias, delay_cell, band_cap, band_decode, d2s, div23, mmd_retime, mmd_bypass, mmd_driver, outgate |
 | `spice/` | hand-written levels: vco, mmd, pll_core |
 | `rtl/` | `pll_ctrl` and its parts: sequencer, band choice, lock detector, register block, feed-forward code, divider edge counter, ramp accumulator, MASH 1-1, reset synchroniser |
 | `model/` | real-number block models, the core model with `pll_core`'s ports, the model bench's testbenches (`model/bench/`), the noise budget, behavioural ngspice stand-ins (`model/spice/`) |
