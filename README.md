@@ -28,20 +28,20 @@ Every figure below is from the schematic (no block is drawn yet), simulated with
 | ref_spur | -35 dBc max | -47.7 | -53.1 | -44.9 | pump, schematic | met |
 | ref_spur_mismatch | -35 dBc max | worst of 8 samples: -44.5 | | | pump, schematic | met |
 | power | 9 mW max | 5.23 | 2.46 | 4.84 | loop, schematic | met |
-| bandwidth_n8 | 1.0 to 2.0 MHz | 1.43 | 1.57 | 1.39 | model | met |
-| bandwidth_n16 | 1.0 to 2.0 MHz | 1.93 | 1.49 | 1.69 | model | met |
-| peaking_n8 | 2 dB max | 1.32 | 0.63 | 1.91 | model | met |
-| peaking_n16 | 2 dB max | 0.67 | 0.85 | 1.50 | model | met |
-| ramp_linearity | 0.2% of span max | 0.086 | 0.074 | 0.068 | model | met |
-| min_period | 1.19 ns min | 1.220 | 1.243 | 1.226 | model | met |
-| settling | 100 ppm max | 37.0 | 56.2 | 0.8 | model | met |
+| bandwidth_n8 | 1.0 to 2.0 MHz | 1.46 | 1.80 | 1.36 | model (band run) | met |
+| bandwidth_n16 | 1.0 to 2.0 MHz | 2.02 | 1.47 | 1.69 | model (band run) | open at tt: loop to be centred on the new band gains |
+| peaking_n8 | 2 dB max | 1.32 | 0.53 | 2.17 | model (band run) | open at ff_cold: as bandwidth_n16 |
+| peaking_n16 | 2 dB max | 0.71 | 0.87 | 1.57 | model (band run) | met |
+| ramp_linearity | 0.2% of span max | 0.082 | 0.073 | 0.065 | model (band run) | met |
+| min_period | 1.19 ns min | 1.227 | 1.243 | 1.225 | model (band run) | met |
+| settling | 100 ppm max | 21.2 | 54.3 | 0.3 | model (band run) | met |
 | lock_tt, lock | 100 ps max | 32.5 | 9.0 | 6.7 | loop, schematic | met |
 | lock_frequency_tt, lock_frequency | 100 ppm max | 1.4 | 2.8 | 6.3 | loop, schematic | met |
 | model_agreement | 20% max | 1.8 | 4.4 | 2.3 | loop, model against schematic | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, RTL | met |
 | flow rows | | | | | flow | open: not built |
 
-The cells marked band run come from `signoff sim signoff/pll.toml osc --corner C` on the present band weights of 2.5, 2 and 3 units (doc/bands.md), after that CI run; bias_startup and force_preset were met there too. The loop, model and noise figures in the tables were not run again on those weights.
+The cells marked band run come from `signoff sim signoff/pll.toml osc --corner C` and `signoff sim signoff/pll.toml model --corner C` on the present band weights of 2.5, 2 and 3 units (doc/bands.md), after that CI run; bias_startup and force_preset were met there too. The new weights move the ring's gain at the loop's N = 16 point at tt and N = 8 point at ff_cold, which takes bandwidth_n16 at tt and peaking_n8 at ff_cold just past their limits (pending). The loop and noise benches were not run again on those weights.
 
 Project rows, each a check of a block that the specification's rows rely on:
 

@@ -67,7 +67,7 @@ The glide band is band 1 (2.5 units) at tt and band 2 (4.5 units) at ff_cold and
 
 ## Effect on the loop
 
-The glide band at tt now holds 800 MHz at a vctrl of 0.631 V instead of 0.525 V, where the ring's gain is -1182 MHz/V instead of -813 MHz/V and the ring and bias take 3.19 mW instead of 4.14 mW (osc bench, tt, `kvco_800_mhz_per_v` and `power_mw`). At ss_hot the 800 MHz point does not move (band 0, 0.710 V against 0.714 V). The model bench on these weights (`signoff sim signoff/pll.toml model --corner tt`, 247 CPU s) gives `bandwidth_n16` 2.016 MHz at tt against its 2.0 MHz limit (1.924 MHz on the old weights in the CI run), with the other model rows met there. The loop filter must be centred again on the new gain. The noise and loop benches were not run on these weights.
+The glide band at tt now holds 800 MHz at a vctrl of 0.631 V instead of 0.525 V, where the ring's gain is -1182 MHz/V instead of -813 MHz/V and the ring and bias take 3.19 mW instead of 4.14 mW (osc bench, tt, `kvco_800_mhz_per_v` and `power_mw`). At ss_hot the 800 MHz point does not move (band 0, 0.710 V against 0.714 V). The model bench on these weights (`signoff sim signoff/pll.toml model --corner C`, 247, 240 and 292 CPU s at tt, ss_hot and ff_cold) gives `bandwidth_n16` 2.016 MHz at tt against its 2.0 MHz limit (1.924 MHz on the old weights in the CI run) and `peaking_n8` 2.167 dB at ff_cold against 2 dB (1.91 dB), where the N = 8 point at 400 MHz lies in band 3. Every other model row is met at the three corners. Both rows had little margin before, and the loop filter is to be sized again on the new gains with the ring resize (design review, B9). The noise and loop benches were not run on these weights.
 
 ## Drawn ring
 

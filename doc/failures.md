@@ -20,6 +20,7 @@ Each entry is a failure met while building the loop: what failed, its cause and 
 | With band weights of 3 and 4 units the bands stepped by 1.86, 1.16 and 1.40 at tt, bands 0 and 1 overlapped by only 35 MHz at ss_hot (osc bench), and at fs transistors with high R and C at 1.71 V and 125 C a gap of 114 MHz opened between bands 0 and 1 around 800 MHz (osc bench's sweep at the band ends, scratch script) | two capacitors summed in binary give bands of 0, a, b and a + b units, which cannot step by equal ratios, and 3 and 4 units put bands 1 and 2 one unit apart; at the fs skew a band tunes over only 1.55 to 1.70 to one, less than the 1.95 step from band 0 to band 1 | three weights of 2.5, 2 and 3 units switched as a thermometer by a new `band_decode` cell (28 MOSFETs), fitted for equal overlaps at the fs skew (doc/bands.md) |
 | The first thermometer cell slowed band 0 by 3%, to 1525 MHz at tt and 1131 MHz at ss_hot (osc bench) | the third tie a side, and switches at 0.4 um a unit, hang on the ring node in band 0 | switches at 0.2 um a unit (minimum width for the 2-unit weights): 1567 and 1165 MHz, within 0.4% of the old ring |
 | Thermometer weights of 2, 2 and 3 units, fitted on the old bands, left the lowest band at ff, 125 C, 1.71 V at 398 MHz, and at fs, 125 C, 1.71 V with high R and C an overlap of 43 MHz with no band holding 580 to 820 MHz (osc bench) | the fit came from the old switches, and the narrower switches made the switched bands a little faster | weights fitted again on the bench runs of that plan: 2.5, 2 and 3 units |
+| On the weights of 2.5, 2 and 3 units the model bench gave `bandwidth_n16` 2.016 MHz at tt and `peaking_n8` 2.167 dB at ff_cold, both just past their limits (1.924 MHz and 1.91 dB before) | the tt glide band now holds 800 MHz at 0.631 V instead of 0.525 V, where the ring's gain is -1182 MHz/V instead of -813 MHz/V (osc bench), and the N = 8 point at ff_cold moved within band 3 | open, both rows pending: the loop filter is to be sized again on the new gains with the ring resize |
 
 ## Flicker resize of the oscillator
 
