@@ -127,6 +127,8 @@ Row `pump_static_offset_mismatch` judges the pump bench's static offset (net cha
 | A closed run on 80 ps steps instead of 40 ps read 138 ps of lock error and 160 ppm at tt (17.5 ps and 17.4 ppm on 40 ps, same start) | the ring runs 1.2% slow on the coarser step | 40 ps kept |
 | Held mid and forced runs on 32 ps steps moved the forced count error at ff_cold from 0.017 to 0.127 MHz | the count window catches the coarser ring differently | 25 ps kept |
 | Two tt closed runs whose starts were 1.3 mV apart gave 17.5 and 34.5 ps of lock error | vctrl still moves at 2.5 us, so the last 20 cycles hold a slow tail of the static offset | both inside the 100 ps row; the lock figure is read as the worst of the last 20 cycles |
+| The whole deck's closed run costs about 15 ms of CPU a time point, and one CI run was 147 to 171 CPU minutes against 120 (CPU attempt 1: KLU in place of Sparse 1.3 on the tt closed deck, 0.3 us from the same start, run side by side) | 138 against 140 CPU s, identical waveforms: the time goes into the BSIM4 device evaluations of 460 MOSFETs, not into the matrix solve | not kept |
+| CPU attempt 2 on the same 0.3 us deck: device bypass (`.options bypass=1`) | 81 against 107 CPU s at the same load, but the divider and clk_out edges moved by up to 46 ps against the run without bypass, which is half the lock row | not kept; the deck's size stays the lever (`deck_size`) |
 
 ## Divider and output gate
 
