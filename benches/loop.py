@@ -8,34 +8,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import model
 import osc
-from osc_figures import glide_margin
-from pump_measure import replica_tail
 
 from pllbench import (BenchError, Corner, average, crossings, figure, frequency, frequency_error_ppm,
                       lock_error, mean_power_mw, mosfet_count, phase_errors, read_wrdata,
                       run_bench, run_ngspice)
-from pllbench.loop_agreement import agreement_pct
+from pllbench.loop_agreement import agreement_pct, worst_agreement
 from pllbench.loop_check import count_errors, means_before, sign_errors
-from pllbench.loop_fit import (divider_delay, glide_search, held_point, inverse_quadratic, secant_root,
-                               swap_blocks, vbp_share)
-from pllbench.loop_forms import form_for, read_forms
-from pllbench.modelfit import window_points
-from loop_numbers import write_params  # on the path that model put it
+from pllbench.loop_fit import divider_delay, held_point, secant_root, swap_blocks
+from pllbench.loop_forms import form_for, read_forms, ratio_for
+from loop_numbers import ring_at, write_params  # on the path that model put it
 
 ROOT = Path(__file__).resolve().parents[1]
 FORMS = ROOT / "benches" / "loop_forms.toml"
 BEHAVIOURAL = ROOT / "model" / "spice"
 
 FREF = 50e6
-RATIO = 16
-TARGET = RATIO * FREF
-GLIDE = (600e6, 800e6)
-LOW_TAP = dict(force=1, sel1=0, sel0=0)
-HIGH_TAP = dict(force=1, sel1=1, sel0=0)
+RATIO = 16                       # the closed run's ratio unless LOOP_RATIO names another
+OPEN_RATIO = 16                  # the divider that osc.next_stages hangs on the open ring
 MID_TAP = dict(force=1, sel1=0, sel0=1)
 SECANT_POINTS = 3
 SECANT_TOLERANCE = 0.01          # of the target frequency
-VBP_PROBE = 10e-6                # drawn out of vbp to read the ring's gain from vbp alone
 PHASE_STEP = 2e-9                # reference leads the divider by this much
 RUN = 2.5e-6
 SETTLED_CYCLES = 20
@@ -73,7 +65,6 @@ INPUT_LOADS = ("* estimated inputs of the divider and the output gate\n"
 # The model bench's phase modulation testbench, run with no modulation, releases its own hold
 # and ladder 100 ns in, so the core's start plusargs place the step well after that.
 MODEL_FIRST_EDGE = 10 / FREF
-MODEL_PARAMS = "model.params"
 
 # TWO-RUN FORM
 CHECK_CYCLES = 10
@@ -130,12 +121,12 @@ def time_points(log):
 
 
 # DECKS
-def core_deck(corner, band, title, vctrl, run, hold, ref_delay, step=STEP, force=0, sel=(0, 1),
+def core_deck(corner, band, ratio, title, vctrl, run, hold, ref_delay, step=STEP, force=0, sel=(0, 1),
               core="pll_core", definitions="", kick=True, release=None, held=False):
     vdd = corner.vdd
-    logic = {"ratio4": 1, "ratio3": 0, "ratio2": 0, "ratio1": 0, "ratio0": 0,
-             "b1": band >> 1 & 1, "b0": band & 1, "hold": hold, "force": force,
-             "sel1": sel[0], "sel0": sel[1], "ffsign": 0, "ffen": 0, "out_en": 1, "rst_n": 1}
+    logic = {f"ratio{bit}": level for bit, level in enumerate(model.ratio_bits(ratio))}
+    logic.update({"b1": band >> 1 & 1, "b0": band & 1, "hold": hold, "force": force,
+                  "sel1": sel[0], "sel0": sel[1], "ffsign": 0, "ffen": 0, "out_en": 1, "rst_n": 1})
     logic.update({f"ffcode{bit}": 0 for bit in range(6)})
     if release is not None:
         del logic["hold"]
@@ -212,13 +203,6 @@ def held_ring(instance, vdd):
 
 
 # OPEN RING
-def window_end(corner, load, band, name, setting, period):
-    """Open-loop ring and d2s at one window end, as the oscillator bench runs it (frequency None
-    where the ring gives no clock, which band search reads as a count of zero)."""
-    point = osc.measure_point(corner, band, f"loop_{name}", setting, load, period, 1.3)
-    return dict(f=point["f"], vctrl=point["vctrl"])
-
-
 def open_ring(corner, cost, load, band, name, setting):
     """Open-loop ring with its real loads over the held window."""
     folder = corner.folder / f"open_{name}"
@@ -238,11 +222,11 @@ def open_ring(corner, cost, load, band, name, setting):
     ]) + "\n"
     cost.run(deck, folder, name, tally="open")
     waves = read_wrdata(folder / "waves.txt", OPEN_WAVES)
-    return held_figures(corner, waves, "clk_div", "divider_out")
+    return held_figures(corner, waves, "clk_div", "divider_out", OPEN_RATIO)
 
 
-def held_figures(corner, waves, clock, divided):
-    ring, counted = held_point(waves["time"], waves[clock], waves[divided], RATIO, corner.vdd,
+def held_figures(corner, waves, clock, divided, ratio):
+    ring, counted = held_point(waves["time"], waves[clock], waves[divided], ratio, corner.vdd,
                                HOLD_SETTLE, HOLD_RUN)
     mean = lambda key: average(waves["time"], waves[key], HOLD_SETTLE, HOLD_RUN)
     return dict(f=ring, count=counted, vctrl=mean("vctrl"), vbp=mean("vbp"), vbn=mean("vbn"))
@@ -277,8 +261,8 @@ def ring_point(corner, cost, band, name, vctrl, extra=""):
     return dict(f=frequency(edges), vctrl=mean("vctrl"), vbp=mean("vbp"))
 
 
-def vctrl_for_target(corner, cost, band, known, guess):
-    """vctrl for 800 MHz from a first guess, each further point by secant through the two
+def vctrl_for_target(corner, cost, band, known, guess, target):
+    """vctrl for TARGET from a first guess, each further point by secant through the two
     points nearest the target, until the last lies within SECANT_TOLERANCE of it. Returns
     vctrl, the gain between those two points and the last point."""
     points = list(known)
@@ -286,46 +270,12 @@ def vctrl_for_target(corner, cost, band, known, guess):
     for attempt in range(1, SECANT_POINTS + 1):
         current = ring_point(corner, cost, band, f"secant{attempt}", volts)
         points.append(current)
-        first, second = sorted(points, key=lambda point: abs(point["f"] - TARGET))[:2]
-        volts = secant_root(first["vctrl"], first["f"], second["vctrl"], second["f"], TARGET)
-        if abs(current["f"] - TARGET) <= SECANT_TOLERANCE * TARGET:
+        first, second = sorted(points, key=lambda point: abs(point["f"] - target))[:2]
+        volts = secant_root(first["vctrl"], first["f"], second["vctrl"], second["f"], target)
+        if abs(current["f"] - target) <= SECANT_TOLERANCE * target:
             return volts, (second["f"] - first["f"]) / (second["vctrl"] - first["vctrl"]), current
-    raise BenchError(f"ring not within {SECANT_TOLERANCE:.0%} of 800 MHz after {SECANT_POINTS} points")
-
-
-# BAND SEARCH
-# The search starts in band 2, because the glide band lies in band 0 to 2 at the corners and
-# band 0's runs need the finest steps.
-SEARCH_START = 2
-
-
-def glide_band(corner, load):
-    """Band that holds 600 to 800 MHz with the most margin, from the open ring at both window
-    ends, which is how the sequencer picks the band for an 800 MHz target. Returns the band,
-    its margin and its two window ends."""
-    ends = {}
-
-    def measure(band):
-        # The fastest band starts from the oscillator bench's first period, which spares
-        # the rerun at a finer step that 800 MHz would call for.
-        first = osc.FIRST_PERIOD if band == osc.BANDS[0] else 1 / TARGET
-        fast = window_end(corner, load, band, "low", LOW_TAP, first)
-        if fast["f"]:
-            figure(f"band{band}_low_tap_mhz", fast["f"] / 1e6)
-        # A band that misses the top of the glide cannot win, whatever its low end.
-        if not fast["f"] or fast["f"] <= GLIDE[1]:
-            return 0.0, fast["f"] or 0.0
-        slow = window_end(corner, load, band, "high", HIGH_TAP, 2.5 / fast["f"])
-        ends[band] = (fast, slow)
-        if slow["f"]:
-            figure(f"band{band}_high_tap_mhz", slow["f"] / 1e6)
-        return slow["f"] or 0.0, fast["f"]
-
-    ranges = glide_search(measure, osc.BANDS, SEARCH_START, *GLIDE)
-    band, margin = glide_margin(ranges, *GLIDE)
-    if margin <= 0:
-        raise BenchError("no band holds 600 to 800 MHz, so the sequencer would stop with cal_fail")
-    return band, margin, ends[band]
+    raise BenchError(f"ring not within {SECANT_TOLERANCE:.0%} of {target / 1e6:.0f} MHz "
+                     f"after {SECANT_POINTS} points")
 
 
 # TWO-RUN FORM FITS
@@ -351,7 +301,7 @@ def divider_stand_in_delay(corner, cost, late):
     """Clock-to-output delay of the divider stand-in at N = 16 for one time constant."""
     folder = corner.folder / "mmd_fit"
     name = f"late{late * 1e12:.0f}"
-    period = 1 / TARGET
+    period = 1 / (RATIO * FREF)
     deck = "\n".join([
         "* divider stand-in delay",
         f".include {BEHAVIOURAL / 'mmd_beh.spice'}",
@@ -396,12 +346,12 @@ def settling_definitions(corner, ring, late):
 
 
 # CLOSED RUNS
-def first_divider_edge(corner, cost, band, vstart, tally, hold=0, after=0.0, **deck_options):
+def first_divider_edge(corner, cost, loop, vstart, tally, hold=0, after=0.0, **deck_options):
     """First divider edge from AFTER on of the closed deck's own start state, from the same
     deck with the reference edge moved past its end."""
     folder = corner.folder / f"start_{tally}"
     run = after + START_RUN
-    deck = core_deck(corner, band, f"* loop start {tally}", vstart, run, hold=hold,
+    deck = core_deck(corner, loop.band, loop.ratio, f"* loop start {tally}", vstart, run, hold=hold,
                      ref_delay=2 * run, **deck_options)
     cost.run(deck, folder, "start", tally=tally)
     waves = core_waves(folder)
@@ -411,12 +361,12 @@ def first_divider_edge(corner, cost, band, vstart, tally, hold=0, after=0.0, **d
     return starts[0]
 
 
-def closed_run(corner, cost, band, name, vstart, run, ref_delay, tally, **deck_options):
+def closed_run(corner, cost, loop, name, vstart, run, ref_delay, tally, **deck_options):
     if ref_delay <= 0:
         raise BenchError(f"{name}: the first divider edge comes too early for the step")
     folder = corner.folder / name
-    deck = core_deck(corner, band, f"* loop {name}", vstart, run, hold=0, ref_delay=ref_delay,
-                     **deck_options)
+    deck = core_deck(corner, loop.band, loop.ratio, f"* loop {name}", vstart, run, hold=0,
+                     ref_delay=ref_delay, **deck_options)
     cost.run(deck, folder, name, tally=tally)
     waves = core_waves(folder)
     if waves["time"][-1] < run * 0.999:
@@ -424,7 +374,7 @@ def closed_run(corner, cost, band, name, vstart, run, ref_delay, tally, **deck_o
     return waves
 
 
-def lock_figures(corner, waves):
+def lock_figures(corner, loop, waves):
     reference = edges_of(waves, "refb", corner.vdd)
     divided = edges_of(waves, "div", corner.vdd)
     output = edges_of(waves, "clk_out", corner.vdd)
@@ -433,21 +383,20 @@ def lock_figures(corner, waves):
     instants, errors = phase_errors(reference, divided)
     return dict(step=errors[0], instants=instants, errors=errors,
                 lock=lock_error(reference, divided, t_settled),
-                ppm=frequency_error_ppm(output, TARGET, t_settled, t_end), t_settled=t_settled)
+                ppm=frequency_error_ppm(output, loop.target, t_settled, t_end), t_settled=t_settled)
 
 
-def cycle_figures(corner, waves):
+def cycle_figures(corner, loop, waves):
     """Phase error at each reference edge, vctrl before it, and the divider count errors."""
     reference = edges_of(waves, "refb", corner.vdd)
     divided = edges_of(waves, "div", corner.vdd)
     instants, errors = phase_errors(reference, divided)
     vctrl = means_before(waves["time"], waves["vctrl"], instants, VCTRL_LEAD, VCTRL_SPAN)
     clock = crossings(waves["time"], waves["clk_div"], corner.vdd / 2, "rise")
-    wrong, judged = count_errors(clock, divided, RATIO)
+    wrong, judged = count_errors(clock, divided, loop.ratio)
     return dict(instants=instants, errors=errors, vctrl=vctrl, count_errors=wrong, periods=judged)
 
 
-# MODEL FIT
 def held_start(corner, tally):
     """Ring frequency, vctrl and vbp over the second half of a start run, the deck held at its
     start."""
@@ -458,83 +407,83 @@ def held_start(corner, tally):
     return dict(f=frequency(edges), vctrl=mean("vctrl"), vbp=mean("vbp"))
 
 
-def ring_curve(band, points, vstart, hertz_start, gain):
-    """Glide band's curve as the ring's line through HERTZ_START at VSTART. The other bands
-    repeat it, because the closed run never leaves the glide band and the parameter file
-    needs them."""
-    hertz = [hertz_start + gain * (vctrl - vstart) for vctrl in points]
-    if gain >= 0 or min(hertz) <= 0:
-        raise BenchError(f"ring line {gain / 1e6:.0f} MHz/V from {vstart:.4f} V gives no curve "
-                         "over the window")
-    return {f"vco_f_b{other}_p{index}": value for other in osc.BANDS for index, value in enumerate(hertz)}
+# BLOCK FIT
+class Loop:
+    """The loop under test: the model bench's block fit at the corner, the band and ratio of
+    the run, and the start of each side."""
+
+    def __init__(self, ratio, values, params):
+        self.ratio = ratio
+        self.target = ratio * FREF
+        self.values = values
+        self.params = params
+        self.band = model.band_for(values, self.target)
+        self.model_vstart = model.vctrl_at(values, self.band, self.target)
+        self.vstart = self.gain = None
+
+    def ring(self, vctrl):
+        """Frequency, gain and vbp share of the fitted ring in the loop's band at VCTRL."""
+        return ring_at(self.values, self.band, vctrl)
 
 
-def model_fit(corner, band, vstart, hertz_start, gain, k_vbp):
-    """Parameter file for the closed run: the model bench's window, bias, pump, capacitor,
-    detector and divider fits at this corner, with the ring's line and vbp share from the
-    loop bench's own points. The detector and pumps are fitted at VSTART, where the loop
-    runs, because their up and down currents part by some percent across the window and the
-    offset that leaves at lock is part of the response."""
-    folder = corner.folder
-    low, mid, high = model.window(corner)
-    points = window_points(low, high)
-    tail = replica_tail(corner.netlist.read_text(), "xvco.xbias")
-    run_ngspice(model.static_deck(corner, points, mid, tail), folder / "static", "static")
-    static = model.static_results(corner, folder / "static", points)
-    run_ngspice(model.detector_deck(corner, vstart), folder / "detector", "detector")
-    detector = model.detector_results(corner, folder / "detector")
-    run_ngspice(model.divider_deck(corner), folder / "divider", "divider")
-    divider = model.divider_results(corner, folder / "divider")
-    values = model.block_values(corner, (low, mid, high), points, static, detector, divider)
-    values.update(ring_curve(band, points, vstart, hertz_start, gain))
-    values.update({f"vco_k_vbp_b{other}_p{index}": k_vbp for other in osc.BANDS for index in range(len(points))})
-    values["glide_band"] = band
-    path = folder / MODEL_PARAMS
-    write_params(path, values, [f"loop bench fit at {corner.name} for the closed run in band {band}",
-                                "every band holds the glide band's line through the held start",
-                                "and the vbp share of the loop bench's own points at every point"])
-    return path
+def block_fit(corner, cost, ratio):
+    """The model bench's fit from block simulations at this corner, written where the model
+    runs read it."""
+    with cost.timing("fit"):
+        values, extra = model.fit(corner)
+        params = corner.folder / model.PARAMS
+        write_params(params, values, [f"model fit at {corner.name}"])
+    figure("fit_glide_margin_mhz", extra["glide_margin_mhz"])
+    figure("fit_load_shift_pct", extra["load_shift_pct"])
+    return Loop(ratio, model.read_params(params), params)
 
 
-def model_response(corner, params, band, vstart, lead, span):
-    """Phase error of the closed-loop model from the closed run's start: vctrl at VSTART, the
-    detector released HOLD_LEAD before a reference edge and the held divider edge LEAD after
-    it, over SPAN from that edge."""
-    folder = corner.folder / "model_closed"
+def compare_ring(loop, name, point):
+    """The fitted ring against a transistor ring point at the point's own vctrl."""
+    fitted = loop.ring(point["vctrl"])[0]
+    figure(f"fit_{name}_mhz", fitted / 1e6)
+    figure(f"fit_{name}_error_pct", 100 * (fitted / point["f"] - 1))
+
+
+def model_response(corner, loop, name, lead, span):
+    """Phase error of the closed-loop model from its own locked state: vctrl where its fitted
+    ring runs at the target, the detector released HOLD_LEAD before a reference edge and the
+    held divider edge LEAD after it, over SPAN from that edge."""
+    folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sweep.txt").write_text("0 1e6\n")
     sources = model.model_sources(model.MODEL_SOURCES + ["bench/phase_modulation_tb.sv"])
     model.simulate(sources, folder, "closed", [
-        f"+params={params}", "+sweep=sweep.txt", "+edges=edges.csv", f"+ratio={RATIO}", f"+band={band}",
-        "+amplitude=0", f"+stop={MODEL_FIRST_EDGE + span + 0.5 / FREF:.6e}",
-        f"+vctrl_start={vstart:.6f}", f"+hold_release={MODEL_FIRST_EDGE - HOLD_LEAD:.6e}",
+        f"+params={loop.params}", "+sweep=sweep.txt", "+edges=edges.csv", f"+ratio={loop.ratio}",
+        f"+band={loop.band}", "+amplitude=0", f"+stop={MODEL_FIRST_EDGE + span + 0.5 / FREF:.6e}",
+        f"+vctrl_start={loop.model_vstart:.6f}", f"+hold_release={MODEL_FIRST_EDGE - HOLD_LEAD:.6e}",
         f"+div_first={MODEL_FIRST_EDGE + lead:.6e}"])
     reference, divided = model.read_edges(folder / "edges.csv")
     reference = reference[reference > MODEL_FIRST_EDGE - 0.5 / FREF]
     return phase_errors(reference, divided)
 
 
-# FORMS
-def model_agreement(corner, cost, band, vstart, hertz_start, gain, k_vbp, locked, lead):
-    """Core model fitted at the corner and run from the start of the closed run whose lock
-    figures are LOCKED, with the held divider edge LEAD after the first buffered reference edge.
-    Prints the model's step and its agreement with that run."""
-    with cost.timing("fit"):
-        params = model_fit(corner, band, vstart, hertz_start, gain, k_vbp)
+def model_agreement(corner, cost, loop, name, locked, lead):
+    """Agreement of the model, started with the same step, with the transistor run whose
+    phase errors are LOCKED and whose held divider edge came LEAD after its first buffered
+    reference edge."""
     span = locked["instants"][-1] - locked["instants"][0]
     with cost.timing("model"):
-        response = model_response(corner, params, band, vstart, lead, span)
-    figure("model_step_ps", response[1][0] * 1e12)
-    figure("agreement_pct", agreement_pct((locked["instants"], locked["errors"]), response, 1 / FREF))
+        response = model_response(corner, loop, name, lead, span)
+    return response, agreement_pct((locked["instants"], locked["errors"]), response, 1 / FREF)
 
 
-def whole_form(corner, cost, band, vstart, gain, k_vbp):
-    t_first = first_divider_edge(corner, cost, band, vstart, "closed", hold=1)
+# FORMS
+def whole_form(corner, cost, loop):
+    t_first = first_divider_edge(corner, cost, loop, loop.vstart, "closed", hold=1)
+    held = held_start(corner, "closed")
+    figure("held_start_mhz", held["f"] / 1e6)
+    compare_ring(loop, "held_start", held)
     ref_delay = t_first - PHASE_STEP
-    waves = closed_run(corner, cost, band, "closed", vstart, RUN, ref_delay, "closed",
+    waves = closed_run(corner, cost, loop, "closed", loop.vstart, RUN, ref_delay, "closed",
                        release=ref_delay - HOLD_LEAD)
-    locked = lock_figures(corner, waves)
-    cycles = cycle_figures(corner, waves)
+    locked = lock_figures(corner, loop, waves)
+    cycles = cycle_figures(corner, loop, waves)
     figure("step_ps", locked["step"] * 1e12)
     figure("lock_error_ps", abs(locked["lock"]) * 1e12)
     figure("freq_error_ppm", abs(locked["ppm"]))
@@ -545,25 +494,26 @@ def whole_form(corner, cost, band, vstart, gain, k_vbp):
     figure("check_periods", cycles["periods"])
     figure("check_sign_errors", sign_errors(cycles["errors"], cycles["vctrl"], SIGN_CYCLES))
 
-    # MODEL FROM THE SAME START
-    # The ring is fitted on the closed deck's own held start, which runs some tenths of a
-    # percent off the open ring at the same vctrl and drifts the phase by tens of ps a cycle.
+    # MODEL FROM ITS OWN LOCK
     # The model sees the step as the transistor detector does, less the reference buffer's delay.
-    hertz_start = held_start(corner, "closed")["f"]
-    figure("held_start_mhz", hertz_start / 1e6)
     lead = t_first - edges_of(waves, "refb", corner.vdd)[0]
-    model_agreement(corner, cost, band, vstart, hertz_start, gain, k_vbp, locked, lead)
+    response, agreement = model_agreement(corner, cost, loop, "model_closed", locked, lead)
+    figure("model_step_ps", response[1][0] * 1e12)
+    figure("agreement_pct", agreement)
     return corner.folder / "closed" / "closed.sp"
 
 
-def two_run_form(corner, cost, band, vstart, gain, k_vbp, forced):
+def two_run_form(corner, cost, loop, forced):
     # RING AND DIVIDER FITS
     # The stand-in ring is centred on the transistor deck's held start, where the closed run
     # begins, so that it settles where the transistor loop would. Its vbp centre is read from
     # its own deck, which lacks the ring's loads on vbp.
-    first_divider_edge(corner, cost, band, vstart, "held", hold=1)
+    vstart, gain = loop.vstart, loop.gain
+    k_vbp = loop.ring(vstart)[2]
+    first_divider_edge(corner, cost, loop, vstart, "held", hold=1)
     held = held_start(corner, "held")
     figure("held_start_mhz", held["f"] / 1e6)
+    compare_ring(loop, "held_start", held)
     delay = divider_delay(crossings(forced["time"], forced["clk_div"], corner.vdd / 2, "rise"),
                           crossings(forced["time"], forced["div"], corner.vdd / 2, "rise"))
     figure("divider_delay_ps", delay * 1e12)
@@ -571,18 +521,18 @@ def two_run_form(corner, cost, band, vstart, gain, k_vbp, forced):
     figure("fit_divider_late_ps", late * 1e12)
     settle = dict(core="pll_core_settle", kick=False)
     definitions = settling_definitions(corner, ring_stand_in(held, gain, k_vbp), late)
-    first_divider_edge(corner, cost, band, vstart, "stand_in", hold=1, definitions=definitions, **settle)
+    first_divider_edge(corner, cost, loop, vstart, "stand_in", hold=1, definitions=definitions, **settle)
     stand_in = held_start(corner, "stand_in")
     figure("fit_vbp_offset_mv", (stand_in["vbp"] - held["vbp"]) * 1e3)
     centre = dict(held, vbp=stand_in["vbp"] + held["vctrl"] - stand_in["vctrl"])
     settle["definitions"] = settling_definitions(corner, ring_stand_in(centre, gain, k_vbp), late)
 
     # RUN A: SETTLING WITH STAND-INS
-    t_first = first_divider_edge(corner, cost, band, vstart, "settle", hold=1, **settle)
+    t_first = first_divider_edge(corner, cost, loop, vstart, "settle", hold=1, **settle)
     ref_delay = t_first - PHASE_STEP
-    waves = closed_run(corner, cost, band, "settle", vstart, RUN, ref_delay, "settle",
+    waves = closed_run(corner, cost, loop, "settle", vstart, RUN, ref_delay, "settle",
                        release=ref_delay - HOLD_LEAD, **settle)
-    locked = lock_figures(corner, waves)
+    locked = lock_figures(corner, loop, waves)
     figure("fit_start_mhz", held_start(corner, "settle")["f"] / 1e6)
     buffer_delay = edges_of(waves, "refb", corner.vdd)[0] - ref_delay
     figure("step_ps", locked["step"] * 1e12)
@@ -594,12 +544,8 @@ def two_run_form(corner, cost, band, vstart, gain, k_vbp, forced):
     figure("settled_error_ps", settled_error * 1e12)
     figure("vctrl_final_v", settled_vctrl)
 
-    # MODEL FROM THE SETTLING RUN'S START
-    lead = t_first - edges_of(waves, "refb", corner.vdd)[0]
-    model_agreement(corner, cost, band, vstart, held["f"], gain, k_vbp, locked, lead)
-
     # RUN B: TEN CYCLES ON TRANSISTORS
-    t_first = first_divider_edge(corner, cost, band, settled_vctrl, "check", hold=1, after=CHECK_WARMUP)
+    t_first = first_divider_edge(corner, cost, loop, settled_vctrl, "check", hold=1, after=CHECK_WARMUP)
     runs = {}
     for sign, name in ((1, "check_lag"), (-1, "check_lead")):
         ref_delay = t_first - buffer_delay - settled_error - sign * CHECK_OFFSET
@@ -607,9 +553,9 @@ def two_run_form(corner, cost, band, vstart, gain, k_vbp, forced):
         if t_first < release + 0.5e-9:
             raise BenchError(f"{name}: the first divider edge comes before the detector is released")
         run = ref_delay + (CHECK_CYCLES + 0.5) / FREF
-        runs[name] = closed_run(corner, cost, band, name, settled_vctrl, run, ref_delay, "check",
+        runs[name] = closed_run(corner, cost, loop, name, settled_vctrl, run, ref_delay, "check",
                                 release=release)
-    cycles = {name: cycle_figures(corner, waves) for name, waves in runs.items()}
+    cycles = {name: cycle_figures(corner, loop, waves) for name, waves in runs.items()}
     lag, lead = cycles["check_lag"], cycles["check_lead"]
     shared = min(lag["errors"].size, lead["errors"].size)
     figure("check_count_errors", lag["count_errors"] + lead["count_errors"])
@@ -624,51 +570,70 @@ def two_run_form(corner, cost, band, vstart, gain, k_vbp, forced):
     t_from = lag["instants"][2]
     figure("power_mw", mean_power_mw(waves["time"], waves["icore"], corner.vdd, t_from,
                                      waves["time"][-1]))
+
+    # MODEL AGAINST THE CHECK RUNS
+    # Each check run is matched by a model run from the model's own lock with the same offset,
+    # and the worse of the two is the figure.
+    agreements = {}
+    for name, waves in runs.items():
+        offset = t_first - edges_of(waves, "refb", corner.vdd)[0]
+        response, agreements[name] = model_agreement(corner, cost, loop, f"model_{name}", cycles[name], offset)
+        figure(f"model_first_{name[6:]}_ps", response[1][0] * 1e12)
+        figure(f"agreement_{name[6:]}_pct", agreements[name])
+    figure("agreement_pct", worst_agreement(agreements)[1])
     return corner.folder / "check_lag" / "check_lag.sp"
 
 
-def chosen_form(corner):
+def chosen_form(corner, ratio):
     override = os.environ.get("LOOP_FORM")
     if override:
         if override not in ("whole", "two_run"):
             raise BenchError(f"LOOP_FORM must be whole or two_run, not {override!r}")
-        return override
-    return form_for(read_forms(FORMS), corner.name)
+        form = override
+    else:
+        form = form_for(read_forms(FORMS), corner.name)
+    if form == "two_run" and ratio != RATIO:
+        raise BenchError(f"the two-run form's stand-ins are fitted at N = {RATIO}; run N = {ratio} "
+                         "with LOOP_FORM=whole")
+    return form
 
 
 def main():
     corner = Corner.from_env()
     cpu_start = bench_cpu()
     cost = Cost()
-    form = chosen_form(corner)
+    ratio = ratio_for(os.environ.get("LOOP_RATIO"), RATIO)
+    form = chosen_form(corner, ratio)
+    figure("ratio", ratio)
     figure("two_run_form", int(form == "two_run"))
     load = osc.next_stages()
 
-    # BAND BY THE SEQUENCER'S RULE
-    with cost.timing("band"):
-        band, margin, (fast, slow) = glide_band(corner, load)
-    figure("band", band)
-    figure("band_margin_mhz", margin / 1e6)
+    # BLOCK FIT AND BAND
+    # The model bench's fit at this corner picks the band by the sequencer's rule from its
+    # window ends (the model bench's rule for N = 8 as well), and both sides run in it.
+    loop = block_fit(corner, cost, ratio)
+    figure("band", loop.band)
+    figure("model_vctrl_start_v", loop.model_vstart)
 
-    # MEASURED VCTRL FOR 800 MHZ
-    # The first guess is the parabola through both window ends and the mid tap.
-    mid = open_ring(corner, cost, load, band, "mid", MID_TAP)
-    guess = inverse_quadratic([(point["f"], point["vctrl"]) for point in (fast, mid, slow)], TARGET)
-    vstart, gain, last = vctrl_for_target(corner, cost, band, [fast, mid], guess)
-    figure("kvco_mhz_per_v", gain / 1e6)
-    figure("vctrl_start_v", vstart)
-    probed = ring_point(corner, cost, band, "vbp_probe", last["vctrl"],
-                        extra=f"* vbp pulled down as the second pump would\niprobe vbp vss dc {VBP_PROBE}\n")
-    k_vbp = vbp_share(last, probed, gain)
-    figure("model_k_vbp", k_vbp)
+    # MEASURED VCTRL FOR THE TARGET
+    # The fitted ring's vctrl is the first guess.
+    mid = open_ring(corner, cost, load, loop.band, "mid", MID_TAP)
+    compare_ring(loop, "open_mid", mid)
+    loop.vstart, loop.gain, last = vctrl_for_target(corner, cost, loop.band, [mid], loop.model_vstart,
+                                                    loop.target)
+    compare_ring(loop, "open_start", last)
+    figure("kvco_mhz_per_v", loop.gain / 1e6)
+    figure("vctrl_start_v", loop.vstart)
+    figure("model_vctrl_offset_mv", (loop.model_vstart - loop.vstart) * 1e3)
+    figure("model_k_vbp", loop.ring(loop.vstart)[2])
 
     # FORCED COUNT AGAINST THE OPEN RING
     folder = corner.folder / "forced"
-    deck = core_deck(corner, band, "* loop forced", None, HOLD_RUN, hold=1, ref_delay=1e-6,
+    deck = core_deck(corner, loop.band, ratio, "* loop forced", None, HOLD_RUN, hold=1, ref_delay=1e-6,
                      step=HOLD_STEP, force=1, sel=(0, 1), held=True)
     cost.run(deck, folder, "forced", tally="forced")
     forced = core_waves(folder)
-    held = held_figures(corner, forced, "clk_div", "div")
+    held = held_figures(corner, forced, "clk_div", "div", ratio)
     figure("force_osc_mhz", mid["count"] / 1e6)
     figure("force_count_mhz", held["count"] / 1e6)
     figure("force_count_error_mhz", abs(held["count"] - mid["count"]) / 1e6)
@@ -679,10 +644,10 @@ def main():
 
     # LOOP
     if form == "whole":
-        deck_path = whole_form(corner, cost, band, vstart, gain, k_vbp)
+        deck_path = whole_form(corner, cost, loop)
         tallies = ("closed",)
     else:
-        deck_path = two_run_form(corner, cost, band, vstart, gain, k_vbp, forced)
+        deck_path = two_run_form(corner, cost, loop, forced)
         tallies = ("settle", "check")
 
     # RUN COST

@@ -34,3 +34,14 @@ def agreement_pct(transistor, model, period):
     if largest == 0:
         raise BenchError("the transistors show no phase step")
     return float(100 * np.max(np.abs(m_errors[m_at] - t_errors[t_at])) / largest)
+
+
+def worst_agreement(figures):
+    """Name and figure of the run whose agreement is worst, from {name: percent}."""
+    if not figures:
+        raise BenchError("no agreement figure to judge")
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise BenchError(f"agreement of {name} is not finite")
+    name = max(figures, key=figures.get)
+    return name, figures[name]

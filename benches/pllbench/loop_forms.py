@@ -44,3 +44,16 @@ def form_for(record, corner):
     if corner not in record:
         raise BenchError(f"no recorded timing for corner {corner}")
     return record[corner]["form"]
+
+
+def ratio_for(text, default):
+    """Divider ratio of the closed run: DEFAULT, or the whole number in TEXT from 4 to 31."""
+    if text is None or not text.strip():
+        return default
+    try:
+        ratio = int(text)
+    except ValueError:
+        raise BenchError(f"LOOP_RATIO must be a whole number, not {text!r}") from None
+    if not 4 <= ratio <= 31:
+        raise BenchError(f"LOOP_RATIO {ratio} lies outside the divider's 4 to 31")
+    return ratio
