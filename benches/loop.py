@@ -12,7 +12,7 @@ import osc
 from pllbench import (BenchError, Corner, average, crossings, figure, frequency, frequency_error_ppm,
                       lock_error, mean_power_mw, mosfet_count, phase_errors, read_wrdata,
                       run_bench, run_ngspice)
-from pllbench.loop_agreement import agreement_pct, worst_agreement
+from pllbench.loop_agreement import agreement_pct, antisymmetric
 from pllbench.loop_check import count_errors, means_before, sign_errors
 from pllbench.loop_fit import divider_delay, held_point, secant_root, swap_blocks
 from pllbench.loop_forms import form_for, read_forms, ratio_for
@@ -572,15 +572,20 @@ def two_run_form(corner, cost, loop, forced):
                                      waves["time"][-1]))
 
     # MODEL AGAINST THE CHECK RUNS
-    # Each check run is matched by a model run from the model's own lock with the same offset,
-    # and the worse of the two is the figure.
-    agreements = {}
+    # Each check run is matched by a model run from the model's own lock with the same offset.
+    # The check runs start at the stand-in loop's settled vctrl, which lies some tenths of a mV
+    # from the transistor loop's lock, so both drift alike by up to 50 ps over ten cycles. The
+    # figure therefore compares half the difference of the two runs on each side, which cancels
+    # what both runs share, as the sign check does.
+    responses = {}
     for name, waves in runs.items():
         offset = t_first - edges_of(waves, "refb", corner.vdd)[0]
-        response, agreements[name] = model_agreement(corner, cost, loop, f"model_{name}", cycles[name], offset)
-        figure(f"model_first_{name[6:]}_ps", response[1][0] * 1e12)
-        figure(f"agreement_{name[6:]}_pct", agreements[name])
-    figure("agreement_pct", worst_agreement(agreements)[1])
+        responses[name], agreement = model_agreement(corner, cost, loop, f"model_{name}", cycles[name], offset)
+        figure(f"model_first_{name[6:]}_ps", responses[name][1][0] * 1e12)
+        figure(f"agreement_{name[6:]}_pct", agreement)
+    transistor = antisymmetric(*((cycles[name]["instants"], cycles[name]["errors"]) for name in runs), 1 / FREF)
+    model_side = antisymmetric(*responses.values(), 1 / FREF)
+    figure("agreement_pct", agreement_pct(transistor, model_side, 1 / FREF))
     return corner.folder / "check_lag" / "check_lag.sp"
 
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from pllbench import BenchError
-from pllbench.loop_agreement import agreement_pct, worst_agreement
+from pllbench.loop_agreement import agreement_pct, antisymmetric
 from pllbench.loop_check import count_errors, means_before, sign_errors
 from pllbench.loop_fit import divider_delay, held_point, secant_root, swap_blocks
 from pllbench.loop_forms import form_for, ratio_for, read_forms
@@ -71,17 +71,27 @@ def test_agreement_with_the_step_on_the_other_side():
     assert agreement_pct((instants, errors), (instants, -errors), PERIOD) == pytest.approx(200.0)
 
 
-def test_worst_agreement_in_both_orders():
-    assert worst_agreement({"check_lag": 4.0, "check_lead": 9.5}) == ("check_lead", 9.5)
-    assert worst_agreement({"check_lead": 9.5, "check_lag": 4.0}) == ("check_lead", 9.5)
-    assert worst_agreement({"check_lag": 9.5, "check_lead": 4.0}) == ("check_lag", 9.5)
+def test_antisymmetric_cancels_a_shared_drift():
+    instants, errors = phase_step(edges=12, step=250e-12)
+    drift = -5e-12 * np.arange(12)
+    lag, lead = (instants, drift + errors), (instants + 7e-9, drift - errors)
+    assert antisymmetric(lag, lead, PERIOD)[1] == pytest.approx(errors, abs=1e-18)
+    assert antisymmetric(lead, lag, PERIOD)[1] == pytest.approx(-errors, abs=1e-18)
+    assert np.array_equal(antisymmetric(lag, lead, PERIOD)[0], instants)
+    # a drift in one run alone stays, at half its size
+    assert antisymmetric((instants, drift + errors), (instants, -errors), PERIOD)[1] \
+        == pytest.approx(errors + 0.5 * drift, abs=1e-18)
 
 
-def test_worst_agreement_empty_or_garbled_fails():
+def test_antisymmetric_on_shared_edges_only():
+    instants, errors = phase_step(edges=14)
+    short = (instants[:11], -errors[:11])
+    found = antisymmetric((instants, errors), short, PERIOD)
+    assert found[1] == pytest.approx(errors[:11])
     with pytest.raises(BenchError):
-        worst_agreement({})
+        antisymmetric((instants, errors), (instants[:9], errors[:9]), PERIOD)
     with pytest.raises(BenchError):
-        worst_agreement({"check_lag": 4.0, "check_lead": float("nan")})
+        antisymmetric((instants, errors), (instants, np.full(instants.size, np.nan)), PERIOD)
 
 
 # TIMING RECORD

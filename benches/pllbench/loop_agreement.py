@@ -36,12 +36,14 @@ def agreement_pct(transistor, model, period):
     return float(100 * np.max(np.abs(m_errors[m_at] - t_errors[t_at])) / largest)
 
 
-def worst_agreement(figures):
-    """Name and figure of the run whose agreement is worst, from {name: percent}."""
-    if not figures:
-        raise BenchError("no agreement figure to judge")
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise BenchError(f"agreement of {name} is not finite")
-    name = max(figures, key=figures.get)
-    return name, figures[name]
+def antisymmetric(first, second, period):
+    """Half the difference of two step responses, each (instants, errors), on the reference
+    edges that both reach, counted from each one's first edge. What both share, such as a
+    drift from a common start, cancels."""
+    first_index, first_errors = step_response(*first, period)
+    second_index, second_errors = step_response(*second, period)
+    shared, first_at, second_at = np.intersect1d(first_index, second_index, return_indices=True)
+    if shared.size < MINIMUM_EDGES:
+        raise BenchError(f"{shared.size} reference edges in common, need {MINIMUM_EDGES}")
+    instants = np.asarray(first[0], dtype=float)[first_at]
+    return instants, 0.5 * (first_errors[first_at] - second_errors[second_at])
