@@ -1,154 +1,149 @@
 # Model agreement
 
-The real-number model and the transistors must agree within 20% on the loop's response to a phase step. We judge this on the detector phase error, because it is what the loop acts on and what the lock rows read.
+The real-number model that judges the bandwidth and peaking rows must agree within 20% with the transistors on the loop's response to a phase step. The loop bench therefore runs the model bench's own fit from block simulations at its corner and compares that model with the transistor deck. We judge the agreement on the detector phase error, because it is what the loop acts on and what the lock rows read.
 
-The loop bench runs each corner in one of two forms, chosen by the timings of the closed run recorded in `benches/loop_forms.toml`. In the whole form the transistor run is the closed run of the whole transistor deck. In the two-run form it is the settling run, in which the ring, d2s, the divider and the output gate are behavioural stand-ins and every other block is transistors. The model is compared with that run, and the ten transistor cycles that follow it are not part of the figure.
+## Block fit
+
+The loop bench calls `fit` in `benches/model.py`, the code that writes the model bench's parameter file, and writes the result to `model.params` in its run folder. Benches share no results, so the fit runs again in the loop bench and no file of another run is read. Every key comes from block simulations: the window taps, the bias, pumps, DAC and capacitors at five points, the detector at mid window, the divider, and the ring with d2s at every band and point, scaled by the load of the real divider, output gate and output buffer measured at mid window (doc/model.md).
+
+The fit also sets the band. At N = 16 both sides run in the fit's glide band, picked by the sequencer's rule from the fitted window ends, and at other ratios in the band that the model bench uses for that ratio (`band_for`, the band that holds the target nearest mid window). The loop bench's own band search and its fit of the ring's line and vbp share from its closed deck are gone.
+
+## Starts
+
+Each side starts from its own locked state with the same phase step.
+
+| side | vctrl at the start | step |
+|---|---|---|
+| transistor deck | measured for the target: the open ring at the mid tap, then ring points with d2s and estimated input loads, 25 ps steps, by secant from the fit's vctrl until within 1% (`loop.vctrl_start_v`) | detector held until 2 ns before the first reference edge, reference source placed 2 ns ahead of the held deck's first divider edge |
+| model | where its fitted ring runs at the target in the same band (`loop.model_vctrl_start_v`) | detector released 2 ns before its first reference edge at 200 ns, first divider edge placed after that edge by the transistor divider edge's lead over the first buffered reference edge |
+
+The detector sees the step less the delay of the kit reference buffer (about 150 ps). The core model takes its start from three plusargs, which go together and fail the run when only some are given or when they leave the ring no room to start before the release.
+
+| plusarg | unit | effect |
+|---|---|---|
+| `+vctrl_start` | V | vctrl and vbp start at this value instead of mid window, and the ladder is kept off |
+| `+hold_release` | s | the detector is held until then |
+| `+div_first` | s | the ring is started late, so that the first divider edge of the held loop falls here |
+
+A difference between the fitted ring and the closed deck's ring now shows in the figure. Before this change the model's ring was fitted on the closed deck's held start, so such a difference could not.
 
 ## Figure
 
-The model and the transistor run start from the same state: N = 16 in the band that the sequencer's rule picks for 800 MHz, vctrl preset to the value that the open ring measures for 800 MHz, the detector held until 2 ns before the first reference edge, and the reference source placed so that it leads the first divider edge of the held deck by the 2 ns step. The detector sees the step less the delay of the kit reference buffer (about 150 ps). The phase error is taken at each reference edge as the divider edge minus the reference edge, positive when the divider lags. The responses are aligned on the reference edges, counted from the first edge after the step.
-
-The figure `loop.agreement_pct` is
+The phase error is taken at each reference edge as the divider edge minus the reference edge, positive when the divider lags. The responses are aligned on the reference edges, counted from the first edge after the step, and `loop.agreement_pct` is
 
     100 · max_k |e_model(k) − e_transistor(k)| / max_k |e_transistor(k)|
 
 over every reference edge k that both runs reach, with at least 10 edges in common. A response whose edges are not whole reference periods apart, or that holds no finite error, fails the bench.
 
-## Model run
+The transistor run is the closed run in the whole form. In the two-run form it is the pair of ten-cycle check runs on the whole transistor deck, started at the settled vctrl with the settled phase error plus and minus 250 ps, and the model is run once for each from its own lock with the same offset. The settling run with the behavioural stand-ins is not compared with the model.
 
-The loop bench runs the model after the closed run of the whole form or after the settling run of the two-run form, in its own run folder. The top is the model bench's phase modulation testbench with no modulation, at N = 16 in the loop's band, and the core takes its start from three plusargs.
+The check runs start at the stand-in loop's settled vctrl, not at the transistor loop's own lock. The stand-in's centre is read from a held start whose count scatters by some tenths of a MHz, so the settled vctrl lies 0.1 to 0.3 mV from the transistor lock, and both check runs drift alike by up to 50 ps over their ten cycles. The two-run figure therefore compares half the difference of the two check runs with half the difference of the two model runs, which cancels what both runs of a side share, as the sign check does. The bench prints the figure of each run alone as well (`loop.agreement_lag_pct`, `loop.agreement_lead_pct`).
 
-| plusarg | unit | effect |
-|---|---|---|
-| `+vctrl_start` | V | vctrl and vbp start at this value instead of mid window, and the ladder is kept off whatever `force` says |
-| `+hold_release` | s | the detector is held until then whatever `hold` says |
-| `+div_first` | s | the ring is started late, so that the first divider edge of the held loop falls here |
+## Ring fit against the closed deck
 
-The three go together, and the core stops with a fatal error when only some are given or when they leave no room for the ring to start before the release. Without them the core starts from mid window as before. With the tt parameter file, the logic bench's logs at every corner, the model bench's N = 16 response and the figures of `make model-ramp` came out identical before and after the change.
+The bench prints the fitted ring's frequency at the vctrl of three transistor points, each with its error against the transistors (`loop.fit_NAME_mhz`, `loop.fit_NAME_error_pct`):
 
-The model's first compared reference edge is at 200 ns, after the testbench has released its own hold and ladder at 100 ns. The detector is released 2 ns earlier, and `div_first` is placed after that edge by the held divider edge's lead over the first buffered reference edge in the transistor run. The transistor divider edge that the detector sees then comes some ps earlier, because the pump has already acted, and the model's does the same.
-
-## Fit
-
-The parameter file is fitted at the corner by the loop bench itself, with no file from another run, and is written to `model.params` in the run folder.
-
-| keys | source |
+| name | transistor point |
 |---|---|
-| window, i_tail, r_bias, pump ratios, c1, c2, ffdac_unit_ratio | the model bench's tap, operating-point and capacitor decks |
-| pump_net_charge, pfd_reset, pfd_dead_zone, pfd_wide | the model bench's detector deck, with vctrl held at the start value instead of mid window |
-| div_delay, div_fmax | the model bench's divider deck |
-| vco_f_b{B}_p{P} | the line through the whole transistor deck's held ring frequency at the start value, with the slope between the two open-ring points that found that value; every band holds the same line, because the run never leaves the loop's band |
-| vco_k_vbp | the last secant point and the same point with 10 µA drawn out of vbp, on the ring with d2s and estimated input loads |
-| glide_band | the loop's band |
+| `open_mid` | open ring at the mid tap with its real loads (divider, output gate, output buffer), 25 ps steps |
+| `open_start` | last ring point of the vctrl search, with d2s and estimated input loads |
+| `held_start` | the whole closed deck held at its start vctrl, second half of a 45 ns run at the closed run's 40 ps step |
 
-We found what the figure depends on by running the fit and the model on the waveforms of the tt closed run of the CI run before this change (same circuits).
+In the runs below the fit lies within 0.14% of the open ring and of the last ring point at every corner, and 0.26 to 0.44% above the closed deck's held start at 800 MHz (0.06% at 400 MHz). The held start moves with the time step. We ran the held-start deck of each run again by hand (`ngspice -b` on a copy of the run's `start.sp`, with `SPICE_USERINIT_DIR` set to the run's `spice` folder), with only the step changed:
 
-- The ring's start frequency is read from the closed deck itself, over the second half of the 45 ns start run in which the detector is held. At tt it runs at 797.6 MHz where the open ring gives 800.0 MHz at the same vctrl, and the 0.3% makes the phase drift by about 60 ps a reference cycle until the integral path has moved vctrl. With the open ring's 800 MHz the model corrected too fast and the figure was 14.4%. With the held frequency it was 1.8%.
-- The detector and pumps are fitted at the start vctrl rather than at mid window, because that is where the loop runs. Their up and down currents part by 6% at the fast end of the window, which leaves the transistor loop with a static phase offset of some tens of ps. This moved the figure only from 1.8% to 1.7%.
+| held start at 800 MHz (MHz) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| closed deck at 40 ps, the closed run's step (bench) | 797.41 | 797.16 | 797.16 |
+| closed deck at 20 ps | 800.30 | | |
+| closed deck at 10 ps | 801.02 | 801.26 | 801.46 |
+| block fit at the same vctrl | 800.90 | 799.25 | 800.59 |
+| CPU s of the hand runs | 41 (20 ps), 74 (10 ps) | 64 | 82 |
 
-The ring's share of gain through vbp comes out at 1.1 near the fast end of the window in the loop's band, against 0.6 at mid window in the model bench's fit. The loop bench's value is read on the deck that the closed run uses, at its own vctrl.
+The closed deck reads 0.45 to 0.54% low at the 40 ps step of its closed run, which is integration error that the fit does not share. Against the deck at 10 ps the fit is 0.02% low at tt, 0.25% low at ss_hot and 0.11% low at ff_cold, which is what is left of a difference between the open ring of the block fit and the ring in the closed deck. The model bench's ring fit already runs with its real next stages at mid window (`load_shift_pct` 0.016% at tt in this run), so we did not change it, and the model rows do not move.
+
+## N = 8
+
+`LOOP_RATIO=8 LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner ff_cold` runs the closed transistor deck at N = 8 (400 MHz), in the band that the model bench's N = 8 rows use, against the model from its own lock at N = 8. It is not part of CI. `LOOP_RATIO` takes 4 to 31, and the two-run form refuses any ratio but 16, because its stand-ins are fitted at N = 16. The forced count run uses the same ratio, and the open ring keeps its divider at 16.
+
+## Results
+
+Figures from the schematic against the model fitted from block simulations at the same corner, each from one run of the committed bench, `signoff sim signoff/pll.toml loop --corner CORNER --out build/signoff/loop_CORNER`, in the form that `benches/loop_forms.toml` picks, and the N = 8 run by the command above with `--out build/signoff/loop_n8_ff_cold`. The old figure is that of the bench before this change (model fitted on the closed deck's held start, and at ff_cold compared with the stand-in settling run), from the runs of the results table that this page held before, on the same circuits.
+
+| run | form | band | vctrl start, transistor, model (V) | held start at 40 ps, fit at its vctrl (MHz) | step seen, transistor, model (ps) | agreement, old (%) | agreement (%) |
+|---|---|---|---|---|---|---|---|
+| tt | whole | 1 | 0.52744, 0.52856 | 797.41, 800.90 | 1840.6, 1839.4 | 1.77 | 14.45 |
+| ss_hot | whole | 0 | SSROW |
+| ff_cold | two-run | 2 | FFROW |
+| ff_cold, N = 8 | whole | 3 | 0.94310, 0.94314 | 399.80, 400.04 | 1865.8, 1874.1 | | 2.41 |
+
+The new figure at tt is almost wholly the closed run's time step. The transistor deck starts 0.44% slow against its measured vctrl, so its phase error stays positive while the integral path moves vctrl down by 2.6 mV, where the model, started at its own 800 MHz, overshoots to -136 ps. We ran the bench's model once more from the tt run's waves with the model started where its ring runs at the held start's 797.41 MHz (`model_response` with that start, same step): it agrees within 1.30%. At 400 MHz (N = 8) the deck's step error is a quarter as large, 0.06%, and the figure is 2.41%. The same model run from the held start's 399.80 MHz read 3.98%, so the model's own dynamics account for about 2 to 4% at both ratios.
+
+FFTEXT
+
+The other rows of the loop bench in the same runs:
+
+| figure | tt | ss_hot | ff_cold | run at ff_cold | ff_cold, N = 8 |
+|---|---|---|---|---|---|
+| `loop.lock_error_ps` | 34.5 | SSLOCK | FFLOCK | settling | 13.4 |
+| `loop.freq_error_ppm` | 1.0 | SSPPM | FFPPM | settling | 9.5 |
+| `loop.power_mw` | 5.23 | SSPOWER | FFPOWER | `check_lag` | 2.82 |
+| `loop.force_count_error_mhz` | 0.004 | SSFORCE | FFFORCE | forced count | 0.008 |
+| `loop.check_count_errors` (periods) | 0 (124) | SSCOUNT | FFCOUNT | `check_lag`, `check_lead` | 0 (124) |
+| `loop.check_sign_errors` | 0 | SSSIGN | FFSIGN | `check_lag`, `check_lead` | 0 |
 
 ## Two-run form
 
-The settling run uses the stand-ins in `model/spice/` with the transistor blocks' ports, fitted at the corner by the loop bench.
-
-| stand-in | fit |
-|---|---|
-| ring (`ring_beh` behind the transistor bias) | frequency, vctrl and vbp of the whole transistor deck held at the start value (the same 45 ns start run that the whole form uses), slope with vbp following vctrl from the two open-ring points that found the start value, and the share of that slope through vbp from the vbp probe point, as the model has them |
-| d2s, output gate | not fitted |
-| divider (`mmd_beh`) | clock-to-output delay of the transistor divider in the forced count run, by a secant over two runs of the stand-in alone |
-
-The ring's vbp centre is read from the stand-in deck itself, held at the same start, because that deck lacks the ring's loads on vbp and the gain through vbp is 840 MHz/V at ff_cold. The two decks' vbp differed there by only 0.026 mV (`loop.fit_vbp_offset_mv`). The stand-in deck's held start (`loop.fit_start_mhz`) reads within 0.4 MHz of the transistor deck's at every corner, which is the scatter of a count of clk_div edges over 22 ns. Before this fit the stand-in was centred on the open ring at the start value, with both gains from open-ring points, and at ff_cold it settled 2.9 mV above the transistor loop. The ten transistor cycles then drifted about 40 ps a cycle.
-
-We also ran the two-run form at tt and ss_hot (`LOOP_FORM=two_run`, same bench), where the whole form is the one that counts, to compare the stand-in with the transistor loop at every corner, with about 3.5 other ngspice processes beside each. The settled vctrl of the whole form is its mean over the last reference cycle, and the drift is the slope of half the sum of the two check runs' phase errors, which cancels their opposite offsets. Every row of the loop bench was met in these runs as well.
-
-| corner | settled vctrl, whole form (V) | settled vctrl, two-run form (V) | drift in the check runs (ps a cycle) | agreement, two-run form (%) | CPU s, two-run bench |
-|---|---|---|---|---|---|
-| tt | 0.52482 | 0.52458 | -2.3 | 2.18 | 839 |
-| ss_hot | 0.71393 | 0.71380 | -4.1 | 3.76 | 809 |
-| ff_cold | 0.76791 | 0.76782 | -1.6 | 2.27 | 1491 |
-
-Each figure of the two-run form comes from one run.
+The settling run uses the stand-ins in `model/spice/` with the transistor blocks' ports. Its ring stand-in is centred on the transistor deck's held start, with the slope between the two ring points that found the start vctrl and the block fit's vbp share at that vctrl. Its vbp centre is read from the stand-in deck itself, held at the same start, because that deck lacks the ring's loads on vbp. The divider stand-in's delay is fitted to the transistor divider in the forced count run.
 
 | figures | run |
 |---|---|
-| `loop.step_ps`, `lock_error_ps`, `freq_error_ppm`, `settled_error_ps`, `vctrl_final_v`, `agreement_pct`, `model_step_ps` | settling run (`settle`), 2.5 us from the 2 ns step as in the whole form, with the model from its start |
+| `loop.step_ps`, `lock_error_ps`, `freq_error_ppm`, `settled_error_ps`, `vctrl_final_v` | settling run (`settle`), 2.5 us from the 2 ns step, ring, d2s, divider and output gate behavioural, every other block transistors |
 | `loop.check_count_errors`, `check_periods`, `check_sign_errors`, `check_first_*`, `check_last_*` | the two transistor runs of ten reference cycles (`check_lag`, `check_lead`), started at the settled vctrl, held for 40 ns, with the settled phase error plus and minus 250 ps |
+| `loop.agreement_pct`, `agreement_lag_pct`, `agreement_lead_pct`, `model_first_*` | model runs (`model_check_lag`, `model_check_lead`) against the two check runs |
 | `loop.power_mw` | `check_lag`, from its third reference edge on |
 | `loop.force_*` | forced count run (`forced`), as in the whole form |
 | `loop.held_start_mhz`, `fit_start_mhz`, `fit_vbp_offset_mv` | the held start runs of the transistor deck (`start_held`) and of the stand-in deck (`start_settle`, `start_stand_in`) |
 
-## Results
-
-Figures from the schematic, with the model fitted at the same corner. Each run is `signoff sim signoff/pll.toml loop --corner CORNER` on the committed bench, in the form that `benches/loop_forms.toml` picks. The transistor run is the closed run at tt and ss_hot and the settling run at ff_cold.
-
-| corner | form | band | vctrl start (V) | held start (MHz) | step seen, transistor run (ps) | step seen, model (ps) | agreement (%) |
-|---|---|---|---|---|---|---|---|
-| tt | whole | 1 | 0.52724 | 797.57 | 1840.1 | 1838.7 | 1.77 |
-| ss_hot | whole | 0 | 0.71543 | 797.16 | 1819.9 | 1819.8 | 4.40 |
-| ff_cold | two-run | 2 | 0.76941 | 797.47 | 1852.5 | 1860.0 | 2.27 |
-
-The other rows of the loop bench in the same runs:
-
-| figure | tt | ss_hot | ff_cold | run at ff_cold |
-|---|---|---|---|---|
-| `loop.lock_error_ps` | 32.5 | 9.0 | 6.7 | settling |
-| `loop.freq_error_ppm` | 1.4 | 2.8 | 6.3 | settling |
-| `loop.power_mw` | 5.23 | 2.46 | 4.84 | `check_lag` |
-| `loop.force_count_error_mhz` | 0.004 | 0.003 | 0.031 | forced count |
-| `loop.check_count_errors` (periods) | 0 (124) | 0 (124) | 0 (24) | `check_lag`, `check_lead` |
-| `loop.check_sign_errors` | 0 | 0 | 0 | `check_lag`, `check_lead` |
-
-The whole form at ff_cold (timing run in `benches/loop_forms.toml`) read 1862.3 ps of step, 2.40% agreement, 5.4 ps of lock error and 52.3 ppm. Its settled vctrl, averaged over the last reference cycle, was 0.76791 V. The settling run of the two-run form settled at 0.76782 V, 0.09 mV below it, and its check runs started from 248 ps and -252 ps and ended at -7 ps and -25 ps after ten cycles. Half their sum, which is the drift that both share, moved by 1.6 ps a cycle.
+Earlier runs of both forms at every corner (`LOOP_FORM=two_run`, on the bench before this change) put the stand-in loop's settled vctrl 0.09 to 0.24 mV from the whole form's, and the check runs drifted 1.6 to 4.1 ps a cycle.
 
 ## Run cost
 
-CPU seconds of the loop bench's runs, from `loop.*_cpu_s` (ngspice and Icarus children of the bench). The CI run is the last whole CI run, fully loaded on 8 cores. The runs of this change are those of the results, with the load beside each given as the mean number of other ngspice processes on the machine.
+CPU seconds of the loop bench's runs, from `loop.*_cpu_s` (ngspice and Icarus children of the bench). `fit` is the block fit, `open` and `points` the open ring at the mid tap and the vctrl search, `model` the model runs.
 
-| corner | run | load | band | open and start points | forced | fit and model | closed, or settling and check | whole bench |
+| run | fit | open | points | forced | closed, or held starts, settling and check | model | whole bench | old whole bench |
 |---|---|---|---|---|---|---|---|---|
-| tt | CI run | full | 49.7 | 90.5 | 97.2 | 38.3 | 1409.7 | 1686.7 |
-| tt | whole | 5.9 | 51.6 | 71.2 | 81.5 | 37.9 | 1215.4 | 1459.0 |
-| ss_hot | CI run | full | 36.8 | 90.3 | 98.8 | 30.3 | 1250.5 | 1508.2 |
-| ss_hot | whole | 3.1 | 22.1 | 38.4 | 52.0 | 34.9 | 1207.4 | 1356.4 |
-| ff_cold | CI run | full | 252.0 | 114.7 | 161.5 | 51.6 | 2241.5 | 2823.0 |
-| ff_cold | two-run | 2.9 | 63.3 | 51.5 | 94.6 | 77.5 | 47.2 + 7.2 + 346.6 + 801.9 | 1490.8 |
+| tt | 181.5 | 56.6 | 6.8 | 69.6 | 1224.4 | 0.4 | 1540.4 | 1459.0 |
+| ss_hot | SSCOST |
+| ff_cold | FFCOST |
+| ff_cold, N = 8 | 179.6 | 69.5 | 6.3 | 135.8 | 1522.1 | 0.8 | 1916.0 | |
 
-The band search starts in band 2 and stops where the side that sets the margin changes, so at ff_cold it runs bands 2 and 3 alone, where the search from band 0 ran all four and band 0 near 2.2 GHz needed steps of about 11 ps. At tt and ss_hot it adds the low tap of band 2. In the two-run column at ff_cold the four figures are the transistor deck's held start, the stand-in deck's held start, the settling run with its own start, and the three check runs.
-
-The two-run form at ff_cold costs about half of the whole form there, 1490.8 against 2949.7 CPU s for the whole bench in the timing run at a similar load (2.6), whose closed run alone took 2591.4 s. Of its 802 s of checks, each of the two runs of ten reference cycles on the whole transistor deck takes about 350 s by its share of the time points.
+The old whole bench is the timing run of `benches/loop_forms.toml` at the same corner, with 2.6 to 5.9 other ngspice processes beside it. Our runs had 8 to 12 beside them. The band search, the vbp probe point, the loop bench's own static, detector and divider decks and most ring points of the vctrl search are gone, at 161 s at tt and 192 s at ff_cold in the timing runs. The block fit with the open ring and the search that remain cost 245 s at tt and 313 s at ff_cold here, so the bench is about 85 to 120 CPU s a corner dearer than before. The fit is the model bench's own and runs in full, because the band pick needs every band's window ends and the parameter file must be the one that judges the model rows.
 
 ## Closed run time step
 
-The closed run integrates with at most 40 ps a step, 31 steps a cycle at 800 MHz. We ran tt with 40 ps and with 80 ps on an earlier state of this change, in which the held mid, forced and start points ran at 32 ps. The 80 ps run was the same bench with only the closed run's step changed, in a copy of the tree.
+The closed run integrates with at most 40 ps a step, 31 steps a cycle at 800 MHz. We ran tt with 40 ps and with 80 ps on an earlier state of the bench, in which the held mid, forced and start points ran at 32 ps. The 80 ps run was the same bench with only the closed run's step changed, in a copy of the tree, and its agreement figure is against the model fitted on the closed deck's held start.
 
-| figure | 40 ps | 80 ps | limit | a tenth of the margin at 40 ps |
-|---|---|---|---|---|
-| loop.lock_error_ps | 17.54 | 138.39 | 100 | 8.2 |
-| loop.freq_error_ppm | 17.40 | 159.63 | 100 | 8.3 |
-| loop.power_mw | 4.675 | 4.769 | 6 (stretch) | 0.13 |
-| loop.check_count_errors | 0 | 0 | 0 | 0 |
-| loop.check_sign_errors | 0 | 0 | 0 | 0 |
-| loop.agreement_pct | 1.65 | 2.97 | 20 | 1.8 |
-| loop.held_start_mhz | 798.55 | 789.12 | | |
-| loop.closed_cpu_s | 1378 | 1104 | | |
+| figure | 40 ps | 80 ps | limit |
+|---|---|---|---|
+| loop.lock_error_ps | 17.54 | 138.39 | 100 |
+| loop.freq_error_ppm | 17.40 | 159.63 | 100 |
+| loop.power_mw | 4.675 | 4.769 | 6 (stretch) |
+| loop.check_count_errors | 0 | 0 | 0 |
+| loop.check_sign_errors | 0 | 0 | 0 |
+| loop.agreement_pct | 1.65 | 2.97 | 20 |
+| loop.held_start_mhz | 798.55 | 789.12 | |
+| loop.closed_cpu_s | 1378 | 1104 | |
 
-At 80 ps the ring runs 1.2% slow in the held start, and lock and frequency error miss their rows. We keep 40 ps.
-
-Note that the 40 ps run here and the tt run in the results started 1.3 mV apart and read 17.5 and 34.5 ps of lock error. vctrl is still moving at the end of the 2.5 µs run, so the lock error depends on the start by that much.
+At 80 ps the ring runs 1.2% slow in the held start, and lock and frequency error miss their rows. At 40 ps it still runs 0.45% slow at tt against a 10 ps step (above), and a step of 20 ps would about double the closed run's CPU.
 
 ## Frequency error at ff_cold
 
 The whole form at ff_cold reads `loop.freq_error_ppm` = 52.3, against 1.4 at tt and 2.8 at ss_hot (the timing runs in `benches/loop_forms.toml`, whose closed runs gave the same waves as the CI run). The loop is locked there. Over the same window of 20 reference cycles the least-squares slope of the 320 clk_out edges gives -0.7 ppm and the divider edges 8.4 ppm, and vctrl moves by 5 µV.
 
-The figure is taken from the first and the last clk_out edge in the window. At ff_cold the clk_out edges lie 6.1 ps rms off that line once the pattern that repeats every reference cycle is removed, against 0.4 ps at tt and 0.3 ps at ss_hot, and the two end edges of the window lie 13.8 ps and -7.4 ps off it. Successive clk_div periods are anticorrelated (-0.67), so single edges are displaced while the frequency holds. The scatter is there with the detector held too (6.9 ps on clk_div and 10.3 ps on clk_out from period to period, in the check runs' held start at ff_cold), so the loop does not cause it. At ff_cold 10 to 11% of the time steps are under 20 ps, against 3% at tt, and we take the scatter for integration error of the edges at the 40 ps step rather than a property of the circuit. No run at a finer step has confirmed this.
+The figure is taken from the first and the last clk_out edge in the window. At ff_cold the clk_out edges lie 6.1 ps rms off that line once the pattern that repeats every reference cycle is removed, against 0.4 ps at tt and 0.3 ps at ss_hot, and the two end edges of the window lie 13.8 ps and -7.4 ps off it. Successive clk_div periods are anticorrelated (-0.67), so single edges are displaced while the frequency holds. The scatter is there with the detector held too (6.9 ps on clk_div and 10.3 ps on clk_out from period to period, in the check runs' held start at ff_cold), so the loop does not cause it. At ff_cold 10 to 11% of the time steps are under 20 ps, and we take the scatter for integration error of the edges at the 40 ps step rather than a property of the circuit. No run at a finer step has confirmed this.
 
 A fit over every edge in the window would read the loop's frequency without the scatter. The figure comes from `frequency_error_ppm` in `benches/pllbench/measure.py`.
 
-## Status
-
-The row `model_agreement` is judged in either form, against the run named above.
-
 ## Sensitivity
 
-The measure is tested on the phase-error response of a type II loop with damping 0.9 (`tests/test_loop_measure.py`). A model whose bandwidth is off by a factor of 2 either way reads 32% and fails, one 5% off reads 2.3% and passes.
+The measure is tested on the phase-error response of a type II loop with damping 0.9 (`tests/test_loop_measure.py`). A model whose bandwidth is off by a factor of 2 either way reads 32% and fails, and one 5% off reads 2.3% and passes. `tests/test_loop_start.py` runs the model from its own lock with no step and with the divider 2 ns behind and 1 ns ahead.

@@ -57,6 +57,8 @@ Charge per cycle is simulated at reltol 1e-4 and with Gear integration. At ngspi
 
 The loaded ring costs about fifteen times more a time step than the ring with d2s alone, and the d2s stage isolates the ring from the divider and the gate. We therefore run every point with d2s and estimated input capacitance, run mid window in each band with the real loads, and carry each band's ratio to its other points. The bench prints the largest shift as `load_shift_pct`. The load scales a band's points by nearly one ratio, so k is taken on the unloaded curve. The ratio is taken between runs of the same length from the start, because over a shorter start it reads several times more. ctrlforce is left out of the ring decks, where vctrl is held by a source.
 
+The loop bench runs the same `fit` at its own corner and compares the model it gives with the transistor deck (Model agreement). There the fitted ring agrees with the open ring at the mid tap, loaded by the real divider, output gate and buffer, within 0.07% at every corner, and with the closed deck held at its start within 0.02% at tt, 0.25% at ss_hot and 0.11% at ff_cold once that deck runs at a 10 ps step.
+
 `python3 benches/model.py --generate tt ss_hot ff_cold` runs the bench through `signoff sim` at each corner and writes `tests/cases/model_CORNER.params` for the logic bench. Those files are generated and must not be edited.
 
 ## Closed-loop figures
