@@ -318,7 +318,7 @@ def divider_stand_in_delay(corner, cost, late):
         ".endc",
         ".end",
     ]) + "\n"
-    cost.run(deck, folder / name, name, tally="fit")
+    cost.run(deck, folder / name, name, tally="mmd_fit")
     waves = read_wrdata(folder / name / "waves.txt", ["clk", "div"])
     return divider_delay(edges_of(waves, "clk", corner.vdd), edges_of(waves, "div", corner.vdd))
 
