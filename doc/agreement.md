@@ -37,7 +37,7 @@ over every reference edge k that both runs reach, with at least 10 edges in comm
 
 The transistor run is the closed run in the whole form. In the two-run form it is the pair of ten-cycle check runs on the whole transistor deck, started at the settled vctrl with the settled phase error plus and minus 250 ps, and the model is run once for each from its own lock with the same offset. The settling run with the behavioural stand-ins is not compared with the model.
 
-The check runs start at the stand-in loop's settled vctrl, not at the transistor loop's own lock. The stand-in's centre is read from a held start whose count scatters by some tenths of a MHz, so the settled vctrl lies 0.1 to 0.3 mV from the transistor lock, and both check runs drift alike by up to 50 ps over their ten cycles. The two-run figure therefore compares half the difference of the two check runs with half the difference of the two model runs, which cancels what both runs of a side share, as the sign check does. The bench prints the figure of each run alone as well (`loop.agreement_lag_pct`, `loop.agreement_lead_pct`).
+The check runs start at the stand-in loop's settled vctrl, not at the transistor loop's own lock. In the runs before and after this change it lay 0.09 to 0.3 mV from the whole form's lock, and both check runs then drift alike, by up to 50 ps over their ten cycles at ff_cold. The two-run figure therefore compares half the difference of the two check runs with half the difference of the two model runs, which cancels what both runs of a side share, as the sign check does. The bench prints the figure of each run alone as well (`loop.agreement_lag_pct`, `loop.agreement_lead_pct`).
 
 ## Ring fit against the closed deck
 
@@ -72,24 +72,26 @@ Figures from the schematic against the model fitted from block simulations at th
 | run | form | band | vctrl start, transistor, model (V) | held start at 40 ps, fit at its vctrl (MHz) | step seen, transistor, model (ps) | agreement, old (%) | agreement (%) |
 |---|---|---|---|---|---|---|---|
 | tt | whole | 1 | 0.52744, 0.52856 | 797.41, 800.90 | 1840.6, 1839.4 | 1.77 | 14.45 |
-| ss_hot | whole | 0 | SSROW |
-| ff_cold | two-run | 2 | FFROW |
+| ss_hot | whole | 0 | 0.71543, 0.71493 | 797.16, 799.25 | 1819.9, 1819.9 | 4.40 | 19.20 |
+| ff_cold | two-run | 2 | 0.76942, 0.76984 | 797.16, 800.59 | check runs 250.0 and -247.8, model 252.7 and -248.1 | 2.27 | 1.30 |
 | ff_cold, N = 8 | whole | 3 | 0.94310, 0.94314 | 399.80, 400.04 | 1865.8, 1874.1 | | 2.41 |
 
-The new figure at tt is almost wholly the closed run's time step. The transistor deck starts 0.44% slow against its measured vctrl, so its phase error stays positive while the integral path moves vctrl down by 2.6 mV, where the model, started at its own 800 MHz, overshoots to -136 ps. We ran the bench's model once more from the tt run's waves with the model started where its ring runs at the held start's 797.41 MHz (`model_response` with that start, same step): it agrees within 1.30%. At 400 MHz (N = 8) the deck's step error is a quarter as large, 0.06%, and the figure is 2.41%. The same model run from the held start's 399.80 MHz read 3.98%, so the model's own dynamics account for about 2 to 4% at both ratios.
+The new figures at tt and ss_hot come almost wholly from the closed run's time step. The transistor deck starts 0.44% slow against its measured vctrl, so its phase error stays positive while the integral path moves vctrl down by 2.6 mV, where the model, started at its own 800 MHz, overshoots to -136 ps. We ran the bench's model once more against each run's closed waves, started where its ring runs at the held start's frequency (`model_response` with that start, same step): it agrees within 1.30% at tt (797.41 MHz) and 4.25% at ss_hot (797.16 MHz). At ss_hot the fit also runs 0.25% below the closed deck at a fine step, which leaves the deck at 40 ps 0.26% below the fit and the transistor error positive for over 60 cycles, so the figure comes within 0.8% of the 20% row. At 400 MHz (N = 8) the deck's step error is a quarter as large, 0.06%, and the figure is 2.41%. The same model run from the held start's 399.80 MHz read 3.98%, so the model's own dynamics account for about 2 to 4% at both ratios.
 
-FFTEXT
+At ff_cold the figure compares the check runs with the model, and the old one compared the stand-in settling run with the model. The first run of this change there (`--out build/signoff/loop_ff_cold`, bench of b2b79ae) judged the worse of the two check runs alone, 20.85% (`check_lag`) and 22.26% (`check_lead`), and missed the row. Its stand-in loop settled at 0.76761 V, 0.3 mV below the whole form's 0.76791 V in the timing run, and half the sum of the two check runs moved from 1 ps to -50 ps over the ten cycles while the model's stayed at 2 to 3 ps. The committed bench's run (`loop_ff_cold2`) gave the same waves, and half the difference of the check runs agrees with the model's within 1.30%. The stand-in ring now takes the block fit's vbp share at the start (0.58 at ff_cold) where it took a probe point of the loop bench's own before, and its settled vctrl moved from 0.76782 V in the earlier two-run runs to 0.76761 V. We have not separated that change from the scatter of the held start on which the stand-in is centred.
+
+Lock, frequency error and settled vctrl at ff_cold come from the settling run, whose ring, d2s, divider and output gate are behavioural stand-ins and whose other blocks are schematic. The check, power and forced count figures there come from the whole schematic deck.
 
 The other rows of the loop bench in the same runs:
 
 | figure | tt | ss_hot | ff_cold | run at ff_cold | ff_cold, N = 8 |
 |---|---|---|---|---|---|
-| `loop.lock_error_ps` | 34.5 | SSLOCK | FFLOCK | settling | 13.4 |
-| `loop.freq_error_ppm` | 1.0 | SSPPM | FFPPM | settling | 9.5 |
-| `loop.power_mw` | 5.23 | SSPOWER | FFPOWER | `check_lag` | 2.82 |
-| `loop.force_count_error_mhz` | 0.004 | SSFORCE | FFFORCE | forced count | 0.008 |
-| `loop.check_count_errors` (periods) | 0 (124) | SSCOUNT | FFCOUNT | `check_lag`, `check_lead` | 0 (124) |
-| `loop.check_sign_errors` | 0 | SSSIGN | FFSIGN | `check_lag`, `check_lead` | 0 |
+| `loop.lock_error_ps` | 34.5 | 9.0 | 6.7 | settling | 13.4 |
+| `loop.freq_error_ppm` | 1.0 | 2.8 | 25.9 | settling | 9.5 |
+| `loop.power_mw` | 5.23 | 2.46 | 4.84 | `check_lag` | 2.82 |
+| `loop.force_count_error_mhz` | 0.004 | 0.003 | 0.031 | forced count | 0.008 |
+| `loop.check_count_errors` (periods) | 0 (124) | 0 (124) | 0 (24) | `check_lag`, `check_lead` | 0 (124) |
+| `loop.check_sign_errors` | 0 | 0 | 0 | `check_lag`, `check_lead` | 0 |
 
 ## Two-run form
 
@@ -113,11 +115,11 @@ CPU seconds of the loop bench's runs, from `loop.*_cpu_s` (ngspice and Icarus ch
 | run | fit | open | points | forced | closed, or held starts, settling and check | model | whole bench | old whole bench |
 |---|---|---|---|---|---|---|---|---|
 | tt | 181.5 | 56.6 | 6.8 | 69.6 | 1224.4 | 0.4 | 1540.4 | 1459.0 |
-| ss_hot | SSCOST |
-| ff_cold | FFCOST |
+| ss_hot | 146.5 | 48.9 | 6.1 | 79.8 | 1119.9 | 0.6 | 1403.1 | 1356.4 |
+| ff_cold | 196.4 | 56.1 | 7.6 | 104.5 | 33.4, 6.7, 331.3, 576.0 | 0.3 | 1314.5 | 1490.8 |
 | ff_cold, N = 8 | 179.6 | 69.5 | 6.3 | 135.8 | 1522.1 | 0.8 | 1916.0 | |
 
-The old whole bench is the timing run of `benches/loop_forms.toml` at the same corner, with 2.6 to 5.9 other ngspice processes beside it. Our runs had 8 to 12 beside them. The band search, the vbp probe point, the loop bench's own static, detector and divider decks and most ring points of the vctrl search are gone, at 161 s at tt and 192 s at ff_cold in the timing runs. The block fit with the open ring and the search that remain cost 245 s at tt and 313 s at ff_cold here, so the bench is about 85 to 120 CPU s a corner dearer than before. The fit is the model bench's own and runs in full, because the band pick needs every band's window ends and the parameter file must be the one that judges the model rows.
+The old whole bench is the timing run of `benches/loop_forms.toml` at the same corner, with 2.6 to 5.9 other ngspice processes beside it. Our runs had 8 to 12 beside them. The band search, the vbp probe point, the loop bench's own static, detector and divider decks and most ring points of the vctrl search are gone, 161, 95 and 192 s at tt, ss_hot and ff_cold in the timing runs. The block fit with the open ring and the search that remain cost 245, 202 and 260 s here, so those steps are 85, 107 and 68 CPU s a corner dearer than before, about 4.3 CPU minutes a CI run. In the two-run column at ff_cold the four figures are the transistor deck's held start, the stand-in deck's held start, the settling run with its own start, and the three check runs (the divider stand-in's fit took 1.0 s more). The fit is the model bench's own and runs in full, because the band pick needs every band's window ends and the parameter file must be the one that judges the model rows.
 
 ## Closed run time step
 
