@@ -101,7 +101,7 @@ The settling run uses the stand-ins in `model/spice/` with the transistor blocks
 |---|---|
 | `loop.step_ps`, `lock_error_ps`, `freq_error_ppm`, `settled_error_ps`, `vctrl_final_v` | settling run (`settle`), 2.5 us from the 2 ns step, ring, d2s, divider and output gate behavioural, every other block transistors |
 | `loop.check_count_errors`, `check_periods`, `check_sign_errors`, `check_first_*`, `check_last_*` | the two transistor runs of ten reference cycles (`check_lag`, `check_lead`), started at the settled vctrl, held for 40 ns, with the settled phase error plus and minus 250 ps |
-| `loop.agreement_pct`, `agreement_lag_pct`, `agreement_lead_pct`, `model_first_*` | model runs (`model_check_lag`, `model_check_lead`) against the two check runs |
+| `loop.agreement_pct`, `agreement_lag_pct`, `agreement_lead_pct`, `model_first_*` | model runs (`model_check_lag`, `model_check_lead`) against the two check runs: half the difference of each pair for the figure, each run alone for the other two |
 | `loop.power_mw` | `check_lag`, from its third reference edge on |
 | `loop.force_*` | forced count run (`forced`), as in the whole form |
 | `loop.held_start_mhz`, `fit_start_mhz`, `fit_vbp_offset_mv` | the held start runs of the transistor deck (`start_held`) and of the stand-in deck (`start_settle`, `start_stand_in`) |
