@@ -67,7 +67,7 @@ The closed deck reads 0.45 to 0.54% low at the 40 ps step of its closed run, whi
 
 ## Results
 
-Figures from the schematic against the model fitted from block simulations at the same corner, each from one run of the committed bench, `signoff sim signoff/pll.toml loop --corner CORNER --out build/signoff/loop_CORNER`, in the form that `benches/loop_forms.toml` picks, and the N = 8 run by the command above with `--out build/signoff/loop_n8_ff_cold`. The old figure is that of the bench before this change (model fitted on the closed deck's held start, and at ff_cold compared with the stand-in settling run), from the runs of the results table that this page held before, on the same circuits.
+Figures from the schematic against the model fitted from block simulations at the same corner, each from one run of the bench (tt, ss_hot and N = 8 on commit b2b79ae, whose whole form is unchanged since, and ff_cold on e215248), `signoff sim signoff/pll.toml loop --corner CORNER --out build/signoff/loop_CORNER`, in the form that `benches/loop_forms.toml` picks, and the N = 8 run by the command above with `--out build/signoff/loop_n8_ff_cold`. The old figure is that of the bench before this change (model fitted on the closed deck's held start, and at ff_cold compared with the stand-in settling run), from the runs of the results table that this page held before, on the same circuits.
 
 | run | form | band | vctrl start, transistor, model (V) | held start at 40 ps, fit at its vctrl (MHz) | step seen, transistor, model (ps) | agreement, old (%) | agreement (%) |
 |---|---|---|---|---|---|---|---|
