@@ -8,12 +8,12 @@ N -60 -220 1120 -220 {}
 C {lab_pin.sym} -60 -220 0 0 {name=l1 lab=vdd}
 N -60 220 1120 220 {}
 C {lab_pin.sym} -60 220 0 0 {name=l2 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -140 0 0 {name=M3 L=1 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -140 0 0 {name=M3 L=1 W=24 nf=1 mult=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 140 -220 140 -170 {}
 C {lab_pin.sym} 100 -140 0 0 {name=l3 lab=vctrl}
 C {lab_pin.sym} 140 -140 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -40 0 0 {name=M1 L=1 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -40 0 1 {name=M2 L=1 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -40 0 0 {name=M1 L=1 W=16 nf=1 mult=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -40 0 1 {name=M2 L=1 W=16 nf=1 mult=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 40 -40 0 0 {name=l5 lab=vctrl}
 C {lab_pin.sym} 80 -40 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 220 -40 0 0 {name=l7 lab=vdd}
@@ -26,8 +26,8 @@ N 80 -90 80 -70 {}
 N 220 -90 220 -70 {}
 C {capa.sym} 0 -60 0 0 {name=C2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 N 0 -30 0 220 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 1 {name=M5 L=2 W=58 nf=2 mult=1 ad=8.41 as=16.82 pd=58.58 ps=117.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M4 L=2 W=58 nf=2 mult=1 ad=8.41 as=16.82 pd=58.58 ps=117.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 1 {name=M5 L=2 W=58 nf=2 mult=3 ad=8.41 as=16.82 pd=58.58 ps=117.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M4 L=2 W=58 nf=2 mult=3 ad=8.41 as=16.82 pd=58.58 ps=117.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} 220 100 0 1 {name=l10 lab=vss}
 N 80 -10 80 40 {}
@@ -42,8 +42,8 @@ N 150 40 220 40 {}
 C {lab_pin.sym} 150 40 0 1 {name=l12 lab=amir}
 N 80 130 80 220 {}
 N 220 130 220 220 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -140 0 0 {name=M7 L=0.4 W=4.8 nf=2 mult=1 ad=0.696 as=1.392 pd=5.38 ps=10.76 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -140 0 1 {name=M6 L=0.4 W=4.8 nf=2 mult=1 ad=0.696 as=1.392 pd=5.38 ps=10.76 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -140 0 0 {name=M7 L=0.4 W=6.6 nf=2 mult=1 ad=0.957 as=1.914 pd=7.18 ps=14.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -140 0 1 {name=M6 L=0.4 W=6.6 nf=2 mult=1 ad=0.957 as=1.914 pd=7.18 ps=14.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 440 -220 440 -170 {}
 N 540 -220 540 -170 {}
 C {lab_pin.sym} 400 -140 0 0 {name=l13 lab=vctrl}
@@ -62,18 +62,18 @@ N 580 -140 580 -100 {}
 C {capa.sym} 330 30 0 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 N 330 -40 330 0 {}
 N 330 60 330 220 {}
-C {sky130_fd_pr/nfet_01v8.sym} 470 0 0 0 {name=M8 L=0.3 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 470 0 0 0 {name=M8 L=0.45 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 490 -100 490 -30 {}
 C {lab_pin.sym} 450 0 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 490 0 0 1 {name=l18 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 470 120 0 0 {name=M9 L=2 W=232 nf=4 mult=1 ad=33.64 as=50.46 pd=233.16 ps=349.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 470 120 0 0 {name=M9 L=2 W=320 nf=4 mult=1 ad=46.4 as=69.6 pd=321.16 ps=481.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 490 30 490 60 {}
 N 490 60 490 90 {}
 C {lab_pin.sym} 490 60 0 1 {name=l19 lab=rtail}
 C {lab_pin.sym} 450 120 0 0 {name=l20 lab=vbn}
 C {lab_pin.sym} 490 120 0 1 {name=l21 lab=vss}
 N 490 150 490 220 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -140 0 1 {name=M10 L=0.4 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -140 0 1 {name=M10 L=0.4 W=3.3 nf=1 mult=3 ad=0.957 as=0.957 pd=7.18 ps=7.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 700 -220 700 -170 {}
 C {lab_pin.sym} 700 -140 0 0 {name=l22 lab=vdd}
 N 740 -140 740 -90 {}
@@ -81,11 +81,11 @@ N 740 -90 700 -90 {}
 N 700 -110 700 -90 {}
 N 740 -90 800 -90 {}
 C {lab_pin.sym} 800 -90 0 1 {name=l23 lab=vbp}
-C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=M11 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=M11 L=0.45 W=2 nf=1 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 700 -90 700 -30 {}
 C {lab_pin.sym} 660 0 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 700 0 0 1 {name=l25 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 680 120 0 0 {name=M12 L=2 W=58 nf=2 mult=1 ad=8.41 as=16.82 pd=58.58 ps=117.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 120 0 0 {name=M12 L=2 W=80 nf=2 mult=3 ad=11.6 as=23.2 pd=80.58 ps=161.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 700 30 700 60 {}
 N 700 60 700 90 {}
 C {lab_pin.sym} 700 60 0 1 {name=l26 lab=otail}
@@ -108,12 +108,13 @@ N 1080 -220 1080 -30 {}
 C {lab_pin.sym} 1080 0 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 1080 30 0 1 {name=l35 lab=vbn}
 N 940 0 1040 0 {}
-T {M3: 11 uA at ss cold, keeps vbp lag under 6 deg at 1.5 MHz} -40 -280 0 0 0.2 0.2 {}
+T {M3: 11 uA a unit at ss cold, keeps vbp lag under 6 deg at 1.5 MHz} -40 -280 0 0 0.2 0.2 {}
+T {M1 to M5: three units each, a third of the amplifier's noise on vbn} -40 -255 0 0 0.2 0.2 {}
 T {M1, M2: 16/1 inputs for flicker} -40 20 0 0 0.2 0.2 {}
 T {M4, M5: L 2 for flicker} 60 170 0 0 0.2 0.2 {}
 T {M6 to M9: fingers of two stages, halving the replica white noise on vbn} 380 -60 0 0 0.2 0.2 {}
-T {M9: two ring tails, 232/2} 510 160 0 0 0.2 0.2 {}
-T {M10 to M12: half a tail current} 640 -280 0 0 0.2 0.2 {}
+T {M9: two ring tails, 320/2} 510 160 0 0 0.2 0.2 {}
+T {M10 to M12: three half stages, a third of the vbp noise, Rb a third} 640 -280 0 0 0.2 0.2 {}
 T {M13: weak, long} 960 -180 0 0 0.2 0.2 {}
 T {M14: lvt sense at the tails' length} 960 160 0 0 0.2 0.2 {}
 T {M15: weak kick into vbn} 1080 -40 0 0 0.2 0.2 {}

@@ -194,16 +194,16 @@ C {lab_pin.sym} 1860 380 0 1 {name=l45 sig_type=std_logic lab=vss}
 N 1700 410 1700 480 {}
 N 1860 410 1860 480 {}
 T {SECOND PUMP} 2180 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -400 0 0 {name=M25 L=2 W=2.175 nf=1 mult=4 ad=0.6307 as=0.6307 pd=4.93 ps=4.93 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {second source: 4.35 units, from the measured k} 2240 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -400 0 0 {name=M25 L=2 W=9.505 nf=1 mult=4 ad=2.7565 as=2.7565 pd=19.59 ps=19.59 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {second source: 19 units, holds Rb I2 against the scaled output stage} 2240 -360 0 0 0.2 0.2 {}
 N 2220 -430 2220 -480 {}
 C {lab_pin.sym} 2220 -400 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2180 -400 0 0 {name=l47 sig_type=std_logic lab=pref}
 N 2220 -370 2220 -300 {}
 N 2220 -300 2380 -300 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -200 0 0 {name=M26 L=0.35 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {switch: lvt for headroom} 1950 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 -200 0 0 {name=M27 L=0.35 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -200 0 0 {name=M26 L=0.35 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {switch: lvt, twice the width for headroom at the larger current} 1950 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 -200 0 0 {name=M27 L=0.35 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {idle: to vss} 2400 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2180 -200 0 0 {name=l48 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 2340 -200 0 0 {name=l49 sig_type=std_logic lab=dn}
@@ -212,9 +212,9 @@ C {lab_pin.sym} 2380 -200 0 1 {name=l51 sig_type=std_logic lab=vdd}
 N 2220 -300 2220 -230 {}
 N 2380 -300 2380 -230 {}
 C {lab_pin.sym} 2380 -170 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=M29 L=0.15 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch: 6x min} 1970 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 200 0 0 {name=M30 L=0.15 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=M29 L=0.15 W=5.04 nf=1 mult=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch: 12x min, headroom at the larger current} 1970 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 200 0 0 {name=M30 L=0.15 W=5.04 nf=1 mult=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {idle: from vdd} 2400 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2180 200 0 0 {name=l53 sig_type=std_logic lab=up}
 C {lab_pin.sym} 2340 200 0 0 {name=l54 sig_type=std_logic lab=upb}
@@ -228,8 +228,8 @@ C {lab_pin.sym} 2380 170 0 1 {name=l58 sig_type=std_logic lab=vdd}
 N 2220 230 2220 300 {}
 N 2380 230 2380 300 {}
 N 2220 300 2380 300 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=M28 L=2 W=2.175 nf=1 mult=4 ad=0.6307 as=0.6307 pd=4.93 ps=4.93 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {second sink: 4.35 units} 2240 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=M28 L=2 W=9.505 nf=1 mult=4 ad=2.7565 as=2.7565 pd=19.59 ps=19.59 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {second sink: 19 units} 2240 460 0 0 0.2 0.2 {}
 N 2220 300 2220 370 {}
 C {lab_pin.sym} 2180 400 0 0 {name=l59 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 2220 400 0 1 {name=l60 sig_type=std_logic lab=vss}

@@ -8,10 +8,10 @@ N -80 -220 440 -220 {}
 C {lab_pin.sym} -80 -220 0 0 {name=l1 lab=vdd}
 N -80 220 440 220 {}
 C {lab_pin.sym} -80 220 0 0 {name=l2 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -140 0 0 {name=M1 L=0.4 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -140 0 0 {name=M2 L=0.4 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -140 0 0 {name=M4 L=0.4 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -140 0 0 {name=M3 L=0.4 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -140 0 0 {name=M1 L=0.4 W=3.3 nf=1 mult=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -140 0 0 {name=M2 L=0.4 W=3.3 nf=1 mult=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -140 0 0 {name=M4 L=0.4 W=3.3 nf=1 mult=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -140 0 0 {name=M3 L=0.4 W=3.3 nf=1 mult=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 20 -220 20 -170 {}
 N 140 -220 140 -170 {}
 N 260 -220 260 -170 {}
@@ -36,15 +36,15 @@ C {lab_pin.sym} -80 -100 0 0 {name=l9 lab=outn}
 N -80 -100 -20 -100 {}
 C {lab_pin.sym} 440 -100 0 1 {name=l10 lab=outp}
 N 380 -100 440 -100 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 20 0 0 {name=M5 L=0.3 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 240 20 0 0 {name=M6 L=0.3 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 20 0 0 {name=M5 L=0.45 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 20 0 0 {name=M6 L=0.45 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 140 -100 140 -10 {}
 N 260 -100 260 -10 {}
 C {lab_pin.sym} 100 20 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} 220 20 0 0 {name=l12 lab=inn}
 C {lab_pin.sym} 140 20 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 260 20 0 1 {name=l14 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 180 140 0 0 {name=M7 L=2 W=116 nf=2 mult=1 ad=16.82 as=33.64 pd=116.58 ps=233.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 140 0 0 {name=M7 L=2 W=160 nf=2 mult=1 ad=23.2 as=46.4 pd=160.58 ps=321.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 140 50 140 80 {}
 N 140 80 200 80 {}
 N 260 50 260 80 {}
@@ -54,14 +54,14 @@ C {lab_pin.sym} 200 80 0 1 {name=l15 lab=tail}
 N 200 170 200 220 {}
 C {lab_pin.sym} 160 140 0 0 {name=l16 lab=vbn}
 C {lab_pin.sym} 200 140 0 1 {name=l17 lab=vss}
-C {capa.sym} 340 140 0 0 {name=C1 m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 340 140 0 0 {name=C1 m=1 value=5.5f footprint=1206 device="ceramic capacitor"}
 N 260 80 340 80 {}
 N 340 80 340 110 {}
 N 340 170 340 220 {}
-T {M1, M3: lvt 2.4/0.4, band 0 past 1.13 GHz at ss} -120 -200 0 0 0.2 0.2 {}
+T {M1, M3: lvt 3.3/0.4, current for the longer pair at the same speed} -120 -200 0 0 0.2 0.2 {}
 T {M2, M4: as M1} 90 -60 0 0 0.2 0.2 {}
-T {M5, M6: kept at 0.3 um, 2 x 2 um} -60 50 0 0 0.2 0.2 {}
-T {M7: L 2 for flicker, W/L 58 for headroom at ff 125 C, two fingers halve the drain} -120 180 0 0 0.2 0.2 {}
+T {M5, M6: L 0.45 for flicker, 2 x 2 um} -60 50 0 0 0.2 0.2 {}
+T {M7: L 2 for flicker, W/L 80 keeps vbn with the loads, two fingers halve the drain} -120 180 0 0 0.2 0.2 {}
 T {C1: wire estimate, long tail} 360 120 0 0 0.2 0.2 {}
 C {ipin.sym} 40 -360 0 0 {name=p1 lab=inp}
 C {ipin.sym} 160 -360 0 0 {name=p2 lab=inn}

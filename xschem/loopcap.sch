@@ -9,8 +9,8 @@ C {iopin.sym} -400 -370 0 0 {name=p1 lab=vbp}
 C {iopin.sym} -400 -340 0 0 {name=p2 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=44 spiceprefix=X}
 T {C1: 44 x 30x30 um, 80 pF, for 1.8 dB peaking or less} 30 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=15 MF=3 spiceprefix=X}
-T {C2: 3 x 30x15 um, 2.7 pF, pole 6 times the bandwidth or more} 550 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=15 MF=10 spiceprefix=X}
+T {C2: 10 x 30x15 um, 9.2 pF, holds Rb C2 near its value before the output stage was tripled} 550 40 0 0 0.2 0.2 {}
 C {capa.sym} 260 0 0 0 {name=Cw1 m=1 value=20f}
 T {wire: estimated load} 280 40 0 0 0.2 0.2 {}
 C {capa.sym} 780 0 0 0 {name=Cw2 m=1 value=20f}
