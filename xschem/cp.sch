@@ -194,8 +194,8 @@ C {lab_pin.sym} 1860 380 0 1 {name=l45 sig_type=std_logic lab=vss}
 N 1700 410 1700 480 {}
 N 1860 410 1860 480 {}
 T {SECOND PUMP} 2180 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -400 0 0 {name=M25 L=2 W=9.505 nf=1 mult=4 ad=2.7565 as=2.7565 pd=19.59 ps=19.59 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {second source: 19 units, holds Rb I2 against the scaled output stage} 2240 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -400 0 0 {name=M25 L=2 W=9 nf=1 mult=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {second source: 18 units, holds Rb I2 against the scaled output stage} 2240 -360 0 0 0.2 0.2 {}
 N 2220 -430 2220 -480 {}
 C {lab_pin.sym} 2220 -400 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2180 -400 0 0 {name=l47 sig_type=std_logic lab=pref}
@@ -228,8 +228,8 @@ C {lab_pin.sym} 2380 170 0 1 {name=l58 sig_type=std_logic lab=vdd}
 N 2220 230 2220 300 {}
 N 2380 230 2380 300 {}
 N 2220 300 2380 300 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=M28 L=2 W=9.505 nf=1 mult=4 ad=2.7565 as=2.7565 pd=19.59 ps=19.59 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {second sink: 19 units} 2240 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=M28 L=2 W=9 nf=1 mult=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {second sink: 18 units} 2240 460 0 0 0.2 0.2 {}
 N 2220 300 2220 370 {}
 C {lab_pin.sym} 2180 400 0 0 {name=l59 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 2220 400 0 1 {name=l60 sig_type=std_logic lab=vss}
