@@ -44,7 +44,7 @@ Each source is shaped by its transfer function to the output phase, as in Freque
 
 Ring and bias noise leave through 1/(1 + T), the reference and divider through T/(1 + T), and the d2s output driver adds at the output without the loop. Main pump noise enters through C1 and second pump noise through R_b and C2, both then through 1/(1 + T). The jitter is the square root of the output phase density integrated from 10 kHz to 25 MHz, over 2 pi times 800 MHz.
 
-The loop is the one at the 800 MHz point, with the k, oscillator gain and bias output resistance measured there. The model bench fits k once, at mid window in the glide band, and uses it at every vctrl. At ss_hot and ff_cold the 800 MHz point lies near mid window and the two agree within 5%. At tt it lies 190 mV below mid window in band 1, where k is 1.11 against the model's 0.61, so the model bench's tt loop at N = 16 (1.24 MHz, 1.58 dB) is not the loop that shapes this jitter.
+The loop is the one at the 800 MHz point, with the k, oscillator gain and bias output resistance measured there. The model bench now fits k at every band point, and at the 800 MHz point its k agrees with this bench's within 6% at every corner (see Results). When the model fitted k once at mid window, the two differed most at tt, where the 800 MHz point then lay 190 mV below mid window in band 1 and k was 1.11 against the model's 0.61.
 
 We checked this against the transistor loop. The loop bench's closed run starts with a 1.84 ns phase step and runs 124 reference cycles. A sampled linear loop with this bench's numbers (pump pulses as wide as the phase error, vbp relaxing to vctrl through the bias output resistance and C2), with k, the starting vctrl offset and a static offset left free, was fitted to the divider edges of that run (scratch fit of the CI run's `waves.txt` at 9a00eeb, before the changes below):
 
@@ -59,34 +59,34 @@ We checked this against the transistor loop. The loop bench's closed run starts 
 | model bench's k in the CI run | 0.61 | 0.52 |
 | rms misfit with the model bench's k (ps) | 100 | 16 |
 
-The fitted vctrl offsets match the loop bench's own drift, which supports the fit. The transistor loop at tt is this bench's loop within about 8% of its proportional gain, and far from the model bench's. Shaped by the model bench's k instead, the estimate would read 13.5 ps at tt (against 9.3), 17.3 ps at ss_hot (17.6) and 13.3 ps at ff_cold (13.5), on the inputs of the runs in the results below.
+The fitted vctrl offsets match the loop bench's own drift, which supports the fit. The transistor loop at tt is this bench's loop within about 8% of its proportional gain, and far from the single k that the model bench fitted then. Shaped by that k instead, the estimate would read 13.5 ps at tt (against 9.3), 17.3 ps at ss_hot (17.6) and 13.3 ps at ff_cold (13.5), on the inputs of the runs on the cells before the noise sizing.
 
 ## Results
 
-All figures are estimates on the schematic, from `signoff sim signoff/pll.toml noise --corner C` on the replica of two stages described in the next section. Figures marked CI run are from before that change and before the two-sided loop numbers (CI run of `signoff run signoff/pll.toml` at 9a00eeb).
+All figures are estimates on the schematic, from `signoff sim signoff/pll.toml noise --corner C` on the present cells with the stand-in `band_cap` netlist (Sizing for noise). The line before the sizing comes from the same command on the cells of c88633f (at ff_cold, the run that this note gave for those cells).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | glide band | 1 | 0 | 2 |
-| vctrl for 800 MHz (V) | 0.526 | 0.715 | 0.769 |
-| oscillator gain (MHz/V) | -788 | -1484 | -1423 |
-| k, gain from vbp over gain from vctrl | 1.11 | 0.50 | 0.57 |
-| bias output resistance at vbp (kOhm) | 2.74 | 5.18 | 2.59 |
-| C1, C2 (pF) | 80.0, 2.76 | 89.8, 3.10 | 70.8, 2.44 |
-| main and second pump (uA) | 15.9, 67.5 | 6.8, 29.4 | 13.4, 58.0 |
-| pump on-time a reference cycle (ps) | 586 | 749 | 466 |
-| bias noise referred to vctrl, 100 kHz and 1 MHz (nV/√Hz) | 87.6, 41.5 | 58.7, 34.6 | 55.9, 25.8 |
-| vbn ringing after a kick, fraction left after 40 ns | 0.0006 | 0.0004 | 0.0001 |
-| unkicked period spread (% peak to peak) | 0.003 | 0.011 | 0.004 |
-| free-running ring at 1 MHz (dBc/Hz) | -92.5 | -89.7 | -89.5 |
-| free-running ring and bias at 1 MHz (dBc/Hz) | -89.6 | -86.2 | -87.4 |
-| loop bandwidth (MHz) and peaking (dB) at the 800 MHz point | 1.90, 0.6 | 1.44, 0.8 | 1.62, 1.5 |
-| share of jitter power: ring, bias, pumps (%) | 50.7, 48.4, 0.7 | 47.3, 51.7, 0.8 | 62.4, 37.3, 0.3 |
-| integrated jitter, 10 kHz to 25 MHz (ps rms) | 9.3 | 17.6 | 13.5 |
-| the same in the CI run (ps rms) | 9.5 | 19.2 | 13.9 |
-| CPU seconds of the bench (CI run) | 244 (252) | 240 (248) | 234 (272) |
+| vctrl for 800 MHz (V) | 0.506 | 0.710 | 0.762 |
+| oscillator gain (MHz/V) | -999 | -1316 | -1281 |
+| k, gain from vbp over gain from vctrl | 0.72 | 0.56 | 0.66 |
+| bias output resistance at vbp (kOhm) | 0.53 | 1.23 | 0.61 |
+| C1, C2 (pF) | 80.0, 9.16 | 89.8, 10.30 | 70.8, 8.07 |
+| main and second pump (uA) | 17.7, 327 | 7.0, 134 | 13.9, 264 |
+| pump on-time a reference cycle (ps) | 658 | 821 | 517 |
+| bias noise referred to vctrl, 100 kHz and 1 MHz (nV/√Hz) | 32.5, 15.1 | 39.3, 22.9 | 37.5, 17.1 |
+| vbn ringing after a kick, fraction left after 40 ns | 0.00004 | 0.0002 | below 0.00001 |
+| unkicked period spread (% peak to peak) | 0.005 | 0.006 | 0.005 |
+| free-running ring at 1 MHz (dBc/Hz) | -96.4 | -92.0 | -94.2 |
+| free-running ring and bias at 1 MHz (dBc/Hz) | -94.7 | -89.6 | -92.1 |
+| loop bandwidth (MHz) and peaking (dB) at the 800 MHz point | 1.58, 1.2 | 1.49, 0.7 | 1.72, 1.1 |
+| share of jitter power: ring, bias, pumps (%) | 65.9, 32.2, 1.3 | 59.6, 38.1, 1.9 | 60.3, 38.4, 1.1 |
+| integrated jitter, 10 kHz to 25 MHz (ps rms) | 5.9 | 11.5 | 7.4 |
+| CPU seconds of the bench | 221 | 235 | 296 |
+| integrated jitter before the sizing (ps rms) | 9.3 | 18.1 | 13.5 |
 
-The jitter row (15 ps) is met at tt and ff_cold and missed at ss_hot, where the oscillator gain is highest and the loop narrowest. Inside the bias cell at 1 MHz the output-stage tail XM12 gives 55% of its noise at tt and 28% at ss_hot, the replica tail XM9 28% at ss_hot, and the amplifier's mirror XM4 and XM5 26% there. Inside the ring the switching pair XM5 and XM6 gives 80 to 90%, and the tail XM7 3 to 9%. The ring part moved by 13% in power between two runs at ss_hot whose vctrl differed by 2 mV, which is about the accuracy of the kick method.
+The jitter row (15 ps) is met at every corner, and ss_hot, the worst, is 0.5 ps inside the 12 ps that the drawn ring needs. The ring now gives 60 to 66% of the jitter power, with the switching pair XM5 and XM6 at 80 to 83% of the ring and the tail XM7 2 to 8%. Inside the bias cell at 1 MHz the replica tail XM9 gives 44% at ss_hot and 39% at ff_cold, the output-stage tail XM12 18% and 21%, and the amplifier's mirror XM4 and XM5 20% and 17%. At tt the mirror gives 36%, XM9 16% and the output stage XM10 to XM12 25%. The ring part moved by 13% in power between two runs at ss_hot whose vctrl differed by 2 mV, which is about the accuracy of the kick method. The k at the 800 MHz point is within 6% of the model bench's fit there at every corner (0.76, 0.56 and 0.69 in `signoff sim signoff/pll.toml model --corner C`).
 
 The phase noise by source at tt, from the tt run above (`python3 model/plot_phase_noise.py --data` on its `phase_noise.txt`):
 
@@ -94,33 +94,59 @@ The phase noise by source at tt, from the tt run above (`python3 model/plot_phas
 
 ## Bias generator noise
 
-At the offsets that carry the jitter (0.2 to 3 MHz) the bias generator's noise is mostly white. At ss_hot the flicker part of the replica and output-stage tails is 25% of their noise at 1 MHz and 11% at 3 MHz (the CI run's bias deck, with the flicker printed apart), so their length no longer buys much. With those two tails and the amplifier's mirror at L = 4 um, W/L kept, the estimate at ss_hot read 19.5 ps against 19.2, and the slower mirror left 0.058 of a vbn kick after 40 ns. The white current noise of the replica tail reaches every ring tail at once through vbn, with the gain of the mirror from the replica to a ring tail. The replica is therefore built as two stages in parallel (M6 to M9 of `bias` at twice a stage's width, same lengths), which halves that gain and so the power of the replica's white noise at the ring tails, for the cost of one tail current (0.56 mW at tt, 800 MHz, on the osc bench). The amplifier's and output stage's shares do not fall this way: doubling the amplifier's tail or halving its mirror's W/L moved the bias noise at 1 MHz by 3% at most in scratch runs, and the output stage's current sets the bias output resistance and so the loop.
+At the offsets that carry the jitter (0.2 to 3 MHz) the bias generator's noise is mostly white. At ss_hot the flicker part of the replica and output-stage tails was 25% of their noise at 1 MHz and 11% at 3 MHz (the bias deck of the CI run at 9a00eeb, with the flicker printed apart), so their length no longer buys much. With those two tails and the amplifier's mirror at L = 4 um, W/L kept, the estimate at ss_hot read 19.5 ps against 19.2, and the slower mirror left 0.058 of a vbn kick after 40 ns. The white current noise of the replica tail reaches every ring tail at once through vbn, with the gain of the mirror from the replica to a ring tail. The replica is therefore built as two stages in parallel (M6 to M9 of `bias` at twice a stage's width, same lengths), which halves that gain and so the power of the replica's white noise at the ring tails.
 
-What the estimate at ss_hot needs, from the budget on the ss_hot inputs above:
+The output stage's noise reaches vbp through the bias output resistance, and the amplifier's reaches vbn through the amplifier's own loop. Both fall in power as 1/m when the stage or the whole amplifier is built of m units in parallel, because the noise current grows m times while the resistance, or the input-referred noise, falls m times. Doubling only the amplifier's tail raises its mirror's noise current along with its gain, and moved the bias noise at 1 MHz by 3% at most in earlier scratch runs. In scratch `.noise` runs of the bias cell at ss_hot on the cells of c88633f, three output units took the bias noise at 1 MHz from 35.3 to 31.0 nV/√Hz, two amplifier units to 32.5 and a replica of four stages to 32.1.
 
-| change at ss_hot | estimate (ps) | loop (MHz) |
-|---|---|---|
-| none | 17.6 | 1.44 |
-| no bias noise at all | 12.2 | 1.44 |
-| flicker of the switching pair times 0.56 (L = 0.4 um) | 16.2 | 1.44 |
-| flicker of the switching pair times 0.36 (L = 0.5 um) | 15.6 | 1.44 |
-| proportional path 20% stronger | 15.8 | 1.71 |
-| proportional path 35% stronger | 14.8 | 1.92 |
-| pair at L = 0.4 um and proportional path 20% stronger | 14.6 | 1.71 |
+## Sizing for noise
 
-The ring alone holds about 12 ps at ss_hot, so the row cannot be met with margin from the bias generator. A longer switching pair is paid in speed, which band 0 does not have at the slow points (1169 MHz at ss_hot on the osc bench, against the 1.13 GHz the drawn ring needs), and a stronger proportional path must be found at ss_hot alone: the same gain at ff_cold puts its N = 8 loop past 2.0 MHz, and the tt loop at 800 MHz already runs at 1.9 MHz.
+The sizing spends power where the budget puts the jitter at ss_hot. Every step below was judged with `signoff sim signoff/pll.toml noise --corner ss_hot`, the first on the cells of c88633f and the others on scratch sizes between those and the present cells (schematic, estimates):
+
+| step | jitter (ps) | ring, bias, pumps (%) | loop (MHz) |
+|---|---|---|---|
+| cells of c88633f | 18.1 | 50.1, 49.0, 0.8 | 1.44 |
+| output stage three half stages with the second pump scaled to hold R_b·I2, amplifier two units, pair at L = 0.4 um, loads and tails 1.25 times | 13.3 | 61.0, 37.3, 1.5 | 1.39 |
+| pair at L = 0.45 um, loads and tails 1.375 times | 12.8 | 59.5, 38.8, 1.5 | 1.29 |
+| second pump 15% stronger (the wider ring's gain had fallen 9%), amplifier three units, C2 3.3 times | 11.6 | 60.8, 36.9, 2.0 | 1.56 |
+| the same with the band units scaled by 1.175 (below) | 11.1 | 59.4, 38.1, 2.0 | 1.57 |
+| second pump back 5% to 18 units, for the N = 16 bandwidth at ff_cold (present cells) | 11.5 | 59.6, 38.1, 1.9 | 1.49 |
+
+The levers work as follows:
+
+- The switching pair's flicker falls as 1/L² at a given current, so the pair went from L = 0.3 to 0.45 um at the same width. Its larger gate slowed band 0 by about 20%, and the loads and tails were widened 1.375 times to carry the current that restores the speed. Band 0 then reaches 1166 MHz at ss_hot and 1138 MHz at ss, -40 °C in scratch transients against 1149 and 1130 MHz for the old cells, and 2159 MHz at ff_cold against 2186 MHz, so the ring is no faster there. The bias replica follows the stage (M6 to M9).
+- The vbp output stage (M10 to M12) is three half stages in parallel. Its noise current grows three times and the output resistance falls three times, so its noise on vbp falls three times in power. The second pump (M25, M28) grew from 4.35 to 18 units to hold R_b·I2, and C2 from 3 to 10 units to hold R_b·C2 near its old value.
+- The amplifier (M1 to M5) is three units in parallel. Scaling every device of it, not only its tail, lowers the noise that its mirror puts on vbn.
+
+C1 was sized last, from the resized ring's gain, k and R_b as the model bench fits them. The proportional path k·R_b·I2/I1 rose from 9.6 to 11.9 kOhm at tt, mid window, and the damping with it, so C1 stays at 44 units (80 pF at tt). The model bench's rows on the present cells (`signoff sim signoff/pll.toml model --corner C`, with the stand-in `band_cap`):
+
+| row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bandwidth_n8 (MHz) | 1.0 to 2.0 | 1.63 | 1.56 | 1.50 |
+| bandwidth_n16 (MHz) | 1.0 to 2.0 | 1.60 | 1.51 | 1.87 |
+| peaking_n8 (dB) | 2 max | 0.82 | 0.56 | 1.65 |
+| peaking_n16 (dB) | 2 max | 1.20 | 0.70 | 1.13 |
+| min_period (ns) | 1.19 min | 1.222 | 1.238 | 1.214 |
+| settling (ppm) | 100 max | 21.4 | 56.2 | 3.0 |
+| ramp_linearity (% of span) | 0.2 max | 0.117 | 0.077 | 0.079 |
+
+With C2 kept at 3 units, each second-pump pulse moved vbp within one ring cycle and the shortest period at tt fell to 1.162 ns, which is why C2 grew with the output stage.
+
+Two levers were left. A replica of four stages would halve XM9, the largest share of the bias cell at ss_hot (44%), for about two more tail currents (about 1.4 mW at tt). A stronger proportional path at ss_hot alone is out of reach, because the same gain puts the N = 16 loop at ff_cold near 2.0 MHz (1.95 MHz with the second pump 5% stronger).
+
+The wider stage changes the band steps. With the band units unchanged, no band reaches 400 MHz inside the window at ff_cold. Scratch transients at tt, 0.6 V give band 0 over band 1 as 1.80 on the old cells, 1.86 with the units scaled by 1.25 and 1.95 by 1.375, so the units must scale by about 1.175 to keep the old band steps. The noise, model, oscillator and pump runs in this note therefore used a stand-in netlist of `band_cap` with each MIM unit at 2.276 um (2.1 um times √1.175) and its switches 1.175 times wider. The schematic of `band_cap` is not changed here.
 
 ## Bias generator ringing
 
 The bias generator has a lightly damped mode on vbn. With vctrl held, its loads in place and a 5 fC kick into vbn, it rings at 465 MHz at tt and 7% of the swing is left 40 ns later. At ss_hot it rings at 432 MHz and 14% is left, and the running ring, near twice that frequency, pumps it: the cycle periods alternate by a growing amount, 2.7% peak to peak after 150 ns. At ff_cold vbn oscillates on its own at 819 MHz with 75 mV peak to peak, and the ring's period swings by 1.6% at the beat. The bench prints this test at every corner before the sensitivity runs, as `bias_ringing_left` and, when vbn rings, `bias_ringing_mhz`.
 
-These figures are from the cells before the flicker resize. A ring with no steady cycle has no impulse sensitivity function in the sense used here, so the bench then gave no jitter figure at ss_hot and ff_cold. The resized bias generator, with about 12 pF on vbn from the long tails and a 24/1 amplifier tail, leaves at most 0.0006 of a kick after 40 ns at all three corners, and the ring's periods spread by at most 0.011%.
+These figures are from the cells before the flicker resize. A ring with no steady cycle has no impulse sensitivity function in the sense used here, so the bench then gave no jitter figure at ss_hot and ff_cold. The resized bias generator, with about 12 pF on vbn from the long tails, leaves at most 0.0002 of a kick after 40 ns at all three corners on the present cells, and the ring's periods spread by at most 0.007%.
 
 ## Assumptions and limits
 
 - The four stages are taken as equal, with the second stage's sensitivity and noise. The last stage drives d2s and so differs a little.
 - The divider and output gate on d2s are lumped capacitors in the ring transients.
-- The band switches' noise is not counted. In band 0, the glide band at tt, they are off.
+- The band switches' noise is not counted. In band 0, the glide band at ss_hot, they are off.
+- The runs of the present cells use the stand-in `band_cap` netlist described in Sizing for noise, with the band units scaled by 1.175.
 - Supply noise and the detector's own timing noise are not counted. The pumps' noise is taken as uncorrelated between the main and second pump.
 - The loop is continuous-time, without the detector's sampling delay.
 - The two pair transistors' shares of the ring's phase noise differ by about 20% although the cell is symmetric, which gives an idea of the accuracy of the ring part.
