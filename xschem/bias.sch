@@ -8,12 +8,12 @@ N -60 -220 1120 -220 {}
 C {lab_pin.sym} -60 -220 0 0 {name=l1 lab=vdd}
 N -60 220 1120 220 {}
 C {lab_pin.sym} -60 220 0 0 {name=l2 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -140 0 0 {name=M3 L=1 W=24 nf=1 mult=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -140 0 0 {name=M3 L=1 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 140 -220 140 -170 {}
 C {lab_pin.sym} 100 -140 0 0 {name=l3 lab=vctrl}
 C {lab_pin.sym} 140 -140 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -40 0 0 {name=M1 L=1 W=16 nf=1 mult=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -40 0 1 {name=M2 L=1 W=16 nf=1 mult=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -40 0 0 {name=M1 L=1 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -40 0 1 {name=M2 L=1 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 40 -40 0 0 {name=l5 lab=vctrl}
 C {lab_pin.sym} 80 -40 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 220 -40 0 0 {name=l7 lab=vdd}
@@ -26,8 +26,8 @@ N 80 -90 80 -70 {}
 N 220 -90 220 -70 {}
 C {capa.sym} 0 -60 0 0 {name=C2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 N 0 -30 0 220 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 1 {name=M5 L=2 W=58 nf=2 mult=3 ad=8.41 as=16.82 pd=58.58 ps=117.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M4 L=2 W=58 nf=2 mult=3 ad=8.41 as=16.82 pd=58.58 ps=117.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 1 {name=M5 L=2 W=58 nf=2 mult=1 ad=8.41 as=16.82 pd=58.58 ps=117.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M4 L=2 W=58 nf=2 mult=1 ad=8.41 as=16.82 pd=58.58 ps=117.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} 220 100 0 1 {name=l10 lab=vss}
 N 80 -10 80 40 {}
@@ -108,8 +108,7 @@ N 1080 -220 1080 -30 {}
 C {lab_pin.sym} 1080 0 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 1080 30 0 1 {name=l35 lab=vbn}
 N 940 0 1040 0 {}
-T {M3: 11 uA a unit at ss cold, keeps vbp lag under 6 deg at 1.5 MHz} -40 -280 0 0 0.2 0.2 {}
-T {M1 to M5: three units each, a third of the amplifier's noise on vbn} -40 -255 0 0 0.2 0.2 {}
+T {M3: 11 uA at ss cold, keeps vbp lag under 6 deg at 1.5 MHz} -40 -280 0 0 0.2 0.2 {}
 T {M1, M2: 16/1 inputs for flicker} -40 20 0 0 0.2 0.2 {}
 T {M4, M5: L 2 for flicker} 60 170 0 0 0.2 0.2 {}
 T {M6 to M9: fingers of two stages, halving the replica white noise on vbn} 380 -60 0 0 0.2 0.2 {}

@@ -63,7 +63,7 @@ The fitted vctrl offsets match the loop bench's own drift, which supports the fi
 
 ## Results
 
-All figures are estimates on the schematic, from `signoff sim signoff/pll.toml noise --corner C` on the present cells with the stand-in `band_cap` netlist (Sizing for noise). The line before the sizing comes from the same command on the cells of c88633f (at ff_cold, the run that this note gave for those cells).
+All figures are estimates on the schematic, from `signoff sim signoff/pll.toml noise --corner C` with the stand-in `band_cap` netlist (Sizing for noise), on the sized cells with the bias amplifier at three units (6cc23ea). The amplifier is back at one unit in the present cells, which the last line gives at ss_hot. The line before the sizing comes from the same command on the cells of c88633f (at ff_cold, the run that this note gave for those cells).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -85,8 +85,9 @@ All figures are estimates on the schematic, from `signoff sim signoff/pll.toml n
 | integrated jitter, 10 kHz to 25 MHz (ps rms) | 5.9 | 11.5 | 7.4 |
 | CPU seconds of the bench | 221 | 235 | 296 |
 | integrated jitter before the sizing (ps rms) | 9.3 | 18.1 | 13.5 |
+| integrated jitter on the present cells, amplifier at one unit (ps rms) | not run | 12.6 | not run |
 
-The jitter row (15 ps) is met at every corner, and ss_hot, the worst, is 0.5 ps inside the 12 ps that the drawn ring needs. The ring now gives 60 to 66% of the jitter power, with the switching pair XM5 and XM6 at 80 to 83% of the ring and the tail XM7 2 to 8%. Inside the bias cell at 1 MHz the replica tail XM9 gives 44% at ss_hot and 39% at ff_cold, the output-stage tail XM12 18% and 21%, and the amplifier's mirror XM4 and XM5 20% and 17%. At tt the mirror gives 36%, XM9 16% and the output stage XM10 to XM12 25%. The ring part moved by 13% in power between two runs at ss_hot whose vctrl differed by 2 mV, which is about the accuracy of the kick method. The k at the 800 MHz point is within 6% of the model bench's fit there at every corner (0.76, 0.56 and 0.69 in `signoff sim signoff/pll.toml model --corner C`).
+The jitter row (15 ps) is met at every corner. On the present cells ss_hot, the worst corner, reads 12.6 ps, 0.6 ps above the 12 ps that the drawn ring needs, with the ring at 53.0%, the bias at 45.2% and the pumps at 1.5% of the jitter power. There the amplifier's mirror XM4 and XM5 gives 40.7% of the bias cell's noise at 1 MHz, the replica tail XM9 29.7% and the output-stage tail XM12 12.1%. Scaling the amplifier's share at 1 MHz by three puts tt near 6.5 ps and ff_cold near 7.9 ps on the present cells (not run). The rest of this paragraph is on the cells of the table. The ring now gives 60 to 66% of the jitter power, with the switching pair XM5 and XM6 at 80 to 83% of the ring and the tail XM7 2 to 8%. Inside the bias cell at 1 MHz the replica tail XM9 gives 44% at ss_hot and 39% at ff_cold, the output-stage tail XM12 18% and 21%, and the amplifier's mirror XM4 and XM5 20% and 17%. At tt the mirror gives 36%, XM9 16% and the output stage XM10 to XM12 25%. The ring part moved by 13% in power between two runs at ss_hot whose vctrl differed by 2 mV, which is about the accuracy of the kick method. The k at the 800 MHz point is within 6% of the model bench's fit there at every corner (0.76, 0.56 and 0.69 in `signoff sim signoff/pll.toml model --corner C`).
 
 The phase noise by source at tt, from the tt run above (`python3 model/plot_phase_noise.py --data` on its `phase_noise.txt`):
 
@@ -109,15 +110,16 @@ The sizing spends power where the budget puts the jitter at ss_hot. Every step b
 | pair at L = 0.45 um, loads and tails 1.375 times | 12.8 | 59.5, 38.8, 1.5 | 1.29 |
 | second pump 15% stronger (the wider ring's gain had fallen 9%), amplifier three units, C2 3.3 times | 11.6 | 60.8, 36.9, 2.0 | 1.56 |
 | the same with the band units scaled by 1.175 (below) | 11.1 | 59.4, 38.1, 2.0 | 1.57 |
-| second pump back 5% to 18 units, for the N = 16 bandwidth at ff_cold (present cells) | 11.5 | 59.6, 38.1, 1.9 | 1.49 |
+| second pump back 5% to 18 units, for the N = 16 bandwidth at ff_cold | 11.5 | 59.6, 38.1, 1.9 | 1.49 |
+| amplifier back to one unit, for power (present cells) | 12.6 | 53.0, 45.2, 1.5 | 1.50 |
 
 The levers work as follows:
 
-- The switching pair's flicker falls as 1/L² at a given current, so the pair went from L = 0.3 to 0.45 um at the same width. Its larger gate slowed band 0 by about 20%, and the loads and tails were widened 1.375 times to carry the current that restores the speed. Band 0 then reaches 1166 MHz at ss_hot and 1138 MHz at ss, -40 °C in scratch transients against 1149 and 1130 MHz for the old cells, and 2159 MHz at ff_cold against 2186 MHz, so the ring is no faster there. The bias replica follows the stage (M6 to M9).
+- The switching pair's flicker falls as 1/L² at a given current, so the pair went from L = 0.3 to 0.45 um at the same width. Its larger gate slowed band 0 by about 20%, and the loads and tails were widened 1.375 times to carry the current that restores the speed. On the osc bench (`signoff sim signoff/pll.toml osc --corner ss_hot`, the same with `--at temp=-40`, and `--corner ff_cold`) band 0 then reaches 1157 MHz at ss_hot and 1143 MHz at ss, -40 °C, against 1169 and 1145 MHz for the old cells, and 2127 MHz at ff_cold against 2211 MHz, so the ring is no faster there. The bias replica follows the stage (M6 to M9).
 - The vbp output stage (M10 to M12) is three half stages in parallel. Its noise current grows three times and the output resistance falls three times, so its noise on vbp falls three times in power. The second pump (M25, M28) grew from 4.35 to 18 units to hold R_b·I2, and C2 from 3 to 10 units to hold R_b·C2 near its old value.
-- The amplifier (M1 to M5) is three units in parallel. Scaling every device of it, not only its tail, lowers the noise that its mirror puts on vbn.
+- The amplifier (M1 to M5) at three units in parallel took 1.1 ps off at ss_hot, since scaling every device of it, not only its tail, lowers the noise that its mirror puts on vbn. Its tail M3 is driven from vctrl, which sits near 0.5 V at tt, so the three units cost about 0.6 mW there and put the loop bench at 9.36 mW. It is back at one unit.
 
-C1 was sized last, from the resized ring's gain, k and R_b as the model bench fits them. The proportional path k·R_b·I2/I1 rose from 9.6 to 11.9 kOhm at tt, mid window, and the damping with it, so C1 stays at 44 units (80 pF at tt). The model bench's rows on the present cells (`signoff sim signoff/pll.toml model --corner C`, with the stand-in `band_cap`):
+C1 was sized last, from the resized ring's gain, k and R_b as the model bench fits them. The proportional path k·R_b·I2/I1 rose from 9.6 to 11.9 kOhm at tt, mid window, and the damping with it, so C1 stays at 44 units (80 pF at tt). The model bench's rows on the sized cells with the amplifier at three units (`signoff sim signoff/pll.toml model --corner C`, with the stand-in `band_cap`; the amplifier does not enter the model's fit except through vbn):
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
