@@ -87,7 +87,9 @@ All figures are estimates on the schematic, from `signoff sim signoff/pll.toml n
 | integrated jitter before the sizing (ps rms) | 9.3 | 18.1 | 13.5 |
 | integrated jitter on the present cells, amplifier at one unit (ps rms) | not run | 12.6 | not run |
 
-The jitter row (15 ps) is met at every corner. On the present cells ss_hot, the worst corner, reads 12.6 ps, 0.6 ps above the 12 ps that the drawn ring needs, with the ring at 53.0%, the bias at 45.2% and the pumps at 1.5% of the jitter power. There the amplifier's mirror XM4 and XM5 gives 40.7% of the bias cell's noise at 1 MHz, the replica tail XM9 29.7% and the output-stage tail XM12 12.1%. Scaling the amplifier's share at 1 MHz by three puts tt near 6.5 ps and ff_cold near 7.9 ps on the present cells (not run). The rest of this paragraph is on the cells of the table. The ring now gives 60 to 66% of the jitter power, with the switching pair XM5 and XM6 at 80 to 83% of the ring and the tail XM7 2 to 8%. Inside the bias cell at 1 MHz the replica tail XM9 gives 44% at ss_hot and 39% at ff_cold, the output-stage tail XM12 18% and 21%, and the amplifier's mirror XM4 and XM5 20% and 17%. At tt the mirror gives 36%, XM9 16% and the output stage XM10 to XM12 25%. The ring part moved by 13% in power between two runs at ss_hot whose vctrl differed by 2 mV, which is about the accuracy of the kick method. The k at the 800 MHz point is within 6% of the model bench's fit there at every corner (0.76, 0.56 and 0.69 in `signoff sim signoff/pll.toml model --corner C`).
+The jitter row (15 ps) is met at every corner. On the present cells ss_hot, the worst corner, reads 12.6 ps, 0.6 ps above the 12 ps that the drawn ring needs, with the ring at 53.0%, the bias at 45.2% and the pumps at 1.5% of the jitter power. There the amplifier's mirror XM4 and XM5 gives 40.7% of the bias cell's noise at 1 MHz, the replica tail XM9 29.7% and the output-stage tail XM12 12.1%. Scaling the amplifier's share at 1 MHz by three puts tt near 6.5 ps and ff_cold near 7.8 ps on the present cells (a rough estimate, not run).
+
+On the cells of the table the ring gives 60 to 66% of the jitter power, with the switching pair XM5 and XM6 at 80 to 83% of the ring and the tail XM7 2 to 8%. Inside the bias cell at 1 MHz the replica tail XM9 gives 44% at ss_hot and 39% at ff_cold, the output-stage tail XM12 18% and 21%, and the amplifier's mirror XM4 and XM5 20% and 17%. At tt the mirror gives 36%, XM9 16% and the output stage XM10 to XM12 25%. The ring part moved by 13% in power between two runs at ss_hot whose vctrl differed by 2 mV, which is about the accuracy of the kick method. The k at the 800 MHz point is within 6% of the model bench's fit there at every corner (0.76, 0.56 and 0.69 in `signoff sim signoff/pll.toml model --corner C`).
 
 The phase noise by source at tt, from the tt run above (`python3 model/plot_phase_noise.py --data` on its `phase_noise.txt`):
 
@@ -119,7 +121,7 @@ The levers work as follows:
 - The vbp output stage (M10 to M12) is three half stages in parallel. Its noise current grows three times and the output resistance falls three times, so its noise on vbp falls three times in power. The second pump (M25, M28) grew from 4.35 to 18 units to hold R_b·I2, and C2 from 3 to 10 units to hold R_b·C2 near its old value.
 - The amplifier (M1 to M5) at three units in parallel took 1.1 ps off at ss_hot, since scaling every device of it, not only its tail, lowers the noise that its mirror puts on vbn. Its tail M3 is driven from vctrl, which sits near 0.5 V at tt, so the three units cost about 0.6 mW there and put the loop bench at 9.36 mW. It is back at one unit.
 
-C1 was sized last, from the resized ring's gain, k and R_b as the model bench fits them. The proportional path k·R_b·I2/I1 rose from 9.6 to 11.9 kOhm at tt, mid window, and the damping with it, so C1 stays at 44 units (80 pF at tt). The model bench's rows on the sized cells with the amplifier at three units (`signoff sim signoff/pll.toml model --corner C`, with the stand-in `band_cap`; the amplifier does not enter the model's fit except through vbn):
+C1 was sized last, from the resized ring's gain, k and R_b as the model bench fits them. The proportional path k·R_b·I2/I1 rose from 9.6 to 11.9 kOhm at tt, mid window, and the damping with it, so C1 stays at 44 units (80 pF at tt). The model bench's rows on the sized cells with the amplifier at three units (`signoff sim signoff/pll.toml model --corner C`, with the stand-in `band_cap`; the model bench was not run again after the amplifier went back to one unit):
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -132,6 +134,8 @@ C1 was sized last, from the resized ring's gain, k and R_b as the model bench fi
 | ramp_linearity (% of span) | 0.2 max | 0.117 | 0.077 | 0.079 |
 
 With C2 kept at 3 units, each second-pump pulse moved vbp within one ring cycle and the shortest period at tt fell to 1.162 ns, which is why C2 grew with the output stage.
+
+The tripled output stage and second pump cost the pump bench's static offset at tt (56 ps against 50, 3.9 ps before), and the loop bench's phase error at tt grows to 154 ps in the closed run (Design failures, section Noise). With the output stage at one unit of the new size and the second pump at 6 units the static offset is 17 ps (scratch pump run), so the output stage is the part of this sizing still to be settled. The pump bench's main pump over replica tail also departs 15% from mid window at tt (against 10%, 0.8% before) with either output stage, which points at the longer pair's gate voltage squeezing the replica tail at the fast end.
 
 Two levers were left. A replica of four stages would halve XM9, the largest share of the bias cell at ss_hot (44%), for about two more tail currents (about 1.4 mW at tt). A stronger proportional path at ss_hot alone is out of reach, because the same gain puts the N = 16 loop at ff_cold near 2.0 MHz (1.95 MHz with the second pump 5% stronger).
 
