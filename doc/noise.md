@@ -119,7 +119,7 @@ The levers work as follows:
 
 - The switching pair's flicker falls as 1/L² at a given current, so the pair went from L = 0.3 to 0.45 um at the same width. Its larger gate slowed band 0 by about 20%, and the loads and tails were widened 1.375 times to carry the current that restores the speed. On the osc bench (`signoff sim signoff/pll.toml osc --corner ss_hot`, the same with `--at temp=-40`, and `--corner ff_cold`) band 0 then reaches 1157 MHz at ss_hot and 1143 MHz at ss, -40 °C, against 1169 and 1145 MHz for the old cells, and 2127 MHz at ff_cold against 2211 MHz, so the ring is no faster there. The bias replica follows the stage (M6 to M9).
 - The vbp output stage (M10 to M12) is three half stages in parallel. Its noise current grows three times and the output resistance falls three times, so its noise on vbp falls three times in power. The second pump (M25, M28) grew from 4.35 to 18 units to hold R_b·I2, and C2 from 3 to 10 units to hold R_b·C2 near its old value.
-- The amplifier (M1 to M5) at three units in parallel took 1.1 ps off at ss_hot, since scaling every device of it, not only its tail, lowers the noise that its mirror puts on vbn. Its tail M3 is driven from vctrl, which sits near 0.5 V at tt, so the three units cost about 0.6 mW there and put the loop bench at 9.36 mW. It is back at one unit.
+- The amplifier (M1 to M5) at three units in parallel took 1.1 ps off at ss_hot, since scaling every device of it, not only its tail, lowers the noise that its mirror puts on vbn. Its tail M3 is driven from vctrl, which sits near 0.5 V at tt, so the three units cost about 1 mW there and put the loop bench at 9.36 mW. It is back at one unit, and `signoff sim signoff/pll.toml loop --corner tt` on the present cells (stand-in `band_cap`) reads 8.31 mW against 5.23 mW before the sizing, so the sizing costs about 3.1 mW at tt and misses the 6 mW stretch row.
 
 C1 was sized last, from the resized ring's gain, k and R_b as the model bench fits them. The proportional path k·R_b·I2/I1 rose from 9.6 to 11.9 kOhm at tt, mid window, and the damping with it, so C1 stays at 44 units (80 pF at tt). The model bench's rows on the sized cells with the amplifier at three units (`signoff sim signoff/pll.toml model --corner C`, with the stand-in `band_cap`; the model bench was not run again after the amplifier went back to one unit):
 
