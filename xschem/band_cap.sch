@@ -8,7 +8,7 @@ N -120 0 800 0 {}
 C {lab_pin.sym} -120 0 0 0 {name=l1 lab=outp}
 N -120 240 800 240 {}
 C {lab_pin.sym} -120 240 0 0 {name=l2 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 60 0 0 {name=C1 model=cap_mim_m3_1 W=2.1 L=2.66 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 60 0 0 {name=C1 model=cap_mim_m3_1 W=2.28 L=2.88 MF=2 spiceprefix=X}
 N 0 0 0 30 {}
 N 0 90 0 120 {lab=plate1p}
 N 0 120 0 150 {lab=plate1p}
@@ -22,10 +22,10 @@ N 100 90 100 120 {}
 N 100 120 0 120 {}
 C {lab_pin.sym} 60 60 0 0 {name=l5 lab=t1}
 C {lab_pin.sym} 100 60 0 1 {name=l6 lab=vdd}
-T {C1: 2.5 units, in from band 1, 2 plates of 2.1 x 2.66} -110 45 0 0 0.2 0.2 {}
+T {C1: 2.5 units, in from band 1, 2 plates of 2.28 x 2.88} -110 45 0 0 0.2 0.2 {}
 T {M1: 0.2 um a unit, Ron C about 30 ps} -110 255 0 0 0.2 0.2 {}
 T {M2: ties the open plate} 130 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 60 0 0 {name=C2 model=cap_mim_m3_1 W=2.1 L=2.1 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 60 0 0 {name=C2 model=cap_mim_m3_1 W=2.28 L=2.28 MF=2 spiceprefix=X}
 N 300 0 300 30 {}
 N 300 90 300 120 {lab=plate2p}
 N 300 120 300 150 {lab=plate2p}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 400 60 0 1 {name=l10 lab=vdd}
 T {C2: 2 units, in from band 2} 190 45 0 0 0.2 0.2 {}
 T {M3: minimum, Ron C about 30 ps} 190 255 0 0 0.2 0.2 {}
 T {M4: ties the open plate} 430 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 60 0 0 {name=C3 model=cap_mim_m3_1 W=2.1 L=2.1 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 60 0 0 {name=C3 model=cap_mim_m3_1 W=2.28 L=2.28 MF=3 spiceprefix=X}
 N 600 0 600 30 {}
 N 600 90 600 120 {lab=plate3p}
 N 600 120 600 150 {lab=plate3p}
@@ -63,7 +63,7 @@ N -120 420 800 420 {}
 C {lab_pin.sym} -120 420 0 0 {name=l15 lab=outn}
 N -120 660 800 660 {}
 C {lab_pin.sym} -120 660 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 480 0 0 {name=C4 model=cap_mim_m3_1 W=2.1 L=2.66 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 480 0 0 {name=C4 model=cap_mim_m3_1 W=2.28 L=2.88 MF=2 spiceprefix=X}
 N 0 420 0 450 {}
 N 0 510 0 540 {lab=plate1n}
 N 0 540 0 570 {lab=plate1n}
@@ -77,10 +77,10 @@ N 100 510 100 540 {}
 N 100 540 0 540 {}
 C {lab_pin.sym} 60 480 0 0 {name=l19 lab=t1}
 C {lab_pin.sym} 100 480 0 1 {name=l20 lab=vdd}
-T {C4: 2.5 units, in from band 1, 2 plates of 2.1 x 2.66} -110 465 0 0 0.2 0.2 {}
+T {C4: 2.5 units, in from band 1, 2 plates of 2.28 x 2.88} -110 465 0 0 0.2 0.2 {}
 T {M7: 0.2 um a unit, Ron C about 30 ps} -110 675 0 0 0.2 0.2 {}
 T {M8: ties the open plate} 130 495 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 480 0 0 {name=C5 model=cap_mim_m3_1 W=2.1 L=2.1 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 480 0 0 {name=C5 model=cap_mim_m3_1 W=2.28 L=2.28 MF=2 spiceprefix=X}
 N 300 420 300 450 {}
 N 300 510 300 540 {lab=plate2n}
 N 300 540 300 570 {lab=plate2n}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 400 480 0 1 {name=l24 lab=vdd}
 T {C5: 2 units, in from band 2} 190 465 0 0 0.2 0.2 {}
 T {M9: minimum, Ron C about 30 ps} 190 675 0 0 0.2 0.2 {}
 T {M10: ties the open plate} 430 495 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 480 0 0 {name=C6 model=cap_mim_m3_1 W=2.1 L=2.1 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 480 0 0 {name=C6 model=cap_mim_m3_1 W=2.28 L=2.28 MF=3 spiceprefix=X}
 N 600 420 600 450 {}
 N 600 510 600 540 {lab=plate3n}
 N 600 540 600 570 {lab=plate3n}
@@ -115,7 +115,7 @@ T {C6: 3 units, in from band 3} 490 465 0 0 0.2 0.2 {}
 T {M11: 0.2 um a unit, Ron C about 30 ps} 490 675 0 0 0.2 0.2 {}
 T {M12: ties the open plate} 730 495 0 0 0.2 0.2 {}
 T {Weights of 2.5, 2 and 3 units are switched as a thermometer from band_decode, so bands 0 to 3 hold 0, 2.5, 4.5 and 7.5 units.} -120 -195 0 0 0.2 0.2 {}
-T {A unit is one 2.1 x 2.1 um plate.} -120 -170 0 0 0.2 0.2 {}
+T {A unit is one 2.28 x 2.28 um plate, 1.175 times the first ring's, because the stage load grew by that much with the wider loads and tails.} -120 -170 0 0 0.2 0.2 {}
 T {The first step is the largest because band 0, with no closed switch, tunes over the widest span; this evens the overlaps.} -120 -145 0 0 0.2 0.2 {}
 T {Switches are 0.2 um a unit, half the earlier width, because every open switch and tie hangs on the ring node in band 0.} -120 -120 0 0 0.2 0.2 {}
 T {An open switch leaves its plate tied to the ring node through the small PMOS, which keeps the plate from drifting.} -120 -95 0 0 0.2 0.2 {}
