@@ -4,8 +4,10 @@ import pytest
 from pllbench import BenchError
 from pllbench.loop_agreement import agreement_pct, antisymmetric
 from pllbench.loop_check import count_errors, means_before, sign_errors
-from pllbench.loop_fit import divider_delay, held_point, secant_root, swap_blocks
+from pllbench.loop_fit import (divider_delay, glide_search, held_point, inverse_quadratic, secant_root,
+                               swap_blocks)
 from pllbench.loop_forms import form_for, ratio_for, read_forms
+from osc_figures import glide_margin
 
 PERIOD = 20e-9
 
@@ -288,3 +290,67 @@ def test_sign_errors_garbled_input_fails():
         sign_errors([1e-9] * 4, [0.75] * 4, 3, errors_other=[0.0] * 4)
     with pytest.raises(BenchError):
         sign_errors([1e-9, np.nan, 0, 0], [0.75] * 4, 3)
+
+
+
+def test_inverse_quadratic_known_answer():
+    curve = lambda volts: 1e9 - 400e6 * volts - 300e6 * volts ** 2
+    points = [(curve(volts), volts) for volts in (0.2, 0.5, 0.9)]
+    assert curve(inverse_quadratic(points, 700e6)) == pytest.approx(700e6, rel=2e-3)
+    assert inverse_quadratic(points[::-1], 700e6) == pytest.approx(inverse_quadratic(points, 700e6))
+    line = [(800e6 - 1000e6 * (volts - 0.5), volts) for volts in (0.4, 0.5, 0.7)]
+    assert inverse_quadratic(line, 850e6) == pytest.approx(0.45)
+
+
+def test_inverse_quadratic_outside_or_garbled_fails():
+    points = [(850e6, 0.45), (620e6, 0.72), (385e6, 0.93)]
+    with pytest.raises(BenchError):
+        inverse_quadratic(points, 900e6)
+    with pytest.raises(BenchError):
+        inverse_quadratic(points[:2], 800e6)
+    with pytest.raises(BenchError):
+        inverse_quadratic([(850e6, 0.45), (850e6, 0.72), (385e6, 0.93)], 800e6)
+    with pytest.raises(BenchError):
+        inverse_quadratic([(float("nan"), 0.45), (620e6, 0.72), (385e6, 0.93)], 800e6)
+
+
+# BAND SEARCH
+# window ends (slow, fast) in MHz of the CI run's bands at ff_cold, tt and ss_hot
+FF_COLD = {0: (898.6, 2210.5), 1: (567.7, 1287.2), 2: (501.9, 1126.1), 3: (363.3, 826.0)}
+TT = {0: (654.0, 1572.3), 1: (384.0, 845.0), 2: (300.0, 700.0), 3: (230.0, 540.0)}
+SS_HOT = {0: (548.1, 1167.2), 1: (0.0, 583.4), 2: (0.0, 450.0), 3: (0.0, 350.0)}
+
+
+def search(bands, start):
+    measured = []
+
+    def measure(band):
+        measured.append(band)
+        return bands[band]
+
+    return glide_search(measure, (0, 1, 2, 3), start, 600.0, 800.0), measured
+
+
+@pytest.mark.parametrize("bands, best", [(FF_COLD, 2), (TT, 1), (SS_HOT, 0)])
+def test_glide_search_finds_the_best_band_from_every_start(bands, best):
+    assert glide_margin(bands, 600.0, 800.0)[0] == best
+    for start in bands:
+        ranges, measured = search(bands, start)
+        assert glide_margin(ranges, 600.0, 800.0) == glide_margin(bands, 600.0, 800.0)
+        assert list(ranges) == sorted(measured)
+
+
+def test_glide_search_stops_at_the_turn():
+    assert search(FF_COLD, 2)[1] == [2, 3]
+    assert search(FF_COLD, 0)[1] == [0, 1, 2, 3]
+    assert search(TT, 2)[1] == [2, 1, 0]
+    assert search(SS_HOT, 1)[1] == [1, 0]
+
+
+def test_glide_search_garbled_input_fails():
+    with pytest.raises(BenchError):
+        glide_search(lambda band: FF_COLD[band], (0, 1, 2, 3), 4, 600.0, 800.0)
+    with pytest.raises(BenchError):
+        glide_search(lambda band: FF_COLD[band], (0, 1, 2, 3), 2, 800.0, 600.0)
+    with pytest.raises(BenchError):
+        glide_search(lambda band: (float("nan"), 900.0), (0, 1, 2, 3), 2, 600.0, 800.0)

@@ -63,3 +63,45 @@ def secant_root(x0, y0, x1, y1, target):
     if y1 == y0 or x1 == x0:
         raise BenchError("secant points do not move")
     return float(x0 + (target - y0) * (x1 - x0) / (y1 - y0))
+
+
+def inverse_quadratic(points, target):
+    """vctrl at which the parabola through three (f, vctrl) points reaches TARGET hertz."""
+    if len(points) != 3:
+        raise BenchError("inverse quadratic needs three points")
+    hertz = np.array([point[0] for point in points], dtype=float)
+    volts = np.array([point[1] for point in points], dtype=float)
+    if not (np.all(np.isfinite(hertz)) and np.all(np.isfinite(volts))):
+        raise BenchError("inverse quadratic needs finite points")
+    if np.unique(hertz).size != 3:
+        raise BenchError("inverse quadratic needs three distinct frequencies")
+    if not hertz.min() <= target <= hertz.max():
+        raise BenchError(f"{target / 1e6:.1f} MHz lies outside the points")
+    return float(np.polyval(np.polyfit(hertz, volts, 2), target))
+
+
+def glide_search(measure, bands, start, bottom, top):
+    """Ranges (slow hertz, fast hertz) of the bands that decide which one holds BOTTOM to TOP
+    with the largest margin, each from MEASURE(band). Bands run from fast to slow at both
+    ends. The search moves to slower bands while the slow end sets a band's margin and to
+    faster bands while the fast end does, and stops when that changes, because every band
+    left out then has a smaller margin than the nearest band measured."""
+    bands = list(bands)
+    if start not in bands:
+        raise BenchError(f"search starts at band {start}, which is not one of {bands}")
+    if bottom >= top:
+        raise BenchError(f"glide span {bottom} to {top} is empty")
+    ranges = {}
+    place, direction = bands.index(start), 0
+    while 0 <= place < len(bands) and bands[place] not in ranges:
+        band = bands[place]
+        slow, fast = measure(band)
+        if not (np.isfinite(slow) and np.isfinite(fast)):
+            raise BenchError(f"band {band} has a window end that is not finite")
+        ranges[band] = (slow, fast)
+        step = 1 if bottom - slow < fast - top else -1
+        if direction and step != direction:
+            break
+        direction = step
+        place += step
+    return {band: ranges[band] for band in bands if band in ranges}
