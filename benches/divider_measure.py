@@ -1,6 +1,7 @@
 import numpy as np
 
-from pllbench import BenchError, crossings, waveform
+from pllbench import BenchError, crossings, frequency, waveform
+from pllbench.loop_fit import secant_root
 
 RATIO_WEIGHTS = {"r4_n": 16, "p3_n": 8, "p2_n": 4, "p1_n": 2, "p0_n": 1}
 RUNT_WIDTH = 0.4e-9
@@ -158,3 +159,39 @@ def divides_by(divider_edges, ratio, frequency, periods=2):
         return False
     cycles = np.diff(divider_edges[-(periods + 1):]) * frequency
     return bool(np.all(np.abs(cycles - ratio) < 0.25))
+
+
+# RING SEARCH
+def secant_search(measure, known, target, tolerance, attempts):
+    """Point (x, hertz) within TOLERANCE of TARGET, each new x by secant through the two known
+    points nearest the target. MEASURE(x) gives the point as measured, since the x it reaches
+    can differ from the x it was given."""
+    points = list(known)
+    if len(points) < 2:
+        raise BenchError(f"secant search needs two starting points, not {len(points)}")
+    if target <= 0 or tolerance <= 0 or attempts < 1:
+        raise BenchError("target, tolerance and attempts must be positive")
+    for _ in range(attempts):
+        first, second = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+        point = measure(secant_root(first[0], first[1], second[0], second[1], target))
+        if point[1] is None or not np.isfinite(point[1]):
+            raise BenchError(f"no frequency at {point[0]:.4g}")
+        points.append(point)
+        if abs(point[1] - target) <= tolerance * target:
+            return point
+    raise BenchError(f"not within {tolerance:.1%} of {target / 1e6:.1f} MHz after {attempts} points")
+
+
+def float_clock(lowest, fraction):
+    """Input clock of a float run, FRACTION of the ring's lowest frequency."""
+    if lowest is None or not np.isfinite(lowest) or lowest <= 0:
+        raise BenchError(f"the ring's lowest frequency is not positive: {lowest}")
+    if not 0 < fraction <= 1:
+        raise BenchError(f"float fraction {fraction} lies outside 0 to 1")
+    return fraction * lowest
+
+
+def clock_frequency(time, clock, vdd, t_from, minimum=8):
+    """Mean frequency of a clock's rising edges after T_FROM."""
+    edges = crossings(time, clock, 0.5 * vdd, "rise", t_from=t_from)
+    return frequency(edges, minimum_edges=minimum)

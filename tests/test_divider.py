@@ -298,3 +298,139 @@ def test_ratio_points_reach_the_first_word_before_the_first_edge():
         level = [value for instant, value in bit_points if instant <= first_edge(sequence)][-1]
         assert level == bits(15)[bit]
     assert len({len(bit_points) for bit_points in points}) == 1
+
+
+# RING SEARCH
+def _line(x0, f0, gain):
+    calls = []
+
+    def measure(x):
+        calls.append(x)
+        return x, f0 + gain * (x - x0)
+    return calls, measure
+
+
+def test_secant_search_known_answer_either_slope():
+    from divider_measure import secant_search
+    for gain in (-800e6, 600e6):
+        calls, measure = _line(0.9, 785e6, gain)
+        known = [(0.7, 785e6 - 0.2 * gain), (1.0, 785e6 + 0.1 * gain)]
+        x, hertz = secant_search(measure, known, 785e6, 0.005, 4)
+        assert x == pytest.approx(0.9)
+        assert hertz == pytest.approx(785e6)
+        assert len(calls) == 1
+
+
+def test_secant_search_bends_in_a_few_points():
+    from divider_measure import secant_search
+    calls = []
+
+    def measure(x):
+        calls.append(x)
+        return x, 1.6e9 - 1.2e9 * x + 0.4e9 * x * x
+    known = [(measure(x)[0], measure(x)[1]) for x in (0.5, 1.0)]
+    calls.clear()
+    x, hertz = secant_search(measure, known, 785e6, 0.005, 4)
+    assert abs(hertz - 785e6) <= 0.005 * 785e6
+    assert 1 <= len(calls) <= 4
+
+
+def test_secant_search_fails_without_convergence_or_clock():
+    from divider_measure import secant_search
+    with pytest.raises(BenchError):
+        secant_search(lambda x: (x, 900e6 if x < 0.8 else 700e6), [(0.7, 900e6), (0.9, 700e6)], 785e6, 0.005, 3)
+    with pytest.raises(BenchError):
+        secant_search(lambda x: (x, None), [(0.7, 900e6), (0.9, 700e6)], 785e6, 0.005, 3)
+    with pytest.raises(BenchError):
+        secant_search(lambda x: (x, 785e6), [(0.7, 900e6)], 785e6, 0.005, 3)
+
+
+def test_float_clock_known_answer_and_bad_input():
+    from divider_measure import float_clock
+    assert float_clock(235e6, 0.7) == pytest.approx(164.5e6)
+    assert float_clock(235e6, 1.0) == 235e6
+    for lowest in (None, 0.0, -1e6, float("nan")):
+        with pytest.raises(BenchError):
+            float_clock(lowest, 0.7)
+    for fraction in (0.0, -0.7, 1.4):
+        with pytest.raises(BenchError):
+            float_clock(235e6, fraction)
+
+
+def test_clock_frequency_known_answer_and_window():
+    from divider_measure import clock_frequency
+    time, value = _square(0, 40e-9, 1 / 785e6, 0.6e-9)
+    assert clock_frequency(time, value, VDD, 0) == pytest.approx(785e6, rel=1e-3)
+    slow_time, slow = _square(40e-9, 80e-9, 2 / 785e6, 1.2e-9)
+    time, value = np.concatenate((time, slow_time)), np.concatenate((value, slow))
+    assert clock_frequency(time, value, VDD, 41e-9) == pytest.approx(392.5e6, rel=1e-3)
+
+
+def test_clock_frequency_too_few_edges_or_garbled_fails():
+    from divider_measure import clock_frequency
+    time, value = _square(0, 40e-9, 1 / 785e6, 0.6e-9)
+    with pytest.raises(BenchError):
+        clock_frequency(time, value, VDD, 35e-9)
+    value[50] = np.nan
+    with pytest.raises(BenchError):
+        clock_frequency(time, value, VDD, 0)
+
+
+class _Ring:
+    """Stand-in ring: top-tap frequency by band, a linear fixture curve through it and a mid
+    tap 300 MHz faster; records every point asked for."""
+
+    def __init__(self, tops, vdd=VDD):
+        from types import SimpleNamespace
+        self.corner = SimpleNamespace(vdd=vdd)
+        self.tops = tops
+        self.asked = []
+
+    def point(self, band, name, setting, period):
+        self.asked.append((band, name))
+        top = self.tops[band]
+        if top is None:
+            return dict(f=None, vctrl=0.9)
+        if name == "high":
+            return dict(f=top, vctrl=0.95)
+        if name == "mid":
+            return dict(f=top + 300e6, vctrl=0.7)
+        return dict(f=top + (0.95 - setting["ratio"] * self.corner.vdd) * 1.2e9, vctrl=setting["ratio"] * self.corner.vdd)
+
+
+def test_ring_search_stops_at_the_first_band_that_reaches_the_target():
+    from divider import GATE_TARGET, ring_search
+    ring = _Ring({0: 1000e6, 1: 700e6, 2: 500e6, 3: 300e6})
+    band, fraction, hertz, lowest = ring_search(ring)
+    assert band == 1
+    assert hertz == pytest.approx(GATE_TARGET, rel=0.005)
+    assert fraction * VDD == pytest.approx(0.95 - 85e6 / 1.2e9, abs=2e-3)
+    assert lowest == 300e6
+    assert (2, "high") not in ring.asked and ring.asked[-1] == (3, "high")
+
+
+def test_ring_search_takes_band_3_once_when_it_is_the_band():
+    from divider import ring_search
+    ring = _Ring({0: 1200e6, 1: 1000e6, 2: 900e6, 3: 600e6})
+    band, _, _, lowest = ring_search(ring)
+    assert band == 3 and lowest == 600e6
+    assert ring.asked.count((3, "high")) == 1
+
+
+def test_ring_search_fails_without_a_band_or_a_clock():
+    from divider import ring_search
+    with pytest.raises(BenchError):
+        ring_search(_Ring({0: 1200e6, 1: 1000e6, 2: 900e6, 3: 800e6}))
+    with pytest.raises(BenchError):
+        ring_search(_Ring({0: 1000e6, 1: None, 2: 500e6, 3: 300e6}))
+    with pytest.raises(BenchError):
+        ring_search(_Ring({0: 1000e6, 1: 700e6, 2: 500e6, 3: None}))
+
+
+def test_ratio_padding_falls_after_the_run():
+    from divider import PWL_CHANGES, count_stop, ratio_points
+    sequence = [15, 16, 15]
+    instants = sorted({instant for instant, _ in ratio_points(sequence)[0]})
+    inside = [instant for instant in instants if 0 < instant <= count_stop(sequence)]
+    assert len(inside) == 2 * len(sequence)
+    assert len(instants) == 1 + 2 * PWL_CHANGES
