@@ -1,3 +1,4 @@
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -6,11 +7,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from pllbench import (BenchError, Corner, crossings, figure, mean_power_mw, read_wrdata, run_bench,
-                      run_ngspice)
+import osc
+from pllbench import BenchError, Corner, crossings, figure, mean_power_mw, read_wrdata, run_bench
 from pllbench.session import Session
-from divider_measure import (RATIO_WEIGHTS, captured_words, count_errors, cycle_counts,
-                             divides_by, held_high, pulse_figures, rail_departure, toggle_sweep)
+from divider_measure import (RATIO_WEIGHTS, captured_words, clock_frequency, count_errors, cycle_counts,
+                             divides_by, float_clock, held_high, pulse_figures, rail_departure,
+                             secant_search, toggle_sweep)
 
 VCO_PERIOD = 1.25e-9             # 800 MHz
 STEP = VCO_PERIOD / 50
@@ -40,9 +42,7 @@ POWER_CASE = "high0"
 # OUTPUT GATE TIMELINE
 GATE_RATIO = 8
 CONTROL_OHMS = 60e3
-# Band and vctrl over vdd for about 785 MHz, from the osc bench's points on the resized ring.
-# Band 0 does not come down to 785 MHz inside the window at ff_cold, so the glide band serves there.
-CONTROL_POINT = {"tt": (0, 0.482), "ss_hot": (0, 0.423), "ff_cold": (2, 0.413)}
+OPEN_OHMS = osc.FIXTURE_OPEN_OHMS
 POWER_UP_RESET = 12e-9
 EVENT_START = 32e-9
 EVENT_SPACING = 22 * VCO_PERIOD
@@ -61,14 +61,25 @@ FMAX_RATIOS = (8, 31)
 FMAX_PERIODS = 2                 # of the longest ratio; the first is partial
 FMAX_STEPS = 16                  # time steps per input cycle
 
+# RING SEARCH
+# The gate case needs a clock near the top of the loop's range, so the search stops at the
+# fastest band whose window top comes down to the target and sets vctrl there by secant.
+GATE_TARGET = 785e6
+GATE_TOLERANCE = 0.005
+SECANT_POINTS = 4
+TAPS = dict(osc.POINTS)
+SEARCH_MARGIN = 1.3              # run length over the osc bench's edge count, as the loop bench
+RING_WAVES = "v(clk_div) v(clk) v(vctrl) i(vvco) i(vd2s) " + osc.TAIL
+GATE_WAVES = "v(clk) v(en) v(rst_n) v(clk_out)"
+
 # FLOATING SET3_N
-# set3_n is held dynamically while the divider output is low, so the ring is taken at the bottom
-# of its lowest band, where that low phase lasts longest. Frequencies are the osc bench's
-# band_cover_low on the schematic, by corner and temperature, from the ring before its flicker
-# resize. The resized ring's lowest band sits higher (235, 176, 365, 72 and 387 MHz), so these
-# hold the node longer than the ring can and are kept.
-LOWEST_RING_HZ = {("tt", 27): 182e6, ("ss_hot", 125): 148e6, ("ff_cold", -40): 268e6,
-                  ("ss_hot", -40): 45e6, ("ff_cold", 125): 335e6}
+# set3_n is held dynamically while the divider output is low, so the float case runs at the
+# bottom of the ring's lowest band (band 3 at the window's top tap), where that low phase lasts
+# longest, and again 30% below it, where the node is held longer than the schematic ring can
+# hold it (room for vctrl pulled past the top tap). Both runs are needed because the departure
+# is set by clock-edge kicks on the drooped node and is not monotonic in the clock: at ss_hot it
+# read 0.233 V at 148 MHz and 0.221 V at 123 MHz.
+FLOAT_FRACTIONS = (1.0, 0.7)
 FLOAT_RATIOS = (31, 15)          # set3_n held high, then held low
 # Each low phase droops alike, with no build-up from one period to the next, so two whole
 # periods after the first edge show the droop and its repeat.
@@ -76,6 +87,9 @@ FLOAT_PERIODS = 2                # whole divider periods judged
 FLOAT_MARGIN = 4                 # input periods after the last judged edge
 FLOAT_STEPS = 32                 # time steps per input cycle
 PAIR_FIRST = 31                  # ratio of the first divider in every pair run
+# The pair's ratio words hold still through each run, so they come from tie resistors as the
+# loop bench's control word does, rather than from buffers that switch nothing.
+TIE_OHMS = 10
 
 
 def bits(word):
@@ -108,6 +122,10 @@ def first_edge(sequence):
     return 0.2e-9 + (run_in(sequence) - 1) * VCO_PERIOD + FIRST_DELAY
 
 
+def count_stop(sequence):
+    return first_edge(sequence) + (sum(sequence) + 2) * VCO_PERIOD
+
+
 def ratio_points(sequence):
     """Ratio bit levels that change halfway through each expected divider period, as the
     reference's falling edge does in lock; one list of (instant, level) for each bit. Every
@@ -117,8 +135,10 @@ def ratio_points(sequence):
     for previous, word in zip(sequence, sequence[1:]):
         changes.append((edge + previous * VCO_PERIOD / 2, word))
         edge += previous * VCO_PERIOD
+    # Padding changes fall after the run ends, because every PWL corner is a breakpoint that
+    # shortens the time step.
     while len(changes) < PWL_CHANGES:
-        changes.append((edge + len(changes) * VCO_PERIOD, sequence[-1]))
+        changes.append((count_stop(sequence) + len(changes) * VCO_PERIOD, sequence[-1]))
     if len(changes) > PWL_CHANGES:
         raise BenchError(f"a ratio sequence of {len(sequence)} words exceeds the PWL size")
     points = []
@@ -172,16 +192,6 @@ def count_deck(corner):
                      f"xpn_{key} preset_{key} preset xmmd.{node} vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42",
                      f"xpp_{key} preset_{key} preset_n xmmd.{node} vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42"]
 
-    runs = []
-    for label, sequence, states in cases():
-        lines = [f"alter @vratio{bit}[pwl] = {vector(points, vdd)}"
-                 for bit, points in enumerate(ratio_points(sequence))]
-        lines += [f"alter vpreset_{key} dc={level:.4g}" for key, level in preset_levels(sequence, states, vdd).items()]
-        stop = first_edge(sequence) + (sum(sequence) + 2) * VCO_PERIOD
-        retimed = " ".join(f"v(xmmd.{name})" for name in RATIO_WEIGHTS)
-        lines += [f"tran {COUNT_STEP:.4e} {stop:.4e}",
-                  f"wrdata count_{label}.txt v(ck) v(div) {retimed} i(vmmd)"]
-        runs.append("\n".join(lines))
     newline = "\n"
     return corner.preamble("divider counts", LEVELS) + f"""
 vdd vdd 0 {vdd}
@@ -202,10 +212,37 @@ vpreset_n preset_n 0 pwl(0 0 {PRESET_END:.3e} 0 {PRESET_END + 20e-12:.3e} {vdd})
 
 .control
 set num_threads=1
-{(newline + newline).join(runs)}
 .endc
 .end
 """
+
+
+def count_runs(corner):
+    """Commands of every count run, each as (label, lines)."""
+    vdd = corner.vdd
+    retimed = " ".join(f"v(xmmd.{name})" for name in RATIO_WEIGHTS)
+    runs = []
+    for label, sequence, states in cases():
+        lines = [f"alter @vratio{bit}[pwl] = {vector(points, vdd)}"
+                 for bit, points in enumerate(ratio_points(sequence))]
+        lines += [f"alter vpreset_{key} dc={level:.4g}" for key, level in preset_levels(sequence, states, vdd).items()]
+        lines += [f"tran {COUNT_STEP:.4e} {count_stop(sequence):.4e}",
+                  f"wrdata count_{label}.txt v(ck) v(div) {retimed} i(vmmd)", "destroy all"]
+        runs.append((label, lines))
+    return runs
+
+
+def run_counts(corner):
+    """Every count run in one session, and its CPU seconds."""
+    session = Session(count_deck(corner), corner.folder, "count")
+    try:
+        for label, lines in count_runs(corner):
+            (corner.folder / f"count_{label}.txt").unlink(missing_ok=True)
+            session.command(*lines)
+        cpu = session.cpu_seconds()
+    finally:
+        session.close()
+    return cpu
 
 
 def count_figures(corner, folder):
@@ -244,30 +281,33 @@ def gate_timeline():
 
 def gate_deck(corner):
     vdd = corner.vdd
-    if corner.name not in CONTROL_POINT:
-        raise BenchError(f"no control preset for corner {corner.name}")
-    band, fraction = CONTROL_POINT[corner.name]
     falls, rises, reset_start, reset_end = gate_timeline()
     enable = [(0, 1)]
     for fall, rise in zip(falls, rises):
         enable += [(fall, 1), (fall + EDGE, 0), (rise, 0), (rise + EDGE, 1)]
     reset = [(0, 0), (POWER_UP_RESET, 0), (POWER_UP_RESET + EDGE, 1), (reset_start, 1),
              (reset_start + EDGE, 0), (reset_end, 0), (reset_end + EDGE, 1)]
-    stop = reset_end + GATE_TAIL
     ratio = "\n".join(f"vratio{bit} ratio{bit} 0 {vdd * level}" for bit, level in enumerate(bits(GATE_RATIO)))
     return corner.preamble("output gate", ("vco",) + LEVELS) + f"""
 vdd vdd 0 {vdd}
 vss vss 0 0
-vb1 b1 0 {vdd * (band >> 1 & 1)}
-vb0 b0 0 {vdd * (band & 1)}
+vvco vdd_vco 0 {vdd}
+vd2s vdd_d2s 0 {vdd}
+vb1 b1 0 0
+vb0 b0 0 0
 {ratio}
 {buffered('enable', pwl(enable, vdd), 'en')}{buffered('reset', pwl(reset, vdd), 'rst_n')}
-* bench fixture: control voltage preset from the supply
-rtop vdd vctrl {CONTROL_OHMS * (1 - fraction):.6g}
-rbottom vctrl vss {CONTROL_OHMS * fraction:.6g}
+* CONTROL
+vforce force 0 0
+vsel1 sel1 0 0
+vsel0 sel0 0 0
+xforce force sel1 sel0 vctrl vdd vss ctrlforce
+* bench fixture: control voltage divided from the supply, opened for the ctrlforce taps
+rtop vdd vctrl {OPEN_OHMS:.6g}
+rbottom vctrl vss {OPEN_OHMS:.6g}
 
-xvco vctrl vbp vbn b1 b0 outp outn vdd vss vco
-xd2s outp outn clk_div clk vdd vss d2s
+xvco vctrl vbp vbn b1 b0 outp outn vdd_vco vss vco
+xd2s outp outn clk_div clk vdd_d2s vss d2s
 xmmd clk_div ratio4 ratio3 ratio2 ratio1 ratio0 div vdd vss mmd
 xgate clk en rst_n div clk_out vdd vss outgate
 xload clk_out vss vss vdd vdd clk_load sky130_fd_sc_hd__clkbuf_16
@@ -275,21 +315,108 @@ xload clk_out vss vss vdd vdd clk_load sky130_fd_sc_hd__clkbuf_16
 cload clk_out vss 50f
 * the ring starts from an unbalanced state, and the gate flops start enabled so that only
 * reset holds the output at power-up
+.nodeset v(vbn)={osc.VBN_GUESS} v(vbp)={osc.TAP_GUESS[0, 1] * vdd:.4g}
 .ic v(outp)={vdd} v(outn)={0.6 * vdd:.4g} v(xgate.sync_n)=0 v(xgate.first)={vdd} v(xgate.second_n)=0
 
 .control
 set num_threads=1
-tran {STEP:.4e} {stop:.4e}
-wrdata gate.txt v(clk) v(en) v(rst_n) v(clk_out)
 .endc
 .end
 """
+
+
+class GateSession:
+    """The gate deck in one ngspice session: open-ring runs at ctrlforce taps or fixture
+    points, then the gate run."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.session = Session(gate_deck(corner), corner.folder, "gate")
+        self.session.command(f"save {RING_WAVES} {GATE_WAVES}")
+
+    def control(self, band, setting):
+        vdd = self.corner.vdd
+        if "ratio" in setting:
+            top, bottom = CONTROL_OHMS * (1 - setting["ratio"]), CONTROL_OHMS * setting["ratio"]
+        else:
+            top = bottom = OPEN_OHMS
+        return [f"alter vb1 dc={(band >> 1 & 1) * vdd}", f"alter vb0 dc={(band & 1) * vdd}",
+                f"alter vforce dc={setting['force'] * vdd}", f"alter vsel1 dc={setting['sel1'] * vdd}",
+                f"alter vsel0 dc={setting['sel0'] * vdd}", f"alter rtop {top:.6g}", f"alter rbottom {bottom:.6g}"]
+
+    def run(self, band, name, setting, tmax, tstop):
+        path = self.corner.folder / f"ring_band{band}_{name}.txt"
+        path.unlink(missing_ok=True)
+        self.session.command(*self.control(band, setting), f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}",
+                             f"wrdata {path.name} {RING_WAVES}", "destroy all")
+        return read_wrdata(path, osc.WAVES)
+
+    def point(self, band, name, setting, period):
+        """Settled ring point as the osc bench measures it (frequency None without a clock)."""
+        run = lambda tmax, tstop: self.run(band, name, setting, tmax, tstop)
+        return osc.settle_point(self.corner, band, name, run, period, SEARCH_MARGIN)
+
+    def gate(self, band, ratio):
+        path = self.corner.folder / "gate.txt"
+        path.unlink(missing_ok=True)
+        stop = gate_timeline()[3] + GATE_TAIL
+        setting = dict(force=0, sel1=0, sel0=0, ratio=ratio)
+        self.session.command(*self.control(band, setting), f"tran {STEP:.4e} {stop:.4e}",
+                             f"wrdata {path.name} {GATE_WAVES}", "destroy all")
+
+    def close(self):
+        self.session.close()
+
+
+def ring_search(ring):
+    """Band and fixture ratio for GATE_TARGET, and the ring's lowest frequency, as
+    (band, ratio, hertz at the fixture, lowest hertz)."""
+    vdd = ring.corner.vdd
+    tops, period = {}, 1 / GATE_TARGET
+    for band in osc.BANDS:
+        tops[band] = ring.point(band, "high", TAPS["high"], period)
+        if tops[band]["f"] is None:
+            raise BenchError(f"band {band} gives no clock at the high tap")
+        if tops[band]["f"] <= GATE_TARGET:
+            break
+        period = 1.3 / tops[band]["f"]
+    else:
+        raise BenchError(f"no band comes down to {GATE_TARGET / 1e6:.0f} MHz at the high tap")
+
+    # SECANT FROM THE MID AND HIGH TAPS
+    middle = ring.point(band, "mid", TAPS["mid"], 1 / GATE_TARGET)
+    known = [(point["vctrl"], point["f"]) for point in (middle, tops[band]) if point["f"]]
+    attempts = iter(range(1, SECANT_POINTS + 1))
+
+    def measure(volts):
+        ratio = volts / vdd
+        if not 0.05 <= ratio <= 0.95:
+            raise BenchError(f"vctrl {volts:.3f} V lies outside the fixture's range")
+        point = ring.point(band, f"fixture{next(attempts)}", dict(force=0, sel1=0, sel0=0, ratio=ratio),
+                           1 / GATE_TARGET)
+        return volts, point["f"]
+
+    volts, hertz = secant_search(measure, known, GATE_TARGET, GATE_TOLERANCE, SECANT_POINTS)
+
+    # LOWEST BAND AT THE HIGH TAP
+    lowest_band = osc.BANDS[-1]
+    lowest = tops.get(lowest_band)
+    if lowest is None:
+        slowest = min(point["f"] for point in tops.values())
+        lowest = ring.point(lowest_band, "high", TAPS["high"], 2 / slowest)
+    if lowest["f"] is None:
+        raise BenchError(f"band {lowest_band} gives no clock at the high tap")
+    return band, volts / vdd, hertz, lowest["f"]
 
 
 def gate_figures(corner, folder):
     vdd = corner.vdd
     waves = read_wrdata(folder / "gate.txt", ["clk", "en", "rst_n", "clk_out"])
     time, output = waves["time"], waves["clk_out"]
+    clock = clock_frequency(time, waves["clk"], vdd, POWER_UP_RESET)
+    if abs(clock - GATE_TARGET) > 2 * GATE_TOLERANCE * GATE_TARGET:
+        raise BenchError(f"the gate run's clock is at {clock / 1e6:.1f} MHz, its search found "
+                         f"{GATE_TARGET / 1e6:.0f} MHz")
     min_period, min_high, runts = pulse_figures(time, output, vdd)
 
     reset_falls = crossings(time, waves["rst_n"], vdd / 2, "fall")
@@ -316,7 +443,7 @@ def gate_figures(corner, folder):
         late = np.sum((output_edges > fall) & (output_edges < rise))
         resumed = np.sum((output_edges > rise) & (output_edges < rise + START_CYCLES * clock_period))
         failures += int(late > STOP_PULSES or resumed == 0)
-    return min_period, min_high, reset_high, runts, failures
+    return min_period, min_high, reset_high, runts, failures, clock
 
 
 # SHARED DIVIDER PAIR
@@ -327,13 +454,6 @@ def pair_ratios(ratios):
     if PAIR_FIRST not in ratios or len(ratios) != 2:
         raise BenchError(f"ratios {ratios} do not fit the divider pair")
     return (PAIR_FIRST, ratios[1 - ratios.index(PAIR_FIRST)])
-
-
-def float_clock(corner):
-    key = (corner.name, round(corner.temp))
-    if key not in LOWEST_RING_HZ:
-        raise BenchError(f"no lowest ring frequency for {corner.name} at {corner.temp:g} C")
-    return LOWEST_RING_HZ[key]
 
 
 def clock_pulse(period, vdd):
@@ -355,7 +475,8 @@ def pair_deck(corner):
     for slot, ratio in enumerate(fmax_pair):
         nodes = " ".join(f"n{slot}_{bit}" for bit in (4, 3, 2, 1, 0))
         for bit, level in enumerate(bits(ratio)):
-            lines.append(buffered(f"n{slot}_{bit}", f"dc {vdd * level}", f"n{slot}_{bit}").rstrip())
+            lines += [f"vn{slot}_{bit} n{slot}_{bit}_tie 0 dc {vdd * level}",
+                      f"rn{slot}_{bit} n{slot}_{bit}_tie n{slot}_{bit} {TIE_OHMS}"]
         lines += [f"xclock{slot} clock_src vss vss vdd vdd ck{slot} sky130_fd_sc_hd__clkbuf_4",
                   f"xmmd{slot} ck{slot} {nodes} div{slot} vdd vss mmd",
                   f"xload{slot} div{slot} vss vss vdd vdd load{slot} sky130_fd_sc_hd__clkbuf_4",
@@ -408,18 +529,18 @@ def fmax_run(corner, frequency):
     return name, lines
 
 
-def float_run(corner):
+def float_run(corner, clock, name):
     vdd = corner.vdd
-    period = 1 / float_clock(corner)
+    period = 1 / clock
     stop = ((FLOAT_PERIODS + 1) * max(FLOAT_RATIOS) + FLOAT_MARGIN) * period
     lines = [f"alter @vclock[pulse] = {clock_pulse(period, vdd)}"]
     lines += second_ratio_lines(pair_ratios(FLOAT_RATIOS)[1], vdd)
     lines += [f"tran {period / FLOAT_STEPS:.4e} {stop:.4e}",
-              "wrdata float.txt " + " ".join(f"v(ck{slot}) v(div{slot}) v(xmmd{slot}.set3_n)" for slot in (0, 1))]
-    return "float.txt", lines
+              f"wrdata {name} " + " ".join(f"v(ck{slot}) v(div{slot}) v(xmmd{slot}.set3_n)" for slot in (0, 1))]
+    return name, lines
 
 
-def run_pair(corner):
+def run_pair(corner, clocks):
     folder = corner.folder
     session = Session(pair_deck(corner), folder, "pair")
 
@@ -433,10 +554,12 @@ def run_pair(corner):
 
     try:
         fmax = toggle_sweep(toggle_points(), toggle_point)
-        run(*float_run(corner))
+        floats = [float_figures(corner, run(*float_run(corner, clock, f"float_{index}.txt")))
+                  for index, clock in enumerate(clocks)]
+        cpu = session.cpu_seconds()
     finally:
         session.close()
-    return {ratio: value / 1e9 for ratio, value in fmax.items()}, float_figures(corner, folder)
+    return {ratio: value / 1e9 for ratio, value in fmax.items()}, floats, cpu
 
 
 def toggle_passes(corner, path, frequency):
@@ -450,12 +573,12 @@ def toggle_passes(corner, path, frequency):
     return passed
 
 
-def float_figures(corner, folder):
+def float_figures(corner, path):
     vdd = corner.vdd
     names = []
     for ratio in pair_ratios(FLOAT_RATIOS):
         names += [f"ck{ratio}", f"div{ratio}", f"set{ratio}"]
-    waves = read_wrdata(folder / "float.txt", names)
+    waves = read_wrdata(path, names)
     time = waves["time"]
     departures, errors = {}, 0
     for ratio in FLOAT_RATIOS:
@@ -472,27 +595,47 @@ def float_figures(corner, folder):
     return departures, errors
 
 
+def bench_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return sum(part.ru_utime + part.ru_stime for part in usage)
+
+
 def main():
     corner = Corner.from_env()
     folder = corner.folder
 
     def counts():
-        run_ngspice(count_deck(corner), folder, "count")
-        return count_figures(corner, folder)
+        cpu = run_counts(corner)
+        return count_figures(corner, folder) + (cpu,)
 
     def gate_and_pair():
-        run_ngspice(gate_deck(corner), folder, "gate")
-        return (gate_figures(corner, folder),) + run_pair(corner)
+        ring = GateSession(corner)
+        try:
+            search = ring_search(ring)
+            band, ratio, _, lowest = search
+            search_cpu = ring.session.cpu_seconds()
+            ring.gate(band, ratio)
+            gate_cpu = ring.session.cpu_seconds() - search_cpu
+        finally:
+            ring.close()
+        gate = gate_figures(corner, folder)
+        clocks = [float_clock(lowest, fraction) for fraction in FLOAT_FRACTIONS]
+        return (search, gate, clocks, search_cpu, gate_cpu) + run_pair(corner, clocks)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         first = pool.submit(counts)
         second = pool.submit(gate_and_pair)
-        errors, capture_errors, power = first.result()
-        gate, fmax, (departures, float_errors) = second.result()
+        errors, capture_errors, power, count_cpu = first.result()
+        search, gate, clocks, search_cpu, gate_cpu, fmax, floats, pair_cpu = second.result()
 
-    min_period, min_high, reset_high, runts, failures = gate
+    band, fraction, hertz, lowest = search
+    min_period, min_high, reset_high, runts, failures, gate_clock = gate
     figure("count_errors", errors)
     figure("capture_errors", capture_errors)
+    figure("gate_band", band)
+    figure("gate_vctrl_v", fraction * corner.vdd)
+    figure("gate_search_mhz", hertz / 1e6)
+    figure("gate_clock_mhz", gate_clock / 1e6)
     figure("min_period_ns", min_period * 1e9)
     figure("min_high_ns", min_high * 1e9)
     figure("reset_high_v", reset_high)
@@ -502,11 +645,21 @@ def main():
         figure(f"fmax_n{ratio}_ghz", fmax[ratio])
     figure("fmax_ghz", min(fmax.values()))
     figure("mmd_power_mw", power)
-    figure("float_clock_mhz", float_clock(corner) / 1e6)
-    for ratio, value in departures.items():
-        figure(f"set3_departure_n{ratio}_v", value)
-    figure("set3_droop_v", max(departures.values()))
-    figure("float_count_errors", float_errors)
+    figure("ring_lowest_mhz", lowest / 1e6)
+    for index, (clock, (departures, errors)) in enumerate(zip(clocks, floats)):
+        figure(f"float{index}_clock_mhz", clock / 1e6)
+        for ratio, value in departures.items():
+            figure(f"float{index}_set3_departure_n{ratio}_v", value)
+        figure(f"float{index}_count_errors", errors)
+    figure("set3_droop_v", max(max(departures.values()) for departures, _ in floats))
+    figure("float_count_errors", sum(errors for _, errors in floats))
+
+    # RUN COST
+    figure("count_cpu_s", count_cpu)
+    figure("search_cpu_s", search_cpu)
+    figure("gate_cpu_s", gate_cpu)
+    figure("pair_cpu_s", pair_cpu)
+    figure("cpu_s", bench_cpu())
 
 
 if __name__ == "__main__":
