@@ -125,6 +125,7 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 | The divider bench took 424 and 716 CPU s at tt and ff_cold (load 1 to 4.5) | the toggle sweep ran all three points though 3.0 GHz passed, the 15-16-15 and 7-8-7 runs carried a doubled leading word and a full-ratio uncounted first period, and the gate run had 20 ns after the last reset | sweep from the top down to the first point where both ratios pass, uncounted period at the lowest ratio with the same cells idle, 8 ns tail: 348 and 538 CPU s |
 | Gate events moved from 32 to 20 ns gave gate_failures 1 at ss, -40 C | with a 1.85 ns clock the final reset came 16.6 ns after the last enable rise, inside the 12-period restart window | events kept from 32 ns; the timeline is fitted to about 785 MHz and stays phase-marginal on slower clocks |
 | divider_toggle read 2.25 GHz at ss, -40 C, under its 2.44 GHz limit | no sweep point between 2.25 and 3.0 GHz, and the divider gives no output edge at 3.0 GHz there | 2.5 GHz point, run only where 3.0 GHz fails: 2.5 GHz |
+| The divider bench stopped at any corner but tt, ss_hot and ff_cold, and after a change of the ring it would have run its gate and float cases on stale figures without failing (design review B21) | the gate case read its band and vctrl fraction for about 785 MHz, and the float case the ring's lowest frequency, from tables copied from earlier osc bench runs by corner name | the gate deck's session first runs the open ring through ctrlforce: the high tap of each band from band 0 until one comes down to 785 MHz, vctrl there by secant from its mid and high taps to within 0.5%, and band 3 at the high tap for the ring's lowest frequency. The float case runs 30% below that frequency. At ss_hot its set3_n departure moved from 0.228 to 0.221 V with the clock (123 against 148 MHz), because the departure is set by kicks at clock edges and scatters by about 15 mV with the clock (0.218 to 0.233 V from 123 to 600 MHz in float runs alone) |
 
 ## Logic and model
 
