@@ -69,6 +69,10 @@ GATE_TOLERANCE = 0.005
 SECANT_POINTS = 4
 TAPS = dict(osc.POINTS)
 SEARCH_MARGIN = 1.3              # run length over the osc bench's edge count, as the loop bench
+# First guesses of a point's frequency, which set its step and length. A guess more than about
+# 20% off costs the point a second run.
+MID_OVER_HIGH = 1.7              # mid tap over high tap in one band
+BAND_STEP = 0.75                 # high tap of one band over the next faster band's
 RING_WAVES = "v(clk_div) v(clk) v(vctrl) i(vvco) i(vd2s) " + osc.TAIL
 GATE_WAVES = "v(clk) v(en) v(rst_n) v(clk_out)"
 
@@ -378,12 +382,12 @@ def ring_search(ring):
             raise BenchError(f"band {band} gives no clock at the high tap")
         if tops[band]["f"] <= GATE_TARGET:
             break
-        period = 1.3 / tops[band]["f"]
+        period = 1 / (BAND_STEP * tops[band]["f"])
     else:
         raise BenchError(f"no band comes down to {GATE_TARGET / 1e6:.0f} MHz at the high tap")
 
     # SECANT FROM THE MID AND HIGH TAPS
-    middle = ring.point(band, "mid", TAPS["mid"], 1 / GATE_TARGET)
+    middle = ring.point(band, "mid", TAPS["mid"], 1 / (MID_OVER_HIGH * tops[band]["f"]))
     known = [(point["vctrl"], point["f"]) for point in (middle, tops[band]) if point["f"]]
     attempts = iter(range(1, SECANT_POINTS + 1))
 
@@ -401,8 +405,8 @@ def ring_search(ring):
     lowest_band = osc.BANDS[-1]
     lowest = tops.get(lowest_band)
     if lowest is None:
-        slowest = min(point["f"] for point in tops.values())
-        lowest = ring.point(lowest_band, "high", TAPS["high"], 2 / slowest)
+        guess = tops[band]["f"] * BAND_STEP ** (osc.BANDS.index(lowest_band) - osc.BANDS.index(band))
+        lowest = ring.point(lowest_band, "high", TAPS["high"], 1 / guess)
     if lowest["f"] is None:
         raise BenchError(f"band {lowest_band} gives no clock at the high tap")
     return band, volts / vdd, hertz, lowest["f"]
