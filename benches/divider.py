@@ -55,14 +55,14 @@ START_CYCLES = GATE_RATIO + 4    # enable rising to the first clk_out edge, in c
 
 # MAXIMUM FREQUENCY
 # The sweep runs from the top and stops at the first point where both ratios divide right.
-# Lower frequencies are left to the count runs at 800 MHz and the float run at the ring's lowest.
+# Lower frequencies are left to the count runs at 800 MHz and the float run below the ring's lowest.
 FMAX_POINTS_GHZ = (1.5, 2.25, 2.5, 3.0)    # 2.5 decides the 2.44 GHz row where 3.0 fails
 FMAX_RATIOS = (8, 31)
 FMAX_PERIODS = 2                 # of the longest ratio; the first is partial
 FMAX_STEPS = 16                  # time steps per input cycle
 
 # RING SEARCH
-# The gate case needs a clock near the top of the loop's range, so the search stops at the
+# The gate case needs a clock just under the loop's 800 MHz top, so the search stops at the
 # fastest band whose window top comes down to the target and sets vctrl there by secant.
 GATE_TARGET = 785e6
 GATE_TOLERANCE = 0.005
