@@ -282,32 +282,42 @@ def gate_timeline():
     return falls, rises, reset_start, reset_start + RESET_LENGTH
 
 
-def gate_deck(corner):
+def gate_deck(corner, point=None):
+    """The ring, divider and output gate: with POINT (band, fixture ratio) the gate run's deck,
+    otherwise the search deck, which adds ctrlforce and leaves band and fixture to alter. The
+    gate run leaves ctrlforce out, because its idle ladder cost a third more CPU there."""
     vdd = corner.vdd
+    band, ratio = point or (0, None)
+    if ratio is None:
+        top = bottom = OPEN_OHMS
+        control = """* CONTROL
+vforce force 0 0
+vsel1 sel1 0 0
+vsel0 sel0 0 0
+xforce force sel1 sel0 vctrl vdd vss ctrlforce
+* bench fixture: control voltage divided from the supply, opened for the ctrlforce taps"""
+    else:
+        top, bottom = CONTROL_OHMS * (1 - ratio), CONTROL_OHMS * ratio
+        control = "* bench fixture: control voltage divided from the supply"
     falls, rises, reset_start, reset_end = gate_timeline()
     enable = [(0, 1)]
     for fall, rise in zip(falls, rises):
         enable += [(fall, 1), (fall + EDGE, 0), (rise, 0), (rise + EDGE, 1)]
     reset = [(0, 0), (POWER_UP_RESET, 0), (POWER_UP_RESET + EDGE, 1), (reset_start, 1),
              (reset_start + EDGE, 0), (reset_end, 0), (reset_end + EDGE, 1)]
-    ratio = "\n".join(f"vratio{bit} ratio{bit} 0 {vdd * level}" for bit, level in enumerate(bits(GATE_RATIO)))
+    word = "\n".join(f"vratio{bit} ratio{bit} 0 {vdd * level}" for bit, level in enumerate(bits(GATE_RATIO)))
     return corner.preamble("output gate", ("vco",) + LEVELS) + f"""
 vdd vdd 0 {vdd}
 vss vss 0 0
 vvco vdd_vco 0 {vdd}
 vd2s vdd_d2s 0 {vdd}
-vb1 b1 0 0
-vb0 b0 0 0
-{ratio}
+vb1 b1 0 {vdd * (band >> 1 & 1)}
+vb0 b0 0 {vdd * (band & 1)}
+{word}
 {buffered('enable', pwl(enable, vdd), 'en')}{buffered('reset', pwl(reset, vdd), 'rst_n')}
-* CONTROL
-vforce force 0 0
-vsel1 sel1 0 0
-vsel0 sel0 0 0
-xforce force sel1 sel0 vctrl vdd vss ctrlforce
-* bench fixture: control voltage divided from the supply, opened for the ctrlforce taps
-rtop vdd vctrl {OPEN_OHMS:.6g}
-rbottom vctrl vss {OPEN_OHMS:.6g}
+{control}
+rtop vdd vctrl {top:.6g}
+rbottom vctrl vss {bottom:.6g}
 
 xvco vctrl vbp vbn b1 b0 outp outn vdd_vco vss vco
 xd2s outp outn clk_div clk vdd_d2s vss d2s
@@ -328,14 +338,14 @@ set num_threads=1
 """
 
 
-class GateSession:
-    """The gate deck in one ngspice session: open-ring runs at ctrlforce taps or fixture
-    points, then the gate run."""
+class RingSession:
+    """The search deck in one ngspice session, for open-ring runs at ctrlforce taps or fixture
+    points."""
 
     def __init__(self, corner):
         self.corner = corner
-        self.session = Session(gate_deck(corner), corner.folder, "gate")
-        self.session.command(f"save {RING_WAVES} {GATE_WAVES}")
+        self.session = Session(gate_deck(corner), corner.folder, "ring")
+        self.session.command(f"save {RING_WAVES}")
 
     def control(self, band, setting):
         vdd = self.corner.vdd
@@ -359,16 +369,22 @@ class GateSession:
         run = lambda tmax, tstop: self.run(band, name, setting, tmax, tstop)
         return osc.settle_point(self.corner, band, name, run, period, SEARCH_MARGIN)
 
-    def gate(self, band, ratio):
-        path = self.corner.folder / "gate.txt"
-        path.unlink(missing_ok=True)
-        stop = gate_timeline()[3] + GATE_TAIL
-        setting = dict(force=0, sel1=0, sel0=0, ratio=ratio)
-        self.session.command(*self.control(band, setting), f"tran {STEP:.4e} {stop:.4e}",
-                             f"wrdata {path.name} {GATE_WAVES}", "destroy all")
-
     def close(self):
         self.session.close()
+
+
+def run_gate(corner, band, ratio):
+    """The gate run at the search's point, and its CPU seconds."""
+    path = corner.folder / "gate.txt"
+    path.unlink(missing_ok=True)
+    session = Session(gate_deck(corner, (band, ratio)), corner.folder, "gate")
+    try:
+        session.command(f"save {GATE_WAVES}", f"tran {STEP:.4e} {gate_timeline()[3] + GATE_TAIL:.4e}",
+                        f"wrdata {path.name} {GATE_WAVES}")
+        cpu = session.cpu_seconds()
+    finally:
+        session.close()
+    return cpu
 
 
 def ring_search(ring):
@@ -611,15 +627,14 @@ def main():
         return count_figures(corner, folder) + (cpu,)
 
     def gate_and_pair():
-        ring = GateSession(corner)
+        ring = RingSession(corner)
         try:
             search = ring_search(ring)
-            band, ratio, _, lowest = search
             search_cpu = ring.session.cpu_seconds()
-            ring.gate(band, ratio)
-            gate_cpu = ring.session.cpu_seconds() - search_cpu
         finally:
             ring.close()
+        band, ratio, _, lowest = search
+        gate_cpu = run_gate(corner, band, ratio)
         gate = gate_figures(corner, folder)
         clock = float_clock(lowest, FLOAT_FRACTION)
         return (search, gate, clock, search_cpu, gate_cpu) + run_pair(corner, clock)
