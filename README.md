@@ -61,7 +61,7 @@ Project rows, each a check of a block that the specification's rows rely on:
 
 The divider's 3.00 GHz is the top of its sweep, so a lower bound; its sweep runs from the top down and stops at the first point that passes. The hold, wide and gate rows not listed are met at every corner. Values are in the limit's unit. bandwidth_n16 at tt and peaking_n8 at ff_cold are met with little margin since the model follows the ring's gain and vbp share at every point (doc/model.md); the transistor loop and the noise bench show the same 1.9 MHz loop at tt.
 
-The divider bench now finds the ring it needs at its own corner, so it runs at any corner and follows the ring as it changes. In the gate deck it runs the open ring through ctrlforce at the high tap of each band from band 0 until one comes down to 785 MHz, sets vctrl in that band by secant from the band's mid and high taps to within 0.5%, and takes band 3 at the high tap as the ring's lowest frequency. The float case runs 30% below that frequency, because a long hold is what broke the N = 31 count. The set3_n departure is set by kicks at clock edges and scatters by about 15 mV with the clock (0.218 to 0.233 V at ss_hot from 123 to 600 MHz, float runs alone), so it moved from 0.228 to 0.222 V at ss_hot with the new clock. The figures below are from the schematic, `signoff sim signoff/pll.toml divider --corner tt` (commit 882001e), `--corner ss_hot` and `--corner ff_cold` (38393fc, comments changed only), `--corner tt --at temp=85` (882001e), and the bench run directly on 38393fc, with signoff's ngspice start-up file and a header for sf transistors at 1.8 V and 27 °C written by `benches/crossing_header.py` from the tt run's header.
+The divider bench now finds the ring it needs at its own corner, so it runs at any corner and follows the ring as it changes. In the gate deck it runs the open ring through ctrlforce at the high tap of each band from band 0 until one comes down to 785 MHz, sets vctrl in that band by secant from the band's mid and high taps to within 0.5%, and takes band 3 at the high tap as the ring's lowest frequency. The float case runs 30% below that frequency, because a long hold is what broke the N = 31 count. The set3_n departure is set by kicks at clock edges and scatters by about 15 mV with the clock (0.218 to 0.233 V at ss_hot from 123 to 600 MHz, float runs alone), so it moved from 0.228 to 0.222 V at ss_hot with the new clock. The figures below are from the schematic, `signoff sim signoff/pll.toml divider --corner tt`, `--corner ss_hot` and `--corner ff_cold` on commit c77eb5a, `--corner tt --at temp=85` on 882001e (gate run still in the search deck, same figures at tt), and the bench run directly on c77eb5a, with signoff's ngspice start-up file and a header for sf transistors at 1.8 V and 27 °C written by `benches/crossing_header.py` from the tt run's header.
 
 | divider bench figure | tt | ss_hot | ff_cold | tt, 85 °C | sf, 1.8 V, 27 °C |
 |---|---|---|---|---|---|
@@ -72,9 +72,9 @@ The divider bench now finds the ring it needs at its own corner, so it runs at a
 | divider_float (V) | 0.242 | 0.222 | 0.304 | 0.251 | 0.265 |
 | count, float count, runts, gate failures | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 |
 | divider_toggle (GHz) | 3.0 | 3.0 | 3.0 | 3.0 | 3.0 |
-| CPU s: count, ring search, gate, pair, whole bench | 142, 52, 144, 70, 409 | 112, 40, 138, 69, 360 | 217, 118, 199, 108, 642 | 123, 38, 122, 73, 357 | 135, 87, 161, 72, 456 |
+| CPU s: count, ring search, gate, pair, whole bench | 136, 54, 122, 93, 405 | 121, 47, 111, 55, 335 | 208, 104, 136, 86, 536 | 123, 38, 122, 73, 357 | 129, 68, 108, 84, 391 |
 
-The CPU figures are from a machine with a load average of 4 to 9 on 8 cores, where the same count deck read 115 and 142 s at tt in two runs, and a second ff_cold run at load 4 took 551 s. The old bench took 408 s at tt on the same machine.
+The CPU figures are from a machine with a load average of 2 to 9 on 8 cores, where the same count deck read 115 to 142 s at tt in four runs. The old bench took 408 s at tt on the same machine, and 348 and 538 s at tt and ff_cold in the CI run.
 
 The loop bench picks its band as the sequencer does, starts the whole transistor deck at N = 16 from the vctrl that its own open-loop ring runs measure for 800 MHz, with the reference leading the divider by about 2 ns, and runs 2.5 us. Lock and frequency errors are taken over the last 20 reference cycles. It then fits the core model at the corner and runs it from the same start (doc/agreement.md). `benches/loop_forms.toml` picks each corner's form from a timing of its closed run taken with the load beside it: tt and ss_hot take the whole form (1215 and 1207 CPU s), and ff_cold the two-run form (2591 s, past the 25-minute line). In the two-run form a behavioural ring and divider fitted on the transistor deck's held start settle the loop for 2.5 us, the model runs from the same start against that settling run, and two runs of ten reference cycles on transistors, started in lock with the phase error 250 ps either side, show the count and the sign of the correction.
 

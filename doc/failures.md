@@ -126,7 +126,7 @@ The detector's dn pulse is 5 to 32 ps wider than its up pulse at half supply at 
 | Gate events moved from 32 to 20 ns gave gate_failures 1 at ss, -40 C | with a 1.85 ns clock the final reset came 16.6 ns after the last enable rise, inside the 12-period restart window | events kept from 32 ns; the timeline is fitted to about 785 MHz and stays phase-marginal on slower clocks |
 | divider_toggle read 2.25 GHz at ss, -40 C, under its 2.44 GHz limit | no sweep point between 2.25 and 3.0 GHz, and the divider gives no output edge at 3.0 GHz there | 2.5 GHz point, run only where 3.0 GHz fails: 2.5 GHz |
 | The divider bench stopped at any corner but tt, ss_hot and ff_cold, and after a change of the ring it would have run its gate and float cases on stale figures without failing (design review B21) | the gate case read its band and vctrl fraction for about 785 MHz, and the float case the ring's lowest frequency, from tables copied from earlier osc bench runs by corner name | the gate deck's session first runs the open ring through ctrlforce: the high tap of each band from band 0 until one comes down to 785 MHz, vctrl there by secant from its mid and high taps to within 0.5%, and band 3 at the high tap for the ring's lowest frequency. The float case runs 30% below that frequency. At ss_hot its set3_n departure moved from 0.228 to 0.221 V with the clock (123 against 148 MHz), because the departure is set by kicks at clock edges and scatters by about 15 mV with the clock (0.218 to 0.233 V from 123 to 600 MHz in float runs alone) |
-| The ring search added four to six open-ring runs to the divider bench, each with an operating point solved by gmin stepping (40 to 118 CPU s a corner), against 348 and 538 CPU s for the whole bench at tt and ff_cold in the CI run | the pair deck took its ratio words through ten clock buffers that never switch (100 of its 410 MOSFETs), and the count runs' padding PWL corners fell inside the runs, each a breakpoint that cuts the time step | ratio words from 10 ohm ties, as the loop bench's control word (float run alone 47 against 69 CPU s at tt and 39 against 63 at ss_hot, the N = 31 departure within 3 mV); padding after the end of each run (1777 against 1876 time points in a 15-16-15 run, 13.6 against 16.6 CPU s); first guesses of the mid tap and band 3 from the measured high tap, which spared a second run at tt and ff_cold. KLU in the count deck (16.4 against 16.6 s) and held inner ring stages in the operating point (2172 against 2195 Newton iterations) gave nothing. The bench then took 395 to 409 CPU s at tt (408 s for the old bench on the same machine) and 551 s at ff_cold with a load average of 4 |
+| The ring search added four to six open-ring runs to the divider bench, each with an operating point solved by gmin stepping (40 to 118 CPU s a corner), against 348 and 538 CPU s for the whole bench at tt and ff_cold in the CI run | the pair deck took its ratio words through ten clock buffers that never switch (100 of its 410 MOSFETs), and the count runs' padding PWL corners fell inside the runs, each a breakpoint that cuts the time step | ratio words from 10 ohm ties, as the loop bench's control word (float run alone 47 against 69 CPU s at tt and 39 against 63 at ss_hot, the N = 31 departure within 3 mV); padding after the end of each run (1777 against 1876 time points in a 15-16-15 run, 13.6 against 16.6 CPU s); first guesses of the mid tap and band 3 from the measured high tap, which spared a second run at tt and ff_cold; the gate run in its own deck without ctrlforce, whose idle ladder made that run cost 83 against 64 CPU s at tt (run alone). KLU in the count deck (16.4 against 16.6 s) and held inner ring stages in the operating point (2172 against 2195 Newton iterations) gave nothing. The bench then took 405, 335 and 536 CPU s at tt, ss_hot and ff_cold (old bench 408 s at tt on the same machine) |
 
 ## Logic and model
 
