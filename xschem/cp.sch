@@ -22,8 +22,8 @@ N 20 -370 20 -340 {}
 N -20 -400 -40 -400 {}
 N -40 -400 -40 -340 {}
 N -40 -340 20 -340 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -220 0 0 {name=M2 L=0.3 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {cascode: holds M1 drain near a tail's} 40 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -220 0 0 {name=M2 L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode: 0.42/0.6, holds M1 drain where the 0.45 um pair holds a tail's} 40 -180 0 0 0.2 0.2 {}
 N 20 -340 20 -250 {}
 C {lab_pin.sym} -20 -220 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -220 0 1 {name=l3 sig_type=std_logic lab=vss}
