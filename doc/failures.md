@@ -184,9 +184,10 @@ Row `pump_static_offset_mismatch` judges the pump bench's static offset (net cha
 | With the replica built as two stages in parallel the jitter at ss_hot was 17.6 ps (9.3 at tt, 13.5 at ff_cold; noise bench, attempt 3) | the replica's white noise at the ring tails halves, but the amplifier and output stage are unchanged, and the ring alone gives about 12 ps | kept, at 0.56 mW more at tt; row still open. The budget says a proportional path about 35% stronger at ss_hot alone, or a switching pair at L = 0.4 um paid in speed, would close it |
 | The jitter at ss_hot was 18.1 ps against 15, and 12 ps is wanted on the schematic so that the drawn ring keeps the row (noise bench at ss_hot on the cells of c88633f: ring 50.1%, bias 49.0%, pumps 0.8% of the jitter power; inside the bias cell at 1 MHz the output-stage tail XM12 28%, the replica tail XM9 28%, the amplifier's mirror XM4 and XM5 26%, XM10 6%; at tt 9.3 ps with ring 50.7%, bias 48.4%, XM12 55% and XM10 18% of the bias) | at ss_hot the glide band is band 0, where the ring runs on its smallest current, and the switching pair's flicker at L = 0.3 um was about 38% of the jitter power; the vbp output stage, at half a tail, drove its noise through a 5.2 kOhm output resistance | attempt 4, kept: pair at L = 0.45 um (W kept), loads 3.3/0.4 and tails 160/2 (1.375 times) so that band 0 keeps its speed; output stage at three half stages; second pump at 18 units with switches twice as wide, and C2 at 10 units, so that R_b·I2 and R_b·C2 stay near their old values; C1 kept at 80 pF. With the band units scaled by 1.175 as a stand-in and the amplifier at three units, the noise bench gave 11.5 ps at ss_hot (ring 59.6%, bias 38.1%, pumps 1.9%; XM9 43.7%, XM12 17.7%, XM4 and XM5 20.0%, XM6 and XM7 10.5%, XM10 4.5% of the bias), 5.9 ps at tt (ring 65.9%, bias 32.2%, pumps 1.3%) and 7.4 ps at ff_cold (ring 60.3%, bias 38.4%, pumps 1.1%). The amplifier went back to one unit for power (next rows), which gives 12.6 ps at ss_hot (ring 53.0%, bias 45.2%, pumps 1.5%; XM4 and XM5 40.7%, XM9 29.7%, XM12 12.1% of the bias). The 15 ps row is met at every corner; the 12 ps aim is missed by 0.6 ps |
 | With the amplifier at three units the loop bench read 9.36 mW at tt, 800 MHz, against 9 mW, and the osc bench 7.49 mW for the ring and bias (both with the stand-in band units) | the amplifier's tail M3 is driven from vctrl, which sits near 0.5 V at tt, so each unit draws far more at tt than the 11 uA it was sized for at ss cold | amplifier back to one unit: the loop bench reads 8.31 mW at tt (against 5.23 mW before the sizing, so the sizing costs about 3.1 mW; the 6 mW stretch row is missed) |
-| After the sizing the pump bench at tt read a static offset of 56 ps (64 ps with 15 mV on the buffer) against 50, from 0.55 fC a cycle at zero offset against 0.03 before, and the loop bench's phase error at tt rose from 28 ps after 0.6 us to 154 ps at the end of the closed run, against 100 | it comes with the tripled output stage and second pump: with the output stage at one unit of the new size and the second pump at 6 units the pump bench read 17.2 ps (24.4 ps with 15 mV on the buffer) and a spur of -51.8 dBc, while the amplifier (56 ps with one unit or three) and switches three times as wide (56 ps) did not move it, and the old switch width gave 98 ps (scratch pump runs at tt). The larger vbp steps likely reach vctrl through vbn and the main pump's reference; not separated in the time | open. The output stage at one unit costs about 0.8 ps at ss_hot by its share (about 13.4 ps), so the vbp noise has to be cut another way, for example with C2 filtering it at a lower R_b·I2 step |
-| The pump bench's main pump over replica tail departed 15% from mid window at tt (0.02157 at the low tap against 0.01875), against 10 | likely the longer switching pair: at the window's fast end its larger gate voltage leaves the replica tail less drain voltage than the pump reference's cascode assumes | open; a wider pair at L = 0.45 um, or the reference's cascode set again, should restore it |
+| After the sizing the pump bench at tt read a static offset of 56 ps (64 ps with 15 mV on the buffer) against 50, from 0.55 fC a cycle at zero offset against 0.03 before, and the loop bench's phase error at tt rose from 28 ps after 0.6 us to 154 ps at the end of the closed run, against 100 | it comes with the tripled output stage and second pump: with the output stage at one unit of the new size and the second pump at 6 units the pump bench read 17.2 ps (24.4 ps with 15 mV on the buffer) and a spur of -51.8 dBc, while the amplifier (56 ps with one unit or three) and switches three times as wide (56 ps) did not move it, and the old switch width gave 98 ps (scratch pump runs at tt). The larger vbp steps likely reach vctrl through vbn and the main pump's reference; not separated in the time | with the detector's reset overlap cut from 576 to about 290 ps at tt (static offset under mismatch, below), both pumps conduct for half as long at zero phase error; on the merged cells the pump bench reads 24.0 ps and 31.4 ps with 15 mV on the buffer at tt (`signoff sim signoff/pll.toml pump --corner tt`, scratch copy of 297cbd0) |
+| The pump bench's main pump over replica tail departed 15% from mid window at tt (0.02157 at the low tap against 0.01875), against 10 | likely the longer switching pair: at the window's fast end its larger gate voltage leaves the replica tail less drain voltage than the pump reference's cascode assumes | the reference's cascode M2 set again for the 0.45 um pair: 0.42/0.45 um read 9.6%, 0.6/0.45 um 12.8% and 0.42/0.6 um 4.0% at tt (pump bench on scratch copies); 0.42/0.6 um kept |
 | With the output stage tripled and the second pump scaled to hold R_b·I2 but C2 kept at 2.76 pF, the model's shortest clk_out period at tt fell from 1.220 to 1.162 ns against 1.19 (model bench, tt) | R_b·C2 fell from 7.6 to 1.9 ns, so each second-pump pulse moved vbp within one ring cycle, and the period dipped 4% once a reference cycle at the top of the ramp | C2 at 10 units (9.2 pF at tt), 1.217 ns at tt |
 | The amplifier's mirror at 8/4 (strong inversion, 0.71 times the bias noise at 1 MHz in a `.noise` run of the bias cell) left the ring still at the top tap at ss_hot | the mirror's larger gate voltage left vbn too little range at the window's fast end (scratch transient of the vco and d2s) | not kept; the amplifier is scaled by units instead |
-| The widened ring with the band units kept gave no band reaching 400 MHz inside the window at ff_cold (model bench), and with the units scaled by 1.375 band 1 missed 800 MHz at tt | the wire loads and the pair's width did not grow with the loads, so the stage capacitance rose by less than the loads' width; band 0 over band 1 at tt, 0.6 V was 1.80 before, 1.86 with the units scaled by 1.25 and 1.95 by 1.375 (scratch transients) | the band units must scale by about 1.175 with this ring; our runs use that stand-in for band_cap, which is not changed in the schematic |
+| The widened ring with the band units kept gave no band reaching 400 MHz inside the window at ff_cold (model bench), and with the units scaled by 1.375 band 1 missed 800 MHz at tt | the wire loads and the pair's width did not grow with the loads, so the stage capacitance rose by less than the loads' width; band 0 over band 1 at tt, 0.6 V was 1.80 before, 1.86 with the units scaled by 1.25 and 1.95 by 1.375 (scratch transients) | every band capacitor scaled by 1.175 in area (unit plate 2.28 x 2.28 um) |
+| With the band weights of 2.5, 2 and 3 units scaled by 1.175 and their switches at 0.2 um a unit, the osc and model benches stopped at ss_hot: in band 1 at the window's low tap the ring ran four cycles and stopped (osc bench, ss_hot) | the switch's on-resistance in series with the plate, about 150 ps with 29 fF at ss_hot, took the stage's loop gain below one at the fast end of the window, where the wider ring's pair at L = 0.45 um has the least headroom; with the amplifier at three units it stopped the same way | switches at 0.35 um a unit (Ron C about 20 ps): every osc row met at ss_hot with band 0 at 1149 MHz (0.47 um a unit gave 1131 MHz) |
 | The noise bench read k = 1.09 and a 1.90 MHz loop at tt, the model bench 0.61 and 1.24 MHz | the model fitted k once at mid window, 190 mV from the 800 MHz point | the jitter keeps the loop at the 800 MHz point, which a fit of the loop bench's closed-loop phase step confirms (k = 1.00 at tt, 0.48 at ss_hot); the model now fits k at every band point |
