@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit design by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete failing case, and the plan was fixed before the first cell was drawn. A second review of the plan added five cases (R1 to R5), and a review of the first loop as built added B1 to B11. B12 was found by the noise bench. The last column names the test or run that covers each finding, or the later part it comes with.
+The plan was reviewed before circuit design by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete failing case, and the plan was fixed before the first cell was drawn. A second review of the plan added five cases (R1 to R5), and a review of the first loop as built added B1 to B11, and a review of the calibrated loop added B13 to B22. B12 was found by the noise bench. The last column names the test or run that covers each finding, or the later part it comes with.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,53 @@ The plan was reviewed before circuit design by reviewers who had only the requir
      - serious
      - The resized bias (long tails, amplifier tail 24/1) leaves at most 0.0006 of a kick after 40 ns at tt, ss_hot and ff_cold.
      - ``noise`` bench prints the ringing left after a kick and the spread of the ring's periods, and refuses an unsteady cycle; row ``jitter`` at every corner.
+   * - B13
+     - The static phase offset under mismatch reaches -106 ps at tt and -138 ps at ss_hot at three sigma, past the lock row, and no row judged it.
+     - moderate
+     - Detector reset overlap cut from 576, 738 and 460 ps to 289, 393 and 222 ps at tt, ss_hot and ff_cold (reset inverter at L = 0.15 um, wider reset hold devices) with no dead zone; main pump source and sink balanced for the switches' charge.
+     - ``pump`` bench prints ``static_offset_ps`` and ``static_offset_signed_ps`` in its 8 mismatch samples at tt; row ``pump_static_offset_mismatch`` (three sigma about the mean, -50 to +50 ps). Open after four recorded attempts (doc/failures.md): on the resized cells the samples give -54.8 and +112.1 ps at three sigma, the nominal offset being +24 ps.
+   * - B14
+     - The agreement row compared the transistor deck with a model fitted on that same deck, never with the block-fitted model that judges bandwidth and peaking; N = 8 never ran on transistors.
+     - serious
+     - The loop bench runs the model bench's own fit from block simulations at its corner (the ring fit loaded by d2s, the divider, the output gate and its buffer) and starts deck and model each from its own lock with the same 2 ns step; in the two-run form the model is compared with the ten-cycle transistor check runs, through half the difference of the two runs.
+     - ``loop.agreement_pct`` at every corner (doc/agreement.md); one whole-form run at N = 8 at ff_cold outside CI (``LOOP_RATIO=8 LOOP_FORM=whole``) gave 2.41% on the cells before the resize.
+   * - B15
+     - A TARGET write during APPLY is stored but the loop locks at the old ratio.
+     - serious
+     - Not mended yet (pending ``controller_review``).
+     - Logic bench case writing TARGET on every cycle of APPLY; not built.
+   * - B16
+     - The feed-forward product has half a reference cycle and misses timing by 12 ns before placement.
+     - serious
+     - Not mended yet (pending ``controller_review``).
+     - ``flow`` bench setup slack at the slow and fast corners; not built.
+   * - B17
+     - The gain scale is not worked out again when ``cal_fail`` is left by a TARGET write.
+     - moderate
+     - Not mended yet (pending ``controller_review``).
+     - Logic bench case leaving ``cal_fail`` by a TARGET write and ramping; not built.
+   * - B18
+     - A loss of lock in the calibration's dwell is ignored and a wrong reading is accepted.
+     - moderate
+     - Not mended yet (pending ``controller_review``).
+     - Logic bench cases with a vctrl kick at several points of the dwell; not built.
+   * - B19
+     - A clearing write of STATUS on the recording edge loses ``lol``; ``wide`` enters unsynchronised and ``hold`` can glitch.
+     - minor
+     - Not mended yet (pending ``controller_review``).
+     - Logic bench case with the clearing write on the recording edge; not built.
+   * - B20
+     - Band weights of 3 and 4 units stepped by 1.86, 1.16 and 1.40 at tt, left 35 MHz between bands 0 and 1 at ss_hot and a 118 MHz gap at a skewed process corner.
+     - serious
+     - Weights of 2.5, 2 and 3 units switched as a thermometer by a new ``band_decode`` cell (doc/bands.md), scaled by 1.175 with the wider stage; switches at 0.35 um a unit.
+     - ``osc`` bench at every corner, the four crossings and the sf and fs skews (README, Crossings; doc/bands.md).
+   * - B21
+     - The pump and divider benches read band curves, control voltages and the ring's lowest frequency copied from earlier runs by corner name.
+     - serious
+     - ``GLIDE_CURVES``, ``CONTROL_POINT`` and ``LOWEST_RING_HZ`` removed; the pump and divider benches find their band, vctrl and the ring's lowest frequency with their own open-ring runs through ctrlforce at the corner they run. ``benches/loop_forms.toml`` still picks the loop bench's form from recorded timings by corner name; at another corner the bench stops unless ``LOOP_FORM`` is given.
+     - ``pump`` and ``divider`` benches run at corners that no table named: sf at 1.8 V and 27 C, tt at 85 C and the four crossings (README, Crossings).
+   * - B22
+     - The jitter at ss_hot sat at the limit (17.6 to 18.1 ps), with the bias generator's vbp output stage and replica tail its largest sources.
+     - serious
+     - Switching pair at L = 0.45 um, loads 3.3/0.4 um and tails 160/2 um (1.375 times), bias output stage at three half stages with the second pump at 18 units and C2 at 10 units so that R_b·I2 holds, replica tail scaled with the tails; about 3 mW more at tt.
+     - ``noise`` bench at every corner with each source's share (doc/noise.md): 7.3, 12.7 and 7.0 ps at tt, ss_hot and ff_cold on the merged cells, estimates, against the 12 ps design aim that leaves room for the drawn ring.

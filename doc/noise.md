@@ -63,33 +63,30 @@ The fitted vctrl offsets match the loop bench's own drift, which supports the fi
 
 ## Results
 
-All figures are estimates on the schematic, from `signoff sim signoff/pll.toml noise --corner C` with the stand-in `band_cap` netlist (Sizing for noise), on the sized cells with the bias amplifier at three units (6cc23ea). The amplifier is back at one unit in the present cells, which the last line gives at ss_hot. The line before the sizing comes from the same command on the cells of c88633f (at ff_cold, the run that this note gave for those cells).
+All figures are estimates on the schematic, from `signoff sim signoff/pll.toml noise --corner C` on the cells of 41dda55: the sized ring and bias below, the band weights of doc/bands.md scaled by 1.175 in `band_cap` itself, the detector with the shorter reset overlap and the pump reference's cascode at 0.42/0.6 um. The line before the sizing comes from the same command on the cells of c88633f.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| glide band | 1 | 0 | 2 |
-| vctrl for 800 MHz (V) | 0.506 | 0.710 | 0.762 |
-| oscillator gain (MHz/V) | -999 | -1316 | -1281 |
-| k, gain from vbp over gain from vctrl | 0.72 | 0.56 | 0.66 |
-| bias output resistance at vbp (kOhm) | 0.53 | 1.23 | 0.61 |
+| glide band, margin (MHz) | 1, 111 | 0, 46 | 2, 121 |
+| vctrl for 800 MHz (V) | 0.571 | 0.705 | 0.726 |
+| oscillator gain (MHz/V) | -986 | -1297 | -1135 |
+| k, gain from vbp over gain from vctrl | 0.80 | 0.56 | 0.75 |
+| bias output resistance at vbp (kOhm) | 0.68 | 1.23 | 0.58 |
 | C1, C2 (pF) | 80.0, 9.16 | 89.8, 10.30 | 70.8, 8.07 |
-| main and second pump (uA) | 17.7, 327 | 7.0, 134 | 13.9, 264 |
-| pump on-time a reference cycle (ps) | 658 | 821 | 517 |
-| bias noise referred to vctrl, 100 kHz and 1 MHz (nV/√Hz) | 32.5, 15.1 | 39.3, 22.9 | 37.5, 17.1 |
-| vbn ringing after a kick, fraction left after 40 ns | 0.00004 | 0.0002 | below 0.00001 |
-| unkicked period spread (% peak to peak) | 0.005 | 0.006 | 0.005 |
-| free-running ring at 1 MHz (dBc/Hz) | -96.4 | -92.0 | -94.2 |
-| free-running ring and bias at 1 MHz (dBc/Hz) | -94.7 | -89.6 | -92.1 |
-| loop bandwidth (MHz) and peaking (dB) at the 800 MHz point | 1.58, 1.2 | 1.49, 0.7 | 1.72, 1.1 |
-| share of jitter power: ring, bias, pumps (%) | 65.9, 32.2, 1.3 | 59.6, 38.1, 1.9 | 60.3, 38.4, 1.1 |
-| integrated jitter, 10 kHz to 25 MHz (ps rms) | 5.9 | 11.5 | 7.4 |
-| CPU seconds of the bench | 221 | 235 | 296 |
+| main and second pump (uA) | 14.3, 271 | 6.9, 134 | 15.1, 289 |
+| pump on-time a reference cycle (ps) | 331 | 444 | 257 |
+| bias noise referred to vctrl, 100 kHz and 1 MHz (nV/√Hz) | 45.7, 22.5 | 46.2, 27.6 | 44.8, 20.6 |
+| vbn ringing after a kick, fraction left after 40 ns | 0.0003 | 0.0004 | 0.00002 |
+| unkicked period spread (% peak to peak) | 0.009 | 0.030 | 0.007 |
+| free-running ring at 1 MHz (dBc/Hz) | -94.3 | -91.5 | -95.0 |
+| free-running ring and bias at 1 MHz (dBc/Hz) | -92.1 | -88.7 | -92.3 |
+| loop bandwidth (MHz) and peaking (dB) at the 800 MHz point | 1.74, 0.8 | 1.46, 0.7 | 1.77, 1.0 |
+| share of jitter power: ring, bias, pumps (%) | 60.3, 38.7, 0.6 | 54.6, 44.3, 0.8 | 53.6, 45.7, 0.5 |
+| integrated jitter, 10 kHz to 25 MHz (ps rms) | 7.3 | 12.7 | 7.0 |
+| CPU seconds of the bench | 306 | 309 | 393 |
 | integrated jitter before the sizing (ps rms) | 9.3 | 18.1 | 13.5 |
-| integrated jitter on the present cells, amplifier at one unit (ps rms) | not run | 12.6 | not run |
 
-The jitter row (15 ps) is met at every corner. On the present cells ss_hot, the worst corner, reads 12.6 ps, 0.6 ps above the 12 ps that the drawn ring needs, with the ring at 53.0%, the bias at 45.2% and the pumps at 1.5% of the jitter power. There the amplifier's mirror XM4 and XM5 gives 40.7% of the bias cell's noise at 1 MHz, the replica tail XM9 29.7% and the output-stage tail XM12 12.1%. Scaling the amplifier's share at 1 MHz by three puts tt near 6.5 ps and ff_cold near 7.8 ps on the present cells (a rough estimate, not run).
-
-On the cells of the table the ring gives 60 to 66% of the jitter power, with the switching pair XM5 and XM6 at 80 to 83% of the ring and the tail XM7 2 to 8%. Inside the bias cell at 1 MHz the replica tail XM9 gives 44% at ss_hot and 39% at ff_cold, the output-stage tail XM12 18% and 21%, and the amplifier's mirror XM4 and XM5 20% and 17%. At tt the mirror gives 36%, XM9 16% and the output stage XM10 to XM12 25%. The ring part moved by 13% in power between two runs at ss_hot whose vctrl differed by 2 mV, which is about the accuracy of the kick method. The k at the 800 MHz point is within 6% of the model bench's fit there at every corner (0.76, 0.56 and 0.69 in `signoff sim signoff/pll.toml model --corner C`).
+The jitter row (15 ps) is met at every corner, and the 10 ps stretch row at tt and ff_cold. ss_hot, the worst corner, reads 12.7 ps, 0.7 ps above the 12 ps that we aimed at so that the drawn ring keeps the row. The glide band at ss_hot is still band 0, with no switched capacitance, because the ring's span does not allow a switched glide band there (doc/bands.md). The CPU seconds were taken with 15 to 20 other ngspice processes on the machine.
 
 The phase noise by source at tt, from the tt run above (`python3 model/plot_phase_noise.py --data` on its `phase_noise.txt`):
 
@@ -135,11 +132,11 @@ C1 was sized last, from the resized ring's gain, k and R_b as the model bench fi
 
 With C2 kept at 3 units, each second-pump pulse moved vbp within one ring cycle and the shortest period at tt fell to 1.162 ns, which is why C2 grew with the output stage.
 
-The tripled output stage and second pump cost the pump bench's static offset at tt (56 ps against 50, 3.9 ps before), and the loop bench's phase error at tt grows to 154 ps in the closed run (Design failures, section Noise). With the output stage at one unit of the new size and the second pump at 6 units the static offset is 17 ps (scratch pump run), so the output stage is the part of this sizing still to be settled. The pump bench's main pump over replica tail also departs 15% from mid window at tt (against 10%, 0.8% before) with either output stage, which points at the longer pair's gate voltage squeezing the replica tail at the fast end.
+The tripled output stage and second pump first cost the pump bench's static offset at tt (56 ps against 50, 3.9 ps before) and put the loop bench's phase error at tt at 154 ps. With the detector's reset overlap halved (Design failures, section Static offset under mismatch) the pump bench reads 24.0 ps at tt, 32.8 ps at ss_hot and 33.1 ps at ff_cold on the merged cells. The main pump over replica tail departed 15% from mid window at tt, because the longer pair's gate voltage left the replica tail less drain voltage than the pump reference's cascode assumed; the cascode at 0.42/0.6 um gives 4.0%, 1.2% and 2.6% at tt, ss_hot and ff_cold (`signoff sim signoff/pll.toml pump --corner C`).
 
 Two levers were left. A replica of four stages would halve XM9, the largest share of the bias cell at ss_hot (44%), for about two more tail currents (about 1.4 mW at tt). A stronger proportional path at ss_hot alone is out of reach, because the same gain puts the N = 16 loop at ff_cold near 2.0 MHz (1.95 MHz with the second pump 5% stronger).
 
-The wider stage changes the band steps. With the band units unchanged, no band reaches 400 MHz inside the window at ff_cold. Scratch transients at tt, 0.6 V give band 0 over band 1 as 1.80 on the old cells, 1.86 with the units scaled by 1.25 and 1.95 by 1.375, so the units must scale by about 1.175 to keep the old band steps. The noise, model, oscillator and pump runs in this note therefore used a stand-in netlist of `band_cap` with each MIM unit at 2.276 um (2.1 um times √1.175) and its switches 1.175 times wider. The schematic of `band_cap` is not changed here.
+The wider stage changes the band steps. With the band units unchanged, no band reaches 400 MHz inside the window at ff_cold. Scratch transients at tt, 0.6 V give band 0 over band 1 as 1.80 on the old cells, 1.86 with the units scaled by 1.25 and 1.95 by 1.375, so the units must scale by about 1.175 to keep the old band steps. The sizing steps above therefore used a stand-in netlist of the earlier `band_cap` (weights of 3 and 4 units) with each MIM unit at 2.276 um (2.1 um times √1.175) and its switches 1.175 times wider. The results table is on the schematic of `band_cap` with the new weights, whose unit is 2.28 x 2.28 um.
 
 ## Bias generator ringing
 
@@ -151,8 +148,7 @@ These figures are from the cells before the flicker resize. A ring with no stead
 
 - The four stages are taken as equal, with the second stage's sensitivity and noise. The last stage drives d2s and so differs a little.
 - The divider and output gate on d2s are lumped capacitors in the ring transients.
-- The band switches' noise is not counted. In band 0, the glide band at ss_hot, they are off.
-- The runs of the present cells use the stand-in `band_cap` netlist described in Sizing for noise, with the band units scaled by 1.175.
+- The band switches' noise is not counted. In band 0, the glide band at ss_hot, they are off; at tt and ff_cold the glide band's switches are on.
 - Supply noise and the detector's own timing noise are not counted. The pumps' noise is taken as uncorrelated between the main and second pump.
 - The loop is continuous-time, without the detector's sampling delay.
 - The two pair transistors' shares of the ring's phase noise differ by about 20% although the cell is symmetric, which gives an idea of the accuracy of the ring part.
