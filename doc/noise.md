@@ -118,17 +118,17 @@ The levers work as follows:
 - The vbp output stage (M10 to M12) is three half stages in parallel. Its noise current grows three times and the output resistance falls three times, so its noise on vbp falls three times in power. The second pump (M25, M28) grew from 4.35 to 18 units to hold R_b·I2, and C2 from 3 to 10 units to hold R_b·C2 near its old value.
 - The amplifier (M1 to M5) at three units in parallel took 1.1 ps off at ss_hot, since scaling every device of it, not only its tail, lowers the noise that its mirror puts on vbn. Its tail M3 is driven from vctrl, which sits near 0.5 V at tt, so the three units cost about 1 mW there and put the loop bench at 9.36 mW. It is back at one unit, and `signoff sim signoff/pll.toml loop --corner tt` on the present cells (stand-in `band_cap`) reads 8.31 mW against 5.23 mW before the sizing, so the sizing costs about 3.1 mW at tt and misses the 6 mW stretch row.
 
-C1 was sized last, from the resized ring's gain, k and R_b as the model bench fits them. The proportional path k·R_b·I2/I1 rose from 9.6 to 11.9 kOhm at tt, mid window, and the damping with it, so C1 stays at 44 units (80 pF at tt). The model bench's rows on the sized cells with the amplifier at three units (`signoff sim signoff/pll.toml model --corner C`, with the stand-in `band_cap`; the model bench was not run again after the amplifier went back to one unit):
+C1 was sized last, from the resized ring's gain, k and R_b as the model bench fits them. The proportional path k·R_b·I2/I1 rose from 9.6 to 11.9 kOhm at tt, mid window, and the damping with it, so C1 stays at 44 units (80 pF at tt). The model bench's rows on the merged cells (`signoff sim signoff/pll.toml model --corner C` on 41dda55, schematic fit):
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| bandwidth_n8 (MHz) | 1.0 to 2.0 | 1.63 | 1.56 | 1.50 |
-| bandwidth_n16 (MHz) | 1.0 to 2.0 | 1.60 | 1.51 | 1.87 |
-| peaking_n8 (dB) | 2 max | 0.82 | 0.56 | 1.65 |
-| peaking_n16 (dB) | 2 max | 1.20 | 0.70 | 1.13 |
-| min_period (ns) | 1.19 min | 1.222 | 1.238 | 1.214 |
-| settling (ppm) | 100 max | 21.4 | 56.2 | 3.0 |
-| ramp_linearity (% of span) | 0.2 max | 0.117 | 0.077 | 0.079 |
+| bandwidth_n8 (MHz) | 1.0 to 2.0 | 1.58 | 1.48 | 1.44 |
+| bandwidth_n16 (MHz) | 1.0 to 2.0 | 1.80 | 1.50 | 1.78 |
+| peaking_n8 (dB) | 2 max | 0.78 | 0.69 | 1.69 |
+| peaking_n16 (dB) | 2 max | 0.84 | 0.68 | 1.12 |
+| min_period (ns) | 1.19 min | 1.219 | 1.239 | 1.213 |
+| settling (ppm) | 100 max | 6.2 | 54.6 | 4.7 |
+| ramp_linearity (% of span) | 0.2 max | 0.104 | 0.075 | 0.090 |
 
 With C2 kept at 3 units, each second-pump pulse moved vbp within one ring cycle and the shortest period at tt fell to 1.162 ns, which is why C2 grew with the output stage.
 
