@@ -9,7 +9,7 @@ The ring's range is set by four bands. Each stage output carries a `band_cap` ce
 | 2 | 1 0 | C1, C2 (t2 = b1) | 4.5 | 1.29 |
 | 3 | 1 1 | C1, C2, C3 (t3 = b1 and b0) | 7.5 | 2.14 |
 
-A unit is one `cap_mim_m3_1` plate of 2.1 x 2.1 um, 10.1 fF with nominal capacitors, 12.3 fF with high and 8.3 fF with low. C2 and C3 are two and three such plates (MF 2 and 3). C1 is two plates of 2.1 x 2.66 um, 1.25 units each, within 2% of that at every capacitor corner. Band 3 is the slowest, so reset still drives b1 = b0 = 1. Each switch has 0.2 um of width a unit (0.5, 0.42 and 0.6 um), which puts Ron C near 30 ps.
+A unit is one `cap_mim_m3_1` plate of 2.28 x 2.28 um, 1.175 times the 2.1 x 2.1 um plate that the weights were first fitted with, because the ring stage's own load grew by that much when its loads and tails were widened for noise (doc/noise.md). C2 and C3 are two and three such plates (MF 2 and 3). C1 is two plates of 2.28 x 2.88 um, 1.25 units each. Band 3 is the slowest, so reset still drives b1 = b0 = 1. Each switch has 0.35 um of width a unit (0.88, 0.7 and 1.05 um), which puts Ron C near 20 ps. At 0.2 um a unit the widened ring stopped after four cycles in band 1 at the window's low tap at ss_hot, because the switch's resistance in series with the plate took the stage's gain below one there (doc/failures.md).
 
 A stage's own load is 3.5 units at tt, 2.9 at ss_hot and 4.2 at ff_cold: the offset of a straight line of 1/f against switched units through the old bands (0, 3, 4 and 7 units) at the fast end of the window, on the osc bench's sweep. It holds the stage's devices, the next stage's gates, the open switches and the 5 fF wire estimate. When the stage is widened by a factor s, its load grows by nearly s, and every weight should grow with it (2.5s, 2s and 3s units, with the switch widths in proportion), which keeps the ratios below.
 
@@ -29,7 +29,7 @@ The third tie a side slowed band 0 by 3% with the switches at their old 0.4 um a
 
 ## Results
 
-Figures are from the schematic, by the osc bench on the cells of this plan (commit 100b78c). The CI corners and the temperature crossings ran as `signoff sim signoff/pll.toml osc --corner C --out build/signoff/NAME`, with `--at temp=-40` on ss_hot and `--at temp=125 --at vdd=1.71` on ff_cold. Every other point ran the bench's command (`python3 benches/osc.py`) directly, with `SIGNOFF_HEADER` set to a header written by `benches/crossing_header.py` from the tt run's header and `SIGNOFF_NETLIST` set to that run's `cells.spice`:
+Figures are from the schematic, by the osc bench on the cells of this plan on the ring before its noise sizing (commit 100b78c), with the 2.1 um unit and switches at 0.2 um a unit. The osc figures on the sized ring with the scaled weights are in the README (CI run and crossings). The CI corners and the temperature crossings ran as `signoff sim signoff/pll.toml osc --corner C --out build/signoff/NAME`, with `--at temp=-40` on ss_hot and `--at temp=125 --at vdd=1.71` on ff_cold. Every other point ran the bench's command (`python3 benches/osc.py`) directly, with `SIGNOFF_HEADER` set to a header written by `benches/crossing_header.py` from the tt run's header and `SIGNOFF_NETLIST` set to that run's `cells.spice`:
 
 | point | transistors | R and C | vdd (V) | temperature (°C) | crossing_header.py options |
 |---|---|---|---|---|---|
