@@ -43,7 +43,7 @@ TRANSISTOR_PARTS = {
     "mmd": (("div23", "mmd_retime", "mmd_bypass", "mmd_driver"), ("mmd",)),
     "outgate": (("outgate",), ()),
     "d2s": (("d2s",), ()),
-    "vco": (("bias", "delay_cell", "band_cap"), ("vco",)),
+    "vco": (("bias", "delay_cell", "band_cap", "band_decode"), ("vco",)),
 }
 STATIC_CELLS = ("loopcap", "ctrlforce", "ffdac")
 
