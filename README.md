@@ -16,67 +16,70 @@ A self-biased ring PLL on SKY130 that clocks one tile of a many-core accelerator
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated with the kit's models, junction areas and estimated wire loads, or from the real-number model fitted to it. The corner columns come from one run of `.ci/run` on a clean clone of commit afd2391 (`signoff run signoff/pll.toml`), unless a cell names another run. A row marked open stands in `signoff/pending` with its reason. That run ended SIGNOFF OPEN: 44 of 50 specification items passed, every miss on its pending row (jitter at ss_hot and the five flow rows), and the three planted faults were caught.
+Every figure below is from the schematic (no block is drawn yet), simulated with the kit's models, junction areas and estimated wire loads, or from the real-number model fitted to it. The corner columns come from one run of `.ci/run` on a clean clone of commit 41dda55 (`signoff run signoff/pll.toml`), unless a cell names another run. A row marked open stands in `signoff/pending` with its reason. That run ended SIGNOFF OPEN: 45 of 51 specification items passed, every miss on its pending row (the static offset under mismatch and the five flow rows), and the three planted faults were caught. It used 187.2 CPU minutes on 8 cores, with the crossing runs below beside it at the lowest priority (load 20 to 30), which inflates every CPU figure of that run.
 
 | row | limit | tt | ss_hot | ff_cold | bench, view | status |
 |---|---|---|---|---|---|---|
-| band_cover_low | 400 MHz max | 227 | 174 | 350 | osc, schematic (band run) | met |
-| band_cover_high | 800 MHz min | 1564 | 1163 | 2195 | osc, schematic (band run) | met |
-| band_overlap | 20 MHz min | 196 | 97 | 331 | osc, schematic (band run) | met |
-| glide_band | 20 MHz min | 164 (band 1) | 56 (band 0) | 117 (band 2) | osc, schematic (band run) | met |
-| jitter | 15 ps max | 9.3 | 18.1 | 13.5 | noise, estimate | open at ss_hot after three attempts |
-| ref_spur | -35 dBc max | -47.7 | -53.1 | -44.9 | pump, schematic | met |
-| ref_spur_mismatch | -35 dBc max | worst of 8 samples: -44.5 | | | pump, schematic | met |
-| power | 9 mW max | 5.23 | 2.46 | 4.84 | loop, schematic | met |
-| bandwidth_n8 | 1.0 to 2.0 MHz | 1.46 | 1.80 | 1.36 | model (band run) | met |
-| bandwidth_n16 | 1.0 to 2.0 MHz | 2.02 | 1.47 | 1.69 | model (band run) | open at tt: loop to be centred on the new band gains |
-| peaking_n8 | 2 dB max | 1.32 | 0.53 | 2.17 | model (band run) | open at ff_cold: as bandwidth_n16 |
-| peaking_n16 | 2 dB max | 0.71 | 0.87 | 1.57 | model (band run) | met |
-| ramp_linearity | 0.2% of span max | 0.082 | 0.073 | 0.065 | model (band run) | met |
-| min_period | 1.19 ns min | 1.227 | 1.243 | 1.225 | model (band run) | met |
-| settling | 100 ppm max | 21.2 | 54.3 | 0.3 | model (band run) | met |
-| lock_tt, lock | 100 ps max | 32.5 | 9.0 | 6.7 | loop, schematic | met |
-| lock_frequency_tt, lock_frequency | 100 ppm max | 1.4 | 2.8 | 6.3 | loop, schematic | met |
-| model_agreement | 20% max | 1.8 | 4.4 | 2.3 | loop, model against schematic | met |
+| band_cover_low | 400 MHz max | 232 | 174 | 358 | osc, schematic | met |
+| band_cover_high | 800 MHz min | 1518 | 1149 | 2104 | osc, schematic | met |
+| band_overlap | 20 MHz min | 174 | 92 | 292 | osc, schematic | met |
+| glide_band | 20 MHz min | 110 (band 1) | 47 (band 0) | 121 (band 2) | osc, schematic | met |
+| jitter | 15 ps max | 7.3 | 12.7 | 7.0 | noise, estimate | met |
+| jitter_stretch | 10 ps max, stretch | 7.3 | 12.7 | 7.0 | noise, estimate | printed: missed at ss_hot |
+| ref_spur | -35 dBc max | -43.9 | -48.8 | -42.0 | pump, schematic | met |
+| ref_spur_mismatch | -35 dBc max | worst of 8 samples: -41.3 | | | pump, schematic | met |
+| power | 9 mW max | 7.28 | 3.70 | 8.23 | loop, schematic | met |
+| power_stretch | 6 mW max, stretch | 7.28 | | | loop, schematic | printed: missed |
+| bandwidth_n8 | 1.0 to 2.0 MHz | 1.58 | 1.48 | 1.44 | model | met |
+| bandwidth_n16 | 1.0 to 2.0 MHz | 1.80 | 1.50 | 1.78 | model | met |
+| peaking_n8 | 2 dB max | 0.78 | 0.69 | 1.69 | model | met |
+| peaking_n16 | 2 dB max | 0.84 | 0.68 | 1.12 | model | met |
+| ramp_linearity | 0.2% of span max | 0.104 | 0.075 | 0.090 | model | met |
+| min_period | 1.19 ns min | 1.219 | 1.239 | 1.213 | model | met |
+| settling | 100 ppm max | 6.2 | 54.6 | 4.7 | model | met |
+| lock_tt, lock | 100 ps max | 41.3 | 23.7 | 32.6 | loop, schematic (ff_cold: behavioural stand-in settling run) | met |
+| lock_frequency_tt, lock_frequency | 100 ppm max | 2.3 | 9.0 | 12.6 | loop, schematic (ff_cold: behavioural stand-in settling run) | met |
+| model_agreement | 20% max | 12.3 | 12.2 | 3.4 | loop, block-fitted model against schematic (ff_cold: against the ten-cycle check runs) | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, RTL | met |
 | flow rows | | | | | flow | open: not built |
-
-The cells marked band run come from `signoff sim signoff/pll.toml osc --corner C` and `signoff sim signoff/pll.toml model --corner C` on the present band weights of 2.5, 2 and 3 units (doc/bands.md), after that CI run; bias_startup and force_preset were met there too. The new weights move the ring's gain at the loop's N = 16 point at tt and N = 8 point at ff_cold, which takes bandwidth_n16 at tt and peaking_n8 at ff_cold just past their limits (pending). The loop and noise benches were not run again on those weights.
 
 Project rows, each a check of a block that the specification's rows rely on:
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| hold_count | 0.78 MHz max | 0.004 | 0.003 | 0.031 | loop |
+| hold_count | 0.78 MHz max | 0.007 | 0.011 | 0.021 | loop |
 | check_count, check_sign | 0 | 0, 0 | 0, 0 | 0, 0 | loop |
-| plate_drift | 0.39 MHz max | 0.025 | 0.011 | 0.034 | osc (band run) |
+| plate_drift | 0.39 MHz max | 0.030 | 0.046 | 0.031 | osc |
 | bias_startup, force_preset | 0 | 0, 0 | 0, 0 | 0, 0 | osc |
-| pump_ratio_main | 10% max | 0.83 | 0.61 | 1.06 | pump |
-| pump_ratio_second | 10% max | 0.37 | 0.17 | 0.38 | pump |
-| pump_static_offset | 50 ps max | 3.9 | 9.8 | 13.6 | pump |
-| pump_static_offset_vos | 50 ps max | 11.2 | 21.5 | 18.0 | pump |
-| pump_buffer_offset | 10 mV max (3 sigma about the mean, 8 samples at tt) | 7.9 (mean plus 3 sigma; mean less 3 sigma -4.6) | | | pump |
+| pump_ratio_main | 10% max | 3.96 | 1.25 | 2.57 | pump |
+| pump_ratio_second | 10% max | 1.44 | 1.86 | 1.14 | pump |
+| pump_static_offset | 50 ps max | 24.0 | 32.8 | 33.1 | pump |
+| pump_static_offset_vos | 50 ps max | 31.4 | 44.9 | 37.6 | pump |
+| pump_buffer_offset | 10 mV max (3 sigma about the mean, 8 samples at tt) | 4.1 (mean plus 3 sigma; mean less 3 sigma -1.6) | | | pump |
+| pump_static_offset_mismatch | -50 to 50 ps (3 sigma about the mean, 8 samples at tt) | -54.8 and +112.1 (mean 28.7) | | | pump, open after four attempts |
 | divider_count, divider_float_count | 0 | 0, 0 | 0, 0 | 0, 0 | divider |
-| divider_float | 0.34 V max | 0.241 | 0.228 | 0.297 | divider |
-| gate_min_period | 1.19 ns min | 1.276 | 1.266 | 1.271 | divider |
+| divider_float | 0.34 V max | 0.244 | 0.220 | 0.304 | divider |
+| gate_min_period | 1.19 ns min | 1.269 | 1.264 | 1.265 | divider |
 | divider_toggle | 2.44 GHz min | 3.00 | 3.00 | 3.00 | divider |
 
-The divider's 3.00 GHz is the top of its sweep, so a lower bound; its sweep runs from the top down and stops at the first point that passes. The hold, wide and gate rows not listed are met at every corner. Values are in the limit's unit. bandwidth_n16 at tt and peaking_n8 at ff_cold are met with little margin since the model follows the ring's gain and vbp share at every point (doc/model.md); the transistor loop and the noise bench show the same 1.9 MHz loop at tt.
+The divider's 3.00 GHz is the top of its sweep, so a lower bound; its sweep runs from the top down and stops at the first point that passes. The hold, wide and gate rows not listed are met at every corner. Values are in the limit's unit. The pump and divider benches find their glide band, their control voltages and the ring's lowest frequency with their own open-ring runs at the corner they run, so they follow the ring wherever it goes (design review B21). The static offset under mismatch is open: the detector's reset overlap was halved, which took the nominal offset and the spread down, but the second pump, scaled with the bias output stage for noise, adds a nominal +24 ps at tt and the detector's own mismatch is left (doc/failures.md, section Static offset under mismatch).
 
-The loop bench picks its band as the sequencer does, starts the whole transistor deck at N = 16 from the vctrl that its own open-loop ring runs measure for 800 MHz, with the reference leading the divider by about 2 ns, and runs 2.5 us. Lock and frequency errors are taken over the last 20 reference cycles. It then fits the core model at the corner and runs it from the same start (doc/agreement.md). `benches/loop_forms.toml` picks each corner's form from a timing of its closed run taken with the load beside it: tt and ss_hot take the whole form (1215 and 1207 CPU s), and ff_cold the two-run form (2591 s, past the 25-minute line). In the two-run form a behavioural ring and divider fitted on the transistor deck's held start settle the loop for 2.5 us, the model runs from the same start against that settling run, and two runs of ten reference cycles on transistors, started in lock with the phase error 250 ps either side, show the count and the sign of the correction.
+The sizing of this version spends about 2.0 mW more at tt than the cells before it on noise: the switching pair at L = 0.45 um with loads and tails 1.375 times wider, the bias generator's vbp output stage three times stronger with the second pump and C2 in proportion, and band weights of 2.5, 2 and 3 units switched as a thermometer by `band_decode` so that adjacent bands step by nearly equal ratios and overlap at the sf and fs skews (doc/noise.md, doc/bands.md). The jitter estimate at ss_hot fell from 18.1 to 12.7 ps, 0.7 ps above the 12 ps that we aimed at so that the drawn ring keeps the 15 ps row.
+
+The loop bench runs the model bench's block fit at its corner (the ring loaded by d2s, the divider, the output gate and its buffer), picks the band as the sequencer does, starts the whole transistor deck at N = 16 from the vctrl that its own open-loop ring runs measure for 800 MHz, with the reference leading the divider by about 2 ns, and runs 2.5 us. Lock and frequency errors are taken over the last 20 reference cycles. The block-fitted model then runs from its own lock with the same step, and `loop.agreement_pct` compares the two phase responses (doc/agreement.md). `benches/loop_forms.toml` picks each corner's form from a timing of its closed run taken with the load beside it: tt and ss_hot take the whole form, and ff_cold the two-run form (2591 s, past the 25-minute line). In the two-run form a behavioural ring and divider fitted on the transistor deck's held start settle the loop for 2.5 us, and two runs of ten reference cycles on transistors, started in lock with the phase error 250 ps either side, show the count and the sign of the correction; the model is compared with half the difference of those two runs, which removes the drift that both share from the stand-in's start.
 
 | loop bench figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band (margin beyond 600 and 800 MHz, MHz) | 1 (45) | 0 (52) | 2 (98) |
-| oscillator gain (MHz/V) | -772 | -1469 | -1415 |
-| measured vctrl for 800 MHz (V) | 0.527 | 0.715 | 0.769 |
-| initial phase error (ps) | 1840 | 1820 | 1852 |
+| band (margin beyond 600 and 800 MHz, MHz) | 1 (110) | 0 (47) | 2 (121) |
+| oscillator gain (MHz/V) | -976 | -1292 | -1166 |
+| measured vctrl for 800 MHz (V) | 0.573 | 0.706 | 0.727 |
+| initial phase error (ps) | 1838 | 1818 | 1831 |
 | form | whole | whole | two-run |
-| CPU seconds: closed run (whole form), or settling and check runs (two-run form) | 1071 | 972 | 259, 551 |
-| time points, closed run or settling and check runs | 70884 | 65237 | 77179, 20940 |
-| MOSFETs in the deck | 460 | 460 | 460 |
+| CPU seconds: closed run (whole form), or settling and check runs (two-run form) | 1596 | 1403 | 412, 711 |
+| time points, closed run or settling and check runs | 70514 | 65184 | 77745, 20922 |
+| MOSFETs in the deck (core) | 494 (444) | 494 (444) | 494 (444) |
 
-In the CI run above ff_cold took the two-run form: the settling run's lock error is 6.7 ps and its frequency error 6.3 ppm, and the check runs, started 248 ps behind and 252 ps ahead of lock, ended 7 and 25 ps from it after ten cycles with no count error. In the two-run form the stand-in settles 0.09 to 0.24 mV from the transistor loop's vctrl at every corner and the check runs drift 1.6 to 4.1 ps a cycle (loop bench runs with LOOP_FORM=two_run at every corner, doc/agreement.md). The whole form at ff_cold read 52 ppm in the CI run on 9bd43cc. That comes from the measure, which takes the first and last clk_out edge of the window: single edges there scatter 6 ps rms about a straight line (held as well as closed, with 10 % of the time steps under 20 ps), while a least-squares fit over the window's 320 edges gives -0.7 ppm. The whole CI run used 146.9 CPU minutes on 8 cores, and a second run of the same benches on 1184a8d 171.1, the same figures on a machine more loaded at its start (pending `ci_cpu`).
+In the CI run above ff_cold took the two-run form: the stand-in settling run's lock error is 32.6 ps and its frequency error 12.6 ppm, and the check runs, started 283 ps behind and 225 ps ahead of lock, ended 20 and 1.5 ps from it after ten cycles with no count error; the block-fitted model agrees with them within 4.7 and 2.3% (3.4% on half their difference). At tt and ss_hot the agreement reads 12.3 and 12.2% against 1.8 and 4.4% when the model was fitted on the deck itself: most of it comes from the closed run's 40 ps step, on which the deck's ring runs about 0.4% slower than the block fit at the same vctrl (doc/agreement.md). The deck counts each `mult` as devices, so the tripled bias output stage adds six and the band decode 28 (pending `deck_size`). The tt closed run took 1596 CPU s in this loaded run, past the 25-minute line; the recorded timing in `benches/loop_forms.toml` (1215 s with 5.9 other ngspice processes beside it) is from the cells before this version and has not been taken again, so tt stays in the whole form.
 
 The jitter is an estimate: the ring's impulse sensitivity from charge kicks and `.noise` of each block at the cycle's bias points, shaped by the loop at the 800 MHz point (doc/noise.md). The model's figures come from block fits made by the model bench at the same corner (doc/model.md), with `pll_ctrl` in the loop for the ramps, the minimum period and settling. The glide band's feed-forward gain is calibrated by ffdac pushes with the detector held, and the code is dithered to its exact value (doc/pll_ctrl.md).
 
