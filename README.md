@@ -96,32 +96,32 @@ The whole transistor loop at tt from a 2 ns phase step, with the fitted model fr
 
 ## Crossings
 
-The oscillator, pump and divider benches were run once outside CI at the crossings of the specification's ranges, all on the schematic. The temperature crossings use `signoff sim signoff/pll.toml BENCH --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`. `signoff sim --at` sets parameters and cannot choose the kit's resistor and capacitor corner, so for the passives crossings each bench's command was run directly with a header written from the kit's corner files: ss transistors with low R and C at 1.71 V and 125 °C, and ff transistors with high R and C at 1.89 V and -40 °C. The oscillator's band figures are from its bench on the present band weights (doc/bands.md, where the sf and fs skews are given too), and the pump figures from its bench on the present cells (4 x 24/2 input pair, 4 x 8/4 mirror), with its hold check for the feed-forward calibration, which uses the glide points of the corner each crossing starts from. The passives headers are written by `benches/crossing_header.py` from a normal run's header. The divider figures are from its present bench (toggle sweep from the top down). It holds no kit resistor or capacitor, so at the passives crossings only its gate case moves. The gate case runs at the corner's fixed control voltage, which gives a clock of 542 to 791 MHz at the crossings instead of about 785 MHz, so its shortest period there is long. The loop bench ran once in its whole form at the two temperature crossings (`LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`), on the circuits and benches of e262624 with the model fit's divider and `wide` sweeps widened as they are now, because its first runs there stopped in the fit (doc/failures.md).
+The oscillator, pump, divider and loop benches were run once outside CI at the crossings of the specification's ranges, all on the schematic of 41dda55 (the cells of the CI run above). Every crossing run used the bench's own command (`python3 benches/BENCH.py`) with a header written by `benches/crossing_header.py` from a tt run's header and `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, the corner variables and `SPICE_USERINIT_DIR` set as `signoff sim` sets them: `signoff sim --at` cannot choose the kit's resistor and capacitor corner, and runs through `signoff sim` with the machine loaded by the CI run hit the benches' time-outs. The temperature crossings are ss transistors with high R and C at 1.71 V and -40 °C, and ff transistors with low R and C at 1.71 V and 125 °C; the passives crossings are ss with low R and C at 1.71 V and 125 °C, and ff with high R and C at 1.89 V and -40 °C. The loop ran in its whole form (`LOOP_FORM=whole`). The pump and divider benches find their band and control voltages at the crossing itself, and the sf column (1.8 V, 27 °C, nominal R and C) is a corner that no table named.
 
-| figure | ss, -40 °C, 1.71 V | ff, 125 °C, 1.71 V | ss, low R and C | ff, high R and C |
-|---|---|---|---|---|
-| band coverage (MHz) | 69 to 1146 | 380 to 1632 | 226 to 1138 | 249 to 2162 |
-| smallest band overlap (MHz) | 220 | 106 | 139 | 245 |
-| glide-band margin (MHz) | 346 (band 0) | 42 (band 2) | 66 (band 0) | 94 (band 2) |
-| plate drift (MHz), bias start-up failures | 0.125, 0 | 0.005, 0 | 0.034, 0 | 0.080, 0 |
-| ctrlforce: time for vctrl to reach the low, mid and high taps (us) | 1.62, 2.27, 2.51 | 1.14, 1.34, 1.26 | 1.29, 1.57, 1.46 | 1.41, 1.73, 1.70 |
-| reference spur (dBc) | -44.2 | -59.2 | -51.1 | -46.5 |
-| static offset, nominal and with 15 mV on the buffer (ps) | 8.3, 22.8 | 21.3, 27.6 | 9.8, 21.6 | 13.5, 18.0 |
-| pump ratio deviations, main and second (%) | 0.45, 0.81 | 3.17, 0.11 | 0.60, 0.17 | 1.06, 0.38 |
-| detector hold leakage, up and dn (mV) | 0.84, 0.70 | 1.16, 1.03 | 0.87, 0.76 | 1.20, 0.85 |
-| pump buffer offset at mid window (mV) | 0.46 | 1.41 | 1.33 | 0.96 |
-| held vctrl drift at 800 and 600 MHz (uV/us) | -0.11, 0.16 | -11.1, -0.81 | -8.3, -1.4 | -0.13, 0.20 |
-| calibration reading error from drift and hold steps (counts) | -0.007 | -0.25 | -0.18 | -0.010 |
-| divider count errors, float count errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| set3_n departure while floating (V) | 0.252 | 0.247 | 0.228 | 0.297 |
-| shortest clk_out period at the gate (ns), runts, gate failures | 1.846, 0, 0 | 1.486, 0, 0 | 1.263, 0, 0 | 1.571, 0, 0 |
-| divider toggle reached (GHz) | 2.5 | 3.0 | 3.0 | 3.0 |
-| loop: glide band, lock error (ps), frequency error (ppm) | 0, 10.7, 2.85 | 2, 54.5, 3.10 | | |
-| loop: power (mW), model agreement (%) | 2.52, 6.8 | 5.03, 3.1 | | |
-| loop: forced count error (MHz), count and sign errors in the closed run | 0.063, 0, 0 | 0.004, 0, 0 | | |
-| loop: closed run CPU (s, machine loaded 5 to 10 deep) | 1295 | 1207 | | |
+| figure | ss, -40 °C, 1.71 V | ff, 125 °C, 1.71 V | ss, low R and C | ff, high R and C | sf, 27 °C, 1.8 V |
+|---|---|---|---|---|---|
+| band coverage (MHz) | 77 to 1130 | 362 to 1531 | 226 to 1150 | 269 to 2102 | 138 to 1258 |
+| smallest band overlap (MHz) | 205 | 97 | 138 | 207 | 203 |
+| glide-band margin (MHz) | 330 (band 0) | **-10.5** (band 1) | 45 (band 0) | 74 (band 1) | 182 (band 0) |
+| plate drift (MHz), bias start-up failures, late presets | 0.095, 0, 0 | 0.112, 0, 0 | 0.040, 0, 0 | 0.029, 0, 0 | 0.084, 0, 0 |
+| ctrlforce: time for vctrl to reach the low, mid and high taps (us) | 1.61, 2.27, 2.51 | 1.14, 1.34, 1.26 | 1.29, 1.57, 1.46 | 1.41, 1.73, 1.70 | 1.31, 1.66, 1.64 |
+| reference spur (dBc) | -40.1 | -56.2 | -46.9 | -43.4 | -50.3 |
+| static offset, nominal and with 15 mV on the buffer (ps) | 21.0, 36.0 | 45.7, **52.0** | 32.7, 44.8 | 33.0, 37.5 | 5.0, 14.5 |
+| pump ratio deviations, main and second (%) | 0.53, 3.18 | 6.03, 2.75 | 1.25, 1.87 | 2.45, 1.13 | 1.45, 2.88 |
+| pump buffer offset at mid window (mV) | 0.48 | 1.43 | 1.35 | 0.99 | 1.74 |
+| calibration reading error at 800 and 600 MHz (counts) | -0.004, -0.006 | no glide band: the bench stops | -0.183, 0.034 | -0.003, -0.005 | -0.005, -0.008 |
+| divider count errors, float count errors | 0, 0 | **no figure**: no divider edge at ratio 31 in the float run | 0, 0 | 0, 0 | 0, 0 |
+| set3_n departure while floating (V), float clock (MHz) | 0.252, 54 | | 0.219, 158 | 0.307, 188 | 0.267, 97 |
+| shortest clk_out period at the gate (ns), runts, gate failures | 1.267, 0, 0 | | 1.264, 0, 0 | 1.266, 0, 0 | 1.268, 0, 0 |
+| divider toggle reached (GHz) | 2.5 | | 3.0 | 3.0 | 3.0 |
+| loop: band, lock error (ps), frequency error (ppm) | 0, 29.9, 6.8 | 1, 35.0, 13.9 | | | |
+| loop: power (mW), model agreement (%) | 3.71, 6.0 | 5.58, 14.8 | | | |
+| loop: forced count error (MHz), count and sign errors in the closed run | 0.016, 0, 0 | 0.003, 0, 0 | | | |
+| loop: closed run CPU (s) | 1099 | 1075 | | | |
 
-Every row that was run is met at every crossing. At ss, -40 °C the divider reached 2.5 GHz, the highest sweep point that passed (it gives no edge at 3.0 GHz there); the ring's highest there is 1145 MHz. The sequencer allows 3.2 us (160 reference cycles) for the bias and preset steps, against at most 2.51 us above.
+Three figures in bold miss at ff, 125 °C, 1.71 V on the sized ring, and each stands in `signoff/pending` (doc/failures.md). No band holds 600 to 800 MHz with margin there (band 1 is 10.5 MHz short; the weights before the sizing left 42 MHz in band 2), so the pump bench's glide search stops and the sequencer would end in `cal_fail` for the specification's ramp; the loop itself still locks at 800 MHz in band 1. The static offset with 15 mV forced on the pump buffer reads 52.0 ps against 50. The divider's float run, with the ring's clock held 30% below the lowest band's lowest frequency (254 MHz at ratio 31), gave no divider edge, so that bench gave no figures there; the same run passed at the four other points. At ss, -40 °C the divider reached 2.5 GHz, the highest sweep point that passed; the ring's highest there is 1130 MHz.
+
+The osc bench also ran at the kit's fs corner at the slow end (1.71 V, 125 °C, high R and C), where the tightest overlaps were found before the sizing. There the sized ring stops after a few cycles in band 1 at the window's low tap, as it did at ss_hot with narrower band switches, so the bench gives no figures there (pending `crossing_band_stall_fs`). doc/bands.md gives the skews on the ring before the sizing.
 
 ## Bring-up
 
