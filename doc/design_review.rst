@@ -130,7 +130,7 @@ The plan was reviewed before circuit design by reviewers who had only the requir
    * - B7
      - The drawn ring's top band misses 800 MHz at the slow corners.
      - serious
-     - Ring sized so that band 0 reaches 1167 MHz at ss_hot and 1144 MHz at ss, -40 C, 1.71 V on the schematic; band weights of 2.5, 2 and 3 units switched as a thermometer (doc/bands.md), with band 0 at 1163 and 1146 MHz there.
+     - Ring sized so that band 0 reaches 1167 MHz at ss_hot and 1144 MHz at ss, -40 C, 1.71 V on the schematic; band weights of 2.5, 2 and 3 units switched as a thermometer (doc/bands.md). After the noise sizing (B22) band 0 reaches 1149 MHz at ss_hot (CI run on 41dda55) and 1130 MHz at ss, -40 C, 1.71 V (crossing run), against about 1.13 GHz wanted at a derate of 0.8.
      - ``osc`` bench at every corner and the four crossings. The drawn stage's derate is not measured yet; it comes with the drawn ring.
    * - B8
      - Gate area does not cure the kit's nfet flicker; length does.

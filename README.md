@@ -89,7 +89,7 @@ The real-number loop around the ramp RTL alone (no controller, the tt parameter 
 
 ![600 to 800 MHz ramp, real-number model](doc/plots/ramp_model.png)
 
-The whole transistor loop at tt from a 2 ns phase step, with the fitted model from the same start (loop bench, `benches/plots.py --model`), and the oscillator's bands at tt from an earlier CI run's osc bench:
+The whole transistor loop at tt from a 2 ns phase step, with the model from the same start (loop bench, `benches/plots.py --model`), and the oscillator's bands at tt from the osc bench, both from an earlier CI run on the cells before this version's sizing and band weights; they have not been drawn again:
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 ![Oscillator bands at tt](doc/plots/tuning_tt.png)

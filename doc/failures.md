@@ -193,4 +193,5 @@ Row `pump_static_offset_mismatch` judges the pump bench's static offset (net cha
 | On the sized ring with the band units scaled by 1.175, the glide band at ff, 125 °C, 1.71 V lost its margin: -10.5 MHz in band 1, where the weights gave 42 MHz in band 2 on the ring before the sizing (osc bench run directly with a crossing_header.py header); the pump bench's glide search there stops with no band holding 600 to 800 MHz | the weights were fitted on the earlier ring and scaled by one factor, but the sized ring's tuning span at the hot, low-supply crossing is narrower, and the wider switches add drain to every band | open (pending `crossing_glide_ff_hot`): the weights are to be fitted again on the sized ring at the crossings and skews |
 | At the fs skew, slow end (1.71 V, 125 °C, high R and C), the sized ring still stops after a few cycles in band 1 at the low tap with switches at 0.35 um a unit (osc bench run directly) | as at ss_hot with 0.2 um a unit: the switch resistance in series with the plate against the 0.45 um pair's headroom at the window's fast end | open (pending `crossing_band_stall_fs`); wider switches (0.47 um a unit ran at ss_hot) cost band 0 speed |
 | At ff, 125 °C, 1.71 V the pump bench reads 45.7 ps of static offset and 52.0 ps with 15 mV on the buffer, against 50 (run directly with a crossing_header.py header) | the second pump at 18 units adds its source and sink difference over the reset overlap to the net charge, largest at the hot, low-supply point | open (pending `crossing_offset_ff_hot`) |
+| At ff, 125 °C, 1.71 V the divider bench's float run at ratio 31, with its clock 30% below the ring's lowest frequency (254 MHz), gave no divider edge in 383 ns, so the bench stopped without figures (run directly with a crossing_header.py header) | not separated: the run holds set3_n longer than the ring can at the hottest, lowest-supply point, where its leakage is largest; the run before the ring search held it at 335 MHz there and passed | open (pending `crossing_divider_float_ff_hot`) |
 | The noise bench read k = 1.09 and a 1.90 MHz loop at tt, the model bench 0.61 and 1.24 MHz | the model fitted k once at mid window, 190 mV from the 800 MHz point | the jitter keeps the loop at the 800 MHz point, which a fit of the loop bench's closed-loop phase step confirms (k = 1.00 at tt, 0.48 at ss_hot); the model now fits k at every band point |
