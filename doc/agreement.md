@@ -93,6 +93,8 @@ The other rows of the loop bench in the same runs:
 | `loop.check_count_errors` (periods) | 0 (124) | 0 (124) | 0 (24) | `check_lag`, `check_lead` | 0 (124) |
 | `loop.check_sign_errors` | 0 | 0 | 0 | `check_lag`, `check_lead` | 0 |
 
+On the sized ring, band weights and detector of 41dda55 the CI run (`.ci/run` on a clean clone, `signoff run signoff/pll.toml`) reads 12.3% at tt, 12.2% at ss_hot and 3.4% at ff_cold in the two-run form (4.7% against the check run that starts behind and 2.3% against the one ahead), with the block fit's ring 0.10%, -0.08% and 0.21% from the closed deck's held start. The runs at the two temperature crossings, in the whole form, read 6.0% at ss, -40 °C, 1.71 V and 14.8% at ff, 125 °C, 1.71 V (README, Crossings). The N = 8 run at ff_cold was not repeated on the sized cells.
+
 ## Two-run form
 
 The settling run uses the stand-ins in `model/spice/` with the transistor blocks' ports. Its ring stand-in is centred on the transistor deck's held start, with the slope between the two ring points that found the start vctrl and the block fit's vbp share at that vctrl. Its vbp centre is read from the stand-in deck itself, held at the same start, because that deck lacks the ring's loads on vbp. The divider stand-in's delay is fitted to the transistor divider in the forced count run.
