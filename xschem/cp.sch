@@ -13,7 +13,7 @@ C {iopin.sym} -400 -250 0 0 {name=p5 lab=vbp}
 C {ipin.sym} -400 -220 0 0 {name=p6 lab=vbn}
 C {iopin.sym} -400 -190 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p8 lab=vss}
-T {REFERENCE} -60 -560 0 0 0.3 0.3 {}
+T {SECOND PUMP REFERENCE} -60 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M3 L=2 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {diode: 2 units of 2/2, L 2 for matching} -230 -460 0 0 0.2 0.2 {}
 N 20 -430 20 -480 {}
@@ -28,7 +28,7 @@ N 20 -340 20 -250 {}
 C {lab_pin.sym} -20 -220 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -220 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 380 0 0 {name=M1 L=2 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {ref: tail L 2, 0.1 of a 116/2 tail} 40 320 0 0 0.2 0.2 {}
+T {ref: tail L 2, 0.075 of a 160/2 tail} 40 320 0 0 0.2 0.2 {}
 N 20 -190 20 350 {}
 C {lab_pin.sym} -20 380 0 0 {name=l4 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 380 0 1 {name=l5 sig_type=std_logic lab=vss}
@@ -70,11 +70,11 @@ C {lab_pin.sym} 660 170 0 1 {name=l14 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 660 200 0 1 {name=l15 sig_type=std_logic lab=vss}
 N 660 230 660 480 {}
 T {MAIN PUMP} 860 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -400 0 0 {name=M6 L=2 W=2.05 nf=1 mult=1 ad=0.5945 as=0.5945 pd=4.68 ps=4.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {main source: 1 unit + 2.5%, drain kept small} 920 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -400 0 0 {name=M6 L=2 W=2.115 nf=1 mult=1 ad=0.6134 as=0.6134 pd=4.81 ps=4.81 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {main source: 1 unit + 5.75%, drain kept small} 920 -360 0 0 0.2 0.2 {}
 N 900 -430 900 -480 {}
 C {lab_pin.sym} 900 -400 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 -400 0 0 {name=l17 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 860 -400 0 0 {name=l17 sig_type=std_logic lab=pref_main}
 N 900 -370 900 -300 {}
 N 900 -300 1060 -300 {}
 N 1060 -300 1220 -300 {}
@@ -138,10 +138,10 @@ N 1300 120 1380 120 {}
 N 900 300 1060 300 {}
 N 1060 300 1220 300 {}
 N 1220 300 1380 300 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 400 0 0 {name=M7 L=2 W=1.95 nf=1 mult=1 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {main sink: 1 unit - 2.5%, drain kept small} 620 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 400 0 0 {name=M7 L=2 W=1.885 nf=1 mult=1 ad=0.5467 as=0.5467 pd=4.35 ps=4.35 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {main sink: 1 unit - 5.75%, drain kept small} 620 460 0 0 0.2 0.2 {}
 N 900 300 900 370 {}
-C {lab_pin.sym} 860 400 0 0 {name=l34 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 860 400 0 0 {name=l34 sig_type=std_logic lab=nref_main}
 C {lab_pin.sym} 900 400 0 1 {name=l35 sig_type=std_logic lab=vss}
 N 900 430 900 480 {}
 N 980 -120 980 0 {}
@@ -154,14 +154,14 @@ N 1300 0 1340 0 {}
 C {lab_pin.sym} 1340 0 0 1 {name=l37 sig_type=std_logic lab=vbuf}
 T {Each side steers its unit between vctrl and vbuf through identical NMOS and PMOS pairs} 860 -620 0 0 0.2 0.2 {}
 T {driven by up or dn and a local inverter, so source and sink switch alike at every corner.} 860 -595 0 0 0.2 0.2 {}
-T {The switches still leave about -0.13 fC a cycle on vctrl, and the source's 5% over the sink during} 860 -670 0 0 0.2 0.2 {}
-T {the detector's 0.29 ns reset overlap (tt) returns it, so the static offset stays near zero.} 860 -645 0 0 0.2 0.2 {}
+T {The switches and the detector's longer up pulse leave about -0.2 fC a cycle on vctrl, and the source's} 860 -670 0 0 0.2 0.2 {}
+T {11.5% over the sink during the detector's 0.32 ns reset overlap (tt) returns it.} 860 -645 0 0 0.2 0.2 {}
 T {BUFFER} 1640 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=M20 L=2 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {tail: 2 units} 1840 -360 0 0 0.2 0.2 {}
 N 1820 -430 1820 -480 {}
 C {lab_pin.sym} 1820 -400 0 1 {name=l38 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 -400 0 0 {name=l39 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 1780 -400 0 0 {name=l39 sig_type=std_logic lab=pref_main}
 N 1820 -370 1820 -320 {}
 N 1700 -320 1820 -320 {}
 N 1820 -320 1860 -320 {}
@@ -315,3 +315,63 @@ C {capa.sym} 1240 680 0 0 {name=Cw5 m=1 value=2f}
 T {wire: estimated load} 1260 720 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1240 650 0 1 {name=l79 sig_type=std_logic lab=dnl}
 C {lab_pin.sym} 1240 710 0 1 {name=l80 sig_type=std_logic lab=vss}
+N 2860 -480 3120 -480 {}
+N 3120 -480 3360 -480 {}
+N 2860 480 3120 480 {}
+N 3120 480 3360 480 {}
+N 3360 480 3600 480 {}
+C {lab_pin.sym} 620 200 0 0 {name=l81 sig_type=std_logic lab=floor}
+T {MAIN PUMP REFERENCE} 3080 -560 0 0 0.3 0.3 {}
+T {The second pump's 18-unit mirrors swing their drains by 0.6 to 0.7 V at every pulse, and on a shared} 3080 -670 0 0 0.2 0.2 {}
+T {reference their gate charge moved the main pump's current by some percent during the pulse (about} 3080 -645 0 0 0.2 0.2 {}
+T {+0.7 fC a cycle at ff, 125 C, 1.71 V). The main pump and the buffer take this copy of their own.} 3080 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -400 0 0 {name=M36 L=2 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {diode: as M3} 3140 -460 0 0 0.2 0.2 {}
+N 3120 -430 3120 -480 {}
+C {lab_pin.sym} 3120 -400 0 1 {name=l82 sig_type=std_logic lab=vdd}
+N 3120 -370 3120 -340 {}
+N 3080 -400 3060 -400 {}
+N 3060 -400 3060 -340 {}
+N 3060 -340 3120 -340 {}
+C {lab_pin.sym} 3120 -340 0 1 {name=l83 sig_type=std_logic lab=pref_main}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -220 0 0 {name=M35 L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode: as M2} 3140 -180 0 0 0.2 0.2 {}
+N 3120 -340 3120 -250 {}
+C {lab_pin.sym} 3080 -220 0 0 {name=l84 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3120 -220 0 1 {name=l85 sig_type=std_logic lab=vss}
+N 3120 -190 3120 350 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 380 0 0 {name=M34 L=2 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ref: as M1} 3140 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3080 380 0 0 {name=l86 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3120 380 0 1 {name=l87 sig_type=std_logic lab=vss}
+N 3120 410 3120 480 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3340 -400 0 0 {name=M37 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror: as M4} 3380 -360 0 0 0.2 0.2 {}
+N 3360 -430 3360 -480 {}
+C {lab_pin.sym} 3360 -400 0 1 {name=l88 sig_type=std_logic lab=vdd}
+N 3120 -340 3300 -340 {}
+N 3300 -340 3300 -400 {}
+N 3300 -400 3320 -400 {}
+N 3360 -370 3360 320 {}
+N 3360 320 3360 350 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3340 380 0 0 {name=M38 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {diode: as M5} 3380 320 0 0 0.2 0.2 {}
+N 3320 380 3320 320 {}
+N 3320 320 3360 320 {}
+C {lab_pin.sym} 3360 320 0 1 {name=l89 sig_type=std_logic lab=nref_main}
+C {lab_pin.sym} 3360 380 0 1 {name=l90 sig_type=std_logic lab=vss}
+N 3360 410 3360 480 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 200 0 0 {name=M39 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {floor: as M33} 3620 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3600 170 0 1 {name=l91 sig_type=std_logic lab=pref_main}
+C {lab_pin.sym} 3560 200 0 0 {name=l92 sig_type=std_logic lab=floor}
+C {lab_pin.sym} 3600 200 0 1 {name=l93 sig_type=std_logic lab=vss}
+N 3600 230 3600 480 {}
+C {capa.sym} 1500 680 0 0 {name=Cw6 m=1 value=5f}
+T {wire: estimated load} 1520 720 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 650 0 1 {name=l94 sig_type=std_logic lab=pref_main}
+C {lab_pin.sym} 1500 710 0 1 {name=l95 sig_type=std_logic lab=vdd}
+C {capa.sym} 1760 680 0 0 {name=Cw7 m=1 value=5f}
+T {wire: estimated load} 1780 720 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1760 650 0 1 {name=l96 sig_type=std_logic lab=nref_main}
+C {lab_pin.sym} 1760 710 0 1 {name=l97 sig_type=std_logic lab=vss}
