@@ -102,7 +102,44 @@ Row `pump_static_offset_mismatch` judges the pump bench's static offset (net cha
 | 3. Reset pull devices (Mr3, Md3) twice as wide as well, overlap 273 ps at tt | the detector fired again about 2 ns after each reset at ss, -40 C, 1.71 V, and the bench timed that pulse as its 4 ns pulse (`wide_long` missed) | with ref high the precharge node a_r floats above vdd and shares its charge through Mr2 with n1_r when the short reset ends; the wider pull device lifts n1_r to about 0.9 V, and Mr7 pulls upb down against the weak keeper | kept at minimum width; no second pulse at the five points, sf or the passives crossings, and the bench now stops when a detector output rises other than once a reference edge |
 | 4. Detector clock path (Mr6 to Mr9, Md6 to Md9) two and four times as wide | dn less up width sigma 9.5 and 10.9 ps against 11.9 (16 detectors, scratch) | the reset edge's spread grows as the rising edge's falls | not taken to the bench |
 | Without the wider reset hold devices (inverter change alone, overlap 349 ps at tt) | 16 whole copies give sigma 15.4 ps against 12.5 | less overlap cut and a wider detector spread (14.2 ps) | not kept |
+| 5. Main pump and buffer on a reference of their own, main source and sink at 1 unit ± 5.75% ("Static offset at the hot, low-supply crossing") | samples -27.6 to +34.2 ps (mean +6.0, sigma 23.9 ps), -65.8 and +77.9 ps at three sigma against -54.8 and +112.1 before (`signoff sim signoff/pll.toml pump --corner tt --samples 8`, schematic) | the nominal offset at tt fell from +24.0 to +0.5 ps, so the mean no longer adds to the spread on the high side; the spread is still the detector's and the main pump's own mismatch | kept; row open |
 | One ss_hot mismatch sample stopped the charge deck at the release of hold, and then the lock deck at 101 ns, with a time step too small (`--corner ss_hot --samples 8`) | trapezoidal ringing of up and dn between pulses that grows over 20 ps steps with the doubled reset hold devices; the same sample with Gear, with the old detector or without the wider hold devices runs, and at ngspice's default tolerance up and dn stay low through the release | the charge deck drives hold through a kit buffer, which cures that deck; the lock deck at that sample is open (the row's samples run at tt, where all 8 run) |
+
+## Static offset at the hot, low-supply crossing
+
+At ff transistors, low R and C, 1.71 V and 125 °C the pump bench read a static offset of 45.7 ps (+0.512 fC a cycle) and 52.0 ps with 15 mV on the buffer. We separated the net charge on a scratch copy of the bench's charge deck (pfd, cp, bias and the four held stages, ref and div in phase, vctrl held at mid window, 0.686 V, by a source; an ammeter in series with cp's vbp pin; schematic). The second pump's own net charge goes into vbp, where the bias output stage absorbs it, so it can only reach vctrl through something it shares with the main pump.
+
+| case at ff, 125 °C, 1.71 V (scratch) | net charge on vctrl (fC a cycle) |
+|---|---|
+| cells as drawn | +0.514 |
+| second pump's mirrors gated off, switches kept | -0.006 |
+| vbp held by a source | +0.532 |
+| second source's gate on a one-way copy of pref | +0.206 |
+| second sink's gate on a one-way copy of nref | +0.102 |
+| both on a reference branch of their own | -0.206 |
+
+The one-way copies are controlled sources in the scratch deck only. The detector's pulses are the same in every case (up 337 ps, dn 326 ps wide at half supply) but the second, where the idle switches carry no current and up and dn move to 308 and 315 ps. Holding vbp changes nothing, so vbp is not the path. The second source idles through M27 into vss with its drain at 1.39 V, where M25 is in triode, and swings to vbp (0.69 V) at every pulse; the second sink idles at 0.80 V and dips to 0.21 V at turn-on before it reaches vbp. The gate charge of those 18-unit mirrors moved pref by 29 mV and nref by 42 mV during the pulse, and through them the main pump's current by several percent while it was switched onto vctrl. The same coupling gives +0.42 fC at tt, so it is also most of the +24 ps that the pump bench has read at tt since the noise sizing (Noise, above).
+
+| attempt | what failed | cause | fix |
+|---|---|---|---|
+| 1. Main pump (M6, M7) and buffer tail (M20) on a copy of the reference (M34 to M39 as M1 to M5 and the floor M33), the second pump left on pref and nref | -0.19, -0.21 and -0.22 fC a cycle at tt, ff, 125 °C, 1.71 V and ss_hot, about -20 ps (scratch, as above) | with the kick gone, the main switches' charge and the detector's up pulse, about 11 ps longer than dn with the second pump's switch loads on dnb and up, are larger than the source's 5% over the sink returns over the reset overlap | kept, with attempt 2 |
+| 2. As 1, main source 1 unit + 5.75% and main sink 1 unit - 5.75% (2.115 and 1.885 um) | none; the trim moves the net charge by +0.14 to +0.17 fC for each 0.05 um either way at all three points, with zero between 2.112 and 2.119 um | | kept. Figures below |
+
+Pump bench on the final cells (`signoff sim signoff/pll.toml pump --corner C --samples 0`, and the ff and ss crossings by `cross.sh` with a `crossing_header.py` header; schematic). The main pump's current moves by less than 1% and the second pump's by less than 0.6%.
+
+| figure | tt | ss_hot | ff_cold | ff, 125 °C, 1.71 V, low R and C | ss, -40 °C, 1.71 V, high R and C |
+|---|---|---|---|---|---|
+| static offset, before (ps) | 24.0 | 32.8 | 33.1 | 45.7 | |
+| static offset (ps) | 0.5 | 1.4 | 9.8 | 1.0 | 6.8 |
+| with 15 mV on the buffer, before (ps) | 31.4 | 44.9 | 37.6 | 52.0 | |
+| with 15 mV on the buffer (ps) | 7.9 | 13.4 | 14.2 | 7.2 | 22.0 |
+| reference spur, before (dBc) | -43.9 | -48.8 | -42.0 | -56.2 | |
+| reference spur (dBc) | -44.1 | -49.0 | -42.3 | -55.3 | -40.2 |
+| main pump ratio across the window (%) | 3.9 | 1.4 | 2.4 | 6.4 | 0.4 |
+| second over main pump across the window (%) | 1.5 | 2.0 | 1.2 | 3.0 | 3.0 |
+| sink less source, main pump (%) | -12.1 | -12.2 | -12.0 | -12.0 | -13.1 |
+
+The model bench at ff_cold on these cells (`signoff sim signoff/pll.toml model --corner ff_cold`, schematic) reads peaking_n8 1.67 dB against 2 (1.69 before) and meets every row. The second pump's mirrors still idle far from vbp, which costs only ripple on vbp now. Parking them nearer vbp (a wider M27, or idle paths into a node held near vbp) was not tried.
 
 ## Whole loop
 
@@ -192,6 +229,6 @@ Row `pump_static_offset_mismatch` judges the pump bench's static offset (net cha
 | With the band weights of 2.5, 2 and 3 units scaled by 1.175 and their switches at 0.2 um a unit, the osc and model benches stopped at ss_hot: in band 1 at the window's low tap the ring ran four cycles and stopped (osc bench, ss_hot) | the switch's on-resistance in series with the plate, about 150 ps with 29 fF at ss_hot, took the stage's loop gain below one at the fast end of the window, where the wider ring's pair at L = 0.45 um has the least headroom; with the amplifier at three units it stopped the same way | switches at 0.35 um a unit (Ron C about 20 ps): every osc row met at ss_hot with band 0 at 1149 MHz (0.47 um a unit gave 1131 MHz) |
 | On the sized ring with the band units scaled by 1.175, the glide band at ff, 125 °C, 1.71 V lost its margin: -10.5 MHz in band 1, where the weights gave 42 MHz in band 2 on the ring before the sizing (osc bench run directly with a crossing_header.py header); the pump bench's glide search there stops with no band holding 600 to 800 MHz | the weights were fitted on the earlier ring and scaled by one factor, but the sized ring's tuning span at the hot, low-supply crossing is narrower, and the wider switches add drain to every band | open (pending `crossing_glide_ff_hot`): the weights are to be fitted again on the sized ring at the crossings and skews |
 | At the fs skew, slow end (1.71 V, 125 °C, high R and C), the sized ring still stops after a few cycles in band 1 at the low tap with switches at 0.35 um a unit (osc bench run directly) | as at ss_hot with 0.2 um a unit: the switch resistance in series with the plate against the 0.45 um pair's headroom at the window's fast end | open (pending `crossing_band_stall_fs`); wider switches (0.47 um a unit ran at ss_hot) cost band 0 speed |
-| At ff, 125 °C, 1.71 V the pump bench reads 45.7 ps of static offset and 52.0 ps with 15 mV on the buffer, against 50 (run directly with a crossing_header.py header) | the second pump at 18 units adds its source and sink difference over the reset overlap to the net charge, largest at the hot, low-supply point | open (pending `crossing_offset_ff_hot`) |
+| At ff, 125 °C, 1.71 V the pump bench reads 45.7 ps of static offset and 52.0 ps with 15 mV on the buffer, against 50 (run directly with a crossing_header.py header) | not the second pump's own source and sink difference: its 18-unit mirrors shared pref and nref with the main pump, and their gate charge moved the main pump's current during each pulse ("Static offset at the hot, low-supply crossing") | main pump and buffer on a reference of their own, main source and sink trimmed again: 1.0 and 7.2 ps there |
 | At ff, 125 °C, 1.71 V the divider bench's float run at ratio 31, with its clock 30% below the ring's lowest frequency (254 MHz), gave no divider edge in 383 ns, so the bench stopped without figures (run directly with a crossing_header.py header) | not separated: the run holds set3_n longer than the ring can at the hottest, lowest-supply point, where its leakage is largest; the run before the ring search held it at 335 MHz there and passed | open (pending `crossing_divider_float_ff_hot`) |
 | The noise bench read k = 1.09 and a 1.90 MHz loop at tt, the model bench 0.61 and 1.24 MHz | the model fitted k once at mid window, 190 mV from the 800 MHz point | the jitter keeps the loop at the 800 MHz point, which a fit of the loop bench's closed-loop phase step confirms (k = 1.00 at tt, 0.48 at ss_hot); the model now fits k at every band point |
