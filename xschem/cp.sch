@@ -322,9 +322,9 @@ N 3120 480 3360 480 {}
 N 3360 480 3600 480 {}
 C {lab_pin.sym} 620 200 0 0 {name=l81 sig_type=std_logic lab=floor}
 T {MAIN PUMP REFERENCE} 3080 -560 0 0 0.3 0.3 {}
-T {The second pump's 18-unit mirrors swing their drains by 0.6 to 0.7 V at every pulse, and on a shared} 3080 -670 0 0 0.2 0.2 {}
-T {reference their gate charge moved the main pump's current by some percent during the pulse (about} 3080 -645 0 0 0.2 0.2 {}
-T {+0.7 fC a cycle at ff, 125 C, 1.71 V). The main pump and the buffer take this copy of their own.} 3080 -620 0 0 0.2 0.2 {}
+T {The second pump's 18-unit mirrors swing their drains by 0.6 to 0.7 V at every pulse, and on a shared} 3080 -770 0 0 0.2 0.2 {}
+T {reference their gate charge moved the main pump's current by some percent during the pulse (about} 3080 -745 0 0 0.2 0.2 {}
+T {+0.7 fC a cycle at ff, 125 C, 1.71 V). The main pump and the buffer take this copy of their own.} 3080 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -400 0 0 {name=M36 L=2 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {diode: as M3} 3140 -460 0 0 0.2 0.2 {}
 N 3120 -430 3120 -480 {}
