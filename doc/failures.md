@@ -139,7 +139,7 @@ Pump bench on the final cells (`signoff sim signoff/pll.toml pump --corner C --s
 | second over main pump across the window (%) | 1.5 | 2.0 | 1.2 | 3.0 | 3.0 |
 | sink less source, main pump (%) | -12.1 | -12.2 | -12.0 | -12.0 | -13.1 |
 
-The model bench at ff_cold on these cells (`signoff sim signoff/pll.toml model --corner ff_cold`, schematic) reads peaking_n8 1.67 dB against 2 (1.69 before) and meets every row. The second pump's mirrors still idle far from vbp, which costs only ripple on vbp now. Parking them nearer vbp (a wider M27, or idle paths into a node held near vbp) was not tried.
+At the two other crossings (ss, 125 °C, 1.71 V, low R and C, and ff, -40 °C, 1.89 V, high R and C, by `cross.sh`) the static offset reads 1.4 and 9.8 ps, 13.5 and 14.2 ps with 15 mV on the buffer, and the spur -47.1 and -43.7 dBc. The model bench at ff_cold on these cells (`signoff sim signoff/pll.toml model --corner ff_cold`, schematic) reads peaking_n8 1.67 dB against 2 (1.69 before) and meets every row. The second pump's mirrors still idle far from vbp, which costs only ripple on vbp now. Parking them nearer vbp (a wider M27, or idle paths into a node held near vbp) was not tried.
 
 ## Whole loop
 
