@@ -21,6 +21,9 @@ Each entry is a failure met while building the loop: what failed, its cause and 
 | The first thermometer cell slowed band 0 by 3%, to 1525 MHz at tt and 1131 MHz at ss_hot (osc bench) | the third tie a side, and switches at 0.4 um a unit, hang on the ring node in band 0 | switches at 0.2 um a unit (minimum width for the 2-unit weights): 1567 and 1165 MHz, within 0.4% of the old ring |
 | Thermometer weights of 2, 2 and 3 units, fitted on the old bands, left the lowest band at ff, 125 C, 1.71 V at 398 MHz, and at fs, 125 C, 1.71 V with high R and C an overlap of 43 MHz with no band holding 580 to 820 MHz (osc bench) | the fit came from the old switches, and the narrower switches made the switched bands a little faster | weights fitted again on the bench runs of that plan: 2.5, 2 and 3 units |
 | On the weights of 2.5, 2 and 3 units the model bench gave `bandwidth_n16` 2.016 MHz at tt and `peaking_n8` 2.167 dB at ff_cold, both just past their limits (1.924 MHz and 1.91 dB before) | the tt glide band now holds 800 MHz at 0.631 V instead of 0.525 V, where the ring's gain is -1182 MHz/V instead of -813 MHz/V (osc bench), and the N = 8 point at ff_cold moved within band 3 | open, both rows pending: the loop filter is to be sized again on the new gains with the ring resize |
+| On the sized ring, with the weights of 2.5, 2 and 3 units scaled by 1.175, no band held 580 to 820 MHz at ff, 125 C, 1.71 V (band 1 short by 10.5 MHz, osc bench run directly) | a band tunes only 1.65 to one there, and the 2.5-unit first weight put band 1 just too fast while band 2 at 4.5 units was too slow; the weights had been fitted on the ring before its sizing | weights of 1.75, 2 and 3 units fitted on scratch transients of the sized ring at eleven points: band 2 (3.75 units) holds the glide there with 62.2 MHz, the lowest band starts at 389 MHz, and every osc row is met at the CI corners and crossings (doc/bands.md) |
+| Band 0 at ss, -40 C, 1.71 V reached 1130 MHz against the 1149 MHz at ss_hot (osc bench) | every open switch's drain and every tie hangs on the ring node in band 0 | switches in two fingers with the plate-side drain shared: 1143 MHz at ss, -40 C and 1162 MHz at ss_hot. Still 6 MHz short; the ties are the larger part of what is left, and removing them let the open plates float 0.5 V below ground (scratch transient) |
+| At fs, 125 C, 1.71 V with high R and C the ring stopped after a few cycles in band 1 at the window's low tap, with the old and the new weights (osc bench run directly; "run did not settle in eight attempts") | the replica bias leaves regulation at the low tap there (replica output 0.556 V against vctrl 0.447 V, vbn 1.08 V, replica tail drain 63 mV against 0.48 V of saturation voltage), so the ring tails are in triode and a stage with both inputs high pulls both outputs to 0.60 V, which turns the next pair off; the four-stage ring has no common-mode inversion and latches with stage outputs alternately at 1.70 and 0.60 V. The band cells only choose which start reaches that state: in scratch transients bands 1 to 3 latched with switches at 0.35 or 0.47 um a unit and without ties, and the latched state also holds at ss_hot once entered | open (pending `crossing_band_stall_fs`): the stage and its replica need more tail headroom at the window's fast end. A pair of W = 3 um instead of 2 um let band 1 run there but cost 11% of band 0 at ss, -40 C (scratch) |
 
 ## Flicker resize of the oscillator
 
