@@ -17,7 +17,7 @@ A stage's own load is 3.6 units at tt, 3.0 at ss_hot and 4.3 at ff_cold: the off
 
 ## Choice of weights
 
-The weights were fitted on the sized ring (switching pair at L = 0.45 um, loads 3.3/0.4, tails 160/2). The frequencies at both ends of the window came from scratch transients of the vco with ctrlforce and the d2s buffer, in every band, at the three CI corners, the four crossings and the four skews (88 runs with headers written by `benches/crossing_header.py`, on the old weights of 2.5, 2 and 3 units with the switches already in two fingers). At every point 1/f was fitted by a cubic in switched units, and every plan in quarter units was scored by its glide margin at ff, 125 °C, 1.71 V and its smallest overlap at any point, with the lowest band at ff, 125 °C, 1.71 V between 360 and 395 MHz. These scratch runs read band 0 at ss, -40 °C, 1.71 V 0.5% above the osc bench and the glide margin at ff, 125 °C, 1.71 V within 3 MHz of it.
+The weights were fitted on the sized ring (switching pair at L = 0.45 um, loads 3.3/0.4, tails 160/2). The frequencies at both ends of the window came from scratch transients of the vco with ctrlforce and the d2s buffer, in every band, at the three CI corners, the four crossings and the four skews (88 runs with headers written by `benches/crossing_header.py`, on the old weights of 2.5, 2 and 3 units with the switches already in two fingers). At every point 1/f was fitted by a cubic in switched units, and every plan in quarter units was scored by its glide margin at ff, 125 °C, 1.71 V and its smallest overlap at any point, with the lowest band at ff, 125 °C, 1.71 V between 360 and 395 MHz. These scratch runs read band 0 at ss, -40 °C, 1.71 V 0.6% above the osc bench, and the fit's glide margin at ff, 125 °C, 1.71 V came within 5 MHz of the bench on the old and the new weights.
 
 Two conditions set the plan:
 
