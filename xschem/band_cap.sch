@@ -23,7 +23,7 @@ N 100 120 0 120 {}
 C {lab_pin.sym} 60 60 0 0 {name=l5 lab=t1}
 C {lab_pin.sym} 100 60 0 1 {name=l6 lab=vdd}
 T {C1: 1.75 units, in from band 1, one plate of 2.28 x 3.99} -110 45 0 0 0.2 0.2 {}
-T {M1: least width in two fingers, drain shared; Ron C about 15 ps} -110 255 0 0 0.2 0.2 {}
+T {M1: least width for two fingers, Ron C about 15 ps} -110 255 0 0 0.2 0.2 {}
 T {M2: ties the open plate} 130 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 60 0 0 {name=C2 model=cap_mim_m3_1 W=2.28 L=2.28 MF=2 spiceprefix=X}
 N 300 0 300 30 {}
@@ -40,7 +40,7 @@ N 400 120 300 120 {}
 C {lab_pin.sym} 360 60 0 0 {name=l9 lab=t2}
 C {lab_pin.sym} 400 60 0 1 {name=l10 lab=vdd}
 T {C2: 2 units, in from band 2} 190 45 0 0 0.2 0.2 {}
-T {M3: least width in two fingers, drain shared; Ron C about 17 ps} 190 255 0 0 0.2 0.2 {}
+T {M3: least width for two fingers, Ron C about 17 ps} 190 255 0 0 0.2 0.2 {}
 T {M4: ties the open plate} 430 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 60 0 0 {name=C3 model=cap_mim_m3_1 W=2.28 L=2.28 MF=3 spiceprefix=X}
 N 600 0 600 30 {}
@@ -57,7 +57,7 @@ N 700 120 600 120 {}
 C {lab_pin.sym} 660 60 0 0 {name=l13 lab=t3}
 C {lab_pin.sym} 700 60 0 1 {name=l14 lab=vdd}
 T {C3: 3 units, in from band 3} 490 45 0 0 0.2 0.2 {}
-T {M5: 0.35 um a unit in two fingers, drain shared; Ron C about 20 ps} 490 255 0 0 0.2 0.2 {}
+T {M5: 0.35 um a unit in two fingers, Ron C about 20 ps} 490 255 0 0 0.2 0.2 {}
 T {M6: ties the open plate} 730 75 0 0 0.2 0.2 {}
 N -120 420 800 420 {}
 C {lab_pin.sym} -120 420 0 0 {name=l15 lab=outn}
@@ -78,7 +78,7 @@ N 100 540 0 540 {}
 C {lab_pin.sym} 60 480 0 0 {name=l19 lab=t1}
 C {lab_pin.sym} 100 480 0 1 {name=l20 lab=vdd}
 T {C4: 1.75 units, in from band 1, one plate of 2.28 x 3.99} -110 465 0 0 0.2 0.2 {}
-T {M7: least width in two fingers, drain shared; Ron C about 15 ps} -110 675 0 0 0.2 0.2 {}
+T {M7: least width for two fingers, Ron C about 15 ps} -110 675 0 0 0.2 0.2 {}
 T {M8: ties the open plate} 130 495 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 480 0 0 {name=C5 model=cap_mim_m3_1 W=2.28 L=2.28 MF=2 spiceprefix=X}
 N 300 420 300 450 {}
@@ -95,7 +95,7 @@ N 400 540 300 540 {}
 C {lab_pin.sym} 360 480 0 0 {name=l23 lab=t2}
 C {lab_pin.sym} 400 480 0 1 {name=l24 lab=vdd}
 T {C5: 2 units, in from band 2} 190 465 0 0 0.2 0.2 {}
-T {M9: least width in two fingers, drain shared; Ron C about 17 ps} 190 675 0 0 0.2 0.2 {}
+T {M9: least width for two fingers, Ron C about 17 ps} 190 675 0 0 0.2 0.2 {}
 T {M10: ties the open plate} 430 495 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 480 0 0 {name=C6 model=cap_mim_m3_1 W=2.28 L=2.28 MF=3 spiceprefix=X}
 N 600 420 600 450 {}
@@ -112,12 +112,13 @@ N 700 540 600 540 {}
 C {lab_pin.sym} 660 480 0 0 {name=l27 lab=t3}
 C {lab_pin.sym} 700 480 0 1 {name=l28 lab=vdd}
 T {C6: 3 units, in from band 3} 490 465 0 0 0.2 0.2 {}
-T {M11: 0.35 um a unit in two fingers, drain shared; Ron C about 20 ps} 490 675 0 0 0.2 0.2 {}
+T {M11: 0.35 um a unit in two fingers, Ron C about 20 ps} 490 675 0 0 0.2 0.2 {}
 T {M12: ties the open plate} 730 495 0 0 0.2 0.2 {}
 T {Weights of 1.75, 2 and 3 units are switched as a thermometer from band_decode, so bands 0 to 3 hold 0, 1.75, 3.75 and 6.75 units.} -120 -220 0 0 0.2 0.2 {}
 T {A unit is one 2.28 x 2.28 um plate. The weights were fitted on the sized ring for a glide band at ff, 125 C, 1.71 V (band 2) and near-equal steps.} -120 -195 0 0 0.2 0.2 {}
 T {Switches have their plate-side drain shared between two fingers, which halves the junction that every open switch hangs on the ring node in band 0.} -120 -170 0 0 0.2 0.2 {}
 T {Two fingers need at least 0.84 um, so the two smaller weights get a lower Ron C than the third.} -120 -145 0 0 0.2 0.2 {}
+T {Switch width does not decide whether the ring runs at the fs corner's slow end. The stop there is a common-mode latch of the stages, which the band cells cannot remove.} -120 -120 0 0 0.2 0.2 {}
 T {An open switch leaves its plate tied to the ring node through the small PMOS, which keeps the plate from drifting.} -120 -95 0 0 0.2 0.2 {}
 T {The plate is not pulled to vdd, which would put up to 2.6 V across the switch from gate to drain.} -120 -70 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -300 0 0 {name=p1 lab=outp}
