@@ -116,7 +116,7 @@ The model bench (`signoff sim signoff/pll.toml model --corner C --out build/sign
 | settling (ppm) | 100 max | 25.0 | 54.2 | 3.3 | 6.2, 54.6, 4.7 |
 | CPU s | | 260 | 255 | 295 | |
 
-The noise bench ran at the three corners (`signoff sim signoff/pll.toml noise --corner C --out build/signoff/NAME`). Its jitter estimates are 8.28 ps at tt, 12.67 ps at ss_hot and 8.21 ps at ff_cold, against 7.3, 12.7 and 7.0 ps on the old weights in the CI run. The rise at tt and ff_cold follows the glide band's 800 MHz point, which now sits 105 mV (tt) and about 56 mV (ff_cold) higher in vctrl, where the ring runs on less current. At ss_hot the glide band is band 0 and its 800 MHz point did not move. The ring's share of the jitter power is 51.4%, 52.5% and 48.3% and the bias's 47.6%, 46.4% and 51.1%, on loops of 1.75, 1.46 and 1.70 MHz. The bench took 319, 305 and 378 CPU s.
+The noise bench ran at the three corners (`signoff sim signoff/pll.toml noise --corner C --out build/signoff/NAME`). Its jitter estimates are 8.28 ps at tt, 12.67 ps at ss_hot and 8.21 ps at ff_cold, against 7.3, 12.7 and 7.0 ps on the old weights in the CI run. The rise at tt and ff_cold follows the glide band's 800 MHz point, which now sits 105 mV higher in vctrl at tt and about 56 mV higher at ff_cold (estimated from the scratch band curves of the old weights), where the ring runs on less current. At ss_hot the glide band is band 0 and its 800 MHz point did not move. The ring's share of the jitter power is 51.4%, 52.5% and 48.3% and the bias's 47.6%, 46.4% and 51.1%, on loops of 1.75, 1.46 and 1.70 MHz. The bench took 319, 305 and 378 CPU s.
 
 ## Drawn ring
 
