@@ -15,11 +15,11 @@ from pllbench import (BenchError, Corner, average, crossings, figure, frequency,
 from pllbench.loop_agreement import agreement_pct, antisymmetric
 from pllbench.loop_check import count_errors, means_before, sign_errors
 from pllbench.loop_fit import divider_delay, held_point, secant_root, swap_blocks
-from pllbench.loop_forms import form_for, read_forms, ratio_for
+from pllbench.loop_forms import (TWO_RUN_ITERATIONS, form_for, override_for, projected_iterations,
+                                 ratio_for, run_counts)
 from loop_numbers import ring_at, write_params  # on the path that model put it
 
 ROOT = Path(__file__).resolve().parents[1]
-FORMS = ROOT / "benches" / "loop_forms.toml"
 BEHAVIOURAL = ROOT / "model" / "spice"
 
 FREF = 50e6
@@ -174,7 +174,7 @@ set num_threads=1
 option method=trap
 save {vectors}
 tran {step:.3e} {run:.4e} 0 {step:.3e}
-rusage tranpoints
+rusage tranpoints traniter accept rejected
 wrdata waves.txt {vectors}
 .endc
 .end
@@ -474,14 +474,11 @@ def model_agreement(corner, cost, loop, name, locked, lead):
 
 
 # FORMS
-def whole_form(corner, cost, loop):
-    t_first = first_divider_edge(corner, cost, loop, loop.vstart, "closed", hold=1)
-    held = held_start(corner, "closed")
-    figure("held_start_mhz", held["f"] / 1e6)
-    compare_ring(loop, "held_start", held)
+def whole_form(corner, cost, loop, t_first):
     ref_delay = t_first - PHASE_STEP
     waves = closed_run(corner, cost, loop, "closed", loop.vstart, RUN, ref_delay, "closed",
                        release=ref_delay - HOLD_LEAD)
+    figure("closed_iterations", run_counts(read_log(corner, "closed", "closed"))["iterations"])
     locked = lock_figures(corner, loop, waves)
     cycles = cycle_figures(corner, loop, waves)
     figure("step_ps", locked["step"] * 1e12)
@@ -503,17 +500,13 @@ def whole_form(corner, cost, loop):
     return corner.folder / "closed" / "closed.sp"
 
 
-def two_run_form(corner, cost, loop, forced):
+def two_run_form(corner, cost, loop, forced, held):
     # RING AND DIVIDER FITS
     # The stand-in ring is centred on the transistor deck's held start, where the closed run
     # begins, so that it settles where the transistor loop would. Its vbp centre is read from
     # its own deck, which lacks the ring's loads on vbp.
     vstart, gain = loop.vstart, loop.gain
     k_vbp = loop.ring(vstart)[2]
-    first_divider_edge(corner, cost, loop, vstart, "held", hold=1)
-    held = held_start(corner, "held")
-    figure("held_start_mhz", held["f"] / 1e6)
-    compare_ring(loop, "held_start", held)
     delay = divider_delay(crossings(forced["time"], forced["clk_div"], corner.vdd / 2, "rise"),
                           crossings(forced["time"], forced["div"], corner.vdd / 2, "rise"))
     figure("divider_delay_ps", delay * 1e12)
@@ -589,18 +582,11 @@ def two_run_form(corner, cost, loop, forced):
     return corner.folder / "check_lag" / "check_lag.sp"
 
 
-def chosen_form(corner, ratio):
-    override = os.environ.get("LOOP_FORM")
-    if override:
-        if override not in ("whole", "two_run"):
-            raise BenchError(f"LOOP_FORM must be whole or two_run, not {override!r}")
-        form = override
-    else:
-        form = form_for(read_forms(FORMS), corner.name)
-    if form == "two_run" and ratio != RATIO:
-        raise BenchError(f"the two-run form's stand-ins are fitted at N = {RATIO}; run N = {ratio} "
-                         "with LOOP_FORM=whole")
-    return form
+def read_log(corner, folder, name):
+    path = corner.folder / folder / f"{name}.log"
+    if not path.is_file():
+        raise BenchError(f"missing log {path}")
+    return path.read_text(errors="replace")
 
 
 def main():
@@ -608,9 +594,11 @@ def main():
     cpu_start = bench_cpu()
     cost = Cost()
     ratio = ratio_for(os.environ.get("LOOP_RATIO"), RATIO)
-    form = chosen_form(corner, ratio)
+    override = override_for(os.environ.get("LOOP_FORM"))
+    if ratio != RATIO and override != "whole":
+        raise BenchError(f"the two-run form's stand-ins are fitted at N = {RATIO}; run N = {ratio} "
+                         "with LOOP_FORM=whole")
     figure("ratio", ratio)
-    figure("two_run_form", int(form == "two_run"))
     load = osc.next_stages()
 
     # BLOCK FIT AND BAND
@@ -647,12 +635,28 @@ def main():
     figure("force_vbp_error_mv", (held["vbp"] - mid["vbp"]) * 1e3)
     figure("force_vbn_error_mv", (held["vbn"] - mid["vbn"]) * 1e3)
 
+    # HELD START AND FORM
+    # The held start runs the closed deck at the closed run's step, so its Newton iterations
+    # per simulated second, scaled to the closed run, give that run's cost before it starts.
+    t_first = first_divider_edge(corner, cost, loop, loop.vstart, "held", hold=1)
+    start = held_start(corner, "held")
+    figure("held_start_mhz", start["f"] / 1e6)
+    compare_ring(loop, "held_start", start)
+    counts = run_counts(read_log(corner, "start_held", "start"))
+    projected = projected_iterations(counts, START_RUN, RUN)
+    figure("held_iterations", counts["iterations"])
+    figure("held_rejected_points", counts["rejected"])
+    figure("closed_iterations_projected", projected)
+    figure("two_run_line_iterations", TWO_RUN_ITERATIONS)
+    form = override or form_for(projected)
+    figure("two_run_form", int(form == "two_run"))
+
     # LOOP
     if form == "whole":
-        deck_path = whole_form(corner, cost, loop)
+        deck_path = whole_form(corner, cost, loop, t_first)
         tallies = ("closed",)
     else:
-        deck_path = two_run_form(corner, cost, loop, forced)
+        deck_path = two_run_form(corner, cost, loop, forced, start)
         tallies = ("settle", "check")
 
     # RUN COST

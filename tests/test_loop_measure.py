@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -6,7 +8,8 @@ from pllbench.loop_agreement import agreement_pct, antisymmetric
 from pllbench.loop_check import count_errors, means_before, sign_errors
 from pllbench.loop_fit import (divider_delay, glide_search, held_point, inverse_quadratic, secant_root,
                                swap_blocks)
-from pllbench.loop_forms import form_for, ratio_for, read_forms
+from pllbench.loop_forms import (TWO_RUN_ITERATIONS, form_for, override_for, projected_iterations,
+                                 ratio_for, run_counts)
 from osc_figures import glide_margin
 
 PERIOD = 20e-9
@@ -96,55 +99,67 @@ def test_antisymmetric_on_shared_edges_only():
         antisymmetric((instants, errors), (instants, np.full(instants.size, np.nan)), PERIOD)
 
 
-# TIMING RECORD
-RECORD = """
-[tt]
-form = "whole"
-closed_cpu_s = 1200.0
-time_points = 70000
-command = "LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner tt"
-load = "no other ngspice process"
-
-[ff_cold]
-form = "two_run"
-closed_cpu_s = 1600.0
-time_points = 80000
-command = "LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner ff_cold"
-load = "two other ngspice processes on 8 cores"
-"""
+# FORM CHOICE
+CASES = Path(__file__).resolve().parent / "cases"
+HELD_TT = (CASES / "loop_held_start_tt.log").read_text()
+HELD_FF_COLD = (CASES / "loop_held_start_ff_cold.log").read_text()
 
 
-def test_forms_follow_the_recorded_timing(tmp_path):
-    path = tmp_path / "forms.toml"
-    path.write_text(RECORD)
-    record = read_forms(path)
-    assert form_for(record, "tt") == "whole"
-    assert form_for(record, "ff_cold") == "two_run"
-    with pytest.raises(BenchError, match="ss_hot"):
-        form_for(record, "ss_hot")
+def test_run_counts_known_answer():
+    counts = run_counts(HELD_TT)
+    assert counts == dict(iterations=6351, accepted=1145, rejected=33)
+    tail = "\nTransient iterations for the last time point = 0\n"
+    assert run_counts(HELD_TT + tail) == counts
 
 
-@pytest.mark.parametrize("change", [
-    ('form = "whole"', 'form = "two_run"'),           # 1200 s calls for the whole form
-    ('form = "two_run"', 'form = "whole"'),           # 1600 s calls for the two-run form
-    ("closed_cpu_s = 1200.0", "closed_cpu_s = -5"),
-    ("time_points = 70000", 'time_points = "many"'),
-    ('form = "whole"', 'form = "fast"'),
-    ("time_points = 70000\n", ""),
-    ('load = "no other ngspice process"', 'load = ""'),
-    ('load = "no other ngspice process"\n', ""),
-    ("[tt]", "[tt"),
+def test_projection_known_answer():
+    counts = dict(iterations=6351, accepted=1145, rejected=33)
+    assert projected_iterations(counts, 45e-9, 2.5e-6) == pytest.approx(352_833, rel=1e-4)
+    with pytest.raises(BenchError):
+        projected_iterations(counts, 0.0, 2.5e-6)
+
+
+def test_held_starts_of_tt_and_ff_cold_fall_either_side():
+    tt = projected_iterations(run_counts(HELD_TT), 45e-9, 2.5e-6)
+    ff_cold = projected_iterations(run_counts(HELD_FF_COLD), 45e-9, 2.5e-6)
+    assert ff_cold == pytest.approx(697_278, rel=1e-4)
+    assert form_for(tt) == "whole"
+    assert form_for(ff_cold) == "two_run"
+
+
+def test_form_on_both_sides_of_the_line():
+    assert form_for(TWO_RUN_ITERATIONS - 1) == "whole"
+    assert form_for(TWO_RUN_ITERATIONS + 1) == "two_run"
+    assert form_for(0.5 * TWO_RUN_ITERATIONS) == "whole"
+    assert form_for(2 * TWO_RUN_ITERATIONS) == "two_run"
+    assert form_for(1000, line=999) == "two_run"
+    assert form_for(999, line=1000) == "whole"
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "Transient iterations = 6351\n",
+    HELD_TT.replace("Transient iterations = 6351", "Transient iterations = 63x1"),
+    HELD_TT.replace("Accepted timepoints = 1145", "Accepted timepoints ="),
+    HELD_TT.replace("Rejected timepoints = 33\n", ""),
+    HELD_TT.replace("Transient iterations = 6351", "Transient iterations = -6351"),
+    HELD_TT.replace("Transient iterations = 6351", "Transient iterations = 1000"),
+    HELD_TT.replace("Accepted timepoints = 1145", "Accepted timepoints = 0"),
+    HELD_TT + HELD_TT,
 ])
-def test_forms_garbled_record_fails(tmp_path, change):
-    path = tmp_path / "forms.toml"
-    path.write_text(RECORD.replace(*change, 1))
+def test_run_counts_missing_or_garbled_fails(text):
     with pytest.raises(BenchError):
-        read_forms(path)
+        run_counts(text)
 
 
-def test_forms_missing_record_fails(tmp_path):
-    with pytest.raises(BenchError):
-        read_forms(tmp_path / "none.toml")
+def test_override_for():
+    assert override_for(None) is None
+    assert override_for("") is None
+    assert override_for("whole") == "whole"
+    assert override_for("two_run") == "two_run"
+    for text in ("Whole", "two-run", "both"):
+        with pytest.raises(BenchError):
+            override_for(text)
 
 
 def test_ratio_for_default_and_named():

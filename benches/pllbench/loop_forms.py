@@ -1,49 +1,60 @@
-import math
-import tomllib
-from pathlib import Path
+import re
 
 from .errors import BenchError
 
 FORMS = ("whole", "two_run")
-TWO_RUN_CPU_S = 25 * 60          # solo whole-deck run past this takes the two-run form
-KEYS = {"form", "closed_cpu_s", "time_points", "command", "load"}
+
+# TWO-RUN LINE
+# Projected Newton iterations of the closed run past which the bench takes the two-run form:
+# 25 CPU minutes at 2.19 ms an iteration, less the 7% by which the held start's rate fell short of
+# the closed run at tt. Calibrated on the tt closed deck of the CI run on 41dda55, run again with
+# a load of 5 on the 8 cores (830 CPU s for 378,998 iterations, held start 6351 iterations).
+TWO_RUN_ITERATIONS = 640_000
+
+COUNTS = {
+    "iterations": "Transient iterations",
+    "accepted": "Accepted timepoints",
+    "rejected": "Rejected timepoints",
+}
 
 
-def read_forms(path):
-    """Recorded solo timings, one table a corner, each checked against the rule."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"missing timing record {path}")
-    try:
-        record = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"garbled timing record {path}: {error}") from None
-    if not record:
-        raise BenchError(f"timing record {path} holds no corner")
-    for corner, entry in record.items():
-        if not isinstance(entry, dict) or set(entry) != KEYS:
-            raise BenchError(f"corner {corner} in {path} needs exactly {', '.join(sorted(KEYS))}")
-        if entry["form"] not in FORMS:
-            raise BenchError(f"corner {corner}: unknown form {entry['form']!r}")
-        for key in ("closed_cpu_s", "time_points"):
-            value = entry[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value) or value <= 0:
-                raise BenchError(f"corner {corner}: {key} must be a positive number")
-        for key in ("command", "load"):
-            if not isinstance(entry[key], str) or not entry[key].strip():
-                raise BenchError(f"corner {corner}: no timing {key}")
-        expected = "two_run" if entry["closed_cpu_s"] > TWO_RUN_CPU_S else "whole"
-        if entry["form"] != expected:
-            raise BenchError(f"corner {corner}: {entry['closed_cpu_s']:g} CPU seconds call for "
-                             f"the {expected} form, the record says {entry['form']}")
-    return record
+def run_counts(log):
+    """Newton iterations and accepted and rejected time points of the one transient run in an
+    ngspice log, as `rusage traniter accept rejected` prints them."""
+    counts = {}
+    for key, label in COUNTS.items():
+        found = re.findall(rf"^{label} = (.*)$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"ngspice printed {len(found)} lines of {label.lower()}, not one")
+        text = found[0].strip()
+        if not re.fullmatch(r"[0-9]+", text):
+            raise BenchError(f"garbled count of {label.lower()}: {text!r}")
+        counts[key] = int(text)
+    if counts["accepted"] < 1 or counts["iterations"] < counts["accepted"]:
+        raise BenchError(f"{counts['iterations']} iterations for {counts['accepted']} accepted "
+                         "time points")
+    return counts
 
 
-def form_for(record, corner):
-    if corner not in record:
-        raise BenchError(f"no recorded timing for corner {corner}")
-    return record[corner]["form"]
+def projected_iterations(counts, simulated, run):
+    """Newton iterations of a run of RUN seconds at the rate per simulated second of a run of
+    SIMULATED seconds."""
+    if not simulated > 0 or not run > 0:
+        raise BenchError(f"no projection from {simulated!r} s to {run!r} s")
+    return counts["iterations"] * run / simulated
+
+
+def form_for(projected, line=TWO_RUN_ITERATIONS):
+    return "two_run" if projected > line else "whole"
+
+
+def override_for(text):
+    """Form named by LOOP_FORM, or None when it is unset or empty."""
+    if text is None or not text.strip():
+        return None
+    if text.strip() not in FORMS:
+        raise BenchError(f"LOOP_FORM must be whole or two_run, not {text!r}")
+    return text.strip()
 
 
 def ratio_for(text, default):
