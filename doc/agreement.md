@@ -67,7 +67,7 @@ The closed deck reads 0.45 to 0.54% low at the 40 ps step of its closed run, whi
 
 ## Results
 
-Figures from the schematic against the model fitted from block simulations at the same corner, each from one run of the bench (tt, ss_hot and N = 8 on commit b2b79ae, whose whole form is unchanged since, and ff_cold on e215248), `signoff sim signoff/pll.toml loop --corner CORNER --out build/signoff/loop_CORNER`, in the form that `benches/loop_forms.toml` picks, and the N = 8 run by the command above with `--out build/signoff/loop_n8_ff_cold`. The old figure is that of the bench before this change (model fitted on the closed deck's held start, and at ff_cold compared with the stand-in settling run), from the runs of the results table that this page held before, on the same circuits.
+Figures from the schematic against the model fitted from block simulations at the same corner, each from one run of the bench (tt, ss_hot and N = 8 on commit b2b79ae, whose whole form is unchanged since, and ff_cold on e215248), `signoff sim signoff/pll.toml loop --corner CORNER --out build/signoff/loop_CORNER`, in the form that the bench then took from a record of solo timings by corner name, and the N = 8 run by the command above with `--out build/signoff/loop_n8_ff_cold`. The old figure is that of the bench before this change (model fitted on the closed deck's held start, and at ff_cold compared with the stand-in settling run), from the runs of the results table that this page held before, on the same circuits.
 
 | run | form | band | vctrl start, transistor, model (V) | held start at 40 ps, fit at its vctrl (MHz) | step seen, transistor, model (ps) | agreement, old (%) | agreement (%) |
 |---|---|---|---|---|---|---|---|
@@ -95,6 +95,22 @@ The other rows of the loop bench in the same runs:
 
 On the sized ring, band weights and detector of 41dda55 the CI run (`.ci/run` on a clean clone, `signoff run signoff/pll.toml`) reads 12.3% at tt, 12.2% at ss_hot and 3.4% at ff_cold in the two-run form (4.7% against the check run that starts behind and 2.3% against the one ahead), with the block fit's ring 0.10%, -0.08% and 0.21% from the closed deck's held start. The runs at the two temperature crossings, in the whole form, read 6.0% at ss, -40 °C, 1.71 V and 14.8% at ff, 125 °C, 1.71 V (README, Crossings). The N = 8 run at ff_cold was not repeated on the sized cells.
 
+## Choice of form
+
+The bench takes the two-run form when the closed run would cost more than 25 CPU minutes, and it judges that from a count, not from seconds, because the CPU time of one deck moves with the machine's load. The held start runs the whole closed deck at the closed run's 40 ps step for 45 ns, in both forms and before either begins. Its Newton iterations (`rusage traniter`) times 2.5 us over 45 ns give the closed run's projected iterations (`loop.closed_iterations_projected`), and past 640,000 (`loop.two_run_line_iterations`) the bench takes the two-run form (`loop.two_run_form`). A held start log without the count, or with a garbled one, stops the bench. `LOOP_FORM=whole` or `LOOP_FORM=two_run` sets the form for runs outside CI, and a ratio other than 16 needs `LOOP_FORM=whole`.
+
+The line was calibrated on the tt closed deck of the CI run on 41dda55. In that run the closed run and its held start took 1596 CPU s with the crossing runs beside it (load 20 to 30). The same deck run again with `rusage all` (`ngspice -b` on a copy without the run's `.spiceinit`, 69,402 time points against 69,344, on a machine at a load of about 5) took 830 CPU s for 378,998 Newton iterations, 2.19 ms each, so 25 minutes is 685,000 iterations. The held start projected that run at 352,833, 7% short, which puts the line at 640,000 projected iterations. The forced count run at 25 ps separates the corners less (293 against 180 iterations a ns at ff_cold and tt, where the held start gives 279 and 141) and runs at another step, so it is not used.
+
+Counts of the held start decks of the same CI run, each run again by hand with the run's `spice` folder as `SPICE_USERINIT_DIR` (schematic):
+
+| corner | held start iterations | time points, rejected | projected closed iterations | form | closed run with its held start (CPU s, time points) |
+|---|---|---|---|---|---|
+| tt | 6351 | 1178, 33 | 352,833 | whole | 1596, 70,514 (CI run on 41dda55) |
+| ss_hot | 5635 | 1134, 0 | 313,056 | whole | 1403, 65,184 (CI run on 41dda55) |
+| ff_cold | 12,551 | 1402, 120 | 697,278 | two-run | 2591, 87,416 without the held start (solo timing, 460-device deck) |
+
+ff_cold lies 9% past the line. Its closed run has 1.26 times as many time points as tt's, and its held start takes 8.95 iterations a time point against 5.39 at tt.
+
 ## Two-run form
 
 The settling run uses the stand-ins in `model/spice/` with the transistor blocks' ports. Its ring stand-in is centred on the transistor deck's held start, with the slope between the two ring points that found the start vctrl and the block fit's vbp share at that vctrl. Its vbp centre is read from the stand-in deck itself, held at the same start, because that deck lacks the ring's loads on vbp. The divider stand-in's delay is fitted to the transistor divider in the forced count run.
@@ -121,7 +137,7 @@ CPU seconds of the loop bench's runs, from `loop.*_cpu_s` (ngspice and Icarus ch
 | ff_cold | 196.4 | 56.1 | 7.6 | 104.5 | 33.4, 6.7, 331.3, 576.0 | 0.3 | 1314.5 | 1490.8 |
 | ff_cold, N = 8 | 179.6 | 69.5 | 6.3 | 135.8 | 1522.1 | 0.8 | 1916.0 | |
 
-The old whole bench is the timing run of `benches/loop_forms.toml` at the same corner, with 2.6 to 5.9 other ngspice processes beside it. Our runs had 8 to 12 beside them. The band search, the vbp probe point, the loop bench's own static, detector and divider decks and most ring points of the vctrl search are gone, 161, 95 and 192 s at tt, ss_hot and ff_cold in the timing runs. The block fit with the open ring and the search that remain cost 245, 202 and 260 s here, so those steps are 85, 107 and 68 CPU s a corner dearer than before, about 4.3 CPU minutes a CI run. In the two-run column at ff_cold the four figures are the transistor deck's held start, the stand-in deck's held start, the settling run with its own start, and the three check runs (the divider stand-in's fit took 1.0 s more). The fit is the model bench's own and runs in full, because the band pick needs every band's window ends and the parameter file must be the one that judges the model rows.
+The old whole bench is the solo timing run at the same corner from which the form was then picked, with 2.6 to 5.9 other ngspice processes beside it. Our runs had 8 to 12 beside them. The band search, the vbp probe point, the loop bench's own static, detector and divider decks and most ring points of the vctrl search are gone, 161, 95 and 192 s at tt, ss_hot and ff_cold in the timing runs. The block fit with the open ring and the search that remain cost 245, 202 and 260 s here, so those steps are 85, 107 and 68 CPU s a corner dearer than before, about 4.3 CPU minutes a CI run. In the two-run column at ff_cold the four figures are the transistor deck's held start, the stand-in deck's held start, the settling run with its own start, and the three check runs (the divider stand-in's fit took 1.0 s more). The fit is the model bench's own and runs in full, because the band pick needs every band's window ends and the parameter file must be the one that judges the model rows. Since the held start now chooses the form, it runs before either form and is tallied as `held` in both, so the whole form's `loop.closed_cpu_s` and `loop.time_points` no longer include it.
 
 ## Closed run time step
 
@@ -142,7 +158,7 @@ At 80 ps the ring runs 1.2% slow in the held start, and lock and frequency error
 
 ## Frequency error at ff_cold
 
-The whole form at ff_cold reads `loop.freq_error_ppm` = 52.3, against 1.4 at tt and 2.8 at ss_hot (the timing runs in `benches/loop_forms.toml`, whose closed runs gave the same waves as the CI run). The loop is locked there. Over the same window of 20 reference cycles the least-squares slope of the 320 clk_out edges gives -0.7 ppm and the divider edges 8.4 ppm, and vctrl moves by 5 µV.
+The whole form at ff_cold reads `loop.freq_error_ppm` = 52.3, against 1.4 at tt and 2.8 at ss_hot (the solo timing runs of the 460-device deck, whose closed runs gave the same waves as the CI run). The loop is locked there. Over the same window of 20 reference cycles the least-squares slope of the 320 clk_out edges gives -0.7 ppm and the divider edges 8.4 ppm, and vctrl moves by 5 µV.
 
 The figure is taken from the first and the last clk_out edge in the window. At ff_cold the clk_out edges lie 6.1 ps rms off that line once the pattern that repeats every reference cycle is removed, against 0.4 ps at tt and 0.3 ps at ss_hot, and the two end edges of the window lie 13.8 ps and -7.4 ps off it. Successive clk_div periods are anticorrelated (-0.67), so single edges are displaced while the frequency holds. The scatter is there with the detector held too (6.9 ps on clk_div and 10.3 ps on clk_out from period to period, in the check runs' held start at ff_cold), so the loop does not cause it. At ff_cold 10 to 11% of the time steps are under 20 ps, and we take the scatter for integration error of the edges at the 40 ps step rather than a property of the circuit. No run at a finer step has confirmed this.
 

@@ -129,6 +129,7 @@ Row `pump_static_offset_mismatch` judges the pump bench's static offset (net cha
 | Two tt closed runs whose starts were 1.3 mV apart gave 17.5 and 34.5 ps of lock error | vctrl still moves at 2.5 us, so the last 20 cycles hold a slow tail of the static offset | both inside the 100 ps row; the lock figure is read as the worst of the last 20 cycles |
 | The whole deck's closed run costs about 15 ms of CPU a time point, and one CI run was 147 to 171 CPU minutes against 120 (CPU attempt 1: KLU in place of Sparse 1.3 on the tt closed deck, 0.3 us from the same start, run side by side) | 138 against 140 CPU s, identical waveforms: the time goes into the BSIM4 device evaluations of 460 MOSFETs, not into the matrix solve | not kept |
 | CPU attempt 2 on the same 0.3 us deck: device bypass (`.options bypass=1`) | 81 against 107 CPU s at the same load, but the divider and clk_out edges moved by up to 46 ps against the run without bypass, which is half the lock row | not kept; the deck's size stays the lever (`deck_size`) |
+| The loop bench stopped at any corner that its record of solo timings did not name (sf, 27 °C, 1.8 V, and the crossings unless `LOOP_FORM` was given), and the record no longer matched the deck: the tt closed deck of the CI run on 41dda55 took 1596 CPU s there and 830 s when run again at a lower load | the form was read by corner name from CPU seconds measured earlier, which move with the machine's load and go stale when the circuits change | the bench counts the held start's Newton iterations before the closed run, projects them to 2.5 us and takes the two-run form past 640,000 (Model agreement, Choice of form); 352,833, 313,056 and 697,278 at tt, ss_hot and ff_cold from the held start decks of that CI run |
 
 ## Divider and output gate
 
