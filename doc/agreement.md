@@ -111,6 +111,16 @@ Counts of the held start decks of the same CI run, each run again by hand with t
 
 ff_cold lies 9% past the line. Its closed run has 1.26 times as many time points as tt's, and its held start takes 8.95 iterations a time point against 5.39 at tt.
 
+The bench itself made the same count at ff_cold (`signoff sim signoff/pll.toml loop --corner ff_cold --out build/signoff/form_ff_cold`, schematic, cells unchanged since 41dda55): 12,551 iterations, 697,278 projected and the two-run form. Every other figure equals that of the CI run on 41dda55 (lock error 32.6 ps and 12.6 ppm in the settling run, agreement 3.39%, no count or sign error), and the bench took 1597 CPU s. At three corners that no CI table names we ran the bench's own command with a `benches/crossing_header.py` header (the tt header of the CI run on 41dda55) until it printed its form, and stopped it there:
+
+| corner | band | held start iterations | time points, rejected | projected closed iterations | form |
+|---|---|---|---|---|---|
+| ss, high R and C, 1.71 V, -40 °C | 0 | 6483 | 1178, 33 | 360,167 | whole |
+| ff, low R and C, 1.71 V, 125 °C | 1 | 5985 | 1155, 16 | 332,500 | whole |
+| sf, nominal R and C, 1.8 V, 27 °C | 0 | 6691 | 1176, 30 | 371,722 | whole |
+
+Both temperature crossings therefore take the whole form, in which they ran before at about 1100 CPU s each (Tile clock PLL, Crossings).
+
 ## Two-run form
 
 The settling run uses the stand-ins in `model/spice/` with the transistor blocks' ports. Its ring stand-in is centred on the transistor deck's held start, with the slope between the two ring points that found the start vctrl and the block fit's vbp share at that vctrl. Its vbp centre is read from the stand-in deck itself, held at the same start, because that deck lacks the ring's loads on vbp. The divider stand-in's delay is fitted to the transistor divider in the forced count run.
