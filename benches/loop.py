@@ -15,8 +15,8 @@ from pllbench import (BenchError, Corner, average, crossings, figure, frequency,
 from pllbench.loop_agreement import agreement_pct, antisymmetric
 from pllbench.loop_check import count_errors, means_before, sign_errors
 from pllbench.loop_fit import divider_delay, held_point, secant_root, swap_blocks
-from pllbench.loop_forms import (TWO_RUN_ITERATIONS, form_for, override_for, projected_iterations,
-                                 ratio_for, run_counts)
+from pllbench.loop_forms import (TWO_RUN_ITERATIONS, check_ratio, form_for, override_for,
+                                 projected_iterations, ratio_for, run_counts)
 from loop_numbers import ring_at, write_params  # on the path that model put it
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -595,9 +595,7 @@ def main():
     cost = Cost()
     ratio = ratio_for(os.environ.get("LOOP_RATIO"), RATIO)
     override = override_for(os.environ.get("LOOP_FORM"))
-    if ratio != RATIO and override != "whole":
-        raise BenchError(f"the two-run form's stand-ins are fitted at N = {RATIO}; run N = {ratio} "
-                         "with LOOP_FORM=whole")
+    check_ratio(ratio, RATIO, override)
     figure("ratio", ratio)
     load = osc.next_stages()
 

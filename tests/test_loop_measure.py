@@ -8,8 +8,8 @@ from pllbench.loop_agreement import agreement_pct, antisymmetric
 from pllbench.loop_check import count_errors, means_before, sign_errors
 from pllbench.loop_fit import (divider_delay, glide_search, held_point, inverse_quadratic, secant_root,
                                swap_blocks)
-from pllbench.loop_forms import (TWO_RUN_ITERATIONS, form_for, override_for, projected_iterations,
-                                 ratio_for, run_counts)
+from pllbench.loop_forms import (TWO_RUN_ITERATIONS, check_ratio, form_for, override_for,
+                                 projected_iterations, ratio_for, run_counts)
 from osc_figures import glide_margin
 
 PERIOD = 20e-9
@@ -160,6 +160,15 @@ def test_override_for():
     for text in ("Whole", "two-run", "both"):
         with pytest.raises(BenchError):
             override_for(text)
+
+
+def test_other_ratios_need_the_whole_form_named():
+    check_ratio(16, 16, None)
+    check_ratio(16, 16, "two_run")
+    check_ratio(8, 16, "whole")
+    for override in (None, "two_run"):
+        with pytest.raises(BenchError, match="LOOP_FORM=whole"):
+            check_ratio(8, 16, override)
 
 
 def test_ratio_for_default_and_named():

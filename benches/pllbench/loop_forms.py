@@ -57,6 +57,13 @@ def override_for(text):
     return text.strip()
 
 
+def check_ratio(ratio, fitted, override):
+    """Only the whole form runs a ratio other than FITTED, and only when LOOP_FORM names it."""
+    if ratio != fitted and override != "whole":
+        raise BenchError(f"the two-run form's stand-ins are fitted at N = {fitted}; run N = {ratio} "
+                         "with LOOP_FORM=whole")
+
+
 def ratio_for(text, default):
     """Divider ratio of the closed run: DEFAULT, or the whole number in TEXT from 4 to 31."""
     if text is None or not text.strip():
