@@ -97,7 +97,7 @@ On the sized ring, band weights and detector of 41dda55 the CI run (`.ci/run` on
 
 ## Choice of form
 
-The bench takes the two-run form when the closed run would cost more than 25 CPU minutes, and it judges that from a count, not from seconds, because the CPU time of one deck moves with the machine's load. The held start runs the whole closed deck at the closed run's 40 ps step for 45 ns, in both forms and before either begins. Its Newton iterations (`rusage traniter`) times 2.5 us over 45 ns give the closed run's projected iterations (`loop.closed_iterations_projected`), and past 640,000 (`loop.two_run_line_iterations`) the bench takes the two-run form (`loop.two_run_form`). A held start log without the count, or with a garbled one, stops the bench. `LOOP_FORM=whole` or `LOOP_FORM=two_run` sets the form for runs outside CI, and a ratio other than 16 needs `LOOP_FORM=whole`.
+The bench takes the two-run form when the closed run would cost more than 25 CPU minutes, and it judges that from a count, not from seconds, because the CPU time of one deck moves with the machine's load. The held start runs the whole closed deck at the closed run's 40 ps step for 45 ns, in both forms and before either begins. Its Newton iterations (`rusage traniter`) times 2.5 us over 45 ns give the closed run's projected iterations (`loop.closed_iterations_projected`), and past 640,000 (`loop.two_run_line_iterations`) the bench takes the two-run form (`loop.two_run_form`). The whole form prints the closed run's own count beside it (`loop.closed_iterations`). A held start log without the count, or with a garbled one, stops the bench. `LOOP_FORM=whole` or `LOOP_FORM=two_run` sets the form for runs outside CI, and a ratio other than 16 needs `LOOP_FORM=whole`.
 
 The line was calibrated on the tt closed deck of the CI run on 41dda55. In that run the closed run and its held start took 1596 CPU s with the crossing runs beside it (load 20 to 30). The same deck run again with `rusage all` (`ngspice -b` on a copy without the run's `.spiceinit`, 69,402 time points against 69,344, on a machine at a load of about 5) took 830 CPU s for 378,998 Newton iterations, 2.19 ms each, so 25 minutes is 685,000 iterations. The held start projected that run at 352,833, 7% short, which puts the line at 640,000 projected iterations. The forced count run at 25 ps separates the corners less (293 against 180 iterations a ns at ff_cold and tt, where the held start gives 279 and 141) and runs at another step, so it is not used.
 
