@@ -31,12 +31,12 @@ C {lab_pin.sym} 500 0 0 0 {name=l10 lab=modout_n}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=a1}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vdd}
 T {pull-up: 3-stack} 500 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=M4 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 780 0 0 0 {name=M4 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=a1}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=clk}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=xa}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
-T {clock: shares 2-stack pull-up} 760 40 0 0 0.2 0.2 {}
+T {clock: shares 2-stack pull-up, hvt: xa leaks at 125 C} 760 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=xa}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=a}
@@ -103,12 +103,6 @@ C {lab_pin.sym} 500 400 0 0 {name=l58 lab=a}
 C {lab_pin.sym} 540 430 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 540 400 0 1 {name=l60 lab=vss}
 T {driver: next cell clock} 500 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 400 0 0 {name=M27 L=0.7 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 370 0 1 {name=l111 lab=xa}
-C {lab_pin.sym} 760 400 0 0 {name=l112 lab=clk}
-C {lab_pin.sym} 800 430 0 1 {name=l113 lab=a5}
-C {lab_pin.sym} 800 400 0 1 {name=l114 lab=vss}
-T {keeper: xa low while clk high, L = 0.7 weak} 760 440 0 0 0.2 0.2 {}
 T {MODULUS FLOP} -40 530 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l61 lab=vdd}
@@ -198,7 +192,6 @@ T {The modulus stack has its own wide foot M26, and M20 and M21 are twice the us
 T {several input periods, b2 and mod_foot charge to a threshold below vdd, and when out rises just after} -300 1640 0 0 0.3 0.3 {}
 T {the clock edge xb falls and ends the evaluation. With the shared 1.26 um foot and 0.84 um stack, yb} -300 1680 0 0 0.3 0.3 {}
 T {stopped at 1.5 V and the divider counted 23 and 15 for N = 31 (ring at 148 MHz, ss, 125 C).} -300 1720 0 0 0.3 0.3 {}
-T {M27 holds xa low through M13 while clk and ya are high. Without it the leakage of M4 lifted xa by} -300 1780 0 0 0.3 0.3 {}
-T {0.55 V in 14 ns at ff, 125 C, 1.71 V, M9 then drained ya and the fourth cell's output fell inside its clock's} -300 1820 0 0 0.3 0.3 {}
-T {high phase. At L = 0.3 the keeper wins the race against ya at the clock edge and the divider fails at 2.5 GHz} -300 1860 0 0 0.3 0.3 {}
-T {(ss, -40 C), and at L = 0.5 its path from a through M12 to xa, when the first stage pulls xa low, let a sag.} -300 1900 0 0 0.3 0.3 {}
+T {M4 is hvt because xa floats low while clk is high, for up to nine input periods in the fourth cell. With the} -300 1780 0 0 0.3 0.3 {}
+T {regular device its leakage lifted xa by 0.55 V in 14 ns at ff, 125 C, 1.71 V, M9 then drained ya, and the fourth} -300 1820 0 0 0.3 0.3 {}
+T {cell's output fell inside its clock's high phase (no divider edge with the clock at 245 MHz).} -300 1860 0 0 0.3 0.3 {}
