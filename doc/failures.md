@@ -147,7 +147,7 @@ Row `pump_static_offset_mismatch` judges the pump bench's static offset (net cha
 | divider_toggle read 2.25 GHz at ss, -40 C, under its 2.44 GHz limit | no sweep point between 2.25 and 3.0 GHz, and the divider gives no output edge at 3.0 GHz there | 2.5 GHz point, run only where 3.0 GHz fails: 2.5 GHz |
 | The divider bench stopped at any corner but tt, ss_hot and ff_cold, and after a change of the ring it would have run its gate and float cases on stale figures without failing (design review B21) | the gate case read its band and vctrl fraction for about 785 MHz, and the float case the ring's lowest frequency, from tables copied from earlier osc bench runs by corner name | the gate deck's session first runs the open ring through ctrlforce: the high tap of each band from band 0 until one comes down to 785 MHz, vctrl there by secant from its mid and high taps to within 0.5%, and band 3 at the high tap for the ring's lowest frequency. The float case runs 30% below that frequency. At ss_hot its set3_n departure moved from 0.228 to 0.221 V with the clock (123 against 148 MHz), because the departure is set by kicks at clock edges and scatters by about 15 mV with the clock (0.218 to 0.233 V from 123 to 600 MHz in float runs alone) |
 | The ring search added four to six open-ring runs to the divider bench, each with an operating point solved by gmin stepping (40 to 118 CPU s a corner), against 348 and 538 CPU s for the whole bench at tt and ff_cold in the CI run | the pair deck took its ratio words through ten clock buffers that never switch (100 of its 410 MOSFETs), and the count runs' padding PWL corners fell inside the runs, each a breakpoint that cuts the time step | ratio words from 10 ohm ties, as the loop bench's control word (float run alone 47 against 69 CPU s at tt and 39 against 63 at ss_hot, the N = 31 departure within 3 mV); padding after the end of each run (1777 against 1876 time points in a 15-16-15 run, 13.6 against 16.6 CPU s); first guesses of the mid tap and band 3 from the measured high tap, which spared a second run at tt and ff_cold; the gate run in its own deck without ctrlforce, whose idle ladder made that run cost 83 against 64 CPU s at tt (run alone). KLU in the count deck (16.4 against 16.6 s) and held inner ring stages in the operating point (2172 against 2195 Newton iterations) gave nothing. The bench then took 405, 335 and 536 CPU s at tt, ss_hot and ff_cold (old bench 408 s at tt on the same machine) |
-| At ff, 125 °C, 1.71 V the divider bench's float run at ratio 31, with its clock 30% below the ring's lowest frequency (254 MHz), gave no divider edge in 383 ns, so the bench stopped without figures (run directly with a crossing_header.py header) | not set3_n, which stayed within 0.25 V of vdd. In a scratch transient of the divider alone there (245 MHz, ratio 31), xa of the fourth cell floated low while clk3 was high, and the leakage of the clock PMOS M4 lifted it by 0.55 V in 14 ns. M9 then drained ya, a rose and the cell's output fell inside its clock's high phase, so the fourth cell divided by one and no modulus pulse reached the first cell. The same cells counted right down to 275 MHz there | attempt 2, kept: M4 is hvt, with no device added: scratch transients count 31 and 15 right down to 200 MHz there (180 MHz gives no divider edge) and the toggle pair at ss, -40 °C, 1.71 V still reaches 2.6 GHz. Bench figures below |
+| At ff, 125 °C, 1.71 V the divider bench's float run at ratio 31, with its clock 30% below the ring's lowest frequency (254 MHz), gave no divider edge in 383 ns, so the bench stopped without figures (run directly with a crossing_header.py header) | not set3_n, which stayed within 0.25 V of vdd. In a scratch transient of the divider alone there (245 MHz, ratio 31), xa of the fourth cell floated low while clk3 was high, and the leakage of the clock PMOS M4 lifted it by 0.55 V in 14 ns. M9 then drained ya, a rose and the cell's output fell inside its clock's high phase, so the fourth cell divided by one and no modulus pulse reached the first cell. The same cells counted right down to 275 MHz there | attempt 2, kept: M4 is hvt, with no device added: scratch transients count 31 and 15 right down to 200 MHz there (180 MHz gives no divider edge) and the toggle pair at ss, -40 °C, 1.71 V still reaches 2.6 GHz. The divider bench then met every row at tt, ss_hot and ff_cold (`signoff sim`) and at ff, 125 °C, ss, -40 °C and sf, 27 °C (run directly): float run at 253.4 MHz at ff, 125 °C with set3_n departing 0.238 V and no count error, toggle 2.5 GHz at ss, -40 °C, as before |
 | Attempt 1: a weak NMOS keeper on xa, in three forms (scratch transients at ff, 125 °C, 1.71 V from 180 to 335 MHz, and of the toggle pair at ss, -40 °C, 1.71 V, high R and C, where the cell before reached 2.6 GHz and failed at 2.7) | every form races ya at the clock edge when xa is high. From xa to foot gated by ya: L = 0.15 counted 3 for 31 at 300 MHz, L = 0.3 and 1 um failed at 2.5 GHz, L = 0.5 failed at 2.55 GHz and counted 27 for 31 at 54 MHz (ss, -40 °C). From xa to foot gated by clk: 30 for 31 at 2.5 GHz. From xa to a5 gated by clk: L = 0.3 failed at 2.5 GHz, and L = 0.5 counted 23 for 31 at 245 MHz (ff, 125 °C), because with ya low it draws current from a through M12 while the first stage pulls xa low, and L = 1 um reached only 2.55 GHz. At L = 0.7 it reached 2.6 GHz and the bench met the float run at ff, 125 °C (253.4 MHz, departure 0.239 V), but at ss, -40 °C its float run at 54 MHz stopped with two divider edges: foot charged to 1.27 V through the long low phase, the keeper pulled xa of the second cell low before ya fell, and ya stuck at 1.04 V | not kept; each form also added four devices to the loop deck |
 
 ## Logic and model
