@@ -31,12 +31,12 @@ C {lab_pin.sym} 500 0 0 0 {name=l10 lab=modout_n}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=a1}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vdd}
 T {pull-up: 3-stack} 500 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=M4 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 780 0 0 0 {name=M4 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=a1}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=clk}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=xa}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
-T {clock: shares 2-stack pull-up} 760 40 0 0 0.2 0.2 {}
+T {clock: shares 2-stack pull-up, hvt: xa leaks at 125 C} 760 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=xa}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=a}
@@ -192,3 +192,6 @@ T {The modulus stack has its own wide foot M26, and M20 and M21 are twice the us
 T {several input periods, b2 and mod_foot charge to a threshold below vdd, and when out rises just after} -300 1640 0 0 0.3 0.3 {}
 T {the clock edge xb falls and ends the evaluation. With the shared 1.26 um foot and 0.84 um stack, yb} -300 1680 0 0 0.3 0.3 {}
 T {stopped at 1.5 V and the divider counted 23 and 15 for N = 31 (ring at 148 MHz, ss, 125 C).} -300 1720 0 0 0.3 0.3 {}
+T {M4 is hvt because xa floats low while clk is high, for up to nine input periods in the fourth cell. With the} -300 1780 0 0 0.3 0.3 {}
+T {regular device its leakage lifted xa by 0.55 V in 14 ns at ff, 125 C, 1.71 V, M9 then drained ya, and the fourth} -300 1820 0 0 0.3 0.3 {}
+T {cell's output fell inside its clock's high phase (no divider edge with the clock at 245 MHz).} -300 1860 0 0 0.3 0.3 {}
