@@ -78,9 +78,10 @@ GATE_WAVES = "v(clk) v(en) v(rst_n) v(clk_out)"
 
 # FLOATING SET3_N
 # set3_n is held dynamically while the divider output is low, and a long hold is what broke the
-# N = 31 count, so the float case runs 30% below the ring's lowest frequency (band 3 at the
-# window's top tap). The node is then held longer than the schematic ring can hold it, with room
-# for vctrl pulled past the top tap. The departure itself is set by kicks at clock edges and
+# N = 31 count. div23's clocked nodes (xa, ya) also float through each clock phase and leak at
+# the hot, fast point. The float case runs 30% below the ring's lowest frequency (band 3 at the
+# window's top tap), so every such node is held longer than the schematic ring can hold it, with
+# room for vctrl pulled past the top tap. The departure itself is set by kicks at clock edges and
 # scatters by about 15 mV with the clock, with no trend toward the slow end.
 FLOAT_FRACTION = 0.7
 FLOAT_RATIOS = (31, 15)          # set3_n held high, then held low
