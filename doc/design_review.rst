@@ -115,13 +115,13 @@ The plan was reviewed before circuit design by reviewers who had only the requir
    * - B4
      - The divider's dynamic ``set3_n`` and the bias start-up were not checked at the corners.
      - moderate
-     - Modulus stack of ``div23`` with its own foot, after the check found 31 counted as 23.
-     - ``divider`` bench float case, rows ``divider_float`` and ``divider_float_count``; ``osc`` bench row ``bias_startup`` from vctrl and vbp at vdd and vbn at 0 at every corner, with vctrl forced through ``ctrlforce``; row ``force_preset`` counts the taps that vctrl does not reach within the sequencer's 3.2 us of bias and preset steps.
+     - Modulus stack of ``div23`` with its own foot, after the check found 31 counted as 23. The clock PMOS on ``xa`` (M4) is a high-threshold device, because at ff, 125 C, 1.71 V its leakage lifted the floating ``xa`` in the fourth cell during a long clock-high phase and that cell divided by one.
+     - ``divider`` bench float case, rows ``divider_float`` and ``divider_float_count``, at every corner and at the four crossings (README, Crossings); ``osc`` bench row ``bias_startup`` from vctrl and vbp at vdd and vbn at 0 at every corner, with vctrl forced through ``ctrlforce``; row ``force_preset`` counts the taps that vctrl does not reach within the sequencer's 3.2 us of bias and preset steps.
    * - B5
      - The whole transistor loop sits near the 25 minute limit, so its form would change from run to run.
      - moderate
-     - The two-run form is built and each corner's form is taken from a recorded solo timing (``benches/loop_forms.toml``).
-     - ``loop`` bench prints ``two_run_form``, ``cpu_s`` and ``time_points``; rows ``check_count`` and ``check_sign``. ff_cold takes the two-run form (closed run 2591 CPU s with 2.6 other ngspice processes beside it), tt and ss_hot the whole form (1215 and 1207 s); the stand-in is fitted on the transistor deck's held start and the model runs from the settling run's start.
+     - The two-run form is built. The bench takes it when the Newton iterations of its own held start (the whole closed deck for 45 ns at the closed run's step), projected to the 2.5 us closed run, pass 640,000, which is 25 CPU minutes at the 2.19 ms an iteration of a tt closed run on this machine. The choice no longer reads a timing recorded by corner name.
+     - ``loop`` bench prints ``two_run_form``, ``cpu_s`` and ``time_points``; rows ``check_count`` and ``check_sign``. The bench prints ``closed_iterations_projected`` and ``two_run_line_iterations`` beside ``two_run_form``: ff_cold projects 697,278 iterations and takes the two-run form, tt and ss_hot 352,833 and 313,056 and the whole form, and the ss, -40 C and ff, 125 C crossings and sf, 27 C the whole form (cells of 41dda55, doc/agreement.md); the stand-in is fitted on the transistor deck's held start and the model runs from the settling run's start.
    * - B6
      - Flicker noise of the bias generator's and the ring's 0.3 um tails puts the jitter at three to four times the limit.
      - serious
@@ -160,8 +160,8 @@ The plan was reviewed before circuit design by reviewers who had only the requir
    * - B13
      - The static phase offset under mismatch reaches -106 ps at tt and -138 ps at ss_hot at three sigma, past the lock row, and no row judged it.
      - moderate
-     - Detector reset overlap cut from 576, 738 and 460 ps to 289, 393 and 222 ps at tt, ss_hot and ff_cold (reset inverter at L = 0.15 um, wider reset hold devices) with no dead zone; main pump source and sink balanced for the switches' charge.
-     - ``pump`` bench prints ``static_offset_ps`` and ``static_offset_signed_ps`` in its 8 mismatch samples at tt; row ``pump_static_offset_mismatch`` (three sigma about the mean, -50 to +50 ps). Open after four recorded attempts (doc/failures.md): on the resized cells the samples give -54.8 and +112.1 ps at three sigma, the nominal offset being +24 ps.
+     - Detector reset overlap cut from 576, 738 and 460 ps to 289, 393 and 222 ps at tt, ss_hot and ff_cold (reset inverter at L = 0.15 um, wider reset hold devices) with no dead zone; main pump source and sink balanced for the switches' charge. The main pump and the buffer tail take their gates from a reference of their own, because the 18-unit second pump's mirrors, on the shared reference, moved the main pump's current during every pulse (+0.72 fC a cycle at ff, 125 C, 1.71 V).
+     - ``pump`` bench prints ``static_offset_ps`` and ``static_offset_signed_ps`` in its 8 mismatch samples at tt; row ``pump_static_offset_mismatch`` (three sigma about the mean, -50 to +50 ps). Open after five recorded attempts (doc/failures.md): with the main pump on its own reference the nominal offset at tt fell from +24.0 to +0.5 ps, and the samples give -65.8 and +77.9 ps at three sigma (``--samples 8`` at tt, schematic), from the detector's and the main mirrors' own mismatch.
    * - B14
      - The agreement row compared the transistor deck with a model fitted on that same deck, never with the block-fitted model that judges bandwidth and peaking; N = 8 never ran on transistors.
      - serious
@@ -200,7 +200,7 @@ The plan was reviewed before circuit design by reviewers who had only the requir
    * - B21
      - The pump and divider benches read band curves, control voltages and the ring's lowest frequency copied from earlier runs by corner name.
      - serious
-     - ``GLIDE_CURVES``, ``CONTROL_POINT`` and ``LOWEST_RING_HZ`` removed; the pump and divider benches find their band, vctrl and the ring's lowest frequency with their own open-ring runs through ctrlforce at the corner they run. ``benches/loop_forms.toml`` still picks the loop bench's form from recorded timings by corner name; at another corner the bench stops unless ``LOOP_FORM`` is given.
+     - ``GLIDE_CURVES``, ``CONTROL_POINT`` and ``LOWEST_RING_HZ`` removed; the pump and divider benches find their band, vctrl and the ring's lowest frequency with their own open-ring runs through ctrlforce at the corner they run. The loop bench picks its form from its own held start's iteration count at the corner it runs (B5).
      - ``pump`` and ``divider`` benches run at corners that no table named: sf at 1.8 V and 27 C, tt at 85 C and the four crossings (README, Crossings).
    * - B22
      - The jitter at ss_hot sat at the limit (17.6 to 18.1 ps), with the bias generator's vbp output stage and replica tail its largest sources.
