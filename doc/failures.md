@@ -24,7 +24,7 @@ Each entry is a failure met while building the loop: what failed, its cause and 
 | On the sized ring, with the weights of 2.5, 2 and 3 units scaled by 1.175, no band held 580 to 820 MHz at ff, 125 C, 1.71 V (band 1 short by 10.5 MHz, osc bench run directly) | a band tunes only 1.65 to one there, and the 2.5-unit first weight put band 1 just too fast while band 2 at 4.5 units was too slow; the weights had been fitted on the ring before its sizing | weights of 1.75, 2 and 3 units fitted on scratch transients of the sized ring at eleven points: band 2 (3.75 units) holds the glide there with 62.2 MHz, the lowest band starts at 389 MHz, and every osc row is met at the CI corners and crossings (doc/bands.md) |
 | Band 0 at ss, -40 C, 1.71 V reached 1130 MHz against the 1149 MHz at ss_hot (osc bench) | every open switch's drain and every tie hangs on the ring node in band 0 | switches in two fingers with the plate-side drain shared: 1143 MHz at ss, -40 C and 1162 MHz at ss_hot. Still 6 MHz short; the ties are the larger part of what is left, and removing them let the open plates float 0.5 V below ground (scratch transient) |
 | At fs, 125 C, 1.71 V with high R and C the ring stopped after a few cycles in band 1 at the window's low tap, with the old and the new weights (osc bench run directly; "run did not settle in eight attempts") | the replica bias leaves regulation at the low tap there (replica output 0.556 V against vctrl 0.447 V, vbn 1.08 V, replica tail drain 63 mV against 0.48 V of saturation voltage), so the ring tails are in triode and a stage with both inputs high pulls both outputs to 0.60 V, which turns the next pair off; the four-stage ring has no common-mode inversion and latches with stage outputs alternately at 1.70 and 0.60 V. The band cells only choose which start reaches that state: in scratch transients bands 1 to 3 latched with switches at 0.35 or 0.47 um a unit and without ties, and the latched state also holds at ss_hot once entered | open (pending `crossing_band_stall_fs`): the stage and its replica need more tail headroom at the window's fast end. A pair of W = 3 um instead of 2 um let band 1 run there but cost 11% of band 0 at ss, -40 C (scratch) |
-| Attempt 3 on the fs stop, after switch width and pair width: the switching pair at 2.5/0.35 um instead of 2/0.45 um (about the same gate area) in the stage (M5, M6), the replica (M8) and the output stage (M11) let every band run at fs, 125 °C, 1.71 V with high R and C (overlap 51.2 MHz, glide margin 24.3 MHz), but the lowest band at ff_cold rose from 385.3 to 413.3 MHz against 400 (osc bench, `signoff sim signoff/pll.toml osc --corner ff_cold`, schematic) | the shorter pair makes the whole ring faster, the slow end of the window included: band 3 at the high tap rose from 388.9 to 429.3 MHz at ff, 125 °C, 1.71 V (also past 400), band 0 at the low tap from 1532.6 to 1630.6 MHz at tt and from 1143.1 to 1211.6 MHz at ss, -40 °C, 1.71 V, and the tt 800 MHz point moved from 0.677 to 0.725 V with its gain from -1146 to -1492 MHz/V. With weights of 1.75, 2 and 3 units the fs skew needs band 2 above 820 MHz at the low tap and ff_cold needs band 3 below 400 MHz at the high tap, a ratio of 2.05. The pairs tried give: 2/0.4 latched at fs in band 1 at the low tap as 2/0.45 did; 2.5/0.4 ran every band at fs but band 2 reached only 778.5 MHz (glide margin -21.5 MHz); 2/0.35 gave 833.6 MHz at fs and 406.5 MHz at ff_cold, a ratio of 2.05 with nothing to spare. The noise bench gave 13.8 ps at ss_hot for 2.5/0.35 against 12.7 (estimate, ring 46.8% and bias 52.2% of the jitter power, the pair 76% of the ring's share) | not kept, cells back at 2/0.45 um, so `crossing_band_stall_fs` stays open. The CI corners tt and ss_hot met every osc row with 2.5/0.35 (glide margins 105.5 and 27.1 MHz against 128.3 and 41.0), and the ff hot glide margin fell from 62.2 to 25.6 MHz. The pump bench was not run. The fs points and the ff_cold points of 2/0.35 and 2.5/0.4 were run directly on the osc bench with a crossing_header.py header or the CI corner's own header and the pair lines changed in the netlist, and the noise figure likewise at ss_hot |
+| Attempt 3 on the fs stop, after switch width and pair width: the switching pair at 2.5/0.35 um instead of 2/0.45 um (about the same gate area) in the stage (M5, M6), the replica (M8) and the output stage (M11) let every band run at fs, 125 °C, 1.71 V with high R and C (overlap 51.2 MHz, glide margin 24.3 MHz), but the lowest band at ff_cold rose from 385.3 to 413.3 MHz against 400 (osc bench, `signoff sim signoff/pll.toml osc --corner ff_cold`, schematic) | the shorter pair makes the whole ring faster, the slow end of the window included: band 3 at the high tap rose from 388.9 to 429.3 MHz at ff, 125 °C, 1.71 V (also past 400), band 0 at the low tap from 1532.6 to 1630.6 MHz at tt and from 1143.1 to 1211.6 MHz at ss, -40 °C, 1.71 V, and the tt 800 MHz point moved from 0.677 to 0.725 V with its gain from -1146 to -1492 MHz/V. With weights of 1.75, 2 and 3 units the fs skew needs band 2 above 820 MHz at the low tap and ff_cold needs band 3 below 400 MHz at the high tap, a ratio of 2.05. The pairs tried give: 2/0.4 latched at fs in band 1 at the low tap as 2/0.45 did; 2.5/0.4 ran every band at fs but band 2 reached only 778.5 MHz there (glide margin -21.5 MHz), with 392.8 MHz at ff_cold; 2/0.35 gave 833.6 MHz at fs and 406.5 MHz at ff_cold, a ratio of 2.05 with nothing to spare. The noise bench gave 13.8 ps at ss_hot for 2.5/0.35 against 12.7 (estimate, ring 46.8% and bias 52.2% of the jitter power, the pair 76% of the ring's share) | not kept, cells back at 2/0.45 um, so `crossing_band_stall_fs` stays open. The CI corners tt and ss_hot met every osc row with 2.5/0.35 (glide margins 105.5 and 27.1 MHz against 128.3 and 41.0), and the ff hot glide margin fell from 62.2 to 25.6 MHz. The pump bench was not run. The fs points and the ff_cold points of 2/0.35 and 2.5/0.4 were run directly on the osc bench with a crossing_header.py header or the CI corner's own header and the pair lines changed in the netlist, and the noise figure likewise at ss_hot |
 
 ## Flicker resize of the oscillator
 
