@@ -235,6 +235,6 @@ At the two other crossings (ss, 125 °C, 1.71 V, low R and C, and ff, -40 °C, 1
 | The widened ring with the band units kept gave no band reaching 400 MHz inside the window at ff_cold (model bench), and with the units scaled by 1.375 band 1 missed 800 MHz at tt | the wire loads and the pair's width did not grow with the loads, so the stage capacitance rose by less than the loads' width; band 0 over band 1 at tt, 0.6 V was 1.80 before, 1.86 with the units scaled by 1.25 and 1.95 by 1.375 (scratch transients) | every band capacitor scaled by 1.175 in area (unit plate 2.28 x 2.28 um) |
 | With the band weights of 2.5, 2 and 3 units scaled by 1.175 and their switches at 0.2 um a unit, the osc and model benches stopped at ss_hot: in band 1 at the window's low tap the ring ran four cycles and stopped (osc bench, ss_hot) | the switch's on-resistance in series with the plate, about 150 ps with 29 fF at ss_hot, took the stage's loop gain below one at the fast end of the window, where the wider ring's pair at L = 0.45 um has the least headroom; with the amplifier at three units it stopped the same way | switches at 0.35 um a unit (Ron C about 20 ps): every osc row met at ss_hot with band 0 at 1149 MHz (0.47 um a unit gave 1131 MHz) |
 | On the sized ring with the band units scaled by 1.175, the glide band at ff, 125 °C, 1.71 V lost its margin: -10.5 MHz in band 1, where the weights gave 42 MHz in band 2 on the ring before the sizing (osc bench run directly with a crossing_header.py header); the pump bench's glide search there stops with no band holding 600 to 800 MHz | the weights were fitted on the earlier ring and scaled by one factor, but the sized ring's tuning span at the hot, low-supply crossing is narrower, and the wider switches add drain to every band | open (pending `crossing_glide_ff_hot`): the weights are to be fitted again on the sized ring at the crossings and skews |
-| At the fs skew, slow end (1.71 V, 125 °C, high R and C), the sized ring still stops after a few cycles in band 1 at the low tap with switches at 0.35 um a unit (osc bench run directly) | as at ss_hot with 0.2 um a unit: the switch resistance in series with the plate against the 0.45 um pair's headroom at the window's fast end | open (pending `crossing_band_stall_fs`); wider switches (0.47 um a unit ran at ss_hot) cost band 0 speed |
+| At the fs skew, slow end (1.71 V, 125 °C, high R and C), the sized ring still stops after a few cycles in band 1 at the low tap with switches at 0.35 um a unit (osc bench run directly) | first taken for the switch resistance, as at ss_hot with 0.2 um a unit; scratch runs later showed a common-mode latch of the ring once the replica bias leaves regulation at the low tap, whatever the switches (oscillator section) | open (pending `crossing_band_stall_fs`) after three attempts, recorded in the oscillator section |
 | At ff, 125 °C, 1.71 V the pump bench reads 45.7 ps of static offset and 52.0 ps with 15 mV on the buffer, against 50 (run directly with a crossing_header.py header) | not the second pump's own source and sink difference: its 18-unit mirrors shared pref and nref with the main pump, and their gate charge moved the main pump's current during each pulse ("Static offset at the hot, low-supply crossing") | main pump and buffer on a reference of their own, main source and sink trimmed again: 1.0 and 7.2 ps there |
 | The noise bench read k = 1.09 and a 1.90 MHz loop at tt, the model bench 0.61 and 1.24 MHz | the model fitted k once at mid window, 190 mV from the 800 MHz point | the jitter keeps the loop at the 800 MHz point, which a fit of the loop bench's closed-loop phase step confirms (k = 1.00 at tt, 0.48 at ss_hot); the model now fits k at every band point |
