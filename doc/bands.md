@@ -56,7 +56,7 @@ A stronger switching pair is what moves it, in the stage and its replica togethe
 | pair at L = 0.4 um in the stage and the replica | bands 1 to 3 latch | 1215 |
 | pair at L = 0.35 um in the stage and the replica | bands 1 and 3 run (1151 and 541 MHz) | 1286 |
 
-The old weights here are the first band cells of 2.5, 2 and 3 units with single-finger switches. The scratch runs read band 0 0.6% above the osc bench. A shorter pair is what the noise sizing moved away from (doc/noise.md), the pump's reference cascode is set for the 0.45 um pair, and a faster ring raises the highest frequency that the divider must take, so the change belongs to the ring's owner with the replica in `bias` (pending `crossing_band_stall_fs`).
+The old weights here are the first band cells of 2.5, 2 and 3 units with single-finger switches. The scratch runs read band 0 0.6% above the osc bench. A shorter pair is what the noise sizing moved away from (doc/noise.md), the pump's reference cascode is set for the 0.45 um pair, and a faster ring raises the highest frequency that the divider must take. The pair at 2/0.35 and 2.5/0.35 um in the stage, the replica and the output stage was then taken to the osc bench (attempt 3 in doc/failures.md, not kept). Every band ran at fs, slow end, but the lowest band at ff_cold rose to 406.5 and 413.3 MHz against 400, and with 2.5/0.35 um the jitter estimate at ss_hot rose from 12.67 to 13.77 ps. On these weights the fs glide needs band 2 at 820 MHz and ff_cold needs band 3 under 400 MHz, a ratio of 2.05 that none of the pairs tried gives with margin on both. The fs stop stays open (pending `crossing_band_stall_fs`).
 
 ## Results
 
