@@ -66,7 +66,7 @@ The divider's 3.00 GHz is the top of its sweep, so a lower bound; its sweep runs
 
 The sizing of this version spends about 2.0 mW more at tt than the cells before it on noise: the switching pair at L = 0.45 um with loads and tails 1.375 times wider, the bias generator's vbp output stage three times stronger with the second pump and C2 in proportion, and band weights of 2.5, 2 and 3 units switched as a thermometer by `band_decode` so that adjacent bands step by nearly equal ratios and overlap at the sf and fs skews (doc/noise.md, doc/bands.md). The jitter estimate at ss_hot fell from 18.1 to 12.7 ps, 0.7 ps above the 12 ps that we aimed at so that the drawn ring keeps the 15 ps row.
 
-The loop bench runs the model bench's block fit at its corner (the ring loaded by d2s, the divider, the output gate and its buffer), picks the band as the sequencer does, starts the whole transistor deck at N = 16 from the vctrl that its own open-loop ring runs measure for 800 MHz, with the reference leading the divider by about 2 ns, and runs 2.5 us. Lock and frequency errors are taken over the last 20 reference cycles. The block-fitted model then runs from its own lock with the same step, and `loop.agreement_pct` compares the two phase responses (doc/agreement.md). `benches/loop_forms.toml` picks each corner's form from a timing of its closed run taken with the load beside it: tt and ss_hot take the whole form, and ff_cold the two-run form (2591 s, past the 25-minute line). In the two-run form a behavioural ring and divider fitted on the transistor deck's held start settle the loop for 2.5 us, and two runs of ten reference cycles on transistors, started in lock with the phase error 250 ps either side, show the count and the sign of the correction; the model is compared with half the difference of those two runs, which removes the drift that both share from the stand-in's start.
+The loop bench runs the model bench's block fit at its corner (the ring loaded by d2s, the divider, the output gate and its buffer), picks the band as the sequencer does, starts the whole transistor deck at N = 16 from the vctrl that its own open-loop ring runs measure for 800 MHz, with the reference leading the divider by about 2 ns, and runs 2.5 us. Lock and frequency errors are taken over the last 20 reference cycles. The block-fitted model then runs from its own lock with the same step, and `loop.agreement_pct` compares the two phase responses (doc/agreement.md). The bench takes its form from the Newton iterations of its own held start (the whole closed deck for 45 ns at the closed run's step), projected to the 2.5 us closed run: past 640,000, which is 25 CPU minutes at the 2.19 ms an iteration of a tt closed run on this machine, it takes the two-run form (doc/agreement.md, Choice of form). In the two-run form a behavioural ring and divider fitted on the transistor deck's held start settle the loop for 2.5 us, and two runs of ten reference cycles on transistors, started in lock with the phase error 250 ps either side, show the count and the sign of the correction; the model is compared with half the difference of those two runs, which removes the drift that both share from the stand-in's start.
 
 | loop bench figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
