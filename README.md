@@ -96,32 +96,32 @@ The whole transistor loop at tt from a 2 ns phase step, with the model from the 
 
 ## Crossings
 
-The oscillator, pump, divider and loop benches were run once outside CI at the crossings of the specification's ranges, all on the schematic of 41dda55 (the cells of the CI run above). Every crossing run used the bench's own command (`python3 benches/BENCH.py`) with a header written by `benches/crossing_header.py` from a tt run's header and `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, the corner variables and `SPICE_USERINIT_DIR` set as `signoff sim` sets them: `signoff sim --at` cannot choose the kit's resistor and capacitor corner, and runs through `signoff sim` with the machine loaded by the CI run hit the benches' time-outs. The temperature crossings are ss transistors with high R and C at 1.71 V and -40 °C, and ff transistors with low R and C at 1.71 V and 125 °C; the passives crossings are ss with low R and C at 1.71 V and 125 °C, and ff with high R and C at 1.89 V and -40 °C. The loop ran in its whole form (`LOOP_FORM=whole`). The pump and divider benches find their band and control voltages at the crossing itself, and the sf column (1.8 V, 27 °C, nominal R and C) is a corner that no table named.
+The oscillator, pump, divider and loop benches were run once outside CI at the crossings of the specification's ranges, all on the schematic of the cells of this version (the CI run above). Every crossing run used the bench's own command (`python3 benches/BENCH.py`) with a header written by `benches/crossing_header.py` from a tt run's header and `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, the corner variables and `SPICE_USERINIT_DIR` set as `signoff sim` sets them, because `signoff sim --at` cannot choose the kit's resistor and capacitor corner. The temperature crossings are ss transistors with high R and C at 1.71 V and -40 °C, and ff transistors with low R and C at 1.71 V and 125 °C; the passives crossings are ss with low R and C at 1.71 V and 125 °C, and ff with high R and C at 1.89 V and -40 °C. The sf column (1.8 V, 27 °C, nominal R and C) is a corner that no table names. Each bench found its band, control voltages and the ring's lowest frequency at the point itself, and the loop bench chose its own form there.
 
 | figure | ss, -40 °C, 1.71 V | ff, 125 °C, 1.71 V | ss, low R and C | ff, high R and C | sf, 27 °C, 1.8 V |
 |---|---|---|---|---|---|
-| band coverage (MHz) | 77 to 1130 | 362 to 1531 | 226 to 1150 | 269 to 2102 | 138 to 1258 |
-| smallest band overlap (MHz) | 205 | 97 | 138 | 207 | 203 |
-| glide-band margin (MHz) | 330 (band 0) | **-10.5** (band 1) | 45 (band 0) | 74 (band 1) | 182 (band 0) |
-| plate drift (MHz), bias start-up failures, late presets | 0.095, 0, 0 | 0.112, 0, 0 | 0.040, 0, 0 | 0.029, 0, 0 | 0.084, 0, 0 |
+| band coverage (MHz) | 85 to 1143 | 389 to 1544 | 242 to 1163 | 295 to 2119 | 151 to 1268 |
+| smallest band overlap (MHz) | 219 | 102 | 144 | 212 | 214 |
+| glide-band margin (MHz) | 343.1 (band 0) | 62.2 (band 2) | 54.8 (band 1) | 147.6 (band 2) | 179.4 (band 0) |
+| plate drift (MHz), bias start-up failures, late presets | 0.089, 0, 0 | 0.147, 0, 0 | 0.036, 0, 0 | 0.067, 0, 0 | 0.065, 0, 0 |
 | ctrlforce: time for vctrl to reach the low, mid and high taps (us) | 1.61, 2.27, 2.51 | 1.14, 1.34, 1.26 | 1.29, 1.57, 1.46 | 1.41, 1.73, 1.70 | 1.31, 1.66, 1.64 |
-| reference spur (dBc) | -40.1 | -56.2 | -46.9 | -43.4 | -50.3 |
-| static offset, nominal and with 15 mV on the buffer (ps) | 21.0, 36.0 | 45.7, **52.0** | 32.7, 44.8 | 33.0, 37.5 | 5.0, 14.5 |
-| pump ratio deviations, main and second (%) | 0.53, 3.18 | 6.03, 2.75 | 1.25, 1.87 | 2.45, 1.13 | 1.45, 2.88 |
-| pump buffer offset at mid window (mV) | 0.48 | 1.43 | 1.35 | 0.99 | 1.74 |
-| calibration reading error at 800 and 600 MHz (counts) | -0.004, -0.006 | no glide band: the bench stops | -0.183, 0.034 | -0.003, -0.005 | -0.005, -0.008 |
-| divider count errors, float count errors | 0, 0 | **no figure**: no divider edge at ratio 31 in the float run | 0, 0 | 0, 0 | 0, 0 |
-| set3_n departure while floating (V), float clock (MHz) | 0.252, 54 | | 0.219, 158 | 0.307, 188 | 0.267, 97 |
-| shortest clk_out period at the gate (ns), runts, gate failures | 1.267, 0, 0 | | 1.264, 0, 0 | 1.266, 0, 0 | 1.268, 0, 0 |
-| divider toggle reached (GHz) | 2.5 | | 3.0 | 3.0 | 3.0 |
-| loop: band, lock error (ps), frequency error (ppm) | 0, 29.9, 6.8 | 1, 35.0, 13.9 | | | |
-| loop: power (mW), model agreement (%) | 3.71, 6.0 | 5.58, 14.8 | | | |
-| loop: forced count error (MHz), count and sign errors in the closed run | 0.016, 0, 0 | 0.003, 0, 0 | | | |
-| loop: closed run CPU (s) | 1099 | 1075 | | | |
+| reference spur (dBc) | -40.1 | -55.3 | -47.0 | -43.6 | -50.6 |
+| static offset, nominal and with 15 mV on the buffer (ps) | 6.8, 22.0 | 1.0, 7.2 | 1.4, 13.5 | 9.8, 14.2 | 12.1, 21.7 |
+| pump ratio deviations, main and second (%) | 0.38, 3.05 | 6.38, 2.97 | 1.42, 1.98 | 2.24, 1.21 | 1.43, 2.86 |
+| pump buffer offset at mid window (mV) | 0.50 | 1.46 | 1.37 | 1.02 | 1.76 |
+| calibration glide band, reading error at 800 and 600 MHz (counts) | 0, -0.010, -0.006 | 2, -0.174, 0.010 | 1, -0.147, 0.022 | 2, -0.006, -0.004 | 0, -0.014, -0.008 |
+| divider count errors, float count errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| set3_n departure while floating (V), float clock (MHz) | 0.250, 59 | 0.238, 272 | 0.219, 169 | 0.304, 207 | 0.265, 106 |
+| shortest clk_out period at the gate (ns), runts, gate failures | 1.266, 0, 0 | 1.264, 0, 0 | 1.264, 0, 0 | 1.267, 0, 0 | 1.268, 0, 0 |
+| divider toggle reached (GHz) | 2.5 | 3.0 | 3.0 | 3.0 | 3.0 |
+| loop: form, band, lock error (ps), frequency error (ppm) | whole, 0, 1.8, 1.3 | whole, 2, 15.5, 11.5 |  |  |  |
+| loop: power (mW), model agreement (%) | 3.70, 5.9 | 7.25, 6.3 |  |  |  |
+| loop: forced count error (MHz), count and sign errors in the closed run | 0.030, 0, 0 | 0.014, 0, 0 |  |  |  |
+| loop: projected iterations of the closed run, closed run CPU (s) | 360278, 1383 | 337778, 1299 |  |  |  |
 
-Three figures in bold miss at ff, 125 °C, 1.71 V on the sized ring, and each stands in `signoff/pending` (doc/failures.md). No band holds 600 to 800 MHz with margin there (band 1 is 10.5 MHz short; the weights before the sizing left 42 MHz in band 2), so the pump bench's glide search stops and the sequencer would end in `cal_fail` for the specification's ramp; the loop itself still locks at 800 MHz in band 1. The static offset with 15 mV forced on the pump buffer reads 52.0 ps against 50. The divider's float run, with the ring's clock held 30% below the lowest band's lowest frequency (254 MHz at ratio 31), gave no divider edge, so that bench gave no figures there; the same run passed at the four other points. At ss, -40 °C the divider reached 2.5 GHz, the highest sweep point that passed; the ring's highest there is 1130 MHz.
+Every osc row is met at the four crossings, and every pump, divider and loop figure is inside its row's limit. At ff, 125 °C, 1.71 V the glide band is band 2 with 62.2 MHz of margin, and the pump bench's own glide search finds the same band there. The static offset there is 1.0 ps, and 7.2 ps with 15 mV on the buffer, since the main pump has a reference of its own. The divider's float run there, at 272 MHz and ratio 31, counts right with the high-threshold clock PMOS in `div23` (doc/failures.md). At ss, -40 °C the divider reached 2.5 GHz, the highest sweep point that passed, where the ring's highest is 1143 MHz. The bench CPU seconds of these runs, on a machine with four to eight other ngspice processes, were 243 to 476 (osc), 80 to 103 (pump) and 313 to 770 (divider), and the loop bench took 1769 s at ss, -40 °C and 1641 s at ff, 125 °C.
 
-The osc bench also ran at the kit's fs corner at the slow end (1.71 V, 125 °C, high R and C), where the tightest overlaps were found before the sizing. There the sized ring stops after a few cycles in band 1 at the window's low tap, as it did at ss_hot with narrower band switches, so the bench gives no figures there (pending `crossing_band_stall_fs`). doc/bands.md gives the skews on the ring before the sizing.
+The osc bench also ran at the kit's sf and fs corners at both ends (slow end: 1.71 V, 125 °C, high R and C; fast end: 1.89 V, -40 °C, low R and C); doc/bands.md gives those figures. At fs, slow end the ring latches in band 1 at the window's low tap, so the bench gives no figures there (pending `crossing_band_stall_fs`, three attempts in doc/failures.md).
 
 ## Bring-up
 
