@@ -670,14 +670,18 @@ module tb_logic;
 
   // The DAC unit is scaled after the file is read, to put the reading below
   // the lower bound and above the upper one. Either ends in cal_fail, which a
-  // TARGET write does not leave.
+  // TARGET write does not leave. The reading follows the unit, so each factor
+  // puts the fit's own reading 30% beyond its bound.
   task automatic calibration_bounds();
-    real         unit_fitted;
-    real         factors [2] = '{0.35, 2.6};
+    real         unit_fitted, reading_fitted;
+    real         factors [2];
     string       names [2] = '{"cal_reading_low", "cal_reading_high"};
     logic [31:0] status;
     int          n;
     unit_fitted = ffdac_unit_ratio;
+    reading_fitted = expected_reading(glide_band);
+    factors[0] = 0.7 * 128.0 / reading_fitted;
+    factors[1] = 1.3 * 768.0 / reading_fitted;
     for (int i = 0; i < 2; i++) begin
       begin_case(names[i]);
       ffdac_unit_ratio = unit_fitted * factors[i];

@@ -216,6 +216,8 @@ At the two other crossings (ss, 125 °C, 1.71 V, low R and C, and ff, -40 °C, 1
 | Ring decks rerun by hand outside signoff gave frequencies 1.7 % off | they lacked the run's `.spiceinit` (`set ngbehavior=hsa`) | set `SPICE_USERINIT_DIR` to the run's spice folder |
 | Loop bench at ss, -40 C: the fitted model stopped on 124 divider assertions (input period 1.235 ns under its limit) | the model bench's divider fit tried only 0.8 and 3.0 GHz; the divider there reaches 2.25 GHz, so its fitted limit fell to 0.8 GHz, under the loop's own overshoot | divider fit at 0.8, 1.2, 2.0 and 3.0 GHz |
 | Loop bench at ff, 125 C, 1.71 V: the detector fit found `wide` set at every swept pulse | the flag sets at a 2.5 ns up pulse there, and the sweep began at a 2.0 ns offset (2.54 ns pulse) | offsets from 1.4 to 4.4 ns in 0.3 ns steps; over corners and crossings the flag sets between 2.5 and 4.4 ns |
+| With the band weights of 1.75, 2 and 3 units the logic bench failed `target_write_n8` on the ff_cold parameter file: after a TARGET write to N = 8 the output was never enabled again (CI run on 2b7fe0d) | band 3 started at 385.5 MHz at ff_cold and 389 MHz at ff, 125 °C, 1.71 V, so no band held 400 MHz with the band choice's 25-count (19.5 MHz) guard, which asks for 380.5 MHz or less; the osc row (400 MHz) was met, and the band plan had aimed the lowest band between 360 and 395 MHz | C3 at 3.5 units (three plates of 2.28 x 2.66 um): band 3 starts at 368.3 MHz at ff_cold and 372.8 MHz at ff, 125 °C, 1.71 V (osc bench), and the logic bench on parameter files generated again gives 0 failures |
+| The same logic bench run failed `cal_reading_high` at tt: the calibration reading was 759 counts, inside its 768 bound, so `cal_fail` was rightly not raised | the case scaled the ffdac unit by a fixed 2.6, which put the old fit's reading of 307 beyond 768 but the new fit's 292 just inside it | each factor is worked out from the fit's own reading, to put it 30% beyond its bound |
 
 
 ## Noise

@@ -229,7 +229,7 @@ The parameter files in `tests/cases/` (`model_tt`, `model_ss_hot`, `model_ff_col
 | typical | `model_tt` | reset state; every rejection rule before lock; start-up to lock at N = 16, 12 and 8 with the band table against the fit within 2 counts, the band against an independent choice, the calibration reading against the model within 3 counts and the glide band's gain within 3% of the model's need; `go` with a zero rate, with stop equal to N and with a stop outside the band; loss of lock with the output enabled; each of the four profiles up and down; two TARGET writes while enabled; `go`, TARGET and the active profile rewritten (stop behind, ahead, rate times 4) during a ramp, another profile written; reset in the middle of a ramp; loss of lock during a ramp; loss of lock after a downward ramp; the glide from N = 9 to 8; `go` after recalibration to another band |
 | corner | `model_ss_hot`, `model_ff_cold` | start-up at N = 16 with the corner's band table and calibration, loss of lock at 800 MHz with the output enabled, the full glide 800 to 600 MHz and back, a TARGET write to N = 8 |
 | cal_fail | `model_slow_ring` | band search ends in `cal_fail`, with no clk_out edge, the output gated and `go` refused |
-| cal_bounds | `model_tt` | the ffdac unit set to 0.35 and then 2.6 times the fit after the file is read, each ending in `cal_fail` with the reading beyond its bound, the output gated and a TARGET write not leaving it; then the fitted unit and a start-up at N = 16 |
+| cal_bounds | `model_tt` | the ffdac unit scaled after the file is read so that the fit's own reading lies 30% below 128 and then 30% above 768 counts, each ending in `cal_fail` with the reading beyond its bound, the output gated and a TARGET write not leaving it; then the fitted unit and a start-up at N = 16 |
 | reset test | none | `pll_ctrl` alone in Icarus, every output bit checked for X or Z with reset asserted before any clock edge, with reset held over clock edges, and after release |
 
 Every run also requires that the shortest clk_out period is 1.19 ns or more (periods between a forced disturbance and the gate closing are left out), that no band, force or settled ratio change comes within two reference cycles of `out_en` falling, and that no model assertion fired. Loss of lock is forced by stepping vctrl and vbp by 0.15 V towards mid window. A ramp must keep `out_en` high and lock held, take within 3 cycles of |stop − N|/rate, leave the ratio and TARGET at the stop, and settle to within 0.5% of N × 50 MHz. Over every ramp `ffen` must be high for exactly the ramp's cycles, two cycles late, and the code sent must match the exact product of the gain, the interpolated table and the rate, worked out in the bench from N for the same cycle. The mean over the ramp must lie within 0.03 codes of it and the mean over every whole 64-cycle segment within 0.04 codes, so the 63-cycle ramps at twice the rate are judged on their mean only. One code of dither over a segment and the truncation of N and of the code to 1/256 add up to about 0.035 codes, while a rounded code without dither misses by up to 0.25 codes in a segment.
