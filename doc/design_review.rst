@@ -130,7 +130,7 @@ The plan was reviewed before circuit design by reviewers who had only the requir
    * - B7
      - The drawn ring's top band misses 800 MHz at the slow corners.
      - serious
-     - Ring sized so that band 0 reaches 1167 MHz at ss_hot and 1144 MHz at ss, -40 C, 1.71 V on the schematic; band weights of 1.75, 2 and 3 units switched as a thermometer (doc/bands.md). After the noise sizing (B22), with the band switches in two fingers sharing the plate-side drain, band 0 reaches 1162 MHz at ss_hot and 1143 MHz at ss, -40 C, 1.71 V (osc bench, crossing run), or 930 and 914 MHz at the derate of 0.8, which the drawn stage is to confirm.
+     - Ring sized so that band 0 reaches 1167 MHz at ss_hot and 1144 MHz at ss, -40 C, 1.71 V on the schematic; band weights of 1.75, 2 and 3.5 units switched as a thermometer (doc/bands.md). After the noise sizing (B22), with the band switches in two fingers sharing the plate-side drain, band 0 reaches 1162 MHz at ss_hot and 1143 MHz at ss, -40 C, 1.71 V (osc bench, crossing run), or 930 and 914 MHz at the derate of 0.8, which the drawn stage is to confirm.
      - ``osc`` bench at every corner and the four crossings. The drawn stage's derate is not measured yet; it comes with the drawn ring.
    * - B8
      - Gate area does not cure the kit's nfet flicker; length does.
@@ -195,7 +195,7 @@ The plan was reviewed before circuit design by reviewers who had only the requir
    * - B20
      - Band weights of 3 and 4 units stepped by 1.86, 1.16 and 1.40 at tt, left 35 MHz between bands 0 and 1 at ss_hot and a 118 MHz gap at a skewed process corner.
      - serious
-     - Weights of 1.75, 2 and 3 units (unit plate 2.28 x 2.28 um) switched as a thermometer by a new ``band_decode`` cell, fitted on the sized ring at the CI corners, the four crossings and the four skews (doc/bands.md); switches of 0.84, 0.84 and 1.05 um in two fingers.
+     - Weights of 1.75, 2 and 3.5 units (unit plate 2.28 x 2.28 um; band 3 must start at 380.5 MHz or lower so that N = 8 keeps the band choice's 25-count guard) switched as a thermometer by a new ``band_decode`` cell, fitted on the sized ring at the CI corners, the four crossings and the four skews (doc/bands.md); switches of 0.84, 0.84 and 1.05 um in two fingers; logic bench case ``target_write_n8`` on the ff_cold fit.
      - ``osc`` bench at every corner, the four crossings and the sf and fs skews (README, Crossings; doc/bands.md). At fs, 125 C, 1.71 V with high R and C the ring latches in band 1 at the low tap, because the replica bias leaves regulation there; open after three attempts (pending ``crossing_band_stall_fs``).
    * - B21
      - The pump and divider benches read band curves, control voltages and the ring's lowest frequency copied from earlier runs by corner name.
