@@ -96,14 +96,14 @@ The whole transistor loop at tt from a 2 ns phase step, with the model from the 
 
 ## Crossings
 
-The oscillator, pump, divider and loop benches were run once outside CI at the crossings of the specification's ranges, all on the schematic of the cells of this version (the CI run above). Every crossing run used the bench's own command (`python3 benches/BENCH.py`) with a header written by `benches/crossing_header.py` from a tt run's header and `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, the corner variables and `SPICE_USERINIT_DIR` set as `signoff sim` sets them, because `signoff sim --at` cannot choose the kit's resistor and capacitor corner. The temperature crossings are ss transistors with high R and C at 1.71 V and -40 °C, and ff transistors with low R and C at 1.71 V and 125 °C; the passives crossings are ss with low R and C at 1.71 V and 125 °C, and ff with high R and C at 1.89 V and -40 °C. The sf column (1.8 V, 27 °C, nominal R and C) is a corner that no table names. Each bench found its band, control voltages and the ring's lowest frequency at the point itself, and the loop bench chose its own form there.
+The oscillator, pump, divider and loop benches were run once outside CI at the crossings of the specification's ranges, on the schematic. The oscillator, pump and divider rows are from the cells of this version (commit 07199f1, the CI run above); the loop rows are from the cells of 2b7fe0d, which differ only in C3 of `band_cap` (3 against 3.5 units), a capacitance switched in band 3 alone, while the loop runs in band 0 at ss, -40 °C and band 2 at ff, 125 °C. They were not run again on the final cells. Every crossing run used the bench's own command (`python3 benches/BENCH.py`) with a header written by `benches/crossing_header.py` from a tt run's header and `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, the corner variables and `SPICE_USERINIT_DIR` set as `signoff sim` sets them, because `signoff sim --at` cannot choose the kit's resistor and capacitor corner. The temperature crossings are ss transistors with high R and C at 1.71 V and -40 °C, and ff transistors with low R and C at 1.71 V and 125 °C; the passives crossings are ss with low R and C at 1.71 V and 125 °C, and ff with high R and C at 1.89 V and -40 °C. The sf column (1.8 V, 27 °C, nominal R and C) is a corner that no table names. Each bench found its band, control voltages and the ring's lowest frequency at the point itself, and the loop bench chose its own form there.
 
 | figure | ss, -40 °C, 1.71 V | ff, 125 °C, 1.71 V | ss, low R and C | ff, high R and C | sf, 27 °C, 1.8 V |
 |---|---|---|---|---|---|
-| band coverage (MHz) | 85 to 1143 | 389 to 1544 | 242 to 1163 | 295 to 2119 | 151 to 1268 |
-| smallest band overlap (MHz) | 219 | 102 | 144 | 212 | 214 |
-| glide-band margin (MHz) | 343.1 (band 0) | 62.2 (band 2) | 54.8 (band 1) | 147.6 (band 2) | 179.4 (band 0) |
-| plate drift (MHz), bias start-up failures, late presets | 0.089, 0, 0 | 0.147, 0, 0 | 0.036, 0, 0 | 0.067, 0, 0 | 0.065, 0, 0 |
+| band coverage (MHz) | 80 to 1143 | 373 to 1544 | 232 to 1162 | 280 to 2119 | 144 to 1267 |
+| smallest band overlap (MHz) | 204 | 77 | 125 | 183 | 195 |
+| glide-band margin (MHz) | 343.0 (band 0) | 62.1 (band 2) | 54.7 (band 1) | 147.6 (band 2) | 179.4 (band 0) |
+| plate drift (MHz), bias start-up failures, late presets | 0.114, 0, 0 | 0.162, 0, 0 | 0.035, 0, 0 | 0.075, 0, 0 | 0.051, 0, 0 |
 | ctrlforce: time for vctrl to reach the low, mid and high taps (us) | 1.61, 2.27, 2.51 | 1.14, 1.34, 1.26 | 1.29, 1.57, 1.46 | 1.41, 1.73, 1.70 | 1.31, 1.66, 1.64 |
 | reference spur (dBc) | -40.1 | -55.3 | -47.0 | -43.6 | -50.6 |
 | static offset, nominal and with 15 mV on the buffer (ps) | 6.8, 22.0 | 1.0, 7.2 | 1.4, 13.5 | 9.8, 14.2 | 12.1, 21.7 |
@@ -111,15 +111,15 @@ The oscillator, pump, divider and loop benches were run once outside CI at the c
 | pump buffer offset at mid window (mV) | 0.50 | 1.46 | 1.37 | 1.02 | 1.76 |
 | calibration glide band, reading error at 800 and 600 MHz (counts) | 0, -0.010, -0.006 | 2, -0.174, 0.010 | 1, -0.147, 0.022 | 2, -0.006, -0.004 | 0, -0.014, -0.008 |
 | divider count errors, float count errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| set3_n departure while floating (V), float clock (MHz) | 0.250, 59 | 0.238, 272 | 0.219, 169 | 0.304, 207 | 0.265, 106 |
+| set3_n departure while floating (V), float clock (MHz) | 0.250, 56 | 0.245, 261 | 0.219, 163 | 0.305, 196 | 0.269, 101 |
 | shortest clk_out period at the gate (ns), runts, gate failures | 1.266, 0, 0 | 1.264, 0, 0 | 1.264, 0, 0 | 1.267, 0, 0 | 1.268, 0, 0 |
 | divider toggle reached (GHz) | 2.5 | 3.0 | 3.0 | 3.0 | 3.0 |
-| loop: form, band, lock error (ps), frequency error (ppm) | whole, 0, 1.8, 1.3 | whole, 2, 15.5, 11.5 |  |  |  |
-| loop: power (mW), model agreement (%) | 3.70, 5.9 | 7.25, 6.3 |  |  |  |
-| loop: forced count error (MHz), count and sign errors in the closed run | 0.030, 0, 0 | 0.014, 0, 0 |  |  |  |
-| loop: projected iterations of the closed run, closed run CPU (s) | 360278, 1383 | 337778, 1299 |  |  |  |
+| loop (cells of 2b7fe0d): form, band, lock error (ps), frequency error (ppm) | whole, 0, 1.8, 1.3 | whole, 2, 15.5, 11.5 |  |  |  |
+| loop (cells of 2b7fe0d): power (mW), model agreement (%) | 3.70, 5.9 | 7.25, 6.3 |  |  |  |
+| loop (cells of 2b7fe0d): forced count error (MHz), count and sign errors in the closed run | 0.030, 0, 0 | 0.014, 0, 0 |  |  |  |
+| loop (cells of 2b7fe0d): projected iterations of the closed run, closed run CPU (s) | 360278, 1383 | 337778, 1299 |  |  |  |
 
-Every osc row is met at the four crossings, and every pump, divider and loop figure is inside its row's limit. At ff, 125 °C, 1.71 V the glide band is band 2 with 62.2 MHz of margin, and the pump bench's own glide search finds the same band there. The static offset there is 1.0 ps, and 7.2 ps with 15 mV on the buffer, since the main pump has a reference of its own. The divider's float run there, at 272 MHz and ratio 31, counts right with the high-threshold clock PMOS in `div23` (doc/failures.md). At ss, -40 °C the divider reached 2.5 GHz, the highest sweep point that passed, where the ring's highest is 1143 MHz. The bench CPU seconds of these runs, on a machine with four to eight other ngspice processes, were 243 to 476 (osc), 80 to 103 (pump) and 313 to 770 (divider), and the loop bench took 1769 s at ss, -40 °C and 1641 s at ff, 125 °C.
+Every osc row is met at the four crossings, and every pump, divider and loop figure is inside its row's limit. At ff, 125 °C, 1.71 V the glide band is band 2 with 62.1 MHz of margin, and the pump bench's own glide search finds the same band there. The lowest band starts at 372.8 MHz there, so N = 8 keeps the band choice's 25-count guard. The static offset there is 1.0 ps, and 7.2 ps with 15 mV on the buffer, since the main pump has a reference of its own. The divider's float run there, at 261 MHz and ratio 31, counts right with the high-threshold clock PMOS in `div23` (doc/failures.md). At ss, -40 °C the divider reached 2.5 GHz, the highest sweep point that passed, where the ring's highest is 1143 MHz. The bench CPU seconds of these runs, on a machine with 6 to 17 other processes, were 344 to 567 (osc), 88 to 112 (pump) and 432 to 802 (divider), and the loop bench took 1769 s at ss, -40 °C and 1641 s at ff, 125 °C.
 
 The osc bench also ran at the kit's sf and fs corners at both ends (slow end: 1.71 V, 125 °C, high R and C; fast end: 1.89 V, -40 °C, low R and C); doc/bands.md gives those figures. At fs, slow end the ring latches in band 1 at the window's low tap, so the bench gives no figures there (pending `crossing_band_stall_fs`, three attempts in doc/failures.md).
 
