@@ -20,26 +20,26 @@ Every figure below is from the schematic (no block is drawn yet), simulated with
 
 | row | limit | tt | ss_hot | ff_cold | bench, view | status |
 |---|---|---|---|---|---|---|
-| band_cover_low | 400 MHz max | 232 | 174 | 358 | osc, schematic | met |
-| band_cover_high | 800 MHz min | 1518 | 1149 | 2104 | osc, schematic | met |
-| band_overlap | 20 MHz min | 174 | 92 | 292 | osc, schematic | met |
-| glide_band | 20 MHz min | 110 (band 1) | 47 (band 0) | 121 (band 2) | osc, schematic | met |
-| jitter | 15 ps max | 7.3 | 12.7 | 7.0 | noise, estimate | met |
-| jitter_stretch | 10 ps max, stretch | 7.3 | 12.7 | 7.0 | noise, estimate | printed: missed at ss_hot |
-| ref_spur | -35 dBc max | -43.9 | -48.8 | -42.0 | pump, schematic | met |
-| ref_spur_mismatch | -35 dBc max | worst of 8 samples: -41.3 | | | pump, schematic | met |
-| power | 9 mW max | 7.28 | 3.70 | 8.23 | loop, schematic | met |
-| power_stretch | 6 mW max, stretch | 7.28 | | | loop, schematic | printed: missed |
-| bandwidth_n8 | 1.0 to 2.0 MHz | 1.58 | 1.48 | 1.44 | model | met |
-| bandwidth_n16 | 1.0 to 2.0 MHz | 1.80 | 1.50 | 1.78 | model | met |
-| peaking_n8 | 2 dB max | 0.78 | 0.69 | 1.69 | model | met |
-| peaking_n16 | 2 dB max | 0.84 | 0.68 | 1.12 | model | met |
-| ramp_linearity | 0.2% of span max | 0.104 | 0.075 | 0.090 | model | met |
-| min_period | 1.19 ns min | 1.219 | 1.239 | 1.213 | model | met |
-| settling | 100 ppm max | 6.2 | 54.6 | 4.7 | model | met |
-| lock_tt, lock | 100 ps max | 41.3 | 23.7 | 32.6 | loop, schematic (ff_cold: behavioural stand-in settling run) | met |
-| lock_frequency_tt, lock_frequency | 100 ppm max | 2.3 | 9.0 | 12.6 | loop, schematic (ff_cold: behavioural stand-in settling run) | met |
-| model_agreement | 20% max | 12.3 | 12.2 | 3.4 | loop, block-fitted model against schematic (ff_cold: against the ten-cycle check runs) | met |
+| band_cover_low | 400 MHz max | 240 | 181 | 368 | osc, schematic | met |
+| band_cover_high | 800 MHz min | 1532 | 1162 | 2121 | osc, schematic | met |
+| band_overlap | 20 MHz min | 159 | 79 | 270 | osc, schematic | met |
+| glide_band | 20 MHz min | 128 (band 1) | 41 (band 0) | 75 (band 2) | osc, schematic | met |
+| jitter | 15 ps max | 8.3 | 12.7 | 8.5 | noise, estimate | met |
+| jitter_stretch | 10 ps max, stretch | 8.3 | 12.7 | 8.5 | noise, estimate | printed: missed at ss_hot |
+| ref_spur | -35 dBc max | -44.0 | -48.9 | -42.2 | pump, schematic | met |
+| ref_spur_mismatch | -35 dBc max | worst of 8 samples: -41.3 |  |  | pump, schematic | met |
+| power | 9 mW max | 5.81 | 3.68 | 7.18 | loop, schematic | met |
+| power_stretch | 6 mW max, stretch | 5.81 |  |  | loop, schematic | met |
+| bandwidth_n8 | 1.0 to 2.0 MHz | 1.62 | 1.68 | 1.43 | model | met |
+| bandwidth_n16 | 1.0 to 2.0 MHz | 1.69 | 1.51 | 1.86 | model | met |
+| peaking_n8 | 2 dB max | 0.82 | 0.52 | 1.66 | model | met |
+| peaking_n16 | 2 dB max | 0.83 | 0.70 | 1.12 | model | met |
+| ramp_linearity | 0.2% of span max | 0.077 | 0.074 | 0.079 | model | met |
+| min_period | 1.19 ns min | 1.227 | 1.239 | 1.215 | model | met |
+| settling | 100 ppm max | 24.8 | 50.7 | 3.5 | model | met |
+| lock_tt, lock | 100 ps max | 3.4 | 3.7 | 11.0 | loop, schematic (ff_cold: behavioural stand-in settling run) | met |
+| lock_frequency_tt, lock_frequency | 100 ppm max | 4.2 | 5.9 | 11.1 | loop, schematic (ff_cold: behavioural stand-in settling run) | met |
+| model_agreement | 20% max | 10.5 | 12.6 | 3.6 | loop, block-fitted model against schematic (ff_cold: against the ten-cycle check runs) | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, RTL | met |
 | flow rows | | | | | flow | open: not built |
 
@@ -47,39 +47,39 @@ Project rows, each a check of a block that the specification's rows rely on:
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| hold_count | 0.78 MHz max | 0.007 | 0.011 | 0.021 | loop |
+| hold_count | 0.78 MHz max | 0.013 | 0.020 | 0.027 | loop |
 | check_count, check_sign | 0 | 0, 0 | 0, 0 | 0, 0 | loop |
-| plate_drift | 0.39 MHz max | 0.030 | 0.046 | 0.031 | osc |
+| plate_drift | 0.39 MHz max | 0.014 | 0.065 | 0.086 | osc |
 | bias_startup, force_preset | 0 | 0, 0 | 0, 0 | 0, 0 | osc |
-| pump_ratio_main | 10% max | 3.96 | 1.25 | 2.57 | pump |
-| pump_ratio_second | 10% max | 1.44 | 1.86 | 1.14 | pump |
-| pump_static_offset | 50 ps max | 24.0 | 32.8 | 33.1 | pump |
-| pump_static_offset_vos | 50 ps max | 31.4 | 44.9 | 37.6 | pump |
-| pump_buffer_offset | 10 mV max (3 sigma about the mean, 8 samples at tt) | 4.1 (mean plus 3 sigma; mean less 3 sigma -1.6) | | | pump |
-| pump_static_offset_mismatch | -50 to 50 ps (3 sigma about the mean, 8 samples at tt) | -54.8 and +112.1 (mean 28.7) | | | pump, open after four attempts |
+| pump_ratio_main | 10% max | 3.90 | 1.42 | 2.41 | pump |
+| pump_ratio_second | 10% max | 1.52 | 1.98 | 1.23 | pump |
+| pump_static_offset | 50 ps max | 0.5 | 1.4 | 9.8 | pump |
+| pump_static_offset_vos | 50 ps max | 7.9 | 13.4 | 14.2 | pump |
+| pump_buffer_offset | 10 mV max (3 sigma about the mean, 8 samples at tt) | 4.2 (mean plus 3 sigma; mean less 3 sigma -1.5) |  |  | pump |
+| pump_static_offset_mismatch | -50 to 50 ps (3 sigma about the mean, 8 samples at tt) | -65.8 and +77.9 (mean 6.0) |  |  | pump, open after five attempts |
 | divider_count, divider_float_count | 0 | 0, 0 | 0, 0 | 0, 0 | divider |
-| divider_float | 0.34 V max | 0.244 | 0.220 | 0.304 | divider |
-| gate_min_period | 1.19 ns min | 1.269 | 1.264 | 1.265 | divider |
+| divider_float | 0.34 V max | 0.244 | 0.250 | 0.303 | divider |
+| gate_min_period | 1.19 ns min | 1.270 | 1.264 | 1.267 | divider |
 | divider_toggle | 2.44 GHz min | 3.00 | 3.00 | 3.00 | divider |
 
-The divider's 3.00 GHz is the top of its sweep, so a lower bound; its sweep runs from the top down and stops at the first point that passes. The hold, wide and gate rows not listed are met at every corner. Values are in the limit's unit. The pump and divider benches find their glide band, their control voltages and the ring's lowest frequency with their own open-ring runs at the corner they run, so they follow the ring wherever it goes (design review B21). The static offset under mismatch is open: the detector's reset overlap was halved, which took the nominal offset and the spread down, but the second pump, scaled with the bias output stage for noise, adds a nominal +24 ps at tt and the detector's own mismatch is left (doc/failures.md, section Static offset under mismatch).
+The divider's 3.00 GHz is the top of its sweep, so a lower bound; its sweep runs from the top down and stops at the first point that passes. The hold, wide and gate rows not listed are met at every corner. Values are in the limit's unit. The pump and divider benches find their glide band, their control voltages and the ring's lowest frequency with their own open-ring runs at the corner they run, so they follow the ring wherever it goes (design review B21). The static offset under mismatch is open: the detector's reset overlap was halved and the main pump given a reference of its own, away from the second pump's large mirrors, which took the nominal offset at tt from +24 to +0.5 ps, but the detector's and the main mirrors' own mismatch leaves three sigma near 70 ps (doc/failures.md, sections Static offset under mismatch and Static offset at the hot, low-supply crossing).
 
-The sizing of this version spends about 2.0 mW more at tt than the cells before it on noise: the switching pair at L = 0.45 um with loads and tails 1.375 times wider, the bias generator's vbp output stage three times stronger with the second pump and C2 in proportion, and band weights of 2.5, 2 and 3 units switched as a thermometer by `band_decode` so that adjacent bands step by nearly equal ratios and overlap at the sf and fs skews (doc/noise.md, doc/bands.md). The jitter estimate at ss_hot fell from 18.1 to 12.7 ps, 0.7 ps above the 12 ps that we aimed at so that the drawn ring keeps the 15 ps row.
+The sizing of this version spends its power on noise: the switching pair at L = 0.45 um with loads and tails 1.375 times wider, the bias generator's vbp output stage three times stronger with the second pump and C2 in proportion, and band weights of 1.75, 2 and 3.5 units switched as a thermometer by `band_decode`, fitted on the sized ring so that adjacent bands step by nearly equal ratios, band 2 holds the glide at ff, 125 °C, 1.71 V and band 3 holds 400 MHz with the band choice's guard at ff (doc/noise.md, doc/bands.md). The jitter estimate at ss_hot fell from 18.1 to 12.7 ps, 0.7 ps above the 12 ps that we aimed at so that the drawn ring keeps the 15 ps row. The loop takes 5.81 mW at tt against 5.23 mW before the sizing, because the smaller first band weight puts 800 MHz at tt higher in vctrl (0.680 against 0.573 V), where the ring runs on less current; the 6 mW stretch row is now met.
 
 The loop bench runs the model bench's block fit at its corner (the ring loaded by d2s, the divider, the output gate and its buffer), picks the band as the sequencer does, starts the whole transistor deck at N = 16 from the vctrl that its own open-loop ring runs measure for 800 MHz, with the reference leading the divider by about 2 ns, and runs 2.5 us. Lock and frequency errors are taken over the last 20 reference cycles. The block-fitted model then runs from its own lock with the same step, and `loop.agreement_pct` compares the two phase responses (doc/agreement.md). The bench takes its form from the Newton iterations of its own held start (the whole closed deck for 45 ns at the closed run's step), projected to the 2.5 us closed run: past 640,000, which is 25 CPU minutes at the 2.19 ms an iteration of a tt closed run on this machine, it takes the two-run form (doc/agreement.md, Choice of form). In the two-run form a behavioural ring and divider fitted on the transistor deck's held start settle the loop for 2.5 us, and two runs of ten reference cycles on transistors, started in lock with the phase error 250 ps either side, show the count and the sign of the correction; the model is compared with half the difference of those two runs, which removes the drift that both share from the stand-in's start.
 
 | loop bench figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band (margin beyond 600 and 800 MHz, MHz) | 1 (110) | 0 (47) | 2 (121) |
-| oscillator gain (MHz/V) | -976 | -1292 | -1166 |
-| measured vctrl for 800 MHz (V) | 0.573 | 0.706 | 0.727 |
-| initial phase error (ps) | 1838 | 1818 | 1831 |
+| band (margin beyond 600 and 800 MHz, MHz) | 1 (128) | 0 (41) | 2 (75) |
+| oscillator gain (MHz/V) | -1205 | -1312 | -1350 |
+| measured vctrl for 800 MHz (V) | 0.680 | 0.713 | 0.786 |
+| initial phase error (ps) | 1835 | 1818 | 1863 |
 | form | whole | whole | two-run |
-| CPU seconds: closed run (whole form), or settling and check runs (two-run form) | 1596 | 1403 | 412, 711 |
-| time points, closed run or settling and check runs | 70514 | 65184 | 77745, 20922 |
-| MOSFETs in the deck (core) | 494 (444) | 494 (444) | 494 (444) |
+| CPU seconds: closed run (whole form), or settling and check runs (two-run form) | 1125 | 904 | 320, 525 |
+| time points, closed run or settling and check runs | 69389 | 64134 | 77572, 21044 |
+| MOSFETs in the deck (core) | 501 (451) | 501 (451) | 501 (451) |
 
-In the CI run above ff_cold took the two-run form: the stand-in settling run's lock error is 32.6 ps and its frequency error 12.6 ppm, and the check runs, started 283 ps behind and 225 ps ahead of lock, ended 20 and 1.5 ps from it after ten cycles with no count error; the block-fitted model agrees with them within 4.7 and 2.3% (3.4% on half their difference). At tt and ss_hot the agreement reads 12.3 and 12.2% against 1.8 and 4.4% when the model was fitted on the deck itself: most of it comes from the closed run's 40 ps step, on which the deck's ring runs about 0.4% slower than the block fit at the same vctrl (doc/agreement.md). The deck counts each `mult` as devices, so the tripled bias output stage adds six and the band decode 28 (pending `deck_size`). The tt closed run took 1596 CPU s in this loaded run, past the 25-minute line; the recorded timing in `benches/loop_forms.toml` (1215 s with 5.9 other ngspice processes beside it) is from the cells before this version and has not been taken again, so tt stays in the whole form.
+In the CI run above ff_cold took the two-run form (693,722 projected iterations against the line of 640,000; tt and ss_hot projected 354,500 and 313,278, and their closed runs took 380,395 and 325,322 iterations in 1125 and 904 CPU s): the stand-in settling run's lock error is 11.0 ps and its frequency error 11.1 ppm, and the check runs, started 263 ps behind and 239 ps ahead of lock, ended 12 and 45 ps from it after ten cycles with no count error; the block-fitted model agrees with them within 14.3 and 18.3% (3.6% on half their difference). At tt and ss_hot the agreement reads 10.5 and 12.6%: most of it comes from the closed run's 40 ps step, on which the deck's ring runs about 0.4% slower than the block fit at the same vctrl (doc/agreement.md). The lock errors at tt and ss_hot fell from 41.3 and 23.7 ps to 3.4 and 3.7 ps with the main pump on its own reference, which removed most of the pumps' net charge at zero phase error. The deck counts each `mult` as devices; the main pump's own reference adds seven to the 494 before (pending `deck_size`).
 
 The jitter is an estimate: the ring's impulse sensitivity from charge kicks and `.noise` of each block at the cycle's bias points, shaped by the loop at the 800 MHz point (doc/noise.md). The model's figures come from block fits made by the model bench at the same corner (doc/model.md), with `pll_ctrl` in the loop for the ramps, the minimum period and settling. The glide band's feed-forward gain is calibrated by ffdac pushes with the detector held, and the code is dithered to its exact value (doc/pll_ctrl.md).
 
@@ -89,7 +89,7 @@ The real-number loop around the ramp RTL alone (no controller, the tt parameter 
 
 ![600 to 800 MHz ramp, real-number model](doc/plots/ramp_model.png)
 
-The whole transistor loop at tt from a 2 ns phase step, with the model from the same start (loop bench, `benches/plots.py --model`), and the oscillator's bands at tt from the osc bench, both from an earlier CI run on the cells before this version's sizing and band weights; they have not been drawn again:
+The whole transistor loop at tt from a 2 ns phase step, with the block-fitted model from its own lock with the same step (loop bench, drawn by `benches/plots.py lock --model`), and the oscillator's bands at tt from the osc bench (`benches/plots.py tuning`), both from the tt runs of the CI run above:
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 ![Oscillator bands at tt](doc/plots/tuning_tt.png)

@@ -95,6 +95,8 @@ The other rows of the loop bench in the same runs:
 
 On the sized ring, band weights and detector of 41dda55 the CI run (`.ci/run` on a clean clone, `signoff run signoff/pll.toml`) reads 12.3% at tt, 12.2% at ss_hot and 3.4% at ff_cold in the two-run form (4.7% against the check run that starts behind and 2.3% against the one ahead), with the block fit's ring 0.10%, -0.08% and 0.21% from the closed deck's held start. The runs at the two temperature crossings, in the whole form, read 6.0% at ss, -40 °C, 1.71 V and 14.8% at ff, 125 °C, 1.71 V (README, Crossings). The N = 8 run at ff_cold was not repeated on the sized cells.
 
+On the final cells (commit 07199f1: band weights of 1.75, 2 and 3.5 units, the main pump on a reference of its own) the CI run reads 10.5% at tt, 12.6% at ss_hot and 3.6% at ff_cold in the two-run form (14.3% against the check run that starts behind and 18.3% against the one ahead). The crossing runs on the cells of 2b7fe0d, which differ only in band 3, read 5.9% at ss, -40 °C, 1.71 V and 6.3% at ff, 125 °C, 1.71 V in the whole form (README, Crossings).
+
 ## Choice of form
 
 The bench takes the two-run form when the closed run would cost more than 25 CPU minutes, and it judges that from a count, not from seconds, because the CPU time of one deck moves with the machine's load. The held start runs the whole closed deck at the closed run's 40 ps step for 45 ns, in both forms and before either begins. Its Newton iterations (`rusage traniter`) times 2.5 us over 45 ns give the closed run's projected iterations (`loop.closed_iterations_projected`), and past 640,000 (`loop.two_run_line_iterations`) the bench takes the two-run form (`loop.two_run_form`). The whole form prints the closed run's own count beside it (`loop.closed_iterations`). A held start log without the count, or with a garbled one, stops the bench. `LOOP_FORM=whole` or `LOOP_FORM=two_run` sets the form for runs outside CI, and a ratio other than 16 needs `LOOP_FORM=whole`.

@@ -63,13 +63,13 @@ The fitted vctrl offsets match the loop bench's own drift, which supports the fi
 
 ## Results
 
-All figures are estimates on the schematic, from the noise bench in the CI run on commit 2b7fe0d (`.ci/run` on a clean clone, `signoff run signoff/pll.toml`): the sized ring and bias below, the band weights of 1.75, 2 and 3 units fitted on the sized ring (doc/bands.md), the detector with the shorter reset overlap, the pump reference's cascode at 0.42/0.6 um and the main pump on a reference of its own. The line before the sizing comes from `signoff sim signoff/pll.toml noise --corner C` on the cells of c88633f.
+All figures are estimates on the schematic, from the noise bench in the CI run on commit 07199f1 (`.ci/run` on a clean clone, `signoff run signoff/pll.toml`): the sized ring and bias below, the band weights of 1.75, 2 and 3.5 units fitted on the sized ring (doc/bands.md), the detector with the shorter reset overlap, the pump reference's cascode at 0.42/0.6 um and the main pump on a reference of its own. The line before the sizing comes from `signoff sim signoff/pll.toml noise --corner C` on the cells of c88633f.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | glide band, margin (MHz) | 1, 128 | 0, 41 | 2, 75 |
 | vctrl for 800 MHz (V) | 0.678 | 0.711 | 0.785 |
-| oscillator gain (MHz/V) | -1168 | -1320 | -1382 |
+| oscillator gain (MHz/V) | -1167 | -1320 | -1382 |
 | k, gain from vbp over gain from vctrl | 0.75 | 0.56 | 0.62 |
 | bias output resistance at vbp (kOhm) | 0.81 | 1.24 | 0.64 |
 | C1, C2 (pF) | 80.0, 9.16 | 89.8, 10.30 | 70.8, 8.07 |
@@ -78,15 +78,15 @@ All figures are estimates on the schematic, from the noise bench in the CI run o
 | bias noise referred to vctrl, 100 kHz and 1 MHz (nV/√Hz) | 46.5, 23.7 | 46.1, 27.7 | 42.6, 20.0 |
 | vbn ringing after a kick, fraction left after 40 ns | 0.00016 | 0.00034 | 0.00003 |
 | unkicked period spread (% peak to peak) | 0.012 | 0.030 | 0.008 |
-| free-running ring at 1 MHz (dBc/Hz) | -94.0 | -91.7 | -94.4 |
-| free-running ring and bias at 1 MHz (dBc/Hz) | -91.1 | -88.7 | -91.3 |
+| free-running ring at 1 MHz (dBc/Hz) | -94.0 | -91.8 | -93.9 |
+| free-running ring and bias at 1 MHz (dBc/Hz) | -91.1 | -88.7 | -91.0 |
 | loop bandwidth (MHz) and peaking (dB) at the 800 MHz point | 1.75, 0.7 | 1.46, 0.7 | 1.70, 1.2 |
-| share of jitter power: ring, bias, pumps (%) | 51.4, 47.6, 0.7 | 52.5, 46.4, 0.8 | 48.3, 51.1, 0.4 |
-| integrated jitter, 10 kHz to 25 MHz (ps rms) | 8.3 | 12.7 | 8.2 |
-| CPU seconds of the bench | 291 | 294 | 351 |
+| share of jitter power: ring, bias, pumps (%) | 51.3, 47.7, 0.7 | 52.4, 46.4, 0.8 | 51.5, 48.0, 0.4 |
+| integrated jitter, 10 kHz to 25 MHz (ps rms) | 8.3 | 12.7 | 8.5 |
+| CPU seconds of the bench | 281 | 276 | 347 |
 | integrated jitter before the sizing (ps rms) | 9.3 | 18.1 | 13.5 |
 
-The jitter row (15 ps) is met at every corner, and the 10 ps stretch row at tt and ff_cold. ss_hot, the worst corner, reads 12.7 ps, 0.7 ps above the 12 ps that we aimed at so that the drawn ring keeps the row. At tt and ff_cold the jitter rose by about 1 ps against the weights scaled by 1.175 (7.3 and 7.0 ps in the CI run on 41dda55), because the glide band's 800 MHz point now sits about 105 and 60 mV higher in vctrl, where the ring runs on less current. The glide band at ss_hot is still band 0, with no switched capacitance, because the ring's span does not allow a switched glide band there (doc/bands.md). The CPU seconds are those of the CI run.
+The jitter row (15 ps) is met at every corner, and the 10 ps stretch row at tt and ff_cold. ss_hot, the worst corner, reads 12.7 ps, 0.7 ps above the 12 ps that we aimed at so that the drawn ring keeps the row. At tt and ff_cold the jitter rose by 1.0 and 1.5 ps against the weights scaled by 1.175 (7.3 and 7.0 ps in the CI run on 41dda55), because the glide band's 800 MHz point now sits about 105 and 60 mV higher in vctrl, where the ring runs on less current. The glide band at ss_hot is still band 0, with no switched capacitance, because the ring's span does not allow a switched glide band there (doc/bands.md). The CPU seconds are those of the CI run.
 
 The phase noise by source at tt, from the tt run above (`python3 model/plot_phase_noise.py --data` on its `phase_noise.txt`):
 
