@@ -16,7 +16,7 @@ A self-biased ring PLL on SKY130 that clocks one tile of a many-core accelerator
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated with the kit's models, junction areas and estimated wire loads, or from the real-number model fitted to it. The corner columns come from one run of `.ci/run` on a clean clone of commit 41dda55 (`signoff run signoff/pll.toml`), unless a cell names another run. A row marked open stands in `signoff/pending` with its reason. That run ended SIGNOFF OPEN: 45 of 51 specification items passed, every miss on its pending row (the static offset under mismatch and the five flow rows), and the three planted faults were caught. It used 187.2 CPU minutes on 8 cores, with the crossing runs below beside it at the lowest priority (load 20 to 30), which inflates every CPU figure of that run.
+Every figure below is from the schematic (no block is drawn yet), simulated with the kit's models, junction areas and estimated wire loads, or from the real-number model fitted to it. The corner columns come from one run of `.ci/run` on a clean clone of commit 07199f1 (`signoff run signoff/pll.toml`), unless a cell names another run; later commits change only the documents and `signoff/pending`. A row marked open stands in `signoff/pending` with its reason. That run ended SIGNOFF OPEN: 45 of 51 specification items passed, every miss on its pending row (the static offset under mismatch and the five flow rows), and the three planted faults were caught. It used 175.6 CPU minutes on 8 cores, with the crossing runs below and a `make loop` on another clone beside its first 20 minutes, which inflates its CPU figures.
 
 | row | limit | tt | ss_hot | ff_cold | bench, view | status |
 |---|---|---|---|---|---|---|
