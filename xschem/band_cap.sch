@@ -114,7 +114,7 @@ C {lab_pin.sym} 700 480 0 1 {name=l28 lab=vdd}
 T {C6: 3.5 units, in from band 3, 3 plates of 2.28 x 2.66; keeps band 3 20 MHz under 400 MHz at ff} 490 465 0 0 0.2 0.2 {}
 T {M11: 0.3 um a unit in two fingers, Ron C about 23 ps} 490 675 0 0 0.2 0.2 {}
 T {M12: ties the open plate} 730 495 0 0 0.2 0.2 {}
-T {Weights of 1.75, 2 and 3 units are switched as a thermometer from band_decode, so bands 0 to 3 hold 0, 1.75, 3.75 and 6.75 units.} -120 -220 0 0 0.2 0.2 {}
+T {Weights of 1.75, 2 and 3.5 units are switched as a thermometer from band_decode, so bands 0 to 3 hold 0, 1.75, 3.75 and 7.25 units.} -120 -220 0 0 0.2 0.2 {}
 T {A unit is one 2.28 x 2.28 um plate. The weights were fitted on the sized ring for a glide band at ff, 125 C, 1.71 V (band 2) and near-equal steps.} -120 -195 0 0 0.2 0.2 {}
 T {Switches have their plate-side drain shared between two fingers, which halves the junction that every open switch hangs on the ring node in band 0.} -120 -170 0 0 0.2 0.2 {}
 T {Two fingers need at least 0.84 um, so the two smaller weights get a lower Ron C than the third.} -120 -145 0 0 0.2 0.2 {}
