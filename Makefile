@@ -10,6 +10,7 @@ WITH_VENV := PATH="$(VENV)/bin:$$PATH"
 
 CELLS := pfd cp loopcap ctrlforce ffdac bias delay_cell band_cap band_decode d2s div23 mmd_retime mmd_bypass mmd_driver outgate
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+VCO_CELLS := bias delay_cell band_cap band_decode
 LADDER_LAST ?= 5
 
 .PHONY: all netlist venv rtl logic-bench model-ramp swap-ladder test signoff loop clean
@@ -26,13 +27,19 @@ $(VENV_READY): requirements.txt
 	@touch $@
 
 # XSCHEM NETLISTS
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/vco.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	@rm -f $@
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# The drawn vco's schematic: its level and its leaves in one file. The estimated wire loads
+# (plain C lines and the cwire lines) are left out, because the layout's extraction gives them.
+build/netlist/vco.spice: spice/vco.spice $(VCO_CELLS:%=build/netlist/%.spice)
+	@grep -v '^cwire' spice/vco.spice > $@
+	@for cell in $(VCO_CELLS); do grep -v '^C[0-9]' build/netlist/$$cell.spice; done >> $@
 
 # LOGIC
 rtl:
@@ -58,8 +65,12 @@ test: netlist $(VENV_READY)
 	exit $$status
 
 # SIGN-OFF
-signoff: netlist $(VENV_READY)
-	$(WITH_VENV) signoff run signoff/pll.toml
+# Both configurations run even when the first fails, and the target fails if either did.
+signoff: netlist layout $(VENV_READY)
+	@status=0; \
+	$(WITH_VENV) signoff run signoff/vco.toml || status=1; \
+	$(WITH_VENV) signoff run signoff/pll.toml || status=1; \
+	exit $$status
 
 loop: netlist $(VENV_READY)
 	$(WITH_VENV) signoff sim signoff/pll.toml loop --corner tt

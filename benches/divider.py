@@ -73,7 +73,6 @@ SEARCH_MARGIN = 1.3              # run length over the osc bench's edge count, a
 # 20% off costs the point a second run.
 MID_OVER_HIGH = 1.7              # mid tap over high tap in one band
 BAND_STEP = 0.75                 # high tap of one band over the next faster band's
-RING_WAVES = "v(clk_div) v(clk) v(vctrl) i(vvco) i(vd2s) " + osc.TAIL
 GATE_WAVES = "v(clk) v(en) v(rst_n) v(clk_out)"
 
 # FLOATING SET3_N
@@ -346,7 +345,8 @@ class RingSession:
     def __init__(self, corner):
         self.corner = corner
         self.session = Session(gate_deck(corner), corner.folder, "ring")
-        self.session.command(f"save {RING_WAVES}")
+        saved, self.written = osc.ring_vectors(corner, clock="clk")
+        self.session.command(f"save {saved}")
 
     def control(self, band, setting):
         vdd = self.corner.vdd
@@ -362,7 +362,7 @@ class RingSession:
         path = self.corner.folder / f"ring_band{band}_{name}.txt"
         path.unlink(missing_ok=True)
         self.session.command(*self.control(band, setting), f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}",
-                             f"wrdata {path.name} {RING_WAVES}", "destroy all")
+                             f"wrdata {path.name} {self.written}", "destroy all")
         return read_wrdata(path, osc.WAVES)
 
     def point(self, band, name, setting, period):

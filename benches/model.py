@@ -644,7 +644,7 @@ def fit(corner):
     folder = corner.folder
     low, mid, high = window(corner)
     points = window_points(low, high)
-    tail = replica_tail(corner.netlist.read_text(), "xvco.xbias")
+    tail = replica_tail(corner.netlist.read_text(), "xbias", "xvco")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         detector_job = pool.submit(run_ngspice, detector_deck(corner, mid), folder / "detector", "detector")

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from pllbench import (BenchError, Corner, average, crossings, figure, read_wrdata, run_bench,  # noqa: E402
                       run_ngspice)
-from pllbench.noise_measure import (edge_timing, gated, instance_nodes, internal_nodes,  # noqa: E402
+from pllbench.noise_measure import (edge_timing, gated, inner_node, instance_nodes, internal_nodes,  # noqa: E402
                                     isf_samples, kick_pwl, kick_schedule, loop_gains, mosfets,
                                     periodic_interpolate, ringing, slew_at, subckt_lines,
                                     weight_factor, white_and_flicker)
@@ -297,7 +297,7 @@ def stage_map(corner):
         if node in outside:
             hierarchy[node] = outside[node] if outside[node] in ports else f"xvco.{outside[node]}"
         else:
-            hierarchy[node] = f"xvco.{STAGE}.{node}"
+            hierarchy[node] = f"xvco.{inner_node(netlist, 'vco', STAGE, node)}"
     return pins, inside, driven, devices, hierarchy
 
 

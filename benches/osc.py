@@ -7,6 +7,7 @@ import numpy as np
 from pllbench import (BenchError, Corner, average, crossings, figure, read_measures, read_wrdata,
                       run_bench, run_ngspice)
 from pllbench.session import Session
+from pump_measure import replica_tail
 from osc_figures import (NoFrequency, NotSettled, ShortSwing, band_range, coverage, gain_at,
                          glide_margin, neighbour_overlaps, point_frequency, settle_time,
                          smallest_overlap, startup_failures, step_ratios, value_at, vctrl_at,
@@ -37,9 +38,7 @@ SKIP_EDGES = 4
 MEASURED_EDGES = 6
 FIRST_PERIOD = 1 / 1.8e9          # step fine enough for 2.2 GHz, run long enough for 1.1 GHz
 LONGEST_RUN = 600e-9
-TAIL = "@m.xvco.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
 WAVES = ("clk_div", "clk_out", "vctrl", "ivco", "id2s", "tail")
-VECTORS = f"v(clk_div) v(clk_out) v(vctrl) i(vvco) i(vd2s) {TAIL}"
 # d2s and next stages, whose DC state is the same at every band and point
 LOAD_NETS = ("clk_div", "clk_out", "divider_out", "gclk", "clk_pad")
 LOAD_INSTANCES = ("xd2s.", "xdivider.", "xgate.", "xoutput.")
@@ -69,6 +68,14 @@ STARTUP_TAPS = {"low": (0, 0), "mid": (0, 1), "high": (1, 0)}
 # bias and preset steps of the sequencer, 160 reference cycles at 50 MHz
 PRESET_TIME = 3.2e-6
 FORCE_TOLERANCE = 1e-3
+
+
+def ring_vectors(corner, clock="clk_out"):
+    """Vectors to save and to write for a ring run, in the order of WAVES. The replica tail is a
+    sum over its fingers once the vco is drawn."""
+    tail = replica_tail(corner.netlist.read_text(), "xbias", "xvco")
+    base = f"v(clk_div) v({clock}) v(vctrl) i(vvco) i(vd2s)"
+    return f"{base} {' '.join(tail.split('+'))}", f"{base} {tail}"
 
 
 def next_stages():
@@ -142,12 +149,13 @@ def transient(corner, band, name, setting, load, tmax, tstop):
         data.unlink()
     deck = corner.preamble(f"* oscillator band {band} at {name}", levels=("vco", "mmd"))
     deck += circuit(corner, band, setting, load)
+    saved, written = ring_vectors(corner)
     deck += "\n".join([
         ".control",
         "set num_threads=1",
-        f"save {VECTORS}",
+        f"save {saved}",
         f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}",
-        f"wrdata {data.name} {VECTORS}",
+        f"wrdata {data.name} {written}",
         ".endc",
         ".end",
     ]) + "\n"
@@ -225,7 +233,8 @@ class Sweep:
         self.session = Session(deck, corner.folder, "osc_sweep")
         # KLU factors this matrix faster than the default solver and gives the same waveforms.
         # It must not be used for .noise, which it breaks.
-        self.session.command("option klu", f"save {VECTORS}")
+        saved, self.written = ring_vectors(corner)
+        self.session.command("option klu", f"save {saved}")
 
     def run(self, band, name, setting, tmax, tstop):
         vdd = self.corner.vdd
@@ -243,7 +252,7 @@ class Sweep:
             f"alter rfixtop {top:.6g}",
             f"alter rfixbottom {bottom:.6g}",
             f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}",
-            f"wrdata {data.name} {VECTORS}",
+            f"wrdata {data.name} {self.written}",
             "destroy all",
         )
         return read_wrdata(data, WAVES)

@@ -106,7 +106,7 @@ def gain_deck(corner, tail, op_taps, ring_taps, run, name):
     vdd = corner.vdd
     ties = logic_sources({"force": 1, "b1": GAIN_BAND[0], "b0": GAIN_BAND[1], "up": 1, "upb": 0,
                           "dn": 1, "dnb": 0}, vdd)
-    probes = " ".join(PUMP_DEVICES.values()) + " " + tail
+    probes = " ".join(PUMP_DEVICES.values()) + " replica_tail"
     # The currents are read with both pumps switched on, the frequency with both idle, so that
     # the second pump's source and sink difference does not move vbp while the ring is timed.
     idle = f"alter vup dc=0\nalter vupb dc={vdd}\nalter vdn dc=0\nalter vdnb dc={vdd}"
@@ -119,6 +119,7 @@ def gain_deck(corner, tail, op_taps, ring_taps, run, name):
 alter vsel0 dc={vdd if sel0 else 0}""")
         if tap in op_taps:
             runs.append(f"""op
+let replica_tail = {tail}
 print {probes} v(vctrl) v(vbp) v(xcp.vbuf) > currents_{tap}.txt""")
         if tap in op_taps and tap in RBIAS_TAPS:
             runs.append(f"""alter iprobe dc={RB_PROBE:.3e}
@@ -161,17 +162,17 @@ def ring_edges(path):
 
 
 def gain_and_ratios(corner, op_taps):
-    tail = replica_tail(corner.netlist.read_text(), "xvco.xbias")
+    tail = replica_tail(corner.netlist.read_text(), "xbias", "xvco")
     folder = corner.folder / "gain"
     run_ngspice(gain_deck(corner, tail, op_taps, GAIN_TAPS, GAIN_RUN, "gain"), folder, "gain")
     ratios_main, ratios_second, taps = {}, {}, {}
     for tap in op_taps:
-        probes = list(PUMP_DEVICES.values()) + [tail, "v(vctrl)", "v(vbp)", "v(xcp.vbuf)"]
+        probes = list(PUMP_DEVICES.values()) + ["replica_tail", "v(vctrl)", "v(vbp)", "v(xcp.vbuf)"]
         values = read_operating_point(folder / f"currents_{tap}.txt", probes)
         current = {key: abs(values[vector]) for key, vector in PUMP_DEVICES.items()}
         main = 0.5 * (current["main_sink"] + current["main_source"])
         second = 0.5 * (current["second_sink"] + current["second_source"])
-        tail_current = abs(values[tail])
+        tail_current = abs(values["replica_tail"])
         if min(main, second, tail_current) <= 0:
             raise BenchError(f"a pump or the replica tail carries no current at the {tap} tap")
         ratios_main[tap] = main / tail_current

@@ -117,26 +117,44 @@ def mim_capacitance(netlist, subckt, node):
     return total
 
 
-def replica_tail(netlist, instance="xbias"):
-    """ngspice vector of the replica tail current in the bias cell placed as INSTANCE: the one
-    NMOS on vbn with its source on vss whose drain net is named as the replica's tail."""
+def replica_tail(netlist, instance="xbias", parent=None):
+    """ngspice expression of the replica tail current in the bias cell placed as INSTANCE: the
+    NMOS on vbn with its source on vss whose drain net is named as the replica's tail. With
+    PARENT (the vco's instance) and a drawn vco, which comes extracted and flat, it is the sum
+    over the tail's fingers, whose drain net is INSTANCE_rtail."""
+    if parent is not None:
+        vco = re.search(r"^\.subckt\s+vco\b.*?^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+        if vco and not re.search(rf"^{re.escape(instance)}\s", vco.group(0), re.IGNORECASE | re.MULTILINE):
+            fingers = _replica_fingers(vco.group(0), f"{instance}_")
+            return "+".join(f"@m.{parent}.{name}.m{model}[id]" for name, model in fingers)
+        instance = f"{parent}.{instance}"
     body = re.search(r"^\.subckt\s+bias\b.*?^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not body:
         raise BenchError("no bias subcircuit in the netlist")
-    text = re.sub(r"\n\+", " ", body.group(0))
+    fingers = _replica_fingers(body.group(0), "")
+    if len(fingers) != 1:
+        raise BenchError(f"cannot tell the replica tail among {[name for name, _ in fingers]}")
+    name, model = fingers[0]
+    return f"@m.{instance}.{name}.m{model}[id]"
+
+
+def _replica_fingers(body, prefix):
+    """(instance, model) of the NMOS on vbn and vss whose drain is the replica's tail, among
+    those whose drain starts with PREFIX."""
+    text = re.sub(r"\n\+", " ", body)
     tails = []
     for line in text.splitlines():
         words = line.split()
         if len(words) < 6 or not words[0].lower().startswith("x") or "nfet" not in words[5]:
             continue
         drain, gate, source = words[1:4]
-        if gate == "vbn" and source == "vss" and drain not in ("vbn", "vdd", "vss"):
-            tails.append((words[0].lower(), words[5], drain))
-    replicas = [tail for tail in tails if re.search(r"rep|rtail", tail[2], re.IGNORECASE)]
-    if len(replicas) != 1:
+        if gate == "vbn" and source == "vss" and drain.startswith(prefix) \
+                and drain[len(prefix):] not in ("vbn", "vdd", "vss"):
+            tails.append((words[0].lower(), words[5], drain[len(prefix):]))
+    replicas = [(name, model) for name, model, drain in tails if re.search(r"rep|rtail", drain, re.IGNORECASE)]
+    if not replicas or len({drain for _, _, drain in tails if re.search(r"rep|rtail", drain, re.IGNORECASE)}) != 1:
         raise BenchError(f"cannot tell the replica tail among {[t[0] for t in tails]}")
-    name, model, _ = replicas[0]
-    return f"@m.{instance}.{name}.m{model}[id]"
+    return replicas
 
 
 def read_operating_point(path, names):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from pllbench import BenchError
-from pllbench.noise_measure import (edge_timing, gated, instance_nodes, internal_nodes, isf_samples,
+from pllbench.noise_measure import (edge_timing, gated, inner_node, instance_nodes, internal_nodes, isf_samples,
                                     kick_pwl, kick_schedule, loop_gains, mosfets, periodic_interpolate,
                                     phase_shift, ringing, slew_at, weight_factor, white_and_flicker)
 
@@ -236,3 +236,14 @@ def test_loop_gains_refuses_a_moving_vbn_or_a_missing_run():
         loop_gains(high, {"f": 1e9, "vbp": 0.7}, ring_point(0.7, 0.012), ring_point(0.7, -0.012), 0.02, 4e-6)
     with pytest.raises(BenchError, match="does not move"):
         loop_gains(high, high, ring_point(0.7, 0.012), ring_point(0.7, -0.012), 0.02, 4e-6)
+
+
+def test_inner_node_follows_a_drawn_or_schematic_parent():
+    schematic = ".subckt vco a b vdd vss\nxstage2 a b n1 n2 vdd vss delay_cell\n.ends vco\n"
+    assert inner_node(schematic, "vco", "xstage2", "tail") == "xstage2.tail"
+    flat = (".subckt vco a b vdd vss\nX0 xstage2_tail a xstage1_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.45\n"
+            "+ m=1\n.ends\n")
+    assert inner_node(flat, "vco", "xstage2", "tail") == "xstage2_tail"
+    assert inner_node("* no vco here\n", "vco", "xstage2", "tail") == "xstage2.tail"
+    with pytest.raises(BenchError):
+        inner_node(flat, "vco", "xstage3", "tail")

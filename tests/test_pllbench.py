@@ -160,3 +160,16 @@ def test_frequency_error_ppm_known_answer():
     assert frequency_error_ppm(edges, 800.16e6, 0, 1) == pytest.approx(-100, rel=2e-3)
     with pytest.raises(BenchError):
         frequency_error_ppm(edges, 0, 0, 1)
+
+
+def test_preamble_takes_a_drawn_level_from_the_netlist(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* models\n")
+    netlist.write_text(".subckt pfd a b\n.ends\n")
+    corner = Corner("tt", 1.8, 27, header, netlist, tmp_path, "")
+    assert "spice/vco.spice" in corner.preamble("* t", levels=("vco", "mmd"))
+    netlist.write_text(".subckt pfd a b\n.ends\n.SUBCKT vco vctrl vbp\n.ends\n")
+    deck = corner.preamble("* t", levels=("vco", "mmd"))
+    assert "spice/vco.spice" not in deck and "spice/mmd.spice" in deck
+    with pytest.raises(BenchError):
+        corner.preamble("* t", levels=("nolevel",))

@@ -185,6 +185,28 @@ def test_replica_tail_found():
     assert replica_tail(BIAS, "xvco.xbias") == "@m.xvco.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
 
 
+FLAT_VCO = """
+.subckt vco vctrl vbp vbn b1 b0 outp outn vdd vss
+X3 xbias_rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2
+X4 xbias_otail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2
+X7 vss vbn xbias_rtail vss sky130_fd_pr__nfet_01v8 w=10 l=2
+X8 xbias_rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2
+X9 xstage1_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2
+.ends vco
+"""
+
+
+def test_replica_tail_in_a_drawn_vco_sums_its_fingers():
+    assert replica_tail(FLAT_VCO, "xbias", "xvco") == \
+        "@m.xvco.x3.msky130_fd_pr__nfet_01v8[id]+@m.xvco.x8.msky130_fd_pr__nfet_01v8[id]"
+    schematic = ".subckt vco vctrl vbp vbn vdd vss\nxbias vctrl vbp vbn vdd vss bias\n.ends\n" + BIAS
+    assert replica_tail(schematic, "xbias", "xvco") == "@m.xvco.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
+    with pytest.raises(BenchError):
+        replica_tail(FLAT_VCO.replace("xbias_otail", "xbias_reptail"), "xbias", "xvco")
+    with pytest.raises(BenchError):
+        replica_tail(FLAT_VCO.replace("xbias_rtail", "xbias_node7"), "xbias", "xvco")
+
+
 def test_replica_tail_ambiguous_or_missing_fails():
     with pytest.raises(BenchError):
         replica_tail(BIAS.replace("otail", "reptail"))

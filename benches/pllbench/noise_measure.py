@@ -63,6 +63,23 @@ def instance_nodes(text, instance):
     raise BenchError(f"no instance {instance}")
 
 
+def inner_node(netlist, parent, instance, node):
+    """Name of NODE inside INSTANCE of subcircuit PARENT as a deck one level up reaches it,
+    below the caller's instance of PARENT. A drawn PARENT comes extracted and flat, its inner
+    nets named instance_node; a schematic PARENT calls INSTANCE."""
+    match = re.search(rf"^\.subckt\s+{re.escape(parent)}\b", netlist, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        return f"{instance}.{node}"
+    _, lines = subckt_lines(netlist, parent)
+    calls = [line for line in lines if line.split()[0].lower() == instance.lower()]
+    if calls:
+        return f"{instance}.{node}"
+    flat = f"{instance}_{node}"
+    if not any(flat in line.split()[1:] for line in lines):
+        raise BenchError(f"no net {flat} in the flat {parent}")
+    return flat
+
+
 # KICKS
 def kick_schedule(start, period, nodes, phases, spacing):
     """Kick instants, node index and phase index. Kicks walk over one cycle by period/phases

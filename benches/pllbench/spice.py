@@ -51,7 +51,11 @@ class Corner:
 
     def preamble(self, title, levels=()):
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
+        supplied = self.netlist.read_text()
         for level in levels:
+            # a drawn level comes extracted in the netlist, and a second copy would hide it
+            if re.search(rf"^\.subckt\s+{re.escape(level)}\b", supplied, re.IGNORECASE | re.MULTILINE):
+                continue
             path = ROOT / "spice" / f"{level}.spice"
             if not path.is_file():
                 raise BenchError(f"missing netlist {path}")
