@@ -35,11 +35,9 @@ build/netlist/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
-# The drawn vco's schematic: its level and its leaves in one file. The estimated wire loads
-# (plain C lines and the cwire lines) are left out, because the layout's extraction gives them.
+# the drawn vco's schematic: its level and its leaves in one file
 build/netlist/vco.spice: spice/vco.spice $(VCO_CELLS:%=build/netlist/%.spice)
-	@grep -v '^cwire' spice/vco.spice > $@
-	@for cell in $(VCO_CELLS); do grep -v '^C[0-9]' build/netlist/$$cell.spice; done >> $@
+	@cat $^ > $@
 
 # LOGIC
 rtl:

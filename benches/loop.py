@@ -13,6 +13,7 @@ from pllbench import (BenchError, Corner, average, crossings, figure, frequency,
                       lock_error, mean_power_mw, mosfet_count, phase_errors, read_wrdata,
                       run_bench, run_ngspice)
 from pllbench.loop_agreement import agreement_pct, antisymmetric
+from pllbench.spice import vco_bias_wiring
 from pllbench.loop_check import count_errors, means_before, sign_errors
 from pllbench.loop_fit import divider_delay, held_point, secant_root, swap_blocks
 from pllbench.loop_forms import (TWO_RUN_ITERATIONS, check_ratio, form_for, override_for,
@@ -279,7 +280,7 @@ def vctrl_for_target(corner, cost, band, known, guess, target):
 
 
 # TWO-RUN FORM FITS
-def ring_stand_in(centre, gain, k_vbp):
+def ring_stand_in(centre, gain, k_vbp, wiring):
     """Ring stand-in with the transistor bias generator, through the centre point with the
     slope GAIN (vbp following vctrl), K_VBP of which acts through vbp."""
     gain_vctrl, gain_vbp = (1 - k_vbp) * gain, k_vbp * gain
@@ -291,8 +292,7 @@ xring vctrl vbp outp outn vdd vss ring_beh fcentre={centre['f']:.6e} vcentre={ce
 * gates of the four stages' loads on vbp and tails on vbn, estimated from their areas
 cgatevbp vbp vdd 80f
 cgatevbn vbn vss 100f
-cwirebp vbp vss 10f
-cwirebn vbn vss 10f
+{wiring}
 .ends vco_fit
 """
 
@@ -513,12 +513,13 @@ def two_run_form(corner, cost, loop, forced, held):
     late = fit_divider(corner, cost, delay)
     figure("fit_divider_late_ps", late * 1e12)
     settle = dict(core="pll_core_settle", kick=False)
-    definitions = settling_definitions(corner, ring_stand_in(held, gain, k_vbp), late)
+    wiring = vco_bias_wiring(corner.netlist.read_text())
+    definitions = settling_definitions(corner, ring_stand_in(held, gain, k_vbp, wiring), late)
     first_divider_edge(corner, cost, loop, vstart, "stand_in", hold=1, definitions=definitions, **settle)
     stand_in = held_start(corner, "stand_in")
     figure("fit_vbp_offset_mv", (stand_in["vbp"] - held["vbp"]) * 1e3)
     centre = dict(held, vbp=stand_in["vbp"] + held["vctrl"] - stand_in["vctrl"])
-    settle["definitions"] = settling_definitions(corner, ring_stand_in(centre, gain, k_vbp), late)
+    settle["definitions"] = settling_definitions(corner, ring_stand_in(centre, gain, k_vbp, wiring), late)
 
     # RUN A: SETTLING WITH STAND-INS
     t_first = first_divider_edge(corner, cost, loop, vstart, "settle", hold=1, **settle)

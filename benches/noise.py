@@ -18,6 +18,7 @@ from pllbench.noise_measure import (edge_timing, gated, inner_node, instance_nod
                                     isf_samples, kick_pwl, kick_schedule, loop_gains, mosfets,
                                     periodic_interpolate, ringing, slew_at, subckt_lines,
                                     weight_factor, white_and_flicker)
+from pllbench.spice import vco_bias_wiring  # noqa: E402
 from osc_figures import band_range, glide_margin  # noqa: E402
 import noise_budget  # noqa: E402
 
@@ -252,9 +253,9 @@ vground vss 0 0
 vcontrol vctrl 0 {vctrl:.5f}
 xbias vctrl vbp vbn vdd vss bias
 xloopcap vctrl vbp vdd loopcap
-* ring stages held still as the bias load, with the vco's wire on vbn
+* ring stages held still as the bias load
 {stages}
-cwirebn vbn vss 10f
+{vco_bias_wiring(corner.netlist.read_text(), ("vbn",))}
 * bench kick
 ikick vss vbn pwl(0 0 2n 0 2.05n 100u 2.1n 0)
 .control

@@ -7,6 +7,7 @@ import numpy as np
 from pllbench import (BenchError, Corner, average, crossings, figure, read_measures, read_wrdata,
                       run_bench, run_ngspice)
 from pllbench.session import Session
+from pllbench.spice import vco_bias_wiring
 from pump_measure import replica_tail
 from osc_figures import (NoFrequency, NotSettled, ShortSwing, band_range, coverage, gain_at,
                          glide_margin, neighbour_overlaps, point_frequency, settle_time,
@@ -432,9 +433,7 @@ def startup_deck(corner):
         "xbias vctrl vbp vbn vdd vss bias",
     ] + [f"xstage{index} vdd vss stage{index}p stage{index}n vbp vbn vdd vss delay_cell"
          for index in (1, 2, 3, 4)] + [
-        "* estimated wires of vbp and vbn, as in vco",
-        "cwirebp vbp vss 10f",
-        "cwirebn vbn vss 10f",
+        vco_bias_wiring(corner.netlist.read_text()),
         "* drawn out of vbp for the bias generator's output resistance",
         "iprobe vss vbp dc 0",
         f".ic v(vctrl)={vdd} v(vbp)={vdd} v(vbn)=0",

@@ -20,16 +20,4 @@ xband2 ring2p ring2n t1 b1 t3 vdd vss band_cap
 xband3 ring3p ring3n t1 b1 t3 vdd vss band_cap
 xband4 outp outn t1 b1 t3 vdd vss band_cap
 
-* ESTIMATED WIRE LOADS
-cwire1p ring1p vss 5f
-cwire1n ring1n vss 5f
-cwire2p ring2p vss 5f
-cwire2n ring2n vss 5f
-cwire3p ring3p vss 5f
-cwire3n ring3n vss 5f
-cwire4p outp vss 5f
-cwire4n outn vss 5f
-cwirebp vbp vss 10f
-cwirebn vbn vss 10f
-
 .ends vco

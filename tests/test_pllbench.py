@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from pllbench.spice import wiring_capacitance
 from pllbench import (BenchError, Corner, average, crossings, fourier_amplitude, frequency,
                       mean_power_mw, mosfet_count, phase_errors, read_measures, read_wrdata,
                       worst)
@@ -173,3 +174,15 @@ def test_preamble_takes_a_drawn_level_from_the_netlist(tmp_path):
     assert "spice/vco.spice" not in deck and "spice/mmd.spice" in deck
     with pytest.raises(BenchError):
         corner.preamble("* t", levels=("nolevel",))
+
+
+def test_wiring_capacitance_of_a_drawn_block():
+    flat = (".subckt vco vbp vbn vss\nX0 a vbp b vss sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+            "Cw0 vbp vss 8.0e-16\nCw1 vbn vbp 2f\nCw2 vbn vss\n+ 3f\n.ends\n.subckt other vbp\nC1 vbp 0 1p\n.ends\n")
+    assert wiring_capacitance(flat, "vco", "vbp") == pytest.approx(2.8e-15)
+    assert wiring_capacitance(flat, "vco", "vbn") == pytest.approx(5e-15)
+    assert wiring_capacitance(".subckt vco vbp\nxbias vbp bias\n.ends\n", "vco", "vbp") == 0
+    with pytest.raises(BenchError):
+        wiring_capacitance(flat, "nocell", "vbp")
+    with pytest.raises(BenchError):
+        wiring_capacitance(flat.replace("2f", "two"), "vco", "vbp")

@@ -40,14 +40,10 @@ C {lab_pin.sym} 270 -40 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 270 40 0 1 {name=l12 lab=vss}
 N 270 0 400 0 {lab=t1}
 C {lab_pin.sym} 400 0 0 1 {name=l13 lab=t1}
-C {capa.sym} 350 40 0 0 {name=C1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-N 350 0 350 10 {lab=t1}
-N 350 70 350 100 {}
 T {B1 OR B0} -120 -230 0 0 0.25 0.25 {}
 T {M1, M2: series pair at twice the width} -120 -200 0 0 0.2 0.2 {}
 T {M3, M4: minimum} 40 75 0 0 0.2 0.2 {}
 T {M5, M6: drive 16 switch gates} 290 -80 0 0 0.2 0.2 {}
-T {C1: wire to the four band_cap cells} 380 45 0 0 0.2 0.2 {}
 N -120 300 480 300 {}
 C {lab_pin.sym} -120 300 0 0 {name=l14 lab=vdd}
 N -120 560 480 560 {}
@@ -84,14 +80,10 @@ C {lab_pin.sym} 270 360 0 1 {name=l24 lab=vdd}
 C {lab_pin.sym} 270 440 0 1 {name=l25 lab=vss}
 N 270 400 400 400 {lab=t3}
 C {lab_pin.sym} 400 400 0 1 {name=l26 lab=t3}
-C {capa.sym} 350 440 0 0 {name=C2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-N 350 400 350 410 {lab=t3}
-N 350 470 350 560 {}
 T {B1 AND B0} -120 230 0 0 0.25 0.25 {}
 T {M7, M8: minimum} -120 260 0 0 0.2 0.2 {}
 T {M9, M10: series pair at twice the width} 40 585 0 0 0.2 0.2 {}
 T {M11, M12: drive 16 switch gates} 290 320 0 0 0.2 0.2 {}
-T {C2: wire to the four band_cap cells} 380 445 0 0 0.2 0.2 {}
 T {Band 1 and up switch the first weight in, band 2 and up the second (b1 itself), band 3 the third.} -120 -320 0 0 0.2 0.2 {}
 T {The band bits are static between band changes, so every gate is near minimum size.} -120 -295 0 0 0.2 0.2 {}
 C {ipin.sym} 40 -420 0 0 {name=p1 lab=b1}

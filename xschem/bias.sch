@@ -24,8 +24,6 @@ N 140 -90 220 -90 {}
 C {lab_pin.sym} 0 -90 0 0 {name=l8 lab=atail}
 N 80 -90 80 -70 {}
 N 220 -90 220 -70 {}
-C {capa.sym} 0 -60 0 0 {name=C2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-N 0 -30 0 220 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 1 {name=M5 L=2 W=58 nf=2 mult=1 ad=8.41 as=16.82 pd=58.58 ps=117.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M4 L=2 W=58 nf=2 mult=1 ad=8.41 as=16.82 pd=58.58 ps=117.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l9 lab=vss}
@@ -59,9 +57,6 @@ N 540 -100 580 -100 {}
 N 440 -110 440 -100 {}
 N 540 -110 540 -100 {}
 N 580 -140 580 -100 {}
-C {capa.sym} 330 30 0 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-N 330 -40 330 0 {}
-N 330 60 330 220 {}
 C {sky130_fd_pr/nfet_01v8.sym} 470 0 0 0 {name=M8 L=0.45 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 490 -100 490 -30 {}
 C {lab_pin.sym} 450 0 0 0 {name=l17 lab=vdd}
@@ -117,7 +112,6 @@ T {M10 to M12: three half stages, a third of the vbp noise, Rb a third} 640 -280
 T {M13: weak, long} 960 -180 0 0 0.2 0.2 {}
 T {M14: lvt sense at the tails' length} 960 160 0 0 0.2 0.2 {}
 T {M15: weak kick into vbn} 1080 -40 0 0 0.2 0.2 {}
-T {C1, C2: wire estimates} 250 90 0 0 0.2 0.2 {}
 C {ipin.sym} 40 -400 0 0 {name=p1 lab=vctrl}
 C {opin.sym} 160 -400 0 0 {name=p2 lab=vbp}
 C {opin.sym} 280 -400 0 0 {name=p3 lab=vbn}

@@ -54,15 +54,10 @@ C {lab_pin.sym} 200 80 0 1 {name=l15 lab=tail}
 N 200 170 200 220 {}
 C {lab_pin.sym} 160 140 0 0 {name=l16 lab=vbn}
 C {lab_pin.sym} 200 140 0 1 {name=l17 lab=vss}
-C {capa.sym} 340 140 0 0 {name=C1 m=1 value=5.5f footprint=1206 device="ceramic capacitor"}
-N 260 80 340 80 {}
-N 340 80 340 110 {}
-N 340 170 340 220 {}
 T {M1, M3: lvt 3.3/0.4, current for the longer pair at the same speed} -120 -200 0 0 0.2 0.2 {}
 T {M2, M4: as M1} 90 -60 0 0 0.2 0.2 {}
 T {M5, M6: L 0.45 for flicker, 2 x 2 um} -60 50 0 0 0.2 0.2 {}
 T {M7: L 2 for flicker, W/L 80 keeps vbn with the loads, two fingers halve the drain} -120 180 0 0 0.2 0.2 {}
-T {C1: wire estimate, long tail} 360 120 0 0 0.2 0.2 {}
 C {ipin.sym} 40 -360 0 0 {name=p1 lab=inp}
 C {ipin.sym} 160 -360 0 0 {name=p2 lab=inn}
 C {opin.sym} 280 -360 0 0 {name=p3 lab=outp}

@@ -179,3 +179,45 @@ def _join_continuations(text):
         else:
             lines.append(stripped)
     return lines
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_value(word):
+    """A SPICE number with an optional scale letter (2f, 8.8e-17, 1.5p)."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)[a-z]*", word.lower())
+    if not match:
+        raise BenchError(f"unparsed value {word}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def wiring_capacitance(netlist, subckt, node):
+    """Sum of the plain capacitors on NODE inside SUBCKT, in farads: the wiring that extraction
+    gave a drawn block, taken as to ground. A schematic block carries none."""
+    inside, found, total = False, False, 0.0
+    for line in _join_continuations(netlist):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
+            inside = found = True
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("c") and len(words) >= 4 and node in words[1:3]:
+            total += spice_value(words[3])
+    if not found:
+        raise BenchError(f"no subcircuit {subckt} in the netlist")
+    return total
+
+
+def vco_bias_wiring(netlist, nodes=("vbp", "vbn")):
+    """Capacitor lines that give a stand-in for the vco's bias load the wiring that the drawn
+    vco's extraction puts on vbp and vbn (none for its schematic)."""
+    lines = []
+    for node in nodes:
+        farads = wiring_capacitance(netlist, "vco", node)
+        if farads > 0:
+            lines.append(f"cwire{node} {node} vss {farads:.4g}")
+    return "\n".join(["* wiring of the drawn vco's bias nets, from its extraction"] + lines)
