@@ -12,7 +12,7 @@ CELLS := pfd cp loopcap ctrlforce ffdac bias delay_cell band_cap band_decode d2s
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LADDER_LAST ?= 5
 
-.PHONY: all netlist venv rtl logic-bench model-ramp swap-ladder test signoff loop clean
+.PHONY: all netlist venv rtl logic-bench model-ramp swap-ladder test signoff loop layout clean
 
 all: netlist rtl
 
@@ -48,6 +48,17 @@ model-ramp: $(VENV_READY)
 # Behavioural blocks swapped for transistors one at a time, at tt; about 40 CPU minutes.
 swap-ladder: netlist $(VENV_READY)
 	$(PYTHON) benches/swap_ladder.py --folder build/swap_ladder --pdk-root $(PDK_ROOT) --last $(LADDER_LAST)
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vco.gds
+
+build/layout/vco.gds: layout/vco.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
 
 # TESTS
 # Both suites run even when the first fails, and the target fails if either did.
