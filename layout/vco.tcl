@@ -301,6 +301,8 @@ proc path {layer width points} {
 # Stage order runs S1 top left, S2 bottom left, S3 bottom right, S4 top right.
 set stagePlace {1 -17.6 24.3 1 2 -17.6 -24.3 0 3 17.6 -24.3 0 4 17.6 24.3 1}
 set ringLeft -33.9
+set hopHigh 17.8
+set hopLow 10.6
 
 proc gx {st x} { global stagePlace; return [expr {[lindex $stagePlace [expr {($st - 1) * 4 + 1}]] + $x}] }
 proc gy {st l} {
@@ -326,13 +328,14 @@ proc hop_vertical {from to} {
     land $to -3.0 12.42
 }
 
-# horizontal hop on metal5; the source's outputs are stacked at 16.2 (outp) and 13.0 (outn)
+# horizontal hop on metal5, outp and outn 7.2 um apart to keep their coupling down
 proc hop_source {st} {
-    via3 [gx $st 1.83] [gy $st 16.2]
-    via4 [gx $st 1.83] [gy $st 16.2]
+    global hopHigh hopLow
+    via3 [gx $st 1.83] [gy $st $hopHigh]
+    via4 [gx $st 1.83] [gy $st $hopHigh]
     via3 [gx $st -1.83] [gy $st 14.8]
-    path metal4 0.3 [list [gx $st -1.83] [gy $st 14.8] [gx $st -1.83] [gy $st 13.0]]
-    via4 [gx $st -1.83] [gy $st 13.0]
+    path metal4 0.3 [list [gx $st -1.83] [gy $st 14.8] [gx $st -1.83] [gy $st $hopLow]]
+    via4 [gx $st -1.83] [gy $st $hopLow]
 }
 
 proc hop_sink {st x lwire lbus} {
@@ -342,7 +345,7 @@ proc hop_sink {st x lwire lbus} {
 }
 
 proc draw_ring {} {
-    global stagePlace ringLeft
+    global stagePlace ringLeft hopHigh hopLow
     load vco_ring -force
     foreach {st x y flip} $stagePlace {
         box values 0 0 0 0
@@ -359,19 +362,19 @@ proc draw_ring {} {
 
     # stage 2 to 3 along the bottom row
     hop_source 2
-    path metal5 1.6 [list [gx 2 1.83] [gy 2 16.2] [gx 3 -3.0] [gy 3 16.2]]
-    hop_sink 3 -3.0 16.2 15.06
-    path metal5 1.6 [list [gx 2 -1.83] [gy 2 13.0] [gx 3 -7.9] [gy 3 13.0]]
-    hop_sink 3 -7.9 13.0 12.42
+    path metal5 1.6 [list [gx 2 1.83] [gy 2 $hopHigh] [gx 3 3.0] [gy 3 $hopHigh]]
+    hop_sink 3 3.0 $hopHigh 15.06
+    path metal5 1.6 [list [gx 2 -1.83] [gy 2 $hopLow] [gx 3 -3.94] [gy 3 $hopLow]]
+    hop_sink 3 -3.94 $hopLow 12.42
 
     # stage 4 back to 1 along the top row, crossed: outp to inn and outn to inp
     hop_source 4
-    path metal5 1.6 [list [expr {-$ringLeft + 1.0}] [gy 4 16.2] [gx 1 0.58] [gy 1 16.2]]
-    hop_sink 1 0.58 16.2 12.42
-    path metal5 1.6 [list [expr {-$ringLeft + 1.0}] [gy 4 13.0] [gx 1 -3.0] [gy 1 13.0]]
-    hop_sink 1 -3.0 13.0 15.06
-    pin outn metal5 [expr {-$ringLeft}] [expr {[gy 4 16.2] - 0.8}] [expr {-$ringLeft + 1.0}] [expr {[gy 4 16.2] + 0.8}]
-    pin outp metal5 [expr {-$ringLeft}] [expr {[gy 4 13.0] - 0.8}] [expr {-$ringLeft + 1.0}] [expr {[gy 4 13.0] + 0.8}]
+    path metal5 1.6 [list [expr {-$ringLeft + 1.0}] [gy 4 $hopHigh] [gx 1 0.58] [gy 1 $hopHigh]]
+    hop_sink 1 0.58 $hopHigh 12.42
+    path metal5 1.6 [list [expr {-$ringLeft + 1.0}] [gy 4 $hopLow] [gx 1 -0.3] [gy 1 $hopLow]]
+    hop_sink 1 -0.3 $hopLow 15.06
+    pin outn metal5 [expr {-$ringLeft}] [expr {[gy 4 $hopHigh] - 0.8}] [expr {-$ringLeft + 1.0}] [expr {[gy 4 $hopHigh] + 0.8}]
+    pin outp metal5 [expr {-$ringLeft}] [expr {[gy 4 $hopLow] - 0.8}] [expr {-$ringLeft + 1.0}] [expr {[gy 4 $hopLow] + 0.8}]
 
     # supplies and bias across the middle gap of each row
     foreach st {1 2} {
@@ -995,7 +998,7 @@ set biasX -104.99
 set biasY -40.0
 
 proc draw_top {} {
-    global biasX biasY ringLeft
+    global biasX biasY ringLeft hopHigh hopLow
     load vco -force
     box values 0 0 0 0
     getcell vco_ring child 0 0 parent 0 0
@@ -1038,8 +1041,8 @@ proc draw_top {} {
     pin vdd metal1 $biasX [expr {$yvdd - 0.5}] [expr {$biasX + 0.4}] [expr {$yvdd + 0.5}]
     pin vss metal1 $biasX [expr {$yvss - 0.5}] [expr {$biasX + 0.4}] [expr {$yvss + 0.5}]
     set xr [expr {-$ringLeft}]
-    pin outn metal5 $xr [expr {[gy 4 16.2] - 0.8}] [expr {$xr + 1.0}] [expr {[gy 4 16.2] + 0.8}]
-    pin outp metal5 $xr [expr {[gy 4 13.0] - 0.8}] [expr {$xr + 1.0}] [expr {[gy 4 13.0] + 0.8}]
+    pin outn metal5 $xr [expr {[gy 4 $hopHigh] - 0.8}] [expr {$xr + 1.0}] [expr {[gy 4 $hopHigh] + 0.8}]
+    pin outp metal5 $xr [expr {[gy 4 $hopLow] - 0.8}] [expr {$xr + 1.0}] [expr {[gy 4 $hopLow] + 0.8}]
 }
 
 # BUILD
