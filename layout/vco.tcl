@@ -1,15 +1,14 @@
 drc off
 crashbackups stop
 units internal
-set sky sky130
 
 # DRAWING HELPERS
-proc i {v} { return [expr {int(round($v * 200.0))}] }
+proc internal {v} { return [expr {int(round($v * 200.0))}] }
 
 proc rect {layer x1 y1 x2 y2} {
     set xa [expr {min($x1, $x2)}]; set xb [expr {max($x1, $x2)}]
     set ya [expr {min($y1, $y2)}]; set yb [expr {max($y1, $y2)}]
-    box values [i $xa] [i $ya] [i $xb] [i $yb]
+    box values [internal $xa] [internal $ya] [internal $xb] [internal $yb]
     paint $layer
 }
 
@@ -19,7 +18,7 @@ proc square {layer x y size} {
 }
 
 # li to metal1
-proc via0 {x y} {
+proc mcon {x y} {
     square locali $x $y 0.17
     square viali $x $y 0.17
     square metal1 $x $y 0.29
@@ -63,13 +62,13 @@ proc device {name type x y flip params} {
     set b [box values]
     set w [expr {[lindex $b 2] - [lindex $b 0]}]
     set h [expr {[lindex $b 3] - [lindex $b 1]}]
-    move to [expr {[i $x] - $w / 2}]i [expr {[i $y] - $h / 2}]i
+    move to [expr {[internal $x] - $w / 2}]i [expr {[internal $y] - $h / 2}]i
     select clear
 }
 
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    box values [i [expr {min($x1,$x2)}]] [i [expr {min($y1,$y2)}]] [i [expr {max($x1,$x2)}]] [i [expr {max($y1,$y2)}]]
+    box values [internal [expr {min($x1,$x2)}]] [internal [expr {min($y1,$y2)}]] [internal [expr {max($x1,$x2)}]] [internal [expr {max($y1,$y2)}]]
     label $name c $layer
     port make
 }
@@ -88,7 +87,7 @@ set capRows {c1 2.645 3.99 c2 7.33 2.28 c2 10.51 2.28 c3 14.53 2.66 c3 18.09 2.6
 set ringWireY 20.12
 
 # One side of the band capacitors and their switches; side is -1 for outn, 1 for outp.
-proc band_side {side node} {
+proc band_side {side} {
     global capU swN swP swRows capRows stageEdge loadY ringWireY
     set s $side
     set flip [expr {$side > 0}]
@@ -172,7 +171,7 @@ proc band_side {side node} {
         rect locali [expr {$s * ($swP - 0.2)}] $ya [expr {$s * ($swP + 0.2)}] $yb
     }
     set tieY [expr {[lindex $swRows 0] - 0.7}]
-    via0 [expr {$s * ($swP + 0.79)}] $tieY
+    mcon [expr {$s * ($swP + 0.79)}] $tieY
     via1 [expr {$s * ($swP + 0.79)}] $tieY
     via2 [expr {$s * ($swP + 0.79)}] $tieY
     hwire metal3 $tieY [expr {$s * ($swP + 0.79)}] [expr {$s * 16.1}] 0.5
@@ -267,8 +266,8 @@ proc draw_stage {} {
     via2 1.83 $pairY
     vwire metal3 1.83 $pairY [expr {$loadY - 0.9}] 0.3
 
-    band_side -1 outn
-    band_side 1 outp
+    band_side -1
+    band_side 1
 
     # ports
     pin vss metal2 -$e -9.75 [expr {-$e + 0.4}] -9.45
@@ -350,9 +349,9 @@ proc draw_ring {} {
     foreach {st x y flip} $stagePlace {
         box values 0 0 0 0
         if {$flip} {
-            getcell vco_stage v child 0 0 parent [i $x] [i $y]
+            getcell vco_stage v child 0 0 parent [internal $x] [internal $y]
         } else {
-            getcell vco_stage child 0 0 parent [i $x] [i $y]
+            getcell vco_stage child 0 0 parent [internal $x] [internal $y]
         }
     }
 
@@ -1005,7 +1004,7 @@ proc draw_top {} {
     lassign [vco_bias_layout] biasWidth biasHeight
     load vco
     box values 0 0 0 0
-    getcell vco_bias child 0 0 parent [i $biasX] [i $biasY]
+    getcell vco_bias child 0 0 parent [internal $biasX] [internal $biasY]
 
     set right [expr {$biasX + $biasWidth}]
     set strapX {}
@@ -1033,16 +1032,16 @@ proc draw_top {} {
     }
 
     # ports
+    set xr [expr {-$ringLeft}]
     pin vctrl metal2 $biasX [expr {$biasY + 48.45}] [expr {$biasX + 0.4}] [expr {$biasY + 48.75}]
-    pin b1 metal2 $biasX [expr {$biasY + 49.45}] [expr {$biasX + 0.4}] [expr {$biasY + 49.75}]
-    pin b0 metal2 $biasX [expr {$biasY + 49.95}] [expr {$biasX + 0.4}] [expr {$biasY + 50.25}]
     pin vbp metal3 [expr {$xvbp - 0.15}] -0.2 [expr {$xvbp + 0.15}] 0.2
     pin vbn metal3 [expr {$xvbn - 0.15}] -0.2 [expr {$xvbn + 0.15}] 0.2
+    pin b1 metal2 $biasX [expr {$biasY + 49.45}] [expr {$biasX + 0.4}] [expr {$biasY + 49.75}]
+    pin b0 metal2 $biasX [expr {$biasY + 49.95}] [expr {$biasX + 0.4}] [expr {$biasY + 50.25}]
+    pin outp metal5 $xr [expr {[gy 4 $hopLow] - 0.8}] [expr {$xr + 1.0}] [expr {[gy 4 $hopLow] + 0.8}]
+    pin outn metal5 $xr [expr {[gy 4 $hopHigh] - 0.8}] [expr {$xr + 1.0}] [expr {[gy 4 $hopHigh] + 0.8}]
     pin vdd metal1 $biasX [expr {$yvdd - 0.5}] [expr {$biasX + 0.4}] [expr {$yvdd + 0.5}]
     pin vss metal1 $biasX [expr {$yvss - 0.5}] [expr {$biasX + 0.4}] [expr {$yvss + 0.5}]
-    set xr [expr {-$ringLeft}]
-    pin outn metal5 $xr [expr {[gy 4 $hopHigh] - 0.8}] [expr {$xr + 1.0}] [expr {[gy 4 $hopHigh] + 0.8}]
-    pin outp metal5 $xr [expr {[gy 4 $hopLow] - 0.8}] [expr {$xr + 1.0}] [expr {[gy 4 $hopLow] + 0.8}]
 }
 
 # BUILD

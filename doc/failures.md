@@ -41,6 +41,17 @@ The current-setting NMOS of the ring and the bias generator went to L = 2 um, an
 | The oscillator point read 1.0 MHz below the count in a 20 to 60 ns window at ss_hot, band 0, mid tap (843.6 against 844.6 MHz), while the same run drifted only 0.08 MHz between windows 100 ns apart (osc bench) | the point counts edges 4 to 10 from the start, before the ring and bias have settled, and is not a plate drift | the osc bench prints each open-plate band's count in the window the loop bench's forced count can use (SETTLE, WINDOW, STEPS_PER_CYCLE in `benches/osc.py`) |
 | The osc bench hung at ff_cold in band 1 at the high tap once the schematics had been redrawn (same devices in a new order) | ngspice's operating point failed gmin and source stepping there and fell back to its transient operating point, which had not finished after 15 minutes | every oscillator deck gives `.nodeset` guesses for vbn (0.7 V) and vbp (the tap voltage) |
 
+## Layout of the ring
+
+Found while drawing the stages, the ring and the top cell in `layout/vco.tcl`, with Magic's full rule set, the kit's KLayout deck and Magic with netgen for LVS.
+
+| what failed | cause | fix |
+|---|---|---|
+| 68 Magic errors capm.11 (MIM capacitor closer than 1.34 um to unrelated metal3) and met3.3d on the first stage | the band capacitors of different weights stood 0.5 um apart, the bottom-plate vias sat 0.3 um below the first capacitor, and the tie's vdd strap ran 0.35 um from the plates | weights 1.15 um apart, the vias 1.4 um below the column and the strap 1.6 um out; the two rows of the ring stand 1.24 um apart for the same rule |
+| 30 Magic errors met1.6 (metal1 area under 0.083 um²) on the stage | the generator contacts each gate at both ends, and a contact left without a wire (0.36 by 0.23 um on the loads, 0.29 by 0.23 um on the ties) is below the minimum area | the spare contacts are filled out to 0.32 um |
+| LVS of `vco_ring`: 49 nets against 43, with t1, b1 and t3 each split three ways | a stage carries the bits of its two band halves on separate lines at its left and right edges, and the middle gap joined only the neighbouring stages' lines | one metal3 strap a bit in the middle gap, down to both rows and up to the run over the top of the ring |
+| Magic extraction of the flattened ring (capacitance only) gave 6.5 fF from outp to outn on the crossed top hop and 3.4 fF between the ring2 nodes | the metal5 pair of each horizontal hop ran 3.2 um apart (1.6 um gap) for 36 to 50 um | the pair 7.2 um apart: 4.0 and 2.2 fF |
+
 ## Detector, pumps and capacitors
 
 | what failed | cause | fix |
