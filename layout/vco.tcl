@@ -632,12 +632,13 @@ proc vco_bias_label {name x y layer} {
 
 # BIAS GENERATOR AND BAND DECODER
 
-# Pins (cell origin at the lower left, um, metal2 tracks 0.3 wide):
-#   left edge, from x = 0: vctrl y = 48.6, b1 y = 49.6, b0 y = 50.1
-#   right edge, ending on x = 64.49: vbp y = 32.43, vbn y = 34.93,
-#   b1 y = 49.6, t1 y = 50.6, t3 y = 51.1
-#   rails, metal1 over the whole width: vss y = 0 to 1, vdd y = 56.16 to 57.16
 proc vco_bias_layout {} {
+    # Pins (cell origin at the lower left, um, metal2 tracks 0.3 wide):
+    #   left edge, from x = 0: vctrl y = 48.6, b1 y = 49.6, b0 y = 50.1
+    #   right edge, ending on x = 56.58: vbn y = 29.17, vbp y = 29.93,
+    #   b1 y = 33.5, t1 y = 35.0, t3 y = 35.5
+    #   rails, metal1 over the whole width: vss y = 0 to 1, vdd y = 56.16 to 57.16
+    # The same figures come back in a dictionary.
     load vco_bias
     box 0 0 0 0
 
@@ -659,6 +660,7 @@ proc vco_bias_layout {} {
     set xm12a [vco_bias_mos xm12a $nfet 8 2 20 $left [expr {[dict get $xm9b y1] + $gap}]]
     set row4 [expr {[dict get $xm12a y1] + $gap}]
     set xm12b [vco_bias_mos xm12b $nfet 8 2 10 $left $row4]
+    set tail_drain_y {}
     foreach dev [list $xm9a $xm9b $xm12a $xm12b] {
         vco_bias_tie $dev [vco_bias_even $dev]
         set gates {}
@@ -668,11 +670,9 @@ proc vco_bias_layout {} {
             }
         }
         vco_bias_gate $dev $gates
-        vco_bias_track $dev [vco_bias_odd $dev] [expr {[dict get $dev dtop] - 0.225}]
-    }
-    set tail_drain_y {}
-    foreach dev [list $xm9a $xm9b $xm12a $xm12b] {
-        lappend tail_drain_y [expr {[dict get $dev dtop] - 0.225}]
+        set y [expr {[dict get $dev dtop] - 0.225}]
+        vco_bias_track $dev [vco_bias_odd $dev] $y
+        lappend tail_drain_y $y
     }
 
     # REPLICA AND OUTPUT SWITCHES, START-UP
@@ -680,7 +680,6 @@ proc vco_bias_layout {} {
     set xm11 [vco_bias_mos xm11 $nfet 2 0.45 3 31.64 $row4]
     set xm14 [vco_bias_mos xm14 $nlvt 4 2 1 36.0 $row4]
     set xm15 [vco_bias_mos xm15 $nfet 0.42 1 1 40.43 $row4]
-    vco_bias_paint metal1 $left [expr {$row4 - 0.115}] [dict get $xm15 x1] [expr {$row4 + 0.115}]
 
     set source_y [expr {[dict get $xm8 dbot] + 0.225}]
     set drain_y [expr {[dict get $xm8 dtop] - 0.225}]
@@ -724,6 +723,7 @@ proc vco_bias_layout {} {
     }
     set mirror_right [dict get $dev x1]
     set mirror_top [dict get $dev y1]
+    set mirror_last_x [dict get $dev cx]
     vco_bias_paint metal1 $left [expr {$row5 - 0.115}] $mirror_right [expr {$row5 + 0.115}]
     set amir_y [dict get $dev gy]
     set mirror_drain_y [expr {[dict get $dev dtop] - 0.225}]
@@ -745,8 +745,6 @@ proc vco_bias_layout {} {
     set vrep_channel_y [expr {$vctrl_y + 0.5}]
     set b1_y [expr {$vctrl_y + 1.0}]
     set b0_y [expr {$vctrl_y + 1.5}]
-    set t1_y [expr {$vctrl_y + 2.0}]
-    set t3_y [expr {$vctrl_y + 2.5}]
 
     # PMOS ROW, TOPS ON THE VDD RAIL
     set prow [expr {$mirror_top + $channel}]
@@ -822,78 +820,39 @@ proc vco_bias_layout {} {
     set load_gate_y [dict get $xm7a gy]
     set load_vctrl_x [expr {[dict get $xm7b cx] - 1.135}]
 
-    # output load XM10, diode
-    set xm10 [vco_bias_mos xm10 $plvt 3.3 0.4 3 $x [expr {$ptop - 4.61}]]
-    vco_bias_tie $xm10 {0 2}
-    vco_bias_diode $xm10 {1 3}
-    set vbp_x [dict get $xm10 cx]
-    set vbp_top [dict get $xm10 gy]
-    vco_bias_paint metal1 [expr {[vco_bias_strip $xm10 1] - 0.115}] [expr {$vbp_top - 0.13}] \
-        [expr {[vco_bias_strip $xm10 3] + 0.115}] [expr {$vbp_top + 0.13}]
+    # output load XM10, three diode units like the replica loads
+    set vbp_gates {}
+    foreach index {1 2 3} {
+        set dev [vco_bias_mos xm10_$index $plvt 3.3 0.4 1 $x [expr {$ptop - 4.61}]]
+        vco_bias_tie $dev {0}
+        vco_bias_diode $dev {1}
+        set cx [dict get $dev cx]
+        set gy [dict get $dev gy]
+        vco_bias_paint metal1 [expr {$cx - 0.16}] [expr {$gy - 0.13}] \
+            [expr {[vco_bias_strip $dev 1] + 0.115}] [expr {$gy + 0.13}]
+        vco_bias_via1 $cx $gy h
+        lappend vbp_gates $cx
+        set x [expr {[dict get $dev x1] + $gap}]
+    }
+    set vbp_x [lindex $vbp_gates 0]
+    set vbp_top $gy
+    vco_bias_m2 $vbp_top $vbp_gates
     vco_bias_stack $vbp_x $vbp_top h
 
-    # start-up pull-up XM13, gate on vss
-    set xm13 [vco_bias_mos xm13 $pfet 0.42 8 1 [expr {[dict get $xm10 x1] + $gap}] [expr {$ptop - 1.73}]]
-    vco_bias_tie $xm13 {0}
+    # start-up pull-up XM13, drain on the left strip, gate on vss
+    set xm13 [vco_bias_mos xm13 $pfet 0.42 8 1 $x [expr {$ptop - 1.73}]]
+    vco_bias_tie $xm13 {1}
     set xm13_mid [expr {([dict get $xm13 dbot] + [dict get $xm13 dtop]) / 2.0}]
-    set xm13_drain_x [vco_bias_strip $xm13 1]
-    vco_bias_stack $xm13_drain_x $xm13_mid h
-    vco_bias_gate $xm13 44.0
-
-    # RAILS
-    set decode_left [expr {max($mirror_right, [dict get $xm13 x1]) + 0.75}]
-    set right [expr {$decode_left + 6 * 1.58 + 5 * $gap + 1.0}]
-    vco_bias_paint metal1 0 0 $right 1.0
-    vco_bias_paint metal1 0 [expr {$top - 1.0}] $right $top
-
-    # one n-well from the start-up device to the decoder
-    vco_bias_paint nwell [dict get $xm13 x1] [expr {$ptop - 2.45}] [expr {$decode_left + 0.2}] [expr {$ptop + 0.3}]
-
-    # CHANNEL AND RIGHT-EDGE TRACKS
-    vco_bias_m2 $vctrl_y [list 0 [expr {$load_vctrl_x + 0.2}]] 0
-    vco_bias_m2 $vrep_channel_y [list [dict get $xm2a cx] 29.33]
-    vco_bias_paint metal2 [expr {$vbn_x - 0.2}] [expr {$vbn_y - 0.15}] $right [expr {$vbn_y + 0.15}]
-    vco_bias_paint metal2 [vco_bias_strip $xm11 1] [expr {$drain_y - 0.15}] $right [expr {$drain_y + 0.15}]
-    vco_bias_m2 $sense_y [list [vco_bias_strip $xm14 1] $xm13_drain_x]
-
-    # VERTICAL WIRING, METAL3
-    # vbn from the tails' gates to the mirror, the pair and the right edge
-    vco_bias_m3 $vbn_x [list [dict get $xm9a gy] [dict get $xm9b gy] [dict get $xm12a gy] \
-        [dict get $xm12b gy] $vbn_y $mirror_drain_y $vbn_pair_y]
-    vco_bias_m3 [vco_bias_strip $xm15 0] [list $xm15_mid $vbn_y]
-
-    # rtail and otail
-    vco_bias_m3 [vco_bias_strip $xm8 2] [list [lindex $tail_drain_y 0] [lindex $tail_drain_y 1] $source_y]
-    vco_bias_m3 [vco_bias_strip $xm11 0] [list [lindex $tail_drain_y 2] $source_y]
-    vco_bias_m3 [vco_bias_strip $xm12b 9] [list [lindex $tail_drain_y 2] [lindex $tail_drain_y 3]]
-
-    # vrep, vbp, amir, sense
-    vco_bias_m3 [vco_bias_strip $xm8 3] [list $drain_y $vrep_channel_y $vrep_y]
-    vco_bias_m3 $vbp_x [list $drain_y $vbp_top]
-    vco_bias_m3 $amir_x [list $amir_y $amir_pair_y]
-    vco_bias_m3 $xm13_drain_x [list $sense_y $xm13_mid]
-    vco_bias_m3 $sense_x [list [dict get $xm15 gy] $sense_y]
-
-    # vctrl and vrep to the pair and load gates
-    vco_bias_m3 $xm3_gate_x [list $vctrl_y $pair_gate_y]
-    foreach {side dev} $pair {
-        if {$side eq "a"} {vco_bias_m3 [dict get $dev cx] [list $vctrl_y $pair_gate_y]}
-    }
-    vco_bias_m3 [dict get $xm2a cx] [list $vrep_channel_y $pair_gate_y]
-    vco_bias_m3 $load_vctrl_x [list $vctrl_y $load_gate_y]
-
-    # vdd to the switch gates and XM15 drain, vss to XM13 gate
-    set vdd_y [expr {$top - 0.5}]
-    set vdd_x 31.14
-    vco_bias_stack $vdd_x $vdd_y h
-    vco_bias_m3 $vdd_x [list $vdd_gate_y $vdd_y]
-    vco_bias_stack [vco_bias_strip $xm15 1] $vdd_y h
-    vco_bias_m3 [vco_bias_strip $xm15 1] [list $xm15_mid $vdd_y]
+    vco_bias_via1 [vco_bias_strip $xm13 0] $xm13_mid
+    vco_bias_gate $xm13 $mirror_last_x
+    vco_bias_stack $mirror_last_x $row5 h
 
     # BAND DECODER
-    # Six columns, each an NMOS under a PMOS sharing its gate line on metal1
-    # and, where the nets agree, its drain line on metal3.
-    set ndecode_y [expr {$row5 + 5.0}]
+    # Beside the start-up devices, six columns, each an NMOS under a PMOS
+    # sharing its gate line on metal1 and, where the nets agree, its drain
+    # line on metal3. The NMOS rings sit on the row's vss strap.
+    set decode_left [expr {[dict get $xm15 x1] + 0.74}]
+    set pdecode_top [expr {$row5 - 0.9}]
     set columns {
         n3 0.42 p1 0.84
         n4 0.42 p2 0.84
@@ -905,22 +864,19 @@ proc vco_bias_layout {} {
     set x $decode_left
     set decode {}
     foreach {nname nw pname pw} $columns {
-        set n [vco_bias_mos d$nname $nfet $nw 0.15 1 $x $ndecode_y]
-        set p [vco_bias_mos d$pname $pfet $pw 0.15 1 $x [expr {$ptop - $pw - 1.31}]]
+        set n [vco_bias_mos d$nname $nfet $nw 0.15 1 $x $row4]
+        set p [vco_bias_mos d$pname $pfet $pw 0.15 1 $x [expr {$pdecode_top - $pw - 1.31}]]
         set cx [dict get $n cx]
         vco_bias_paint metal1 [expr {$cx - 0.115}] [dict get $n gy] [expr {$cx + 0.115}] [dict get $p gy]
         dict set decode $nname $n
         dict set decode $pname $p
         set x [expr {[dict get $n x1] + $gap}]
     }
-    vco_bias_paint metal1 $mirror_right [expr {$ndecode_y - 0.115}] [dict get $n x1] [expr {$ndecode_y + 0.115}]
-    vco_bias_paint metal1 [expr {$decode_left - 0.5}] 0 [expr {$decode_left - 0.1}] $ndecode_y
-
-    # XM13 gate to vss on the decoder's ring strap, beside the mirror
-    set xm13_gate_x [expr {($decode_left + [dict get $xm13 x1]) / 2.0}]
-    vco_bias_m2 [dict get $xm13 gy] [list 44.0 $xm13_gate_x]
-    vco_bias_stack $xm13_gate_x $ndecode_y h
-    vco_bias_m3 $xm13_gate_x [list $ndecode_y [dict get $xm13 gy]]
+    set decode_right [dict get $n x1]
+    set right [expr {max($decode_right, [dict get $xm13 x1]) + 1.0}]
+    vco_bias_paint metal1 $left [expr {$row4 - 0.115}] $decode_right [expr {$row4 + 0.115}]
+    vco_bias_paint metal1 [expr {[dict get $xm15 x1] - 0.6}] [expr {$pdecode_top - 0.115}] \
+        $decode_right [expr {$pdecode_top + 0.115}]
     foreach name {n3 n4 n6 n10 n12} {vco_bias_tie [dict get $decode $name] {0}}
     foreach name {p1 p5 p8 p7 p11} {vco_bias_tie [dict get $decode $name] {0}}
 
@@ -947,8 +903,6 @@ proc vco_bias_layout {} {
     foreach name {n3 n4 n6 n9 n12 p2 p5 p8 p7 p11} {
         vco_bias_stack [vco_bias_strip [dict get $decode $name] 1] [dict get $dy $name] h
     }
-    set net1_y $vctrl_y
-    set net2_y $vrep_channel_y
     set drain_x {}
     set gate_x {}
     foreach name {n3 n4 n6 n10 n9 n12} {
@@ -957,30 +911,105 @@ proc vco_bias_layout {} {
     }
     lassign $drain_x d0 d1 d2 d3 d4 d5
     lassign $gate_x g0 g1 g2 g3 g4 g5
+
+    # decoder tracks, clear of the sense track at row4 + 3.82
+    set net1_y [expr {$row4 + 2.32}]
+    set net2_y [expr {$row4 + 2.82}]
+    set b1_right_y [expr {$row4 + 3.32}]
+    set b0_right_y [expr {$row4 + 4.32}]
+    set t1_y [expr {$row4 + 4.82}]
+    set t3_y [expr {$row4 + 5.32}]
+
+    # b1 and b0 come down from the channel between decoder columns
+    set b1_x [expr {$d3 + 1.04}]
+    set b0_x [expr {$d4 + 1.04}]
+
     vco_bias_m3 $d0 [list [dict get $dy n3] $net1_y]
     vco_bias_m3 $d1 [list [dict get $dy n4] $net1_y [dict get $dy p2]]
     vco_bias_m3 $d2 [list [dict get $dy n6] $t1_y [dict get $dy p5]]
     vco_bias_m3 $d3 [list $net2_y [dict get $dy p8]]
     vco_bias_m3 $d4 [list [dict get $dy n9] $net2_y [dict get $dy p7]]
     vco_bias_m3 $d5 [list [dict get $dy n12] $t3_y [dict get $dy p11]]
-    foreach {x y} [list $g0 $b1_y $g4 $b1_y $g1 $b0_y $g3 $b0_y $g2 $net1_y $g5 $net2_y] {
+    vco_bias_m3 $b1_x [list $b1_right_y $b1_y]
+    vco_bias_m3 $b0_x [list $b0_right_y $b0_y]
+    foreach {x y} [list $g0 $b1_right_y $g4 $b1_right_y $g1 $b0_right_y $g3 $b0_right_y \
+            $g2 $net1_y $g5 $net2_y] {
         vco_bias_via1 $x $y
     }
     vco_bias_m2 $net1_y [list $d0 $g2]
     vco_bias_m2 $net2_y [list $d3 $g5]
-    vco_bias_m2 $b1_y [list 0 $right] 0
-    vco_bias_m2 $b0_y [list 0 [expr {$g3 + 0.2}]] 0
+    vco_bias_m2 $b1_right_y [list [expr {$g0 - 0.2}] $right] 0
+    vco_bias_m2 $b0_right_y [list $g1 $b0_x]
     vco_bias_m2 $t1_y [list [expr {$d2 - 0.2}] $right] 0
     vco_bias_m2 $t3_y [list [expr {$d5 - 0.2}] $right] 0
+
+    # RAILS
+    vco_bias_paint metal1 0 0 $right 1.0
+    vco_bias_paint metal1 0 [expr {$top - 1.0}] $right $top
+
+    # CHANNEL AND RIGHT-EDGE TRACKS
+    vco_bias_m2 $vctrl_y [list 0 [expr {$load_vctrl_x + 0.2}]] 0
+    vco_bias_m2 $vrep_channel_y [list [dict get $xm2a cx] 29.33]
+    vco_bias_m2 $b1_y [list 0 [expr {$b1_x + 0.2}]] 0
+    vco_bias_m2 $b0_y [list 0 [expr {$b0_x + 0.2}]] 0
+    vco_bias_m2 $vbn_y [list $vbn_x [vco_bias_strip $xm15 0]]
+    vco_bias_m2 $drain_y [list [vco_bias_strip $xm11 1] $vbp_x]
+    set sense_up_x [expr {$d0 - 0.71}]
+    vco_bias_m2 $sense_y [list [vco_bias_strip $xm14 1] $sense_up_x]
+    vco_bias_m2 $xm13_mid [list $sense_up_x [vco_bias_strip $xm13 0]]
+
+    # vbn leaves on the tail gate track under the decoder, vbp just above it
+    set vbn_right_y [dict get $xm12a gy]
+    set vbp_right_y [expr {$row4 - 0.25}]
+    vco_bias_paint metal2 [dict get $xm12a cx] [expr {$vbn_right_y - 0.15}] $right [expr {$vbn_right_y + 0.15}]
+    vco_bias_paint metal2 [expr {$vbp_x - 0.2}] [expr {$vbp_right_y - 0.15}] $right [expr {$vbp_right_y + 0.15}]
+
+    # VERTICAL WIRING, METAL3
+    # vbn from the tails' gates to the mirror and the pair
+    vco_bias_m3 $vbn_x [list [dict get $xm9a gy] [dict get $xm9b gy] [dict get $xm12a gy] \
+        [dict get $xm12b gy] $vbn_y $mirror_drain_y $vbn_pair_y]
+    vco_bias_m3 [vco_bias_strip $xm15 0] [list $xm15_mid $vbn_y]
+
+    # rtail and otail
+    vco_bias_m3 [vco_bias_strip $xm8 2] [list [lindex $tail_drain_y 0] [lindex $tail_drain_y 1] $source_y]
+    vco_bias_m3 [vco_bias_strip $xm11 0] [list [lindex $tail_drain_y 2] $source_y]
+    vco_bias_m3 [vco_bias_strip $xm12b 9] [list [lindex $tail_drain_y 2] [lindex $tail_drain_y 3]]
+
+    # vrep, vbp, amir, sense
+    vco_bias_m3 [vco_bias_strip $xm8 3] [list $drain_y $vrep_channel_y $vrep_y]
+    vco_bias_m3 $vbp_x [list $vbp_right_y $drain_y $vbp_top]
+    vco_bias_m3 $amir_x [list $amir_y $amir_pair_y]
+    vco_bias_m3 $sense_up_x [list $sense_y $xm13_mid]
+    vco_bias_m3 $sense_x [list [dict get $xm15 gy] $sense_y]
+
+    # vctrl and vrep to the pair and load gates
+    vco_bias_m3 $xm3_gate_x [list $vctrl_y $pair_gate_y]
+    foreach {side dev} $pair {
+        if {$side eq "a"} {vco_bias_m3 [dict get $dev cx] [list $vctrl_y $pair_gate_y]}
+    }
+    vco_bias_m3 [dict get $xm2a cx] [list $vrep_channel_y $pair_gate_y]
+    vco_bias_m3 $load_vctrl_x [list $vctrl_y $load_gate_y]
+
+    # vdd to the switch gates, XM15 drain and the decoder; vss to XM13 gate
+    set vdd_y [expr {$top - 0.5}]
+    set vdd_x 31.14
+    vco_bias_stack $vdd_x $vdd_y h
+    vco_bias_m3 $vdd_x [list $vdd_gate_y $vdd_y]
+    set vdd_right_x [vco_bias_strip $xm15 1]
+    vco_bias_stack $vdd_right_x $vdd_y h
+    vco_bias_stack $vdd_right_x $pdecode_top h
+    vco_bias_m3 $vdd_right_x [list $xm15_mid $pdecode_top $vdd_y]
+    vco_bias_m3 $mirror_last_x [list $row5 [dict get $xm13 gy]]
 
     # PINS
     set edge [expr {$right - 0.1}]
     foreach {name x y} [list vctrl 0.1 $vctrl_y b1 0.1 $b1_y b0 0.1 $b0_y \
-            vbp $edge $drain_y vbn $edge $vbn_y b1 $edge $b1_y t1 $edge $t1_y t3 $edge $t3_y] {
+            vbp $edge $vbp_right_y vbn $edge $vbn_right_y b1 $edge $b1_right_y \
+            t1 $edge $t1_y t3 $edge $t3_y] {
         vco_bias_label $name $x $y metal2
     }
-    vco_bias_label vss 0.5 0.5 metal1
     vco_bias_label vdd 0.5 [expr {$top - 0.5}] metal1
+    vco_bias_label vss 0.5 0.5 metal1
 
     # the cell boundary, in internal units as the generator writes it
     set snap [snap]
@@ -988,60 +1017,66 @@ proc vco_bias_layout {} {
     box 0um 0um [vco_bias_um $right] [vco_bias_um $top]
     property FIXED_BBOX [box values]
     snap $snap
-    return [list $right $top]
+
+    return [dict create width $right height $top \
+        left [dict create vctrl $vctrl_y b1 $b1_y b0 $b0_y] \
+        right [dict create vbn $vbn_right_y vbp $vbp_right_y b1 $b1_right_y t1 $t1_y t3 $t3_y] \
+        vss {0 1.0} vdd [list [expr {$top - 1.0}] $top]]
 }
 
 # TOP CELL
 # The bias block sits left of the ring, its right-edge tracks running straight to the ring's straps.
-set biasX -104.99
+set biasRight -40.5
 set biasY -40.0
 
 proc draw_top {} {
-    global biasX biasY ringLeft hopHigh hopLow
+    global biasRight biasY ringLeft hopHigh hopLow
+    set bias [vco_bias_layout]
+    set biasX [expr {$biasRight - [dict get $bias width]}]
+    set right $biasRight
     load vco -force
     box values 0 0 0 0
     getcell vco_ring child 0 0 parent 0 0
-    lassign [vco_bias_layout] biasWidth biasHeight
-    load vco
     box values 0 0 0 0
     getcell vco_bias child 0 0 parent [internal $biasX] [internal $biasY]
 
-    set right [expr {$biasX + $biasWidth}]
-    set strapX {}
-    foreach k {0 1 2 3 4 5 6} { lappend strapX [expr {$ringLeft - 0.5 - 0.8 * $k}] }
-    lassign $strapX xvdd xvbp xvss xvbn xt1 xb1 xt3
+    set k 0
+    foreach net {vdd vbp vss vbn t1 b1 t3} {
+        set strapX($net) [expr {$ringLeft - 0.5 - 0.8 * $k}]
+        incr k
+    }
 
     # bias outputs and band bits to the ring's straps
-    foreach {x l} [list $xvbp 32.43 $xvbn 34.93 $xb1 49.6 $xt1 50.6 $xt3 51.1] {
+    dict for {net l} [dict get $bias right] {
         set y [expr {$biasY + $l}]
-        hwire metal2 $y [expr {$right - 0.2}] $x 0.3
-        via2 $x $y
+        hwire metal2 $y [expr {$right - 0.2}] $strapX($net) 0.3
+        via2 $strapX($net) $y
+        vwire metal3 $strapX($net) $y 0 0.3
     }
-    vwire metal3 $xvbp [expr {$biasY + 32.43}] 0 0.3
 
     # supplies: bias rails extended to the ring's straps
-    set yvdd [expr {$biasY + 56.66}]
-    set yvss [expr {$biasY + 0.5}]
-    rect metal1 [expr {$right - 0.2}] [expr {$yvdd - 0.5}] $xvdd [expr {$yvdd + 0.5}]
-    rect metal1 [expr {$right - 0.2}] [expr {$yvss - 0.5}] $xvss [expr {$yvss + 0.5}]
-    vwire metal3 $xvdd 0 $yvdd 0.3
-    vwire metal3 $xvss $yvss 0 0.3
-    foreach {x y} [list $xvdd $yvdd $xvss $yvss] {
-        via1 $x $y
-        via2 $x $y
+    foreach net {vdd vss} {
+        lassign [dict get $bias $net] ya yb
+        set y [expr {$biasY + ($ya + $yb) / 2.0}]
+        rect metal1 [expr {$right - 0.2}] [expr {$biasY + $ya}] $strapX($net) [expr {$biasY + $yb}]
+        via1 $strapX($net) $y
+        via2 $strapX($net) $y
+        vwire metal3 $strapX($net) $y 0 0.3
+        set rail($net) [list [expr {$biasY + $ya}] [expr {$biasY + $yb}]]
     }
 
-    # ports
+    # ports, in the order of the vco netlist
     set xr [expr {-$ringLeft}]
-    pin vctrl metal2 $biasX [expr {$biasY + 48.45}] [expr {$biasX + 0.4}] [expr {$biasY + 48.75}]
-    pin vbp metal3 [expr {$xvbp - 0.15}] -0.2 [expr {$xvbp + 0.15}] 0.2
-    pin vbn metal3 [expr {$xvbn - 0.15}] -0.2 [expr {$xvbn + 0.15}] 0.2
-    pin b1 metal2 $biasX [expr {$biasY + 49.45}] [expr {$biasX + 0.4}] [expr {$biasY + 49.75}]
-    pin b0 metal2 $biasX [expr {$biasY + 49.95}] [expr {$biasX + 0.4}] [expr {$biasY + 50.25}]
+    set left [dict get $bias left]
+    pin vctrl metal2 $biasX [expr {$biasY + [dict get $left vctrl] - 0.15}] [expr {$biasX + 0.4}] [expr {$biasY + [dict get $left vctrl] + 0.15}]
+    pin vbp metal3 [expr {$strapX(vbp) - 0.15}] -0.2 [expr {$strapX(vbp) + 0.15}] 0.2
+    pin vbn metal3 [expr {$strapX(vbn) - 0.15}] -0.2 [expr {$strapX(vbn) + 0.15}] 0.2
+    pin b1 metal2 $biasX [expr {$biasY + [dict get $left b1] - 0.15}] [expr {$biasX + 0.4}] [expr {$biasY + [dict get $left b1] + 0.15}]
+    pin b0 metal2 $biasX [expr {$biasY + [dict get $left b0] - 0.15}] [expr {$biasX + 0.4}] [expr {$biasY + [dict get $left b0] + 0.15}]
     pin outp metal5 $xr [expr {[gy 4 $hopLow] - 0.8}] [expr {$xr + 1.0}] [expr {[gy 4 $hopLow] + 0.8}]
     pin outn metal5 $xr [expr {[gy 4 $hopHigh] - 0.8}] [expr {$xr + 1.0}] [expr {[gy 4 $hopHigh] + 0.8}]
-    pin vdd metal1 $biasX [expr {$yvdd - 0.5}] [expr {$biasX + 0.4}] [expr {$yvdd + 0.5}]
-    pin vss metal1 $biasX [expr {$yvss - 0.5}] [expr {$biasX + 0.4}] [expr {$yvss + 0.5}]
+    pin vdd metal1 $biasX [lindex $rail(vdd) 0] [expr {$biasX + 0.4}] [lindex $rail(vdd) 1]
+    pin vss metal1 $biasX [lindex $rail(vss) 0] [expr {$biasX + 0.4}] [lindex $rail(vss) 1]
 }
 
 # BUILD
