@@ -74,7 +74,7 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # STAGE GEOMETRY
-# y of the tail, pair and load rows; u is the distance from the stage's centre line.
+# Rows are given by their y, and u is the distance from the stage's centre line.
 set tailY 0.0
 set pairY 13.74
 set loadY 18.955
@@ -86,7 +86,7 @@ set swRows {-7.9 -5.0 -2.1}
 set capRows {c1 2.645 3.99 c2 7.33 2.28 c2 10.51 2.28 c3 14.53 2.66 c3 18.09 2.66 c3 22.15 2.66}
 set ringWireY 20.12
 
-# One side of the band capacitors and their switches; side is -1 for outn, 1 for outp.
+# One side of the band capacitors and their switches, side -1 for outn and 1 for outp.
 proc band_side {side} {
     global capU swN swP swRows capRows stageEdge loadY ringWireY
     set s $side
@@ -411,11 +411,11 @@ proc draw_ring {} {
         pin $net metal3 [expr {$xs - 0.15}] -0.2 [expr {$xs + 0.15}] 0.2
     }
 
-    # band bits to the right edge of stages 3 and 4, over the top of the ring
+    # band bits to the right edge of stages 3 and 4 and to the middle gap, across between the rows
     set k 0
     foreach net {t1 b1 t3} l {-7.9 -5.0 -2.1} {
         set xr [expr {-$x0 + 0.5 + 0.8 * $k}]
-        set yt [expr {37.5 + 0.8 * $k}]
+        set yt [expr {1.45 + 0.62 * $k}]
         incr k
         foreach st {3 4} {
             set y [gy $st [expr {$l + 0.51}]]
@@ -423,21 +423,19 @@ proc draw_ring {} {
             via1 $xr $y
             via2 $xr $y
         }
-        lassign $strap($net) xs bottom top
-        vwire metal3 $xs $top $yt 0.3
-        vwire metal3 $xr [gy 3 [expr {$l + 0.51}]] $yt 0.3
+        vwire metal3 $xr [gy 3 [expr {$l + 0.51}]] [gy 4 [expr {$l + 0.51}]] 0.3
+        set xs [lindex $strap($net) 0]
         hwire metal2 $yt $xs $xr 0.3
         via2 $xs $yt
         via2 $xr $yt
 
-        # the band bits of the middle gap join the same run
         set xm [expr {-0.8 + 0.8 * ($k - 1)}]
         foreach st {1 2} {
             set y [gy $st [expr {$l + 0.51}]]
             via1 $xm $y
             via2 $xm $y
         }
-        vwire metal3 $xm [gy 2 [expr {$l + 0.51}]] $yt 0.3
+        vwire metal3 $xm [gy 2 [expr {$l + 0.51}]] [gy 1 [expr {$l + 0.51}]] 0.3
         via2 $xm $yt
     }
 }
@@ -1027,7 +1025,7 @@ proc vco_bias_layout {} {
 # TOP CELL
 # The bias block sits left of the ring, its right-edge tracks running straight to the ring's straps.
 set biasRight -40.5
-set biasY -40.0
+set biasY -34.4
 
 proc draw_top {} {
     global biasRight biasY ringLeft hopHigh hopLow
