@@ -516,8 +516,8 @@ proc vco_bias_mos {name device w l nf x y} {
         set botc 1
     }
     set dtop [expr {$dbot + $w}]
-    # metal1 and contacts on the ring side away from the gates only; the
-    # generator's contacts clash at the corners when two sides carry them
+    # Ring contacts and metal1 go on the side away from the gates only,
+    # because the generator's contacts clash at the corners when two sides carry them.
     set viagb [expr {$nmos ? 100 : 0}]
     set viagt [expr {$nmos ? 0 : 100}]
 
@@ -525,7 +525,7 @@ proc vco_bias_mos {name device w l nf x y} {
     magic::gencell sky130::$device $name w $w l $l nf $nf guard 1 \
         topc $topc botc $botc viagb $viagb viagt $viagt
 
-    # The strap positions below assume the generator's ring size; stop if it differs.
+    # Stop if the generator's ring differs from the size the straps below assume.
     lassign [instance list abutment $name] ax0 ay0 ax1 ay1
     set scale [expr {($ax1 - $ax0) / $width}]
     if {abs($ax0 / $scale - $x) > 0.003 || abs($ay0 / $scale - $y) > 0.003
@@ -584,8 +584,8 @@ proc vco_bias_tie {dev strips} {
     }
 }
 
-# strips run into the gate bar (diode connection); the pieces overlap,
-# because Magic flags a width error where they only abut under the pad
+# Diode connection from the strips into the gate bar. The pieces overlap
+# because Magic flags a width error where they only abut under the pad.
 proc vco_bias_diode {dev strips} {
     set gy [dict get $dev gy]
     set cx [dict get $dev cx]
@@ -947,7 +947,7 @@ proc vco_bias_layout {} {
 
     # CHANNEL AND RIGHT-EDGE TRACKS
     vco_bias_m2 $vctrl_y [list 0 [expr {$load_vctrl_x + 0.2}]] 0
-    vco_bias_m2 $vrep_channel_y [list [dict get $xm2a cx] 29.33]
+    vco_bias_m2 $vrep_channel_y [list [dict get $xm2a cx] [vco_bias_strip $xm8 3]]
     vco_bias_m2 $b1_y [list 0 [expr {$b1_x + 0.2}]] 0
     vco_bias_m2 $b0_y [list 0 [expr {$b0_x + 0.2}]] 0
     vco_bias_m2 $vbn_y [list $vbn_x [vco_bias_strip $xm15 0]]
@@ -988,7 +988,7 @@ proc vco_bias_layout {} {
     vco_bias_m3 [dict get $xm2a cx] [list $vrep_channel_y $pair_gate_y]
     vco_bias_m3 $load_vctrl_x [list $vctrl_y $load_gate_y]
 
-    # vdd to the switch gates, XM15 drain and the decoder; vss to XM13 gate
+    # supply connections
     set vdd_y [expr {$top - 0.5}]
     set vdd_x 31.14
     vco_bias_stack $vdd_x $vdd_y h
