@@ -300,8 +300,8 @@ proc path {layer width points} {
 # Stage order runs S1 top left, S2 bottom left, S3 bottom right, S4 top right.
 set stagePlace {1 -17.6 24.3 1 2 -17.6 -24.3 0 3 17.6 -24.3 0 4 17.6 24.3 1}
 set ringLeft -33.9
-set hopHigh 17.8
-set hopLow 10.6
+set hopHigh 19.9
+set hopLow 8.8
 
 proc gx {st x} { global stagePlace; return [expr {[lindex $stagePlace [expr {($st - 1) * 4 + 1}]] + $x}] }
 proc gy {st l} {
@@ -327,10 +327,11 @@ proc hop_vertical {from to} {
     land $to -3.0 12.42
 }
 
-# horizontal hop on metal5, outp and outn 7.2 um apart to keep their coupling down
+# horizontal hop on metal5: outp over the vdd bus, outn over the tail, 11 um apart to keep their coupling down
 proc hop_source {st} {
     global hopHigh hopLow
-    via3 [gx $st 1.83] [gy $st $hopHigh]
+    via3 [gx $st 1.83] [gy $st 17.8]
+    path metal4 0.3 [list [gx $st 1.83] [gy $st 17.8] [gx $st 1.83] [gy $st $hopHigh]]
     via4 [gx $st 1.83] [gy $st $hopHigh]
     via3 [gx $st -1.83] [gy $st 14.8]
     path metal4 0.3 [list [gx $st -1.83] [gy $st 14.8] [gx $st -1.83] [gy $st $hopLow]]
@@ -363,15 +364,15 @@ proc draw_ring {} {
     hop_source 2
     path metal5 1.6 [list [gx 2 1.83] [gy 2 $hopHigh] [gx 3 3.0] [gy 3 $hopHigh]]
     hop_sink 3 3.0 $hopHigh 15.06
-    path metal5 1.6 [list [gx 2 -1.83] [gy 2 $hopLow] [gx 3 -3.94] [gy 3 $hopLow]]
-    hop_sink 3 -3.94 $hopLow 12.42
+    path metal5 1.6 [list [gx 2 -1.83] [gy 2 $hopLow] [gx 3 -3.34] [gy 3 $hopLow]]
+    hop_sink 3 -3.34 $hopLow 12.42
 
     # stage 4 back to 1 along the top row, crossed: outp to inn and outn to inp
     hop_source 4
     path metal5 1.6 [list [expr {-$ringLeft + 1.0}] [gy 4 $hopHigh] [gx 1 0.58] [gy 1 $hopHigh]]
     hop_sink 1 0.58 $hopHigh 12.42
-    path metal5 1.6 [list [expr {-$ringLeft + 1.0}] [gy 4 $hopLow] [gx 1 -0.3] [gy 1 $hopLow]]
-    hop_sink 1 -0.3 $hopLow 15.06
+    path metal5 1.6 [list [expr {-$ringLeft + 1.0}] [gy 4 $hopLow] [gx 1 -0.4] [gy 1 $hopLow]]
+    hop_sink 1 -0.4 $hopLow 15.06
     pin outn metal5 [expr {-$ringLeft}] [expr {[gy 4 $hopHigh] - 0.8}] [expr {-$ringLeft + 1.0}] [expr {[gy 4 $hopHigh] + 0.8}]
     pin outp metal5 [expr {-$ringLeft}] [expr {[gy 4 $hopLow] - 0.8}] [expr {-$ringLeft + 1.0}] [expr {[gy 4 $hopLow] + 0.8}]
 

@@ -50,7 +50,7 @@ Found while drawing the stages, the ring and the top cell in `layout/vco.tcl`, w
 | 68 Magic errors capm.11 (MIM capacitor closer than 1.34 um to unrelated metal3) and met3.3d on the first stage | the band capacitors of different weights stood 0.5 um apart, the bottom-plate vias sat 0.3 um below the first capacitor, and the tie's vdd strap ran 0.35 um from the plates | weights 1.15 um apart, the vias 1.4 um below the column and the strap 1.6 um out; the two rows of the ring stand 1.24 um apart for the same rule |
 | 30 Magic errors met1.6 (metal1 area under 0.083 um²) on the stage | the generator contacts each gate at both ends, and a contact left without a wire (0.36 by 0.23 um on the loads, 0.29 by 0.23 um on the ties) is below the minimum area | the spare contacts are filled out to 0.32 um |
 | LVS of `vco_ring`: 49 nets against 43, with t1, b1 and t3 each split three ways | a stage carries the bits of its two band halves on separate lines at its left and right edges, and the middle gap joined only the neighbouring stages' lines | one metal3 strap a bit in the middle gap, down to both rows and up to the run over the top of the ring |
-| Magic extraction of the flattened ring (capacitance only) gave 6.5 fF from outp to outn on the crossed top hop and 3.4 fF between the ring2 nodes | the metal5 pair of each horizontal hop ran 3.2 um apart (1.6 um gap) for 36 to 50 um | the pair 7.2 um apart: 4.0 and 2.2 fF |
+| Magic extraction of the flattened ring (capacitance only) gave 6.5 fF from outp to outn on the crossed top hop and 3.4 fF between the ring2 nodes | the metal5 pair of each horizontal hop ran 3.2 um apart (1.6 um gap) for 36 to 50 um | outp run over the stages' vdd bus and outn over the tails, 11.1 um apart: 2.7 and 1.4 fF |
 | LVS of `vco` with the bias block moved up into the ring's height: vss and vbn one net (54 against 55 nets), then a KLayout via2.1a error once they were apart | the via stack at the end of the bias block's vss rail landed first on the lower left stage's vbn stub and then 0.1 um off the via of its vss stub, which merged two cuts into one oversized cut | the rail's via sits exactly on the vss stub's via |
 
 ## Detector, pumps and capacitors
