@@ -26,6 +26,22 @@ Each entry is a failure met while building the loop: what failed, its cause and 
 | At fs, 125 C, 1.71 V with high R and C the ring stopped after a few cycles in band 1 at the window's low tap, with the old and the new weights (osc bench run directly; "run did not settle in eight attempts") | the replica bias leaves regulation at the low tap there (replica output 0.556 V against vctrl 0.447 V, vbn 1.08 V, replica tail drain 63 mV against 0.48 V of saturation voltage), so the ring tails are in triode and a stage with both inputs high pulls both outputs to 0.60 V, which turns the next pair off; the four-stage ring has no common-mode inversion and latches with stage outputs alternately at 1.70 and 0.60 V. The band cells only choose which start reaches that state: in scratch transients bands 1 to 3 latched with switches at 0.35 or 0.47 um a unit and without ties, and the latched state also holds at ss_hot once entered | open (pending `crossing_band_stall_fs`): the stage and its replica need more tail headroom at the window's fast end. A pair of W = 3 um instead of 2 um let band 1 run there but cost 11% of band 0 at ss, -40 C (scratch) |
 | Attempt 3 on the fs stop, after switch width and pair width: the switching pair at 2.5/0.35 um instead of 2/0.45 um (about the same gate area) in the stage (M5, M6), the replica (M8) and the output stage (M11) let every band run at fs, 125 °C, 1.71 V with high R and C (overlap 51.2 MHz, glide margin 24.3 MHz), but the lowest band at ff_cold rose from 385.3 to 413.3 MHz against 400 (osc bench, `signoff sim signoff/pll.toml osc --corner ff_cold`, schematic) | the shorter pair makes the whole ring faster, the slow end of the window included: band 3 at the high tap rose from 388.9 to 429.3 MHz at ff, 125 °C, 1.71 V (also past 400), band 0 at the low tap from 1532.6 to 1630.6 MHz at tt and from 1143.1 to 1211.6 MHz at ss, -40 °C, 1.71 V, and the tt 800 MHz point moved from 0.677 to 0.725 V with its gain from -1146 to -1492 MHz/V. With weights of 1.75, 2 and 3 units the fs skew needs band 2 above 820 MHz at the low tap and ff_cold needs band 3 below 400 MHz at the high tap, a ratio of 2.05. The pairs tried give: 2/0.4 latched at fs in band 1 at the low tap as 2/0.45 did; 2.5/0.4 ran every band at fs but band 2 reached only 778.5 MHz there (glide margin -21.5 MHz), with 392.8 MHz at ff_cold; 2/0.35 gave 833.6 MHz at fs and 406.5 MHz at ff_cold, a ratio of 2.05 with nothing to spare. The noise bench gave 13.8 ps at ss_hot for 2.5/0.35 against 12.7 (estimate, ring 46.8% and bias 52.2% of the jitter power, the pair 76% of the ring's share) | not kept, cells back at 2/0.45 um, so `crossing_band_stall_fs` stays open. The CI corners tt and ss_hot met every osc row with 2.5/0.35 (glide margins 105.5 and 27.1 MHz against 128.3 and 41.0), and the ff hot glide margin fell from 62.2 to 25.6 MHz. The pump bench was not run. The fs points and the ff_cold points of 2/0.35 and 2.5/0.4 were run directly on the osc bench with a crossing_header.py header or the CI corner's own header and the pair lines changed in the netlist, and the noise figure likewise at ss_hot |
 
+## Bias generator layout
+
+Found while drawing `vco_bias` (its procedures in layout/vco.tcl) with Magic's full DRC rules, the kit's KLayout deck, netgen LVS against the bias and band_decode netlists without their wire-load capacitors, and `signoff run --only drc,lvs` on a scratch configuration of that cell.
+
+| what failed | cause | fix |
+|---|---|---|
+| Magic DRC, 352 errors "this layer can't abut or partially overlap between subcells" and mcon.2 where neighbouring devices shared one guard ring line | the generator's ring contacts of two cells overlapped | rings of neighbouring devices 0.5 um apart, their metal1 joined by straps in the cell |
+| mcon.1 and mcon.2 at every ring corner once the generator put contacts and metal1 on all four ring sides | the corner contacts of two sides overlap | contacts and metal1 on one ring side only, the bottom for NMOS and the top for PMOS, away from the gate contacts |
+| met1.1 at the diode connections of XM6 and XM10 | the strap from the drain strip and the strap to the gate bar only abutted under the generator's gate pad | the pieces overlap |
+| met1.2 on XM10's gate bar | the via pad stands 0.015 um above the bar, 0.065 um from the diode strap | the bar is widened to the via pad's height under the whole diode |
+| via.5a at 744 places | the generator's strips are 0.23 um wide under a 0.26 um via1 | each via1 gets a metal1 pad 0.03 um longer along its strip or bar |
+| nwell.2a, 0.51 um between the wells of XM13 and of the decoder | separate wells of one net closer than 1.27 um | one well painted across the gap; the decoder has since moved beside the start-up devices, away from XM13 |
+| GDS boundary of 128.98 by 114.32 um around a 64.49 by 57.16 um drawing, so signoff read an area of 14745 um2 | FIXED_BBOX was set in lambda and read as internal units | set from the box under `snap internal`, as the generator does |
+| LVS: XM13's gate and XM14's gate floating | the vss via for XM13 landed on the mirror's top ring side, which carries no metal1 once only the bottom side has contacts, and XM14 had no gate via | XM13's gate taken down to the mirror's ring strap, XM14's gate via added |
+| signoff LVS: a decoder NMOS "reaches the rest of its net only through the well or substrate" (netgen alone matched, because Magic merges the substrate) | the decoder's ring strap ended on the mirror's ring side, which carries no metal1 | a metal1 strap from the decoder's ring strap down to the vss rail; the decoder's NMOS now sit on the start-up row's vss strap |
+
 ## Flicker resize of the oscillator
 
 The current-setting NMOS of the ring and the bias generator went to L = 2 um, and the ring was sized about 30% fast on the schematic to leave room for the drawn ring. Figures in this table are from the schematic, in scratch transients of the vco and d2s with vctrl held by a source at the tap voltages and in scratch `.noise` and `.ac` runs of the bias cell with the four stages held still as loads, unless a row names the osc bench.
