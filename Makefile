@@ -15,7 +15,7 @@ LADDER_LAST ?= 5
 
 .PHONY: all netlist venv rtl logic-bench model-ramp swap-ladder test signoff loop layout clean
 
-all: netlist rtl
+all: netlist layout rtl
 
 # PYTHON ENVIRONMENT
 venv: $(VENV_READY)
