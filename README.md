@@ -94,6 +94,12 @@ The whole transistor loop at tt from a 2 ns phase step, with the block-fitted mo
 ![Lock transient at tt](doc/plots/lock_tt.png)
 ![Oscillator bands at tt](doc/plots/tuning_tt.png)
 
+## Drawn ring
+
+The `vco` (bias generator, band decoder, four stages and their band capacitors) is drawn in Magic by `layout/vco.tcl` with the kit's device generators (`make layout` writes `build/layout/vco.gds`). It has its own configuration, `signoff/vco.toml`, whose one row, `glide_band`, runs the ring bench (`benches/ring.py`: the extracted vco loaded by d2s, vctrl held by a source at the window's ends, 13 and 26 of the ctrlforce ladder's 50 units) at every corner. In `signoff run signoff/vco.toml` on commit cd4e8c7's layout, Magic's full rules and the kit's KLayout deck found no error, LVS matched and the drawn area is 9,560 um2; the row is met at tt and ff_cold (136.6 and 131.7 MHz) and missed at ss_hot (-76.1 MHz: band 0 reaches only 723.9 MHz; pending `vco:spec:glide_band`). The loop's benches in `signoff/pll.toml` still simulate the schematic vco with its estimated wire loads in this version.
+
+The extracted ring runs at 0.535 of its bare schematic (no wire loads) in band 0 and 0.796 in band 3, at tt at the window's fast end (931 against 1767 MHz in band 0, ring bench). With every extracted capacitor removed the extracted devices run at 1722 MHz, so the wiring costs it all: 20 to 29 fF on each ring node against the 5 fF estimated, and 6 to 12 fF on each band plate, which in band 0 hangs on the ring node through its capacitor (design review B7). The ring's wiring is being redrawn before the band plan is fitted again.
+
 ## Crossings
 
 The oscillator, pump, divider and loop benches were run once outside CI at the crossings of the specification's ranges, on the schematic. The oscillator, pump and divider rows are from the cells of this version (commit 07199f1, the CI run above); the loop rows are from the cells of 2b7fe0d, which differ only in C3 of `band_cap` (3 against 3.5 units), a capacitance switched in band 3 alone, while the loop runs in band 0 at ss, -40 °C and band 2 at ff, 125 °C. They were not run again on the final cells. Every crossing run used the bench's own command (`python3 benches/BENCH.py`) with a header written by `benches/crossing_header.py` from a tt run's header and `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, the corner variables and `SPICE_USERINIT_DIR` set as `signoff sim` sets them, because `signoff sim --at` cannot choose the kit's resistor and capacitor corner. The temperature crossings are ss transistors with high R and C at 1.71 V and -40 °C, and ff transistors with low R and C at 1.71 V and 125 °C; the passives crossings are ss with low R and C at 1.71 V and 125 °C, and ff with high R and C at 1.89 V and -40 °C. The sf column (1.8 V, 27 °C, nominal R and C) is a corner that no table names. Each bench found its band, control voltages and the ring's lowest frequency at the point itself, and the loop bench chose its own form there.
@@ -138,14 +144,14 @@ The loop was closed first in the real-number model around the MASH and ramp RTL,
 
 ## Getting started
 
-The project needs these tools on PATH: `signoff` (the project's sign-off; only a last line of `SIGNOFF PASS` counts as signed off), ngspice 45, xschem, Icarus Verilog, Verilator, Yosys with `read_slang`, GNU make and Python 3 with its venv module (on Debian, `apt-get install python3-venv`). The SKY130 kit is read from `$PDK_ROOT/sky130A`. Python packages are pinned in `requirements.txt`; the Makefile builds a virtual environment in `build/venv` on first use and runs every Python step with it. The benches call `python3`, so sign-off is run through make, which puts that environment first on PATH.
+The project needs these tools on PATH: `signoff` (the project's sign-off; only a last line of `SIGNOFF PASS` counts as signed off), ngspice 45, xschem, Magic with the kit's device generators, Netgen, KLayout, Icarus Verilog, Verilator, Yosys with `read_slang`, GNU make and Python 3 with its venv module (on Debian, `apt-get install python3-venv`). The SKY130 kit is read from `$PDK_ROOT/sky130A`. Python packages are pinned in `requirements.txt`; the Makefile builds a virtual environment in `build/venv` on first use and runs every Python step with it. The benches call `python3`, so sign-off is run through make, which puts that environment first on PATH.
 
 | command | what it does |
 |---|---|
 | `make loop` | the main job: netlists the schematics and runs the whole transistor loop at typical (`signoff sim signoff/pll.toml loop --corner tt`) |
 | `make test` | the project's tests: measurement code (pytest) and the RTL self-checking benches (Icarus, after a Verilator lint and a Yosys synthesis check) |
 
-Longer jobs are make targets too: `make signoff` runs every bench at every corner (`signoff run signoff/pll.toml`), `make logic-bench` the controller's closed-loop bench, `make model-ramp` the real-number ramp plot and `make swap-ladder` the bring-up ladder (`benches/swap_ladder.py`). `.ci/run` does the set-up, the build, the tests and the whole sign-off on a clean clone, prints `signoff/pending`, the list of rows and parts not yet met or built, and ends with the CPU minutes that the whole run used.
+Longer jobs are make targets too: `make signoff` runs every check and bench at every corner on both configurations (`signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`), `make layout` draws the vco, `make logic-bench` the controller's closed-loop bench, `make model-ramp` the real-number ramp plot and `make swap-ladder` the bring-up ladder (`benches/swap_ladder.py`). `.ci/run` does the set-up, the build, the tests and the whole sign-off on a clean clone, prints `signoff/pending`, the list of rows and parts not yet met or built, and ends with the CPU minutes that the whole run used.
 
 ## Layout of the tree
 
@@ -153,9 +159,10 @@ Longer jobs are make targets too: `make signoff` runs every bench at every corne
 |---|---|
 | `xschem/` | leaf cells: pfd, cp, loopcap, ctrlforce, ffdac, bias, delay_cell, band_cap, band_decode, d2s, div23, mmd_retime, mmd_bypass, mmd_driver, outgate |
 | `spice/` | hand-written levels: vco, mmd, pll_core |
+| `layout/` | `vco.tcl`, the vco drawn in Magic |
 | `rtl/` | `pll_ctrl` and its parts: sequencer, band choice, lock detector, register block, feed-forward code, divider edge counter, ramp accumulator, MASH 1-1, reset synchroniser |
 | `model/` | real-number block models, the core model with `pll_core`'s ports, the model bench's testbenches (`model/bench/`), the noise budget, behavioural ngspice stand-ins (`model/spice/`) |
-| `benches/` | signoff command benches (osc, pump, divider, loop, model, noise), the swap ladder and their measurement library `pllbench` |
+| `benches/` | signoff command benches (osc, pump, divider, loop, model, noise, and ring for the drawn vco), the swap ladder and their measurement library `pllbench` |
 | `tests/` | pytest tests of the measurement code, RTL benches and the logic bench in `tests/rtl/`, parameter files in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | `pll.toml`, the locked `pll.limits.toml` and `vco.limits.toml`, and `pending` |
+| `signoff/` | `pll.toml`, `vco.toml`, the locked `pll.limits.toml` and `vco.limits.toml`, and `pending` |
 | `doc/` | design review table, failures, controller, model, noise and agreement notes, plots |
