@@ -1,3 +1,4 @@
+import re
 import resource
 import sys
 from pathlib import Path
@@ -76,7 +77,7 @@ def ring_vectors(corner, clock="clk_out"):
     sum over its fingers once the vco is drawn."""
     tail = replica_tail(corner.netlist.read_text(), "xbias", "xvco")
     base = f"v(clk_div) v({clock}) v(vctrl) i(vvco) i(vd2s)"
-    return f"{base} {' '.join(tail.split('+'))}", f"{base} {tail}"
+    return f"{base} {' '.join(re.split(r'[-+]', tail))}", f"{base} {tail}"
 
 
 def next_stages():

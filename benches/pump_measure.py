@@ -126,21 +126,23 @@ def replica_tail(netlist, instance="xbias", parent=None):
         vco = re.search(r"^\.subckt\s+vco\b.*?^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
         if vco and not re.search(rf"^{re.escape(instance)}\s", vco.group(0), re.IGNORECASE | re.MULTILINE):
             fingers = _replica_fingers(vco.group(0), f"{instance}_")
-            return "+".join(f"@m.{parent}.{name}.m{model}[id]" for name, model in fingers)
+            return "".join(f"{'-' if reversed_ else '+'}@m.{parent}.{name}.m{model}[id]"
+                           for name, model, reversed_ in fingers).lstrip("+")
         instance = f"{parent}.{instance}"
     body = re.search(r"^\.subckt\s+bias\b.*?^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not body:
         raise BenchError("no bias subcircuit in the netlist")
     fingers = _replica_fingers(body.group(0), "")
-    if len(fingers) != 1:
-        raise BenchError(f"cannot tell the replica tail among {[name for name, _ in fingers]}")
-    name, model = fingers[0]
+    if len(fingers) != 1 or fingers[0][2]:
+        raise BenchError(f"cannot tell the replica tail among {[name for name, *_ in fingers]}")
+    name, model, _ = fingers[0]
     return f"@m.{instance}.{name}.m{model}[id]"
 
 
 def _replica_fingers(body, prefix):
-    """(instance, model) of the NMOS on vbn and vss whose drain is the replica's tail, among
-    those whose drain starts with PREFIX."""
+    """(instance, model, reversed) of the NMOS on vbn and vss whose other end is the replica's
+    tail, among those whose tail net starts with PREFIX. Extraction may list a finger's source
+    first, so such a finger is marked reversed and its current counts with the opposite sign."""
     text = re.sub(r"\n\+", " ", body)
     tails = []
     for line in text.splitlines():
@@ -148,11 +150,14 @@ def _replica_fingers(body, prefix):
         if len(words) < 6 or not words[0].lower().startswith("x") or "nfet" not in words[5]:
             continue
         drain, gate, source = words[1:4]
-        if gate == "vbn" and source == "vss" and drain.startswith(prefix) \
-                and drain[len(prefix):] not in ("vbn", "vdd", "vss"):
-            tails.append((words[0].lower(), words[5], drain[len(prefix):]))
-    replicas = [(name, model) for name, model, drain in tails if re.search(r"rep|rtail", drain, re.IGNORECASE)]
-    if not replicas or len({drain for _, _, drain in tails if re.search(r"rep|rtail", drain, re.IGNORECASE)}) != 1:
+        if gate != "vbn" or "vss" not in (drain, source) or drain == source:
+            continue
+        tail = source if drain == "vss" else drain
+        if tail.startswith(prefix) and tail[len(prefix):] not in ("vbn", "vdd", "vss"):
+            tails.append((words[0].lower(), words[5], tail[len(prefix):], drain == "vss"))
+    replicas = [(name, model, reversed_) for name, model, tail, reversed_ in tails
+                if re.search(r"rep|rtail", tail, re.IGNORECASE)]
+    if not replicas or len({tail for _, _, tail, _ in tails if re.search(r"rep|rtail", tail, re.IGNORECASE)}) != 1:
         raise BenchError(f"cannot tell the replica tail among {[t[0] for t in tails]}")
     return replicas
 

@@ -198,7 +198,8 @@ X9 xstage1_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2
 
 def test_replica_tail_in_a_drawn_vco_sums_its_fingers():
     assert replica_tail(FLAT_VCO, "xbias", "xvco") == \
-        "@m.xvco.x3.msky130_fd_pr__nfet_01v8[id]+@m.xvco.x8.msky130_fd_pr__nfet_01v8[id]"
+        "@m.xvco.x3.msky130_fd_pr__nfet_01v8[id]-@m.xvco.x7.msky130_fd_pr__nfet_01v8[id]" \
+        "+@m.xvco.x8.msky130_fd_pr__nfet_01v8[id]"
     schematic = ".subckt vco vctrl vbp vbn vdd vss\nxbias vctrl vbp vbn vdd vss bias\n.ends\n" + BIAS
     assert replica_tail(schematic, "xbias", "xvco") == "@m.xvco.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
     with pytest.raises(BenchError):
