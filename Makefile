@@ -13,9 +13,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VCO_CELLS := bias delay_cell band_cap band_decode
 LADDER_LAST ?= 5
 
-.PHONY: all netlist venv rtl logic-bench model-ramp swap-ladder test signoff loop layout clean
+.PHONY: all netlist venv rtl logic-bench model-ramp swap-ladder test signoff loop layout extract clean
 
-all: netlist layout rtl
+all: netlist layout extract rtl
 
 # PYTHON ENVIRONMENT
 venv: $(VENV_READY)
@@ -65,6 +65,14 @@ build/layout/vco.gds: layout/vco.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl < /dev/null
 	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
 
+# The drawn vco as signoff extracts it (capacitance only, schematic net names), with each
+# transistor's fingers folded into one instance for the benches.
+extract: build/extracted/vco_folded.spice
+
+build/extracted/vco_folded.spice: build/layout/vco.gds build/netlist/vco.spice layout/merge_fingers.py
+	signoff extract signoff/vco.toml vco
+	$(HOST_PYTHON) layout/merge_fingers.py build/extracted/vco.spice $@
+
 # TESTS
 # Both suites run even when the first fails, and the target fails if either did.
 test: netlist $(VENV_READY)
@@ -75,13 +83,13 @@ test: netlist $(VENV_READY)
 
 # SIGN-OFF
 # Both configurations run even when the first fails, and the target fails if either did.
-signoff: netlist layout $(VENV_READY)
+signoff: netlist extract $(VENV_READY)
 	@status=0; \
 	$(WITH_VENV) signoff run signoff/vco.toml || status=1; \
 	$(WITH_VENV) signoff run signoff/pll.toml || status=1; \
 	exit $$status
 
-loop: netlist $(VENV_READY)
+loop: netlist extract $(VENV_READY)
 	$(WITH_VENV) signoff sim signoff/pll.toml loop --corner tt
 
 clean:
