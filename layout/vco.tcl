@@ -344,6 +344,13 @@ proc hop_sink {st x lwire lbus} {
     land $st $x $lbus
 }
 
+# Output pins sit on the last stage's own vias so that no stub hangs on the ring nodes.
+proc output_pins {} {
+    global hopHigh hopLow
+    pin outn metal5 [expr {[gx 4 1.83] - 0.8}] [expr {[gy 4 $hopHigh] - 0.8}] [expr {[gx 4 1.83] + 0.8}] [expr {[gy 4 $hopHigh] + 0.8}]
+    pin outp metal5 [expr {[gx 4 -1.83] - 0.8}] [expr {[gy 4 $hopLow] - 0.8}] [expr {[gx 4 -1.83] + 0.8}] [expr {[gy 4 $hopLow] + 0.8}]
+}
+
 proc draw_ring {} {
     global stagePlace ringLeft hopHigh hopLow
     load vco_ring -force
@@ -369,12 +376,11 @@ proc draw_ring {} {
 
     # stage 4 back to 1 along the top row, crossed: outp to inn and outn to inp
     hop_source 4
-    path metal5 1.6 [list [expr {-$ringLeft + 1.0}] [gy 4 $hopHigh] [gx 1 0.58] [gy 1 $hopHigh]]
+    path metal5 1.6 [list [gx 4 1.83] [gy 4 $hopHigh] [gx 1 0.58] [gy 1 $hopHigh]]
     hop_sink 1 0.58 $hopHigh 12.42
-    path metal5 1.6 [list [expr {-$ringLeft + 1.0}] [gy 4 $hopLow] [gx 1 -0.4] [gy 1 $hopLow]]
+    path metal5 1.6 [list [gx 4 -1.83] [gy 4 $hopLow] [gx 1 -0.4] [gy 1 $hopLow]]
     hop_sink 1 -0.4 $hopLow 15.06
-    pin outn metal5 [expr {-$ringLeft}] [expr {[gy 4 $hopHigh] - 0.8}] [expr {-$ringLeft + 1.0}] [expr {[gy 4 $hopHigh] + 0.8}]
-    pin outp metal5 [expr {-$ringLeft}] [expr {[gy 4 $hopLow] - 0.8}] [expr {-$ringLeft + 1.0}] [expr {[gy 4 $hopLow] + 0.8}]
+    output_pins
 
     # supplies and bias across the middle gap of each row
     foreach st {1 2} {
@@ -1065,15 +1071,13 @@ proc draw_top {} {
     }
 
     # ports, in the order of the vco netlist
-    set xr [expr {-$ringLeft}]
     set left [dict get $bias left]
     pin vctrl metal2 $biasX [expr {$biasY + [dict get $left vctrl] - 0.15}] [expr {$biasX + 0.4}] [expr {$biasY + [dict get $left vctrl] + 0.15}]
     pin vbp metal3 [expr {$strapX(vbp) - 0.15}] -0.2 [expr {$strapX(vbp) + 0.15}] 0.2
     pin vbn metal3 [expr {$strapX(vbn) - 0.15}] -0.2 [expr {$strapX(vbn) + 0.15}] 0.2
     pin b1 metal2 $biasX [expr {$biasY + [dict get $left b1] - 0.15}] [expr {$biasX + 0.4}] [expr {$biasY + [dict get $left b1] + 0.15}]
     pin b0 metal2 $biasX [expr {$biasY + [dict get $left b0] - 0.15}] [expr {$biasX + 0.4}] [expr {$biasY + [dict get $left b0] + 0.15}]
-    pin outp metal5 $xr [expr {[gy 4 $hopLow] - 0.8}] [expr {$xr + 1.0}] [expr {[gy 4 $hopLow] + 0.8}]
-    pin outn metal5 $xr [expr {[gy 4 $hopHigh] - 0.8}] [expr {$xr + 1.0}] [expr {[gy 4 $hopHigh] + 0.8}]
+    output_pins
     pin vdd metal1 $biasX [lindex $rail(vdd) 0] [expr {$biasX + 0.4}] [lindex $rail(vdd) 1]
     pin vss metal1 $biasX [lindex $rail(vss) 0] [expr {$biasX + 0.4}] [lindex $rail(vss) 1]
 }
