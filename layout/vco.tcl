@@ -104,7 +104,7 @@ proc band_side {side} {
     }
 
     # top plate trunk, down to the switches
-    rect metal4 [expr {$s * ($capU + 1.075)}] -1.35 [expr {$s * ($capU + 1.675)}] 23.3
+    rect metal4 [expr {$s * ($capU + 1.375)}] -1.35 [expr {$s * ($capU + 1.675)}] 23.3
     via3 [expr {$s * 14.175}] -1.1
     via2 [expr {$s * 14.175}] -1.1
 
@@ -222,7 +222,7 @@ proc draw_stage {} {
         rect metal1 [expr {$x - 0.205}] [expr {$pairY - 1.48}] [expr {$x + 0.205}] [expr {$pairY - 1.16}]
         via1 $x [expr {$pairY - 1.32}]
     }
-    hwire metal2 [expr {$pairY - 1.32}] -8.3 -0.78 0.3
+    hwire metal2 [expr {$pairY - 1.32}] -3.6 -0.78 0.3
     foreach x {-2.82 2.82} {
         rect metal1 [expr {$x - 0.205}] [expr {$pairY + 1.16}] [expr {$x + 0.205}] [expr {$pairY + 1.48}]
         via1 $x [expr {$pairY + 1.32}]
@@ -275,7 +275,7 @@ proc draw_stage {} {
     pin vdd metal2 -$e [expr {$loadY + 0.75}] [expr {-$e + 0.4}] [expr {$loadY + 1.05}]
     pin vbp metal2 -$e [expr {$loadY + 1.865}] [expr {-$e + 0.4}] [expr {$loadY + 2.165}]
     pin inp metal2 -3.6 [expr {$pairY + 1.17}] -3.2 [expr {$pairY + 1.47}]
-    pin inn metal2 -8.3 [expr {$pairY - 1.47}] -7.9 [expr {$pairY - 1.17}]
+    pin inn metal2 -3.6 [expr {$pairY - 1.47}] -3.2 [expr {$pairY - 1.17}]
     pin outn metal2 -9.0 [expr {$loadY - 1.05}] -8.6 [expr {$loadY - 0.75}]
     pin outp metal2 8.6 [expr {$loadY - 1.05}] 9.0 [expr {$loadY - 0.75}]
 }
