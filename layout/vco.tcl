@@ -300,8 +300,8 @@ proc path {layer width points} {
 # Stage order runs S1 top left, S2 bottom left, S3 bottom right, S4 top right.
 set stagePlace {1 -17.6 24.3 1 2 -17.6 -24.3 0 3 17.6 -24.3 0 4 17.6 24.3 1}
 set ringLeft -33.9
-set hopHigh 19.9
-set hopLow 8.8
+set hopHigh 16.3
+set hopLow 5.4
 
 proc gx {st x} { global stagePlace; return [expr {[lindex $stagePlace [expr {($st - 1) * 4 + 1}]] + $x}] }
 proc gy {st l} {
