@@ -82,61 +82,56 @@ set stageEdge 16.3
 set capU 12.485
 set swN 11.285
 set swP 13.785
-set swRows {-7.9 -5.0 -2.1}
-set capRows {c1 2.645 3.99 c2 7.33 2.28 c2 10.51 2.28 c3 14.53 2.66 c3 18.09 2.66 c3 22.15 2.66}
-set ringWireY 20.12
+set swRows {4.55 7.45 10.35}
+set capRows {c2 -7.66 2.28 c2 -4.48 2.28 c1 0.205 3.99 c3 13.28 2.66 c3 16.84 2.66 c3 20.4 2.66}
+set plateU 13.485
+set plateTurnU 10.785
+set trunkU {10.81 11.11}
+set ringViaU 9.0
+set ringTieY 6.0
 
 # One side of the band capacitors and their switches, side -1 for outn and 1 for outp.
+# The switch rows sit in the capacitor column between band 1 and band 3, so that every
+# bottom plate but band 2's reaches its switch in about 2 um.
 proc band_side {side} {
-    global capU swN swP swRows capRows stageEdge loadY ringWireY
+    global capU swN swP swRows capRows stageEdge loadY plateU plateTurnU trunkU ringViaU ringTieY
     set s $side
-    set flip [expr {$side > 0}]
+    set flip [expr {$side < 0}]
     set tag [expr {$side < 0 ? "n" : "p"}]
+    lassign $swRows r1 r2 r3
 
-    # capacitors, top plates outward
+    # capacitors, top plates inward
     set k 0
     foreach {name y l} $capRows {
         incr k
         device cap$tag$k sky130_fd_pr__cap_mim_m3_1 [expr {$s * $capU}] $y $flip [list w 2.28 l $l]
     }
-    foreach {y1 y2} {8.67 9.17 16.06 16.56 19.62 20.62} {
+    foreach {y1 y2} {-6.32 -5.82 14.81 15.31 18.37 18.87} {
         rect metal3 [expr {$s * ($capU - 2.07)}] $y1 [expr {$s * ($capU + 2.07)}] $y2
     }
 
-    # top plate trunk, down to the switches
-    rect metal4 [expr {$s * ($capU + 1.375)}] -1.35 [expr {$s * ($capU + 1.675)}] 23.3
-    via3 [expr {$s * 14.175}] -1.1
-    via2 [expr {$s * 14.175}] -1.1
+    # top plate trunk, ring node in from the loads
+    lassign $trunkU ua ub
+    rect metal4 [expr {$s * $ua}] -8.6 [expr {$s * $ub}] 21.5
+    via3 [expr {$s * $ringViaU}] [expr {$loadY - 0.9}]
+    via2 [expr {$s * $ringViaU}] [expr {$loadY - 0.9}]
+    hwire metal4 [expr {$loadY - 0.9}] [expr {$s * $ringViaU}] [expr {$s * $ub}] 0.3
 
-    # ring node in from the loads through the gap above the second capacitor of band 3
-    hwire metal4 $ringWireY [expr {$s * 9.25}] [expr {$s * ($capU + 1.675)}] 0.3
-    via3 [expr {$s * 9.5}] [expr {$loadY - 0.9}]
-    via2 [expr {$s * 9.5}] [expr {$loadY - 0.9}]
-    vwire metal4 [expr {$s * 9.5}] [expr {$loadY - 0.9}] [expr {$ringWireY + 0.15}] 0.5
-
-    # bottom plates down to the switch rows
-    set lineU {11.485 12.285 13.085}
-    via2 [expr {$s * 11.485}] 0.8
-    vwire metal2 [expr {$s * 11.485}] -1.0 0.8 0.3
-    via2 [expr {$s * 11.535}] 6.34
-    hwire metal2 6.34 [expr {$s * 11.535}] [expr {$s * 12.285}] 0.3
-    vwire metal2 [expr {$s * 12.285}] -1.0 6.34 0.3
-    via2 [expr {$s * 11.535}] 13.35
-    hwire metal2 13.35 [expr {$s * 11.535}] [expr {$s * 13.085}] 0.3
-    vwire metal2 [expr {$s * 13.085}] -1.0 13.35 0.3
-    foreach u $lineU y $swRows {
-        via2 [expr {$s * $u}] -1.0
-        vwire metal3 [expr {$s * $u}] $y -1.0 0.3
-        via2 [expr {$s * $u}] $y
-    }
+    # bottom plates: bands 1 and 3 straight to their rows, band 2 up past band 1
+    via2 [expr {$s * $plateU}] 2.0
+    vwire metal2 [expr {$s * $plateU}] 2.0 $r1 0.3
+    via2 [expr {$s * $plateU}] 12.05
+    vwire metal2 [expr {$s * $plateU}] $r3 12.05 0.3
+    via2 [expr {$s * $plateU}] -3.5
+    hwire metal2 -3.5 [expr {$s * $plateTurnU}] [expr {$s * $plateU}] 0.3
+    vwire metal2 [expr {$s * $plateTurnU}] -3.5 $r2 0.3
+    hwire metal2 $r2 [expr {$s * $plateTurnU}] [expr {$s * $swN}] 0.3
 
     # switches, one row a weight
-    set k 0
     foreach y $swRows w {0.42 0.42 0.525} gate {t1 t2 t3} {
-        incr k
         set h [expr {$w / 2.0}]
-        device sn$tag$k sky130_fd_pr__nfet_01v8 [expr {$s * $swN}] $y $flip [list w $w l 0.15 nf 2 guard 1]
-        device sp$tag$k sky130_fd_pr__pfet_01v8 [expr {$s * $swP}] $y 0 [list w 0.42 l 0.15 nf 1 guard 1]
+        device sn$tag$gate sky130_fd_pr__nfet_01v8 [expr {$s * $swN}] $y [expr {$side > 0}] [list w $w l 0.15 nf 2 guard 1]
+        device sp$tag$gate sky130_fd_pr__pfet_01v8 [expr {$s * $swP}] $y 0 [list w 0.42 l 0.15 nf 1 guard 1]
 
         # sources to the ring, ring to the tail's ring
         rect locali [expr {$s * ($swN - 0.965)}] [expr {$y - 0.1}] [expr {$s * ($swN - 0.48)}] [expr {$y + 0.1}]
@@ -146,7 +141,7 @@ proc band_side {side} {
         # plate node
         via1 [expr {$s * $swN}] $y
         via1 [expr {$s * ($swP - 0.39)}] $y
-        hwire metal2 $y [expr {$s * $swN}] [expr {$s * ($swP - 0.39)}] 0.32
+        hwire metal2 $y [expr {$s * $swN}] [expr {$s * ($plateU + 0.15)}] 0.32
 
         # ring node side of the tie, spare gate contact filled out to area
         via1 [expr {$s * ($swP + 0.39)}] $y
@@ -162,15 +157,18 @@ proc band_side {side} {
         pin $gate$tag metal1 [expr {$s * ($stageEdge - 0.3)}] [expr {$y + 0.4225}] [expr {$s * $stageEdge}] [expr {$y + 0.6}]
     }
 
-    # ring node to the ties
-    vwire metal2 [expr {$s * ($swP + 0.39)}] [lindex $swRows 0] -1.1 0.3
+    # ring node to the ties, across to the trunk between the rows
+    vwire metal2 [expr {$s * ($swP + 0.39)}] $r1 $r3 0.3
+    via2 [expr {$s * ($swP + 0.39)}] $ringTieY
+    via3 [expr {$s * ($swP + 0.39)}] $ringTieY
+    hwire metal4 $ringTieY [expr {$s * $ub}] [expr {$s * ($swP + 0.39)}] 0.3
 
     # tie wells: one n-well, rings joined, tied to vdd
-    rect nwell [expr {$s * ($swP - 1.055)}] [expr {[lindex $swRows 0] - 1.305}] [expr {$s * ($swP + 1.055)}] [expr {[lindex $swRows 2] + 1.305}]
-    foreach {ya yb} {-6.775 -6.125 -3.875 -3.225} {
-        rect locali [expr {$s * ($swP - 0.2)}] $ya [expr {$s * ($swP + 0.2)}] $yb
+    rect nwell [expr {$s * ($swP - 1.055)}] [expr {$r1 - 1.305}] [expr {$s * ($swP + 1.055)}] [expr {$r3 + 1.305}]
+    foreach ya [list $r1 $r2] yb [list $r2 $r3] {
+        rect locali [expr {$s * ($swP - 0.2)}] [expr {$ya + 1.125}] [expr {$s * ($swP + 0.2)}] [expr {$yb - 1.125}]
     }
-    set tieY [expr {[lindex $swRows 0] - 0.7}]
+    set tieY [expr {$r1 - 0.7}]
     mcon [expr {$s * ($swP + 0.79)}] $tieY
     via1 [expr {$s * ($swP + 0.79)}] $tieY
     via2 [expr {$s * ($swP + 0.79)}] $tieY
@@ -255,7 +253,7 @@ proc draw_stage {} {
         via1 $x [expr {$loadY - 2.015}]
         vwire metal2 $x [expr {$loadY - 2.175}] [expr {$loadY - 0.9}] 0.32
         rect metal2 [expr {$s * 2.24}] [expr {$loadY - 1.06}] [expr {$s * 2.905}] [expr {$loadY - 0.74}]
-        hwire metal2 [expr {$loadY - 0.9}] [expr {$s * 1.1}] [expr {$s * 9.7}] 0.3
+        hwire metal2 [expr {$loadY - 0.9}] [expr {$s * 1.1}] [expr {$s * 9.2}] 0.3
     }
 
     # output nodes down to the pair
@@ -300,8 +298,8 @@ proc path {layer width points} {
 # Stage order runs S1 top left, S2 bottom left, S3 bottom right, S4 top right.
 set stagePlace {1 -17.6 24.3 1 2 -17.6 -24.3 0 3 17.6 -24.3 0 4 17.6 24.3 1}
 set ringLeft -33.9
-set hopHigh 16.3
-set hopLow 5.4
+set hopHigh 18.62
+set hopLow 8.9
 
 proc gx {st x} { global stagePlace; return [expr {[lindex $stagePlace [expr {($st - 1) * 4 + 1}]] + $x}] }
 proc gy {st l} {
@@ -327,7 +325,7 @@ proc hop_vertical {from to} {
     land $to -3.0 12.42
 }
 
-# horizontal hop on metal5: outp over the vdd bus, outn over the tail, 11 um apart to keep their coupling down
+# horizontal hop on metal5: outp between the second and third capacitors of band 3, outn over the switch rows, 9.7 um apart
 proc hop_source {st} {
     global hopHigh hopLow
     via3 [gx $st 1.83] [gy $st 17.8]
@@ -352,7 +350,7 @@ proc output_pins {} {
 }
 
 proc draw_ring {} {
-    global stagePlace ringLeft hopHigh hopLow
+    global stagePlace ringLeft hopHigh hopLow swRows
     load vco_ring -force
     foreach {st x y flip} $stagePlace {
         box values 0 0 0 0
@@ -387,7 +385,7 @@ proc draw_ring {} {
         foreach l {19.855 20.97 -9.6 -11.3} {
             hwire metal2 [gy $st $l] -1.3 1.3 0.3
         }
-        foreach l {-7.9 -5.0 -2.1} {
+        foreach l $swRows {
             rect metal1 -1.3 [gy $st [expr {$l + 0.4225}]] 1.3 [gy $st [expr {$l + 0.6}]]
         }
     }
@@ -395,7 +393,7 @@ proc draw_ring {} {
     # left edge: one metal3 strap a net joining the two left stages
     set x0 $ringLeft
     set k 0
-    foreach net {vdd vbp vss vbn t1 b1 t3} l {19.855 20.97 -9.6 -11.3 -7.9 -5.0 -2.1} {
+    foreach net {vdd vbp vss vbn t1 b1 t3} l [list 19.855 20.97 -9.6 -11.3 {*}$swRows] {
         set xs [expr {$x0 - 0.5 - 0.8 * $k}]
         incr k
         if {[string index $net 0] eq "t" || $net eq "b1"} {
@@ -420,7 +418,7 @@ proc draw_ring {} {
 
     # band bits to the right edge of stages 3 and 4 and to the middle gap, across between the rows
     set k 0
-    foreach net {t1 b1 t3} l {-7.9 -5.0 -2.1} {
+    foreach net {t1 b1 t3} l $swRows {
         set xr [expr {-$x0 + 0.5 + 0.8 * $k}]
         set yt [expr {1.45 + 0.62 * $k}]
         incr k
