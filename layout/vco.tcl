@@ -89,12 +89,14 @@ set plateTurnU 10.785
 set trunkU {10.81 11.11}
 set ringViaU 9.0
 set ringTieY 6.0
+set vddY 24.3
+set vbpY 23.4
 
 # One side of the band capacitors and their switches, side -1 for outn and 1 for outp.
 # The switch rows sit in the capacitor column between band 1 and band 3, so that every
 # bottom plate but band 2's reaches its switch in about 2 um.
 proc band_side {side} {
-    global capU swN swP swRows capRows stageEdge loadY plateU plateTurnU trunkU ringViaU ringTieY
+    global capU swN swP swRows capRows stageEdge loadY plateU plateTurnU trunkU ringViaU ringTieY vddY
     set s $side
     set flip [expr {$side < 0}]
     set tag [expr {$side < 0 ? "n" : "p"}]
@@ -173,13 +175,13 @@ proc band_side {side} {
     via1 [expr {$s * ($swP + 0.79)}] $tieY
     via2 [expr {$s * ($swP + 0.79)}] $tieY
     hwire metal3 $tieY [expr {$s * ($swP + 0.79)}] [expr {$s * 16.1}] 0.5
-    vwire metal3 [expr {$s * 15.95}] [expr {$tieY - 0.25}] [expr {$loadY + 0.9}] 0.3
-    via2 [expr {$s * 15.95}] [expr {$loadY + 0.9}]
+    vwire metal3 [expr {$s * 15.95}] [expr {$tieY - 0.25}] $vddY 0.3
+    via2 [expr {$s * 15.95}] $vddY
 }
 
 # One ring stage: delay cell with its band capacitors.
 proc draw_stage {} {
-    global tailY pairY loadY stageEdge
+    global tailY pairY loadY stageEdge vddY vbpY
     load vco_stage -force
     set e $stageEdge
 
@@ -236,12 +238,12 @@ proc draw_stage {} {
     rect locali -3.575 [expr {$loadY - 0.3}] -3.09 [expr {$loadY + 0.3}]
     rect locali -0.57 [expr {$loadY - 0.3}] 0.57 [expr {$loadY + 0.3}]
     rect locali 3.09 [expr {$loadY - 0.3}] 3.575 [expr {$loadY + 0.3}]
-    hwire metal2 [expr {$loadY + 0.9}] -$e $e 0.3
+    hwire metal2 [expr {$loadY + 0.9}] -4.45 4.45 0.3
     foreach x {-0.915 0.915} {
         rect metal1 [expr {$x - 0.18}] [expr {$loadY + 1.855}] [expr {$x + 0.18}] [expr {$loadY + 2.175}]
         via1 $x [expr {$loadY + 2.015}]
     }
-    hwire metal2 [expr {$loadY + 2.015}] -$e $e 0.3
+    hwire metal2 [expr {$loadY + 2.015}] -5.35 5.35 0.3
     foreach x {-2.745 2.745} {
         rect metal1 [expr {$x - 0.18}] [expr {$loadY + 1.855}] [expr {$x + 0.18}] [expr {$loadY + 2.175}]
     }
@@ -264,14 +266,27 @@ proc draw_stage {} {
     via2 1.83 $pairY
     vwire metal3 1.83 $pairY [expr {$loadY - 0.9}] 0.3
 
+    # vdd and vbp out to the stage edges on metal1 above the capacitor columns
+    foreach s {-1 1} {
+        foreach u {4.3 5.2} y [list $vddY $vbpY] l {0.9 2.015} {
+            via2 [expr {$s * $u}] [expr {$loadY + $l}]
+            vwire metal3 [expr {$s * $u}] [expr {$loadY + $l}] $y 0.3
+            via2 [expr {$s * $u}] $y
+            via1 [expr {$s * $u}] $y
+            hwire metal1 $y [expr {$s * $u}] [expr {$s * 15.95}] 0.3
+            via1 [expr {$s * 15.95}] $y
+            hwire metal2 $y [expr {$s * ($e - 0.55)}] [expr {$s * $e}] 0.4
+        }
+    }
+
     band_side -1
     band_side 1
 
     # ports
     pin vss metal2 -$e -9.75 [expr {-$e + 0.4}] -9.45
     pin vbn metal2 -$e -11.45 [expr {-$e + 0.4}] -11.15
-    pin vdd metal2 -$e [expr {$loadY + 0.75}] [expr {-$e + 0.4}] [expr {$loadY + 1.05}]
-    pin vbp metal2 -$e [expr {$loadY + 1.865}] [expr {-$e + 0.4}] [expr {$loadY + 2.165}]
+    pin vdd metal2 -$e [expr {$vddY - 0.15}] [expr {-$e + 0.4}] [expr {$vddY + 0.15}]
+    pin vbp metal2 -$e [expr {$vbpY - 0.15}] [expr {-$e + 0.4}] [expr {$vbpY + 0.15}]
     pin inp metal2 -3.6 [expr {$pairY + 1.17}] -3.2 [expr {$pairY + 1.47}]
     pin inn metal2 -3.6 [expr {$pairY - 1.47}] -3.2 [expr {$pairY - 1.17}]
     pin outn metal2 -9.0 [expr {$loadY - 1.05}] -8.6 [expr {$loadY - 0.75}]
@@ -350,7 +365,7 @@ proc output_pins {} {
 }
 
 proc draw_ring {} {
-    global stagePlace ringLeft hopHigh hopLow swRows
+    global stagePlace ringLeft hopHigh hopLow swRows vddY vbpY
     load vco_ring -force
     foreach {st x y flip} $stagePlace {
         box values 0 0 0 0
@@ -382,7 +397,7 @@ proc draw_ring {} {
 
     # supplies and bias across the middle gap of each row
     foreach st {1 2} {
-        foreach l {19.855 20.97 -9.6 -11.3} {
+        foreach l [list $vddY $vbpY -9.6 -11.3] {
             hwire metal2 [gy $st $l] -1.3 1.3 0.3
         }
         foreach l $swRows {
@@ -393,7 +408,7 @@ proc draw_ring {} {
     # left edge: one metal3 strap a net joining the two left stages
     set x0 $ringLeft
     set k 0
-    foreach net {vdd vbp vss vbn t1 b1 t3} l [list 19.855 20.97 -9.6 -11.3 {*}$swRows] {
+    foreach net {vdd vbp vss vbn t1 b1 t3} l [list $vddY $vbpY -9.6 -11.3 {*}$swRows] {
         set xs [expr {$x0 - 0.5 - 0.8 * $k}]
         incr k
         if {[string index $net 0] eq "t" || $net eq "b1"} {
