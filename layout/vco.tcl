@@ -82,21 +82,20 @@ set stageEdge 16.3
 set capU 12.485
 set swN 11.285
 set swP 13.785
-set swRows {4.55 7.45 10.35}
-set capRows {c2 -7.66 2.28 c2 -4.48 2.28 c1 0.205 3.99 c3 13.28 2.66 c3 16.84 2.66 c3 20.4 2.66}
+set swRows {2.4 -0.5 9.6}
+set capRows {c2 -7.66 2.28 c2 -4.48 2.28 c1 5.995 3.99 c3 12.59 2.66 c3 16.15 2.66 c3 19.71 2.66}
 set plateU 13.485
-set plateTurnU 10.785
 set trunkU {10.81 11.11}
 set ringViaU 9.0
-set ringTieY 6.0
+set ringTieY 0.95
 set vddY 24.3
 set vbpY 23.4
 
 # One side of the band capacitors and their switches, side -1 for outn and 1 for outp.
-# The switch rows sit in the capacitor column between band 1 and band 3, so that every
-# bottom plate but band 2's reaches its switch in about 2 um.
+# The switch rows sit in the capacitor column, bands 2 and 1 below and above the first two
+# rows and band 3 above the third, so that every bottom plate reaches its switch in 2 to 3 um.
 proc band_side {side} {
-    global capU swN swP swRows capRows stageEdge loadY plateU plateTurnU trunkU ringViaU ringTieY vddY
+    global capU swN swP swRows capRows stageEdge loadY plateU trunkU ringViaU ringTieY vddY
     set s $side
     set flip [expr {$side < 0}]
     set tag [expr {$side < 0 ? "n" : "p"}]
@@ -108,26 +107,22 @@ proc band_side {side} {
         incr k
         device cap$tag$k sky130_fd_pr__cap_mim_m3_1 [expr {$s * $capU}] $y $flip [list w 2.28 l $l]
     }
-    foreach {y1 y2} {-6.32 -5.82 14.81 15.31 18.37 18.87} {
+    foreach {y1 y2} {-6.32 -5.82 14.12 14.62 17.68 18.18} {
         rect metal3 [expr {$s * ($capU - 2.07)}] $y1 [expr {$s * ($capU + 2.07)}] $y2
     }
 
     # top plate trunk, ring node in from the loads
     lassign $trunkU ua ub
-    rect metal4 [expr {$s * $ua}] -8.6 [expr {$s * $ub}] 21.5
+    rect metal4 [expr {$s * $ua}] -8.6 [expr {$s * $ub}] 20.8
     via3 [expr {$s * $ringViaU}] [expr {$loadY - 0.9}]
     via2 [expr {$s * $ringViaU}] [expr {$loadY - 0.9}]
     hwire metal4 [expr {$loadY - 0.9}] [expr {$s * $ringViaU}] [expr {$s * $ub}] 0.3
 
-    # bottom plates: bands 1 and 3 straight to their rows, band 2 up past band 1
-    via2 [expr {$s * $plateU}] 2.0
-    vwire metal2 [expr {$s * $plateU}] 2.0 $r1 0.3
-    via2 [expr {$s * $plateU}] 12.05
-    vwire metal2 [expr {$s * $plateU}] $r3 12.05 0.3
-    via2 [expr {$s * $plateU}] -3.5
-    hwire metal2 -3.5 [expr {$s * $plateTurnU}] [expr {$s * $plateU}] 0.3
-    vwire metal2 [expr {$s * $plateTurnU}] -3.5 $r2 0.3
-    hwire metal2 $r2 [expr {$s * $plateTurnU}] [expr {$s * $swN}] 0.3
+    # bottom plates straight to their rows
+    foreach y {4.1 -3.5 11.35} r [list $r1 $r2 $r3] {
+        via2 [expr {$s * $plateU}] $y
+        vwire metal2 [expr {$s * $plateU}] $r $y 0.3
+    }
 
     # switches, one row a weight
     foreach y $swRows w {0.42 0.42 0.525} gate {t1 t2 t3} {
@@ -159,23 +154,27 @@ proc band_side {side} {
         pin $gate$tag metal1 [expr {$s * ($stageEdge - 0.3)}] [expr {$y + 0.4225}] [expr {$s * $stageEdge}] [expr {$y + 0.6}]
     }
 
-    # ring node to the ties, across to the trunk between the rows
-    vwire metal2 [expr {$s * ($swP + 0.39)}] $r1 $r3 0.3
-    via2 [expr {$s * ($swP + 0.39)}] $ringTieY
-    via3 [expr {$s * ($swP + 0.39)}] $ringTieY
-    hwire metal4 $ringTieY [expr {$s * $ub}] [expr {$s * ($swP + 0.39)}] 0.3
-
-    # tie wells: one n-well, rings joined, tied to vdd
-    rect nwell [expr {$s * ($swP - 1.055)}] [expr {$r1 - 1.305}] [expr {$s * ($swP + 1.055)}] [expr {$r3 + 1.305}]
-    foreach ya [list $r1 $r2] yb [list $r2 $r3] {
-        rect locali [expr {$s * ($swP - 0.2)}] [expr {$ya + 1.125}] [expr {$s * ($swP + 0.2)}] [expr {$yb - 1.125}]
+    # ring node to the ties: across to the trunk between the first two rows and
+    # at the third row, which sits just far enough from bands 1 and 3 for its via
+    vwire metal2 [expr {$s * ($swP + 0.39)}] $r2 $r1 0.3
+    foreach y [list $ringTieY [expr {$r3 + 0.025}]] {
+        via2 [expr {$s * ($swP + 0.39)}] $y
+        via3 [expr {$s * ($swP + 0.39)}] $y
+        hwire metal4 $y [expr {$s * $ub}] [expr {$s * ($swP + 0.39)}] 0.3
     }
-    set tieY [expr {$r1 - 0.7}]
-    mcon [expr {$s * ($swP + 0.79)}] $tieY
-    via1 [expr {$s * ($swP + 0.79)}] $tieY
-    via2 [expr {$s * ($swP + 0.79)}] $tieY
-    hwire metal3 $tieY [expr {$s * ($swP + 0.79)}] [expr {$s * 16.1}] 0.5
-    vwire metal3 [expr {$s * 15.95}] [expr {$tieY - 0.25}] $vddY 0.3
+
+    # tie wells: one n-well for the first two rows with their rings joined, one for the third,
+    # each tied to a vdd strap at the stage edge
+    rect nwell [expr {$s * ($swP - 1.055)}] [expr {$r2 - 1.305}] [expr {$s * ($swP + 1.055)}] [expr {$r1 + 1.305}]
+    rect nwell [expr {$s * ($swP - 1.055)}] [expr {$r3 - 1.305}] [expr {$s * ($swP + 1.055)}] [expr {$r3 + 1.305}]
+    rect locali [expr {$s * ($swP - 0.2)}] [expr {$r2 + 1.125}] [expr {$s * ($swP + 0.2)}] [expr {$r1 - 1.125}]
+    foreach tieY [list [expr {$r2 - 0.7}] [expr {$r3 + 0.95}]] {
+        mcon [expr {$s * ($swP + 0.79)}] $tieY
+        via1 [expr {$s * ($swP + 0.79)}] $tieY
+        hwire metal2 $tieY [expr {$s * ($swP + 0.79)}] [expr {$s * 16.1}] 0.3
+        via2 [expr {$s * 15.95}] $tieY
+    }
+    vwire metal3 [expr {$s * 15.95}] [expr {$r2 - 0.95}] $vddY 0.3
     via2 [expr {$s * 15.95}] $vddY
 }
 
@@ -313,7 +312,7 @@ proc path {layer width points} {
 # Stage order runs S1 top left, S2 bottom left, S3 bottom right, S4 top right.
 set stagePlace {1 -17.6 24.3 1 2 -17.6 -24.3 0 3 17.6 -24.3 0 4 17.6 24.3 1}
 set ringLeft -33.9
-set hopHigh 18.62
+set hopHigh 17.93
 set hopLow 8.9
 
 proc gx {st x} { global stagePlace; return [expr {[lindex $stagePlace [expr {($st - 1) * 4 + 1}]] + $x}] }
@@ -340,7 +339,7 @@ proc hop_vertical {from to} {
     land $to -3.0 12.42
 }
 
-# horizontal hop on metal5: outp between the second and third capacitors of band 3, outn over the switch rows, 9.7 um apart
+# horizontal hop on metal5: outp between the second and third capacitors of band 3, outn over the third switch row, 8.9 um apart
 proc hop_source {st} {
     global hopHigh hopLow
     via3 [gx $st 1.83] [gy $st 17.8]
