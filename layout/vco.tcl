@@ -313,7 +313,7 @@ proc path {layer width points} {
 set stagePlace {1 -17.6 24.3 1 2 -17.6 -24.3 0 3 17.6 -24.3 0 4 17.6 24.3 1}
 set ringLeft -33.9
 set hopHigh 17.93
-set hopLow 8.9
+set hopLow 2.4
 
 proc gx {st x} { global stagePlace; return [expr {[lindex $stagePlace [expr {($st - 1) * 4 + 1}]] + $x}] }
 proc gy {st l} {
@@ -339,7 +339,7 @@ proc hop_vertical {from to} {
     land $to -3.0 12.42
 }
 
-# horizontal hop on metal5: outp between the second and third capacitors of band 3, outn over the third switch row, 8.9 um apart
+# horizontal hop on metal5: outp between the second and third capacitors of band 3, outn over the first switch rows, 15.5 um apart
 proc hop_source {st} {
     global hopHigh hopLow
     via3 [gx $st 1.83] [gy $st 17.8]
