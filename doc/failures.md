@@ -68,6 +68,12 @@ Found while drawing the stages, the ring and the top cell in `layout/vco.tcl`, w
 | LVS of `vco_ring`: 49 nets against 43, with t1, b1 and t3 each split three ways | a stage carries the bits of its two band halves on separate lines at its left and right edges, and the middle gap joined only the neighbouring stages' lines | one metal3 strap a bit in the middle gap, down to both rows and up to the run over the top of the ring |
 | Magic extraction of the flattened ring (capacitance only) gave 6.5 fF from outp to outn on the crossed top hop and 3.4 fF between the ring2 nodes | the metal5 pair of each horizontal hop ran 3.2 um apart (1.6 um gap) for 36 to 50 um | outp run over the stages' vdd bus and outn over the tails, 11.1 um apart: 2.7 and 1.4 fF |
 | LVS of `vco` with the bias block moved up into the ring's height: vss and vbn one net (54 against 55 nets), then a KLayout via2.1a error once they were apart | the via stack at the end of the bias block's vss rail landed first on the lower left stage's vbn stub and then 0.1 um off the via of its vss stub, which merged two cuts into one oversized cut | the rail's via sits exactly on the vss stub's via |
+| Extracted ring at 0.535 of the bare schematic in band 0 (ring with d2s on the extracted vco, tt, vctrl 0.468 V), against 0.75 for the band plan | 20 to 29 fF of wiring on each ring node and 6 to 12 fF on each plate net: the plate lines ran 9 to 17 um down the capacitor column to switch rows below it, vdd and vbp ran under band 3, outp and outn carried a 17 um metal5 stub to the pins, and the hops lay on top plates | switch rows moved into the column between the weights (plate lines 2 to 3 um), vdd and vbp taken out above the column, pins on the last stage's vias, hops in the gaps between weights: 0.556, with plates at 4 to 7 fF and ring nodes still at 19 to 26 fF, and the ring is still short of the plan |
+| Band capacitors over the tail, in two columns beside the pair, made the ring slower (0.541 against 0.544) | each plate gained about 1.5 fF to vbn, the tail node and vss through the tail's gates and strips, more than the shorter trunk saved | the column stays beside the tail |
+| KLayout m4.5ab (3 um wide metal4 closer than 0.4 um to other metal4) in the over-tail columns | a metal4 block joining the top plates of the two columns made one shape wider than 3 um | one metal4 stub a capacitor to a 0.3 um spine |
+| Magic met3.2 between the vdd and vbp jogs up to the stage top | jogs at 4.3 and 4.9 um with 0.5 um via pads left 0.1 um | the vbp jog at 5.2 um |
+| Magic met3.2 between the two rows' vdd vias on the ring's centre line | the vdd line at 24.0 um in each stage put the upper and lower rows' pads 0.1 um apart | the line at 24.3 um, so both rows share it |
+| LVS of `vco`: b1 and vdd shorted after the tie wells' vdd strap was moved to metal2 | the strap crossed the metal2 band-bit lines that run between the rows | its top on metal3; the strap went back to metal3 since the move gained nothing (0.553 both ways) |
 
 ## Detector, pumps and capacitors
 
