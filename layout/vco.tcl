@@ -82,61 +82,53 @@ set stageEdge 16.3
 set capU 12.485
 set swN 11.285
 set swP 13.785
-set swRows {-7.9 -5.0 -2.1}
-set capRows {c1 2.645 3.99 c2 7.33 2.28 c2 10.51 2.28 c3 14.53 2.66 c3 18.09 2.66 c3 22.15 2.66}
-set ringWireY 20.12
+set swRows {2.4 -0.5 9.6}
+set capRows {c2 -7.66 2.28 c2 -4.48 2.28 c1 5.995 3.99 c3 12.59 2.66 c3 16.15 2.66 c3 19.71 2.66}
+set plateU 13.485
+set trunkU {10.81 11.11}
+set ringViaU 9.0
+set ringTieY 0.95
+set vddY 24.3
+set vbpY 23.4
 
 # One side of the band capacitors and their switches, side -1 for outn and 1 for outp.
+# The switch rows sit in the capacitor column, bands 2 and 1 below and above the first two
+# rows and band 3 above the third, so that every bottom plate reaches its switch in 2 to 3 um.
 proc band_side {side} {
-    global capU swN swP swRows capRows stageEdge loadY ringWireY
+    global capU swN swP swRows capRows stageEdge loadY plateU trunkU ringViaU ringTieY vddY
     set s $side
-    set flip [expr {$side > 0}]
+    set flip [expr {$side < 0}]
     set tag [expr {$side < 0 ? "n" : "p"}]
+    lassign $swRows r1 r2 r3
 
-    # capacitors, top plates outward
+    # capacitors, top plates inward
     set k 0
     foreach {name y l} $capRows {
         incr k
         device cap$tag$k sky130_fd_pr__cap_mim_m3_1 [expr {$s * $capU}] $y $flip [list w 2.28 l $l]
     }
-    foreach {y1 y2} {8.67 9.17 16.06 16.56 19.62 20.62} {
+    foreach {y1 y2} {-6.32 -5.82 14.12 14.62 17.68 18.18} {
         rect metal3 [expr {$s * ($capU - 2.07)}] $y1 [expr {$s * ($capU + 2.07)}] $y2
     }
 
-    # top plate trunk, down to the switches
-    rect metal4 [expr {$s * ($capU + 1.075)}] -1.35 [expr {$s * ($capU + 1.675)}] 23.3
-    via3 [expr {$s * 14.175}] -1.1
-    via2 [expr {$s * 14.175}] -1.1
+    # top plate trunk, ring node in from the loads
+    lassign $trunkU ua ub
+    rect metal4 [expr {$s * $ua}] -8.6 [expr {$s * $ub}] 20.8
+    via3 [expr {$s * $ringViaU}] [expr {$loadY - 0.9}]
+    via2 [expr {$s * $ringViaU}] [expr {$loadY - 0.9}]
+    hwire metal4 [expr {$loadY - 0.9}] [expr {$s * $ringViaU}] [expr {$s * $ub}] 0.3
 
-    # ring node in from the loads through the gap above the second capacitor of band 3
-    hwire metal4 $ringWireY [expr {$s * 9.25}] [expr {$s * ($capU + 1.675)}] 0.3
-    via3 [expr {$s * 9.5}] [expr {$loadY - 0.9}]
-    via2 [expr {$s * 9.5}] [expr {$loadY - 0.9}]
-    vwire metal4 [expr {$s * 9.5}] [expr {$loadY - 0.9}] [expr {$ringWireY + 0.15}] 0.5
-
-    # bottom plates down to the switch rows
-    set lineU {11.485 12.285 13.085}
-    via2 [expr {$s * 11.485}] 0.8
-    vwire metal2 [expr {$s * 11.485}] -1.0 0.8 0.3
-    via2 [expr {$s * 11.535}] 6.34
-    hwire metal2 6.34 [expr {$s * 11.535}] [expr {$s * 12.285}] 0.3
-    vwire metal2 [expr {$s * 12.285}] -1.0 6.34 0.3
-    via2 [expr {$s * 11.535}] 13.35
-    hwire metal2 13.35 [expr {$s * 11.535}] [expr {$s * 13.085}] 0.3
-    vwire metal2 [expr {$s * 13.085}] -1.0 13.35 0.3
-    foreach u $lineU y $swRows {
-        via2 [expr {$s * $u}] -1.0
-        vwire metal3 [expr {$s * $u}] $y -1.0 0.3
-        via2 [expr {$s * $u}] $y
+    # bottom plates straight to their rows
+    foreach y {4.1 -3.5 11.35} r [list $r1 $r2 $r3] {
+        via2 [expr {$s * $plateU}] $y
+        vwire metal2 [expr {$s * $plateU}] $r $y 0.3
     }
 
     # switches, one row a weight
-    set k 0
     foreach y $swRows w {0.42 0.42 0.525} gate {t1 t2 t3} {
-        incr k
         set h [expr {$w / 2.0}]
-        device sn$tag$k sky130_fd_pr__nfet_01v8 [expr {$s * $swN}] $y $flip [list w $w l 0.15 nf 2 guard 1]
-        device sp$tag$k sky130_fd_pr__pfet_01v8 [expr {$s * $swP}] $y 0 [list w 0.42 l 0.15 nf 1 guard 1]
+        device sn$tag$gate sky130_fd_pr__nfet_01v8 [expr {$s * $swN}] $y [expr {$side > 0}] [list w $w l 0.15 nf 2 guard 1]
+        device sp$tag$gate sky130_fd_pr__pfet_01v8 [expr {$s * $swP}] $y 0 [list w 0.42 l 0.15 nf 1 guard 1]
 
         # sources to the ring, ring to the tail's ring
         rect locali [expr {$s * ($swN - 0.965)}] [expr {$y - 0.1}] [expr {$s * ($swN - 0.48)}] [expr {$y + 0.1}]
@@ -146,7 +138,7 @@ proc band_side {side} {
         # plate node
         via1 [expr {$s * $swN}] $y
         via1 [expr {$s * ($swP - 0.39)}] $y
-        hwire metal2 $y [expr {$s * $swN}] [expr {$s * ($swP - 0.39)}] 0.32
+        hwire metal2 $y [expr {$s * $swN}] [expr {$s * ($plateU + 0.15)}] 0.32
 
         # ring node side of the tie, spare gate contact filled out to area
         via1 [expr {$s * ($swP + 0.39)}] $y
@@ -162,26 +154,33 @@ proc band_side {side} {
         pin $gate$tag metal1 [expr {$s * ($stageEdge - 0.3)}] [expr {$y + 0.4225}] [expr {$s * $stageEdge}] [expr {$y + 0.6}]
     }
 
-    # ring node to the ties
-    vwire metal2 [expr {$s * ($swP + 0.39)}] [lindex $swRows 0] -1.1 0.3
-
-    # tie wells: one n-well, rings joined, tied to vdd
-    rect nwell [expr {$s * ($swP - 1.055)}] [expr {[lindex $swRows 0] - 1.305}] [expr {$s * ($swP + 1.055)}] [expr {[lindex $swRows 2] + 1.305}]
-    foreach {ya yb} {-6.775 -6.125 -3.875 -3.225} {
-        rect locali [expr {$s * ($swP - 0.2)}] $ya [expr {$s * ($swP + 0.2)}] $yb
+    # ring node to the ties: across to the trunk between the first two rows and
+    # at the third row, which sits just far enough from bands 1 and 3 for its via
+    vwire metal2 [expr {$s * ($swP + 0.39)}] $r2 $r1 0.3
+    foreach y [list $ringTieY [expr {$r3 + 0.025}]] {
+        via2 [expr {$s * ($swP + 0.39)}] $y
+        via3 [expr {$s * ($swP + 0.39)}] $y
+        hwire metal4 $y [expr {$s * $ub}] [expr {$s * ($swP + 0.39)}] 0.3
     }
-    set tieY [expr {[lindex $swRows 0] - 0.7}]
-    mcon [expr {$s * ($swP + 0.79)}] $tieY
-    via1 [expr {$s * ($swP + 0.79)}] $tieY
-    via2 [expr {$s * ($swP + 0.79)}] $tieY
-    hwire metal3 $tieY [expr {$s * ($swP + 0.79)}] [expr {$s * 16.1}] 0.5
-    vwire metal3 [expr {$s * 15.95}] [expr {$tieY - 0.25}] [expr {$loadY + 0.9}] 0.3
-    via2 [expr {$s * 15.95}] [expr {$loadY + 0.9}]
+
+    # tie wells: one n-well for the first two rows with their rings joined, one for the third,
+    # each tied to a vdd strap at the stage edge
+    rect nwell [expr {$s * ($swP - 1.055)}] [expr {$r2 - 1.305}] [expr {$s * ($swP + 1.055)}] [expr {$r1 + 1.305}]
+    rect nwell [expr {$s * ($swP - 1.055)}] [expr {$r3 - 1.305}] [expr {$s * ($swP + 1.055)}] [expr {$r3 + 1.305}]
+    rect locali [expr {$s * ($swP - 0.2)}] [expr {$r2 + 1.125}] [expr {$s * ($swP + 0.2)}] [expr {$r1 - 1.125}]
+    foreach tieY [list [expr {$r2 - 0.7}] [expr {$r3 + 0.95}]] {
+        mcon [expr {$s * ($swP + 0.79)}] $tieY
+        via1 [expr {$s * ($swP + 0.79)}] $tieY
+        hwire metal2 $tieY [expr {$s * ($swP + 0.79)}] [expr {$s * 16.1}] 0.3
+        via2 [expr {$s * 15.95}] $tieY
+    }
+    vwire metal3 [expr {$s * 15.95}] [expr {$r2 - 0.95}] $vddY 0.3
+    via2 [expr {$s * 15.95}] $vddY
 }
 
 # One ring stage: delay cell with its band capacitors.
 proc draw_stage {} {
-    global tailY pairY loadY stageEdge
+    global tailY pairY loadY stageEdge vddY vbpY
     load vco_stage -force
     set e $stageEdge
 
@@ -222,7 +221,7 @@ proc draw_stage {} {
         rect metal1 [expr {$x - 0.205}] [expr {$pairY - 1.48}] [expr {$x + 0.205}] [expr {$pairY - 1.16}]
         via1 $x [expr {$pairY - 1.32}]
     }
-    hwire metal2 [expr {$pairY - 1.32}] -8.3 -0.78 0.3
+    hwire metal2 [expr {$pairY - 1.32}] -3.6 -0.78 0.3
     foreach x {-2.82 2.82} {
         rect metal1 [expr {$x - 0.205}] [expr {$pairY + 1.16}] [expr {$x + 0.205}] [expr {$pairY + 1.48}]
         via1 $x [expr {$pairY + 1.32}]
@@ -238,12 +237,12 @@ proc draw_stage {} {
     rect locali -3.575 [expr {$loadY - 0.3}] -3.09 [expr {$loadY + 0.3}]
     rect locali -0.57 [expr {$loadY - 0.3}] 0.57 [expr {$loadY + 0.3}]
     rect locali 3.09 [expr {$loadY - 0.3}] 3.575 [expr {$loadY + 0.3}]
-    hwire metal2 [expr {$loadY + 0.9}] -$e $e 0.3
+    hwire metal2 [expr {$loadY + 0.9}] -4.45 4.45 0.3
     foreach x {-0.915 0.915} {
         rect metal1 [expr {$x - 0.18}] [expr {$loadY + 1.855}] [expr {$x + 0.18}] [expr {$loadY + 2.175}]
         via1 $x [expr {$loadY + 2.015}]
     }
-    hwire metal2 [expr {$loadY + 2.015}] -$e $e 0.3
+    hwire metal2 [expr {$loadY + 2.015}] -5.35 5.35 0.3
     foreach x {-2.745 2.745} {
         rect metal1 [expr {$x - 0.18}] [expr {$loadY + 1.855}] [expr {$x + 0.18}] [expr {$loadY + 2.175}]
     }
@@ -255,7 +254,7 @@ proc draw_stage {} {
         via1 $x [expr {$loadY - 2.015}]
         vwire metal2 $x [expr {$loadY - 2.175}] [expr {$loadY - 0.9}] 0.32
         rect metal2 [expr {$s * 2.24}] [expr {$loadY - 1.06}] [expr {$s * 2.905}] [expr {$loadY - 0.74}]
-        hwire metal2 [expr {$loadY - 0.9}] [expr {$s * 1.1}] [expr {$s * 9.7}] 0.3
+        hwire metal2 [expr {$loadY - 0.9}] [expr {$s * 1.1}] [expr {$s * 9.2}] 0.3
     }
 
     # output nodes down to the pair
@@ -266,16 +265,29 @@ proc draw_stage {} {
     via2 1.83 $pairY
     vwire metal3 1.83 $pairY [expr {$loadY - 0.9}] 0.3
 
+    # vdd and vbp out to the stage edges on metal1 above the capacitor columns
+    foreach s {-1 1} {
+        foreach u {4.3 5.2} y [list $vddY $vbpY] l {0.9 2.015} {
+            via2 [expr {$s * $u}] [expr {$loadY + $l}]
+            vwire metal3 [expr {$s * $u}] [expr {$loadY + $l}] $y 0.3
+            via2 [expr {$s * $u}] $y
+            via1 [expr {$s * $u}] $y
+            hwire metal1 $y [expr {$s * $u}] [expr {$s * 15.95}] 0.3
+            via1 [expr {$s * 15.95}] $y
+            hwire metal2 $y [expr {$s * ($e - 0.55)}] [expr {$s * $e}] 0.4
+        }
+    }
+
     band_side -1
     band_side 1
 
     # ports
     pin vss metal2 -$e -9.75 [expr {-$e + 0.4}] -9.45
     pin vbn metal2 -$e -11.45 [expr {-$e + 0.4}] -11.15
-    pin vdd metal2 -$e [expr {$loadY + 0.75}] [expr {-$e + 0.4}] [expr {$loadY + 1.05}]
-    pin vbp metal2 -$e [expr {$loadY + 1.865}] [expr {-$e + 0.4}] [expr {$loadY + 2.165}]
+    pin vdd metal2 -$e [expr {$vddY - 0.15}] [expr {-$e + 0.4}] [expr {$vddY + 0.15}]
+    pin vbp metal2 -$e [expr {$vbpY - 0.15}] [expr {-$e + 0.4}] [expr {$vbpY + 0.15}]
     pin inp metal2 -3.6 [expr {$pairY + 1.17}] -3.2 [expr {$pairY + 1.47}]
-    pin inn metal2 -8.3 [expr {$pairY - 1.47}] -7.9 [expr {$pairY - 1.17}]
+    pin inn metal2 -3.6 [expr {$pairY - 1.47}] -3.2 [expr {$pairY - 1.17}]
     pin outn metal2 -9.0 [expr {$loadY - 1.05}] -8.6 [expr {$loadY - 0.75}]
     pin outp metal2 8.6 [expr {$loadY - 1.05}] 9.0 [expr {$loadY - 0.75}]
 }
@@ -300,8 +312,8 @@ proc path {layer width points} {
 # Stage order runs S1 top left, S2 bottom left, S3 bottom right, S4 top right.
 set stagePlace {1 -17.6 24.3 1 2 -17.6 -24.3 0 3 17.6 -24.3 0 4 17.6 24.3 1}
 set ringLeft -33.9
-set hopHigh 19.9
-set hopLow 8.8
+set hopHigh 17.93
+set hopLow 2.4
 
 proc gx {st x} { global stagePlace; return [expr {[lindex $stagePlace [expr {($st - 1) * 4 + 1}]] + $x}] }
 proc gy {st l} {
@@ -327,7 +339,7 @@ proc hop_vertical {from to} {
     land $to -3.0 12.42
 }
 
-# horizontal hop on metal5: outp over the vdd bus, outn over the tail, 11 um apart to keep their coupling down
+# horizontal hop on metal5: outp between the second and third capacitors of band 3, outn over the first switch rows, 15.5 um apart
 proc hop_source {st} {
     global hopHigh hopLow
     via3 [gx $st 1.83] [gy $st 17.8]
@@ -344,8 +356,15 @@ proc hop_sink {st x lwire lbus} {
     land $st $x $lbus
 }
 
+# Output pins sit on the last stage's own vias so that no stub hangs on the ring nodes.
+proc output_pins {} {
+    global hopHigh hopLow
+    pin outn metal5 [expr {[gx 4 1.83] - 0.8}] [expr {[gy 4 $hopHigh] - 0.8}] [expr {[gx 4 1.83] + 0.8}] [expr {[gy 4 $hopHigh] + 0.8}]
+    pin outp metal5 [expr {[gx 4 -1.83] - 0.8}] [expr {[gy 4 $hopLow] - 0.8}] [expr {[gx 4 -1.83] + 0.8}] [expr {[gy 4 $hopLow] + 0.8}]
+}
+
 proc draw_ring {} {
-    global stagePlace ringLeft hopHigh hopLow
+    global stagePlace ringLeft hopHigh hopLow swRows vddY vbpY
     load vco_ring -force
     foreach {st x y flip} $stagePlace {
         box values 0 0 0 0
@@ -369,19 +388,18 @@ proc draw_ring {} {
 
     # stage 4 back to 1 along the top row, crossed: outp to inn and outn to inp
     hop_source 4
-    path metal5 1.6 [list [expr {-$ringLeft + 1.0}] [gy 4 $hopHigh] [gx 1 0.58] [gy 1 $hopHigh]]
+    path metal5 1.6 [list [gx 4 1.83] [gy 4 $hopHigh] [gx 1 0.58] [gy 1 $hopHigh]]
     hop_sink 1 0.58 $hopHigh 12.42
-    path metal5 1.6 [list [expr {-$ringLeft + 1.0}] [gy 4 $hopLow] [gx 1 -0.4] [gy 1 $hopLow]]
+    path metal5 1.6 [list [gx 4 -1.83] [gy 4 $hopLow] [gx 1 -0.4] [gy 1 $hopLow]]
     hop_sink 1 -0.4 $hopLow 15.06
-    pin outn metal5 [expr {-$ringLeft}] [expr {[gy 4 $hopHigh] - 0.8}] [expr {-$ringLeft + 1.0}] [expr {[gy 4 $hopHigh] + 0.8}]
-    pin outp metal5 [expr {-$ringLeft}] [expr {[gy 4 $hopLow] - 0.8}] [expr {-$ringLeft + 1.0}] [expr {[gy 4 $hopLow] + 0.8}]
+    output_pins
 
     # supplies and bias across the middle gap of each row
     foreach st {1 2} {
-        foreach l {19.855 20.97 -9.6 -11.3} {
+        foreach l [list $vddY $vbpY -9.6 -11.3] {
             hwire metal2 [gy $st $l] -1.3 1.3 0.3
         }
-        foreach l {-7.9 -5.0 -2.1} {
+        foreach l $swRows {
             rect metal1 -1.3 [gy $st [expr {$l + 0.4225}]] 1.3 [gy $st [expr {$l + 0.6}]]
         }
     }
@@ -389,7 +407,7 @@ proc draw_ring {} {
     # left edge: one metal3 strap a net joining the two left stages
     set x0 $ringLeft
     set k 0
-    foreach net {vdd vbp vss vbn t1 b1 t3} l {19.855 20.97 -9.6 -11.3 -7.9 -5.0 -2.1} {
+    foreach net {vdd vbp vss vbn t1 b1 t3} l [list $vddY $vbpY -9.6 -11.3 {*}$swRows] {
         set xs [expr {$x0 - 0.5 - 0.8 * $k}]
         incr k
         if {[string index $net 0] eq "t" || $net eq "b1"} {
@@ -414,7 +432,7 @@ proc draw_ring {} {
 
     # band bits to the right edge of stages 3 and 4 and to the middle gap, across between the rows
     set k 0
-    foreach net {t1 b1 t3} l {-7.9 -5.0 -2.1} {
+    foreach net {t1 b1 t3} l $swRows {
         set xr [expr {-$x0 + 0.5 + 0.8 * $k}]
         set yt [expr {1.45 + 0.62 * $k}]
         incr k
@@ -1065,15 +1083,13 @@ proc draw_top {} {
     }
 
     # ports, in the order of the vco netlist
-    set xr [expr {-$ringLeft}]
     set left [dict get $bias left]
     pin vctrl metal2 $biasX [expr {$biasY + [dict get $left vctrl] - 0.15}] [expr {$biasX + 0.4}] [expr {$biasY + [dict get $left vctrl] + 0.15}]
     pin vbp metal3 [expr {$strapX(vbp) - 0.15}] -0.2 [expr {$strapX(vbp) + 0.15}] 0.2
     pin vbn metal3 [expr {$strapX(vbn) - 0.15}] -0.2 [expr {$strapX(vbn) + 0.15}] 0.2
     pin b1 metal2 $biasX [expr {$biasY + [dict get $left b1] - 0.15}] [expr {$biasX + 0.4}] [expr {$biasY + [dict get $left b1] + 0.15}]
     pin b0 metal2 $biasX [expr {$biasY + [dict get $left b0] - 0.15}] [expr {$biasX + 0.4}] [expr {$biasY + [dict get $left b0] + 0.15}]
-    pin outp metal5 $xr [expr {[gy 4 $hopLow] - 0.8}] [expr {$xr + 1.0}] [expr {[gy 4 $hopLow] + 0.8}]
-    pin outn metal5 $xr [expr {[gy 4 $hopHigh] - 0.8}] [expr {$xr + 1.0}] [expr {[gy 4 $hopHigh] + 0.8}]
+    output_pins
     pin vdd metal1 $biasX [lindex $rail(vdd) 0] [expr {$biasX + 0.4}] [lindex $rail(vdd) 1]
     pin vss metal1 $biasX [lindex $rail(vss) 0] [expr {$biasX + 0.4}] [lindex $rail(vss) 1]
 }
