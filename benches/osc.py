@@ -77,7 +77,7 @@ def ring_vectors(corner, clock="clk_out"):
     sum over its fingers once the vco is drawn."""
     tail = replica_tail(corner.netlist.read_text(), "xbias", "xvco")
     base = f"v(clk_div) v({clock}) v(vctrl) i(vvco) i(vd2s)"
-    return f"{base} {' '.join(re.split(r'[-+]', tail))}", f"{base} {tail}"
+    return f"{base} {' '.join(term for term in re.split(r'[-+]', tail) if term.startswith('@'))}", f"{base} {tail}"
 
 
 def next_stages():

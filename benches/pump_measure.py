@@ -126,8 +126,10 @@ def replica_tail(netlist, instance="xbias", parent=None):
         vco = re.search(r"^\.subckt\s+vco\b.*?^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
         if vco and not re.search(rf"^{re.escape(instance)}\s", vco.group(0), re.IGNORECASE | re.MULTILINE):
             fingers = _replica_fingers(vco.group(0), f"{instance}_")
-            return "".join(f"{'-' if reversed_ else '+'}@m.{parent}.{name}.m{model}[id]"
-                           for name, model, reversed_ in fingers).lstrip("+")
+            # a leading minus would read as an option to wrdata
+            terms = "".join(f"{'-' if reversed_ else '+'}@m.{parent}.{name}.m{model}[id]"
+                            for name, model, reversed_ in fingers)
+            return terms[1:] if terms.startswith("+") else "0" + terms
         instance = f"{parent}.{instance}"
     body = re.search(r"^\.subckt\s+bias\b.*?^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not body:

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 KEYS = ("ad", "pd", "as", "ps", "w", "l")
+SUPPLIES = ("vss", "vdd", "0")
 
 
 class NetlistError(Exception):
@@ -67,6 +68,9 @@ def fold(text):
         model, gate, body, _, length, width = key
         members = groups[key]
         drain, source = members[0][0], members[0][1]
+        # a supply as the source, so that a tail reads the usual way round
+        if drain in SUPPLIES and source not in SUPPLIES:
+            drain, source = source, drain
         area = {drain: 0.0, source: 0.0}
         perimeter = {drain: 0.0, source: 0.0}
         for finger_drain, finger_source, values in members:

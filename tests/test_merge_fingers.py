@@ -29,6 +29,14 @@ def test_reversed_fingers_fold_with_their_areas_on_each_net():
     assert "Cw0 a vss 1e-15" in text and text.rstrip().endswith(".ends vco")
 
 
+def test_a_supply_becomes_the_source():
+    text, _, _ = fold(NETLIST.replace(" b vss sky130", " vss vss sky130").replace("X2 b g a", "X2 vss g a"))
+    assert "XF0 a g vss vss sky130_fd_pr__nfet_01v8 ad=4.5 pd=45 as=3 ps=30 w=20 l=2 m=2" in text
+    flipped, _, _ = fold(NETLIST.replace("X0 a g b", "X0 vss g a").replace("X2 b g a", "X2 a g vss")
+                         .replace("X3 a g b", "X3 vss g a"))
+    assert "XF0 a g vss vss" in flipped
+
+
 def test_other_gate_or_length_stays_apart():
     text, _, after = fold(NETLIST.replace("X2 b g a", "X2 b a a").replace("w=10 l=2", "w=20 l=1"))
     assert after == 3

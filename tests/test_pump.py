@@ -202,6 +202,8 @@ def test_replica_tail_in_a_drawn_vco_sums_its_fingers():
         "+@m.xvco.x8.msky130_fd_pr__nfet_01v8[id]"
     schematic = ".subckt vco vctrl vbp vbn vdd vss\nxbias vctrl vbp vbn vdd vss bias\n.ends\n" + BIAS
     assert replica_tail(schematic, "xbias", "xvco") == "@m.xvco.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
+    reversed_only = FLAT_VCO.replace("X3 xbias_rtail", "X3 xbias_free").replace("X8 xbias_rtail", "X8 xbias_free")
+    assert replica_tail(reversed_only, "xbias", "xvco") == "0-@m.xvco.x7.msky130_fd_pr__nfet_01v8[id]"
     with pytest.raises(BenchError):
         replica_tail(FLAT_VCO.replace("xbias_otail", "xbias_reptail"), "xbias", "xvco")
     with pytest.raises(BenchError):
