@@ -83,7 +83,7 @@ set capU 12.485
 set swN 11.285
 set swP 13.785
 set swRows {2.4 -0.5 9.6}
-set capRows {c2 -7.66 2.28 c2 -4.48 2.28 c1 5.995 3.99 c3 12.59 2.66 c3 16.15 2.66 c3 19.71 2.66}
+set capRows {c2 -5.62 4.56 c1 5.995 3.99 c3 15.25 7.98}
 set plateU 13.485
 set trunkU {10.81 11.11}
 set ringViaU 9.0
@@ -106,9 +106,6 @@ proc band_side {side} {
     foreach {name y l} $capRows {
         incr k
         device cap$tag$k sky130_fd_pr__cap_mim_m3_1 [expr {$s * $capU}] $y $flip [list w 2.28 l $l]
-    }
-    foreach {y1 y2} {-6.32 -5.82 14.12 14.62 17.68 18.18} {
-        rect metal3 [expr {$s * ($capU - 2.07)}] $y1 [expr {$s * ($capU + 2.07)}] $y2
     }
 
     # top plate trunk, ring node in from the loads
@@ -203,11 +200,11 @@ proc draw_stage {} {
 
     # differential pair, common centroid: outn devices outside, outp devices inside
     foreach name {pa pb pc pd} x {-2.82 -0.94 0.94 2.82} {
-        device $name sky130_fd_pr__nfet_01v8 $x $pairY 0 {w 2 l 0.45 nf 1 guard 1}
+        device $name sky130_fd_pr__nfet_01v8 $x $pairY 0 {w 2 l 0.35 nf 1 guard 1}
     }
-    foreach x {-3.19 3.19} { via1 $x [expr {$pairY + 0.6}] }
-    foreach x {-0.57 0.57} { via1 $x $pairY }
-    foreach x {-2.45 -1.31 1.31 2.45} { via1 $x [expr {$pairY - 0.6}] }
+    foreach x {-3.14 3.14} { via1 $x [expr {$pairY + 0.6}] }
+    foreach x {-0.62 0.62} { via1 $x $pairY }
+    foreach x {-2.5 -1.26 1.26 2.5} { via1 $x [expr {$pairY - 0.6}] }
     hwire metal2 [expr {$pairY + 0.6}] -3.35 3.35 0.3
     hwire metal2 $pairY -2.03 2.03 0.3
     hwire metal2 [expr {$pairY - 0.6}] -2.61 2.61 0.3
@@ -227,6 +224,14 @@ proc draw_stage {} {
         via1 $x [expr {$pairY + 1.32}]
     }
     hwire metal2 [expr {$pairY + 1.32}] -3.6 3.6 0.3
+
+    # spare gate contacts filled out to area
+    foreach x {-0.94 0.94} {
+        rect metal1 [expr {$x - 0.205}] [expr {$pairY + 1.16}] [expr {$x + 0.205}] [expr {$pairY + 1.48}]
+    }
+    foreach x {-2.82 2.82} {
+        rect metal1 [expr {$x - 0.205}] [expr {$pairY - 1.48}] [expr {$x + 0.205}] [expr {$pairY - 1.16}]
+    }
 
     # loads: diode-connected outside, vbp-gated inside
     foreach name {la lb lc ld} x {-2.745 -0.915 0.915 2.745} {
@@ -339,7 +344,7 @@ proc hop_vertical {from to} {
     land $to -3.0 12.42
 }
 
-# horizontal hop on metal5: outp between the second and third capacitors of band 3, outn over the first switch rows, 15.5 um apart
+# horizontal hop on metal5: outp over band 3, outn over the first switch rows, 15.5 um apart
 proc hop_source {st} {
     global hopHigh hopLow
     via3 [gx $st 1.83] [gy $st 17.8]
@@ -693,8 +698,8 @@ proc vco_bias_layout {} {
     }
 
     # REPLICA AND OUTPUT SWITCHES, START-UP
-    set xm8 [vco_bias_mos xm8 $nfet 2 0.45 4 26.54 $row4]
-    set xm11 [vco_bias_mos xm11 $nfet 2 0.45 3 31.64 $row4]
+    set xm8 [vco_bias_mos xm8 $nfet 2 0.35 4 26.54 $row4]
+    set xm11 [vco_bias_mos xm11 $nfet 2 0.35 3 31.64 $row4]
     set xm14 [vco_bias_mos xm14 $nlvt 4 2 1 36.0 $row4]
     set xm15 [vco_bias_mos xm15 $nfet 0.42 1 1 40.43 $row4]
 
@@ -708,7 +713,7 @@ proc vco_bias_layout {} {
     foreach dev [list $xm8 $xm11] {
         set gates {}
         foreach k {0 1 2} {
-            lappend gates [expr {[vco_bias_strip $dev $k] + 0.37}]
+            lappend gates [expr {[vco_bias_strip $dev $k] + 0.32}]
         }
         vco_bias_gate $dev $gates
     }

@@ -25,7 +25,7 @@ C {lab_pin.sym} 100 60 0 1 {name=l6 lab=vdd}
 T {C1: 1.75 units, in from band 1, one plate of 2.28 x 3.99} -110 45 0 0 0.2 0.2 {}
 T {M1: least width for two fingers, Ron C about 15 ps} -110 255 0 0 0.2 0.2 {}
 T {M2: ties the open plate} 130 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 60 0 0 {name=C2 model=cap_mim_m3_1 W=2.28 L=2.28 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 60 0 0 {name=C2 model=cap_mim_m3_1 W=2.28 L=4.56 MF=1 spiceprefix=X}
 N 300 0 300 30 {}
 N 300 90 300 120 {lab=plate2p}
 N 300 120 300 150 {lab=plate2p}
@@ -39,10 +39,10 @@ N 400 90 400 120 {}
 N 400 120 300 120 {}
 C {lab_pin.sym} 360 60 0 0 {name=l9 lab=t2}
 C {lab_pin.sym} 400 60 0 1 {name=l10 lab=vdd}
-T {C2: 2 units, in from band 2} 190 45 0 0 0.2 0.2 {}
+T {C2: 2 units, in from band 2, one plate of 2.28 x 4.56} 190 45 0 0 0.2 0.2 {}
 T {M3: least width for two fingers, Ron C about 17 ps} 190 255 0 0 0.2 0.2 {}
 T {M4: ties the open plate} 430 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 60 0 0 {name=C3 model=cap_mim_m3_1 W=2.28 L=2.66 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 60 0 0 {name=C3 model=cap_mim_m3_1 W=2.28 L=7.98 MF=1 spiceprefix=X}
 N 600 0 600 30 {}
 N 600 90 600 120 {lab=plate3p}
 N 600 120 600 150 {lab=plate3p}
@@ -56,7 +56,7 @@ N 700 90 700 120 {}
 N 700 120 600 120 {}
 C {lab_pin.sym} 660 60 0 0 {name=l13 lab=t3}
 C {lab_pin.sym} 700 60 0 1 {name=l14 lab=vdd}
-T {C3: 3.5 units, in from band 3, 3 plates of 2.28 x 2.66; keeps band 3 20 MHz under 400 MHz at ff} 490 45 0 0 0.2 0.2 {}
+T {C3: 3.5 units, in from band 3, one plate of 2.28 x 7.98; keeps band 3 20 MHz under 400 MHz at ff} 490 45 0 0 0.2 0.2 {}
 T {M5: 0.3 um a unit in two fingers, Ron C about 23 ps} 490 255 0 0 0.2 0.2 {}
 T {M6: ties the open plate} 730 75 0 0 0.2 0.2 {}
 N -120 420 800 420 {}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 100 480 0 1 {name=l20 lab=vdd}
 T {C4: 1.75 units, in from band 1, one plate of 2.28 x 3.99} -110 465 0 0 0.2 0.2 {}
 T {M7: least width for two fingers, Ron C about 15 ps} -110 675 0 0 0.2 0.2 {}
 T {M8: ties the open plate} 130 495 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 480 0 0 {name=C5 model=cap_mim_m3_1 W=2.28 L=2.28 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 480 0 0 {name=C5 model=cap_mim_m3_1 W=2.28 L=4.56 MF=1 spiceprefix=X}
 N 300 420 300 450 {}
 N 300 510 300 540 {lab=plate2n}
 N 300 540 300 570 {lab=plate2n}
@@ -94,10 +94,10 @@ N 400 510 400 540 {}
 N 400 540 300 540 {}
 C {lab_pin.sym} 360 480 0 0 {name=l23 lab=t2}
 C {lab_pin.sym} 400 480 0 1 {name=l24 lab=vdd}
-T {C5: 2 units, in from band 2} 190 465 0 0 0.2 0.2 {}
+T {C5: 2 units, in from band 2, one plate of 2.28 x 4.56} 190 465 0 0 0.2 0.2 {}
 T {M9: least width for two fingers, Ron C about 17 ps} 190 675 0 0 0.2 0.2 {}
 T {M10: ties the open plate} 430 495 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 480 0 0 {name=C6 model=cap_mim_m3_1 W=2.28 L=2.66 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 480 0 0 {name=C6 model=cap_mim_m3_1 W=2.28 L=7.98 MF=1 spiceprefix=X}
 N 600 420 600 450 {}
 N 600 510 600 540 {lab=plate3n}
 N 600 540 600 570 {lab=plate3n}
@@ -111,7 +111,7 @@ N 700 510 700 540 {}
 N 700 540 600 540 {}
 C {lab_pin.sym} 660 480 0 0 {name=l27 lab=t3}
 C {lab_pin.sym} 700 480 0 1 {name=l28 lab=vdd}
-T {C6: 3.5 units, in from band 3, 3 plates of 2.28 x 2.66; keeps band 3 20 MHz under 400 MHz at ff} 490 465 0 0 0.2 0.2 {}
+T {C6: 3.5 units, in from band 3, one plate of 2.28 x 7.98; keeps band 3 20 MHz under 400 MHz at ff} 490 465 0 0 0.2 0.2 {}
 T {M11: 0.3 um a unit in two fingers, Ron C about 23 ps} 490 675 0 0 0.2 0.2 {}
 T {M12: ties the open plate} 730 495 0 0 0.2 0.2 {}
 T {Weights of 1.75, 2 and 3.5 units are switched as a thermometer from band_decode, so bands 0 to 3 hold 0, 1.75, 3.75 and 7.25 units.} -120 -220 0 0 0.2 0.2 {}

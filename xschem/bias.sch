@@ -62,7 +62,7 @@ N 580 -140 580 -100 {}
 C {capa.sym} 330 30 0 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 N 330 -40 330 0 {}
 N 330 60 330 220 {}
-C {sky130_fd_pr/nfet_01v8.sym} 470 0 0 0 {name=M8 L=0.45 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 470 0 0 0 {name=M8 L=0.35 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 490 -100 490 -30 {}
 C {lab_pin.sym} 450 0 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 490 0 0 1 {name=l18 lab=vss}
@@ -81,7 +81,7 @@ N 740 -90 700 -90 {}
 N 700 -110 700 -90 {}
 N 740 -90 800 -90 {}
 C {lab_pin.sym} 800 -90 0 1 {name=l23 lab=vbp}
-C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=M11 L=0.45 W=2 nf=1 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=M11 L=0.35 W=2 nf=1 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 700 -90 700 -30 {}
 C {lab_pin.sym} 660 0 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 700 0 0 1 {name=l25 lab=vss}
@@ -113,6 +113,7 @@ T {M1, M2: 16/1 inputs for flicker} -40 20 0 0 0.2 0.2 {}
 T {M4, M5: L 2 for flicker} 60 170 0 0 0.2 0.2 {}
 T {M6 to M9: fingers of two stages, halving the replica white noise on vbn} 380 -60 0 0 0.2 0.2 {}
 T {M9: two ring tails, 320/2} 510 160 0 0 0.2 0.2 {}
+T {M8, M11: L 0.35 as the ring's switching pair} 510 185 0 0 0.2 0.2 {}
 T {M10 to M12: three half stages, a third of the vbp noise, Rb a third} 640 -280 0 0 0.2 0.2 {}
 T {M13: weak, long} 960 -180 0 0 0.2 0.2 {}
 T {M14: lvt sense at the tails' length} 960 160 0 0 0.2 0.2 {}

@@ -36,8 +36,8 @@ C {lab_pin.sym} -80 -100 0 0 {name=l9 lab=outn}
 N -80 -100 -20 -100 {}
 C {lab_pin.sym} 440 -100 0 1 {name=l10 lab=outp}
 N 380 -100 440 -100 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 20 0 0 {name=M5 L=0.45 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 240 20 0 0 {name=M6 L=0.45 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 20 0 0 {name=M5 L=0.35 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 20 0 0 {name=M6 L=0.35 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 140 -100 140 -10 {}
 N 260 -100 260 -10 {}
 C {lab_pin.sym} 100 20 0 0 {name=l11 lab=inp}
@@ -60,7 +60,7 @@ N 340 80 340 110 {}
 N 340 170 340 220 {}
 T {M1, M3: lvt 3.3/0.4, current for the longer pair at the same speed} -120 -200 0 0 0.2 0.2 {}
 T {M2, M4: as M1} 90 -60 0 0 0.2 0.2 {}
-T {M5, M6: L 0.45 for flicker, 2 x 2 um} -60 50 0 0 0.2 0.2 {}
+T {M5, M6: L 0.35 for the speed of the drawn ring, 2 x 2 um} -60 50 0 0 0.2 0.2 {}
 T {M7: L 2 for flicker, W/L 80 keeps vbn with the loads, two fingers halve the drain} -120 180 0 0 0.2 0.2 {}
 T {C1: wire estimate, long tail} 360 120 0 0 0.2 0.2 {}
 C {ipin.sym} 40 -360 0 0 {name=p1 lab=inp}

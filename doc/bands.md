@@ -9,7 +9,7 @@ The ring's range is set by four bands. Each stage output carries a `band_cap` ce
 | 2 | 1 0 | C1, C2 (t2 = b1) | 3.75 | 1.05 |
 | 3 | 1 1 | C1, C2, C3 (t3 = b1 and b0) | 7.25 | 2.03 |
 
-A unit is one `cap_mim_m3_1` plate of 2.28 x 2.28 um. C1 is one plate of 2.28 x 3.99 um (1.75 units), C2 is two unit plates (MF 2), and C3 three plates of 2.28 x 2.66 um (3.5 units). Band 3 is the slowest, so reset still drives b1 = b0 = 1.
+A unit is one `cap_mim_m3_1` plate of 2.28 x 2.28 um. C1 is one plate of 2.28 x 3.99 um (1.75 units), C2 is one plate of 2.28 x 4.56 um (2 units), and C3 one plate of 2.28 x 7.98 um (3.5 units). Each weight is a single plate rather than a column of units, because the drawn plates' metal3 border and the gaps between units added more to each plate net than the units' matching was worth. Band 3 is the slowest, so reset still drives b1 = b0 = 1.
 
 Each switch is drawn in two fingers with the plate-side drain between them, which halves the drain junction that every open switch hangs on the ring node in band 0. Two fingers need at least 0.84 um, so the switches are 0.84, 0.84 and 1.05 um (0.48, 0.42 and 0.3 um a unit), which puts Ron C at about 15, 17 and 23 ps.
 

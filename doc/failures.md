@@ -74,6 +74,8 @@ Found while drawing the stages, the ring and the top cell in `layout/vco.tcl`, w
 | Magic met3.2 between the vdd and vbp jogs up to the stage top | jogs at 4.3 and 4.9 um with 0.5 um via pads left 0.1 um | the vbp jog at 5.2 um |
 | Magic met3.2 between the two rows' vdd vias on the ring's centre line | the vdd line at 24.0 um in each stage put the upper and lower rows' pads 0.1 um apart | the line at 24.3 um, so both rows share it |
 | LVS of `vco`: b1 and vdd shorted after the tie wells' vdd strap was moved to metal2 | the strap crossed the metal2 band-bit lines that run between the rows | its top on metal3; the strap went back to metal3 since the move gained nothing (0.553 both ways) |
+| Ring bench on the extracted vco at ss_hot: band 0 reached about 750 MHz at the window's fast end (975 MHz at tt and vctrl 0.468 V, ring with d2s on the extracted vco), so no band held 600 to 800 MHz with margin | the band weights were columns of unit plates whose metal3 borders and gaps made most of each plate's 4 to 12 fF, and the switching pair at L = 0.45 um left little speed for the wiring | each weight one plate (C2 2.28 x 4.56 um, C3 2.28 x 7.98 um) and the pair, replica and output switches at L = 0.35 um: 1076 MHz at tt, plates at 4 to 6 fF, glide margin 128.8, 26.3 and 145.6 MHz at tt, ss_hot and ff_cold (`signoff run signoff/vco.toml`, extracted) |
+| 48 Magic met1.6 and 16 KLayout m1.6 errors on the switching pair once its L went from 0.45 to 0.35 um | the generator's gate contact pad shrinks with L, and the contact at the unwired end of each finger fell below the minimum metal1 area | the spare contacts filled out to 0.41 by 0.32 um, as on the wired ends |
 
 ## Detector, pumps and capacitors
 
