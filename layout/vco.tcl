@@ -77,6 +77,7 @@ proc pin {name layer x1 y1 x2 y2} {
 # Rows are given by their y, and u is the distance from the stage's centre line.
 set tailY 0.0
 set pairY 13.74
+set inpY 15.84
 set loadY 18.955
 set stageEdge 16.3
 set capU 12.485
@@ -177,7 +178,7 @@ proc band_side {side} {
 
 # One ring stage: delay cell with its band capacitors.
 proc draw_stage {} {
-    global tailY pairY loadY stageEdge vddY vbpY
+    global tailY pairY inpY loadY stageEdge vddY vbpY
     load vco_stage -force
     set e $stageEdge
 
@@ -206,7 +207,7 @@ proc draw_stage {} {
     foreach x {-0.62 0.62} { via1 $x $pairY }
     foreach x {-2.5 -1.26 1.26 2.5} { via1 $x [expr {$pairY - 0.6}] }
     hwire metal2 [expr {$pairY + 0.6}] -3.35 3.35 0.3
-    hwire metal2 $pairY -2.03 2.03 0.3
+    hwire metal2 $pairY -0.78 0.78 0.3
     hwire metal2 [expr {$pairY - 0.6}] -2.61 2.61 0.3
     vwire metal2 0 9.6 [expr {$pairY - 0.6}] 0.3
     rect locali -3.6 10.75 -3.3 11.95
@@ -222,8 +223,9 @@ proc draw_stage {} {
     foreach x {-2.82 2.82} {
         rect metal1 [expr {$x - 0.205}] [expr {$pairY + 1.16}] [expr {$x + 0.205}] [expr {$pairY + 1.48}]
         via1 $x [expr {$pairY + 1.32}]
+        vwire metal2 $x [expr {$pairY + 1.32}] $inpY 0.3
     }
-    hwire metal2 [expr {$pairY + 1.32}] -3.6 3.6 0.3
+    hwire metal2 $inpY -3.6 3.6 0.3
 
     # spare gate contacts filled out to area
     foreach x {-0.94 0.94} {
@@ -267,7 +269,8 @@ proc draw_stage {} {
     via2 -1.83 [expr {$pairY + 0.6}]
     vwire metal3 -1.83 [expr {$pairY + 0.6}] [expr {$loadY - 0.9}] 0.3
     via2 1.83 [expr {$loadY - 0.9}]
-    via2 1.83 $pairY
+    via2 0 $pairY
+    hwire metal3 $pairY 0 1.98 0.3
     vwire metal3 1.83 $pairY [expr {$loadY - 0.9}] 0.3
 
     # vdd and vbp out to the stage edges on metal1 above the capacitor columns
@@ -291,7 +294,7 @@ proc draw_stage {} {
     pin vbn metal2 -$e -11.45 [expr {-$e + 0.4}] -11.15
     pin vdd metal2 -$e [expr {$vddY - 0.15}] [expr {-$e + 0.4}] [expr {$vddY + 0.15}]
     pin vbp metal2 -$e [expr {$vbpY - 0.15}] [expr {-$e + 0.4}] [expr {$vbpY + 0.15}]
-    pin inp metal2 -3.6 [expr {$pairY + 1.17}] -3.2 [expr {$pairY + 1.47}]
+    pin inp metal2 -3.6 [expr {$inpY - 0.15}] -3.2 [expr {$inpY + 0.15}]
     pin inn metal2 -3.6 [expr {$pairY - 1.47}] -3.2 [expr {$pairY - 1.17}]
     pin outn metal2 -9.0 [expr {$loadY - 1.05}] -8.6 [expr {$loadY - 0.75}]
     pin outp metal2 8.6 [expr {$loadY - 1.05}] 9.0 [expr {$loadY - 0.75}]
@@ -317,7 +320,7 @@ proc path {layer width points} {
 # Stage order runs S1 top left, S2 bottom left, S3 bottom right, S4 top right.
 set stagePlace {1 -17.6 24.3 1 2 -17.6 -24.3 0 3 17.6 -24.3 0 4 17.6 24.3 1}
 set ringLeft -33.9
-set hopHigh 17.93
+set hopHigh 21.2
 set hopLow 2.4
 
 proc gx {st x} { global stagePlace; return [expr {[lindex $stagePlace [expr {($st - 1) * 4 + 1}]] + $x}] }
@@ -336,9 +339,10 @@ proc land {st x l} {
 
 # vertical hop: outp and outn up or down the column, jogging in the gap between the rows
 proc hop_vertical {from to} {
+    global inpY
     via3 [gx $from 1.83] [gy $from 15.0]
-    path metal4 0.3 [list [gx $from 1.83] [gy $from 15.0] [gx $from 1.83] 0 [gx $to 3.0] 0 [gx $to 3.0] [gy $to 15.06]]
-    land $to 3.0 15.06
+    path metal4 0.3 [list [gx $from 1.83] [gy $from 15.0] [gx $from 1.83] 0 [gx $to 3.0] 0 [gx $to 3.0] [gy $to $inpY]]
+    land $to 3.0 $inpY
     via3 [gx $from -1.83] [gy $from 17.64]
     path metal4 0.3 [list [gx $from -1.83] [gy $from 17.64] [gx $from -1.83] 0 [gx $to -3.0] 0 [gx $to -3.0] [gy $to 12.42]]
     land $to -3.0 12.42
@@ -369,7 +373,7 @@ proc output_pins {} {
 }
 
 proc draw_ring {} {
-    global stagePlace ringLeft hopHigh hopLow swRows vddY vbpY
+    global stagePlace ringLeft hopHigh hopLow swRows vddY vbpY inpY
     load vco_ring -force
     foreach {st x y flip} $stagePlace {
         box values 0 0 0 0
@@ -387,7 +391,7 @@ proc draw_ring {} {
     # stage 2 to 3 along the bottom row
     hop_source 2
     path metal5 1.6 [list [gx 2 1.83] [gy 2 $hopHigh] [gx 3 3.0] [gy 3 $hopHigh]]
-    hop_sink 3 3.0 $hopHigh 15.06
+    hop_sink 3 3.0 $hopHigh $inpY
     path metal5 1.6 [list [gx 2 -1.83] [gy 2 $hopLow] [gx 3 -3.34] [gy 3 $hopLow]]
     hop_sink 3 -3.34 $hopLow 12.42
 
@@ -396,7 +400,7 @@ proc draw_ring {} {
     path metal5 1.6 [list [gx 4 1.83] [gy 4 $hopHigh] [gx 1 0.58] [gy 1 $hopHigh]]
     hop_sink 1 0.58 $hopHigh 12.42
     path metal5 1.6 [list [gx 4 -1.83] [gy 4 $hopLow] [gx 1 -0.4] [gy 1 $hopLow]]
-    hop_sink 1 -0.4 $hopLow 15.06
+    hop_sink 1 -0.4 $hopLow $inpY
     output_pins
 
     # supplies and bias across the middle gap of each row
