@@ -64,7 +64,7 @@ Project rows, each a check of a block that the specification's rows rely on:
 
 The divider's 3.00 GHz is the top of its sweep, so a lower bound; its sweep runs from the top down and stops at the first point that passes. The hold, wide and gate rows not listed are met at every corner. Values are in the limit's unit. The pump and divider benches find their glide band, their control voltages and the ring's lowest frequency with their own open-ring runs at the corner they run, so they follow the ring wherever it goes (design review B21). The static offset under mismatch is open: the detector's reset overlap was halved and the main pump given a reference of its own, away from the second pump's large mirrors, which took the nominal offset at tt from +24 to +0.5 ps, but the detector's and the main mirrors' own mismatch leaves three sigma near 70 ps (doc/failures.md, sections Static offset under mismatch and Static offset at the hot, low-supply crossing).
 
-The sizing of this version spends its power on noise: the switching pair at L = 0.45 um with loads and tails 1.375 times wider, the bias generator's vbp output stage three times stronger with the second pump and C2 in proportion, and band weights of 1.75, 2 and 3.5 units switched as a thermometer by `band_decode`, fitted on the sized ring so that adjacent bands step by nearly equal ratios, band 2 holds the glide at ff, 125 °C, 1.71 V and band 3 holds 400 MHz with the band choice's guard at ff (doc/noise.md, doc/bands.md). The jitter estimate at ss_hot fell from 18.1 to 12.7 ps, 0.7 ps above the 12 ps that we aimed at so that the drawn ring keeps the 15 ps row. The loop takes 5.81 mW at tt against 5.23 mW before the sizing, because the smaller first band weight puts 800 MHz at tt higher in vctrl (0.680 against 0.573 V), where the ring runs on less current; the 6 mW stretch row is now met.
+The sizing of this version spends its power on noise: the switching pair at L = 0.45 um (now 0.35 um for the drawn ring, see Drawn ring) with loads and tails 1.375 times wider, the bias generator's vbp output stage three times stronger with the second pump and C2 in proportion, and band weights of 1.75, 2 and 3.5 units switched as a thermometer by `band_decode`, fitted on the sized ring so that adjacent bands step by nearly equal ratios, band 2 holds the glide at ff, 125 °C, 1.71 V and band 3 holds 400 MHz with the band choice's guard at ff (doc/noise.md, doc/bands.md). The jitter estimate at ss_hot fell from 18.1 to 12.7 ps, 0.7 ps above the 12 ps that we aimed at so that the drawn ring keeps the 15 ps row. The loop takes 5.81 mW at tt against 5.23 mW before the sizing, because the smaller first band weight puts 800 MHz at tt higher in vctrl (0.680 against 0.573 V), where the ring runs on less current; the 6 mW stretch row is now met.
 
 The loop bench runs the model bench's block fit at its corner (the ring loaded by d2s, the divider, the output gate and its buffer), picks the band as the sequencer does, starts the whole transistor deck at N = 16 from the vctrl that its own open-loop ring runs measure for 800 MHz, with the reference leading the divider by about 2 ns, and runs 2.5 us. Lock and frequency errors are taken over the last 20 reference cycles. The block-fitted model then runs from its own lock with the same step, and `loop.agreement_pct` compares the two phase responses (doc/agreement.md). The bench takes its form from the Newton iterations of its own held start (the whole closed deck for 45 ns at the closed run's step), projected to the 2.5 us closed run: past 640,000, which is 25 CPU minutes at the 2.19 ms an iteration of a tt closed run on this machine, it takes the two-run form (doc/agreement.md, Choice of form). In the two-run form a behavioural ring and divider fitted on the transistor deck's held start settle the loop for 2.5 us, and two runs of ten reference cycles on transistors, started in lock with the phase error 250 ps either side, show the count and the sign of the correction; the model is compared with half the difference of those two runs, which removes the drift that both share from the stand-in's start.
 
@@ -96,9 +96,9 @@ The whole transistor loop at tt from a 2 ns phase step, with the block-fitted mo
 
 ## Drawn ring
 
-The `vco` (bias generator, band decoder, four stages and their band capacitors) is drawn in Magic by `layout/vco.tcl` with the kit's device generators (`make layout` writes `build/layout/vco.gds`). It has its own configuration, `signoff/vco.toml`, whose one row, `glide_band`, runs the ring bench (`benches/ring.py`: the extracted vco loaded by d2s, vctrl held by a source at the window's ends, 13 and 26 of the ctrlforce ladder's 50 units) at every corner. In `signoff run signoff/vco.toml` on commit cd4e8c7's layout, Magic's full rules and the kit's KLayout deck found no error, LVS matched and the drawn area is 9,560 um2; the row is met at tt and ff_cold (136.6 and 131.7 MHz) and missed at ss_hot (-76.1 MHz: band 0 reaches only 723.9 MHz; pending `vco:spec:glide_band`). The loop's benches in `signoff/pll.toml` still simulate the schematic vco with its estimated wire loads in this version.
+The `vco` (bias generator, band decoder, four stages and their band capacitors) is drawn in Magic by `layout/vco.tcl` with the kit's device generators (`make layout` writes `build/layout/vco.gds`). It has its own configuration, `signoff/vco.toml`, whose one row, `glide_band`, runs the ring bench (`benches/ring.py`: the extracted vco loaded by d2s, vctrl held by a source at the window's ends, 13 and 26 of the ctrlforce ladder's 50 units) at every corner. In `signoff run signoff/vco.toml` on commit 8857d1c's layout, Magic's full rules and the kit's KLayout deck found no error, LVS matched and the drawn area is 9,560 um2. The row is met at every corner: 115.0 MHz at tt and 50.6 MHz at ss_hot (band 0, which reaches 850.6 MHz at the window's fast end at ss_hot), and 159.2 MHz at ff_cold (band 2). The loop's benches in `signoff/pll.toml` still simulate the schematic vco with its estimated wire loads in this version.
 
-The extracted ring runs at 0.535 of its bare schematic (no wire loads) in band 0 and 0.796 in band 3, at tt at the window's fast end (931 against 1767 MHz in band 0, ring bench). With every extracted capacitor removed the extracted devices run at 1722 MHz, so the wiring costs it all: 20 to 29 fF on each ring node against the 5 fF estimated, and 6 to 12 fF on each band plate, which in band 0 hangs on the ring node through its capacitor (design review B7). The ring's wiring is being redrawn before the band plan is fitted again.
+Each band weight is drawn as one MIM plate, and the switching pair, with its copies in the replica and the bias output stage, is at L = 0.35 um for the speed of the drawn ring. In a scratch transient of the extracted vco (capacitance only) loaded by d2s at tt, vctrl 0.468 V, band 0 runs at 1111 MHz, with 18.5 to 24.7 fF of wiring on each ring node against the 5 fF estimated and 4 to 6 fF on each band plate, which in band 0 hangs on the ring node through its capacitor (design review B7). The band plan is still to be fitted again on the extracted ring. On the schematic the shorter pair makes every band faster: `signoff sim signoff/pll.toml osc --corner ff_cold` puts band 3 at the window's slow end at 396.2 MHz against the 400 MHz row (met, but above the 380.5 MHz that the band choice's guard asks for), and `signoff sim signoff/pll.toml noise --corner ss_hot` gives a jitter estimate of 11.1 ps. The other schematic figures in this file were made with the pair at L = 0.45 um and were not run again.
 
 ## Crossings
 

@@ -76,6 +76,9 @@ Found while drawing the stages, the ring and the top cell in `layout/vco.tcl`, w
 | LVS of `vco`: b1 and vdd shorted after the tie wells' vdd strap was moved to metal2 | the strap crossed the metal2 band-bit lines that run between the rows | its top on metal3; the strap went back to metal3 since the move gained nothing (0.553 both ways) |
 | Ring bench on the extracted vco at ss_hot: band 0 reached about 750 MHz at the window's fast end (975 MHz at tt and vctrl 0.468 V, ring with d2s on the extracted vco), so no band held 600 to 800 MHz with margin | the band weights were columns of unit plates whose metal3 borders and gaps made most of each plate's 4 to 12 fF, and the switching pair at L = 0.45 um left little speed for the wiring | each weight one plate (C2 2.28 x 4.56 um, C3 2.28 x 7.98 um) and the pair, replica and output switches at L = 0.35 um: 1076 MHz at tt, plates at 4 to 6 fF, glide margin 128.8, 26.3 and 145.6 MHz at tt, ss_hot and ff_cold (`signoff run signoff/vco.toml`, extracted) |
 | 48 Magic met1.6 and 16 KLayout m1.6 errors on the switching pair once its L went from 0.45 to 0.35 um | the generator's gate contact pad shrinks with L, and the contact at the unwired end of each finger fell below the minimum metal1 area | the spare contacts filled out to 0.41 by 0.32 um, as on the wired ends |
+| With one plate a weight the ring couplings rose to 2.04 fF from outp to outn, 1.87 fF from ring2p to ring3n and 1.57 fF from outn to ring1p (extracted, capacitance only) | the upper horizontal hop had run in the gap between the second and third units of band 3, which the single plate closes, so the metal5 line lay over the top plates of the stage it passes, which carry the other phase | the hop at 21.2 um in the stage, above band 3 and across the loads' gate lines: 1096 MHz at tt and vctrl 0.468 V; at 20.3 um, over the plate's metal3 border, 1091 MHz, and at 21.8 um 1113 MHz |
+| The pair's input line (inp) ran 0.72 um from its own inverted output (outn) across the pair, and the outp and outn drain lines ran 0.3 um apart over 4 um, 1.24 fF from ring2p to ring3n | both gate lines and both drain lines were stacked on metal2 within 1.3 um over the four fingers | inp raised to 15.84 um on metal2 stubs from the gate contacts (1.2 um clear of outn), the outp drains joined by a 1.56 um line at the centre and a metal3 jog to the riser: 1111 MHz at tt; ring bench at ss_hot: band 0 at 850.6 MHz at the window's fast end, glide margin 50.6 MHz (`signoff sim signoff/vco.toml ring --corner ss_hot`, extracted) |
+| Magic met3.1 and KLayout m3.1 at the corner of the outp jog | the jog stopped on the riser's centre line, and without the old via pad there the corner left a 0.15 um step | the jog carried to the riser's outer edge |
 
 ## Detector, pumps and capacitors
 
