@@ -77,13 +77,14 @@ proc pin {name layer x1 y1 x2 y2} {
 # Rows are given by their y, and u is the distance from the stage's centre line.
 set tailY 0.0
 set pairY 13.74
+set inpY 15.84
 set loadY 18.955
 set stageEdge 16.3
 set capU 12.485
 set swN 11.285
 set swP 13.785
 set swRows {2.4 -0.5 9.6}
-set capRows {c2 -7.66 2.28 c2 -4.48 2.28 c1 5.995 3.99 c3 12.59 2.66 c3 16.15 2.66 c3 19.71 2.66}
+set capRows {c2 -5.62 4.56 c1 5.995 3.99 c3 15.25 7.98}
 set plateU 13.485
 set trunkU {10.81 11.11}
 set ringViaU 9.0
@@ -106,9 +107,6 @@ proc band_side {side} {
     foreach {name y l} $capRows {
         incr k
         device cap$tag$k sky130_fd_pr__cap_mim_m3_1 [expr {$s * $capU}] $y $flip [list w 2.28 l $l]
-    }
-    foreach {y1 y2} {-6.32 -5.82 14.12 14.62 17.68 18.18} {
-        rect metal3 [expr {$s * ($capU - 2.07)}] $y1 [expr {$s * ($capU + 2.07)}] $y2
     }
 
     # top plate trunk, ring node in from the loads
@@ -180,7 +178,7 @@ proc band_side {side} {
 
 # One ring stage: delay cell with its band capacitors.
 proc draw_stage {} {
-    global tailY pairY loadY stageEdge vddY vbpY
+    global tailY pairY inpY loadY stageEdge vddY vbpY
     load vco_stage -force
     set e $stageEdge
 
@@ -203,13 +201,13 @@ proc draw_stage {} {
 
     # differential pair, common centroid: outn devices outside, outp devices inside
     foreach name {pa pb pc pd} x {-2.82 -0.94 0.94 2.82} {
-        device $name sky130_fd_pr__nfet_01v8 $x $pairY 0 {w 2 l 0.45 nf 1 guard 1}
+        device $name sky130_fd_pr__nfet_01v8 $x $pairY 0 {w 2 l 0.35 nf 1 guard 1}
     }
-    foreach x {-3.19 3.19} { via1 $x [expr {$pairY + 0.6}] }
-    foreach x {-0.57 0.57} { via1 $x $pairY }
-    foreach x {-2.45 -1.31 1.31 2.45} { via1 $x [expr {$pairY - 0.6}] }
+    foreach x {-3.14 3.14} { via1 $x [expr {$pairY + 0.6}] }
+    foreach x {-0.62 0.62} { via1 $x $pairY }
+    foreach x {-2.5 -1.26 1.26 2.5} { via1 $x [expr {$pairY - 0.6}] }
     hwire metal2 [expr {$pairY + 0.6}] -3.35 3.35 0.3
-    hwire metal2 $pairY -2.03 2.03 0.3
+    hwire metal2 $pairY -0.78 0.78 0.3
     hwire metal2 [expr {$pairY - 0.6}] -2.61 2.61 0.3
     vwire metal2 0 9.6 [expr {$pairY - 0.6}] 0.3
     rect locali -3.6 10.75 -3.3 11.95
@@ -225,8 +223,17 @@ proc draw_stage {} {
     foreach x {-2.82 2.82} {
         rect metal1 [expr {$x - 0.205}] [expr {$pairY + 1.16}] [expr {$x + 0.205}] [expr {$pairY + 1.48}]
         via1 $x [expr {$pairY + 1.32}]
+        vwire metal2 $x [expr {$pairY + 1.32}] $inpY 0.3
     }
-    hwire metal2 [expr {$pairY + 1.32}] -3.6 3.6 0.3
+    hwire metal2 $inpY -3.6 3.6 0.3
+
+    # spare gate contacts filled out to area
+    foreach x {-0.94 0.94} {
+        rect metal1 [expr {$x - 0.205}] [expr {$pairY + 1.16}] [expr {$x + 0.205}] [expr {$pairY + 1.48}]
+    }
+    foreach x {-2.82 2.82} {
+        rect metal1 [expr {$x - 0.205}] [expr {$pairY - 1.48}] [expr {$x + 0.205}] [expr {$pairY - 1.16}]
+    }
 
     # loads: diode-connected outside, vbp-gated inside
     foreach name {la lb lc ld} x {-2.745 -0.915 0.915 2.745} {
@@ -262,7 +269,8 @@ proc draw_stage {} {
     via2 -1.83 [expr {$pairY + 0.6}]
     vwire metal3 -1.83 [expr {$pairY + 0.6}] [expr {$loadY - 0.9}] 0.3
     via2 1.83 [expr {$loadY - 0.9}]
-    via2 1.83 $pairY
+    via2 0 $pairY
+    hwire metal3 $pairY 0 1.98 0.3
     vwire metal3 1.83 $pairY [expr {$loadY - 0.9}] 0.3
 
     # vdd and vbp out to the stage edges on metal1 above the capacitor columns
@@ -286,7 +294,7 @@ proc draw_stage {} {
     pin vbn metal2 -$e -11.45 [expr {-$e + 0.4}] -11.15
     pin vdd metal2 -$e [expr {$vddY - 0.15}] [expr {-$e + 0.4}] [expr {$vddY + 0.15}]
     pin vbp metal2 -$e [expr {$vbpY - 0.15}] [expr {-$e + 0.4}] [expr {$vbpY + 0.15}]
-    pin inp metal2 -3.6 [expr {$pairY + 1.17}] -3.2 [expr {$pairY + 1.47}]
+    pin inp metal2 -3.6 [expr {$inpY - 0.15}] -3.2 [expr {$inpY + 0.15}]
     pin inn metal2 -3.6 [expr {$pairY - 1.47}] -3.2 [expr {$pairY - 1.17}]
     pin outn metal2 -9.0 [expr {$loadY - 1.05}] -8.6 [expr {$loadY - 0.75}]
     pin outp metal2 8.6 [expr {$loadY - 1.05}] 9.0 [expr {$loadY - 0.75}]
@@ -312,7 +320,7 @@ proc path {layer width points} {
 # Stage order runs S1 top left, S2 bottom left, S3 bottom right, S4 top right.
 set stagePlace {1 -17.6 24.3 1 2 -17.6 -24.3 0 3 17.6 -24.3 0 4 17.6 24.3 1}
 set ringLeft -33.9
-set hopHigh 17.93
+set hopHigh 21.2
 set hopLow 2.4
 
 proc gx {st x} { global stagePlace; return [expr {[lindex $stagePlace [expr {($st - 1) * 4 + 1}]] + $x}] }
@@ -331,15 +339,16 @@ proc land {st x l} {
 
 # vertical hop: outp and outn up or down the column, jogging in the gap between the rows
 proc hop_vertical {from to} {
+    global inpY
     via3 [gx $from 1.83] [gy $from 15.0]
-    path metal4 0.3 [list [gx $from 1.83] [gy $from 15.0] [gx $from 1.83] 0 [gx $to 3.0] 0 [gx $to 3.0] [gy $to 15.06]]
-    land $to 3.0 15.06
+    path metal4 0.3 [list [gx $from 1.83] [gy $from 15.0] [gx $from 1.83] 0 [gx $to 3.0] 0 [gx $to 3.0] [gy $to $inpY]]
+    land $to 3.0 $inpY
     via3 [gx $from -1.83] [gy $from 17.64]
     path metal4 0.3 [list [gx $from -1.83] [gy $from 17.64] [gx $from -1.83] 0 [gx $to -3.0] 0 [gx $to -3.0] [gy $to 12.42]]
     land $to -3.0 12.42
 }
 
-# horizontal hop on metal5: outp between the second and third capacitors of band 3, outn over the first switch rows, 15.5 um apart
+# horizontal hop on metal5: outp over band 3, outn over the first switch rows, 15.5 um apart
 proc hop_source {st} {
     global hopHigh hopLow
     via3 [gx $st 1.83] [gy $st 17.8]
@@ -364,7 +373,7 @@ proc output_pins {} {
 }
 
 proc draw_ring {} {
-    global stagePlace ringLeft hopHigh hopLow swRows vddY vbpY
+    global stagePlace ringLeft hopHigh hopLow swRows vddY vbpY inpY
     load vco_ring -force
     foreach {st x y flip} $stagePlace {
         box values 0 0 0 0
@@ -382,7 +391,7 @@ proc draw_ring {} {
     # stage 2 to 3 along the bottom row
     hop_source 2
     path metal5 1.6 [list [gx 2 1.83] [gy 2 $hopHigh] [gx 3 3.0] [gy 3 $hopHigh]]
-    hop_sink 3 3.0 $hopHigh 15.06
+    hop_sink 3 3.0 $hopHigh $inpY
     path metal5 1.6 [list [gx 2 -1.83] [gy 2 $hopLow] [gx 3 -3.34] [gy 3 $hopLow]]
     hop_sink 3 -3.34 $hopLow 12.42
 
@@ -391,7 +400,7 @@ proc draw_ring {} {
     path metal5 1.6 [list [gx 4 1.83] [gy 4 $hopHigh] [gx 1 0.58] [gy 1 $hopHigh]]
     hop_sink 1 0.58 $hopHigh 12.42
     path metal5 1.6 [list [gx 4 -1.83] [gy 4 $hopLow] [gx 1 -0.4] [gy 1 $hopLow]]
-    hop_sink 1 -0.4 $hopLow 15.06
+    hop_sink 1 -0.4 $hopLow $inpY
     output_pins
 
     # supplies and bias across the middle gap of each row
@@ -693,8 +702,8 @@ proc vco_bias_layout {} {
     }
 
     # REPLICA AND OUTPUT SWITCHES, START-UP
-    set xm8 [vco_bias_mos xm8 $nfet 2 0.45 4 26.54 $row4]
-    set xm11 [vco_bias_mos xm11 $nfet 2 0.45 3 31.64 $row4]
+    set xm8 [vco_bias_mos xm8 $nfet 2 0.35 4 26.54 $row4]
+    set xm11 [vco_bias_mos xm11 $nfet 2 0.35 3 31.64 $row4]
     set xm14 [vco_bias_mos xm14 $nlvt 4 2 1 36.0 $row4]
     set xm15 [vco_bias_mos xm15 $nfet 0.42 1 1 40.43 $row4]
 
@@ -708,7 +717,7 @@ proc vco_bias_layout {} {
     foreach dev [list $xm8 $xm11] {
         set gates {}
         foreach k {0 1 2} {
-            lappend gates [expr {[vco_bias_strip $dev $k] + 0.37}]
+            lappend gates [expr {[vco_bias_strip $dev $k] + 0.32}]
         }
         vco_bias_gate $dev $gates
     }
