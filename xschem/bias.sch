@@ -8,12 +8,12 @@ N -60 -220 1120 -220 {}
 C {lab_pin.sym} -60 -220 0 0 {name=l1 lab=vdd}
 N -60 220 1120 220 {}
 C {lab_pin.sym} -60 220 0 0 {name=l2 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -140 0 0 {name=M3 L=1 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -140 0 0 {name=M3 L=1 W=24 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 140 -220 140 -170 {}
 C {lab_pin.sym} 100 -140 0 0 {name=l3 lab=vctrl}
 C {lab_pin.sym} 140 -140 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -40 0 0 {name=M1 L=1 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -40 0 1 {name=M2 L=1 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -40 0 0 {name=M1 L=1 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -40 0 1 {name=M2 L=1 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 40 -40 0 0 {name=l5 lab=vctrl}
 C {lab_pin.sym} 80 -40 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 220 -40 0 0 {name=l7 lab=vdd}
@@ -24,8 +24,8 @@ N 140 -90 220 -90 {}
 C {lab_pin.sym} 0 -90 0 0 {name=l8 lab=atail}
 N 80 -90 80 -70 {}
 N 220 -90 220 -70 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 1 {name=M5 L=2 W=58 nf=2 mult=1 ad=8.41 as=16.82 pd=58.58 ps=117.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M4 L=2 W=58 nf=2 mult=1 ad=8.41 as=16.82 pd=58.58 ps=117.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 1 {name=M5 L=2 W=58 nf=8 mult=1 ad=8.41 as=10.5125 pd=60.32 ps=75.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M4 L=2 W=58 nf=8 mult=1 ad=8.41 as=10.5125 pd=60.32 ps=75.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} 220 100 0 1 {name=l10 lab=vss}
 N 80 -10 80 40 {}
@@ -61,7 +61,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 470 0 0 0 {name=M8 L=0.35 W=8 nf=4 mult=1 ad=1.16
 N 490 -100 490 -30 {}
 C {lab_pin.sym} 450 0 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 490 0 0 1 {name=l18 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 470 120 0 0 {name=M9 L=2 W=320 nf=4 mult=1 ad=46.4 as=69.6 pd=321.16 ps=481.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 470 120 0 0 {name=M9 L=2 W=320 nf=40 mult=1 ad=46.4 as=48.72 pd=331.6 ps=348.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 490 30 490 60 {}
 N 490 60 490 90 {}
 C {lab_pin.sym} 490 60 0 1 {name=l19 lab=rtail}
@@ -80,7 +80,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=M11 L=0.35 W=2 nf=1 mult=3 ad=0.5
 N 700 -90 700 -30 {}
 C {lab_pin.sym} 660 0 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 700 0 0 1 {name=l25 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 680 120 0 0 {name=M12 L=2 W=80 nf=2 mult=3 ad=11.6 as=23.2 pd=80.58 ps=161.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 120 0 0 {name=M12 L=2 W=80 nf=10 mult=3 ad=11.6 as=13.92 pd=82.9 ps=99.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 700 30 700 60 {}
 N 700 60 700 90 {}
 C {lab_pin.sym} 700 60 0 1 {name=l26 lab=otail}
@@ -107,7 +107,7 @@ T {M3: 11 uA at ss cold, keeps vbp lag under 6 deg at 1.5 MHz} -40 -280 0 0 0.2 
 T {M1, M2: 16/1 inputs for flicker} -40 20 0 0 0.2 0.2 {}
 T {M4, M5: L 2 for flicker} 60 170 0 0 0.2 0.2 {}
 T {M6 to M9: fingers of two stages, halving the replica white noise on vbn} 380 -60 0 0 0.2 0.2 {}
-T {M9: two ring tails, 320/2} 510 160 0 0 0.2 0.2 {}
+T {M9: two ring tails, 320/2, fingers as drawn} 510 160 0 0 0.2 0.2 {}
 T {M8, M11: L 0.35 as the ring's switching pair} 510 185 0 0 0.2 0.2 {}
 T {M10 to M12: three half stages, a third of the vbp noise, Rb a third} 640 -280 0 0 0.2 0.2 {}
 T {M13: weak, long} 960 -180 0 0 0.2 0.2 {}

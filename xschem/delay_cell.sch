@@ -44,7 +44,7 @@ C {lab_pin.sym} 100 20 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} 220 20 0 0 {name=l12 lab=inn}
 C {lab_pin.sym} 140 20 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 260 20 0 1 {name=l14 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 180 140 0 0 {name=M7 L=2 W=160 nf=2 mult=1 ad=23.2 as=46.4 pd=160.58 ps=321.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 140 0 0 {name=M7 L=2 W=160 nf=8 mult=1 ad=23.2 as=29 pd=162.32 ps=202.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 140 50 140 80 {}
 N 140 80 200 80 {}
 N 260 50 260 80 {}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 200 140 0 1 {name=l17 lab=vss}
 T {M1, M3: lvt 3.3/0.4, current for the longer pair at the same speed} -120 -200 0 0 0.2 0.2 {}
 T {M2, M4: as M1} 90 -60 0 0 0.2 0.2 {}
 T {M5, M6: L 0.35 for the speed of the drawn ring, 2 x 2 um} -60 50 0 0 0.2 0.2 {}
-T {M7: L 2 for flicker, W/L 80 keeps vbn with the loads, two fingers halve the drain} -120 180 0 0 0.2 0.2 {}
+T {M7: L 2 for flicker, W/L 80 keeps vbn with the loads, eight fingers as drawn} -120 180 0 0 0.2 0.2 {}
 C {ipin.sym} 40 -360 0 0 {name=p1 lab=inp}
 C {ipin.sym} 160 -360 0 0 {name=p2 lab=inn}
 C {opin.sym} 280 -360 0 0 {name=p3 lab=outp}
