@@ -8,7 +8,7 @@ import numpy as np
 from pllbench import (BenchError, Corner, average, crossings, figure, read_measures, read_wrdata,
                       run_bench, run_ngspice)
 from pllbench.session import Session
-from pllbench.spice import vco_bias_wiring
+from pllbench.spice import drawn_part, vco_bias_wiring
 from pump_measure import replica_tail
 from osc_figures import (NoFrequency, NotSettled, ShortSwing, band_range, coverage, gain_at,
                          glide_margin, neighbour_overlaps, point_frequency, settle_time,
@@ -66,6 +66,7 @@ STARTUP_STEP = 50e-9
 STARTUP_AVERAGE = 0.5e-6
 STARTUP_TOLERANCE = 0.03
 STARTUP_TAIL = "@m.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
+BIAS_PORTS = ("vctrl", "vbp", "vbn", "vdd", "vss")
 STARTUP_TAPS = {"low": (0, 0), "mid": (0, 1), "high": (1, 0)}
 # bias and preset steps of the sequencer, 160 reference cycles at 50 MHz
 PRESET_TIME = 3.2e-6
@@ -397,12 +398,25 @@ def predicted_period(periods, band, index):
 
 
 # BIAS START-UP AND OUTPUT RESISTANCE
+def startup_bias(netlist):
+    """The bias generator for the start-up deck, as (subcircuit text, its cell, its replica
+    tail current): the drawn one taken out of an extracted vco, else the schematic cell."""
+    drawn = drawn_part(netlist, "vco", "bias", "xbias_", BIAS_PORTS)
+    if drawn is None:
+        return "", "bias", STARTUP_TAIL
+    tail = replica_tail(netlist, "xbias", "xvco").replace("@m.xvco.", "@m.xbias.")
+    return drawn, "bias_drawn", tail
+
+
 def startup_deck(corner):
     """Bias generator and the four held stages behind C1, forced through ctrlforce from
     vctrl and vbp at vdd and vbn at 0, one run a tap. The stages are held still by their
-    inputs and load vbp and vbn as the running ring does."""
+    inputs and load vbp and vbn as the running ring does. A drawn bias generator is run as
+    extracted, so that it starts as the one in the running ring."""
     vdd = corner.vdd
     deck = corner.preamble("* bias start-up through ctrlforce", levels=())
+    drawn, bias_cell, tail = startup_bias(corner.netlist.read_text())
+    deck += drawn
 
     # Output resistance at vbp comes from the same deck at the mid tap. The held stages draw
     # no DC current from vbp, so they leave it as the bias generator alone gives it.
@@ -415,7 +429,7 @@ def startup_deck(corner):
             f"let tap_{name} = v(vctrl)",
             f"print tap_{name}",
             f"tran {STARTUP_STEP:.4g} {STARTUP_RUN:.4g} 0 {STARTUP_STEP:.4g}",
-            f"wrdata osc_startup_{name}.dat v(vctrl) v(vbn) {STARTUP_TAIL}",
+            f"wrdata osc_startup_{name}.dat v(vctrl) v(vbn) {tail}",
             "destroy all",
         ]
     deck += "\n".join([
@@ -431,7 +445,7 @@ def startup_deck(corner):
         "xfilter vctrl vbp vdd loopcap",
         "",
         "* BIAS AND STAGES",
-        "xbias vctrl vbp vbn vdd vss bias",
+        f"xbias vctrl vbp vbn vdd vss {bias_cell}",
     ] + [f"xstage{index} vdd vss stage{index}p stage{index}n vbp vbn vdd vss delay_cell"
          for index in (1, 2, 3, 4)] + [
         vco_bias_wiring(corner.netlist.read_text()),

@@ -380,3 +380,19 @@ def test_session_cpu_counts_its_runs_and_fails_once_closed(tmp_path):
         session.close()
     with pytest.raises(BenchError):
         session.cpu_seconds()
+
+
+def test_startup_bias_is_the_drawn_one_in_a_flat_vco():
+    from osc import startup_bias
+    flat = """.subckt vco vctrl vbp vbn b1 b0 outp outn vdd vss
+XF7 xbias_rtail vbn vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=8 l=2 m=40
+XF8 xbias_vrep vdd xbias_rtail vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=2 l=0.35 m=4
+XF9 xstage1_tail vbn vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=20 l=2 m=8
+.ends vco
+"""
+    text, cell, tail = startup_bias(flat)
+    assert cell == "bias_drawn" and text.startswith(".subckt bias_drawn vctrl vbp vbn vdd vss")
+    assert "XF9" not in text
+    assert tail == "@m.xbias.xf7.msky130_fd_pr__nfet_01v8[id]"
+    schematic = ".subckt vco vctrl vbp vbn vdd vss\nxbias vctrl vbp vbn vdd vss bias\n.ends\n"
+    assert startup_bias(schematic) == ("", "bias", "@m.xbias.xm9.msky130_fd_pr__nfet_01v8[id]")

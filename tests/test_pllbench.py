@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pllbench.spice import wiring_capacitance
+from pllbench.spice import drawn_part, wiring_capacitance
 from pllbench import (BenchError, Corner, average, crossings, fourier_amplitude, frequency,
                       mean_power_mw, mosfet_count, phase_errors, read_measures, read_wrdata,
                       worst)
@@ -186,3 +186,29 @@ def test_wiring_capacitance_of_a_drawn_block():
         wiring_capacitance(flat, "nocell", "vbp")
     with pytest.raises(BenchError):
         wiring_capacitance(flat.replace("2f", "two"), "vco", "vbp")
+
+
+def test_drawn_part_takes_the_bias_out_of_a_flat_vco():
+    flat = """.subckt vco vctrl vbp vbn b1 b0 outp outn vdd vss
+XF0 xbias_rtail vbn vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=8 l=2 m=40
+XF1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=3.3 l=0.4 m=3
+XF2 xstage1_tail vbn vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=20 l=2 m=8
+XF3 ring1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=3.3 l=0.4 m=1
+X4 ring1p xband1_net1 sky130_fd_pr__cap_mim_m3_1 l=3.99 w=2.28
+Cw0 xbias_rtail vss 5f
+Cw1 vbp vss 40f
+Cw2 xbias_rtail ring1p 1f
+.ends vco
+"""
+    part = drawn_part(flat, "vco", "bias", "xbias_", ("vctrl", "vbp", "vbn", "vdd", "vss"))
+    lines = part.splitlines()
+    assert lines[0] == ".subckt bias_drawn vctrl vbp vbn vdd vss" and lines[-1] == ".ends bias_drawn"
+    assert [line.split()[0] for line in lines[1:-1]] == ["XF0", "XF1", "Cw0"]
+    schematic = ".subckt vco vctrl vbp vbn vdd vss\nxbias vctrl vbp vbn vdd vss bias\n.ends\n"
+    assert drawn_part(schematic, "vco", "bias", "xbias_", ("vctrl",)) is None
+    with pytest.raises(BenchError):
+        drawn_part(flat, "nocell", "bias", "xbias_", ("vctrl",))
+    with pytest.raises(BenchError):
+        drawn_part(flat.replace("xbias_", "xother_"), "vco", "bias", "xbias_", ("vctrl", "vbp", "vbn", "vdd", "vss"))
+    with pytest.raises(BenchError):
+        drawn_part(flat.replace("Cw2", "Rw2"), "vco", "bias", "xbias_", ("vctrl",))

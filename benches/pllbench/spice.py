@@ -221,3 +221,48 @@ def vco_bias_wiring(netlist, nodes=("vbp", "vbn")):
         if farads > 0:
             lines.append(f"cwire{node} {node} vss {farads:.4g}")
     return "\n".join(["* wiring of the drawn vco's bias nets, from its extraction"] + lines)
+
+
+
+def drawn_part(netlist, parent, cell, prefix, ports):
+    """A subcircuit CELL_drawn with PORTS holding the transistors of the flat drawn PARENT whose
+    every node is a port or an inner net of its CELL (named PREFIX...), with the capacitors
+    among those nets that touch an inner one; None where PARENT is a schematic that calls
+    CELL. A stand-in deck can then run the drawn bias generator alone, where the ring it
+    feeds cannot be held still."""
+    lines, inside, found = [], False, False
+    for line in _join_continuations(netlist):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == parent.lower():
+            inside = found = True
+        elif head == ".ends":
+            inside = False
+        elif inside:
+            lines.append(words)
+    if not found:
+        raise BenchError(f"no subcircuit {parent} in the netlist")
+    own = lambda node: node.startswith(prefix)
+    known = lambda node: node in ports or own(node)
+    kept, reached = [], False
+    for words in lines:
+        head = words[0].lower()
+        plain = [word for word in words[1:] if "=" not in word]
+        if head.startswith("x"):
+            model = plain[-1].lower()
+            if model == cell.lower():
+                return None
+            if "fet" in model and all(known(node) for node in plain[:-1]):
+                kept.append(" ".join(words))
+                reached = reached or any(own(node) for node in plain[:-1])
+        elif head.startswith("c"):
+            if all(known(node) for node in plain[:2]) and any(own(node) for node in plain[:2]):
+                kept.append(" ".join(words))
+        else:
+            raise BenchError(f"unread element in {parent}: {' '.join(words)}")
+    if not reached:
+        raise BenchError(f"no transistor on a {prefix}* net in {parent}")
+    name = f"{cell}_drawn"
+    return "\n".join([f".subckt {name} {' '.join(ports)}"] + kept + [f".ends {name}"]) + "\n"
