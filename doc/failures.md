@@ -80,6 +80,17 @@ Found while drawing the stages, the ring and the top cell in `layout/vco.tcl`, w
 | The pair's input line (inp) ran 0.72 um from its own inverted output (outn) across the pair, and the outp and outn drain lines ran 0.3 um apart over 4 um, 1.24 fF from ring2p to ring3n | both gate lines and both drain lines were stacked on metal2 within 1.3 um over the four fingers | inp raised to 15.84 um on metal2 stubs from the gate contacts (1.2 um clear of outn), the outp drains joined by a 1.56 um line at the centre and a metal3 jog to the riser: 1111 MHz at tt; ring bench at ss_hot: band 0 at 850.6 MHz at the window's fast end, glide margin 50.6 MHz (`signoff sim signoff/vco.toml ring --corner ss_hot`, extracted) |
 | Magic met3.1 and KLayout m3.1 at the corner of the outp jog | the jog stopped on the riser's centre line, and without the old via pad there the corner left a 0.15 um step | the jog carried to the riser's outer edge |
 
+## Extracted ring in the loop
+
+Found once the loop's benches took the drawn vco as extracted (capacitance only, signoff's extraction with its fingers folded), on branch runs of `signoff run signoff/pll.toml` and single benches.
+
+| what failed | cause | fix |
+|---|---|---|
+| The benches took about twice their CPU time on the extracted vco (model bench 550 against 291 CPU s at tt; a ring transient 25 against 11.8 s) | Magic gives every finger a transistor of its own: 265 in the vco against 127 in its schematic | `make extract` folds parallel fingers of one size into one instance with m (layout/merge_fingers.py), and `signoff/pll.toml` takes that netlist as the vco's `extracted`. A ring transient at ss_hot gave 736.93 MHz folded and unfolded |
+| The osc and divider benches stopped on the folded vco: the run's data file had 10 columns, not 12 | the replica tail's forty fingers folded into one instance listed with its source first, so its current was written as `-@m...[id]`, which wrdata reads as an option | the fold puts a supply on the source side, and a tail of reversed fingers only is written `0-@m...` |
+| The replica tail current read by the pump and model benches was half the real one at first (main over tail ratio 0.0375 against 0.0187) | half of the drawn tail's fingers are extracted with drain and source swapped, and the search took only fingers with their source on vss | fingers of either orientation are summed, a reversed one with its sign turned |
+| `bias_startup` failed at tt, ss_hot and ff_cold (2 of 3 taps): the start-up current at the low and mid taps 4.5 and 3.0 % above the running ring's at tt (975.0 and 523.3 against 932.8 and 508.0 uA) | the start-up deck ran the schematic bias generator with held schematic stages, and the drawn one gives 3 % less replica current at the same vctrl at DC (937.4 against 966.3 uA at tt and 0.469 V, both in one operating point). Giving the schematic the drawn finger counts (the tails and the bias mirrors in 8 to 20 um fingers, the same model bins) did not close it | the start-up deck takes the drawn bias generator out of the extracted vco, its transistors and capacitors on `xbias_` nets, with held schematic stages as its load. Start-up and running currents then agree within 0.5 % at tt (937.4 against 932.8 uA at the low tap) |
+
 ## Detector, pumps and capacitors
 
 | what failed | cause | fix |
