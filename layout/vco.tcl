@@ -235,33 +235,33 @@ proc draw_stage {} {
         rect metal1 [expr {$x - 0.205}] [expr {$pairY - 1.48}] [expr {$x + 0.205}] [expr {$pairY - 1.16}]
     }
 
-    # loads: diode-connected outside, vbp-gated inside
-    foreach name {la lb lc ld} x {-2.745 -0.915 0.915 2.745} {
-        device $name sky130_fd_pr__pfet_01v8_lvt $x $loadY 0 {w 3.3 l 0.4 nf 1 guard 1}
-    }
-    foreach x {-3.09 -0.57 0.57 3.09} { via1 $x [expr {$loadY + 0.9}] }
-    foreach x {-2.40 -1.26 1.26 2.40} { via1 $x [expr {$loadY - 0.9}] }
-    rect locali -3.575 [expr {$loadY - 0.3}] -3.09 [expr {$loadY + 0.3}]
-    rect locali -0.57 [expr {$loadY - 0.3}] 0.57 [expr {$loadY + 0.3}]
-    rect locali 3.09 [expr {$loadY - 0.3}] 3.575 [expr {$loadY + 0.3}]
+    # loads, one device of 4 fingers on shared vdd strips: diode, vbp, vbp, diode
+    device loads sky130_fd_pr__pfet_01v8_lvt 0 $loadY 0 {w 3.3 l 0.4 nf 4 guard 1}
+    foreach x {-1.38 0 1.38} { via1 $x [expr {$loadY + 0.9}] }
+    foreach x {-0.69 0.69} { via1 $x [expr {$loadY - 0.9}] }
+    rect locali -2.035 [expr {$loadY - 0.3}] -1.38 [expr {$loadY + 0.3}]
+    rect locali 1.38 [expr {$loadY - 0.3}] 2.035 [expr {$loadY + 0.3}]
     hwire metal2 [expr {$loadY + 0.9}] -4.45 4.45 0.3
-    foreach x {-0.915 0.915} {
-        rect metal1 [expr {$x - 0.18}] [expr {$loadY + 1.855}] [expr {$x + 0.18}] [expr {$loadY + 2.175}]
-        via1 $x [expr {$loadY + 2.015}]
+
+    # vbp gates joined on top
+    rect metal1 -0.525 [expr {$loadY + 1.81}] 0.525 [expr {$loadY + 2.13}]
+    via1 0 [expr {$loadY + 1.97}]
+    hwire metal2 [expr {$loadY + 1.97}] -5.35 5.35 0.3
+
+    # spare gate contacts filled out to area
+    foreach x {-1.035 1.035} {
+        rect metal1 [expr {$x - 0.18}] [expr {$loadY + 1.81}] [expr {$x + 0.18}] [expr {$loadY + 2.13}]
     }
-    hwire metal2 [expr {$loadY + 2.015}] -5.35 5.35 0.3
-    foreach x {-2.745 2.745} {
-        rect metal1 [expr {$x - 0.18}] [expr {$loadY + 1.855}] [expr {$x + 0.18}] [expr {$loadY + 2.175}]
+    foreach x {-0.345 0.345} {
+        rect metal1 [expr {$x - 0.18}] [expr {$loadY - 2.13}] [expr {$x + 0.18}] [expr {$loadY - 1.81}]
     }
-    foreach x {-0.915 0.915} {
-        rect metal1 [expr {$x - 0.18}] [expr {$loadY - 2.175}] [expr {$x + 0.18}] [expr {$loadY - 1.855}]
-    }
-    foreach x {-2.745 2.745} s {-1 1} {
-        rect metal1 [expr {$x - 0.18}] [expr {$loadY - 2.175}] [expr {$x + 0.18}] [expr {$loadY - 1.855}]
-        via1 $x [expr {$loadY - 2.015}]
-        vwire metal2 $x [expr {$loadY - 2.175}] [expr {$loadY - 0.9}] 0.32
-        rect metal2 [expr {$s * 2.24}] [expr {$loadY - 1.06}] [expr {$s * 2.905}] [expr {$loadY - 0.74}]
-        hwire metal2 [expr {$loadY - 0.9}] [expr {$s * 1.1}] [expr {$s * 9.2}] 0.3
+
+    # diode gates to their drains
+    foreach x {-1.035 1.035} s {-1 1} {
+        rect metal1 [expr {$x - 0.18}] [expr {$loadY - 2.13}] [expr {$x + 0.18}] [expr {$loadY - 1.81}]
+        via1 $x [expr {$loadY - 1.97}]
+        vwire metal2 $x [expr {$loadY - 2.13}] [expr {$loadY - 0.9}] 0.32
+        hwire metal2 [expr {$loadY - 0.9}] [expr {$s * 0.53}] [expr {$s * 9.2}] 0.32
     }
 
     # output nodes down to the pair
@@ -275,7 +275,7 @@ proc draw_stage {} {
 
     # vdd and vbp out to the stage edges on metal1 above the capacitor columns
     foreach s {-1 1} {
-        foreach u {4.3 5.2} y [list $vddY $vbpY] l {0.9 2.015} {
+        foreach u {4.3 5.2} y [list $vddY $vbpY] l {0.9 1.97} {
             via2 [expr {$s * $u}] [expr {$loadY + $l}]
             vwire metal3 [expr {$s * $u}] [expr {$loadY + $l}] $y 0.3
             via2 [expr {$s * $u}] $y

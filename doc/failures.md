@@ -79,6 +79,7 @@ Found while drawing the stages, the ring and the top cell in `layout/vco.tcl`, w
 | With one plate a weight the ring couplings rose to 2.04 fF from outp to outn, 1.87 fF from ring2p to ring3n and 1.57 fF from outn to ring1p (extracted, capacitance only) | the upper horizontal hop had run in the gap between the second and third units of band 3, which the single plate closes, so the metal5 line lay over the top plates of the stage it passes, which carry the other phase | the hop at 21.2 um in the stage, above band 3 and across the loads' gate lines: 1096 MHz at tt and vctrl 0.468 V; at 20.3 um, over the plate's metal3 border, 1091 MHz, and at 21.8 um 1113 MHz |
 | The pair's input line (inp) ran 0.72 um from its own inverted output (outn) across the pair, and the outp and outn drain lines ran 0.3 um apart over 4 um, 1.24 fF from ring2p to ring3n | both gate lines and both drain lines were stacked on metal2 within 1.3 um over the four fingers | inp raised to 15.84 um on metal2 stubs from the gate contacts (1.2 um clear of outn), the outp drains joined by a 1.56 um line at the centre and a metal3 jog to the riser: 1111 MHz at tt; ring bench at ss_hot: band 0 at 850.6 MHz at the window's fast end, glide margin 50.6 MHz (`signoff sim signoff/vco.toml ring --corner ss_hot`, extracted) |
 | Magic met3.1 and KLayout m3.1 at the corner of the outp jog | the jog stopped on the riser's centre line, and without the old via pad there the corner left a 0.15 um step | the jog carried to the riser's outer edge |
+| Magic met2.2 at four places once the four loads became one device of four fingers on shared vdd strips | the drain line at 0.3 um ran between 0.32 um via pads, leaving a 0.025 um notch beside the diode gate's riser | the line 0.32 um wide. The shared loads took band 0 from 1111 to 1145 MHz at tt and vctrl 0.468 V (ring with d2s on the extracted vco), and band 0 at ss, -40 °C, 1.71 V to 829.0 MHz at the window's fast end, glide margin 29.0 MHz (`signoff sim signoff/vco.toml ring --corner ss_hot --at temp=-40`, extracted) |
 
 ## Detector, pumps and capacitors
 
