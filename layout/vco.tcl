@@ -199,41 +199,36 @@ proc draw_stage {} {
     rect locali -9.645 -0.3 -9.16 0.3
     rect locali 9.16 -0.3 9.645 0.3
 
-    # differential pair, common centroid: outn devices outside, outp devices inside
-    foreach name {pa pb pc pd} x {-2.82 -0.94 0.94 2.82} {
-        device $name sky130_fd_pr__nfet_01v8 $x $pairY 0 {w 2 l 0.35 nf 1 guard 1}
-    }
-    foreach x {-3.14 3.14} { via1 $x [expr {$pairY + 0.6}] }
-    foreach x {-0.62 0.62} { via1 $x $pairY }
-    foreach x {-2.5 -1.26 1.26 2.5} { via1 $x [expr {$pairY - 0.6}] }
-    hwire metal2 [expr {$pairY + 0.6}] -3.35 3.35 0.3
-    hwire metal2 $pairY -0.78 0.78 0.3
-    hwire metal2 [expr {$pairY - 0.6}] -2.61 2.61 0.3
-    vwire metal2 0 9.6 [expr {$pairY - 0.6}] 0.3
-    rect locali -3.6 10.75 -3.3 11.95
-    rect locali 3.3 10.75 3.6 11.95
+    # differential pair, one device of 4 fingers on shared tail strips
+    # The fingers run inp, inp, inn, inn so that each output has one drain strip and the
+    # pair mirrors like the rest of the stage. Interleaving them (ABBA) would give outn two
+    # strips and outp one.
+    device pair sky130_fd_pr__nfet_01v8 0 $pairY 0 {w 2 l 0.35 nf 4 guard 1}
+    rect locali -1.85 10.75 -1.55 11.95
+    rect locali 1.55 10.75 1.85 11.95
 
-    # pair gates: inn joined below, inp above
-    rect metal1 -1.145 [expr {$pairY - 1.39}] 1.145 [expr {$pairY - 1.16}]
-    foreach x {-0.94 0.94} {
-        rect metal1 [expr {$x - 0.205}] [expr {$pairY - 1.48}] [expr {$x + 0.205}] [expr {$pairY - 1.16}]
-        via1 $x [expr {$pairY - 1.32}]
+    # tail strips down to the tail
+    foreach x {-1.28 0 1.28} { via1 $x [expr {$pairY - 0.6}] }
+    hwire metal2 [expr {$pairY - 0.6}] -1.44 1.44 0.32
+    vwire metal2 1.28 9.6 [expr {$pairY - 0.6}] 0.32
+
+    # drains out to the risers
+    foreach s {-1 1} {
+        via1 [expr {$s * 0.64}] [expr {$pairY + 0.6}]
+        via2 [expr {$s * 1.83}] [expr {$pairY + 0.6}]
+        hwire metal2 [expr {$pairY + 0.6}] [expr {$s * 0.48}] [expr {$s * 2.03}] 0.32
     }
-    hwire metal2 [expr {$pairY - 1.32}] -3.6 -0.78 0.3
-    foreach x {-2.82 2.82} {
-        rect metal1 [expr {$x - 0.205}] [expr {$pairY + 1.16}] [expr {$x + 0.205}] [expr {$pairY + 1.48}]
-        via1 $x [expr {$pairY + 1.32}]
-        vwire metal2 $x [expr {$pairY + 1.32}] $inpY 0.3
+
+    # gates: inp on top, inn below, spare contacts joined and filled out to area
+    foreach s {-1 1} {
+        rect metal1 [expr {$s * 0.115}] [expr {$pairY + 1.16}] [expr {$s * 1.165}] [expr {$pairY + 1.48}]
+        rect metal1 [expr {$s * 0.115}] [expr {$pairY - 1.48}] [expr {$s * 1.165}] [expr {$pairY - 1.16}]
     }
+    via1 -0.64 [expr {$pairY + 1.32}]
+    vwire metal2 -0.64 [expr {$pairY + 1.32}] $inpY 0.3
     hwire metal2 $inpY -3.6 3.6 0.3
-
-    # spare gate contacts filled out to area
-    foreach x {-0.94 0.94} {
-        rect metal1 [expr {$x - 0.205}] [expr {$pairY + 1.16}] [expr {$x + 0.205}] [expr {$pairY + 1.48}]
-    }
-    foreach x {-2.82 2.82} {
-        rect metal1 [expr {$x - 0.205}] [expr {$pairY - 1.48}] [expr {$x + 0.205}] [expr {$pairY - 1.16}]
-    }
+    via1 0.64 [expr {$pairY - 1.32}]
+    hwire metal2 [expr {$pairY - 1.32}] -3.6 0.8 0.3
 
     # loads, one device of 4 fingers on shared vdd strips: diode, vbp, vbp, diode
     device loads sky130_fd_pr__pfet_01v8_lvt 0 $loadY 0 {w 3.3 l 0.4 nf 4 guard 1}
@@ -265,13 +260,12 @@ proc draw_stage {} {
     }
 
     # output nodes down to the pair
-    via2 -1.83 [expr {$loadY - 0.9}]
-    via2 -1.83 [expr {$pairY + 0.6}]
-    vwire metal3 -1.83 [expr {$pairY + 0.6}] [expr {$loadY - 0.9}] 0.3
-    via2 1.83 [expr {$loadY - 0.9}]
-    via2 0 $pairY
-    hwire metal3 $pairY 0 1.98 0.3
-    vwire metal3 1.83 $pairY [expr {$loadY - 0.9}] 0.3
+    # The risers are widened to the via pads up to the hop vias at 15.0 um to avoid a notch.
+    foreach x {-1.83 1.83} {
+        via2 $x [expr {$loadY - 0.9}]
+        vwire metal3 $x [expr {$pairY + 0.6}] [expr {$loadY - 0.9}] 0.3
+        vwire metal3 $x [expr {$pairY + 0.6}] 15.0 0.5
+    }
 
     # vdd and vbp out to the stage edges on metal1 above the capacitor columns
     foreach s {-1 1} {

@@ -80,6 +80,7 @@ Found while drawing the stages, the ring and the top cell in `layout/vco.tcl`, w
 | The pair's input line (inp) ran 0.72 um from its own inverted output (outn) across the pair, and the outp and outn drain lines ran 0.3 um apart over 4 um, 1.24 fF from ring2p to ring3n | both gate lines and both drain lines were stacked on metal2 within 1.3 um over the four fingers | inp raised to 15.84 um on metal2 stubs from the gate contacts (1.2 um clear of outn), the outp drains joined by a 1.56 um line at the centre and a metal3 jog to the riser: 1111 MHz at tt; ring bench at ss_hot: band 0 at 850.6 MHz at the window's fast end, glide margin 50.6 MHz (`signoff sim signoff/vco.toml ring --corner ss_hot`, extracted) |
 | Magic met3.1 and KLayout m3.1 at the corner of the outp jog | the jog stopped on the riser's centre line, and without the old via pad there the corner left a 0.15 um step | the jog carried to the riser's outer edge |
 | Magic met2.2 at four places once the four loads became one device of four fingers on shared vdd strips | the drain line at 0.3 um ran between 0.32 um via pads, leaving a 0.025 um notch beside the diode gate's riser | the line 0.32 um wide. The shared loads took band 0 from 1111 to 1145 MHz at tt and vctrl 0.468 V (ring with d2s on the extracted vco), and band 0 at ss, -40 °C, 1.71 V to 829.0 MHz at the window's fast end, glide margin 29.0 MHz (`signoff sim signoff/vco.toml ring --corner ss_hot --at temp=-40`, extracted) |
+| Magic met3.2 and KLayout m3.2 at four places once the pair became one device of four fingers on shared tail strips | the drains now reach the 0.3 um metal3 risers through via2 pads at 14.34 um, 0.16 um below the pads of the hop vias at 15.0 um, which left a notch on either side | the risers 0.5 um wide between the two vias. The fingers run inp, inp, inn, inn, so each output has one drain strip and the pair mirrors like the stage (ABBA would give outn two strips and outp one). Band 0 at tt and vctrl 0.468 V rose from 1145 to 1199 MHz (ring with d2s on the extracted vco). The ring bench on the extracted vco gave band 0 at 921.7 MHz at ss_hot (glide margin 121.7 MHz) and 871.2 MHz at ss, -40 °C, 1.71 V (glide margin 71.2 MHz), and a glide margin of 139.9 MHz at ff_cold (`signoff sim signoff/vco.toml ring`, window's fast end) |
 
 ## Detector, pumps and capacitors
 
