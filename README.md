@@ -96,9 +96,9 @@ The whole transistor loop at tt from a 2 ns phase step, with the block-fitted mo
 
 ## Drawn ring
 
-The `vco` (bias generator, band decoder, four stages and their band capacitors) is drawn in Magic by `layout/vco.tcl` with the kit's device generators (`make layout` writes `build/layout/vco.gds`). It has its own configuration, `signoff/vco.toml`, whose one row, `glide_band`, runs the ring bench (`benches/ring.py`: the extracted vco loaded by d2s, vctrl held by a source at the window's ends, 13 and 26 of the ctrlforce ladder's 50 units) at every corner. In `signoff run signoff/vco.toml` on commit 8857d1c's layout, Magic's full rules and the kit's KLayout deck found no error, LVS matched and the drawn area is 9,560 um2. The row is met at every corner: 115.0 MHz at tt and 50.6 MHz at ss_hot (band 0, which reaches 850.6 MHz at the window's fast end at ss_hot), and 159.2 MHz at ff_cold (band 2). The loop's benches in `signoff/pll.toml` still simulate the schematic vco with its estimated wire loads in this version.
+The `vco` (bias generator, band decoder, four stages and their band capacitors) is drawn in Magic by `layout/vco.tcl` with the kit's device generators (`make layout` writes `build/layout/vco.gds`). It has its own configuration, `signoff/vco.toml`, whose one row, `glide_band`, runs the ring bench (`benches/ring.py`: the extracted vco loaded by d2s, vctrl held by a source at the window's ends, 13 and 26 of the ctrlforce ladder's 50 units) at every corner. In `signoff run signoff/vco.toml` on commit 8857d1c's layout, Magic's full rules and the kit's KLayout deck found no error, LVS matched and the drawn area is 9,560 um2. The row is met at every corner: 115.0 MHz at tt and 50.6 MHz at ss_hot (band 0, which reaches 850.6 MHz at the window's fast end at ss_hot), and 159.2 MHz at ff_cold (band 2). Since then the four loads and the four pair fingers of each stage are each drawn as one device on shared strips. On that layout `signoff run signoff/vco.toml --only drc,lvs` and `--only faults` passed, and the ring bench (`signoff sim signoff/vco.toml ring`, extracted) gave a glide margin of 121.7 MHz at ss_hot (band 0 at 921.7 MHz at the window's fast end), 71.2 MHz at ss, -40 °C, 1.71 V (`--corner ss_hot --at temp=-40`, band 0 at 871.2 MHz) and 139.9 MHz at ff_cold (band 2). The tt corner was not run again. The loop's benches in `signoff/pll.toml` still simulate the schematic vco with its estimated wire loads in this version.
 
-Each band weight is drawn as one MIM plate, and the switching pair, with its copies in the replica and the bias output stage, is at L = 0.35 um for the speed of the drawn ring. In a scratch transient of the extracted vco (capacitance only) loaded by d2s at tt, vctrl 0.468 V, band 0 runs at 1111 MHz, with 18.5 to 24.7 fF of wiring on each ring node against the 5 fF estimated and 4 to 6 fF on each band plate, which in band 0 hangs on the ring node through its capacitor (design review B7). The band plan is still to be fitted again on the extracted ring. On the schematic the shorter pair makes every band faster: `signoff sim signoff/pll.toml osc --corner ff_cold` puts band 3 at the window's slow end at 396.2 MHz against the 400 MHz row (met, but above the 380.5 MHz that the band choice's guard asks for), and `signoff sim signoff/pll.toml noise --corner ss_hot` gives a jitter estimate of 11.1 ps. The other schematic figures in this file were made with the pair at L = 0.45 um and were not run again.
+Each band weight is drawn as one MIM plate, and the switching pair, with its copies in the replica and the bias output stage, is at L = 0.35 um for the speed of the drawn ring. In a scratch transient of the extracted vco (capacitance only) loaded by d2s at tt, vctrl 0.468 V, band 0 runs at 1199 MHz, with 16.5 to 22.6 fF of wiring on each ring node against the 5 fF estimated and 4 to 6 fF on each band plate, which in band 0 hangs on the ring node through its capacitor (design review B7). The band plan is still to be fitted again on the extracted ring. On the schematic the shorter pair makes every band faster: `signoff sim signoff/pll.toml osc --corner ff_cold` puts band 3 at the window's slow end at 396.2 MHz against the 400 MHz row (met, but above the 380.5 MHz that the band choice's guard asks for), and `signoff sim signoff/pll.toml noise --corner ss_hot` gives a jitter estimate of 11.1 ps. The other schematic figures in this file were made with the pair at L = 0.45 um and were not run again.
 
 ## Crossings
 
