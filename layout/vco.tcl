@@ -84,7 +84,7 @@ set capU 12.485
 set swN 11.285
 set swP 13.785
 set swRows {2.4 -0.5 9.6}
-set capRows {c2 -5.62 4.56 c1 5.995 3.99 c3 15.25 7.98}
+set capRows {c2 -5.62 4.56 c1 5.9 5 c3 15.25 7.98}
 set plateU 13.485
 set trunkU {10.81 11.11}
 set ringViaU 9.0

@@ -8,7 +8,7 @@ N -120 0 800 0 {}
 C {lab_pin.sym} -120 0 0 0 {name=l1 lab=outp}
 N -120 240 800 240 {}
 C {lab_pin.sym} -120 240 0 0 {name=l2 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 60 0 0 {name=C1 model=cap_mim_m3_1 W=2.28 L=3.99 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 60 0 0 {name=C1 model=cap_mim_m3_1 W=2.28 L=5 MF=1 spiceprefix=X}
 N 0 0 0 30 {}
 N 0 90 0 120 {lab=plate1p}
 N 0 120 0 150 {lab=plate1p}
@@ -22,7 +22,7 @@ N 100 90 100 120 {}
 N 100 120 0 120 {}
 C {lab_pin.sym} 60 60 0 0 {name=l5 lab=t1}
 C {lab_pin.sym} 100 60 0 1 {name=l6 lab=vdd}
-T {C1: 1.75 units, in from band 1, one plate of 2.28 x 3.99} -110 45 0 0 0.2 0.2 {}
+T {C1: 2.2 units, in from band 1, one plate of 2.28 x 5; band 1 holds the glide at ff, 125 C, 1.71 V} -110 45 0 0 0.2 0.2 {}
 T {M1: least width for two fingers, Ron C about 15 ps} -110 255 0 0 0.2 0.2 {}
 T {M2: ties the open plate} 130 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 60 0 0 {name=C2 model=cap_mim_m3_1 W=2.28 L=4.56 MF=1 spiceprefix=X}
@@ -63,7 +63,7 @@ N -120 420 800 420 {}
 C {lab_pin.sym} -120 420 0 0 {name=l15 lab=outn}
 N -120 660 800 660 {}
 C {lab_pin.sym} -120 660 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 480 0 0 {name=C4 model=cap_mim_m3_1 W=2.28 L=3.99 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 480 0 0 {name=C4 model=cap_mim_m3_1 W=2.28 L=5 MF=1 spiceprefix=X}
 N 0 420 0 450 {}
 N 0 510 0 540 {lab=plate1n}
 N 0 540 0 570 {lab=plate1n}
@@ -77,7 +77,7 @@ N 100 510 100 540 {}
 N 100 540 0 540 {}
 C {lab_pin.sym} 60 480 0 0 {name=l19 lab=t1}
 C {lab_pin.sym} 100 480 0 1 {name=l20 lab=vdd}
-T {C4: 1.75 units, in from band 1, one plate of 2.28 x 3.99} -110 465 0 0 0.2 0.2 {}
+T {C4: as C1} -110 465 0 0 0.2 0.2 {}
 T {M7: least width for two fingers, Ron C about 15 ps} -110 675 0 0 0.2 0.2 {}
 T {M8: ties the open plate} 130 495 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 480 0 0 {name=C5 model=cap_mim_m3_1 W=2.28 L=4.56 MF=1 spiceprefix=X}
