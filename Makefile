@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VCO_CELLS := bias delay_cell band_cap band_decode
 LADDER_LAST ?= 5
 
-.PHONY: all netlist venv rtl logic-bench model-ramp swap-ladder test signoff loop layout extract clean
+.PHONY: all netlist venv rtl logic-bench model-ramp swap-ladder test signoff loop layout extract layout-plot clean
 
 all: netlist layout extract rtl
 
@@ -72,6 +72,10 @@ extract: build/extracted/vco_folded.spice
 build/extracted/vco_folded.spice: build/layout/vco.gds build/netlist/vco.spice layout/merge_fingers.py
 	signoff extract signoff/vco.toml vco
 	$(HOST_PYTHON) layout/merge_fingers.py build/extracted/vco.spice $@
+
+# The layout's picture in doc/plots, drawn by KLayout's Python module ($PYTHON_EXE has it).
+layout-plot: build/layout/vco.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/vco.gds doc/plots/vco_layout.png
 
 # TESTS
 # Both suites run even when the first fails, and the target fails if either did.

@@ -96,9 +96,21 @@ The whole transistor loop at tt from a 2 ns phase step, with the block-fitted mo
 
 ## Drawn ring
 
-The `vco` (bias generator, band decoder, four stages and their band capacitors) is drawn in Magic by `layout/vco.tcl` with the kit's device generators (`make layout` writes `build/layout/vco.gds`). It has its own configuration, `signoff/vco.toml`, whose one row, `glide_band`, runs the ring bench (`benches/ring.py`: the extracted vco loaded by d2s, vctrl held by a source at the window's ends, 13 and 26 of the ctrlforce ladder's 50 units) at every corner. In `signoff run signoff/vco.toml` on commit 8857d1c's layout, Magic's full rules and the kit's KLayout deck found no error, LVS matched and the drawn area is 9,560 um2. The row is met at every corner: 115.0 MHz at tt and 50.6 MHz at ss_hot (band 0, which reaches 850.6 MHz at the window's fast end at ss_hot), and 159.2 MHz at ff_cold (band 2). Since then the four loads and the four pair fingers of each stage are each drawn as one device on shared strips. On that layout `signoff run signoff/vco.toml --only drc,lvs` and `--only faults` passed, and the ring bench (`signoff sim signoff/vco.toml ring`, extracted) gave a glide margin of 121.7 MHz at ss_hot (band 0 at 921.7 MHz at the window's fast end), 71.2 MHz at ss, -40 °C, 1.71 V (`--corner ss_hot --at temp=-40`, band 0 at 871.2 MHz) and 139.9 MHz at ff_cold (band 2). The tt corner was not run again. The loop's benches in `signoff/pll.toml` still simulate the schematic vco with its estimated wire loads in this version.
+The `vco` (bias generator, band decoder, four stages and their band capacitors) is drawn in Magic by `layout/vco.tcl` with the kit's device generators; `make layout` writes `build/layout/vco.gds` (GDS and extraction output are not committed). The four stages stand in two rows of two, so that every hop is short, with p and n of each hop drawn alike; each stage holds its pair and its loads as shared-diffusion devices in the middle of the ring, its long tail on the outer side of its row and one MIM plate a band weight in the columns beside it, with the band switch and plate tie at the plate's corner. The bias generator and the band decoder sit to the left.
 
-Each band weight is drawn as one MIM plate, and the switching pair, with its copies in the replica and the bias output stage, is at L = 0.35 um for the speed of the drawn ring. In a scratch transient of the extracted vco (capacitance only) loaded by d2s at tt, vctrl 0.468 V, band 0 runs at 1199 MHz, with 16.5 to 22.6 fF of wiring on each ring node against the 5 fF estimated and 4 to 6 fF on each band plate, which in band 0 hangs on the ring node through its capacitor (design review B7). The band plan is still to be fitted again on the extracted ring. On the schematic the shorter pair makes every band faster: `signoff sim signoff/pll.toml osc --corner ff_cold` puts band 3 at the window's slow end at 396.2 MHz against the 400 MHz row (met, but above the 380.5 MHz that the band choice's guard asks for), and `signoff sim signoff/pll.toml noise --corner ss_hot` gives a jitter estimate of 11.1 ps. The other schematic figures in this file were made with the pair at L = 0.45 um and were not run again.
+![Drawn vco](doc/plots/vco_layout.png)
+
+| figure | value | run |
+|---|---|---|
+| drawn area (`vco.area_um2`) | 9,559.8 um2 (133.3 x 71.7 um) | `signoff run signoff/vco.toml`, CI run on e0e24fb |
+| DRC (Magic full rules, kit KLayout deck), LVS | no error, match | same |
+| extracted ring nodes, wiring | 16.5 to 22.6 fF a node | Magic, capacitance only |
+| band 0 at the window's fast end, ss_hot: bare schematic, extracted | 1524.1, 916.6 MHz (0.60) | ring bench, `--schematic` and extracted |
+| band 3 at the window's fast end, ss_hot: bare schematic, extracted | 406.9, 333.8 MHz (0.82) | same |
+
+`signoff/vco.toml` is of kind analog: its one row, `glide_band`, runs the ring bench (`benches/ring.py`: the extracted vco loaded by d2s, vctrl held by a source at the window's ends, 13 and 26 of the ctrlforce ladder's 50 units) at every corner, and its planted fault (`tests/faults/band_switch_gate_open.patch`, a band switch finger with its gate strap left out) must fail LVS. `signoff/pll.toml` takes the same extraction with each transistor's fingers folded into one instance with m (`make extract`, `layout/merge_fingers.py`), which halves the time of a ring run and gave the same frequency to five digits at ss_hot; the leaf cells of the vco stay listed only for the benches that study one stage or the bias generator alone.
+
+The first drawing ran at 0.535 of its bare schematic in band 0 at tt, with 20 to 29 fF of wiring on each ring node against the 5 fF estimated, and reached only 724 MHz at ss_hot (design review B7). The wiring was compacted, each band weight drawn as one plate, the switching pair and its copies in the bias generator shortened from 0.45 to 0.35 um, and the pair and loads drawn as shared-diffusion devices; C1 grew to 2.28 x 5 um so that band 1 keeps the glide at ff, 125 °C, 1.71 V (doc/failures.md, sections Layout of the ring and Extracted ring in the loop; doc/bands.md).
 
 ## Crossings
 
