@@ -2,22 +2,26 @@
 
 The ring's range is set by four bands. Each stage output carries a `band_cap` cell with three MIM capacitors a side, each switched to ground by an NMOS and tied to the ring node by a minimum PMOS while open. One `band_decode` cell turns the band index b1 b0 into a thermometer code, so each band adds one more weight to the one before:
 
-| band | b1 b0 | weights switched in | units a side | stage loads at tt |
-|---|---|---|---|---|
-| 0 | 0 0 | none | 0 | 0 |
-| 1 | 0 1 | C1 (t1 = b1 or b0) | 1.75 | 0.49 |
-| 2 | 1 0 | C1, C2 (t2 = b1) | 3.75 | 1.05 |
-| 3 | 1 1 | C1, C2, C3 (t3 = b1 and b0) | 7.25 | 2.03 |
+| band | b1 b0 | weights switched in | units a side |
+|---|---|---|---|
+| 0 | 0 0 | none | 0 |
+| 1 | 0 1 | C1 (t1 = b1 or b0) | 2.2 |
+| 2 | 1 0 | C1, C2 (t2 = b1) | 4.2 |
+| 3 | 1 1 | C1, C2, C3 (t3 = b1 and b0) | 7.7 |
 
-A unit is one `cap_mim_m3_1` plate of 2.28 x 2.28 um. C1 is one plate of 2.28 x 3.99 um (1.75 units), C2 is one plate of 2.28 x 4.56 um (2 units), and C3 one plate of 2.28 x 7.98 um (3.5 units). Each weight is a single plate rather than a column of units, because the drawn plates' metal3 border and the gaps between units added more to each plate net than the units' matching was worth. Band 3 is the slowest, so reset still drives b1 = b0 = 1.
+A unit is one `cap_mim_m3_1` plate of 2.28 x 2.28 um. C1 is one plate of 2.28 x 5 um (2.2 units), C2 is one plate of 2.28 x 4.56 um (2 units), and C3 one plate of 2.28 x 7.98 um (3.5 units). Each weight is a single plate rather than a column of units, because the drawn plates' metal3 border and the gaps between units added more to each plate net than the units' matching was worth. Band 3 is the slowest, so reset still drives b1 = b0 = 1.
 
 Each switch is drawn in two fingers with the plate-side drain between them, which halves the drain junction that every open switch hangs on the ring node in band 0. Two fingers need at least 0.84 um, so the switches are 0.84, 0.84 and 1.05 um (0.48, 0.42 and 0.3 um a unit), which puts Ron C at about 15, 17 and 23 ps.
 
 A stage's own load is 3.6 units at tt, 3.0 at ss_hot and 4.3 at ff_cold: the offset of a straight line of 1/f against switched units through the four bands at the fast end of the window (osc bench). It holds the stage's devices, the next stage's gates, the open switches and ties, and the 5 fF wire estimate.
 
+## On the drawn ring
+
+The weights below were fitted on the schematic with 5 fF estimated on each ring node. The drawn ring carries 16.5 to 22.6 fF of wiring a node, which slows band 0 to 0.60 of its bare schematic at ss_hot but band 3 only to 0.82, so the bands close up and the lowest one moves well under 380.5 MHz at the fast corners. At ff, 125 °C, 1.71 V the glide then fell to 9.8 MHz in band 1, whose slow end sat at 590 MHz (ring bench on the extracted vco, crossing run). C1 went from 1.75 to 2.2 units (2.28 x 5 um, as long as the plate's place in the stage allows), which brings band 1 there to 560 to 946 MHz, a margin of 40.1 MHz (`signoff sim signoff/vco.toml ring --corner ff_cold --at temp=125 --at vdd=1.71`). The band figures at the CI corners on the extracted ring are in the README.
+
 ## Choice of weights
 
-The weights were fitted on the sized ring (switching pair at L = 0.45 um, loads 3.3/0.4, tails 160/2). The frequencies at both ends of the window came from scratch transients of the vco with ctrlforce and the d2s buffer, in every band, at the three CI corners, the four crossings and the four skews (88 runs with headers written by `benches/crossing_header.py`, on the old weights of 2.5, 2 and 3 units with the switches already in two fingers). At every point 1/f was fitted by a cubic in switched units, and every plan in quarter units was scored by its glide margin at ff, 125 °C, 1.71 V and its smallest overlap at any point, with the lowest band at ff, 125 °C, 1.71 V between 360 and 395 MHz. These scratch runs read band 0 at ss, -40 °C, 1.71 V 0.6% above the osc bench, and the fit's glide margin at ff, 125 °C, 1.71 V came within 5 MHz of the bench on the old and the new weights.
+These weights were fitted on the sized ring (switching pair at L = 0.45 um, loads 3.3/0.4, tails 160/2). The frequencies at both ends of the window came from scratch transients of the vco with ctrlforce and the d2s buffer, in every band, at the three CI corners, the four crossings and the four skews (88 runs with headers written by `benches/crossing_header.py`, on the old weights of 2.5, 2 and 3 units with the switches already in two fingers). At every point 1/f was fitted by a cubic in switched units, and every plan in quarter units was scored by its glide margin at ff, 125 °C, 1.71 V and its smallest overlap at any point, with the lowest band at ff, 125 °C, 1.71 V between 360 and 395 MHz. These scratch runs read band 0 at ss, -40 °C, 1.71 V 0.6% above the osc bench, and the fit's glide margin at ff, 125 °C, 1.71 V came within 5 MHz of the bench on the old and the new weights.
 
 Two conditions set the plan:
 
