@@ -160,10 +160,10 @@ The project needs these tools on PATH: `signoff` (the project's sign-off; only a
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: netlists the schematics and runs the whole transistor loop at typical (`signoff sim signoff/pll.toml loop --corner tt`) |
+| `make loop` | the main job: netlists the schematics, draws and extracts the vco, and runs the whole transistor loop at typical on the extracted vco (`signoff sim signoff/pll.toml loop --corner tt`) |
 | `make test` | the project's tests: measurement code (pytest) and the RTL self-checking benches (Icarus, after a Verilator lint and a Yosys synthesis check) |
 
-Longer jobs are make targets too: `make signoff` runs every check and bench at every corner on both configurations (`signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`), `make layout` draws the vco, `make logic-bench` the controller's closed-loop bench, `make model-ramp` the real-number ramp plot and `make swap-ladder` the bring-up ladder (`benches/swap_ladder.py`). `.ci/run` does the set-up, the build, the tests and the whole sign-off on a clean clone, prints `signoff/pending`, the list of rows and parts not yet met or built, and ends with the CPU minutes that the whole run used.
+Longer jobs are make targets too: `make signoff` runs every check and bench at every corner on both configurations (`signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`), `make layout` draws the vco, `make extract` extracts it through signoff and folds its fingers, `make layout-plot` draws `doc/plots/vco_layout.png`, `make logic-bench` the controller's closed-loop bench, `make model-ramp` the real-number ramp plot and `make swap-ladder` the bring-up ladder (`benches/swap_ladder.py`). `.ci/run` does the set-up, the build, the tests and the whole sign-off on a clean clone, prints `signoff/pending`, the list of rows and parts not yet met or built, and ends with the CPU minutes that the whole run used.
 
 ## Layout of the tree
 
@@ -171,7 +171,7 @@ Longer jobs are make targets too: `make signoff` runs every check and bench at e
 |---|---|
 | `xschem/` | leaf cells: pfd, cp, loopcap, ctrlforce, ffdac, bias, delay_cell, band_cap, band_decode, d2s, div23, mmd_retime, mmd_bypass, mmd_driver, outgate |
 | `spice/` | hand-written levels: vco, mmd, pll_core |
-| `layout/` | `vco.tcl`, the vco drawn in Magic |
+| `layout/` | `vco.tcl`, the vco drawn in Magic; `merge_fingers.py`, which folds the extraction's fingers for the benches; `plot_layout.py`, the layout picture |
 | `rtl/` | `pll_ctrl` and its parts: sequencer, band choice, lock detector, register block, feed-forward code, divider edge counter, ramp accumulator, MASH 1-1, reset synchroniser |
 | `model/` | real-number block models, the core model with `pll_core`'s ports, the model bench's testbenches (`model/bench/`), the noise budget, behavioural ngspice stand-ins (`model/spice/`) |
 | `benches/` | signoff command benches (osc, pump, divider, loop, model, noise, and ring for the drawn vco), the swap ladder and their measurement library `pllbench` |
