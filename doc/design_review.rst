@@ -130,7 +130,7 @@ The plan was reviewed before circuit design by reviewers who had only the requir
    * - B7
      - The drawn ring's top band misses 800 MHz at the slow corners.
      - serious
-     - The ring is drawn (layout/vco.tcl) and its derate measured with the ring bench, the extracted vco loaded by d2s (capacitance only). The first drawing ran at 0.535 of its bare schematic in band 0 at tt, with 20 to 29 fF of wiring on each ring node against the 5 fF estimated, and reached 724 MHz at ss_hot. The wiring was compacted, each band weight drawn as one plate, the switching pair (and its copies in the replica and the bias output stage) shortened from 0.45 to 0.35 um, and the pair and loads drawn as shared-diffusion devices (doc/failures.md, Layout of the ring). Band 0 at the window's fast end now reaches 916.6 MHz at ss_hot against 1524.1 MHz on the bare schematic, a derate of 0.60, and 866.3 MHz at ss, -40 C, 1.71 V; band 3 keeps 0.82. C1 grew from 1.75 to 2.2 units so that band 1 holds the glide at ff, 125 C, 1.71 V (doc/bands.md).
+     - The ring is drawn (layout/vco.tcl) and its derate measured with the ring bench, the extracted vco loaded by d2s (capacitance only). The first drawing ran at 0.535 of its bare schematic in band 0 at tt, with 20 to 29 fF of wiring on each ring node against the 5 fF estimated, and reached 724 MHz at ss_hot. The wiring was compacted, each band weight drawn as one plate, the switching pair (and its copies in the replica and the bias output stage) shortened from 0.45 to 0.35 um, and the pair and loads drawn as shared-diffusion devices (doc/failures.md, Layout of the ring). Band 0 at the window's fast end now reaches 916.6 MHz at ss_hot against 1523.7 MHz on the bare schematic, a derate of 0.60, and 866.3 MHz at ss, -40 C, 1.71 V; band 3 keeps 0.86. C1 grew from 1.75 to 2.2 units so that band 1 holds the glide at ff, 125 C, 1.71 V (doc/bands.md).
      - ``ring`` bench of ``signoff/vco.toml`` at every corner on the extracted vco (CI run on e0e24fb: glide margins 82.6, 116.6 and 160.6 MHz at tt, ss_hot and ff_cold), with ``--schematic`` at ss_hot for the derate, and at ss, -40 C, 1.71 V and ff, 125 C, 1.71 V (``signoff sim signoff/vco.toml ring --corner ss_hot --at temp=-40``: 66.3 MHz in band 0; ``--corner ff_cold --at temp=125 --at vdd=1.71``: 40.1 MHz in band 1); ``osc`` rows of ``signoff/pll.toml`` at every corner on the extracted vco.
    * - B8
      - Gate area does not cure the kit's nfet flicker; length does.

@@ -105,8 +105,8 @@ The `vco` (bias generator, band decoder, four stages and their band capacitors) 
 | drawn area (`vco.area_um2`) | 9,559.8 um2 (133.3 x 71.7 um) | `signoff run signoff/vco.toml`, CI run on e0e24fb |
 | DRC (Magic full rules, kit KLayout deck), LVS | no error, match | same |
 | extracted ring nodes, wiring | 16.5 to 22.6 fF a node | Magic, capacitance only |
-| band 0 at the window's fast end, ss_hot: bare schematic, extracted | 1524.1, 916.6 MHz (0.60) | `signoff sim signoff/vco.toml ring --corner ss_hot --schematic`, and the CI run |
-| band 3 at the window's fast end, ss_hot: bare schematic (C1 of 1.75 units), extracted | 406.9, 333.8 MHz (0.82) | same |
+| band 0 at the window's fast end, ss_hot: bare schematic, extracted | 1523.7, 916.6 MHz (0.60) | `signoff sim signoff/vco.toml ring --corner ss_hot --schematic`, and the CI run |
+| band 3 at the window's fast end, ss_hot: bare schematic, extracted | 389.6, 333.8 MHz (0.86) | same |
 
 `signoff/vco.toml` is of kind analog: its one row, `glide_band`, runs the ring bench (`benches/ring.py`: the extracted vco loaded by d2s, vctrl held by a source at the window's ends, 13 and 26 of the ctrlforce ladder's 50 units) at every corner, and its planted fault (`tests/faults/band_switch_gate_open.patch`, a band switch finger with its gate strap left out) must fail LVS. `signoff/pll.toml` takes the same extraction with each transistor's fingers folded into one instance with m (`make extract`, `layout/merge_fingers.py`), which halves the time of a ring run and gave the same frequency to five digits at ss_hot; the leaf cells of the vco stay listed only for the benches that study one stage or the bias generator alone.
 

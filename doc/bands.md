@@ -17,7 +17,7 @@ A stage's own load is 3.6 units at tt, 3.0 at ss_hot and 4.3 at ff_cold: the off
 
 ## On the drawn ring
 
-The weights below were fitted on the schematic with 5 fF estimated on each ring node. The drawn ring carries 16.5 to 22.6 fF of wiring a node, which slows band 0 to 0.60 of its bare schematic at ss_hot but band 3 only to 0.82, so the bands close up and the lowest one moves well under 380.5 MHz at the fast corners. At ff, 125 °C, 1.71 V the glide then fell to 9.8 MHz in band 1, whose slow end sat at 590 MHz (ring bench on the extracted vco, crossing run). C1 went from 1.75 to 2.2 units (2.28 x 5 um, as long as the plate's place in the stage allows), which brings band 1 there to 560 to 946 MHz, a margin of 40.1 MHz (`signoff sim signoff/vco.toml ring --corner ff_cold --at temp=125 --at vdd=1.71`). The band figures at the CI corners on the extracted ring are in the README.
+The weights below were fitted on the schematic with 5 fF estimated on each ring node. The drawn ring carries 16.5 to 22.6 fF of wiring a node, which slows band 0 to 0.60 of its bare schematic at ss_hot but band 3 only to 0.86, so the bands close up and the lowest one moves well under 380.5 MHz at the fast corners. At ff, 125 °C, 1.71 V the glide then fell to 9.8 MHz in band 1, whose slow end sat at 590 MHz (ring bench on the extracted vco, crossing run). C1 went from 1.75 to 2.2 units (2.28 x 5 um, as long as the plate's place in the stage allows), which brings band 1 there to 560 to 946 MHz, a margin of 40.1 MHz (`signoff sim signoff/vco.toml ring --corner ff_cold --at temp=125 --at vdd=1.71`). The band figures at the CI corners on the extracted ring are in the README.
 
 ## Choice of weights
 
