@@ -92,6 +92,7 @@ Found once the loop's benches took the drawn vco as extracted (capacitance only,
 | The osc and divider benches stopped on the folded vco: the run's data file had 10 columns, not 12 | the replica tail's forty fingers folded into one instance listed with its source first, so its current was written as `-@m...[id]`, which wrdata reads as an option | the fold puts a supply on the source side, and a tail of reversed fingers only is written `0-@m...` |
 | The replica tail current read by the pump and model benches was half the real one at first (main over tail ratio 0.0375 against 0.0187) | half of the drawn tail's fingers are extracted with drain and source swapped, and the search took only fingers with their source on vss | fingers of either orientation are summed, a reversed one with its sign turned |
 | `bias_startup` failed at tt, ss_hot and ff_cold (2 of 3 taps): the start-up current at the low and mid taps 4.5 and 3.0 % above the running ring's at tt (975.0 and 523.3 against 932.8 and 508.0 uA) | the start-up deck ran the schematic bias generator with held schematic stages, and the drawn one gives 3 % less replica current at the same vctrl at DC (937.4 against 966.3 uA at tt and 0.469 V, both in one operating point). Giving the schematic the drawn finger counts (the tails and the bias mirrors in 8 to 20 um fingers, the same model bins) did not close it | the start-up deck takes the drawn bias generator out of the extracted vco, its transistors and capacitors on `xbias_` nets, with held schematic stages as its load. Start-up and running currents then agree within 0.5 % at tt (937.4 against 932.8 uA at the low tap) |
+| The model bench stopped at ss_hot in the CI run on e0e24fb: "loop not in lock before the sweep: divider edges move 63 ps", so no bandwidth, peaking, ramp, minimum-period or settling figure came out there | at N = 8 the model loop fitted on the extracted ring was still settling from mid window after 8 us (its divider edges drifted 290, 140 and 63 ps in the sixth, seventh and eighth microsecond, halving each microsecond), against the bench's 40 ps over 1 us | the bench lets the loop acquire for 12 us before the sweep |
 
 ## Detector, pumps and capacitors
 

@@ -65,7 +65,7 @@ The loop bench runs the same `fit` at its own corner and compares the model it g
 
 Every closed-loop run compiles the model sources in `model/` with Icarus and fails on any error, fatal or assertion.
 
-- **Bandwidth and peaking** (`model/bench/phase_modulation_tb.sv`). The loop starts from mid window in integer mode at N = 8 and N = 16 and acquires lock for 8 µs, after which its divider edges must lie within 40 ps of each other over 1 µs. The reference edges then carry a 100 ps cosine phase modulation stepped from 0.15 to 6 MHz in 18 logarithmic steps. Each step holds whole cycles, so phase and slope run on from one step to the next, and its first 0.8 µs (whole cycles) are left to settle. The divider edges' timing over the rest of the step, against the ideal grid, is fitted by least squares to a sine at the modulation frequency with an offset and a drift, and so is the reference's. Their ratio is the closed-loop transfer of the output phase over N times the reference phase. Bandwidth is the lowest frequency where it falls through −3 dB, interpolated in log frequency, and peaking is its largest value above 0 dB, refined by a parabola through the highest step and its neighbours. N = 16 runs in the glide band, and N = 8 in the band that holds 400 MHz nearest mid window.
+- **Bandwidth and peaking** (`model/bench/phase_modulation_tb.sv`). The loop starts from mid window in integer mode at N = 8 and N = 16 and acquires lock for 12 µs (8 µs left 63 ps of settling at N = 8 at ss_hot on the extracted ring), after which its divider edges must lie within 40 ps of each other over 1 µs. The reference edges then carry a 100 ps cosine phase modulation stepped from 0.15 to 6 MHz in 18 logarithmic steps. Each step holds whole cycles, so phase and slope run on from one step to the next, and its first 0.8 µs (whole cycles) are left to settle. The divider edges' timing over the rest of the step, against the ideal grid, is fitted by least squares to a sine at the modulation frequency with an offset and a drift, and so is the reference's. Their ratio is the closed-loop transfer of the output phase over N times the reference phase. Bandwidth is the lowest frequency where it falls through −3 dB, interpolated in log frequency, and peaking is its largest value above 0 dB, refined by a parabola through the highest step and its neighbours. N = 16 runs in the glide band, and N = 8 in the band that holds 400 MHz nearest mid window.
 - **Ramps, minimum period and settling** (`model/bench/ramp_tb.sv`). `pll_ctrl` starts the loop at N = 12 through band search, glides 600 to 800 MHz and back in 10 µs each, takes a TARGET write to N = 14 while enabled, and relocks after a 60 mV kick on vctrl and vbp. The kick raises vctrl and so slows the ring, so a short period after it can only come from the controller's reaction. Every clk_out edge is logged.
   - `ramp_error_pct`: mean frequency over 1 µs windows, 20 ns apart, against the ideal line, first and last microsecond excluded, in % of span, the worse direction. The ideal line has the programmed rate and end frequencies and is placed in time by least squares on the window means, because the ramp's latency through the logic is not a linearity error.
   - `min_period_ns`: shortest clk_out period over the whole run.
