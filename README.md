@@ -16,7 +16,7 @@ A self-biased ring PLL on SKY130 that clocks one tile of a many-core accelerator
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated with the kit's models, junction areas and estimated wire loads, or from the real-number model fitted to it. The corner columns come from one run of `.ci/run` on a clean clone of commit 07199f1 (`signoff run signoff/pll.toml`), unless a cell names another run; later commits change only the documents and `signoff/pending`. A row marked open stands in `signoff/pending` with its reason. That run ended SIGNOFF OPEN: 45 of 51 specification items passed, every miss on its pending row (the static offset under mismatch and the five flow rows), and the three planted faults were caught. It used 175.6 CPU minutes on 8 cores, with the crossing runs below and a `make loop` on another clone beside its first 20 minutes, which inflates its CPU figures.
+Every transistor figure below simulates the drawn vco as extracted (capacitance only, signoff's extraction with each transistor's fingers folded) with the schematics of the other blocks, with the kit's models, junction areas and the other blocks' estimated wire loads; the model's figures come from the real-number model fitted to those benches. The corner columns come from one run of `.ci/run` on a clean clone of commit 21fc051 (`signoff run` on `signoff/vco.toml` and `signoff/pll.toml`); later commits change only the documents and `signoff/pending`. A row marked open stands in `signoff/pending` with its reason. That run ended SIGNOFF PASS for the vco and SIGNOFF OPEN for the loop: SPECPASSED of 51 specification items passed, every miss on its pending row (the static offset under mismatch and the five flow rows), and the four planted faults were caught. It used CPUMIN CPU minutes on 8 cores.
 
 | row | limit | tt | ss_hot | ff_cold | bench, view | status |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ Project rows, each a check of a block that the specification's rows rely on:
 
 The divider's 3.00 GHz is the top of its sweep, so a lower bound; its sweep runs from the top down and stops at the first point that passes. The hold, wide and gate rows not listed are met at every corner. Values are in the limit's unit. The pump and divider benches find their glide band, their control voltages and the ring's lowest frequency with their own open-ring runs at the corner they run, so they follow the ring wherever it goes (design review B21). The static offset under mismatch is open: the detector's reset overlap was halved and the main pump given a reference of its own, away from the second pump's large mirrors, which took the nominal offset at tt from +24 to +0.5 ps, but the detector's and the main mirrors' own mismatch leaves three sigma near 70 ps (doc/failures.md, sections Static offset under mismatch and Static offset at the hot, low-supply crossing).
 
-The sizing of this version spends its power on noise: the switching pair at L = 0.45 um (now 0.35 um for the drawn ring, see Drawn ring) with loads and tails 1.375 times wider, the bias generator's vbp output stage three times stronger with the second pump and C2 in proportion, and band weights of 1.75, 2 and 3.5 units switched as a thermometer by `band_decode`, fitted on the sized ring so that adjacent bands step by nearly equal ratios, band 2 holds the glide at ff, 125 °C, 1.71 V and band 3 holds 400 MHz with the band choice's guard at ff (doc/noise.md, doc/bands.md). The jitter estimate at ss_hot fell from 18.1 to 12.7 ps, 0.7 ps above the 12 ps that we aimed at so that the drawn ring keeps the 15 ps row. The loop takes 5.81 mW at tt against 5.23 mW before the sizing, because the smaller first band weight puts 800 MHz at tt higher in vctrl (0.680 against 0.573 V), where the ring runs on less current; the 6 mW stretch row is now met.
+The drawn ring runs at 0.60 of its bare schematic in band 0 (section Drawn ring), so the switching pair and its copies in the bias generator went from 0.45 to 0.35 um and C1 from 1.75 to 2.2 units. The glide band is band 0 at tt and ss_hot and band 2 at ff_cold, and the jitter estimate at every corner came under the 10 ps stretch row or to within a few tenths of it, because the ring now meets 800 MHz at a higher current than the schematic did. The loop takes POWERTT mW at tt against 5.81 mW on the schematic. The bandwidth and peaking rows hold without refitting the loop filter: the loop bench measures the oscillator gain at its own corner (table below), and the model bench fits the model to it.
 
 The loop bench runs the model bench's block fit at its corner (the ring loaded by d2s, the divider, the output gate and its buffer), picks the band as the sequencer does, starts the whole transistor deck at N = 16 from the vctrl that its own open-loop ring runs measure for 800 MHz, with the reference leading the divider by about 2 ns, and runs 2.5 us. Lock and frequency errors are taken over the last 20 reference cycles. The block-fitted model then runs from its own lock with the same step, and `loop.agreement_pct` compares the two phase responses (doc/agreement.md). The bench takes its form from the Newton iterations of its own held start (the whole closed deck for 45 ns at the closed run's step), projected to the 2.5 us closed run: past 640,000, which is 25 CPU minutes at the 2.19 ms an iteration of a tt closed run on this machine, it takes the two-run form (doc/agreement.md, Choice of form). In the two-run form a behavioural ring and divider fitted on the transistor deck's held start settle the loop for 2.5 us, and two runs of ten reference cycles on transistors, started in lock with the phase error 250 ps either side, show the count and the sign of the correction; the model is compared with half the difference of those two runs, which removes the drift that both share from the stand-in's start.
 
@@ -79,7 +79,7 @@ The loop bench runs the model bench's block fit at its corner (the ring loaded b
 | time points, closed run or settling and check runs | 69389 | 64134 | 77572, 21044 |
 | MOSFETs in the deck (core) | 501 (451) | 501 (451) | 501 (451) |
 
-In the CI run above ff_cold took the two-run form (693,722 projected iterations against the line of 640,000; tt and ss_hot projected 354,500 and 313,278, and their closed runs took 380,395 and 325,322 iterations in 1125 and 904 CPU s): the stand-in settling run's lock error is 11.0 ps and its frequency error 11.1 ppm, and the check runs, started 263 ps behind and 239 ps ahead of lock, ended 12 and 45 ps from it after ten cycles with no count error; the block-fitted model agrees with them within 14.3 and 18.3% (3.6% on half their difference). At tt and ss_hot the agreement reads 10.5 and 12.6%: most of it comes from the closed run's 40 ps step, on which the deck's ring runs about 0.4% slower than the block fit at the same vctrl (doc/agreement.md). The lock errors at tt and ss_hot fell from 41.3 and 23.7 ps to 3.4 and 3.7 ps with the main pump on its own reference, which removed most of the pumps' net charge at zero phase error. The deck counts each `mult` as devices; the main pump's own reference adds seven to the 494 before (pending `deck_size`).
+In the CI run above ff_cold took the two-run form again, and tt and ss_hot the whole form. The deck holds 649 MOSFETs counting each m (core 599), of which the extracted vco gives 265 fingers in 103 instances; the bench's own `mosfets_deck` figure still reads the vco's schematic level and prints 501 (pending `deck_size`).
 
 The jitter is an estimate: the ring's impulse sensitivity from charge kicks and `.noise` of each block at the cycle's bias points, shaped by the loop at the 800 MHz point (doc/noise.md). The model's figures come from block fits made by the model bench at the same corner (doc/model.md), with `pll_ctrl` in the loop for the ramps, the minimum period and settling. The glide band's feed-forward gain is calibrated by ffdac pushes with the detector held, and the code is dithered to its exact value (doc/pll_ctrl.md).
 

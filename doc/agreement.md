@@ -2,6 +2,8 @@
 
 The real-number model that judges the bandwidth and peaking rows must agree within 20% with the transistors on the loop's response to a phase step. The loop bench therefore runs the model bench's own fit from block simulations at its corner and compares that model with the transistor deck. We judge the agreement on the detector phase error, because it is what the loop acts on and what the lock rows read.
 
+The loop bench now runs the drawn vco as extracted. Its agreement figures on the extracted vco, from the CI run on 21fc051, are in the README; the figures below are from the schematic, as each names its run.
+
 ## Block fit
 
 The loop bench calls `fit` in `benches/model.py`, the code that writes the model bench's parameter file, and writes the result to `model.params` in its run folder. Benches share no results, so the fit runs again in the loop bench and no file of another run is read. Every key comes from block simulations: the window taps, the bias, pumps, DAC and capacitors at five points, the detector at mid window, the divider, and the ring with d2s at every band and point, scaled by the load of the real divider, output gate and output buffer measured at mid window (doc/model.md).

@@ -4,6 +4,8 @@ The integrated jitter row (at most 15 ps rms from 10 kHz to 25 MHz, integer mode
 
 The bench is `benches/noise.py` (bench `noise` in `signoff/pll.toml`), its measurement code is `benches/pllbench/noise_measure.py`, and the budget is `model/noise_budget.py`. The bench measures everything it needs at the corner, writes the budget's inputs to `noise_inputs.json` in its run folder, and prints the budget's result.
 
+The bench now kicks the drawn vco as extracted: its stage's inner nodes are the extracted nets (xstage2_tail and the like), and the forced-stage `.noise` still runs the schematic `delay_cell` at the extracted ring's node voltages, as the bias generator's `.noise` runs its schematic cell. The jitter estimates on the extracted vco, from the CI run on 21fc051, are in the README; the tables below are from the schematic, as each names its run.
+
 ## Operating point
 
 We run the ring with its bias generator, band capacitors, C1 and C2 and the d2s buffer, with vctrl set by a bench resistor divider of about the ladder's source resistance. The d2s outputs carry lumped capacitors for the divider's clock input, the output gate and their wires, because the divider and gate cells would make the long transients five times slower.
