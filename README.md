@@ -114,6 +114,8 @@ The first drawing ran at 0.535 of its bare schematic in band 0 at tt, with 20 to
 
 ## Crossings
 
+On the extracted vco of e0e24fb (the cells of the CI run above), outside CI: the ring bench at ss, -40 °C, 1.71 V gives a glide margin of 66.3 MHz in band 0 (band 0 reaches 866.3 MHz at the window's fast end; `signoff sim signoff/vco.toml ring --corner ss_hot --at temp=-40`), and at ff, 125 °C, 1.71 V 40.1 MHz in band 1 (560 to 946 MHz; `--corner ff_cold --at temp=125 --at vdd=1.71`). The osc bench at the sf skew's slow end (1.71 V, 125 °C, high R and C; its own command with a `crossing_header.py` header on the CI run's tt netlist) meets every osc row: bands from 153 to 918 MHz, smallest overlap 104 MHz, glide margin 117.7 MHz in band 0, no start-up failure. At the fs skew's slow end band 1 still stops at the window's low tap after about 10 ns (pending `crossing_band_stall_fs`). The pump, divider and loop benches were not run again at the crossings on the extracted vco; the table below is from the schematic.
+
 The oscillator, pump, divider and loop benches were run once outside CI at the crossings of the specification's ranges, on the schematic. The oscillator, pump and divider rows are from the cells of this version (commit 07199f1, the CI run above); the loop rows are from the cells of 2b7fe0d, which differ only in C3 of `band_cap` (3 against 3.5 units), a capacitance switched in band 3 alone, while the loop runs in band 0 at ss, -40 °C and band 2 at ff, 125 °C. They were not run again on the final cells. Every crossing run used the bench's own command (`python3 benches/BENCH.py`) with a header written by `benches/crossing_header.py` from a tt run's header and `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, the corner variables and `SPICE_USERINIT_DIR` set as `signoff sim` sets them, because `signoff sim --at` cannot choose the kit's resistor and capacitor corner. The temperature crossings are ss transistors with high R and C at 1.71 V and -40 °C, and ff transistors with low R and C at 1.71 V and 125 °C; the passives crossings are ss with low R and C at 1.71 V and 125 °C, and ff with high R and C at 1.89 V and -40 °C. The sf column (1.8 V, 27 °C, nominal R and C) is a corner that no table names. Each bench found its band, control voltages and the ring's lowest frequency at the point itself, and the loop bench chose its own form there.
 
 | figure | ss, -40 °C, 1.71 V | ff, 125 °C, 1.71 V | ss, low R and C | ff, high R and C | sf, 27 °C, 1.8 V |
