@@ -16,30 +16,30 @@ A self-biased ring PLL on SKY130 that clocks one tile of a many-core accelerator
 
 ## Results
 
-Every transistor figure below simulates the drawn vco as extracted (capacitance only, signoff's extraction with each transistor's fingers folded) with the schematics of the other blocks, with the kit's models, junction areas and the other blocks' estimated wire loads; the model's figures come from the real-number model fitted to those benches. The corner columns come from one run of `.ci/run` on a clean clone of commit 21fc051 (`signoff run` on `signoff/vco.toml` and `signoff/pll.toml`); later commits change only the documents and `signoff/pending`. A row marked open stands in `signoff/pending` with its reason. That run ended SIGNOFF PASS for the vco and SIGNOFF OPEN for the loop: SPECPASSED of 51 specification items passed, every miss on its pending row (the static offset under mismatch and the five flow rows), and the four planted faults were caught. It used CPUMIN CPU minutes on 8 cores.
+Every transistor figure below simulates the drawn vco as extracted (capacitance only, signoff's extraction with each transistor's fingers folded) with the schematics of the other blocks, with the kit's models, junction areas and the other blocks' estimated wire loads; the model's figures come from the real-number model fitted to those benches. The corner columns come from one run of `.ci/run` on a clean clone of commit 21fc051 (`signoff run` on `signoff/vco.toml` and `signoff/pll.toml`); later commits change only the documents and `signoff/pending`. A row marked open stands in `signoff/pending` with its reason. That run ended SIGNOFF PASS for the vco and SIGNOFF OPEN for the loop: 45 of 51 specification items passed, every miss on its pending row (the static offset under mismatch and the five flow rows), and the four planted faults were caught (three in `signoff/pll.toml`, the layout one in `signoff/vco.toml`). It used 250.4 CPU minutes on 8 cores, with a new user's `make loop` on another clone beside its first minutes.
 
 | row | limit | tt | ss_hot | ff_cold | bench, view | status |
 |---|---|---|---|---|---|---|
-| band_cover_low | 400 MHz max | 240 | 181 | 368 | osc, schematic | met |
-| band_cover_high | 800 MHz min | 1532 | 1162 | 2121 | osc, schematic | met |
-| band_overlap | 20 MHz min | 159 | 79 | 270 | osc, schematic | met |
-| glide_band | 20 MHz min | 128 (band 1) | 41 (band 0) | 75 (band 2) | osc, schematic | met |
-| jitter | 15 ps max | 8.3 | 12.7 | 8.5 | noise, estimate | met |
-| jitter_stretch | 10 ps max, stretch | 8.3 | 12.7 | 8.5 | noise, estimate | printed: missed at ss_hot |
-| ref_spur | -35 dBc max | -44.0 | -48.9 | -42.2 | pump, schematic | met |
-| ref_spur_mismatch | -35 dBc max | worst of 8 samples: -41.3 |  |  | pump, schematic | met |
-| power | 9 mW max | 5.81 | 3.68 | 7.18 | loop, schematic | met |
-| power_stretch | 6 mW max, stretch | 5.81 |  |  | loop, schematic | met |
-| bandwidth_n8 | 1.0 to 2.0 MHz | 1.62 | 1.68 | 1.43 | model | met |
-| bandwidth_n16 | 1.0 to 2.0 MHz | 1.69 | 1.51 | 1.86 | model | met |
-| peaking_n8 | 2 dB max | 0.82 | 0.52 | 1.66 | model | met |
-| peaking_n16 | 2 dB max | 0.83 | 0.70 | 1.12 | model | met |
-| ramp_linearity | 0.2% of span max | 0.077 | 0.074 | 0.079 | model | met |
-| min_period | 1.19 ns min | 1.227 | 1.239 | 1.215 | model | met |
-| settling | 100 ppm max | 24.8 | 50.7 | 3.5 | model | met |
-| lock_tt, lock | 100 ps max | 3.4 | 3.7 | 11.0 | loop, schematic (ff_cold: behavioural stand-in settling run) | met |
-| lock_frequency_tt, lock_frequency | 100 ppm max | 4.2 | 5.9 | 11.1 | loop, schematic (ff_cold: behavioural stand-in settling run) | met |
-| model_agreement | 20% max | 10.5 | 12.6 | 3.6 | loop, block-fitted model against schematic (ff_cold: against the ten-cycle check runs) | met |
+| band_cover_low | 400 MHz max | 222 | 173 | 329 | osc, extracted vco | met |
+| band_cover_high | 800 MHz min | 1186 | 913 | 1626 | osc, extracted vco | met |
+| band_overlap | 20 MHz min | 163 | 87 | 266 | osc, extracted vco | met |
+| glide_band | 20 MHz min | 79 (band 0) | 113 (band 0) | 155 (band 2) | osc, extracted vco | met |
+| jitter | 15 ps max | 10.0 | 9.9 | 7.5 | noise, estimate on the extracted vco | met |
+| jitter_stretch | 10 ps max, stretch | 10.0 | 9.9 | 7.5 | noise, estimate on the extracted vco | met |
+| ref_spur | -35 dBc max | -46.1 | -50.9 | -44.5 | pump, extracted vco | met |
+| ref_spur_mismatch | -35 dBc max | worst of 8 samples: -43.4 |  |  | pump, extracted vco | met |
+| power | 9 mW max | 4.80 | 5.10 | 9.02 | loop, extracted vco (judged at tt) | met |
+| power_stretch | 6 mW max, stretch | 4.80 |  |  | loop, extracted vco | met |
+| bandwidth_n8 | 1.0 to 2.0 MHz | 1.84 | 1.55 | 1.42 | model fitted on the extracted vco | met |
+| bandwidth_n16 | 1.0 to 2.0 MHz | 1.77 | 1.50 | 1.88 | model | met |
+| peaking_n8 | 2 dB max | 0.64 | 0.61 | 1.75 | model | met |
+| peaking_n16 | 2 dB max | 0.84 | 0.81 | 1.00 | model | met |
+| ramp_linearity | 0.2% of span max | 0.079 | 0.094 | 0.085 | model | met |
+| min_period | 1.19 ns min | 1.230 | 1.236 | 1.205 | model | met |
+| settling | 100 ppm max | 26.5 | 41.1 | 8.8 | model | met |
+| lock_tt, lock | 100 ps max | 4.9 | 3.7 | 9.3 | loop, extracted vco (ff_cold: behavioural stand-in settling run) | met |
+| lock_frequency_tt, lock_frequency | 100 ppm max | 4.0 | 8.5 | 5.2 | loop, extracted vco (ff_cold: behavioural stand-in settling run) | met |
+| model_agreement | 20% max | 12.8 | 18.3 | 3.0 | loop, block-fitted model against the transistor deck | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, RTL | met |
 | flow rows | | | | | flow | open: not built |
 
@@ -47,37 +47,37 @@ Project rows, each a check of a block that the specification's rows rely on:
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| hold_count | 0.78 MHz max | 0.013 | 0.020 | 0.027 | loop |
+| hold_count | 0.78 MHz max | 0.004 | 0.040 | 0.040 | loop |
 | check_count, check_sign | 0 | 0, 0 | 0, 0 | 0, 0 | loop |
-| plate_drift | 0.39 MHz max | 0.014 | 0.065 | 0.086 | osc |
+| plate_drift | 0.39 MHz max | 0.065 | 0.036 | 0.032 | osc |
 | bias_startup, force_preset | 0 | 0, 0 | 0, 0 | 0, 0 | osc |
-| pump_ratio_main | 10% max | 3.90 | 1.42 | 2.41 | pump |
-| pump_ratio_second | 10% max | 1.52 | 1.98 | 1.23 | pump |
-| pump_static_offset | 50 ps max | 0.5 | 1.4 | 9.8 | pump |
-| pump_static_offset_vos | 50 ps max | 7.9 | 13.4 | 14.2 | pump |
+| pump_ratio_main | 10% max | 1.11 | 5.54 | 0.98 | pump |
+| pump_ratio_second | 10% max | 1.25 | 1.62 | 1.05 | pump |
+| pump_static_offset | 50 ps max | 0.1 | 0.7 | 10.5 | pump |
+| pump_static_offset_vos | 50 ps max | 7.7 | 12.8 | 15.0 | pump |
 | pump_buffer_offset | 10 mV max (3 sigma about the mean, 8 samples at tt) | 4.2 (mean plus 3 sigma; mean less 3 sigma -1.5) |  |  | pump |
-| pump_static_offset_mismatch | -50 to 50 ps (3 sigma about the mean, 8 samples at tt) | -65.8 and +77.9 (mean 6.0) |  |  | pump, open after five attempts |
+| pump_static_offset_mismatch | -50 to 50 ps (3 sigma about the mean, 8 samples at tt) | -66.9 and +80.2 |  |  | pump, open after five attempts |
 | divider_count, divider_float_count | 0 | 0, 0 | 0, 0 | 0, 0 | divider |
-| divider_float | 0.34 V max | 0.244 | 0.250 | 0.303 | divider |
-| gate_min_period | 1.19 ns min | 1.270 | 1.264 | 1.267 | divider |
+| divider_float | 0.34 V max | 0.245 | 0.221 | 0.304 | divider |
+| gate_min_period | 1.19 ns min | 1.268 | 1.264 | 1.265 | divider |
 | divider_toggle | 2.44 GHz min | 3.00 | 3.00 | 3.00 | divider |
 
 The divider's 3.00 GHz is the top of its sweep, so a lower bound; its sweep runs from the top down and stops at the first point that passes. The hold, wide and gate rows not listed are met at every corner. Values are in the limit's unit. The pump and divider benches find their glide band, their control voltages and the ring's lowest frequency with their own open-ring runs at the corner they run, so they follow the ring wherever it goes (design review B21). The static offset under mismatch is open: the detector's reset overlap was halved and the main pump given a reference of its own, away from the second pump's large mirrors, which took the nominal offset at tt from +24 to +0.5 ps, but the detector's and the main mirrors' own mismatch leaves three sigma near 70 ps (doc/failures.md, sections Static offset under mismatch and Static offset at the hot, low-supply crossing).
 
-The drawn ring runs at 0.60 of its bare schematic in band 0 (section Drawn ring), so the switching pair and its copies in the bias generator went from 0.45 to 0.35 um and C1 from 1.75 to 2.2 units. The glide band is band 0 at tt and ss_hot and band 2 at ff_cold, and the jitter estimate at every corner came under the 10 ps stretch row or to within a few tenths of it, because the ring now meets 800 MHz at a higher current than the schematic did. The loop takes POWERTT mW at tt against 5.81 mW on the schematic. The bandwidth and peaking rows hold without refitting the loop filter: the loop bench measures the oscillator gain at its own corner (table below), and the model bench fits the model to it.
+The drawn ring runs at 0.60 of its bare schematic in band 0 (section Drawn ring), so the switching pair and its copies in the bias generator went from 0.45 to 0.35 um and C1 from 1.75 to 2.2 units. The glide band is band 0 at tt and ss_hot and band 2 at ff_cold, and the jitter estimate at every corner came under the 10 ps stretch row or to within a few tenths of it, because the ring now meets 800 MHz at a higher current than the schematic did. The loop takes 4.80 mW at tt against 5.81 mW on the schematic. The bandwidth and peaking rows hold without refitting the loop filter: the loop bench measures the oscillator gain at its own corner (table below), and the model bench fits the model to it.
 
 The loop bench runs the model bench's block fit at its corner (the ring loaded by d2s, the divider, the output gate and its buffer), picks the band as the sequencer does, starts the whole transistor deck at N = 16 from the vctrl that its own open-loop ring runs measure for 800 MHz, with the reference leading the divider by about 2 ns, and runs 2.5 us. Lock and frequency errors are taken over the last 20 reference cycles. The block-fitted model then runs from its own lock with the same step, and `loop.agreement_pct` compares the two phase responses (doc/agreement.md). The bench takes its form from the Newton iterations of its own held start (the whole closed deck for 45 ns at the closed run's step), projected to the 2.5 us closed run: past 640,000, which is 25 CPU minutes at the 2.19 ms an iteration of a tt closed run on this machine, it takes the two-run form (doc/agreement.md, Choice of form). In the two-run form a behavioural ring and divider fitted on the transistor deck's held start settle the loop for 2.5 us, and two runs of ten reference cycles on transistors, started in lock with the phase error 250 ps either side, show the count and the sign of the correction; the model is compared with half the difference of those two runs, which removes the drift that both share from the stand-in's start.
 
 | loop bench figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band (margin beyond 600 and 800 MHz, MHz) | 1 (128) | 0 (41) | 2 (75) |
-| oscillator gain (MHz/V) | -1205 | -1312 | -1350 |
-| measured vctrl for 800 MHz (V) | 0.680 | 0.713 | 0.786 |
-| initial phase error (ps) | 1835 | 1818 | 1863 |
+| band (margin beyond 600 and 800 MHz, MHz) | 0 (79) | 0 (113) | 2 (155) |
+| oscillator gain (MHz/V) | -1508 | -1012 | -1075 |
+| measured vctrl for 800 MHz (V) | 0.751 | 0.553 | 0.677 |
+| initial phase error (ps) | 1838 | 1816 | 1860 |
 | form | whole | whole | two-run |
-| CPU seconds: closed run (whole form), or settling and check runs (two-run form) | 1125 | 904 | 320, 525 |
-| time points, closed run or settling and check runs | 69389 | 64134 | 77572, 21044 |
-| MOSFETs in the deck (core) | 501 (451) | 501 (451) | 501 (451) |
+| projected closed-run iterations | 353,778 | 314,333 | 739,389 |
+| CPU seconds: closed run (whole form), or settling and check runs (two-run form) | 1676 | 1454 | 393, 881 |
+| time points, closed run or settling and check runs | 69395 | 64120 | 77393, 21036 |
 
 In the CI run above ff_cold took the two-run form again, and tt and ss_hot the whole form. The deck holds 649 MOSFETs counting each m (core 599), of which the extracted vco gives 265 fingers in 103 instances; the bench's own `mosfets_deck` figure still reads the vco's schematic level and prints 501 (pending `deck_size`).
 
