@@ -192,30 +192,24 @@ def spice_value(word):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
-def subckt_elements(netlist, name):
-    """Element lines of subcircuit NAME, each split into words, continuations joined."""
-    elements, inside, found = [], False, False
+def wiring_capacitance(netlist, subckt, node):
+    """Sum of the plain capacitors on NODE inside SUBCKT, in farads: the wiring that extraction
+    gave a drawn block, taken as to ground. A schematic block carries none."""
+    inside, found, total = False, False, 0.0
     for line in _join_continuations(netlist):
         words = line.split()
         if not words:
             continue
         head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
             inside = found = True
         elif head == ".ends":
             inside = False
-        elif inside:
-            elements.append(words)
+        elif inside and head.startswith("c") and len(words) >= 4 and node in words[1:3]:
+            total += spice_value(words[3])
     if not found:
-        raise BenchError(f"no subcircuit {name} in the netlist")
-    return elements
-
-
-def wiring_capacitance(netlist, subckt, node):
-    """Sum of the plain capacitors on NODE inside SUBCKT, in farads: the wiring that extraction
-    gave a drawn block, taken as to ground. A schematic block carries none."""
-    return sum(spice_value(words[3]) for words in subckt_elements(netlist, subckt)
-               if words[0].lower().startswith("c") and len(words) >= 4 and node in words[1:3])
+        raise BenchError(f"no subcircuit {subckt} in the netlist")
+    return total
 
 
 def vco_bias_wiring(netlist, nodes=("vbp", "vbn")):
@@ -236,7 +230,20 @@ def drawn_part(netlist, parent, cell, prefix, ports):
     among those nets that touch an inner one; None where PARENT is a schematic that calls
     CELL. A stand-in deck can then run the drawn bias generator alone, where the ring it
     feeds cannot be held still."""
-    lines = subckt_elements(netlist, parent)
+    lines, inside, found = [], False, False
+    for line in _join_continuations(netlist):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == parent.lower():
+            inside = found = True
+        elif head == ".ends":
+            inside = False
+        elif inside:
+            lines.append(words)
+    if not found:
+        raise BenchError(f"no subcircuit {parent} in the netlist")
     own = lambda node: node.startswith(prefix)
     known = lambda node: node in ports or own(node)
     kept, reached = [], False
