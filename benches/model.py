@@ -22,7 +22,7 @@ from ramp_measure import placed_line, ramp_error_pct, settle_ppm, worst_magnitud
 
 from pllbench import (BenchError, Corner, crossings, figure, read_measures, read_wrdata, run_bench,
                       run_ngspice)
-from pllbench.modelfit import (cycle_charges, dead_zone, divider_counts, edge_delays, overlap,
+from pllbench.modelfit import (cycle_charges, dac_unit, dead_zone, divider_counts, edge_delays, overlap,
                                pulse_widths, slope, threshold, vbp_share, window_points)
 from pllbench.response import bandwidth, gains_db, peaking, timing_deviation, transfer
 
@@ -250,11 +250,13 @@ def static_results(corner, folder, points):
             raise BenchError(f"bias output resistance at point {index} is not positive ({rbias:.4g} Ohm)")
         result["rbias"].append(rbias)
 
-    units = []
-    for sign in (0, 1):
-        currents = [values[f"dac_s{sign}_c{code}"] for code in DAC_CODES]
-        units.append(abs(slope(DAC_CODES, currents)))
-    result["dac_unit"] = float(np.mean(units))
+    # DAC UNIT WITH ITS SIGN
+    # The ammeter reads the current that the DAC puts onto vctrl.
+    currents = {sign: [values[f"dac_s{sign}_c{code}"] for code in DAC_CODES] for sign in (0, 1)}
+    result["dac_unit"] = dac_unit(DAC_CODES, currents[0], currents[1])
+    if result["dac_unit"] < 0:
+        raise BenchError(f"ffdac sinks with sign high ({result['dac_unit']:.4g} A a code), where ffdac_model "
+                         f"and pll_ctrl source into vctrl with sign high")
     result["c1"], result["c2"] = values["c1_f"], values["c2_f"]
     if min(result["c1"], result["c2"]) <= 0:
         raise BenchError(f"loop capacitors read {result['c1']:.4g} and {result['c2']:.4g} F")

@@ -15,7 +15,7 @@ from pllbench.session import Session
 from pump_measure import (calibration_error_counts, capacitance_from_admittance, charge_per_cycle,
                           check_pulse_counts, deviation_pct, drift_rate, gain_hz_per_v, hold_steps, largest_magnitude,
                           logic_level, mim_capacitance, next_secant_vctrl, offset_copy,
-                          read_operating_point, replica_tail, ripple_amplitude, signed_offset_s,
+                          push_rate, read_operating_point, replica_tail, ripple_amplitude, signed_offset_s,
                           spur_dbc, static_offset_s)
 
 FREF = 50e6
@@ -72,6 +72,11 @@ GUIDE_SPAN = 1.6e-9              # from the reference edge past the end of the s
 GUIDE_SPACING = 100e-12
 HOLD_RUN = 1e-9 + 5 * PERIOD - HOLD_QUIET + 0.1e-9
 LEAK_AC_HZ = 50e3
+PUSH_START = 5e-9                # ctrlforce released and ffen raised
+PUSH_FROM = PUSH_START + 50e-9   # past the DAC mirrors' turn-on
+PUSH_RUN = PUSH_START + 300e-9
+PUSH_STEP = 100e-12
+PUSH_MAX_STEP = 1e-9
 
 # GLIDE BAND SEARCH
 # The open ring with d2s and the estimated inputs of the divider and the output gate, vctrl held
@@ -608,6 +613,47 @@ wrdata hold.txt {saved} v(hold) v(up_800) v(dn_800)
 """
 
 
+def push_deck(corner):
+    """Both calibration pushes from ctrlforce's mid tap, one copy of the circuits on vctrl for each
+    ffsign, with the detector held."""
+    vdd = corner.vdd
+    code = {f"ffcode{bit}": PUSH_CODE >> bit & 1 for bit in range(6)}
+    ties = logic_sources({"sel1": 0, "sel0": 1, "signhigh": 1, "signlow": 0, "hold": 1, "ref": 0, "div": 0,
+                          **code}, vdd)
+    cases = "\n\n".join(calibration_point(tag, sign) for tag, sign in (("high", 1), ("low", 0)))
+    return corner.preamble("pump ffdac push from the mid tap") + f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+{ties}
+
+* FORCE RELEASED AND FFDAC ENABLED THROUGH KIT BUFFERS
+vforcesrc forcesrc 0 pwl(0 {vdd} {PUSH_START:.4e} {vdd} {PUSH_START + 100e-12:.4e} 0)
+xforcebuf forcesrc vss vss vdd vdd force sky130_fd_sc_hd__clkbuf_4
+venablesrc enablesrc 0 pwl(0 0 {PUSH_START:.4e} 0 {PUSH_START + 100e-12:.4e} {vdd})
+xenablebuf enablesrc vss vss vdd vdd ffen sky130_fd_sc_hd__clkbuf_4
+
+* HELD DETECTOR AND VCTRL FOR EACH SIGN
+{cases}
+
+.control
+set num_threads=1
+tran {PUSH_STEP:.3e} {PUSH_RUN:.4e} 0 {PUSH_MAX_STEP:.3e}
+wrdata push.txt v(vctrl_high) v(vctrl_low)
+.endc
+.end
+"""
+
+
+def push_rates(corner):
+    """vctrl's slope in V/s with ffsign high and low."""
+    folder = corner.folder / "push"
+    run_ngspice(push_deck(corner), folder, "push")
+    waves = read_wrdata(folder / "push.txt", ["high", "low"])
+    if waves["time"][-1] < PUSH_RUN * 0.999:
+        raise BenchError(f"push run ended at {waves['time'][-1]:g} s")
+    return {tag: push_rate(waves["time"], waves[tag], PUSH_FROM, PUSH_RUN) for tag in ("high", "low")}
+
+
 def calibration_hold(corner, points):
     tags = list(CAL_POINTS)
     folder = corner.folder / "calibration"
@@ -690,6 +736,11 @@ def main():
     results.update(detector_flags(corner, taps["mid"]["vctrl"]))
     for name, value in results.items():
         figure(name, value)
+
+    # FEED-FORWARD DAC SIGN
+    rates = push_rates(corner)
+    figure("ffdac_rise_kv_per_s", rates["high"] / 1e3)
+    figure("ffdac_fall_kv_per_s", -rates["low"] / 1e3)
 
     # FEED-FORWARD CALIBRATION UNDER HOLD
     started = child_cpu()

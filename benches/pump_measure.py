@@ -332,3 +332,14 @@ def calibration_error_counts(shift_high_v, shift_low_v, gain_high, gain_low, cou
     if count <= 0:
         raise BenchError("a count must be a positive frequency")
     return (low * shift_low - high * shift_high) / count
+
+
+def push_rate(time, vctrl, t_from, t_to):
+    """Slope in V/s of VCTRL over t_from to t_to, least squares on a uniform grid so that the
+    simulator's uneven steps weigh nothing."""
+    time, vctrl = waveform(time, vctrl)
+    start, stop = _finite("window start", t_from), _finite("window end", t_to)
+    if not (time[0] <= start < stop <= time[-1] * (1 + 1e-12)):
+        raise BenchError("push window lies outside the run")
+    grid = np.linspace(start, stop, 201)
+    return float(np.polyfit(grid, np.interp(grid, time, vctrl), 1)[0])

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from pllbench import BenchError
-from pllbench.modelfit import (cycle_charges, dead_zone, divider_counts, edge_delays, gain_ratio, overlap,
+from pllbench.modelfit import (cycle_charges, dac_unit, dead_zone, divider_counts, edge_delays, gain_ratio, overlap,
                                pulse_widths, slope, threshold, window_points)
 from loop_numbers import KEYS, format_params, parse_params
 
@@ -124,3 +124,36 @@ def test_parameter_file_round_trip():
 def test_parameter_file_refuses_a_garbled_file(change):
     with pytest.raises(BenchError):
         parse_params(change(format_params(values())))
+
+
+# DAC UNIT
+CODES = [0, 16, 32, 63]
+
+
+def test_dac_unit_known_answer():
+    sink = [-2e-9 - 1e-7 * code for code in CODES]
+    source = [1e-9 + 1.1e-7 * code for code in CODES]
+    assert dac_unit(CODES, sink, source) == pytest.approx(1.05e-7, rel=1e-6)
+
+
+def test_dac_unit_of_swapped_signs_is_negative():
+    sink = [1e-7 * code for code in CODES]
+    source = [-1.1e-7 * code for code in CODES]
+    assert dac_unit(CODES, sink, source) == pytest.approx(-1.05e-7, rel=1e-6)
+
+
+@pytest.mark.parametrize("sink, source", [
+    ([1e-7 * code for code in CODES], [1.1e-7 * code for code in CODES]),
+    ([-1e-7 * code for code in CODES], [-1.1e-7 * code for code in CODES]),
+    ([0.0] * 4, [1e-7 * code for code in CODES]),
+])
+def test_dac_unit_one_way_for_both_signs_fails(sink, source):
+    with pytest.raises(BenchError):
+        dac_unit(CODES, sink, source)
+
+
+def test_dac_unit_garbled_fails():
+    with pytest.raises(BenchError):
+        dac_unit(CODES, [-1e-7 * code for code in CODES], [1e-7, 2e-7])
+    with pytest.raises(BenchError):
+        dac_unit(CODES, [-1e-7 * code for code in CODES], [float("nan")] * 4)

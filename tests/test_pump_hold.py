@@ -3,7 +3,7 @@ import pytest
 
 from pllbench import BenchError
 from pump_measure import (calibration_error_counts, capacitance_from_admittance, drift_rate,
-                          hold_steps, sample_at)
+                          hold_steps, push_rate, sample_at)
 
 PERIOD = 20e-9
 QUIET = 1e-9 + PERIOD * np.arange(1, 6) - 0.5e-9
@@ -159,3 +159,43 @@ def test_glide_points_without_a_clock_fail():
     from pump import glide_points
     with pytest.raises(BenchError):
         glide_points(_Ring((1400, 1000, 900, 500), silent={(2, 0.72)}), TAPS)
+
+
+# PUSH RATE
+def _pushed(rate, start=20e-9):
+    # mirrors settle over the first 20 ns, then vctrl moves at RATE
+    time = np.linspace(0, 320e-9, 3201)
+    value = 0.7 + 5e-3 * (1 - np.exp(-time / 4e-9)) * (time < start) + rate * np.clip(time - start, 0, None)
+    return time, value
+
+
+def test_push_rate_known_answer():
+    time, value = _pushed(42e3)
+    assert push_rate(time, value, 70e-9, 320e-9) == pytest.approx(42e3, rel=1e-3)
+
+
+def test_push_rate_keeps_the_sign():
+    time, value = _pushed(-39e3)
+    assert push_rate(time, value, 70e-9, 320e-9) == pytest.approx(-39e3, rel=1e-3)
+
+
+def test_push_rate_ignores_uneven_steps():
+    time = np.concatenate((np.linspace(0, 100e-9, 5), np.linspace(100.001e-9, 300e-9, 4000)))
+    value = 0.6 + 2e4 * time
+    assert push_rate(time, value, 0.0, 300e-9) == pytest.approx(2e4, rel=1e-6)
+
+
+@pytest.mark.parametrize("window", [(-1e-9, 100e-9), (100e-9, 400e-9), (200e-9, 100e-9)])
+def test_push_rate_window_outside_run_fails(window):
+    time, value = _pushed(42e3)
+    with pytest.raises(BenchError):
+        push_rate(time, value, *window)
+
+
+def test_push_rate_garbled_fails():
+    time, value = _pushed(42e3)
+    value[100] = np.nan
+    with pytest.raises(BenchError):
+        push_rate(time, value, 70e-9, 320e-9)
+    with pytest.raises(BenchError):
+        push_rate(time[:-1], value, 70e-9, 320e-9)

@@ -161,3 +161,16 @@ def slope(x, y):
     if x.shape != y.shape or x.size < 2 or np.ptp(x) == 0:
         raise BenchError("slope needs two distinct points or more")
     return float(np.polyfit(x, y, 1)[0])
+
+
+def dac_unit(codes, sink_currents, source_currents):
+    """Unit current of the feed-forward DAC in A a code, signed positive when sign high sources
+    onto vctrl, from the current it puts onto vctrl at each of CODES with sign low and with sign
+    high. A DAC that moves vctrl one way for both signs has no unit."""
+    sink, source = slope(codes, sink_currents), slope(codes, source_currents)
+    if not (math.isfinite(sink) and math.isfinite(source)):
+        raise BenchError("DAC currents are not finite")
+    if source * sink >= 0:
+        raise BenchError(f"ffdac moves vctrl one way for both signs: {source:.4g} A a code with sign high, "
+                         f"{sink:.4g} A with sign low")
+    return 0.5 * (source - sink)
