@@ -207,3 +207,8 @@ The plan was reviewed before circuit design by reviewers who had only the requir
      - serious
      - Switching pair at L = 0.45 um, loads 3.3/0.4 um and tails 160/2 um (1.375 times), bias output stage at three half stages with the second pump at 18 units and C2 at 10 units so that R_b·I2 holds, replica tail scaled with the tails; about 3 mW more at tt.
      - ``noise`` bench at every corner with each source's share (doc/noise.md): 8.3, 12.7 and 8.5 ps at tt, ss_hot and ff_cold in the CI run on 07199f1 (band weights refitted, B20), estimates, against the 12 ps design aim that leaves room for the drawn ring.
+   * - B23
+     - ffdac's steering gates were swapped, so ffsign high sank current and start-up ended in ``cal_fail``.
+     - serious
+     - Gates exchanged; the model takes the fitted sign.
+     - Pump rows ``ffdac_source`` and ``ffdac_sink``; the model fit's sign check.

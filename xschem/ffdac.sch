@@ -120,13 +120,13 @@ C {lab_pin.sym} 1060 400 0 1 {name=l68 lab=vss}
 T {switch: min} 1080 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=M30 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 370 0 1 {name=l69 lab=vctrl}
-C {lab_pin.sym} 1280 400 0 0 {name=l70 lab=sign}
+C {lab_pin.sym} 1280 400 0 0 {name=l70 lab=signb}
 C {lab_pin.sym} 1320 430 0 1 {name=l71 lab=sum}
 C {lab_pin.sym} 1320 400 0 1 {name=l72 lab=vss}
 T {sink path: 2x} 1340 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M31 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=psrc}
-C {lab_pin.sym} -20 600 0 0 {name=l74 lab=signb}
+C {lab_pin.sym} -20 600 0 0 {name=l74 lab=sign}
 C {lab_pin.sym} 20 630 0 1 {name=l75 lab=sum}
 C {lab_pin.sym} 20 600 0 1 {name=l76 lab=vss}
 T {source path: 2x} 40 640 0 0 0.2 0.2 {}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 540 600 0 1 {name=l84 lab=vdd}
 T {source: 1:1} 560 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 600 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 630 0 1 {name=l85 lab=psrc}
-C {lab_pin.sym} 760 600 0 0 {name=l86 lab=signb}
+C {lab_pin.sym} 760 600 0 0 {name=l86 lab=sign}
 C {lab_pin.sym} 800 570 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 800 600 0 1 {name=l88 lab=vdd}
 T {park: min} 820 640 0 0 0.2 0.2 {}

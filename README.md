@@ -85,7 +85,7 @@ The jitter is an estimate: the ring's impulse sensitivity from charge kicks and 
 
 ![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
-The real-number loop around the ramp RTL alone (no controller, the tt parameter file in tests/cases, generated on the schematic cells of 07199f1 and not again on the extracted vco) runs the specification's 600 to 800 MHz ramp in 10 us; the plot is written by `make model-ramp`.
+The real-number loop around the ramp RTL alone (no controller, the tt parameter file in tests/cases, the model bench's fit on the extracted vco) runs the specification's 600 to 800 MHz ramp in 10 us; the plot is written by `make model-ramp`.
 
 ![600 to 800 MHz ramp, real-number model](doc/plots/ramp_model.png)
 

@@ -1,6 +1,6 @@
 # Loop model and the model bench
 
-The real-number model closes the loop around `pll_ctrl` with every analog block reduced to a few fitted numbers. The model bench (`benches/model.py`) measures those numbers on the transistors at the corner, writes them to one parameter file, and then runs the model for the specification's closed-loop rows. Every figure it prints comes from the model, fitted on the schematic.
+The real-number model closes the loop around `pll_ctrl` with every analog block reduced to a few fitted numbers. The model bench (`benches/model.py`) measures those numbers on the transistors at the corner, writes them to one parameter file, and then runs the model for the specification's closed-loop rows. Every figure it prints comes from the model, fitted on the extracted vco and the schematics of the other blocks.
 
 ## Equations
 
@@ -22,7 +22,7 @@ The pumps scale with the replica tail current, which is piecewise linear through
 
 - main pump I1 = pump_main_ratio · i_tail(vctrl), into C1 on vctrl
 - second pump I2 = pump_second_ratio · I1, into vbp
-- feed-forward current = code · ffdac_unit_ratio · I1, into C1
+- feed-forward current = ± code · ffdac_unit_ratio · I1 into C1, + with sign high
 
 An up pulse draws charge from both nodes, so the ring speeds up. The net charge per cycle at zero phase error is spread over the reference cycle as a constant current. vbp relaxes towards vctrl through the bias output resistance r_bias(vctrl) with C2, so in small signal
 
@@ -49,7 +49,7 @@ The file holds one `name value` line a key in SI units, `#` comments, and every 
 | pfd_wide | halfway between the longest up pulse that leaves `wide` low and the shortest that sets it, offsets from 1.4 to 4.4 ns in 0.3 ns steps (up pulses of about 1.95 to 4.95 ns) |
 | div_delay | mmd at 0.8 GHz and N = 8, loaded by a detector, input edge to output edge |
 | div_fmax | highest of 0.8, 1.2, 2.0 and 3.0 GHz up to which the last three periods count 8, a lower bound |
-| ffdac_unit_ratio | slope of the DAC current over codes 0, 16, 32 and 63, both signs, over the main pump |
+| ffdac_unit_ratio | the DAC's current onto vctrl through an ammeter at codes 0, 16, 32 and 63 with each sign, mid window: half the slope with sign high less the slope with sign low, over the main pump. It keeps its sign, positive where sign high sources, and the fit stops where it is negative, because `pll_ctrl` drives sign high to source, or where both signs move vctrl one way |
 | c1, c2 | AC current of loopcap alone at 1 MHz, biased at mid window, with the kit's models at the corner |
 | glide_band | band with the largest margin beyond 600 and 800 MHz |
 

@@ -80,15 +80,23 @@ in counts of 0.78125 MHz. The two pushes together cover the glide from both ends
 
 The calibration ends in `cal_fail` when the lock does not come within 4096 cycles, when either count lies outside the band's table (vctrl has left the window) or on the wrong side of its start, or when the reading lies outside 128 to 768 counts. At the lower bound the spec's ramp needs 39 codes at N = 12, and a ramp at the rate limit already saturates the code below a reading of 157. At the upper bound one code is about a quarter of the spec's ramp at N = 16. A band table in which no band holds the whole glide skips the calibration, and every band keeps its span scale.
 
-The readings from `make -s logic-bench` (model) are below, with the glide band's gain from the reading, from the span scale and the gain that meets the model's mean need over the glide at the spec's rate.
+The readings from `make -s logic-bench` (model) are below, with the glide band's gain from the reading, from the span scale and the gain that meets the model's mean need over the glide at the spec's rate. The parameter files are the model bench's fits on the extracted vco (`python3 benches/model.py --generate tt ss_hot ff_cold`), with the DAC unit's sign as fitted.
 
 | parameters | glide band | reading | model's reading | gain from the reading | from the span | need |
 |---|---|---|---|---|---|---|
-| `model_tt` | 1 | 307 | 306.8 | 649.0 | 649.0 | 656.2 |
-| `model_ss_hot` | 0 | 188 | 187.3 | 1060.8 | 1100.7 | 1079.3 |
-| `model_ff_cold` | 2 | 452 | 453.5 | 440.9 | 396.2 | 441.4 |
+| `model_tt` | 0 | 287 | 286.9 | 694.6 | 1028.1 | 697.6 |
+| `model_ss_hot` | 0 | 192 | 192.4 | 1038.3 | 1456.0 | 1052.6 |
+| `model_ff_cold` | 2 | 451 | 450.7 | 442.1 | 480.0 | 447.0 |
 
 The transistor loop can take the same steps. `hold` and `force` are separate inputs of `pll_core`, the detector's hold keeps both pumps off (the pump bench's `hold_up` and `hold_dn` rows), and ffdac is mirrored from the bias, so it sources or sinks into vctrl whatever the loop does.
+
+The pump bench holds the push's direction on transistors in the rows `ffdac_source` and `ffdac_sink`. The detector is held, vctrl is released from ctrlforce's mid tap on the circuits that `pll_core` has on it, and ffdac runs at code 32 with each sign. vctrl must rise by 10 kV/s or more with `ffsign` high and fall as fast with it low.
+
+| run (pump bench, schematic) | vctrl with `ffsign` high (kV/s) | with `ffsign` low (kV/s) |
+|---|---|---|
+| tt | +39.9 | -41.3 |
+| ss_hot | +27.2 | -27.6 |
+| ff_cold | +63.5 | -67.8 |
 
 ### Hold on the transistor circuits
 
@@ -147,9 +155,9 @@ GAIN is FF_GAIN of the band scaled by the band search. After every band search t
 | 2 | 505 | 318 |
 | 3 | 367 | 388 |
 
-The typical reading of band 1 is the reading at tt, where the calibrated gain equals FF_GAIN. The others are 307 × 649 / FF_GAIN of the band, so the calibrated gain is 649 × 307 / reading in whichever band glides, as the need does not depend on the band once Kvco, the unit and C1 are measured together.
+The typical reading of band 1 is the reading of the schematic ring's fit at tt, where band 1 glided and the calibrated gain equalled FF_GAIN. The others are 307 × 649 / FF_GAIN of the band, so the calibrated gain is 649 × 307 / reading in whichever band glides, as the need does not depend on the band once Kvco, the unit and C1 are measured together.
 
-The ramp needs I_ff = C1 × df/dt / |Kvco| out of C1, and one code is `ffdac_unit_ratio` times the main pump, which follows the tail current. Along a band the need in codes falls about as N^-1.5 in the fitted loop, so INV follows N^-1.5. We derived FF_GAIN from the tt fit (`model_tt`, made by `python3 benches/model.py --generate tt`) with the fitted C1 (80.0 pF), ffdac unit (1.007% of the main pump) and the piecewise-linear band curves and tail current. For each band the gain makes the mean feed-forward current equal the mean need over the part of the 600 to 800 MHz glide that the band holds at tt, or over its whole range from N = 8 when it holds none of it.
+The ramp needs I_ff = C1 × df/dt / |Kvco| out of C1, and one code is `ffdac_unit_ratio` times the main pump, which follows the tail current. Along a band the need in codes falls about as N^-1.5 in the fitted loop, so INV follows N^-1.5. We derived FF_GAIN from the schematic ring's tt fit (`python3 benches/model.py --generate tt` on that ring) with the fitted C1 (80.0 pF), ffdac unit (1.007% of the main pump) and the piecewise-linear band curves and tail current. For each band the gain makes the mean feed-forward current equal the mean need over the part of the 600 to 800 MHz glide that the band holds at tt, or over its whole range from N = 8 when it holds none of it.
 
 | band | N range used | FF_GAIN | codes at 20 MHz/us | mean need at tt |
 |---|---|---|---|---|
@@ -216,9 +224,9 @@ The lowest band reaches 365 MHz at every corner, so a glide from N = 9 down to N
 
 The logic bench closes the loop through `model/pll_core_model.sv`, which has exactly the ports of `spice/pll_core.spice` (`ref` and `force` are escaped identifiers in SystemVerilog) and is built from the block models in `model/`. At time 0 it reads the parameter file named by `+params=FILE`, one `name value` pair a line in SI units with `#` starting a comment. The keys are `corner`, `vdd`, `fref`, `window_low`, `window_mid`, `window_high`, `vco_f_b{B}_p{P}` (band B = 0 to 3 at vctrl = window_low + P·(window_high − window_low)/4, P = 0 to 4), `vco_k_vbp_b{B}_p{P}` at the same points, `i_tail_p{P}`, `r_bias_p{P}`, `pump_main_ratio`, `pump_second_ratio`, `pump_net_charge`, `c1`, `c2`, `pfd_reset`, `pfd_dead_zone`, `pfd_wide`, `div_delay`, `div_fmax`, `ffdac_unit_ratio` and `glide_band`. A missing, unknown or repeated key, a value that is not a number, a second value on a line, a band frequency that does not fall with vctrl and a glide band that is not 0 to 3 each stop the run. `make -C rtl params-test` tries eight such files.
 
-The models assert the range they were fitted over: vctrl inside the window while the loop is closed, the divider input below `div_fmax` (averaged over 16 periods) and both pumps inside their compliance. The ring's frequency is f = F_B(vctrl) + k·F_B'(vctrl)·(vbp − vctrl), with F_B a monotone piecewise cubic through the five points of band B and k = k_B(vctrl) the same kind of curve through `vco_k_vbp_b{B}_p{P}` (doc/model.md). `ctrlforce` holds vctrl and vbp at a tap, ffdac's current follows the main pump at the present vctrl, and a pump pulse that begins while the other edge is still inside `pfd_dead_zone` moves no net charge.
+The models assert the range they were fitted over: vctrl inside the window while the loop is closed, the divider input below `div_fmax` (averaged over 16 periods) and both pumps inside their compliance. The ring's frequency is f = F_B(vctrl) + k·F_B'(vctrl)·(vbp − vctrl), with F_B a monotone piecewise cubic through the five points of band B and k = k_B(vctrl) the same kind of curve through `vco_k_vbp_b{B}_p{P}` (doc/model.md). `ctrlforce` holds vctrl and vbp at a tap, ffdac's current follows the main pump at the present vctrl with the fitted unit's sign, and a pump pulse that begins while the other edge is still inside `pfd_dead_zone` moves no net charge.
 
-The parameter files in `tests/cases/` (`model_tt`, `model_ss_hot`, `model_ff_cold`) are provisional. They were written for development from the oscillator bench's coverage and gain at each corner, and will be replaced by the files that the model bench's fit writes. `model_slow_ring.params` is the tt file with every band at 0.3 of its frequency, a ring that cannot reach 800 MHz.
+The parameter files in `tests/cases/` (`model_tt`, `model_ss_hot`, `model_ff_cold`) are the model bench's fits on the extracted vco, written by `python3 benches/model.py --generate tt ss_hot ff_cold`. `model_slow_ring.params` is an earlier tt file with every band at 0.3 of its frequency, a ring that cannot reach 800 MHz.
 
 ## Verification
 
