@@ -210,5 +210,5 @@ The plan was reviewed before circuit design by reviewers who had only the requir
    * - B23
      - ffdac's steering gates were swapped, so ffsign high sank current and start-up ended in ``cal_fail``.
      - serious
-     - Gates exchanged; the model takes the fitted sign.
+     - Gates exchanged, sink path enabled by en; the model takes the fitted sign.
      - Pump rows ``ffdac_source`` and ``ffdac_sink``; the model fit's sign check.

@@ -121,9 +121,15 @@ T {switch: min} 1080 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=M30 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 370 0 1 {name=l69 lab=vctrl}
 C {lab_pin.sym} 1280 400 0 0 {name=l70 lab=signb}
-C {lab_pin.sym} 1320 430 0 1 {name=l71 lab=sum}
+C {lab_pin.sym} 1320 430 0 1 {name=l71 lab=sinkon}
 C {lab_pin.sym} 1320 400 0 1 {name=l72 lab=vss}
 T {sink path: 2x} 1340 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 0 {name=M37 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 370 0 1 {name=l101 lab=sinkon}
+C {lab_pin.sym} 1540 400 0 0 {name=l102 lab=en}
+C {lab_pin.sym} 1580 430 0 1 {name=l103 lab=sum}
+C {lab_pin.sym} 1580 400 0 1 {name=l104 lab=vss}
+T {sink enable: as M30, parts vctrl from the idle sink array} 1600 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M31 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=psrc}
 C {lab_pin.sym} -20 600 0 0 {name=l74 lab=sign}

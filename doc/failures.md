@@ -110,7 +110,8 @@ Found once the loop's benches took the drawn vco as extracted (capacitance only,
 | Each pump mismatch sample ran the whole pump bench, 4 to 5 CPU minutes, eight times | a sample run did not know it was one | a sample (SIGNOFF_SEED set) runs only the gain and lock decks that its two sampled rows need, 24 to 33 CPU s; a corner run takes about 1 CPU minute with the detector copies in their own short deck and the net charge over one settled cycle |
 | Eight mismatch samples of the pump buffer's offset gave 12.5 mV at 3 sigma in a CI run after ctrlforce was resized (7.1 mV before, same circuit) | the samples draw new device values once the netlist ahead of cp changes, so eight samples of a design with little margin can fall either side of the row; the buffer's systematic offset also followed vctrl across the window, +4.6 mV at the low tap to -8.1 mV at the high tap, because a 5-transistor follower with 4 x 12/1 input devices and a 4 x 4/2 mirror has a loop gain of only about 37 | input pair 4 x 24/2 and mirror 4 x 8/4: systematic +2.1 to -4.4 mV across the window, samples within 8.2 mV at 3 sigma about the mean at tt, ss_hot and ff_cold (pump bench with 8 samples a corner); the bench prints vctrl less the buffer output, whose mean is positive at every corner, so a sign change fails the row rather than passing it. A 16-unit pair and mirror was tried first and raised the systematic offset to -4.0 mV at mid window |
 | The pump bench's hold check read a 29 uV rising step of vctrl at ss, -40 C on 200 ps steps, against -0.02 uV on a fixed 20 ps step | the up and dn halves of each lock pulse move vctrl by tens of uV and cancel, and a coarse step leaves its error in the cycle's change | breakpoints every 100 ps for 1.6 ns after each reference edge; within 0.1 uV of the fixed 20 ps run at tt and at ss, -40 C, for under a third of its CPU |
-| ffdac steered the wrong way. With code 32 and ffsign high vctrl fell at 41.3 kV/s at tt (27.6 at ss_hot, 67.8 at ff_cold), and with ffsign low it rose (pump bench rows `ffdac_source` and `ffdac_sink`, schematic). The ring's gain is negative, so the calibration's first push sped the ring up where the controller expects it to slow. On copies of the parameter files below with the unit's sign reversed, the logic bench's typical case never enabled the output at tt, ss_hot or ff_cold (37 of 151 checks failed) | M30, which joins vctrl to the NMOS sink array, was gated by sign, and M31 and the park device M34, which feed and park the PMOS source mirror, by signb. The model bench's fit kept only the magnitude of each sign's slope, and ffdac_model took its sign from the controller's port table, so the model and logic benches calibrated around a DAC that the circuit did not have, and the pump bench ran ffdac only off or idle | M30 on signb, M31 and M34 on sign: +39.9 and -41.3 kV/s at tt, +27.2 and -27.6 at ss_hot, +63.5 and -67.8 at ff_cold. The fit keeps the unit's sign, the model takes it, and the fit stops where sign high sinks. On parameter files fitted again on the extracted vco the logic bench reads 287, 192 and 451 counts at tt, ss_hot and ff_cold |
+| ffdac steered the wrong way. With code 32 and ffsign high vctrl fell at 41.3 kV/s at tt (27.6 at ss_hot, 67.8 at ff_cold), and with ffsign low it rose (pump bench rows `ffdac_source` and `ffdac_sink`, schematic). The ring's gain is negative, so the calibration's first push sped the ring up where the controller expects it to slow. On copies of the parameter files below with the unit's sign reversed, the logic bench's typical case never enabled the output at tt, ss_hot or ff_cold (37 of 151 checks failed) | M30, which joins vctrl to the NMOS sink array, was gated by sign, and M31 and the park device M34, which feed and park the PMOS source mirror, by signb. The model bench's fit kept only the magnitude of each sign's slope, and ffdac_model took its sign from the controller's port table, so the model and logic benches calibrated around a DAC that the circuit did not have, and the pump bench ran ffdac only off or idle | M30 on signb, M31 and M34 on sign, with M37 of the next row: +39.9 and -41.3 kV/s at tt, +27.2 and -27.6 at ss_hot, +63.5 and -67.7 at ff_cold. The fit keeps the unit's sign, the model takes it, and the fit stops where sign high sinks. On parameter files fitted again on the extracted vco the logic bench reads 287, 192 and 450 counts at tt, ss_hot and ff_cold |
+| With the steering gates exchanged, the loop bench's forced run at ss_hot (vctrl forced to mid window, detector held, ring running, ffen and ffsign low) stopped at 54 ns with a time step too small, after 22 Newton iterations a time point against 4.3 before (CI run on 1d5c0e9; the same deck alone with ffsign high ran, as did the old cell) | a disabled DAC with sign low now joins vctrl through M30 to the sink array, whose six bit nodes float between off switches and off sinks a few uV above ground, and the reset state of `ff_code` is sign low, so the real loop idles there too. The old cell joined vctrl to the sink array only with sign high, which no loop bench ran | M37, as M30, in series with it and gated by en, so a disabled DAC parts vctrl from the sink array at either sign: the forced deck ran as the old cell did (4808 time points, 20782 iterations) |
 
 ## Main pump at zero phase error
 

@@ -84,9 +84,9 @@ The readings from `make -s logic-bench` (model) are below, with the glide band's
 
 | parameters | glide band | reading | model's reading | gain from the reading | from the span | need |
 |---|---|---|---|---|---|---|
-| `model_tt` | 0 | 287 | 286.9 | 694.6 | 1028.1 | 697.6 |
-| `model_ss_hot` | 0 | 192 | 192.4 | 1038.3 | 1456.0 | 1052.6 |
-| `model_ff_cold` | 2 | 451 | 450.7 | 442.1 | 480.0 | 447.0 |
+| `model_tt` | 0 | 287 | 286.6 | 694.6 | 1028.1 | 698.5 |
+| `model_ss_hot` | 0 | 192 | 192.2 | 1038.3 | 1456.0 | 1054.0 |
+| `model_ff_cold` | 2 | 450 | 450.2 | 443.3 | 480.0 | 447.5 |
 
 The transistor loop can take the same steps. `hold` and `force` are separate inputs of `pll_core`, the detector's hold keeps both pumps off (the pump bench's `hold_up` and `hold_dn` rows), and ffdac is mirrored from the bias, so it sources or sinks into vctrl whatever the loop does.
 
@@ -96,7 +96,7 @@ The pump bench holds the push's direction on transistors in the rows `ffdac_sour
 |---|---|---|
 | tt | +39.9 | -41.3 |
 | ss_hot | +27.2 | -27.6 |
-| ff_cold | +63.5 | -67.8 |
+| ff_cold | +63.5 | -67.7 |
 
 ### Hold on the transistor circuits
 
