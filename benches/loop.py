@@ -122,6 +122,9 @@ def time_points(log):
 
 
 # DECKS
+DETECTOR_IDLE = ("w1", "ramp", "w2")
+
+
 def core_deck(corner, band, ratio, title, vctrl, run, hold, ref_delay, step=STEP, force=0, sel=(0, 1),
               core="pll_core", definitions="", kick=True, release=None, held=False):
     vdd = corner.vdd
@@ -145,6 +148,10 @@ def core_deck(corner, band, ratio, title, vctrl, run, hold, ref_delay, step=STEP
     if vctrl is not None:
         initial.append(f"v(xcore.vctrl)={vctrl:.5f}")
     initial = ".ic " + " ".join(initial) if initial else ""
+    # The detector's wide-flag network starts idle. Left to itself the operating point at ss_hot
+    # once settled on a false solution with its ramp node near -940 V, and the closed run then
+    # drew 1.5 mA more from start to end.
+    initial += "\n.nodeset " + " ".join(f"v(xcore.xpfd.{node})={vdd}" for node in DETECTOR_IDLE)
     if held:
         initial += "\n" + held_ring("xcore.xvco", vdd)
     levels = LEVELS if core == "pll_core" else ()

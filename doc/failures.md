@@ -112,6 +112,7 @@ Found once the loop's benches took the drawn vco as extracted (capacitance only,
 | The pump bench's hold check read a 29 uV rising step of vctrl at ss, -40 C on 200 ps steps, against -0.02 uV on a fixed 20 ps step | the up and dn halves of each lock pulse move vctrl by tens of uV and cancel, and a coarse step leaves its error in the cycle's change | breakpoints every 100 ps for 1.6 ns after each reference edge; within 0.1 uV of the fixed 20 ps run at tt and at ss, -40 C, for under a third of its CPU |
 | ffdac steered the wrong way. With code 32 and ffsign high vctrl fell at 41.3 kV/s at tt (27.6 at ss_hot, 67.8 at ff_cold), and with ffsign low it rose (pump bench rows `ffdac_source` and `ffdac_sink`, schematic). The ring's gain is negative, so the calibration's first push sped the ring up where the controller expects it to slow. On copies of the parameter files below with the unit's sign reversed, the logic bench's typical case never enabled the output at tt, ss_hot or ff_cold (37 of 151 checks failed) | M30, which joins vctrl to the NMOS sink array, was gated by sign, and M31 and the park device M34, which feed and park the PMOS source mirror, by signb. The model bench's fit kept only the magnitude of each sign's slope, and ffdac_model took its sign from the controller's port table, so the model and logic benches calibrated around a DAC that the circuit did not have, and the pump bench ran ffdac only off or idle | M30 on signb, M31 and M34 on sign, with M37 of the next row: +39.9 and -41.3 kV/s at tt, +27.2 and -27.6 at ss_hot, +63.5 and -67.7 at ff_cold. The fit keeps the unit's sign, the model takes it, and the fit stops where sign high sinks. On parameter files fitted again on the extracted vco the logic bench reads 287, 192 and 450 counts at tt, ss_hot and ff_cold |
 | With the steering gates exchanged, the loop bench's forced run at ss_hot (vctrl forced to mid window, detector held, ring running, ffen and ffsign low) stopped at 54 ns with a time step too small, after 22 Newton iterations a time point against 4.3 before (CI run on 1d5c0e9; the same deck alone with ffsign high ran, as did the old cell) | a disabled DAC with sign low now joins vctrl through M30 to the sink array, whose six bit nodes float between off switches and off sinks a few uV above ground, and the reset state of `ff_code` is sign low, so the real loop idles there too. The old cell joined vctrl to the sink array only with sign high, which no loop bench ran | M37, as M30, in series with it and gated by en, so a disabled DAC parts vctrl from the sink array at either sign: the forced deck ran as the old cell did (4808 time points, 20782 iterations) |
+| With M37 in place the loop bench at ss_hot read 43.3 ps of lock error, 33.1 ppm and 7.59 mW against 3.7 ps, 8.5 ppm and 5.10 mW before (`signoff sim signoff/pll.toml loop --corner ss_hot` on 3daf353); a 200 ns copy of its closed deck drew 7.58 mW, and 5.10 mW with the old cell | the closed deck's operating point settled on a false solution in the detector's wide-flag network (ramp at -943 V, w2 at 5107 V), which held for the whole run; the change in ffdac only moved Newton's path there | the loop bench's decks set that network's three nodes (w1, ramp, w2) to its idle level by `.nodeset`; the 200 ns copy then drew 5.10 mW with the new cell |
 
 ## Main pump at zero phase error
 
