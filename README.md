@@ -16,7 +16,7 @@ A self-biased ring PLL on SKY130 that clocks one tile of a many-core accelerator
 
 ## Results
 
-Every transistor figure below simulates the drawn vco as extracted (capacitance only, signoff's extraction with each transistor's fingers folded) with the schematics of the other blocks, with the kit's models, junction areas and the other blocks' estimated wire loads; the model's figures come from the real-number model fitted to those benches. The corner columns come from one run of `.ci/run` on a clean clone of commit 21fc051 (`signoff run` on `signoff/vco.toml` and `signoff/pll.toml`); later commits change only the documents and `signoff/pending`. A row marked open stands in `signoff/pending` with its reason. That run ended SIGNOFF PASS for the vco and SIGNOFF OPEN for the loop: 45 of 51 specification items passed, every miss on its pending row (the static offset under mismatch and the five flow rows), and the four planted faults were caught (three in `signoff/pll.toml`, the layout one in `signoff/vco.toml`). It used 250.4 CPU minutes on 8 cores, with a new user's `make loop` on another clone beside its first minutes.
+Every transistor figure below simulates the drawn vco as extracted (capacitance only, signoff's extraction with each transistor's fingers folded) with the schematics of the other blocks, with the kit's models, junction areas and the other blocks' estimated wire loads; the model's figures come from the real-number model fitted to those benches. The corner columns come from one run of `.ci/run` on a clean clone of commit 8a464e3 (`signoff run` on `signoff/vco.toml` and `signoff/pll.toml`); later commits change only the documents and `signoff/pending`. A row marked open stands in `signoff/pending` with its reason. That run ended SIGNOFF PASS for the vco and SIGNOFF OPEN for the loop: 47 of 53 specification items passed, every miss on its pending row (the static offset under mismatch and the five flow rows), and the four planted faults were caught (three in `signoff/pll.toml`, the layout one in `signoff/vco.toml`). It used 182.4 CPU minutes on 8 cores, with a new user's `make loop` on another clone beside it.
 
 | row | limit | tt | ss_hot | ff_cold | bench, view | status |
 |---|---|---|---|---|---|---|
@@ -34,12 +34,12 @@ Every transistor figure below simulates the drawn vco as extracted (capacitance 
 | bandwidth_n16 | 1.0 to 2.0 MHz | 1.77 | 1.50 | 1.88 | model | met |
 | peaking_n8 | 2 dB max | 0.64 | 0.61 | 1.75 | model | met |
 | peaking_n16 | 2 dB max | 0.84 | 0.81 | 1.00 | model | met |
-| ramp_linearity | 0.2% of span max | 0.079 | 0.094 | 0.085 | model | met |
+| ramp_linearity | 0.2% of span max | 0.079 | 0.095 | 0.084 | model | met |
 | min_period | 1.19 ns min | 1.230 | 1.236 | 1.205 | model | met |
-| settling | 100 ppm max | 26.5 | 41.1 | 8.8 | model | met |
-| lock_tt, lock | 100 ps max | 4.9 | 3.7 | 9.3 | loop, extracted vco (ff_cold: behavioural stand-in settling run) | met |
-| lock_frequency_tt, lock_frequency | 100 ppm max | 4.0 | 8.5 | 5.2 | loop, extracted vco (ff_cold: behavioural stand-in settling run) | met |
-| model_agreement | 20% max | 12.8 | 18.3 | 3.0 | loop, block-fitted model against the transistor deck | met |
+| settling | 100 ppm max | 26.9 | 41.9 | 8.7 | model | met |
+| lock_tt, lock | 100 ps max | 4.7 | 3.7 | 9.5 | loop, extracted vco (ff_cold: behavioural stand-in settling run) | met |
+| lock_frequency_tt, lock_frequency | 100 ppm max | 6.1 | 8.5 | 28.7 | loop, extracted vco (ff_cold: behavioural stand-in settling run) | met |
+| model_agreement | 20% max | 12.9 | 18.3 | 2.8 | loop, block-fitted model against the transistor deck | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, RTL | met |
 | flow rows | | | | | flow | open: not built |
 
@@ -57,6 +57,7 @@ Project rows, each a check of a block that the specification's rows rely on:
 | pump_static_offset_vos | 50 ps max | 7.7 | 12.8 | 15.0 | pump |
 | pump_buffer_offset | 10 mV max (3 sigma about the mean, 8 samples at tt) | 4.2 (mean plus 3 sigma; mean less 3 sigma -1.5) |  |  | pump |
 | pump_static_offset_mismatch | -50 to 50 ps (3 sigma about the mean, 8 samples at tt) | -66.9 and +80.2 |  |  | pump, open after five attempts |
+| ffdac_source, ffdac_sink | 10 kV/s min | 39.9, 41.3 | 27.2, 27.6 | 63.5, 67.7 | pump |
 | divider_count, divider_float_count | 0 | 0, 0 | 0, 0 | 0, 0 | divider |
 | divider_float | 0.34 V max | 0.245 | 0.221 | 0.304 | divider |
 | gate_min_period | 1.19 ns min | 1.268 | 1.264 | 1.265 | divider |
@@ -73,11 +74,11 @@ The loop bench runs the model bench's block fit at its corner (the ring loaded b
 | band (margin beyond 600 and 800 MHz, MHz) | 0 (79) | 0 (113) | 2 (155) |
 | oscillator gain (MHz/V) | -1508 | -1012 | -1075 |
 | measured vctrl for 800 MHz (V) | 0.751 | 0.553 | 0.677 |
-| initial phase error (ps) | 1838 | 1816 | 1860 |
+| initial phase error (ps) | 1838 | 1816 | 1858 |
 | form | whole | whole | two-run |
-| projected closed-run iterations | 353,778 | 314,333 | 739,389 |
-| CPU seconds: closed run (whole form), or settling and check runs (two-run form) | 1676 | 1454 | 393, 881 |
-| time points, closed run or settling and check runs | 69395 | 64120 | 77393, 21036 |
+| projected closed-run iterations | 353,722 | 314,278 | 739,444 |
+| CPU seconds: closed run (whole form), or settling and check runs (two-run form) | 1051 | 906 | 262, 547 |
+| time points, closed run or settling and check runs | 69341 | 64128 | 77439, 21077 |
 
 In the CI run above ff_cold took the two-run form again, and tt and ss_hot the whole form. The deck holds 649 MOSFETs counting each m (core 599), of which the extracted vco gives 265 fingers in 103 instances; the bench's own `mosfets_deck` figure still reads the vco's schematic level and prints 501 (pending `deck_size`).
 
@@ -114,7 +115,7 @@ The first drawing ran at 0.535 of its bare schematic in band 0 at tt, with 20 to
 
 ## Crossings
 
-On the extracted vco of e0e24fb (the cells of the CI run above), outside CI: the ring bench at ss, -40 °C, 1.71 V gives a glide margin of 66.3 MHz in band 0 (band 0 reaches 866.3 MHz at the window's fast end; `signoff sim signoff/vco.toml ring --corner ss_hot --at temp=-40`), and at ff, 125 °C, 1.71 V 40.1 MHz in band 1 (560 to 946 MHz; `--corner ff_cold --at temp=125 --at vdd=1.71`). The osc bench at the sf skew's slow end (1.71 V, 125 °C, high R and C; its own command with a `crossing_header.py` header on the CI run's tt netlist) meets every osc row: bands from 153 to 918 MHz, smallest overlap 104 MHz, glide margin 117.7 MHz in band 0, no start-up failure. At the fs skew's slow end band 1 still stops at the window's low tap after about 10 ns (pending `crossing_band_stall_fs`). The pump, divider and loop benches were not run again at the crossings on the extracted vco; the table below is from the schematic.
+On the extracted vco of e0e24fb (the cells of the CI run above), outside CI: the ring bench at ss, -40 °C, 1.71 V gives a glide margin of 66.3 MHz in band 0 (band 0 reaches 866.3 MHz at the window's fast end; `signoff sim signoff/vco.toml ring --corner ss_hot --at temp=-40`), and at ff, 125 °C, 1.71 V 40.1 MHz in band 1 (560 to 946 MHz; `--corner ff_cold --at temp=125 --at vdd=1.71`). The osc bench at the sf skew's slow end (1.71 V, 125 °C, high R and C; its own command with a `crossing_header.py` header on the CI run's tt netlist) meets every osc row: bands from 153 to 918 MHz, smallest overlap 104 MHz, glide margin 117.7 MHz in band 0, no start-up failure. At the fs skew's slow end band 1 still stops at the window's low tap after about 10 ns (pending `crossing_band_stall_fs`). The pump, divider and loop benches were not run again at the crossings on the extracted vco; the table below is from the schematic. None of the crossings was run again after ffdac's steering was mended and its sink path given an enable device (doc/failures.md, Detector, pumps and capacitors).
 
 The oscillator, pump, divider and loop benches were run once outside CI at the crossings of the specification's ranges, on the schematic. The oscillator, pump and divider rows are from the cells of this version (commit 07199f1, the CI run above); the loop rows are from the cells of 2b7fe0d, which differ only in C3 of `band_cap` (3 against 3.5 units), a capacitance switched in band 3 alone, while the loop runs in band 0 at ss, -40 °C and band 2 at ff, 125 °C. They were not run again on the final cells. Every crossing run used the bench's own command (`python3 benches/BENCH.py`) with a header written by `benches/crossing_header.py` from a tt run's header and `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, the corner variables and `SPICE_USERINIT_DIR` set as `signoff sim` sets them, because `signoff sim --at` cannot choose the kit's resistor and capacitor corner. The temperature crossings are ss transistors with high R and C at 1.71 V and -40 °C, and ff transistors with low R and C at 1.71 V and 125 °C; the passives crossings are ss with low R and C at 1.71 V and 125 °C, and ff with high R and C at 1.89 V and -40 °C. The sf column (1.8 V, 27 °C, nominal R and C) is a corner that no table names. Each bench found its band, control voltages and the ring's lowest frequency at the point itself, and the loop bench chose its own form there.
 
