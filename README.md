@@ -80,7 +80,7 @@ The loop bench runs the model bench's block fit at its corner (the ring loaded b
 | CPU seconds: closed run (whole form), or settling and check runs (two-run form) | 1051 | 906 | 262, 547 |
 | time points, closed run or settling and check runs | 69341 | 64128 | 77439, 21077 |
 
-In the CI run above ff_cold took the two-run form again, and tt and ss_hot the whole form. The deck holds 649 MOSFETs counting each m (core 599), of which the extracted vco gives 265 fingers in 103 instances; the bench's own `mosfets_deck` figure still reads the vco's schematic level and prints 501 (pending `deck_size`).
+In the CI run above ff_cold took the two-run form again, and tt and ss_hot the whole form. The deck held 649 MOSFETs counting each m (core 599) when counted on e0e24fb, and ffdac's enable device M37 adds one; the extracted vco gives 265 fingers in 103 instances. The bench's own `mosfets_deck` figure still reads the vco's schematic level and prints 502 (pending `deck_size`).
 
 The jitter is an estimate: the ring's impulse sensitivity from charge kicks and `.noise` of each block at the cycle's bias points, shaped by the loop at the 800 MHz point (doc/noise.md). The model's figures come from block fits made by the model bench at the same corner (doc/model.md), with `pll_ctrl` in the loop for the ramps, the minimum period and settling. The glide band's feed-forward gain is calibrated by ffdac pushes with the detector held, and the code is dithered to its exact value (doc/pll_ctrl.md).
 
