@@ -12,7 +12,7 @@ from pllbench.spice import drawn_part, vco_bias_wiring
 from pump_measure import replica_tail
 from osc_figures import (NoFrequency, NotSettled, ShortSwing, band_range, coverage, gain_at,
                          glide_margin, neighbour_overlaps, point_frequency, settle_time,
-                         smallest_overlap, startup_failures, step_ratios, value_at, vctrl_at,
+                         settled_margin, smallest_overlap, startup_failures, step_ratios, value_at, vctrl_at,
                          window_frequency)
 
 BANDS = (0, 1, 2, 3)
@@ -34,6 +34,8 @@ TAP_GUESS = {(0, 0): 0.26, (0, 1): 0.40, (1, 0): 0.52}
 VBN_GUESS = 0.7
 
 GLIDE = (600e6, 800e6)
+REFERENCE = 50e6
+SETTLED_N = range(8, 17)
 TARGET = 800e6
 STEPS_PER_CYCLE = 50
 SKIP_EDGES = 4
@@ -551,6 +553,10 @@ def main():
     glide, margin = glide_margin(ranges, *GLIDE)
     figure("glide_margin_mhz", margin / 1e6)
     figure("glide_band", glide)
+    n, band, margin = settled_margin(ranges, SETTLED_N, REFERENCE)
+    figure("settle_margin_mhz", margin / 1e6)
+    figure("settle_margin_n", n)
+    figure("settle_margin_band", band)
 
     # GAIN AND OPERATING POINT
     # These figures inform the loop design and gate nothing, so a point the ring cannot

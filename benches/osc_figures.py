@@ -92,6 +92,25 @@ def glide_margin(ranges, bottom, top):
     return band, margins[band]
 
 
+def settled_margin(ranges, ratios, reference):
+    """Smallest, over the settled RATIOS, of the best band's margin beyond N x REFERENCE at
+    both ends, as (N, band, margin); a ratio that no band reaches has a negative margin."""
+    if not ranges:
+        raise BenchError("no band to settle in")
+    if not ratios:
+        raise BenchError("no settled ratio")
+    if reference <= 0:
+        raise BenchError(f"reference must be positive, not {reference}")
+    worst = None
+    for n in ratios:
+        target = n * reference
+        margins = {band: min(target - low, high - target) for band, (low, high) in ranges.items()}
+        band = max(margins, key=margins.get)
+        if worst is None or margins[band] < worst[2]:
+            worst = (n, band, margins[band])
+    return worst
+
+
 def _measured(points):
     pairs = sorted((v, f) for v, f in points if f is not None)
     if len(pairs) < 2:

@@ -56,10 +56,12 @@ $(BENCHES:%=run-%): run-%: | $(BUILD)
 
 # LOGIC BENCH
 # Closed loop around the model on the tt parameters, band tables from the
-# ss_hot and ff_cold parameters, a ring that cannot reach its target, and the
-# reset test. A failed check raises the count. A run that does not build, dies
-# or ends without its summary stops the bench with an error.
-LOGIC_RUNS := typical:tt corner:ss_hot corner:ff_cold cal_fail:slow_ring cal_bounds:tt
+# ss_hot and ff_cold parameters and from ff_cold at 125 C and 1.89 V, a ring
+# that cannot reach its target, and the reset test. A failed check raises the
+# count. A run that does not build, dies or ends without its summary stops the
+# bench with an error.
+LOGIC_RUNS := typical:tt corner:ss_hot corner:ff_cold corner:ff_cold_temp_125.0_vdd_1.89 \
+              cal_fail:slow_ring cal_bounds:tt
 
 logic-bench: | $(BUILD)
 	@$(IVERILOG) -g2012 -Wall -Wno-timescale -I.. -o $(BUILD)/tb_logic.vvp $(MODELS) $(SOURCES) $(TESTS)/tb_logic.sv

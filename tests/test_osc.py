@@ -11,6 +11,7 @@ from pllbench.session import Session  # noqa: E402
 from osc import expected_mid, first_point, held_load_lines, predicted_period  # noqa: E402
 from osc_figures import (NoFrequency, NotSettled, ShortSwing, band_range, coverage,  # noqa: E402
                          gain_at, glide_margin, neighbour_overlaps, point_frequency, settle_time,
+                         settled_margin,
                          smallest_overlap, startup_failures, step_ratios, value_at, vctrl_at,
                          window_frequency)
 
@@ -158,6 +159,34 @@ def test_glide_margin_takes_worse_end():
         glide_margin({}, 600e6, 800e6)
     with pytest.raises(BenchError):
         glide_margin(RANGES, 800e6, 600e6)
+
+
+def test_settled_margin_known_answer_at_the_worst_ratio():
+    ranges = {3: (330e6, 600e6), 2: (480e6, 850e6), 1: (650e6, 1100e6), 0: (900e6, 1500e6)}
+    assert settled_margin(ranges, range(8, 17), 50e6) == (8, 3, pytest.approx(70e6))
+    # band 3 starting at 394 MHz leaves N = 8 with 6 MHz, in either band order
+    slow = {**ranges, 3: (394e6, 600e6)}
+    for bands in (slow, dict(reversed(list(slow.items())))):
+        assert settled_margin(bands, range(8, 17), 50e6) == (8, 3, pytest.approx(6e6))
+
+
+def test_settled_margin_takes_the_best_band_and_the_worse_end():
+    ranges = {1: (500e6, 660e6), 0: (640e6, 900e6)}
+    # 650 MHz: band 1 holds 10 MHz below its top, band 0 10 MHz above its bottom
+    assert settled_margin(ranges, [13], 50e6) == (13, 1, pytest.approx(10e6))
+    # 600 MHz: 60 MHz below band 1's top; 800 MHz: 100 MHz above band 0's bottom
+    assert settled_margin(ranges, [12, 16], 50e6) == (12, 1, pytest.approx(60e6))
+    assert settled_margin(ranges, [16, 12], 50e6) == (12, 1, pytest.approx(60e6))
+
+
+def test_settled_margin_of_an_unreached_ratio_is_negative():
+    assert settled_margin({0: (420e6, 900e6)}, [8, 9], 50e6) == (8, 0, pytest.approx(-20e6))
+    with pytest.raises(BenchError):
+        settled_margin({}, [8], 50e6)
+    with pytest.raises(BenchError):
+        settled_margin({0: (420e6, 900e6)}, [], 50e6)
+    with pytest.raises(BenchError):
+        settled_margin({0: (420e6, 900e6)}, [8], 0)
 
 
 # GAIN AND INTERPOLATION

@@ -59,7 +59,7 @@ The loaded ring costs about fifteen times more a time step than the ring with d2
 
 The loop bench runs the same `fit` at its own corner and compares the model it gives with the transistor deck (Model agreement). There the fitted ring agrees with the open ring at the mid tap, loaded by the real divider, output gate and buffer, within 0.07% at every corner, and with the closed deck held at its start within 0.02% at tt, 0.25% at ss_hot and 0.11% at ff_cold once that deck runs at a 10 ps step.
 
-`python3 benches/model.py --generate tt ss_hot ff_cold` runs the bench through `signoff sim` at each corner and writes `tests/cases/model_CORNER.params` for the logic bench. Those files are generated and must not be edited.
+`python3 benches/model.py --generate tt ss_hot ff_cold` runs the bench through `signoff sim` at each corner and writes `tests/cases/model_CORNER.params` for the logic bench. With `--at NAME=VALUE` (as `signoff sim --at`) it runs at that setting too and names the file after signoff's run folder, as in `model_ff_cold_temp_125.0_vdd_1.89.params`. Those files are generated and must not be edited.
 
 ## Closed-loop figures
 

@@ -226,16 +226,16 @@ The logic bench closes the loop through `model/pll_core_model.sv`, which has exa
 
 The models assert the range they were fitted over: vctrl inside the window while the loop is closed, the divider input below `div_fmax` (averaged over 16 periods) and both pumps inside their compliance. The ring's frequency is f = F_B(vctrl) + k·F_B'(vctrl)·(vbp − vctrl), with F_B a monotone piecewise cubic through the five points of band B and k = k_B(vctrl) the same kind of curve through `vco_k_vbp_b{B}_p{P}` (doc/model.md). `ctrlforce` holds vctrl and vbp at a tap, ffdac's current follows the main pump at the present vctrl with the fitted unit's sign, and a pump pulse that begins while the other edge is still inside `pfd_dead_zone` moves no net charge.
 
-The parameter files in `tests/cases/` (`model_tt`, `model_ss_hot`, `model_ff_cold`) are the model bench's fits on the extracted vco, written by `python3 benches/model.py --generate tt ss_hot ff_cold`. `model_slow_ring.params` is an earlier tt file with every band at 0.3 of its frequency, a ring that cannot reach 800 MHz.
+The parameter files in `tests/cases/` (`model_tt`, `model_ss_hot`, `model_ff_cold`) are the model bench's fits on the extracted vco, written by `python3 benches/model.py --generate tt ss_hot ff_cold`. `model_ff_cold_temp_125.0_vdd_1.89` is the same fit at ff transistors, low R and C, 125 °C and 1.89 V, where band 3's slow end is the highest of the specification's ranges, written by `python3 benches/model.py --generate ff_cold --at temp=125 --at vdd=1.89`. `model_slow_ring.params` is an earlier tt file with every band at 0.3 of its frequency, a ring that cannot reach 800 MHz.
 
 ## Verification
 
-`make -s logic-bench` builds the bench once and runs it five times on four parameter files, then runs the reset test. Each run is bounded at 3 ms of simulated time. A failed check raises the count, and a run that does not build, dies or ends without its summary stops the bench with an error.
+`make -s logic-bench` builds the bench once and runs it six times on five parameter files, then runs the reset test. Each run is bounded at 3 ms of simulated time. A failed check raises the count, and a run that does not build, dies or ends without its summary stops the bench with an error.
 
 | run | parameters | cases |
 |---|---|---|
 | typical | `model_tt` | reset state; every rejection rule before lock; start-up to lock at N = 16, 12 and 8 with the band table against the fit within 2 counts, the band against an independent choice, the calibration reading against the model within 3 counts and the glide band's gain within 3% of the model's need; `go` with a zero rate, with stop equal to N and with a stop outside the band; loss of lock with the output enabled; each of the four profiles up and down; two TARGET writes while enabled; `go`, TARGET and the active profile rewritten (stop behind, ahead, rate times 4) during a ramp, another profile written; reset in the middle of a ramp; loss of lock during a ramp; loss of lock after a downward ramp; the glide from N = 9 to 8; `go` after recalibration to another band |
-| corner | `model_ss_hot`, `model_ff_cold` | start-up at N = 16 with the corner's band table and calibration, loss of lock at 800 MHz with the output enabled, the full glide 800 to 600 MHz and back, a TARGET write to N = 8 |
+| corner | `model_ss_hot`, `model_ff_cold`, `model_ff_cold_temp_125.0_vdd_1.89` | start-up at N = 16 with the corner's band table and calibration, loss of lock at 800 MHz with the output enabled, the full glide 800 to 600 MHz and back, a TARGET write to N = 8 |
 | cal_fail | `model_slow_ring` | band search ends in `cal_fail`, with no clk_out edge, the output gated and `go` refused |
 | cal_bounds | `model_tt` | the ffdac unit scaled after the file is read so that the fit's own reading lies 30% below 128 and then 30% above 768 counts, each ending in `cal_fail` with the reading beyond its bound, the output gated and a TARGET write not leaving it; then the fitted unit and a start-up at N = 16 |
 | reset test | none | `pll_ctrl` alone in Icarus, every output bit checked for X or Z with reset asserted before any clock edge, with reset held over clock edges, and after release |
