@@ -212,3 +212,8 @@ The plan was reviewed before circuit design by reviewers who had only the requir
      - serious
      - Gates exchanged, sink path enabled by en; the model takes the fitted sign.
      - Pump rows ``ffdac_source`` and ``ffdac_sink``; the model fit's sign check.
+   * - B24
+     - Band 3 started at 393.3 MHz at ff, 125 C, 1.89 V, so no band held N = 8.
+     - serious
+     - C3 at 4.5 units (2.6 x 9 um).
+     - Osc rows ``band_every_n`` and ``band_every_n_hot_high``; logic bench on that point's fit.

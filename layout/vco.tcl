@@ -84,7 +84,10 @@ set capU 12.485
 set swN 11.285
 set swP 13.785
 set swRows {2.4 -0.5 9.6}
-set capRows {c2 -5.62 4.56 c1 5.9 5 c3 15.25 7.98}
+# name, y, length, width and outward shift of each plate. Band 3 grows in width as well,
+# to stay out from under the metal5 hop at 21.2 um; its shift keeps 1.34 um to the ring
+# via (capm.11) and 0.14 um to its own bottom-plate via (capm.5).
+set capRows {c2 -5.62 4.56 2.28 0 c1 5.9 5 2.28 0 c3 15.76 9 2.6 0.14}
 set plateU 13.485
 set trunkU {10.81 11.11}
 set ringViaU 9.0
@@ -104,9 +107,9 @@ proc band_side {side} {
 
     # capacitors, top plates inward
     set k 0
-    foreach {name y l} $capRows {
+    foreach {name y l w dx} $capRows {
         incr k
-        device cap$tag$k sky130_fd_pr__cap_mim_m3_1 [expr {$s * $capU}] $y $flip [list w 2.28 l $l]
+        device cap$tag$k sky130_fd_pr__cap_mim_m3_1 [expr {$s * ($capU + $dx)}] $y $flip [list w $w l $l]
     }
 
     # top plate trunk, ring node in from the loads

@@ -23,7 +23,7 @@ N 100 120 0 120 {}
 C {lab_pin.sym} 60 60 0 0 {name=l5 lab=t1}
 C {lab_pin.sym} 100 60 0 1 {name=l6 lab=vdd}
 T {C1: 2.2 units, in from band 1, one plate of 2.28 x 5; band 1 holds the glide at ff, 125 C, 1.71 V} -110 45 0 0 0.2 0.2 {}
-T {M1: least width for two fingers, Ron C about 15 ps} -110 255 0 0 0.2 0.2 {}
+T {M1: least width for two fingers, Ron C about 19 ps} -110 255 0 0 0.2 0.2 {}
 T {M2: ties the open plate} 130 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 60 0 0 {name=C2 model=cap_mim_m3_1 W=2.28 L=4.56 MF=1 spiceprefix=X}
 N 300 0 300 30 {}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 400 60 0 1 {name=l10 lab=vdd}
 T {C2: 2 units, in from band 2, one plate of 2.28 x 4.56} 190 45 0 0 0.2 0.2 {}
 T {M3: least width for two fingers, Ron C about 17 ps} 190 255 0 0 0.2 0.2 {}
 T {M4: ties the open plate} 430 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 60 0 0 {name=C3 model=cap_mim_m3_1 W=2.28 L=7.98 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 60 0 0 {name=C3 model=cap_mim_m3_1 W=2.6 L=9 MF=1 spiceprefix=X}
 N 600 0 600 30 {}
 N 600 90 600 120 {lab=plate3p}
 N 600 120 600 150 {lab=plate3p}
@@ -56,8 +56,8 @@ N 700 90 700 120 {}
 N 700 120 600 120 {}
 C {lab_pin.sym} 660 60 0 0 {name=l13 lab=t3}
 C {lab_pin.sym} 700 60 0 1 {name=l14 lab=vdd}
-T {C3: 3.5 units, in from band 3, one plate of 2.28 x 7.98; keeps band 3 20 MHz under 400 MHz at ff} 490 45 0 0 0.2 0.2 {}
-T {M5: 0.3 um a unit in two fingers, Ron C about 23 ps} 490 255 0 0 0.2 0.2 {}
+T {C3: 4.5 units, in from band 3, one plate of 2.6 x 9; keeps band 3 20 MHz under 400 MHz at ff, 125 C, 1.89 V} 490 45 0 0 0.2 0.2 {}
+T {M5: 0.23 um a unit in two fingers, Ron C about 30 ps} 490 255 0 0 0.2 0.2 {}
 T {M6: ties the open plate} 730 75 0 0 0.2 0.2 {}
 N -120 420 800 420 {}
 C {lab_pin.sym} -120 420 0 0 {name=l15 lab=outn}
@@ -78,7 +78,7 @@ N 100 540 0 540 {}
 C {lab_pin.sym} 60 480 0 0 {name=l19 lab=t1}
 C {lab_pin.sym} 100 480 0 1 {name=l20 lab=vdd}
 T {C4: as C1} -110 465 0 0 0.2 0.2 {}
-T {M7: least width for two fingers, Ron C about 15 ps} -110 675 0 0 0.2 0.2 {}
+T {M7: least width for two fingers, Ron C about 19 ps} -110 675 0 0 0.2 0.2 {}
 T {M8: ties the open plate} 130 495 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 480 0 0 {name=C5 model=cap_mim_m3_1 W=2.28 L=4.56 MF=1 spiceprefix=X}
 N 300 420 300 450 {}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 400 480 0 1 {name=l24 lab=vdd}
 T {C5: 2 units, in from band 2, one plate of 2.28 x 4.56} 190 465 0 0 0.2 0.2 {}
 T {M9: least width for two fingers, Ron C about 17 ps} 190 675 0 0 0.2 0.2 {}
 T {M10: ties the open plate} 430 495 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 480 0 0 {name=C6 model=cap_mim_m3_1 W=2.28 L=7.98 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 480 0 0 {name=C6 model=cap_mim_m3_1 W=2.6 L=9 MF=1 spiceprefix=X}
 N 600 420 600 450 {}
 N 600 510 600 540 {lab=plate3n}
 N 600 540 600 570 {lab=plate3n}
@@ -111,11 +111,11 @@ N 700 510 700 540 {}
 N 700 540 600 540 {}
 C {lab_pin.sym} 660 480 0 0 {name=l27 lab=t3}
 C {lab_pin.sym} 700 480 0 1 {name=l28 lab=vdd}
-T {C6: 3.5 units, in from band 3, one plate of 2.28 x 7.98; keeps band 3 20 MHz under 400 MHz at ff} 490 465 0 0 0.2 0.2 {}
-T {M11: 0.3 um a unit in two fingers, Ron C about 23 ps} 490 675 0 0 0.2 0.2 {}
+T {C6: 4.5 units, in from band 3, one plate of 2.6 x 9; keeps band 3 20 MHz under 400 MHz at ff, 125 C, 1.89 V} 490 465 0 0 0.2 0.2 {}
+T {M11: 0.23 um a unit in two fingers, Ron C about 30 ps} 490 675 0 0 0.2 0.2 {}
 T {M12: ties the open plate} 730 495 0 0 0.2 0.2 {}
-T {Weights of 1.75, 2 and 3.5 units are switched as a thermometer from band_decode, so bands 0 to 3 hold 0, 1.75, 3.75 and 7.25 units.} -120 -220 0 0 0.2 0.2 {}
-T {A unit is one 2.28 x 2.28 um plate. The weights were fitted on the sized ring for a glide band at ff, 125 C, 1.71 V (band 2) and near-equal steps.} -120 -195 0 0 0.2 0.2 {}
+T {Weights of 2.2, 2 and 4.5 units are switched as a thermometer from band_decode, so bands 0 to 3 hold 0, 2.2, 4.2 and 8.7 units.} -120 -220 0 0 0.2 0.2 {}
+T {A unit is one 2.28 x 2.28 um plate. C1 sets the glide band at ff, 125 C, 1.71 V (band 1) and C3 the slow end of band 3 at ff, 125 C, 1.89 V, on the drawn ring.} -120 -195 0 0 0.2 0.2 {}
 T {Switches have their plate-side drain shared between two fingers, which halves the junction that every open switch hangs on the ring node in band 0.} -120 -170 0 0 0.2 0.2 {}
 T {Two fingers need at least 0.84 um, so the two smaller weights get a lower Ron C than the third.} -120 -145 0 0 0.2 0.2 {}
 T {Switch width does not decide whether the ring runs at the fs corner's slow end. The stop there is a common-mode latch of the stages, which the band cells cannot remove.} -120 -120 0 0 0.2 0.2 {}

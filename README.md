@@ -105,17 +105,17 @@ The `vco` (bias generator, band decoder, four stages and their band capacitors) 
 |---|---|---|
 | drawn area (`vco.area_um2`) | 9,559.8 um2 (133.3 x 71.7 um) | `signoff run signoff/vco.toml`, CI run on e0e24fb |
 | DRC (Magic full rules, kit KLayout deck), LVS | no error, match | same |
-| extracted ring nodes, wiring | 16.5 to 22.6 fF a node | Magic, capacitance only |
-| band 0 at the window's fast end, ss_hot: bare schematic, extracted | 1523.7, 916.6 MHz (0.60) | `signoff sim signoff/vco.toml ring --corner ss_hot --schematic`, and the CI run |
-| band 3 at the window's fast end, ss_hot: bare schematic, extracted | 389.6, 333.8 MHz (0.86) | same |
+| extracted ring nodes | 17.3 to 23.6 fF a node (the sum of the extraction's capacitors on each) | Magic, capacitance only |
+| band 0 at the window's fast end, ss_hot: bare schematic, extracted | 1523.5, 906.3 MHz (0.59) | `signoff sim signoff/vco.toml ring --corner ss_hot --schematic`, and `signoff run signoff/vco.toml` |
+| band 3 at the window's fast end, ss_hot: bare schematic, extracted | 359.7, 310.2 MHz (0.86) | same |
 
 `signoff/vco.toml` is of kind analog: its one row, `glide_band`, runs the ring bench (`benches/ring.py`: the extracted vco loaded by d2s, vctrl held by a source at the window's ends, 13 and 26 of the ctrlforce ladder's 50 units) at every corner, and its planted fault (`tests/faults/band_switch_gate_open.patch`, a band switch finger with its gate strap left out) must fail LVS. `signoff/pll.toml` takes the same extraction with each transistor's fingers folded into one instance with m (`make extract`, `layout/merge_fingers.py`), which halves the time of a ring run and gave the same frequency to five digits at ss_hot; the leaf cells of the vco stay listed only for the benches that study one stage or the bias generator alone.
 
-The first drawing ran at 0.535 of its bare schematic in band 0 at tt, with 20 to 29 fF of wiring on each ring node against the 5 fF estimated, and reached only 724 MHz at ss_hot (design review B7). The wiring was compacted, each band weight drawn as one plate, the switching pair and its copies in the bias generator shortened from 0.45 to 0.35 um, and the pair and loads drawn as shared-diffusion devices; C1 grew to 2.28 x 5 um so that band 1 keeps the glide at ff, 125 °C, 1.71 V (doc/failures.md, sections Layout of the ring and Extracted ring in the loop; doc/bands.md).
+The first drawing ran at 0.535 of its bare schematic in band 0 at tt, with 20 to 29 fF of wiring on each ring node against the 5 fF estimated, and reached only 724 MHz at ss_hot (design review B7). The wiring was compacted, each band weight drawn as one plate, the switching pair and its copies in the bias generator shortened from 0.45 to 0.35 um, and the pair and loads drawn as shared-diffusion devices; C1 grew to 2.28 x 5 um so that band 1 keeps the glide at ff, 125 °C, 1.71 V, and C3 to 2.6 x 9 um so that band 3 holds N = 8 at ff, 125 °C, 1.89 V (doc/failures.md, sections Layout of the ring and Extracted ring in the loop; doc/bands.md).
 
 ## Crossings
 
-On the extracted vco of e0e24fb (the cells of the CI run above), outside CI: the ring bench at ss, -40 °C, 1.71 V gives a glide margin of 66.3 MHz in band 0 (band 0 reaches 866.3 MHz at the window's fast end; `signoff sim signoff/vco.toml ring --corner ss_hot --at temp=-40`), and at ff, 125 °C, 1.71 V 40.1 MHz in band 1 (560 to 946 MHz; `--corner ff_cold --at temp=125 --at vdd=1.71`). The osc bench at the sf skew's slow end (1.71 V, 125 °C, high R and C; its own command with a `crossing_header.py` header on the CI run's tt netlist) meets every osc row: bands from 153 to 918 MHz, smallest overlap 104 MHz, glide margin 117.7 MHz in band 0, no start-up failure. At the fs skew's slow end band 1 still stops at the window's low tap after about 10 ns (pending `crossing_band_stall_fs`). The pump, divider and loop benches were not run again at the crossings on the extracted vco; the table below is from the schematic. None of the crossings was run again after ffdac's steering was mended and its sink path given an enable device (doc/failures.md, Detector, pumps and capacitors).
+On the extracted vco of this version, outside CI: the ring bench at ss, -40 °C, 1.71 V gives a glide margin of 56.2 MHz in band 0 (band 0 reaches 856.2 MHz at the window's fast end; `signoff sim signoff/vco.toml ring --corner ss_hot --at temp=-40`), and at ff, 125 °C, 1.71 V 44.5 MHz in band 1 (555.5 to 937.7 MHz; `--corner ff_cold --at temp=125 --at vdd=1.71`). The osc bench ran at the crossings, the sf and fs skews and at tt, ss and ff with 125 °C and 1.89 V (doc/bands.md, Results): every osc row, `band_every_n` among them, is met wherever the ring gives figures, with the smallest overlap 65 MHz, the smallest glide margin 42.8 MHz, and N = 8 at ff, 125 °C, 1.89 V 34.2 MHz inside band 3. The model bench at ff, 125 °C, 1.89 V (`python3 benches/model.py --generate ff_cold --at temp=125 --at vdd=1.89`) meets every model row there, `peaking_n16` with 1.93 dB, and the logic bench's corner run on that fit has no failure. At the fs skew's slow end band 1 still stops at the window's low tap (pending `crossing_band_stall_fs`). The pump, divider and loop benches were not run again at the crossings on the extracted vco; the table below is from the schematic. None of the crossings was run again after ffdac's steering was mended and its sink path given an enable device (doc/failures.md, Detector, pumps and capacitors).
 
 The oscillator, pump, divider and loop benches were run once outside CI at the crossings of the specification's ranges, on the schematic. The oscillator, pump and divider rows are from the cells of this version (commit 07199f1, the CI run above); the loop rows are from the cells of 2b7fe0d, which differ only in C3 of `band_cap` (3 against 3.5 units), a capacitance switched in band 3 alone, while the loop runs in band 0 at ss, -40 °C and band 2 at ff, 125 °C. They were not run again on the final cells. Every crossing run used the bench's own command (`python3 benches/BENCH.py`) with a header written by `benches/crossing_header.py` from a tt run's header and `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, the corner variables and `SPICE_USERINIT_DIR` set as `signoff sim` sets them, because `signoff sim --at` cannot choose the kit's resistor and capacitor corner. The temperature crossings are ss transistors with high R and C at 1.71 V and -40 °C, and ff transistors with low R and C at 1.71 V and 125 °C; the passives crossings are ss with low R and C at 1.71 V and 125 °C, and ff with high R and C at 1.89 V and -40 °C. The sf column (1.8 V, 27 °C, nominal R and C) is a corner that no table names. Each bench found its band, control voltages and the ring's lowest frequency at the point itself, and the loop bench chose its own form there.
 

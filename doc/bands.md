@@ -7,17 +7,24 @@ The ring's range is set by four bands. Each stage output carries a `band_cap` ce
 | 0 | 0 0 | none | 0 |
 | 1 | 0 1 | C1 (t1 = b1 or b0) | 2.2 |
 | 2 | 1 0 | C1, C2 (t2 = b1) | 4.2 |
-| 3 | 1 1 | C1, C2, C3 (t3 = b1 and b0) | 7.7 |
+| 3 | 1 1 | C1, C2, C3 (t3 = b1 and b0) | 8.7 |
 
-A unit is one `cap_mim_m3_1` plate of 2.28 x 2.28 um. C1 is one plate of 2.28 x 5 um (2.2 units), C2 is one plate of 2.28 x 4.56 um (2 units), and C3 one plate of 2.28 x 7.98 um (3.5 units). Each weight is a single plate rather than a column of units, because the drawn plates' metal3 border and the gaps between units added more to each plate net than the units' matching was worth. Band 3 is the slowest, so reset still drives b1 = b0 = 1.
+A unit is one `cap_mim_m3_1` plate of 2.28 x 2.28 um. C1 is one plate of 2.28 x 5 um (2.2 units), C2 is one plate of 2.28 x 4.56 um (2 units), and C3 one plate of 2.6 x 9 um (4.5 units). Each weight is a single plate rather than a column of units, because the drawn plates' metal3 border and the gaps between units added more to each plate net than the units' matching was worth. Band 3 is the slowest, so reset still drives b1 = b0 = 1.
 
-Each switch is drawn in two fingers with the plate-side drain between them, which halves the drain junction that every open switch hangs on the ring node in band 0. Two fingers need at least 0.84 um, so the switches are 0.84, 0.84 and 1.05 um (0.48, 0.42 and 0.3 um a unit), which puts Ron C at about 15, 17 and 23 ps.
+Each switch is drawn in two fingers with the plate-side drain between them, which halves the drain junction that every open switch hangs on the ring node in band 0. Two fingers need at least 0.84 um, so the switches are 0.84, 0.84 and 1.05 um (0.38, 0.42 and 0.23 um a unit), which puts Ron C at about 19, 17 and 30 ps.
 
 A stage's own load is 3.6 units at tt, 3.0 at ss_hot and 4.3 at ff_cold: the offset of a straight line of 1/f against switched units through the four bands at the fast end of the window (osc bench). It holds the stage's devices, the next stage's gates, the open switches and ties, and the 5 fF wire estimate.
 
 ## On the drawn ring
 
-The weights below were fitted on the schematic with 5 fF estimated on each ring node. The drawn ring carries 16.5 to 22.6 fF of wiring a node, which slows band 0 to 0.60 of its bare schematic at ss_hot but band 3 only to 0.86, so the bands close up and the lowest one moves well under 380.5 MHz at the fast corners. At ff, 125 °C, 1.71 V the glide then fell to 9.8 MHz in band 1, whose slow end sat at 590 MHz (ring bench on the extracted vco, crossing run). C1 went from 1.75 to 2.2 units (2.28 x 5 um, as long as the plate's place in the stage allows), which brings band 1 there to 560 to 946 MHz, a margin of 40.1 MHz (`signoff sim signoff/vco.toml ring --corner ff_cold --at temp=125 --at vdd=1.71`). The band figures at the CI corners on the extracted ring are in the README.
+The weights were first fitted on the schematic with 5 fF estimated on each ring node (below). The drawn ring carries 17.3 to 23.6 fF of extracted capacitance on each ring node (the sum of the extraction's capacitors there), which slows band 0 far more than band 3, so the drawn plan sets two weights where a band is tightest:
+
+- C1 (2.2 units, 2.28 x 5 um, as long as the plate's place in the stage allows) holds the glide in band 1 at ff, 125 °C, 1.71 V: 556 to 938 MHz, a margin of 44.5 MHz (`signoff sim signoff/vco.toml ring --corner ff_cold --at temp=125 --at vdd=1.71`).
+- C3 (4.5 units, 2.6 x 9 um) holds N = 8 in band 3 at ff transistors, low R and C, 125 °C and 1.89 V, where the lowest band's slow end is the highest of the specification's ranges: band 3 starts there at 365.8 MHz, which leaves 34.2 MHz to 400 MHz (osc bench, row `band_every_n_hot_high`).
+
+C3 is wider than the other plates so that it ends short of the metal5 hop that crosses its column at 21.2 um; a plate reaching under the hop couples the ring nodes of two stages through it (doc/failures.md). While band 3 is off the tie still hangs C3's bottom plate on the ring node, which with the plate's own wiring adds 0.5 to 0.8 fF to each ring node: band 0 at ss_hot's fast end runs at 906.3 MHz on the ring bench, and the glide margin at ss, -40 °C, 1.71 V is 56.2 MHz in band 0 (`--corner ss_hot --at temp=-40`).
+
+N = 8 runs in band 3 at ff_cold, near the band's slow end, where the ring's share of gain through vbp is lowest. The model bench's `peaking_n8` there is 1.99 dB against 2 on these cells (`python3 benches/model.py --generate tt ss_hot ff_cold`). Its fitted vbp share at band 3's fourth point is 0.418; on the same plate drawn 2.28 x 10.26 um, with band 3's frequencies within 0.2% of these, the fit gave 0.451 and 1.79 dB (model bench run directly on each extraction). With only the band-3 shares of the earlier 3.5-unit plate put into the ff_cold file, the model's response at N = 8 gives 1.76 dB (the bench's response run on the edited file), so the row's margin there is within the scatter of that fit.
 
 ## Choice of weights
 
@@ -26,7 +33,7 @@ These weights were fitted on the sized ring (switching pair at L = 0.45 um, load
 Two conditions set the plan:
 
 - At ff, 125 °C, 1.71 V a band tunes over only 1.65 to one, so one band must be placed with care to hold 580 to 820 MHz. The old weights put band 1 (2.5 units) just too fast and band 2 (4.5 units) too slow there. Band 2 at 3.75 units holds the glide with 62 MHz to spare on the bench.
-- The lowest band must hold 400 MHz at every point with the band choice's guard of 25 counts (19.5 MHz), so it must start at 380.5 MHz or lower. The fit first aimed it between 360 and 395 MHz and gave 6.75 units, which met the osc row (389 MHz at ff, 125 °C, 1.71 V and 385.5 MHz at ff_cold) but left no band for N = 8 there, which the logic bench caught (doc/failures.md). C3 went from 3 to 3.5 units, a total of 7.25, which starts band 3 at 372.8 MHz at ff, 125 °C, 1.71 V and 368.3 MHz at ff_cold.
+- The lowest band must hold 400 MHz at every point with the band choice's guard of 25 counts (19.5 MHz), so it must start at 380.5 MHz or lower; the osc rows `band_every_n` and `band_every_n_hot_high` ask 20 MHz at both ends for every N from 8 to 16. The schematic fit put C3 at 3.5 units, and the drawn ring needs 4.5 (above).
 
 The split of the first 3.75 units between C1 and C2 is free within those limits. 1.75 and 2 units give the most nearly equal steps: 1.46, 1.38 and 1.49 at tt and 1.50, 1.43 and 1.54 at ss_hot with C3 at 3.5 units, against 1.66, 1.34 and 1.38 at tt in the scratch fit of the old weights. The first step is no longer the largest, because the glide at the hot, fast crossing now needs a band near 3.75 units and the first weight of 2.5 units put band 1 beside it.
 
@@ -64,37 +71,40 @@ The old weights here are the first band cells of 2.5, 2 and 3 units with single-
 
 ## Results
 
-Figures are from the schematic, by the osc bench on the cells of this plan. The CI corners ran as `signoff sim signoff/pll.toml osc --corner C --out build/signoff/NAME`. Every other point ran the bench's command (`python3 benches/osc.py`) directly, with `SIGNOFF_HEADER` set to a header written by `benches/crossing_header.py` from the tt run's header, `SIGNOFF_NETLIST` set to that run's `cells.spice`, and the corner variables and `SPICE_USERINIT_DIR` set as `signoff sim` sets them:
+Figures are from the extracted vco (signoff's extraction, fingers folded), by the osc bench on the cells of this version. The CI corners and the points named as a corner with a temperature or supply ran as `signoff sim signoff/pll.toml osc --corner C [--at temp=T --at vdd=V] --out build/signoff/NAME`. Every other point ran the bench's command (`python3 benches/osc.py`) directly, with `SIGNOFF_HEADER` set to a header written by `benches/crossing_header.py` from the tt run's header, `SIGNOFF_NETLIST` set to that run's `cells.spice`, and the corner variables and `SPICE_USERINIT_DIR` set as `signoff sim` sets them:
 
 | point | transistors | R and C | vdd (V) | temperature (°C) |
 |---|---|---|---|---|
 | ss, -40 °C | ss | high | 1.71 | -40 |
 | ff, 125 °C | ff | low | 1.71 | 125 |
+| ff, 125 °C, 1.89 V | ff | low | 1.89 | 125 |
 | ss, low R and C | ss | low | 1.71 | 125 |
 | ff, high R and C | ff | high | 1.89 | -40 |
 | sf and fs, slow end | sf or fs | high | 1.71 | 125 |
 | sf and fs, fast end | sf or fs | low | 1.89 | -40 |
 
-| point | band 0 (MHz) | band 1 (MHz) | band 2 (MHz) | band 3 (MHz) | ratios 1:0, 2:1, 3:2 | overlaps 1-0, 2-1, 3-2 (MHz) | glide band, margin (MHz) | drift (MHz) | start-up, late | CPU s |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 665 to 1532 | 472 to 1051 | 353 to 761 | 240 to 512 | 1.46, 1.38, 1.49 | 385, 289, 159 | 1, 128.3 | 0.014 | 0, 0 | 334 |
-| ss_hot | 559 to 1162 | 379 to 775 | 274 to 542 | 181 to 353 | 1.50, 1.43, 1.54 | 216, 163, 79 | 0, 41.1 | 0.065 | 0, 0 | 281 |
-| ff_cold | 912 to 2121 | 677 to 1523 | 525 to 1144 | 368 to 795 | 1.39, 1.33, 1.44 | 611, 467, 270 | 2, 75.2 | 0.086 | 0, 0 | 491 |
-| ss, -40 °C | 256 to 1143 | 171 to 722 | 126 to 502 | 80 to 330 | 1.58, 1.44, 1.52 | 467, 331, 204 | 0, 343.0 | 0.114 | 0, 0 | 355 |
-| ff, 125 °C | 921 to 1544 | 684 to 1136 | 527 to 862 | 373 to 604 | 1.36, 1.32, 1.43 | 215, 178, 77 | 2, 62.1 | 0.162 | 0, 0 | 421 |
-| ss, low R and C | 560 to 1162 | 419 to 855 | 325 to 647 | 232 to 450 | 1.36, 1.32, 1.44 | 295, 229, 125 | 1, 54.7 | 0.035 | 0, 0 | 343 |
-| ff, high R and C | 908 to 2119 | 610 to 1362 | 437 to 948 | 280 to 620 | 1.56, 1.44, 1.53 | 454, 337, 183 | 2, 147.6 | 0.075 | 0, 0 | 566 |
-| sf, slow end | 533 to 1183 | 356 to 766 | 253 to 532 | 163 to 346 | 1.54, 1.44, 1.54 | 233, 175, 93 | 0, 66.9 | 0.091 | 0, 0 | 349 |
-| fs, slow end | no figures: the ring stops in band 1 at the low tap ("run did not settle in eight attempts") | | | | | | | | | 194 |
-| sf, fast end | 350 to 1441 | 257 to 1018 | 200 to 761 | 136 to 527 | 1.42, 1.34, 1.44 | 669, 504, 328 | 0, 250.5 | 0.086 | 0, 0 | 352 |
-| fs, fast end | 948 to 2092 | 708 to 1524 | 554 to 1152 | 397 to 802 | 1.37, 1.32, 1.44 | 576, 443, 249 | 2, 46.5 | 0.031 | 0, 0 | 393 |
-| sf, 27 °C, 1.8 V | 421 to 1267 | 295 to 853 | 219 to 615 | 144 to 413 | 1.49, 1.39, 1.49 | 433, 320, 195 | 0, 179.4 | 0.051 | 0, 0 | 360 |
+| point | band 0 (MHz) | band 1 (MHz) | band 2 (MHz) | band 3 (MHz) | ratios 1:0, 2:1, 3:2 | overlaps 1-0, 2-1, 3-2 (MHz) | glide band, margin (MHz) | worst settled N, band, margin (MHz) | drift (MHz) | start-up, late | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 516 to 1173 | 380 to 831 | 306 to 650 | 204 to 437 | 1.41, 1.28, 1.48 | 314, 270, 132 | 0, 83.8 | 8, 2, 94.5 | 0.023 | 0, 0 | 346 |
+| ss_hot | 439 to 903 | 312 to 626 | 244 to 474 | 160 to 309 | 1.44, 1.32, 1.53 | 187, 162, 65 | 0, 103.1 | 8, 1, 88.5 | 0.081 | 0, 0 | 302 |
+| ff_cold | 699 to 1607 | 536 to 1186 | 442 to 954 | 304 to 661 | 1.36, 1.24, 1.44 | 487, 418, 219 | 2, 154.1 | 8, 3, 96.1 | 0.034 | 0, 0 | 486 |
+| ff, 125 °C, 1.89 V (`--corner ff_cold --at temp=125 --at vdd=1.89`) | 843 to 1433 | 641 to 1082 | 524 to 872 | 366 to 607 | 1.32, 1.24, 1.44 | 239, 231, 83 | 2, 71.8 | 8, 3, 34.2 | 0.094 | 0, 0 | 287 |
+| ff, 125 °C (`--corner ff_cold --at temp=125 --at vdd=1.71`) | 731 to 1246 | 557 to 935 | 457 to 753 | 320 to 524 | 1.33, 1.24, 1.44 | 205, 196, 67 | 1, 42.8 | 10, 2, 42.8 | 0.074 | 0, 0 | 364 |
+| ss, -40 °C (`--corner ss_hot --at temp=-40`) | 192 to 857 | 136 to 568 | 107 to 434 | 67 to 286 | 1.51, 1.31, 1.52 | 376, 298, 178 | 0, 56.5 | 16, 0, 56.5 | 0.146 | 0, 0 | 335 |
+| tt, 125 °C, 1.89 V (`--corner tt --at temp=125 --at vdd=1.89`) | 687 to 1253 | 504 to 911 | 402 to 712 | 272 to 480 | 1.38, 1.28, 1.48 | 224, 208, 78 | 1, 96.0 | 9, 2, 47.9 | 0.038 | 0, 0 | 358 |
+| ss, high R and C, 125 °C, 1.89 V (`--corner ss_hot --at temp=125 --at vdd=1.89`) | 538 to 1069 | 381 to 752 | 297 to 568 | 193 to 371 | 1.42, 1.32, 1.53 | 213, 188, 74 | 0, 61.8 | 8, 2, 103.5 | 0.041 | 0, 0 | 312 |
+| ss, high R and C, -40 °C, 1.89 V (`--corner ss_hot --at temp=-40 --at vdd=1.89`) | 310 to 1095 | 219 to 735 | 172 to 561 | 107 to 369 | 1.49, 1.31, 1.52 | 425, 343, 197 | 0, 290.0 | 8, 1, 181.5 | 0.107 | 0, 0 | 359 |
+| ss, low R and C | 442 to 909 | 340 to 683 | 282 to 549 | 199 to 379 | 1.33, 1.24, 1.45 | 240, 209, 98 | 0, 108.6 | 16, 0, 108.6 | 0.034 | 0, 0 | 304 |
+| ff, high R and C | 693 to 1596 | 488 to 1074 | 378 to 818 | 239 to 538 | 1.49, 1.31, 1.52 | 381, 330, 160 | 1, 112.4 | 9, 3, 88.4 | 0.092 | 0, 0 | 472 |
+| sf, slow end | 412 to 907 | 286 to 609 | 220 to 461 | 140 to 302 | 1.49, 1.32, 1.53 | 197, 176, 82 | 0, 107.2 | 16, 0, 107.2 | 0.083 | 0, 0 | 301 |
+| fs, slow end | no figures: the ring stops in band 1 at the low tap ("run did not settle in eight attempts") | | | | | | | | | | |
+| sf, fast end | 257 to 1081 | 196 to 791 | 162 to 636 | 107 to 438 | 1.37, 1.24, 1.45 | 534, 440, 276 | 0, 281.1 | 8, 2, 235.9 | 0.078 | 0, 0 | 397 |
+| fs, fast end | 739 to 1595 | 571 to 1193 | 475 to 961 | 336 to 666 | 1.34, 1.24, 1.44 | 454, 390, 191 | 2, 124.7 | 8, 3, 63.9 | 0.043 | 0, 0 | 445 |
+| sf, 27 °C, 1.8 V | 316 to 965 | 230 to 675 | 183 to 528 | 117 to 355 | 1.43, 1.28, 1.49 | 358, 298, 172 | 0, 164.5 | 16, 0, 164.5 | 0.111 | 0, 0 | 323 |
 
-Every osc row is met at the three CI corners and the four crossings. The smallest overlap there is 77 MHz (ff, 125 °C, 1.71 V, bands 2 and 3), and the smallest glide margin 41 MHz (ss_hot, band 0). The glide margin at ff, 125 °C, 1.71 V is 62.1 MHz in band 2, where the weights scaled from the earlier ring left -10.5 MHz. The lowest band starts at 372.8 MHz there and 368.3 MHz at ff_cold, so N = 8 keeps the band choice's guard at both. The pump bench's own glide search at that point finds band 2 with 59 MHz to spare (README, Crossings). The ring's highest frequency, band 0 at the low tap at ff_cold, is 2121 MHz, under the 2.22 GHz on which the divider's toggle row is based.
+Every osc row, `band_every_n` among them, is met at every point that gives figures. The smallest overlap is 65 MHz (ss_hot, bands 2 and 3), the smallest glide margin 42.8 MHz (ff, 125 °C, 1.71 V, band 1) and the smallest margin of a settled N 34.2 MHz (N = 8 in band 3 at ff, 125 °C, 1.89 V). The ring's highest frequency, band 0 at the low tap at ff_cold, is 1607 MHz, under the 2.22 GHz on which the divider's toggle row is based. At fs, slow end the bench stops at its first point that gives no clock (band 1, low tap; see above).
 
-At the sf skew and at fs, fast end every band runs at every point, and the smallest overlap is 93 MHz (sf, slow end, bands 2 and 3). At fs, slow end the bench stops at its first point that gives no clock (band 1, low tap), so it has no figures there (see above). 
-
-Ratios are those of the bands' top frequencies (fast end of the window), faster over slower. An overlap is the slower band's top less the faster band's bottom. Drift is `plate_drift`, and start-up and late are the failures of `bias_startup` and `force_preset`. CPU is the bench's own `cpu_s`, children included, on a machine loaded 6 to 17 deep. The CI corners are the runs `signoff sim signoff/pll.toml osc --corner C` on the cells of 07199f1, and every other point ran on the same cells.
+Ratios are those of the bands' top frequencies (fast end of the window), faster over slower. An overlap is the slower band's top less the faster band's bottom. The worst settled N is the N from 8 to 16 whose best band has the least margin beyond N x 50 MHz at both ends (`settle_margin_mhz`). Drift is `plate_drift`, and start-up and late are the failures of `bias_startup` and `force_preset`. CPU is the bench's own `cpu_s`, children included, on a machine loaded 10 to 16 deep.
 
 ## Band 0 speed
 
@@ -102,7 +112,7 @@ Band 0 at the low tap is the ring's fastest point at the slow corners, and the d
 
 ## Glide band and its capacitance
 
-The glide band is band 1 (1.75 units) at tt and at ss, low R and C, and band 2 (3.75 units) at ff_cold, at ff, 125 °C, 1.71 V and at ff, high R and C. At ss_hot and at ss, -40 °C it stays band 0, with no switched capacitance. The faster band 0 lowers the ss_hot glide margin from 47 to 41 MHz, because its slow end rose from 553 to 559 MHz.
+On the extracted ring the glide band is band 0, with no switched capacitance, at tt, ss_hot, ss at -40 °C, ss with low R and C and every sf point; band 1 (2.2 units) at ff, 125 °C, 1.71 V, at ff with high R and C and at tt, 125 °C, 1.89 V; and band 2 (4.2 units) at ff_cold, at ff, 125 °C, 1.89 V and at fs, fast end (table above). Band 3 is no point's glide band.
 
 ## Effect on the loop
 
@@ -121,7 +131,3 @@ The model bench (`signoff sim signoff/pll.toml model --corner C`, run by `python
 | settling (ppm) | 100 max | 24.8 | 50.7 | 3.5 | 6.2, 54.6, 4.7 |
 
 The noise bench ran at the three corners (`signoff sim signoff/pll.toml noise --corner C --out build/signoff/NAME`, on these weights with C3 still at 3 units; band 3 is no corner's glide band, and doc/noise.md has the CI run's figures). Its jitter estimates are 8.28 ps at tt, 12.67 ps at ss_hot and 8.21 ps at ff_cold, against 7.3, 12.7 and 7.0 ps on the old weights in the CI run. The rise at tt and ff_cold follows the glide band's 800 MHz point, which now sits 105 mV higher in vctrl at tt and about 56 mV higher at ff_cold (estimated from the scratch band curves of the old weights), where the ring runs on less current. At ss_hot the glide band is band 0 and its 800 MHz point did not move. The ring's share of the jitter power is 51.4%, 52.5% and 48.3% and the bias's 47.6%, 46.4% and 51.1%, on loops of 1.75, 1.46 and 1.70 MHz. The bench took 319, 305 and 378 CPU s.
-
-## Drawn ring
-
-The plan takes the drawn ring to run at 0.8 of its schematic, the design review's figure (B7). The derate is not measured, since no stage is drawn yet. Band 0 reaches 1162 MHz at ss_hot and 1143 MHz at ss, -40 °C, 1.71 V on the schematic, or 930 and 914 MHz at 0.8. The drawn wire adds to each stage's own load and not to the MIM weights, so the drawn ring's steps will be smaller than these. If the whole derate were capacitance, the weights would need to grow by 1.25 to keep the ratios. That is to be settled on the extracted stage.

@@ -93,6 +93,8 @@ Found once the loop's benches took the drawn vco as extracted (capacitance only,
 | The replica tail current read by the pump and model benches was half the real one at first (main over tail ratio 0.0375 against 0.0187) | half of the drawn tail's fingers are extracted with drain and source swapped, and the search took only fingers with their source on vss | fingers of either orientation are summed, a reversed one with its sign turned |
 | `bias_startup` failed at tt, ss_hot and ff_cold (2 of 3 taps): the start-up current at the low and mid taps 4.5 and 3.0 % above the running ring's at tt (975.0 and 523.3 against 932.8 and 508.0 uA) | the start-up deck ran the schematic bias generator with held schematic stages, and the drawn one gives 3 % less replica current at the same vctrl at DC (937.4 against 966.3 uA at tt and 0.469 V, both in one operating point). Giving the schematic the drawn finger counts (the tails and the bias mirrors in 8 to 20 um fingers, the same model bins) did not close it | the start-up deck takes the drawn bias generator out of the extracted vco, its transistors and capacitors on `xbias_` nets, with held schematic stages as its load. Start-up and running currents then agree within 0.5 % at tt (937.4 against 932.8 uA at the low tap) |
 | The model bench stopped at ss_hot in the CI run on e0e24fb: "loop not in lock before the sweep: divider edges move 63 ps", so no bandwidth, peaking, ramp, minimum-period or settling figure came out there | at N = 8 the model loop fitted on the extracted ring was still settling from mid window after 8 us (its divider edges drifted 290, 140 and 63 ps in the sixth, seventh and eighth microsecond, halving each microsecond), against the bench's 40 ps over 1 us | the bench lets the loop acquire for 12 us before the sweep |
+| At ff transistors, low R and C, 125 °C and 1.89 V band 3 started at 393.3 MHz, so N = 8 kept 6.7 MHz against 20 and the logic bench's TARGET 8 case on that point's fit ended in `cal_fail` (rows `band_every_n_hot_high` and `logic_bench`) | band 3 was sized at ff_cold and at ff, 125 °C, 1.71 V; at 125 °C the slow end rises with the supply | C3 from 3.5 to 4.5 units (one plate of 2.6 x 9 um): band 3 starts there at 365.8 MHz (osc bench) |
+| C3 first drawn as 2.28 x 10.26 um slowed bands 0 to 2 by about 1.3% at ff, 125 °C, 1.89 V and put `peaking_n16` there at 2.02 dB against 2 (model bench at that point; 1.90 dB on the old plate) | the plate's far end lay under the metal5 hop, which added 0.26 fF to each of three ring-to-ring couplings and to the plate's coupling to the other side's ring node | the plate widened to 2.6 um and kept to 9 um, clear of the hop: those couplings rise by 0.1 fF, and `peaking_n16` there is 1.93 dB |
 
 ## Detector, pumps and capacitors
 

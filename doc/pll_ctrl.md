@@ -80,13 +80,14 @@ in counts of 0.78125 MHz. The two pushes together cover the glide from both ends
 
 The calibration ends in `cal_fail` when the lock does not come within 4096 cycles, when either count lies outside the band's table (vctrl has left the window) or on the wrong side of its start, or when the reading lies outside 128 to 768 counts. At the lower bound the spec's ramp needs 39 codes at N = 12, and a ramp at the rate limit already saturates the code below a reading of 157. At the upper bound one code is about a quarter of the spec's ramp at N = 16. A band table in which no band holds the whole glide skips the calibration, and every band keeps its span scale.
 
-The readings from `make -s logic-bench` (model) are below, with the glide band's gain from the reading, from the span scale and the gain that meets the model's mean need over the glide at the spec's rate. The parameter files are the model bench's fits on the extracted vco (`python3 benches/model.py --generate tt ss_hot ff_cold`), with the DAC unit's sign as fitted.
+The readings from `make -s logic-bench` (model) are below, with the glide band's gain from the reading, from the span scale and the gain that meets the model's mean need over the glide at the spec's rate. The parameter files are the model bench's fits on the extracted vco (`python3 benches/model.py --generate tt ss_hot ff_cold`, and `--generate ff_cold --at temp=125 --at vdd=1.89`), with the DAC unit's sign as fitted.
 
 | parameters | glide band | reading | model's reading | gain from the reading | from the span | need |
 |---|---|---|---|---|---|---|
-| `model_tt` | 0 | 287 | 286.6 | 694.6 | 1028.1 | 698.5 |
-| `model_ss_hot` | 0 | 192 | 192.2 | 1038.3 | 1456.0 | 1054.0 |
-| `model_ff_cold` | 2 | 450 | 450.2 | 443.3 | 480.0 | 447.5 |
+| `model_tt` | 0 | 288 | 287.8 | 692.4 | 1040.4 | 695.6 |
+| `model_ss_hot` | 0 | 194 | 193.9 | 1028.1 | 1472.7 | 1047.8 |
+| `model_ff_cold` | 2 | 451 | 450.1 | 442.1 | 481.9 | 447.4 |
+| `model_ff_cold_temp_125.0_vdd_1.89` | 2 | 287 | 287.4 | 695.0 | 711.5 | 695.1 |
 
 The transistor loop can take the same steps. `hold` and `force` are separate inputs of `pll_core`, the detector's hold keeps both pumps off (the pump bench's `hold_up` and `hold_dn` rows), and ffdac is mirrored from the bias, so it sources or sinks into vctrl whatever the loop does.
 
@@ -218,7 +219,7 @@ A read of an unmapped address returns zero with `pslverr` and leaves `rejected` 
 
 A TARGET write while `enable` is set and the sequencer has a band table is a gated relock: `out_en` falls, the sequencer waits the gate step, chooses the band for the new N from the table, presets vctrl, releases, waits for lock and enables the output. A write of the value already held does nothing. During band search a TARGET write is only stored, and the band choice that follows uses it.
 
-The lowest band reaches 365 MHz at every corner, so a glide from N = 9 down to N = 8 in the band chosen for N = 9 passes the range check.
+At every point of the osc bench's table in doc/bands.md (extracted vco) the band chosen for N = 9 starts at 365 MHz or lower, highest in band 3 at ff, 125 °C, 1.89 V (365.8 MHz), so a glide from N = 9 down to N = 8 in that band passes the range check.
 
 ## Model around the controller
 
