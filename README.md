@@ -16,30 +16,30 @@ A self-biased ring PLL on SKY130 that clocks one tile of a many-core accelerator
 
 ## Results
 
-Every transistor figure below simulates the drawn vco as extracted (capacitance only, signoff's extraction with each transistor's fingers folded) with the schematics of the other blocks, with the kit's models, junction areas and the other blocks' estimated wire loads; the model's figures come from the real-number model fitted to those benches. The corner columns come from one run of `.ci/run` on a clean clone of commit 8a464e3 (`signoff run` on `signoff/vco.toml` and `signoff/pll.toml`); later commits change only the documents and `signoff/pending`. A row marked open stands in `signoff/pending` with its reason. That run ended SIGNOFF PASS for the vco and SIGNOFF OPEN for the loop: 47 of 53 specification items passed, every miss on its pending row (the static offset under mismatch and the five flow rows), and the four planted faults were caught (three in `signoff/pll.toml`, the layout one in `signoff/vco.toml`). It used 182.4 CPU minutes on 8 cores, with a new user's `make loop` on another clone beside it.
+Every transistor figure below simulates the drawn vco as extracted (capacitance only, signoff's extraction with each transistor's fingers folded) with the schematics of the other blocks, with the kit's models, junction areas and the other blocks' estimated wire loads; the model's figures come from the real-number model fitted to those benches. The corner columns come from one run of `.ci/run` on a clean clone of commit 2cdf9d7 (`signoff run` on `signoff/vco.toml` and `signoff/pll.toml`); later commits change only the documents, the plots and `signoff/pending`. A row marked open stands in `signoff/pending` with its reason. That run ended SIGNOFF PASS for the vco and SIGNOFF OPEN for the loop: 49 of 55 specification items passed, every miss on its pending row (the static offset under mismatch and the five flow rows), and the four planted faults were caught (three in `signoff/pll.toml`, the layout one in `signoff/vco.toml`). It used 198.7 CPU minutes on 8 cores, with a new user's `make test` and `make loop` on another clone beside it.
 
 | row | limit | tt | ss_hot | ff_cold | bench, view | status |
 |---|---|---|---|---|---|---|
-| band_cover_low | 400 MHz max | 222 | 173 | 329 | osc, extracted vco | met |
-| band_cover_high | 800 MHz min | 1186 | 913 | 1626 | osc, extracted vco | met |
-| band_overlap | 20 MHz min | 163 | 87 | 266 | osc, extracted vco | met |
-| glide_band | 20 MHz min | 79 (band 0) | 113 (band 0) | 155 (band 2) | osc, extracted vco | met |
-| jitter | 15 ps max | 10.0 | 9.9 | 7.5 | noise, estimate on the extracted vco | met |
-| jitter_stretch | 10 ps max, stretch | 10.0 | 9.9 | 7.5 | noise, estimate on the extracted vco | met |
-| ref_spur | -35 dBc max | -46.1 | -50.9 | -44.5 | pump, extracted vco | met |
-| ref_spur_mismatch | -35 dBc max | worst of 8 samples: -43.4 |  |  | pump, extracted vco | met |
-| power | 9 mW max | 4.80 | 5.10 | 9.02 | loop, extracted vco (judged at tt) | met |
-| power_stretch | 6 mW max, stretch | 4.80 |  |  | loop, extracted vco | met |
-| bandwidth_n8 | 1.0 to 2.0 MHz | 1.84 | 1.55 | 1.42 | model fitted on the extracted vco | met |
-| bandwidth_n16 | 1.0 to 2.0 MHz | 1.77 | 1.50 | 1.88 | model | met |
-| peaking_n8 | 2 dB max | 0.64 | 0.61 | 1.75 | model | met |
-| peaking_n16 | 2 dB max | 0.84 | 0.81 | 1.00 | model | met |
-| ramp_linearity | 0.2% of span max | 0.079 | 0.095 | 0.084 | model | met |
-| min_period | 1.19 ns min | 1.230 | 1.236 | 1.205 | model | met |
-| settling | 100 ppm max | 26.9 | 41.9 | 8.7 | model | met |
-| lock_tt, lock | 100 ps max | 4.7 | 3.7 | 9.5 | loop, extracted vco (ff_cold: behavioural stand-in settling run) | met |
-| lock_frequency_tt, lock_frequency | 100 ppm max | 6.1 | 8.5 | 28.7 | loop, extracted vco (ff_cold: behavioural stand-in settling run) | met |
-| model_agreement | 20% max | 12.9 | 18.3 | 2.8 | loop, block-fitted model against the transistor deck | met |
+| band_cover_low | 400 MHz max | 204 | 160 | 304 | osc, extracted vco | met |
+| band_cover_high | 800 MHz min | 1173 | 903 | 1607 | osc, extracted vco | met |
+| band_overlap | 20 MHz min | 132 | 65 | 219 | osc, extracted vco | met |
+| glide_band | 20 MHz min | 84 (band 0) | 103 (band 0) | 154 (band 2) | osc, extracted vco | met |
+| jitter | 15 ps max | 10.1 | 9.9 | 7.1 | noise, estimate on the extracted vco | met |
+| jitter_stretch | 10 ps max, stretch | 10.1 | 9.9 | 7.1 | noise, estimate on the extracted vco | missed at tt by 0.1 ps (a stretch row, which gates nothing) |
+| ref_spur | -35 dBc max | -46.2 | -51.0 | -44.6 | pump, extracted vco | met |
+| ref_spur_mismatch | -35 dBc max | worst of 8 samples: -43.5 |  |  | pump, extracted vco | met |
+| power | 9 mW max | 4.87 | 5.10 | 9.02 | loop, extracted vco (judged at tt) | met |
+| power_stretch | 6 mW max, stretch | 4.87 |  |  | loop, extracted vco | met |
+| bandwidth_n8 | 1.0 to 2.0 MHz | 1.49 | 1.57 | 1.38 | model fitted on the extracted vco | met |
+| bandwidth_n16 | 1.0 to 2.0 MHz | 1.77 | 1.48 | 1.91 | model | met |
+| peaking_n8 | 2 dB max | 0.98 | 0.60 | 1.99 | model | met |
+| peaking_n16 | 2 dB max | 0.84 | 0.84 | 0.97 | model | met |
+| ramp_linearity | 0.2% of span max | 0.079 | 0.104 | 0.083 | model | met |
+| min_period | 1.19 ns min | 1.230 | 1.236 | 1.204 | model | met |
+| settling | 100 ppm max | 26.8 | 46.6 | 9.6 | model | met |
+| lock_tt, lock | 100 ps max | 4.6 | 5.2 | 11.1 | loop, extracted vco (ff_cold: behavioural stand-in settling run) | met |
+| lock_frequency_tt, lock_frequency | 100 ppm max | 6.5 | 6.7 | 18.8 | loop, extracted vco (ff_cold: behavioural stand-in settling run) | met |
+| model_agreement | 20% max | 12.9 | 18.7 | 4.0 | loop, block-fitted model against the transistor deck | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, RTL | met |
 | flow rows | | | | | flow | open: not built |
 
@@ -47,9 +47,11 @@ Project rows, each a check of a block that the specification's rows rely on:
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| hold_count | 0.78 MHz max | 0.004 | 0.040 | 0.040 | loop |
+| hold_count | 0.78 MHz max | 0.003 | 0.052 | 0.057 | loop |
 | check_count, check_sign | 0 | 0, 0 | 0, 0 | 0, 0 | loop |
-| plate_drift | 0.39 MHz max | 0.065 | 0.036 | 0.032 | osc |
+| plate_drift | 0.39 MHz max | 0.023 | 0.081 | 0.034 | osc |
+| band_every_n | 20 MHz min | 94.5 | 88.5 | 96.1 | osc |
+| band_every_n_hot_high (ff, low R and C, 125 °C, 1.89 V) | 20 MHz min | | | 34.2 | osc |
 | bias_startup, force_preset | 0 | 0, 0 | 0, 0 | 0, 0 | osc |
 | pump_ratio_main | 10% max | 1.11 | 5.54 | 0.98 | pump |
 | pump_ratio_second | 10% max | 1.25 | 1.62 | 1.05 | pump |
@@ -59,26 +61,26 @@ Project rows, each a check of a block that the specification's rows rely on:
 | pump_static_offset_mismatch | -50 to 50 ps (3 sigma about the mean, 8 samples at tt) | -66.9 and +80.2 |  |  | pump, open after five attempts |
 | ffdac_source, ffdac_sink | 10 kV/s min | 39.9, 41.3 | 27.2, 27.6 | 63.5, 67.7 | pump |
 | divider_count, divider_float_count | 0 | 0, 0 | 0, 0 | 0, 0 | divider |
-| divider_float | 0.34 V max | 0.245 | 0.221 | 0.304 | divider |
-| gate_min_period | 1.19 ns min | 1.268 | 1.264 | 1.265 | divider |
+| divider_float | 0.34 V max | 0.245 | 0.239 | 0.304 | divider |
+| gate_min_period | 1.19 ns min | 1.266 | 1.265 | 1.266 | divider |
 | divider_toggle | 2.44 GHz min | 3.00 | 3.00 | 3.00 | divider |
 
-The divider's 3.00 GHz is the top of its sweep, so a lower bound; its sweep runs from the top down and stops at the first point that passes. The hold, wide and gate rows not listed are met at every corner. Values are in the limit's unit. The pump and divider benches find their glide band, their control voltages and the ring's lowest frequency with their own open-ring runs at the corner they run, so they follow the ring wherever it goes (design review B21). The static offset under mismatch is open: the detector's reset overlap was halved and the main pump given a reference of its own, away from the second pump's large mirrors, which took the nominal offset at tt from +24 to +0.5 ps, but the detector's and the main mirrors' own mismatch leaves three sigma near 70 ps (doc/failures.md, sections Static offset under mismatch and Static offset at the hot, low-supply crossing).
+`peaking_n8` at ff_cold, where N = 8 runs near band 3's slow end, is 1.99 dB, a margin within the scatter of the model bench's vbp-share fit in band 3 (doc/bands.md, On the drawn ring). The divider's 3.00 GHz is the top of its sweep, so a lower bound; its sweep runs from the top down and stops at the first point that passes. The hold, wide and gate rows not listed are met at every corner. Values are in the limit's unit. The pump and divider benches find their glide band, their control voltages and the ring's lowest frequency with their own open-ring runs at the corner they run, so they follow the ring wherever it goes (design review B21). The static offset under mismatch is open: the detector's reset overlap was halved and the main pump given a reference of its own, away from the second pump's large mirrors, which took the nominal offset at tt from +24 to +0.5 ps, but the detector's and the main mirrors' own mismatch leaves three sigma near 70 ps (doc/failures.md, sections Static offset under mismatch and Static offset at the hot, low-supply crossing).
 
-The drawn ring runs at 0.60 of its bare schematic in band 0 (section Drawn ring), so the switching pair and its copies in the bias generator went from 0.45 to 0.35 um and C1 from 1.75 to 2.2 units. The glide band is band 0 at tt and ss_hot and band 2 at ff_cold, and the jitter estimate at every corner came under the 10 ps stretch row or to within a few tenths of it, because the ring now meets 800 MHz at a higher current than the schematic did. The loop takes 4.80 mW at tt against 5.81 mW on the schematic. The bandwidth and peaking rows hold without refitting the loop filter: the loop bench measures the oscillator gain at its own corner (table below), and the model bench fits the model to it.
+The drawn ring runs at 0.59 of its bare schematic in band 0 (section Drawn ring), so the switching pair and its copies in the bias generator went from 0.45 to 0.35 um and C1 from 1.75 to 2.2 units. The glide band is band 0 at tt and ss_hot and band 2 at ff_cold, and the jitter estimate at every corner came under the 10 ps stretch row or to within a few tenths of it, because the ring now meets 800 MHz at a higher current than the schematic did. The loop takes 4.87 mW at tt against 5.81 mW on the schematic. The bandwidth and peaking rows hold without refitting the loop filter: the loop bench measures the oscillator gain at its own corner (table below), and the model bench fits the model to it.
 
 The loop bench runs the model bench's block fit at its corner (the ring loaded by d2s, the divider, the output gate and its buffer), picks the band as the sequencer does, starts the whole transistor deck at N = 16 from the vctrl that its own open-loop ring runs measure for 800 MHz, with the reference leading the divider by about 2 ns, and runs 2.5 us. Lock and frequency errors are taken over the last 20 reference cycles. The block-fitted model then runs from its own lock with the same step, and `loop.agreement_pct` compares the two phase responses (doc/agreement.md). The bench takes its form from the Newton iterations of its own held start (the whole closed deck for 45 ns at the closed run's step), projected to the 2.5 us closed run: past 640,000, which is 25 CPU minutes at the 2.19 ms an iteration of a tt closed run on this machine, it takes the two-run form (doc/agreement.md, Choice of form). In the two-run form a behavioural ring and divider fitted on the transistor deck's held start settle the loop for 2.5 us, and two runs of ten reference cycles on transistors, started in lock with the phase error 250 ps either side, show the count and the sign of the correction; the model is compared with half the difference of those two runs, which removes the drift that both share from the stand-in's start.
 
 | loop bench figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band (margin beyond 600 and 800 MHz, MHz) | 0 (79) | 0 (113) | 2 (155) |
-| oscillator gain (MHz/V) | -1508 | -1012 | -1075 |
-| measured vctrl for 800 MHz (V) | 0.751 | 0.553 | 0.677 |
-| initial phase error (ps) | 1838 | 1816 | 1858 |
+| band (margin beyond 600 and 800 MHz, MHz) | 0 (84) | 0 (103) | 2 (154) |
+| oscillator gain (MHz/V) | -1486 | -1000 | -1060 |
+| measured vctrl for 800 MHz (V) | 0.745 | 0.544 | 0.671 |
+| initial phase error (ps) | 1839 | 1816 | 1852 |
 | form | whole | whole | two-run |
-| projected closed-run iterations | 353,722 | 314,278 | 739,444 |
-| CPU seconds: closed run (whole form), or settling and check runs (two-run form) | 1051 | 906 | 262, 547 |
-| time points, closed run or settling and check runs | 69341 | 64128 | 77439, 21077 |
+| projected closed-run iterations | 353,500 | 314,278 | 702,333 |
+| CPU seconds: closed run (whole form), or settling and check runs (two-run form) | 992 | 886 | 241, 507 |
+| time points, closed run or settling and check runs | 69390 | 64123 | 78112, 21006 |
 
 In the CI run above ff_cold took the two-run form again, and tt and ss_hot the whole form. The deck held 649 MOSFETs counting each m (core 599) when counted on e0e24fb, and ffdac's enable device M37 adds one; the extracted vco gives 265 fingers in 103 instances. The bench's own `mosfets_deck` figure still reads the vco's schematic level and prints 502 (pending `deck_size`).
 
