@@ -117,7 +117,7 @@ The first drawing ran at 0.535 of its bare schematic in band 0 at tt, with 20 to
 
 ## Crossings
 
-On the extracted vco of this version, outside CI: the ring bench at ss, -40 °C, 1.71 V gives a glide margin of 56.2 MHz in band 0 (band 0 reaches 856.2 MHz at the window's fast end; `signoff sim signoff/vco.toml ring --corner ss_hot --at temp=-40`), and at ff, 125 °C, 1.71 V 44.5 MHz in band 1 (555.5 to 937.7 MHz; `--corner ff_cold --at temp=125 --at vdd=1.71`). The osc bench ran at the crossings, the sf and fs skews and at tt, ss and ff with 125 °C and 1.89 V (doc/bands.md, Results): every osc row, `band_every_n` among them, is met wherever the ring gives figures, with the smallest overlap 65 MHz, the smallest glide margin 42.8 MHz, and N = 8 at ff, 125 °C, 1.89 V 34.2 MHz inside band 3. The model bench at ff, 125 °C, 1.89 V (`python3 benches/model.py --generate ff_cold --at temp=125 --at vdd=1.89`) meets every model row there, `peaking_n16` with 1.93 dB, and the logic bench's corner run on that fit has no failure. At the fs skew's slow end band 1 still stops at the window's low tap (pending `crossing_band_stall_fs`). The pump, divider and loop benches were not run again at the crossings on the extracted vco; the table below is from the schematic. None of the crossings was run again after ffdac's steering was mended and its sink path given an enable device (doc/failures.md, Detector, pumps and capacitors).
+On the extracted vco of this version, outside CI: the ring bench at ss, -40 °C, 1.71 V gives a glide margin of 56.2 MHz in band 0 (band 0 reaches 856.2 MHz at the window's fast end; `signoff sim signoff/vco.toml ring --corner ss_hot --at temp=-40`), and at ff, 125 °C, 1.71 V 44.5 MHz in band 1 (555.5 to 937.7 MHz; `--corner ff_cold --at temp=125 --at vdd=1.71`). The osc bench ran at the crossings, the sf and fs skews and at tt, ss and ff with 125 °C and 1.89 V (doc/bands.md, Results): every osc row, `band_every_n` among them, is met wherever the ring gives figures, with the smallest overlap 65 MHz, the smallest glide margin 42.8 MHz, and N = 8 at ff, 125 °C, 1.89 V 34.2 MHz inside band 3. The model bench at ff, 125 °C, 1.89 V (`python3 benches/model.py --generate ff_cold --at temp=125 --at vdd=1.89`) meets every model row there, `peaking_n16` with 1.93 dB, and the logic bench's corner run on that fit has no failure. The divider bench at ff with low R and C and 125 °C meets every divider row at 1.71 and at 1.89 V (`signoff sim signoff/pll.toml divider --corner ff_cold --at temp=125 --at vdd=V`; `divider_float` 0.239 and 0.279 V at the ring's lowest frequency). At the fs skew's slow end band 1 still stops at the window's low tap (pending `crossing_band_stall_fs`). The pump, divider and loop benches were not run again at the crossings on the extracted vco; the table below is from the schematic. None of the crossings was run again after ffdac's steering was mended and its sink path given an enable device (doc/failures.md, Detector, pumps and capacitors).
 
 The oscillator, pump, divider and loop benches were run once outside CI at the crossings of the specification's ranges, on the schematic. The oscillator, pump and divider rows are from the cells of this version (commit 07199f1, the CI run above); the loop rows are from the cells of 2b7fe0d, which differ only in C3 of `band_cap` (3 against 3.5 units), a capacitance switched in band 3 alone, while the loop runs in band 0 at ss, -40 °C and band 2 at ff, 125 °C. They were not run again on the final cells. Every crossing run used the bench's own command (`python3 benches/BENCH.py`) with a header written by `benches/crossing_header.py` from a tt run's header and `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, the corner variables and `SPICE_USERINIT_DIR` set as `signoff sim` sets them, because `signoff sim --at` cannot choose the kit's resistor and capacitor corner. The temperature crossings are ss transistors with high R and C at 1.71 V and -40 °C, and ff transistors with low R and C at 1.71 V and 125 °C; the passives crossings are ss with low R and C at 1.71 V and 125 °C, and ff with high R and C at 1.89 V and -40 °C. The sf column (1.8 V, 27 °C, nominal R and C) is a corner that no table names. Each bench found its band, control voltages and the ring's lowest frequency at the point itself, and the loop bench chose its own form there.
 
