@@ -219,7 +219,7 @@ A read of an unmapped address returns zero with `pslverr` and leaves `rejected` 
 
 A TARGET write while `enable` is set and the sequencer has a band table is a gated relock: `out_en` falls, the sequencer waits the gate step, chooses the band for the new N from the table, presets vctrl, releases, waits for lock and enables the output. A write of the value already held does nothing. During band search a TARGET write is only stored, and the band choice that follows uses it.
 
-At every point of the osc bench's table in doc/bands.md (extracted vco) the band chosen for N = 9 starts at 365 MHz or lower, highest in band 3 at ff, 125 °C, 1.89 V (365.8 MHz), so a glide from N = 9 down to N = 8 in that band passes the range check.
+At every point of the osc bench's table in doc/bands.md (extracted vco) the band chosen for N = 9 starts at 365.8 MHz or lower (band 3 at ff, 125 °C, 1.89 V is the highest), so a glide from N = 9 down to N = 8 in that band passes the range check.
 
 ## Model around the controller
 
