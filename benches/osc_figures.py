@@ -85,8 +85,8 @@ def glide_margin(ranges, bottom, top):
     """Band with the largest margin beyond BOTTOM and TOP, as (band, margin)."""
     if not ranges:
         raise BenchError("no band for the glide")
-    if bottom >= top:
-        raise BenchError(f"glide span {bottom} to {top} is empty")
+    if bottom > top:
+        raise BenchError(f"glide span {bottom} to {top} runs backwards")
     margins = {band: min(bottom - low, high - top) for band, (low, high) in ranges.items()}
     band = max(margins, key=margins.get)
     return band, margins[band]
@@ -95,19 +95,15 @@ def glide_margin(ranges, bottom, top):
 def settled_margin(ranges, ratios, reference):
     """Smallest, over the settled RATIOS, of the best band's margin beyond N x REFERENCE at
     both ends, as (N, band, margin); a ratio that no band reaches has a negative margin."""
-    if not ranges:
-        raise BenchError("no band to settle in")
     if not ratios:
         raise BenchError("no settled ratio")
     if reference <= 0:
         raise BenchError(f"reference must be positive, not {reference}")
     worst = None
     for n in ratios:
-        target = n * reference
-        margins = {band: min(target - low, high - target) for band, (low, high) in ranges.items()}
-        band = max(margins, key=margins.get)
-        if worst is None or margins[band] < worst[2]:
-            worst = (n, band, margins[band])
+        band, margin = glide_margin(ranges, n * reference, n * reference)
+        if worst is None or margin < worst[2]:
+            worst = (n, band, margin)
     return worst
 
 
